@@ -7,7 +7,7 @@
 .SUBCKT yarcs_c2sym_f0 A B Y VGND VNB VPB VPWR
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
-XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
+XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
 * pull-down: A-B series stack
 XMNA1 N1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMNB1 YB B N1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
@@ -16,10 +16,10 @@ XMNY YB Y XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMNA2 XN A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMNB2 XN B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 * pull-up: A-B series stack
-XMPA1 P1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
-XMPB1 YB B P1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
+XMPA1 P1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMPB1 YB B P1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
 * pull-up: Y in series with A||B (feedback branch)
-XMPY YB Y XP VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
-XMPA2 XP A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
-XMPB2 XP B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5
+XMPY YB Y XP VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMPA2 XP A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+XMPB2 XP B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
 .ENDS yarcs_c2sym_f0
