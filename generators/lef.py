@@ -60,23 +60,41 @@ def _boxes(region):
     return sorted(out, key=lambda b: (b.left, b.bottom, b.right, b.top))
 
 
-def _named_pin_shapes(layout, cell, pin_layer, label_layer, where):
-    """{label: [boxes]}: each merged pin-shape polygon named by the labels inside it."""
+def _nets(layout, cell):
+    """li1-mcon-met1 connectivity of the cell, nets named by the labels 67/5 and 68/5."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    lay = {k: l2n.make_layer(layout.layer(*LAYERS[k]), k) for k in ("li1", "mcon", "met1")}
+    txt = {k: l2n.make_text_layer(layout.layer(*LAYERS[k + "_label"]), k + "_label")
+           for k in ("li1", "met1")}
+    for r in lay.values():
+        l2n.connect(r)
+    l2n.connect(lay["li1"], lay["mcon"])
+    l2n.connect(lay["mcon"], lay["met1"])
+    for k, t in txt.items():
+        l2n.connect(lay[k], t)
+    l2n.extract_netlist()
+    return l2n, lay
+
+
+def _named_pin_shapes(layout, cell, nets, metal, where):
+    """{net name: [boxes]} of the pin shapes on `metal` (li1 or met1).
+
+    A pin shape takes the name of the net it sits on (labels on the drawn layer,
+    joined through mcon/met1), so a second pin shape of a net needs no label of its own.
+    """
+    l2n, lay = nets
+    pin_layer = LAYERS[metal + "_pin"]
     pins = db.Region(cell.begin_shapes_rec(layout.layer(*pin_layer))).merged()
-    labels = []
-    it = cell.begin_shapes_rec(layout.layer(*label_layer))
-    while not it.at_end():
-        if it.shape().is_text():
-            t = it.shape().text.transformed(it.trans())
-            labels.append((t.string, db.Point(t.x, t.y)))
-        it.next()
     named = {}
     for poly in pins.each():
-        names = sorted({s for s, p in labels if poly.inside(p)})
-        if len(names) != 1:
-            raise LefError(f"{where}: pin shape {pin_layer[0]}/{pin_layer[1]} at {poly.bbox()} "
-                           f"has labels {names or 'none'} on {label_layer[0]}/{label_layer[1]}")
-        named.setdefault(names[0], db.Region()).insert(poly)
+        probe = poly.decompose_trapezoids(db.Polygon.TD_htrapezoids)[0].bbox().center()
+        net = l2n.probe_net(lay[metal], probe)
+        name = net.name if net is not None else ""
+        if not name or "," in name:
+            raise LefError(f"{where}: pin shape {pin_layer[0]}/{pin_layer[1]} at {poly.bbox()} is on "
+                           f"net {name or 'without a label'}: needs exactly one label "
+                           f"{LAYERS[metal + '_label'][0]}/{LAYERS[metal + '_label'][1]} on its net")
+        named.setdefault(name, db.Region()).insert(poly)
     return {n: _boxes(r) for n, r in named.items()}, pins
 
 
@@ -100,8 +118,9 @@ def cell_view(gds, name):
     box = bnd[0].bbox()
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{where}: boundary 235/4 must start at (0,0), found {box}")
-    sig, li1_pins = _named_pin_shapes(layout, cell, LAYERS["li1_pin"], LAYERS["li1_label"], where)
-    pwr, met1_pins = _named_pin_shapes(layout, cell, LAYERS["met1_pin"], LAYERS["met1_label"], where)
+    nets = _nets(layout, cell)
+    sig, li1_pins = _named_pin_shapes(layout, cell, nets, "li1", where)
+    pwr, met1_pins = _named_pin_shapes(layout, cell, nets, "met1", where)
     # a pin shape must sit on drawn metal, or the LEF promises metal that is not there
     for lay, pins in (("li1", li1_pins), ("met1", met1_pins)):
         bare = pins - reg[lay]
@@ -133,7 +152,7 @@ def macro_lines(name, entry, view, site):
     if view["h"] != h_site or view["w"] % w_site:
         raise LefError(f"{where}: size {_um(view['w'])} x {_um(view['h'])} is not a whole "
                        f"number of {site['name']} sites ({_um(w_site)} x {_um(h_site)})")
-    cls = "CORE WELLTAP" if entry.get("kind") == "tap" else "CORE"
+    cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(entry.get("kind"), "CORE")
     out = [f"MACRO {name}",
            f"  CLASS {cls} ;",
            "  ORIGIN 0.000 0.000 ;",

@@ -1,0 +1,51 @@
+# yarcs: build every cell, view, the block and the report; run the sign-off tests.
+#   make setup   - Python venv (.venv) with requirements.txt; checks the EDA tools and the kit
+#   make all     - cells, LEF, DRC, LVS, extraction, Liberty, Verilog, block, XOR, report
+#   make test    - everything `all` builds, then the sign-off tests (pytest, all cores)
+SHELL := /bin/bash
+PY := $(CURDIR)/.venv/bin/python
+export PYTHONPATH := $(CURDIR)
+NPROC ?= $(shell nproc)
+BUILD := build
+
+.PHONY: setup all test cells report gaps clean
+.DEFAULT_GOAL := all
+
+setup: .venv/.done tools-check
+
+.venv/.done: requirements.txt
+	python3.11 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# every tool the flow calls, and the kit; a missing one is named, with `nokit` for the kit
+tools-check:
+	@for t in magic netgen klayout ngspice openroad sta iverilog vvp; do \
+	  command -v $$t >/dev/null || { echo "setup: tool '$$t' not on PATH"; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A/libs.tech" || \
+	  { echo "setup: nokit: PDK_ROOT unset or \$$PDK_ROOT/sky130A missing"; exit 1; }
+	@echo "setup: tools and kit present"
+
+CELL_SRC := $(wildcard generators/*.py rules/*.py) cells/topologies.yaml spec.yaml
+cells: $(BUILD)/gds/.done
+$(BUILD)/gds/.done: $(CELL_SRC) .venv/.done
+	$(PY) -m generators.build_cells
+	touch $@
+
+-include flow/flow.mk char/char.mk block/block.mk
+
+report: report/REPORT.md
+report/REPORT.md: $(BUILD)/gds/.done report/make_report.py
+	$(PY) report/make_report.py > $@.tmp && mv $@.tmp $@
+
+gaps:
+	@echo "== figures not yet met (GAPS.md) =="; cat GAPS.md
+
+all: cells $(ALL_TARGETS) report
+
+test: setup gaps
+	$(MAKE) all
+	$(PY) -m pytest -n $(NPROC) -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,101 @@
+# yarcs block: place and route the C2 join tree with a direct OpenROAD script.
+# No ORFS flow: its floorplan and repair steps remove or resize async cells.
+# Run by block/run_block.py, which reads spec.yaml and sets the environment:
+#   YARCS_ROOT, BLOCK_OUT, TECH_LEF, CELL_LEF, LIB_DIR, TRACKS_INFO,
+#   BLOCK_SEED, BLOCK_GPL_ITER, BLOCK_DRT_ITER (spec.yaml block:)
+set root $::env(YARCS_ROOT)
+set out  $::env(BLOCK_OUT)
+source [file join $root block/corners.tcl]
+source [file join $root block/floorplan.tcl]
+
+read_lef $::env(TECH_LEF)
+read_lef $::env(CELL_LEF)
+define_corners {*}[dict keys $yarcs_corners]
+dict for {corner view} $yarcs_corners {
+  # LIB_DIR is lib/liberty, or the STUB folder while char/ has not written the views
+  read_liberty -corner $corner [file join $::env(LIB_DIR) [file tail [dict get $view liberty]]]
+}
+read_verilog [file join $root block/block.v]
+link_design yarcs_join4
+read_sdc [file join $root block/block.sdc]
+
+# --- floorplan: rows of unithv, core on the site grid, margin for IO pins and straps
+set site_w 0.48
+set row_h 4.07
+set mx [expr {$fp_margin_sites * $site_w}]
+set my [expr {$fp_margin_rows * $row_h}]
+set core_w [expr {$fp_row_sites * $site_w}]
+set core_h [expr {$fp_rows * $row_h}]
+initialize_floorplan -site unithv \
+  -die_area [list 0 0 [expr {2 * $mx + $core_w}] [expr {2 * $my + $core_h}]] \
+  -core_area [list $mx $my [expr {$mx + $core_w}] [expr {$my + $core_h}]]
+
+# tracks from the kit's hvl tracks.info: "<layer> X|Y <offset> <pitch>"
+set fh [open $::env(TRACKS_INFO)]
+set tracks [dict create]
+foreach line [split [read $fh] "\n"] {
+  if {[llength $line] == 4} { dict set tracks [lindex $line 0] [lindex $line 1] [lrange $line 2 3] }
+}
+close $fh
+dict for {layer xy} $tracks {
+  lassign [dict get $xy X] xo xp
+  lassign [dict get $xy Y] yo yp
+  make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp
+}
+
+# --- taps at both row ends and every BLOCK_TAP_DISTANCE um (latch-up LU: diff within 15 um of a tap)
+tapcell -tapcell_master yarcs_tap -endcap_master yarcs_tap -distance $fp_tap_distance \
+  -tap_prefix TAP_ -endcap_prefix TAPEND_
+
+# --- power: cell rails (met1 followpins) joined by met4 straps that are the block's power pins
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins {met4}
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width $fp_strap_width -pitch $fp_strap_pitch \
+  -offset $fp_strap_offset -extend_to_boundary
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+
+# --- placement (the rows are full: taps + cells, nothing left to fill), then IO pins
+# on met2 (vertical) / met3 (horizontal) at the die edge next to their cells.
+# global_placement is deterministic (no seed in OpenROAD 26Q2); its only iteration
+# count option bounds the initial placement.
+global_placement -skip_io -density $fp_density -initial_place_max_iter $::env(BLOCK_GPL_ITER)
+place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance 0.96
+detailed_placement
+check_placement -verbose
+# rows must be continuous (well/implant continuity, HV nwell spacing 2.0 um): count empty sites
+set free 0
+foreach row [[ord::get_db_block] getRows] {
+  set rb [$row getBBox]
+  set used 0
+  foreach inst [[ord::get_db_block] getInsts] {
+    set ib [$inst getBBox]
+    if {[$ib yMin] == [$rb yMin] && [$ib xMin] >= [$rb xMin] && [$ib xMax] <= [$rb xMax]} {
+      incr used [expr {[$ib xMax] - [$ib xMin]}]
+    }
+  }
+  incr free [expr {[$rb xMax] - [$rb xMin] - $used}]
+}
+puts "yarcs: empty row length [expr {$free / 1000.0}] um"
+if {$free != 0} { error "yarcs: rows not full ($free dbu empty): a gap breaks nwell/hvi continuity" }
+global_connect
+
+# --- routing: li1 pins are reached through mcon from met1
+set_routing_layers -signal met1-met5
+global_route -verbose
+detailed_route -droute_end_iter $::env(BLOCK_DRT_ITER) -or_seed $::env(BLOCK_SEED) \
+  -output_drc [file join $out drt.rpt] -verbose 1
+set drt_violations [detailed_route_num_drvs]
+puts "yarcs: detailed_route violations $drt_violations"
+
+global_connect
+write_db [file join $out block.odb]
+write_def [file join $out block.def]
+write_verilog -include_pwr_gnd [file join $out block.pwr.v]
+write_verilog [file join $out block.v]

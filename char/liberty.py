@@ -1,0 +1,455 @@
+"""Liberty writing and reading for yarcs.
+
+write_library() turns a characterisation result (char/characterize.py) into a
+Liberty file; parse() reads any Liberty file into groups; records() flattens it
+into {(cell, pin, arc, table, index): value} so two files are compared number by
+number (char/checks.py).  `arc` is the related pin of a timing/internal_power
+group ("-" for a pin's own entries, the `when` condition for leakage).
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from char.common import C2, TAP, CharError, load_spec, load_topologies
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+TIME_TABLES = set(DELAY_TABLES)
+SUPPLY_PINS = (  # name, pg_type, voltage level (vdd or 0), related bias pin
+    ("VPWR", "primary_power", "vdd", "VPB"),
+    ("VGND", "primary_ground", "0", "VNB"),
+    ("VPB", "nwell", "vdd", None),
+    ("VNB", "pwell", "0", None),
+)
+
+
+# ---------------------------------------------------------------- statetable
+def _eval_bool(expr, env):
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(py, {"__builtins__": {}}, dict(env)))
+
+
+def statetable_rows(topo_entry):
+    """Rows (A, B, IQ, next) of the C2's statetable, derived from next_state in
+    cells/topologies.yaml: an input pair whose next state does not depend on IQ
+    gives L/H, one that keeps IQ gives N."""
+    f = topo_entry["function"]
+    inputs = f["statetable"].split(":")[0].split()
+    node = f["statetable"].split(":")[1].strip()
+    rows = []
+    for bits in range(2 ** len(inputs)):
+        env = {p: bool(bits >> (len(inputs) - 1 - i) & 1) for i, p in enumerate(inputs)}
+        nxt = [_eval_bool(f["next_state"], {**env, node: q}) for q in (False, True)]
+        if nxt == [False, True]:
+            out = "N"
+        elif nxt[0] == nxt[1]:
+            out = "H" if nxt[0] else "L"
+        else:
+            raise CharError(f"cells/topologies.yaml: next_state {f['next_state']!r} inverts {node}")
+        rows.append(["H" if env[p] else "L" for p in inputs] + ["-", out])
+    return inputs, node, rows
+
+
+def parse_statetable(text):
+    """'L L : - : L, H H : - : H, ...' -> list of (inputs list, current, next)."""
+    rows = []
+    for r in text.replace("\\", " ").split(","):
+        parts = [p.split() for p in r.split(":")]
+        if len(parts) != 3:
+            raise CharError(f"statetable row {r.strip()!r}: expected 'inputs : state : next'")
+        rows.append((parts[0], parts[1][0], parts[2][0]))
+    return rows
+
+
+def statetable_next(rows, inputs, values, state):
+    """Next state (0/1) from parsed statetable rows; values = {pin: 0/1}."""
+    for ins, cur, nxt in rows:
+        if all(v in ("-",) or (v == "H") == bool(values[p]) for p, v in zip(inputs, ins)) and \
+                (cur == "-" or (cur == "H") == bool(state)):
+            if nxt == "N":
+                return state
+            if nxt in ("L", "H"):
+                return int(nxt == "H")
+            raise CharError(f"statetable next value {nxt!r} not handled")
+    raise CharError(f"statetable has no row for {values}, state {state}")
+
+
+# ---------------------------------------------------------------- writing
+def _fmt(v):
+    return f"{v:.6g}"
+
+
+def _row(vals):
+    return ", ".join(_fmt(v) for v in vals)
+
+
+def _table(lines, ind, name, template, rows, idx1, idx2=None):
+    lines.append(f"{ind}{name} ({template}) {{")
+    lines.append(f'{ind}  index_1 ("{_row(idx1)}");')
+    if idx2 is not None:
+        lines.append(f'{ind}  index_2 ("{_row(idx2)}");')
+        body = ", \\\n".join(f'{ind}    "{_row(r)}"' for r in rows)
+        lines.append(f"{ind}  values ( \\\n{body});")
+    else:
+        lines.append(f'{ind}  values ("{_row(rows)}");')
+    lines.append(f"{ind}}}")
+
+
+def _pg_pins(lines, ind):
+    for name, kind, _, bias in SUPPLY_PINS:
+        lines.append(f"{ind}pg_pin ({name}) {{")
+        lines.append(f"{ind}  pg_type : {kind};")
+        lines.append(f"{ind}  voltage_name : {name};")
+        if bias:
+            lines.append(f"{ind}  related_bias_pin : {bias};")
+        else:
+            lines.append(f"{ind}  physical_connection : device_layer;")
+        lines.append(f"{ind}}}")
+
+
+def _when(inputs, node, key):
+    return " & ".join(("" if b else "!") + p for p, b in zip(inputs + [node], key))
+
+
+def write_library(res, out_path):
+    """res: result dict of char.characterize.characterise(); writes the Liberty file."""
+    spec = load_spec()
+    lib = spec["liberty"]
+    topo = load_topologies()
+    cor = res["corner"]
+    vdd = cor["vdd"]
+    i1, i2 = res["index_1"], res["index_2"]
+    L = []
+    a = L.append
+    a(f"/* {res['lib_name']}: yarcs cells, corner {cor['name']} ({cor['models']} models, "
+      f"{cor['temp_c']} C, {vdd} V).")
+    a(f" * Characterised by char/characterize.py with ngspice from {res['netlist_name']}.")
+    a(" * Internal energy (pJ per output edge) = supply energy in the edge's window minus")
+    a(" * C_load * VDD^2 on a rising output (the load's share, left to switching power).")
+    a(" * Regenerate with `make char lib-update`; do not edit by hand. */")
+    a(f"library ({res['lib_name']}) {{")
+    a("  technology (cmos);")
+    a("  delay_model : table_lookup;")
+    a(f'  time_unit : "{lib["time_unit"]}";')
+    a(f'  voltage_unit : "{lib["voltage_unit"]}";')
+    a(f'  current_unit : "{lib["current_unit"]}";')
+    a(f'  leakage_power_unit : "{lib["leakage_power_unit"]}";')
+    a(f'  pulling_resistance_unit : "{lib["pulling_resistance_unit"]}";')
+    cap = lib["capacitive_load_unit"]
+    a(f"  capacitive_load_unit ({cap[0]}, {cap[1]});")
+    for edge in ("rise", "fall"):
+        for kind in ("input", "output"):
+            a(f"  {kind}_threshold_pct_{edge} : {lib['delay_threshold_pct']};")
+        a(f"  slew_lower_threshold_pct_{edge} : {lib['slew_lower_pct']};")
+        a(f"  slew_upper_threshold_pct_{edge} : {lib['slew_upper_pct']};")
+    a(f"  slew_derate_from_library : {lib['slew_derate_from_library']};")
+    a("  nom_process : 1;")
+    a(f"  nom_temperature : {cor['temp_c']};")
+    a(f"  nom_voltage : {vdd};")
+    a(f"  operating_conditions ({cor['name']}) {{")
+    a("    process : 1;")
+    a(f"    temperature : {cor['temp_c']};")
+    a(f"    voltage : {vdd};")
+    a("  }")
+    a(f"  default_operating_conditions : {cor['name']};")
+    for name, _, level, _ in SUPPLY_PINS:
+        a(f"  voltage_map ({name}, {vdd if level == 'vdd' else 0});")
+    a(f"  default_max_transition : {_fmt(spec['limits']['max_transition_ns'])};")
+    a("  default_input_pin_cap : 0;")
+    a("  default_output_pin_cap : 0;")
+    a("  default_inout_pin_cap : 0;")
+    a("  default_leakage_power_density : 0;")
+    a("  default_cell_leakage_power : 0;")
+    a("  default_fanout_load : 1;")
+    a("  lu_table_template (yarcs_delay_4x4) {")
+    a("    variable_1 : input_net_transition;")
+    a("    variable_2 : total_output_net_capacitance;")
+    a(f'    index_1 ("{_row(i1)}");')
+    a(f'    index_2 ("{_row(i2)}");')
+    a("  }")
+    a("  power_lut_template (yarcs_energy_4x4) {")
+    a("    variable_1 : input_transition_time;")
+    a("    variable_2 : total_output_net_capacitance;")
+    a(f'    index_1 ("{_row(i1)}");')
+    a(f'    index_2 ("{_row(i2)}");')
+    a("  }")
+    a("  power_lut_template (yarcs_energy_4) {")
+    a("    variable_1 : input_transition_time;")
+    a(f'    index_1 ("{_row(i1)}");')
+    a("  }")
+
+    # --- tap cell: supplies only
+    area, src = res["area"][TAP]
+    a("")
+    a(f"  cell ({TAP}) {{")
+    a(f"    area : {_fmt(area)};  /* {src} */")
+    a("    dont_touch : true;")
+    a("    dont_use : true;")
+    _pg_pins(L, "    ")
+    a("  }")
+
+    # --- C2
+    entry = topo["cells"][C2]
+    inputs, node, rows = statetable_rows(entry)
+    area, src = res["area"][C2]
+    a("")
+    a(f"  cell ({C2}) {{")
+    a(f"    area : {_fmt(area)};  /* {src} */")
+    leak = res["leakage"]
+    a(f"    cell_leakage_power : {_fmt(sum(leak.values()) / len(leak))};")
+    _pg_pins(L, "    ")
+    for key in sorted(leak):
+        a("    leakage_power () {")
+        a(f'      when : "{_when(inputs, node, key)}";')
+        a(f"      value : {_fmt(leak[key])};")
+        a("      related_pg_pin : VPWR;")
+        a("    }")
+    a(f'    statetable ("{" ".join(inputs)}", "{node}") {{')
+    body = ", \\\n".join("        " + " ".join(r[:-2]) + f" : {r[-2]} : {r[-1]}" for r in rows)
+    a(f'      table : " \\\n{body}";')
+    a("    }")
+    max_tr = spec["limits"]["max_transition_ns"]
+    for p in inputs:
+        c = res["pin_cap"][p]
+        a(f"    pin ({p}) {{")
+        a("      direction : input;")
+        a(f"      capacitance : {_fmt(max(c['rise'], c['fall']))};")
+        a(f"      rise_capacitance : {_fmt(c['rise'])};")
+        a(f"      fall_capacitance : {_fmt(c['fall'])};")
+        a(f"      max_transition : {_fmt(max_tr)};")
+        a("      related_power_pin : VPWR;")
+        a("      related_ground_pin : VGND;")
+        a("      internal_power () {")
+        for edge in ("rise", "fall"):
+            _table(L, "        ", f"{edge}_power", "yarcs_energy_4", res["hold_energy"][(p, edge)], i1)
+        a("        related_pg_pin : VPWR;")
+        a("      }")
+        a("    }")
+    (out_pin, out_expr), = entry["function"]["output"].items()
+    a(f"    pin ({out_pin}) {{")
+    a("      direction : output;")
+    a(f'      internal_node : "{node}";')
+    a(f'      state_function : "{out_expr}";')
+    a(f"      max_capacitance : {_fmt(max(i2))};")
+    a("      related_power_pin : VPWR;")
+    a("      related_ground_pin : VGND;")
+    for p in inputs:
+        a("      timing () {")
+        a(f'        related_pin : "{p}";')
+        a("        timing_sense : positive_unate;")
+        a("        timing_type : combinational;")
+        for tname, qty, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+                                 ("rise_transition", "slew", "rise"), ("fall_transition", "slew", "fall")):
+            _table(L, "        ", tname, "yarcs_delay_4x4", res["arcs"][(p, edge)][qty], i1, i2)
+        a("      }")
+    for p in inputs:
+        a("      internal_power () {")
+        a(f'        related_pin : "{p}";')
+        for edge in ("rise", "fall"):
+            _table(L, "        ", f"{edge}_power", "yarcs_energy_4x4", res["arcs"][(p, edge)]["energy"], i1, i2)
+        a("        related_pg_pin : VPWR;")
+        a("      }")
+    a("    }")
+    a("  }")
+    a("}")
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out_path.with_name("." + out_path.name + ".tmp")
+    tmp.write_text("\n".join(L) + "\n")
+    tmp.replace(out_path)
+    return out_path
+
+
+# ---------------------------------------------------------------- reading
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)     # simple + complex attributes (last wins)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, arg=None):
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def _tokens(text):
+    text = text.replace("\\\n", " ")
+    pos = 0
+    out = []
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                break
+            raise CharError(f"Liberty: cannot read text at offset {pos}: {text[pos:pos + 30]!r}")
+        pos = m.end()
+        if m.group(1):
+            continue
+        if m.group(2):
+            out.append(("str", m.group(2)[1:-1].replace("\\\n", " ")))
+        elif m.group(3):
+            out.append(("p", m.group(3)))
+        elif m.group(4):
+            out.append(("w", m.group(4)))
+    return out
+
+
+def parse(path_or_text):
+    """Parse Liberty text (or a file path) into the top Group (the library)."""
+    text = path_or_text
+    if isinstance(path_or_text, Path) or (isinstance(path_or_text, str) and "\n" not in path_or_text
+                                           and Path(path_or_text).exists()):
+        text = Path(path_or_text).read_text()
+    toks = _tokens(text)
+    pos = 0
+
+    def expect(p):
+        nonlocal pos
+        if pos >= len(toks) or toks[pos] != ("p", p):
+            raise CharError(f"Liberty: expected {p!r} at token {pos}: {toks[pos:pos + 5]}")
+        pos += 1
+
+    def body(g):
+        nonlocal pos
+        while pos < len(toks) and toks[pos] != ("p", "}"):
+            kind, name = toks[pos]
+            pos += 1
+            if toks[pos] == ("p", ":"):
+                pos += 1
+                val = []
+                while toks[pos] != ("p", ";"):
+                    val.append(toks[pos][1])
+                    pos += 1
+                pos += 1
+                g.attrs[name] = " ".join(val)
+            elif toks[pos] == ("p", "("):
+                pos += 1
+                args = []
+                while toks[pos] != ("p", ")"):
+                    if toks[pos] != ("p", ","):
+                        args.append(toks[pos][1])
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == ("p", "{"):
+                    pos += 1
+                    sub = Group(name, args)
+                    body(sub)
+                    expect("}")
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ("p", ";"):
+                        pos += 1
+                    g.attrs[name] = args
+            else:
+                raise CharError(f"Liberty: unexpected token {toks[pos]} after {name}")
+
+    root = Group("root", [])
+    body(root)
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise CharError("Liberty: expected one library group")
+    return libs[0]
+
+
+def _nums(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def table_values(g):
+    """(index_1, index_2 or None, 2-D list of values) of a table group."""
+    i1 = _nums(g.attrs["index_1"][0]) if "index_1" in g.attrs else None
+    i2 = _nums(g.attrs["index_2"][0]) if "index_2" in g.attrs else None
+    rows = [_nums(r) for r in g.attrs["values"]]
+    return i1, i2, rows
+
+
+def records(lib):
+    """Flatten a parsed library: {(cell, pin, arc, entry, index): value}.
+
+    Numbers are floats, the rest strings.  index is () for a scalar and (i, j)
+    for a table cell.  Table indices are stored as entries of their own."""
+    rec = {}
+    for cell in lib.find("cell"):
+        cn = cell.args[0]
+        for k, v in cell.attrs.items():
+            rec[(cn, "-", "-", k, ())] = _val(v)
+        for lk in cell.find("leakage_power"):
+            rec[(cn, "-", lk.attrs.get("when", "-"), "leakage_power", ())] = _val(lk.attrs["value"])
+        for st in cell.find("statetable"):
+            rec[(cn, "-", " ".join(st.args), "statetable", ())] = " ".join(st.attrs["table"].split())
+        for pg in cell.find("pg_pin"):
+            for k, v in pg.attrs.items():
+                rec[(cn, pg.args[0], "-", k, ())] = _val(v)
+        for pin in cell.find("pin"):
+            pn = pin.args[0]
+            for k, v in pin.attrs.items():
+                rec[(cn, pn, "-", k, ())] = _val(v)
+            for grp in pin.find("timing") + pin.find("internal_power"):
+                arc = grp.attrs.get("related_pin", "-")
+                pref = "" if grp.kind == "timing" else "power:"
+                for k, v in grp.attrs.items():
+                    rec[(cn, pn, arc, pref + k, ())] = _val(v)
+                for t in grp.groups:
+                    i1, i2, rows = table_values(t)
+                    name = t.kind
+                    for i, r in enumerate(rows):
+                        for j, v in enumerate(r):
+                            idx = (i1[i] if i2 is not None else i1[j],) + ((i2[j],) if i2 is not None else ())
+                            rec[(cn, pn, arc, name, idx)] = v
+    return rec
+
+
+def _val(v):
+    if isinstance(v, list):
+        return " ".join(v)
+    try:
+        return float(v)
+    except ValueError:
+        return v
+
+
+def arc_table(lib, cell, pin, related, table):
+    """(index_1, index_2, values) of one table of a timing or internal_power group."""
+    for c in lib.find("cell", cell):
+        for p in c.find("pin", pin):
+            for g in p.find("timing") + p.find("internal_power"):
+                if g.attrs.get("related_pin", "-") == related:
+                    for t in g.find(table):
+                        return table_values(t)
+    raise CharError(f"Liberty: no table {table} for {cell}/{pin} related to {related}")
+
+
+def timing_group(lib, cell, pin, related):
+    for c in lib.find("cell", cell):
+        for p in c.find("pin", pin):
+            for g in p.find("timing"):
+                if g.attrs.get("related_pin") == related:
+                    return g
+    raise CharError(f"Liberty: no timing group {cell}/{pin} <- {related}")
+
+
+def bilinear(i1, i2, rows, x, y):
+    """Bilinear interpolation (extrapolation at the ends) of a table at (x, y)."""
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    i, fx = seg(i1, x)
+    if i2 is None:
+        return rows[0][i] + fx * (rows[0][i + 1] - rows[0][i]) if len(rows) == 1 else None
+    j, fy = seg(i2, y)
+    v00, v01 = rows[i][j], rows[i][j + 1]
+    v10, v11 = rows[i + 1][j], rows[i + 1][j + 1]
+    return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
+
+
+def interp1(idx, vals, x):
+    k = 0
+    while k < len(idx) - 2 and x > idx[k + 1]:
+        k += 1
+    f = (x - idx[k]) / (idx[k + 1] - idx[k])
+    return vals[k] + f * (vals[k + 1] - vals[k])

@@ -1,0 +1,1 @@
+"""yarcs physical-verification flow: DRC, LVS, extraction, XOR (Magic, netgen, KLayout)."""

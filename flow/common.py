@@ -1,0 +1,95 @@
+"""Paths, kit/tool look-ups and a logged subprocess runner shared by the flow steps.
+
+Errors name what is missing: a missing kit file says `nokit`, a missing tool names
+the tool, so a CI failure points at the machine rather than the layout.
+"""
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+GDS_DIR = BUILD / "gds"
+EXT_DIR = BUILD / "ext"
+FLOW_DIR = REPO / "flow"
+HV_DECK = REPO / "rules" / "yarcs_hv.drc"
+CDL_DIR = REPO / "cells" / "cdl"
+SPEC = REPO / "spec.yaml"
+KIT_HVL = Path(os.environ.get("YARCS_KIT_HVL", "/work/shared/kit/sky130_fd_sc_hvl"))
+
+
+class NoKit(RuntimeError):
+    """The PDK or a kit file is missing (message starts with 'nokit')."""
+
+
+class ToolMissing(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKit("nokit: PDK_ROOT is not set (expected e.g. /opt/pdk with sky130A inside)")
+    p = Path(root) / os.environ.get("PDK", "sky130A")
+    if not p.is_dir():
+        raise NoKit(f"nokit: {p} does not exist (PDK_ROOT={root})")
+    return p
+
+
+def kit_file(rel):
+    """A file under $PDK_ROOT/sky130A, or a 'nokit' error naming it."""
+    p = pdk_root() / rel
+    if not p.exists():
+        raise NoKit(f"nokit: kit file {p} is missing")
+    return p
+
+
+def kit_drc_deck():
+    return kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
+
+
+def magicrc():
+    return kit_file("libs.tech/magic/sky130A.magicrc")
+
+
+def netgen_setup():
+    return kit_file("libs.tech/netgen/sky130A_setup.tcl")
+
+
+def tool(name):
+    p = shutil.which(name)
+    if not p:
+        raise ToolMissing(f"tool '{name}' not found on PATH (needed by flow/)")
+    return p
+
+
+def load_spec():
+    import yaml
+    with open(SPEC) as f:
+        return yaml.safe_load(f)
+
+
+def cell_gds(cell):
+    p = GDS_DIR / f"{cell}.gds"
+    if not p.exists():
+        raise FileNotFoundError(
+            f"{p} missing: build it with `.venv/bin/python -m generators.build_cells`")
+    return p
+
+
+def run(cmd, cwd, log_name, timeout=None, env=None):
+    """Run cmd in cwd, stdout+stderr to cwd/log_name; returns (rc, text, seconds)."""
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    full_env = dict(os.environ)
+    if env:
+        full_env.update(env)
+    proc = subprocess.run([str(c) for c in cmd], cwd=cwd, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                          timeout=timeout, env=full_env)
+    text = proc.stdout.decode(errors="replace")
+    (cwd / log_name).write_text(text)
+    return proc.returncode, text, time.monotonic() - t0

@@ -1,0 +1,30 @@
+# yarcs
+
+A SKY130 layout study and cell library: which two-input Muller C-element (C2) gives the
+smallest radiation-hardened cell on the 4.07 um thick-oxide row, and what transistor folding
+costs and buys there. Devices sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5, L = 0.5 um, 3.3 V.
+
+On a fresh machine of the `chip` kind (EDA tools on PATH, kit in `$PDK_ROOT`):
+
+    make setup          # 1. Python venv + tool/kit check
+    make all            # 2. build every cell and view, the routed block, the report
+    make test           #    run the sign-off tests (builds what they need first)
+
+CI runs `.ci/run`, which installs what the tests use, prints GAPS.md and runs `make test`.
+
+## Layout of the tree
+| folder | holds |
+|---|---|
+| rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
+| cells/ | `topologies.yaml` (the topology list, W of every device) and the hand-written CDL schematics |
+| generators/ | klayout.db layout generators: row template, cells, LEF writer |
+| flow/ | Magic / KLayout / netgen scripts: DRC, LVS, extraction, XOR against the kit |
+| char/ | ngspice benches, Liberty and Verilog writers |
+| block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
+| lib/ | committed views: LEF, Liberty per corner, Verilog |
+| report/ | the short committed report |
+| tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
+| spec.yaml | the ONE spec file: corners, units, limits, block SDC, tolerances |
+| GAPS.md | the ONE list of figures not yet met |
+
+Build products go to `build/` and are never committed.
