@@ -2,11 +2,13 @@
 # No ORFS flow: its floorplan and repair steps remove or resize async cells.
 # Run by block/run_block.py, which reads spec.yaml and sets the environment:
 #   YARCS_ROOT, BLOCK_OUT, TECH_LEF, CELL_LEF, LIB_DIR, TRACKS_INFO,
-#   BLOCK_SEED, BLOCK_GPL_ITER, BLOCK_DRT_ITER (spec.yaml block:)
+#   BLOCK_SEED, BLOCK_GPL_ITER, BLOCK_DRT_ITER (spec.yaml block:),
+#   ROW_SITE, SITE_W, ROW_H, RAIL_W (spec.yaml row:)
 set root $::env(YARCS_ROOT)
 set out  $::env(BLOCK_OUT)
 source [file join $root block/corners.tcl]
-source [file join $root block/floorplan.tcl]
+# BLOCK_FLOORPLAN: another floorplan file (experiments); default block/floorplan.tcl
+source [expr {[info exists ::env(BLOCK_FLOORPLAN)] ? $::env(BLOCK_FLOORPLAN) : [file join $root block/floorplan.tcl]}]
 
 read_lef $::env(TECH_LEF)
 read_lef $::env(CELL_LEF)
@@ -20,13 +22,13 @@ link_design yarcs_join4
 read_sdc [file join $root block/block.sdc]
 
 # --- floorplan: rows of unithv, core on the site grid, margin for IO pins and straps
-set site_w 0.48
-set row_h 4.07
+set site_w $::env(SITE_W)
+set row_h $::env(ROW_H)
 set mx [expr {$fp_margin_sites * $site_w}]
 set my [expr {$fp_margin_rows * $row_h}]
 set core_w [expr {$fp_row_sites * $site_w}]
 set core_h [expr {$fp_rows * $row_h}]
-initialize_floorplan -site unithv \
+initialize_floorplan -site $::env(ROW_SITE) \
   -die_area [list 0 0 [expr {2 * $mx + $core_w}] [expr {2 * $my + $core_h}]] \
   -core_area [list $mx $my [expr {$mx + $core_w}] [expr {$my + $core_h}]]
 
@@ -43,7 +45,7 @@ dict for {layer xy} $tracks {
   make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp
 }
 
-# --- taps at both row ends and every BLOCK_TAP_DISTANCE um (latch-up LU: diff within 15 um of a tap)
+# --- taps at both row ends and every fp_tap_distance um (latch-up LU: diff within 15 um of a tap)
 tapcell -tapcell_master yarcs_tap -endcap_master yarcs_tap -distance $fp_tap_distance \
   -tap_prefix TAP_ -endcap_prefix TAPEND_
 
@@ -55,19 +57,20 @@ add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name core -pins {met4}
-add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met1 -width $::env(RAIL_W) -followpins
 add_pdn_stripe -grid core -layer met4 -width $fp_strap_width -pitch $fp_strap_pitch \
   -offset $fp_strap_offset -extend_to_boundary
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
-# --- placement (the rows are full: taps + cells, nothing left to fill), then IO pins
-# on met2 (vertical) / met3 (horizontal) at the die edge next to their cells.
-# global_placement is deterministic (no seed in OpenROAD 26Q2); its only iteration
-# count option bounds the initial placement.
-global_placement -skip_io -density $fp_density -initial_place_max_iter $::env(BLOCK_GPL_ITER)
+# --- IO pins on met2 (vertical) / met3 (horizontal) at the die edge, then placement.
+# global_placement is deterministic (no seed option in OpenROAD 26Q2); its only
+# iteration-count option bounds the initial placement.
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance 0.96
+global_placement -density $fp_density -initial_place_max_iter $::env(BLOCK_GPL_ITER)
 detailed_placement
+# every gap filled: a gap breaks nwell/hvi/implant continuity (HV nwell spacing 2.0 um)
+filler_placement -prefix FILL_ $fp_fill_cells
 check_placement -verbose
 # rows must be continuous (well/implant continuity, HV nwell spacing 2.0 um): count empty sites
 set free 0
@@ -99,3 +102,4 @@ write_db [file join $out block.odb]
 write_def [file join $out block.def]
 write_verilog -include_pwr_gnd [file join $out block.pwr.v]
 write_verilog [file join $out block.v]
+if {$drt_violations != 0} { error "yarcs: detailed_route left $drt_violations violations ([file join $out drt.rpt])" }

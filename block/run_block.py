@@ -57,6 +57,10 @@ def environment(out, cell_lef):
         "BLOCK_SEED": str(spec["block"]["seed"]),
         "BLOCK_GPL_ITER": str(spec["block"]["global_place_max_iterations"]),
         "BLOCK_DRT_ITER": str(spec["block"]["detailed_route_iterations"]),
+        "ROW_SITE": spec["row"]["site"]["name"],
+        "SITE_W": str(spec["row"]["site"]["width_um"]),
+        "ROW_H": str(spec["row"]["site"]["height_um"]),
+        "RAIL_W": str(spec["row"]["met1_rail_width_um"]),
     })
     return spec, env
 

@@ -51,6 +51,15 @@ def corner(name, spec=None):
     return c
 
 
+def typical_corner(spec=None):
+    """Name of the first spec.yaml corner with tt models (the Verilog model's delays)."""
+    spec = spec or load_spec()
+    for name, c in spec["corners"].items():
+        if c.get("models") == "tt":
+            return name
+    raise CharError(f"{SPEC}: no corner with models: tt")
+
+
 def lib_name(corner_name, spec=None):
     spec = spec or load_spec()
     return f"{spec['library']}__{corner_name}"
@@ -90,6 +99,36 @@ def subckt_ports(netlist, cell=C2):
     raise CharError(f"{p}: no .subckt {cell}")
 
 
+BENCH_PORTS = {"A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"}
+
+
+def check_ports(netlist, cell=C2):
+    """The C2 subckt must have exactly the ports the benches drive (named in the error)."""
+    ports = subckt_ports(netlist, cell)
+    odd = [p for p in ports if p not in BENCH_PORTS]
+    missing = sorted(BENCH_PORTS - set(ports))
+    if odd or missing:
+        raise CharError(f"{netlist}: .subckt {cell} port(s) {odd} not known to the bench, "
+                        f"missing {missing} (expected {sorted(BENCH_PORTS)})")
+    return ports
+
+
+def stage_netlist(netlist, run_dir):
+    """Copy of the netlist in the run folder that ngspice reads.  Magic's ext2spice
+    marks some parasitic caps with a trailing "**FLOATING", which ngspice takes for a
+    parameter: such trailing "**" notes are dropped (nothing else changes)."""
+    src = Path(netlist)
+    check_ports(src)
+    lines = []
+    for line in src.read_text().splitlines():
+        if not line.lstrip().startswith("*"):
+            line = re.sub(r"\s\*\*.*$", "", line)
+        lines.append(line)
+    dst = Path(run_dir) / "dut.spice"
+    dst.write_text(f"* staged copy of {src.resolve()}\n" + "\n".join(lines) + "\n")
+    return dst
+
+
 def instance_line(name, netlist, nets, cell=C2):
     """X line for `cell` with ports connected by name: nets = {port: node}."""
     ports = subckt_ports(netlist, cell)
@@ -116,8 +155,9 @@ def run_ngspice(deck, run_dir, log_name=None):
     log = run_dir / (log_name or deck.stem + ".log")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    bad = [l for l in (r.stdout + r.stderr).splitlines()
-           if re.search(r"(^|\s)(error|fatal)\b", l, re.I) and "no error" not in l.lower()]
+    bad = [l.strip() for l in (r.stdout + r.stderr).splitlines()
+           if re.search(r"(^|\s)(error|fatal)\b|failed!|aborted|timestep too small", l, re.I)
+           and "no error" not in l.lower()]
     if r.returncode != 0 or bad:
         raise CharError(f"{deck}: ngspice failed (rc={r.returncode}); see {log}: " + "; ".join(bad[:5]))
     return r.stdout

@@ -107,8 +107,10 @@ def _pg_pins(lines, ind):
         lines.append(f"{ind}}}")
 
 
-def _when(inputs, node, key):
-    return " & ".join(("" if b else "!") + p for p, b in zip(inputs + [node], key))
+def _when(inputs, out_pin, key):
+    """Leakage condition of state key = (A, B, IQ).  It names the output pin (Y = IQ)
+    rather than IQ: OpenSTA warns "when references unknown port IQ"."""
+    return " & ".join(("" if b else "!") + p for p, b in zip(inputs + [out_pin], key))
 
 
 def write_library(res, out_path):
@@ -126,6 +128,8 @@ def write_library(res, out_path):
     a(f" * Characterised by char/characterize.py with ngspice from {res['netlist_name']}.")
     a(" * Internal energy (pJ per output edge) = supply energy in the edge's window minus")
     a(" * C_load * VDD^2 on a rising output (the load's share, left to switching power).")
+    a(" * Input toggles that leave Y unchanged carry no internal power table here.")
+    a(" * Pin capacitance: charge drawn by the pin over its edges / VDD, largest edge.")
     a(" * Regenerate with `make char lib-update`; do not edit by hand. */")
     a(f"library ({res['lib_name']}) {{")
     a("  technology (cmos);")
@@ -173,10 +177,6 @@ def write_library(res, out_path):
     a(f'    index_1 ("{_row(i1)}");')
     a(f'    index_2 ("{_row(i2)}");')
     a("  }")
-    a("  power_lut_template (yarcs_energy_4) {")
-    a("    variable_1 : input_transition_time;")
-    a(f'    index_1 ("{_row(i1)}");')
-    a("  }")
 
     # --- tap cell: supplies only
     area, src = res["area"][TAP]
@@ -192,6 +192,9 @@ def write_library(res, out_path):
     entry = topo["cells"][C2]
     inputs, node, rows = statetable_rows(entry)
     area, src = res["area"][C2]
+    (out_pin, out_expr), = entry["function"]["output"].items()
+    if out_expr != node:
+        raise CharError(f"cells/topologies.yaml: {C2} output {out_pin} = {out_expr}, expected {node}")
     a("")
     a(f"  cell ({C2}) {{")
     a(f"    area : {_fmt(area)};  /* {src} */")
@@ -200,7 +203,7 @@ def write_library(res, out_path):
     _pg_pins(L, "    ")
     for key in sorted(leak):
         a("    leakage_power () {")
-        a(f'      when : "{_when(inputs, node, key)}";')
+        a(f'      when : "{_when(inputs, out_pin, key)}";')
         a(f"      value : {_fmt(leak[key])};")
         a("      related_pg_pin : VPWR;")
         a("    }")
@@ -219,13 +222,7 @@ def write_library(res, out_path):
         a(f"      max_transition : {_fmt(max_tr)};")
         a("      related_power_pin : VPWR;")
         a("      related_ground_pin : VGND;")
-        a("      internal_power () {")
-        for edge in ("rise", "fall"):
-            _table(L, "        ", f"{edge}_power", "yarcs_energy_4", res["hold_energy"][(p, edge)], i1)
-        a("        related_pg_pin : VPWR;")
-        a("      }")
         a("    }")
-    (out_pin, out_expr), = entry["function"]["output"].items()
     a(f"    pin ({out_pin}) {{")
     a("      direction : output;")
     a(f'      internal_node : "{node}";')
@@ -299,11 +296,23 @@ def _tokens(text):
 
 def parse(path_or_text):
     """Parse Liberty text (or a file path) into the top Group (the library)."""
-    text = path_or_text
+    text, where = path_or_text, "Liberty text"
     if isinstance(path_or_text, Path) or (isinstance(path_or_text, str) and "\n" not in path_or_text
                                            and Path(path_or_text).exists()):
-        text = Path(path_or_text).read_text()
-    toks = _tokens(text)
+        where = str(path_or_text)
+        try:
+            text = Path(path_or_text).read_text()
+        except OSError as e:
+            raise CharError(f"{where}: cannot read Liberty file ({e})")
+    try:
+        return _parse_tokens(_tokens(text))
+    except IndexError:
+        raise CharError(f"{where}: Liberty text ends inside a group or attribute")
+    except CharError as e:
+        raise CharError(f"{where}: {e}")
+
+
+def _parse_tokens(toks):
     pos = 0
 
     def expect(p):

@@ -93,31 +93,31 @@ _r("nsd.1", "nsd.1", "width", ("nsdm",), 0.38, "um", "PER nsd.1; KLD nsd.1", "ki
 _r("nsd.2", "nsd.2", "space", ("nsdm",), 0.38, "um", "PER nsd.2; KLD nsd.2", "kit")
 _r("psd.1", "psd.1", "width", ("psdm",), 0.38, "um", "PER psd.1; KLD psd.1", "kit")
 _r("psd.2", "psd.2", "space", ("psdm",), 0.38, "um", "PER psd.2; KLD psd.2", "kit")
-_r("nsd.5a", "nsd.5a", "enclosure", ("ndiff", "nsdm"), 0.125, "um", "PER nsd.5a; KLD nsd.5a", "kit")
-_r("psd.5a", "psd.5a", "enclosure", ("pdiff", "psdm"), 0.125, "um", "PER psd.5a; KLD psd.5a", "kit")
+_r("nsd.5a", "nsd.5a", "enclosure", ("ndiff", "nsdm"), 0.125, "um", "PER nsd.5a", "yarcs")
+_r("psd.5a", "psd.5a", "enclosure", ("pdiff", "psdm"), 0.125, "um", "PER psd.5a", "yarcs")
 # poly
 _r("poly.1a", "poly.1a", "width", ("poly",), 0.15, "um", "PER poly.1a; KLD poly.1a", "kit")
 _r("hvpoly.13", "hvpoly.13", "width", ("hvgate",), 0.50, "um",
    "PER hvpoly.13 (min width of poly over diff inside Hvi)", "yarcs")
 _r("poly.2", "poly.2", "space", ("poly",), 0.21, "um", "PER poly.2; KLD poly.2", "kit")
-_r("poly.4", "poly.4", "space", ("poly", "diff"), 0.075, "um", "PER poly.4; KLD poly.4", "kit")
-_r("poly.7", "poly.7", "extension", ("diff", "poly"), 0.25, "um", "PER poly.7; KLD poly.7", "kit")
-_r("poly.8", "poly.8", "extension", ("poly", "diff"), 0.13, "um", "PER poly.8; KLD poly.8", "kit")
+_r("poly.4", "poly.4", "space", ("poly", "diff"), 0.075, "um", "PER poly.4", "yarcs")
+_r("poly.7", "poly.7", "extension", ("diff", "poly"), 0.25, "um", "PER poly.7", "yarcs")
+_r("poly.8", "poly.8", "extension", ("poly", "diff"), 0.13, "um", "PER poly.8", "yarcs")
 # licon
-_r("licon.1", "licon.1", "exact", ("licon",), 0.17, "um", "PER licon.1; KLD licon.1", "kit")
+_r("licon.1", "licon.1", "exact", ("licon",), 0.17, "um", "PER licon.1", "yarcs")
 _r("licon.2", "licon.2", "space", ("licon",), 0.17, "um", "PER licon.2; KLD licon.2", "kit")
 _r("licon.5c", "licon.5c", "enclosure", ("licon", "diff"), 0.06, "um",
-   "PER licon.5a/5c (0.04, 0.06 one direction; 0.06 drawn all round)", "kit")
+   "PER licon.5a/5c (0.04, 0.06 one direction; 0.06 drawn all round)", "yarcs")
 _r("licon.7", "licon.7", "enclosure", ("licon", "tap"), 0.12, "um",
-   "PER licon.7 (tap encloses licon 0.12 one direction)", "kit")
+   "PER licon.7 (tap encloses licon 0.12 one direction)", "yarcs")
 _r("licon.8a", "licon.8a", "enclosure", ("licon", "poly"), 0.08, "um",
-   "PER licon.8/8a (0.05, 0.08 one direction)", "kit")
-_r("licon.8", "licon.8", "enclosure", ("licon", "poly"), 0.05, "um", "PER licon.8; KLD licon.8", "kit")
+   "PER licon.8/8a (0.05, 0.08 one direction)", "yarcs")
+_r("licon.8", "licon.8", "enclosure", ("licon", "poly"), 0.05, "um", "PER licon.8", "yarcs")
 _r("licon.11", "licon.11", "space", ("licon", "hvgate"), 0.055, "um",
-   "PER licon.11 (0.05 is the 1.8 V std-cell exception; HV gate 0.055); MAG licon.11", "kit")
-_r("licon.14", "licon.14", "space", ("polylicon", "diff"), 0.19, "um", "PER licon.14; KLD licon.14", "kit")
-_r("licon.9", "licon.9", "space", ("polylicon", "psdm"), 0.11, "um", "PER licon.9; KLD licon.9", "kit")
-_r("licon.15", "licon.15", "enclosure", ("polylicon", "npc"), 0.10, "um", "PER licon.15; KLD licon.15", "kit")
+   "PER licon.11 (0.05 is the 1.8 V std-cell exception; HV gate 0.055); MAG licon.11", "yarcs")
+_r("licon.14", "licon.14", "space", ("polylicon", "diff"), 0.19, "um", "PER licon.14", "yarcs")
+_r("licon.9", "licon.9", "space", ("polylicon", "psdm"), 0.11, "um", "PER licon.9", "yarcs")
+_r("licon.15", "licon.15", "enclosure", ("polylicon", "npc"), 0.10, "um", "PER licon.15", "yarcs")
 _r("npc.4", "npc.4", "space", ("npc", "gate"), 0.09, "um",
    "PER npc.4 (spacing, no overlap, of npc to gate)", "yarcs")
 _r("npc.1", "npc.1", "width", ("npc",), 0.27, "um", "PER npc.1; KLD npc.1", "kit")

@@ -1,0 +1,185 @@
+"""Extracted netlist against the Verilog model, on the same input walk.
+
+usage: python -m char.simcheck [--netlist build/ext/yarcs_c2sym_f0.rc.spice]
+           [--model lib/verilog/yarcs.v] [--corner NAME ...] [--run-dir build/simcheck]
+
+The walk (char/stimulus.py) toggles each input once from every reachable state
+(A, B, Y).  ngspice (one session per corner) and Icarus run it; the check passes
+when every sampled Y agrees (SPICE level within hold_state_rail_frac of a rail)
+and, after every edge into a hold state (A != B after A == B), Y stays within
+that fraction of its rail for hold_state_ns (spec.yaml tolerances).
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from char import liberty, stimulus, vsim
+from char.common import (BENCHES, C2, COMMITTED_LIB, EXTRACTED, ROOT, CharError, corner,
+                         fill_template, instance_line, lib_name, load_spec, model_lib, parse_res,
+                         prepare_run_dir, run_ngspice, stage_netlist, typical_corner)
+
+MODEL = ROOT / "lib" / "verilog" / "yarcs.v"
+LIB_TT = COMMITTED_LIB / f"{lib_name(typical_corner())}.lib"
+MARGIN_NS = 20.0      # each step: hold window + margin before the sample
+SAMPLE_BEFORE_NS = 1.0
+TSTEP_NS = 0.05
+
+
+def walk_from(lib_path=LIB_TT):
+    inputs, rows = stimulus.statetable_of(liberty.parse(Path(lib_path)))
+    walk, _ = stimulus.covering_walk(inputs, rows)
+    return inputs, rows, walk
+
+
+def hold_steps(walk):
+    """Steps whose edge enters a hold state: A != B after A == B."""
+    return [k for k in range(1, len(walk)) if walk[k][0] != walk[k][1] and walk[k - 1][0] == walk[k - 1][1]]
+
+
+def spice_deck(netlist, cor, walk, spec, source):
+    tol = spec["tolerances"]
+    sdc = spec["block_sdc"]
+    vdd = float(cor["vdd"])
+    hold_ns = float(tol["hold_state_ns"])
+    step = hold_ns + MARGIN_NS
+    ramp = sdc["input_transition_ns"] / 0.6     # linear ramp with that 20-80 % slew
+
+    def pwl(i):
+        pts = [f"0 {walk[0][i] * vdd:g}"]
+        for k in range(1, len(walk)):
+            if walk[k][i] != walk[k - 1][i]:
+                t = k * step
+                pts.append(f"{t:g}n {walk[k - 1][i] * vdd:g} {t + ramp:g}n {walk[k][i] * vdd:g}")
+        return " ".join(pts)
+
+    meas, keys = [], []
+    for k in range(len(walk)):
+        meas.append(f"meas tran y{k} find v(y) at={(k + 1) * step - SAMPLE_BEFORE_NS:g}n")
+        keys.append(f"y{k}")
+    for k in hold_steps(walk):
+        win = f"from={k * step:g}n to={k * step + hold_ns:g}n"
+        meas.append(f"meas tran lo{k} min v(y) {win}")
+        meas.append(f"meas tran hi{k} max v(y) {win}")
+        keys += [f"lo{k}", f"hi{k}"]
+    dut = instance_line("XDUT", netlist, {"A": "a", "B": "b", "Y": "y", "VGND": "0", "VNB": "0",
+                                           "VPWR": "vpwr", "VPB": "vpwr"})
+    return fill_template(BENCHES / "simcheck.sp.tmpl", {
+        "CELL": C2, "CORNER": cor["name"], "NETLIST": Path(netlist).name,
+        "NETLIST_NAME": source, "MODEL_LIB": str(model_lib()), "MODELS": cor["models"],
+        "TEMP": cor["temp_c"], "VDD": f"{vdd:g}", "PWL_A": pwl(0), "PWL_B": pwl(1), "DUT": dut,
+        "LOAD": f"{sdc['output_load_pf']:g}", "STEP_NS": f"{step:g}", "HOLD_NS": f"{hold_ns:g}",
+        "TSTEP": f"{TSTEP_NS:g}", "TSTOP": f"{len(walk) * step:g}", "MEAS": "\n".join(meas),
+        "ECHO": 'echo "RES sim ' + " ".join(f"{k}=$&{k}" for k in keys) + '"'}), step
+
+
+def check_corner(netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_TT, spec=None):
+    """Returns (failures list, detail dict) for one corner."""
+    spec = spec or load_spec()
+    cor = corner(corner_name, spec)
+    vdd = float(cor["vdd"])
+    frac = float(spec["tolerances"]["hold_state_rail_frac"])
+    inputs, rows, walk = walk_from(lib_path)
+    run_dir = prepare_run_dir(run_dir)
+    staged = stage_netlist(netlist, run_dir)
+    deck_text, step = spice_deck(staged, cor, walk, spec, str(Path(netlist).resolve()))
+    deck = run_dir / "simcheck.cir"
+    deck.write_text(deck_text)
+    res = parse_res(run_ngspice(deck, run_dir), deck)["sim"]
+    samples, _ = vsim.run_model(model, walk, step, run_dir / "icarus", SAMPLE_BEFORE_NS)
+    fails = []
+    rows_out = []
+    for k, vec in enumerate(walk):
+        v = res[f"y{k}"]
+        lvl = "1" if v >= (1 - frac) * vdd else "0" if v <= frac * vdd else "x"
+        rows_out.append((k, vec, samples[k], v))
+        if lvl != samples[k]:
+            fails.append(f"{corner_name} step {k} A,B={vec}: netlist Y={v:.3f} V ({lvl}), model Y={samples[k]}")
+    holds = []
+    for k in hold_steps(walk):
+        lo, hi = res[f"lo{k}"], res[f"hi{k}"]
+        held = samples[k]
+        holds.append((k, walk[k], held, lo, hi))
+        if held == "1" and lo < (1 - frac) * vdd:
+            fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y fell to {lo:.3f} V "
+                         f"(< {(1 - frac) * vdd:.2f} V) within {spec['tolerances']['hold_state_ns']} ns")
+        if held == "0" and hi > frac * vdd:
+            fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y rose to {hi:.3f} V "
+                         f"(> {frac * vdd:.2f} V) within {spec['tolerances']['hold_state_ns']} ns")
+        if held not in "01":
+            fails.append(f"{corner_name} hold step {k}: model Y is {held}")
+    return fails, {"walk": walk, "rows": rows_out, "hold_steps": hold_steps(walk), "holds": holds,
+                   "vdd": vdd}
+
+
+def cut_keeper(netlist_text, cell=C2):
+    """Copy of a netlist with the keeper's feedback cut: every transistor whose gate
+    is on the Y net (through any resistor of an R+C extraction) gets its gate on a
+    new node tied to VGND through 1 Gohm (MNY off, MPY on).  Raises if none found."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    lines = text.splitlines()
+    start = end = None
+    for i, l in enumerate(lines):
+        tok = l.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            start = i
+        elif start is not None and tok and tok[0].lower() == ".ends":
+            end = i
+            break
+    if start is None or end is None:
+        raise CharError(f"netlist has no .subckt {cell} ... .ends")
+    body = lines[start + 1:end]
+    # nets joined by resistors form one electrical node
+    group = {"Y"}
+    changed = True
+    while changed:
+        changed = False
+        for l in body:
+            tok = l.split()
+            if tok and tok[0][0] in "Rr" and len(tok) >= 3:
+                a, b = tok[1], tok[2]
+                if (a in group) != (b in group):
+                    group |= {a, b}
+                    changed = True
+    cut = 0
+    for i, l in enumerate(body):
+        tok = l.split()
+        if tok and tok[0][0] in "XxMm" and len(tok) >= 6 and "fet" in tok[5]:
+            if tok[2] in group:
+                tok[2] = "ycut_keeper"
+                body[i] = " ".join(tok)
+                cut += 1
+    if cut == 0:
+        raise CharError(f"cut_keeper: no transistor gate on the Y net of {cell}")
+    body.append("Rcut_keeper ycut_keeper VGND 1e9")
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", cut
+
+
+def main(argv=None):
+    spec = load_spec()
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", default=str(EXTRACTED))
+    ap.add_argument("--model", default=str(MODEL))
+    ap.add_argument("--liberty", default=str(LIB_TT), help="Liberty file whose statetable gives the walk")
+    ap.add_argument("--corner", action="append")
+    ap.add_argument("--run-dir", default=str(ROOT / "build" / "simcheck"))
+    a = ap.parse_args(argv)
+    all_fails = []
+    try:
+        for cn in a.corner or list(spec["corners"]):
+            fails, detail = check_corner(a.netlist, cn, Path(a.run_dir) / cn, a.model, a.liberty, spec)
+            vdd = detail["vdd"]
+            worst = max(((vdd - lo) if held == "1" else hi) / vdd for _, _, held, lo, hi in detail["holds"])
+            print(f"{cn}: {len(detail['walk'])} steps, {len(detail['hold_steps'])} hold windows, "
+                  f"worst hold excursion {worst * 100:.3f} % of VDD, {'PASS' if not fails else 'FAIL'}")
+            all_fails += fails
+    except CharError as e:
+        print(f"simcheck: {e}", file=sys.stderr)
+        return 1
+    for f in all_fails:
+        print("  " + f)
+    return 1 if all_fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""R+C extraction for simulation: build/ext/<cell>.rc.spice (subckt <cell>, ports as in the CDL).
+
+Magic on the flat leaf cell: ext2sim labels on; ext2sim; extresist tolerance 10;
+extresist all; ext2spice extresist on; ext2spice cthresh 0 (flow/magic_extract.tcl, mode rc).
+The .subckt line is rewritten to the CDL's port order (same names, checked), so a
+bench can instance it positionally like the schematic.
+
+  .venv/bin/python -m flow.extract [CELL ...]   (default: every c2 cell of cells/topologies.yaml)
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from flow import common
+from flow.lvs import LvsToolError, extract, read_subckt
+
+
+def order_ports(spice, cell, cdl):
+    """Rewrite `.subckt cell ...` in `spice` to the CDL's port order; error if the names differ."""
+    cdl_ports, _ = read_subckt(cdl, cell)
+    text = Path(spice).read_text()
+    pat = re.compile(rf"^(\.subckt\s+{re.escape(cell)})\s+([^\n]*)$", re.I | re.M)
+    m = pat.search(text)
+    if not m:
+        raise LvsToolError(f"{spice}: no .subckt {cell} (Magic wrote no subcircuit)")
+    lay_ports = m.group(2).split()
+    if sorted(lay_ports) != sorted(cdl_ports):
+        raise LvsToolError(f"{spice}: extracted ports {lay_ports} differ from the CDL's "
+                           f"{cdl_ports} ({cdl})")
+    text = text[:m.start()] + f"{m.group(1)} {' '.join(cdl_ports)}" + text[m.end():]
+    Path(spice).write_text(text)
+    return cdl_ports
+
+
+def extract_rc(cell, gds=None, cdl=None, workdir=None, out=None):
+    gds = Path(gds) if gds else common.cell_gds(cell)
+    cdl = Path(cdl) if cdl else common.CDL_DIR / f"{cell}.cdl"
+    workdir = Path(workdir) if workdir else common.BUILD / "run" / f"rc_{cell}"
+    out = Path(out) if out else common.EXT_DIR / f"{cell}.rc.spice"
+    tmp = Path(workdir).resolve() / f"{cell}.rc.spice"
+    spice, secs = extract(gds, cell, workdir, "rc", tmp)
+    order_ports(spice, cell, cdl)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    Path(spice).replace(out)
+    return out, secs
+
+
+def rc_stats(path):
+    """(#devices, #R, #C, total C in fF) of an rc.spice file."""
+    n_dev = n_r = n_c = 0
+    c_tot = 0.0
+    mult = {"f": 1.0, "a": 1e-3, "p": 1e3}
+    for line in Path(path).read_text().splitlines():
+        if not line or line[0] in "*.+":
+            continue
+        if line[0] in "Xx":
+            n_dev += 1
+        elif line[0] in "Rr":
+            n_r += 1
+        elif line[0] in "Cc":
+            n_c += 1
+            val = line.split()[3]
+            m = re.match(r"([0-9.eE+-]+)([a-zA-Z]?)", val)
+            c_tot += float(m.group(1)) * mult.get(m.group(2).lower(), 1e15 if not m.group(2) else 1.0)
+    return n_dev, n_r, n_c, c_tot
+
+
+def main(argv=None):
+    import yaml
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    topo = yaml.safe_load((common.REPO / "cells" / "topologies.yaml").read_text())
+    cells = a.cells or [n for n, e in topo["cells"].items() if e.get("kind") == "c2"]
+    for cell in cells:
+        cdl = common.REPO / topo["cells"][cell]["cdl"]
+        out, secs = extract_rc(cell, cdl=cdl)
+        d, r, c, ct = rc_stats(out)
+        print(f"{out}: {d} devices, {r} R, {c} C ({ct:.2f} fF total) ({secs:.1f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

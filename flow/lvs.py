@@ -1,0 +1,279 @@
+"""LVS gate: Magic extraction (ext2spice lvs) + netgen against the hand-written CDL.
+
+Pass only on a unique match with no property errors and equal pin lists (netgen
+prints "Circuits match uniquely." even when W/L differ, so property errors are read
+from its report and JSON).  W/L are compared to half a grid step (flow/netgen_setup.tcl);
+the kit's own 1 % tolerance would let a one-grid-step W error through.
+
+A cell without devices (the tap) cannot be compared by netgen ("no elements"): its
+gate is the connectivity of the extracted .ext: nwell (VPB) tied to VPWR, substrate
+(VNB) tied to VGND, VPWR and VGND apart.
+
+  .venv/bin/python -m flow.lvs [CELL ...]      (default: every tap and c2 cell of cells/topologies.yaml)
+"""
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from flow import common
+
+
+class LvsToolError(RuntimeError):
+    pass
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    passed: bool
+    unique: bool = False
+    property_errors: list = field(default_factory=list)
+    pin_errors: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    seconds: float = 0.0
+    report: str = ""
+
+    def summary(self):
+        state = "PASS" if self.passed else "FAIL"
+        bits = [f"unique={self.unique}"]
+        if self.property_errors:
+            bits.append(f"property errors: {'; '.join(self.property_errors[:4])}")
+        if self.pin_errors:
+            bits.append(f"pin errors: {'; '.join(self.pin_errors[:4])}")
+        bits += self.notes[:6]
+        return f"LVS {self.cell}: {state} ({', '.join(bits)}) [{self.report}]"
+
+
+# ------------------------------------------------------------------ extraction
+def extract(gds, cell, workdir, mode, out):
+    """Magic extraction of `cell` from `gds` in run folder `workdir` into spice file `out`."""
+    gds, workdir, out = Path(gds).resolve(), Path(workdir).resolve(), Path(out).resolve()
+    if not gds.exists():
+        raise FileNotFoundError(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
+    workdir.mkdir(parents=True, exist_ok=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = workdir / (out.name + ".tmp")
+    cmd = [common.tool("magic"), "-dnull", "-noconsole", "-rcfile", common.magicrc(),
+           common.FLOW_DIR / "magic_extract.tcl"]
+    rc, text, secs = common.run(cmd, workdir, f"magic_{mode}.log",
+                                env={"YARCS_GDS": str(gds), "YARCS_CELL": cell,
+                                     "YARCS_MODE": mode, "YARCS_OUT": str(tmp)})
+    if "YARCS_EXTRACT_DONE" not in text or not tmp.exists():
+        err = [l for l in text.splitlines() if "YARCS_EXTRACT_ERROR" in l]
+        raise LvsToolError(f"magic {mode} extraction of {cell} failed: "
+                           f"{err[0] if err else 'no output'} (log {workdir}/magic_{mode}.log)")
+    tmp.replace(out)          # only a finished extraction replaces the previous one
+    return out, secs
+
+
+# ------------------------------------------------------------------ netlists
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I)
+
+
+def read_subckt(path, cell):
+    """(ports, device lines) of subckt `cell` in a SPICE/CDL file (continuations joined)."""
+    lines, cur = [], ""
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+"):
+            cur += " " + raw[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = raw
+    if cur:
+        lines.append(cur)
+    ports, body, inside = None, [], False
+    for line in lines:
+        m = _SUBCKT.match(line)
+        if m and m.group(1) == cell:
+            ports, inside = m.group(2).split(), True
+            continue
+        if inside and re.match(r"^\s*\.ends", line, re.I):
+            break
+        if inside and line.strip() and not line.lstrip().startswith("*"):
+            body.append(line.strip())
+    if ports is None:
+        raise LvsToolError(f"{path}: no .subckt {cell}")
+    return ports, body
+
+
+def device_sizes(path, cell):
+    """[(name, model, w, l)] of the X/M devices in subckt `cell`."""
+    _, body = read_subckt(path, cell)
+    out = []
+    for line in body:
+        if line[0] not in "XxMm":
+            continue
+        toks = line.split()
+        params = dict(t.split("=", 1) for t in toks if "=" in t)
+        pos = [t for t in toks[1:] if "=" not in t]
+        if "w" in params and "l" in params:
+            out.append((toks[0], pos[-1], float(params["w"]), float(params["l"])))
+    return out
+
+
+def property_tolerance(cdl, cell):
+    """Relative W/L tolerance: half a grid step over the largest W or L of the schematic."""
+    from rules.sky130_hv import GRID
+    sizes = device_sizes(cdl, cell)
+    if not sizes:
+        return None
+    return round(0.5 * GRID / max(max(w, l) for _, _, w, l in sizes), 6)
+
+
+# ------------------------------------------------------------------ netgen
+def parse_netgen(report_text, json_data, cell):
+    """(unique, property_errors, pin_errors, notes) from netgen's report and JSON."""
+    final = report_text.split("Final result:")[-1] if "Final result:" in report_text else ""
+    unique = "Circuits match uniquely." in final
+    props, pins, notes = [], [], []
+    top = None
+    for entry in json_data or []:
+        if entry.get("name") in ([cell, cell],):
+            top = entry
+    if top is None:
+        notes.append("no top-cell entry in netgen JSON")
+        unique = False
+    else:
+        if top.get("badnets") or top.get("badelements"):
+            unique = False
+            notes.append(f"{len(top.get('badnets', []))} bad nets, "
+                         f"{len(top.get('badelements', []))} bad elements")
+        if top.get("nets") and top["nets"][0] != top["nets"][1]:
+            notes.append(f"nets {top['nets'][0]} (layout) vs {top['nets'][1]} (schematic)")
+        for pair in top.get("properties", []) or []:
+            props.append(" vs ".join(f"{d[0]} {' '.join('='.join(p) for p in d[1])}" for d in pair))
+        p = top.get("pins")
+        if p and sorted(p[0]) != sorted(p[1]):
+            pins.append(f"layout pins {sorted(p[0])} vs schematic {sorted(p[1])}")
+    if "Property errors were found" in report_text and not props:
+        props.append("netgen: property errors were found")
+    if "(no matching pin)" in report_text.split("Final result:")[0].split("Subcircuit pins:")[-1]:
+        pins.append("a pin has no match")
+    for line in report_text.splitlines():
+        if "disconnected node" in line and len(notes) < 8:
+            notes.append(line.strip())
+    if not unique:
+        for key in ("Netlists do not match", "Top level cell failed pin matching",
+                    "Circuits match with", "failed pin matching"):
+            if key in report_text:
+                notes.append(key)
+    return unique, props, pins, notes
+
+
+def run_netgen(lay_spice, cdl, cell, workdir):
+    workdir = Path(workdir).resolve()
+    tol = property_tolerance(cdl, cell)
+    if tol is None:
+        raise LvsToolError(f"{cdl}: subckt {cell} has no devices with w and l; netgen cannot compare it")
+    rpt = workdir / "netgen.rpt"
+    js = workdir / "netgen.json"
+    for f in (rpt, js):
+        if f.exists():
+            f.unlink()
+    cmd = [common.tool("netgen"), "-batch", "lvs", f"{Path(lay_spice).resolve()} {cell}",
+           f"{Path(cdl).resolve()} {cell}", common.FLOW_DIR / "netgen_setup.tcl", rpt, "-json"]
+    rc, text, secs = common.run(cmd, workdir, "netgen.log",
+                                env={"YARCS_KIT_SETUP": str(common.netgen_setup()),
+                                     "YARCS_PROP_TOL": str(tol)})
+    if not rpt.exists():
+        raise LvsToolError(f"netgen wrote no report for {cell} (log {workdir}/netgen.log)")
+    data = json.loads(js.read_text()) if js.exists() else None
+    return rpt.read_text(), data, secs
+
+
+def lvs_devices(cell, gds, cdl, workdir, out_spice):
+    lay, t1 = extract(gds, cell, workdir, "lvs", out_spice)
+    text, data, t2 = run_netgen(lay, cdl, cell, workdir)
+    unique, props, pins, notes = parse_netgen(text, data, cell)
+    passed = unique and not props and not pins
+    return LvsResult(cell, passed, unique, props, pins, notes, t1 + t2, str(Path(workdir) / "netgen.rpt"))
+
+
+# ------------------------------------------------------------------ tap: connectivity of the .ext
+def ext_nets(ext_path):
+    """{name: net id} from a Magic .ext file: ports, nodes, substrate, joined by equiv."""
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    ports = set()
+    for line in Path(ext_path).read_text().splitlines():
+        toks = re.findall(r'"[^"]*"|\S+', line)
+        if not toks:
+            continue
+        kind = toks[0]
+        if kind in ("port", "node", "substrate") and len(toks) > 1:
+            name = toks[1].strip('"')
+            find(name)
+            if kind == "port":
+                ports.add(name)
+        elif kind == "equiv" and len(toks) > 2:
+            a, b = find(toks[1].strip('"')), find(toks[2].strip('"'))
+            parent[a] = b
+    return {n: find(n) for n in list(parent)}, ports
+
+
+def lvs_tap(cell, gds, workdir, out_spice, ties=(("VPB", "VPWR"), ("VNB", "VGND")),
+            apart=(("VPWR", "VGND"),)):
+    """The tap's stated test: nwell tied to VPWR, substrate tied to VGND, rails apart."""
+    lay, secs = extract(gds, cell, workdir, "lvs", out_spice)
+    ext = Path(workdir) / f"{cell}.ext"
+    nets, ports = ext_nets(ext)
+    errs, notes = [], []
+    for a, b in ties + apart:
+        for n in (a, b):
+            if n not in ports:
+                errs.append(f"{n} is not a port of the extracted {cell}")
+    for a, b in ties:
+        if a in nets and b in nets and nets[a] != nets[b]:
+            errs.append(f"{a} is not tied to {b}")
+    for a, b in apart:
+        if a in nets and b in nets and nets[a] == nets[b]:
+            errs.append(f"{a} is shorted to {b}")
+    notes.append("ties: " + ", ".join(f"{a}={b}" for a, b in ties))
+    return LvsResult(cell, not errs, not errs, [], errs, notes, secs, str(ext))
+
+
+# ------------------------------------------------------------------ driver
+def cells_to_check():
+    import yaml
+    topo = yaml.safe_load((common.REPO / "cells" / "topologies.yaml").read_text())
+    return {n: e for n, e in topo["cells"].items() if e.get("kind") in ("tap", "c2")}
+
+
+def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None):
+    entry = cells_to_check().get(cell, {})
+    kind = kind or entry.get("kind", "c2")
+    gds = Path(gds) if gds else common.cell_gds(cell)
+    workdir = Path(workdir) if workdir else common.BUILD / "run" / f"lvs_{cell}"
+    out_spice = Path(out_spice) if out_spice else common.EXT_DIR / f"{cell}.lvs.spice"
+    if kind == "tap":
+        return lvs_tap(cell, gds, workdir, out_spice)
+    cdl = Path(cdl) if cdl else common.REPO / entry.get("cdl", f"cells/cdl/{cell}.cdl")
+    if not cdl.exists():
+        raise FileNotFoundError(f"{cdl} missing (schematic of {cell})")
+    return lvs_devices(cell, gds, cdl, workdir, out_spice)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    ok = True
+    for cell in a.cells or list(cells_to_check()):
+        r = lvs_cell(cell)
+        print(r.summary() + f" ({r.seconds:.1f} s)")
+        ok &= r.passed
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

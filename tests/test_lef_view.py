@@ -1,0 +1,243 @@
+"""LEF view gates: lib/lef/yarcs.lef is what generators/lef.py makes from the cells'
+GDS, its li1 pins sit on the li1 tracks of spec.yaml, and every LEF pin rectangle
+lies on the GDS pin shape of the same name.  A damaged copy ("a LEF pin moved off
+its shape") must be caught by the equality and by the coverage check.
+
+The checks here read the LEF with their own small parser and name the GDS pin
+shapes with their own KLayout connectivity, so they do not trust generators/lef.py.
+"""
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from generators import lef as lefgen
+
+ROOT = Path(__file__).resolve().parents[1]
+LEF = ROOT / "lib/lef/yarcs.lef"
+GDS_DIR = ROOT / "build/gds"
+SPEC = yaml.safe_load((ROOT / "spec.yaml").read_text())
+TOPO = yaml.safe_load((ROOT / "cells/topologies.yaml").read_text())["cells"]
+PIN_LAYERS = {"li1": ((67, 20), (67, 16), (67, 5)), "met1": ((68, 20), (68, 16), (68, 5))}
+
+
+def gds(cell):
+    p = GDS_DIR / f"{cell}.gds"
+    assert p.is_file(), f"{p} missing: run `.venv/bin/python -m generators.build_cells` (make cells)"
+    return p
+
+
+# --- an independent LEF reader: {macro: {"size": (w, h), "pins": {pin: [(layer, x1, y1, x2, y2)]}}}
+def parse_lef(text):
+    macros, macro, pin, layer, in_obs = {}, None, None, None, False
+    for raw in text.splitlines():
+        t = raw.split("#", 1)[0].strip().rstrip(";").split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro = macros.setdefault(t[1], {"size": None, "pins": {}, "dir": {}})
+        elif macro is None:
+            continue
+        elif t[0] == "SIZE":
+            macro["size"] = (float(t[1]), float(t[3]))
+        elif t[0] == "PIN":
+            pin, in_obs = t[1], False
+            macro["pins"][pin] = []
+        elif t[0] == "DIRECTION" and pin:
+            macro["dir"][pin] = t[1]
+        elif t[0] == "OBS":
+            pin, in_obs = None, True
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT" and pin and not in_obs:
+            macro["pins"][pin].append((layer,) + tuple(float(v) for v in t[1:5]))
+        elif t[0] == "END" and len(t) > 1 and pin and t[1] == pin:
+            pin = None
+        elif t[0] == "END" and len(t) > 1 and t[1] in macros:
+            macro, pin, in_obs = None, None, False
+    return macros
+
+
+def gds_pin_regions(cell, metal):
+    """{net name: Region of pin shapes} of one cell; nets named by their labels."""
+    drawn, pin_l, label_l = PIN_LAYERS[metal]
+    layout = db.Layout()
+    layout.read(str(gds(cell)))
+    top = layout.cell(cell)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    li = l2n.make_layer(layout.layer(67, 20), "li")
+    mc = l2n.make_layer(layout.layer(67, 44), "mc")
+    m1 = l2n.make_layer(layout.layer(68, 20), "m1")
+    for a in (li, mc, m1):
+        l2n.connect(a)
+    l2n.connect(li, mc)
+    l2n.connect(mc, m1)
+    l2n.connect(li, l2n.make_text_layer(layout.layer(67, 5), "lit"))
+    l2n.connect(m1, l2n.make_text_layer(layout.layer(68, 5), "m1t"))
+    l2n.extract_netlist()
+    layer = {"li1": li, "met1": m1}[metal]
+    out = {}
+    for poly in db.Region(top.begin_shapes_rec(layout.layer(*pin_l))).merged().each():
+        for part in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            net = l2n.probe_net(layer, part.bbox().center())
+            out.setdefault(net.name if net else "", db.Region()).insert(part)
+    return out
+
+
+def uncovered_pins(lef_text, tol_um):
+    """[(macro, pin, rect)] of LEF pin rectangles not inside the same-named GDS pin shape
+    (grown by tol_um)."""
+    bad = []
+    for name, m in parse_lef(lef_text).items():
+        regions = {metal: gds_pin_regions(name, metal) for metal in PIN_LAYERS}
+        for pin, rects in m["pins"].items():
+            for layer, *r in rects:
+                shape = regions[layer].get(pin, db.Region()).sized(round(tol_um * 1000))
+                box = db.Region(db.Box(*(round(v * 1000) for v in r)))
+                if not (box - shape).is_empty():
+                    bad.append((name, pin, tuple(r)))
+    return bad
+
+
+def off_track_pins(lef_text):
+    """[(macro, pin, x_centre)]: vertical li1 pin rectangles (the mcon landing strips)
+    whose centre is off x = offset + k*pitch, and li1 pins with no such strip at all."""
+    tr = SPEC["row"]["li1_pin_tracks"]
+    off, pitch = round(tr["offset_um"] * 1000), round(tr["pitch_um"] * 1000)
+    bad = []
+    for name, m in parse_lef(lef_text).items():
+        for pin, rects in m["pins"].items():
+            strips = [r for r in rects if r[0] == "li1" and (r[4] - r[2]) >= (r[3] - r[1])]
+            if any(r[0] == "li1" for r in rects) and not strips:
+                bad.append((name, pin, None))
+            for _, x1, y1, x2, y2 in strips:
+                xc = round((x1 + x2) * 500)
+                if (xc - off) % pitch:
+                    bad.append((name, pin, xc / 1000))
+    return bad
+
+
+def move_pin_rect(text, macro, pin, dx, dy=0.0):
+    """The LEF text with the first RECT of `pin` in `macro` moved by (dx, dy) um."""
+    m = re.search(rf"MACRO {macro}\n.*?  PIN {pin}\n.*?(RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;)",
+                  text, re.S)
+    assert m, f"{macro}/{pin}: no RECT in the LEF"
+    x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
+    new = f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+@pytest.fixture(scope="module")
+def fresh():
+    return lefgen.render(GDS_DIR)
+
+
+@pytest.fixture(scope="module")
+def committed():
+    assert LEF.is_file(), f"{LEF} missing: make lef-update"
+    return LEF.read_text()
+
+
+def test_committed_lef_equals_regeneration(committed, fresh):
+    assert committed == fresh, (f"{LEF} differs from a fresh regeneration from build/gds "
+                                f"(run `make lef-update` and commit it)")
+
+
+def test_lef_has_every_cell_with_its_pins(committed):
+    macros = parse_lef(committed)
+    assert sorted(macros) == sorted(TOPO)
+    site = SPEC["row"]["site"]
+    for name, entry in TOPO.items():
+        m = macros[name]
+        pins = entry["pins"]
+        for p in pins.get("input", []):
+            assert m["dir"][p] == "INPUT", (name, p)
+        for p in pins.get("output", []):
+            assert m["dir"][p] == "OUTPUT", (name, p)
+        want = {p for k in ("input", "output", "power", "bulk") for p in pins.get(k, [])}
+        assert set(m["pins"]) == want, name
+        w, h = m["size"]
+        assert h == site["height_um"] and round(w * 1000) % round(site["width_um"] * 1000) == 0
+        if "sites" in entry:
+            assert round(w / site["width_um"]) == entry["sites"], name
+
+
+def test_site_defined_in_cell_lef(committed):
+    site = SPEC["row"]["site"]
+    m = re.search(rf"SITE {site['name']}\n(.*?)END {site['name']}", committed, re.S)
+    assert m, f"SITE {site['name']} not defined in {LEF}"
+    assert "CLASS CORE ;" in m.group(1) and "SYMMETRY Y ;" in m.group(1)
+    assert f"SIZE {site['width_um']:.3f} BY {site['height_um']:.3f} ;" in m.group(1)
+
+
+def test_li1_pins_on_tracks(committed):
+    assert off_track_pins(committed) == []
+
+
+def test_lef_pins_covered_by_gds_pin_shapes(committed):
+    assert uncovered_pins(committed, SPEC["tolerances"]["lef_pin_offset_um"]) == []
+
+
+# --- the damaged copy: pin A of the C2 moved off its shape ------------------------
+C2 = "yarcs_c2sym_f0"
+
+
+@pytest.mark.parametrize("dx,dy,moved", [
+    (0.0, 0.0, False),                               # just inside: no move passes
+    (0.005, 0.0, True), (-0.005, 0.0, True),         # one grid step, each side
+    (0.0, 0.005, True), (0.0, -0.005, True),
+    (0.48, 0.0, True), (-0.48, 0.0, True),           # one whole track
+])
+def test_damaged_lef_pin_caught(committed, fresh, dx, dy, moved):
+    damaged = move_pin_rect(committed, C2, "A", dx, dy)
+    tol = SPEC["tolerances"]["lef_pin_offset_um"]
+    equal = damaged == fresh
+    uncovered = uncovered_pins(damaged, tol)
+    if moved:
+        assert not equal, "equality check missed a moved LEF pin"
+        assert any(b[:2] == (C2, "A") for b in uncovered), "coverage check missed a moved LEF pin"
+    else:
+        assert equal and uncovered == []
+
+
+@pytest.mark.parametrize("dx,off", [(0.0, False), (0.005, True), (-0.005, True), (0.48, False)])
+def test_track_check_edges(committed, dx, off):
+    """A vertical li1 strip one grid step off its track is caught; a whole pitch is
+    on the next track (the coverage check above catches that move)."""
+    strip = next(r for r in parse_lef(committed)[C2]["pins"]["A"] if r[4] - r[2] >= r[3] - r[1])
+    text = committed
+    # move that strip: find its RECT text and shift it
+    old = f"RECT {strip[1]:.3f} {strip[2]:.3f} {strip[3]:.3f} {strip[4]:.3f} ;"
+    new = f"RECT {strip[1] + dx:.3f} {strip[2]:.3f} {strip[3] + dx:.3f} {strip[4]:.3f} ;"
+    assert old in text
+    text = text.replace(old, new, 1)
+    bad = [b for b in off_track_pins(text) if b[:2] == (C2, "A")]
+    assert bool(bad) == off
+
+
+def test_lef_generator_errors_name_the_file(tmp_path):
+    """A missing cell GDS gives a clear error naming the file; the old LEF is kept."""
+    out = tmp_path / "yarcs.lef"
+    out.write_text("old\n")
+    rc = lefgen.main(["--gds-dir", str(tmp_path / "nowhere"), "--out", str(out)])
+    assert rc == 2
+    assert out.read_text() == "old\n"
+    with pytest.raises(lefgen.LefError, match=r"nowhere/yarcs_\w+\.gds: missing"):
+        lefgen.render(tmp_path / "nowhere")
+
+
+def test_unlabelled_pin_shape_is_an_error(tmp_path):
+    """A li1 pin shape on a net without a label cannot be named: error, not a guess."""
+    layout = db.Layout()
+    layout.read(str(gds(C2)))
+    top = layout.cell(C2)
+    # a lone li1 island with a pin shape and no label
+    box = db.Box(-2000, 1000, -1830, 1500)
+    top.shapes(layout.layer(67, 20)).insert(box)
+    top.shapes(layout.layer(67, 16)).insert(box)
+    path = tmp_path / f"{C2}.gds"
+    layout.write(str(path))
+    with pytest.raises(lefgen.LefError, match=r"pin shape 67/16 .* without a label"):
+        lefgen.cell_view(path, C2)

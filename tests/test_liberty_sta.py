@@ -1,0 +1,60 @@
+"""OpenSTA reads each committed Liberty file with no warning and times A->Y, B->Y;
+damaged copies (planted) make it warn or fail."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char.common import C2, COMMITTED_LIB, lib_name, load_spec  # noqa: E402
+from char.testsupport import damaged  # noqa: E402
+
+SPEC = load_spec()
+LIBS = [COMMITTED_LIB / f"{lib_name(c, SPEC)}.lib" for c in SPEC["corners"]]
+
+
+def sta_read(lib, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\n"
+                      f"report_lib_cell {lib_name_of(lib)}/{C2}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, cwd=tmp_path)
+    return r.returncode, r.stdout + r.stderr
+
+
+def lib_name_of(lib):
+    return Path(lib).stem
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
+def test_sta_reads_without_warning(lib, tmp_path):
+    assert lib.exists(), f"{lib} missing: run `make char lib-update`"
+    rc, out = sta_read(lib, tmp_path)
+    bad = [l for l in out.splitlines() if "Warning" in l or "Error" in l]
+    assert rc == 0 and not bad, f"{lib}: OpenSTA says:\n" + "\n".join(bad or [out[-500:]])
+    # the statetable cell's arcs were read, not dropped
+    assert "A -> Y" in out and "B -> Y" in out, out
+
+
+BROKEN = {
+    "row_too_long": ('values ( \\\n            "', 'values ( \\\n            "9.9, '),
+    "unknown_sense": ("timing_sense : positive_unate;", "timing_sense : positive_unat;"),
+    "when_names_IQ": ('when : "!A & !B & !Y"', 'when : "!A & !B & !IQ"'),
+    "unknown_related_pin": ('related_pin : "A";', 'related_pin : "C";'),
+    "truncated": (None, None),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_sta_flags_broken_copy(case, tmp_path):
+    text = LIBS[0].read_text()
+    old, new = BROKEN[case]
+    bad = text[:-40] if old is None else damaged(text, old, new)
+    lib = tmp_path / LIBS[0].name
+    lib.write_text(bad)
+    rc, out = sta_read(lib, tmp_path)
+    assert rc != 0 or "Warning" in out or "Error" in out, \
+        f"planted case {case}: OpenSTA read the damaged file silently:\n{out[-400:]}"
