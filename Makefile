@@ -13,8 +13,12 @@ BUILD := build
 
 setup: .venv/.done tools-check
 
+# Python 3.11 (the project's); pyenv's copy if the shims are not on PATH
+PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
+
 .venv/.done: requirements.txt
-	python3.11 -m venv .venv
+	@test -n "$(PYTHON311)" || { echo "setup: python3.11 not found"; exit 1; }
+	$(PYTHON311) -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 

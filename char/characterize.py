@@ -12,6 +12,7 @@ templates in char/benches/:
 The results become build/char/<library>__<corner>.lib (char/liberty.py).
 """
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -21,13 +22,14 @@ import numpy as np
 from char import liberty
 from char.area import cell_areas
 from char.common import (BENCHES, C2, ROOT, CharError, corner, fill_template, instance_line,
-                         lib_name, load_spec, model_lib, parse_res, prepare_run_dir, run_ngspice,
-                         stage_netlist, check_ports)
+                         check_ports, lib_name, load_spec, model_lib, parse_res, prepare_run_dir,
+                         run_ngspice, stage_netlist)
 
 # The input walk of arcs.cir: (input, new level, expected Y after, what the edge measures).
 # Each arc starts from a settled state with the other input at the level that makes Y
 # follow (B=1 for A rising, B=0 for A falling, and the same for B); the edges in
-# between toggle an input without changing Y (input-pin internal power).
+# between toggle an input without changing Y: they reach every state and give the
+# pin charge in both Y states (their energy goes to result.json, not the Liberty).
 SEQUENCE = [
     ("B", 1, 0, "hold"),   # 00/0 -> 01/0
     ("A", 1, 1, "arc"),    # A rise -> Y rise, B=1
@@ -212,6 +214,9 @@ def characterise(netlist, corner_name, run_dir, out_path, spec=None):
     res.update(corner=cor, lib_name=lib_name(corner_name, spec), netlist_name=Path(netlist).name,
                area=cell_areas(), sim_seconds=time.time() - t0)
     liberty.write_library(res, out_path)
+    (Path(run_dir) / "result.json").write_text(json.dumps(
+        {k: ({str(kk): vv for kk, vv in v.items()} if isinstance(v, dict) else v) for k, v in res.items()},
+        indent=1, default=str))
     return res
 
 

@@ -83,6 +83,22 @@ def resim(lib_path, ind, spec=None):
     return fails
 
 
+def _layout_sizes(lib):
+    from char import area
+    lef = area.lef_sizes()
+    out = {}
+    for cell in lib.find("cell"):
+        cn = cell.args[0]
+        size = area.gds_size(cn)
+        if size:
+            out[cn] = (size, f"build/gds/{cn}.gds boundary")
+        elif cn in lef:
+            out[cn] = (lef[cn], "lib/lef/yarcs.lef SIZE")
+        else:
+            out[cn] = (None, None)
+    return out
+
+
 def entries(lib_path, ind, spec=None):
     """Every Liberty entry type of the C2 against the independent results `ind`
     (char.resim.run) and spec.yaml."""
@@ -131,8 +147,18 @@ def entries(lib_path, ind, spec=None):
         got = rec.get((C2, "-", when, "leakage_power", ()))
         if not isinstance(got, float) or not within(ref, got, tol["rel"]):
             fails.append(f"leakage_power when {when}: Liberty {got}, independent {ref:.5g} nW")
-    if not any(k[3] == "cell_leakage_power" for k in rec):
-        fails.append("cell_leakage_power missing")
+    got = rec.get((C2, "-", "-", "cell_leakage_power", ()))
+    mean = sum(ind["leakage"].values()) / len(ind["leakage"])
+    if not isinstance(got, float) or not within(mean, got, tol["rel"]):
+        fails.append(f"cell_leakage_power: Liberty {got}, independent mean over states {mean:.5g} nW")
+
+    # area: the layout's cell boundary (GDS), else the LEF SIZE
+    for cn, (w_h, src) in _layout_sizes(lib).items():
+        got = rec.get((cn, "-", "-", "area", ()))
+        if w_h is None:
+            fails.append(f"{cn} area: no GDS or LEF view to check it against")
+        elif not isinstance(got, float) or abs(got - w_h[0] * w_h[1]) > 1e-4:
+            fails.append(f"{cn} area: Liberty {got}, {src} {w_h[0]:g} x {w_h[1]:g} = {w_h[0] * w_h[1]:.4f}")
 
     # statetable: predicts the level the transistor-level run settled at after every edge
     try:

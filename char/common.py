@@ -215,7 +215,8 @@ def ensure_extracted_netlist(path=EXTRACTED):
         fcntl.flock(fh, fcntl.LOCK_EX)
         if not path.exists():
             rel = path.relative_to(ROOT)
-            r = subprocess.run(["make", "-C", str(ROOT), str(rel)], capture_output=True, text=True)
+            env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+            r = subprocess.run(["make", "-C", str(ROOT), str(rel)], capture_output=True, text=True, env=env)
             if r.returncode != 0 or not path.exists():
                 raise CharError(f"{path}: extracted netlist missing and `make {rel}` failed "
                                 f"(rc={r.returncode}): {r.stderr.strip()[-400:]}")

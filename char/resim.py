@@ -77,7 +77,7 @@ def tran_deck(netlist, cor):
              f"vb b 0 pwl({' '.join(src['B'])})",
              dut,
              f"cload y 0 {LOAD_PF}p",
-             f".tran 2p {tstop:.4f}n 0 5p",
+             f".tran 4p {tstop:.4f}n",
              *meas,
              ".end"]
     return "\n".join(lines) + "\n", walk

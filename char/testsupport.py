@@ -3,7 +3,6 @@ across pytest-xdist workers (a lock and a pickle next to the workers' temp folde
 import fcntl
 import pickle
 import sys
-from pathlib import Path
 
 from char.common import ROOT
 

@@ -56,12 +56,14 @@ def render(lib_path):
     spec = load_spec()
     lib = liberty.parse(Path(lib_path))
     inputs, rows = stimulus.statetable_of(lib)
-    out_pin, = load_topologies()["cells"][C2]["pins"]["output"]
+    entry = load_topologies()["cells"][C2]
+    out_pin, = entry["pins"]["output"]
+    func = entry["function"]
     delays, slew, load = arc_delays(lib, spec)
     name = Path(lib_path).name
     L = [
         f"// yarcs Verilog models, written by char/verilog_model.py from {name}; do not edit.",
-        f"// {C2}: Muller C-element (Y = IQ; IQ <= A&B | IQ&(A|B)) as a sequential UDP built",
+        f"// {C2}: Muller C-element ({out_pin} = IQ; next IQ = {func['next_state']}) as a sequential UDP built",
         "// from the Liberty statetable.  Specify delays: Liberty cell_rise / cell_fall",
         f"// interpolated at input transition {slew:g} ns and load {load:g} pF (spec.yaml block_sdc).",
         f"// {TAP}: well/substrate tap, supply ports only.",

@@ -112,7 +112,8 @@ def default_rows(kind):
         fill_row = [(TAP, True), C2]
         for i, f in enumerate(fillers()):
             fill_row += [(f, i % 2 == 1), (C2, i % 2 == 0)]
-        return [[TAP, C2, (C2, True), TAP, C2, TAP],
+        # row 0 meets every side pair of two C2s: right|right, left|left (Y columns facing)
+        return [[TAP, C2, (C2, True), C2, TAP, C2, TAP],
                 [TAP, (C2, True), (TAP, True), C2, (C2, True), TAP],
                 fill_row + [C2, TAP]]
     raise ValueError(f"unknown context {kind!r} (row|array)")

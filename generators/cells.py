@@ -168,7 +168,9 @@ def c2sym(layout, name, entry, row):
 
     cols, dl, dr = place_columns(C2SYM_COLUMNS, T.DIFF_SIDE)
     width = site_width(dr + T.DIFF_SIDE)
-    shift = T.snap_dn((width - (dr + T.DIFF_SIDE)) / 2)       # centre the slack
+    # slack goes to the right: the Y column on the left must stay centred on its li1 pin
+    # track and still keep li.3/2 from the cell side (a mirrored neighbour's column)
+    shift = 0.0
     for col in cols:
         for k in ("x0", "x1", "xc"):
             if k in col:
@@ -188,9 +190,9 @@ def c2sym(layout, name, entry, row):
 
     # met1 tracks used inside the cell (the rest are the router's)
     k_x, k_y, k_yb = 2, 4, 5            # XN strap, Y feedback, YB to the inverter gate
-    k_a, k_b = 3, 6                      # router access tracks of the A and B pins
+    k_a, k_a2, k_b = 3, 1, 6             # router access tracks of the A (two) and B pins
     y_x, y_y, y_yb = T.met1_track(k_x), T.met1_track(k_y), T.met1_track(k_yb)
-    y_a, y_b = T.met1_track(k_a), T.met1_track(k_b)
+    y_a, y_a2, y_b = T.met1_track(k_a), T.met1_track(k_a2), T.met1_track(k_b)
 
     # gate contacts: A on level L1, B on L2, Y (feedback gate) on L1, YB (inverter gate) on L2
     l1 = r3((row.l1_bot + row.l1_top) / 2)
@@ -268,7 +270,10 @@ def c2sym(layout, name, entry, row):
             # (centred on the track so the pin's centre is the track's)
             t_y = T.li_pin_track(max(0, math.floor(round((x - T.LI_PIN_OFF) / T.LI_PIN_PITCH, 6))))
             half = r3(max(LI_HALF, abs(x - t_y) + LI_HALF))
-            li.append(("Y", (t_y - half, n_li[0], t_y + half, p_li[1])))
+            if t_y - half < LI_S / 2 - 1e-9:
+                raise ValueError(f"generators/cells.py: {name}: Y column {t_y - half} um from the cell side "
+                                 f"(rule li.3 across abutment needs {LI_S / 2})")
+            li.append(("Y", (t_y - half, n_li[0], t_y + half, p_li[1]), "pin"))
         else:
             contact_column(c, x, p_ys)
             li.append((pnet, (x - LI_HALF, p_li[0], x + LI_HALF, p_li[1])))
@@ -278,13 +283,14 @@ def c2sym(layout, name, entry, row):
     # A: L1 strap from the first A contact to the stub, stub down to met1 track k_a
     ax0 = r3(pc["a1"][0] - LICON / 2 - LI_ENC)
     ax1 = r3(max(pc["a2"][0] + LICON / 2 + LI_ENC, t_a + LI_HALF))
-    li.append(("A", (ax0, row.l1_bot, ax1, row.l1_top)))
-    li.append(("A", (t_a - LI_HALF, r3(y_a - T.MCON / 2), t_a + LI_HALF, row.l1_top)))
+    li.append(("A", (ax0, row.l1_bot, ax1, row.l1_top), "pin"))
+    # (the stub runs down past the XN strap's track to a second free track, k_a2)
+    li.append(("A", (t_a - LI_HALF, r3(min(y_a, y_a2) - T.MCON / 2), t_a + LI_HALF, row.l1_top), "pin"))
     # B: L2 strap, stub up to met1 track k_b
     bx0 = r3(min(pc["b1"][0], t_b) - LICON / 2 - LI_ENC)
     bx1 = r3(max(pc["b2"][0] + LICON / 2 + LI_ENC, t_b + LI_HALF))
-    li.append(("B", (bx0, row.l2_bot, bx1, row.l2_top)))
-    li.append(("B", (t_b - LI_HALF, row.l2_bot, t_b + LI_HALF, b_stub_top)))
+    li.append(("B", (bx0, row.l2_bot, bx1, row.l2_top), "pin"))
+    li.append(("B", (t_b - LI_HALF, row.l2_bot, t_b + LI_HALF, b_stub_top), "pin"))
     # YB inverter-gate pad (L2) and Y feedback-gate pad (L1): vertical pads carrying an mcon
     for net, key, ym in (("YB", "yb", y_yb), ("Y", "y", y_y)):
         x, y = pc[key]
@@ -292,9 +298,9 @@ def c2sym(layout, name, entry, row):
         hi = max(y + LICON / 2 + LI_ENC, ym + T.MCON / 2)
         li.append((net, (x - LI_HALF, r3(lo), x + LI_HALF, r3(hi))))
 
-    for net, (x0, y0, x1, y1) in li:
+    for net, (x0, y0, x1, y1), *pin in li:
         c.box("li1", r3(x0), r3(y0), r3(x1), r3(y1))
-        if net in ("A", "B", "Y"):
+        if pin:
             c.box("li1_pin", r3(x0), r3(y0), r3(x1), r3(y1))
 
     # met1 straps inside the cell: XN (n row), Y feedback, YB to the inverter gate

@@ -133,6 +133,12 @@ def plant(case, text):
         t = damaged(text, 'when : "!A & B & !Y";', "@@tmp")
         t = damaged(t, 'when : "!A & B & Y";', 'when : "!A & B & !Y";')
         return damaged(t, "@@tmp", 'when : "!A & B & Y";')
+    if case == "cell_leakage_x2":
+        m = re.search(r"(\n    cell_leakage_power : )([\d.e-]+)", text)
+        return text[:m.start(2)] + f"{float(m.group(2)) * 2:.6g}" + text[m.end(2):]
+    if case == "area_wrong":
+        m = re.search(r"(cell \(yarcs_c2sym_f0\) \{\n\s+area : )([\d.e-]+)", text)
+        return text[:m.start(2)] + f"{float(m.group(2)) + 0.48 * 4.07:.6g}" + text[m.end(2):]
     if case == "statetable_row_wrong":
         return damaged(text, "L H : - : N", "L H : - : L")
     if case == "statetable_output_not_IQ":
@@ -149,7 +155,7 @@ def plant(case, text):
 PLANTED = ["delay_x2", "delay_halved", "delay_rise_fall_swapped", "transition_x2",
            "transition_rise_fall_swapped", "sense_flipped", "capacitance_x2", "capacitance_min_for_max",
            "rise_capacitance_halved", "power_x2", "power_rise_fall_swapped", "leakage_x2",
-           "leakage_states_swapped", "statetable_row_wrong", "statetable_output_not_IQ",
+           "leakage_states_swapped", "cell_leakage_x2", "area_wrong", "statetable_row_wrong", "statetable_output_not_IQ",
            "max_capacitance_min_for_max", "max_transition_min_for_max",
            "default_max_transition_min_for_max"]
 

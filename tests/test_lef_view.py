@@ -120,13 +120,16 @@ def off_track_pins(lef_text):
 
 
 def move_pin_rect(text, macro, pin, dx, dy=0.0):
-    """The LEF text with the first RECT of `pin` in `macro` moved by (dx, dy) um."""
-    m = re.search(rf"MACRO {macro}\n.*?  PIN {pin}\n.*?(RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;)",
-                  text, re.S)
-    assert m, f"{macro}/{pin}: no RECT in the LEF"
-    x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
-    new = f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
-    return text[:m.start(1)] + new + text[m.end(1):]
+    """The LEF text with every RECT of `pin` in `macro` moved by (dx, dy) um: the whole
+    pin moved, as a hand edit or a stale LEF would move it."""
+    m = re.search(rf"(MACRO {macro}\n.*?  PIN {pin}\n)(.*?)(  END {pin}\n)", text, re.S)
+    assert m and "RECT" in m.group(2), f"{macro}/{pin}: no RECT in the LEF"
+
+    def shift(r):
+        x1, y1, x2, y2 = (float(r.group(i)) for i in range(1, 5))
+        return f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
+    body = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", shift, m.group(2))
+    return text[:m.start(2)] + body + text[m.end(2):]
 
 
 @pytest.fixture(scope="module")

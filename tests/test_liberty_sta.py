@@ -19,14 +19,10 @@ LIBS = [COMMITTED_LIB / f"{lib_name(c, SPEC)}.lib" for c in SPEC["corners"]]
 def sta_read(lib, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {lib}\n"
-                      f"report_lib_cell {lib_name_of(lib)}/{C2}\n")
+                      f"report_lib_cell [get_lib_cells */{C2}]\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True, cwd=tmp_path)
     return r.returncode, r.stdout + r.stderr
-
-
-def lib_name_of(lib):
-    return Path(lib).stem
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
@@ -58,3 +54,11 @@ def test_sta_flags_broken_copy(case, tmp_path):
     rc, out = sta_read(lib, tmp_path)
     assert rc != 0 or "Warning" in out or "Error" in out, \
         f"planted case {case}: OpenSTA read the damaged file silently:\n{out[-400:]}"
+
+
+def test_sta_flags_committed_broken_case(tmp_path):
+    """tests/cases/char/broken_c2.lib: a hand-written file with three faults."""
+    lib = ROOT / "tests" / "cases" / "char" / "broken_c2.lib"
+    rc, out = sta_read(lib, tmp_path)
+    warnings = [l for l in out.splitlines() if "Warning" in l or "Error" in l]
+    assert len(warnings) >= 3, f"expected a warning per fault, got:\n{out}"

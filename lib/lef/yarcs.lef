@@ -21,8 +21,8 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.340 1.565 3.230 1.735 ;
-        RECT 3.035 1.210 3.205 1.565 ;
+        RECT 1.300 1.565 3.035 1.735 ;
+        RECT 3.035 0.470 3.205 1.735 ;
     END
   END A
   PIN B
@@ -30,7 +30,7 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.120 1.905 3.825 2.075 ;
+        RECT 2.080 1.905 3.785 2.075 ;
         RECT 2.555 2.075 2.725 2.490 ;
     END
   END B
@@ -39,8 +39,7 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.060 0.515 0.420 3.640 ;
-        RECT 4.470 1.485 4.640 1.815 ;
+        RECT 0.100 0.515 0.380 3.640 ;
     END
   END Y
   PIN VPWR
@@ -71,30 +70,31 @@ MACRO yarcs_c2sym_f0
     LAYER li1 ;
       RECT 0.000 -0.085 5.280 0.085 ;
       RECT 0.000 3.985 5.280 4.155 ;
-      RECT 0.640 1.825 0.810 2.155 ;
-      RECT 1.030 0.085 1.200 1.185 ;
-      RECT 1.030 2.290 1.200 3.985 ;
-      RECT 1.810 0.515 1.980 1.185 ;
-      RECT 1.810 2.290 1.980 2.790 ;
-      RECT 1.810 2.790 4.860 2.960 ;
-      RECT 1.810 2.960 1.980 3.640 ;
-      RECT 2.590 0.085 2.760 1.185 ;
-      RECT 2.590 3.310 2.760 3.985 ;
-      RECT 4.080 0.515 4.250 2.620 ;
-      RECT 4.860 0.515 5.030 1.185 ;
-      RECT 4.860 2.290 5.030 3.640 ;
+      RECT 0.600 1.825 0.770 2.155 ;
+      RECT 0.990 0.085 1.160 1.185 ;
+      RECT 0.990 2.290 1.160 3.985 ;
+      RECT 1.770 0.515 1.940 1.185 ;
+      RECT 1.770 2.290 1.940 2.790 ;
+      RECT 1.770 2.790 4.820 2.960 ;
+      RECT 1.770 2.960 1.940 3.640 ;
+      RECT 2.550 0.085 2.720 1.185 ;
+      RECT 2.550 3.310 2.720 3.985 ;
+      RECT 4.040 0.515 4.210 2.620 ;
+      RECT 4.430 1.485 4.600 1.815 ;
+      RECT 4.820 0.515 4.990 1.185 ;
+      RECT 4.820 2.290 4.990 3.640 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.985 0.325 4.155 ;
-      RECT 0.250 1.580 0.420 1.750 ;
+      RECT 0.210 1.580 0.380 1.750 ;
+      RECT 0.600 1.950 0.770 2.120 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
-      RECT 0.640 1.950 0.810 2.120 ;
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.985 1.285 4.155 ;
       RECT 1.595 -0.085 1.765 0.085 ;
       RECT 1.595 3.985 1.765 4.155 ;
-      RECT 1.810 0.840 1.980 1.010 ;
+      RECT 1.770 0.840 1.940 1.010 ;
       RECT 2.075 -0.085 2.245 0.085 ;
       RECT 2.075 3.985 2.245 4.155 ;
       RECT 2.555 -0.085 2.725 0.085 ;
@@ -105,17 +105,17 @@ MACRO yarcs_c2sym_f0
       RECT 3.515 3.985 3.685 4.155 ;
       RECT 3.995 -0.085 4.165 0.085 ;
       RECT 3.995 3.985 4.165 4.155 ;
-      RECT 4.080 1.950 4.250 2.120 ;
-      RECT 4.470 1.580 4.640 1.750 ;
+      RECT 4.040 1.950 4.210 2.120 ;
+      RECT 4.430 1.580 4.600 1.750 ;
       RECT 4.475 -0.085 4.645 0.085 ;
       RECT 4.475 3.985 4.645 4.155 ;
-      RECT 4.860 0.840 5.030 1.010 ;
+      RECT 4.820 0.840 4.990 1.010 ;
       RECT 4.955 -0.085 5.125 0.085 ;
       RECT 4.955 3.985 5.125 4.155 ;
     LAYER met1 ;
-      RECT 0.190 1.550 4.700 1.780 ;
-      RECT 0.580 1.920 4.310 2.150 ;
-      RECT 1.750 0.810 5.090 1.040 ;
+      RECT 0.150 1.550 4.660 1.780 ;
+      RECT 0.540 1.920 4.270 2.150 ;
+      RECT 1.710 0.810 5.050 1.040 ;
   END
 END yarcs_c2sym_f0
 

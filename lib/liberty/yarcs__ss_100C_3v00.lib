@@ -84,7 +84,7 @@ library (yarcs__ss_100C_3v00) {
 
   cell (yarcs_c2sym_f0) {
     area : 21.4896;  /* area from lib/lef/yarcs.lef SIZE 5.28 x 4.07 */
-    cell_leakage_power : 0.238955;
+    cell_leakage_power : 0.238961;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -107,7 +107,7 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "!A & !B & !Y";
-      value : 0.118185;
+      value : 0.118191;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -117,22 +117,22 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "!A & B & Y";
-      value : 0.198738;
+      value : 0.198744;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & !Y";
-      value : 0.362049;
+      value : 0.362055;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & Y";
-      value : 0.211794;
+      value : 0.2118;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & B & Y";
-      value : 0.19631;
+      value : 0.196321;
       related_pg_pin : VPWR;
     }
     statetable ("A B", "IQ") {
@@ -144,18 +144,18 @@ library (yarcs__ss_100C_3v00) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00873277;
-      rise_capacitance : 0.00871287;
-      fall_capacitance : 0.00873277;
+      capacitance : 0.0088753;
+      rise_capacitance : 0.0088552;
+      fall_capacitance : 0.0088753;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00904617;
-      rise_capacitance : 0.00904617;
-      fall_capacitance : 0.0090219;
+      capacitance : 0.0090626;
+      rise_capacitance : 0.0090626;
+      fall_capacitance : 0.0090386;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -175,37 +175,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.393955, 0.497257, 0.73009, 1.29075", \
-            "0.441153, 0.543396, 0.776245, 1.3379", \
-            "0.518728, 0.622736, 0.85587, 1.41877", \
-            "0.571734, 0.685667, 0.92749, 1.49754");
+            "0.393372, 0.496805, 0.729772, 1.2907", \
+            "0.440562, 0.542932, 0.775921, 1.33784", \
+            "0.518092, 0.62224, 0.855512, 1.41869", \
+            "0.570935, 0.685035, 0.927013, 1.49734");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.483695, 0.574376, 0.759122, 1.17466", \
-            "0.543246, 0.633307, 0.818073, 1.23386", \
-            "0.695992, 0.789642, 0.979035, 1.39759", \
-            "1.09229, 1.19481, 1.39738, 1.82727");
+            "0.483265, 0.574083, 0.758926, 1.17455", \
+            "0.542816, 0.633009, 0.817875, 1.23375", \
+            "0.695554, 0.789342, 0.978845, 1.3975", \
+            "1.09177, 1.19444, 1.39714, 1.82714");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.160979, 0.282281, 0.599221, 1.40653", \
-            "0.162475, 0.283084, 0.599259, 1.4063", \
-            "0.175539, 0.292316, 0.603075, 1.40722", \
-            "0.206946, 0.321261, 0.621203, 1.41524");
+            "0.160376, 0.281818, 0.599096, 1.40733", \
+            "0.161891, 0.282608, 0.599132, 1.40709", \
+            "0.174982, 0.291863, 0.602941, 1.40801", \
+            "0.206334, 0.320815, 0.621058, 1.41601");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.150429, 0.234142, 0.440187, 0.973678", \
-            "0.151078, 0.234663, 0.440327, 0.973576", \
-            "0.165266, 0.24816, 0.449801, 0.97683", \
-            "0.193689, 0.277313, 0.474864, 0.990731");
+            "0.150014, 0.233734, 0.43983, 0.973469", \
+            "0.150658, 0.234255, 0.439967, 0.973366", \
+            "0.164835, 0.247759, 0.449446, 0.976616", \
+            "0.193228, 0.276886, 0.474488, 0.990494");
         }
       }
       timing () {
@@ -216,37 +216,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.416919, 0.520778, 0.754323, 1.3151", \
-            "0.490071, 0.592185, 0.825197, 1.38699", \
-            "0.609174, 0.712027, 0.945565, 1.50946", \
-            "0.755862, 0.865718, 1.10228, 1.66929");
+            "0.416319, 0.520306, 0.753998, 1.31505", \
+            "0.489473, 0.591713, 0.824869, 1.38694", \
+            "0.608541, 0.711528, 0.945203, 1.50939", \
+            "0.755116, 0.865141, 1.10185, 1.66915");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.48711, 0.578115, 0.763169, 1.17877", \
-            "0.56933, 0.659359, 0.844105, 1.25982", \
-            "0.78851, 0.880404, 1.06985, 1.48798", \
-            "1.30832, 1.40442, 1.598, 2.02217");
+            "0.486679, 0.577827, 0.762982, 1.17868", \
+            "0.568903, 0.659065, 0.843914, 1.25973", \
+            "0.788123, 0.880148, 1.0697, 1.48794", \
+            "1.30796, 1.40421, 1.59791, 2.0222");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.161136, 0.282383, 0.599413, 1.40677", \
-            "0.161636, 0.282686, 0.599139, 1.40626", \
-            "0.174087, 0.291553, 0.604294, 1.40827", \
-            "0.203652, 0.315959, 0.616226, 1.41425");
+            "0.160564, 0.281896, 0.599283, 1.40756", \
+            "0.1611, 0.282205, 0.59901, 1.40706", \
+            "0.173514, 0.291098, 0.604164, 1.40906", \
+            "0.203092, 0.315527, 0.616095, 1.41502");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.150562, 0.234072, 0.440143, 0.973727", \
-            "0.150865, 0.234341, 0.440089, 0.973448", \
-            "0.163657, 0.247006, 0.450065, 0.976579", \
-            "0.192342, 0.270408, 0.466219, 0.988288");
+            "0.150093, 0.233678, 0.439791, 0.973516", \
+            "0.150414, 0.233945, 0.439736, 0.973237", \
+            "0.163181, 0.246589, 0.449708, 0.976364", \
+            "0.191901, 0.269998, 0.465858, 0.988066");
         }
       }
       internal_power () {
@@ -255,19 +255,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.054057, 0.0567093, 0.059751, 0.061836", \
-            "0.0528432, 0.0549477, 0.058005, 0.060588", \
-            "0.0635925, 0.0645102, 0.066738, 0.069654", \
-            "0.112598, 0.113486, 0.11538, 0.118728");
+            "0.0537549, 0.0564129, 0.059457, 0.061536", \
+            "0.052542, 0.0546489, 0.057708, 0.060291", \
+            "0.0632949, 0.0642111, 0.066441, 0.069354", \
+            "0.112293, 0.113179, 0.115071, 0.118419");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.137059, 0.138671, 0.140569, 0.141922", \
-            "0.136541, 0.137897, 0.139843, 0.141411", \
-            "0.148073, 0.148573, 0.150117, 0.151929", \
-            "0.201493, 0.20119, 0.202085, 0.204194");
+            "0.13699, 0.138605, 0.140501, 0.14185", \
+            "0.136471, 0.137828, 0.139774, 0.141338", \
+            "0.148004, 0.148502, 0.150046, 0.151856", \
+            "0.201415, 0.201107, 0.202001, 0.204111");
         }
         related_pg_pin : VPWR;
       }
@@ -277,19 +277,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0652647, 0.0681114, 0.071388, 0.073434", \
-            "0.0625476, 0.0646761, 0.067842, 0.070503", \
-            "0.0709101, 0.0717162, 0.07386, 0.076794", \
-            "0.119909, 0.119626, 0.12051, 0.123165");
+            "0.0649623, 0.0678153, 0.071097, 0.073143", \
+            "0.0622491, 0.0643806, 0.067551, 0.070212", \
+            "0.0706209, 0.0714255, 0.073569, 0.076506", \
+            "0.119629, 0.119341, 0.120225, 0.12288");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.131271, 0.133025, 0.135029, 0.13636", \
-            "0.129991, 0.131391, 0.133402, 0.134993", \
-            "0.141309, 0.141631, 0.143055, 0.144868", \
-            "0.192406, 0.191308, 0.191308, 0.192638");
+            "0.13119, 0.132948, 0.134952, 0.136283", \
+            "0.12991, 0.131311, 0.133324, 0.134915", \
+            "0.141234, 0.141553, 0.14298, 0.144791", \
+            "0.192337, 0.191233, 0.191233, 0.192565");
         }
         related_pg_pin : VPWR;
       }

@@ -84,7 +84,7 @@ library (yarcs__tt_025C_3v30) {
 
   cell (yarcs_c2sym_f0) {
     area : 21.4896;  /* area from lib/lef/yarcs.lef SIZE 5.28 x 4.07 */
-    cell_leakage_power : 0.05283;
+    cell_leakage_power : 0.0528357;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -107,32 +107,32 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "!A & !B & !Y";
-      value : 0.0379926;
+      value : 0.0379972;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & !Y";
-      value : 0.0716988;
+      value : 0.0716978;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & Y";
-      value : 0.044849;
+      value : 0.0448595;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & !Y";
-      value : 0.0569672;
+      value : 0.0569722;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & Y";
-      value : 0.0606276;
+      value : 0.0606326;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & B & Y";
-      value : 0.0448447;
+      value : 0.0448552;
       related_pg_pin : VPWR;
     }
     statetable ("A B", "IQ") {
@@ -144,18 +144,18 @@ library (yarcs__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00887479;
-      rise_capacitance : 0.00885964;
-      fall_capacitance : 0.00887479;
+      capacitance : 0.00901733;
+      rise_capacitance : 0.00900194;
+      fall_capacitance : 0.00901733;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00920491;
-      rise_capacitance : 0.00920491;
-      fall_capacitance : 0.00917894;
+      capacitance : 0.0092213;
+      rise_capacitance : 0.0092213;
+      fall_capacitance : 0.00919567;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -175,37 +175,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.279222, 0.35547, 0.529676, 0.950367", \
-            "0.314965, 0.390557, 0.564558, 0.986336", \
-            "0.349911, 0.426656, 0.600282, 1.02245", \
-            "0.285388, 0.371069, 0.554046, 0.987119");
+            "0.278804, 0.355158, 0.529483, 0.950426", \
+            "0.314534, 0.390224, 0.564351, 0.986385", \
+            "0.349425, 0.426281, 0.600033, 1.02245", \
+            "0.284709, 0.370524, 0.553626, 0.986949");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.353975, 0.420549, 0.556915, 0.864075", \
-            "0.415383, 0.481453, 0.617849, 0.925233", \
-            "0.577443, 0.646502, 0.786934, 1.09736", \
-            "1.00616, 1.08338, 1.23665, 1.55879");
+            "0.353653, 0.420332, 0.556773, 0.86401", \
+            "0.41506, 0.481233, 0.617708, 0.92517", \
+            "0.577103, 0.646269, 0.78679, 1.0973", \
+            "1.00568, 1.08302, 1.23639, 1.55861");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.117079, 0.207853, 0.444771, 1.04689", \
-            "0.120295, 0.209757, 0.445189, 1.04683", \
-            "0.131854, 0.218349, 0.448785, 1.04787", \
-            "0.158278, 0.244966, 0.469631, 1.06239");
+            "0.116665, 0.207545, 0.444811, 1.04784", \
+            "0.119853, 0.209469, 0.44523, 1.04777", \
+            "0.131412, 0.218066, 0.448811, 1.04881", \
+            "0.157884, 0.244662, 0.469633, 1.06329");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.108604, 0.168829, 0.316865, 0.70065", \
-            "0.110843, 0.170402, 0.317531, 0.700695", \
-            "0.123087, 0.182499, 0.326744, 0.70476", \
-            "0.15009, 0.210347, 0.351738, 0.719003");
+            "0.108318, 0.168552, 0.316623, 0.70054", \
+            "0.110562, 0.170128, 0.31729, 0.700586", \
+            "0.122798, 0.182229, 0.326505, 0.704647", \
+            "0.149788, 0.210046, 0.351458, 0.718849");
         }
       }
       timing () {
@@ -216,37 +216,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.299236, 0.375836, 0.55054, 0.971292", \
-            "0.360419, 0.43569, 0.609678, 1.03159", \
-            "0.428406, 0.503715, 0.676734, 1.10004", \
-            "0.453588, 0.536192, 0.714725, 1.14416");
+            "0.298802, 0.37551, 0.550339, 0.971349", \
+            "0.359978, 0.435354, 0.609466, 1.03164", \
+            "0.427935, 0.503352, 0.676492, 1.10005", \
+            "0.45301, 0.535742, 0.714405, 1.1441");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.35689, 0.423641, 0.560237, 0.867489", \
-            "0.446839, 0.512636, 0.648915, 0.956293", \
-            "0.660813, 0.727791, 0.866916, 1.17828", \
-            "1.21323, 1.2856, 1.43047, 1.74566");
+            "0.356561, 0.423421, 0.560096, 0.867429", \
+            "0.446519, 0.512421, 0.648781, 0.95624", \
+            "0.660532, 0.727614, 0.866826, 1.17827", \
+            "1.21295, 1.28545, 1.43041, 1.7457");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.117095, 0.207866, 0.444844, 1.04702", \
-            "0.120349, 0.209629, 0.445042, 1.04682", \
-            "0.129829, 0.216701, 0.448887, 1.04933", \
-            "0.155081, 0.240134, 0.464134, 1.05941");
+            "0.116681, 0.207559, 0.444884, 1.04796", \
+            "0.119949, 0.209329, 0.445082, 1.04776", \
+            "0.129457, 0.216408, 0.448921, 1.05026", \
+            "0.154667, 0.239852, 0.464155, 1.06033");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.108682, 0.168704, 0.316863, 0.700745", \
-            "0.109772, 0.169676, 0.317199, 0.700567", \
-            "0.122356, 0.180821, 0.326841, 0.706072", \
-            "0.150071, 0.204922, 0.342476, 0.713849");
+            "0.108329, 0.168432, 0.316625, 0.700637", \
+            "0.109418, 0.169404, 0.316959, 0.700458", \
+            "0.122039, 0.18054, 0.326601, 0.705959", \
+            "0.149773, 0.204651, 0.342224, 0.71372");
         }
       }
       internal_power () {
@@ -255,19 +255,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0636161, 0.0666857, 0.0704715, 0.0732006", \
-            "0.0655146, 0.067513, 0.0710523, 0.0745734", \
-            "0.0926726, 0.0929762, 0.0948486, 0.0982113", \
-            "0.180093, 0.182176, 0.188377, 0.197409");
+            "0.0632524, 0.0663277, 0.0701118, 0.0728343", \
+            "0.0651526, 0.0671517, 0.0706959, 0.0742071", \
+            "0.0923122, 0.0926125, 0.0944823, 0.0978483", \
+            "0.1797, 0.181778, 0.187975, 0.197013");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.167824, 0.169389, 0.17144, 0.17294", \
-            "0.170504, 0.171512, 0.173458, 0.175236", \
-            "0.199565, 0.199271, 0.200324, 0.202136", \
-            "0.303234, 0.302868, 0.303999, 0.306899");
+            "0.167744, 0.169308, 0.171354, 0.172848", \
+            "0.170422, 0.171428, 0.173373, 0.175144", \
+            "0.199483, 0.199184, 0.200237, 0.202046", \
+            "0.303117, 0.302744, 0.30387, 0.306771");
         }
         related_pg_pin : VPWR;
       }
@@ -277,19 +277,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0776355, 0.0809516, 0.0850311, 0.0877239", \
-            "0.0766735, 0.0786588, 0.0822657, 0.0859023", \
-            "0.100545, 0.100649, 0.102293, 0.105508", \
-            "0.189537, 0.190384, 0.194733, 0.201557");
+            "0.0772705, 0.0805933, 0.0846747, 0.0873675", \
+            "0.0763161, 0.0783027, 0.0819126, 0.0855492", \
+            "0.100201, 0.100301, 0.101947, 0.105164", \
+            "0.18919, 0.190032, 0.194383, 0.201224");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.160236, 0.161952, 0.164132, 0.165619", \
-            "0.1622, 0.163215, 0.165249, 0.167102", \
-            "0.189566, 0.188949, 0.189744, 0.191451", \
-            "0.289913, 0.287991, 0.287174, 0.288403");
+            "0.160139, 0.161856, 0.164035, 0.16552", \
+            "0.162105, 0.16312, 0.165155, 0.167005", \
+            "0.189483, 0.188859, 0.189655, 0.191361", \
+            "0.289831, 0.2879, 0.287082, 0.288315");
         }
         related_pg_pin : VPWR;
       }

@@ -1,5 +1,5 @@
 // yarcs Verilog models, written by char/verilog_model.py from yarcs__tt_025C_3v30.lib; do not edit.
-// yarcs_c2sym_f0: Muller C-element (Y = IQ; IQ <= A&B | IQ&(A|B)) as a sequential UDP built
+// yarcs_c2sym_f0: Muller C-element (Y = IQ; next IQ = A&B | IQ&(A|B)) as a sequential UDP built
 // from the Liberty statetable.  Specify delays: Liberty cell_rise / cell_fall
 // interpolated at input transition 0.2 ns and load 0.01 pF (spec.yaml block_sdc).
 // yarcs_tap: well/substrate tap, supply ports only.
@@ -43,7 +43,7 @@ module yarcs_c2sym_f0 (A, B, Y
   yarcs_c2_udp u_iq (Y, A, B);
   specify
     (A +=> Y) = (0.367, 0.441);
-    (B +=> Y) = (0.396, 0.453);
+    (B +=> Y) = (0.395, 0.453);
   endspecify
 endmodule
 `endcelldefine
