@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 NPROC ?= $(shell nproc)
 BUILD := build
 
-.PHONY: setup all test cells report gaps clean
+.PHONY: setup all test cells report report-update gaps clean tools-check
 .DEFAULT_GOAL := all
 
 setup: .venv/.done tools-check
@@ -38,9 +38,16 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done
 
 -include flow/flow.mk char/char.mk block/block.mk
 
-report: report/REPORT.md
-report/REPORT.md: $(BUILD)/gds/.done report/make_report.py
+# the report is regenerated into build/ and compared with the committed one (tests);
+# `make report-update` refreshes report/REPORT.md after a change (then commit it)
+REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wildcard lib/liberty/*.lib)
+report: $(BUILD)/report/REPORT.md
+$(BUILD)/report/REPORT.md: $(REPORT_SRC) $(filter block,$(ALL_TARGETS))
+	@mkdir -p $(@D)
 	$(PY) report/make_report.py > $@.tmp && mv $@.tmp $@
+
+report-update: report
+	cp $(BUILD)/report/REPORT.md report/REPORT.md
 
 gaps:
 	@echo "== figures not yet met (GAPS.md) =="; cat GAPS.md

@@ -55,7 +55,7 @@ def environment(out, cell_lef):
         "TRACKS_INFO": str(need(f"{pdk}/sky130A/libs.tech/openlane/sky130_fd_sc_hvl/tracks.info",
                                 "PDK_ROOT hvl tracks.info")),
         "BLOCK_SEED": str(spec["block"]["seed"]),
-        "BLOCK_GPL_ITER": str(spec["block"]["global_place_max_iterations"]),
+        "BLOCK_GPL_ITER": str(spec["block"]["global_place_initial_iterations"]),
         "BLOCK_DRT_ITER": str(spec["block"]["detailed_route_iterations"]),
         "ROW_SITE": spec["row"]["site"]["name"],
         "SITE_W": str(spec["row"]["site"]["width_um"]),

@@ -205,7 +205,7 @@ def test_planted_corner_case_fails(name, damage, what):
 def test_spec_values_reach_the_scripts():
     """The seed and iteration counts come from spec.yaml through block/run_block.py."""
     src = (ROOT / "block/run_block.py").read_text()
-    for key in ("seed", "global_place_max_iterations", "detailed_route_iterations"):
+    for key in ("seed", "global_place_initial_iterations", "detailed_route_iterations"):
         assert f'spec["block"]["{key}"]' in src, key
     tcl = (ROOT / "block/pnr.tcl").read_text()
     assert "-droute_end_iter $::env(BLOCK_DRT_ITER)" in tcl

@@ -17,10 +17,10 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). E
 
 | corner | arc | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | E fall pJ |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A->Y | 0.391 | 0.481 | 0.210 | 0.170 | 0.068 | 0.172 |
-| tt_025C_3v30 | B->Y | 0.436 | 0.513 | 0.210 | 0.170 | 0.079 | 0.163 |
-| ss_100C_3v00 | A->Y | 0.543 | 0.633 | 0.283 | 0.235 | 0.055 | 0.138 |
-| ss_100C_3v00 | B->Y | 0.592 | 0.659 | 0.283 | 0.234 | 0.065 | 0.131 |
+| tt_025C_3v30 | A->Y | 0.390 | 0.481 | 0.209 | 0.170 | 0.067 | 0.171 |
+| tt_025C_3v30 | B->Y | 0.435 | 0.512 | 0.209 | 0.169 | 0.078 | 0.163 |
+| ss_100C_3v00 | A->Y | 0.543 | 0.633 | 0.283 | 0.234 | 0.055 | 0.138 |
+| ss_100C_3v00 | B->Y | 0.592 | 0.659 | 0.282 | 0.234 | 0.064 | 0.131 |
 
 ## Beside the kit's cheapest C2 of kit cells
 
@@ -29,7 +29,7 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 | | area um2 | A->Y rise ns (tt) | A->Y fall ns (tt) |
 |---|---|---|---|
 | kit o21a_1 + a21o_1 | 35.16 | 0.347 | 0.598 |
-| yarcs_c2sym_f0 | 21.49 | 0.391 | 0.481 |
+| yarcs_c2sym_f0 | 21.49 | 0.390 | 0.481 |
 
 ## Block
 
