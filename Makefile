@@ -55,7 +55,7 @@ gaps:
 all: cells $(ALL_TARGETS) report
 
 test: setup gaps
-	$(MAKE) all
+	$(MAKE) -j$(NPROC) all
 	$(PY) -m pytest -n $(NPROC) -q tests
 
 clean:

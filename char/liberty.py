@@ -107,10 +107,24 @@ def _pg_pins(lines, ind):
         lines.append(f"{ind}}}")
 
 
+def when_text(pairs):
+    """`when` text of [(pin, level), ...]: "!A & B & Y"."""
+    return " & ".join(("" if b else "!") + p for p, b in pairs)
+
+
+def when_levels(text):
+    """{pin: level} of a `when` made of "P" and "!P" terms joined by "&"."""
+    out = {}
+    for term in text.split("&"):
+        term = term.strip().strip("()").strip()
+        out[term.lstrip("!").strip()] = 0 if term.startswith("!") else 1
+    return out
+
+
 def _when(inputs, out_pin, key):
     """Leakage condition of state key = (A, B, IQ).  It names the output pin (Y = IQ)
     rather than IQ: OpenSTA warns "when references unknown port IQ"."""
-    return " & ".join(("" if b else "!") + p for p, b in zip(inputs + [out_pin], key))
+    return when_text(zip(inputs + [out_pin], key))
 
 
 def write_library(res, out_path):
@@ -128,7 +142,12 @@ def write_library(res, out_path):
     a(f" * Characterised by char/characterize.py with ngspice from {res['netlist_name']}.")
     a(" * Internal energy (pJ per output edge) = supply energy in the edge's window minus")
     a(" * C_load * VDD^2 on a rising output (the load's share, left to switching power).")
-    a(" * Input toggles that leave Y unchanged carry no internal power table here.")
+    a(" * Input-pin internal_power (pins A, B; pJ per input edge, 1-D over input transition):")
+    a(" * the input toggles that leave Y unchanged, one group per `when` state (the other input")
+    a(" * and Y).  Energy = what the cell draws from its supply (VPWR and VPB, one source) over")
+    a(" * the edge's window; the input driver's charge is not in it (that is the pin")
+    a(" * capacitance).  A negative value is charge the cell returns to the supply (gate")
+    a(" * coupling on a rising input).  Toggles that switch Y are in Y's tables only.")
     a(" * Pin capacitance: charge drawn by the pin over its edges / VDD, largest edge.")
     a(" * Regenerate with `make char lib-update`; do not edit by hand. */")
     a(f"library ({res['lib_name']}) {{")
@@ -177,6 +196,10 @@ def write_library(res, out_path):
     a(f'    index_1 ("{_row(i1)}");')
     a(f'    index_2 ("{_row(i2)}");')
     a("  }")
+    a("  power_lut_template (yarcs_energy_4) {")
+    a("    variable_1 : input_transition_time;")
+    a(f'    index_1 ("{_row(i1)}");')
+    a("  }")
 
     # --- tap cell: supplies only
     area, src = res["area"][TAP]
@@ -222,6 +245,13 @@ def write_library(res, out_path):
         a(f"      max_transition : {_fmt(max_tr)};")
         a("      related_power_pin : VPWR;")
         a("      related_ground_pin : VGND;")
+        for when, tables in res["pin_energy"][p].items():
+            a("      internal_power () {")
+            a(f'        when : "{when}";')
+            for edge in ("rise", "fall"):
+                _table(L, "        ", f"{edge}_power", "yarcs_energy_4", tables[edge], i1)
+            a("        related_pg_pin : VPWR;")
+            a("      }")
         a("    }")
     a(f"    pin ({out_pin}) {{")
     a("      direction : output;")
@@ -398,6 +428,8 @@ def records(lib):
                 rec[(cn, pn, "-", k, ())] = _val(v)
             for grp in pin.find("timing") + pin.find("internal_power"):
                 arc = grp.attrs.get("related_pin", "-")
+                if "when" in grp.attrs:     # an input pin's groups differ by state only
+                    arc = f"{arc} when {grp.attrs['when']}"
                 pref = "" if grp.kind == "timing" else "power:"
                 for k, v in grp.attrs.items():
                     rec[(cn, pn, arc, pref + k, ())] = _val(v)
@@ -429,6 +461,17 @@ def arc_table(lib, cell, pin, related, table):
                     for t in g.find(table):
                         return table_values(t)
     raise CharError(f"Liberty: no table {table} for {cell}/{pin} related to {related}")
+
+
+def pin_power_groups(lib, cell, pin):
+    """{when text: internal_power group} of an input pin (groups with a `when`)."""
+    out = {}
+    for c in lib.find("cell", cell):
+        for p in c.find("pin", pin):
+            for g in p.find("internal_power"):
+                if "when" in g.attrs:
+                    out[g.attrs["when"]] = g
+    return out
 
 
 def timing_group(lib, cell, pin, related):
