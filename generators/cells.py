@@ -190,9 +190,9 @@ def c2sym(layout, name, entry, row):
 
     # met1 tracks used inside the cell (the rest are the router's)
     k_x, k_y, k_yb = 2, 4, 5            # XN strap, Y feedback, YB to the inverter gate
-    k_a, k_a2, k_b = 3, 1, 6             # router access tracks of the A (two) and B pins
+    k_a, k_a2, k_b, k_b2 = 3, 1, 6, 7    # router access tracks of the A and B pins (two each)
     y_x, y_y, y_yb = T.met1_track(k_x), T.met1_track(k_y), T.met1_track(k_yb)
-    y_a, y_a2, y_b = T.met1_track(k_a), T.met1_track(k_a2), T.met1_track(k_b)
+    y_a, y_a2, y_b, y_b2 = (T.met1_track(k) for k in (k_a, k_a2, k_b, k_b2))
 
     # gate contacts: A on level L1, B on L2, Y (feedback gate) on L1, YB (inverter gate) on L2
     l1 = r3((row.l1_bot + row.l1_top) / 2)
@@ -234,11 +234,11 @@ def c2sym(layout, name, entry, row):
         t_b = r3(t_b + T.LI_PIN_PITCH) if t_b + T.LI_PIN_PITCH <= d[5]["xc"] - STUB_CLEAR else r3(t_b - T.LI_PIN_PITCH)
 
     # p-row horizontal XP strap (li1) sits above the B stub and the YB contact, below VPWR's
-    b_stub_top = r3(y_b + T.MCON / 2)
+    b_stub_top = r3(max(y_b, y_b2) + T.MCON / 2)
     xp_bot = r3(max(b_stub_top + LI_S, p_ys[0] + LICON / 2 + LI_ENC + LI_S))
     xp_top = r3(xp_bot + T.LI_W)
-    yb_p_ys = [y for y in p_ys if y + LICON / 2 + LI_ENC + LI_S <= xp_bot + 1e-9]
-    vp_inner_ys = [y for y in p_ys if y - LICON / 2 - LI_ENC - LI_S >= xp_top - 1e-9]
+    yb_p_ys = licon_stack(p_lo, r3(xp_bot - LI_S - LI_ENC))
+    vp_inner_ys = licon_stack(r3(xp_top + LI_S + LI_ENC), p_hi)
     if not yb_p_ys or not vp_inner_ys:
         raise ValueError(f"generators/cells.py: {name}: W_P {row.wp} too small for the XP strap (rule li.3)")
 

@@ -31,7 +31,7 @@ MACRO yarcs_c2sym_f0
     PORT
       LAYER li1 ;
         RECT 2.080 1.905 3.785 2.075 ;
-        RECT 2.555 2.075 2.725 2.490 ;
+        RECT 2.555 2.075 2.725 2.860 ;
     END
   END B
   PIN Y
@@ -74,11 +74,11 @@ MACRO yarcs_c2sym_f0
       RECT 0.990 0.085 1.160 1.185 ;
       RECT 0.990 2.290 1.160 3.985 ;
       RECT 1.770 0.515 1.940 1.185 ;
-      RECT 1.770 2.290 1.940 2.790 ;
-      RECT 1.770 2.790 4.820 2.960 ;
-      RECT 1.770 2.960 1.940 3.640 ;
+      RECT 1.770 2.290 1.940 3.030 ;
+      RECT 1.770 3.030 4.820 3.200 ;
+      RECT 1.770 3.200 1.940 3.640 ;
       RECT 2.550 0.085 2.720 1.185 ;
-      RECT 2.550 3.310 2.720 3.985 ;
+      RECT 2.550 3.370 2.720 3.985 ;
       RECT 4.040 0.515 4.210 2.620 ;
       RECT 4.430 1.485 4.600 1.815 ;
       RECT 4.820 0.515 4.990 1.185 ;
