@@ -166,16 +166,10 @@ def c2sym(layout, name, entry, row):
                          f"({row.wn} / {row.wp}); every cell shares the row's wells and implants")
     H = T.ROW_H
 
+    # columns packed from the left; the site slack stays on the right, because the Y column
+    # on the left must sit centred on its li1 pin track and keep li.3/2 from the cell side
     cols, dl, dr = place_columns(C2SYM_COLUMNS, T.DIFF_SIDE)
     width = site_width(dr + T.DIFF_SIDE)
-    # slack goes to the right: the Y column on the left must stay centred on its li1 pin
-    # track and still keep li.3/2 from the cell side (a mirrored neighbour's column)
-    shift = 0.0
-    for col in cols:
-        for k in ("x0", "x1", "xc"):
-            if k in col:
-                col[k] = r3(col[k] + shift)
-    dl, dr = r3(dl + shift), r3(dr + shift)
     d = [col for col in cols if col["kind"] == "d"]
     g = [col for col in cols if col["kind"] == "g"]
 
