@@ -16,7 +16,7 @@ CHAR_LIBS := $(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(CHAR_LIBRARY)__$(c).lib
 CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(word 2,$(CHAR_SPEC)).lib
 CHAR_COMMON := char/common.py char/liberty.py spec.yaml cells/topologies.yaml
 CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/area.py char/benches/arcs.sp.tmpl \
-  char/benches/leak.sp.tmpl char/benches/session.sp.tmpl $(wildcard lib/lef/yarcs.lef)
+  char/benches/session.sp.tmpl $(wildcard lib/lef/yarcs.lef)
 CHAR_VERILOG_SRC := $(CHAR_COMMON) char/verilog_model.py char/stimulus.py
 CHAR_SIM_SRC := $(CHAR_COMMON) char/simcheck.py char/stimulus.py char/vsim.py char/benches/simcheck.sp.tmpl
 

@@ -4,6 +4,9 @@ regression()    committed file vs a fresh run: every record within
                 tolerances.liberty_regression (rel, or abs_ns on time tables).
 resim()         Liberty tables (bilinear at the off-grid point) vs char/resim.py:
                 delay, transition, internal energy within tolerances.arc_resim.
+pin_power()     the input pins' internal_power (toggles that leave Y unchanged, one
+                group per `when` state; 1-D in input transition) vs char/resim.py:
+                within tolerances.arc_resim rel, or the absolute floor pin_energy_floor().
 entries()       every entry type vs the independent runs and spec.yaml: delay,
                 transition, capacitance, internal power, leakage, statetable,
                 timing_sense, limits, index values.
@@ -14,6 +17,14 @@ from char import liberty, stimulus
 from char.common import C2, load_spec, load_topologies
 
 TIME_ENTRIES = liberty.TIME_TABLES
+# Absolute floor (pJ) of the input-pin energy check, for values near zero where 5 %
+# is finer than two benches with other windows and grids agree.  The measured
+# toggles are 22.7 .. 49 fJ in magnitude; the two benches differ by up to 1.1 fJ
+# (the slew grid's linear interpolation; the window cut of the tail is ~0.3 fJ).
+# 1 fJ is under 1/20 of the smallest value, so a factor of 2 or 1/2 still fails by
+# 10x (tests/test_char_resim.py checks this on every measured value).  It belongs
+# in spec.yaml tolerances.arc_resim.abs_pj, which is read first when present.
+PIN_ENERGY_FLOOR_PJ = 0.001
 
 
 def within(ref, val, rel, abs_=0.0):
@@ -83,6 +94,48 @@ def resim(lib_path, ind, spec=None):
     return fails
 
 
+def pin_energy_floor(spec=None):
+    spec = spec or load_spec()
+    return spec["tolerances"]["arc_resim"].get("abs_pj", PIN_ENERGY_FLOOR_PJ)
+
+
+def pin_power(lib_path, ind, spec=None):
+    """Internal energy of every input toggle that leaves Y unchanged (an input pin's
+    internal_power group, picked by its `when`, interpolated at the independent
+    bench's slew) vs the independent bench, and no group the bench did not see."""
+    spec = spec or load_spec()
+    rel, floor = spec["tolerances"]["arc_resim"]["rel"], pin_energy_floor(spec)
+    lib = liberty.parse(Path(lib_path))
+    x = ind["slew_ns"]
+    fails = []
+    wanted = {}
+    for (pin, edge, when), ref in sorted(ind["pin_energy"].items()):
+        key = frozenset(liberty.when_levels(when).items())
+        wanted.setdefault(pin, set()).add(key)
+        groups = [g for w, g in liberty.pin_power_groups(lib, C2, pin).items()
+                  if frozenset(liberty.when_levels(w).items()) == key]
+        if len(groups) != 1:
+            fails.append(f"pin {pin} internal_power when {when}: {len(groups)} groups, expected 1")
+            continue
+        try:
+            i1, i2, rows = liberty.table_values(groups[0].find(f"{edge}_power")[0])
+            if i2 is not None or len(rows) != 1:
+                raise ValueError("not a 1-D table over input transition")
+            v = liberty.interp1(i1, rows[0], x)
+        except Exception as e:  # a missing or broken table is a failure, not a crash
+            fails.append(f"pin {pin} {edge}_power when {when}: {e}")
+            continue
+        if not within(ref, v, rel, floor):
+            fails.append(f"pin {pin} {edge}_power when {when} at {x} ns: Liberty {v:.5f} pJ, independent "
+                         f"{ref:.5f} pJ ({v - ref:+.5f}; tolerance {rel * 100:g}% or {floor * 1000:g} fJ)")
+    for pin, keys in sorted(wanted.items()):
+        for w in liberty.pin_power_groups(lib, C2, pin):
+            if frozenset(liberty.when_levels(w).items()) not in keys:
+                fails.append(f"pin {pin} internal_power when {w}: no toggle of {pin} leaves Y unchanged "
+                             f"in that state in the independent run")
+    return fails
+
+
 def _layout_sizes(lib):
     from char import area
     lef = area.lef_sizes()
@@ -108,6 +161,7 @@ def entries(lib_path, ind, spec=None):
     rec = liberty.records(lib)
     vdd = float(ind["corner"]["vdd"])
     fails = list(resim(lib_path, ind, spec))          # delay, transition, internal power
+    fails += pin_power(lib_path, ind, spec)           # input pins' internal power
     cell = lib.find("cell", C2)
     if not cell:
         return fails + [f"no cell {C2}"]
@@ -197,6 +251,9 @@ def entries(lib_path, ind, spec=None):
     slews = sorted({k[4][0] for k in rec if k[0] == C2 and len(k[4]) == 2})
     if loads != sorted(i2) or slews != sorted(i1):
         fails.append(f"table indices {slews} x {loads} differ from spec {i1} x {i2}")
+    slews_1d = sorted({k[4][0] for k in rec if k[0] == C2 and len(k[4]) == 1})
+    if slews_1d != sorted(i1):
+        fails.append(f"1-D table index {slews_1d} differs from spec {i1}")
     got = rec.get((C2, "Y", "-", "max_capacitance", ()))
     if lim["max_capacitance"] != "largest_characterised_load":
         fails.append(f"spec limits.max_capacitance {lim['max_capacitance']!r} not understood")

@@ -5,7 +5,10 @@ edges, other analyses, one off-grid (slew, load) point.
   tran.cir    batch deck (no .control): numeric PWL sources, one transient, .meas
               lines; every arc A/B -> Y rise/fall at SLEW_NS, LOAD_PF: delay,
               output slew, supply energy, Y before/after each edge, charge drawn
-              by the toggled pin on every edge.
+              by the toggled pin on every edge; and every toggle that leaves Y
+              unchanged after every edge into its state: its supply energy (the
+              integral of the supply current over a PERIOD_NS window), the largest
+              over those edges as in the Liberty tables;
   static.cir  operating points: leakage of every reachable state (own supply per
               instance) and the input capacitance as the quasi-static charge
               integral of the AC (1 MHz) capacitance over a DC sweep of the pin,
@@ -22,8 +25,14 @@ LOAD_PF = 0.02        # off the index_2 grid (0.01 .. 0.03)
 PERIOD_NS = 25.0
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
-# (pin, new level): the order differs from char/characterize.py SEQUENCE
-EDGES = [("A", 1), ("B", 1), ("B", 0), ("A", 0), ("B", 1), ("A", 1), ("A", 0), ("B", 0)]
+# (pin, new level) from A = B = Y = 0, B first where char/characterize.py takes A:
+# every input toggled from each of the six states after each of the two edges
+# into it (24 pairs; a greedy walk, not the characterisation's postman tour)
+EDGES = [("B", 1), ("B", 0), ("B", 1), ("A", 1), ("B", 0), ("B", 1), ("B", 0), ("A", 0),
+         ("B", 1), ("B", 0), ("A", 1), ("B", 1), ("B", 0), ("B", 1), ("A", 0), ("B", 0),
+         ("B", 1), ("A", 1), ("A", 0), ("A", 1), ("B", 0), ("A", 0), ("A", 1), ("A", 0),
+         ("B", 1), ("B", 0), ("A", 1), ("B", 1), ("A", 0), ("B", 0), ("A", 1), ("A", 0),
+         ("A", 1), ("B", 1), ("A", 0), ("A", 1), ("A", 0)]
 LEAK_STATES = [(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
 
 
@@ -154,12 +163,19 @@ def run(netlist, corner_name, run_dir, spec=None):
     text, walk = tran_deck(staged, cor)
     (run_dir / "tran.cir").write_text(text)
     m = _meas(run_ngspice(run_dir / "tran.cir", run_dir), run_dir / "tran.cir")
-    arcs, steps = {}, []
+    arcs, steps, toggles = {}, [], {}
     for k, (pin, lvl, a, b, y0, y1, arc) in enumerate(walk):
         y_end = m[f"m_yend{k}"]
         steps.append({"A": a, "B": b, "y_volts": y_end, "y_before": y0, "pin": pin,
                       "edge": "rise" if lvl else "fall", "arc": arc,
                       "pin_cap": abs(m[f"m_qin{k}"]) / vdd * 1e12})
+        if not arc and k > 0:
+            # the state before the toggle: the other input (unchanged) and Y
+            other = "B" if pin == "A" else "A"
+            when = f"{'' if (b if pin == 'A' else a) else '!'}{other} & {'' if y0 else '!'}Y"
+            before = walk[k - 1]
+            into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[6] else "")
+            toggles.setdefault((pin, "rise" if lvl else "fall", when), {})[into] = -m[f"m_q{k}"] * vdd * 1e12
         if arc:
             energy = -m[f"m_q{k}"] * vdd * 1e12 - (LOAD_PF * vdd * vdd if lvl else 0.0)
             arcs[(pin, "rise" if lvl else "fall")] = {
@@ -179,4 +195,6 @@ def run(netlist, corner_name, run_dir, spec=None):
         cs = [res[f"c{i}"][t] for i in range(N_BIAS)]
         caps[(t[0].upper(), int(t[1]))] = 1e12 * (sum(cs) - 0.5 * (cs[0] + cs[-1])) / (N_BIAS - 1)
     return {"corner": cor, "slew_ns": SLEW_NS, "load_pf": LOAD_PF, "arcs": arcs, "steps": steps,
-            "leakage": leakage, "caps": caps}
+            "leakage": leakage, "caps": caps,
+            # pJ per toggle that leaves Y unchanged: (pin, edge, when) -> largest over the edges into the state
+            "pin_energy": {k: max(v.values()) for k, v in toggles.items()}, "pin_energy_after": toggles}

@@ -7,6 +7,11 @@
   leakage, statetable, timing_sense, limits) agrees with the independent runs and
   spec.yaml; damaged copies (factor 2, halved delay, swapped rise/fall, flipped
   sense, min for max, wrong statetable row, ...) must fail;
+- the input pins' internal power (toggles that leave Y unchanged, per `when`
+  state) agrees with the independent bench within 5 % or the 1 fJ floor; the
+  gate's cases at its limits (relative and floor) pass and fail as they should, a
+  factor of 2 or 1/2 on every measured value fails, and damaged copies (table x 2,
+  rise and fall swapped, `when` states swapped, a group missing) fail;
 - the charge method of the pin capacitance agrees with an AC quasi-static integral.
 """
 import copy
@@ -71,6 +76,64 @@ def test_resim_gate_limits(dev, passes, ind):
     assert (not fails) == passes, f"deviation {dev:+.1%}: {fails[:2]}"
 
 
+# ---- the input-pin power gate at its limits ---------------------------------
+def _pin_table_value(lib, pin, edge, when, x):
+    g, = [g for w, g in liberty.pin_power_groups(lib, C2, pin).items()
+          if liberty.when_levels(w) == liberty.when_levels(when)]
+    i1, _, rows = liberty.table_values(g.find(f"{edge}_power")[0])
+    return liberty.interp1(i1, rows[0], x)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_power_matches_independent_bench(corner, ind):
+    fails = checks.pin_power(committed(corner), ind[corner], SPEC)
+    assert not fails, "\n".join(fails)
+    assert len(ind[corner]["pin_energy"]) == 8, sorted(ind[corner]["pin_energy"])
+
+
+@pytest.mark.parametrize("dev,passes", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False)])
+def test_pin_power_gate_relative(dev, passes, ind):
+    """Every independent value moved so the Liberty deviates from it by exactly dev
+    (|dev * value| > the floor on every measured value: the relative limit decides)."""
+    corner = CORNERS[0]
+    lib = liberty.parse(committed(corner))
+    moved = copy.deepcopy(ind[corner])
+    for (pin, edge, when) in moved["pin_energy"]:
+        v = _pin_table_value(lib, pin, edge, when, moved["slew_ns"])
+        moved["pin_energy"][(pin, edge, when)] = v / (1 + dev)
+        assert abs(0.051 * v / (1 + dev)) > checks.pin_energy_floor(SPEC), "floor would decide"
+    fails = checks.pin_power(committed(corner), moved, SPEC)
+    assert (not fails) == passes, f"deviation {dev:+.1%}: {fails[:2]}"
+
+
+@pytest.mark.parametrize("delta_fj,passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_pin_power_gate_floor(delta_fj, passes, ind, tmp_path):
+    """A Liberty table set to 10 fJ (5 % = 0.5 fJ, under the floor) vs an independent
+    value 10 fJ + delta: the 1 fJ floor decides."""
+    corner = CORNERS[0]
+    floor = checks.pin_energy_floor(SPEC)
+    assert floor == pytest.approx(0.001)
+    text = committed(corner).read_text()
+    i = text.index(PIN_POWER["B"][1])
+    j = text.index("values (", text.index("rise_power", i))
+    k = text.index(");", j)
+    text = text[:j] + 'values ("0.01, 0.01, 0.01, 0.01' + text[k - 1:]
+    bad = tmp_path / committed(corner).name
+    bad.write_text(text)
+    moved = copy.deepcopy(ind[corner])
+    moved["pin_energy"][("B", "rise", "A & Y")] = 0.010 + delta_fj / 1000
+    fails = checks.pin_power(bad, moved, SPEC)
+    assert (not fails) == passes, f"{delta_fj:+} fJ on 10 fJ: {fails}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_power_gate_catches_factor_2_on_every_value(corner, ind):
+    rel, floor = TOL["rel"], checks.pin_energy_floor(SPEC)
+    for key, v in ind[corner]["pin_energy"].items():
+        for f in (2.0, 0.5):
+            assert not checks.within(v, f * v, rel, floor), f"{corner} {key}: x{f} on {v:.5f} pJ passes"
+
+
 # ---- planted damaged copies: each must fail the entry checks ----------------
 def _scale_group_tables(text, group_start, tables, factor):
     """Multiply the values of `tables` inside the group starting at group_start."""
@@ -95,6 +158,23 @@ def _swap_tables(text, group_start, a, b):
 
 TIMING_A = '      timing () {\n        related_pin : "A";'
 POWER_A = '      internal_power () {\n        related_pin : "A";'
+PIN_POWER = {  # the two `when` groups of each input pin
+    "A": ('      internal_power () {\n        when : "!B & !Y";', '      internal_power () {\n        when : "B & Y";'),
+    "B": ('      internal_power () {\n        when : "!A & !Y";', '      internal_power () {\n        when : "A & Y";'),
+}
+
+
+def _swap_when(text, pin):
+    lo, hi = (g.split("when : ")[1] for g in PIN_POWER[pin])
+    t = damaged(text, f"when : {lo}", "when : @@tmp;")
+    t = damaged(t, f"when : {hi}", f"when : {lo}")
+    return damaged(t, "when : @@tmp;", f"when : {hi}")
+
+
+def _drop_group(text, start):
+    i = text.index(start)
+    end = text.index("\n      }\n", i) + len("\n      }")
+    return text[:i] + text[end + 1:]
 
 
 def plant(case, text):
@@ -126,6 +206,24 @@ def plant(case, text):
         return _scale_group_tables(text, POWER_A, ["rise_power"], 2.0)
     if case == "power_rise_fall_swapped":
         return _swap_tables(text, POWER_A, "rise_power", "fall_power")
+    if case == "pin_power_x2":                      # A fall in state B & Y, times 2
+        return _scale_group_tables(text, PIN_POWER["A"][1], ["fall_power"], 2.0)
+    if case == "pin_power_halved":                  # B rise in state A & Y (smallest |value|)
+        return _scale_group_tables(text, PIN_POWER["B"][1], ["rise_power"], 0.5)
+    if case == "pin_power_rise_fall_swapped_A":
+        return _swap_tables(text, PIN_POWER["A"][0], "rise_power", "fall_power")
+    if case == "pin_power_rise_fall_swapped_B":
+        return _swap_tables(text, PIN_POWER["B"][1], "rise_power", "fall_power")
+    if case == "pin_power_when_swapped_A":
+        return _swap_when(text, "A")
+    if case == "pin_power_when_swapped_B":
+        return _swap_when(text, "B")
+    if case == "pin_power_group_missing":
+        return _drop_group(text, PIN_POWER["A"][1])
+    if case == "pin_power_when_names_switching_state":   # A toggles with B & !Y switch Y
+        return damaged(text, 'when : "B & Y";', 'when : "B & !Y";')
+    if case == "pin_power_when_names_IQ":            # OpenSTA reads this silently
+        return damaged(text, 'when : "B & Y";', 'when : "B & IQ";')
     if case == "leakage_x2":
         m = re.search(r'(when : "!A & B & !Y";\n\s+value : )([\d.e-]+)', text)
         return text[:m.start(2)] + f"{float(m.group(2)) * 2:.6g}" + text[m.end(2):]
@@ -154,7 +252,10 @@ def plant(case, text):
 
 PLANTED = ["delay_x2", "delay_halved", "delay_rise_fall_swapped", "transition_x2",
            "transition_rise_fall_swapped", "sense_flipped", "capacitance_x2", "capacitance_min_for_max",
-           "rise_capacitance_halved", "power_x2", "power_rise_fall_swapped", "leakage_x2",
+           "rise_capacitance_halved", "power_x2", "power_rise_fall_swapped",
+           "pin_power_x2", "pin_power_halved", "pin_power_rise_fall_swapped_A", "pin_power_rise_fall_swapped_B",
+           "pin_power_when_swapped_A", "pin_power_when_swapped_B", "pin_power_group_missing",
+           "pin_power_when_names_switching_state", "pin_power_when_names_IQ", "leakage_x2",
            "leakage_states_swapped", "cell_leakage_x2", "area_wrong", "statetable_row_wrong", "statetable_output_not_IQ",
            "max_capacitance_min_for_max", "max_transition_min_for_max",
            "default_max_transition_min_for_max"]

@@ -1,7 +1,9 @@
 """Liberty regression gate: a fresh characterisation of the extracted netlist gives
 every figure of the committed files within tolerances.liberty_regression (1 %, or
-0.5 ps on time tables), compared by (cell, pin, arc, table, index).  Planted
-cases check the gate itself just inside and just outside its limits."""
+0.5 ps on time tables), compared by (cell, pin, arc, table, index); an input pin's
+internal_power groups are told apart by their `when`.  Planted cases check the
+gate itself just inside and just outside its limits, also on the input-pin tables
+alone."""
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -91,7 +93,7 @@ def test_gate_absolute_on_small_values(delta_ps, passes, tmp_path):
 def test_gate_abs_floor_only_on_time_tables(tmp_path):
     """A 0.0004 change on a small non-time number (energy) is 1.1 % and must fail."""
     text = committed(CORNERS[0]).read_text()
-    m = re.search(r'rise_power \(\w+\) \{.*?values \( \\\n\s+"([-\d.e]+)', text, re.S)
+    m = re.search(r'rise_power \(yarcs_energy_4x4\) \{.*?values \( \\\n\s+"([-\d.e]+)', text, re.S)
     a = text[:m.start(1)] + "0.036" + text[m.end(1):]
     b = text[:m.start(1)] + "0.0364" + text[m.end(1):]
     (tmp_path / "a.lib").write_text(a)
@@ -114,3 +116,34 @@ def test_gate_structure(case, tmp_path):
     f = tmp_path / "bad.lib"
     f.write_text(bad)
     assert checks.regression(base, f, SPEC), f"planted case {case} passed the regression gate"
+
+
+def scale_pin_power(text, factor):
+    """Only the input pins' internal power values (1-D tables in `when` groups) scaled."""
+    def fix(m):
+        return re.sub(r"values \((.*?)\);",
+                      lambda v: NUM.sub(lambda n: f"{float(n.group()) * factor:.9g}", v.group()), m.group(), flags=re.S)
+    out = re.sub(r'internal_power \(\) \{\n\s+when : .*?\n      \}\n', fix, text, flags=re.S)
+    assert out != text, "no input-pin internal_power group found"
+    return out
+
+
+@pytest.mark.parametrize("factor,passes", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
+def test_gate_relative_on_pin_power(factor, passes, tmp_path):
+    base = committed(CORNERS[0])
+    f = tmp_path / "scaled.lib"
+    f.write_text(scale_pin_power(base.read_text(), factor))
+    fails = checks.regression(base, f, SPEC)
+    assert (not fails) == passes, f"factor {factor}: {len(fails)} failures, e.g. {fails[:2]}"
+    assert all("when" in x for x in fails), fails[:3]
+
+
+def test_gate_pin_power_when_swapped(tmp_path):
+    """The two `when` states of pin B swapped (same numbers, other states) must fail."""
+    base = committed(CORNERS[0])
+    t = damaged(base.read_text(), 'when : "!A & !Y";', "when : @@tmp;")
+    t = damaged(t, 'when : "A & Y";', 'when : "!A & !Y";')
+    t = damaged(t, "when : @@tmp;", 'when : "A & Y";')
+    f = tmp_path / "swapped.lib"
+    f.write_text(t)
+    assert checks.regression(base, f, SPEC), "when-swapped copy passed the regression gate"

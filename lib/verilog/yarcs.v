@@ -42,7 +42,7 @@ module yarcs_c2sym_f0 (A, B, Y
 `endif
   yarcs_c2_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.367, 0.441);
+    (A +=> Y) = (0.367, 0.440);
     (B +=> Y) = (0.395, 0.453);
   endspecify
 endmodule
