@@ -22,9 +22,8 @@ TIME_ENTRIES = liberty.TIME_TABLES
 # toggles are 22.7 .. 49 fJ in magnitude; the two benches differ by up to 1.1 fJ
 # (the slew grid's linear interpolation; the window cut of the tail is ~0.3 fJ).
 # 1 fJ is under 1/20 of the smallest value, so a factor of 2 or 1/2 still fails by
-# 10x (tests/test_char_resim.py checks this on every measured value).  It belongs
-# in spec.yaml tolerances.arc_resim.abs_pj, which is read first when present.
-PIN_ENERGY_FLOOR_PJ = 0.001
+# 10x (tests/test_char_resim.py checks this on every measured value).  The value is
+# spec.yaml tolerances.arc_resim.abs_pj.
 
 
 def within(ref, val, rel, abs_=0.0):
@@ -96,7 +95,7 @@ def resim(lib_path, ind, spec=None):
 
 def pin_energy_floor(spec=None):
     spec = spec or load_spec()
-    return spec["tolerances"]["arc_resim"].get("abs_pj", PIN_ENERGY_FLOOR_PJ)
+    return spec["tolerances"]["arc_resim"]["abs_pj"]
 
 
 def pin_power(lib_path, ind, spec=None):
