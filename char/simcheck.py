@@ -87,6 +87,13 @@ def check_corner(netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_TT, sp
     deck.write_text(deck_text)
     res = parse_res(run_ngspice(deck, run_dir), deck)["sim"]
     samples, _ = vsim.run_model(model, walk, step, run_dir / "icarus", SAMPLE_BEFORE_NS)
+    fails, detail = judge(corner_name, walk, res, samples, vdd, frac, spec["tolerances"]["hold_state_ns"])
+    return fails, detail
+
+
+def judge(corner_name, walk, res, samples, vdd, frac, hold_ns):
+    """The gate: every sampled netlist Y (res[yK]) within frac*vdd of the model's level,
+    and every hold window's min/max (res[loK], res[hiK]) within frac*vdd of its rail."""
     fails = []
     rows_out = []
     for k, vec in enumerate(walk):
@@ -102,10 +109,10 @@ def check_corner(netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_TT, sp
         holds.append((k, walk[k], held, lo, hi))
         if held == "1" and lo < (1 - frac) * vdd:
             fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y fell to {lo:.3f} V "
-                         f"(< {(1 - frac) * vdd:.2f} V) within {spec['tolerances']['hold_state_ns']} ns")
+                         f"(< {(1 - frac) * vdd:.2f} V) within {hold_ns} ns")
         if held == "0" and hi > frac * vdd:
             fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y rose to {hi:.3f} V "
-                         f"(> {frac * vdd:.2f} V) within {spec['tolerances']['hold_state_ns']} ns")
+                         f"(> {frac * vdd:.2f} V) within {hold_ns} ns")
         if held not in "01":
             fails.append(f"{corner_name} hold step {k}: model Y is {held}")
     return fails, {"walk": walk, "rows": rows_out, "hold_steps": hold_steps(walk), "holds": holds,
