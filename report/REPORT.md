@@ -37,5 +37,5 @@ Join tree of three yarcs_c2sym_f0 (four inputs, one output), placed and routed b
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 102 s on 8 cores (2026-12-16).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 93 s on 8 cores (2026-12-16).
 
