@@ -4,7 +4,7 @@ import fcntl
 import pickle
 import sys
 
-from char.common import ROOT
+from char.common import COMMITTED_LIB, ROOT, lib_name
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -32,3 +32,8 @@ def damaged(text, old, new, count=1):
     if old not in text:
         raise AssertionError(f"planted case: {old[:60]!r} not found")
     return text.replace(old, new, count)
+
+
+def committed_lib(corner, spec):
+    """Path of the committed Liberty file of `corner`."""
+    return COMMITTED_LIB / f"{lib_name(corner, spec)}.lib"

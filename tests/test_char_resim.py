@@ -26,8 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import checks, liberty, resim  # noqa: E402
-from char.common import C2, COMMITTED_LIB, ensure_extracted_netlist, lib_name, load_spec  # noqa: E402
-from char.testsupport import damaged, once  # noqa: E402
+from char.common import C2, ensure_extracted_netlist, load_spec  # noqa: E402
+from char.testsupport import committed_lib, damaged, once  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -35,7 +35,7 @@ TOL = SPEC["tolerances"]["arc_resim"]
 
 
 def committed(c):
-    return COMMITTED_LIB / f"{lib_name(c, SPEC)}.lib"
+    return committed_lib(c, SPEC)
 
 
 @pytest.fixture(scope="module")

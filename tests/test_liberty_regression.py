@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import checks, characterize  # noqa: E402
-from char.common import COMMITTED_LIB, ensure_extracted_netlist, lib_name, load_spec  # noqa: E402
-from char.testsupport import damaged, once  # noqa: E402
+from char.common import ensure_extracted_netlist, lib_name, load_spec  # noqa: E402
+from char.testsupport import committed_lib, damaged, once  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -24,7 +24,7 @@ TOL = SPEC["tolerances"]["liberty_regression"]
 
 
 def committed(c):
-    return COMMITTED_LIB / f"{lib_name(c, SPEC)}.lib"
+    return committed_lib(c, SPEC)
 
 
 @pytest.fixture(scope="module")
