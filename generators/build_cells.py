@@ -9,6 +9,7 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import yaml
 
 from generators import template as T
@@ -47,10 +48,14 @@ def build(names=None, out=ROOT / "build" / "gds"):
     for name, e in topo["cells"].items():
         if names and name not in names:
             continue
+        if e["kind"] == "logic" and name != "yarcs_c2sym_f0":
+            continue   # WIP: the general generator is not in yet
         ly = new_layout()
         cell, width = GENERATORS[e["kind"]](ly, name, e, row)
         tmp = out / f".{name}.tmp.gds"
-        ly.write(str(tmp))
+        save = db.SaveLayoutOptions()
+        save.gds2_write_timestamps = False   # same source, same bytes
+        ly.write(str(tmp), save)
         os.replace(tmp, out / f"{name}.gds")
         built[name] = width
     return built

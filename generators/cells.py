@@ -153,7 +153,8 @@ def place_columns(columns, x_left):
 
 
 def c2sym(layout, name, entry, row):
-    devs = entry["devices"]
+    from cells.library import load
+    devs = {d.name: dict(type=d.type, w=d.w, l=d.l) for d in load()[name].devices}
     wn = {d["w"] for d in devs.values() if d["type"] == "nfet"}
     wp = {d["w"] for d in devs.values() if d["type"] == "pfet"}
     if len(wn) != 1 or len(wp) != 1:
@@ -315,4 +316,4 @@ def c2sym(layout, name, entry, row):
     return c.cell, width
 
 
-GENERATORS = {"tap": tap, "fill": fill, "c2": c2sym}
+GENERATORS = {"tap": tap, "fill": fill, "logic": c2sym}

@@ -1,0 +1,10 @@
+* yarcs_buf_x4: buffer, drive x4: an input inverter A -> AB (one finger per device)
+* and an output inverter AB -> Y of 4 finger(s) per device (total W below).  Hand-written.
+.SUBCKT yarcs_buf_x4 A Y VGND VNB VPB VPWR
+* input stage
+XMN0 AB A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
+XMP0 AB A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+* output stage
+XMN1 Y AB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=0.5
+XMP1 Y AB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=5.6 l=0.5
+.ENDS yarcs_buf_x4
