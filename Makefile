@@ -1,7 +1,10 @@
 # yarcs: build every cell, view, the block and the report; run the sign-off tests.
-#   make setup   - Python venv (.venv) with requirements.txt; checks the EDA tools and the kit
-#   make all     - cells, LEF, DRC, LVS, extraction, Liberty, Verilog, block, XOR, report
-#   make test    - everything `all` builds, then the sign-off tests (pytest, all cores)
+#   make all     - sets itself up (Python venv, tool and kit check), then every cell of
+#                  cells/topologies.yaml: GDS, DRC in context, LVS, R+C extraction, XOR,
+#                  LEF, Liberty, Verilog, the routed block and the report
+#   make test    - everything `all` builds, then the sign-off tests (pytest, NPROC workers)
+#   make setup   - only the venv (.venv) and the tool/kit check
+# A second `make all` with nothing changed runs no step again.
 SHELL := /bin/bash
 PY := $(CURDIR)/.venv/bin/python
 export PYTHONPATH := $(CURDIR)
@@ -10,6 +13,17 @@ BUILD := build
 
 .PHONY: setup all test cells report report-update gaps clean tools-check
 .DEFAULT_GOAL := all
+
+# The venv comes before anything else: the included makefiles read spec.yaml and the cell
+# list through $(PY) while make parses them.  GNU make first remakes an included makefile
+# that is out of date and then reads everything again, so on a fresh clone this builds
+# .venv, then restarts with it in place.
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+-include $(BUILD)/.venv.mk
+endif
+$(BUILD)/.venv.mk: .venv/.done
+	@mkdir -p $(@D)
+	@echo "# the venv is ready ($(PY)); see the top Makefile" > $@
 
 setup: .venv/.done tools-check
 
@@ -23,16 +37,22 @@ PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/
 	touch $@
 
 # every tool the flow calls, and the kit; a missing one is named, with `nokit` for the kit
+KIT_HVL ?= $(abspath $(CURDIR)/../shared/kit/sky130_fd_sc_hvl)
 tools-check:
 	@for t in magic netgen klayout ngspice openroad sta iverilog vvp; do \
 	  command -v $$t >/dev/null || { echo "setup: tool '$$t' not on PATH"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A/libs.tech" || \
 	  { echo "setup: nokit: PDK_ROOT unset or \$$PDK_ROOT/sky130A missing"; exit 1; }
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef" || \
+	  { echo "setup: nokit: FLOW_HOME unset or its sky130hs tech LEF missing"; exit 1; }
+	@test -d "$${YARCS_KIT_HVL:-$(KIT_HVL)}/cells" || \
+	  { echo "setup: nokit: the kit's sky130_fd_sc_hvl is not at $${YARCS_KIT_HVL:-$(KIT_HVL)}"; exit 1; }
 	@echo "setup: tools and kit present"
 
-CELL_SRC := $(wildcard generators/*.py rules/*.py) cells/topologies.yaml spec.yaml
+# every step below waits for the tool check (order-only: it never makes a step stale)
+CELL_SRC := $(wildcard generators/*.py rules/*.py cells/*.py cells/cdl/*.cdl) cells/topologies.yaml spec.yaml
 cells: $(BUILD)/gds/.done
-$(BUILD)/gds/.done: $(CELL_SRC) .venv/.done
+$(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 	$(PY) -m generators.build_cells
 	touch $@
 
@@ -40,9 +60,10 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done
 
 # the report is regenerated into build/ and compared with the committed one (tests);
 # `make report-update` refreshes report/REPORT.md after a change (then commit it)
-REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wildcard lib/liberty/*.lib)
+REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wildcard lib/liberty/*.lib) \
+              $(BLOCK_DIR)/.done
 report: $(BUILD)/report/REPORT.md
-$(BUILD)/report/REPORT.md: $(REPORT_SRC) $(filter block,$(ALL_TARGETS))
+$(BUILD)/report/REPORT.md: $(REPORT_SRC)
 	@mkdir -p $(@D)
 	$(PY) report/make_report.py > $@.tmp && mv $@.tmp $@
 
@@ -52,9 +73,9 @@ report-update: report
 gaps:
 	@echo "== figures not yet met (GAPS.md) =="; cat GAPS.md
 
-all: cells $(ALL_TARGETS) report
+all: setup cells $(ALL_TARGETS) report
 
-test: setup gaps
+test: setup
 	$(MAKE) -j$(NPROC) all
 	$(PY) -m pytest -n $(NPROC) -q tests
 

@@ -1,16 +1,21 @@
-"""Sign-off contexts for DRC: cells placed as a placer would place them.
+"""Sign-off contexts for DRC: every cell of cells/topologies.yaml placed as a placer would.
 
-  row:   tap | C2 | tap in one row                         -> build/drc_ctx/ctx_row.gds
-  array: three rows, the middle one flipped (MX) about the shared rails (row pitch =
-         spec.yaml row height), C2 beside C2 and beside taps, taps at the row ends,
-         and every filler of cells/topologies.yaml between C2s
-                                                           -> build/drc_ctx/ctx_array.gds
-Cells are read from build/gds/<cell>.gds; widths come from each cell's boundary
-(235/4, else its bbox) and must be whole sites of spec.yaml's site width.
+  row:   tap | cell | tap | cell | tap ... : every logic cell between two taps, one row
+                                                           -> <out>/ctx_row.gds
+  array: rows of equal length, odd rows flipped about x (FS) so neighbours share a rail;
+         every side of every cell meets every side of every cell (itself included) once:
+         N|N, FN|N, N|FN and FN|FN of each pair, so each vertical cell side faces each
+         other, the mirror images (FS, S) in the flipped rows; taps at both row ends and
+         so often that every diffusion lies within the latch-up reach of a tap
+                                                           -> <out>/ctx_array.gds
+Beside each GDS, <name>.json lists the placed instances (cell, row, x, flips), so a DRC
+error is named by the cell it lies in.  Cells are read from build/gds/<cell>.gds; widths
+from each cell's boundary (235/4) in whole sites of spec.yaml.
 
   .venv/bin/python -m flow.arrays [--out DIR]
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -18,9 +23,14 @@ import klayout.db as db
 
 from flow import common
 
-TAP = "yarcs_tap"
-C2 = "yarcs_c2sym_f0"
 BOUNDARY = (235, 4)
+# Latch-up: every diffusion within 15 um of a tap contact (Magic drc(full) LU.2 / LU.3,
+# kit sky130A.tech).  Taps are placed at most 2 * REACH_UM apart (centre to centre), 1 um
+# inside the rule, as the block's tapcell -distance 14 does.
+REACH_UM = 14.0
+# the array's rows are about this long before padding (several rows: every cell meets
+# cells of other rows across both rails)
+ROWS = 6
 
 
 def _site():
@@ -30,17 +40,15 @@ def _site():
 
 def _load(ly, cell_name, gds_dir=None):
     """Copy cell `cell_name` (and its subcells) from <gds_dir>/<cell>.gds into ly."""
-    gds = Path(gds_dir or common.GDS_DIR) / f"{cell_name}.gds"
-    if not gds.exists():
-        raise FileNotFoundError(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
+    gds = common.cell_gds(cell_name, gds_dir)
+    existing = ly.cell(cell_name)
+    if existing is not None:
+        return existing
     src = db.Layout()
     src.read(str(gds))
     c = src.cell(cell_name)
     if c is None:
-        raise ValueError(f"{gds}: no cell {cell_name}")
-    existing = ly.cell(cell_name)
-    if existing is not None:
-        return existing
+        raise common.FlowError(f"{gds}: no top cell named {cell_name}")
     tgt = ly.create_cell(cell_name)
     tgt.copy_tree(c)
     return tgt
@@ -51,19 +59,16 @@ def cell_width(cell):
     ly = cell.layout()
     site_w, row_h = _site()
     li = ly.find_layer(*BOUNDARY)
-    if li is not None and not cell.bbox_per_layer(li).empty():
-        b = cell.bbox_per_layer(li)
-    else:
-        b = cell.bbox()
+    has_bnd = li is not None and not cell.bbox_per_layer(li).empty()
+    b = cell.bbox_per_layer(li) if has_bnd else cell.bbox()
     w = b.width() * ly.dbu
     sites = w / site_w
     if abs(sites - round(sites)) > 1e-6:
-        raise ValueError(f"{cell.name}: width {w:.3f} um is not a whole number of "
-                         f"{site_w} um sites (spec.yaml row.site)")
-    if li is not None and not cell.bbox_per_layer(li).empty():
-        if abs(b.height() * ly.dbu - row_h) > 1e-6 or b.left != 0 or b.bottom != 0:
-            raise ValueError(f"{cell.name}: boundary {b} is not (0,0)-(w,{row_h}) (spec.yaml row)")
-    return w
+        raise common.FlowError(f"{cell.name}: width {w:.3f} um is not a whole number of "
+                               f"{site_w} um sites (spec.yaml row.site)")
+    if has_bnd and (abs(b.height() * ly.dbu - row_h) > 1e-6 or b.left != 0 or b.bottom != 0):
+        raise common.FlowError(f"{cell.name}: boundary {b} is not (0,0)-(w,{row_h}) (spec.yaml row)")
+    return round(w, 3)
 
 
 def _entry(e):
@@ -72,9 +77,14 @@ def _entry(e):
     return (e, False) if isinstance(e, str) else (e[0], bool(e[1]))
 
 
+def orientation(flip, my):
+    return {(False, False): "N", (True, False): "FS", (False, True): "FN", (True, True): "S"}[(flip, my)]
+
+
 def place_rows(ly, top, rows):
     """rows: list of lists of row entries, left to right.  Row r sits at y = r * row height,
-    odd rows mirrored about x (MX) so neighbouring rows share their VPWR or VGND rail."""
+    odd rows mirrored about x (MX) so neighbouring rows share their VPWR or VGND rail.
+    Returns [{cell, row, x0, x1, y0, y1, orient}] in um."""
     site_w, row_h = _site()
     dbu = ly.dbu
     placed = []
@@ -92,49 +102,193 @@ def place_rows(ly, top, rows):
             xo = x + w if my else x
             t = db.Trans(rot, round(xo / dbu), round(y / dbu))
             top.insert(db.CellInstArray(c.cell_index(), t))
-            placed.append((name, r, round(x, 3), flip, my))
-            x += w
+            placed.append(dict(cell=name, row=r, x0=round(x, 3), x1=round(x + w, 3),
+                               y0=round(r * row_h, 3), y1=round((r + 1) * row_h, 3),
+                               orient=orientation(flip, my)))
+            x = round(x + w, 3)
     return placed
 
 
-def fillers():
-    import yaml
-    topo = yaml.safe_load((common.REPO / "cells" / "topologies.yaml").read_text())
-    return [n for n, e in topo["cells"].items() if e.get("kind") == "fill"]
+# ------------------------------------------------------------------ the row context
+def row_context(cells, tap):
+    """tap | cell | tap | cell | ... | tap for every logic cell of the list."""
+    row = [tap]
+    for name, c in cells.items():
+        if c.kind == "logic":
+            row += [name, tap]
+    return [row]
 
 
-def default_rows(kind):
-    if kind == "row":
-        return [[TAP, C2, TAP]]
-    if kind == "array":
-        # C2 beside C2 and beside taps; taps at both row ends; 3 rows, the middle flipped
-        # some cells mirrored about their vertical axis as well (FN / S orientations)
-        fill_row = [(TAP, True), C2]
-        for i, f in enumerate(fillers()):
-            fill_row += [(f, i % 2 == 1), (C2, i % 2 == 0)]
-        # row 0 meets every side pair of two C2s: right|right, left|left (Y columns facing)
-        return [[TAP, C2, (C2, True), C2, TAP, C2, TAP],
-                [TAP, (C2, True), (TAP, True), C2, (C2, True), TAP],
-                fill_row + [C2, TAP]]
-    raise ValueError(f"unknown context {kind!r} (row|array)")
+# ------------------------------------------------------------------ the abutment array
+def junctions(names):
+    """Every unordered pair of cell sides, (cell, 'L'|'R'), loops included: the abutments
+    a placer can make (N|N, FN|N, N|FN, FN|FN of every pair; mirror images are the same)."""
+    tokens = [(n, s) for n in names for s in "LR"]
+    return {tuple(sorted((a, b))) for i, a in enumerate(tokens) for b in tokens[i:]}
 
 
-def build(kind, out_dir=None, gds_dir=None, rows=None):
-    """Write the context GDS `kind` (row|array) and return its path."""
+def _other(tok):
+    return (tok[0], "R" if tok[1] == "L" else "L")
+
+
+def junction_trail(names, start):
+    """Instances [(cell, mirrored)] whose abutments cover every junction of `names`,
+    starting after an instance exposing side `start` on its right.  Greedy walk: from
+    the side exposed on the right, take an unused junction at that side; the next
+    instance shows the junction's other side on its left, and its opposite side on its
+    right.  When no junction is left at the exposed side, the walk goes on at an
+    unused one (that abutment is checked twice: harmless)."""
+    todo = junctions(names)
+    at = {}
+    for j in sorted(todo):
+        for t in set(j):
+            at.setdefault(t, []).append(j)
+    seq, state = [], start
+
+    def left(tok):          # next instance shows `tok` on its left
+        mirrored = tok[1] == "R"
+        return (tok[0], mirrored), _other(tok)
+
+    while todo:
+        cands = [j for j in at.get(state, []) if j in todo]
+        if not cands:
+            j = min(todo)
+            # an instance showing j[0] on its right, then the junction itself
+            inst, _ = left(_other(j[0]))
+            seq.append(inst)
+            state = j[0]
+            continue
+
+        def score(j):
+            nxt = _other(j[1] if j[0] == state else j[0])
+            return (-sum(1 for k in at.get(nxt, []) if k in todo and k != j), j)
+        j = min(cands, key=score)
+        todo.discard(j)
+        partner = j[1] if j[0] == state else j[0]
+        inst, state = left(partner)
+        seq.append(inst)
+    return seq
+
+
+class _Row:
+    """One row being filled left to right; a tap goes in whenever the next instance would
+    leave a diffusion out of reach of the last tap."""
+
+    def __init__(self, tap, widths):
+        self.tap, self.w = tap, widths
+        self.items, self.x, self.last_tap = [], 0.0, None
+        self.add((tap, False))
+
+    def add(self, inst):
+        name = inst[0]
+        if name == self.tap:
+            self.last_tap = self.x + self.w[name] / 2
+        self.items.append(inst)
+        self.x = round(self.x + self.w[name], 3)
+
+    def fits(self, inst):
+        """Would `inst` and then a tap keep the two taps within 2 * REACH_UM?"""
+        return self.x + self.w[inst[0]] + self.w[self.tap] / 2 - self.last_tap <= 2 * REACH_UM + 1e-9
+
+    def push(self, inst):
+        """Add inst; if it would break the tap reach, put a tap and a copy of the previous
+        instance first, so the previous|inst abutment is still made (after the tap)."""
+        if inst[0] != self.tap and not self.fits(inst):
+            prev = self.items[-1]
+            self.add((self.tap, False))
+            if prev != (self.tap, False):
+                self.add(prev)
+        self.add(inst)
+
+
+def array_context(cells, tap, rows=ROWS, widths=None):
+    """Rows of row entries covering every junction of every cell of the list; rows end in
+    taps and are padded with fillers to one length."""
+    names = list(cells)
+    seq = junction_trail(names, (tap, "R"))
+    total = sum(widths[n] for n, _ in seq)
+    target = total / rows
+    out, row = [], _Row(tap, widths)
+    for inst in seq:
+        if row.x >= target and len(out) < rows - 1:
+            prev = row.items[-1]
+            out.append(row)
+            row = _Row(tap, widths)
+            if prev != (tap, False):
+                row.push(prev)          # the abutment prev|inst is made in the new row
+        row.push(inst)
+    out.append(row)
+    # pad every row to one length with fillers, end with a tap
+    fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: -widths[n])
+    site_w, _ = _site()
+    length = max(r.x + widths[tap] for r in out)
+    for r in out:
+        need = round((length - widths[tap] - r.x) / site_w)
+        k = 0
+        while need > 0 and fills:
+            f = next((f for f in fills if round(widths[f] / site_w) <= need), None)
+            if f is None:
+                break
+            r.push((f, k % 2 == 1))
+            k += 1
+            need = round((length - widths[tap] - r.x) / site_w)
+        r.add((tap, False))
+    return [r.items for r in out]
+
+
+def covered(placed):
+    """Junctions made by a placement: {(cell, side) pairs} of horizontally abutting
+    instances in each row."""
+    side = {"N": ("L", "R"), "FS": ("L", "R"), "FN": ("R", "L"), "S": ("R", "L")}
+    out = set()
+    rows = {}
+    for p in placed:
+        rows.setdefault(p["row"], []).append(p)
+    for r in rows.values():
+        r.sort(key=lambda p: p["x0"])
+        for a, b in zip(r, r[1:]):
+            out.add(tuple(sorted(((a["cell"], side[a["orient"]][1]), (b["cell"], side[b["orient"]][0])))))
+    return out
+
+
+def build(kind, out_dir=None, gds_dir=None, rows=None, cells=None):
+    """Write the context GDS `kind` (row|array) and its placement list; returns the GDS path."""
     out_dir = Path(out_dir or common.BUILD / "drc_ctx")
-    out_dir.mkdir(parents=True, exist_ok=True)
+    cells = cells if cells is not None else common.library()
+    tap = common.the_tap(cells)
     ly = db.Layout()
     ly.dbu = 0.001
-    rows = rows or default_rows(kind)
+    widths = {n: cell_width(_load(ly, n, gds_dir)) for n in cells} if rows is None else {}
+    if rows is None:
+        if kind == "row":
+            rows = row_context(cells, tap)
+        elif kind == "array":
+            rows = array_context(cells, tap, widths=widths)
+        else:
+            raise common.FlowError(f"unknown context {kind!r} (row|array)")
     for name in dict.fromkeys(_entry(e)[0] for r in rows for e in r):
         _load(ly, name, gds_dir)
     top = ly.create_cell(f"ctx_{kind}")
-    place_rows(ly, top, rows)
-    path = out_dir / f"ctx_{kind}.gds"
-    tmp = out_dir / f".ctx_{kind}.tmp.gds"
-    ly.write(str(tmp))
-    tmp.replace(path)
+    placed = place_rows(ly, top, rows)
+    path = common.write_gds(ly, out_dir / f"ctx_{kind}.gds")
+    side = out_dir / f"ctx_{kind}.json"
+    side.write_text(json.dumps(placed, indent=0) + "\n")
     return path
+
+
+def placements(gds):
+    """The placement list written beside a context GDS (empty if none)."""
+    p = Path(gds).with_suffix(".json")
+    return json.loads(p.read_text()) if p.exists() else []
+
+
+def cell_at(placed, bbox):
+    """Names of the placed cells an error box (um) touches, e.g. 'yarcs_inv_x1 (row 0, x 0.96, N)'."""
+    if not bbox:
+        return []
+    x0, y0, x1, y1 = bbox
+    return [f"{p['cell']} (row {p['row']}, x {p['x0']:.2f}, {p['orient']})" for p in placed
+            if p["x0"] <= x1 and x0 <= p["x1"] and p["y0"] <= y1 and y0 <= p["y1"]]
 
 
 def main(argv=None):
@@ -147,4 +301,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.cli("flow.arrays", main))

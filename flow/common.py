@@ -17,15 +17,25 @@ FLOW_DIR = REPO / "flow"
 HV_DECK = REPO / "rules" / "yarcs_hv.drc"
 CDL_DIR = REPO / "cells" / "cdl"
 SPEC = REPO / "spec.yaml"
-KIT_HVL = Path(os.environ.get("YARCS_KIT_HVL", "/work/shared/kit/sky130_fd_sc_hvl"))
+# the kit's thick-oxide library, read in place from ../shared/kit beside the clone
+KIT_HVL = Path(os.environ.get("YARCS_KIT_HVL", REPO.parent / "shared" / "kit" / "sky130_fd_sc_hvl"))
 
 
-class NoKit(RuntimeError):
+class FlowError(RuntimeError):
+    """Bad input or a failed tool step; the message names the cell, file or rule.
+    The command-line entry points print it (never a traceback) and exit 2."""
+
+
+class NoKit(FlowError):
     """The PDK or a kit file is missing (message starts with 'nokit')."""
 
 
-class ToolMissing(RuntimeError):
+class ToolMissing(FlowError):
     pass
+
+
+class MissingInput(FlowError, FileNotFoundError):
+    """A build product the step reads is not there (says how to build it)."""
 
 
 def pdk_root():
@@ -71,12 +81,57 @@ def load_spec():
         return yaml.safe_load(f)
 
 
-def cell_gds(cell):
-    p = GDS_DIR / f"{cell}.gds"
+def cell_gds(cell, gds_dir=None):
+    p = Path(gds_dir or GDS_DIR) / f"{cell}.gds"
     if not p.exists():
-        raise FileNotFoundError(
-            f"{p} missing: build it with `.venv/bin/python -m generators.build_cells`")
+        raise MissingInput(
+            f"{p} missing: build it with `.venv/bin/python -m generators.build_cells` (make cells)")
     return p
+
+
+def library(kinds=None):
+    """{name: cells.library.Cell} of cells/topologies.yaml, optionally only `kinds`
+    (logic | tap | fill); a broken list is a FlowError naming the file and the entry."""
+    from cells.library import LibraryError, load
+    try:
+        cells = load()
+    except LibraryError as e:
+        raise FlowError(str(e)) from None
+    return {n: c for n, c in cells.items() if kinds is None or c.kind in kinds}
+
+
+def the_tap(cells=None):
+    """The tap cell of the list (the one cell of kind tap)."""
+    cells = cells if cells is not None else library()
+    taps = sorted(n for n, c in cells.items() if c.kind == "tap")
+    if len(taps) != 1:
+        raise FlowError(f"cells/topologies.yaml: need exactly one cell of kind tap, found {taps}")
+    return taps[0]
+
+
+def write_gds(layout, path):
+    """Write a GDS without timestamps (same source, same bytes), whole or nothing."""
+    import klayout.db as db
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp")
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    layout.write(str(tmp), save)
+    tmp.replace(path)
+    return path
+
+
+def cli(prog, main, argv=None):
+    """Run main(argv); a FlowError (or a cell-list error) is printed as one line naming
+    what is wrong and exits 2, never as a traceback."""
+    from cells.library import LibraryError
+    try:
+        return main(argv)
+    except (FlowError, LibraryError) as e:
+        import sys
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 2
 
 
 def run(cmd, cwd, log_name, timeout=None, env=None):

@@ -4,8 +4,9 @@ Each checker returns a DrcRun (error count, error items with location, seconds).
 The gate passes only when every checker counts zero (spec.yaml tolerances.drc_errors_max).
 
   .venv/bin/python -m flow.drc GDS [--top CELL] [--out DIR]
-  .venv/bin/python -m flow.drc --signoff      (tap|C2|tap row and the abutment array,
-                                               flow/arrays.py; summary in build/drc/summary.txt)
+  .venv/bin/python -m flow.drc --signoff      (every cell between taps and the abutment array
+                                               of every cell, flow/arrays.py; summary in
+                                               build/drc/summary.txt, errors named by cell)
 """
 import argparse
 import re
@@ -42,7 +43,7 @@ class DrcRun:
         return out
 
 
-class DrcToolError(RuntimeError):
+class DrcToolError(common.FlowError):
     pass
 
 
@@ -191,32 +192,61 @@ def run_all(gds, workdir, top=None, flatten=True):
     return [m, k, y]
 
 
-def describe(run, limit=20):
+def describe(run, limit=20, placed=None):
+    """Text of a run's errors; with a context's placement list (flow/arrays.py) each
+    error also names the placed cells it lies in."""
+    from flow import arrays
     lines = [f"{run.checker}: {run.count} errors ({run.seconds:.1f} s)"]
     for it in run.items[:limit]:
         b = ", ".join(f"{c:.3f}" for c in it.bbox) if it.bbox else "?"
-        lines.append(f"  {it.category} @ {it.cell} ({b})")
+        where = arrays.cell_at(placed, it.bbox) if placed else []
+        lines.append(f"  {it.category} @ {it.cell} ({b})" + (f" in {' | '.join(where)}" if where else ""))
     if len(run.items) > limit:
         lines.append(f"  ... {len(run.items) - limit} more")
     return "\n".join(lines)
 
 
-def signoff(out_dir=None, gds_dir=None):
-    """DRC of the sign-off contexts -> (passed, summary text)."""
+def cells_with_errors(runs, placed):
+    """Sorted names of the placed cells that any error of `runs` lies in."""
     from flow import arrays
+    out = set()
+    for r in runs:
+        for it in r.items:
+            out |= {w.split(" ")[0] for w in arrays.cell_at(placed, it.bbox)}
+    return sorted(out)
+
+
+def check_context(kind, out_dir, gds_dir=None, cells=None):
+    """Build context `kind` (row|array) of `cells` and run every checker on it ->
+    (passed, runs, placement list, summary lines)."""
+    from flow import arrays
+    out_dir = Path(out_dir)
+    gds = arrays.build(kind, out_dir / "ctx", gds_dir, cells=cells)
+    placed = arrays.placements(gds)
+    top = f"ctx_{kind}"
+    runs = run_all(gds, out_dir / top, top)
+    passed, msg = gate(runs)
+    width = max((p["x1"] for p in placed), default=0)
+    rows = len({p["row"] for p in placed})
+    lines = [f"DRC {top}: {'PASS' if passed else 'FAIL'} ({msg}; {len(placed)} instances of "
+             f"{len({p['cell'] for p in placed})} cells in {rows} row(s) of {width:.2f} um; "
+             + ", ".join(f"{r.checker} {r.seconds:.1f} s" for r in runs) + ")"]
+    if not passed:
+        lines.append(f"  cells with errors: {', '.join(cells_with_errors(runs, placed)) or '?'}")
+    for r in runs:
+        if r.count:
+            lines.append(describe(r, placed=placed))
+    return passed, runs, placed, lines
+
+
+def signoff(out_dir=None, gds_dir=None, cells=None):
+    """DRC of the sign-off contexts of every cell -> (passed, summary text)."""
     out_dir = Path(out_dir or common.BUILD / "drc")
     lines, ok = [], True
     for kind in ("row", "array"):
-        gds = arrays.build(kind, out_dir / "ctx", gds_dir)
-        top = f"ctx_{kind}"
-        runs = run_all(gds, out_dir / top, top)
-        passed, msg = gate(runs)
+        passed, _, _, text = check_context(kind, out_dir, gds_dir, cells)
         ok &= passed
-        lines.append(f"DRC {top}: {'PASS' if passed else 'FAIL'} ({msg}; "
-                     + ", ".join(f"{r.checker} {r.seconds:.1f} s" for r in runs) + ")")
-        for r in runs:
-            if r.count:
-                lines.append(describe(r))
+        lines += text
     text = "\n".join(lines)
     (out_dir / "summary.txt").write_text(text + "\n")
     return ok, text
@@ -246,4 +276,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.cli("flow.drc", main))

@@ -5,7 +5,11 @@ extresist all; ext2spice extresist on; ext2spice cthresh 0 (flow/magic_extract.t
 The .subckt line is rewritten to the CDL's port order (same names, checked), so a
 bench can instance it positionally like the schematic.
 
-  .venv/bin/python -m flow.extract [CELL ...]   (default: every c2 cell of cells/topologies.yaml)
+  .venv/bin/python -m flow.extract [CELL ...]   (default: every logic cell of cells/topologies.yaml)
+
+A damaged cell (a pin label lost or moved onto another net, so Magic makes other ports)
+is an error naming the cell and the ports it lacks or has too many, never a traceback;
+the previous netlist of that cell is kept.
 """
 import argparse
 import re
@@ -26,8 +30,14 @@ def order_ports(spice, cell, cdl):
         raise LvsToolError(f"{spice}: no .subckt {cell} (Magic wrote no subcircuit)")
     lay_ports = m.group(2).split()
     if sorted(lay_ports) != sorted(cdl_ports):
-        raise LvsToolError(f"{spice}: extracted ports {lay_ports} differ from the CDL's "
-                           f"{cdl_ports} ({cdl})")
+        missing = sorted(set(cdl_ports) - set(lay_ports))
+        extra = sorted(set(lay_ports) - set(cdl_ports))
+        why = "; ".join(([f"no port {', '.join(missing)} in the layout (pin label missing, or moved "
+                          f"onto another net's shape)"] if missing else [])
+                        + ([f"extra ports {', '.join(extra)}"] if extra else [])
+                        + ([f"a port appears twice"] if not missing and not extra else []))
+        raise LvsToolError(f"{cell}: extracted ports {lay_ports} differ from the CDL's "
+                           f"{cdl_ports} ({cdl}): {why}")
     text = text[:m.start()] + f"{m.group(1)} {' '.join(cdl_ports)}" + text[m.end():]
     Path(spice).write_text(text)
     return cdl_ports
@@ -35,7 +45,12 @@ def order_ports(spice, cell, cdl):
 
 def extract_rc(cell, gds=None, cdl=None, workdir=None, out=None):
     gds = Path(gds) if gds else common.cell_gds(cell)
-    cdl = Path(cdl) if cdl else common.CDL_DIR / f"{cell}.cdl"
+    if cdl is None:
+        lib = common.library()
+        if cell not in lib:
+            raise common.FlowError(f"cells/topologies.yaml: no cell {cell}")
+        cdl = lib[cell].cdl
+    cdl = Path(cdl)
     workdir = Path(workdir) if workdir else common.BUILD / "run" / f"rc_{cell}"
     out = Path(out) if out else common.EXT_DIR / f"{cell}.rc.spice"
     tmp = Path(workdir).resolve() / f"{cell}.rc.spice"
@@ -67,19 +82,26 @@ def rc_stats(path):
 
 
 def main(argv=None):
-    import yaml
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    topo = yaml.safe_load((common.REPO / "cells" / "topologies.yaml").read_text())
-    cells = a.cells or [n for n, e in topo["cells"].items() if e.get("kind") == "c2"]
+    lib = common.library()
+    unknown = [c for c in a.cells if c not in lib]
+    if unknown:
+        raise common.FlowError(f"cells/topologies.yaml: no cell {', '.join(unknown)}")
+    cells = a.cells or [n for n, c in lib.items() if c.kind == "logic"]
+    ok = True
     for cell in cells:
-        cdl = common.REPO / topo["cells"][cell]["cdl"]
-        out, secs = extract_rc(cell, cdl=cdl)
+        try:
+            out, secs = extract_rc(cell, cdl=lib[cell].cdl)
+        except common.FlowError as e:       # one damaged cell does not hide the others
+            print(f"extract {cell}: FAIL ({e})")
+            ok = False
+            continue
         d, r, c, ct = rc_stats(out)
         print(f"{out}: {d} devices, {r} R, {c} C ({ct:.2f} fF total) ({secs:.1f} s)")
-    return 0
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.cli("flow.extract", main))

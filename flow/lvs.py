@@ -5,11 +5,17 @@ prints "Circuits match uniquely." even when W/L differ, so property errors are r
 from its report and JSON).  W/L are compared to half a grid step (flow/netgen_setup.tcl);
 the kit's own 1 % tolerance would let a one-grid-step W error through.
 
-A cell without devices (the tap) cannot be compared by netgen ("no elements"): its
-gate is the connectivity of the extracted .ext: nwell (VPB) tied to VPWR, substrate
-(VNB) tied to VGND, VPWR and VGND apart.
+Folded devices: the layout has N_F fingers of W/N_F; netgen's kit setup adds parallel
+devices' W, so they match the CDL's one device of total W (a one-grid-step W error on
+the total, or on one finger, stays a property error: the tolerance is half a grid step
+over the largest W of the schematic).
 
-  .venv/bin/python -m flow.lvs [CELL ...]      (default: every tap and c2 cell of cells/topologies.yaml)
+A cell without devices (tap, filler) cannot be compared by netgen ("no elements"): its
+gate is the connectivity of the extracted .ext.  Tap: nwell (VPB) tied to VPWR,
+substrate (VNB) tied to VGND, VPWR and VGND apart.  Filler: all four ports present,
+no device, VPWR and VGND apart.
+
+  .venv/bin/python -m flow.lvs [CELL ...]      (default: every cell of cells/topologies.yaml)
 """
 import argparse
 import json
@@ -21,7 +27,7 @@ from pathlib import Path
 from flow import common
 
 
-class LvsToolError(RuntimeError):
+class LvsToolError(common.FlowError):
     pass
 
 
@@ -52,7 +58,7 @@ def extract(gds, cell, workdir, mode, out):
     """Magic extraction of `cell` from `gds` in run folder `workdir` into spice file `out`."""
     gds, workdir, out = Path(gds).resolve(), Path(workdir).resolve(), Path(out).resolve()
     if not gds.exists():
-        raise FileNotFoundError(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
+        raise common.MissingInput(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
     workdir.mkdir(parents=True, exist_ok=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = workdir / (out.name + ".tmp")
@@ -242,24 +248,48 @@ def lvs_tap(cell, gds, workdir, out_spice, ties=(("VPB", "VPWR"), ("VNB", "VGND"
     return LvsResult(cell, not errs, not errs, [], errs, notes, secs, str(ext))
 
 
+def lvs_fill(cell, gds, workdir, out_spice, ports=("VPWR", "VGND", "VPB", "VNB")):
+    """A filler's stated test: its four ports, no device, rails apart."""
+    r = lvs_tap(cell, gds, workdir, out_spice, ties=(), apart=(("VPWR", "VGND"),))
+    _, body = read_subckt(out_spice, cell)
+    devs = [l.split()[0] for l in body if l[0] in "XxMm"]
+    nets, found = ext_nets(Path(workdir) / f"{cell}.ext")
+    errs = [f"{p} is not a port of the extracted {cell}" for p in ports if p not in found]
+    if devs:
+        errs.append(f"a filler has no devices, found {devs}")
+    errs = sorted(set(r.pin_errors + errs))
+    return LvsResult(cell, not errs, not errs, [], errs, ["no devices; rails apart"], r.seconds, r.report)
+
+
 # ------------------------------------------------------------------ driver
-def cells_to_check():
-    import yaml
-    topo = yaml.safe_load((common.REPO / "cells" / "topologies.yaml").read_text())
-    return {n: e for n, e in topo["cells"].items() if e.get("kind") in ("tap", "c2")}
+def cells_to_check(names=None):
+    """{name: Cell} of the cell list (every kind), or of `names` (unknown ones refused)."""
+    cells = common.library()
+    if names:
+        unknown = [n for n in names if n not in cells]
+        if unknown:
+            raise common.FlowError(f"cells/topologies.yaml: no cell {', '.join(unknown)}")
+        cells = {n: cells[n] for n in names}
+    return cells
 
 
 def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None):
-    entry = cells_to_check().get(cell, {})
-    kind = kind or entry.get("kind", "c2")
+    """LVS of one cell of the list: logic cells against their CDL (or `cdl`), taps and
+    fillers by their stated connectivity test."""
+    entry = common.library().get(cell)
+    if entry is None and kind is None:
+        raise common.FlowError(f"cells/topologies.yaml: no cell {cell}")
+    kind = kind or entry.kind
     gds = Path(gds) if gds else common.cell_gds(cell)
     workdir = Path(workdir) if workdir else common.BUILD / "run" / f"lvs_{cell}"
     out_spice = Path(out_spice) if out_spice else common.EXT_DIR / f"{cell}.lvs.spice"
     if kind == "tap":
         return lvs_tap(cell, gds, workdir, out_spice)
-    cdl = Path(cdl) if cdl else common.REPO / entry.get("cdl", f"cells/cdl/{cell}.cdl")
+    if kind == "fill":
+        return lvs_fill(cell, gds, workdir, out_spice)
+    cdl = Path(cdl) if cdl else entry.cdl
     if not cdl.exists():
-        raise FileNotFoundError(f"{cdl} missing (schematic of {cell})")
+        raise common.MissingInput(f"{cdl} missing (schematic of {cell})")
     return lvs_devices(cell, gds, cdl, workdir, out_spice)
 
 
@@ -267,13 +297,21 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    ok = True
-    for cell in a.cells or list(cells_to_check()):
-        r = lvs_cell(cell)
-        print(r.summary() + f" ({r.seconds:.1f} s)")
-        ok &= r.passed
+    ok, lines = True, []
+    for cell in cells_to_check(a.cells):
+        try:
+            r = lvs_cell(cell)
+            line = r.summary() + f" ({r.seconds:.1f} s)"
+            ok &= r.passed
+        except common.FlowError as e:       # one cell's broken input does not hide the others
+            line, ok = f"LVS {cell}: FAIL ({e})", False
+        print(line)
+        lines.append(line)
+    if not a.cells:
+        common.EXT_DIR.mkdir(parents=True, exist_ok=True)
+        (common.EXT_DIR / "lvs_summary.txt").write_text("\n".join(lines) + "\n")
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.cli("flow.lvs", main))

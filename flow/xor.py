@@ -1,8 +1,9 @@
 """XOR gate: no yarcs cell may equal a kit cell on diff (65/20), poly (66/20) and met1 (68/20).
 
-Every yarcs_*.gds of a library folder is compared with every cell of the kit's
+Every cell of cells/topologies.yaml (its <cell>.gds in the library folder, which must
+exist), and any other file of the library prefix found there, is compared with every cell of the kit's
 sky130_fd_sc_hd GDS ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/*.gds) and of the
-kit's thick-oxide library (/work/shared/kit/sky130_fd_sc_hvl/cells/*/*.gds), read in
+kit's thick-oxide library (../shared/kit/sky130_fd_sc_hvl/cells/*/*.gds), read in
 place.  A pair "equals" when all three layers XOR to nothing, tried with the origins
 aligned, with the kit cell's bounding box aligned to ours, and with the bounding
 boxes of the three layers aligned.  Equal areas per layer are a necessary condition,
@@ -115,10 +116,14 @@ def compare(ours, kit):
     return equal, nearest
 
 
-def our_cells(lib_dir):
-    files = sorted(Path(lib_dir).glob("yarcs_*.gds"))
-    if not files:
-        raise FileNotFoundError(f"{lib_dir}: no yarcs_*.gds (build: .venv/bin/python -m generators.build_cells)")
+def our_cells(lib_dir, names=None):
+    """Shape3 of every cell of the list (each GDS must exist) and of any other
+    <prefix>*.gds in lib_dir (a stray library file is checked too)."""
+    from cells.library import prefix
+    lib_dir = Path(lib_dir)
+    names = list(names) if names is not None else list(common.library())
+    files = [common.cell_gds(n, lib_dir) for n in names]
+    files += sorted(f for f in lib_dir.glob(f"{prefix()}*.gds") if f.stem not in names)
     out = []
     for f in files:
         cells = read_cells(f)
@@ -126,9 +131,9 @@ def our_cells(lib_dir):
     return out
 
 
-def check_library(lib_dir, kit=None):
+def check_library(lib_dir, kit=None, names=None):
     """(equal pairs, nearest, #our cells, #kit cells) for the library folder `lib_dir`."""
-    ours = our_cells(lib_dir)
+    ours = our_cells(lib_dir, names)
     kit = kit if kit is not None else kit_cells()
     equal, nearest = compare(ours, kit)
     return equal, nearest, len(ours), len(kit)
@@ -158,4 +163,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(common.cli("flow.xor", main))

@@ -22,6 +22,8 @@ import sys
 import klayout.db as db
 import yaml
 
+from cells.library import LibraryError, load as load_cells
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYERS = {  # GDS layer/datatype, as in rules/sky130_hv.py
     "boundary": (235, 4),
@@ -34,7 +36,7 @@ DIRECTION = {"input": "INPUT", "output": "OUTPUT"}
 
 
 class LefError(Exception):
-    pass
+    """Bad input; the message names the GDS, the cell and what is wrong."""
 
 
 def _um(v):
@@ -42,6 +44,10 @@ def _um(v):
     sign = "-" if v < 0 else ""
     v = abs(int(v))
     return f"{sign}{v // 1000}.{v % 1000:03d}"
+
+
+def _box_um(b):
+    return f"({_um(b.left)}, {_um(b.bottom)})-({_um(b.right)}, {_um(b.top)})"
 
 
 def _rect(b):
@@ -84,16 +90,25 @@ def _named_pin_shapes(layout, cell, nets, metal, where):
     """
     l2n, lay = nets
     pin_layer = LAYERS[metal + "_pin"]
+    lab = LAYERS[metal + "_label"]
     pins = db.Region(cell.begin_shapes_rec(layout.layer(*pin_layer))).merged()
+    labels = sorted({it.shape().text.string for it in cell.begin_shapes_rec(layout.layer(*lab)).each()
+                     if it.shape().is_text()})
     named = {}
     for poly in pins.each():
         probe = poly.decompose_trapezoids(db.Polygon.TD_htrapezoids)[0].bbox().center()
         net = l2n.probe_net(lay[metal], probe)
-        name = net.name if net is not None else ""
-        if not name or "," in name:
-            raise LefError(f"{where}: pin shape {pin_layer[0]}/{pin_layer[1]} at {poly.bbox()} is on "
-                           f"net {name or 'without a label'}: needs exactly one label "
-                           f"{LAYERS[metal + '_label'][0]}/{LAYERS[metal + '_label'][1]} on its net")
+        name = (net.name if net is not None else "") or ""
+        if not name:
+            raise LefError(f"{where}: {metal} pin shape {pin_layer[0]}/{pin_layer[1]} at "
+                           f"{_box_um(poly.bbox())} is on net without a label: needs exactly one label "
+                           f"{lab[0]}/{lab[1]} on its net (the cell's {metal} labels {', '.join(labels) or 'none'} "
+                           f"sit elsewhere: a label moved off its pin, or onto another net's shape)")
+        if "," in name:
+            raise LefError(f"{where}: {metal} pin shape {pin_layer[0]}/{pin_layer[1]} at "
+                           f"{_box_um(poly.bbox())} is on net {name}: labels {name.replace(',', ' and ')} "
+                           f"on one net (a label moved onto another net's shape, or a short); needs "
+                           f"exactly one label {lab[0]}/{lab[1]} on its net")
         named.setdefault(name, db.Region()).insert(poly)
     return {n: _boxes(r) for n, r in named.items()}, pins
 
@@ -104,7 +119,10 @@ def cell_view(gds, name):
     if not gds.is_file():
         raise LefError(f"{gds}: missing; run `.venv/bin/python -m generators.build_cells` first")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        raise LefError(f"{where}: not a readable GDS ({e})") from None
     if abs(layout.dbu - 0.001) > 1e-12:
         raise LefError(f"{where}: dbu {layout.dbu}, expected 0.001")
     cell = layout.cell(name)
@@ -145,14 +163,15 @@ def _site_lines(site):
 
 
 def macro_lines(name, entry, view, site):
+    """LEF lines of one macro; `entry` is the cells.library.Cell of `name`."""
     where = f"cells/topologies.yaml: {name}"
-    pins = entry.get("pins", {})
+    pins = entry.pins
     h_site = round(site["height_um"] * 1000)
     w_site = round(site["width_um"] * 1000)
     if view["h"] != h_site or view["w"] % w_site:
         raise LefError(f"{where}: size {_um(view['w'])} x {_um(view['h'])} is not a whole "
                        f"number of {site['name']} sites ({_um(w_site)} x {_um(h_site)})")
-    cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(entry.get("kind"), "CORE")
+    cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(entry.kind, "CORE")
     out = [f"MACRO {name}",
            f"  CLASS {cls} ;",
            "  ORIGIN 0.000 0.000 ;",
@@ -171,7 +190,8 @@ def macro_lines(name, entry, view, site):
     for kind in ("input", "output"):
         for p in pins.get(kind, []):
             if p not in view["sig"]:
-                raise LefError(f"{where}: pin {p} has no li1 pin shape 67/16 with label 67/5")
+                raise LefError(f"{where}: pin {p} has no li1 pin shape 67/16 with label 67/5 "
+                               f"(li1 pins found: {', '.join(sorted(view['sig'])) or 'none'})")
             pin(p, DIRECTION[kind], USE[kind], "li1", view["sig"][p])
     declared = set(pins.get("input", [])) | set(pins.get("output", []))
     extra = sorted(set(view["sig"]) - declared)
@@ -194,15 +214,18 @@ def macro_lines(name, entry, view, site):
 
 def render(gds_dir, root=ROOT):
     spec = yaml.safe_load((root / "spec.yaml").read_text())
-    topo = yaml.safe_load((root / "cells/topologies.yaml").read_text())
+    try:
+        cells = load_cells(root / "cells/topologies.yaml")
+    except LibraryError as e:
+        raise LefError(str(e)) from None
     site = spec["row"]["site"]
     lines = ["# yarcs cell LEF, written by generators/lef.py from build/gds/*.gds; do not edit.",
              "# Use with the sky130hs tech LEF (its layer pitches equal the hvl tracks).",
              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     lines += _site_lines(site)
-    for name in sorted(topo["cells"]):
+    for name in sorted(cells):
         view = cell_view(pathlib.Path(gds_dir) / f"{name}.gds", name)
-        lines += macro_lines(name, topo["cells"][name], view, site)
+        lines += macro_lines(name, cells[name], view, site)
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
 
@@ -224,6 +247,7 @@ def main(argv=None):
         print(f"{out}: {'matches' if same else 'DIFFERS from'} a fresh regeneration")
         return 0 if same else 1
     # write whole-or-nothing: a failed run above leaves the old file in place
+    out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".lef.tmp")
     tmp.write_text(text)
     tmp.replace(out)
