@@ -1,8 +1,9 @@
 # yarcs block floorplan (sourced by block/pnr.tcl).  Lengths in um.
 # Three rows (R0, MX, R0: neighbours share a rail and, across VPWR, the nwell) of
 # 20 unithv sites: a tap at each row end (8.64 um apart, inside the latch-up
-# distance of 15 um), one C2 of 11 sites per row, the rest filled with
-# yarcs_fill_1/_2.  (Two rows of 28 sites: detailed_placement could not move the
+# distance of 15 um), one C2 of 11 sites per row, the rest filled with the
+# fillers of cells/topologies.yaml (block/run_block.py passes them, widest
+# first).  (Two rows of 28 sites: detailed_placement could not move the
 # third C2 into the second row, DPL-0036.)
 set fp_rows          3
 set fp_row_sites     20
@@ -10,7 +11,6 @@ set fp_margin_sites  10     ;# die margin left/right: IO pins on met2/met3 and s
 set fp_margin_rows   1      ;# die margin bottom/top
 set fp_tap_distance  14     ;# tapcell -distance (<= 15 um latch-up rule LU)
 set fp_density       0.70   ;# global_placement target density
-set fp_fill_cells    {yarcs_fill_2 yarcs_fill_1}
 # met4 straps join the row rails (VPWR and VGND alternate row by row)
 # and are the block's power pins
 set fp_strap_width   1.20

@@ -3,7 +3,8 @@
 # Run by block/run_block.py, which reads spec.yaml and sets the environment:
 #   YARCS_ROOT, BLOCK_OUT, TECH_LEF, CELL_LEF, LIB_DIR, TRACKS_INFO,
 #   BLOCK_SEED, BLOCK_GPL_ITER, BLOCK_DRT_ITER (spec.yaml block:),
-#   ROW_SITE, SITE_W, ROW_H, RAIL_W (spec.yaml row:)
+#   ROW_SITE, SITE_W, ROW_H, RAIL_W (spec.yaml row:),
+#   TAP_CELL, FILL_CELLS (the tap and the fillers of cells/topologies.yaml)
 set root $::env(YARCS_ROOT)
 set out  $::env(BLOCK_OUT)
 source [file join $root block/corners.tcl]
@@ -46,7 +47,7 @@ dict for {layer xy} $tracks {
 }
 
 # --- taps at both row ends and every fp_tap_distance um (latch-up LU: diff within 15 um of a tap)
-tapcell -tapcell_master yarcs_tap -endcap_master yarcs_tap -distance $fp_tap_distance \
+tapcell -tapcell_master $::env(TAP_CELL) -endcap_master $::env(TAP_CELL) -distance $fp_tap_distance \
   -tap_prefix TAP_ -endcap_prefix TAPEND_
 
 # --- power: cell rails (met1 followpins) joined by met4 straps that are the block's power pins
@@ -70,7 +71,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance
 global_placement -density $fp_density -initial_place_max_iter $::env(BLOCK_GPL_ITER)
 detailed_placement
 # every gap filled: a gap breaks nwell/hvi/implant continuity (HV nwell spacing 2.0 um)
-filler_placement -prefix FILL_ $fp_fill_cells
+filler_placement -prefix FILL_ $::env(FILL_CELLS)
 check_placement -verbose
 # rows must be continuous (well/implant continuity, HV nwell spacing 2.0 um): count empty sites
 set free 0

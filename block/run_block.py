@@ -31,8 +31,25 @@ def need(path, what):
     return path
 
 
+def physical_cells():
+    """(tap cell, filler cells widest first) of cells/topologies.yaml."""
+    sys.path.insert(0, str(ROOT))
+    from cells.library import LibraryError, load
+    try:
+        cells = load()
+    except LibraryError as e:
+        sys.exit(f"block/run_block.py: {e}")
+    taps = sorted(n for n, c in cells.items() if c.kind == "tap")
+    fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: (-cells[n].sites, n))
+    if len(taps) != 1 or not fills:
+        sys.exit(f"block/run_block.py: cells/topologies.yaml needs one tap cell and fillers "
+                 f"(taps {taps}, fillers {fills})")
+    return taps[0], fills
+
+
 def environment(out, cell_lef):
     spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    tap, fills = physical_cells()
     pdk = os.environ.get("PDK_ROOT")
     flow = os.environ.get("FLOW_HOME")
     if not pdk or not flow:
@@ -61,6 +78,8 @@ def environment(out, cell_lef):
         "SITE_W": str(spec["row"]["site"]["width_um"]),
         "ROW_H": str(spec["row"]["site"]["height_um"]),
         "RAIL_W": str(spec["row"]["met1_rail_width_um"]),
+        "TAP_CELL": tap,
+        "FILL_CELLS": " ".join(fills),
     })
     return spec, env
 

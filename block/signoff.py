@@ -58,9 +58,7 @@ def flatten(gds, flat):
     if top is None:
         sys.exit(f"block/signoff.py: {gds} has no top cell {TOP}")
     top.flatten(-1, True)
-    flat.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(flat))
-    return flat
+    return common.write_gds(layout, flat)
 
 
 def do_drc(gds, out):
@@ -93,10 +91,8 @@ quit -noprompt
 
 
 def device_cells():
-    """{cell: topology entry} of the cells with devices (their W/L set the tolerance)."""
-    import yaml
-    topo = yaml.safe_load((ROOT / "cells/topologies.yaml").read_text())["cells"]
-    return {n: c for n, c in topo.items() if c.get("devices")}
+    """{cell: cells.library.Cell} of the cells with devices (their W/L set the tolerance)."""
+    return {n: c for n, c in common.library().items() if c.devices}
 
 
 def lvs_verdict(report_text):
@@ -133,7 +129,7 @@ def do_lvs(gds, netlist, out, schematic_text=None):
     if "YARCS_EXT_DONE" not in text or not layout.is_file():
         sys.exit(f"block/signoff.py: Magic extraction of {gds} failed; see {run}/extract.log")
     # netgen with the flow's setup: the kit's, with W/L compared to half a grid step
-    tol = min(lvs.property_tolerance(ROOT / c["cdl"], name) for name, c in device_cells().items())
+    tol = min(lvs.property_tolerance(c.cdl, name) for name, c in device_cells().items())
     report, js = run / "netgen.rpt", run / "netgen.json"
     for f in (report, js):
         if f.exists():
@@ -174,7 +170,7 @@ def main(argv=None):
         if a.step == "drc":
             return 0 if do_drc(gds, out)[0] else 1
         return 0 if do_lvs(gds, a.netlist or out / "block.pwr.v", out)[0] else 1
-    except (common.NoKit, common.ToolMissing, drc.DrcToolError, v2spice.NetlistError) as e:
+    except (common.FlowError, v2spice.NetlistError) as e:
         sys.exit(f"block/signoff.py: {e}")
 
 

@@ -15,57 +15,65 @@ import yaml
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-CELL_C2 = """\
-  cell (yarcs_c2sym_f0) {{
-    /* STUB: placeholder numbers */
-    area : {area_c2:.4f} ;
-    pg_pin (VPWR) {{ pg_type : primary_power ; voltage_name : VPWR ; }}
-    pg_pin (VGND) {{ pg_type : primary_ground ; voltage_name : VGND ; }}
-    pg_pin (VPB) {{ pg_type : nwell ; voltage_name : VPB ; }}
-    pg_pin (VNB) {{ pg_type : pwell ; voltage_name : VNB ; }}
-    statetable ("A B", "IQ") {{
-      table : "L L : - : L, \\
-               L H : - : N, \\
-               H L : - : N, \\
-               H H : - : H" ;
-    }}
-    pin (A) {{ direction : input ; capacitance : 0.005 ; max_transition : {max_tr} ; related_power_pin : VPWR ; related_ground_pin : VGND ; }}
-    pin (B) {{ direction : input ; capacitance : 0.005 ; max_transition : {max_tr} ; related_power_pin : VPWR ; related_ground_pin : VGND ; }}
-    pin (Y) {{
-      direction : output ;
-      state_function : "IQ" ;
-      internal_node : "IQ" ;
-      max_capacitance : {max_cap} ;
-      related_power_pin : VPWR ; related_ground_pin : VGND ;
-      timing () {{
-        related_pin : "A" ; timing_sense : positive_unate ; timing_type : combinational ;
-        cell_rise (scalar) {{ values ("{d:.3f}") ; }}
-        cell_fall (scalar) {{ values ("{d:.3f}") ; }}
-        rise_transition (scalar) {{ values ("{t:.3f}") ; }}
-        fall_transition (scalar) {{ values ("{t:.3f}") ; }}
-      }}
-      timing () {{
-        related_pin : "B" ; timing_sense : positive_unate ; timing_type : combinational ;
-        cell_rise (scalar) {{ values ("{d:.3f}") ; }}
-        cell_fall (scalar) {{ values ("{d:.3f}") ; }}
-        rise_transition (scalar) {{ values ("{t:.3f}") ; }}
-        fall_transition (scalar) {{ values ("{t:.3f}") ; }}
-      }}
-    }}
-  }}
+PG = """\
+    pg_pin (VPWR) { pg_type : primary_power ; voltage_name : VPWR ; }
+    pg_pin (VGND) { pg_type : primary_ground ; voltage_name : VGND ; }
+    pg_pin (VPB) { pg_type : nwell ; voltage_name : VPB ; }
+    pg_pin (VNB) { pg_type : pwell ; voltage_name : VNB ; }
 """
+RAILS = "related_power_pin : VPWR ; related_ground_pin : VGND ;"
 
-CELL_TAP = """\
-  cell (yarcs_tap) {{
-    /* STUB: physical-only tap */
-    area : {area_tap:.4f} ;
-    dont_use : true ;
-    pg_pin (VPWR) {{ pg_type : primary_power ; voltage_name : VPWR ; }}
-    pg_pin (VGND) {{ pg_type : primary_ground ; voltage_name : VGND ; }}
-    pg_pin (VPB) {{ pg_type : nwell ; voltage_name : VPB ; }}
-    pg_pin (VNB) {{ pg_type : pwell ; voltage_name : VNB ; }}
-  }}
-"""
+
+def _arc(pin, d, t):
+    return (f'      timing () {{\n        related_pin : "{pin}" ; timing_sense : non_unate ; '
+            f'timing_type : combinational ;\n'
+            + "".join(f'        {k} (scalar) {{ values ("{v:.3f}") ; }}\n'
+                      for k, v in (("cell_rise", d), ("cell_fall", d), ("rise_transition", t),
+                                   ("fall_transition", t)))
+            + "      }\n")
+
+
+def _statetable(c):
+    """Liberty statetable rows from the entry's next_state (L/H, N = holds, - = any)."""
+    sys.path.insert(0, str(ROOT))
+    from flow import logic
+    ins, node, ns, outs = logic.statetable_parts(c.statetable)
+    rows = []
+    for v in logic.vectors(ins):
+        nxt = [logic.settle(ns, node, v, q) for q in (0, 1)]
+        lhs = " ".join("LH"[v[i]] for i in ins)
+        rhs = "N" if nxt == [0, 1] else "LH"[nxt[0]] if nxt[0] == nxt[1] else "X"
+        rows.append(f"{lhs} : - : {rhs}")
+    body = ", \\\n               ".join(rows)
+    return (f'    statetable ("{" ".join(ins)}", "{node}") {{\n      table : "{body}" ;\n    }}\n',
+            node, outs)
+
+
+def cell_text(name, c, area, max_tr, max_cap, slow):
+    """STUB Liberty group of one cell of the list (placeholder numbers)."""
+    out = [f"  cell ({name}) {{", "    /* STUB: placeholder numbers */", f"    area : {area:.4f} ;"]
+    if c.kind != "logic":
+        out += ["    dont_use : true ;", PG.rstrip("\n"), "  }"]
+        return "\n".join(out) + "\n"
+    out.append(PG.rstrip("\n"))
+    funcs, node = {}, None
+    if c.char_kind == "seq":
+        table, node, outs = _statetable(c)
+        out.append(table.rstrip("\n"))
+        funcs = {o: f'      state_function : "{outs[o]}" ;\n      internal_node : "{outs[o]}" ;\n' for o in outs}
+    elif c.char_kind == "comb":
+        funcs = {o: f'      function : "{c.function[o]}" ;\n' for o in c.function}
+    elif c.char_kind == "tie":
+        funcs = {o: f'      function : "{int(c.tie[o])}" ;\n' for o in c.tie}
+    for p in c.inputs:
+        out.append(f"    pin ({p}) {{ direction : input ; capacitance : 0.005 ; "
+                   f"max_transition : {max_tr} ; {RAILS} }}")
+    for o in c.outputs:
+        arcs = "".join(_arc(p, 0.5 * slow, 0.4 * slow) for p in c.inputs)
+        out.append(f"    pin ({o}) {{\n      direction : output ;\n{funcs.get(o, '')}"
+                   f"      max_capacitance : {max_cap} ;\n      {RAILS}\n{arcs}    }}")
+    out.append("  }")
+    return "\n".join(out) + "\n"
 
 
 def lef_areas(lef):
@@ -79,6 +87,12 @@ def write(out_dir, lef):
     spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
     lib = spec["liberty"]
     area = lef_areas(lef)
+    sys.path.insert(0, str(ROOT))
+    from cells.library import load
+    cells = load()
+    missing = [n for n, c in cells.items() if c.kind in ("logic", "tap") and n not in area]
+    if missing:
+        sys.exit(f"block/stub_liberty.py: {lef} has no MACRO {', '.join(missing)} (make lef-update)")
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     cap_num, cap_unit = lib["capacitive_load_unit"]
@@ -106,10 +120,9 @@ def write(out_dir, lef):
                 f"  slew_upper_threshold_pct_rise : {lib['slew_upper_pct']} ;",
                 f"  slew_upper_threshold_pct_fall : {lib['slew_upper_pct']} ;",
                 f"  slew_derate_from_library : {lib['slew_derate_from_library']} ;",
-                CELL_C2.format(area_c2=area["yarcs_c2sym_f0"], max_tr=spec["limits"]["max_transition_ns"],
-                               max_cap=max(lib["index_2_output_load_pf"]),
-                               d=0.5 * slow, t=0.4 * slow),
-                CELL_TAP.format(area_tap=area["yarcs_tap"]),
+                *[cell_text(n, c, area[n], spec["limits"]["max_transition_ns"],
+                            max(lib["index_2_output_load_pf"]), slow)
+                  for n, c in cells.items() if c.kind in ("logic", "tap")],
                 "}"]
         (out_dir / f"yarcs__{corner}.lib").write_text("\n".join(text) + "\n")
         print(f"wrote STUB {out_dir / f'yarcs__{corner}.lib'}")
