@@ -218,22 +218,45 @@ def array_context(cells, tap, rows=ROWS, widths=None):
                 row.push(prev)          # the abutment prev|inst is made in the new row
         row.push(inst)
     out.append(row)
-    # pad every row to one length with fillers, end with a tap
+    # every cell in all four orientations: N and FN in an even row, FS and S in an odd one
+    if len(out) < 2:
+        out.append(_Row(tap, widths))
+    for name in names:
+        for parity in (0, 1):
+            for my in (False, True):
+                if not any((name, my) in r.items for r in out[parity::2]):
+                    last = max(i for i in range(len(out)) if i % 2 == parity)
+                    out[last].push((name, my))
+    # pad every row to one length with fillers and end it with a tap; a tap put in for the
+    # reach while padding lengthens that row, so pad again to the new longest row
     fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: -widths[n])
     site_w, _ = _site()
     length = max(r.x + widths[tap] for r in out)
-    for r in out:
+    for _ in range(10):
+        padded = [_pad(r, length, fills, widths, site_w) for r in out]
+        longest = max(p.x for p in padded)
+        if all(abs(p.x - longest) < 1e-6 for p in padded):
+            return [p.items for p in padded]
+        length = longest
+    raise common.FlowError("flow/arrays.py: the array's rows cannot be padded to one length "
+                           f"with the fillers {fills}")
+
+
+def _pad(row, length, fills, widths, site_w):
+    import copy
+    r = copy.deepcopy(row)
+    tap = r.tap
+    k = 0
+    need = round((length - widths[tap] - r.x) / site_w)
+    while need > 0 and fills:
+        f = next((f for f in fills if round(widths[f] / site_w) <= need), None)
+        if f is None:
+            break
+        r.push((f, k % 2 == 1))
+        k += 1
         need = round((length - widths[tap] - r.x) / site_w)
-        k = 0
-        while need > 0 and fills:
-            f = next((f for f in fills if round(widths[f] / site_w) <= need), None)
-            if f is None:
-                break
-            r.push((f, k % 2 == 1))
-            k += 1
-            need = round((length - widths[tap] - r.x) / site_w)
-        r.add((tap, False))
-    return [r.items for r in out]
+    r.add((tap, False))
+    return r
 
 
 def covered(placed):
@@ -270,6 +293,8 @@ def build(kind, out_dir=None, gds_dir=None, rows=None, cells=None):
         _load(ly, name, gds_dir)
     top = ly.create_cell(f"ctx_{kind}")
     placed = place_rows(ly, top, rows)
+    for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
+        ly.prune_cell(c.cell_index(), -1)       # cells read for their width only
     path = common.write_gds(ly, out_dir / f"ctx_{kind}.gds")
     side = out_dir / f"ctx_{kind}.json"
     side.write_text(json.dumps(placed, indent=0) + "\n")
@@ -282,8 +307,12 @@ def placements(gds):
     return json.loads(p.read_text()) if p.exists() else []
 
 
-def cell_at(placed, bbox):
-    """Names of the placed cells an error box (um) touches, e.g. 'yarcs_inv_x1 (row 0, x 0.96, N)'."""
+def cell_at(placed, bbox, cell=None):
+    """Names of the placed cells an error box (um) touches, e.g. 'yarcs_inv_x1 (row 0, x 0.96, N)'.
+    A checker that reports in a placed cell's own frame (`cell`, the kit deck does for
+    errors inside one cell) names that cell."""
+    if cell and any(p["cell"] == cell for p in placed):
+        return [f"{cell} (in the cell)"]
     if not bbox:
         return []
     x0, y0, x1, y1 = bbox

@@ -199,7 +199,7 @@ def describe(run, limit=20, placed=None):
     lines = [f"{run.checker}: {run.count} errors ({run.seconds:.1f} s)"]
     for it in run.items[:limit]:
         b = ", ".join(f"{c:.3f}" for c in it.bbox) if it.bbox else "?"
-        where = arrays.cell_at(placed, it.bbox) if placed else []
+        where = arrays.cell_at(placed, it.bbox, it.cell) if placed else []
         lines.append(f"  {it.category} @ {it.cell} ({b})" + (f" in {' | '.join(where)}" if where else ""))
     if len(run.items) > limit:
         lines.append(f"  ... {len(run.items) - limit} more")
@@ -212,7 +212,7 @@ def cells_with_errors(runs, placed):
     out = set()
     for r in runs:
         for it in r.items:
-            out |= {w.split(" ")[0] for w in arrays.cell_at(placed, it.bbox)}
+            out |= {w.split(" ")[0] for w in arrays.cell_at(placed, it.bbox, it.cell)}
     return sorted(out)
 
 

@@ -84,6 +84,9 @@ def rc_stats(path):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--gds-dir", default=str(common.GDS_DIR), help="cell GDS folder (default build/gds)")
+    ap.add_argument("--out-dir", default=str(common.EXT_DIR), help="netlist folder (default build/ext)")
+    ap.add_argument("--run-dir", default=str(common.BUILD / "run"), help="run folders rc_<cell> here")
     a = ap.parse_args(argv)
     lib = common.library()
     unknown = [c for c in a.cells if c not in lib]
@@ -93,7 +96,9 @@ def main(argv=None):
     ok = True
     for cell in cells:
         try:
-            out, secs = extract_rc(cell, cdl=lib[cell].cdl)
+            out, secs = extract_rc(cell, gds=common.cell_gds(cell, a.gds_dir), cdl=lib[cell].cdl,
+                                   workdir=Path(a.run_dir) / f"rc_{cell}",
+                                   out=Path(a.out_dir) / f"{cell}.rc.spice")
         except common.FlowError as e:       # one damaged cell does not hide the others
             print(f"extract {cell}: FAIL ({e})")
             ok = False

@@ -1,6 +1,8 @@
-"""Shared test set-up: repo root on sys.path, and the CI order the guide asks for:
-central cells and the routed block first, then the sequential cells with their arcs,
-then the rest."""
+"""Shared test set-up: repo root on sys.path, the CI order the guide asks for (central
+cells and the routed block first, then the sequential cells with their arcs, then the
+rest), and `once`, a per-session cache for expensive products that tests build inside
+their own body (a broken input then fails the test with its message, never as a
+fixture error)."""
 import sys
 from pathlib import Path
 
@@ -13,6 +15,22 @@ ORDER = [
     "test_drc", "test_lvs", "test_extract", "test_block", "test_lef",   # central cells + block
     "test_char", "test_liberty", "test_verilog",                      # sequential cells, arcs
 ]
+
+_ONCE = {}
+
+
+def once(key, build):
+    """build() the first time `key` is asked for in this session (this worker), then
+    the same result; an exception is raised again to every test that asks."""
+    if key not in _ONCE:
+        try:
+            _ONCE[key] = (True, build())
+        except Exception as e:          # remembered, re-raised in each test that needs it
+            _ONCE[key] = (False, e)
+    ok, val = _ONCE[key]
+    if not ok:
+        raise val
+    return val
 
 
 def _rank(item):

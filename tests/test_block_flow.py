@@ -10,10 +10,14 @@ import klayout.db as db
 import pytest
 
 from block import signoff, v2spice
+from flow import common
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/block"
 TOP = signoff.TOP
+CELLS = common.library()
+TAP = common.the_tap(CELLS)
+FILLS = [n for n, c in CELLS.items() if c.kind == "fill"]
 
 
 def product(name):
@@ -63,8 +67,8 @@ def test_rows_continuous_with_taps_at_ends():
             assert x == edge, f"row y={y0 / 1000}: gap or overlap at x={x / 1000} ({c})"
             edge = x + cw
         assert edge == x0 + w, f"row y={y0 / 1000} not filled to its end"
-        taps = [x for x, cw, c in cells if c == "yarcs_tap"]
-        assert taps and taps[0] == x0 and taps[-1] + size["yarcs_tap"] == x0 + w, \
+        taps = [x for x, cw, c in cells if c == TAP]
+        assert taps and taps[0] == x0 and taps[-1] + size[TAP] == x0 + w, \
             f"row y={y0 / 1000}: no tap at a row end"
         for a, b in zip(taps, taps[1:]):
             assert (b - a) / 1000 <= dist, f"row y={y0 / 1000}: taps {a / 1000} and {b / 1000} too far apart"
@@ -118,19 +122,22 @@ def test_block_drc_clean(tmp_path):
 
 def _damaged_gds(path):
     """The block with (1) a fill cell removed: a gap in a row; (2) every tap replaced by
-    a 2-site filler: no well/substrate tie; (3) a met2 sliver 0.10 um wide (< 0.14)."""
+    a filler of its width: no well/substrate tie; (3) a met2 sliver 0.10 um wide (< 0.14)."""
     layout = db.Layout()
     layout.read(str(product("block.gds")))
     top = layout.cell(TOP)
-    fill2 = layout.cell("yarcs_fill_2").cell_index()
+    tap_sites = CELLS[TAP].sites
+    same = [f for f in FILLS if CELLS[f].sites == tap_sites and layout.cell(f) is not None]
+    assert same, f"no filler of the tap's width ({tap_sites} sites) in the block"
+    fill_as_tap = layout.cell(same[0]).cell_index()
     removed = False
     for inst in list(top.each_inst()):
         name = inst.cell.name
-        if name == "yarcs_fill_1" and not removed:
+        if name in FILLS and not removed:
             inst.delete()
             removed = True
-        elif name == "yarcs_tap":
-            top.insert(db.CellInstArray(fill2, inst.trans))
+        elif name == TAP:
+            top.insert(db.CellInstArray(fill_as_tap, inst.trans))
             inst.delete()
     assert removed
     top.shapes(layout.layer(69, 20)).insert(db.Box(1000, 1000, 1100, 3000))
@@ -201,11 +208,13 @@ def test_block_lvs_wrong_connection_caught(tmp_path):
 def test_block_lvs_wrong_width_caught(tmp_path, w_new, caught):
     """One device W changed in the schematic: a property error from one grid step on
     (the kit's own 1 % tolerance would pass 0.845; flow/netgen_setup.tcl tightens it)."""
-    cdl = (ROOT / "cells/cdl/yarcs_c2sym_f0.cdl").read_text()
+    c2 = CELLS["yarcs_c2sym_f0"].cdl
+    cdl = c2.read_text()
     assert " w=0.84 " in cdl
     (tmp_path / "c2.cdl").write_text(cdl.replace(" w=0.84 ", f" w={w_new} ", 1))
     sch = v2spice.to_spice(product("block.pwr.v").read_text())
-    sch = sch.replace(str(ROOT / "cells/cdl/yarcs_c2sym_f0.cdl"), str(tmp_path / "c2.cdl"))
+    assert str(c2) in sch
+    sch = sch.replace(str(c2), str(tmp_path / "c2.cdl"))
     ok, why = signoff.do_lvs(product("block.gds"), None, tmp_path, schematic_text=sch)
     if caught:
         assert not ok and "property" in why, why

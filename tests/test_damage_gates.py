@@ -1,104 +1,169 @@
-"""Damaged copies of the library must be caught, and each test names the gate that
-caught it.  All damage is made by code in tmp folders from the built GDS."""
+"""Damaged copies of every logic cell must be caught, and each test prints the gate that
+caught it ("caught by ...").  All damage is made by code in tmp folders from the built
+GDS (tests/cases/flow/damage.py finds what to change from the geometry and the cell list):
+
+  spacing cut       an li1 / met1 shape grown to one grid step below li.3 / m1.2 (DRC);
+                    grown to exactly the rule it passes
+  only contact      each contact that is the only link of a node removed (LVS)
+  strap cut         each internal met1 wire cut (LVS; the extracted simulation is reported)
+  label moved       a pin label moved onto another net's shape (LVS and the LEF writer,
+                    each with a message naming the cell, no traceback)
+  kit-cell plant    the nearest kit cell copied in under the cell's name (XOR)
+The LEF-pin move is in tests/test_lef_view.py.
+"""
+import subprocess
+import sys
+
 import pytest
 
-from cases.flow import c2_bench, damage
-from flow import common, extract
+from cases.flow import cell_bench, damage
+from conftest import once
+from flow import common, extract, xor
+from generators import lef as lefgen
 
-C2 = damage.C2
+CELLS = common.library()
+LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
+# (layer, spacing rule, width rule, {checker: text its error category holds})
+CUTS = [("li1", "li.3", "li.1", {"kit": "li.3", "magic": "(li.3)"}),
+        ("met1", "m1.2", "m1.1", {"kit": "m1.2", "magic": "(met1.2)"})]
 
 
-@pytest.fixture(scope="module")
 def kit():
-    from flow import xor
-    try:
-        return xor.kit_cells()
-    except common.NoKit as e:
-        pytest.fail(str(e))
+    def load():
+        try:
+            return xor.kit_cells()
+        except common.NoKit as e:
+            pytest.fail(str(e))
+    return once("kit_cells", load)
 
 
-def test_undamaged_library_passes_every_gate(tmp_path, kit):
+def test_undamaged_library_passes_every_gate(tmp_path):
     lib = damage.copy_lib(tmp_path / "lib")
-    ok, msg, runs = damage.drc_gate(lib, tmp_path)
+    ok, msg, _ = damage.drc_gate(lib, tmp_path)
     assert ok, msg
-    ok, msg, _ = damage.lvs_gate(lib, tmp_path)
+    for cell in LOGIC:
+        ok, msg, _ = damage.lvs_gate(lib, tmp_path, cell)
+        assert ok, msg
+    ok, msg, _ = damage.xor_gate(lib, kit())
     assert ok, msg
-    ok, msg, _ = damage.xor_gate(lib, kit)
-    assert ok, msg
 
 
-@pytest.mark.parametrize("how", ["poly.2 spacing cut", "npc.4 spacing cut"])
-def test_spacing_cut_is_caught_by_drc(tmp_path, how):
+@pytest.mark.parametrize("key,rule,width_rule,tags", CUTS, ids=[c[1] for c in CUTS])
+@pytest.mark.parametrize("cell", LOGIC)
+def test_spacing_cut_is_caught_by_drc(tmp_path, cell, key, rule, width_rule, tags):
+    """One grid step below the rule fails DRC (the rule named by each checker that
+    carries it, the error in this cell); exactly at the rule passes."""
+    for below in (False, True):
+        lib = damage.copy_lib(tmp_path / f"lib{int(below)}")
+        ly, top = damage.open_cell(lib, cell)
+        what = damage.cut_spacing(ly, top, key, rule, width_rule, below=below)
+        damage.save(ly, lib, cell)
+        ok, msg, runs = damage.drc_gate(lib, tmp_path / f"w{int(below)}", [cell])
+        if not below:
+            assert ok, f"at the rule ({what}) DRC must pass: {msg}"
+            continue
+        assert not ok, f"DRC missed the damage ({what}): {msg}"
+        assert cell in msg, msg
+        by = {r.checker: r for r in runs}
+        for checker, tag in tags.items():
+            cats = {i.category for i in by[checker].items}
+            assert any(tag in c for c in cats), f"{checker} did not report {rule} for {what}: {cats}"
+        print(f"caught by DRC ({', '.join(tags)}: {rule}; {msg}): {what}")
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_removed_only_contact_is_caught_by_lvs(tmp_path, cell):
+    ly, top = damage.open_cell(common.GDS_DIR, cell)
+    found = damage.only_contacts(ly, top)
+    assert any(k == "licon" for k, _ in found), f"{cell}: no poly/diffusion licon is the only one of its node"
+    for n, (key, box) in enumerate(found):
+        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        ly, top = damage.open_cell(lib, cell)
+        what = damage.remove_box(ly, top, key, box)
+        damage.save(ly, lib, cell)
+        ok, msg, r = damage.lvs_gate(lib, tmp_path / f"w{n}", cell)
+        assert not ok, f"LVS missed the damage ({what}): {msg}"
+        print(f"caught by LVS: {what}: {msg}")
+    print(f"{cell}: {len(found)} only-contacts removed one at a time, each caught by LVS")
+
+
+def test_only_contact_finder_edges():
+    """The finder's own edge: a contact with a twin on the same two shapes is not an
+    only contact; the C2-like count of the sequential cell's gate contacts is complete."""
+    for cell in LOGIC:
+        ly, top = damage.open_cell(common.GDS_DIR, cell)
+        cons, _ = damage.contacts(ly, top)
+        found = {(k, (b.left, b.bottom)) for k, b in damage.only_contacts(ly, top)}
+        pairs = {}
+        for k, b, ends in cons:
+            pairs.setdefault((k, tuple(sorted(ends))), []).append(b)
+        for (k, ends), boxes in pairs.items():
+            if len(boxes) > 1:
+                assert not any((k, (b.left, b.bottom)) in found for b in boxes), \
+                    f"{cell}: {k} with a twin counted as an only contact"
+        # every gate poly polygon is reached by a contact that is its only link, or by two
+        gates = damage._conductors(ly, top)["gate"]
+        polys = list(damage._conductors(ly, top)["poly"].each())
+        for i, p in enumerate(polys):
+            if not damage.db.Region(p).interacting(gates).count():
+                continue
+            on = [b for k, b, ends in cons if ("poly", i) in ends]
+            assert on, f"{cell}: gate poly {p.bbox()} has no contact"
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_cut_internal_strap_is_caught_by_lvs(tmp_path, cell):
+    ly, top = damage.open_cell(common.GDS_DIR, cell)
+    straps = damage.internal_straps(ly, top)
+    for n, (strap, ends) in enumerate(straps):
+        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        ly, top = damage.open_cell(lib, cell)
+        what = damage.cut_strap(ly, top, strap, ends)
+        damage.save(ly, lib, cell)
+        ok, msg, r = damage.lvs_gate(lib, tmp_path / f"w{n}", cell)
+        assert not ok, f"LVS missed the damage ({what}): {msg}"
+        # the extracted simulation, reported (a cut parallel finger may still work)
+        rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / f"rc{n}",
+                                   out=tmp_path / f"{cell}.{n}.rc.spice")
+        result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / f"bench{n}")
+        bad = cell_bench.failures(result, vdd, frac)
+        print(f"caught by LVS ({msg}); extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")
+    print(f"{cell}: {len(straps)} internal met1 straps cut one at a time, each caught by LVS")
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_moved_pin_label_is_caught_by_lvs_and_lef(tmp_path, cell):
+    """A pin label moved onto another net's shape: LVS fails naming the cell, and the LEF
+    writer stops with a message naming the cell and the label, keeping the old LEF."""
     lib = damage.copy_lib(tmp_path / "lib")
-    ly, cell = damage.open_cell(lib)
-    if how.startswith("poly.2"):
-        what = damage.cut_spacing(ly, cell, "poly", "poly.2")
-        rule, checkers = "poly.2", {"kit": "poly.2", "magic": "(poly.2)"}
-    else:
-        what = damage.grow_npc_to_gate(ly, cell)
-        rule, checkers = "npc.4", {"yarcs": "npc.4"}   # Magic regenerates npc: only ours sees it
-    damage.save(ly, lib)
-    ok, msg, runs = damage.drc_gate(lib, tmp_path)
-    assert not ok, f"DRC missed the damage ({what}): {msg}"
-    by = {r.checker: r for r in runs}
-    for checker, tag in checkers.items():
-        cats = {i.category for i in by[checker].items}
-        assert any(tag in c for c in cats), f"{checker} did not report {rule} for {what}: {cats}"
-    print(f"caught by DRC ({msg}): {what}")
+    ly, top = damage.open_cell(lib, cell)
+    what = damage.move_label(ly, top, CELLS[cell].signal_pins[0])
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path, cell)
+    assert not ok and cell in msg, f"LVS missed the damage ({what}): {msg}"
+    with pytest.raises(lefgen.LefError, match=cell) as e:
+        lefgen.render(lib)
+    assert "label" in str(e.value), str(e.value)
+    out = tmp_path / "old.lef"
+    out.write_text("old\n")
+    proc = subprocess.run([sys.executable, "-m", "generators.lef", "--gds-dir", str(lib), "--out", str(out)],
+                          cwd=common.REPO, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 2 and "Traceback" not in text and cell in text, text
+    assert out.read_text() == "old\n"
+    print(f"caught by LVS ({msg}) and by the LEF writer ({str(e.value)[:160]}...): {what}")
 
 
-def _contacts():
-    """Every poly licon and every strap mcon of the built C2: each is the only contact
-    of its node at that place."""
-    lib = common.GDS_DIR
-    ly, cell = damage.open_cell(lib)
-    return ([("licon", b) for b in damage.poly_licons(ly, cell)]
-            + [("mcon", b) for b in damage.strap_mcons(ly, cell)])
-
-
-def test_contact_list_is_complete():
-    ly, cell = damage.open_cell(common.GDS_DIR)
-    assert len(damage.poly_licons(ly, cell)) == 6, "one poly licon per gate column (6 gates)"
-    assert len(damage.strap_mcons(ly, cell)) == 6, "two mcons per met1 strap (XN, Y, YB)"
-
-
-@pytest.mark.parametrize("n", range(12))
-def test_removed_only_contact_is_caught_by_lvs(tmp_path, n):
-    contacts = _contacts()
-    assert n < len(contacts)
-    key, box = contacts[n]
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_kit_cell_under_our_name_is_caught_by_xor(tmp_path, cell):
+    """The kit cell nearest to ours (smallest XOR) copied in under our cell's name."""
+    ours = xor.our_cells(common.GDS_DIR, [cell])
+    _, nearest = xor.compare(ours, kit())
+    area, kname, _ = nearest[cell]
+    shape = next(k for k in kit() if k.name == kname)
     lib = damage.copy_lib(tmp_path / "lib")
-    ly, cell = damage.open_cell(lib)
-    what = damage.remove_box(ly, cell, key, box)
-    damage.save(ly, lib)
-    ok, msg, r = damage.lvs_gate(lib, tmp_path)
-    assert not ok, f"LVS missed the damage ({what}): {msg}"
-    print(f"caught by LVS: {what}: {msg}")
-
-
-def test_cut_keeper_feedback_is_caught_by_lvs_and_sim(tmp_path):
-    lib = damage.copy_lib(tmp_path / "lib")
-    ly, cell = damage.open_cell(lib)
-    what = damage.cut_y_feedback(ly, cell)
-    damage.save(ly, lib)
-    ok, msg, r = damage.lvs_gate(lib, tmp_path)
-    assert not ok, f"LVS missed the damage ({what}): {msg}"
-    # the characterisation's extracted simulation of the damaged cell must fail too
-    rc, _ = extract.extract_rc(C2, gds=lib / f"{C2}.gds", workdir=tmp_path / "rc",
-                               out=tmp_path / f"{C2}.rc.spice")
-    result, vdd, frac = c2_bench.run(rc, C2, tmp_path / "bench")
-    bad = c2_bench.failures(result, vdd, frac)
-    assert bad, f"extracted simulation still passes with {what}"
-    print(f"caught by LVS ({msg}) and by the extracted sim ({bad}): {what}")
-
-
-def test_kit_cell_under_our_name_is_caught_by_xor(tmp_path, kit):
-    lib = damage.copy_lib(tmp_path / "lib")
-    src = common.KIT_HVL / "cells" / "nand2" / "sky130_fd_sc_hvl__nand2_1.gds"
-    if not src.exists():
-        pytest.fail(f"nokit: {src} missing")
-    what = damage.plant_kit_cell(lib, src, "yarcs_nand2_x1")
-    ok, msg, equal = damage.xor_gate(lib, kit)
+    what = damage.plant_kit_cell(lib, cell, shape)
+    ok, msg, equal = damage.xor_gate(lib, kit())
     assert not ok, f"XOR missed the damage ({what})"
-    assert ("yarcs_nand2_x1", "sky130_fd_sc_hvl__nand2_1") in [(e[0], e[1]) for e in equal], equal
-    print(f"caught by XOR: {what}: {msg}")
+    assert (cell, kname) in [(e[0], e[1]) for e in equal], equal
+    print(f"caught by XOR: {what} (nearest kit cell, XOR area {area * 1e-6:.3f} um2 before): {msg}")

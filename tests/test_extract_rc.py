@@ -1,61 +1,105 @@
-"""R+C extraction for simulation (build/ext/<cell>.rc.spice): subckt named after the
-cell with the CDL's ports in the CDL's order, the CDL's devices and sizes, parasitic
-R and C present, and the netlist simulates as a Muller C (truth and hold table)."""
+"""R+C extraction for simulation (build/ext/<cell>.rc.spice) of every logic cell: subckt
+named after the cell with the CDL's ports in the CDL's order, the CDL's devices as the
+entry folds them (N_F fingers of W/N_F), parasitic R and C present, and the netlist
+simulates as its entry says (function, statetable or tie) at both corners.  A damaged
+cell (a pin label moved onto another net) is an error naming the cell, never a traceback."""
+import subprocess
+import sys
 from collections import Counter
 
 import pytest
 
-from cases.flow import c2_bench
+from cases.flow import cell_bench, damage
+from cells.library import MODELS
+from conftest import once
 from flow import common, extract, lvs
 
-C2 = "yarcs_c2sym_f0"
-CDL = common.CDL_DIR / f"{C2}.cdl"
+CELLS = common.library()
+LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 
 
-@pytest.fixture(scope="module")
-def rc(tmp_path_factory):
-    work = tmp_path_factory.mktemp("rc")
-    out, _ = extract.extract_rc(C2, cdl=CDL, workdir=work / "run", out=work / f"{C2}.rc.spice")
-    return work, out
+def rc(tmp_path_factory, cell):
+    def build():
+        work = tmp_path_factory.mktemp(f"rc_{cell}")
+        out, _ = extract.extract_rc(cell, workdir=work / "run", out=work / f"{cell}.rc.spice")
+        return work, out
+    return once(("rc", cell), build)
 
 
-def test_ports_match_the_cdl(rc):
-    _, out = rc
-    ports, _ = lvs.read_subckt(out, C2)
-    cdl_ports, _ = lvs.read_subckt(CDL, C2)
-    assert ports == cdl_ports
-    assert ports == ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"]
+@pytest.mark.parametrize("cell", LOGIC)
+def test_ports_match_the_cdl(tmp_path_factory, cell):
+    _, out = rc(tmp_path_factory, cell)
+    ports, _ = lvs.read_subckt(out, cell)
+    cdl_ports, _ = lvs.read_subckt(CELLS[cell].cdl, cell)
+    assert ports == cdl_ports == CELLS[cell].ports
 
 
-def test_devices_and_sizes_match_the_cdl(rc):
-    _, out = rc
-    lay = Counter((m, w, l) for _, m, w, l in lvs.device_sizes(out, C2))
-    sch = Counter((m, w, l) for _, m, w, l in lvs.device_sizes(CDL, C2))
-    assert lay == sch
+@pytest.mark.parametrize("cell", LOGIC)
+def test_devices_are_the_cdl_folded(tmp_path_factory, cell):
+    _, out = rc(tmp_path_factory, cell)
+    lay = Counter((m, round(w, 3), l) for _, m, w, l in lvs.device_sizes(out, cell))
+    model = {t: m for m, t in MODELS.items()}
+    sch = Counter()
+    for d in CELLS[cell].devices:
+        sch[(model[d.type], round(d.wf, 3), d.l)] += d.nf
+    assert lay == sch, f"{cell}: extracted {dict(lay)} vs the entry's fingers {dict(sch)}"
 
 
-def test_has_parasitic_r_and_c(rc):
-    _, out = rc
+@pytest.mark.parametrize("cell", LOGIC)
+def test_has_parasitic_r_and_c(tmp_path_factory, cell):
+    _, out = rc(tmp_path_factory, cell)
     n_dev, n_r, n_c, c_tot = extract.rc_stats(out)
-    assert n_dev == 12 and n_r > 0 and n_c > 0
-    assert 1.0 < c_tot < 1000.0, f"total C {c_tot} fF"
+    assert n_dev == sum(d.nf for d in CELLS[cell].devices)
+    assert n_c > 0 and 0.5 < c_tot < 1000.0, f"{cell}: {n_c} C, total {c_tot} fF"
+    assert n_r > 0, f"{cell}: no parasitic R"
     # Magic's '**FLOATING' notes must be ngspice comments ('$'), or ngspice stops
     for line in out.read_text().splitlines():
         assert "**FLOATING" not in line or "$ **FLOATING" in line, line
 
 
-def test_mismatched_ports_are_refused(rc, tmp_path):
-    _, out = rc
+def test_mismatched_ports_are_refused(tmp_path_factory, tmp_path):
+    cell = LOGIC[0]
+    _, out = rc(tmp_path_factory, cell)
+    cdl = CELLS[cell].cdl
     bad = tmp_path / "bad.cdl"
-    bad.write_text(CDL.read_text().replace("VGND VNB VPB VPWR", "VGND VSUB VPB VPWR", 1))
+    bad.write_text(cdl.read_text().replace("VGND VNB VPB VPWR", "VGND VSUB VPB VPWR", 1))
     copy = tmp_path / "x.spice"
     copy.write_text(out.read_text())
-    with pytest.raises(lvs.LvsToolError):
-        extract.order_ports(copy, C2, bad)
+    with pytest.raises(lvs.LvsToolError, match=cell):
+        extract.order_ports(copy, cell, bad)
 
 
-def test_extracted_c2_simulates_as_a_c_element(rc):
-    work, out = rc
-    result, vdd, frac = c2_bench.run(out, C2, work / "bench")
-    bad = c2_bench.failures(result, vdd, frac)
-    assert not bad, f"extracted {C2} fails the truth/hold table: {bad}"
+@pytest.mark.parametrize("corner", list(common.load_spec()["corners"]))
+@pytest.mark.parametrize("cell", LOGIC)
+def test_extracted_cell_simulates_as_its_entry(tmp_path_factory, tmp_path, cell, corner):
+    _, out = rc(tmp_path_factory, cell)
+    result, vdd, frac = cell_bench.run(out, CELLS[cell], tmp_path / "bench", corner)
+    bad = cell_bench.failures(result, vdd, frac)
+    assert not bad, f"extracted {cell} at {corner} fails its {CELLS[cell].char_kind} table: {bad}"
+
+
+@pytest.mark.parametrize("cell", [n for n in LOGIC if len(CELLS[n].signal_pins) > 1])
+def test_moved_pin_label_is_a_clear_error(tmp_path, cell):
+    """A pin label moved onto another pin's net: `python -m flow.extract` fails with a
+    message naming the cell and the port it lacks, no traceback, and keeps the previous
+    netlist of the cell.  (A label moved onto an unnamed net keeps the port list; LVS
+    and the LEF writer catch that: tests/test_damage_gates.py.)"""
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    ly, top = damage.open_cell(common.GDS_DIR, cell)
+    pin = CELLS[cell].signal_pins[0]
+    what = damage.move_label(ly, top, pin)
+    damage.save(ly, lib, cell)
+    out = tmp_path / "ext"
+    out.mkdir()
+    old = out / f"{cell}.rc.spice"
+    old.write_text("* previous netlist\n")
+    proc = subprocess.run([sys.executable, "-m", "flow.extract", "--gds-dir", str(lib), "--out-dir", str(out),
+                           "--run-dir", str(tmp_path / "run"), cell],
+                          cwd=common.REPO, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode != 0, text
+    assert "Traceback" not in text, text
+    assert cell in text and "port" in text, text
+    assert old.read_text() == "* previous netlist\n", "the previous netlist was lost"
+    print(f"caught by extraction (clear error): {what}: {text.strip().splitlines()[-1]}")

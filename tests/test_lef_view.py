@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 import yaml
 
+from conftest import once
 from generators import lef as lefgen
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +21,9 @@ LEF = ROOT / "lib/lef/yarcs.lef"
 GDS_DIR = ROOT / "build/gds"
 SPEC = yaml.safe_load((ROOT / "spec.yaml").read_text())
 TOPO = yaml.safe_load((ROOT / "cells/topologies.yaml").read_text())["cells"]
+LOGIC = [n for n, e in TOPO.items() if e["kind"] == "logic"]
+# every signal pin of every logic cell: (cell, pin)
+PINS = [(n, p) for n in LOGIC for k in ("input", "output") for p in TOPO[n]["pins"].get(k, [])]
 PIN_LAYERS = {"li1": ((67, 20), (67, 16), (67, 5)), "met1": ((68, 20), (68, 16), (68, 5))}
 
 
@@ -86,11 +90,13 @@ def gds_pin_regions(cell, metal):
     return out
 
 
-def uncovered_pins(lef_text, tol_um):
+def uncovered_pins(lef_text, tol_um, only=None):
     """[(macro, pin, rect)] of LEF pin rectangles not inside the same-named GDS pin shape
-    (grown by tol_um)."""
+    (grown by tol_um); `only`: check these macros only."""
     bad = []
     for name, m in parse_lef(lef_text).items():
+        if only and name not in only:
+            continue
         regions = {metal: gds_pin_regions(name, metal) for metal in PIN_LAYERS}
         for pin, rects in m["pins"].items():
             for layer, *r in rects:
@@ -132,24 +138,22 @@ def move_pin_rect(text, macro, pin, dx, dy=0.0):
     return text[:m.start(2)] + body + text[m.end(2):]
 
 
-@pytest.fixture(scope="module")
 def fresh():
-    return lefgen.render(GDS_DIR)
+    return once("lef_fresh", lambda: lefgen.render(GDS_DIR))
 
 
-@pytest.fixture(scope="module")
 def committed():
     assert LEF.is_file(), f"{LEF} missing: make lef-update"
     return LEF.read_text()
 
 
-def test_committed_lef_equals_regeneration(committed, fresh):
-    assert committed == fresh, (f"{LEF} differs from a fresh regeneration from build/gds "
+def test_committed_lef_equals_regeneration():
+    assert committed() == fresh(), (f"{LEF} differs from a fresh regeneration from build/gds "
                                 f"(run `make lef-update` and commit it)")
 
 
-def test_lef_has_every_cell_with_its_pins(committed):
-    macros = parse_lef(committed)
+def test_lef_has_every_cell_with_its_pins():
+    macros = parse_lef(committed())
     assert sorted(macros) == sorted(TOPO)
     site = SPEC["row"]["site"]
     for name, entry in TOPO.items():
@@ -167,56 +171,55 @@ def test_lef_has_every_cell_with_its_pins(committed):
             assert round(w / site["width_um"]) == entry["sites"], name
 
 
-def test_site_defined_in_cell_lef(committed):
+def test_site_defined_in_cell_lef():
     site = SPEC["row"]["site"]
-    m = re.search(rf"SITE {site['name']}\n(.*?)END {site['name']}", committed, re.S)
+    m = re.search(rf"SITE {site['name']}\n(.*?)END {site['name']}", committed(), re.S)
     assert m, f"SITE {site['name']} not defined in {LEF}"
     assert "CLASS CORE ;" in m.group(1) and "SYMMETRY Y ;" in m.group(1)
     assert f"SIZE {site['width_um']:.3f} BY {site['height_um']:.3f} ;" in m.group(1)
 
 
-def test_li1_pins_on_tracks(committed):
-    assert off_track_pins(committed) == []
+def test_li1_pins_on_tracks():
+    assert off_track_pins(committed()) == []
 
 
-def test_lef_pins_covered_by_gds_pin_shapes(committed):
-    assert uncovered_pins(committed, SPEC["tolerances"]["lef_pin_offset_um"]) == []
+def test_lef_pins_covered_by_gds_pin_shapes():
+    assert uncovered_pins(committed(), SPEC["tolerances"]["lef_pin_offset_um"]) == []
 
 
-# --- the damaged copy: pin A of the C2 moved off its shape ------------------------
-C2 = "yarcs_c2sym_f0"
-
-
-@pytest.mark.parametrize("dx,dy,moved", [
-    (0.0, 0.0, False),                               # just inside: no move passes
-    (0.005, 0.0, True), (-0.005, 0.0, True),         # one grid step, each side
-    (0.0, 0.005, True), (0.0, -0.005, True),
-    (0.48, 0.0, True), (-0.48, 0.0, True),           # one whole track
-])
-def test_damaged_lef_pin_caught(committed, fresh, dx, dy, moved):
-    damaged = move_pin_rect(committed, C2, "A", dx, dy)
+# --- the damaged copies: each signal pin of each logic cell moved off its shape ------
+@pytest.mark.parametrize("cell,pin", PINS)
+def test_damaged_lef_pin_caught(cell, pin):
+    """No move passes both checks; one grid step each way and a whole track each way are
+    caught by the regeneration check and by the pin-on-shape check."""
+    text, new = committed(), fresh()
     tol = SPEC["tolerances"]["lef_pin_offset_um"]
-    equal = damaged == fresh
-    uncovered = uncovered_pins(damaged, tol)
-    if moved:
-        assert not equal, "equality check missed a moved LEF pin"
-        assert any(b[:2] == (C2, "A") for b in uncovered), "coverage check missed a moved LEF pin"
-    else:
-        assert equal and uncovered == []
+    assert move_pin_rect(text, cell, pin, 0.0) == new
+    assert uncovered_pins(text, tol, only=[cell]) == []
+    for dx, dy in ((0.005, 0.0), (-0.005, 0.0), (0.0, 0.005), (0.0, -0.005), (0.48, 0.0), (-0.48, 0.0)):
+        damaged = move_pin_rect(text, cell, pin, dx, dy)
+        assert damaged != new, f"{cell}/{pin} moved ({dx}, {dy}): equality check missed it"
+        bad = uncovered_pins(damaged, tol, only=[cell])
+        assert any(b[:2] == (cell, pin) for b in bad), f"{cell}/{pin} moved ({dx}, {dy}): pin-on-shape check missed it"
+    print(f"caught by the LEF regeneration check and the pin-on-shape check: {cell}/{pin} moved "
+          f"one grid step (each of 4 ways) and one track (both ways)")
 
 
+@pytest.mark.parametrize("cell,pin", PINS)
 @pytest.mark.parametrize("dx,off", [(0.0, False), (0.005, True), (-0.005, True), (0.48, False)])
-def test_track_check_edges(committed, dx, off):
+def test_track_check_edges(cell, pin, dx, off):
     """A vertical li1 strip one grid step off its track is caught; a whole pitch is
     on the next track (the coverage check above catches that move)."""
-    strip = next(r for r in parse_lef(committed)[C2]["pins"]["A"] if r[4] - r[2] >= r[3] - r[1])
-    text = committed
-    # move that strip: find its RECT text and shift it
+    text = committed()
+    strips = [r for r in parse_lef(text)[cell]["pins"][pin] if r[4] - r[2] >= r[3] - r[1]]
+    assert strips, f"{cell}/{pin}: no vertical li1 strip"
+    strip = strips[0]
     old = f"RECT {strip[1]:.3f} {strip[2]:.3f} {strip[3]:.3f} {strip[4]:.3f} ;"
     new = f"RECT {strip[1] + dx:.3f} {strip[2]:.3f} {strip[3] + dx:.3f} {strip[4]:.3f} ;"
     assert old in text
-    text = text.replace(old, new, 1)
-    bad = [b for b in off_track_pins(text) if b[:2] == (C2, "A")]
+    m = re.search(rf"MACRO {cell}\n.*?END {cell}\n", text, re.S)
+    text = text[:m.start()] + m.group(0).replace(old, new, 1) + text[m.end():]
+    bad = [b for b in off_track_pins(text) if b[:2] == (cell, pin)]
     assert bool(bad) == off
 
 
@@ -233,6 +236,7 @@ def test_lef_generator_errors_name_the_file(tmp_path):
 
 def test_unlabelled_pin_shape_is_an_error(tmp_path):
     """A li1 pin shape on a net without a label cannot be named: error, not a guess."""
+    C2 = LOGIC[0]
     layout = db.Layout()
     layout.read(str(gds(C2)))
     top = layout.cell(C2)

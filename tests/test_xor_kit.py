@@ -23,7 +23,8 @@ def kit():
 
 def test_no_yarcs_cell_equals_a_kit_cell(kit):
     equal, nearest, n_ours, n_kit = xor.check_library(common.GDS_DIR, kit)
-    assert n_ours >= 2 and n_kit > 400
+    assert n_ours == len(common.library()) and n_kit > 400
+    assert sorted(nearest) == sorted(common.library())
     assert not equal, f"yarcs cells equal to kit cells: {equal}"
     for name, (area, kname, how) in nearest.items():
         assert area > 0, (name, kname, how)
@@ -44,7 +45,7 @@ def test_a_copy_is_equal(tmp_path, kit):
     if not KIT_INV.exists():
         pytest.fail(f"nokit: {KIT_INV} missing")
     _renamed_copy(KIT_INV, tmp_path, "yarcs_inv_copy")
-    equal, *_ = xor.check_library(tmp_path, kit)
+    equal, *_ = xor.check_library(tmp_path, kit, names=[])
     assert any(e[1] == "sky130_fd_sc_hvl__inv_1" for e in equal), equal
 
 
@@ -53,7 +54,7 @@ def test_a_moved_copy_is_equal_by_bbox(tmp_path, kit):
         for li in ly.layer_indexes():
             top.shapes(li).transform(db.Trans(db.Vector(7000, -3000)))
     _renamed_copy(KIT_INV, tmp_path, "yarcs_inv_moved", move)
-    equal, *_ = xor.check_library(tmp_path, kit)
+    equal, *_ = xor.check_library(tmp_path, kit, names=[])
     hits = [e for e in equal if e[1] == "sky130_fd_sc_hvl__inv_1"]
     assert hits and hits[0][3] != "origin", equal
 
@@ -68,9 +69,15 @@ def test_one_shape_difference_is_not_equal(tmp_path, kit, what):
             s = next(iter(shapes.each()))
             shapes.transform(s, db.Trans(db.Vector(5, 0)))
     _renamed_copy(KIT_INV, tmp_path, "yarcs_inv_edit", edit)
-    equal, nearest, *_ = xor.check_library(tmp_path, kit)
+    equal, nearest, *_ = xor.check_library(tmp_path, kit, names=[])
     assert not [e for e in equal if e[1] == "sky130_fd_sc_hvl__inv_1"], f"{what}: said equal"
     assert nearest["yarcs_inv_edit"][0] > 0
+
+
+def test_a_missing_cell_is_named(tmp_path, kit):
+    """A library folder without one of the list's cells is an error naming its GDS."""
+    with pytest.raises(common.MissingInput, match="yarcs_"):
+        xor.check_library(tmp_path, kit)
 
 
 def test_kit_files_are_read_in_place():

@@ -1,6 +1,8 @@
-"""Damaged copies of the library, made by code in a tmp folder (never in the tree),
-and the gates run on them.  Each damage returns a short description with the
-coordinates (um, cell frame) of what it changed."""
+"""Damaged copies of the library, made by code in a tmp folder (never in the tree), and
+the gates run on them.  Every damage works on any cell: what it changes is found from the
+geometry (shapes at a rule's limit, contacts that are the only link of a node, pin labels)
+and from the cell list, never from per-cell coordinates.  Each damage returns a short
+description with the coordinates (um, cell frame) of what it changed."""
 import shutil
 from pathlib import Path
 
@@ -9,163 +11,318 @@ import klayout.db as db
 from flow import arrays, common, drc, lvs, xor
 from rules import sky130_hv as T
 
-C2 = "yarcs_c2sym_f0"
-TAP = "yarcs_tap"
 G = int(round(T.GRID * 1000))          # one grid step in dbu (1 nm)
+CONDUCTORS = ("sd", "tap", "poly", "li1", "met1")
+# contact layer -> (lower conductors, upper conductor)
+CONTACTS = {"licon": (("sd", "tap", "poly"), "li1"), "mcon": (("li1",), "met1")}
+
+
+def logic_cells():
+    return [n for n, c in common.library().items() if c.kind == "logic"]
 
 
 def copy_lib(dst):
-    """Copy the built library GDS (build/gds/yarcs_*.gds) into dst; returns dst."""
+    """Copy the built library GDS (every cell of the list) into dst; returns dst."""
     dst = Path(dst)
     dst.mkdir(parents=True, exist_ok=True)
-    for cell in (TAP, C2):
-        common.cell_gds(cell)
-    for f in common.GDS_DIR.glob("yarcs_*.gds"):
-        shutil.copy(f, dst / f.name)
+    for cell in common.library():
+        shutil.copy(common.cell_gds(cell), dst / f"{cell}.gds")
     return dst
 
 
-def open_cell(lib, cell=C2):
+def open_cell(lib, cell):
     ly = db.Layout()
     ly.read(str(Path(lib) / f"{cell}.gds"))
     return ly, ly.cell(cell)
 
 
-def save(ly, lib, cell=C2):
-    ly.write(str(Path(lib) / f"{cell}.gds"))
+def save(ly, lib, cell):
+    common.write_gds(ly, Path(lib) / f"{cell}.gds")
 
 
 def layer(ly, key):
     return ly.layer(*T.LAYERS[key])
 
 
+def region(ly, cell, key):
+    return db.Region(cell.begin_shapes_rec(layer(ly, key))).merged()
+
+
 def um(b):
     return f"({b.left / 1000:.3f}, {b.bottom / 1000:.3f})-({b.right / 1000:.3f}, {b.top / 1000:.3f})"
 
 
-# ------------------------------------------------------------------ damages
-def cut_spacing(ly, cell, key, rule):
-    """Move one `key` box one grid step towards a neighbour that sits exactly at `rule`'s
-    minimum spacing (horizontally), so the spacing becomes value - grid."""
-    s_min = int(round(T.v(rule) * 1000))
+def dbu(x):
+    return int(round(x * 1000))
+
+
+# ------------------------------------------------------------------ a spacing at a rule's limit
+def _gap(a, b):
+    """(axis, gap, a side) of two boxes facing each other across x or y with a common
+    extent, else None.  side: +1 when b lies right of / above a."""
+    oy = min(a.top, b.top) - max(a.bottom, b.bottom)
+    ox = min(a.right, b.right) - max(a.left, b.left)
+    if oy > 0 and b.left >= a.right:
+        return ("x", b.left - a.right, +1)
+    if oy > 0 and a.left >= b.right:
+        return ("x", a.left - b.right, -1)
+    if ox > 0 and b.bottom >= a.top:
+        return ("y", b.bottom - a.top, +1)
+    if ox > 0 and a.bottom >= b.top:
+        return ("y", a.bottom - b.top, -1)
+    return None
+
+
+def _grown(a, axis, side, d):
+    if axis == "x":
+        return db.Box(a.right, a.bottom, a.right + d, a.top) if side > 0 else \
+            db.Box(a.left - d, a.bottom, a.left, a.top)
+    return db.Box(a.left, a.top, a.right, a.top + d) if side > 0 else \
+        db.Box(a.left, a.bottom - d, a.right, a.bottom)
+
+
+def spacing_candidates(ly, cell, key, rule, width_rule):
+    """[(drawn box A, neighbour box B, axis, side, gap)]: pairs of drawn `key` boxes of two
+    different polygons facing each other at a gap >= the rule, nearest first."""
+    s_min = dbu(T.v(rule))
+    merged = region(ly, cell, key)
+    polys = list(merged.each())
+
+    def poly_of(b):
+        c = db.Region(b)
+        return next(i for i, p in enumerate(polys) if not (db.Region(p) & c).is_empty())
+    boxes = [s.box for s in cell.shapes(layer(ly, key)).each() if s.is_box()]
+    owner = [poly_of(b) for b in boxes]
+    h = dbu(common.load_spec()["row"]["height_um"])
+    out = []
+    for i, a in enumerate(boxes):
+        if min(a.width(), a.height()) < dbu(T.v(width_rule)):
+            continue
+        if a.bottom <= 0 or a.top >= h:       # rails run on into the neighbours: leave them
+            continue
+        for j, b in enumerate(boxes):
+            if owner[i] == owner[j]:
+                continue
+            g = _gap(a, b)
+            if g and g[1] >= s_min:
+                out.append((a, b, g[0], g[2], g[1]))
+    return sorted(out, key=lambda c: (c[4], c[0].left, c[0].bottom, c[1].left, c[1].bottom))
+
+
+def cut_spacing(ly, cell, key, rule, width_rule, below=True):
+    """Grow one drawn `key` box towards its nearest facing neighbour (another polygon) so
+    their spacing becomes rule - grid (below=True) or exactly the rule (below=False).
+    Only a growth that breaks no other spacing or width of the layer is taken: KLayout's
+    own space/width check of the result must see this one pair only (below) or nothing."""
+    s_min = dbu(T.v(rule))
+    target = s_min - G if below else s_min
     shapes = cell.shapes(layer(ly, key))
-    boxes = [s for s in shapes.each() if s.is_box()]
-    for a in boxes:
-        for b in boxes:
-            ba, bb = a.box, b.box
-            overlap_y = min(ba.top, bb.top) - max(ba.bottom, bb.bottom)
-            if overlap_y > 0 and bb.left - ba.right == s_min:
-                shapes.transform(b, db.Trans(db.Vector(-G, 0)))
-                return (f"{key} box {um(bb)} moved {T.GRID} um left: {rule} spacing to {um(ba)} "
-                        f"now {T.v(rule) - T.GRID:.3f} um")
-    raise AssertionError(f"no {key} pair at exactly {rule} = {T.v(rule)} um in {cell.name}")
+    for a, b, axis, side, gap in spacing_candidates(ly, cell, key, rule, width_rule):
+        grow = _grown(a, axis, side, gap - target)
+        trial = (region(ly, cell, key) + db.Region(grow)).merged()
+        space = trial.space_check(s_min)
+        width = trial.width_check(dbu(T.v(width_rule)))
+        if width.count():
+            continue
+        if below:
+            near = db.Region(grow).sized(s_min)
+            if not space.count() or any(not near.interacting(db.Region(e.bbox())).count()
+                                        for e in space.each()):
+                continue
+        elif space.count():
+            continue
+        if gap != target:
+            shapes.insert(grow)
+        d = T.v(rule) - T.GRID if below else T.v(rule)
+        return (f"{cell.name}: {key} box {um(a)} grown {(gap - target) / 1000:.3f} um towards {um(b)}: "
+                f"{rule} spacing {gap / 1000:.3f} -> {d:.3f} um")
+    raise AssertionError(f"{cell.name}: no {key} pair can be brought to {rule} = {T.v(rule)} um "
+                         f"without breaking another rule")
 
 
-def grow_npc_to_gate(ly, cell):
-    """Grow the npc one grid step towards the n gates, which it clears by exactly npc.4."""
-    npc = cell.shapes(layer(ly, "npc"))
-    diff = db.Region(cell.shapes(layer(ly, "diff")))
-    poly = db.Region(cell.shapes(layer(ly, "poly")))
-    gate = diff & poly
-    s = next(iter(npc.each()))
-    b = s.box
-    below = [g for g in gate.each() if g.bbox().top <= b.bottom]
-    gap = min(b.bottom - g.bbox().top for g in below)
-    assert gap == int(round(T.v("npc.4") * 1000)), f"npc clears the gate by {gap} nm, not npc.4"
-    npc.replace(s, db.Box(b.left, b.bottom - G, b.right, b.top))
-    return f"npc {um(b)} grown {T.GRID} um down: npc.4 to the n gates now {T.v('npc.4') - T.GRID:.3f} um"
+# ------------------------------------------------------------------ connectivity, contacts
+def _conductors(ly, cell):
+    diff = region(ly, cell, "diff")
+    poly = region(ly, cell, "poly")
+    return {"sd": diff - poly, "tap": region(ly, cell, "tap"), "poly": poly,
+            "li1": region(ly, cell, "li1"), "met1": region(ly, cell, "met1"),
+            "gate": diff & poly}
 
 
-def poly_licons(ly, cell):
-    licon = cell.shapes(layer(ly, "licon"))
-    diff = db.Region(cell.shapes(layer(ly, "diff"))) + db.Region(cell.shapes(layer(ly, "tap")))
-    poly = db.Region(cell.shapes(layer(ly, "poly")))
+def _terminals(ly, cell, cond):
+    """Polygons that matter to LVS: S/D regions, taps, poly over diff (gates), the
+    polygons under a pin label and the rails."""
+    out = set()
+    for k in ("sd", "tap"):
+        out |= {(k, i) for i in range(cond[k].count())}
+    gates = cond["gate"]
+    for i, p in enumerate(cond["poly"].each()):
+        if db.Region(p).interacting(gates).count():
+            out.add(("poly", i))
+    for key, lab in (("li1", "li1_label"), ("met1", "met1_label")):
+        pts = [s.text.trans.disp for s in cell.shapes(layer(ly, lab)).each() if s.is_text()]
+        for i, p in enumerate(cond[key].each()):
+            if any(p.inside(db.Point(q.x, q.y)) for q in pts):
+                out.add((key, i))
+    return out
+
+
+def contacts(ly, cell):
+    """[(contact layer, box, polygons it joins)] of every drawn contact."""
+    cond = _conductors(ly, cell)
+    polys = {k: list(cond[k].each()) for k in CONDUCTORS}
     out = []
-    for s in licon.each():
-        r = db.Region(s.polygon)
-        if not (r & poly).is_empty() and (r & diff).is_empty():
-            out.append(s.box)
-    return sorted(out, key=lambda b: (b.left, b.bottom))
+    for key, (lows, up) in CONTACTS.items():
+        for s in cell.shapes(layer(ly, key)).each():
+            r = db.Region(s.bbox())
+            ends = [(k, i) for k in lows + (up,) for i, p in enumerate(polys[k])
+                    if not (db.Region(p) & r).is_empty()]
+            out.append((key, s.bbox(), ends))
+    return out, cond
 
 
-def strap_mcons(ly, cell):
-    """mcons that are not on the rails (the one mcon at each end of a met1 strap)."""
-    h = int(round(common.load_spec()["row"]["height_um"] * 1000))
+def _components(nodes, edges):
+    parent = {n: n for n in nodes}
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    for e in edges:
+        for a, b in zip(e, e[1:]):
+            parent[find(a)] = find(b)
+    return {n: find(n) for n in nodes}
+
+
+def only_contacts(ly, cell):
+    """[(contact layer, box)] of the contacts each of which is the only link between two
+    parts of a net that both hold a device terminal or a pin: removing one leaves an open
+    that LVS must see."""
+    cons, cond = contacts(ly, cell)
+    nodes = [(k, i) for k in CONDUCTORS for i in range(cond[k].count())]
+    terms = _terminals(ly, cell, cond)
+    whole = _components(nodes, [c[2] for c in cons])
     out = []
-    for s in cell.shapes(layer(ly, "mcon")).each():
-        b = s.box
-        if not (b.bottom < 0 < b.top or b.bottom < h < b.top):
-            out.append(b)
-    return sorted(out, key=lambda b: (b.left, b.bottom))
+    for n, (key, box, ends) in enumerate(cons):
+        if len(ends) < 2:
+            continue
+        part = _components(nodes, [c[2] for m, c in enumerate(cons) if m != n])
+        # the contact's ends fall apart, and each side still holds a terminal
+        groups = {part[e] for e in ends}
+        if len(groups) < 2:
+            continue
+        sides = [{x for x in nodes if part[x] == g} for g in groups]
+        if all(s & terms for s in sides):
+            out.append((key, box))
+    return sorted(out, key=lambda c: (c[0], c[1].left, c[1].bottom))
 
 
 def remove_box(ly, cell, key, box):
     shapes = cell.shapes(layer(ly, key))
     for s in shapes.each():
-        if s.is_box() and s.box == box:
+        if s.bbox() == box:
             shapes.erase(s)
-            return f"{key} {um(box)} removed"
-    raise AssertionError(f"no {key} box {um(box)}")
+            return f"{cell.name}: {key} {um(box)} removed (the only contact of its node)"
+    raise AssertionError(f"{cell.name}: no {key} box {um(box)}")
 
 
-def y_feedback_strap(ly, cell):
-    """(met1 strap box, its two mcons) of the wire taking Y to the Y-gated devices:
-    the strap whose mcon sits on the li1 shape carrying the Y pin label."""
-    li = db.Region(cell.shapes(layer(ly, "li1")))
-    li.merge()
-    y_pts = [s.text.trans.disp for s in cell.shapes(layer(ly, "li1_label")).each()
-             if s.is_text() and s.text.string == "Y"]
-    assert y_pts, f"no Y label on li1 in {cell.name}"
-    y_li = [p for p in li.each() if p.inside(y_pts[0]) or p.bbox().contains(y_pts[0])]
-    assert y_li, "no li1 under the Y label"
-    y_li = db.Region(y_li[0])
-    mc = [b for b in strap_mcons(ly, cell) if not (y_li & db.Region(b)).is_empty()]
-    assert mc, "no strap mcon on the Y li1"
-    for s in cell.shapes(layer(ly, "met1")).each():
-        if s.is_box() and s.box.contains(mc[0].center()):
-            ends = [b for b in strap_mcons(ly, cell) if s.box.contains(b.center())]
-            return s.box, ends
-    raise AssertionError("no met1 strap over the Y mcon")
+def internal_straps(ly, cell):
+    """met1 shapes off the rails that join two or more contacts: internal wires."""
+    h = dbu(common.load_spec()["row"]["height_um"])
+    mcons = [s.bbox() for s in cell.shapes(layer(ly, "mcon")).each()]
+    out = []
+    for p in region(ly, cell, "met1").each():
+        b = p.bbox()
+        if b.bottom <= 0 <= b.top or b.bottom <= h <= b.top:
+            continue
+        on = [m for m in mcons if b.contains(m.center())]
+        if len(on) >= 2:
+            out.append((b, sorted(on, key=lambda m: (m.left, m.bottom))))
+    return out
 
 
-def cut_y_feedback(ly, cell):
-    """Cut the Y feedback met1 strap in the middle with a m1.2-wide gap."""
-    strap, ends = y_feedback_strap(ly, cell)
-    assert len(ends) == 2, f"Y strap {um(strap)} has {len(ends)} mcons"
-    gap = int(round(T.v("m1.2") * 1000))
-    mid = (ends[0].right + ends[1].left) // 2
+def cut_strap(ly, cell, strap, ends):
+    """Cut an internal met1 strap between its first two contacts with an m1.2-wide gap."""
+    gap = dbu(T.v("m1.2"))
+    a, b = ends[0], ends[1]
+    horizontal = strap.width() >= strap.height()
+    lo, hi = (a.right, b.left) if horizontal else (a.top, b.bottom)
+    lo += dbu(T.v("m1.5"))
+    hi -= dbu(T.v("m1.5"))
+    mid = (lo + hi) // 2
     mid -= mid % G
-    x0, x1 = mid - gap // 2, mid - gap // 2 + gap
-    assert ends[0].right < x0 and x1 < ends[1].left, "no room between the strap's mcons"
+    c0, c1 = mid - gap // 2, mid - gap // 2 + gap
+    assert lo <= c0 and c1 <= hi, f"{cell.name}: no room to cut the strap {um(strap)}"
+    cut = db.Box(c0, strap.bottom - 10, c1, strap.top + 10) if horizontal else \
+        db.Box(strap.left - 10, c0, strap.right + 10, c1)
     met1 = cell.shapes(layer(ly, "met1"))
-    for s in met1.each():
-        if s.is_box() and s.box == strap:
-            met1.erase(s)
-            break
-    met1.insert(db.Box(strap.left, strap.bottom, x0, strap.top))
-    met1.insert(db.Box(x1, strap.bottom, strap.right, strap.top))
-    return f"Y feedback met1 strap {um(strap)} cut at x = {x0 / 1000:.3f}..{x1 / 1000:.3f} um"
+    rest = (region(ly, cell, "met1") - db.Region(cut))
+    for s in list(met1.each()):
+        met1.erase(s)
+    met1.insert(rest)
+    return f"{cell.name}: met1 strap {um(strap)} cut at {um(cut)}"
 
 
-def plant_kit_cell(lib, kit_gds, name):
-    """A kit cell copied into the library under a yarcs name."""
+# ------------------------------------------------------------------ pin labels
+def move_label(ly, cell, pin):
+    """Move pin `pin`'s li1 label onto the li1 shape of another signal net (a pin of the
+    cell if there is one, else any li1 shape not under a label)."""
+    lab = layer(ly, "li1_label")
+    li = region(ly, cell, "li1")
+    texts = {s.text.string: s for s in cell.shapes(lab).each() if s.is_text()}
+    assert pin in texts, f"{cell.name}: no li1 label {pin}"
+    own = [p for p in li.each() if p.inside(texts[pin].text.trans.disp.to_p())]
+    rails = dbu(common.load_spec()["row"]["height_um"])
+    others = []
+    for name, s in sorted(texts.items()):
+        if name != pin:
+            others.append((0, name, s.text.trans.disp.to_p()))
+    for p in li.each():
+        b = p.bbox()
+        if p in own or b.bottom <= 0 or b.top >= rails:
+            continue
+        pt = p.decompose_trapezoids(db.Polygon.TD_htrapezoids)[0].bbox().center()
+        if not any(p.inside(q) for _, _, q in others):
+            others.append((1, "an unlabelled net", pt))
+    assert others, f"{cell.name}: no other li1 net to move label {pin} onto"
+    _, onto, pt = sorted(others, key=lambda o: (o[0], o[1], o[2].x, o[2].y))[0]
+    old = texts[pin].text.trans.disp
+    texts[pin].text = db.Text(pin, db.Trans(pt.x, pt.y))
+    return (f"{cell.name}: li1 label {pin} moved from ({old.x / 1000:.3f}, {old.y / 1000:.3f}) onto "
+            f"{onto} at ({pt.x / 1000:.3f}, {pt.y / 1000:.3f})")
+
+
+# ------------------------------------------------------------------ the kit-cell plant
+def plant_kit_cell(lib, cell, kit_shape):
+    """The kit cell `kit_shape` (an xor.Shape3) copied into the library under our `cell`'s name."""
     ly = db.Layout()
-    ly.read(str(kit_gds))
-    ly.top_cell().name = name
-    ly.write(str(Path(lib) / f"{name}.gds"))
-    return f"{Path(kit_gds).name} planted as {name}"
+    ly.read(kit_shape.source)
+    src = ly.cell(kit_shape.name)
+    out = db.Layout()
+    out.dbu = ly.dbu
+    out.create_cell(cell).copy_tree(src)
+    common.write_gds(out, Path(lib) / f"{cell}.gds")
+    return f"{cell}: replaced by the kit's {kit_shape.name} ({Path(kit_shape.source).name}) renamed"
 
 
 # ------------------------------------------------------------------ gates
-def drc_gate(lib, work, kind="row"):
-    gds = arrays.build(kind, Path(work) / "ctx", lib)
-    top = f"ctx_{kind}"
-    runs = drc.run_all(gds, Path(work) / f"drc_{kind}", top)
-    ok, msg = drc.gate(runs)
+def drc_gate(lib, work, cells=None, kind="row"):
+    """DRC of the row context (tap | cell | tap) of `cells` (default every logic cell)
+    built from the library folder `lib` -> (passed, message naming the cells, runs)."""
+    lib_cells = common.library()
+    tap = common.the_tap(lib_cells)
+    names = cells or [n for n, c in lib_cells.items() if c.kind == "logic"]
+    sub = {n: lib_cells[n] for n in [tap] + list(names)}
+    ok, runs, placed, lines = drc.check_context(kind, Path(work) / f"drc_{kind}", lib, sub)
+    bad = drc.cells_with_errors(runs, placed)
+    msg = "; ".join(l for l in lines[:2])
+    if bad:
+        msg += f" [errors in {', '.join(bad)}]"
     return ok, msg, runs
 
 
-def lvs_gate(lib, work, cell=C2):
+def lvs_gate(lib, work, cell):
     r = lvs.lvs_cell(cell, gds=Path(lib) / f"{cell}.gds", workdir=Path(work) / f"lvs_{cell}",
                      out_spice=Path(work) / f"{cell}.lvs.spice")
     return r.passed, r.summary(), r

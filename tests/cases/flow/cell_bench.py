@@ -1,0 +1,165 @@
+"""A small ngspice bench of an extracted cell (R+C netlist), read from the cell's entry:
+
+  comb  every input vector, stepped one input at a time (Gray order, there and back);
+        each output must settle to its `function`
+  seq   a walk over the statetable that starts from a vector setting the state and visits
+        every (state, input vector) pair it can reach by one-input steps; each output must
+        settle to its node's next state (holding where the table holds)
+  tie   the output at its rail with the inputs it has (none)
+Each phase lasts PHASE_NS; the output is read 1 ns before the phase ends and must lie
+within spec.yaml's hold_state_rail_frac of its rail.  Used by the extraction test and by
+the damage tests (a cut wire must make it fail)."""
+import re
+import subprocess
+from collections import deque
+from pathlib import Path
+
+from flow import common, logic
+from flow.lvs import read_subckt
+
+PHASE_NS = 20.0
+EDGE_NS = 0.2
+LOAD_F = "10f"
+
+
+def _gray(n):
+    return [i ^ (i >> 1) for i in range(2 ** n)]
+
+
+def comb_sequence(cell):
+    """[(input vector, {output: expected})] over every input vector."""
+    ins = cell.inputs
+    funcs = {o: logic.parse(cell.function[o])[0] for o in cell.function}
+    order = _gray(len(ins))
+    order = order + order[::-1][1:] if len(ins) else [0]
+    out = []
+    for code in order:
+        vec = {p: (code >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
+        out.append((vec, {o: int(f(vec)) for o, f in funcs.items()}))
+    return out
+
+
+def seq_sequence(cell):
+    """Walk of one-input steps over the statetable from a setting vector."""
+    ins, node, ns, outs = logic.statetable_parts(cell.statetable)
+    if sorted(ins) != sorted(cell.inputs):
+        raise ValueError(f"{cell.name}: statetable inputs {ins} differ from the pins {cell.inputs}")
+    vecs = logic.vectors(ins)
+    key = lambda v: tuple(v[p] for p in ins)         # noqa: E731
+    setting = [v for v in vecs if logic.settle(ns, node, v, 0) == logic.settle(ns, node, v, 1)]
+    if not setting:
+        raise ValueError(f"{cell.name}: no input vector sets the state; the bench cannot start")
+    v = setting[0]
+    q = logic.settle(ns, node, v, 0)
+    seen, walk = {(q, key(v))}, [(v, q)]
+    states = {(qq, key(vv)) for vv in vecs for qq in (0, 1) if logic.settle(ns, node, vv, qq) == qq}
+
+    def step(q, v):
+        for p in ins:
+            w = dict(v, **{p: 1 - v[p]})
+            yield logic.settle(ns, node, w, q), w
+    while len(seen) < len(states):
+        # shortest path of one-input steps to the nearest unseen (state, vector)
+        prev, todo, goal = {(q, key(v)): None}, deque([(q, v)]), None
+        while todo and goal is None:
+            cq, cv = todo.popleft()
+            for nq, nv in step(cq, cv):
+                k = (nq, key(nv))
+                if nq is None or k in prev:
+                    continue
+                prev[k] = ((cq, key(cv)), nq, nv)
+                if k not in seen:
+                    goal = k
+                    break
+                todo.append((nq, nv))
+        if goal is None:
+            break
+        path, k = [], goal
+        while prev[k] is not None:
+            back, nq, nv = prev[k]
+            path.append((nv, nq))
+            k = back
+        for nv, nq in reversed(path):
+            walk.append((nv, nq))
+            seen.add((nq, key(nv)))
+        v, q = walk[-1]
+    return [(vec, {o: q for o in outs}) for vec, q in walk]
+
+
+def sequence(cell):
+    if cell.char_kind == "comb":
+        return comb_sequence(cell)
+    if cell.char_kind == "seq":
+        return seq_sequence(cell)
+    if cell.char_kind == "tie":
+        return [({}, {o: int(v) for o, v in cell.tie.items()})] * 2
+    raise ValueError(f"{cell.name}: kind {cell.kind} has no logic to simulate")
+
+
+def _pwl(bits, vdd):
+    pts = [f"0 {bits[0] * vdd}"]
+    for i in range(1, len(bits)):
+        t = i * PHASE_NS
+        pts.append(f"{t}n {bits[i - 1] * vdd}")
+        pts.append(f"{t + EDGE_NS}n {bits[i] * vdd}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def run(rc_spice, cell, workdir, corner="tt_025C_3v30"):
+    """Simulate the extracted `cell` (a cells.library.Cell) ->
+    ([(phase, output, expected 0|1, measured volts)], vdd, rail fraction)."""
+    spec = common.load_spec()
+    c = spec["corners"][corner]
+    vdd, frac = c["vdd"], spec["tolerances"]["hold_state_rail_frac"]
+    lib = common.kit_file("libs.tech/combined/sky130.lib.spice")
+    ngspice = common.tool("ngspice")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    seq = sequence(cell)
+    ports, _ = read_subckt(rc_spice, cell.name)
+    conn = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    conn.update({p: f"in_{p.lower()}" for p in cell.inputs})
+    conn.update({p: f"out_{p.lower()}" for p in cell.outputs})
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise ValueError(f"{rc_spice}: ports {missing} are not pins of {cell.name}")
+    srcs = "\n".join(f"V{p} {conn[p]} 0 {_pwl([s[0][p] for s in seq], vdd)}" for p in cell.inputs)
+    loads = "\n".join(f"C{p} {conn[p]} 0 {LOAD_F}" for p in cell.outputs)
+    meas, echo = [], []
+    for i in range(len(seq)):
+        for o in cell.outputs:
+            meas.append(f"meas tran m{i}_{o} find v({conn[o]}) at={(i + 1) * PHASE_NS - 1}n")
+            echo.append(f'echo "YARCS_OUT {i} {o} $&m{i}_{o}"')
+    bench = f"""* yarcs: {cell.name} extracted-netlist logic table ({cell.char_kind})
+.lib {lib} {c['models']}
+.include {Path(rc_spice).resolve()}
+.temp {c['temp_c']}
+VDD vdd 0 {vdd}
+{srcs}
+X1 {' '.join(conn[p] for p in ports)} {cell.name}
+{loads}
+.tran 0.02n {len(seq) * PHASE_NS}n
+.control
+run
+{chr(10).join(meas)}
+{chr(10).join(echo)}
+quit
+.endc
+.end
+"""
+    (workdir / "bench.sp").write_text(bench)
+    proc = subprocess.run([ngspice, "-b", "bench.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = proc.stdout.decode(errors="replace")
+    (workdir / "bench.log").write_text(text)
+    got = {(int(m.group(1)), m.group(2)): float(m.group(3))
+           for m in re.finditer(r"YARCS_OUT (\d+) (\S+) ([-+0-9.eE]+)", text)}
+    out = [(i, o, exp[o], got.get((i, o))) for i, (vec, exp) in enumerate(seq) for o in cell.outputs]
+    return out, vdd, frac
+
+
+def failures(result, vdd, frac):
+    """Phases where an output is missing or not within frac*vdd of its expected rail."""
+    return [f"phase {i} {o}={y} expected {e * vdd:.2f} V" for i, o, e, y in result
+            if y is None or abs(y - e * vdd) > frac * vdd]
