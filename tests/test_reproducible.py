@@ -74,3 +74,14 @@ def test_block_merge_is_byte_identical(tmp_path):
         outs.append(out)
         time.sleep(1.1)
     assert filecmp.cmp(*outs, shallow=False), "two merges of the block differ"
+
+
+def test_second_make_all_runs_no_step():
+    """`make all` twice: the second finds every product up to date (make -n lists no
+    recipe that runs a step; the tool check is the only phony part and prints only)."""
+    import subprocess
+    proc = subprocess.run(["make", "-n", "all"], cwd=common.REPO, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    steps = [l for l in proc.stdout.splitlines()
+             if ".venv/bin/python" in l or l.startswith(("touch", "time ", "cp ", "mv "))]
+    assert not steps, "a second `make all` would run again:\n" + "\n".join(steps[:20])

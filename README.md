@@ -4,13 +4,19 @@ A SKY130 layout study and cell library: which two-input Muller C-element (C2) gi
 smallest radiation-hardened cell on the 4.07 um thick-oxide row, and what transistor folding
 costs and buys there. Devices sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5, L = 0.5 um, 3.3 V.
 
-On a fresh machine of the `chip` kind (EDA tools on PATH, kit in `$PDK_ROOT`):
+On a fresh clone, on a machine of the `chip` kind (EDA tools on PATH, the kit in
+`$PDK_ROOT`, ORFS in `$FLOW_HOME`, the kit's sky130_fd_sc_hvl in `../shared/kit`):
 
-    make setup          # 1. Python venv + tool/kit check
-    make all            # 2. build every cell and view, the routed block, the report
-    make test           #    run the sign-off tests (builds what they need first)
+    make all            # sets itself up (Python venv, tool and kit check), then builds every
+                        # cell of cells/topologies.yaml, its views, the routed block, the report
+    make test           # the sign-off tests (pytest on all cores; builds what is missing first)
 
-CI runs `.ci/run`, which installs what the tests use, prints GAPS.md and runs `make test`.
+`make all` called again with nothing changed runs no step again; `make -jN all` runs steps
+side by side.  CI runs `.ci/run`: exactly these two commands, in this order, then GAPS.md.
+
+Adding a cell is adding its entry to cells/topologies.yaml and its hand-written CDL: every
+stage (DRC in context and in the abutment array, LVS, extraction, XOR, LEF, Liberty,
+Verilog, report) reads the cell list.
 
 ## Layout of the tree
 | folder | holds |
@@ -18,7 +24,7 @@ CI runs `.ci/run`, which installs what the tests use, prints GAPS.md and runs `m
 | rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
 | cells/ | `topologies.yaml` (the topology list, W of every device) and the hand-written CDL schematics |
 | generators/ | klayout.db layout generators: row template, cells, LEF writer |
-| flow/ | Magic / KLayout / netgen scripts: DRC, LVS, extraction, XOR against the kit |
+| flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
 | char/ | ngspice benches, Liberty and Verilog writers |
 | block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
