@@ -2,62 +2,91 @@
 
 usage: python -m generators.build_cells [--out build/gds] [cell ...]
 Each cell is written to a temporary file and renamed, so a failing cell never
-removes or truncates the GDS of a cell already built.
+removes or truncates the GDS of a cell already built; the other cells are still
+built and the failures are listed at the end (exit 1).  Beside each logic cell,
+<cell>.gen.json records the generator's choices: width, lower bound from the
+columns, column order, search counts.  GDS are written without time stamps: the
+same source gives the same bytes.
 """
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
+from cells import library
 from generators import template as T
 from generators.cells import GENERATORS
 from generators.draw import new_layout
 
 ROOT = Path(__file__).resolve().parents[1]
-TOPO = ROOT / "cells" / "topologies.yaml"
+TOPO = library.TOPO
+
+
+class BuildError(ValueError):
+    pass
 
 
 def load_topologies(path=TOPO):
+    """The checked cell list (cells.library); a broken entry names the file and the entry."""
     try:
-        topo = yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise SystemExit(f"{path}: topology list missing")
-    for name, e in topo["cells"].items():
-        if not name.startswith(topo["library_prefix"]):
-            raise SystemExit(f"{path}: cell {name} lacks the library prefix {topo['library_prefix']}")
-        if e.get("kind") not in GENERATORS:
-            raise SystemExit(f"{path}: cell {name}: unknown kind {e.get('kind')!r}")
-        if not (ROOT / e["cdl"]).exists():
-            raise SystemExit(f"{path}: cell {name}: CDL {e['cdl']} missing")
-    return topo
+        return library.load(path)
+    except library.LibraryError as e:
+        raise BuildError(str(e)) from None
 
 
-def library_row(topo):
-    return T.LogicRow(topo["row_w"]["n"], topo["row_w"]["p"])
+def library_row(path=TOPO):
+    w = library.row_w(path)
+    return T.LogicRow(w["n"], w["p"])
 
 
-def build(names=None, out=ROOT / "build" / "gds"):
-    topo = load_topologies()
+def _write(ly, name, out):
+    tmp = out / f".{name}.tmp.gds"
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    ly.write(str(tmp), save)
+    os.replace(tmp, out / f"{name}.gds")
+
+
+def build_one(cell, row, out):
+    ly = new_layout()
+    res = GENERATORS[cell.kind](ly, cell, row)
+    if isinstance(res, tuple):
+        _write(ly, cell.name, out)
+        return res[1], None
+    _write(ly, cell.name, out)
+    rec = {"cell": cell.name, "width_um": res.width, "sites": round(res.width / T.SITE_W),
+           "lower_bound_um": res.lower_bound, "shift_nm": res.shift, "search_nodes": res.search_nodes,
+           "order": [[c.g, c.n and f"{c.n.dev}.{c.n.k}:{c.n.a}|{c.n.b}",
+                      c.p and f"{c.p.dev}.{c.p.k}:{c.p.a}|{c.p.b}"] for c in res.order]}
+    tmp = out / f".{cell.name}.gen.json.tmp"
+    tmp.write_text(json.dumps(rec, indent=1) + "\n")
+    os.replace(tmp, out / f"{cell.name}.gen.json")
+    return res.width, res
+
+
+def build(names=None, out=ROOT / "build" / "gds", topo=TOPO):
+    """Build the cells (all, or `names`); returns {cell: width}.  Raises BuildError listing
+    every cell that failed after building all the others."""
+    cells = load_topologies(topo)
+    unknown = sorted(set(names or []) - set(cells))
+    if unknown:
+        raise BuildError(f"{Path(topo).name}: no cell {unknown}")
     row = library_row(topo)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    built = {}
-    for name, e in topo["cells"].items():
+    built, failed = {}, []
+    for name, cell in cells.items():
         if names and name not in names:
             continue
-        if e["kind"] == "logic" and name != "yarcs_c2sym_f0":
-            continue   # WIP: the general generator is not in yet
-        ly = new_layout()
-        cell, width = GENERATORS[e["kind"]](ly, name, e, row)
-        tmp = out / f".{name}.tmp.gds"
-        save = db.SaveLayoutOptions()
-        save.gds2_write_timestamps = False   # same source, same bytes
-        ly.write(str(tmp), save)
-        os.replace(tmp, out / f"{name}.gds")
-        built[name] = width
+        try:
+            built[name] = build_one(cell, row, out)[0]
+        except ValueError as e:          # GenError, template errors: name the cell
+            failed.append(f"{name}: {e}")
+    if failed:
+        raise BuildError("cells not built (the others are):\n  " + "\n  ".join(failed))
     return built
 
 
@@ -68,7 +97,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         built = build(a.cells or None, a.out)
-    except (ValueError, KeyError) as e:
+    except (BuildError, KeyError) as e:
         print(f"build_cells: {e}", file=sys.stderr)
         return 1
     for name, w in built.items():
