@@ -261,10 +261,18 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
         out.sort(key=lambda t: (t[0], t[1]))
         return out
 
+    reached = {}        # (fingers left, last column's right nets) -> narrowest width seen
+
     def dfs(cols, rem_n, rem_p):
         visited[0] += 1
         if visited[0] > nodes:
             return
+        if cols:
+            key = (tuple(sorted(id(f) for f in rem_n + rem_p)), cols[-1].side("n", False), cols[-1].side("p", False))
+            w = layout_width(cols, nets)
+            if key in reached and w > reached[key]:
+                return
+            reached[key] = min(w, reached.get(key, w))
         if not rem_n and not rem_p:
             w = layout_width(cols, nets)
             s = wire_span(cols)
@@ -450,7 +458,7 @@ class Shapes:
                     return False
                 c.insert(b)
             other = self.region(layer, exclude=net)
-            if not (c.sized(sp - 1) & other).is_empty():
+            if not (c.sized(sp) & other).is_empty():
                 return False
             own = self.region(layer, nets={net}) + c
             if not own.space_check(sp).is_empty() or not own.width_check(wmin).is_empty():
@@ -464,7 +472,7 @@ class Shapes:
                     continue            # the same contact again
                 if b.left < MCON_S // 2 or b.right > self.width - MCON_S // 2:
                     return False
-                if not (db.Region(b).sized(MCON_S - 1) & allm).is_empty():
+                if not (db.Region(b).sized(MCON_S) & allm).is_empty():
                     return False
         return True
 
@@ -677,13 +685,13 @@ class Router:
         """Can the router drop its li1-met1 via (L1M1_PR) at (x, y), clear of the cell?"""
         m1 = shapes.region("met1")
         mc = shapes.region("mcon")
-        if not (db.Region(self.mcon_at(x, y)).sized(MCON_S - 1) & mc).is_empty():
+        if not (db.Region(self.mcon_at(x, y)).sized(MCON_S) & mc).is_empty():
             return False
         for hx, hy in ((HALF_MC + M1_ENC_END, HALF_MC + M1_ENC), (HALF_MC + M1_ENC, HALF_MC + M1_ENC_END)):
             pad = box(x - hx, y - hy, x + hx, y + hy)
             if pad.left < M1_S // 2 or pad.right > self.pl.width - M1_S // 2:
                 continue
-            if (db.Region(pad).sized(M1_S - 1) & m1).is_empty():
+            if (db.Region(pad).sized(M1_S) & m1).is_empty():
                 return True
         return False
 
@@ -715,18 +723,21 @@ class Router:
 
     def place_pins(self, shapes, pins):
         placed = {}
+        memo = {}           # pins add li1 only: the met1 and mcon an access sees do not change
+
+        def free(xp, y):
+            if (xp, y) not in memo:
+                memo[(xp, y)] = self.access(shapes, xp, y)
+            return memo[(xp, y)]
         for net in pins:
             best = None
             for b, xp in self.pin_candidates(shapes, net):
-                if not shapes.fits(net, {"li1": [b]}):
+                ys = [y for y in self.tracks if b.bottom <= y - HALF_MC and y + HALF_MC <= b.top and free(xp, y)]
+                if len(ys) < 2 or not shapes.fits(net, {"li1": [b]}):
                     continue
-                trial = shapes
-                ys = [y for y in self.tracks if b.bottom <= y - HALF_MC and y + HALF_MC <= b.top
-                      and self.access(trial, xp, y)]
-                if len(ys) >= 2:
-                    score = (-min(len(ys), 3), b.area())
-                    if best is None or score < best[0]:
-                        best = (score, b, xp, ys)
+                score = (-min(len(ys), 3), b.area())
+                if best is None or score < best[0]:
+                    best = (score, b, xp, ys)
             if best is None:
                 return None
             _, b, xp, ys = best

@@ -1,18 +1,26 @@
-"""Generator gates: the rule table, the row template and the topology list fail loudly,
-naming the file and the rule, and a failed build loses nothing already built."""
-import shutil
+"""Generator gates: the rule table, the row template, the cell list and the one logic-cell
+generator fail loudly, naming the file and the entry; a failed build loses nothing already
+built; every logic cell is drawn within a site of its columns' lower bound, with its
+fingers as the entry says, and every signal pin sits on an li1 pin track, reachable from
+at least two met1 tracks (checked here from the GDS, independently of the generator)."""
+import json
+import math
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 import yaml
 
+from cells import library
 from rules import sky130_hv as rt
 from generators import template as T
 from generators import build_cells
 
 ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds"
+LOGIC = [n for n, c in library.load().items() if c.kind == "logic"]
 
 
 def test_rule_table_sane():
@@ -66,34 +74,111 @@ def test_site_and_tracks_from_spec():
     assert T.SITE_W == 0.48 and T.li_pin_track(0) == 0.24
 
 
-def test_cdl_matches_topology():
-    """Every device of the topology entry is in the hand-written CDL with the same W, L and nets."""
-    topo = build_cells.load_topologies()
-    for name, e in topo["cells"].items():
-        if "devices" not in e:
-            continue
-        text = (ROOT / e["cdl"]).read_text()
-        lines = {l.split()[0][1:]: l.split() for l in text.splitlines() if l.startswith("XM")}
-        assert set(lines) == set(e["devices"]), name
-        for dev, d in e["devices"].items():
-            f = lines[dev]
-            drain, gate, src = f[1], f[2], f[3]
-            assert (drain, gate, src) == (d["d"], d["g"], d["s"]), dev
-            assert f"sky130_fd_pr__{d['type']}_g5v0d10v5" == f[5], dev
-            assert f"w={d['w']:g}" in f and f"l={d['l']:g}" in f, dev
+# ------------------------------------------------------------------ the cell list: bad input
+INV = """* test inverter
+.SUBCKT yarcs_t A Y VGND VNB VPB VPWR
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={ln}
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
+.ENDS yarcs_t
+"""
 
 
-def test_failed_build_keeps_built_cells(tmp_path, monkeypatch):
+def topo_with(tmp_path, cdl_text, **entry):
+    cdl = tmp_path / "yarcs_t.cdl"
+    cdl.write_text(cdl_text)
+    e = {"kind": "logic", "cdl": str(cdl), "function": {"Y": "!A"},
+         "pins": {"input": ["A"], "output": ["Y"], "power": ["VPWR", "VGND"], "bulk": ["VPB", "VNB"]}}
+    e.update(entry)
+    topo = {"library_prefix": "yarcs_", "row_w": {"n": 0.84, "p": 1.40}, "cells": {"yarcs_t": e}}
+    p = tmp_path / "topologies.yaml"
+    p.write_text(yaml.safe_dump(topo))
+    return p
+
+
+@pytest.mark.parametrize("case,ok,msg", [
+    ("l_min", True, None),
+    ("l_below", False, r"device MN0 L 0.495 below 0.5 \(rule hvpoly.13\)"),
+    ("finger_min", True, None),
+    ("finger_below", False, r"device MN0 finger W 0.83/2 = 0.415 um is below the models' smallest bin 0.42"),
+    ("w_band", True, None),
+    ("w_over_band", False, r"device MN0 finger W 0.845 um breaks the row"),
+    ("unknown_net", False, r"pins .* differ from the CDL ports"),
+    ("pin_on_no_device", False, r"pin A is on no device \(unknown net\)"),
+    ("no_rail_path", False, r"device MN0 has no path to VGND"),
+    ("bulk_as_net", False, r"device MN0 uses net VPB \(unknown net\)"),
+    ("no_subckt", False, r"no .SUBCKT yarcs_t in the CDL"),
+    ("no_w", False, r"device XMN0 needs numeric w= and l="),
+    ("other_model", False, r"model 'sky130_fd_pr__nfet_01v8' is not one of"),
+    ("two_functions", False, r"give exactly one of function, statetable, tie"),
+])
+def test_bad_entry_names_file_and_entry(tmp_path, case, ok, msg):
+    cdl, entry = INV.format(wn=0.84, ln=0.5), {}
+    if case == "l_below":
+        cdl = INV.format(wn=0.84, ln=0.495)
+    elif case == "finger_min":
+        cdl, entry = INV.format(wn=0.84, ln=0.5), {"fingers": {"MN0": 2}}
+    elif case == "finger_below":
+        cdl, entry = INV.format(wn=0.83, ln=0.5), {"fingers": {"MN0": 2}}
+    elif case == "w_band":
+        cdl = INV.format(wn=0.84, ln=0.5)
+    elif case == "w_over_band":
+        cdl = INV.format(wn=0.845, ln=0.5)
+    elif case == "unknown_net":
+        entry = {"pins": {"input": ["A", "Q"], "output": ["Y"], "power": ["VPWR", "VGND"], "bulk": ["VPB", "VNB"]}}
+    elif case == "pin_on_no_device":
+        cdl = cdl.replace("Y A VGND VNB sky130_fd_pr__nfet", "Y Y VGND VNB sky130_fd_pr__nfet").replace(
+            "Y A VPWR", "Y Y VPWR")
+    elif case == "no_rail_path":
+        cdl = cdl.replace("XMN0 Y A VGND", "XMN0 Y A N1")
+    elif case == "bulk_as_net":
+        cdl = cdl.replace("XMN0 Y A VGND", "XMN0 Y A VPB")
+    elif case == "no_subckt":
+        cdl = cdl.replace("yarcs_t", "yarcs_u")
+    elif case == "no_w":
+        cdl = cdl.replace("w=0.84 ", "")
+    elif case == "other_model":
+        cdl = cdl.replace("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_01v8")
+    elif case == "two_functions":
+        entry = {"tie": {"Y": 1}}
+    p = topo_with(tmp_path, cdl, **entry)
+    if ok:
+        assert "yarcs_t" in library.load(p)
+    else:
+        with pytest.raises(library.LibraryError, match=msg) as e:
+            library.load(p)
+        assert "topologies.yaml: yarcs_t:" in str(e.value)
+
+
+def test_missing_topology_list_is_named(tmp_path):
+    with pytest.raises(library.LibraryError, match=r"topologies.yaml: topology list missing"):
+        library.load(tmp_path / "topologies.yaml")
+
+
+def test_failed_build_keeps_built_cells(tmp_path):
+    """A cell the generator cannot draw is reported by name; the cells before and after it
+    are built, and the GDS it had from an earlier build is left as it was."""
     out = tmp_path / "gds"
-    built = build_cells.build(["yarcs_tap"], out)
-    before = (out / "yarcs_tap.gds").read_bytes()
-    topo = build_cells.load_topologies()
-    topo["cells"]["yarcs_c2sym_f0"]["devices"]["MN0"]["l"] = 0.45      # below hvpoly.13
-    monkeypatch.setattr(build_cells, "load_topologies", lambda *a: topo)
-    with pytest.raises(ValueError, match=r"cells/topologies.yaml: yarcs_c2sym_f0: L must be 0.5 \(rule hvpoly.13\)"):
-        build_cells.build(None, out)
-    assert (out / "yarcs_tap.gds").read_bytes() == before
-    assert "yarcs_tap" in built
+    topo = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())
+    keep = {k: topo["cells"][k] for k in ("yarcs_tap", "yarcs_inv_x1", "yarcs_tiehi")}
+    for e in keep.values():
+        e["cdl"] = str(ROOT / e["cdl"])
+    topo["cells"] = keep
+    good = tmp_path / "good.yaml"
+    good.write_text(yaml.safe_dump(topo))
+    build_cells.build(None, out, good)
+    before = (out / "yarcs_inv_x1.gds").read_bytes()
+    # a gate on a rail: the generator refuses it (use a tie cell)
+    bad_cdl = tmp_path / "yarcs_inv_x1.cdl"
+    bad_cdl.write_text((ROOT / "cells/cdl/yarcs_inv_x1.cdl").read_text().replace(
+        "XMP0 Y A VPWR", "XMP0 Y A VPWR").replace("XMN0 Y A VGND", "XMN0 Y VGND VGND"))
+    topo["cells"]["yarcs_inv_x1"]["cdl"] = str(bad_cdl)
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(yaml.safe_dump(topo))
+    (out / "yarcs_tiehi.gds").unlink()
+    with pytest.raises(build_cells.BuildError, match=r"yarcs_inv_x1: .*gate on the rail VGND"):
+        build_cells.build(None, out, bad)
+    assert (out / "yarcs_inv_x1.gds").read_bytes() == before
+    assert (out / "yarcs_tiehi.gds").exists(), "the cell after the failing one was not built"
 
 
 def test_cli_error_is_clear(tmp_path):
@@ -102,3 +187,126 @@ def test_cli_error_is_clear(tmp_path):
                         "import sys; from generators import build_cells as b; "
                         f"b.load_topologies('{bad}')"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode != 0 and "topology list missing" in r.stderr
+
+
+# ------------------------------------------------------------------ the built cells
+def gen_record(cell):
+    p = GDS / f"{cell}.gen.json"
+    assert p.exists(), f"{p} missing: run `make cells`"
+    return json.loads(p.read_text())
+
+
+def test_c2_no_wider_than_11_sites():
+    rec = gen_record("yarcs_c2sym_f0")
+    assert rec["sites"] <= 11, rec
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_width_within_a_site_of_the_lower_bound(cell):
+    """The generator's overhead over its columns' lower bound is the site rounding only."""
+    rec = gen_record(cell)
+    assert rec["lower_bound_um"] <= rec["width_um"] < rec["lower_bound_um"] + T.SITE_W, rec
+    assert abs(rec["width_um"] / T.SITE_W - rec["sites"]) < 1e-9
+
+
+def gates_of(cell):
+    ly = db.Layout()
+    ly.read(str(GDS / f"{cell}.gds"))
+    top = ly.cell(cell)
+    reg = {k: db.Region(top.begin_shapes_rec(ly.layer(*rt.LAYERS[k]))) for k in ("diff", "poly", "nwell")}
+    gates = (reg["diff"] & reg["poly"]).merged()
+    out = {"nfet": [], "pfet": []}
+    for p in gates.each():
+        b = p.bbox()
+        typ = "pfet" if not (reg["nwell"] & db.Region(b)).is_empty() else "nfet"
+        out[typ].append((round(b.height() * ly.dbu, 3), round(b.width() * ly.dbu, 3)))
+    return out
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_fingers_as_the_entry_says(cell):
+    """One gate per finger, each W_F = W / N_F wide and L long (LVS adds parallel W, so it
+    cannot tell 4 fingers from one wide device)."""
+    want = {"nfet": [], "pfet": []}
+    for d in library.load()[cell].devices:
+        want[d.type] += [(round(d.w / d.nf, 3), d.l)] * d.nf
+    got = gates_of(cell)
+    for typ in want:
+        assert sorted(got[typ]) == sorted(want[typ]), f"{cell} {typ}: layout {got[typ]}, entry {want[typ]}"
+
+
+# ------------------------------------------------------------------ pins: an independent check
+def pin_access(gds, cell, extra_met1=()):
+    """{pin: [(x, y), ...]} of the places where a router can land its li1-met1 via on each
+    signal pin: an mcon square centred on an li1 pin track x and a met1 track y inside the
+    pin's li1 pin shapes (67/16), its met1 pad (0.29 x 0.23, either way round) m1.2 clear of
+    every met1 of the cell and the mcon ct.2 clear of every mcon of the cell."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    L = lambda k: db.Region(top.begin_shapes_rec(ly.layer(*rt.LAYERS[k])))  # noqa: E731
+    met1, mcon, pins = L("met1"), L("mcon"), L("li1_pin").merged()
+    for b in extra_met1:
+        met1.insert(b)
+    width = top.bbox_per_layer(ly.layer(*rt.LAYERS["boundary"])).width()
+    nm = lambda u: int(round(u * 1000))  # noqa: E731
+    s1, sc, hm = nm(rt.v("m1.2")), nm(rt.v("ct.2")), nm(rt.v("ct.1")) // 2
+    labels = {}
+    for s in top.shapes(ly.layer(*rt.LAYERS["li1_label"])).each():
+        if s.is_text():
+            labels[s.text.string] = s.text.trans.disp
+    out = {}
+    for name, pt in labels.items():
+        shapes = [p for p in pins.each() if p.inside(pt) or p.bbox().contains(pt)]
+        assert shapes, f"{cell}: label {name} not on a pin shape"
+        # the pin: every pin shape connected to the labelled one through li1 (one polygon)
+        region = db.Region(shapes[0])
+        pts = []
+        k = 0
+        while nm(T.li_pin_track(k)) < width:
+            x = nm(T.li_pin_track(k))
+            for j in range(T.M1_COUNT):
+                y = nm(T.met1_track(j))
+                via = db.Box(x - hm, y - hm, x + hm, y + hm)
+                if not (db.Region(via) - region).is_empty():
+                    continue
+                if not (db.Region(via).sized(sc) & mcon).is_empty():
+                    continue
+                ok = False
+                for hx, hy in ((145, 115), (115, 145)):
+                    pad = db.Box(x - hx, y - hy, x + hx, y + hy)
+                    if (db.Region(pad).sized(s1) & met1).is_empty():
+                        ok = True
+                if ok:
+                    pts.append((x, y))
+            k += 1
+        out[name] = pts
+    return out
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_pins_on_tracks_reachable_from_two_met1_tracks(cell):
+    c = library.load()[cell]
+    acc = pin_access(GDS / f"{cell}.gds", cell)
+    assert sorted(acc) == sorted(c.signal_pins), f"{cell}: labelled pins {sorted(acc)}"
+    for pin, pts in acc.items():
+        tracks = {y for _, y in pts}
+        assert len(tracks) >= 2, f"{cell} pin {pin}: reachable from met1 tracks {sorted(tracks)} only"
+
+
+@pytest.mark.parametrize("dy,ok", [(0, True), (1, False)])
+def test_pin_access_check_edges(dy, ok):
+    """The inverter's A pin with every access blocked but on its lowest and highest track,
+    and a met1 bar under the highest one exactly m1.2 below its via pad (pass: two tracks)
+    or one nm closer (fail: one track left)."""
+    cell = "yarcs_inv_x1"
+    acc = pin_access(GDS / f"{cell}.gds", cell)["A"]
+    ys = sorted({y for _, y in acc})
+    lo, hi = ys[0], ys[-1]
+    assert hi - lo >= 740, f"A pin tracks {ys}: too close for this case"
+    s1 = int(round(rt.v("m1.2") * 1000))
+    extra = [db.Box(x - 145, y - 115, x + 145, y + 115) for x, y in acc if y not in (lo, hi)]
+    top = hi - 115 - s1 + dy
+    extra += [db.Box(x - 400, top - 200, x + 400, top) for x, y in acc if y == hi]
+    n = len({y for _, y in pin_access(GDS / f"{cell}.gds", cell, extra)["A"]})
+    assert (n >= 2) == ok, f"bar {dy} nm closer than m1.2: {n} track(s) left"
