@@ -55,13 +55,14 @@ def _rect(b):
 
 
 def _boxes(region):
-    """Merged region -> sorted list of boxes (Manhattan shapes only)."""
+    """Merged region -> sorted list of boxes (Manhattan shapes only), cut in horizontal
+    bands at each vertex height: a vertical pin strip with a jog stays one full-width box."""
     region = region.merged()
     if not region.is_empty() and region.non_rectilinear().count():
         raise LefError("non-Manhattan shape")
     out = []
     for poly in region.each():
-        for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        for t in poly.decompose_trapezoids(db.Polygon.TD_simple):
             out.append(t.bbox())
     return sorted(out, key=lambda b: (b.left, b.bottom, b.right, b.top))
 

@@ -48,27 +48,44 @@ def test_undamaged_library_passes_every_gate(tmp_path):
     assert ok, msg
 
 
-@pytest.mark.parametrize("key,rule,width_rule,tags", CUTS, ids=[c[1] for c in CUTS])
+def _internal_met1(cell):
+    """Does the cell draw met1 of its own (off the rails)?"""
+    ly, top = damage.open_cell(common.GDS_DIR, cell)
+    return bool(damage.internal_straps(ly, top)) or any(
+        not (b.bbox().bottom <= 0 or b.bbox().top >= damage.dbu(common.load_spec()["row"]["height_um"]))
+        for b in damage.region(ly, top, "met1").each())
+
+
 @pytest.mark.parametrize("cell", LOGIC)
-def test_spacing_cut_is_caught_by_drc(tmp_path, cell, key, rule, width_rule, tags):
+def test_spacing_cut_is_caught_by_drc(tmp_path, cell):
     """One grid step below the rule fails DRC (the rule named by each checker that
-    carries it, the error in this cell); exactly at the rule passes."""
-    for below in (False, True):
-        lib = damage.copy_lib(tmp_path / f"lib{int(below)}")
-        ly, top = damage.open_cell(lib, cell)
-        what = damage.cut_spacing(ly, top, key, rule, width_rule, below=below)
-        damage.save(ly, lib, cell)
-        ok, msg, runs = damage.drc_gate(lib, tmp_path / f"w{int(below)}", [cell])
-        if not below:
-            assert ok, f"at the rule ({what}) DRC must pass: {msg}"
+    carries it, the error in this cell); exactly at the rule passes.  li.3 on every cell;
+    m1.2 on every cell that draws met1 of its own (a cell with only the rails has no met1
+    pair to bring closer: its rails are the row's, checked in the array)."""
+    done = []
+    for key, rule, width_rule, tags in CUTS:
+        if key == "met1" and not _internal_met1(cell):
             continue
-        assert not ok, f"DRC missed the damage ({what}): {msg}"
-        assert cell in msg, msg
-        by = {r.checker: r for r in runs}
-        for checker, tag in tags.items():
-            cats = {i.category for i in by[checker].items}
-            assert any(tag in c for c in cats), f"{checker} did not report {rule} for {what}: {cats}"
-        print(f"caught by DRC ({', '.join(tags)}: {rule}; {msg}): {what}")
+        for below in (False, True):
+            tag = f"{rule}_{int(below)}"
+            lib = damage.copy_lib(tmp_path / f"lib_{tag}")
+            ly, top = damage.open_cell(lib, cell)
+            what = damage.cut_spacing(ly, top, key, rule, width_rule, below=below)
+            damage.save(ly, lib, cell)
+            ok, msg, runs = damage.drc_gate(lib, tmp_path / f"w_{tag}", [cell])
+            if not below:
+                assert ok, f"at the rule ({what}) DRC must pass: {msg}"
+                continue
+            assert not ok, f"DRC missed the damage ({what}): {msg}"
+            assert cell in msg, msg
+            by = {r.checker: r for r in runs}
+            for checker, t in tags.items():
+                cats = {i.category for i in by[checker].items}
+                assert any(t in c for c in cats), f"{checker} did not report {rule} for {what}: {cats}"
+            print(f"caught by DRC ({', '.join(tags)}: {rule}; {msg}): {what}")
+            done.append(rule)
+    assert "li.3" in done
+    print(f"{cell}: spacing cuts caught: {', '.join(done)}")
 
 
 @pytest.mark.parametrize("cell", LOGIC)

@@ -15,6 +15,7 @@ import yaml
 
 from conftest import once
 from generators import lef as lefgen
+from rules import sky130_hv as T_RULES
 
 ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "lib/lef/yarcs.lef"
@@ -107,21 +108,38 @@ def uncovered_pins(lef_text, tol_um, only=None):
     return bad
 
 
+def _landing(rects, off, pitch, h_min):
+    """{(x, y0, y1)} (nm): bands of the pin's li1 union, at least h_min tall, whose two
+    sides are equally far from the li1 pin track x: landing strips centred on a track."""
+    r = db.Region()
+    for _, x1, y1, x2, y2 in rects:
+        r.insert(db.Box(*(round(v * 1000) for v in (x1, y1, x2, y2))))
+    out = set()
+    for poly in r.merged().each():
+        for band in poly.decompose_trapezoids(db.Polygon.TD_simple):
+            b = band.bbox()
+            if b.height() < h_min or (b.left + b.right) % 2:
+                continue
+            xc = (b.left + b.right) // 2
+            if (xc - off) % pitch == 0:
+                out.add((xc, b.bottom, b.top))
+    return out
+
+
 def off_track_pins(lef_text):
-    """[(macro, pin, x_centre)]: vertical li1 pin rectangles (the mcon landing strips)
-    whose centre is off x = offset + k*pitch, and li1 pins with no such strip at all."""
+    """[(macro, pin, li1 bbox centre)] of li1 pins without a landing strip centred on an
+    li1 pin track (x = offset + k*pitch): a band of the pin, at least one mcon tall, whose
+    sides are equally far from the track."""
     tr = SPEC["row"]["li1_pin_tracks"]
     off, pitch = round(tr["offset_um"] * 1000), round(tr["pitch_um"] * 1000)
+    h_min = round(T_RULES.v("ct.1") * 1000)
     bad = []
     for name, m in parse_lef(lef_text).items():
         for pin, rects in m["pins"].items():
-            strips = [r for r in rects if r[0] == "li1" and (r[4] - r[2]) >= (r[3] - r[1])]
-            if any(r[0] == "li1" for r in rects) and not strips:
-                bad.append((name, pin, None))
-            for _, x1, y1, x2, y2 in strips:
-                xc = round((x1 + x2) * 500)
-                if (xc - off) % pitch:
-                    bad.append((name, pin, xc / 1000))
+            li = [r for r in rects if r[0] == "li1"]
+            if li and not _landing(li, off, pitch, h_min):
+                xs = [x for r in li for x in (r[1], r[3])]
+                bad.append((name, pin, round((min(xs) + max(xs)) / 2, 3)))
     return bad
 
 
@@ -208,19 +226,23 @@ def test_damaged_lef_pin_caught(cell, pin):
 @pytest.mark.parametrize("cell,pin", PINS)
 @pytest.mark.parametrize("dx,off", [(0.0, False), (0.005, True), (-0.005, True), (0.48, False)])
 def test_track_check_edges(cell, pin, dx, off):
-    """A vertical li1 strip one grid step off its track is caught; a whole pitch is
-    on the next track (the coverage check above catches that move)."""
+    """The pin moved one grid step loses the landing strips it had on its tracks; moved a
+    whole pitch, the same strips land on the next track (the coverage check catches that)."""
+    tr = SPEC["row"]["li1_pin_tracks"]
+    o, pitch = round(tr["offset_um"] * 1000), round(tr["pitch_um"] * 1000)
+    h_min = round(T_RULES.v("ct.1") * 1000)
+
+    def landing(text):
+        return _landing([r for r in parse_lef(text)[cell]["pins"][pin] if r[0] == "li1"], o, pitch, h_min)
     text = committed()
-    strips = [r for r in parse_lef(text)[cell]["pins"][pin] if r[4] - r[2] >= r[3] - r[1]]
-    assert strips, f"{cell}/{pin}: no vertical li1 strip"
-    strip = strips[0]
-    old = f"RECT {strip[1]:.3f} {strip[2]:.3f} {strip[3]:.3f} {strip[4]:.3f} ;"
-    new = f"RECT {strip[1] + dx:.3f} {strip[2]:.3f} {strip[3] + dx:.3f} {strip[4]:.3f} ;"
-    assert old in text
-    m = re.search(rf"MACRO {cell}\n.*?END {cell}\n", text, re.S)
-    text = text[:m.start()] + m.group(0).replace(old, new, 1) + text[m.end():]
-    bad = [b for b in off_track_pins(text) if b[:2] == (cell, pin)]
-    assert bool(bad) == off
+    before = landing(text)
+    assert before and not [b for b in off_track_pins(text) if b[:2] == (cell, pin)]
+    after = landing(move_pin_rect(text, cell, pin, dx))
+    d = round(dx * 1000)
+    if off:
+        assert not before & after, f"{cell}/{pin} moved {dx} um: landing strips {before} still on track"
+    else:
+        assert after == {(x + d, y0, y1) for x, y0, y1 in before}, (cell, pin, dx, before, after)
 
 
 def test_lef_generator_errors_name_the_file(tmp_path):
