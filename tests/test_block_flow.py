@@ -201,13 +201,20 @@ def test_block_lvs_wrong_connection_caught(tmp_path):
     assert not ok, why
 
 
-@pytest.mark.parametrize("w_new,caught", [
-    ("0.841", False), ("0.839", False),     # inside half a grid step (flow/netgen_setup.tcl)
-    ("0.845", True), ("0.835", True),       # one grid step, each side
+@pytest.mark.parametrize("step,caught", [
+    (+0.4, False), (-0.4, False),           # inside the tolerance (flow/netgen_setup.tcl)
+    (+1.0, True), (-1.0, True),             # one grid step, each side
 ])
-def test_block_lvs_wrong_width_caught(tmp_path, w_new, caught):
+def test_block_lvs_wrong_width_caught(tmp_path, step, caught):
     """One device W changed in the schematic: a property error from one grid step on
-    (the kit's own 1 % tolerance would pass 0.845; flow/netgen_setup.tcl tightens it)."""
+    (the kit's own 1 % tolerance would pass 0.845; flow/netgen_setup.tcl tightens it to
+    half a grid step over the library's widest device, so `step` is in units of that
+    tolerance below one grid step)."""
+    from flow import lvs
+    from rules.sky130_hv import GRID
+    tol = min(lvs.property_tolerance(c.cdl, n) for n, c in signoff.device_cells().items())
+    w = 0.84
+    w_new = f"{w + step * GRID:.4f}" if caught else f"{w * (1 + step * tol):.6f}"
     c2 = CELLS["yarcs_c2sym_f0"].cdl
     cdl = c2.read_text()
     assert " w=0.84 " in cdl
@@ -217,9 +224,9 @@ def test_block_lvs_wrong_width_caught(tmp_path, w_new, caught):
     sch = sch.replace(str(c2), str(tmp_path / "c2.cdl"))
     ok, why = signoff.do_lvs(product("block.gds"), None, tmp_path, schematic_text=sch)
     if caught:
-        assert not ok and "property" in why, why
+        assert not ok and "property" in why, (w_new, why)
     else:
-        assert ok, why
+        assert ok, (w_new, why)
 
 
 def test_lvs_verdict_parsing():
