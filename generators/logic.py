@@ -69,6 +69,10 @@ M1_AREA = v("m1.6") * 1e6
 POLY_S = nm(v("poly.2"))
 DIFF_S = nm(v("hvdifftap.15a"))
 DIFF_PAST_GATE = nm(v("poly.7"))
+POLY_DIFF_S = nm(v("poly.4"))
+# a shared diffusion between fingers of unequal W steps down past the wider gate's poly.7
+# extension, poly.4 clear of the narrower gate
+STEP_W = DIFF_PAST_GATE + POLY_DIFF_S
 NPC_ENC = nm(v("licon.15"))
 HALF_LI = LI_W // 2
 HALF_MC = MCON // 2
@@ -154,6 +158,10 @@ def boundary_need(cols, i, nets, counts):
             c = nets.needs_contact(a, counts.get(a, 0))
             per_row[row] = ("shared", a, c)
             width = max(width, 2 * LICON_GATE + LICON if c else POLY_S)
+            fa = left.n if row == "n" else left.p
+            fb = right.n if row == "n" else right.p
+            if fa.wf != fb.wf:
+                width = max(width, STEP_W)
         elif a is not None and b is not None:
             per_row[row] = ("break", a, b)
             width = max(width, end_w[nets.needs_contact(a, 2)] + DIFF_S + end_w[nets.needs_contact(b, 2)])
@@ -363,9 +371,15 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
             kind = what[0]
             if kind == "shared":
                 _, net, contacted = what
-                wf = max(fl.wf, fr.wf)
+                # the narrower finger's W across the boundary; the wider one's W for poly.7
+                # past its own gate only (the step stays poly.4 clear of the narrower gate)
+                wf = min(fl.wf, fr.wf)
                 y0, y1 = yband(row_, wf)
                 diffs.append((row_, x0, x1, y0, y1))
+                if fl.wf > wf:
+                    diffs.append((row_, x0, x0 + DIFF_PAST_GATE) + yband(row_, fl.wf))
+                if fr.wf > wf:
+                    diffs.append((row_, x1 - DIFF_PAST_GATE, x1) + yband(row_, fr.wf))
                 if contacted:
                     cx = (x0 + x1) // 2
                     cx -= cx % 5

@@ -210,17 +210,7 @@ def test_width_within_a_site_of_the_lower_bound(cell):
 
 
 def gates_of(cell):
-    ly = db.Layout()
-    ly.read(str(GDS / f"{cell}.gds"))
-    top = ly.cell(cell)
-    reg = {k: db.Region(top.begin_shapes_rec(ly.layer(*rt.LAYERS[k]))) for k in ("diff", "poly", "nwell")}
-    gates = (reg["diff"] & reg["poly"]).merged()
-    out = {"nfet": [], "pfet": []}
-    for p in gates.each():
-        b = p.bbox()
-        typ = "pfet" if not (reg["nwell"] & db.Region(b)).is_empty() else "nfet"
-        out[typ].append((round(b.height() * ly.dbu, 3), round(b.width() * ly.dbu, 3)))
-    return out
+    return gates_of_gds(GDS / f"{cell}.gds", cell)
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -310,3 +300,65 @@ def test_pin_access_check_edges(dy, ok):
     extra += [db.Box(x - 400, top - 200, x + 400, top) for x, y in acc if y == hi]
     n = len({y for _, y in pin_access(GDS / f"{cell}.gds", cell, extra)["A"]})
     assert (n >= 2) == ok, f"bar {dy} nm closer than m1.2: {n} track(s) left"
+
+
+# ------------------------------------------------------------------ what the next cells need
+CASE_CDL = ROOT / "tests" / "cases" / "generators" / "yarcs_case_keeper.cdl"
+
+
+@pytest.mark.parametrize("fold", [False, True], ids=["F0", "F2"])
+def test_keeper_case_is_clean(tmp_path, fold):
+    """A cell with a minimum-W, 2 um-long keeper beside full-W devices (unequal W on shared
+    diffusion), unfolded and with every other device in two fingers of W/2: DRC (Magic
+    drc(full), kit deck, our deck) clean between taps, flipped and mirrored, and LVS-clean."""
+    from flow import arrays, drc, lvs
+    topo = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())
+    tap = dict(topo["cells"]["yarcs_tap"], cdl=str(ROOT / topo["cells"]["yarcs_tap"]["cdl"]))
+    case = {"kind": "logic", "cdl": str(CASE_CDL),
+            "statetable": {"table": "A B : IQ : IQ", "next_state": "A&B | IQ&(A|B)", "output": {"Y": "IQ"}},
+            "pins": {"input": ["A", "B"], "output": ["Y"], "power": ["VPWR", "VGND"], "bulk": ["VPB", "VNB"]}}
+    if fold:
+        case["fingers"] = {d: 2 for d in ("MN0", "MP0", "MNA", "MNB", "MPA", "MPB")}
+    topo["cells"] = {"yarcs_tap": tap, "yarcs_case_keeper": case}
+    p = tmp_path / "topologies.yaml"
+    p.write_text(yaml.safe_dump(topo))
+    gds = tmp_path / "gds"
+    build_cells.build(None, gds, p)
+    n = "yarcs_case_keeper"
+    rows = [["yarcs_tap", n, n, ("yarcs_tap", True)], ["yarcs_tap", (n, True), n, ("yarcs_tap", True)]]
+    ctx = arrays.build("row", tmp_path / "ctx", gds, rows=rows)
+    runs = drc.run_all(ctx, tmp_path / "drc", "ctx_row")
+    ok, msg = drc.gate(runs)
+    assert ok, msg + "\n" + "\n".join(drc.describe(r) for r in runs if r.count)
+    r = lvs.lvs_cell(n, gds=gds / f"{n}.gds", cdl=CASE_CDL, workdir=tmp_path / "lvs",
+                     out_spice=tmp_path / f"{n}.spice", kind="logic")
+    assert r.passed, r.summary()
+    got = gates_of_gds(gds / f"{n}.gds", n)
+    assert (0.42, 2.0) in got["nfet"] and (0.42, 2.0) in got["pfet"], got    # the keeper: W 0.42, L 2
+
+
+def gates_of_gds(path, cell):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    reg = {k: db.Region(top.begin_shapes_rec(ly.layer(*rt.LAYERS[k]))) for k in ("diff", "poly", "nwell")}
+    out = {"nfet": [], "pfet": []}
+    for p in (reg["diff"] & reg["poly"]).merged().each():
+        b = p.bbox()
+        typ = "pfet" if not (reg["nwell"] & db.Region(b)).is_empty() else "nfet"
+        out[typ].append((round(b.height() * ly.dbu, 3), round(b.width() * ly.dbu, 3)))
+    return out
+
+
+def test_order_hint_is_followed(tmp_path):
+    """An ordering hint puts the named devices' columns in that order, left to right."""
+    topo = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())
+    e = dict(topo["cells"]["yarcs_buf_x1"], cdl=str(ROOT / topo["cells"]["yarcs_buf_x1"]["cdl"]))
+    for hint in (["MN1", "MN0"], ["MN0", "MN1"]):
+        topo["cells"] = {"yarcs_buf_x1": dict(e, order=hint)}
+        p = tmp_path / "t.yaml"
+        p.write_text(yaml.safe_dump(topo))
+        build_cells.build(None, tmp_path / "gds", p)
+        rec = json.loads((tmp_path / "gds" / "yarcs_buf_x1.gen.json").read_text())
+        devs = [c[1].split(".")[0] for c in rec["order"]]
+        assert devs == hint, (hint, rec["order"])
