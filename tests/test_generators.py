@@ -196,17 +196,32 @@ def gen_record(cell):
     return json.loads(p.read_text())
 
 
+def c2_fits(sites):
+    return sites <= 11          # issue 5: no wider than the hand-placed C2 it replaced
+
+
 def test_c2_no_wider_than_11_sites():
     rec = gen_record("yarcs_c2sym_f0")
-    assert rec["sites"] <= 11, rec
+    assert c2_fits(rec["sites"]), rec
+    assert c2_fits(11) and not c2_fits(12)
+
+
+def overhead_ok(width, lower_bound):
+    """The gate: a cell is at least its columns' lower bound and less than a site wider."""
+    return lower_bound - 1e-9 <= width < lower_bound + T.SITE_W - 1e-9
 
 
 @pytest.mark.parametrize("cell", LOGIC)
 def test_width_within_a_site_of_the_lower_bound(cell):
     """The generator's overhead over its columns' lower bound is the site rounding only."""
     rec = gen_record(cell)
-    assert rec["lower_bound_um"] <= rec["width_um"] < rec["lower_bound_um"] + T.SITE_W, rec
+    assert overhead_ok(rec["width_um"], rec["lower_bound_um"]), rec
     assert abs(rec["width_um"] / T.SITE_W - rec["sites"]) < 1e-9
+
+
+@pytest.mark.parametrize("width,ok", [(5.20, True), (5.675, True), (5.68, False), (5.195, False)])
+def test_overhead_gate_edges(width, ok):
+    assert overhead_ok(width, 5.20) == ok
 
 
 def gates_of(cell):
