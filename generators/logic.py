@@ -218,7 +218,6 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
     visited = [0]
     hint_rank = {d: i for i, d in enumerate(hint or [])}
 
-    total_l = sum(f.l for f in n_f) + sum(f.l for f in p_f if not any((g.g, g.l) == (f.g, f.l) for g in n_f))
     side = nm(T.DIFF_SIDE)
 
     def lower_bound(cols, rem_n, rem_p):
