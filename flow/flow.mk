@@ -23,10 +23,13 @@ $(BUILD)/ext/.lvs.done: $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cd
 	time $(PY) -m flow.lvs
 	touch $@
 
+# the stamp takes the time the step began: older than every netlist it wrote, so a rule
+# that makes a netlist from the stamp finds the netlist up to date on the next run
 extract: $(BUILD)/ext/.rc.done
 $(BUILD)/ext/.rc.done: $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cdl)
+	@mkdir -p $(@D) && touch $@.start
 	time $(PY) -m flow.extract
-	touch $@
+	mv $@.start $@
 
 xor: $(BUILD)/xor/.done
 $(BUILD)/xor/.done: $(BUILD)/gds/.done $(FLOW_SRC)
