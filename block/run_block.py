@@ -47,6 +47,26 @@ def physical_cells():
     return taps[0], fills
 
 
+def block_cells(verilog=ROOT / "block/block.v"):
+    """Cell names instanced in the block's hand-written netlist."""
+    import re
+    text = re.sub(r"//[^\n]*", "", pathlib.Path(verilog).read_text())
+    return sorted({m for m in re.findall(r"^\s*(\w+)\s+\w+\s*\(", text, re.M)} - {"module"})
+
+
+def check_liberty_cells(libs):
+    """Every cell of block.v must have timing in every corner's Liberty (OpenROAD would
+    place a LEF-only cell and time nothing through it: a silent gap, so an error)."""
+    import re
+    need = block_cells()
+    for lib in libs:
+        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", pathlib.Path(lib).read_text(), re.M))
+        missing = [c for c in need if c not in have]
+        if missing:
+            sys.exit(f"block/run_block.py: {lib} has no cell {', '.join(missing)} used in block/block.v "
+                     f"(characterise them: make char lib-update)")
+
+
 def environment(out, cell_lef):
     spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
     tap, fills = physical_cells()
@@ -61,6 +81,7 @@ def environment(out, cell_lef):
         subprocess.run([sys.executable, str(ROOT / "block/stub_liberty.py"), str(lib_dir),
                         str(cell_lef)], check=True)
         print("block/run_block.py: lib/liberty views missing: using the STUB Liberty in", lib_dir)
+    check_liberty_cells([lib_dir / f"yarcs__{c}.lib" for c in spec["corners"]])
     env = dict(os.environ)
     env.update({
         "YARCS_ROOT": str(ROOT),
