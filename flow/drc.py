@@ -100,8 +100,9 @@ def _klayout(deck, gds, workdir, name, extra, top=None):
     return DrcRun(name, len(items), items, secs, str(workdir / f"{name}.log"), str(report))
 
 
-def run_kit(gds, workdir, top=None, threads=2):
-    """The kit deck with its FEOL, BEOL and off-grid checks on (it runs none without)."""
+def run_kit(gds, workdir, top=None, threads=1):
+    """The kit deck with its FEOL, BEOL and off-grid checks on (it runs none without);
+    one thread: parallel runs come from make -j / pytest -n."""
     extra = ["-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
              "-rd", f"thr={threads}"]
     return _klayout(common.kit_drc_deck(), gds, workdir, "kit", extra, top)
