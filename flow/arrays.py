@@ -3,10 +3,11 @@
   row:   tap | cell | tap | cell | tap ... : every logic cell between two taps, one row
                                                            -> <out>/ctx_row.gds
   array: rows of equal length, odd rows flipped about x (FS) so neighbours share a rail;
-         every side of every cell meets every side of every cell (itself included) once:
-         N|N, FN|N, N|FN and FN|FN of each pair, so each vertical cell side faces each
-         other, the mirror images (FS, S) in the flipped rows; taps at both row ends and
-         so often that every diffusion lies within the latch-up reach of a tap
+         junction rows: every side of every cell meets every side of every cell (itself
+         included) once: N|N, FN|N, N|FN and FN|FN of each pair, so each vertical cell side
+         faces each other, the mirror images (FS, S) in the flipped rows; pair rows: every
+         cell faces every cell across VPWR and across VGND; taps at both row ends and so
+         often that every diffusion lies within the latch-up reach of a tap
                                                            -> <out>/ctx_array.gds
 Beside each GDS, <name>.json lists the placed instances (cell, row, x, flips), so a DRC
 error is named by the cell it lies in.  Cells are read from build/gds/<cell>.gds; widths
@@ -28,9 +29,6 @@ BOUNDARY = (235, 4)
 # kit sky130A.tech).  Taps are placed at most 2 * REACH_UM apart (centre to centre), 1 um
 # inside the rule, as the block's tapcell -distance 14 does.
 REACH_UM = 14.0
-# the array's rows are about this long before padding (several rows: every cell meets
-# cells of other rows across both rails)
-ROWS = 6
 
 
 def _site():
@@ -201,16 +199,53 @@ class _Row:
         self.add(inst)
 
 
-def array_context(cells, tap, rows=ROWS, widths=None):
-    """Rows of row entries covering every junction of every cell of the list; rows end in
-    taps and are padded with fillers to one length."""
+def _fill_to(row, width, fills, widths, site_w):
+    """Add fillers (no diffusion) to `row` for `width` um."""
+    need = round(width / site_w)
+    while need > 0:
+        f = next((f for f in fills if round(widths[f] / site_w) <= need), None)
+        if f is None:
+            raise common.FlowError(f"flow/arrays.py: no filler fits {need} site(s) (fillers {fills})")
+        row.add((f, False))
+        need -= round(widths[f] / site_w)
+
+
+def pair_rows(names, tap, widths, fills, site_w):
+    """Three rows (N, FS, N), column by column: every unordered pair of cells (a, b), b in
+    the top and bottom rows and a in the middle one, so a meets b across VPWR and across
+    VGND; each column padded with fillers to its wider cell; a column of taps whenever the
+    next column would leave a diffusion out of reach."""
+    rows = [_Row(tap, widths) for _ in range(3)]
+    x, last = widths[tap], widths[tap] / 2
+    for i, a in enumerate(names):
+        for b in names[i:]:
+            w = max(widths[a], widths[b])
+            if x + w + widths[tap] / 2 - last > 2 * REACH_UM + 1e-9:
+                for r in rows:
+                    r.add((tap, False))
+                last, x = x + widths[tap] / 2, x + widths[tap]
+            for r, c in zip(rows, (b, a, b)):
+                r.add((c, False))
+                _fill_to(r, w - widths[c], fills, widths, site_w)
+            x = round(x + w, 3)
+    return rows
+
+
+def array_context(cells, tap, widths=None):
+    """Rows of row entries: the junction rows (every side of every cell against every side
+    of every cell) and three pair rows (every cell against every cell across each rail);
+    rows end in taps and are padded with fillers to one length."""
     names = list(cells)
+    fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: (-widths[n], n))
+    if not fills:
+        raise common.FlowError("cells/topologies.yaml: the abutment array needs a filler cell")
+    site_w, _ = _site()
+    pairs = pair_rows(names, tap, widths, fills, site_w)
+    target = max(r.x for r in pairs)
     seq = junction_trail(names, (tap, "R"))
-    total = sum(widths[n] for n, _ in seq)
-    target = total / rows
     out, row = [], _Row(tap, widths)
     for inst in seq:
-        if row.x >= target and len(out) < rows - 1:
+        if row.x >= target:
             prev = row.items[-1]
             out.append(row)
             row = _Row(tap, widths)
@@ -218,9 +253,10 @@ def array_context(cells, tap, rows=ROWS, widths=None):
                 row.push(prev)          # the abutment prev|inst is made in the new row
         row.push(inst)
     out.append(row)
+    if len(out) % 2:
+        out.append(_Row(tap, widths))   # the pair rows start on an unflipped row
+    out += pairs
     # every cell in all four orientations: N and FN in an even row, FS and S in an odd one
-    if len(out) < 2:
-        out.append(_Row(tap, widths))
     for name in names:
         for parity in (0, 1):
             for my in (False, True):
@@ -229,8 +265,6 @@ def array_context(cells, tap, rows=ROWS, widths=None):
                     out[last].push((name, my))
     # pad every row to one length with fillers and end it with a tap; a tap put in for the
     # reach while padding lengthens that row, so pad again to the new longest row
-    fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: -widths[n])
-    site_w, _ = _site()
     length = max(r.x + widths[tap] for r in out)
     for _ in range(10):
         padded = [_pad(r, length, fills, widths, site_w) for r in out]

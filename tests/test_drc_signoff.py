@@ -99,6 +99,18 @@ def test_array_is_placed_as_a_placer_would(tmp_path_factory):
     want = arrays.junctions(list(CELLS))
     assert want <= made, f"abutments missing: {sorted(want - made)[:10]}"
     assert len(want) == len(CELLS) * (2 * len(CELLS) + 1)
+    # every cell faces every cell (itself too) across VPWR and across VGND
+    for rail, parity in (("VPWR", 0), ("VGND", 1)):
+        faced = set()
+        for r in rows:
+            if r % 2 != parity or r + 1 not in rows:
+                continue
+            for a0, a1, a, *_ in rows[r]:
+                for b0, b1, b, *_ in rows[r + 1]:
+                    if a0 < b1 and b0 < a1:
+                        faced.add(tuple(sorted((a, b))))
+        pairs = {tuple(sorted((a, b))) for a in CELLS for b in CELLS}
+        assert pairs <= faced, f"across {rail}, never facing: {sorted(pairs - faced)[:10]}"
 
 
 @pytest.mark.parametrize("kind", ["row", "array"])
