@@ -259,9 +259,10 @@ def main(argv=None):
     ap.add_argument("--top")
     ap.add_argument("--out", help="run folder (default build/drc/<top>)")
     ap.add_argument("--signoff", action="store_true")
+    ap.add_argument("--gds-dir", help="cell GDS folder for --signoff (default build/gds)")
     a = ap.parse_args(argv)
     if a.signoff:
-        ok, text = signoff(a.out)
+        ok, text = signoff(a.out, a.gds_dir)
         print(text)
         return 0 if ok else 1
     if not a.gds:

@@ -296,11 +296,15 @@ def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--gds-dir", default=str(common.GDS_DIR), help="cell GDS folder (default build/gds)")
+    ap.add_argument("--out-dir", default=str(common.EXT_DIR), help="netlist folder (default build/ext)")
+    ap.add_argument("--run-dir", default=str(common.BUILD / "run"), help="run folders lvs_<cell> here")
     a = ap.parse_args(argv)
     ok, lines = True, []
     for cell in cells_to_check(a.cells):
         try:
-            r = lvs_cell(cell)
+            r = lvs_cell(cell, gds=common.cell_gds(cell, a.gds_dir), workdir=Path(a.run_dir) / f"lvs_{cell}",
+                         out_spice=Path(a.out_dir) / f"{cell}.lvs.spice")
             line = r.summary() + f" ({r.seconds:.1f} s)"
             ok &= r.passed
         except common.FlowError as e:       # one cell's broken input does not hide the others
@@ -308,8 +312,8 @@ def main(argv=None):
         print(line)
         lines.append(line)
     if not a.cells:
-        common.EXT_DIR.mkdir(parents=True, exist_ok=True)
-        (common.EXT_DIR / "lvs_summary.txt").write_text("\n".join(lines) + "\n")
+        Path(a.out_dir).mkdir(parents=True, exist_ok=True)
+        (Path(a.out_dir) / "lvs_summary.txt").write_text("\n".join(lines) + "\n")
     return 0 if ok else 1
 
 

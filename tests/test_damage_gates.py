@@ -158,6 +158,10 @@ def test_moved_pin_label_is_caught_by_lvs_and_lef(tmp_path, cell):
     damage.save(ly, lib, cell)
     ok, msg, r = damage.lvs_gate(lib, tmp_path, cell)
     assert not ok and cell in msg, f"LVS missed the damage ({what}): {msg}"
+    proc = subprocess.run([sys.executable, "-m", "flow.lvs", "--gds-dir", str(lib), "--out-dir", str(tmp_path / "ext"),
+                           "--run-dir", str(tmp_path / "run"), cell], cwd=common.REPO, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 1 and "Traceback" not in text and f"LVS {cell}: FAIL" in text, text
     with pytest.raises(lefgen.LefError, match=cell) as e:
         lefgen.render(lib)
     assert "label" in str(e.value), str(e.value)

@@ -17,8 +17,8 @@ by a direct OpenROAD script (no ORFS flow: its repair steps remove async cells).
 | floorplan.tcl | rows, margins, tap distance, density, fillers, power straps |
 | pnr.tcl | floorplan, tracks (kit hvl tracks.info), tapcell, pdngen, pins, placement, fill, routing |
 | rcx.tcl, sta.tcl | extract_parasitics + write_spef per corner; report_checks per corner |
-| run_block.py | runs the Tcl with spec.yaml values (seed, iterations, row) and the Liberty or a STUB |
-| stub_liberty.py | placeholder Liberty (marked STUB) while lib/liberty/*.lib are missing |
+| run_block.py | runs the Tcl with spec.yaml values (seed, iterations, row), the tap and fillers of cells/topologies.yaml, and the Liberty (every cell of block.v must be in it) or a STUB |
+| stub_liberty.py | placeholder Liberty (marked STUB) of every cell of the list, from its entry, while lib/liberty/*.lib are missing |
 | merge_gds.py | routed DEF + build/gds cells -> build/block/block.gds (KLayout) |
 | v2spice.py | write_verilog -include_pwr_gnd -> SPICE over cells/cdl/*.cdl |
 | signoff.py | merge, DRC (flow/drc.py) and LVS (flow/netgen_setup.tcl, flow/lvs.py) |
