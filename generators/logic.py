@@ -75,6 +75,7 @@ POLY_DIFF_S = nm(v("poly.4"))
 STEP_W = DIFF_PAST_GATE + POLY_DIFF_S
 NPC_ENC = nm(v("licon.15"))
 HALF_LI = LI_W // 2
+KEEP = "__keep_"            # pseudo-net of the met1 and mcon kept free for a pin's router access
 HALF_MC = MCON // 2
 
 
@@ -665,20 +666,40 @@ class Router:
         opts.sort(key=lambda o: o[0])
         return [o for _, o in opts]
 
-    def solutions(self, nodes=ROUTE_NODES, limit=ROUTE_SOLUTIONS):
+    def solutions(self, pins=(), nodes=ROUTE_NODES, limit=ROUTE_SOLUTIONS):
+        """Routings with pins, depth first: the pins (the most constrained) take their place
+        and keep two router accesses free, then the nets take tracks.  Yields (shapes, pins)."""
         terms = self.net_terms()
         order = sorted(terms, key=lambda n: (-(max(t.x for t in terms[n]) - min(t.x for t in terms[n])), n))
         opts = {n: self.options(n, terms[n]) for n in order}
         state = self.base.copy()
         count = [0, 0]
-        stack = []
+        chosen = {}
+
+        def dfs_pins(i):
+            if i == len(pins):
+                yield from dfs(0)
+                return
+            net = pins[i]
+            for b, xp, ys in self.pin_candidates(state, net, terms.get(net, [])):
+                count[0] += 1
+                if count[0] > nodes or count[1] >= limit:
+                    return
+                keep = {"met1": [self.via_pad(xp, y) for y in ys], "mcon": [self.mcon_at(xp, y) for y in ys]}
+                state.push(net, {"li1": [b]})
+                state.push(KEEP + net, keep)
+                chosen[net] = (b, xp, ys)
+                yield from dfs_pins(i + 1)
+                del chosen[net]
+                state.pop(KEEP + net, keep)
+                state.pop(net, {"li1": [b]})
 
         def dfs(i):
             if count[0] > nodes or count[1] >= limit:
                 return
             if i == len(order):
                 count[1] += 1
-                yield state, dict(stack)
+                yield state, dict(chosen)
                 return
             net = order[i]
             for o in opts[net]:
@@ -687,80 +708,60 @@ class Router:
                     return
                 if state.fits(net, o):
                     state.push(net, o)
-                    stack.append((net, o))
                     yield from dfs(i + 1)
-                    stack.pop()
                     state.pop(net, o)
-        yield from dfs(0)
+        yield from dfs_pins(0)
 
     # -- pins
+    def via_pad(self, x, y):
+        """met1 of the router's via (L1M1_PR, long side along the track)."""
+        return box(x - HALF_MC - M1_ENC_END, y - HALF_MC - M1_ENC, x + HALF_MC + M1_ENC_END, y + HALF_MC + M1_ENC)
+
+    def pin_candidates(self, shapes, net, terms, most=24):
+        """Places for the pin of `net`, smallest first: (li1 box centred on an li1 pin track,
+        x, the two met1 track ys kept free for the router's via).  The box joins the net's
+        contact strip or one of its gate pads (either gate-contact level)."""
+        lanes = list(shapes.by["li1"].get(net, []))
+        for t in terms:
+            if t.kind == "gate":
+                lanes += [self.gate_pad(t.x, lev) for lev in (1, 2)]
+        out, seen = [], set()
+        for r in lanes:
+            for xp in self.pin_tracks:
+                xn = min(max(xp, r.left + HALF_LI), r.right - HALF_LI)
+                if r.right - r.left < LI_W or abs(xp - xn) > nm(T.LI_PIN_PITCH) // 2:
+                    continue
+                half = abs(xp - xn) + HALF_LI
+                for k1, k2 in zip(self.usable, self.usable[1:]):
+                    y0 = self.tracks[k1] - HALF_MC
+                    y1 = self.tracks[k2] + HALF_MC
+                    # reach the lane: overlap it by at least one li1 width (or cover a pad)
+                    y0 = min(y0, max(r.bottom, min(y1, r.top) - LI_W))
+                    y1 = max(y1, min(r.top, max(y0, r.bottom) + LI_W))
+                    b = box(xp - half, y0, xp + half, y1)
+                    key = (b.left, b.bottom, b.right, b.top)
+                    if key not in seen:
+                        seen.add(key)
+                        out.append((b.area(), xp, b, (self.tracks[k1], self.tracks[k2])))
+        out.sort(key=lambda t: (t[0], t[1], t[2].bottom))
+        good = []
+        for _, xp, b, ys in out:
+            if shapes.fits(net, {"li1": [b]}) and all(self.access(shapes, xp, y) for y in ys):
+                good.append((b, xp, list(ys)))
+                if len(good) >= most:
+                    break
+        return good
+
     def access(self, shapes, x, y):
         """Can the router drop its li1-met1 via (L1M1_PR) at (x, y), clear of the cell?"""
         m1 = shapes.region("met1")
         mc = shapes.region("mcon")
         if not (db.Region(self.mcon_at(x, y)).sized(MCON_S) & mc).is_empty():
             return False
-        for hx, hy in ((HALF_MC + M1_ENC_END, HALF_MC + M1_ENC), (HALF_MC + M1_ENC, HALF_MC + M1_ENC_END)):
-            pad = box(x - hx, y - hy, x + hx, y + hy)
-            if pad.left < M1_S // 2 or pad.right > self.pl.width - M1_S // 2:
-                continue
-            if (db.Region(pad).sized(M1_S) & m1).is_empty():
-                return True
-        return False
-
-    def pin_candidates(self, shapes, net):
-        """(score, li1 box, access track ys) of places for the pin of `net`."""
-        own = shapes.by["li1"].get(net, [])
-        out = []
-        for r in own:
-            for xp in self.pin_tracks:
-                xn = min(max(xp, r.left + HALF_LI), r.right - HALF_LI)
-                if r.right - r.left < LI_W or abs(xp - xn) > nm(T.LI_PIN_PITCH) // 2:
-                    continue
-                half = abs(xp - xn) + HALF_LI
-                for k1, k2 in itertools.combinations(self.usable, 2):
-                    y0 = self.tracks[k1] - HALF_MC
-                    y1 = self.tracks[k2] + HALF_MC
-                    # overlap the own shape by at least one li1 width
-                    y0 = min(y0, max(r.bottom, min(y1, r.top) - LI_W))
-                    y1 = max(y1, min(r.top, max(y0, r.bottom) + LI_W))
-                    b = box(xp - half, y0, xp + half, y1)
-                    out.append((b.area(), b, xp))
-        out.sort(key=lambda t: (t[0], t[2]))
-        seen, uniq = set(), []
-        for a, b, xp in out:
-            if (b.left, b.bottom, b.right, b.top) not in seen:
-                seen.add((b.left, b.bottom, b.right, b.top))
-                uniq.append((b, xp))
-        return uniq
-
-    def place_pins(self, shapes, pins):
-        placed = {}
-        memo = {}           # pins add li1 only: the met1 and mcon an access sees do not change
-
-        def free(xp, y):
-            if (xp, y) not in memo:
-                memo[(xp, y)] = self.access(shapes, xp, y)
-            return memo[(xp, y)]
-        for net in pins:
-            best = None
-            for b, xp in self.pin_candidates(shapes, net):
-                ys = [y for y in self.tracks if b.bottom <= y - HALF_MC and y + HALF_MC <= b.top and free(xp, y)]
-                if len(ys) < 2 or not shapes.fits(net, {"li1": [b]}):
-                    continue
-                score = (-min(len(ys), 3), b.area())
-                if best is None or score < best[0]:
-                    best = (score, b, xp, ys)
-            if best is None:
-                return None
-            _, b, xp, ys = best
-            shapes.push(net, {"li1": [b]})
-            placed[net] = (b, xp, ys)
-        # a later pin must not take the access of an earlier one
-        for net, (b, xp, ys) in placed.items():
-            if sum(1 for y in ys if self.access(shapes, xp, y)) < 2:
-                return None
-        return placed
+        pad = self.via_pad(x, y)
+        if pad.left < M1_S // 2 or pad.right > self.pl.width - M1_S // 2:
+            return False
+        return (db.Region(pad).sized(M1_S) & m1).is_empty()
 
 
 # ----------------------------------------------------------------------------- drawing
@@ -798,12 +799,9 @@ def generate(layout, cell, row, draw_frame):
                 if pl is None:
                     continue
                 router = Router(cell, pl, row, nets)
-                for shapes, choice in router.solutions():
-                    trial = shapes.copy()
-                    pins = router.place_pins(trial, cell.signal_pins)
-                    if pins is not None:
-                        c = draw(layout, cell, pl, row, router, trial, pins, draw_frame)
-                        return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins)
+                for shapes, pins in router.solutions(cell.signal_pins):
+                    c = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
+                    return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins)
                 tried.append((extra, shift))
     raise GenError(f"cells/topologies.yaml: {cell.name}: no routing with pins found "
                    f"({len(orders)} column orders, {len(tried)} placements tried)")
@@ -860,6 +858,8 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
     # li1, mcon, met1 of the routing (rails are the frame's)
     pin_nets = set(cell.signal_pins)
     for net, bs in shapes.by["li1"].items():
+        if net.startswith(KEEP):
+            continue
         r = db.Region()
         for b in bs:
             if net in ("VGND", "VPWR") and (b.bottom < 0 or b.top > router.H) and b.width() == pl.width:
@@ -872,11 +872,15 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
                 if net in pin_nets:
                     rect("li1_pin", t.bbox())
     for net, bs in shapes.by["mcon"].items():
+        if net.startswith(KEEP):
+            continue
         for b in bs:
             if net in ("VGND", "VPWR") and (b.bottom < 0 or b.top > router.H):
                 continue
             rect("mcon", b)
     for net, bs in shapes.by["met1"].items():
+        if net.startswith(KEEP):
+            continue
         for b in bs:
             if net in ("VGND", "VPWR") and b.width() == pl.width:
                 continue

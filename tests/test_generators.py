@@ -302,17 +302,17 @@ def test_pins_on_tracks_reachable_from_two_met1_tracks(cell):
 @pytest.mark.parametrize("dy,ok", [(0, True), (1, False)])
 def test_pin_access_check_edges(dy, ok):
     """The inverter's A pin with every access blocked but on its lowest and highest track,
-    and a met1 bar under the highest one exactly m1.2 below its via pad (pass: two tracks)
+    and a met1 bar over the highest one exactly m1.2 above its via pad (pass: two tracks)
     or one nm closer (fail: one track left)."""
     cell = "yarcs_inv_x1"
     acc = pin_access(GDS / f"{cell}.gds", cell)["A"]
     ys = sorted({y for _, y in acc})
     lo, hi = ys[0], ys[-1]
-    assert hi - lo >= 740, f"A pin tracks {ys}: too close for this case"
+    assert hi > lo, f"A pin tracks {ys}"
     s1 = int(round(rt.v("m1.2") * 1000))
     extra = [db.Box(x - 145, y - 115, x + 145, y + 115) for x, y in acc if y not in (lo, hi)]
-    top = hi - 115 - s1 + dy
-    extra += [db.Box(x - 400, top - 200, x + 400, top) for x, y in acc if y == hi]
+    bottom = hi + 115 + s1 - dy          # the upright via pad (0.29 tall) is blocked either way
+    extra += [db.Box(x - 400, bottom, x + 400, bottom + 200) for x, y in acc if y == hi]
     n = len({y for _, y in pin_access(GDS / f"{cell}.gds", cell, extra)["A"]})
     assert (n >= 2) == ok, f"bar {dy} nm closer than m1.2: {n} track(s) left"
 
