@@ -30,9 +30,8 @@ MACRO yarcs_buf_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.420 2.320 1.940 3.230 ;
-        RECT 1.770 0.515 1.940 2.320 ;
-        RECT 1.770 3.230 1.940 3.640 ;
+        RECT 1.420 0.470 1.940 1.010 ;
+        RECT 1.770 1.010 1.940 3.640 ;
     END
   END Y
   PIN VPWR
@@ -105,9 +104,8 @@ MACRO yarcs_buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.420 2.320 1.940 3.230 ;
-        RECT 1.770 0.515 1.940 2.320 ;
-        RECT 1.770 3.230 1.940 3.640 ;
+        RECT 1.420 0.470 1.940 1.010 ;
+        RECT 1.770 1.010 1.940 3.640 ;
     END
   END Y
   PIN VPWR
@@ -179,8 +177,8 @@ MACRO yarcs_buf_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.610 0.470 0.830 1.655 ;
-        RECT 0.610 1.655 0.780 1.815 ;
+        RECT 0.600 1.485 0.770 1.580 ;
+        RECT 0.600 1.580 0.840 2.120 ;
     END
   END A
   PIN Y
@@ -188,10 +186,9 @@ MACRO yarcs_buf_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.780 0.470 1.950 3.640 ;
-        RECT 3.340 0.470 3.510 2.320 ;
-        RECT 3.340 2.320 3.860 3.230 ;
-        RECT 3.340 3.230 3.510 3.640 ;
+        RECT 1.420 0.470 1.940 1.010 ;
+        RECT 1.770 1.010 1.940 3.640 ;
+        RECT 3.330 0.515 3.500 3.640 ;
     END
   END Y
   PIN VPWR
@@ -222,48 +219,48 @@ MACRO yarcs_buf_x4
     LAYER li1 ;
       RECT 0.000 -0.085 4.800 0.085 ;
       RECT 0.000 3.985 4.800 4.155 ;
-      RECT 0.220 0.515 0.390 3.640 ;
-      RECT 1.000 0.085 1.170 1.185 ;
-      RECT 1.000 2.290 1.170 3.985 ;
-      RECT 1.390 1.485 1.560 1.815 ;
-      RECT 2.170 1.485 2.340 1.815 ;
-      RECT 2.560 0.085 2.730 1.185 ;
-      RECT 2.560 2.290 2.730 3.985 ;
-      RECT 2.950 1.485 3.120 1.815 ;
-      RECT 3.730 1.485 3.900 1.815 ;
-      RECT 4.120 0.085 4.290 1.185 ;
-      RECT 4.120 2.290 4.290 3.985 ;
+      RECT 0.210 0.515 0.380 3.640 ;
+      RECT 0.990 0.085 1.160 1.185 ;
+      RECT 0.990 2.290 1.160 3.985 ;
+      RECT 1.380 1.210 1.550 1.815 ;
+      RECT 2.160 1.210 2.330 1.815 ;
+      RECT 2.550 0.085 2.720 1.185 ;
+      RECT 2.550 2.290 2.720 3.985 ;
+      RECT 2.940 1.210 3.110 1.815 ;
+      RECT 3.720 1.210 3.890 1.815 ;
+      RECT 4.110 0.085 4.280 1.185 ;
+      RECT 4.110 2.290 4.280 3.985 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.985 0.325 4.155 ;
-      RECT 0.220 1.580 0.390 1.750 ;
+      RECT 0.210 1.210 0.380 1.380 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.985 1.285 4.155 ;
-      RECT 1.390 1.580 1.560 1.750 ;
+      RECT 1.380 1.210 1.550 1.380 ;
       RECT 1.595 -0.085 1.765 0.085 ;
       RECT 1.595 3.985 1.765 4.155 ;
-      RECT 1.780 0.470 1.950 0.640 ;
+      RECT 1.770 1.580 1.940 1.750 ;
       RECT 2.075 -0.085 2.245 0.085 ;
       RECT 2.075 3.985 2.245 4.155 ;
-      RECT 2.170 1.580 2.340 1.750 ;
+      RECT 2.160 1.210 2.330 1.380 ;
       RECT 2.555 -0.085 2.725 0.085 ;
       RECT 2.555 3.985 2.725 4.155 ;
-      RECT 2.950 1.580 3.120 1.750 ;
+      RECT 2.940 1.210 3.110 1.380 ;
       RECT 3.035 -0.085 3.205 0.085 ;
       RECT 3.035 3.985 3.205 4.155 ;
-      RECT 3.340 0.470 3.510 0.640 ;
+      RECT 3.330 1.580 3.500 1.750 ;
       RECT 3.515 -0.085 3.685 0.085 ;
       RECT 3.515 3.985 3.685 4.155 ;
-      RECT 3.730 1.580 3.900 1.750 ;
+      RECT 3.720 1.210 3.890 1.380 ;
       RECT 3.995 -0.085 4.165 0.085 ;
       RECT 3.995 3.985 4.165 4.155 ;
       RECT 4.475 -0.085 4.645 0.085 ;
       RECT 4.475 3.985 4.645 4.155 ;
     LAYER met1 ;
-      RECT 0.160 1.550 3.960 1.780 ;
-      RECT 1.720 0.440 3.570 0.670 ;
+      RECT 0.150 1.180 3.950 1.410 ;
+      RECT 1.710 1.550 3.560 1.780 ;
   END
 END yarcs_buf_x4
 
@@ -278,9 +275,8 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.665 1.485 1.915 1.815 ;
-        RECT 1.445 1.210 1.915 1.485 ;
-        RECT 1.445 1.815 1.915 2.120 ;
+        RECT 0.600 1.485 1.550 1.815 ;
+        RECT 0.600 1.815 0.840 2.120 ;
     END
   END A
   PIN B
@@ -288,9 +284,10 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.995 2.690 2.325 3.600 ;
-        RECT 2.155 1.825 2.325 2.690 ;
-        RECT 3.715 1.825 3.885 2.860 ;
+        RECT 2.060 1.210 2.260 1.750 ;
+        RECT 2.090 0.470 2.260 1.210 ;
+        RECT 2.090 1.750 2.260 1.815 ;
+        RECT 3.650 0.470 3.820 1.815 ;
     END
   END B
   PIN Y
@@ -298,9 +295,9 @@ MACRO yarcs_c2sym_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.935 1.485 3.105 1.815 ;
-        RECT 4.885 0.470 5.195 1.380 ;
-        RECT 4.885 1.380 5.055 3.640 ;
+        RECT 2.870 1.210 3.040 1.580 ;
+        RECT 2.870 1.580 3.370 2.120 ;
+        RECT 4.820 0.515 4.990 3.640 ;
     END
   END Y
   PIN VPWR
@@ -331,21 +328,21 @@ MACRO yarcs_c2sym_f0
     LAYER li1 ;
       RECT 0.000 -0.085 5.280 0.085 ;
       RECT 0.000 3.985 5.280 4.155 ;
-      RECT 0.275 0.515 0.445 1.185 ;
-      RECT 0.275 2.290 0.445 3.640 ;
-      RECT 1.055 0.085 1.225 1.185 ;
-      RECT 1.055 2.290 1.225 3.985 ;
-      RECT 2.545 0.515 2.715 3.640 ;
-      RECT 3.325 0.515 3.495 1.185 ;
-      RECT 3.325 2.290 3.495 3.640 ;
-      RECT 4.105 0.085 4.275 1.185 ;
-      RECT 4.105 2.290 4.275 3.985 ;
-      RECT 4.495 1.825 4.665 2.155 ;
+      RECT 0.210 0.515 0.380 1.185 ;
+      RECT 0.210 2.290 0.380 3.640 ;
+      RECT 0.990 0.085 1.160 1.185 ;
+      RECT 0.990 2.290 1.160 3.985 ;
+      RECT 2.480 0.515 2.650 3.640 ;
+      RECT 3.260 0.515 3.430 1.185 ;
+      RECT 3.260 2.290 3.430 3.640 ;
+      RECT 4.040 0.085 4.210 1.185 ;
+      RECT 4.040 2.290 4.210 3.985 ;
+      RECT 4.430 1.825 4.600 2.860 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.985 0.325 4.155 ;
-      RECT 0.275 0.840 0.445 1.010 ;
-      RECT 0.275 2.320 0.445 2.490 ;
+      RECT 0.210 0.840 0.380 1.010 ;
+      RECT 0.210 2.320 0.380 2.490 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
       RECT 1.115 -0.085 1.285 0.085 ;
@@ -354,32 +351,32 @@ MACRO yarcs_c2sym_f0
       RECT 1.595 3.985 1.765 4.155 ;
       RECT 2.075 -0.085 2.245 0.085 ;
       RECT 2.075 3.985 2.245 4.155 ;
-      RECT 2.155 2.690 2.325 2.860 ;
-      RECT 2.545 1.950 2.715 2.120 ;
+      RECT 2.090 0.470 2.260 0.640 ;
+      RECT 2.480 2.690 2.650 2.860 ;
       RECT 2.555 -0.085 2.725 0.085 ;
       RECT 2.555 3.985 2.725 4.155 ;
-      RECT 2.935 1.580 3.105 1.750 ;
+      RECT 2.870 1.210 3.040 1.380 ;
       RECT 3.035 -0.085 3.205 0.085 ;
       RECT 3.035 3.985 3.205 4.155 ;
-      RECT 3.325 0.840 3.495 1.010 ;
-      RECT 3.325 2.320 3.495 2.490 ;
+      RECT 3.260 0.840 3.430 1.010 ;
+      RECT 3.260 2.320 3.430 2.490 ;
       RECT 3.515 -0.085 3.685 0.085 ;
       RECT 3.515 3.985 3.685 4.155 ;
-      RECT 3.715 2.690 3.885 2.860 ;
+      RECT 3.650 0.470 3.820 0.640 ;
       RECT 3.995 -0.085 4.165 0.085 ;
       RECT 3.995 3.985 4.165 4.155 ;
+      RECT 4.430 2.690 4.600 2.860 ;
       RECT 4.475 -0.085 4.645 0.085 ;
       RECT 4.475 3.985 4.645 4.155 ;
-      RECT 4.495 1.950 4.665 2.120 ;
-      RECT 4.885 1.580 5.055 1.750 ;
+      RECT 4.820 1.210 4.990 1.380 ;
       RECT 4.955 -0.085 5.125 0.085 ;
       RECT 4.955 3.985 5.125 4.155 ;
     LAYER met1 ;
-      RECT 0.215 0.810 3.555 1.040 ;
-      RECT 0.215 2.290 3.555 2.520 ;
-      RECT 2.095 2.660 3.945 2.890 ;
-      RECT 2.485 1.920 4.725 2.150 ;
-      RECT 2.875 1.550 5.115 1.780 ;
+      RECT 0.150 0.810 3.490 1.040 ;
+      RECT 0.150 2.290 3.490 2.520 ;
+      RECT 2.030 0.440 3.880 0.670 ;
+      RECT 2.420 2.660 4.660 2.890 ;
+      RECT 2.810 1.180 5.050 1.410 ;
   END
 END yarcs_c2sym_f0
 
@@ -476,7 +473,7 @@ MACRO yarcs_inv_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.615 0.840 0.825 1.750 ;
+        RECT 0.615 1.210 0.825 1.750 ;
         RECT 0.655 1.750 0.825 1.815 ;
     END
   END A
@@ -485,8 +482,8 @@ MACRO yarcs_inv_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.045 0.470 1.355 1.380 ;
-        RECT 1.045 1.380 1.215 3.640 ;
+        RECT 1.045 0.470 1.355 1.010 ;
+        RECT 1.045 1.010 1.215 3.640 ;
     END
   END Y
   PIN VPWR
@@ -550,9 +547,8 @@ MACRO yarcs_inv_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.990 0.515 1.160 2.320 ;
-        RECT 0.990 2.320 1.410 3.230 ;
-        RECT 0.990 3.230 1.160 3.640 ;
+        RECT 0.990 0.470 1.410 1.010 ;
+        RECT 0.990 1.010 1.160 3.640 ;
     END
   END Y
   PIN VPWR
@@ -628,10 +624,9 @@ MACRO yarcs_inv_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.990 0.470 1.160 3.640 ;
-        RECT 2.550 0.470 2.720 1.580 ;
-        RECT 2.550 1.580 2.730 2.490 ;
-        RECT 2.550 2.490 2.720 3.640 ;
+        RECT 0.990 0.515 1.160 3.640 ;
+        RECT 2.550 0.470 2.730 1.010 ;
+        RECT 2.550 1.010 2.720 3.640 ;
     END
   END Y
   PIN VPWR
@@ -674,7 +669,7 @@ MACRO yarcs_inv_x4
       RECT 0.600 1.210 0.770 1.380 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
-      RECT 0.990 0.470 1.160 0.640 ;
+      RECT 0.990 2.320 1.160 2.490 ;
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.985 1.285 4.155 ;
       RECT 1.380 1.210 1.550 1.380 ;
@@ -683,7 +678,7 @@ MACRO yarcs_inv_x4
       RECT 2.075 -0.085 2.245 0.085 ;
       RECT 2.075 3.985 2.245 4.155 ;
       RECT 2.160 1.210 2.330 1.380 ;
-      RECT 2.550 0.470 2.720 0.640 ;
+      RECT 2.550 2.320 2.720 2.490 ;
       RECT 2.555 -0.085 2.725 0.085 ;
       RECT 2.555 3.985 2.725 4.155 ;
       RECT 2.940 1.210 3.110 1.380 ;
@@ -693,7 +688,7 @@ MACRO yarcs_inv_x4
       RECT 3.515 3.985 3.685 4.155 ;
     LAYER met1 ;
       RECT 0.540 1.180 3.170 1.410 ;
-      RECT 0.930 0.440 2.780 0.670 ;
+      RECT 0.930 2.290 2.780 2.520 ;
   END
 END yarcs_inv_x4
 
@@ -752,9 +747,8 @@ MACRO yarcs_tiehi
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.045 2.290 1.215 2.320 ;
-        RECT 1.045 2.320 1.355 3.230 ;
-        RECT 1.045 3.230 1.215 3.640 ;
+        RECT 1.045 1.950 1.355 2.490 ;
+        RECT 1.045 2.490 1.215 3.640 ;
     END
   END HI
   PIN VPWR
@@ -787,15 +781,19 @@ MACRO yarcs_tiehi
       RECT 0.000 3.985 1.440 4.155 ;
       RECT 0.265 0.085 0.435 1.185 ;
       RECT 0.265 2.290 0.435 3.985 ;
-      RECT 0.655 1.485 1.215 1.815 ;
-      RECT 1.045 0.515 1.215 1.485 ;
+      RECT 0.655 1.210 0.825 1.815 ;
+      RECT 1.045 0.515 1.215 1.380 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.985 0.325 4.155 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
+      RECT 0.655 1.210 0.825 1.380 ;
+      RECT 1.045 1.210 1.215 1.380 ;
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.985 1.285 4.155 ;
+    LAYER met1 ;
+      RECT 0.595 1.180 1.275 1.410 ;
   END
 END yarcs_tiehi
 
@@ -810,7 +808,8 @@ MACRO yarcs_tielo
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.045 0.470 1.355 1.380 ;
+        RECT 1.045 0.470 1.355 1.010 ;
+        RECT 1.045 1.010 1.215 1.185 ;
     END
   END LO
   PIN VPWR

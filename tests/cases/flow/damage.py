@@ -243,17 +243,20 @@ def internal_straps(ly, cell):
 
 
 def cut_strap(ly, cell, strap, ends):
-    """Cut an internal met1 strap between its first two contacts with an m1.2-wide gap."""
-    gap = dbu(T.v("m1.2"))
+    """Cut an internal met1 strap between its first two contacts: an m1.2-wide gap that
+    keeps the contacts' m1.5 enclosure where the strap is long enough, else the whole
+    stretch between them (an open for LVS; DRC is not the gate asked here)."""
+    gap, enc = dbu(T.v("m1.2")), dbu(T.v("m1.5"))
     a, b = ends[0], ends[1]
     horizontal = strap.width() >= strap.height()
     lo, hi = (a.right, b.left) if horizontal else (a.top, b.bottom)
-    lo += dbu(T.v("m1.5"))
-    hi -= dbu(T.v("m1.5"))
-    mid = (lo + hi) // 2
-    mid -= mid % G
-    c0, c1 = mid - gap // 2, mid - gap // 2 + gap
-    assert lo <= c0 and c1 <= hi, f"{cell.name}: no room to cut the strap {um(strap)}"
+    assert hi > lo, f"{cell.name}: the strap's contacts {um(a)} and {um(b)} touch"
+    if hi - lo >= gap + 2 * enc:
+        mid = (lo + hi) // 2
+        mid -= mid % G
+        c0, c1 = mid - gap // 2, mid - gap // 2 + gap
+    else:
+        c0, c1 = lo, hi
     cut = db.Box(c0, strap.bottom - 10, c1, strap.top + 10) if horizontal else \
         db.Box(strap.left - 10, c0, strap.right + 10, c1)
     met1 = cell.shapes(layer(ly, "met1"))
