@@ -4,12 +4,17 @@
 #                  LEF, Liberty, Verilog, the routed block and the report
 #   make test    - everything `all` builds, then the sign-off tests (pytest, NPROC workers)
 #   make setup   - only the venv (.venv) and the tool/kit check
-# A second `make all` with nothing changed runs no step again.
+# A second `make all` with nothing changed runs no step again.  Steps run NPROC at a time
+# (default: every core the process may use); `make -jN all` chooses N.
 SHELL := /bin/bash
 PY := $(CURDIR)/.venv/bin/python
 export PYTHONPATH := $(CURDIR)
 NPROC ?= $(shell nproc)
 BUILD := build
+# steps run side by side, NPROC at once, unless the command line says -jN
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+endif
 
 .PHONY: setup all test cells report report-update gaps clean tools-check
 .DEFAULT_GOAL := all

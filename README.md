@@ -11,8 +11,8 @@ On a fresh clone, on a machine of the `chip` kind (EDA tools on PATH, the kit in
                         # cell of cells/topologies.yaml, its views, the routed block, the report
     make test           # the sign-off tests (pytest on all cores; builds what is missing first)
 
-`make all` called again with nothing changed runs no step again; `make -jN all` runs steps
-side by side.  CI runs `.ci/run`: exactly these two commands, in this order, then GAPS.md.
+`make all` called again with nothing changed runs no step again.  Steps run side by side on
+every core the process may use; `make -jN all` (or `taskset`) sets how many.  CI runs `.ci/run`: exactly these two commands, in this order, then GAPS.md.
 
 Adding a cell is adding its entry to cells/topologies.yaml and its hand-written CDL: every
 stage (DRC in context and in the abutment array, LVS, extraction, XOR, LEF, Liberty,
