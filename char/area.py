@@ -2,13 +2,14 @@
 
 Order of sources: the committed LEF (lib/lef/yarcs.lef, MACRO SIZE), then the
 built GDS (build/gds/<cell>.gds, boundary 235/4).  A cell found in neither gets
-a PLACEHOLDER area (marked in the Liberty comment) from the site count in
-cells/topologies.yaml when it has one, else from one site.
+a PLACEHOLDER area (marked in the Liberty comment, and failing the area check of
+char/checks.py) from the site count in cells/topologies.yaml when it has one, else
+from one site.
 """
 import re
 from pathlib import Path
 
-from char.common import ROOT, CharError, load_spec, load_topologies
+from char.common import ROOT, CharError, library, load_spec
 
 LEF = ROOT / "lib" / "lef" / "yarcs.lef"
 GDS_DIR = ROOT / "build" / "gds"
@@ -49,14 +50,14 @@ def gds_size(cell, gds_dir=GDS_DIR):
     return box.width() * ly.dbu, box.height() * ly.dbu
 
 
-def cell_areas():
+def cell_areas(spec=None):
     """{cell: (area um2, source text)} for every cell of the topology list."""
-    spec = load_spec()
+    spec = spec or load_spec()
     site = spec["row"]["site"]
     h_row = spec["row"]["height_um"]
     lef = lef_sizes()
     out = {}
-    for name, entry in load_topologies()["cells"].items():
+    for name, cell in library().items():
         if name in lef:
             w, h = lef[name]
             out[name] = (round(w * h, 6), f"area from {LEF.relative_to(ROOT)} SIZE {w:g} x {h:g}")
@@ -66,7 +67,7 @@ def cell_areas():
             w, h = size
             out[name] = (round(w * h, 6), f"area from build/gds/{name}.gds boundary {w:g} x {h:g}")
             continue
-        sites = entry.get("sites", 1)
+        sites = cell.sites or 1
         w = sites * site["width_um"]
         out[name] = (round(w * h_row, 6),
                      f"PLACEHOLDER area: no LEF or GDS yet, {sites} site(s) x {h_row:g}")

@@ -1,38 +1,44 @@
-"""Characterise the yarcs cells at one or more corners and write Liberty files.
+"""Characterise the cells of the cell list at the spec.yaml corners.
 
-usage: python -m char.characterize --netlist build/ext/yarcs_c2sym_f0.rc.spice \
-           [--corner tt_025C_3v30 ...] [--out-dir build/char] [--run-dir build/run/char]
+usage: python -m char.characterize --cell CELL --corner CORNER --netlist N --out R.json
+           [--run-dir build/run/char/CELL__CORNER]        one cell at one corner
+       python -m char.characterize --all [--source ext|cdl] [--corner C ...]
+           [--out-dir build/char] [--jobs N]              every cell, a process pool
 
-Per corner ONE ngspice process (session.cir) sources arcs.cir, written from
-char/benches/arcs.sp.tmpl:
-  one circuit, two input walks (each input is two PWL sources in series,
-  one per walk; a run moves the other walk past its end):
-  ARC_WALK, one transient per (slew, load) pair of spec.yaml's index values:
-    every arc A/B -> Y rise/fall from a settled state: delay, output slew,
-    supply energy, charge drawn by the input;
-  HOLD_WALK, one transient per slew: every input toggle from every reachable
-    state after every edge into that state; the toggles that leave Y unchanged
-    give the input pins' internal power;
-  leakage: one operating point per reachable state.
-Both walks come from the statetable of cells/topologies.yaml (state_graph below).
-The results become build/char/<library>__<corner>.lib (char/liberty.py).
+One run = one cell at one corner = one ngspice process in its own run folder (one
+thread, .spiceinit).  What it runs is chosen by the cell's entry (cells.library
+Cell.char_kind):
+  comb, seq  char/benches/arcs.sp.tmpl, one circuit, two input walks (char/logic.py):
+             ARC_WALK, one transient per (slew, load) of spec.yaml's index values:
+               every arc (an input toggle that switches the output) from a settled
+               state: delay, output slew, supply energy, charge drawn by the input;
+             HOLD_WALK, one transient per slew: every input toggle from every reachable
+               state after every edge into it; the toggles that leave the output
+               unchanged give the input pins' internal power;
+             leakage: one operating point per reachable state at spec.yaml's leak_gmin.
+             The timing sense of each arc is derived from the function/statetable and
+             confirmed by the simulated output levels.
+  tie        char/benches/tie.sp.tmpl: the level, the leakage and the DC test of
+             spec.yaml characterisation.tie_dc (no timing arcs).
+  None       (tap, fill) nothing to simulate: the Liberty gets area and pg_pins.
+The result of a run is a JSON file (build/char/cells/<cell>__<corner>.json); the
+Liberty file of a corner merges the results of every cell in the cell list's order
+(char/merge.py), so it is byte-identical from run to run.
 """
 import argparse
-import itertools
 import json
+import os
 import sys
-import time
-from collections import deque
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
-from char import liberty
-from char.area import cell_areas
-from char.common import (BENCHES, C2, ROOT, CharError, corner, fill_template, instance_line,
-                         check_ports, lib_name, load_spec, load_topologies, model_lib, parse_res,
-                         prepare_run_dir, run_ngspice, stage_netlist)
+from char import logic
+from char.common import (BENCHES, ROOT, CharError, NgspiceFailed, bench_nets, cell_of, char_settings,
+                         check_ports, corner, fill_template, instance_line, jobs, library, load_spec,
+                         model_lib, netlist_of, parse_res, prepare_run_dir, run_ngspice, stage_netlist,
+                         unconverged)
 
 T_START_NS = 2.0      # first edge
 SETTLE_NS = 10.0      # after each ramp: the output edge at ss, 80 fF and the energy tail
@@ -47,182 +53,29 @@ TSTEP_NS = 0.01
 # keeps every toggle's energy within 0.03 fJ of a 10 ps-step run, in 2/3 of the time
 HOLD_STEP_RAMP_FRAC = 0.01
 ARC_OPTIONS = "reltol=1e-3"
-LEAK_OPTIONS = "reltol=1e-6 abstol=1e-16"
+# leakage operating points: abstol 1e-18 A resolves fA currents; reltol 1e-6 made
+# Newton, gmin and source stepping all fail on nodes floating between two off devices
+# at gmin <= 1e-16 (the C2 with A = B = 1), and ngspice's transient-"op" fallback then
+# returned 47 nW for a 0.012 nW state.  At 1e-4 every state converges and gives the
+# same figures to 5 digits where both converge.  An op that still falls back fails.
+LEAK_TOLERANCES = "reltol=1e-4 abstol=1e-18"
+# a static cell draws no DC current in a settled state: more than this in the sanity
+# operating point means the supplies are swapped or shorted (leakage is pA to nA)
+STATIC_CURRENT_MAX_A = 1e-6
+TIE_SWEEP_FACTOR = 100    # the tie's limit current is looked for up to 100 x the stated one
+TIE_SWEEP_POINTS = 2000
 
 
-# ---------------------------------------------------------------- the input walks
-class Edge(NamedTuple):
-    """One input toggle of a walk."""
-    pin: str          # the toggled input
-    level: int        # its new level
-    before: tuple     # ((input, level), ...) before the edge
-    y_before: int
-    y_after: int
-
-    @property
-    def arc(self):
-        return self.y_after != self.y_before
-
-    @property
-    def edge(self):
-        return "rise" if self.level else "fall"
-
-    def when(self, out_pin="Y"):
-        """Liberty `when` of a toggle that leaves Y unchanged: the other inputs and Y
-        (Y = IQ; OpenSTA warns on IQ in a leakage `when` and takes it silently here)."""
-        return liberty.when_text([(p, v) for p, v in self.before if p != self.pin] + [(out_pin, self.y_before)])
+def leak_options(spec=None, gmin=None):
+    g = gmin if gmin is not None else float(char_settings(spec)["leak_gmin"])
+    return f"gmin={g:g} {LEAK_TOLERANCES}"
 
 
-def state_graph(topo=None):
-    """(inputs, reachable states, step) of the C2 from the function in
-    cells/topologies.yaml.  A state is (input levels, IQ), states[0] has every input
-    at 0 (which must set IQ); step(state, i) is the state after toggling input i."""
-    entry = (topo or load_topologies())["cells"][C2]
-    inputs, _, rows = liberty.statetable_rows(entry)
-    parsed = [(r[:-2], r[-2], r[-1]) for r in rows]
-
-    def nxt(vec, q):
-        return liberty.statetable_next(parsed, inputs, dict(zip(inputs, vec)), q)
-
-    vec0 = tuple(0 for _ in inputs)
-    if nxt(vec0, 0) != nxt(vec0, 1):
-        raise CharError(f"cells/topologies.yaml: {C2} next_state does not set IQ with all inputs 0")
-
-    def step(state, i):
-        vec, q = state
-        v2 = tuple(b ^ (k == i) for k, b in enumerate(vec))
-        return (v2, nxt(v2, q))
-
-    start = (vec0, nxt(vec0, 0))
-    states = _reachable(start, lambda s: [step(s, i) for i in range(len(inputs))])
-    return inputs, [start] + sorted(set(states) - {start}), step
-
-
-def _reachable(start, succ):
-    seen, todo = [start], deque([start])
-    while todo:
-        for t in succ(todo.popleft()):
-            if t not in seen:
-                seen.append(t)
-                todo.append(t)
-    return seen
-
-
-def _path(succ, src, dst):
-    """Nodes after src on a shortest path src -> dst (BFS, successors in order)."""
-    if src == dst:
-        return []
-    prev, todo = {src: None}, deque([src])
-    while todo and dst not in prev:
-        u = todo.popleft()
-        for v in succ(u):
-            if v not in prev:
-                prev[v] = u
-                todo.append(v)
-    path = [dst]
-    while prev[path[-1]] != src:
-        path.append(prev[path[-1]])
-    return path[::-1]
-
-
-def postman(start, succ):
-    """Shortest closed walk from start that takes every edge of the directed graph
-    succ (node -> successors) at least once (directed Chinese postman): the node list,
-    start first and last.  Nodes entered more often than left get shortest paths to
-    the nodes left more often, paired for the fewest added edges; Hierholzer's
-    algorithm (successors in order, so the walk is deterministic) orders the lot."""
-    nodes = _reachable(start, succ)
-    edges = [(u, v) for u in nodes for v in succ(u)]
-    surplus = {u: 0 for u in nodes}                     # edges in - edges out
-    for u, v in edges:
-        surplus[u] -= 1
-        surplus[v] += 1
-    froms = [u for u in nodes for _ in range(max(surplus[u], 0))]
-    tos = [u for u in nodes for _ in range(max(-surplus[u], 0))]
-    if len(froms) > 9:
-        raise CharError(f"{C2}: {len(froms)} unbalanced walk nodes, too many for the exhaustive pairing")
-    dist = {(f, t): len(_path(succ, f, t)) for f in set(froms) for t in set(tos)}
-    best = min(itertools.permutations(tos),
-               key=lambda p: sum(dist[(f, t)] for f, t in zip(froms, p)), default=())
-    out = {u: list(succ(u)) for u in nodes}
-    for f, t in zip(froms, best):
-        u = f
-        for v in _path(succ, f, t):
-            out[u].append(v)
-            u = v
-    order = {u: {v: k for k, v in enumerate(succ(u))} for u in nodes}
-    for u in nodes:
-        out[u].sort(key=lambda v: order[u][v])
-    stack, walk = [start], []
-    while stack:
-        u = stack[-1]
-        if out[u]:
-            stack.append(out[u].pop(0))
-        else:
-            walk.append(stack.pop())
-    walk.reverse()
-    if not set(edges) <= set(zip(walk, walk[1:])):
-        raise CharError(f"{C2}: the input walk misses edges of the state graph")
-    return walk
-
-
-def _edges(inputs, step, toggles):
-    """[(state, input index), ...] -> [Edge, ...]."""
-    out = []
-    for (vec, q), i in toggles:
-        vec2, q2 = step((vec, q), i)
-        out.append(Edge(inputs[i], vec2[i], tuple(zip(inputs, vec)), q, q2))
-    return out
-
-
-def arc_walk(topo=None):
-    """Closed walk from all inputs 0 taking every arc (a toggle that changes Y) once:
-    each time the nearest arc not yet taken, reached by a shortest path (for the C2:
-    one toggle that leaves Y alone, then the arc)."""
-    inputs, states, step = state_graph(topo)
-    n = len(inputs)
-
-    def succ(s):
-        return [step(s, i) for i in range(n)]
-
-    def toggles(path, s):
-        out = []
-        for t in path:
-            out.append((s, next(i for i in range(n) if step(s, i) == t)))
-            s = t
-        return out
-
-    todo = [(s, i) for s in states for i in range(n) if step(s, i)[1] != s[1]]
-    cur, walk = states[0], []
-    while todo:
-        s, i = min(todo, key=lambda a: (len(_path(succ, cur, a[0])), todo.index(a)))
-        walk += toggles(_path(succ, cur, s), cur) + [(s, i)]
-        cur = step(s, i)
-        todo = [a for a in todo if a not in walk]
-    walk += toggles(_path(succ, cur, states[0]), cur)
-    return _edges(inputs, step, walk)
-
-
-def hold_walk(topo=None):
-    """Walk from all inputs 0 that toggles every input from every reachable state
-    after every edge into that state (a postman tour of the state graph's line graph:
-    an internal node left floating in a state keeps what the edge into it left).
-    The first toggle is taken once more at the end, after the last one."""
-    inputs, states, step = state_graph(topo)
-    n = len(inputs)
-    tour = postman((states[0], 0), lambda e: [(step(*e), j) for j in range(n)])
-    return _edges(inputs, step, tour)
-
-
-def leak_states(topo=None):
-    """(A, B, IQ) of every reachable state."""
-    _, states, _ = state_graph(topo)
-    return sorted((*vec, q) for vec, q in states)
-
-
-ARC_WALK = arc_walk()
-HOLD_WALK = hold_walk()
-LEAK_STATES = leak_states()
+def rel(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 # ---------------------------------------------------------------- decks
@@ -262,22 +115,31 @@ def edge_windows(walk, slew_ns, hold_settle_ns):
     return list(zip(starts, starts[1:] + [starts[-1] + last]))
 
 
-def pwl(walk, pin, hold_settle_ns, start):
+def level_param(pin):
+    return f"lv_{pin.lower()}"
+
+
+def pwl(walk, pin, hold_settle_ns, start, base=None):
     """PWL text for an input: its edges start at start + arcs*tper + others*tperh
-    (parameters) and last tramp."""
-    pts = ["0 {%s0}" % pin.lower()]    # a0, b0: 0 but for the leakage operating points
+    (parameters) and last tramp.  Without base: absolute levels, the first one the
+    parameter lv_<pin> (the leakage states set it).  With base (the level of the source
+    in series, held during this walk): levels relative to it, starting at 0."""
+    def v(level):
+        c = level - (base or 0)
+        return {0: "0", 1: "{vdd}", -1: "{-vdd}"}[c]
+    pts = ["0 {%s}" % level_param(pin)] if base is None else ["0 0"]
     for e, (na, nh) in zip(walk, edge_offsets(walk, hold_settle_ns)):
         if e.pin == pin:
-            lo, hi = ("0", "{vdd}") if e.level else ("{vdd}", "0")
             t = f"{start}+{na}*tper+{nh}*tperh"
-            pts.append(f"{{{t}}} {lo} {{{t}+tramp}} {hi}")
+            pts.append(f"{{{t}}} {v(1 - e.level)} {{{t}+tramp}} {v(e.level)}")
     return " ".join(pts)
 
 
-def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd):
+def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out):
     """The .control lines of one walk: alterparam + reset + tran + meas per (slew, load),
     the other walk moved to 1 s; results echo as `RES <tag>s<i>l<j> k=v ...`."""
     vmid, v20, v80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    y = out.lower()
     L = []
     for si, s in enumerate(slews):
         wins = edge_windows(walk, s, hold_settle_ns)
@@ -285,7 +147,7 @@ def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd):
         for li, c in enumerate(loads):
             L += [f"alterparam tsl={s:g}e-9", f"alterparam tper={period_ns(s, SETTLE_NS):g}e-9",
                   f"alterparam tperh={period_ns(s, hold_settle_ns):g}e-9", f"alterparam cl={c:g}e-12",
-                  # the other walk starts 1 s later: its sources stay at 0
+                  # the other walk starts 1 s later: its sources stay at their first level
                   f"alterparam tsa={f'{T_START_NS:g}e-9' if tag == 'arc' else '1'}",
                   f"alterparam tsh={f'{T_START_NS:g}e-9' if tag == 'hold' else '1'}",
                   "reset", f"tran {tstep:g}n {wins[-1][1]:g}n"]
@@ -294,106 +156,204 @@ def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd):
                 win = f"from={t:g}n to={t_end:g}n"
                 L.append(f"meas tran e{k} integ i(vdd) {win}")
                 L.append(f"meas tran q{k} integ i(v{e.pin.lower()}) {win}")
-                L.append(f"meas tran y{k} find v(y) at={t_end - 0.05:g}n")
+                L.append(f"meas tran y{k} find v({y}) at={t_end - 0.05:g}n")
                 keys += [f"e{k}", f"q{k}", f"y{k}"]
                 if e.arc and tag == "arc":
                     L.append(f"meas tran d{k} trig v({e.pin.lower()}) val={vmid:g} td={t:g}n {e.edge}=1 "
-                             f"targ v(y) val={vmid:g} td={t:g}n {e.edge}=1")
-                    a, b = (v20, v80) if e.level else (v80, v20)
-                    L.append(f"meas tran s{k} trig v(y) val={a:g} td={t:g}n {e.edge}=1 "
-                             f"targ v(y) val={b:g} td={t:g}n {e.edge}=1")
+                             f"targ v({y}) val={vmid:g} td={t:g}n {e.out_edge}=1")
+                    a, b = (v20, v80) if e.y_after else (v80, v20)
+                    L.append(f"meas tran s{k} trig v({y}) val={a:g} td={t:g}n {e.out_edge}=1 "
+                             f"targ v({y}) val={b:g} td={t:g}n {e.out_edge}=1")
                     keys += [f"d{k}", f"s{k}"]
             L.append(f'echo "RES {tag}s{si}l{li} ' + " ".join(f"{k}=$&{k}" for k in keys) + '"')
             L.append("destroy all")
     return "\n".join(L)
 
 
-def leak_control(vdd):
-    """One operating point per reachable state: inputs at t = 0 and a nodeset on Y."""
-    L = [f"option {LEAK_OPTIONS}"]
-    for a, b, q in LEAK_STATES:
-        L += [f"alterparam a0={a * vdd:g}", f"alterparam b0={b * vdd:g}", f"alterparam ys={q * vdd:g}",
-              "reset", "op", f'echo "RES leak{a}{b}{q} i=$&i(vdd) y=$&v(y)"', "destroy all"]
+def _set_state(lg, key, vdd):
+    *vec, q = key
+    return [f"alterparam {level_param(p)}={v * vdd:g}" for p, v in zip(lg.inputs, vec)] + \
+        [f"alterparam ys={q * vdd:g}", "reset"]
+
+
+def sanity_control(lg, vdd):
+    """One operating point in the first state at the transient's options."""
+    vec, q = lg.start()
+    return "\n".join(_set_state(lg, (*vec, q), vdd) + [
+        "op", f'echo "RES sanity i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"])
+
+
+def leak_control(lg, vdd, options):
+    """One operating point per reachable state: inputs at t = 0 and a nodeset on the output
+    (the options after `reset`, which restores the deck's own)."""
+    L = []
+    for key in lg.leak_states():
+        L += _set_state(lg, key, vdd) + [
+            f"option {options}", "op", f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"]
     return "\n".join(L)
 
 
-def write_decks(netlist, cor, run_dir, spec):
+def common_values(lg, netlist, source, cor, run_dir):
+    vdd = float(cor["vdd"])
+    return {"CELL": lg.name, "CORNER": cor["name"], "NETLIST": netlist.name, "NETLIST_NAME": rel(source),
+            "MODEL_LIB": str(model_lib()), "MODELS": cor["models"], "TEMP": cor["temp_c"],
+            "VDD": f"{vdd:g}", "OUT": lg.out.lower(),
+            "DUT": instance_line("XDUT", netlist, bench_nets(lg.cell), lg.name)}
+
+
+def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None):
     run_dir = prepare_run_dir(run_dir)
-    source = Path(netlist).resolve()
-    netlist = stage_netlist(source, run_dir)
+    source = Path(netlist)
+    staged = stage_netlist(source, run_dir, lg.cell)
     lib = spec["liberty"]
     i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
     vdd = float(cor["vdd"])
-    common = {"CELL": C2, "CORNER": cor["name"], "NETLIST": netlist.name, "NETLIST_NAME": str(source),
-              "MODEL_LIB": str(model_lib()), "MODELS": cor["models"], "TEMP": cor["temp_c"],
-              "OPTIONS": ARC_OPTIONS, "VDD": f"{vdd:g}", "SLEW0": f"{i1[0]:g}n", "LOAD0": f"{i2[0]:g}p",
-              "TSTART": f"{T_START_NS:g}n", "TPER0": f"{period_ns(i1[0], SETTLE_NS):g}n",
-              "DUT": instance_line("XDUT", netlist, {"A": "a", "B": "b", "Y": "y", "VGND": "0", "VNB": "0",
-                                                     "VPWR": "vpwr", "VPB": "vpwr"})}
-    # arc walk: every edge settles SETTLE_NS; hold walk: the smallest load (Y does not move)
-    arcs = fill_template(BENCHES / "arcs.sp.tmpl", {
-        **common, "TPERH0": f"{period_ns(i1[0], SETTLE_NS):g}n",
-        "PWL_A_ARC": pwl(ARC_WALK, "A", SETTLE_NS, "tsa"), "PWL_B_ARC": pwl(ARC_WALK, "B", SETTLE_NS, "tsa"),
-        "PWL_A_HOLD": pwl(HOLD_WALK, "A", SETTLE_HOLD_NS, "tsh").replace("{a0}", "0", 1),
-        "PWL_B_HOLD": pwl(HOLD_WALK, "B", SETTLE_HOLD_NS, "tsh").replace("{b0}", "0", 1),
-        "CONTROL": walk_control("hold", HOLD_WALK, SETTLE_HOLD_NS, i1, i2[:1], vdd) + "\n"
-                   + walk_control("arc", ARC_WALK, SETTLE_NS, i1, i2, vdd) + "\n" + leak_control(vdd)})
-    session = fill_template(BENCHES / "session.sp.tmpl", {
-        "CELL": C2, "CORNER": cor["name"], "SOURCES": "source arcs.cir"})
-    (run_dir / "arcs.cir").write_text(arcs)
-    (run_dir / "session.cir").write_text(session)
-    return run_dir / "session.cir"
+    arc_walk, hold_walk = lg.arc_walk(), lg.hold_walk()
+    # both walks start in the first state; during the hold walk the arc sources stay at
+    # their first level (the start vector), and the hold sources add the difference
+    vec0, q0 = lg.start()
+    sources = []
+    for p, b in zip(lg.inputs, vec0):
+        n = p.lower()
+        sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, SETTLE_NS, 'tsa')})")
+        sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, SETTLE_HOLD_NS, 'tsh', base=b)})")
+    control = [sanity_control(lg, vdd)]
+    if hold_walk:
+        control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out))
+    control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out))
+    control.append(leak_control(lg, vdd, leak_options(spec, gmin)))
+    text = fill_template(BENCHES / "arcs.sp.tmpl", {
+        **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
+        "SLEW0": f"{i1[0]:g}n", "LOAD0": f"{i2[0]:g}p", "TSTART": f"{T_START_NS:g}n",
+        "TPER0": f"{period_ns(i1[0], SETTLE_NS):g}n", "TPERH0": f"{period_ns(i1[0], SETTLE_HOLD_NS):g}n",
+        "LEVEL_PARAMS": " ".join(f"{level_param(p)}={v * vdd:g}" for p, v in zip(lg.inputs, vec0)),
+        "YS0": f"{q0 * vdd:g}", "SOURCES": "\n".join(sources), "CONTROL": "\n".join(control)})
+    if hold_walk and dict(hold_walk[0].before) != dict(zip(lg.inputs, vec0)):
+        raise CharError(f"{lg.name}: the hold walk does not start in the first state")
+    deck = run_dir / "arcs.cir"
+    deck.write_text(text)
+    return deck, arc_walk, hold_walk
 
 
-def _walk_record(raw, tag, walk, vdd, deck, what):
-    """RES record of one walk transient, after checking that Y did what the statetable says."""
+# ---------------------------------------------------------------- results
+def _sanity(raw, lg, cor, source, where):
+    """The first state's operating point: no DC supply current, the output at its level."""
+    vdd = float(cor["vdd"])
+    r = raw.get("sanity")
+    if r is None:
+        return
+    vec, q = lg.start() if lg.kind != "tie" else ((), lg.tie_level)
+    state = " ".join(f"{p}={v}" for p, v in zip(lg.inputs, vec)) or "unloaded"
+    i = abs(r["i"])
+    if i > STATIC_CURRENT_MAX_A or abs(r["y"] - q * vdd) > 0.1 * vdd:
+        raise CharError(
+            f"{lg.name} at {cor['name']}: in its first state ({state}) the supply draws {i * 1e6:.4g} uA "
+            f"(a static cell draws < {STATIC_CURRENT_MAX_A * 1e6:g} uA) and {lg.out} = {r['y']:.3f} V, expected "
+            f"{q * vdd:g} V: supply pins swapped or shorted, or the netlist is not the cell ({rel(source)}; {where})")
+
+
+def run_deck(deck, run_dir, lg, cor, source):
+    """ngspice on the deck; a failed run whose sanity point shows a broken supply is
+    reported as that, naming the cell."""
+    try:
+        out = run_ngspice(deck, run_dir)
+    except NgspiceFailed as e:
+        try:
+            raw = parse_res(e.stdout, deck)
+        except CharError:
+            raw = {}
+        _sanity(raw, lg, cor, source, f"ngspice then failed: see {run_dir}")
+        raise CharError(f"{lg.name} at {cor['name']}: {e}") from None
+    raw = parse_res(out, deck)
+    _sanity(raw, lg, cor, source, f"see {deck}")
+    bad = sorted(t for t in unconverged(out) if t.startswith("leak") or t in ("load", "sanity"))
+    if bad:
+        raise CharError(f"{lg.name} at {cor['name']}: no DC solution for {', '.join(bad)} (ngspice fell back to "
+                        f"a transient op; see {Path(run_dir) / (Path(deck).stem + '.log')})")
+    return raw
+
+
+def _walk_record(raw, tag, walk, vdd, lg, deck, what):
+    """RES record of one walk transient, after checking that the output did what the
+    function/statetable says after every edge."""
     r = raw.get(tag)
     if r is None:
         raise CharError(f"{deck}: no result for {what}")
     for k, e in enumerate(walk):
         if abs(r[f"y{k}"] - e.y_after * vdd) > 0.05 * vdd:
-            raise CharError(f"{deck}: after edge {k} ({e.pin} {e.edge}) Y = {r[f'y{k}']:.3f} V, "
-                            f"expected {e.y_after * vdd:.2f} V ({what})")
+            raise CharError(f"{lg.name}: after edge {k} ({e.pin} {e.edge}) {lg.out} = {r[f'y{k}']:.3f} V, "
+                            f"expected {e.y_after * vdd:.2f} V ({what}; {deck})")
     return r
 
 
-def reduce_results(raw, cor, spec, deck):
+def simulated_senses(lg, r, walk, vdd):
+    """{input: timing_sense} shown by the simulated output levels of one arc-walk run:
+    the output level before and after each arc edge, as measured."""
+    y0 = lg.start()[1] * vdd
+    seen = {}
+    for k, e in enumerate(walk):
+        before = r[f"y{k - 1}"] if k else y0
+        after = r[f"y{k}"]
+        if e.arc:
+            rose = after > before
+            seen.setdefault(e.pin, set()).add("positive" if rose == bool(e.level) else "negative")
+    return {p: ("non_unate" if len(v) > 1 else f"{v.pop()}_unate") for p, v in seen.items()}
+
+
+def leak_value(i_amps, vdd, resolution_nw):
+    """Leakage power (nW) of a supply current; below the bench's resolution it is 0."""
+    nw = -i_amps * vdd * 1e9
+    return 0.0 if abs(nw) < resolution_nw else nw
+
+
+def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
     """Raw RES records -> tables in Liberty units (ns, pF, pJ, nW)."""
     lib = spec["liberty"]
     i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
     vdd = float(cor["vdd"])
-    arcs = {}
-    charge = {}
-    for e in ARC_WALK + HOLD_WALK:
-        charge.setdefault(e.pin, {"rise": [], "fall": []})
-    for e in ARC_WALK:
+    res_nw = float(char_settings(spec)["leak_resolution_nw"])
+    senses = lg.senses()
+    if any(s == "non_unate" for s in senses.values()):
+        raise CharError(f"{lg.where}: non_unate arcs {senses} are not characterised (one arc per output edge)")
+    arcs, charge = {}, {p: {"rise": [], "fall": []} for p in lg.inputs}
+    for e in arc_walk:
         if e.arc:
-            if (e.pin, e.edge) in arcs:
-                raise CharError(f"{C2}: arc {e.pin} {e.edge} -> Y taken twice (from two states?)")
-            arcs[(e.pin, e.edge)] = {q: np.zeros((len(i1), len(i2))) for q in ("delay", "slew", "energy")}
+            t = arcs.setdefault(e.pin, {"sense": senses[e.pin]})
+            if e.out_edge in t:
+                raise CharError(f"{lg.name}: arc {e.pin} -> {lg.out} {e.out_edge} is sensitised from two states "
+                                f"(when-conditioned arcs are not characterised)")
+            t[e.out_edge] = {q: np.zeros((len(i1), len(i2))) for q in ("delay", "slew", "energy")}
+    sim_senses = {}
     for si in range(len(i1)):
         for li, c in enumerate(i2):
-            r = _walk_record(raw, f"arcs{si}l{li}", ARC_WALK, vdd, deck, f"slew {i1[si]} ns, load {c} pF")
-            for k, e in enumerate(ARC_WALK):
+            r = _walk_record(raw, f"arcs{si}l{li}", arc_walk, vdd, lg, deck, f"slew {i1[si]} ns, load {c} pF")
+            for p, s in simulated_senses(lg, r, arc_walk, vdd).items():
+                sim_senses.setdefault(p, set()).add(s)
+            for k, e in enumerate(arc_walk):
                 charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)  # pF
                 if e.arc:
-                    t = arcs[(e.pin, e.edge)]
+                    t = arcs[e.pin][e.out_edge]
                     t["delay"][si, li] = r[f"d{k}"] * 1e9
                     t["slew"][si, li] = r[f"s{k}"] * 1e9
                     # energy drawn from the cell's supply (VPWR + VPB) in the window; the
                     # load's C V^2 on a rising output belongs to switching power
-                    t["energy"][si, li] = -r[f"e{k}"] * vdd * 1e12 - (c * vdd * vdd if e.level else 0.0)
-    # input toggles that leave Y unchanged: supply energy per (pin, when, edge) after
-    # each edge into the state; the table takes the largest (the first toggle of the
-    # walk follows the DC operating point, not an edge: it gives pin charge only)
+                    t["energy"][si, li] = -r[f"e{k}"] * vdd * 1e12 - (c * vdd * vdd if e.y_after else 0.0)
+    # the sense is the function's, confirmed by the simulated output at every table point
+    for p, s in senses.items():
+        if sim_senses.get(p) != {s}:
+            raise CharError(f"{lg.name}: {p} -> {lg.out} is {s} by the function, the simulation shows "
+                            f"{sorted(sim_senses.get(p, []))} ({deck})")
+    # input toggles that leave the output unchanged: supply energy per (pin, when, edge)
+    # after each edge into the state; the table takes the largest (the first toggle of
+    # the walk follows the DC operating point, not an edge: it gives pin charge only)
     seen = {}
-    for si, s in enumerate(i1):
-        r = _walk_record(raw, f"holds{si}l0", HOLD_WALK, vdd, deck, f"slew {s} ns, hold walk")
-        for k, e in enumerate(HOLD_WALK):
+    for si, s in enumerate(i1 if hold_walk else []):
+        r = _walk_record(raw, f"holds{si}l0", hold_walk, vdd, lg, deck, f"slew {s} ns, hold walk")
+        for k, e in enumerate(hold_walk):
             charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)
             if k == 0 or e.arc:
                 continue
-            prev = HOLD_WALK[k - 1]
+            prev = hold_walk[k - 1]
             after = f"{prev.pin} {prev.edge}" + (" (arc)" if prev.arc else "")
             seen.setdefault((e.pin, e.when(), e.edge), {}).setdefault(after, [None] * len(i1))[si] = \
                 -r[f"e{k}"] * vdd * 1e12
@@ -404,20 +364,27 @@ def reduce_results(raw, cor, spec, deck):
         pin_energy_after[f"{pin} {edge} when {when}"] = by_prev
     for pin, groups in pin_energy.items():
         for when, g in groups.items():
-            # a toggle that leaves Y alone is undone by the opposite toggle, also leaving Y alone
+            # a toggle that leaves the output alone is undone by the opposite toggle
             if set(g) != {"rise", "fall"}:
-                raise CharError(f"{C2}: pin {pin} when {when}: only {sorted(g)} in the hold walk")
-    leakage = {}
-    for a, b, q in LEAK_STATES:
-        lk = raw.get(f"leak{a}{b}{q}")
+                raise CharError(f"{lg.name}: pin {pin} when {when}: only {sorted(g)} in the hold walk")
+    leakage = []
+    for key in lg.leak_states():
+        tag = "leak" + "".join(map(str, key))
+        lk = raw.get(tag)
         if lk is None:
-            raise CharError(f"{deck}: no leakage result for A={a} B={b} IQ={q}")
-        if abs(lk["y"] - q * vdd) > 0.05 * vdd:
-            raise CharError(f"{deck}: leakage state A={a} B={b} IQ={q} settled at Y={lk['y']:.3f} V")
-        leakage[(a, b, q)] = -lk["i"] * vdd * 1e9   # nW
+            raise CharError(f"{deck}: no leakage result for state {key}")
+        if abs(lk["y"] - key[-1] * vdd) > 0.05 * vdd:
+            raise CharError(f"{lg.name}: leakage state {dict(zip(lg.inputs + [lg.out], key))} settled at "
+                            f"{lg.out} = {lk['y']:.3f} V ({deck})")
+        if abs(lk["i"]) > STATIC_CURRENT_MAX_A:
+            raise CharError(f"{lg.name}: state {dict(zip(lg.inputs + [lg.out], key))} draws "
+                            f"{abs(lk['i']) * 1e6:.4g} uA from the supply (a static cell draws no DC current)")
+        leakage.append([lg.leak_when(key), list(key), leak_value(lk["i"], vdd, res_nw)])
     return {
-        "index_1": list(i1), "index_2": list(i2),
-        "arcs": {k: {q: t.tolist() for q, t in v.items()} for k, v in arcs.items()},
+        "out": lg.out,
+        "arcs": {p: {k: ({q: t.tolist() for q, t in v.items()} if isinstance(v, dict) else v)
+                     for k, v in a.items()} for p, a in arcs.items()},
+        "senses_simulated": {p: sorted(v)[0] for p, v in sim_senses.items()},
         "pin_energy": pin_energy,
         "pin_energy_after": pin_energy_after,
         "pin_cap": {p: {e: float(np.max(v)) for e, v in d.items()} for p, d in charge.items()},
@@ -425,36 +392,149 @@ def reduce_results(raw, cor, spec, deck):
     }
 
 
-def characterise(netlist, corner_name, run_dir, out_path, spec=None):
-    spec = spec or load_spec()
-    cor = corner(corner_name, spec)
-    check_ports(netlist)  # fail early, naming the file
-    deck = write_decks(netlist, cor, run_dir, spec)
-    t0 = time.time()
-    raw = parse_res(run_ngspice(deck, run_dir, "session.log"), deck)
-    res = reduce_results(raw, cor, spec, deck)
-    res.update(corner=cor, lib_name=lib_name(corner_name, spec), netlist_name=Path(netlist).name,
-               area=cell_areas(), sim_seconds=time.time() - t0)
-    liberty.write_library(res, out_path)
-    (Path(run_dir) / "result.json").write_text(json.dumps(
-        {k: ({str(kk): vv for kk, vv in v.items()} if isinstance(v, dict) else v) for k, v in res.items()},
-        indent=1, default=str))
+# ---------------------------------------------------------------- tie cells
+def tie_judge(level, vdd, y_unloaded, y_loaded, max_drop_v):
+    """The tie DC test: the unloaded output at its rail and the loaded one within
+    max_drop_v of it.  Returns failure texts (empty = pass)."""
+    rail = level * vdd
+    fails = []
+    for what, y in (("unloaded", y_unloaded), ("loaded", y_loaded)):
+        drop = abs(y - rail)
+        if drop > max_drop_v * (1 + 1e-9):
+            fails.append(f"{what} output {y:.4f} V is {drop * 1000:.1f} mV from its rail {rail:g} V "
+                         f"(limit {max_drop_v * 1000:g} mV)")
+    return fails
+
+
+def tie_deck(lg, netlist, cor, run_dir, spec, current_ua=None, gmin=None):
+    run_dir = prepare_run_dir(run_dir)
+    source = Path(netlist)
+    staged = stage_netlist(source, run_dir, lg.cell)
+    vdd = float(cor["vdd"])
+    tdc = char_settings(spec)["tie_dc"]
+    i_ua = float(current_ua if current_ua is not None else tdc["current_ua"])
+    out = lg.out.lower()
+    # tie-high sources current (ILOAD from the output to ground), tie-low sinks it
+    nodes = f"{out} 0" if lg.tie_level else f"0 {out}"
+    v_limit = vdd - float(tdc["max_drop_v"]) if lg.tie_level else float(tdc["max_drop_v"])
+    imax = TIE_SWEEP_FACTOR * float(tdc["current_ua"])
+    text = fill_template(BENCHES / "tie.sp.tmpl", {
+        **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
+        "LEAK_OPTIONS": leak_options(spec, gmin), "RAIL": "VPWR" if lg.tie_level else "VGND",
+        "DIRECTION": "sources current from" if lg.tie_level else "sinks current into",
+        "ILOAD_NODES": nodes, "ILOAD": f"{i_ua:g}u", "ISWEEP_MAX": f"{imax:g}u",
+        "ISWEEP_STEP": f"{imax / TIE_SWEEP_POINTS:g}u", "VLIMIT": f"{v_limit:g}"})
+    deck = run_dir / "tie.cir"
+    deck.write_text(text)
+    return deck, i_ua
+
+
+def characterise_tie(lg, netlist, cor, run_dir, spec, current_ua=None, gmin=None):
+    vdd = float(cor["vdd"])
+    tdc = char_settings(spec)["tie_dc"]
+    deck, i_ua = tie_deck(lg, netlist, cor, run_dir, spec, current_ua, gmin)
+    raw = run_deck(deck, run_dir, lg, cor, netlist)
+    leak, load, lim = raw["leak"], raw["load"], raw["lim"]
+    fails = tie_judge(lg.tie_level, vdd, leak["y"], load["y"], float(tdc["max_drop_v"]))
+    res = {"out": lg.out, "tie": {
+        "level": lg.tie_level, "current_ua": i_ua, "max_drop_v": float(tdc["max_drop_v"]),
+        "y_unloaded_v": leak["y"], "y_loaded_v": load["y"], "drop_v": abs(load["y"] - lg.tie_level * vdd),
+        "limit_current_ua": abs(lim["ilim"]) * 1e6, "fails": fails},
+        "leakage": [["", [], leak_value(leak["i"], vdd, float(char_settings(spec)["leak_resolution_nw"]))]]}
     return res
 
 
+# ---------------------------------------------------------------- one run
+def characterise(cell, netlist, corner_name, run_dir, spec=None, gmin=None):
+    """Result dict of one cell (name or Cell) at one corner, from `netlist`.  A tie cell
+    that fails its DC test raises (a cell counts only when it meets its stated figures)."""
+    spec = spec or load_spec()
+    cell = cell_of(cell) if isinstance(cell, str) else cell
+    cor = corner(corner_name, spec)
+    lg = logic.Logic(cell)
+    lib = spec["liberty"]
+    res = {"cell": cell.name, "kind": lg.kind, "corner": cor, "netlist": rel(netlist) if lg.kind else None,
+           "index_1": list(lib["index_1_input_transition_ns"]), "index_2": list(lib["index_2_output_load_pf"])}
+    if lg.kind is None:
+        return res
+    check_ports(netlist, cell)         # fail early, naming the file
+    if lg.kind == "tie":
+        res.update(characterise_tie(lg, netlist, cor, run_dir, spec, gmin=gmin))
+        if res["tie"]["fails"]:
+            raise CharError(f"{cell.name} at {corner_name}: tie DC test (spec.yaml characterisation.tie_dc, "
+                            f"{res['tie']['current_ua']:g} uA): " + "; ".join(res["tie"]["fails"]))
+        return res
+    deck, arc_walk, hold_walk = write_arc_deck(lg, netlist, cor, run_dir, spec, gmin)
+    raw = run_deck(deck, run_dir, lg, cor, netlist)
+    res.update(reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk))
+    return res
+
+
+def write_json(res, out):
+    """The result as JSON (sorted keys, fixed float format: same run, same bytes),
+    written to a temp file and renamed."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name("." + out.name + ".tmp")
+    tmp.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    tmp.replace(out)
+    return out
+
+
+def result_path(out_dir, cell, corner_name):
+    return Path(out_dir) / "cells" / f"{cell}__{corner_name}.json"
+
+
+def run_all(cells=None, corners=None, source="ext", out_dir=ROOT / "build" / "char",
+            run_dir=ROOT / "build" / "run" / "char", n_jobs=None, spec=None, netlists=None):
+    """Every (cell, corner) run side by side in a pool of n_jobs ngspice processes;
+    then one Liberty file per corner (char/merge.py).  Returns {corner: Liberty path}.
+    netlists: {cell: path} overriding the source."""
+    from char import merge
+    spec = spec or load_spec()
+    lib_cells = library()
+    names = [n for n in (cells or lib_cells) if lib_cells[n].char_kind]
+    corners = corners or list(spec["corners"])
+    todo = [(n, c) for n in names for c in corners]
+
+    def one(job):
+        n, c = job
+        net = (netlists or {}).get(n) or netlist_of(lib_cells[n], source)
+        res = characterise(lib_cells[n], net, c, Path(run_dir) / f"{n}__{c}", spec)
+        return write_json(res, result_path(out_dir, n, c))
+
+    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo) or 1))) as ex:
+        list(ex.map(one, todo))
+    return {c: merge.write_corner(c, Path(out_dir) / "cells", Path(out_dir), spec, cells=cells) for c in corners}
+
+
 def main(argv=None):
-    spec = load_spec()
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", required=True, help="SPICE netlist holding .subckt " + C2)
+    ap.add_argument("--cell", help="one cell of cells/topologies.yaml")
+    ap.add_argument("--all", action="store_true", help="every cell, every (given) corner, a process pool")
+    ap.add_argument("--netlist", help="SPICE netlist holding .subckt CELL (with --cell)")
+    ap.add_argument("--source", default=os.environ.get("CHAR_SOURCE", "ext"), choices=("ext", "cdl"),
+                    help="netlist of each cell with --all: extracted (build/ext) or its CDL")
     ap.add_argument("--corner", action="append", help="corner name from spec.yaml (default: all)")
+    ap.add_argument("--out", help="result JSON (with --cell and one --corner)")
     ap.add_argument("--out-dir", default=str(ROOT / "build" / "char"))
-    ap.add_argument("--run-dir", default=str(ROOT / "build" / "run" / "char"))
+    ap.add_argument("--run-dir", help="run folder (default build/run/char/CELL__CORNER)")
+    ap.add_argument("--jobs", type=int, help="parallel runs with --all (default: $CHAR_JOBS or the cores)")
     a = ap.parse_args(argv)
+    spec = load_spec()
     try:
-        for cn in a.corner or list(spec["corners"]):
-            out = Path(a.out_dir) / f"{lib_name(cn, spec)}.lib"
-            res = characterise(a.netlist, cn, Path(a.run_dir) / cn, out, spec)
-            print(f"{out}: ngspice {res['sim_seconds']:.1f} s")
+        if a.all:
+            for c, p in run_all(corners=a.corner, source=a.source, out_dir=a.out_dir, n_jobs=a.jobs,
+                                spec=spec).items():
+                print(f"{p}")
+            return 0
+        if not a.cell or not a.corner or len(a.corner) != 1:
+            ap.error("give --all, or --cell with one --corner")
+        cell = cell_of(a.cell)
+        net = a.netlist or netlist_of(cell, a.source)
+        run_dir = a.run_dir or ROOT / "build" / "run" / "char" / f"{a.cell}__{a.corner[0]}"
+        res = characterise(cell, net, a.corner[0], run_dir, spec)
+        print(write_json(res, a.out or result_path(a.out_dir, a.cell, a.corner[0])))
     except CharError as e:
         print(f"char: {e}", file=sys.stderr)
         return 1

@@ -16,14 +16,43 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec.yaml"
 TOPO = ROOT / "cells" / "topologies.yaml"
 BENCHES = ROOT / "char" / "benches"
-C2 = "yarcs_c2sym_f0"
-TAP = "yarcs_tap"
-EXTRACTED = ROOT / "build" / "ext" / f"{C2}.rc.spice"
+EXT_DIR = ROOT / "build" / "ext"
 COMMITTED_LIB = ROOT / "lib" / "liberty"
+# the bench's supply nets: VPWR and VPB share one source (its current is the cell's
+# whole supply energy), VGND and VNB are ground
+SUPPLY_NETS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+SOURCES = ("ext", "cdl")    # netlist source: extracted R+C netlist, or the hand-written CDL
 
 
 class CharError(RuntimeError):
     """A characterisation step failed; the message names the file and the cause."""
+
+
+class NgspiceFailed(CharError):
+    """ngspice returned an error; .stdout keeps what it printed before (the results
+    that came out tell what went wrong better than the solver's complaint)."""
+
+    def __init__(self, msg, stdout=""):
+        super().__init__(msg)
+        self.stdout = stdout
+
+
+def jobs():
+    """Parallel ngspice runs: $CHAR_JOBS, else the cores this process may use (a taskset
+    or a CI container with 2 cores gives 2)."""
+    env = os.environ.get("CHAR_JOBS")
+    if env:
+        try:
+            n = int(env)
+        except ValueError:
+            raise CharError(f"CHAR_JOBS={env!r}: not a whole number") from None
+        if n < 1:
+            raise CharError(f"CHAR_JOBS={env!r}: must be >= 1")
+        return n
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
 
 
 def load_spec(path=SPEC):
@@ -38,6 +67,43 @@ def load_topologies(path=TOPO):
         return yaml.safe_load(Path(path).read_text())
     except FileNotFoundError:
         raise CharError(f"{path}: topology list missing")
+
+
+def library():
+    """{name: Cell} of the cell list (cells.library.load), as a CharError when broken."""
+    from cells.library import LibraryError, load
+    try:
+        return load()
+    except LibraryError as e:
+        raise CharError(str(e)) from None
+
+
+def cell_of(name, cells=None):
+    cells = cells if cells is not None else library()
+    if name not in cells:
+        raise CharError(f"cells/topologies.yaml: no cell {name}")
+    return cells[name]
+
+
+def char_settings(spec=None):
+    """spec.yaml characterisation: leak_gmin, leak_resolution_nw, tie_dc."""
+    spec = spec or load_spec()
+    try:
+        return spec["characterisation"]
+    except KeyError:
+        raise CharError(f"{SPEC}: no characterisation section (leak_gmin, leak_resolution_nw, tie_dc)")
+
+
+def netlist_of(cell, source="ext"):
+    """The netlist a cell is characterised from: build/ext/<cell>.rc.spice (ext, made by
+    the extraction) or its hand-written CDL (cdl)."""
+    name = cell if isinstance(cell, str) else cell.name
+    if source == "ext":
+        return EXT_DIR / f"{name}.rc.spice"
+    if source == "cdl":
+        c = cell_of(name) if isinstance(cell, str) else cell
+        return Path(c.cdl)
+    raise CharError(f"netlist source {source!r}: one of {', '.join(SOURCES)}")
 
 
 def corner(name, spec=None):
@@ -83,7 +149,7 @@ def need_tool(name):
     return path
 
 
-def subckt_ports(netlist, cell=C2):
+def subckt_ports(netlist, cell):
     """Port names of `.subckt cell ...` in a SPICE netlist (continuation lines joined)."""
     p = Path(netlist)
     if not p.exists():
@@ -99,26 +165,35 @@ def subckt_ports(netlist, cell=C2):
     raise CharError(f"{p}: no .subckt {cell}")
 
 
-BENCH_PORTS = {"A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"}
+def bench_nets(cell, rename=None, supply="vpwr"):
+    """{port: bench node} of a cell: each signal pin on the node of its lower-case name
+    (or rename[pin]), the supplies as SUPPLY_NETS with VPWR/VPB on `supply`."""
+    nets = {p: (rename or {}).get(p, p.lower()) for p in cell.signal_pins}
+    for p, n in SUPPLY_NETS.items():
+        nets[p] = supply if n == "vpwr" else n
+    return nets
 
 
-def check_ports(netlist, cell=C2):
-    """The C2 subckt must have exactly the ports the benches drive (named in the error)."""
-    ports = subckt_ports(netlist, cell)
-    odd = [p for p in ports if p not in BENCH_PORTS]
-    missing = sorted(BENCH_PORTS - set(ports))
+def check_ports(netlist, cell):
+    """The netlist's subckt must have exactly the cell's pins (cells/topologies.yaml),
+    supplies VPWR VGND VPB VNB (the benches' nets); named in the error."""
+    name = cell.name
+    ports = subckt_ports(netlist, name)
+    want = set(cell.signal_pins) | set(SUPPLY_NETS)
+    odd = [p for p in ports if p not in want]
+    missing = sorted(want - set(ports))
     if odd or missing:
-        raise CharError(f"{netlist}: .subckt {cell} port(s) {odd} not known to the bench, "
-                        f"missing {missing} (expected {sorted(BENCH_PORTS)})")
+        raise CharError(f"{netlist}: .subckt {name} port(s) {odd} not known to the bench, "
+                        f"missing {missing} (expected {sorted(want)})")
     return ports
 
 
-def stage_netlist(netlist, run_dir):
+def stage_netlist(netlist, run_dir, cell):
     """Copy of the netlist in the run folder that ngspice reads.  Magic's ext2spice
     marks some parasitic caps with a trailing "**FLOATING", which ngspice takes for a
     parameter: such trailing "**" notes are dropped (nothing else changes)."""
     src = Path(netlist)
-    check_ports(src)
+    check_ports(src, cell)
     lines = []
     for line in src.read_text().splitlines():
         if not line.lstrip().startswith("*"):
@@ -129,8 +204,8 @@ def stage_netlist(netlist, run_dir):
     return dst
 
 
-def instance_line(name, netlist, nets, cell=C2):
-    """X line for `cell` with ports connected by name: nets = {port: node}."""
+def instance_line(name, netlist, nets, cell):
+    """X line for `cell` (a name) with ports connected by name: nets = {port: node}."""
     ports = subckt_ports(netlist, cell)
     missing = [q for q in ports if q not in nets]
     if missing:
@@ -148,19 +223,41 @@ def prepare_run_dir(run_dir):
 
 
 def run_ngspice(deck, run_dir, log_name=None):
-    """Run `ngspice -b deck` in run_dir; return stdout.  Raises on a failed run."""
+    """Run `ngspice -b deck` in run_dir; return its output (stdout and stderr in the order
+    written: stdout unbuffered through stdbuf, so a solver warning sits before the RES
+    line of its analysis).  Raises NgspiceFailed on a failed run."""
     need_tool("ngspice")
     run_dir = prepare_run_dir(run_dir)
     deck = Path(deck)
     log = run_dir / (log_name or deck.stem + ".log")
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    bad = [l.strip() for l in (r.stdout + r.stderr).splitlines()
+    cmd = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        cmd = ["stdbuf", "-o0"] + cmd
+    r = subprocess.run(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(r.stdout)
+    bad = [l.strip() for l in r.stdout.splitlines()
            if re.search(r"(^|\s)(error|fatal)\b|failed!|aborted|timestep too small", l, re.I)
            and "no error" not in l.lower()]
     if r.returncode != 0 or bad:
-        raise CharError(f"{deck}: ngspice failed (rc={r.returncode}); see {log}: " + "; ".join(bad[:5]))
+        raise NgspiceFailed(f"{deck}: ngspice failed (rc={r.returncode}); see {log}: " + "; ".join(bad[:5]),
+                            r.stdout)
     return r.stdout
+
+
+def unconverged(stdout):
+    """Tags of the RES lines whose operating point ngspice did not find by Newton, gmin or
+    source stepping (it then falls back to a transient "op", whose end point is no DC
+    solution: a node left floating keeps moving)."""
+    out, failed = set(), False
+    for line in stdout.splitlines():
+        if "source stepping failed" in line:
+            failed = True
+        m = RES_RE.match(line.strip())
+        if m:
+            if failed:
+                out.add(m.group(1))
+            failed = False
+    return out
 
 
 RES_RE = re.compile(r"^RES\s+(\S+)\s+(.*)$")
@@ -201,12 +298,13 @@ def fill_template(path, values):
     return text
 
 
-def ensure_extracted_netlist(path=EXTRACTED):
-    """The extracted C2 netlist; built through make (the flow's target) when missing.
-
-    A lock keeps parallel test workers from building it twice at once."""
-    path = Path(path)
-    if path.exists():
+def ensure_netlist(cell, source=None):
+    """The netlist of a cell (netlist_of); an extracted one missing is built through make
+    (char/char.mk's rule, which runs the flow's extraction).  The source defaults to
+    $CHAR_SOURCE, else ext.  A lock keeps parallel test workers from building it twice."""
+    source = source or os.environ.get("CHAR_SOURCE", "ext")
+    path = netlist_of(cell, source)
+    if path.exists() or source != "ext":
         return path
     import fcntl
     lock = ROOT / "build" / ".char_netlist.lock"
@@ -218,6 +316,7 @@ def ensure_extracted_netlist(path=EXTRACTED):
             env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
             r = subprocess.run(["make", "-C", str(ROOT), str(rel)], capture_output=True, text=True, env=env)
             if r.returncode != 0 or not path.exists():
-                raise CharError(f"{path}: extracted netlist missing and `make {rel}` failed "
-                                f"(rc={r.returncode}): {r.stderr.strip()[-400:]}")
+                name = cell if isinstance(cell, str) else cell.name
+                raise CharError(f"{name}: extracted netlist {rel} missing and `make {rel}` failed "
+                                f"(rc={r.returncode}): {(r.stdout + r.stderr).strip()[-400:]}")
     return path

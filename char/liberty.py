@@ -1,6 +1,7 @@
 """Liberty writing and reading for yarcs.
 
-write_library() turns a characterisation result (char/characterize.py) into a
+write_library() turns the characterisation results of every cell at one corner
+(char/characterize.py, merged in the cell list's order by char/merge.py) into a
 Liberty file; parse() reads any Liberty file into groups; records() flattens it
 into {(cell, pin, arc, table, index): value} so two files are compared number by
 number (char/checks.py).  `arc` is the related pin of a timing/internal_power
@@ -10,7 +11,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from char.common import C2, TAP, CharError, load_spec, load_topologies
+from char.common import CharError, load_spec
+from char.logic import when_levels, when_text  # noqa: F401  (re-exported for the checks)
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -24,38 +26,12 @@ SUPPLY_PINS = (  # name, pg_type, voltage level (vdd or 0), related bias pin
 
 
 # ---------------------------------------------------------------- statetable
-def _eval_bool(expr, env):
-    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return bool(eval(py, {"__builtins__": {}}, dict(env)))
-
-
-def statetable_rows(topo_entry):
-    """Rows (A, B, IQ, next) of the C2's statetable, derived from next_state in
-    cells/topologies.yaml: an input pair whose next state does not depend on IQ
-    gives L/H, one that keeps IQ gives N."""
-    f = topo_entry["function"]
-    inputs = f["statetable"].split(":")[0].split()
-    node = f["statetable"].split(":")[1].strip()
-    rows = []
-    for bits in range(2 ** len(inputs)):
-        env = {p: bool(bits >> (len(inputs) - 1 - i) & 1) for i, p in enumerate(inputs)}
-        nxt = [_eval_bool(f["next_state"], {**env, node: q}) for q in (False, True)]
-        if nxt == [False, True]:
-            out = "N"
-        elif nxt[0] == nxt[1]:
-            out = "H" if nxt[0] else "L"
-        else:
-            raise CharError(f"cells/topologies.yaml: next_state {f['next_state']!r} inverts {node}")
-        rows.append(["H" if env[p] else "L" for p in inputs] + ["-", out])
-    return inputs, node, rows
-
-
 def parse_statetable(text):
     """'L L : - : L, H H : - : H, ...' -> list of (inputs list, current, next)."""
     rows = []
     for r in text.replace("\\", " ").split(","):
         parts = [p.split() for p in r.split(":")]
-        if len(parts) != 3:
+        if len(parts) != 3 or not parts[1] or not parts[2]:
             raise CharError(f"statetable row {r.strip()!r}: expected 'inputs : state : next'")
         rows.append((parts[0], parts[1][0], parts[2][0]))
     return rows
@@ -107,52 +83,165 @@ def _pg_pins(lines, ind):
         lines.append(f"{ind}}}")
 
 
-def when_text(pairs):
-    """`when` text of [(pin, level), ...]: "!A & B & Y"."""
-    return " & ".join(("" if b else "!") + p for p, b in pairs)
+HEADER = """ * Every cell of cells/topologies.yaml, in its order; each logic cell names the netlist
+ * it was characterised from.  Combinational and sequential cells: timing and internal
+ * power per arc (the timing_sense from the function/statetable, confirmed by simulation).
+ * Internal energy (pJ per output edge) = supply energy in the edge's window minus
+ * C_load * VDD^2 on a rising output (the load's share, left to switching power).
+ * Input-pin internal_power (pJ per input edge, 1-D over input transition): the input
+ * toggles that leave the output unchanged, one group per `when` state (the other inputs
+ * and, for a sequential cell, the output).  Energy = what the cell draws from its supply
+ * (VPWR and VPB, one source) in the edge's window; the input driver's charge is not in
+ * it (that is the pin capacitance).  A negative value is charge the cell returns to the
+ * supply (gate coupling on a rising input).  A node left floating in a state keeps what
+ * the edge into the state left, so each toggle is measured after every edge into its
+ * state and the table holds the largest.  Toggles that switch the output are in the
+ * output's tables only.
+ * Pin capacitance: charge drawn by the pin over its edges / VDD, largest edge.
+ * Leakage: one operating point per reachable state at gmin {gmin:g} (spec.yaml
+ * characterisation.leak_gmin); below {res:g} nW (the bench's resolution) it is 0.
+ * Tie cells: function "1" / "0", no timing arcs; their DC test is in the cell's comment.
+ * Tap and fill cells: area and supply pins only.
+ * Regenerate with `make char lib-update`; do not edit by hand. */"""
 
 
-def when_levels(text):
-    """{pin: level} of a `when` made of "P" and "!P" terms joined by "&"."""
-    out = {}
-    for term in text.split("&"):
-        term = term.strip().strip("()").strip()
-        out[term.lstrip("!").strip()] = 0 if term.startswith("!") else 1
-    return out
+def _leakage(L, res):
+    leak = res["leakage"]
+    L.append(f"    cell_leakage_power : {_fmt(sum(v for _, _, v in leak) / len(leak))};")
+    return leak
 
 
-def _when(inputs, out_pin, key):
-    """Leakage condition of state key = (A, B, IQ).  It names the output pin (Y = IQ)
-    rather than IQ: OpenSTA warns "when references unknown port IQ"."""
-    return when_text(zip(inputs + [out_pin], key))
+def _leakage_groups(L, leak):
+    for when, _, value in leak:
+        L.append("    leakage_power () {")
+        if when:
+            L.append(f'      when : "{when}";')
+        L.append(f"      value : {_fmt(value)};")
+        L.append("      related_pg_pin : VPWR;")
+        L.append("    }")
 
 
-def write_library(res, out_path):
-    """res: result dict of char.characterize.characterise(); writes the Liberty file."""
-    spec = load_spec()
+def _input_pins(L, res, lg, spec, i1):
+    max_tr = spec["limits"]["max_transition_ns"]
+    for p in lg.inputs:
+        c = res["pin_cap"][p]
+        L.append(f"    pin ({p}) {{")
+        L.append("      direction : input;")
+        L.append(f"      capacitance : {_fmt(max(c['rise'], c['fall']))};")
+        L.append(f"      rise_capacitance : {_fmt(c['rise'])};")
+        L.append(f"      fall_capacitance : {_fmt(c['fall'])};")
+        L.append(f"      max_transition : {_fmt(max_tr)};")
+        L.append("      related_power_pin : VPWR;")
+        L.append("      related_ground_pin : VGND;")
+        for when, tables in res["pin_energy"].get(p, {}).items():
+            L.append("      internal_power () {")
+            L.append(f'        when : "{when}";')
+            for edge in ("rise", "fall"):
+                _table(L, "        ", f"{edge}_power", "yarcs_energy_4", tables[edge], i1)
+            L.append("        related_pg_pin : VPWR;")
+            L.append("      }")
+        L.append("    }")
+
+
+def _output_pin(L, res, lg, i1, i2):
+    out = lg.out
+    L.append(f"    pin ({out}) {{")
+    L.append("      direction : output;")
+    if lg.kind == "seq":
+        L.append(f'      internal_node : "{lg.node}";')
+        L.append(f'      state_function : "{lg.node}";')
+    else:
+        L.append(f'      function : "{lg.expr}";')
+    L.append(f"      max_capacitance : {_fmt(max(i2))};")
+    L.append("      related_power_pin : VPWR;")
+    L.append("      related_ground_pin : VGND;")
+    for p in lg.inputs:
+        if p not in res["arcs"]:
+            continue
+        a = res["arcs"][p]
+        L.append("      timing () {")
+        L.append(f'        related_pin : "{p}";')
+        L.append(f"        timing_sense : {a['sense']};")
+        L.append("        timing_type : combinational;")
+        for tname, qty, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+                                 ("rise_transition", "slew", "rise"), ("fall_transition", "slew", "fall")):
+            _table(L, "        ", tname, "yarcs_delay_4x4", a[edge][qty], i1, i2)
+        L.append("      }")
+    for p in lg.inputs:
+        if p not in res["arcs"]:
+            continue
+        L.append("      internal_power () {")
+        L.append(f'        related_pin : "{p}";')
+        for edge in ("rise", "fall"):
+            _table(L, "        ", f"{edge}_power", "yarcs_energy_4x4", res["arcs"][p][edge]["energy"], i1, i2)
+        L.append("        related_pg_pin : VPWR;")
+        L.append("      }")
+    L.append("    }")
+
+
+def _cell(L, res, lg, area, spec, i1, i2):
+    a = L.append
+    a("")
+    a(f"  cell ({lg.name}) {{")
+    a(f"    area : {_fmt(area[0])};  /* {area[1]} */")
+    if lg.kind is None:
+        a("    dont_touch : true;")
+        a("    dont_use : true;")
+        _pg_pins(L, "    ")
+        a("  }")
+        return
+    a(f"    /* netlist: {res['netlist']} */")
+    if lg.kind == "tie":
+        t = res["tie"]
+        rail = "VPWR" if t["level"] else "VGND"
+        a(f"    /* DC test (spec.yaml characterisation.tie_dc): {'sourcing' if t['level'] else 'sinking'} "
+          f"{t['current_ua']:g} uA, {lg.out} = {t['y_loaded_v']:.4f} V, {t['drop_v'] * 1000:.1f} mV from {rail} "
+          f"(limit {t['max_drop_v'] * 1000:g} mV); the limit is reached at {t['limit_current_ua']:.1f} uA */")
+    leak = _leakage(L, res)
+    _pg_pins(L, "    ")
+    _leakage_groups(L, leak)
+    if lg.kind == "tie":
+        a(f"    pin ({lg.out}) {{")
+        a("      direction : output;")
+        a(f'      function : "{lg.tie_level}";')
+        a("      related_power_pin : VPWR;")
+        a("      related_ground_pin : VGND;")
+        a("    }")
+        a("  }")
+        return
+    if lg.kind == "seq":
+        rows = lg.statetable_rows()
+        a(f'    statetable ("{" ".join(lg.inputs)}", "{lg.node}") {{')
+        body = ", \\\n".join("        " + " ".join(r[:-2]) + f" : {r[-2]} : {r[-1]}" for r in rows)
+        a(f'      table : " \\\n{body}";')
+        a("    }")
+    _input_pins(L, res, lg, spec, i1)
+    _output_pin(L, res, lg, i1, i2)
+    a("  }")
+
+
+def write_library(corner_name, results, areas, out_path, spec=None):
+    """results: [(Logic, result dict of char.characterize.characterise())] in the cell
+    list's order; areas: {cell: (um2, source text)}.  Writes the Liberty file (a temp
+    file renamed)."""
+    spec = spec or load_spec()
+    from char.common import char_settings, corner, lib_name
     lib = spec["liberty"]
-    topo = load_topologies()
-    cor = res["corner"]
+    cor = corner(corner_name, spec)
     vdd = cor["vdd"]
-    i1, i2 = res["index_1"], res["index_2"]
+    i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
+    for lg, res in results:
+        if res.get("index_1", i1) != list(i1) or res.get("index_2", i2) != list(i2):
+            raise CharError(f"{lg.name} at {corner_name}: characterised on other table indices than spec.yaml "
+                            f"(rerun `make char`)")
+    name = lib_name(corner_name, spec)
+    cs = char_settings(spec)
     L = []
     a = L.append
-    a(f"/* {res['lib_name']}: yarcs cells, corner {cor['name']} ({cor['models']} models, "
-      f"{cor['temp_c']} C, {vdd} V).")
-    a(f" * Characterised by char/characterize.py with ngspice from {res['netlist_name']}.")
-    a(" * Internal energy (pJ per output edge) = supply energy in the edge's window minus")
-    a(" * C_load * VDD^2 on a rising output (the load's share, left to switching power).")
-    a(" * Input-pin internal_power (pins A, B; pJ per input edge, 1-D over input transition):")
-    a(" * the input toggles that leave Y unchanged, one group per `when` state (the other input")
-    a(" * and Y).  Energy = what the cell draws from its supply (VPWR and VPB, one source) in")
-    a(" * the edge's window; the input driver's charge is not in it (that is the pin")
-    a(" * capacitance).  A negative value is charge the cell returns to the supply (gate")
-    a(" * coupling on a rising input).  A node left floating in a state keeps what the edge")
-    a(" * into the state left, so each toggle is measured after every edge into its state")
-    a(" * and the table holds the largest.  Toggles that switch Y are in Y's tables only.")
-    a(" * Pin capacitance: charge drawn by the pin over its edges / VDD, largest edge.")
-    a(" * Regenerate with `make char lib-update`; do not edit by hand. */")
-    a(f"library ({res['lib_name']}) {{")
+    a(f"/* {name}: yarcs cells, corner {cor['name']} ({cor['models']} models, {cor['temp_c']} C, {vdd} V).")
+    a(" * Characterised by char/characterize.py with ngspice (char/merge.py writes this file).")
+    L.extend(HEADER.format(gmin=float(cs["leak_gmin"]), res=float(cs["leak_resolution_nw"])).splitlines())
+    a(f"library ({name}) {{")
     a("  technology (cmos);")
     a("  delay_model : table_lookup;")
     a(f'  time_unit : "{lib["time_unit"]}";')
@@ -177,8 +266,8 @@ def write_library(res, out_path):
     a(f"    voltage : {vdd};")
     a("  }")
     a(f"  default_operating_conditions : {cor['name']};")
-    for name, _, level, _ in SUPPLY_PINS:
-        a(f"  voltage_map ({name}, {vdd if level == 'vdd' else 0});")
+    for pin, _, level, _ in SUPPLY_PINS:
+        a(f"  voltage_map ({pin}, {vdd if level == 'vdd' else 0});")
     a(f"  default_max_transition : {_fmt(spec['limits']['max_transition_ns'])};")
     a("  default_input_pin_cap : 0;")
     a("  default_output_pin_cap : 0;")
@@ -202,84 +291,10 @@ def write_library(res, out_path):
     a("    variable_1 : input_transition_time;")
     a(f'    index_1 ("{_row(i1)}");')
     a("  }")
-
-    # --- tap cell: supplies only
-    area, src = res["area"][TAP]
-    a("")
-    a(f"  cell ({TAP}) {{")
-    a(f"    area : {_fmt(area)};  /* {src} */")
-    a("    dont_touch : true;")
-    a("    dont_use : true;")
-    _pg_pins(L, "    ")
-    a("  }")
-
-    # --- C2
-    entry = topo["cells"][C2]
-    inputs, node, rows = statetable_rows(entry)
-    area, src = res["area"][C2]
-    (out_pin, out_expr), = entry["function"]["output"].items()
-    if out_expr != node:
-        raise CharError(f"cells/topologies.yaml: {C2} output {out_pin} = {out_expr}, expected {node}")
-    a("")
-    a(f"  cell ({C2}) {{")
-    a(f"    area : {_fmt(area)};  /* {src} */")
-    leak = res["leakage"]
-    a(f"    cell_leakage_power : {_fmt(sum(leak.values()) / len(leak))};")
-    _pg_pins(L, "    ")
-    for key in sorted(leak):
-        a("    leakage_power () {")
-        a(f'      when : "{_when(inputs, out_pin, key)}";')
-        a(f"      value : {_fmt(leak[key])};")
-        a("      related_pg_pin : VPWR;")
-        a("    }")
-    a(f'    statetable ("{" ".join(inputs)}", "{node}") {{')
-    body = ", \\\n".join("        " + " ".join(r[:-2]) + f" : {r[-2]} : {r[-1]}" for r in rows)
-    a(f'      table : " \\\n{body}";')
-    a("    }")
-    max_tr = spec["limits"]["max_transition_ns"]
-    for p in inputs:
-        c = res["pin_cap"][p]
-        a(f"    pin ({p}) {{")
-        a("      direction : input;")
-        a(f"      capacitance : {_fmt(max(c['rise'], c['fall']))};")
-        a(f"      rise_capacitance : {_fmt(c['rise'])};")
-        a(f"      fall_capacitance : {_fmt(c['fall'])};")
-        a(f"      max_transition : {_fmt(max_tr)};")
-        a("      related_power_pin : VPWR;")
-        a("      related_ground_pin : VGND;")
-        for when, tables in res["pin_energy"][p].items():
-            a("      internal_power () {")
-            a(f'        when : "{when}";')
-            for edge in ("rise", "fall"):
-                _table(L, "        ", f"{edge}_power", "yarcs_energy_4", tables[edge], i1)
-            a("        related_pg_pin : VPWR;")
-            a("      }")
-        a("    }")
-    a(f"    pin ({out_pin}) {{")
-    a("      direction : output;")
-    a(f'      internal_node : "{node}";')
-    a(f'      state_function : "{out_expr}";')
-    a(f"      max_capacitance : {_fmt(max(i2))};")
-    a("      related_power_pin : VPWR;")
-    a("      related_ground_pin : VGND;")
-    for p in inputs:
-        a("      timing () {")
-        a(f'        related_pin : "{p}";')
-        a("        timing_sense : positive_unate;")
-        a("        timing_type : combinational;")
-        for tname, qty, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
-                                 ("rise_transition", "slew", "rise"), ("fall_transition", "slew", "fall")):
-            _table(L, "        ", tname, "yarcs_delay_4x4", res["arcs"][(p, edge)][qty], i1, i2)
-        a("      }")
-    for p in inputs:
-        a("      internal_power () {")
-        a(f'        related_pin : "{p}";')
-        for edge in ("rise", "fall"):
-            _table(L, "        ", f"{edge}_power", "yarcs_energy_4x4", res["arcs"][(p, edge)]["energy"], i1, i2)
-        a("        related_pg_pin : VPWR;")
-        a("      }")
-    a("    }")
-    a("  }")
+    for lg, res in results:
+        if lg.name not in areas:
+            raise CharError(f"{lg.name}: no area (no LEF, GDS or placeholder)")
+        _cell(L, res, lg, areas[lg.name], spec, i1, i2)
     a("}")
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,144 +1,222 @@
-"""Independent re-simulation of the C2, for checking the Liberty tables.
+"""Independent re-simulation of every characterised cell, for checking the Liberty files.
 
-Written apart from char/characterize.py on purpose: other decks, other order of
-edges, other analyses, one off-grid (slew, load) point.
-  tran.cir    batch deck (no .control): numeric PWL sources, one transient, .meas
-              lines; every arc A/B -> Y rise/fall at SLEW_NS, LOAD_PF: delay,
-              output slew, supply energy, Y before/after each edge, charge drawn
-              by the toggled pin on every edge; and every toggle that leaves Y
-              unchanged after every edge into its state: its supply energy (the
-              integral of the supply current over a PERIOD_NS window), the largest
-              over those edges as in the Liberty tables;
-  static.cir  operating points: leakage of every reachable state (own supply per
-              instance) and the input capacitance as the quasi-static charge
-              integral of the AC (1 MHz) capacitance over a DC sweep of the pin,
-              with the other input held low (Y = 0) or high (Y = 1).
+Written apart from char/characterize.py on purpose: other decks, another walk, other
+analyses, one off-grid (slew, load) point.  Per cell and corner:
+  tran.cir    (comb, seq) batch deck, no .control: numeric PWL sources, one transient,
+              .meas lines.  The walk (independent_walk) is greedy, inputs tried last
+              first, and takes every arc and every toggle after every edge into its
+              state (the characterisation takes a postman tour, inputs first first).
+              Per edge: the output's level before and after, the supply charge, the
+              charge drawn by the toggled pin; per arc: delay and output slew at
+              SLEW_NS, LOAD_PF; per toggle that leaves the output unchanged: its supply
+              energy (integral over a PERIOD_NS window), the largest over the edges
+              into its state, as in the Liberty tables.
+  static.cir  operating points with one instance and one supply per state: leakage of
+              every reachable state at a tenth of spec.yaml's leak_gmin, with its own
+              tolerances; the input capacitance of every toggle that leaves the output
+              unchanged as the quasi-static charge integral of the AC (1 MHz)
+              capacitance over a DC sweep of the pin, the others held; a tie cell's
+              level unloaded and under a resistor to the other rail that draws the
+              stated current (spec.yaml tie_dc) exactly when the output sits at the
+              stated limit: the output beyond the limit voltage <=> the DC test passes.
 """
 import re
+from collections import deque
 from pathlib import Path
 
-from char.common import (C2, CharError, corner, instance_line, load_spec, model_lib,
-                         prepare_run_dir, run_ngspice, stage_netlist)
+from char import logic
+from char.common import (CharError, bench_nets, cell_of, char_settings, corner, instance_line, load_spec,
+                         model_lib, parse_res, prepare_run_dir, run_ngspice, stage_netlist, unconverged)
 
 SLEW_NS = 0.7         # off the index_1 grid (0.4 .. 1.2)
 LOAD_PF = 0.02        # off the index_2 grid (0.01 .. 0.03)
 PERIOD_NS = 25.0
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
-# (pin, new level) from A = B = Y = 0, B first where char/characterize.py takes A:
-# every input toggled from each of the six states after each of the two edges
-# into it (24 pairs; a greedy walk, not the characterisation's postman tour)
-EDGES = [("B", 1), ("B", 0), ("B", 1), ("A", 1), ("B", 0), ("B", 1), ("B", 0), ("A", 0),
-         ("B", 1), ("B", 0), ("A", 1), ("B", 1), ("B", 0), ("B", 1), ("A", 0), ("B", 0),
-         ("B", 1), ("A", 1), ("A", 0), ("A", 1), ("B", 0), ("A", 0), ("A", 1), ("A", 0),
-         ("B", 1), ("B", 0), ("A", 1), ("B", 1), ("A", 0), ("B", 0), ("A", 1), ("A", 0),
-         ("A", 1), ("B", 1), ("A", 0), ("A", 1), ("A", 0)]
-LEAK_STATES = [(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
+STATIC_OPTIONS = "reltol=1e-5 abstol=1e-19"
 
 
-def _walk():
-    """(pin, level, A, B, Y_before, Y_after, is_arc) per edge, from A=B=Y=0."""
-    a = b = y = 0
+def independent_walk(lg):
+    """[(pin, level)] from the start state that takes every arc and every pair (toggle i
+    from state s, then toggle j): greedy, a pair or arc not taken yet first, inputs from
+    the last to the first; when none is open where the walk stands, the shortest way
+    (BFS over (state, last toggle)) to one."""
+    n = len(lg.inputs)
+    order = list(range(n))[::-1]
+    states = lg.states()
+    pairs = {(s, i, j) for s in states for i in range(n) for j in range(n)}
+    arcs = {(s, i) for s in states for i in range(n) if lg.step(s, i)[1] != s[1]}
+    walk, cur, last = [], states[0], None
+
+    def open_at(s, l):
+        return [j for j in order if l is not None and (l[0], l[1], j) in pairs] or \
+               [j for j in order if (s, j) in arcs]
+
+    def take(j):
+        nonlocal cur, last
+        if last is not None:
+            pairs.discard((last[0], last[1], j))
+        arcs.discard((cur, j))
+        nxt = lg.step(cur, j)
+        walk.append((lg.inputs[j], nxt[0][j]))
+        cur, last = nxt, (cur, j)
+
+    while pairs or arcs:
+        cand = open_at(cur, last)
+        if cand:
+            take(cand[0])
+            continue
+        prev, todo, goal = {(cur, last): None}, deque([(cur, last)]), None
+        while todo:
+            node = todo.popleft()
+            if open_at(*node):
+                goal = node
+                break
+            for j in order:
+                nxt = (lg.step(node[0], j), (node[0], j))
+                if nxt not in prev:
+                    prev[nxt] = (node, j)
+                    todo.append(nxt)
+        if goal is None:
+            raise CharError(f"{lg.name}: the independent walk cannot reach {len(pairs)} pairs")
+        path = []
+        while prev[goal] is not None:
+            goal, j = prev[goal]
+            path.append(j)
+        for j in reversed(path):
+            take(j)
+    return walk
+
+
+def replay(lg, walk):
+    """(pin, level, vec after, y before, y after, is_arc) per edge of a walk."""
+    cur = lg.start()
     out = []
-    for pin, lvl in EDGES:
-        if pin == "A":
-            a = lvl
-        else:
-            b = lvl
-        y_new = 1 if a and b else 0 if not a and not b else y
-        out.append((pin, lvl, a, b, y, y_new, y_new != y))
-        y = y_new
+    for pin, lvl in walk:
+        i = lg.inputs.index(pin)
+        nxt = lg.step(cur, i)
+        out.append((pin, lvl, nxt[0], cur[1], nxt[1], nxt[1] != cur[1]))
+        cur = nxt
     return out
 
 
-def tran_deck(netlist, cor):
+def tran_deck(lg, netlist, cor):
     vdd = float(cor["vdd"])
     ramp = SLEW_NS / 0.6
-    walk = _walk()
-    src = {"A": ["0 0"], "B": ["0 0"]}
-    level = {"A": 0, "B": 0}
+    steps = replay(lg, independent_walk(lg))
+    vec0, _ = lg.start()
+    src = {p: [f"0 {v * vdd:.4f}"] for p, v in zip(lg.inputs, vec0)}
+    level = dict(zip(lg.inputs, vec0))
+    y = lg.out.lower()
     meas = []
-    for k, (pin, lvl, a, b, y0, y1, arc) in enumerate(walk):
+    for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
         t0 = FIRST_NS + k * PERIOD_NS
         src[pin].append(f"{t0:.4f}n {level[pin] * vdd:.4f} {t0 + ramp:.4f}n {lvl * vdd:.4f}")
         level[pin] = lvl
         t1 = t0 + PERIOD_NS
-        meas.append(f".meas tran m_yend{k} find v(y) at={t1 - 0.5:.4f}n")
+        meas.append(f".meas tran m_ybeg{k} find v({y}) at={t0 - 0.5:.4f}n")
+        meas.append(f".meas tran m_yend{k} find v({y}) at={t1 - 0.5:.4f}n")
         meas.append(f".meas tran m_q{k} integ i(vsup) from={t0:.4f}n to={t1:.4f}n")
         meas.append(f".meas tran m_qin{k} integ i(v{pin.lower()}) from={t0:.4f}n to={t1:.4f}n")
         if arc:
-            e = "rise" if lvl else "fall"
-            meas.append(f".meas tran m_d{k} trig v({pin.lower()}) val={vdd / 2:.4f} td={t0:.4f}n {e}=1 "
-                        f"targ v(y) val={vdd / 2:.4f} td={t0:.4f}n {e}=1")
+            e_in = "rise" if lvl else "fall"
+            e_out = "rise" if y1 else "fall"
+            meas.append(f".meas tran m_d{k} trig v({pin.lower()}) val={vdd / 2:.4f} td={t0:.4f}n {e_in}=1 "
+                        f"targ v({y}) val={vdd / 2:.4f} td={t0:.4f}n {e_out}=1")
             lo, hi = 0.2 * vdd, 0.8 * vdd
-            first, second = (lo, hi) if lvl else (hi, lo)
-            meas.append(f".meas tran m_s{k} trig v(y) val={first:.4f} td={t0:.4f}n {e}=1 "
-                        f"targ v(y) val={second:.4f} td={t0:.4f}n {e}=1")
-    tstop = FIRST_NS + len(walk) * PERIOD_NS
-    dut = instance_line("X1", netlist, {"A": "a", "B": "b", "Y": "y", "VGND": "0", "VNB": "0",
-                                         "VPWR": "sup", "VPB": "sup"})
-    lines = [f"* independent transient bench for {C2}, {cor['name']}: one run, .meas in the netlist",
+            first, second = (lo, hi) if y1 else (hi, lo)
+            meas.append(f".meas tran m_s{k} trig v({y}) val={first:.4f} td={t0:.4f}n {e_out}=1 "
+                        f"targ v({y}) val={second:.4f} td={t0:.4f}n {e_out}=1")
+    tstop = FIRST_NS + len(steps) * PERIOD_NS
+    dut = instance_line("X1", netlist, bench_nets(lg.cell, supply="sup"), lg.name)
+    lines = [f"* independent transient bench for {lg.name}, {cor['name']}: one run, .meas in the netlist",
              f".lib {model_lib()} {cor['models']}",
              f".include {Path(netlist).name}",
              f".temp {cor['temp_c']}",
              f"vsup sup 0 {vdd}",
-             f"va a 0 pwl({' '.join(src['A'])})",
-             f"vb b 0 pwl({' '.join(src['B'])})",
+             *[f"v{p.lower()} {p.lower()} 0 pwl({' '.join(src[p])})" for p in lg.inputs],
              dut,
-             f"cload y 0 {LOAD_PF}p",
+             f"cload {y} 0 {LOAD_PF}p",
              f".tran 4p {tstop:.4f}n",
              *meas,
              ".end"]
-    return "\n".join(lines) + "\n", walk
+    return "\n".join(lines) + "\n", steps
 
 
-def static_deck(netlist, cor):
+def cap_cases(lg, steps):
+    """(pin, other inputs' levels, y) of every toggle in the walk that leaves the output alone."""
+    out = []
+    for pin, lvl, vec, y0, y1, arc in steps:
+        if not arc:
+            others = tuple((p, v) for p, v in zip(lg.inputs, vec) if p != pin)
+            if (pin, others, y0) not in out:
+                out.append((pin, others, y0))
+    return out
+
+
+def static_deck(lg, netlist, cor, spec, caps=()):
     vdd = float(cor["vdd"])
-    L = [f"* independent static bench for {C2}, {cor['name']}: leakage and pin capacitance",
+    gmin = float(char_settings(spec)["leak_gmin"]) * GMIN_FACTOR
+    out = lg.out.lower()
+    L = [f"* independent static bench for {lg.name}, {cor['name']}: leakage, pin capacitance, tie levels",
          f".lib {model_lib()} {cor['models']}",
          f".include {Path(netlist).name}",
          f".temp {cor['temp_c']}",
-         ".option reltol=1e-6 abstol=1e-16"]
-    nodes = []
-    for n, (a, b, q) in enumerate(LEAK_STATES):
+         f".option gmin={gmin:g} {STATIC_OPTIONS}"]
+    nodes, keys = [], []
+    states = lg.leak_states() if lg.kind != "tie" else [(lg.tie_level,)]
+    for n, key in enumerate(states):
+        *vec, q = key
         L.append(f"vsl{n} sl{n} 0 {vdd}")
-        L.append(f"val{n} al{n} 0 {a * vdd}")
-        L.append(f"vbl{n} bl{n} 0 {b * vdd}")
-        L.append(instance_line(f"XL{n}", netlist, {"A": f"al{n}", "B": f"bl{n}", "Y": f"yl{n}", "VGND": "0",
-                                                    "VNB": "0", "VPWR": f"sl{n}", "VPB": f"sl{n}"}))
+        ren = {lg.out: f"yl{n}"}
+        for p, v in zip(lg.inputs, vec):
+            L.append(f"vl{n}{p.lower()} l{n}{p.lower()} 0 {v * vdd}")
+            ren[p] = f"l{n}{p.lower()}"
+        L.append(instance_line(f"XL{n}", netlist, bench_nets(lg.cell, ren, f"sl{n}"), lg.name))
         nodes.append(f"v(yl{n})={q * vdd}")
-    # capacitance instances: swept pin P, other pin O held at `other`
+        keys.append(key)
+    if lg.kind == "tie":
+        tdc = char_settings(spec)["tie_dc"]
+        i = float(tdc["current_ua"]) * 1e-6
+        d = float(tdc["max_drop_v"])
+        # a resistor to the other rail carrying the stated current at the limit voltage
+        r = (vdd - d) / i
+        L.append(f"vsr sr 0 {vdd}")
+        L.append(instance_line("XR", netlist, bench_nets(lg.cell, {lg.out: "yr"}, "sr"), lg.name))
+        L.append(f"rload yr {'0' if lg.tie_level else 'sr'} {r:.6g}")
     cap_inst = []
-    for pin in ("A", "B"):
-        for other in (0, 1):
-            tag = f"{pin.lower()}{other}"
-            oth = "B" if pin == "A" else "A"
-            L.append(f"vsc{tag} sc{tag} 0 {vdd}")
-            L.append(f"vp{tag} p{tag} 0 dc 0 ac 1")
-            L.append(f"vo{tag} o{tag} 0 {other * vdd}")
-            L.append(instance_line(f"XC{tag}", netlist, {pin: f"p{tag}", oth: f"o{tag}", "Y": f"yc{tag}",
-                                                         "VGND": "0", "VNB": "0", "VPWR": f"sc{tag}",
-                                                         "VPB": f"sc{tag}"}))
-            nodes.append(f"v(yc{tag})={other * vdd}")
-            cap_inst.append(tag)
-    L.append(".nodeset " + " ".join(nodes))
+    for c, (pin, others, y) in enumerate(caps):
+        L.append(f"vsc{c} sc{c} 0 {vdd}")
+        L.append(f"vp{c} p{c} 0 dc 0 ac 1")
+        ren = {pin: f"p{c}", lg.out: f"yc{c}"}
+        for p, v in others:
+            L.append(f"vo{c}{p.lower()} o{c}{p.lower()} 0 {v * vdd}")
+            ren[p] = f"o{c}{p.lower()}"
+        L.append(instance_line(f"XC{c}", netlist, bench_nets(lg.cell, ren, f"sc{c}"), lg.name))
+        nodes.append(f"v(yc{c})={y * vdd}")
+        cap_inst.append(c)
+    if nodes:
+        L.append(".nodeset " + " ".join(nodes))
     L.append(".control")
     L.append("op")
-    L.append('echo "RES leak ' + " ".join(f"l{a}{b}{q}=$&i(vsl{n}) y{a}{b}{q}=$&v(yl{n})"
-                                         for n, (a, b, q) in enumerate(LEAK_STATES)) + '"')
-    L.append('echo "RES ydc ' + " ".join(f"{t}=$&v(yc{t})" for t in cap_inst) + '"')
-    for i in range(N_BIAS):
-        bias = vdd * i / (N_BIAS - 1)
-        for t in cap_inst:
-            L.append(f"alter vp{t} dc={bias:.6f}")
-        L.append("ac lin 1 1e6 1e6")
-        for t in cap_inst:
-            L.append(f"let c_{t} = -imag(i(vp{t}))/(2*pi*1e6)")
-        L.append(f'echo "RES c{i} ' + " ".join(f"{t}=$&c_{t}" for t in cap_inst) + '"')
-        L.append("destroy all")
+    L.append('echo "RES leak ' + " ".join(f"l{n}=$&i(vsl{n}) y{n}=$&v(yl{n})" for n in range(len(keys))) + '"')
+    if lg.kind == "tie":
+        L.append('echo "RES tie yr=$&v(yr)"')
+    if cap_inst:
+        L.append('echo "RES ydc ' + " ".join(f"c{c}=$&v(yc{c})" for c in cap_inst) + '"')
+        for i in range(N_BIAS):
+            bias = vdd * i / (N_BIAS - 1)
+            for c in cap_inst:
+                L.append(f"alter vp{c} dc={bias:.6f}")
+            L.append("ac lin 1 1e6 1e6")
+            for c in cap_inst:
+                L.append(f"let c_{c} = -imag(i(vp{c}))/(2*pi*1e6)")
+            L.append(f'echo "RES c{i} ' + " ".join(f"c{c}=$&c_{c}" for c in cap_inst) + '"')
+            L.append("destroy all")
     L.append(".endc")
     L.append(".end")
-    return "\n".join(L) + "\n", cap_inst
+    return "\n".join(L) + "\n", keys
 
 
 def _meas(stdout, deck):
@@ -152,49 +230,66 @@ def _meas(stdout, deck):
     return vals
 
 
-def run(netlist, corner_name, run_dir, spec=None):
-    """Independent results in Liberty units (ns, pF, pJ, nW) for one corner."""
-    from char.common import parse_res
+def run(cell, netlist, corner_name, run_dir, spec=None):
+    """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW)."""
     spec = spec or load_spec()
+    cell = cell_of(cell) if isinstance(cell, str) else cell
+    lg = logic.Logic(cell)
     cor = corner(corner_name, spec)
     vdd = float(cor["vdd"])
+    res_nw = float(char_settings(spec)["leak_resolution_nw"])
     run_dir = prepare_run_dir(run_dir)
-    staged = stage_netlist(netlist, run_dir)
-    text, walk = tran_deck(staged, cor)
-    (run_dir / "tran.cir").write_text(text)
-    m = _meas(run_ngspice(run_dir / "tran.cir", run_dir), run_dir / "tran.cir")
-    arcs, steps, toggles = {}, [], {}
-    for k, (pin, lvl, a, b, y0, y1, arc) in enumerate(walk):
-        y_end = m[f"m_yend{k}"]
-        steps.append({"A": a, "B": b, "y_volts": y_end, "y_before": y0, "pin": pin,
-                      "edge": "rise" if lvl else "fall", "arc": arc,
-                      "pin_cap": abs(m[f"m_qin{k}"]) / vdd * 1e12})
-        if not arc and k > 0:
-            # the state before the toggle: the other input (unchanged) and Y
-            other = "B" if pin == "A" else "A"
-            when = f"{'' if (b if pin == 'A' else a) else '!'}{other} & {'' if y0 else '!'}Y"
-            before = walk[k - 1]
-            into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[6] else "")
-            toggles.setdefault((pin, "rise" if lvl else "fall", when), {})[into] = -m[f"m_q{k}"] * vdd * 1e12
-        if arc:
-            energy = -m[f"m_q{k}"] * vdd * 1e12 - (LOAD_PF * vdd * vdd if lvl else 0.0)
-            arcs[(pin, "rise" if lvl else "fall")] = {
-                "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy,
-                "y_from": y0, "y_to_volts": y_end}
-    text, cap_inst = static_deck(staged, cor)
+    staged = stage_netlist(netlist, run_dir, cell)
+    out = {"cell": cell.name, "kind": lg.kind, "corner": cor, "slew_ns": SLEW_NS, "load_pf": LOAD_PF,
+           "arcs": {}, "steps": [], "pin_energy": {}, "pin_energy_after": {}, "caps": {}}
+    steps = []
+    if lg.kind in ("comb", "seq"):
+        text, steps = tran_deck(lg, staged, cor)
+        (run_dir / "tran.cir").write_text(text)
+        m = _meas(run_ngspice(run_dir / "tran.cir", run_dir), run_dir / "tran.cir")
+        toggles = {}
+        for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
+            edge = "rise" if lvl else "fall"
+            out["steps"].append({"vec": dict(zip(lg.inputs, vec)), "y_volts": m[f"m_yend{k}"],
+                                 "y_before_volts": m[f"m_ybeg{k}"], "y_before": y0, "pin": pin, "edge": edge,
+                                 "arc": arc, "pin_cap": abs(m[f"m_qin{k}"]) / vdd * 1e12})
+            if not arc and k > 0:
+                # the state before the toggle: the other inputs (unchanged) and, sequential, the output
+                pairs = [(p, v) for p, v in zip(lg.inputs, vec) if p != pin]
+                if lg.kind == "seq":
+                    pairs.append((lg.out, y0))
+                when = logic.when_text(pairs)
+                before = steps[k - 1]
+                into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[5] else "")
+                toggles.setdefault((pin, edge, when), {})[into] = -m[f"m_q{k}"] * vdd * 1e12
+            if arc:
+                out_edge = "rise" if y1 else "fall"
+                energy = -m[f"m_q{k}"] * vdd * 1e12 - (LOAD_PF * vdd * vdd if y1 else 0.0)
+                out["arcs"][(pin, out_edge)] = {
+                    "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy,
+                    "in_edge": edge, "y_from_volts": m[f"m_ybeg{k}"], "y_to_volts": m[f"m_yend{k}"]}
+        out["pin_energy"] = {k: max(v.values()) for k, v in toggles.items()}
+        out["pin_energy_after"] = toggles
+    caps = cap_cases(lg, steps) if steps else []
+    text, keys = static_deck(lg, staged, cor, spec, caps)
     (run_dir / "static.cir").write_text(text)
-    res = parse_res(run_ngspice(run_dir / "static.cir", run_dir), run_dir / "static.cir")
+    stdout = run_ngspice(run_dir / "static.cir", run_dir)
+    if "leak" in unconverged(stdout):
+        raise CharError(f"{cell.name} at {corner_name}: the independent leakage bench found no DC solution "
+                        f"({run_dir / 'static.log'})")
+    res = parse_res(stdout, run_dir / "static.cir")
     leakage = {}
-    for a, b, q in LEAK_STATES:
-        if abs(res["leak"][f"y{a}{b}{q}"] - q * vdd) > 0.05 * vdd:
-            raise CharError(f"{run_dir}/static.cir: state A={a} B={b} IQ={q} not held")
-        leakage[(a, b, q)] = -res["leak"][f"l{a}{b}{q}"] * vdd * 1e9
-    caps = {}
-    for t in cap_inst:
+    for n, key in enumerate(keys):
+        if abs(res["leak"][f"y{n}"] - key[-1] * vdd) > 0.05 * vdd:
+            raise CharError(f"{run_dir}/static.cir: {cell.name} state {key} not held "
+                            f"({lg.out} = {res['leak'][f'y{n}']:.3f} V)")
+        nw = -res["leak"][f"l{n}"] * vdd * 1e9
+        leakage[tuple(key)] = 0.0 if abs(nw) < res_nw else nw
+    out["leakage"] = leakage
+    if lg.kind == "tie":
+        out["tie"] = {"level_volts": res["leak"]["y0"], "y_resistor_volts": res["tie"]["yr"]}
+    for c, case in enumerate(caps):
         # trapezoid integral of C(V) over the swing / swing = charge per volt
-        cs = [res[f"c{i}"][t] for i in range(N_BIAS)]
-        caps[(t[0].upper(), int(t[1]))] = 1e12 * (sum(cs) - 0.5 * (cs[0] + cs[-1])) / (N_BIAS - 1)
-    return {"corner": cor, "slew_ns": SLEW_NS, "load_pf": LOAD_PF, "arcs": arcs, "steps": steps,
-            "leakage": leakage, "caps": caps,
-            # pJ per toggle that leaves Y unchanged: (pin, edge, when) -> largest over the edges into the state
-            "pin_energy": {k: max(v.values()) for k, v in toggles.items()}, "pin_energy_after": toggles}
+        cs = [res[f"c{i}"][f"c{c}"] for i in range(N_BIAS)]
+        out["caps"][case] = 1e12 * (sum(cs) - 0.5 * (cs[0] + cs[-1])) / (N_BIAS - 1)
+    return out
