@@ -1,36 +1,70 @@
-# Characterisation and cell views (char/).
-#   make char        Liberty of every spec.yaml corner from the extracted C2 netlist
-#                    -> build/char/<library>__<corner>.lib (one ngspice session per corner)
-#   make verilog     build/char/yarcs.v: UDP model + specify delays from the tt Liberty
+# Characterisation and cell views (char/), for every cell of cells/topologies.yaml.
+#   make char        one run per logic cell and corner (build/char/cells/<cell>__<corner>.json,
+#                    one ngspice process each, side by side under make -j), then one Liberty
+#                    file per corner holding every cell: build/char/<library>__<corner>.lib
+#   make verilog     build/char/yarcs.v: every cell's model + specify delays from the tt Liberty
 #   make lib-update  copy build/char/*.lib to lib/liberty/ and yarcs.v to lib/verilog/
-#   make simcheck    extracted netlist vs lib/verilog/yarcs.v on every state/input change,
-#                    both corners, hold states held 100 ns (build/simcheck/report.txt)
-# Corners and the library name come from spec.yaml.
-CHAR_NETLIST := $(BUILD)/ext/yarcs_c2sym_f0.rc.spice
-# words: library, typical (tt) corner, every corner
-CHAR_SPEC := $(shell PYTHONPATH=$(CURDIR) $(PY) -c "from char.common import load_spec, typical_corner; \
-  s = load_spec(); print(s['library'], typical_corner(s), *s['corners'])" 2>/dev/null)
-CHAR_LIBRARY := $(word 1,$(CHAR_SPEC))
-CHAR_CORNERS := $(wordlist 3,99,$(CHAR_SPEC))
-CHAR_LIBS := $(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(CHAR_LIBRARY)__$(c).lib)
-CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(word 2,$(CHAR_SPEC)).lib
-CHAR_COMMON := char/common.py char/liberty.py spec.yaml cells/topologies.yaml
-CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/area.py char/benches/arcs.sp.tmpl \
-  char/benches/session.sp.tmpl $(wildcard lib/lef/yarcs.lef)
+#   make simcheck    each logic cell's netlist vs lib/verilog/yarcs.v on every state/input
+#                    change at every corner, hold states held 100 ns (build/simcheck/report.txt)
+# The cells, corners and library name come from the cell list and spec.yaml through a
+# generated include (build/char/vars.mk, char/makevars.py), made once the venv exists.
+# CHAR_SOURCE=ext (default) characterises the extracted netlists build/ext/<cell>.rc.spice;
+# CHAR_SOURCE=cdl the hand-written CDLs (before a cell has a layout).
+CHAR_SOURCE ?= ext
+CHAR_VARS := $(BUILD)/char/vars.mk
+
+$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py .venv/.done
+	@mkdir -p $(@D)
+	$(PY) -m char.makevars > $@.tmp && mv $@.tmp $@
+
+# goals that need neither the venv nor the cell list
+CHAR_NOVARS_GOALS := clean setup gaps tools-check
+ifeq ($(strip $(MAKECMDGOALS)),)
+include $(CHAR_VARS)
+else ifneq ($(filter-out $(CHAR_NOVARS_GOALS),$(MAKECMDGOALS)),)
+include $(CHAR_VARS)
+endif
+
+CHAR_COMMON := char/common.py char/logic.py char/liberty.py spec.yaml cells/topologies.yaml cells/library.py
+CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
+CHAR_MERGE_SRC := $(CHAR_COMMON) char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) $(BUILD)/gds/.done
 CHAR_VERILOG_SRC := $(CHAR_COMMON) char/verilog_model.py char/stimulus.py
 CHAR_SIM_SRC := $(CHAR_COMMON) char/simcheck.py char/stimulus.py char/vsim.py char/benches/simcheck.sp.tmpl
+CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),$(BUILD)/char/$(CHAR_LIBRARY)__$(k).lib)
+CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(CHAR_TT).lib
 
 .PHONY: char verilog lib-update simcheck
 ALL_TARGETS += char verilog simcheck
 
-# the flow's extraction target makes the netlist
-$(CHAR_NETLIST): $(BUILD)/ext/.rc.done
+# a cell's netlist: the extracted one (the flow's extraction of every logic cell; a cell
+# it did not extract after the last GDS build is extracted here), or its CDL
+ifeq ($(CHAR_SOURCE),cdl)
+char_netlist = $(CHAR_CDL_$(1))
+else ifeq ($(CHAR_SOURCE),ext)
+char_netlist = $(BUILD)/ext/$(1).rc.spice
+$(BUILD)/ext/%.rc.spice: $(BUILD)/ext/.rc.done
+	@test $@ -nt $(BUILD)/gds/.done || $(PY) -m flow.extract $*
+else
+$(error CHAR_SOURCE=$(CHAR_SOURCE): use ext or cdl)
+endif
+
+# one run per cell and corner
+define CHAR_RUN
+$(BUILD)/char/cells/$(1)__$(2).json: $(call char_netlist,$(1)) $(CHAR_SRC)
+	$(PY) -m char.characterize --cell $(1) --corner $(2) --netlist $(call char_netlist,$(1)) --out $$@ \
+	  --run-dir $(BUILD)/run/char/$(1)__$(2)
+endef
+$(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_RUN,$(c),$(k)))))
+
+# one Liberty file per corner, the cells in the cell list's order
+define CHAR_MERGE
+$(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char/cells/$(c)__$(1).json) $(CHAR_MERGE_SRC)
+	$(PY) -m char.merge --corner $(1) --in-dir $(BUILD)/char/cells --out-dir $(BUILD)/char
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_MERGE,$(k))))
 
 char: $(CHAR_LIBS)
-	@test -n "$(CHAR_CORNERS)" || { echo "char: no corners read from spec.yaml (is $(PY) set up?)"; exit 1; }
-$(BUILD)/char/$(CHAR_LIBRARY)__%.lib: $(CHAR_NETLIST) $(CHAR_SRC)
-	$(PY) -m char.characterize --netlist $(CHAR_NETLIST) --corner $* \
-	  --out-dir $(BUILD)/char --run-dir $(BUILD)/run/char
+	@test -n "$(CHAR_CORNERS)" || { echo "char: no corners in $(CHAR_VARS) (spec.yaml)"; exit 1; }
 
 verilog: $(BUILD)/char/yarcs.v
 $(BUILD)/char/yarcs.v: $(CHAR_TT_LIB) $(CHAR_VERILOG_SRC)
@@ -43,10 +77,18 @@ lib-update: $(CHAR_LIBS) $(BUILD)/char/yarcs.v
 	@cmp -s $(BUILD)/char/yarcs.v lib/verilog/yarcs.v || \
 	  { cp $(BUILD)/char/yarcs.v lib/verilog/yarcs.v && echo "lib-update: lib/verilog/yarcs.v"; }
 
+# netlist vs the committed model, one run per cell and corner
+define CHAR_SIMCHECK
+$(BUILD)/simcheck/$(1)__$(2).txt: $(call char_netlist,$(1)) lib/verilog/yarcs.v $(wildcard lib/liberty/*.lib) $(CHAR_SIM_SRC)
+	@mkdir -p $$(@D)
+	$(PY) -m char.simcheck --cell $(1) --corner $(2) --source $(CHAR_SOURCE) --jobs 1 \
+	  --run-dir $(BUILD)/simcheck > $$@.tmp || { cat $$@.tmp; rm -f $$@.tmp; exit 1; }
+	mv $$@.tmp $$@
+endef
+$(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_SIMCHECK,$(c),$(k)))))
+CHAR_SIMCHECKS := $(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(BUILD)/simcheck/$(c)__$(k).txt))
+
 simcheck: $(BUILD)/simcheck/report.txt
-$(BUILD)/simcheck/report.txt: $(CHAR_NETLIST) lib/verilog/yarcs.v $(wildcard lib/liberty/*.lib) $(CHAR_SIM_SRC)
-	@mkdir -p $(@D)
-	$(PY) -m char.simcheck --netlist $(CHAR_NETLIST) --run-dir $(BUILD)/simcheck > $@.tmp || \
-	  { cat $@.tmp; rm -f $@.tmp; exit 1; }
-	mv $@.tmp $@
+$(BUILD)/simcheck/report.txt: $(CHAR_SIMCHECKS)
+	cat $^ > $@.tmp && mv $@.tmp $@
 	@cat $@

@@ -37,7 +37,7 @@ import numpy as np
 from char import logic
 from char.common import (BENCHES, ROOT, CharError, NgspiceFailed, bench_nets, cell_of, char_settings,
                          check_ports, corner, fill_template, instance_line, jobs, library, load_spec,
-                         model_lib, netlist_of, parse_res, prepare_run_dir, run_ngspice, stage_netlist,
+                         model_lib, netlist_of, parse_res, prepare_run_dir, rel, run_ngspice, stage_netlist,
                          unconverged)
 
 T_START_NS = 2.0      # first edge
@@ -69,13 +69,6 @@ TIE_SWEEP_POINTS = 2000
 def leak_options(spec=None, gmin=None):
     g = gmin if gmin is not None else float(char_settings(spec)["leak_gmin"])
     return f"gmin={g:g} {LEAK_TOLERANCES}"
-
-
-def rel(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # ---------------------------------------------------------------- decks

@@ -69,6 +69,14 @@ def load_topologies(path=TOPO):
         raise CharError(f"{path}: topology list missing")
 
 
+def rel(path):
+    """A path relative to the repository when inside it (what reports and Liberty name)."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def library():
     """{name: Cell} of the cell list (cells.library.load), as a CharError when broken."""
     from cells.library import LibraryError, load

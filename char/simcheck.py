@@ -1,22 +1,24 @@
-"""Extracted netlist against the Verilog model, on the same input walk.
+"""Extracted netlist of every logic cell against its Verilog model, on the same input walk.
 
-usage: python -m char.simcheck [--netlist build/ext/yarcs_c2sym_f0.rc.spice]
-           [--model lib/verilog/yarcs.v] [--corner NAME ...] [--run-dir build/simcheck]
+usage: python -m char.simcheck [--cell CELL ...] [--source ext|cdl] [--model lib/verilog/yarcs.v]
+           [--corner NAME ...] [--run-dir build/simcheck]
 
-The walk (char/stimulus.py) toggles each input once from every reachable state
-(A, B, Y).  ngspice (one session per corner) and Icarus run it; the check passes
-when every sampled Y agrees (SPICE level within hold_state_rail_frac of a rail)
-and, after every edge into a hold state (A != B after A == B), Y stays within
-that fraction of its rail for hold_state_ns (spec.yaml tolerances).
+The walk (char/stimulus.py, from the tt Liberty's function or statetable) toggles each
+input once from every reachable state.  ngspice (one run per cell and corner) and
+Icarus run it; the check passes when every sampled output agrees (SPICE level within
+hold_state_rail_frac of a rail) and, after every edge into a hold state (a statetable
+N row after a row that sets the output), the output stays within that fraction of its
+rail for hold_state_ns (spec.yaml tolerances).  A tie cell's output is sampled once.
 """
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from char import liberty, stimulus, vsim
-from char.common import (BENCHES, C2, COMMITTED_LIB, EXTRACTED, ROOT, CharError, corner,
-                         fill_template, instance_line, lib_name, load_spec, model_lib, parse_res,
+from char import liberty, logic, stimulus, vsim
+from char.common import (BENCHES, COMMITTED_LIB, ROOT, CharError, bench_nets, cell_of, corner, fill_template,
+                         instance_line, jobs, lib_name, library, load_spec, model_lib, netlist_of, parse_res,
                          prepare_run_dir, run_ngspice, stage_netlist, typical_corner)
 
 MODEL = ROOT / "lib" / "verilog" / "yarcs.v"
@@ -26,24 +28,26 @@ SAMPLE_BEFORE_NS = 1.0
 TSTEP_NS = 0.05
 
 
-def walk_from(lib_path=LIB_TT):
-    inputs, rows = stimulus.statetable_of(liberty.parse(Path(lib_path)))
-    walk, _ = stimulus.covering_walk(inputs, rows)
-    return inputs, rows, walk
+def walk_from(cell, lib_path=LIB_TT):
+    lgc = stimulus.LibLogic(liberty.parse(Path(lib_path)), cell)
+    walk, _ = stimulus.covering_walk(lgc)
+    return lgc, walk
 
 
-def hold_steps(walk):
-    """Steps whose edge enters a hold state: A != B after A == B."""
-    return [k for k in range(1, len(walk)) if walk[k][0] != walk[k][1] and walk[k - 1][0] == walk[k - 1][1]]
+def hold_steps(lgc, walk):
+    """Steps whose edge enters a hold state (the output kept by the cell) from a state
+    that sets it."""
+    return [k for k in range(1, len(walk)) if lgc.held(walk[k]) and not lgc.held(walk[k - 1])]
 
 
-def spice_deck(netlist, cor, walk, spec, source):
+def spice_deck(lgc, netlist, cor, walk, spec, source):
     tol = spec["tolerances"]
     sdc = spec["block_sdc"]
     vdd = float(cor["vdd"])
     hold_ns = float(tol["hold_state_ns"])
     step = hold_ns + MARGIN_NS
     ramp = sdc["input_transition_ns"] / 0.6     # linear ramp with that 20-80 % slew
+    y = lgc.out.lower()
 
     def pwl(i):
         pts = [f"0 {walk[0][i] * vdd:g}"]
@@ -55,45 +59,50 @@ def spice_deck(netlist, cor, walk, spec, source):
 
     meas, keys = [], []
     for k in range(len(walk)):
-        meas.append(f"meas tran y{k} find v(y) at={(k + 1) * step - SAMPLE_BEFORE_NS:g}n")
+        meas.append(f"meas tran y{k} find v({y}) at={(k + 1) * step - SAMPLE_BEFORE_NS:g}n")
         keys.append(f"y{k}")
-    for k in hold_steps(walk):
+    for k in hold_steps(lgc, walk):
         win = f"from={k * step:g}n to={k * step + hold_ns:g}n"
-        meas.append(f"meas tran lo{k} min v(y) {win}")
-        meas.append(f"meas tran hi{k} max v(y) {win}")
+        meas.append(f"meas tran lo{k} min v({y}) {win}")
+        meas.append(f"meas tran hi{k} max v({y}) {win}")
         keys += [f"lo{k}", f"hi{k}"]
-    dut = instance_line("XDUT", netlist, {"A": "a", "B": "b", "Y": "y", "VGND": "0", "VNB": "0",
-                                           "VPWR": "vpwr", "VPB": "vpwr"})
+    cell = cell_of(lgc.cell)
+    dut = instance_line("XDUT", netlist, bench_nets(cell), lgc.cell)
     return fill_template(BENCHES / "simcheck.sp.tmpl", {
-        "CELL": C2, "CORNER": cor["name"], "NETLIST": Path(netlist).name,
+        "CELL": lgc.cell, "CORNER": cor["name"], "NETLIST": Path(netlist).name,
         "NETLIST_NAME": source, "MODEL_LIB": str(model_lib()), "MODELS": cor["models"],
-        "TEMP": cor["temp_c"], "VDD": f"{vdd:g}", "PWL_A": pwl(0), "PWL_B": pwl(1), "DUT": dut,
-        "LOAD": f"{sdc['output_load_pf']:g}", "STEP_NS": f"{step:g}", "HOLD_NS": f"{hold_ns:g}",
+        "TEMP": cor["temp_c"], "VDD": f"{vdd:g}", "OUT": y,
+        "SOURCES": "\n".join(f"V{p} {p.lower()} 0 PWL({pwl(i)})" for i, p in enumerate(lgc.inputs)),
+        "DUT": dut, "LOAD": f"{sdc['output_load_pf']:g}", "STEP_NS": f"{step:g}", "HOLD_NS": f"{hold_ns:g}",
         "TSTEP": f"{TSTEP_NS:g}", "TSTOP": f"{len(walk) * step:g}", "MEAS": "\n".join(meas),
         "ECHO": 'echo "RES sim ' + " ".join(f"{k}=$&{k}" for k in keys) + '"'}), step
 
 
-def check_corner(netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_TT, spec=None):
-    """Returns (failures list, detail dict) for one corner."""
+def check_corner(cell, netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_TT, spec=None):
+    """Returns (failures list, detail dict) for one cell at one corner."""
     spec = spec or load_spec()
     cor = corner(corner_name, spec)
     vdd = float(cor["vdd"])
     frac = float(spec["tolerances"]["hold_state_rail_frac"])
-    inputs, rows, walk = walk_from(lib_path)
+    lgc, walk = walk_from(cell, lib_path)
     run_dir = prepare_run_dir(run_dir)
-    staged = stage_netlist(netlist, run_dir)
-    deck_text, step = spice_deck(staged, cor, walk, spec, str(Path(netlist).resolve()))
+    staged = stage_netlist(netlist, run_dir, cell_of(cell))
+    deck_text, step = spice_deck(lgc, staged, cor, walk, spec, str(Path(netlist).resolve()))
     deck = run_dir / "simcheck.cir"
     deck.write_text(deck_text)
-    res = parse_res(run_ngspice(deck, run_dir), deck)["sim"]
-    samples, _ = vsim.run_model(model, walk, step, run_dir / "icarus", SAMPLE_BEFORE_NS)
-    fails, detail = judge(corner_name, walk, res, samples, vdd, frac, spec["tolerances"]["hold_state_ns"])
-    return fails, detail
+    try:
+        res = parse_res(run_ngspice(deck, run_dir), deck)["sim"]
+    except CharError as e:
+        raise CharError(f"{cell} at {corner_name}: {e}") from None
+    samples, _ = vsim.run_model(model, cell, lgc.inputs, lgc.out, walk, step, run_dir / "icarus",
+                                SAMPLE_BEFORE_NS)
+    return judge(f"{cell} {corner_name}", walk, res, samples, vdd, frac, spec["tolerances"]["hold_state_ns"],
+                 hold_steps(lgc, walk), lgc.out)
 
 
-def judge(corner_name, walk, res, samples, vdd, frac, hold_ns):
-    """The gate: every sampled netlist Y (res[yK]) within frac*vdd of the model's level,
-    and every hold window's min/max (res[loK], res[hiK]) within frac*vdd of its rail."""
+def judge(where, walk, res, samples, vdd, frac, hold_ns, holds=(), out="Y"):
+    """The gate: every sampled netlist output (res[yK]) within frac*vdd of the model's
+    level, and every hold window's min/max (res[loK], res[hiK]) within frac*vdd of its rail."""
     fails = []
     rows_out = []
     for k, vec in enumerate(walk):
@@ -101,27 +110,26 @@ def judge(corner_name, walk, res, samples, vdd, frac, hold_ns):
         lvl = "1" if v >= (1 - frac) * vdd else "0" if v <= frac * vdd else "x"
         rows_out.append((k, vec, samples[k], v))
         if lvl != samples[k]:
-            fails.append(f"{corner_name} step {k} A,B={vec}: netlist Y={v:.3f} V ({lvl}), model Y={samples[k]}")
-    holds = []
-    for k in hold_steps(walk):
+            fails.append(f"{where} step {k} inputs={vec}: netlist {out}={v:.3f} V ({lvl}), model {out}={samples[k]}")
+    held_rows = []
+    for k in holds:
         lo, hi = res[f"lo{k}"], res[f"hi{k}"]
         held = samples[k]
-        holds.append((k, walk[k], held, lo, hi))
+        held_rows.append((k, walk[k], held, lo, hi))
         if held == "1" and lo < (1 - frac) * vdd:
-            fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y fell to {lo:.3f} V "
+            fails.append(f"{where} hold step {k} inputs={walk[k]}: {out} fell to {lo:.3f} V "
                          f"(< {(1 - frac) * vdd:.2f} V) within {hold_ns} ns")
         if held == "0" and hi > frac * vdd:
-            fails.append(f"{corner_name} hold step {k} A,B={walk[k]}: Y rose to {hi:.3f} V "
+            fails.append(f"{where} hold step {k} inputs={walk[k]}: {out} rose to {hi:.3f} V "
                          f"(> {frac * vdd:.2f} V) within {hold_ns} ns")
         if held not in "01":
-            fails.append(f"{corner_name} hold step {k}: model Y is {held}")
-    return fails, {"walk": walk, "rows": rows_out, "hold_steps": hold_steps(walk), "holds": holds,
-                   "vdd": vdd}
+            fails.append(f"{where} hold step {k}: model {out} is {held}")
+    return fails, {"walk": walk, "rows": rows_out, "hold_steps": list(holds), "holds": held_rows, "vdd": vdd}
 
 
-def cut_keeper(netlist_text, cell=C2):
+def cut_keeper(netlist_text, cell, out="Y"):
     """Copy of a netlist with the keeper's feedback cut: every transistor whose gate
-    is on the Y net (through any resistor of an R+C extraction) gets its gate on a
+    is on the output net (through any resistor of an R+C extraction) gets its gate on a
     new node tied to VGND through 1 Gohm (MNY off, MPY on).  Raises if none found."""
     text = re.sub(r"\n\+", " ", netlist_text)
     lines = text.splitlines()
@@ -137,7 +145,7 @@ def cut_keeper(netlist_text, cell=C2):
         raise CharError(f"netlist has no .subckt {cell} ... .ends")
     body = lines[start + 1:end]
     # nets joined by resistors form one electrical node
-    group = {"Y"}
+    group = {out}
     changed = True
     while changed:
         changed = False
@@ -157,28 +165,51 @@ def cut_keeper(netlist_text, cell=C2):
                 body[i] = " ".join(tok)
                 cut += 1
     if cut == 0:
-        raise CharError(f"cut_keeper: no transistor gate on the Y net of {cell}")
+        raise CharError(f"cut_keeper: no transistor gate on the {out} net of {cell}")
     body.append("Rcut_keeper ycut_keeper VGND 1e9")
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n", cut
 
 
+def check_all(cells=None, source="ext", corners=None, run_dir=ROOT / "build" / "simcheck", model=MODEL,
+              lib_path=LIB_TT, spec=None, n_jobs=None, netlists=None):
+    """[(cell, corner, fails, detail)] of every logic cell (or `cells`) at every corner,
+    the runs side by side."""
+    spec = spec or load_spec()
+    lib_cells = library()
+    names = [n for n in (cells or lib_cells) if lib_cells[n].char_kind]
+    corners = corners or list(spec["corners"])
+    todo = [(n, c) for n in names for c in corners]
+
+    def one(job):
+        n, c = job
+        net = (netlists or {}).get(n) or netlist_of(lib_cells[n], source)
+        fails, detail = check_corner(n, net, c, Path(run_dir) / f"{n}__{c}", model, lib_path, spec)
+        return n, c, fails, detail
+
+    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo) or 1))) as ex:
+        return list(ex.map(one, todo))
+
+
 def main(argv=None):
-    spec = load_spec()
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", default=str(EXTRACTED))
+    ap.add_argument("--cell", action="append", help="cell of cells/topologies.yaml (default: every logic cell)")
+    ap.add_argument("--source", default="ext", choices=("ext", "cdl"))
     ap.add_argument("--model", default=str(MODEL))
-    ap.add_argument("--liberty", default=str(LIB_TT), help="Liberty file whose statetable gives the walk")
+    ap.add_argument("--liberty", default=str(LIB_TT), help="Liberty file whose function/statetable gives the walk")
     ap.add_argument("--corner", action="append")
     ap.add_argument("--run-dir", default=str(ROOT / "build" / "simcheck"))
+    ap.add_argument("--jobs", type=int)
     a = ap.parse_args(argv)
     all_fails = []
     try:
-        for cn in a.corner or list(spec["corners"]):
-            fails, detail = check_corner(a.netlist, cn, Path(a.run_dir) / cn, a.model, a.liberty, spec)
+        for n, c, fails, detail in check_all(a.cell, a.source, a.corner, a.run_dir, a.model, a.liberty,
+                                             n_jobs=a.jobs):
             vdd = detail["vdd"]
-            worst = max(((vdd - lo) if held == "1" else hi) / vdd for _, _, held, lo, hi in detail["holds"])
-            print(f"{cn}: {len(detail['walk'])} steps, {len(detail['hold_steps'])} hold windows, "
-                  f"worst hold excursion {worst * 100:.3f} % of VDD, {'PASS' if not fails else 'FAIL'}")
+            worst = max((((vdd - lo) if held == "1" else hi) / vdd for _, _, held, lo, hi in detail["holds"]),
+                        default=None)
+            print(f"{n} {c}: {len(detail['walk'])} steps, {len(detail['hold_steps'])} hold windows"
+                  + (f", worst hold excursion {worst * 100:.3f} % of VDD" if worst is not None else "")
+                  + f", {'PASS' if not fails else 'FAIL'}")
             all_fails += fails
     except CharError as e:
         print(f"simcheck: {e}", file=sys.stderr)
