@@ -194,14 +194,15 @@ def common_values(lg, netlist, source, cor, run_dir):
             "DUT": instance_line("XDUT", netlist, bench_nets(lg.cell), lg.name)}
 
 
-def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None):
+def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
+    """The deck of a comb/seq cell; walks=False leaves the transients out (leakage only)."""
     run_dir = prepare_run_dir(run_dir)
     source = Path(netlist)
     staged = stage_netlist(source, run_dir, lg.cell)
     lib = spec["liberty"]
     i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
     vdd = float(cor["vdd"])
-    arc_walk, hold_walk = lg.arc_walk(), lg.hold_walk()
+    arc_walk, hold_walk = (lg.arc_walk(), lg.hold_walk()) if walks else ([], [])
     # both walks start in the first state; during the hold walk the arc sources stay at
     # their first level (the start vector), and the hold sources add the difference
     vec0, q0 = lg.start()
@@ -213,7 +214,8 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None):
     control = [sanity_control(lg, vdd)]
     if hold_walk:
         control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out))
-    control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out))
+    if arc_walk:
+        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out))
     control.append(leak_control(lg, vdd, leak_options(spec, gmin)))
     text = fill_template(BENCHES / "arcs.sp.tmpl", {
         **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
@@ -238,11 +240,16 @@ def _sanity(raw, lg, cor, source, where):
     vec, q = lg.start() if lg.kind != "tie" else ((), lg.tie_level)
     state = " ".join(f"{p}={v}" for p, v in zip(lg.inputs, vec)) or "unloaded"
     i = abs(r["i"])
-    if i > STATIC_CURRENT_MAX_A or abs(r["y"] - q * vdd) > 0.1 * vdd:
+    wrong = []
+    if abs(r["y"] - q * vdd) > 0.1 * vdd:
+        wrong.append(f"{lg.out} = {r['y']:.3f} V, expected {q * vdd:g} V")
+    if i > STATIC_CURRENT_MAX_A:
+        wrong.append(f"the supply draws {i * 1e6:.4g} uA (a static cell draws < {STATIC_CURRENT_MAX_A * 1e6:g} uA)")
+    if wrong:
         raise CharError(
-            f"{lg.name} at {cor['name']}: in its first state ({state}) the supply draws {i * 1e6:.4g} uA "
-            f"(a static cell draws < {STATIC_CURRENT_MAX_A * 1e6:g} uA) and {lg.out} = {r['y']:.3f} V, expected "
-            f"{q * vdd:g} V: supply pins swapped or shorted, or the netlist is not the cell ({rel(source)}; {where})")
+            f"{lg.name} at {cor['name']}: in its first state ({state}) " + " and ".join(wrong)
+            + f" (supply current {i * 1e6:.3g} uA): supply pins swapped or shorted, or the netlist is not the "
+            f"cell ({rel(source)}; {where})")
 
 
 def run_deck(deck, run_dir, lg, cor, source):
@@ -252,7 +259,7 @@ def run_deck(deck, run_dir, lg, cor, source):
         out = run_ngspice(deck, run_dir)
     except NgspiceFailed as e:
         try:
-            raw = parse_res(e.stdout, deck)
+            raw = parse_res(e.stdout, deck, only={"sanity"})
         except CharError:
             raw = {}
         _sanity(raw, lg, cor, source, f"ngspice then failed: see {run_dir}")
@@ -304,7 +311,6 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
     lib = spec["liberty"]
     i1, i2 = lib["index_1_input_transition_ns"], lib["index_2_output_load_pf"]
     vdd = float(cor["vdd"])
-    res_nw = float(char_settings(spec)["leak_resolution_nw"])
     senses = lg.senses()
     if any(s == "non_unate" for s in senses.values()):
         raise CharError(f"{lg.where}: non_unate arcs {senses} are not characterised (one arc per output edge)")
@@ -360,6 +366,22 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
             # a toggle that leaves the output alone is undone by the opposite toggle
             if set(g) != {"rise", "fall"}:
                 raise CharError(f"{lg.name}: pin {pin} when {when}: only {sorted(g)} in the hold walk")
+    return {
+        "out": lg.out,
+        "arcs": {p: {k: ({q: t.tolist() for q, t in v.items()} if isinstance(v, dict) else v)
+                     for k, v in a.items()} for p, a in arcs.items()},
+        "senses_simulated": {p: sorted(v)[0] for p, v in sim_senses.items()},
+        "pin_energy": pin_energy,
+        "pin_energy_after": pin_energy_after,
+        "pin_cap": {p: {e: float(np.max(v)) for e, v in d.items()} for p, d in charge.items()},
+        "leakage": reduce_leakage(raw, lg, cor, spec, deck),
+    }
+
+
+def reduce_leakage(raw, lg, cor, spec, deck):
+    """[[when, state, nW], ...] of the leakage operating points, in leak_states order."""
+    vdd = float(cor["vdd"])
+    res_nw = float(char_settings(spec)["leak_resolution_nw"])
     leakage = []
     for key in lg.leak_states():
         tag = "leak" + "".join(map(str, key))
@@ -373,16 +395,7 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
             raise CharError(f"{lg.name}: state {dict(zip(lg.inputs + [lg.out], key))} draws "
                             f"{abs(lk['i']) * 1e6:.4g} uA from the supply (a static cell draws no DC current)")
         leakage.append([lg.leak_when(key), list(key), leak_value(lk["i"], vdd, res_nw)])
-    return {
-        "out": lg.out,
-        "arcs": {p: {k: ({q: t.tolist() for q, t in v.items()} if isinstance(v, dict) else v)
-                     for k, v in a.items()} for p, a in arcs.items()},
-        "senses_simulated": {p: sorted(v)[0] for p, v in sim_senses.items()},
-        "pin_energy": pin_energy,
-        "pin_energy_after": pin_energy_after,
-        "pin_cap": {p: {e: float(np.max(v)) for e, v in d.items()} for p, d in charge.items()},
-        "leakage": leakage,
-    }
+    return leakage
 
 
 # ---------------------------------------------------------------- tie cells
@@ -461,6 +474,20 @@ def characterise(cell, netlist, corner_name, run_dir, spec=None, gmin=None):
     raw = run_deck(deck, run_dir, lg, cor, netlist)
     res.update(reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk))
     return res
+
+
+def leakage(cell, netlist, corner_name, run_dir, spec=None, gmin=None):
+    """[[when, state, nW], ...] of one cell at one corner (the leakage operating points
+    only, at gmin or spec.yaml's leak_gmin)."""
+    spec = spec or load_spec()
+    cell = cell_of(cell) if isinstance(cell, str) else cell
+    cor = corner(corner_name, spec)
+    lg = logic.Logic(cell)
+    check_ports(netlist, cell)
+    if lg.kind == "tie":
+        return characterise_tie(lg, netlist, cor, run_dir, spec, gmin=gmin)["leakage"]
+    deck, _, _ = write_arc_deck(lg, netlist, cor, run_dir, spec, gmin, walks=False)
+    return reduce_leakage(run_deck(deck, run_dir, lg, cor, netlist), lg, cor, spec, deck)
 
 
 def write_json(res, out):

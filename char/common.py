@@ -254,11 +254,12 @@ def run_ngspice(deck, run_dir, log_name=None):
 
 def unconverged(stdout):
     """Tags of the RES lines whose operating point ngspice did not find by Newton, gmin or
-    source stepping (it then falls back to a transient "op", whose end point is no DC
-    solution: a node left floating keeps moving)."""
+    source stepping: it then falls back to a transient "op" (ngspice >= 40), whose end
+    point is no DC solution (a node left floating keeps moving; -1000 nW for a 0.012 nW
+    state when the fallback is forced)."""
     out, failed = set(), False
     for line in stdout.splitlines():
-        if "source stepping failed" in line:
+        if "source stepping failed" in line or "Transient op started" in line:
             failed = True
         m = RES_RE.match(line.strip())
         if m:
@@ -271,15 +272,16 @@ def unconverged(stdout):
 RES_RE = re.compile(r"^RES\s+(\S+)\s+(.*)$")
 
 
-def parse_res(stdout, deck="deck"):
+def parse_res(stdout, deck="deck", only=None):
     """Lines `RES <tag> k=v k=v ...` written by the benches' echo commands.
 
     Returns {tag: {k: float}}; a value ngspice could not measure (meas failed, the
-    echo then prints the literal '$&name' or nothing) raises with the key named."""
+    echo then prints the literal '$&name' or nothing) raises with the key named.
+    only: the tags to read (the rest is ignored, failed or not)."""
     out = {}
     for line in stdout.splitlines():
         m = RES_RE.match(line.strip())
-        if not m:
+        if not m or (only is not None and m.group(1) not in only):
             continue
         tag, rest = m.groups()
         rec = {}
@@ -290,7 +292,7 @@ def parse_res(stdout, deck="deck"):
             except ValueError:
                 raise CharError(f"{deck}: measurement {tag}/{k} failed (got {v!r})")
         out[tag] = rec
-    if not out:
+    if not out and only is None:
         raise CharError(f"{deck}: no RES lines in the ngspice output")
     return out
 

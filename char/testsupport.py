@@ -1,17 +1,37 @@
 """Helpers for the char tests: run an expensive step once per pytest session, even
-across pytest-xdist workers (a lock and a pickle next to the workers' temp folders)."""
+across pytest-xdist workers (a lock and a pickle next to the workers' temp folders),
+keep a failed run's message so the tests that need it FAIL with it (a fixture that
+raises shows as a test-fixture error instead), and share the cores among workers."""
 import fcntl
+import os
 import pickle
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from char.common import COMMITTED_LIB, ROOT, lib_name
+from char.common import COMMITTED_LIB, ROOT, CharError, ensure_netlist, jobs, lib_name, library, load_spec
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 
+class Failed:
+    """A run that raised CharError: its message, shown by the tests that use it."""
+
+    def __init__(self, msg):
+        self.msg = msg
+
+
+def need(value):
+    """The value, or the test fails with the run's message."""
+    if isinstance(value, Failed):
+        import pytest
+        pytest.fail(value.msg, pytrace=False)
+    return value
+
+
 def once(tmp_path_factory, name, fn):
-    """fn(run_dir) computed by the first worker that asks; the others load its result."""
+    """fn(run_dir) computed by the first worker that asks; the others load its result.
+    A CharError becomes Failed(message) (pass it through need())."""
     base = tmp_path_factory.getbasetemp()
     shared = base.parent if base.name.startswith("popen-gw") else base
     folder = shared / f"yarcs_{name}"
@@ -21,9 +41,52 @@ def once(tmp_path_factory, name, fn):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if result.exists():
             return pickle.loads(result.read_bytes())
-        value = fn(folder)
+        try:
+            value = fn(folder)
+        except CharError as e:
+            value = Failed(str(e))
         result.write_bytes(pickle.dumps(value))
         return value
+
+
+def test_jobs():
+    """Parallel ngspice runs of one test fixture: $CHAR_JOBS, else the cores shared
+    among the pytest-xdist workers."""
+    if os.environ.get("CHAR_JOBS"):
+        return jobs()
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1") or 1)
+    return max(1, jobs() // workers)
+
+
+test_jobs.__test__ = False      # not a test
+
+
+def per_cell(fn, cells, corners, n_jobs=None):
+    """{corner: {cell: fn(cell, corner) or Failed(message)}}, the runs side by side; a
+    cell whose netlist cannot be made or whose run fails fails its own tests only."""
+    todo = [(c, k) for c in cells for k in corners]
+
+    def one(job):
+        c, k = job
+        try:
+            return job, fn(c, k)
+        except CharError as e:
+            return job, Failed(f"{c} at {k}: {e}")
+
+    out = {k: {} for k in corners}
+    with ThreadPoolExecutor(max(1, min(n_jobs or test_jobs(), len(todo) or 1))) as ex:
+        for (c, k), v in ex.map(one, todo):
+            out[k][c] = v
+    return out
+
+
+def netlist(cell):
+    """The cell's netlist for the tests ($CHAR_SOURCE, default the extracted one)."""
+    return ensure_netlist(cell)
+
+
+def logic_cells():
+    return [n for n, c in library().items() if c.char_kind]
 
 
 def damaged(text, old, new, count=1):
@@ -34,6 +97,13 @@ def damaged(text, old, new, count=1):
     return text.replace(old, new, count)
 
 
-def committed_lib(corner, spec):
+def committed_lib(corner, spec=None):
     """Path of the committed Liberty file of `corner`."""
-    return COMMITTED_LIB / f"{lib_name(corner, spec)}.lib"
+    return COMMITTED_LIB / f"{lib_name(corner, spec or load_spec())}.lib"
+
+
+def cell_block(text, cell):
+    """(start, end) of `cell (<cell>) {` ... its closing brace in Liberty text."""
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.index("\n  }\n", start) + len("\n  }")
+    return start, end
