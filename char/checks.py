@@ -89,11 +89,12 @@ def resim(lib_path, ind, spec=None):
     lib = liberty.parse(Path(lib_path))
     cn, out = ind["cell"], library()[ind["cell"]].outputs[0]
     x, y = ind["slew_ns"], ind["load_pf"]
+    e_floor = spec["tolerances"]["arc_energy_abs_pj"]
     fails = []
     for (pin, edge), m in sorted(ind["arcs"].items()):
         for qty, table, abs_ in (("delay", f"cell_{edge}", tol["abs_ns"]),
                                  ("slew", f"{edge}_transition", tol["abs_ns"]),
-                                 ("energy", f"{edge}_power", 0.0)):
+                                 ("energy", f"{edge}_power", e_floor)):
             try:
                 i1, i2, rows = liberty.arc_table(lib, cn, out, pin, table)
                 v = liberty.bilinear(i1, i2, rows, x, y)
@@ -101,9 +102,10 @@ def resim(lib_path, ind, spec=None):
                 fails.append(f"{cn} {pin}->{out} {table}: {e}")
                 continue
             if not within(m[qty], v, tol["rel"], abs_):
+                unit = "fJ" if qty == "energy" else "ps"
                 fails.append(f"{cn} {pin}->{out} {table} at {x} ns, {y} pF: Liberty {v:.4f}, independent "
                              f"{m[qty]:.4f} ({(v / m[qty] - 1) * 100:+.1f}%, tolerance {tol['rel'] * 100:g}%"
-                             f"{f' or {abs_ * 1000:g} ps' if abs_ else ''})")
+                             f" or {abs_ * 1000:g} {unit})")
     return fails
 
 
@@ -334,9 +336,10 @@ def _tie_entries(lib, cn, cell, lg, rec, ind, spec, fails):
             fails.append(f"{cn} pin {pin.args[0]}: the tie cell's one pin is output {lg.out}")
 
 
-def entries(lib_path, inds, spec=None):
-    """Every Liberty entry type of every cell of the file against the independent results
-    inds = {cell: char.resim.run result} (cells without logic need none) and spec.yaml."""
+def entries(lib_path, inds, spec=None, only=None):
+    """Every Liberty entry type of every cell of the file (or of the cells `only`) against
+    the independent results inds = {cell: char.resim.run result} (cells without logic
+    need none) and spec.yaml."""
     spec = spec or load_spec()
     lib = liberty.parse(Path(lib_path))
     rec = liberty.records(lib)
@@ -345,6 +348,8 @@ def entries(lib_path, inds, spec=None):
     names = [c.args[0] for c in lib.find("cell")]
     if names != list(cells):
         fails.append(f"cells {names} differ from the cell list {list(cells)} (its order)")
+    if only is not None:
+        cells = {n: c for n, c in cells.items() if n in only}
     lim = spec["limits"]
     got = liberty._val(lib.attrs.get("default_max_transition", "missing"))
     if got != lim["max_transition_ns"]:

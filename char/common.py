@@ -77,13 +77,22 @@ def rel(path):
         return str(path)
 
 
+_LIBRARY = {}
+
+
 def library():
-    """{name: Cell} of the cell list (cells.library.load), as a CharError when broken."""
+    """{name: Cell} of the cell list (cells.library.load), as a CharError when broken;
+    read again whenever the list or a CDL changed (the checks ask for it often)."""
     from cells.library import LibraryError, load
-    try:
-        return load()
-    except LibraryError as e:
-        raise CharError(str(e)) from None
+    stamp = tuple((str(p), p.stat().st_mtime_ns) for p in [TOPO, *sorted((ROOT / "cells" / "cdl").glob("*.cdl"))]
+                  if p.exists())
+    if stamp not in _LIBRARY:
+        try:
+            _LIBRARY.clear()
+            _LIBRARY[stamp] = load()
+        except LibraryError as e:
+            raise CharError(str(e)) from None
+    return dict(_LIBRARY[stamp])
 
 
 def cell_of(name, cells=None):

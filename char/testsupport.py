@@ -107,3 +107,21 @@ def cell_block(text, cell):
     start = text.index(f"  cell ({cell}) {{")
     end = text.index("\n  }\n", start) + len("\n  }")
     return start, end
+
+
+def resim_results(tmp_path_factory, spec=None):
+    """{corner: {cell: char.resim.run result or Failed}} of every logic cell, once per session."""
+    from char import resim
+    spec = spec or load_spec()
+    return once(tmp_path_factory, "resim", lambda folder: per_cell(
+        lambda c, k: resim.run(c, netlist(c), k, folder / f"{c}__{k}", spec), logic_cells(), list(spec["corners"])))
+
+
+def lib_leakage(path):
+    """{cell: {when or "-": nW}} of a Liberty file's leakage_power groups."""
+    from char import liberty
+    out = {}
+    for (cell, _, when, entry, _), v in liberty.records(liberty.parse(path)).items():
+        if entry == "leakage_power":
+            out.setdefault(cell, {})[when] = v
+    return out
