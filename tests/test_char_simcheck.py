@@ -1,7 +1,10 @@
-"""Extracted netlist vs Verilog model (char/simcheck.py): the same walk over every
-state and input change in ngspice (one session per corner) and Icarus; sampled
-outputs agree and every hold state keeps Y within 10 % of its rail for 100 ns.
-Planted: the keeper's feedback cut (MNY/MPY gates off the Y net) must fail."""
+"""Extracted netlist of every logic cell vs its Verilog model (char/simcheck.py): the
+same walk over every state and input change in ngspice (one run per cell and corner)
+and Icarus; sampled outputs agree and every hold state keeps the output within 10 % of
+its rail for 100 ns; a tie cell's level is its model's.  Planted: the C2 keeper's
+feedback cut must fail the hold check; a buffer's netlist in place of an inverter's and
+a tie-low's in place of a tie-high's must fail the level check."""
+import re
 import sys
 from pathlib import Path
 
@@ -10,25 +13,33 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import simcheck  # noqa: E402
-from char.common import ensure_extracted_netlist, load_spec, typical_corner  # noqa: E402
+from char import simcheck, stimulus  # noqa: E402
+from char.common import cell_of, load_spec, typical_corner  # noqa: E402
+from char.testsupport import logic_cells, netlist  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
+C2 = "yarcs_c2sym_f0"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_netlist_agrees_with_model(corner, tmp_path):
-    fails, detail = simcheck.check_corner(ensure_extracted_netlist(), corner, tmp_path, spec=SPEC)
-    assert len(detail["hold_steps"]) >= 4          # every hold state (01/0 01/1 10/0 10/1) entered
+@pytest.mark.parametrize("cell", logic_cells())
+def test_netlist_agrees_with_model(cell, corner, tmp_path):
+    fails, detail = simcheck.check_corner(cell, netlist(cell), corner, tmp_path, spec=SPEC)
     assert not fails, "\n".join(fails)
+    kind = cell_of(cell).char_kind
+    if kind == "seq":
+        assert len(detail["hold_steps"]) >= 4      # every hold state (01/0 01/1 10/0 10/1) entered
+    elif kind == "comb":
+        assert len(detail["walk"]) - 1 >= 2         # every input change, both ways
+    else:
+        assert len(detail["walk"]) == 1
 
 
 def test_walk_covers_every_state_and_toggle():
-    inputs, rows, walk = simcheck.walk_from()
+    lgc, walk = simcheck.walk_from(C2)
+    q = stimulus.expected_outputs(lgc, walk)
     seen = set()
-    from char import stimulus
-    q = stimulus.expected_outputs(inputs, rows, walk)
     for k in range(1, len(walk)):
         pin = 0 if walk[k][0] != walk[k - 1][0] else 1
         seen.add((walk[k - 1], q[k - 1], pin))
@@ -36,13 +47,29 @@ def test_walk_covers_every_state_and_toggle():
 
 
 def test_planted_cut_keeper_fails(tmp_path):
-    src = ensure_extracted_netlist()
-    text, n = simcheck.cut_keeper(src.read_text())
+    src = netlist(C2)
+    text, n = simcheck.cut_keeper(src.read_text(), C2)
     assert n == 2, f"expected the two Y-gated devices (MNY, MPY), cut {n}"
     bad = tmp_path / src.name
     bad.write_text(text)
-    fails, _ = simcheck.check_corner(bad, typical_corner(SPEC), tmp_path / "run", spec=SPEC)
+    fails, _ = simcheck.check_corner(C2, bad, typical_corner(SPEC), tmp_path / "run", spec=SPEC)
     assert any("hold step" in f for f in fails), f"cut keeper passed the hold check: {fails}"
+
+
+@pytest.mark.parametrize("cell,other", [("yarcs_inv_x1", "yarcs_buf_x1"), ("yarcs_buf_x2", "yarcs_inv_x2"),
+                                        ("yarcs_tiehi", "yarcs_tielo")])
+def test_planted_wrong_netlist_fails(cell, other, tmp_path):
+    """Another cell's extracted netlist under this cell's name (same ports by name)."""
+    src = netlist(other).read_text()
+    ports_other = cell_of(other).signal_pins
+    ports_cell = cell_of(cell).signal_pins
+    text = re.sub(rf"\b{other}\b", cell, src)
+    for a, b in zip(ports_other, ports_cell):
+        text = re.sub(rf"(?<![\w.]){a}(?=[\s.]|$)", b, text, flags=re.M)
+    bad = tmp_path / f"{cell}.rc.spice"
+    bad.write_text(text)
+    fails, _ = simcheck.check_corner(cell, bad, typical_corner(SPEC), tmp_path / "run", spec=SPEC)
+    assert fails and all("netlist" in f for f in fails), f"{other} passed as {cell}: {fails}"
 
 
 # --- the gate's limits, on both sides and of each kind (synthetic results) -----------
@@ -60,7 +87,7 @@ def test_hold_limit_edges(held, frac_at, ok):
         res["hi1"] = frac_at * vdd
     else:
         res["lo3"] = (1 - frac_at) * vdd
-    fails, _ = simcheck.judge("t", walk, res, samples, vdd, frac, SPEC["tolerances"]["hold_state_ns"])
+    fails, _ = simcheck.judge("t", walk, res, samples, vdd, frac, SPEC["tolerances"]["hold_state_ns"], [1, 3])
     assert (not fails) == ok, fails
 
 
@@ -78,11 +105,13 @@ def test_sample_limit_edges(v_frac, model, ok):
 
 
 def test_hold_window_is_the_spec_length():
-    inputs, rows, walk = simcheck.walk_from()
+    lgc, walk = simcheck.walk_from(C2)
     cor = {"name": "tt", "vdd": 3.3, "models": "tt", "temp_c": 25}
-    net = ensure_extracted_netlist()
-    deck, step = simcheck.spice_deck(net, cor, walk, SPEC, str(net))
+    net = netlist(C2)
+    deck, step = simcheck.spice_deck(lgc, net, cor, walk, SPEC, str(net))
     hold = SPEC["tolerances"]["hold_state_ns"]
-    for k in simcheck.hold_steps(walk):
+    steps = simcheck.hold_steps(lgc, walk)
+    assert steps
+    for k in steps:
         assert f"from={k * step:g}n to={k * step + hold:g}n" in deck
     assert step > hold

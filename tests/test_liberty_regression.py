@@ -1,12 +1,14 @@
-"""Liberty regression gate: a fresh characterisation of the extracted netlist gives
-every figure of the committed files within tolerances.liberty_regression (1 %, or
-0.5 ps on time tables), compared by (cell, pin, arc, table, index); an input pin's
-internal_power groups are told apart by their `when`.  Planted cases check the
-gate itself just inside and just outside its limits, also on the input-pin tables
-alone."""
+"""Liberty regression gate: a fresh characterisation of every cell's netlist at every
+corner (the runs side by side) gives every figure of the committed files within
+tolerances.liberty_regression (1 %, or 0.5 ps on time tables, or the leakage bench's
+resolution on leakage), compared by (cell, pin, arc, table, index); an input pin's
+internal_power groups are told apart by their `when`.  The same results give the same
+bytes (fixed merge order, nothing of the run in the file).  Planted cases check the gate
+itself just inside and just outside its limits, also on the input-pin tables alone."""
+import json
+import random
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -14,9 +16,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import checks, characterize  # noqa: E402
-from char.common import ensure_extracted_netlist, lib_name, load_spec  # noqa: E402
-from char.testsupport import committed_lib, damaged, once  # noqa: E402
+from char import characterize, checks, merge  # noqa: E402
+from char.common import library, load_spec  # noqa: E402
+from char.testsupport import committed_lib, damaged, logic_cells, need, netlist, once, test_jobs  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -30,24 +32,50 @@ def committed(c):
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     def run(folder):
-        netlist = ensure_extracted_netlist()
-
-        def one(c):
-            out = folder / f"{lib_name(c, SPEC)}.lib"
-            characterize.characterise(netlist, c, folder / "run" / c, out, SPEC)
-            return c, out.read_text()
-        with ThreadPoolExecutor(len(CORNERS)) as ex:   # one ngspice process per corner
-            return dict(ex.map(one, CORNERS))
+        nets = {c: netlist(c) for c in logic_cells()}
+        libs = characterize.run_all(corners=CORNERS, out_dir=folder, run_dir=folder / "run", n_jobs=test_jobs(),
+                                    spec=SPEC, netlists=nets)
+        return {c: p.read_text() for c, p in libs.items()}, folder
     return once(tmp_path_factory, "fresh_liberty", run)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_fresh_run_matches_committed(corner, fresh, tmp_path):
+    libs, _ = need(fresh)
     f = tmp_path / "fresh.lib"
-    f.write_text(fresh[corner])
+    f.write_text(libs[corner])
     fails = checks.regression(committed(corner), f, SPEC)
     assert not fails, f"{committed(corner).name} differs from a fresh run " \
         f"(`make char lib-update` if intended):\n" + "\n".join(fails[:20])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_same_results_same_bytes(corner, fresh, tmp_path):
+    """Merging the same results again, written in another order, gives the same bytes; no
+    time, host or folder of the run is in the file."""
+    libs, folder = need(fresh)
+    src = folder / "cells"
+    files = sorted(src.glob(f"*__{corner}.json"))
+    random.Random(7).shuffle(files)
+    dst = tmp_path / "cells"
+    dst.mkdir()
+    for f in files:                      # another write order, other mtimes
+        (dst / f.name).write_text(f.read_text())
+    again = merge.write_corner(corner, dst, tmp_path, SPEC).read_text()
+    assert again == libs[corner]
+    assert str(folder) not in again and str(tmp_path) not in again
+    assert not re.search(r"\b(19|20)\d\d-\d\d-\d\d\b|seconds|elapsed", again)
+
+
+def test_same_run_same_result(tmp_path):
+    """One cell characterised twice (own run folders) gives byte-identical results."""
+    cell, corner = "yarcs_inv_x1", CORNERS[0]
+    outs = []
+    for k in range(2):
+        res = characterize.characterise(cell, netlist(cell), corner, tmp_path / f"run{k}", SPEC)
+        outs.append(characterize.write_json(res, tmp_path / f"r{k}.json").read_bytes())
+    assert outs[0] == outs[1]
+    assert json.loads(outs[0])["cell"] == cell
 
 
 # ---- the gate itself -------------------------------------------------------
@@ -101,7 +129,21 @@ def test_gate_abs_floor_only_on_time_tables(tmp_path):
     assert checks.regression(tmp_path / "a.lib", tmp_path / "b.lib", SPEC)
 
 
-@pytest.mark.parametrize("case", ["missing_arc", "sense_changed", "statetable_changed"])
+@pytest.mark.parametrize("delta,passes", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_gate_leakage_floor(delta, passes, tmp_path):
+    """A tie cell's leakage (0, below the bench's resolution) moved by delta: the
+    resolution (1e-6 nW) decides; everywhere else 1 % does."""
+    text = committed(CORNERS[0]).read_text()
+    i = text.index("  cell (yarcs_tiehi)")
+    j = text.index("cell_leakage_power : 0;", i)
+    b = text[:j] + f"cell_leakage_power : {delta:g};" + text[j + len("cell_leakage_power : 0;"):]
+    (tmp_path / "b.lib").write_text(b)
+    fails = checks.regression(committed(CORNERS[0]), tmp_path / "b.lib", SPEC)
+    assert (not fails) == passes, fails
+
+
+@pytest.mark.parametrize("case", ["missing_arc", "sense_changed", "statetable_changed", "function_changed",
+                                  "cell_missing", "tie_function_changed"])
 def test_gate_structure(case, tmp_path):
     base = committed(CORNERS[0])
     text = base.read_text()
@@ -111,8 +153,16 @@ def test_gate_structure(case, tmp_path):
         bad = text[:i] + text[j:]
     elif case == "sense_changed":
         bad = damaged(text, "positive_unate", "non_unate")
-    else:
+    elif case == "statetable_changed":
         bad = damaged(text, "L H : - : N", "L H : - : L")
+    elif case == "function_changed":
+        bad = damaged(text, 'function : "!A";', 'function : "A";')
+    elif case == "tie_function_changed":
+        bad = damaged(text, 'function : "1";', 'function : "0";')
+    else:
+        i = text.index("  cell (yarcs_buf_x2)")
+        j = text.index("\n  }\n", i) + len("\n  }\n")
+        bad = text[:i] + text[j:]
     f = tmp_path / "bad.lib"
     f.write_text(bad)
     assert checks.regression(base, f, SPEC), f"planted case {case} passed the regression gate"
@@ -147,3 +197,19 @@ def test_gate_pin_power_when_swapped(tmp_path):
     f = tmp_path / "swapped.lib"
     f.write_text(t)
     assert checks.regression(base, f, SPEC), "when-swapped copy passed the regression gate"
+
+
+@pytest.mark.parametrize("cell", [c for c in logic_cells() if library()[c].char_kind == "comb"])
+def test_gate_catches_the_ci_damaged_copy(cell, tmp_path):
+    """Each new cell's "Liberty delay halved" (the CI's damaged copy) fails regression too."""
+    base = committed(CORNERS[0])
+    text = base.read_text()
+    i = text.index(f"  cell ({cell})")
+    j = text.index("\n  }\n", i)
+    seg = re.sub(r"(cell_(?:rise|fall) \(\w+\) \{.*?values \()(.*?)\);",
+                 lambda m: m.group(1) + NUM.sub(lambda n: f"{float(n.group()) * 0.5:.6g}", m.group(2)) + ");",
+                 text[i:j], flags=re.S)
+    f = tmp_path / "halved.lib"
+    f.write_text(text[:i] + seg + text[j:])
+    fails = checks.regression(base, f, SPEC)
+    assert fails and all(cell in x for x in fails), fails[:3]

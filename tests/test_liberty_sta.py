@@ -1,6 +1,10 @@
-"""OpenSTA reads each committed Liberty file with no warning and times A->Y, B->Y;
-its power report uses the input pins' internal_power groups (`when` on B/A and Y);
+"""OpenSTA reads each committed Liberty file (every cell) with no warning and times every
+arc of every cell: in a netlist holding one of each logic cell, the delay OpenSTA
+reports from each input edge is the Liberty table of the output edge the arc's sense
+gives (bilinear at the set input transition and load), with that output edge.  Its power
+report uses the C2's input-pin internal_power groups (`when` on the other input and Y);
 damaged copies (planted) make it warn or fail."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,20 +14,28 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char.common import C2, COMMITTED_LIB, lib_name, load_spec  # noqa: E402
+from char import liberty, logic  # noqa: E402
+from char.common import COMMITTED_LIB, lib_name, library, load_spec  # noqa: E402
 from char.testsupport import damaged  # noqa: E402
 
 SPEC = load_spec()
 LIBS = [COMMITTED_LIB / f"{lib_name(c, SPEC)}.lib" for c in SPEC["corners"]]
+CELLS = library()
+C2 = "yarcs_c2sym_f0"
+SLEW, LOAD = 0.7, 0.02
 
 
-def sta_read(lib, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {lib}\n"
-                      f"report_lib_cell [get_lib_cells */{C2}]\n")
+def sta(script_text, tmp_path, name="run.tcl"):
+    script = tmp_path / name
+    script.write_text(script_text)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True, cwd=tmp_path)
     return r.returncode, r.stdout + r.stderr
+
+
+def sta_read(lib, tmp_path):
+    return sta(f"read_liberty {lib}\n" + "".join(f"report_lib_cell [get_lib_cells */{c}]\n" for c in CELLS), tmp_path,
+               "read.tcl")
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
@@ -32,8 +44,57 @@ def test_sta_reads_without_warning(lib, tmp_path):
     rc, out = sta_read(lib, tmp_path)
     bad = [l for l in out.splitlines() if "Warning" in l or "Error" in l]
     assert rc == 0 and not bad, f"{lib}: OpenSTA says:\n" + "\n".join(bad or [out[-500:]])
-    # the statetable cell's arcs were read, not dropped
-    assert "A -> Y" in out and "B -> Y" in out, out
+    for name, cell in CELLS.items():
+        assert f"Cell {name}" in out, f"{name} not read"
+        for p in logic.Logic(cell).senses() if cell.char_kind in ("comb", "seq") else []:
+            assert re.search(rf"Cell {name}\n.*?{p} -> {cell.outputs[0]}", out, re.S), f"{name} arc {p} dropped"
+
+
+def timed_design(tmp_path):
+    """top.v with one instance of every cell with arcs: port <cell>_<pin> per pin."""
+    ports, body = [], []
+    for name, cell in CELLS.items():
+        if cell.char_kind not in ("comb", "seq"):
+            continue
+        conns = []
+        for p in cell.signal_pins:
+            ports.append((("input" if p in cell.inputs else "output"), f"{name}_{p}"))
+            conns.append(f".{p}({name}_{p})")
+        body.append(f"  {name} u_{name} ({', '.join(conns)});")
+    v = [f"module top({', '.join(n for _, n in ports)});"] + [f"  {d} {n};" for d, n in ports] + body + ["endmodule"]
+    (tmp_path / "top.v").write_text("\n".join(v) + "\n")
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
+def test_sta_times_every_arc(lib, tmp_path):
+    timed_design(tmp_path)
+    L = [f"read_liberty {lib}", "read_verilog top.v", "link_design top",
+         f"set_input_transition {SLEW} [all_inputs]", f"set_load {LOAD} [all_outputs]"]
+    arcs = []
+    for name, cell in CELLS.items():
+        if cell.char_kind not in ("comb", "seq"):
+            continue
+        out = cell.outputs[0]
+        for p, sense in logic.Logic(cell).senses().items():
+            for edge in ("rise", "fall"):
+                arcs.append((name, p, out, edge, sense))
+                L.append(f'puts "ARC {name} {p} {edge}"')
+                L.append(f"report_checks -unconstrained -{edge}_from [get_ports {name}_{p}] "
+                         f"-to [get_ports {name}_{out}] -digits 5")
+    rc, text = sta("\n".join(L) + "\n", tmp_path)
+    assert rc == 0 and "Warning" not in text and "Error" not in text, text[-800:]
+    parsed = liberty.parse(lib)
+    chunks = text.split("ARC ")[1:]
+    assert len(chunks) == len(arcs)
+    for (name, p, out, edge, sense), chunk in zip(arcs, chunks):
+        m = re.search(rf"([\d.]+)\s+([\d.]+)\s+([v^]) u_{name}/{out} \({name}\)", chunk)
+        assert m, f"{name} {p} {edge}: no path through the cell:\n{chunk[:600]}"
+        out_edge = "rise" if m.group(3) == "^" else "fall"
+        want_edge = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+        assert out_edge == want_edge, f"{name} {p} {edge} -> {out} {out_edge}, {sense} gives {want_edge}"
+        i1, i2, rows = liberty.arc_table(parsed, name, out, p, f"cell_{want_edge}")
+        want = liberty.bilinear(i1, i2, rows, SLEW, LOAD)
+        assert float(m.group(2)) == pytest.approx(want, abs=2e-5), f"{name} {p} {edge}: STA {m.group(2)}, Liberty {want}"
 
 
 def sta_internal_power(lib, tmp_path):
@@ -41,21 +102,17 @@ def sta_internal_power(lib, tmp_path):
     activity through the statetable to Y, so only the input pins' tables count)."""
     (tmp_path / "top.v").write_text(f"module top(a, b, y);\n  input a, b;\n  output y;\n"
                                     f"  {C2} u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
-    script = tmp_path / "power.tcl"
-    script.write_text(f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
-                      "create_clock -name vclk -period 10\n"
-                      "set_power_activity -input -activity 0.2 -duty 0.5\n"
-                      "report_power -instances [get_cells u1] -digits 6\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, cwd=tmp_path)
-    rows = [l.split() for l in r.stdout.splitlines() if l.strip().endswith(" u1")]
-    assert r.returncode == 0 and rows, f"OpenSTA power report failed:\n{r.stdout[-500:]}{r.stderr[-500:]}"
+    rc, out = sta(f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+                  "create_clock -name vclk -period 10\n"
+                  "set_power_activity -input -activity 0.2 -duty 0.5\n"
+                  "report_power -instances [get_cells u1] -digits 6\n", tmp_path, "power.tcl")
+    rows = [l.split() for l in out.splitlines() if l.strip().endswith(" u1")]
+    assert rc == 0 and rows, f"OpenSTA power report failed:\n{out[-800:]}"
     return float(rows[0][0])
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
 def test_sta_power_uses_input_pin_tables(lib, tmp_path):
-    import re
     full = sta_internal_power(lib, tmp_path)
     stripped = tmp_path / "no_pin_power.lib"
     stripped.write_text(re.sub(r'      internal_power \(\) \{\n        when : .*?\n      \}\n', "",
@@ -68,8 +125,10 @@ def test_sta_power_uses_input_pin_tables(lib, tmp_path):
 BROKEN = {
     "row_too_long": ('values ( \\\n            "', 'values ( \\\n            "9.9, '),
     "unknown_sense": ("timing_sense : positive_unate;", "timing_sense : positive_unat;"),
+    "unknown_sense_inverter": ("timing_sense : negative_unate;", "timing_sense : negative_unat;"),
     "when_names_IQ": ('when : "!A & !B & !Y"', 'when : "!A & !B & !IQ"'),
     "unknown_related_pin": ('related_pin : "A";', 'related_pin : "C";'),
+    "function_names_unknown_pin": ('function : "!A";', 'function : "!C";'),
     "truncated": (None, None),
 }
 
@@ -89,6 +148,6 @@ def test_sta_flags_broken_copy(case, tmp_path):
 def test_sta_flags_committed_broken_case(tmp_path):
     """tests/cases/char/broken_c2.lib: a hand-written file with three faults."""
     lib = ROOT / "tests" / "cases" / "char" / "broken_c2.lib"
-    rc, out = sta_read(lib, tmp_path)
+    rc, out = sta(f"read_liberty {lib}\nreport_lib_cell [get_lib_cells */{C2}]\n", tmp_path)
     warnings = [l for l in out.splitlines() if "Warning" in l or "Error" in l]
     assert len(warnings) >= 3, f"expected a warning per fault, got:\n{out}"

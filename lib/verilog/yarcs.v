@@ -1,12 +1,35 @@
 // yarcs Verilog models, written by char/verilog_model.py from yarcs__tt_025C_3v30.lib; do not edit.
-// yarcs_c2sym_f0: Muller C-element (Y = IQ; next IQ = A&B | IQ&(A|B)) as a sequential UDP built
-// from the Liberty statetable.  Specify delays: Liberty cell_rise / cell_fall
-// interpolated at input transition 0.2 ns and load 0.01 pF (spec.yaml block_sdc).
-// yarcs_tap: well/substrate tap, supply ports only.
-// Power pins of the C2 appear with `define USE_POWER_PINS (as in the kit's models).
+// One module per cell.  Sequential cells: a UDP built from the Liberty statetable;
+// combinational cells: an assign of the Liberty function; tie cells: the constant;
+// tap and fill cells: supply ports only.  Specify delays: Liberty cell_rise / cell_fall
+// interpolated at input transition 0.2 ns and load 0.01 pF (spec.yaml block_sdc),
+// with the arc's timing_sense (+=> positive_unate, -=> negative_unate).
+// Power pins of the logic cells appear with `define USE_POWER_PINS (as in the kit's models).
 `timescale 1ns / 1ps
 
-primitive yarcs_c2_udp (y, a, b);
+// yarcs_tap: tap cell, supply ports only.
+`celldefine
+module yarcs_tap (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule
+`endcelldefine
+
+// yarcs_fill_1: fill cell, supply ports only.
+`celldefine
+module yarcs_fill_1 (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule
+`endcelldefine
+
+// yarcs_fill_2: fill cell, supply ports only.
+`celldefine
+module yarcs_fill_2 (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule
+`endcelldefine
+
+// yarcs_c2sym_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_f0_udp (y, a, b);
   output y;
   reg y;
   input a, b;
@@ -40,16 +63,154 @@ module yarcs_c2sym_f0 (A, B, Y
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  yarcs_c2_udp u_iq (Y, A, B);
+  yarcs_c2sym_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.367, 0.440);
-    (B +=> Y) = (0.395, 0.453);
+    (A +=> Y) = (0.365, 0.426);
+    (B +=> Y) = (0.393, 0.438);
   endspecify
 endmodule
 `endcelldefine
 
+// yarcs_inv_x1: Y = !A
 `celldefine
-module yarcs_tap (VPWR, VGND, VPB, VNB);
+module yarcs_inv_x1 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.184, 0.132);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_inv_x2: Y = !A
+`celldefine
+module yarcs_inv_x2 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.131, 0.089);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_inv_x4: Y = !A
+`celldefine
+module yarcs_inv_x4 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.108, 0.067);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_buf_x1: Y = A
+`celldefine
+module yarcs_buf_x1 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A +=> Y) = (0.216, 0.233);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_buf_x2: Y = A
+`celldefine
+module yarcs_buf_x2 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A +=> Y) = (0.206, 0.241);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_buf_x4: Y = A
+`celldefine
+module yarcs_buf_x4 (A, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = A;
+  specify
+    (A +=> Y) = (0.248, 0.299);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_tiehi: tie-high, HI = 1
+`celldefine
+module yarcs_tiehi (HI
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output HI;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+// yarcs_tielo: tie-low, LO = 0
+`celldefine
+module yarcs_tielo (LO
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output LO;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign LO = 1'b0;
 endmodule
 `endcelldefine
