@@ -1,10 +1,15 @@
 """Write the short committed report (report/REPORT.md) from what the build produced.
 
-Areas from the cells' GDS boundary, the C2's delays and energies from the committed
-Liberty files, the block's size from the routed DEF, CI's run time from
-report/measured.yaml (the last measured CI run), and the C2 beside the kit's cheapest
-C2 made of kit cells (o21a_1 feeding a21o_1, Y fed back), read in place from
-../shared/kit.  Figures are quoted at one table point: input slew 0.40 ns, load 0.010 pF.
+Every cell of the cell list: its area from the GDS boundary, its width beside the lower
+bound the generator computes from its columns (generators.cells.width_report(), "-"
+where it is not available), its delay, energy and leakage per corner from the committed
+Liberty files, a tie cell's DC test.  The inverters and buffers beside the kit's hvl
+inv_1/2/4 and buf_1/2/4 (the kit's Liberty, read in place from ../shared/kit: tt from
+the cells' lib.json, ss from timing/*ss_100C_3v00.lib); the kit cells hold their own
+taps, ours are charged a share of a yarcs_tap (see TAP_SHARE).  The C2 beside the kit's
+cheapest C2 made of kit cells (o21a_1 feeding a21o_1, Y fed back), the block's size from
+the routed DEF, CI's run time from report/measured.yaml (the last measured CI run).
+Figures are quoted at one table point: input slew 0.40 ns, load 0.010 pF.
 """
 import json
 import re
@@ -17,10 +22,15 @@ import yaml
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from char import liberty as L  # noqa: E402
+from char.common import library, load_spec  # noqa: E402
 
 SLEW, LOAD = 0.40, 0.010
 C2 = "yarcs_c2sym_f0"
+TAP = "yarcs_tap"
 KIT = ROOT.parent / "shared" / "kit" / "sky130_fd_sc_hvl"
+KIT_SS = KIT / "timing" / "sky130_fd_sc_hvl__ss_100C_3v00.lib"
+KIT_PAIRS = [("yarcs_inv_x1", "inv_1"), ("yarcs_inv_x2", "inv_2"), ("yarcs_inv_x4", "inv_4"),
+             ("yarcs_buf_x1", "buf_1"), ("yarcs_buf_x2", "buf_2"), ("yarcs_buf_x4", "buf_4")]
 
 
 def cell_area(gds):
@@ -31,25 +41,59 @@ def cell_area(gds):
     return b.width() * ly.dbu, b.height() * ly.dbu
 
 
-def lib_point(lib, rel, table):
-    i1, i2, rows = L.arc_table(lib, C2, "Y", rel, table)
+def width_report():
+    """{cell: (width, lower bound)} from the generator, {} where it has none."""
+    try:
+        from generators.cells import width_report as wr
+        return wr()
+    except Exception:       # the generator's report is optional: "-" in the table
+        return {}
+
+
+def tap_pitch_sites(spec):
+    """Sites of row one tap serves: OpenROAD's `tapcell -distance D` puts a tap every
+    floor(2 D / site) sites inside the block (block/floorplan.tcl fp_tap_distance)."""
+    text = (ROOT / "block" / "floorplan.tcl").read_text()
+    d = float(re.search(r"set fp_tap_distance\s+([\d.]+)", text).group(1))
+    return int(2 * d / spec["row"]["site"]["width_um"]), d
+
+
+def lib_point(lib, cell, out, rel, table):
+    i1, i2, rows = L.arc_table(lib, cell, out, rel, table)
     return L.bilinear(i1, i2, rows, SLEW, LOAD)
+
+
+def kit_json(cell):
+    return json.loads((KIT / "cells" / cell.split("_")[0] / f"sky130_fd_sc_hvl__{cell}__tt_025C_3v30.lib.json")
+                      .read_text())
 
 
 def kit_table(cell, pin, related, kind, slew, load):
     """Bilinear point of a kit hvl table (lib.json, tt_025C_3v30), read in place."""
-    d = json.loads((KIT / "cells" / cell.split("_")[0] / f"sky130_fd_sc_hvl__{cell}__tt_025C_3v30.lib.json").read_text())
-    for t in d[f"pin,{pin}"]["timing"]:
-        if t.get("related_pin") == related:
-            for k, tab in t.items():
-                if k.startswith(kind + ","):
-                    return L.bilinear(tab["index_1"], tab["index_2"], tab["values"], slew, load)
+    d = kit_json(cell)
+    for group in ("timing", "internal_power"):
+        ts = d[f"pin,{pin}"].get(group, [])
+        for t in (ts if isinstance(ts, list) else [ts]):
+            if t.get("related_pin") == related:
+                for k, tab in t.items():
+                    if k.startswith(kind + ","):
+                        return L.bilinear(tab["index_1"], tab["index_2"], tab["values"], slew, load)
     raise KeyError(f"kit {cell} {related}->{pin} {kind}")
 
 
+_KIT_SS = {}
+
+
+def kit_ss_point(cell, pin, related, kind):
+    """Bilinear point of a kit hvl table at ss_100C_3v00 (timing/*.lib, read in place)."""
+    if "lib" not in _KIT_SS:
+        _KIT_SS["lib"] = L.parse(KIT_SS)
+    i1, i2, rows = L.arc_table(_KIT_SS["lib"], f"sky130_fd_sc_hvl__{cell}", pin, related, kind)
+    return L.bilinear(i1, i2, rows, SLEW, LOAD)
+
+
 def kit_pin_cap(cell, pin):
-    d = json.loads((KIT / "cells" / cell.split("_")[0] / f"sky130_fd_sc_hvl__{cell}__tt_025C_3v30.lib.json").read_text())
-    return d[f"pin,{pin}"]["capacitance"]
+    return kit_json(cell)[f"pin,{pin}"]["capacitance"]
 
 
 def kit_size(cell):
@@ -69,38 +113,122 @@ def block_size(defp):
     return (x1 - x0) / units, (y1 - y0) / units, kinds
 
 
+def f3(x):
+    return f"{x:.3f}"
+
+
 def main():
+    spec = load_spec()
+    cells = library()
+    corners = list(spec["corners"])
+    libs = {c: L.parse(ROOT / "lib" / "liberty" / f"{spec['library']}__{c}.lib") for c in corners}
     out = ["# yarcs report", "",
            "Generated by `make report` (report/make_report.py) from the build; do not edit by hand.", ""]
-    out += ["## Cell areas", "", "| cell | width um | height um | area um2 |", "|---|---|---|---|"]
-    gds = sorted((ROOT / "build" / "gds").glob("yarcs_*.gds"))
+
+    # ---- cells
+    widths = width_report()
+    out += ["## Cells", "",
+            "Width beside the lower bound the generator computes from each cell's columns (contacted and "
+            "uncontacted diffusion columns, gates, rules; `-`: no generator figure).", "",
+            "| cell | kind | width um | lower bound um | height um | area um2 |", "|---|---|---|---|---|---|"]
     areas = {}
-    for g in gds:
-        w, h = cell_area(g)
-        areas[g.stem] = w * h
-        out.append(f"| {g.stem} | {w:.2f} | {h:.2f} | {w * h:.2f} |")
+    for name, cell in cells.items():
+        gds = ROOT / "build" / "gds" / f"{name}.gds"
+        if not gds.exists():
+            out.append(f"| {name} | {cell.char_kind or cell.kind} | - | - | - | - |")
+            continue
+        w, h = cell_area(gds)
+        areas[name] = w * h
+        lb = widths.get(name, (None, None))[1]
+        out.append(f"| {name} | {cell.char_kind or cell.kind} | {w:.2f} | {f'{lb:.2f}' if lb else '-'} | "
+                   f"{h:.2f} | {w * h:.2f} |")
     out.append("")
 
-    out += [f"## {C2}: delay and energy per transition", "",
-            f"At input slew {SLEW} ns, load {LOAD} pF (bilinear in the committed Liberty tables). "
-            "Energy = internal energy per output transition (rise_power / fall_power).", "",
-            "| corner | arc | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | E fall pJ |",
-            "|---|---|---|---|---|---|---|---|"]
-    for corner in ("tt_025C_3v30", "ss_100C_3v00"):
-        lib = L.parse(ROOT / "lib" / "liberty" / f"yarcs__{corner}.lib")
-        for rel in ("A", "B"):
-            f = [lib_point(lib, rel, t) for t in
-                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")]
-            out.append(f"| {corner} | {rel}->Y | " + " | ".join(f"{x:.3f}" for x in f) + " |")
+    # ---- delay, energy and leakage of every cell per corner
+    out += ["## Delay, energy and leakage per corner", "",
+            f"At input slew {SLEW} ns, load {LOAD} pF (bilinear in the committed Liberty tables). Delay and "
+            "transition by the output's edge; energy = internal energy per output edge (rise_power / fall_power: "
+            "the supply's energy in the edge's window less C_load VDD^2 on a rising output). Leakage: "
+            "cell_leakage_power, the mean over the reachable states.", "",
+            "| cell | corner | arc | sense | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | "
+            "E fall pJ | leakage nW |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, cell in cells.items():
+        if cell.char_kind not in ("comb", "seq"):
+            continue
+        out_pin = cell.outputs[0]
+        for corner in corners:
+            lib = libs[corner]
+            leak = L.records(lib)[(name, "-", "-", "cell_leakage_power", ())]
+            for rel in cell.inputs:
+                sense = L.timing_group(lib, name, out_pin, rel).attrs["timing_sense"]
+                f = [lib_point(lib, name, out_pin, rel, t) for t in
+                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")]
+                out.append(f"| {name} | {corner} | {rel}->{out_pin} | {sense.split('_')[0]} | "
+                           + " | ".join(f3(x) for x in f) + f" | {leak:.4g} |")
+    out.append("")
+    out += ["Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc "
+            f"({spec['characterisation']['tie_dc']['current_ua']} uA sourced by a tie-high, sunk by a tie-low, "
+            f"output within {spec['characterisation']['tie_dc']['max_drop_v'] * 1000:g} mV of its rail).", "",
+            "| cell | corner | output at the stated current V | from its rail mV | limit reached at uA | leakage nW |",
+            "|---|---|---|---|---|---|"]
+    for name, cell in cells.items():
+        if cell.char_kind != "tie":
+            continue
+        for corner in corners:
+            text = (ROOT / "lib" / "liberty" / f"{spec['library']}__{corner}.lib").read_text()
+            m = re.search(rf"cell \({name}\) \{{.*?/\* DC test .*?= ([\d.]+) V, ([\d.]+) mV from \w+ .*?reached at "
+                          r"([\d.]+) uA", text, re.S)
+            leak = L.records(libs[corner])[(name, "-", "-", "cell_leakage_power", ())]
+            out.append(f"| {name} | {corner} | {m.group(1)} | {m.group(2)} | {m.group(3)} | {leak:.4g} |")
     out.append("")
 
+    # ---- inverters and buffers beside the kit
+    pitch, dist = tap_pitch_sites(spec)
+    site = spec["row"]["site"]["width_um"]
+    tap_area = areas.get(TAP, 0.0)
+    tap_sites = cells[TAP].sites
+    out += ["## Inverters and buffers beside the kit's hvl cells", "",
+            f"The kit's cells carry their own taps; a yarcs cell is charged a share of a yarcs_tap "
+            f"({tap_area:.2f} um2, {tap_sites} sites): the block's `tapcell -distance {dist:g}` puts one tap "
+            f"every {pitch} sites of row, so each of the {pitch - tap_sites} other sites carries "
+            f"1/{pitch - tap_sites} of a tap: area + width/{site:g} x {tap_area:.2f}/{pitch - tap_sites} um2. "
+            f"Delays at input slew {SLEW} ns, load {LOAD} pF; energy per cycle = rise_power + fall_power "
+            "(the kit takes C_load VDD^2 / 2 off each edge, we take C_load VDD^2 off the rising one: the sums "
+            "compare).", "",
+            "| cell | area um2 | with tap share um2 | A cap pF | tt rise ns | tt fall ns | ss rise ns | ss fall ns | "
+            "tt E/cycle pJ | ss E/cycle pJ |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for ours, kit in KIT_PAIRS:
+        if ours not in cells or ours not in areas:
+            continue
+        w = areas[ours] / spec["row"]["height_um"]
+        share = w / site * tap_area / (pitch - tap_sites)
+        cap = L.records(libs[corners[0]])[(ours, "A", "-", "capacitance", ())]
+        row = [areas[ours], areas[ours] + share, cap]
+        for corner in corners:
+            row += [lib_point(libs[corner], ours, "Y", "A", "cell_rise"), lib_point(libs[corner], ours, "Y", "A", "cell_fall")]
+        for corner in corners:
+            row.append(lib_point(libs[corner], ours, "Y", "A", "rise_power")
+                       + lib_point(libs[corner], ours, "Y", "A", "fall_power"))
+        out.append(f"| {ours} | {row[0]:.2f} | {row[1]:.2f} | {row[2]:.5f} | " + " | ".join(f3(x) for x in row[3:]) + " |")
+        kw, kh = kit_size(kit)
+        kpin = "X" if kit.startswith("buf") else "Y"
+        krow = [kw * kh, kw * kh, kit_pin_cap(kit, "A"),
+                kit_table(kit, kpin, "A", "cell_rise", SLEW, LOAD), kit_table(kit, kpin, "A", "cell_fall", SLEW, LOAD),
+                kit_ss_point(kit, kpin, "A", "cell_rise"), kit_ss_point(kit, kpin, "A", "cell_fall"),
+                kit_table(kit, kpin, "A", "rise_power", SLEW, LOAD) + kit_table(kit, kpin, "A", "fall_power", SLEW, LOAD),
+                kit_ss_point(kit, kpin, "A", "rise_power") + kit_ss_point(kit, kpin, "A", "fall_power")]
+        out.append(f"| kit {kit} | {krow[0]:.2f} | {krow[1]:.2f} | {krow[2]:.5f} | "
+                   + " | ".join(f3(x) for x in krow[3:]) + " |")
+    out.append("")
+
+    # ---- the C2 beside the kit's cheapest C2 of kit cells
     out += ["## Beside the kit's cheapest C2 of kit cells", "",
             "The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o_1 with Y fed "
             "back (Y = a21o(A, B, o21a(A, B, Y))). Kit cells carry their own taps; yarcs cells share "
-            "separate tap cells (yarcs_tap, " f"{areas.get('yarcs_tap', 0):.2f} um2, placed so every diffusion lies within 15 um of one).", ""]
+            f"separate tap cells (yarcs_tap, {tap_area:.2f} um2, placed so every diffusion lies within 15 um of one).", ""]
     kw = sum(kit_size(c)[0] for c in ("o21a_1", "a21o_1"))
     kh = kit_size("a21o_1")[1]
-    lib = L.parse(ROOT / "lib" / "liberty" / "yarcs__tt_025C_3v30.lib")
+    lib = libs[corners[0]]
     # rise: the last input arrives at a21o (A1->X); fall: o21a (A1->X) then a21o (B1->X)
     k_rise = kit_table("a21o_1", "X", "A1", "cell_rise", SLEW, LOAD)
     cb1 = kit_pin_cap("a21o_1", "B1")
@@ -110,7 +238,8 @@ def main():
     ours = areas.get(C2)
     out += ["| | area um2 | A->Y rise ns (tt) | A->Y fall ns (tt) |", "|---|---|---|---|",
             f"| kit o21a_1 + a21o_1 | {kw * kh:.2f} | {k_rise:.3f} | {k_fall:.3f} |",
-            f"| {C2} | {ours:.2f} | {lib_point(lib, 'A', 'cell_rise'):.3f} | {lib_point(lib, 'A', 'cell_fall'):.3f} |", ""]
+            f"| {C2} | {ours:.2f} | {lib_point(lib, C2, 'Y', 'A', 'cell_rise'):.3f} | "
+            f"{lib_point(lib, C2, 'Y', 'A', 'cell_fall'):.3f} |", ""]
 
     out += ["## Block", ""]
     defp = ROOT / "build" / "block" / "block.def"

@@ -156,7 +156,7 @@ library (yarcs__ss_100C_3v00) {
   cell (yarcs_c2sym_f0) {
     area : 21.4896;  /* area from lib/lef/yarcs.lef SIZE 5.28 x 4.07 */
     /* netlist: build/ext/yarcs_c2sym_f0.rc.spice */
-    cell_leakage_power : 0.207191;
+    cell_leakage_power : 0.207196;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -179,27 +179,27 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "!A & !B & !Y";
-      value : 0.0903999;
+      value : 0.0904056;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & !Y";
-      value : 0.305736;
+      value : 0.305742;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & Y";
-      value : 0.171732;
+      value : 0.171737;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & !Y";
-      value : 0.335043;
+      value : 0.335046;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & Y";
-      value : 0.171286;
+      value : 0.171292;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -216,9 +216,9 @@ library (yarcs__ss_100C_3v00) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0082007;
-      rise_capacitance : 0.00818347;
-      fall_capacitance : 0.0082007;
+      capacitance : 0.00807523;
+      rise_capacitance : 0.00805567;
+      fall_capacitance : 0.00807523;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -226,11 +226,11 @@ library (yarcs__ss_100C_3v00) {
         when : "!B & !Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.035529, -0.0355905, -0.035595, -0.0355959");
+          values ("-0.035481, -0.035544, -0.0355476, -0.0355485");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0361041, 0.0358515, 0.0357666, 0.035712");
+          values ("0.0360459, 0.0358014, 0.0357177, 0.0356631");
         }
         related_pg_pin : VPWR;
       }
@@ -238,20 +238,20 @@ library (yarcs__ss_100C_3v00) {
         when : "B & Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0325266, -0.0339, -0.0343911, -0.0346464");
+          values ("-0.0325668, -0.0339036, -0.0343779, -0.034623");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0395976, 0.0397998, 0.0399072, 0.0372822");
+          values ("0.039216, 0.039411, 0.0395172, 0.0372312");
         }
         related_pg_pin : VPWR;
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0093279;
-      rise_capacitance : 0.0093279;
-      fall_capacitance : 0.00929867;
+      capacitance : 0.0094402;
+      rise_capacitance : 0.0094402;
+      fall_capacitance : 0.00941383;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -259,11 +259,11 @@ library (yarcs__ss_100C_3v00) {
         when : "!A & !Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0356937, -0.0357741, -0.0358482, -0.035934");
+          values ("-0.0342366, -0.0343161, -0.034392, -0.0344772");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0389283, 0.0388785, 0.0388827, 0.0388872");
+          values ("0.0374586, 0.0374199, 0.0374232, 0.037428");
         }
         related_pg_pin : VPWR;
       }
@@ -271,11 +271,11 @@ library (yarcs__ss_100C_3v00) {
         when : "A & Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0242729, -0.0249935, -0.0252892, -0.0254344");
+          values ("-0.0236083, -0.0242948, -0.0245712, -0.0247085");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.033858, 0.0336246, 0.0327966, 0.0284472");
+          values ("0.0327627, 0.0325308, 0.0317202, 0.0275104");
         }
         related_pg_pin : VPWR;
       }
@@ -295,37 +295,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.390082, 0.494549, 0.728593, 1.29074", \
-            "0.437798, 0.541075, 0.774879, 1.33782", \
-            "0.516305, 0.621556, 0.855786, 1.41998", \
-            "0.571438, 0.686938, 0.93044, 1.50344");
+            "0.39032, 0.494563, 0.728463, 1.29048", \
+            "0.437926, 0.540995, 0.774687, 1.3375", \
+            "0.515924, 0.620911, 0.85504, 1.41915", \
+            "0.570413, 0.68561, 0.92913, 1.50222");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.465907, 0.556686, 0.740966, 1.15618", \
-            "0.525499, 0.615648, 0.799871, 1.21528", \
-            "0.676297, 0.770181, 0.959079, 1.37714", \
-            "1.06287, 1.16645, 1.36987, 1.80085");
+            "0.46947, 0.559983, 0.744162, 1.15952", \
+            "0.528949, 0.618841, 0.802971, 1.21853", \
+            "0.679975, 0.773602, 0.962359, 1.38054", \
+            "1.06696, 1.17019, 1.37329, 1.80428");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.154418, 0.275706, 0.59334, 1.40296", \
-            "0.155796, 0.276427, 0.593384, 1.40273", \
-            "0.16895, 0.286182, 0.597743, 1.40388", \
-            "0.199752, 0.314766, 0.616022, 1.41345");
+            "0.155911, 0.277457, 0.595319, 1.40521", \
+            "0.157371, 0.278148, 0.595346, 1.40498", \
+            "0.170515, 0.287915, 0.599716, 1.40613", \
+            "0.201514, 0.316622, 0.618252, 1.41594");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.143046, 0.22633, 0.432414, 0.967047", \
-            "0.14366, 0.226859, 0.432562, 0.966948", \
-            "0.158089, 0.240727, 0.442262, 0.970147", \
-            "0.187141, 0.270779, 0.468475, 0.985079");
+            "0.14422, 0.227587, 0.434282, 0.970312", \
+            "0.144803, 0.228133, 0.43443, 0.970205", \
+            "0.159008, 0.241838, 0.443935, 0.973352", \
+            "0.187766, 0.271564, 0.469708, 0.987982");
         }
       }
       timing () {
@@ -336,37 +336,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.411934, 0.516634, 0.750452, 1.31146", \
-            "0.485113, 0.587982, 0.82136, 1.38354", \
-            "0.606688, 0.710406, 0.944247, 1.5087", \
-            "0.761861, 0.872551, 1.10901, 1.67529");
+            "0.411888, 0.516279, 0.749604, 1.31001", \
+            "0.48483, 0.587394, 0.820435, 1.38213", \
+            "0.605516, 0.708886, 0.94238, 1.50654", \
+            "0.759975, 0.870269, 1.10659, 1.67271");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.468366, 0.559244, 0.743096, 1.15753", \
-            "0.551847, 0.641675, 0.825304, 1.23992", \
-            "0.769851, 0.861596, 1.04997, 1.46725", \
-            "1.28202, 1.37838, 1.57096, 1.99351");
+            "0.471765, 0.562322, 0.745817, 1.16011", \
+            "0.555109, 0.644587, 0.827913, 1.24241", \
+            "0.773623, 0.865056, 1.05317, 1.4704", \
+            "1.28675, 1.38283, 1.57528, 1.99786");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.154556, 0.275908, 0.593604, 1.40321", \
-            "0.155126, 0.276228, 0.593346, 1.40272", \
-            "0.167199, 0.284655, 0.598121, 1.4046", \
-            "0.195614, 0.308155, 0.60888, 1.40895");
+            "0.156041, 0.277668, 0.5956, 1.40546", \
+            "0.156776, 0.278028, 0.595337, 1.40497", \
+            "0.168594, 0.286118, 0.599839, 1.40681", \
+            "0.197256, 0.30977, 0.61073, 1.41083");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.143015, 0.226412, 0.432661, 0.967186", \
-            "0.143423, 0.226749, 0.43262, 0.9669", \
-            "0.156508, 0.239338, 0.442436, 0.970111", \
-            "0.185605, 0.263053, 0.458165, 0.980624");
+            "0.144279, 0.227727, 0.434575, 0.97049", \
+            "0.144644, 0.22816, 0.434528, 0.970213", \
+            "0.157572, 0.240305, 0.444095, 0.973326", \
+            "0.186243, 0.263944, 0.459588, 0.983512");
         }
       }
       internal_power () {
@@ -375,19 +375,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0496167, 0.0523785, 0.055728, 0.05814", \
-            "0.0485157, 0.0506805, 0.053919, 0.056739", \
-            "0.0596343, 0.060528, 0.062802, 0.065841", \
-            "0.109826, 0.110833, 0.113133, 0.116907");
+            "0.0507057, 0.0534939, 0.056838, 0.059235", \
+            "0.0495993, 0.0517947, 0.055041, 0.057852", \
+            "0.0607194, 0.0616521, 0.063963, 0.067011", \
+            "0.110654, 0.111743, 0.114246, 0.118143");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.135992, 0.137785, 0.139982, 0.141602", \
-            "0.135509, 0.137018, 0.139208, 0.141006", \
-            "0.147478, 0.148016, 0.14969, 0.151676", \
-            "0.201754, 0.201614, 0.202873, 0.205486");
+            "0.136151, 0.137979, 0.140208, 0.141869", \
+            "0.135635, 0.137183, 0.139411, 0.141249", \
+            "0.147518, 0.148114, 0.149836, 0.151864", \
+            "0.201641, 0.20155, 0.202851, 0.205515");
         }
         related_pg_pin : VPWR;
       }
@@ -397,19 +397,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0592665, 0.0620853, 0.065253, 0.06708", \
-            "0.056493, 0.058557, 0.061635, 0.064137", \
-            "0.0650568, 0.0657918, 0.067881, 0.070725", \
-            "0.11473, 0.114074, 0.114495, 0.11667");
+            "0.0617079, 0.0645138, 0.067521, 0.069126", \
+            "0.0588891, 0.0609357, 0.063924, 0.066258", \
+            "0.0673359, 0.0680949, 0.070182, 0.072957", \
+            "0.116816, 0.116234, 0.116748, 0.118995");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.132804, 0.134562, 0.136372, 0.137429", \
-            "0.131593, 0.132966, 0.134849, 0.136213", \
-            "0.143117, 0.14339, 0.144776, 0.146459", \
-            "0.194451, 0.19326, 0.193216, 0.19446");
+            "0.132247, 0.133976, 0.135649, 0.136559", \
+            "0.130971, 0.132323, 0.134108, 0.135336", \
+            "0.142303, 0.142613, 0.143989, 0.145602", \
+            "0.193478, 0.192358, 0.192361, 0.193612");
         }
         related_pg_pin : VPWR;
       }
@@ -452,9 +452,9 @@ library (yarcs__ss_100C_3v00) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0047363;
-      rise_capacitance : 0.0047363;
-      fall_capacitance : 0.0047358;
+      capacitance : 0.00462247;
+      rise_capacitance : 0.00462247;
+      fall_capacitance : 0.004622;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -473,37 +473,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.100599, 0.192553, 0.417212, 0.973337", \
-            "0.17162, 0.296888, 0.521216, 1.07635", \
-            "0.290473, 0.476811, 0.796778, 1.36431", \
-            "0.560535, 0.854958, 1.33983, 2.19405");
+            "0.100052, 0.191965, 0.416613, 0.972812", \
+            "0.17091, 0.296312, 0.520685, 1.07587", \
+            "0.2896, 0.47614, 0.796222, 1.36388", \
+            "0.559299, 0.854099, 1.33918, 2.19354");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0808521, 0.148413, 0.311763, 0.716735", \
-            "0.111738, 0.223335, 0.402501, 0.806804", \
-            "0.121356, 0.297165, 0.583877, 1.05587", \
-            "0.041164, 0.32469, 0.78624, 1.55776");
+            "0.0803222, 0.147907, 0.311221, 0.716179", \
+            "0.11107, 0.222793, 0.402004, 0.806273", \
+            "0.120476, 0.296507, 0.583314, 1.05537", \
+            "0.0399037, 0.323764, 0.785518, 1.55715");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0740354, 0.199899, 0.524754, 1.33688", \
-            "0.132819, 0.241353, 0.528052, 1.33689", \
-            "0.23155, 0.38905, 0.669064, 1.3644", \
-            "0.478083, 0.710714, 1.1119, 1.8584");
+            "0.0738337, 0.199634, 0.524688, 1.33728", \
+            "0.132373, 0.24121, 0.528031, 1.33728", \
+            "0.231047, 0.388696, 0.669033, 1.36483", \
+            "0.477336, 0.710261, 1.11167, 1.85866");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0548843, 0.134731, 0.353738, 0.901618", \
-            "0.114504, 0.196338, 0.370616, 0.901618", \
-            "0.226801, 0.349263, 0.558504, 0.982432", \
-            "0.493742, 0.707866, 1.02824, 1.58429");
+            "0.0548035, 0.134493, 0.353514, 0.901386", \
+            "0.114252, 0.196164, 0.370458, 0.901386", \
+            "0.22644, 0.349025, 0.558337, 0.982283", \
+            "0.493106, 0.707568, 1.02807, 1.58415");
         }
       }
       internal_power () {
@@ -512,19 +512,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0338928, 0.0353301, 0.036561, 0.037218", \
-            "0.038898, 0.0373062, 0.036801, 0.03708", \
-            "0.059208, 0.0533286, 0.047247, 0.042501", \
-            "0.131763, 0.119434, 0.102462, 0.082659");
+            "0.0335973, 0.0350028, 0.036207, 0.036852", \
+            "0.0386265, 0.0370161, 0.036483, 0.036738", \
+            "0.0589542, 0.0530577, 0.046959, 0.042189", \
+            "0.131528, 0.11918, 0.102195, 0.082374");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.00746685, -0.00594378, -0.00499584, -0.00455148", \
-            "-0.0035775, -0.00466512, -0.00473829, -0.00451869", \
-            "0.0163012, 0.0100228, 0.00432768, 0.000354717", \
-            "0.0888552, 0.0756228, 0.0569196, 0.0368169");
+            "-0.0074172, -0.00592056, -0.00499155, -0.00455628", \
+            "-0.00349683, -0.00460872, -0.00470799, -0.00450966", \
+            "0.0164034, 0.0101027, 0.0043851, 0.000386652", \
+            "0.0889773, 0.0757221, 0.0569958, 0.0368709");
         }
         related_pg_pin : VPWR;
       }
@@ -562,14 +562,14 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "A";
-      value : 0.00412251;
+      value : 0.00412257;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00954137;
-      rise_capacitance : 0.00954137;
-      fall_capacitance : 0.00954113;
+      capacitance : 0.00954093;
+      rise_capacitance : 0.00954093;
+      fall_capacitance : 0.0095406;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -588,37 +588,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0819431, 0.128626, 0.242607, 0.522279", \
-            "0.136916, 0.215525, 0.348857, 0.625818", \
-            "0.237755, 0.35472, 0.558097, 0.915671", \
-            "0.475557, 0.662702, 0.97798, 1.52322");
+            "0.082339, 0.129211, 0.243725, 0.524658", \
+            "0.137471, 0.216174, 0.349811, 0.62801", \
+            "0.238689, 0.35573, 0.559346, 0.917604", \
+            "0.477391, 0.664686, 0.98032, 1.52621");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0632241, 0.101971, 0.185177, 0.389293", \
-            "0.0796256, 0.150847, 0.270261, 0.479612", \
-            "0.0704701, 0.183068, 0.371334, 0.691172", \
-            "-0.0398151, 0.140455, 0.444546, 0.957822");
+            "0.0631701, 0.101803, 0.18475, 0.388322", \
+            "0.0795901, 0.150724, 0.269965, 0.478796", \
+            "0.0702886, 0.182713, 0.370887, 0.690459", \
+            "-0.0404685, 0.13935, 0.443135, 0.95629");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0534964, 0.109442, 0.27192, 0.678595", \
-            "0.102313, 0.171749, 0.299546, 0.67859", \
-            "0.190541, 0.284826, 0.461809, 0.790949", \
-            "0.412199, 0.562462, 0.812426, 1.27628");
+            "0.0539142, 0.110658, 0.27514, 0.686738", \
+            "0.102652, 0.172639, 0.302568, 0.686717", \
+            "0.19056, 0.285161, 0.463767, 0.798139", \
+            "0.411667, 0.561858, 0.812576, 1.2801");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0432306, 0.0777721, 0.185197, 0.463063", \
-            "0.0925487, 0.143726, 0.233471, 0.470425", \
-            "0.190616, 0.271099, 0.40389, 0.643343", \
-            "0.429001, 0.573405, 0.794731, 1.15163");
+            "0.0431993, 0.0773028, 0.183696, 0.458905", \
+            "0.0928083, 0.14349, 0.232048, 0.466331", \
+            "0.191415, 0.271488, 0.403279, 0.64005", \
+            "0.431417, 0.575342, 0.795743, 1.15042");
         }
       }
       internal_power () {
@@ -627,19 +627,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0613815, 0.0632202, 0.065862, 0.067806", \
-            "0.0735789, 0.0705456, 0.068304, 0.067938", \
-            "0.116614, 0.107894, 0.096819, 0.085539", \
-            "0.26458, 0.248649, 0.222903, 0.187929");
+            "0.0618543, 0.0637035, 0.066402, 0.068415", \
+            "0.0740508, 0.0710613, 0.068844, 0.068514", \
+            "0.117071, 0.108439, 0.097473, 0.086259", \
+            "0.265012, 0.249189, 0.223653, 0.188985");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.0214119, -0.0188894, -0.0163765, -0.014874", \
-            "-0.0109366, -0.0136075, -0.0147811, -0.0146051", \
-            "0.0317355, 0.0223853, 0.0109244, 0.000837099", \
-            "0.179827, 0.163129, 0.135239, 0.0973368");
+            "-0.0216836, -0.0192009, -0.0167761, -0.0153401", \
+            "-0.0112419, -0.013925, -0.0151077, -0.0149769", \
+            "0.0313986, 0.0220074, 0.0105237, 0.000460014", \
+            "0.179457, 0.162687, 0.134677, 0.0966831");
         }
         related_pg_pin : VPWR;
       }
@@ -649,7 +649,7 @@ library (yarcs__ss_100C_3v00) {
   cell (yarcs_inv_x4) {
     area : 15.6288;  /* area from build/gds/yarcs_inv_x4.gds boundary 3.84 x 4.07 */
     /* netlist: build/ext/yarcs_inv_x4.rc.spice */
-    cell_leakage_power : 0.33704;
+    cell_leakage_power : 0.33705;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -672,7 +672,7 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.66582;
+      value : 0.665841;
       related_pg_pin : VPWR;
     }
     leakage_power () {
@@ -682,9 +682,9 @@ library (yarcs__ss_100C_3v00) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0189463;
-      rise_capacitance : 0.0189463;
-      fall_capacitance : 0.0189462;
+      capacitance : 0.0190272;
+      rise_capacitance : 0.0190272;
+      fall_capacitance : 0.019026;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -703,37 +703,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0781384, 0.103113, 0.161956, 0.305994", \
-            "0.129946, 0.174729, 0.259759, 0.410618", \
-            "0.226876, 0.294509, 0.41955, 0.650073", \
-            "0.458402, 0.566584, 0.765379, 1.11631");
+            "0.0771061, 0.102604, 0.161835, 0.306631", \
+            "0.128022, 0.173551, 0.259428, 0.411515", \
+            "0.223878, 0.292575, 0.418755, 0.650634", \
+            "0.453575, 0.563363, 0.763869, 1.11669");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0593935, 0.0825365, 0.125608, 0.229704", \
-            "0.072624, 0.113779, 0.189375, 0.320227", \
-            "0.0588602, 0.124049, 0.242983, 0.451672", \
-            "-0.0590732, 0.0447154, 0.236067, 0.572973");
+            "0.0583835, 0.0820306, 0.125399, 0.229828", \
+            "0.0707412, 0.112646, 0.188931, 0.320515", \
+            "0.0558042, 0.121984, 0.242045, 0.451897", \
+            "-0.0641422, 0.0411417, 0.234073, 0.572815");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0501664, 0.0760021, 0.15609, 0.364384", \
-            "0.0954824, 0.135343, 0.208538, 0.379766", \
-            "0.180372, 0.234181, 0.339226, 0.543502", \
-            "0.395184, 0.48251, 0.640439, 0.923286");
+            "0.0493097, 0.0754808, 0.156728, 0.368533", \
+            "0.0935822, 0.134316, 0.209028, 0.383714", \
+            "0.177928, 0.23252, 0.338589, 0.545877", \
+            "0.391109, 0.479471, 0.638754, 0.923557");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0407898, 0.056141, 0.105012, 0.243749", \
-            "0.0871286, 0.116213, 0.171499, 0.278107", \
-            "0.182041, 0.229712, 0.312322, 0.461925", \
-            "0.414384, 0.499873, 0.646644, 0.884496");
+            "0.0402462, 0.05565, 0.105207, 0.245818", \
+            "0.0858745, 0.115296, 0.171396, 0.28006", \
+            "0.179881, 0.228166, 0.311545, 0.462548", \
+            "0.410873, 0.49756, 0.645228, 0.883921");
         }
       }
       internal_power () {
@@ -742,19 +742,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.128253, 0.130142, 0.134406, 0.139371", \
-            "0.15367, 0.149626, 0.144915, 0.142077", \
-            "0.24037, 0.229923, 0.213474, 0.19251", \
-            "0.535587, 0.517719, 0.48438, 0.431091");
+            "0.124081, 0.125982, 0.130248, 0.13503", \
+            "0.149771, 0.145688, 0.141099, 0.138531", \
+            "0.236747, 0.226209, 0.209814, 0.189285", \
+            "0.532254, 0.514263, 0.480909, 0.42798");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.0437748, -0.040749, -0.036099, -0.0320064", \
-            "-0.0215124, -0.025477, -0.0289896, -0.0299537", \
-            "0.0645744, 0.0533271, 0.0353943, 0.0144681", \
-            "0.359973, 0.34125, 0.305514, 0.246619");
+            "-0.042726, -0.0396564, -0.0350247, -0.0310935", \
+            "-0.0201059, -0.0241267, -0.0275408, -0.0283108", \
+            "0.0662829, 0.0549201, 0.0370248, 0.0165188", \
+            "0.361962, 0.343092, 0.307287, 0.248729");
         }
         related_pg_pin : VPWR;
       }
@@ -797,9 +797,9 @@ library (yarcs__ss_100C_3v00) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00444467;
-      rise_capacitance : 0.00444467;
-      fall_capacitance : 0.00444457;
+      capacitance : 0.0044447;
+      rise_capacitance : 0.0044447;
+      fall_capacitance : 0.0044446;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -818,37 +818,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.178166, 0.271919, 0.495231, 1.04939", \
-            "0.232684, 0.327907, 0.55173, 1.10633", \
-            "0.280632, 0.381403, 0.605247, 1.16078", \
-            "0.27254, 0.394509, 0.632359, 1.19708");
+            "0.178471, 0.272434, 0.496233, 1.05154", \
+            "0.232976, 0.328373, 0.552684, 1.10844", \
+            "0.28093, 0.381835, 0.606152, 1.16283", \
+            "0.272866, 0.394914, 0.633199, 1.19903");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.194173, 0.269759, 0.434996, 0.840428", \
-            "0.282057, 0.361089, 0.527359, 0.932993", \
-            "0.426995, 0.512099, 0.682562, 1.091", \
-            "0.745618, 0.850325, 1.0374, 1.45355");
+            "0.19413, 0.269578, 0.434588, 0.839524", \
+            "0.282002, 0.360911, 0.526955, 0.932086", \
+            "0.426918, 0.511893, 0.682137, 1.09008", \
+            "0.745488, 0.85006, 1.03695, 1.4526");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0769958, 0.201867, 0.523979, 1.3315", \
-            "0.0854041, 0.205536, 0.524556, 1.33151", \
-            "0.104466, 0.216438, 0.528581, 1.33363", \
-            "0.144287, 0.261133, 0.560258, 1.35109");
+            "0.0774113, 0.203101, 0.527121, 1.33939", \
+            "0.0857622, 0.206682, 0.527641, 1.3394", \
+            "0.104783, 0.217544, 0.531645, 1.3415", \
+            "0.144566, 0.262102, 0.563191, 1.35888");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0631512, 0.145814, 0.360557, 0.909512", \
-            "0.0714228, 0.151428, 0.361675, 0.909535", \
-            "0.088329, 0.165174, 0.3703, 0.913582", \
-            "0.131948, 0.210373, 0.403533, 0.930088");
+            "0.0631712, 0.145426, 0.359108, 0.905494", \
+            "0.0714525, 0.151004, 0.360246, 0.905523", \
+            "0.0883883, 0.164784, 0.368894, 0.90959", \
+            "0.132121, 0.210088, 0.402176, 0.926157");
         }
       }
       internal_power () {
@@ -857,19 +857,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0233982, 0.0246408, 0.0253011, 0.02553", \
-            "0.0271323, 0.0276864, 0.0284406, 0.028911", \
-            "0.0476352, 0.0468042, 0.046794, 0.047085", \
-            "0.124638, 0.120967, 0.117516, 0.115491");
+            "0.0238287, 0.025083, 0.0257571, 0.025992", \
+            "0.0275622, 0.0281223, 0.0288882, 0.02937", \
+            "0.0480654, 0.047244, 0.047238, 0.047538", \
+            "0.125066, 0.121414, 0.117978, 0.115956");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0625572, 0.0636873, 0.0642711, 0.0645081", \
-            "0.0669834, 0.0676263, 0.0683484, 0.0687501", \
-            "0.087597, 0.0870153, 0.0871851, 0.0874803", \
-            "0.163997, 0.160224, 0.157359, 0.155868");
+            "0.0622179, 0.0633258, 0.0638934, 0.0641232", \
+            "0.066642, 0.0672774, 0.0679827, 0.068373", \
+            "0.0872523, 0.0866682, 0.0868305, 0.0871158", \
+            "0.163642, 0.159871, 0.157008, 0.155514");
         }
         related_pg_pin : VPWR;
       }
@@ -933,37 +933,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.19379, 0.24982, 0.366625, 0.646122", \
-            "0.265932, 0.323725, 0.440653, 0.719992", \
-            "0.341431, 0.406787, 0.528433, 0.807516", \
-            "0.384499, 0.462973, 0.605231, 0.893798");
+            "0.194197, 0.250417, 0.367738, 0.648478", \
+            "0.26637, 0.324332, 0.441745, 0.722319", \
+            "0.341938, 0.407454, 0.529541, 0.809831", \
+            "0.385178, 0.4638, 0.60643, 0.89611");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.223291, 0.274459, 0.369784, 0.577932", \
-            "0.325148, 0.376658, 0.472252, 0.680622", \
-            "0.498141, 0.556098, 0.65945, 0.872248", \
-            "0.86509, 0.936783, 1.05786, 1.28387");
+            "0.223231, 0.274276, 0.369339, 0.57694", \
+            "0.325076, 0.376475, 0.47184, 0.679659", \
+            "0.498038, 0.555888, 0.659037, 0.871318", \
+            "0.864898, 0.93647, 1.05738, 1.28295");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0616734, 0.121578, 0.277533, 0.681746", \
-            "0.0697832, 0.128703, 0.279801, 0.681849", \
-            "0.0893968, 0.150458, 0.292641, 0.686068", \
-            "0.134204, 0.201306, 0.34221, 0.712865");
+            "0.0619489, 0.122676, 0.280642, 0.689723", \
+            "0.0701779, 0.129772, 0.282884, 0.689834", \
+            "0.0895455, 0.15135, 0.295575, 0.694008", \
+            "0.134292, 0.201931, 0.344888, 0.720558");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0573898, 0.101951, 0.20522, 0.473653", \
-            "0.0632706, 0.106454, 0.207372, 0.474099", \
-            "0.0857676, 0.12914, 0.22627, 0.483989", \
-            "0.133959, 0.18158, 0.275504, 0.51438");
+            "0.0574513, 0.101583, 0.203782, 0.469535", \
+            "0.0633944, 0.106029, 0.205876, 0.469936", \
+            "0.0859721, 0.128834, 0.224916, 0.479934", \
+            "0.134408, 0.181582, 0.274346, 0.510403");
         }
       }
       internal_power () {
@@ -972,19 +972,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0476952, 0.049032, 0.050958, 0.052224", \
-            "0.0522603, 0.0518124, 0.052638, 0.053955", \
-            "0.0755013, 0.0724605, 0.070776, 0.070605", \
-            "0.162416, 0.153734, 0.146418, 0.14067");
+            "0.048189, 0.0495408, 0.051519, 0.052842", \
+            "0.0527538, 0.0523278, 0.053175, 0.05454", \
+            "0.0759894, 0.072993, 0.071325, 0.071178", \
+            "0.162878, 0.154286, 0.147027, 0.141303");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0886134, 0.0894051, 0.0910161, 0.092079", \
-            "0.093342, 0.092598, 0.0934536, 0.0946365", \
-            "0.117551, 0.113562, 0.111978, 0.111961", \
-            "0.203837, 0.193748, 0.186094, 0.181258");
+            "0.0882975, 0.0890589, 0.0906075, 0.0916128", \
+            "0.0930162, 0.0922596, 0.0930774, 0.0942048", \
+            "0.117209, 0.113207, 0.111612, 0.111566", \
+            "0.203475, 0.19336, 0.185698, 0.180869");
         }
         related_pg_pin : VPWR;
       }
@@ -994,7 +994,7 @@ library (yarcs__ss_100C_3v00) {
   cell (yarcs_buf_x4) {
     area : 19.536;  /* area from build/gds/yarcs_buf_x4.gds boundary 4.8 x 4.07 */
     /* netlist: build/ext/yarcs_buf_x4.rc.spice */
-    cell_leakage_power : 0.421942;
+    cell_leakage_power : 0.421915;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -1017,19 +1017,19 @@ library (yarcs__ss_100C_3v00) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.175897;
+      value : 0.175859;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.667986;
+      value : 0.667971;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0046095;
-      rise_capacitance : 0.0046095;
-      fall_capacitance : 0.00460947;
+      capacitance : 0.0044462;
+      rise_capacitance : 0.0044462;
+      fall_capacitance : 0.00444617;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -1048,37 +1048,37 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.258657, 0.295385, 0.367743, 0.518604", \
-            "0.348002, 0.384312, 0.455889, 0.60601", \
-            "0.473459, 0.513817, 0.59284, 0.748105", \
-            "0.602156, 0.650242, 0.742178, 0.917435");
+            "0.260582, 0.297581, 0.370317, 0.521694", \
+            "0.350214, 0.386781, 0.458703, 0.609272", \
+            "0.477237, 0.517875, 0.597292, 0.753038", \
+            "0.608225, 0.656654, 0.74906, 0.924908");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.312887, 0.347394, 0.413427, 0.539885", \
-            "0.420021, 0.454109, 0.519594, 0.645816", \
-            "0.645299, 0.683298, 0.753623, 0.886", \
-            "1.09167, 1.13749, 1.22109, 1.37081");
+            "0.315056, 0.349772, 0.416052, 0.542699", \
+            "0.422101, 0.456457, 0.522177, 0.648604", \
+            "0.648544, 0.686806, 0.757349, 0.889897", \
+            "1.09669, 1.14277, 1.22667, 1.37667");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0710714, 0.106265, 0.183868, 0.38038", \
-            "0.0745996, 0.109202, 0.18603, 0.381199", \
-            "0.100322, 0.135596, 0.212773, 0.397173", \
-            "0.157242, 0.192393, 0.273639, 0.451974");
+            "0.0707001, 0.106449, 0.184543, 0.381793", \
+            "0.0739214, 0.10918, 0.18657, 0.382566", \
+            "0.0996304, 0.135425, 0.213261, 0.39866", \
+            "0.156405, 0.191852, 0.27398, 0.453679");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0757997, 0.102198, 0.159624, 0.291343", \
-            "0.0762571, 0.102792, 0.160195, 0.29177", \
-            "0.105412, 0.131322, 0.185918, 0.311422", \
-            "0.161974, 0.191625, 0.24782, 0.367974");
+            "0.0761961, 0.102213, 0.159174, 0.28868", \
+            "0.0764371, 0.102954, 0.159831, 0.289071", \
+            "0.105461, 0.131251, 0.185492, 0.308799", \
+            "0.162311, 0.191999, 0.247933, 0.366111");
         }
       }
       internal_power () {
@@ -1087,19 +1087,19 @@ library (yarcs__ss_100C_3v00) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.113337, 0.11164, 0.112062, 0.114384", \
-            "0.119283, 0.116206, 0.114531, 0.115233", \
-            "0.153716, 0.145556, 0.138552, 0.133929", \
-            "0.269411, 0.251817, 0.233175, 0.216963");
+            "0.112414, 0.110581, 0.110856, 0.113208", \
+            "0.118244, 0.115105, 0.113316, 0.113949", \
+            "0.152794, 0.144537, 0.137397, 0.13257", \
+            "0.268495, 0.250848, 0.232101, 0.215646");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.158606, 0.153137, 0.151069, 0.151941", \
-            "0.161508, 0.155442, 0.152297, 0.152583", \
-            "0.198544, 0.187537, 0.177412, 0.172004", \
-            "0.310902, 0.293856, 0.270665, 0.25264");
+            "0.161603, 0.155843, 0.15346, 0.154107", \
+            "0.164404, 0.158073, 0.15466, 0.154738", \
+            "0.201418, 0.190206, 0.179758, 0.174067", \
+            "0.313782, 0.296584, 0.273023, 0.254581");
         }
         related_pg_pin : VPWR;
       }
@@ -1109,7 +1109,7 @@ library (yarcs__ss_100C_3v00) {
   cell (yarcs_tiehi) {
     area : 5.8608;  /* area from build/gds/yarcs_tiehi.gds boundary 1.44 x 4.07 */
     /* netlist: build/ext/yarcs_tiehi.rc.spice */
-    /* DC test (spec.yaml characterisation.tie_dc): sourcing 10 uA, HI = 2.9238 V, 76.2 mV from VPWR (limit 100 mV); the limit is reached at 13.0 uA */
+    /* DC test (spec.yaml characterisation.tie_dc): sourcing 10 uA, HI = 2.9236 V, 76.4 mV from VPWR (limit 100 mV); the limit is reached at 13.0 uA */
     cell_leakage_power : 0;
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -1146,7 +1146,7 @@ library (yarcs__ss_100C_3v00) {
   cell (yarcs_tielo) {
     area : 5.8608;  /* area from build/gds/yarcs_tielo.gds boundary 1.44 x 4.07 */
     /* netlist: build/ext/yarcs_tielo.rc.spice */
-    /* DC test (spec.yaml characterisation.tie_dc): sinking 10 uA, LO = 0.0428 V, 42.8 mV from VGND (limit 100 mV); the limit is reached at 22.9 uA */
+    /* DC test (spec.yaml characterisation.tie_dc): sinking 10 uA, LO = 0.0427 V, 42.7 mV from VGND (limit 100 mV); the limit is reached at 22.9 uA */
     cell_leakage_power : 0;
     pg_pin (VPWR) {
       pg_type : primary_power;

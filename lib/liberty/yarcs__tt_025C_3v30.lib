@@ -156,7 +156,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_c2sym_f0) {
     area : 21.4896;  /* area from lib/lef/yarcs.lef SIZE 5.28 x 4.07 */
     /* netlist: build/ext/yarcs_c2sym_f0.rc.spice */
-    cell_leakage_power : 0.0145398;
+    cell_leakage_power : 0.0145444;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -179,32 +179,32 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "!A & !B & !Y";
-      value : 0.00447173;
+      value : 0.00448414;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & !Y";
-      value : 0.0219814;
+      value : 0.0219822;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A & B & Y";
-      value : 0.0121808;
+      value : 0.0121814;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & !Y";
-      value : 0.0242969;
+      value : 0.0242976;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & !B & Y";
-      value : 0.0121689;
+      value : 0.0121754;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A & B & Y";
-      value : 0.012139;
+      value : 0.0121455;
       related_pg_pin : VPWR;
     }
     statetable ("A B", "IQ") {
@@ -216,9 +216,9 @@ library (yarcs__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0083427;
-      rise_capacitance : 0.00833094;
-      fall_capacitance : 0.0083427;
+      capacitance : 0.00821767;
+      rise_capacitance : 0.00820306;
+      fall_capacitance : 0.00821767;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -226,11 +226,11 @@ library (yarcs__tt_025C_3v30) {
         when : "!B & !Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0437785, -0.0438557, -0.0438603, -0.0438616");
+          values ("-0.0437207, -0.0437992, -0.0438029, -0.0438039");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0442919, 0.044059, 0.043989, 0.0439415");
+          values ("0.0442296, 0.0440012, 0.0439312, 0.0438834");
         }
         related_pg_pin : VPWR;
       }
@@ -238,20 +238,20 @@ library (yarcs__tt_025C_3v30) {
         when : "B & Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0405949, -0.0419862, -0.0424773, -0.0427307");
+          values ("-0.0406385, -0.0419842, -0.0424571, -0.0426994");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0487153, 0.0490627, 0.0486057, 0.0458825");
+          values ("0.0482566, 0.0485899, 0.048149, 0.0458195");
         }
         related_pg_pin : VPWR;
       }
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00948879;
-      rise_capacitance : 0.00948879;
-      fall_capacitance : 0.00945576;
+      capacitance : 0.009601;
+      rise_capacitance : 0.009601;
+      fall_capacitance : 0.00957158;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -259,11 +259,11 @@ library (yarcs__tt_025C_3v30) {
         when : "!A & !Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0441939, -0.0443074, -0.0443969, -0.0444922");
+          values ("-0.0424317, -0.0425436, -0.0426343, -0.0427291");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0479061, 0.0479028, 0.047916, 0.0479213");
+          values ("0.0461363, 0.0461406, 0.0461512, 0.0461571");
         }
         related_pg_pin : VPWR;
       }
@@ -271,11 +271,11 @@ library (yarcs__tt_025C_3v30) {
         when : "A & Y";
         rise_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("-0.0298904, -0.0306537, -0.0309624, -0.0311107");
+          values ("-0.0290795, -0.029801, -0.0300891, -0.0302298");
         }
         fall_power (yarcs_energy_4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
-          values ("0.0410358, 0.0404973, 0.0386809, 0.0340715");
+          values ("0.0397148, 0.0391799, 0.0373705, 0.0331828");
         }
         related_pg_pin : VPWR;
       }
@@ -295,37 +295,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.27651, 0.353547, 0.528672, 0.950608", \
-            "0.313037, 0.389335, 0.563987, 0.986791", \
-            "0.349059, 0.42671, 0.601268, 1.02497", \
-            "0.287903, 0.37477, 0.559458, 0.99622");
+            "0.276891, 0.353813, 0.528858, 0.950689", \
+            "0.313241, 0.389427, 0.56404, 0.986756", \
+            "0.348872, 0.426367, 0.600924, 1.02459", \
+            "0.287458, 0.37416, 0.558995, 0.99604");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.339137, 0.405514, 0.541231, 0.847977", \
-            "0.400314, 0.466225, 0.601917, 0.908834", \
-            "0.55945, 0.628534, 0.768357, 1.07824", \
-            "0.974723, 1.05321, 1.20827, 1.53336");
+            "0.341827, 0.408048, 0.543693, 0.850536", \
+            "0.402915, 0.468667, 0.604283, 0.911301", \
+            "0.562195, 0.631087, 0.770824, 1.08079", \
+            "0.977616, 1.05578, 1.21056, 1.5356");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.11211, 0.203012, 0.440788, 1.04518", \
-            "0.115574, 0.205101, 0.441178, 1.04512", \
-            "0.127011, 0.214048, 0.445488, 1.04667", \
-            "0.152862, 0.240226, 0.466622, 1.06329");
+            "0.113316, 0.204434, 0.44238, 1.04703", \
+            "0.11679, 0.206507, 0.442764, 1.04698", \
+            "0.128223, 0.21544, 0.447111, 1.04853", \
+            "0.154383, 0.241926, 0.468689, 1.06563");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.102752, 0.162549, 0.31068, 0.695522", \
-            "0.105338, 0.164194, 0.311372, 0.695565", \
-            "0.117613, 0.176709, 0.320746, 0.699554", \
-            "0.146103, 0.206637, 0.348779, 0.717317");
+            "0.103715, 0.163549, 0.312111, 0.698194", \
+            "0.106114, 0.165198, 0.312765, 0.698227", \
+            "0.118445, 0.177609, 0.322068, 0.702172", \
+            "0.146365, 0.206864, 0.349395, 0.71944");
         }
       }
       timing () {
@@ -336,37 +336,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.295418, 0.372548, 0.547435, 0.968444", \
-            "0.357083, 0.432895, 0.607156, 1.02949", \
-            "0.428795, 0.504646, 0.677874, 1.10146", \
-            "0.466694, 0.54948, 0.727212, 1.15475");
+            "0.29557, 0.372516, 0.54707, 0.967622", \
+            "0.356707, 0.432398, 0.606514, 1.02853", \
+            "0.428007, 0.503655, 0.676731, 1.1", \
+            "0.465564, 0.548125, 0.725902, 1.15353");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.341297, 0.407697, 0.543072, 0.849246", \
-            "0.43239, 0.497806, 0.632983, 0.939369", \
-            "0.644428, 0.711089, 0.849102, 1.15933", \
-            "1.1846, 1.25684, 1.40012, 1.71286");
+            "0.343845, 0.410014, 0.545137, 0.851193", \
+            "0.434828, 0.500027, 0.635018, 0.941315", \
+            "0.647363, 0.713888, 0.851747, 1.16189", \
+            "1.18831, 1.26033, 1.4035, 1.71631");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.112211, 0.203095, 0.440879, 1.04529", \
-            "0.115346, 0.204861, 0.441073, 1.04512", \
-            "0.124668, 0.211554, 0.444343, 1.04733", \
-            "0.148035, 0.233038, 0.45731, 1.05422");
+            "0.113386, 0.204479, 0.442486, 1.04715", \
+            "0.116636, 0.206339, 0.442689, 1.04697", \
+            "0.125802, 0.212789, 0.44559, 1.04898", \
+            "0.149433, 0.234533, 0.459055, 1.05611");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.102841, 0.162616, 0.310867, 0.695666", \
-            "0.104245, 0.163742, 0.311228, 0.695509", \
-            "0.11721, 0.174892, 0.320255, 0.700645", \
-            "0.144074, 0.198524, 0.33519, 0.707019");
+            "0.103838, 0.163711, 0.312357, 0.698356", \
+            "0.105187, 0.164815, 0.312695, 0.698195", \
+            "0.117856, 0.175781, 0.321564, 0.703213", \
+            "0.144513, 0.198871, 0.336234, 0.70942");
         }
       }
       internal_power () {
@@ -375,19 +375,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0583011, 0.0614945, 0.0656535, 0.0687885", \
-            "0.0604758, 0.0624951, 0.0661914, 0.0699567", \
-            "0.0886575, 0.0889545, 0.0909051, 0.0944427", \
-            "0.17758, 0.180074, 0.187753, 0.199561");
+            "0.0596013, 0.0628435, 0.0670065, 0.070125", \
+            "0.061775, 0.0638504, 0.0675807, 0.0713427", \
+            "0.0899296, 0.0903009, 0.0923373, 0.0959343", \
+            "0.178679, 0.181292, 0.189189, 0.201161");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.166529, 0.168336, 0.170768, 0.172613", \
-            "0.169441, 0.170623, 0.17286, 0.17492", \
-            "0.199585, 0.199335, 0.200557, 0.202601", \
-            "0.305226, 0.305554, 0.308007, 0.3126");
+            "0.166747, 0.168615, 0.171105, 0.173007", \
+            "0.169578, 0.170834, 0.173137, 0.175257", \
+            "0.199585, 0.199431, 0.200736, 0.202849", \
+            "0.304925, 0.305279, 0.30777, 0.312485");
         }
         related_pg_pin : VPWR;
       }
@@ -397,19 +397,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0702837, 0.0735395, 0.0774741, 0.0798963", \
-            "0.0693838, 0.0712708, 0.0747714, 0.0782364", \
-            "0.0936863, 0.0936705, 0.0952248, 0.0983136", \
-            "0.184842, 0.185184, 0.187971, 0.191974");
+            "0.073226, 0.0764808, 0.0802395, 0.0823977", \
+            "0.0722106, 0.0741154, 0.0775698, 0.0808731", \
+            "0.0964072, 0.0964478, 0.0980496, 0.101115", \
+            "0.187174, 0.187598, 0.190588, 0.194914");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.162022, 0.163737, 0.165689, 0.166845", \
-            "0.164279, 0.165259, 0.167171, 0.168775", \
-            "0.192155, 0.19147, 0.192255, 0.193856", \
-            "0.29257, 0.290469, 0.289443, 0.290324");
+            "0.161355, 0.163056, 0.164865, 0.165855", \
+            "0.163471, 0.164467, 0.166311, 0.167781", \
+            "0.19113, 0.190527, 0.191346, 0.192902", \
+            "0.291358, 0.289358, 0.288429, 0.289363");
         }
         related_pg_pin : VPWR;
       }
@@ -419,7 +419,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_inv_x1) {
     area : 5.8608;  /* area from build/gds/yarcs_inv_x1.gds boundary 1.44 x 4.07 */
     /* netlist: build/ext/yarcs_inv_x1.rc.spice */
-    cell_leakage_power : 0.00608067;
+    cell_leakage_power : 0.0060807;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -452,9 +452,9 @@ library (yarcs__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00482397;
-      rise_capacitance : 0.00482397;
-      fall_capacitance : 0.00482348;
+      capacitance : 0.00471012;
+      rise_capacitance : 0.00471012;
+      fall_capacitance : 0.00470967;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -473,37 +473,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0834848, 0.151506, 0.320092, 0.737779", \
-            "0.14852, 0.249496, 0.424416, 0.83885", \
-            "0.273769, 0.421854, 0.676679, 1.12772", \
-            "0.58111, 0.819624, 1.20647, 1.87975");
+            "0.0830512, 0.15108, 0.319656, 0.737414", \
+            "0.14799, 0.24905, 0.42404, 0.838528", \
+            "0.273069, 0.421349, 0.676262, 1.12743", \
+            "0.580127, 0.818952, 1.20599, 1.8794");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0612289, 0.114503, 0.23527, 0.534916", \
-            "0.073226, 0.165981, 0.318037, 0.616327", \
-            "0.0484559, 0.193546, 0.430782, 0.83413", \
-            "-0.11759, 0.113425, 0.492626, 1.13054");
+            "0.0607885, 0.114119, 0.234857, 0.534488", \
+            "0.0727028, 0.165544, 0.317648, 0.615923", \
+            "0.0477312, 0.19299, 0.430326, 0.833726", \
+            "-0.11865, 0.11263, 0.491992, 1.13002");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0603169, 0.148246, 0.390597, 0.996444", \
-            "0.108814, 0.200517, 0.403661, 0.996444", \
-            "0.201043, 0.322541, 0.555386, 1.05705", \
-            "0.429477, 0.620287, 0.93156, 1.53912");
+            "0.0601743, 0.148104, 0.390618, 0.996913", \
+            "0.10855, 0.200396, 0.403711, 0.996913", \
+            "0.200624, 0.32232, 0.555345, 1.05753", \
+            "0.428891, 0.619951, 0.931425, 1.53937");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0476686, 0.0988447, 0.254278, 0.648735", \
-            "0.100585, 0.166751, 0.289516, 0.649354", \
-            "0.204967, 0.307692, 0.475517, 0.786136", \
-            "0.457042, 0.641085, 0.911345, 1.35519");
+            "0.0475761, 0.0987491, 0.254107, 0.64857", \
+            "0.100378, 0.166628, 0.289418, 0.6492", \
+            "0.204686, 0.307546, 0.4754, 0.786037", \
+            "0.456582, 0.64089, 0.91128, 1.35513");
         }
       }
       internal_power () {
@@ -512,19 +512,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0414886, 0.0425113, 0.0440088, 0.0450252", \
-            "0.053891, 0.0500848, 0.047256, 0.0461175", \
-            "0.0956746, 0.085772, 0.0740256, 0.0625152", \
-            "0.23813, 0.220197, 0.192769, 0.157261");
+            "0.0411464, 0.0421337, 0.0435963, 0.0445863", \
+            "0.0535738, 0.0497472, 0.046893, 0.0457182", \
+            "0.0953769, 0.0854545, 0.0736923, 0.0621555", \
+            "0.237852, 0.219898, 0.192453, 0.156928");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.00942431, -0.00806144, -0.00691267, -0.00632158", \
-            "0.00129741, -0.0022642, -0.00422304, -0.00511566", \
-            "0.0424403, 0.0311589, 0.018878, 0.00877493", \
-            "0.184576, 0.164417, 0.132744, 0.0935461");
+            "-0.00935151, -0.00802649, -0.00690419, -0.00632742", \
+            "0.00140202, -0.00218833, -0.00417895, -0.00509985", \
+            "0.0425703, 0.0312587, 0.0189497, 0.00881757", \
+            "0.184728, 0.164538, 0.13283, 0.0935999");
         }
         related_pg_pin : VPWR;
       }
@@ -557,19 +557,19 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.0242975;
+      value : 0.0242976;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 5.38339e-05;
+      value : 5.37996e-05;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00972682;
-      rise_capacitance : 0.00972682;
-      fall_capacitance : 0.00971627;
+      capacitance : 0.00972703;
+      rise_capacitance : 0.00972703;
+      fall_capacitance : 0.00971573;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -588,37 +588,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0670244, 0.10452, 0.189372, 0.399413", \
-            "0.122105, 0.183438, 0.293841, 0.502474", \
-            "0.232116, 0.325968, 0.485409, 0.775344", \
-            "0.51386, 0.664834, 0.918573, 1.34935");
+            "0.067403, 0.105035, 0.190404, 0.401654", \
+            "0.122659, 0.18413, 0.294818, 0.504564", \
+            "0.233183, 0.327167, 0.486913, 0.777523", \
+            "0.516038, 0.667344, 0.921637, 1.35326");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0464029, 0.0803033, 0.141988, 0.292984", \
-            "0.0474409, 0.106331, 0.206287, 0.375524", \
-            "0.00819079, 0.100278, 0.255704, 0.520982", \
-            "-0.180817, -0.0351096, 0.212721, 0.635284");
+            "0.046324, 0.0801342, 0.141632, 0.292213", \
+            "0.0472731, 0.106112, 0.205988, 0.374904", \
+            "0.00772493, 0.099614, 0.254989, 0.520192", \
+            "-0.18212, -0.0369306, 0.210464, 0.632904");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0470932, 0.0851358, 0.202701, 0.506258", \
-            "0.0863024, 0.141462, 0.24303, 0.511156", \
-            "0.16934, 0.244278, 0.382031, 0.64822", \
-            "0.379186, 0.50205, 0.704493, 1.06213");
+            "0.0474372, 0.0862476, 0.205883, 0.51427", \
+            "0.0863068, 0.142148, 0.245662, 0.519062", \
+            "0.168929, 0.244213, 0.383332, 0.654347", \
+            "0.378313, 0.500842, 0.703605, 1.06424");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0378989, 0.062305, 0.13404, 0.334445", \
-            "0.0829007, 0.124185, 0.198475, 0.357111", \
-            "0.174949, 0.243682, 0.351737, 0.546144", \
-            "0.404423, 0.527174, 0.716711, 1.01234");
+            "0.0378731, 0.0618349, 0.132684, 0.330702", \
+            "0.0832807, 0.124171, 0.197431, 0.353532", \
+            "0.176154, 0.244525, 0.351699, 0.543795", \
+            "0.40794, 0.530485, 0.719157, 1.01272");
         }
       }
       internal_power () {
@@ -627,19 +627,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0767686, 0.0773045, 0.0797181, 0.0822558", \
-            "0.104249, 0.0980384, 0.0915123, 0.0870837", \
-            "0.190761, 0.17696, 0.157417, 0.134181", \
-            "0.478685, 0.456525, 0.417605, 0.359139");
+            "0.0773464, 0.0779011, 0.0803814, 0.0830577", \
+            "0.104828, 0.0987343, 0.092301, 0.0879186", \
+            "0.191318, 0.177694, 0.15844, 0.135482", \
+            "0.479203, 0.457241, 0.418744, 0.361069");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.0254536, -0.0237682, -0.0211377, -0.0192503", \
-            "-8.68586e-05, -0.00661452, -0.012003, -0.0149962", \
-            "0.0857422, 0.0703494, 0.0484196, 0.0256311", \
-            "0.373402, 0.348935, 0.305284, 0.238403");
+            "-0.0258038, -0.0241678, -0.0216433, -0.0198727", \
+            "-0.000491462, -0.00706339, -0.0124582, -0.0154819", \
+            "0.0852925, 0.0697924, 0.0477553, 0.0249835", \
+            "0.3729, 0.348275, 0.30433, 0.23711");
         }
         related_pg_pin : VPWR;
       }
@@ -649,7 +649,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_inv_x4) {
     area : 15.6288;  /* area from build/gds/yarcs_inv_x4.gds boundary 3.84 x 4.07 */
     /* netlist: build/ext/yarcs_inv_x4.rc.spice */
-    cell_leakage_power : 0.0243454;
+    cell_leakage_power : 0.0243337;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -672,19 +672,19 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.0485892;
+      value : 0.0485658;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.000101697;
+      value : 0.00010168;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0193059;
-      rise_capacitance : 0.0193059;
-      fall_capacitance : 0.0192957;
+      capacitance : 0.0193782;
+      rise_capacitance : 0.0193782;
+      fall_capacitance : 0.0193765;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -703,37 +703,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0640598, 0.0860426, 0.129582, 0.237911", \
-            "0.116949, 0.152082, 0.219725, 0.34376", \
-            "0.224125, 0.278723, 0.378482, 0.559452", \
-            "0.501631, 0.589042, 0.749987, 1.03216");
+            "0.063209, 0.0857655, 0.129758, 0.238865", \
+            "0.115505, 0.151283, 0.21966, 0.344872", \
+            "0.221741, 0.27735, 0.378153, 0.560433", \
+            "0.49791, 0.58668, 0.749193, 1.03322");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.043469, 0.0632483, 0.0982503, 0.175312", \
-            "0.0418953, 0.0759095, 0.138461, 0.249871", \
-            "-0.00116772, 0.0520518, 0.149878, 0.322665", \
-            "-0.196389, -0.112781, 0.0426051, 0.318408");
+            "0.0426648, 0.0628569, 0.0982191, 0.175559", \
+            "0.0402944, 0.075017, 0.138242, 0.250315", \
+            "-0.0036881, 0.0503876, 0.149239, 0.323218", \
+            "-0.200536, -0.115755, 0.0410159, 0.318565");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0447648, 0.0624054, 0.117525, 0.273659", \
-            "0.0809637, 0.111642, 0.174899, 0.301565", \
-            "0.161219, 0.204682, 0.285724, 0.450138", \
-            "0.365487, 0.436089, 0.566015, 0.790813");
+            "0.0441755, 0.0621139, 0.118573, 0.278177", \
+            "0.0795694, 0.110732, 0.175378, 0.305584", \
+            "0.159184, 0.20341, 0.285316, 0.452227", \
+            "0.362278, 0.433846, 0.564837, 0.79124");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0350343, 0.048731, 0.0799755, 0.176255", \
-            "0.0789206, 0.102592, 0.146792, 0.230258", \
-            "0.167992, 0.208937, 0.278777, 0.39826", \
-            "0.393699, 0.466005, 0.591799, 0.794768");
+            "0.0345327, 0.0485197, 0.0803747, 0.178369", \
+            "0.0776876, 0.101936, 0.146608, 0.231816", \
+            "0.166337, 0.207851, 0.278123, 0.398404", \
+            "0.391273, 0.464436, 0.591029, 0.794329");
         }
       }
       internal_power () {
@@ -742,19 +742,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.160611, 0.160473, 0.16338, 0.168788", \
-            "0.216566, 0.208785, 0.198063, 0.187156", \
-            "0.389383, 0.373517, 0.346292, 0.308009", \
-            "0.961108, 0.936834, 0.889165, 0.806197");
+            "0.155644, 0.155582, 0.158608, 0.163875", \
+            "0.211968, 0.204161, 0.193684, 0.183503", \
+            "0.385113, 0.369164, 0.342091, 0.304639", \
+            "0.957106, 0.932715, 0.885116, 0.80285");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "-0.0517384, -0.0500221, -0.0459211, -0.0412982", \
-            "0.000667121, -0.00796653, -0.0185958, -0.0267769", \
-            "0.172232, 0.15435, 0.123166, 0.080682", \
-            "0.7435, 0.716483, 0.662861, 0.567689");
+            "-0.0503702, -0.0485727, -0.0444497, -0.0399782", \
+            "0.0025357, -0.00617288, -0.0165809, -0.0241881", \
+            "0.174456, 0.156429, 0.125348, 0.0837263", \
+            "0.746021, 0.718809, 0.665115, 0.570514");
         }
         related_pg_pin : VPWR;
       }
@@ -792,14 +792,14 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "A";
-      value : 0.0121614;
+      value : 0.0121615;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
       capacitance : 0.00453224;
       rise_capacitance : 0.00453224;
-      fall_capacitance : 0.00453218;
+      fall_capacitance : 0.00453221;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -818,37 +818,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.13471, 0.204367, 0.371862, 0.787607", \
-            "0.16797, 0.238505, 0.406368, 0.822155", \
-            "0.177906, 0.25432, 0.422342, 0.837936", \
-            "0.0782122, 0.170005, 0.350266, 0.780855");
+            "0.134971, 0.204826, 0.372788, 0.789605", \
+            "0.168229, 0.238933, 0.407243, 0.824118", \
+            "0.178183, 0.254739, 0.423191, 0.839855", \
+            "0.0785363, 0.170459, 0.351119, 0.78272");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.149942, 0.205756, 0.327974, 0.627917", \
-            "0.229709, 0.288664, 0.412704, 0.712558", \
-            "0.375294, 0.439887, 0.566124, 0.867223", \
-            "0.717097, 0.798856, 0.942367, 1.25684");
+            "0.149881, 0.205592, 0.327638, 0.627215", \
+            "0.229629, 0.288493, 0.412366, 0.71185", \
+            "0.37519, 0.439685, 0.565766, 0.866507", \
+            "0.716903, 0.798566, 0.94194, 1.2561");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0562884, 0.149288, 0.389204, 0.990487", \
-            "0.0644224, 0.152704, 0.390357, 0.990501", \
-            "0.0812012, 0.164882, 0.394825, 0.992709", \
-            "0.11382, 0.203338, 0.428393, 1.02141");
+            "0.0566001, 0.15044, 0.392206, 0.998184", \
+            "0.0647973, 0.153817, 0.393365, 0.998184", \
+            "0.0815078, 0.165883, 0.397798, 1.00037", \
+            "0.113963, 0.204233, 0.431175, 1.02891");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0457346, 0.104921, 0.259323, 0.655025", \
-            "0.053782, 0.111253, 0.261816, 0.655078", \
-            "0.0702388, 0.124254, 0.268267, 0.658932", \
-            "0.110944, 0.168708, 0.306178, 0.683517");
+            "0.0457365, 0.104519, 0.258071, 0.651477", \
+            "0.0538026, 0.110886, 0.260527, 0.651573", \
+            "0.0702952, 0.123902, 0.266975, 0.655433", \
+            "0.111172, 0.168503, 0.305022, 0.680089");
         }
       }
       internal_power () {
@@ -857,19 +857,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0276114, 0.0288338, 0.0296505, 0.0299607", \
-            "0.0384991, 0.0384882, 0.0390258, 0.0394746", \
-            "0.0814747, 0.0787347, 0.0772926, 0.0768867", \
-            "0.232849, 0.22602, 0.218196, 0.210784");
+            "0.0281318, 0.029369, 0.0302082, 0.0305283", \
+            "0.0390215, 0.0390218, 0.0395736, 0.0400389", \
+            "0.0819991, 0.0792841, 0.0778503, 0.0774477", \
+            "0.233367, 0.226588, 0.218793, 0.211405");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0760944, 0.0772424, 0.0778991, 0.0781846", \
-            "0.0882631, 0.0883733, 0.088904, 0.0892647", \
-            "0.131181, 0.128877, 0.128016, 0.127753", \
-            "0.282717, 0.274966, 0.267709, 0.261578");
+            "0.0756815, 0.0767979, 0.0774286, 0.0777021", \
+            "0.0878434, 0.0879414, 0.0884545, 0.0887994", \
+            "0.130752, 0.128443, 0.127579, 0.12731", \
+            "0.282272, 0.274515, 0.267261, 0.261134");
         }
         related_pg_pin : VPWR;
       }
@@ -879,7 +879,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_buf_x2) {
     area : 13.6752;  /* area from build/gds/yarcs_buf_x2.gds boundary 3.36 x 4.07 */
     /* netlist: build/ext/yarcs_buf_x2.rc.spice */
-    cell_leakage_power : 0.01824;
+    cell_leakage_power : 0.0182429;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -907,14 +907,14 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "A";
-      value : 0.024298;
+      value : 0.0243039;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0045327;
+      capacitance : 0.00453279;
       rise_capacitance : 0.00453212;
-      fall_capacitance : 0.0045327;
+      fall_capacitance : 0.00453279;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -933,37 +933,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.14781, 0.188607, 0.275569, 0.485263", \
-            "0.198682, 0.241652, 0.328876, 0.538042", \
-            "0.233317, 0.281623, 0.372749, 0.580589", \
-            "0.177828, 0.235378, 0.342312, 0.560496");
+            "0.148176, 0.189167, 0.276609, 0.487482", \
+            "0.199091, 0.242246, 0.329913, 0.540249", \
+            "0.23381, 0.282304, 0.373846, 0.582818", \
+            "0.178549, 0.236254, 0.343589, 0.562841");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.171773, 0.209275, 0.2796, 0.433509", \
-            "0.266254, 0.305069, 0.376975, 0.531039", \
-            "0.432844, 0.476703, 0.553922, 0.711012", \
-            "0.8163, 0.871683, 0.965443, 1.13767");
+            "0.171662, 0.209075, 0.279196, 0.432683", \
+            "0.266112, 0.30485, 0.37659, 0.530242", \
+            "0.432633, 0.476427, 0.553504, 0.710219", \
+            "0.815929, 0.871221, 0.964883, 1.13682");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0452278, 0.0894739, 0.206261, 0.508158", \
-            "0.0538882, 0.0976022, 0.209571, 0.50868", \
-            "0.070455, 0.116729, 0.221632, 0.512381", \
-            "0.111441, 0.15864, 0.266467, 0.544502");
+            "0.0455261, 0.090666, 0.209221, 0.516022", \
+            "0.0541888, 0.098666, 0.212634, 0.516533", \
+            "0.0706883, 0.11754, 0.224521, 0.520194", \
+            "0.111263, 0.159052, 0.268833, 0.551939");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0423128, 0.0742419, 0.14843, 0.342062", \
-            "0.0508525, 0.0816412, 0.153056, 0.3431", \
-            "0.070008, 0.101035, 0.168836, 0.351622", \
-            "0.114774, 0.151333, 0.219298, 0.387912");
+            "0.0423408, 0.0739139, 0.147148, 0.338369", \
+            "0.0510178, 0.0813121, 0.15176, 0.339396", \
+            "0.0703293, 0.100902, 0.16755, 0.347905", \
+            "0.115411, 0.151543, 0.218422, 0.38441");
         }
       }
       internal_power () {
@@ -972,19 +972,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0579011, 0.0588538, 0.060852, 0.0623964", \
-            "0.0710569, 0.0690997, 0.0687357, 0.0696267", \
-            "0.119794, 0.11354, 0.108775, 0.106303", \
-            "0.290803, 0.275345, 0.261627, 0.247979");
+            "0.0585047, 0.0594775, 0.0615417, 0.0631818", \
+            "0.0716615, 0.069758, 0.0694221, 0.0703692", \
+            "0.120388, 0.114243, 0.109534, 0.107082", \
+            "0.29135, 0.276081, 0.262522, 0.248965");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.109235, 0.109374, 0.110698, 0.111794", \
-            "0.123374, 0.120491, 0.120037, 0.120689", \
-            "0.173037, 0.164981, 0.160433, 0.158454", \
-            "0.343507, 0.326573, 0.310694, 0.298187");
+            "0.108834, 0.108931, 0.11016, 0.111173", \
+            "0.122953, 0.12004, 0.119549, 0.12013", \
+            "0.172593, 0.164495, 0.159936, 0.157941", \
+            "0.343042, 0.326033, 0.310107, 0.297619");
         }
         related_pg_pin : VPWR;
       }
@@ -994,7 +994,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_buf_x4) {
     area : 19.536;  /* area from build/gds/yarcs_buf_x4.gds boundary 4.8 x 4.07 */
     /* netlist: build/ext/yarcs_buf_x4.rc.spice */
-    cell_leakage_power : 0.0304578;
+    cell_leakage_power : 0.0304304;
     pg_pin (VPWR) {
       pg_type : primary_power;
       voltage_name : VPWR;
@@ -1017,19 +1017,19 @@ library (yarcs__tt_025C_3v30) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.0122749;
+      value : 0.0122474;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "A";
-      value : 0.0486407;
+      value : 0.0486133;
       related_pg_pin : VPWR;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0046973;
-      rise_capacitance : 0.004697;
-      fall_capacitance : 0.0046973;
+      capacitance : 0.00453409;
+      rise_capacitance : 0.00453367;
+      fall_capacitance : 0.00453409;
       max_transition : 3.75;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -1048,37 +1048,37 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.19752, 0.223742, 0.27659, 0.388961", \
-            "0.270841, 0.297296, 0.350522, 0.462144", \
-            "0.346504, 0.375743, 0.433785, 0.549403", \
-            "0.363691, 0.39937, 0.466676, 0.598578");
+            "0.199018, 0.225366, 0.27843, 0.391167", \
+            "0.272848, 0.299456, 0.352871, 0.464743", \
+            "0.349619, 0.379074, 0.437402, 0.55334", \
+            "0.368738, 0.404634, 0.472293, 0.604589");
         }
         cell_fall (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.238136, 0.263345, 0.311812, 0.405291", \
-            "0.344961, 0.36995, 0.417731, 0.51081", \
-            "0.548279, 0.577159, 0.630323, 0.729781", \
-            "0.999816, 1.03466, 1.09904, 1.21399");
+            "0.239524, 0.264884, 0.313472, 0.407045", \
+            "0.346455, 0.371499, 0.419422, 0.512586", \
+            "0.550591, 0.579571, 0.632899, 0.732437", \
+            "1.00345, 1.03847, 1.10293, 1.21797");
         }
         rise_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0515706, 0.0775443, 0.135827, 0.284106", \
-            "0.0582515, 0.0838503, 0.141092, 0.286025", \
-            "0.0808492, 0.105183, 0.163098, 0.300533", \
-            "0.132785, 0.157213, 0.215336, 0.35177");
+            "0.0513676, 0.0774856, 0.136426, 0.285538", \
+            "0.0576643, 0.0838496, 0.141466, 0.287392", \
+            "0.0801938, 0.105102, 0.163618, 0.30217", \
+            "0.132147, 0.156853, 0.215453, 0.353219");
         }
         fall_transition (yarcs_delay_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.0568807, 0.075519, 0.11669, 0.212229", \
-            "0.0604933, 0.0789083, 0.119162, 0.213513", \
-            "0.08649, 0.105892, 0.144757, 0.234122", \
-            "0.138767, 0.161434, 0.203731, 0.289351");
+            "0.0569497, 0.075793, 0.116308, 0.209689", \
+            "0.0606831, 0.0788327, 0.118551, 0.210895", \
+            "0.08692, 0.106083, 0.144551, 0.231847", \
+            "0.139331, 0.162017, 0.203932, 0.287752");
         }
       }
       internal_power () {
@@ -1087,19 +1087,19 @@ library (yarcs__tt_025C_3v30) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.14072, 0.137557, 0.136759, 0.138669", \
-            "0.159366, 0.153045, 0.148002, 0.145959", \
-            "0.228361, 0.213644, 0.200419, 0.189608", \
-            "0.451539, 0.42433, 0.390786, 0.360664");
+            "0.139669, 0.136331, 0.13532, 0.137188", \
+            "0.158261, 0.151816, 0.146589, 0.144296", \
+            "0.227337, 0.212503, 0.199129, 0.187935", \
+            "0.450476, 0.423274, 0.389684, 0.359254");
         }
         fall_power (yarcs_energy_4x4) {
           index_1 ("0.1, 0.4, 1.2, 3.75");
           index_2 ("0.002, 0.01, 0.03, 0.08");
           values ( \
-            "0.20162, 0.192572, 0.187306, 0.18672", \
-            "0.215238, 0.204552, 0.196519, 0.193606", \
-            "0.287277, 0.269933, 0.250293, 0.237879", \
-            "0.503554, 0.479101, 0.440131, 0.404032");
+            "0.205386, 0.195937, 0.190138, 0.189166", \
+            "0.21873, 0.207706, 0.199219, 0.195933", \
+            "0.290892, 0.273261, 0.253028, 0.240077", \
+            "0.507058, 0.482377, 0.44283, 0.405903");
         }
         related_pg_pin : VPWR;
       }
@@ -1109,7 +1109,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_tiehi) {
     area : 5.8608;  /* area from build/gds/yarcs_tiehi.gds boundary 1.44 x 4.07 */
     /* netlist: build/ext/yarcs_tiehi.rc.spice */
-    /* DC test (spec.yaml characterisation.tie_dc): sourcing 10 uA, HI = 3.2440 V, 56.0 mV from VPWR (limit 100 mV); the limit is reached at 17.7 uA */
+    /* DC test (spec.yaml characterisation.tie_dc): sourcing 10 uA, HI = 3.2437 V, 56.3 mV from VPWR (limit 100 mV); the limit is reached at 17.6 uA */
     cell_leakage_power : 0;
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -1146,7 +1146,7 @@ library (yarcs__tt_025C_3v30) {
   cell (yarcs_tielo) {
     area : 5.8608;  /* area from build/gds/yarcs_tielo.gds boundary 1.44 x 4.07 */
     /* netlist: build/ext/yarcs_tielo.rc.spice */
-    /* DC test (spec.yaml characterisation.tie_dc): sinking 10 uA, LO = 0.0295 V, 29.5 mV from VGND (limit 100 mV); the limit is reached at 33.1 uA */
+    /* DC test (spec.yaml characterisation.tie_dc): sinking 10 uA, LO = 0.0294 V, 29.4 mV from VGND (limit 100 mV); the limit is reached at 33.1 uA */
     cell_leakage_power : 0;
     pg_pin (VPWR) {
       pg_type : primary_power;

@@ -65,8 +65,8 @@ module yarcs_c2sym_f0 (A, B, Y
 `endif
   yarcs_c2sym_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.365, 0.426);
-    (B +=> Y) = (0.393, 0.438);
+    (A +=> Y) = (0.366, 0.428);
+    (B +=> Y) = (0.392, 0.440);
   endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module yarcs_inv_x1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.184, 0.132);
+    (A -=> Y) = (0.184, 0.131);
   endspecify
 endmodule
 `endcelldefine
@@ -161,7 +161,7 @@ module yarcs_buf_x2 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.206, 0.241);
+    (A +=> Y) = (0.207, 0.241);
   endspecify
 endmodule
 `endcelldefine
@@ -180,7 +180,7 @@ module yarcs_buf_x4 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.248, 0.299);
+    (A +=> Y) = (0.250, 0.300);
   endspecify
 endmodule
 `endcelldefine
