@@ -83,7 +83,7 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 
 ## Block
 
-Block not built in this run (build/block/block.def missing).
+Join tree of three yarcs_c2sym_f0 (four inputs, one output), placed and routed by OpenROAD: die 19.20 x 20.35 um = 390.7 um2; cells: 3 x yarcs_c2sym_f0, 3 x yarcs_fill_1, 6 x yarcs_fill_2, 6 x yarcs_tap.
 
 ## CI
 
