@@ -168,3 +168,16 @@ def test_swapped_supply_labels_fail_the_command_line(tmp_path):
 def test_every_logic_cell_has_a_kind():
     kinds = {n: c.char_kind for n, c in library().items() if c.kind == "logic"}
     assert all(kinds.values()), kinds
+
+
+def test_a_failed_shared_run_fails_the_tests_that_need_it(tmp_path_factory):
+    """A shared run (a fixture's) that raises CharError is kept as its message: each test
+    using it FAILS with that message instead of erroring in the fixture."""
+    from char.testsupport import Failed, need, once
+
+    def broken(folder):
+        raise CharError("yarcs_inv_x1 at tt_025C_3v30: in its first state (A=0) Y = 0.875 V, expected 3.3 V")
+    r = once(tmp_path_factory, "broken_for_test", broken)
+    assert isinstance(r, Failed)
+    with pytest.raises(pytest.fail.Exception, match="yarcs_inv_x1 at tt_025C_3v30: in its first state"):
+        need(r)
