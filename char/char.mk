@@ -25,11 +25,14 @@ else ifneq ($(filter-out $(CHAR_NOVARS_GOALS),$(MAKECMDGOALS)),)
 include $(CHAR_VARS)
 endif
 
-CHAR_COMMON := char/common.py char/logic.py char/liberty.py spec.yaml cells/topologies.yaml cells/library.py
+# what each step reads (a run does not read the Liberty writer: a change there merges again only)
+CHAR_COMMON := char/common.py char/logic.py spec.yaml cells/topologies.yaml cells/library.py
 CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
-CHAR_MERGE_SRC := $(CHAR_COMMON) char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) $(BUILD)/gds/.done
-CHAR_VERILOG_SRC := $(CHAR_COMMON) char/verilog_model.py char/stimulus.py
-CHAR_SIM_SRC := $(CHAR_COMMON) char/simcheck.py char/stimulus.py char/vsim.py char/benches/simcheck.sp.tmpl
+CHAR_MERGE_SRC := $(CHAR_COMMON) char/liberty.py char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) \
+  $(BUILD)/gds/.done
+CHAR_VERILOG_SRC := $(CHAR_COMMON) char/liberty.py char/verilog_model.py char/stimulus.py
+CHAR_SIM_SRC := $(CHAR_COMMON) char/liberty.py char/simcheck.py char/stimulus.py char/vsim.py \
+  char/benches/simcheck.sp.tmpl
 CHAR_LIBS := $(foreach k,$(CHAR_CORNERS),$(BUILD)/char/$(CHAR_LIBRARY)__$(k).lib)
 CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(CHAR_TT).lib
 

@@ -121,6 +121,14 @@ def _leakage_groups(L, leak):
         L.append("    }")
 
 
+def templates(spec):
+    """Names of the table templates: the library and the table sizes (spec.yaml index values)."""
+    lib = spec["liberty"]
+    n1, n2 = len(lib["index_1_input_transition_ns"]), len(lib["index_2_output_load_pf"])
+    name = spec["library"]
+    return {"delay": f"{name}_delay_{n1}x{n2}", "energy": f"{name}_energy_{n1}x{n2}", "energy_1d": f"{name}_energy_{n1}"}
+
+
 def _input_pins(L, res, lg, spec, i1):
     max_tr = spec["limits"]["max_transition_ns"]
     for p in lg.inputs:
@@ -137,13 +145,14 @@ def _input_pins(L, res, lg, spec, i1):
             L.append("      internal_power () {")
             L.append(f'        when : "{when}";')
             for edge in ("rise", "fall"):
-                _table(L, "        ", f"{edge}_power", "yarcs_energy_4", tables[edge], i1)
+                _table(L, "        ", f"{edge}_power", templates(spec)["energy_1d"], tables[edge], i1)
             L.append("        related_pg_pin : VPWR;")
             L.append("      }")
         L.append("    }")
 
 
-def _output_pin(L, res, lg, i1, i2):
+def _output_pin(L, res, lg, spec, i1, i2):
+    tpl = templates(spec)
     out = lg.out
     L.append(f"    pin ({out}) {{")
     L.append("      direction : output;")
@@ -165,7 +174,7 @@ def _output_pin(L, res, lg, i1, i2):
         L.append("        timing_type : combinational;")
         for tname, qty, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
                                  ("rise_transition", "slew", "rise"), ("fall_transition", "slew", "fall")):
-            _table(L, "        ", tname, "yarcs_delay_4x4", a[edge][qty], i1, i2)
+            _table(L, "        ", tname, tpl["delay"], a[edge][qty], i1, i2)
         L.append("      }")
     for p in lg.inputs:
         if p not in res["arcs"]:
@@ -173,7 +182,7 @@ def _output_pin(L, res, lg, i1, i2):
         L.append("      internal_power () {")
         L.append(f'        related_pin : "{p}";')
         for edge in ("rise", "fall"):
-            _table(L, "        ", f"{edge}_power", "yarcs_energy_4x4", res["arcs"][p][edge]["energy"], i1, i2)
+            _table(L, "        ", f"{edge}_power", tpl["energy"], res["arcs"][p][edge]["energy"], i1, i2)
         L.append("        related_pg_pin : VPWR;")
         L.append("      }")
     L.append("    }")
@@ -216,7 +225,7 @@ def _cell(L, res, lg, area, spec, i1, i2):
         a(f'      table : " \\\n{body}";')
         a("    }")
     _input_pins(L, res, lg, spec, i1)
-    _output_pin(L, res, lg, i1, i2)
+    _output_pin(L, res, lg, spec, i1, i2)
     a("  }")
 
 
@@ -275,19 +284,20 @@ def write_library(corner_name, results, areas, out_path, spec=None):
     a("  default_leakage_power_density : 0;")
     a("  default_cell_leakage_power : 0;")
     a("  default_fanout_load : 1;")
-    a("  lu_table_template (yarcs_delay_4x4) {")
+    tpl = templates(spec)
+    a(f"  lu_table_template ({tpl['delay']}) {{")
     a("    variable_1 : input_net_transition;")
     a("    variable_2 : total_output_net_capacitance;")
     a(f'    index_1 ("{_row(i1)}");')
     a(f'    index_2 ("{_row(i2)}");')
     a("  }")
-    a("  power_lut_template (yarcs_energy_4x4) {")
+    a(f"  power_lut_template ({tpl['energy']}) {{")
     a("    variable_1 : input_transition_time;")
     a("    variable_2 : total_output_net_capacitance;")
     a(f'    index_1 ("{_row(i1)}");')
     a(f'    index_2 ("{_row(i2)}");')
     a("  }")
-    a("  power_lut_template (yarcs_energy_4) {")
+    a(f"  power_lut_template ({tpl['energy_1d']}) {{")
     a("    variable_1 : input_transition_time;")
     a(f'    index_1 ("{_row(i1)}");')
     a("  }")

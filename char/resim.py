@@ -233,6 +233,10 @@ def _meas(stdout, deck):
 def run(cell, netlist, corner_name, run_dir, spec=None):
     """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW)."""
     spec = spec or load_spec()
+    lib = spec["liberty"]
+    if SLEW_NS in lib["index_1_input_transition_ns"] or LOAD_PF in lib["index_2_output_load_pf"]:
+        raise CharError(f"char/resim.py: the check point {SLEW_NS} ns, {LOAD_PF} pF lies on the table grid of "
+                        f"spec.yaml: choose a point off it")
     cell = cell_of(cell) if isinstance(cell, str) else cell
     lg = logic.Logic(cell)
     cor = corner(corner_name, spec)

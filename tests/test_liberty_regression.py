@@ -121,7 +121,7 @@ def test_gate_absolute_on_small_values(delta_ps, passes, tmp_path):
 def test_gate_abs_floor_only_on_time_tables(tmp_path):
     """A 0.0004 change on a small non-time number (energy) is 1.1 % and must fail."""
     text = committed(CORNERS[0]).read_text()
-    m = re.search(r'rise_power \(yarcs_energy_4x4\) \{.*?values \( \\\n\s+"([-\d.e]+)', text, re.S)
+    m = re.search(r'rise_power \(\w+_energy_\d+x\d+\) \{.*?values \( \\\n\s+"([-\d.e]+)', text, re.S)
     a = text[:m.start(1)] + "0.036" + text[m.end(1):]
     b = text[:m.start(1)] + "0.0364" + text[m.end(1):]
     (tmp_path / "a.lib").write_text(a)
