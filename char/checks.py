@@ -312,6 +312,45 @@ def _timing_entries(lib, cn, cell, lg, rec, ind, spec, fails):
         fails.append(f"{cn} {out} max_capacitance {got}, largest characterised load {max(i2)}")
 
 
+TIE_COMMENT = (r"cell \({cell}\) \{{.*?/\* DC test .*?: \w+ ([\d.]+) uA, \w+ = ([\d.]+) V, ([\d.]+) mV from "
+               r"\w+ \(limit ([\d.]+) mV\); the limit is reached at ([\d.]+) uA")
+
+
+def tie_figures(lib_text, cell):
+    """(current uA, output V, drop mV, limit mV, limit current uA) stated in a tie cell's
+    DC test comment, or None."""
+    import re
+    m = re.search(TIE_COMMENT.format(cell=cell), lib_text, re.S)
+    return tuple(float(g) for g in m.groups()) if m else None
+
+
+def _tie_figures(lib_path, cn, lg, ind, spec, fails):
+    """The DC figures the Liberty states vs the resistor bench: its output level gives the
+    cell's output resistance, R_out = drop / current, which predicts the drop at the
+    stated current and the current at the limit (the tie is linear at these drops)."""
+    tol = spec["tolerances"]["arc_resim"]["rel"]
+    vdd = float(ind["corner"]["vdd"])
+    tdc = char_settings(spec)["tie_dc"]
+    got = tie_figures(Path(lib_path).read_text(), cn)
+    if got is None:
+        fails.append(f"{cn}: no DC test figures in the Liberty comment")
+        return
+    i_ua, y_v, drop_mv, lim_mv, ilim_ua = got
+    d = float(tdc["max_drop_v"])
+    r_load = (vdd - d) / (float(tdc["current_ua"]) * 1e-6)
+    yr = ind["tie"]["y_resistor_volts"]
+    i_r = (yr if lg.tie_level else vdd - yr) / r_load
+    r_out = abs(yr - lg.tie_level * vdd) / i_r
+    want = {"drop mV": (drop_mv, r_out * i_ua * 1e-6 * 1000), "limit current uA": (ilim_ua, d / r_out * 1e6),
+            "output V": (y_v, vdd - r_out * i_ua * 1e-6 if lg.tie_level else r_out * i_ua * 1e-6)}
+    for what, (g, w) in want.items():
+        if not within(w, g, tol):
+            fails.append(f"{cn} DC test {what}: Liberty states {g:g}, the resistor bench gives {w:.4g} "
+                         f"(R_out {r_out:.0f} ohm; tolerance {tol * 100:g}%)")
+    if i_ua != float(tdc["current_ua"]) or lim_mv != d * 1000:
+        fails.append(f"{cn} DC test at {i_ua} uA / {lim_mv} mV, spec.yaml tie_dc says {tdc}")
+
+
 def _tie_entries(lib, cn, cell, lg, rec, ind, spec, fails):
     vdd = float(ind["corner"]["vdd"])
     frac = float(spec["tolerances"]["hold_state_rail_frac"])
@@ -374,6 +413,7 @@ def entries(lib_path, inds, spec=None, only=None):
         _common_entries(lib, cn, cell, lg, rec, ind, spec, fails)
         if lg.kind == "tie":
             _tie_entries(lib, cn, cell, lg, rec, ind, spec, fails)
+            _tie_figures(lib_path, cn, lg, ind, spec, fails)
             continue
         fails += resim(lib_path, ind, spec)            # delay, transition, internal power
         fails += pin_power(lib_path, ind, spec)        # input pins' internal power

@@ -427,7 +427,18 @@ def test_planted_damage_fails_comb(cell, case, corner, ind, tmp_path):
     assert fails, f"planted case {case} of {cell} passed the entry checks"
 
 
+def _tie_number(t, k, factor):
+    """The k-th figure of the DC test comment scaled (0 current, 1 volts, 2 drop, 4 limit current)."""
+    m = re.search(r"/\* DC test .*?: \w+ ([\d.]+) uA, \w+ = ([\d.]+) V, ([\d.]+) mV from \w+ \(limit ([\d.]+) mV\); "
+                  r"the limit is reached at ([\d.]+) uA", t)
+    assert m, "no DC test comment"
+    return t[:m.start(k + 1)] + f"{float(m.group(k + 1)) * factor:.4f}" + t[m.end(k + 1):]
+
+
 PLANTED_TIE = {
+    "dc_drop_x2": lambda t, lvl: _tie_number(t, 2, 2.0),
+    "dc_limit_current_halved": lambda t, lvl: _tie_number(t, 4, 0.5),
+    "dc_output_off": lambda t, lvl: _tie_number(t, 1, 0.9 if lvl else 2.0),
     "function_flipped": lambda t, lvl: damaged(t, f'function : "{lvl}";', f'function : "{1 - lvl}";'),
     "area_wrong": lambda t, lvl: re.sub(r"(area : )([\d.e-]+)", lambda m: f"{m.group(1)}{float(m.group(2)) + 1.9536:.6g}",
                                         t, count=1),
@@ -459,7 +470,8 @@ def test_planted_tie_resistor_bench_fails(ind, tmp_path):
         for dv, ok in ((0.001, True), (-0.001, False)):
             r = copy.deepcopy(one(ind, corner, cell))
             r["tie"]["y_resistor_volts"] = v_lim + (dv if lvl else -dv)
-            fails = checks.entries(committed(corner), {cell: r}, SPEC, only=[cell])
+            fails = [f for f in checks.entries(committed(corner), {cell: r}, SPEC, only=[cell])
+                     if "under the resistor" in f]
             assert (not fails) == ok, f"{cell} output {r['tie']['y_resistor_volts']:.4f} V: {fails}"
 
 
