@@ -1,7 +1,7 @@
 """Cell areas for the Liberty files: width x row height, from the layout views.
 
-Order of sources: the committed LEF (lib/lef/yarcs.lef, MACRO SIZE), then the
-built GDS (build/gds/<cell>.gds, boundary 235/4).  A cell found in neither gets
+Order of sources: the built GDS (build/gds/<cell>.gds, boundary 235/4: the layout
+itself), then the committed LEF (lib/lef/yarcs.lef, MACRO SIZE, made from it).  A cell found in neither gets
 a PLACEHOLDER area (marked in the Liberty comment, and failing the area check of
 char/checks.py) from the site count in cells/topologies.yaml when it has one, else
 from one site.
@@ -58,14 +58,14 @@ def cell_areas(spec=None):
     lef = lef_sizes()
     out = {}
     for name, cell in library().items():
-        if name in lef:
-            w, h = lef[name]
-            out[name] = (round(w * h, 6), f"area from {LEF.relative_to(ROOT)} SIZE {w:g} x {h:g}")
-            continue
         size = gds_size(name)
         if size:
             w, h = size
             out[name] = (round(w * h, 6), f"area from build/gds/{name}.gds boundary {w:g} x {h:g}")
+            continue
+        if name in lef:
+            w, h = lef[name]
+            out[name] = (round(w * h, 6), f"area from {LEF.relative_to(ROOT)} SIZE {w:g} x {h:g}")
             continue
         sites = cell.sites or 1
         w = sites * site["width_um"]

@@ -76,7 +76,7 @@ library (yarcs__tt_025C_3v30) {
   }
 
   cell (yarcs_tap) {
-    area : 3.9072;  /* area from lib/lef/yarcs.lef SIZE 0.96 x 4.07 */
+    area : 3.9072;  /* area from build/gds/yarcs_tap.gds boundary 0.96 x 4.07 */
     dont_touch : true;
     dont_use : true;
     pg_pin (VPWR) {
@@ -102,7 +102,7 @@ library (yarcs__tt_025C_3v30) {
   }
 
   cell (yarcs_fill_1) {
-    area : 1.9536;  /* area from lib/lef/yarcs.lef SIZE 0.48 x 4.07 */
+    area : 1.9536;  /* area from build/gds/yarcs_fill_1.gds boundary 0.48 x 4.07 */
     dont_touch : true;
     dont_use : true;
     pg_pin (VPWR) {
@@ -128,7 +128,7 @@ library (yarcs__tt_025C_3v30) {
   }
 
   cell (yarcs_fill_2) {
-    area : 3.9072;  /* area from lib/lef/yarcs.lef SIZE 0.96 x 4.07 */
+    area : 3.9072;  /* area from build/gds/yarcs_fill_2.gds boundary 0.96 x 4.07 */
     dont_touch : true;
     dont_use : true;
     pg_pin (VPWR) {
@@ -154,7 +154,7 @@ library (yarcs__tt_025C_3v30) {
   }
 
   cell (yarcs_c2sym_f0) {
-    area : 21.4896;  /* area from lib/lef/yarcs.lef SIZE 5.28 x 4.07 */
+    area : 21.4896;  /* area from build/gds/yarcs_c2sym_f0.gds boundary 5.28 x 4.07 */
     /* netlist: build/ext/yarcs_c2sym_f0.rc.spice */
     cell_leakage_power : 0.0145444;
     pg_pin (VPWR) {
