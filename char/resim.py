@@ -1,14 +1,14 @@
 """Independent re-simulation of every characterised cell, for checking the Liberty files.
 
 Written apart from char/characterize.py on purpose: other decks, another walk, other
-analyses, one off-grid (slew, load) point.  Per cell and corner:
+analyses, one off-grid (slew, load) point (check_point: the middle of a table cell).  Per cell and corner:
   tran.cir    (comb, seq) batch deck, no .control: numeric PWL sources, one transient,
               .meas lines.  The walk (independent_walk) is greedy, inputs tried last
               first, and takes every arc and every toggle after every edge into its
               state (the characterisation takes a postman tour, inputs first first).
               Per edge: the output's level before and after, the supply charge, the
               charge drawn by the toggled pin; per arc: delay and output slew at
-              SLEW_NS, LOAD_PF; per toggle that leaves the output unchanged: its supply
+              the check point; per toggle that leaves the output unchanged: its supply
               energy (integral over a PERIOD_NS window), the largest over the edges
               into its state, as in the Liberty tables.
   static.cir  operating points with one instance and one supply per state: leakage of
@@ -28,8 +28,26 @@ from char import logic
 from char.common import (CharError, bench_nets, cell_of, char_settings, corner, instance_line, load_spec,
                          model_lib, parse_res, prepare_run_dir, run_ngspice, stage_netlist, unconverged)
 
-SLEW_NS = 0.7         # off the index_1 grid (0.4 .. 1.2)
-LOAD_PF = 0.02        # off the index_2 grid (0.01 .. 0.03)
+# The check point: the middle (geometric) of the table cell holding 0.7 ns, 0.02 pF,
+# where bilinear interpolation of the table is least exact (0.693 ns, 0.0173 pF on
+# the spec's 0.1 0.4 1.2 3.75 ns x 0.002 0.01 0.03 0.08 pF grid)
+REF_SLEW_NS, REF_LOAD_PF = 0.7, 0.02
+
+
+def check_point(spec=None):
+    """(slew ns, load pF) off the table grid: geometric mid of the index intervals
+    [a, b) holding the reference point."""
+    lib = (spec or load_spec())["liberty"]
+
+    def mid(idx, x):
+        idx = sorted(idx)
+        for a, b in zip(idx, idx[1:]):
+            if a <= x < b:
+                return round((a * b) ** 0.5, 4)
+        raise CharError(f"spec.yaml: {x} lies outside the table index {idx}")
+    return mid(lib["index_1_input_transition_ns"], REF_SLEW_NS), mid(lib["index_2_output_load_pf"], REF_LOAD_PF)
+
+
 PERIOD_NS = 25.0
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
@@ -101,9 +119,9 @@ def replay(lg, walk):
     return out
 
 
-def tran_deck(lg, netlist, cor):
+def tran_deck(lg, netlist, cor, slew_ns, load_pf):
     vdd = float(cor["vdd"])
-    ramp = SLEW_NS / 0.6
+    ramp = slew_ns / 0.6
     steps = replay(lg, independent_walk(lg))
     vec0, _ = lg.start()
     src = {p: [f"0 {v * vdd:.4f}"] for p, v in zip(lg.inputs, vec0)}
@@ -137,7 +155,7 @@ def tran_deck(lg, netlist, cor):
              f"vsup sup 0 {vdd}",
              *[f"v{p.lower()} {p.lower()} 0 pwl({' '.join(src[p])})" for p in lg.inputs],
              dut,
-             f"cload {y} 0 {LOAD_PF}p",
+             f"cload {y} 0 {load_pf}p",
              f".tran 4p {tstop:.4f}n",
              *meas,
              ".end"]
@@ -230,13 +248,10 @@ def _meas(stdout, deck):
     return vals
 
 
-def run(cell, netlist, corner_name, run_dir, spec=None):
+def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
     """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW)."""
     spec = spec or load_spec()
-    lib = spec["liberty"]
-    if SLEW_NS in lib["index_1_input_transition_ns"] or LOAD_PF in lib["index_2_output_load_pf"]:
-        raise CharError(f"char/resim.py: the check point {SLEW_NS} ns, {LOAD_PF} pF lies on the table grid of "
-                        f"spec.yaml: choose a point off it")
+    slew_ns, load_pf = point or check_point(spec)
     cell = cell_of(cell) if isinstance(cell, str) else cell
     lg = logic.Logic(cell)
     cor = corner(corner_name, spec)
@@ -244,11 +259,11 @@ def run(cell, netlist, corner_name, run_dir, spec=None):
     res_nw = float(char_settings(spec)["leak_resolution_nw"])
     run_dir = prepare_run_dir(run_dir)
     staged = stage_netlist(netlist, run_dir, cell)
-    out = {"cell": cell.name, "kind": lg.kind, "corner": cor, "slew_ns": SLEW_NS, "load_pf": LOAD_PF,
+    out = {"cell": cell.name, "kind": lg.kind, "corner": cor, "slew_ns": slew_ns, "load_pf": load_pf,
            "arcs": {}, "steps": [], "pin_energy": {}, "pin_energy_after": {}, "caps": {}}
     steps = []
     if lg.kind in ("comb", "seq"):
-        text, steps = tran_deck(lg, staged, cor)
+        text, steps = tran_deck(lg, staged, cor, slew_ns, load_pf)
         (run_dir / "tran.cir").write_text(text)
         m = _meas(run_ngspice(run_dir / "tran.cir", run_dir), run_dir / "tran.cir")
         toggles = {}
@@ -268,7 +283,7 @@ def run(cell, netlist, corner_name, run_dir, spec=None):
                 toggles.setdefault((pin, edge, when), {})[into] = -m[f"m_q{k}"] * vdd * 1e12
             if arc:
                 out_edge = "rise" if y1 else "fall"
-                energy = -m[f"m_q{k}"] * vdd * 1e12 - (LOAD_PF * vdd * vdd if y1 else 0.0)
+                energy = -m[f"m_q{k}"] * vdd * 1e12 - (load_pf * vdd * vdd if y1 else 0.0)
                 out["arcs"][(pin, out_edge)] = {
                     "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy,
                     "in_edge": edge, "y_from_volts": m[f"m_ybeg{k}"], "y_to_volts": m[f"m_yend{k}"]}

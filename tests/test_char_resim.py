@@ -93,6 +93,14 @@ def test_resim_gate_limits(cell, dev, passes, ind):
     assert (not fails) == passes, f"deviation {dev:+.1%}: {fails[:2]}"
 
 
+def test_resim_check_point_is_off_the_grid():
+    x, y = resim.check_point(SPEC)
+    lib = SPEC["liberty"]
+    assert x not in lib["index_1_input_transition_ns"] and y not in lib["index_2_output_load_pf"]
+    i1 = sorted(lib["index_1_input_transition_ns"])
+    assert any(a < x < b and abs(x * x - a * b) < 1e-3 * a * b for a, b in zip(i1, i1[1:])), "mid of a table cell"
+
+
 def _set_table(text, cell, related, table, value):
     """Liberty text with every entry of one table of `cell` set to value."""
     s, e = cell_block(text, cell)
@@ -101,8 +109,8 @@ def _set_table(text, cell, related, table, value):
     j = seg.index(f"{table} (", i)
     k = seg.index("values (", j)
     end = seg.index(");", k)
-    n = len(re.findall(r"-?\d+\.?\d*(?:e-?\d+)?", seg[k + 8:end]))
-    rows = ", \\\n".join('"' + ", ".join([f"{value:g}"] * 4) + '"' for _ in range(n // 4))
+    n1, n2 = len(SPEC["liberty"]["index_1_input_transition_ns"]), len(SPEC["liberty"]["index_2_output_load_pf"])
+    rows = ", \\\n".join('"' + ", ".join([f"{value:g}"] * n2) + '"' for _ in range(n1))
     seg = seg[:k] + f"values ( \\\n{rows}" + seg[end:]
     return text[:s] + seg + text[e:]
 
@@ -122,10 +130,11 @@ def test_resim_gate_floors(qty, table, base, delta, passes, tmp_path):
     m = {}
     for q, t in (("delay", "cell_rise"), ("slew", "rise_transition"), ("energy", "rise_power")):
         i1, i2, rows = liberty.arc_table(lib, cell, "Y", "A", t)
-        m[q] = liberty.bilinear(i1, i2, rows, resim.SLEW_NS, resim.LOAD_PF)
+        m[q] = liberty.bilinear(i1, i2, rows, *resim.check_point(SPEC))
     assert m[qty] == pytest.approx(base)
     m[qty] = base + delta
-    moved = {"cell": cell, "slew_ns": resim.SLEW_NS, "load_pf": resim.LOAD_PF, "arcs": {("A", "rise"): m}}
+    x, y = resim.check_point(SPEC)
+    moved = {"cell": cell, "slew_ns": x, "load_pf": y, "arcs": {("A", "rise"): m}}
     fails = checks.resim(bad, moved, SPEC)
     assert (not fails) == passes, f"{qty} {base} vs {base + delta}: {fails}"
 
@@ -173,7 +182,8 @@ def test_pin_power_gate_floor(delta_fj, passes, ind, tmp_path):
     i = text.index(PIN_POWER["B"][1], s)
     j = text.index("values (", text.index("rise_power", i))
     k = text.index(");", j)
-    text = text[:j] + 'values ("0.01, 0.01, 0.01, 0.01' + text[k - 1:]
+    n1 = len(SPEC["liberty"]["index_1_input_transition_ns"])
+    text = text[:j] + 'values ("' + ", ".join(["0.01"] * n1) + text[k - 1:]
     bad = tmp_path / committed(corner).name
     bad.write_text(text)
     moved = copy.deepcopy(one(ind, corner, C2))
