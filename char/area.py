@@ -1,10 +1,10 @@
 """Cell areas for the Liberty files: width x row height, from the layout views.
 
 Order of sources: the built GDS (build/gds/<cell>.gds, boundary 235/4: the layout
-itself), then the committed LEF (lib/lef/yarcs.lef, MACRO SIZE, made from it).  A cell found in neither gets
-a PLACEHOLDER area (marked in the Liberty comment, and failing the area check of
-char/checks.py) from the site count in cells/topologies.yaml when it has one, else
-from one site.
+itself), then the committed LEF (lib/lef/yarcs.lef, MACRO SIZE, made from it).  A cell
+found in neither gets a PLACEHOLDER area (marked in the Liberty comment, and failing
+the area check of char/checks.py) from the site count in cells/topologies.yaml when it
+has one, else from one site.
 """
 import re
 from pathlib import Path

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from char import liberty, logic, stimulus, vsim
+from char import liberty, stimulus, vsim
 from char.common import (BENCHES, COMMITTED_LIB, ROOT, CharError, bench_nets, cell_of, corner, fill_template,
                          instance_line, jobs, lib_name, library, load_spec, model_lib, netlist_of, parse_res,
                          prepare_run_dir, run_ngspice, stage_netlist, typical_corner)
