@@ -1,13 +1,15 @@
 """Liberty regression gate: a fresh characterisation of every cell's netlist at every
-corner (the runs side by side) gives every figure of the committed files within
+corner (the build's, `make char`: the runs side by side) gives every figure of the committed files within
 tolerances.liberty_regression (1 %, or 0.5 ps on time tables, or the leakage bench's
 resolution on leakage), compared by (cell, pin, arc, table, index); an input pin's
 internal_power groups are told apart by their `when`.  The same results give the same
 bytes (fixed merge order, nothing of the run in the file).  Planted cases check the gate
 itself just inside and just outside its limits, also on the input-pin tables alone."""
 import json
+import os
 import random
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import characterize, checks, merge  # noqa: E402
-from char.common import library, load_spec  # noqa: E402
+from char.common import CharError, lib_name, library, load_spec  # noqa: E402
 from char.testsupport import committed_lib, damaged, logic_cells, need, netlist, once, test_jobs  # noqa: E402
 
 SPEC = load_spec()
@@ -31,11 +33,16 @@ def committed(c):
 
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
+    """The build's characterisation of the current source: `make char` (a no-op when
+    build/char is up to date with every netlist and script, else the runs side by side)."""
     def run(folder):
-        nets = {c: netlist(c) for c in logic_cells()}
-        libs = characterize.run_all(corners=CORNERS, out_dir=folder, run_dir=folder / "run", n_jobs=test_jobs(),
-                                    spec=SPEC, netlists=nets)
-        return {c: p.read_text() for c, p in libs.items()}, folder
+        env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        r = subprocess.run(["make", "-C", str(ROOT), f"-j{test_jobs()}", "char"], capture_output=True, text=True,
+                           env=env)
+        if r.returncode != 0:
+            raise CharError(f"`make char` failed: {(r.stdout + r.stderr)[-1500:]}")
+        out = ROOT / "build" / "char"
+        return {c: (out / f"{lib_name(c, SPEC)}.lib").read_text() for c in CORNERS}, out
     return once(tmp_path_factory, "fresh_liberty", run)
 
 
