@@ -169,11 +169,23 @@ def _set_state(lg, key, vdd):
         [f"alterparam ys={q * vdd:g}", "reset"]
 
 
+SANITY_EXIT = 3      # ngspice's exit code when the sanity point is off: the run stops there
+
+
+def sanity_lines(out, level, vdd):
+    """After the sanity `op`: echo it, and stop the run (exit SANITY_EXIT) when the output
+    is more than 10 % of VDD off its level or the supply draws DC current."""
+    y = out.lower()
+    return [f'echo "RES sanity i=$&i(vdd) y=$&v({y})"',
+            # (`>` would be an output redirection in ngspice's control language)
+            f"let sanity_off = abs(v({y}) - {level * vdd:g}) gt {0.1 * vdd:g} or abs(i(vdd)) gt {STATIC_CURRENT_MAX_A:g}",
+            "if sanity_off", f"  quit {SANITY_EXIT}", "end"]
+
+
 def sanity_control(lg, vdd):
     """One operating point in the first state at the transient's options."""
     vec, q = lg.start()
-    return "\n".join(_set_state(lg, (*vec, q), vdd) + [
-        "op", f'echo "RES sanity i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"])
+    return "\n".join(_set_state(lg, (*vec, q), vdd) + ["op"] + sanity_lines(lg.out, q, vdd) + ["destroy all"])
 
 
 def leak_control(lg, vdd, options):
@@ -262,7 +274,7 @@ def run_deck(deck, run_dir, lg, cor, source):
             raw = parse_res(e.stdout, deck, only={"sanity"})
         except CharError:
             raw = {}
-        _sanity(raw, lg, cor, source, f"ngspice then failed: see {run_dir}")
+        _sanity(raw, lg, cor, source, f"the run stopped there: see {run_dir}")
         raise CharError(f"{lg.name} at {cor['name']}: {e}") from None
     raw = parse_res(out, deck)
     _sanity(raw, lg, cor, source, f"see {deck}")
@@ -429,7 +441,8 @@ def tie_deck(lg, netlist, cor, run_dir, spec, current_ua=None, gmin=None):
         "LEAK_OPTIONS": leak_options(spec, gmin), "RAIL": "VPWR" if lg.tie_level else "VGND",
         "DIRECTION": "sources current from" if lg.tie_level else "sinks current into",
         "ILOAD_NODES": nodes, "ILOAD": f"{i_ua:g}u", "ISWEEP_MAX": f"{imax:g}u",
-        "ISWEEP_STEP": f"{imax / TIE_SWEEP_POINTS:g}u", "VLIMIT": f"{v_limit:g}"})
+        "ISWEEP_STEP": f"{imax / TIE_SWEEP_POINTS:g}u", "VLIMIT": f"{v_limit:g}",
+        "SANITY": "\n".join(sanity_lines(lg.out, lg.tie_level, vdd))})
     deck = run_dir / "tie.cir"
     deck.write_text(text)
     return deck, i_ua
