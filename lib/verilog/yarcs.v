@@ -65,8 +65,8 @@ module yarcs_c2sym_f0 (A, B, Y
 `endif
   yarcs_c2sym_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.366, 0.428);
-    (B +=> Y) = (0.392, 0.440);
+    (A +=> Y) = (0.367, 0.427);
+    (B +=> Y) = (0.394, 0.438);
   endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module yarcs_inv_x1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.184, 0.131);
+    (A -=> Y) = (0.187, 0.137);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module yarcs_inv_x2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.131, 0.089);
+    (A -=> Y) = (0.135, 0.092);
   endspecify
 endmodule
 `endcelldefine
@@ -123,7 +123,7 @@ module yarcs_inv_x4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.108, 0.067);
+    (A -=> Y) = (0.110, 0.069);
   endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module yarcs_buf_x1 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.216, 0.233);
+    (A +=> Y) = (0.220, 0.237);
   endspecify
 endmodule
 `endcelldefine
@@ -161,7 +161,7 @@ module yarcs_buf_x2 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.207, 0.241);
+    (A +=> Y) = (0.211, 0.244);
   endspecify
 endmodule
 `endcelldefine
@@ -180,7 +180,7 @@ module yarcs_buf_x4 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.250, 0.300);
+    (A +=> Y) = (0.253, 0.300);
   endspecify
 endmodule
 `endcelldefine
