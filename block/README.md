@@ -1,6 +1,7 @@
 # block/: the routed C2 join tree
 
-A join tree of three `yarcs_c2sym_f0` (inputs i0..i3, output y), placed and routed
+A join tree of `yarcs_c2sym_f0` (inputs i0..i3), a fourth C2 with B tied high by
+`yarcs_tiehi`, and `yarcs_buf_x2` driving the output y, placed and routed
 by a direct OpenROAD script (no ORFS flow: its repair steps remove async cells).
 
     make lef          # regenerate the LEF into build/lef, compare with lib/lef/yarcs.lef
