@@ -1,12 +1,12 @@
 # yarcs block floorplan (sourced by block/pnr.tcl).  Lengths in um.
-# Four rows (R0, MX, R0, MX: neighbours share a rail and, across VPWR, the nwell) of
-# 24 unithv sites: a tap at each row end (10.56 um apart, inside the latch-up
-# distance of 15 um), room for one C2 of 11 sites and a buffer or a tie cell per row,
-# the rest filled with the fillers of cells/topologies.yaml (block/run_block.py passes
-# them, widest first).  (Two rows of 28 sites: detailed_placement could not move the
-# third C2 into the second row, DPL-0036.)
-set fp_rows          4
-set fp_row_sites     24
+# Five rows (R0, MX, R0, MX, R0: neighbours share a rail and, across VPWR, the nwell) of
+# 30 unithv sites: a tap at each row end (13.44 um apart, inside the latch-up distance of
+# 15 um) and 26 sites between for 99 sites of logic (every logic cell of the list), the
+# rest filled with the fillers of cells/topologies.yaml (block/run_block.py passes them,
+# widest first).  (Two rows of 28 sites: detailed_placement could not move the third C2
+# into the second row, DPL-0036.)
+set fp_rows          5
+set fp_row_sites     30
 set fp_margin_sites  10     ;# die margin left/right: IO pins on met2/met3 and strap ends
 set fp_margin_rows   1      ;# die margin bottom/top
 set fp_tap_distance  14     ;# tapcell -distance (<= 15 um latch-up rule LU)

@@ -76,26 +76,32 @@ def test_rows_continuous_with_taps_at_ends():
 
 def test_netlist_has_the_join_tree_and_power():
     """The routed netlist is block/block.v (every instance, every connection) with power;
-    the tree: C(C(i0,i1), C(i2,i3)) passed through a C2 whose B a tie cell holds high, then
-    a buffer to y; so OpenROAD places and routes a buffer and a tie cell as well as C2s."""
+    it holds every logic cell of the cell list, and the tree: C(C(i0,i1), C(i2,i3)) passed
+    on through a C2 whose B a tie-high holds high, then a buffer to y, and through a C2
+    whose B an inverter of a tie-low holds high, then inverters and buffers to y1."""
     _, ports, insts = v2spice.parse_verilog(product("block.pwr.v").read_text())
-    assert ports == ["i0", "i1", "i2", "i3", "y", "VGND", "VPWR"]
+    assert ports == ["i0", "i1", "i2", "i3", "y", "y1", "VGND", "VPWR"]
     _, _, hand = v2spice.parse_verilog((ROOT / "block/block.v").read_text())
     routed = {i: (cell, conns) for cell, i, conns in insts}
     for cell, inst, conns in hand:
         assert inst in routed and routed[inst][0] == cell, f"{inst} ({cell}) not in the routed netlist"
         got = {p: n for p, n in routed[inst][1].items() if p in conns}
         assert got == conns, f"{inst}: routed {got} vs block.v {conns}"
+    used = {cell for cell, _, _ in insts}
+    missing = sorted(n for n, c in CELLS.items() if n not in used)
+    assert not missing, f"cells of the list OpenROAD did not place: {missing}"
     c2 = {i: conns for cell, i, conns in insts if cell == "yarcs_c2sym_f0"}
     joins = {(c["A"], c["B"]): c["Y"] for c in c2.values()}
     j01, j23 = joins[("i0", "i1")], joins[("i2", "i3")]
     jy = joins[(j01, j23)]
     ties = {c[p]: CELLS[cell].tie[p] for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].tie
             for p in CELLS[cell].tie}
-    through = [y for (a, b), y in joins.items() if a == jy and ties.get(b) == 1]
-    assert through, f"no C2 passes {jy} on with its B tied high"
+    inv = {c["A"]: c["Y"] for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].function == {"Y": "!A"}}
+    high = {n for n, v in ties.items() if v == 1} | {inv[n] for n, v in ties.items() if v == 0 and n in inv}
+    through = [y for (a, b), y in joins.items() if a == jy and b in high]
+    assert len(through) == 2, f"C2s passing {jy} on with B held high: {through}"
     bufs = [c for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].function == {"Y": "A"}]
-    assert any(c["A"] == through[0] and c["Y"] == "y" for c in bufs), "no buffer drives y"
+    assert any(c["A"] in through and c["Y"] == "y" for c in bufs), "no buffer drives y from a pass C2"
     for cell, inst, conns in insts:
         assert conns["VPWR"] == conns["VPB"] == "VPWR", inst
         assert conns["VGND"] == conns["VNB"] == "VGND", inst
