@@ -83,29 +83,33 @@ def _cell(lib, name):
 
 def resim(lib_path, ind, spec=None):
     """Delay, transition and internal energy of every arc of the cell of `ind` (one
-    char.resim.run result) vs the independent bench."""
+    char.resim.run result) vs the independent bench, at its check point and at its far
+    point (fast input, heavy load: where a swapped rise and fall shows)."""
     spec = spec or load_spec()
     tol = spec["tolerances"]["arc_resim"]
     lib = liberty.parse(Path(lib_path))
     cn, out = ind["cell"], library()[ind["cell"]].outputs[0]
-    x, y = ind["slew_ns"], ind["load_pf"]
     e_floor = spec["tolerances"]["arc_energy_abs_pj"]
     fails = []
-    for (pin, edge), m in sorted(ind["arcs"].items()):
-        for qty, table, abs_ in (("delay", f"cell_{edge}", tol["abs_ns"]),
-                                 ("slew", f"{edge}_transition", tol["abs_ns"]),
-                                 ("energy", f"{edge}_power", e_floor)):
-            try:
-                i1, i2, rows = liberty.arc_table(lib, cn, out, pin, table)
-                v = liberty.bilinear(i1, i2, rows, x, y)
-            except Exception as e:  # a missing or broken table is a failure, not a crash
-                fails.append(f"{cn} {pin}->{out} {table}: {e}")
-                continue
-            if not within(m[qty], v, tol["rel"], abs_):
-                unit = "fJ" if qty == "energy" else "ps"
-                fails.append(f"{cn} {pin}->{out} {table} at {x} ns, {y} pF: Liberty {v:.4f}, independent "
-                             f"{m[qty]:.4f} ({(v / m[qty] - 1) * 100:+.1f}%, tolerance {tol['rel'] * 100:g}%"
-                             f" or {abs_ * 1000:g} {unit})")
+    points = [(ind["slew_ns"], ind["load_pf"], ind["arcs"])]
+    if "far" in ind:
+        points.append((ind["far"]["slew_ns"], ind["far"]["load_pf"], ind["far"]["arcs"]))
+    for x, y, arcs in points:
+        for (pin, edge), m in sorted(arcs.items()):
+            for qty, table, abs_ in (("delay", f"cell_{edge}", tol["abs_ns"]),
+                                     ("slew", f"{edge}_transition", tol["abs_ns"]),
+                                     ("energy", f"{edge}_power", e_floor)):
+                try:
+                    i1, i2, rows = liberty.arc_table(lib, cn, out, pin, table)
+                    v = liberty.bilinear(i1, i2, rows, x, y)
+                except Exception as e:  # a missing or broken table is a failure, not a crash
+                    fails.append(f"{cn} {pin}->{out} {table}: {e}")
+                    continue
+                if not within(m[qty], v, tol["rel"], abs_):
+                    unit = "fJ" if qty == "energy" else "ps"
+                    fails.append(f"{cn} {pin}->{out} {table} at {x} ns, {y} pF: Liberty {v:.4f}, independent "
+                                 f"{m[qty]:.4f} ({(v / m[qty] - 1) * 100:+.1f}%, tolerance {tol['rel'] * 100:g}%"
+                                 f" or {abs_ * 1000:g} {unit})")
     return fails
 
 

@@ -29,23 +29,32 @@ from char.common import (CharError, bench_nets, cell_of, char_settings, corner, 
                          model_lib, parse_res, prepare_run_dir, run_ngspice, stage_netlist, unconverged)
 
 # The check point: the middle (geometric) of the table cell holding 0.7 ns, 0.02 pF,
-# where bilinear interpolation of the table is least exact (0.693 ns, 0.0173 pF on
-# the spec's 0.1 0.4 1.2 3.75 ns x 0.002 0.01 0.03 0.08 pF grid)
+# where bilinear interpolation of the table is least exact; and for the arcs a second
+# point, the middle of the table cell of the fastest input and the heaviest load, where
+# the rising and falling edges of an output differ most (a swapped pair shows there).
 REF_SLEW_NS, REF_LOAD_PF = 0.7, 0.02
+
+
+def _mid(idx, x):
+    idx = sorted(idx)
+    for a, b in zip(idx, idx[1:]):
+        if a <= x < b:
+            return round((a * b) ** 0.5, 4)
+    raise CharError(f"spec.yaml: {x} lies outside the table index {idx}")
 
 
 def check_point(spec=None):
     """(slew ns, load pF) off the table grid: geometric mid of the index intervals
     [a, b) holding the reference point."""
     lib = (spec or load_spec())["liberty"]
+    return _mid(lib["index_1_input_transition_ns"], REF_SLEW_NS), _mid(lib["index_2_output_load_pf"], REF_LOAD_PF)
 
-    def mid(idx, x):
-        idx = sorted(idx)
-        for a, b in zip(idx, idx[1:]):
-            if a <= x < b:
-                return round((a * b) ** 0.5, 4)
-        raise CharError(f"spec.yaml: {x} lies outside the table index {idx}")
-    return mid(lib["index_1_input_transition_ns"], REF_SLEW_NS), mid(lib["index_2_output_load_pf"], REF_LOAD_PF)
+
+def far_point(spec=None):
+    """(slew ns, load pF): geometric mid of the first slew and the last load interval."""
+    lib = (spec or load_spec())["liberty"]
+    i1, i2 = sorted(lib["index_1_input_transition_ns"]), sorted(lib["index_2_output_load_pf"])
+    return _mid(i1, i1[0]), _mid(i2, i2[-2])
 
 
 PERIOD_NS = 25.0
@@ -305,6 +314,18 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
         nw = -res["leak"][f"l{n}"] * vdd * 1e9
         leakage[tuple(key)] = 0.0 if abs(nw) < res_nw else nw
     out["leakage"] = leakage
+    if lg.kind in ("comb", "seq"):
+        # the arcs again at the far point (fast input, heavy load)
+        fs, fl = far_point(spec)
+        text, steps2 = tran_deck(lg, staged, cor, fs, fl)
+        (run_dir / "tran_far.cir").write_text(text)
+        m = _meas(run_ngspice(run_dir / "tran_far.cir", run_dir), run_dir / "tran_far.cir")
+        out["far"] = {"slew_ns": fs, "load_pf": fl, "arcs": {}}
+        for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps2):
+            if arc:
+                energy = -m[f"m_q{k}"] * vdd * 1e12 - (fl * vdd * vdd if y1 else 0.0)
+                out["far"]["arcs"][(pin, "rise" if y1 else "fall")] = {
+                    "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
     if lg.kind == "tie":
         out["tie"] = {"level_volts": res["leak"]["y0"], "y_resistor_volts": res["tie"]["yr"]}
     for c, case in enumerate(caps):

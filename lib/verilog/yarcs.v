@@ -66,7 +66,7 @@ module yarcs_c2sym_f0 (A, B, Y
   yarcs_c2sym_f0_udp u_iq (Y, A, B);
   specify
     (A +=> Y) = (0.367, 0.427);
-    (B +=> Y) = (0.394, 0.438);
+    (B +=> Y) = (0.394, 0.437);
   endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module yarcs_inv_x1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.187, 0.137);
+    (A -=> Y) = (0.186, 0.139);
   endspecify
 endmodule
 `endcelldefine
@@ -104,7 +104,7 @@ module yarcs_inv_x2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.135, 0.092);
+    (A -=> Y) = (0.137, 0.094);
   endspecify
 endmodule
 `endcelldefine
@@ -123,7 +123,7 @@ module yarcs_inv_x4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.110, 0.069);
+    (A -=> Y) = (0.111, 0.071);
   endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module yarcs_buf_x1 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.220, 0.237);
+    (A +=> Y) = (0.222, 0.238);
   endspecify
 endmodule
 `endcelldefine
@@ -161,7 +161,7 @@ module yarcs_buf_x2 (A, Y
 `endif
   assign Y = A;
   specify
-    (A +=> Y) = (0.211, 0.244);
+    (A +=> Y) = (0.213, 0.244);
   endspecify
 endmodule
 `endcelldefine
