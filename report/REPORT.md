@@ -27,22 +27,22 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 
 | cell | corner | arc | sense | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | E fall pJ | leakage nW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.389 | 0.469 | 0.207 | 0.165 | 0.064 | 0.171 | 0.01454 |
-| yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.432 | 0.500 | 0.206 | 0.165 | 0.074 | 0.164 | 0.01454 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.541 | 0.619 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.587 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
-| yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.249 | 0.166 | 0.200 | 0.167 | 0.050 | -0.002 | 0.006081 |
-| yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.296 | 0.223 | 0.241 | 0.196 | 0.037 | -0.005 | 0.08488 |
-| yarcs_inv_x2 | tt_025C_3v30 | A->Y | negative | 0.184 | 0.106 | 0.142 | 0.124 | 0.099 | -0.007 | 0.01218 |
-| yarcs_inv_x2 | ss_100C_3v00 | A->Y | negative | 0.216 | 0.151 | 0.173 | 0.143 | 0.071 | -0.014 | 0.1685 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.389 | 0.469 | 0.206 | 0.165 | 0.064 | 0.171 | 0.01454 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.431 | 0.499 | 0.206 | 0.165 | 0.074 | 0.165 | 0.01454 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.540 | 0.619 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
+| yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.248 | 0.165 | 0.199 | 0.166 | 0.050 | -0.002 | 0.006081 |
+| yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.295 | 0.221 | 0.242 | 0.195 | 0.037 | -0.005 | 0.08488 |
+| yarcs_inv_x2 | tt_025C_3v30 | A->Y | negative | 0.184 | 0.105 | 0.142 | 0.124 | 0.099 | -0.007 | 0.01218 |
+| yarcs_inv_x2 | ss_100C_3v00 | A->Y | negative | 0.215 | 0.150 | 0.172 | 0.143 | 0.071 | -0.014 | 0.1685 |
 | yarcs_inv_x4 | tt_025C_3v30 | A->Y | negative | 0.151 | 0.075 | 0.111 | 0.102 | 0.204 | -0.006 | 0.02433 |
-| yarcs_inv_x4 | ss_100C_3v00 | A->Y | negative | 0.174 | 0.113 | 0.134 | 0.115 | 0.146 | -0.024 | 0.3371 |
-| yarcs_buf_x1 | tt_025C_3v30 | A->Y | positive | 0.239 | 0.288 | 0.154 | 0.111 | 0.039 | 0.088 | 0.01216 |
-| yarcs_buf_x1 | ss_100C_3v00 | A->Y | positive | 0.328 | 0.361 | 0.207 | 0.151 | 0.028 | 0.067 | 0.1698 |
-| yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.242 | 0.305 | 0.099 | 0.081 | 0.070 | 0.120 | 0.01824 |
-| yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.324 | 0.376 | 0.130 | 0.106 | 0.052 | 0.092 | 0.2534 |
-| yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.299 | 0.371 | 0.084 | 0.079 | 0.152 | 0.208 | 0.03043 |
-| yarcs_buf_x4 | ss_100C_3v00 | A->Y | positive | 0.387 | 0.456 | 0.109 | 0.103 | 0.115 | 0.158 | 0.4219 |
+| yarcs_inv_x4 | ss_100C_3v00 | A->Y | negative | 0.173 | 0.112 | 0.134 | 0.115 | 0.146 | -0.024 | 0.3371 |
+| yarcs_buf_x1 | tt_025C_3v30 | A->Y | positive | 0.238 | 0.288 | 0.154 | 0.111 | 0.039 | 0.088 | 0.01216 |
+| yarcs_buf_x1 | ss_100C_3v00 | A->Y | positive | 0.328 | 0.360 | 0.207 | 0.151 | 0.028 | 0.067 | 0.1698 |
+| yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.241 | 0.304 | 0.098 | 0.081 | 0.070 | 0.120 | 0.01824 |
+| yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.323 | 0.375 | 0.129 | 0.106 | 0.052 | 0.092 | 0.2534 |
+| yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.298 | 0.370 | 0.084 | 0.079 | 0.152 | 0.208 | 0.03043 |
+| yarcs_buf_x4 | ss_100C_3v00 | A->Y | positive | 0.385 | 0.456 | 0.110 | 0.103 | 0.115 | 0.159 | 0.4219 |
 
 Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc (10 uA sourced by a tie-high, sunk by a tie-low, output within 100 mV of its rail).
 
@@ -59,17 +59,17 @@ The kit's cells carry their own taps; a yarcs cell is charged a share of a yarcs
 
 | cell | area um2 | with tap share um2 | A cap pF | tt rise ns | tt fall ns | ss rise ns | ss fall ns | tt E/cycle pJ | ss E/cycle pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.249 | 0.166 | 0.296 | 0.223 | 0.048 | 0.032 |
+| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.248 | 0.165 | 0.295 | 0.221 | 0.048 | 0.033 |
 | kit inv_1 | 5.86 | 5.86 | 0.00437 | 0.198 | 0.192 | 0.245 | 0.274 | 0.049 | 0.060 |
-| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.106 | 0.216 | 0.151 | 0.092 | 0.057 |
+| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.105 | 0.215 | 0.150 | 0.092 | 0.057 |
 | kit inv_2 | 9.77 | 9.77 | 0.00888 | 0.150 | 0.123 | 0.184 | 0.187 | 0.093 | 0.096 |
-| yarcs_inv_x4 | 15.63 | 16.19 | 0.01938 | 0.151 | 0.075 | 0.174 | 0.113 | 0.198 | 0.122 |
+| yarcs_inv_x4 | 15.63 | 16.19 | 0.01940 | 0.151 | 0.075 | 0.173 | 0.112 | 0.199 | 0.122 |
 | kit inv_4 | 15.63 | 15.63 | 0.01798 | 0.128 | 0.087 | 0.155 | 0.141 | 0.197 | 0.196 |
-| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.239 | 0.288 | 0.328 | 0.361 | 0.127 | 0.095 |
+| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.127 | 0.096 |
 | kit buf_1 | 9.77 | 9.77 | 0.00289 | 0.277 | 0.342 | 0.437 | 0.482 | 0.112 | 0.091 |
-| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.242 | 0.305 | 0.324 | 0.376 | 0.190 | 0.145 |
+| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.190 | 0.145 |
 | kit buf_2 | 13.68 | 13.68 | 0.00244 | 0.309 | 0.375 | 0.480 | 0.522 | 0.180 | 0.143 |
-| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.299 | 0.371 | 0.387 | 0.456 | 0.360 | 0.273 |
+| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.360 | 0.274 |
 | kit buf_4 | 19.54 | 19.54 | 0.00453 | 0.321 | 0.354 | 0.459 | 0.474 | 0.367 | 0.292 |
 
 ## Beside the kit's cheapest C2 of kit cells
@@ -83,7 +83,7 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 
 ## Block
 
-Join tree of three yarcs_c2sym_f0 (four inputs, one output), placed and routed by OpenROAD: die 19.20 x 20.35 um = 390.7 um2; cells: 3 x yarcs_c2sym_f0, 3 x yarcs_fill_1, 6 x yarcs_fill_2, 6 x yarcs_tap.
+Join tree of three yarcs_c2sym_f0 (four inputs, one output), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 5 x yarcs_c2sym_f0, 7 x yarcs_fill_1, 12 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
 
 ## CI
 
