@@ -173,6 +173,10 @@ def macro_lines(name, entry, view, site):
         raise LefError(f"{where}: size {_um(view['w'])} x {_um(view['h'])} is not a whole "
                        f"number of {site['name']} sites ({_um(w_site)} x {_um(h_site)})")
     cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(entry.kind, "CORE")
+    if entry.tie:           # a placer's tie insertion looks for these classes
+        levels = set(entry.tie.values())
+        if len(levels) == 1:
+            cls = "CORE TIEHIGH" if levels == {1} else "CORE TIELOW"
     out = [f"MACRO {name}",
            f"  CLASS {cls} ;",
            "  ORIGIN 0.000 0.000 ;",

@@ -270,3 +270,16 @@ def test_unlabelled_pin_shape_is_an_error(tmp_path):
     layout.write(str(path))
     with pytest.raises(lefgen.LefError, match=r"pin shape 67/16 .* without a label"):
         lefgen.cell_view(path, C2)
+
+
+def test_macro_class_by_kind():
+    """Taps are WELLTAP, fillers SPACER, tie cells TIEHIGH / TIELOW (a placer inserting ties
+    looks for these), every other cell plain CORE."""
+    text = committed()
+    for name, entry in TOPO.items():
+        m = re.search(rf"MACRO {name}\n  CLASS ([A-Z ]+) ;", text)
+        assert m, name
+        want = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(entry["kind"], "CORE")
+        if entry.get("tie"):
+            want = "CORE TIEHIGH" if set(entry["tie"].values()) == {1} else "CORE TIELOW"
+        assert m.group(1) == want, (name, m.group(1))

@@ -737,7 +737,7 @@ MACRO yarcs_tap
 END yarcs_tap
 
 MACRO yarcs_tiehi
-  CLASS CORE ;
+  CLASS CORE TIEHIGH ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.440 BY 4.070 ;
   SYMMETRY X Y ;
@@ -798,7 +798,7 @@ MACRO yarcs_tiehi
 END yarcs_tiehi
 
 MACRO yarcs_tielo
-  CLASS CORE ;
+  CLASS CORE TIELOW ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.440 BY 4.070 ;
   SYMMETRY X Y ;
