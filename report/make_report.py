@@ -245,7 +245,8 @@ def main():
     defp = ROOT / "build" / "block" / "block.def"
     if defp.exists():
         w, h, kinds = block_size(defp)
-        out.append(f"Join tree of three {C2} (four inputs, one output), placed and routed by OpenROAD: "
+        out.append(f"Join tree of {C2} (block/block.v: four inputs, two outputs, every logic cell of the "
+                   f"list), placed and routed by OpenROAD: "
                    f"die {w:.2f} x {h:.2f} um = {w * h:.1f} um2; cells: "
                    + ", ".join(f"{n} x {k}" for k, n in sorted(kinds.items())) + ".")
     else:

@@ -83,9 +83,9 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 
 ## Block
 
-Join tree of three yarcs_c2sym_f0 (four inputs, one output), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 5 x yarcs_c2sym_f0, 7 x yarcs_fill_1, 12 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
+Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 5 x yarcs_c2sym_f0, 7 x yarcs_fill_1, 12 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 93 s on 8 cores (2026-12-16).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 1026 s on 2 cores (2026-12-16).
 
