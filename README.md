@@ -22,8 +22,8 @@ Verilog, report) reads the cell list.
 | folder | holds |
 |---|---|
 | rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
-| cells/ | `topologies.yaml` (the topology list, W of every device) and the hand-written CDL schematics |
-| generators/ | klayout.db layout generators: row template, cells, LEF writer |
+| cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint), the hand-written CDL of every cell (its devices: type, nets, W, L) and `library.py`, which reads and checks both for every stage |
+| generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
 | char/ | ngspice benches, Liberty and Verilog writers |
 | block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
