@@ -34,19 +34,15 @@ def _arc(pin, d, t):
 
 
 def _statetable(c):
-    """Liberty statetable rows from the entry's next_state (L/H, N = holds, - = any)."""
+    """Liberty statetable rows from the entry's next_state (L/H, N = holds, - = any): the
+    characterisation's logic model of the cell (char/logic.py)."""
     sys.path.insert(0, str(ROOT))
-    from flow import logic
-    ins, node, ns, outs = logic.statetable_parts(c.statetable)
-    rows = []
-    for v in logic.vectors(ins):
-        nxt = [logic.settle(ns, node, v, q) for q in (0, 1)]
-        lhs = " ".join("LH"[v[i]] for i in ins)
-        rhs = "N" if nxt == [0, 1] else "LH"[nxt[0]] if nxt[0] == nxt[1] else "X"
-        rows.append(f"{lhs} : - : {rhs}")
+    from char.logic import Logic
+    lg = Logic(c)
+    rows = [f"{' '.join(r[:-2])} : - : {r[-1]}" for r in lg.statetable_rows()]
     body = ", \\\n               ".join(rows)
-    return (f'    statetable ("{" ".join(ins)}", "{node}") {{\n      table : "{body}" ;\n    }}\n',
-            node, outs)
+    return (f'    statetable ("{" ".join(lg.inputs)}", "{lg.node}") {{\n      table : "{body}" ;\n    }}\n',
+            lg.node, dict(c.statetable["output"]))
 
 
 def cell_text(name, c, area, max_tr, max_cap, slow):

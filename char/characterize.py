@@ -29,14 +29,13 @@ import argparse
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from char import logic
 from char.common import (BENCHES, ROOT, CharError, NgspiceFailed, bench_nets, cell_of, char_settings,
-                         check_ports, corner, fill_template, instance_line, jobs, library, load_spec,
+                         check_ports, corner, each_cell_corner, fill_template, instance_line, library, load_spec,
                          model_lib, netlist_of, parse_res, prepare_run_dir, rel, run_ngspice, stage_netlist,
                          unconverged)
 
@@ -526,18 +525,14 @@ def run_all(cells=None, corners=None, source="ext", out_dir=ROOT / "build" / "ch
     from char import merge
     spec = spec or load_spec()
     lib_cells = library()
-    names = [n for n in (cells or lib_cells) if lib_cells[n].char_kind]
     corners = corners or list(spec["corners"])
-    todo = [(n, c) for n in names for c in corners]
 
-    def one(job):
-        n, c = job
+    def one(n, c):
         net = (netlists or {}).get(n) or netlist_of(lib_cells[n], source)
         res = characterise(lib_cells[n], net, c, Path(run_dir) / f"{n}__{c}", spec)
         return write_json(res, result_path(out_dir, n, c))
 
-    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo) or 1))) as ex:
-        list(ex.map(one, todo))
+    each_cell_corner(one, cells, corners, n_jobs, spec)
     return {c: merge.write_corner(c, Path(out_dir) / "cells", Path(out_dir), spec, cells=cells) for c in corners}
 
 

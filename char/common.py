@@ -80,6 +80,19 @@ def rel(path):
 _LIBRARY = {}
 
 
+def each_cell_corner(fn, cells=None, corners=None, n_jobs=None, spec=None):
+    """[fn(cell name, corner)] for every logic cell (or `cells`) with a characterisation at
+    every corner (or `corners`): the runs side by side, n_jobs (default jobs()) at once,
+    results in cell-then-corner order."""
+    from concurrent.futures import ThreadPoolExecutor
+    spec = spec or load_spec()
+    lib_cells = library()
+    names = [n for n in (cells or lib_cells) if lib_cells[n].char_kind]
+    todo = [(n, c) for n in names for c in (corners or list(spec["corners"]))]
+    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo) or 1))) as ex:
+        return list(ex.map(lambda job: fn(*job), todo))
+
+
 def library():
     """{name: Cell} of the cell list (cells.library.load), as a CharError when broken;
     read again whenever the list or a CDL changed (the checks ask for it often)."""

@@ -13,12 +13,11 @@ rail for hold_state_ns (spec.yaml tolerances).  A tie cell's output is sampled o
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char import liberty, stimulus, vsim
 from char.common import (BENCHES, COMMITTED_LIB, ROOT, CharError, bench_nets, cell_of, corner, fill_template,
-                         instance_line, jobs, lib_name, library, load_spec, model_lib, netlist_of, parse_res,
+                         each_cell_corner, instance_line, lib_name, library, load_spec, model_lib, netlist_of, parse_res,
                          prepare_run_dir, run_ngspice, stage_netlist, typical_corner)
 
 MODEL = ROOT / "lib" / "verilog" / "yarcs.v"
@@ -176,18 +175,13 @@ def check_all(cells=None, source="ext", corners=None, run_dir=ROOT / "build" / "
     the runs side by side."""
     spec = spec or load_spec()
     lib_cells = library()
-    names = [n for n in (cells or lib_cells) if lib_cells[n].char_kind]
-    corners = corners or list(spec["corners"])
-    todo = [(n, c) for n in names for c in corners]
 
-    def one(job):
-        n, c = job
+    def one(n, c):
         net = (netlists or {}).get(n) or netlist_of(lib_cells[n], source)
         fails, detail = check_corner(n, net, c, Path(run_dir) / f"{n}__{c}", model, lib_path, spec)
         return n, c, fails, detail
 
-    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo) or 1))) as ex:
-        return list(ex.map(one, todo))
+    return each_cell_corner(one, cells, corners, n_jobs, spec)
 
 
 def main(argv=None):

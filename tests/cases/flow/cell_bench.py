@@ -14,7 +14,8 @@ import subprocess
 from collections import deque
 from pathlib import Path
 
-from flow import common, logic
+from char.logic import Logic
+from flow import common
 from flow.lvs import read_subckt
 
 PHASE_NS = 20.0
@@ -27,63 +28,49 @@ def _gray(n):
 
 
 def comb_sequence(cell):
-    """[(input vector, {output: expected})] over every input vector."""
-    ins = cell.inputs
-    funcs = {o: logic.parse(cell.function[o])[0] for o in cell.function}
+    """[(input vector, {output: expected})] over every input vector (Gray order, there and back)."""
+    lg = Logic(cell)
+    ins = lg.inputs
     order = _gray(len(ins))
     order = order + order[::-1][1:] if len(ins) else [0]
     out = []
     for code in order:
-        vec = {p: (code >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
-        out.append((vec, {o: int(f(vec)) for o, f in funcs.items()}))
+        vec = tuple((code >> (len(ins) - 1 - i)) & 1 for i in range(len(ins)))
+        out.append((dict(zip(ins, vec)), {lg.out: lg.next(vec, 0)}))
     return out
 
 
 def seq_sequence(cell):
-    """Walk of one-input steps over the statetable from a setting vector."""
-    ins, node, ns, outs = logic.statetable_parts(cell.statetable)
-    if sorted(ins) != sorted(cell.inputs):
-        raise ValueError(f"{cell.name}: statetable inputs {ins} differ from the pins {cell.inputs}")
-    vecs = logic.vectors(ins)
-    key = lambda v: tuple(v[p] for p in ins)         # noqa: E731
-    setting = [v for v in vecs if logic.settle(ns, node, v, 0) == logic.settle(ns, node, v, 1)]
-    if not setting:
-        raise ValueError(f"{cell.name}: no input vector sets the state; the bench cannot start")
-    v = setting[0]
-    q = logic.settle(ns, node, v, 0)
-    seen, walk = {(q, key(v))}, [(v, q)]
-    states = {(qq, key(vv)) for vv in vecs for qq in (0, 1) if logic.settle(ns, node, vv, qq) == qq}
-
-    def step(q, v):
-        for p in ins:
-            w = dict(v, **{p: 1 - v[p]})
-            yield logic.settle(ns, node, w, q), w
+    """Walk of one-input steps over the statetable from the first vector that sets the state,
+    to the nearest state not yet seen by a shortest path each time, until every reachable
+    (input vector, state) is visited."""
+    lg = Logic(cell)
+    states = set(lg.states())
+    cur = lg.start()
+    walk, seen = [cur], {cur}
     while len(seen) < len(states):
-        # shortest path of one-input steps to the nearest unseen (state, vector)
-        prev, todo, goal = {(q, key(v)): None}, deque([(q, v)]), None
+        prev, todo, goal = {cur: None}, deque([cur]), None
         while todo and goal is None:
-            cq, cv = todo.popleft()
-            for nq, nv in step(cq, cv):
-                k = (nq, key(nv))
-                if nq is None or k in prev:
+            s = todo.popleft()
+            for t in lg.succ(s):
+                if t in prev:
                     continue
-                prev[k] = ((cq, key(cv)), nq, nv)
-                if k not in seen:
-                    goal = k
+                prev[t] = s
+                if t not in seen:
+                    goal = t
                     break
-                todo.append((nq, nv))
+                todo.append(t)
         if goal is None:
             break
-        path, k = [], goal
-        while prev[k] is not None:
-            back, nq, nv = prev[k]
-            path.append((nv, nq))
-            k = back
-        for nv, nq in reversed(path):
-            walk.append((nv, nq))
-            seen.add((nq, key(nv)))
-        v, q = walk[-1]
-    return [(vec, {o: q for o in outs}) for vec, q in walk]
+        path, t = [], goal
+        while prev[t] is not None:
+            path.append(t)
+            t = prev[t]
+        for t in reversed(path):
+            walk.append(t)
+            seen.add(t)
+        cur = walk[-1]
+    return [(dict(zip(lg.inputs, vec)), {lg.out: q}) for vec, q in walk]
 
 
 def sequence(cell):
