@@ -264,6 +264,107 @@ MACRO yarcs_buf_x4
   END
 END yarcs_buf_x4
 
+MACRO yarcs_c2asym_f0
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.840 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unithv ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.875 1.580 2.445 2.120 ;
+        RECT 2.275 1.485 2.445 1.580 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.555 1.580 0.885 2.120 ;
+        RECT 0.715 1.485 0.885 1.580 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.495 1.210 1.665 1.815 ;
+        RECT 3.445 0.470 3.755 1.010 ;
+        RECT 3.445 1.010 3.615 3.640 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 3.840 4.310 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.840 0.085 ;
+      RECT 0.000 3.985 3.840 4.155 ;
+      RECT 0.325 0.515 0.495 1.185 ;
+      RECT 0.325 2.290 0.495 3.985 ;
+      RECT 1.105 0.515 1.275 2.490 ;
+      RECT 1.885 0.515 2.055 1.185 ;
+      RECT 1.885 2.290 2.055 3.640 ;
+      RECT 2.665 0.085 2.835 1.185 ;
+      RECT 2.665 2.290 2.835 3.985 ;
+      RECT 3.055 1.825 3.225 2.490 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.985 0.325 4.155 ;
+      RECT 0.325 0.840 0.495 1.010 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.985 0.805 4.155 ;
+      RECT 1.105 2.320 1.275 2.490 ;
+      RECT 1.115 -0.085 1.285 0.085 ;
+      RECT 1.115 3.985 1.285 4.155 ;
+      RECT 1.495 1.210 1.665 1.380 ;
+      RECT 1.595 -0.085 1.765 0.085 ;
+      RECT 1.595 3.985 1.765 4.155 ;
+      RECT 1.885 0.840 2.055 1.010 ;
+      RECT 1.885 2.320 2.055 2.490 ;
+      RECT 2.075 -0.085 2.245 0.085 ;
+      RECT 2.075 3.985 2.245 4.155 ;
+      RECT 2.555 -0.085 2.725 0.085 ;
+      RECT 2.555 3.985 2.725 4.155 ;
+      RECT 3.035 -0.085 3.205 0.085 ;
+      RECT 3.035 3.985 3.205 4.155 ;
+      RECT 3.055 2.320 3.225 2.490 ;
+      RECT 3.445 1.210 3.615 1.380 ;
+      RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 3.985 3.685 4.155 ;
+    LAYER met1 ;
+      RECT 0.265 0.810 2.115 1.040 ;
+      RECT 1.045 2.290 3.285 2.520 ;
+      RECT 1.435 1.180 3.675 1.410 ;
+  END
+END yarcs_c2asym_f0
+
 MACRO yarcs_c2sym_f0
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
@@ -379,6 +480,236 @@ MACRO yarcs_c2sym_f0
       RECT 2.810 1.180 5.050 1.410 ;
   END
 END yarcs_c2sym_f0
+
+MACRO yarcs_c2vb_f0
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.240 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unithv ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.600 1.580 0.840 2.120 ;
+        RECT 0.600 2.120 0.770 2.860 ;
+        RECT 2.160 1.825 2.330 2.860 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.380 1.825 1.550 2.490 ;
+        RECT 4.310 1.580 4.810 2.120 ;
+        RECT 4.310 2.120 4.480 2.490 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.940 1.825 3.110 2.860 ;
+        RECT 5.390 0.470 5.650 1.010 ;
+        RECT 5.480 1.010 5.650 3.640 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 6.240 4.310 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.240 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.240 0.085 ;
+      RECT 0.000 3.985 6.240 4.155 ;
+      RECT 0.210 0.085 0.380 1.185 ;
+      RECT 0.210 2.290 0.380 3.985 ;
+      RECT 0.990 0.515 1.160 1.185 ;
+      RECT 0.990 2.290 1.160 3.640 ;
+      RECT 1.770 0.515 1.940 3.640 ;
+      RECT 2.550 0.470 2.720 1.185 ;
+      RECT 2.550 2.290 2.720 3.640 ;
+      RECT 3.330 0.515 3.500 1.185 ;
+      RECT 3.330 2.290 3.500 3.640 ;
+      RECT 3.920 0.470 4.090 1.185 ;
+      RECT 3.920 2.290 4.090 3.640 ;
+      RECT 4.700 0.085 4.870 1.185 ;
+      RECT 4.700 2.290 4.870 3.985 ;
+      RECT 5.090 1.210 5.260 1.815 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.985 0.325 4.155 ;
+      RECT 0.600 2.690 0.770 2.860 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.985 0.805 4.155 ;
+      RECT 0.990 0.840 1.160 1.010 ;
+      RECT 0.990 3.060 1.160 3.230 ;
+      RECT 1.115 -0.085 1.285 0.085 ;
+      RECT 1.115 3.985 1.285 4.155 ;
+      RECT 1.380 2.320 1.550 2.490 ;
+      RECT 1.595 -0.085 1.765 0.085 ;
+      RECT 1.595 3.985 1.765 4.155 ;
+      RECT 1.770 1.210 1.940 1.380 ;
+      RECT 2.075 -0.085 2.245 0.085 ;
+      RECT 2.075 3.985 2.245 4.155 ;
+      RECT 2.160 2.690 2.330 2.860 ;
+      RECT 2.550 0.470 2.720 0.640 ;
+      RECT 2.550 3.430 2.720 3.600 ;
+      RECT 2.555 -0.085 2.725 0.085 ;
+      RECT 2.555 3.985 2.725 4.155 ;
+      RECT 2.940 2.690 3.110 2.860 ;
+      RECT 3.035 -0.085 3.205 0.085 ;
+      RECT 3.035 3.985 3.205 4.155 ;
+      RECT 3.330 0.840 3.500 1.010 ;
+      RECT 3.330 3.060 3.500 3.230 ;
+      RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 3.985 3.685 4.155 ;
+      RECT 3.920 0.470 4.090 0.640 ;
+      RECT 3.920 3.430 4.090 3.600 ;
+      RECT 3.995 -0.085 4.165 0.085 ;
+      RECT 3.995 3.985 4.165 4.155 ;
+      RECT 4.310 2.320 4.480 2.490 ;
+      RECT 4.475 -0.085 4.645 0.085 ;
+      RECT 4.475 3.985 4.645 4.155 ;
+      RECT 4.955 -0.085 5.125 0.085 ;
+      RECT 4.955 3.985 5.125 4.155 ;
+      RECT 5.090 1.210 5.260 1.380 ;
+      RECT 5.435 -0.085 5.605 0.085 ;
+      RECT 5.435 3.985 5.605 4.155 ;
+      RECT 5.480 2.690 5.650 2.860 ;
+      RECT 5.915 -0.085 6.085 0.085 ;
+      RECT 5.915 3.985 6.085 4.155 ;
+    LAYER met1 ;
+      RECT 0.540 2.660 2.390 2.890 ;
+      RECT 0.930 0.810 3.560 1.040 ;
+      RECT 0.930 3.030 3.560 3.260 ;
+      RECT 1.320 2.290 4.540 2.520 ;
+      RECT 1.710 1.180 5.320 1.410 ;
+      RECT 2.490 0.440 4.150 0.670 ;
+      RECT 2.490 3.400 4.150 3.630 ;
+      RECT 2.880 2.660 5.710 2.890 ;
+  END
+END yarcs_c2vb_f0
+
+MACRO yarcs_c2wf_f0
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE unithv ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.475 1.210 2.805 1.750 ;
+        RECT 2.635 1.750 2.805 1.815 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.925 1.825 2.095 1.950 ;
+        RECT 1.925 1.950 2.395 2.490 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.420 1.580 1.020 2.120 ;
+        RECT 0.850 0.840 1.020 1.580 ;
+        RECT 3.805 0.515 3.975 3.640 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 4.320 4.310 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.320 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 4.320 0.085 ;
+      RECT 0.000 3.985 4.320 4.155 ;
+      RECT 0.210 0.085 0.380 1.265 ;
+      RECT 0.210 2.290 0.380 3.985 ;
+      RECT 1.510 0.935 1.680 2.860 ;
+      RECT 3.025 0.085 3.195 1.185 ;
+      RECT 3.025 2.290 3.195 3.985 ;
+      RECT 3.415 1.825 3.585 2.860 ;
+    LAYER mcon ;
+      RECT 0.155 -0.085 0.325 0.085 ;
+      RECT 0.155 3.985 0.325 4.155 ;
+      RECT 0.635 -0.085 0.805 0.085 ;
+      RECT 0.635 3.985 0.805 4.155 ;
+      RECT 0.850 0.840 1.020 1.010 ;
+      RECT 1.115 -0.085 1.285 0.085 ;
+      RECT 1.115 3.985 1.285 4.155 ;
+      RECT 1.510 2.690 1.680 2.860 ;
+      RECT 1.595 -0.085 1.765 0.085 ;
+      RECT 1.595 3.985 1.765 4.155 ;
+      RECT 2.075 -0.085 2.245 0.085 ;
+      RECT 2.075 3.985 2.245 4.155 ;
+      RECT 2.555 -0.085 2.725 0.085 ;
+      RECT 2.555 3.985 2.725 4.155 ;
+      RECT 3.035 -0.085 3.205 0.085 ;
+      RECT 3.035 3.985 3.205 4.155 ;
+      RECT 3.415 2.690 3.585 2.860 ;
+      RECT 3.515 -0.085 3.685 0.085 ;
+      RECT 3.515 3.985 3.685 4.155 ;
+      RECT 3.805 0.840 3.975 1.010 ;
+      RECT 3.995 -0.085 4.165 0.085 ;
+      RECT 3.995 3.985 4.165 4.155 ;
+    LAYER met1 ;
+      RECT 0.790 0.810 4.035 1.040 ;
+      RECT 1.450 2.660 3.645 2.890 ;
+  END
+END yarcs_c2wf_f0
 
 MACRO yarcs_fill_1
   CLASS CORE SPACER ;
