@@ -325,14 +325,14 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
     senses = lg.senses()
     if any(s == "non_unate" for s in senses.values()):
         raise CharError(f"{lg.where}: non_unate arcs {senses} are not characterised (one arc per output edge)")
+    # an arc sensitised from several states (the asymmetric C2's A fall, with B high or
+    # low) is one unconditional Liberty arc: each table point takes the largest delay,
+    # transition and energy over those states (the worst case a timer must see)
     arcs, charge = {}, {p: {"rise": [], "fall": []} for p in lg.inputs}
     for e in arc_walk:
         if e.arc:
             t = arcs.setdefault(e.pin, {"sense": senses[e.pin]})
-            if e.out_edge in t:
-                raise CharError(f"{lg.name}: arc {e.pin} -> {lg.out} {e.out_edge} is sensitised from two states "
-                                f"(when-conditioned arcs are not characterised)")
-            t[e.out_edge] = {q: np.zeros((len(i1), len(i2))) for q in ("delay", "slew", "energy")}
+            t.setdefault(e.out_edge, {q: np.full((len(i1), len(i2)), -np.inf) for q in ("delay", "slew", "energy")})
     sim_senses = {}
     for si in range(len(i1)):
         for li, c in enumerate(i2):
@@ -343,11 +343,12 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
                 charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)  # pF
                 if e.arc:
                     t = arcs[e.pin][e.out_edge]
-                    t["delay"][si, li] = r[f"d{k}"] * 1e9
-                    t["slew"][si, li] = r[f"s{k}"] * 1e9
                     # energy drawn from the cell's supply (VPWR + VPB) in the window; the
                     # load's C V^2 on a rising output belongs to switching power
-                    t["energy"][si, li] = -r[f"e{k}"] * vdd * 1e12 - (c * vdd * vdd if e.y_after else 0.0)
+                    got = {"delay": r[f"d{k}"] * 1e9, "slew": r[f"s{k}"] * 1e9,
+                           "energy": -r[f"e{k}"] * vdd * 1e12 - (c * vdd * vdd if e.y_after else 0.0)}
+                    for q, val in got.items():
+                        t[q][si, li] = max(t[q][si, li], val)
     # the sense is the function's, confirmed by the simulated output at every table point
     for p, s in senses.items():
         if sim_senses.get(p) != {s}:

@@ -234,10 +234,16 @@ def _timing_entries(lib, cn, cell, lg, rec, ind, spec, fails):
             continue
         if got != sense:
             fails.append(f"{cn} timing_sense {pin}->{out}: Liberty {got}, simulation shows {sense}")
-        # each arc table's edge is the output's edge (a swapped rise/fall fails the resim)
+        # each arc table's edge is the output's edge (a swapped rise/fall fails the resim),
+        # and the Liberty has a table for exactly the output edges the run saw the input
+        # cause (the asymmetric C2's plus input only raises Y)
+        g = liberty.timing_group(lib, cn, out, pin)
         for edge in ("rise", "fall"):
-            if (pin, edge) not in ind["arcs"]:
+            seen, has = (pin, edge) in ind["arcs"], bool(g.find(f"cell_{edge}"))
+            if has and not seen:
                 fails.append(f"{cn} {pin}->{out} {edge}: the independent run saw no such arc")
+            if seen and not has:
+                fails.append(f"{cn} {pin}->{out} {edge}: the independent run saw the arc, the Liberty has no cell_{edge}")
 
     # capacitance: largest charge per volt over the pin's edges in the independent run
     for pin in lg.inputs:

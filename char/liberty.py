@@ -171,9 +171,12 @@ def _output_pin(L, res, lg, spec, i1, i2):
         L.append(f'        related_pin : "{p}";')
         L.append(f"        timing_sense : {a['sense']};")
         L.append("        timing_type : combinational;")
+        # an input that moves the output one way only (the asymmetric C2's plus input
+        # raises it, never lowers it) has that edge's tables only
         for tname, qty, edge in (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
                                  ("rise_transition", "slew", "rise"), ("fall_transition", "slew", "fall")):
-            _table(L, "        ", tname, tpl["delay"], a[edge][qty], i1, i2)
+            if edge in a:
+                _table(L, "        ", tname, tpl["delay"], a[edge][qty], i1, i2)
         L.append("      }")
     for p in lg.inputs:
         if p not in res["arcs"]:
@@ -181,7 +184,8 @@ def _output_pin(L, res, lg, spec, i1, i2):
         L.append("      internal_power () {")
         L.append(f'        related_pin : "{p}";')
         for edge in ("rise", "fall"):
-            _table(L, "        ", f"{edge}_power", tpl["energy"], res["arcs"][p][edge]["energy"], i1, i2)
+            if edge in res["arcs"][p]:
+                _table(L, "        ", f"{edge}_power", tpl["energy"], res["arcs"][p][edge]["energy"], i1, i2)
         L.append("        related_pg_pin : VPWR;")
         L.append("      }")
     L.append("    }")

@@ -293,8 +293,13 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
             if arc:
                 out_edge = "rise" if y1 else "fall"
                 energy = -m[f"m_q{k}"] * vdd * 1e12 - (load_pf * vdd * vdd if y1 else 0.0)
+                got = {"delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
+                # an arc sensitised from several states: the largest of each figure (the
+                # Liberty's unconditional arc is the worst case); every state's figures kept
+                prev = out["arcs"].get((pin, out_edge))
+                states = (prev["states"] if prev else []) + [dict(got, vec=dict(zip(lg.inputs, vec)))]
                 out["arcs"][(pin, out_edge)] = {
-                    "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy,
+                    **{q: max(v[q] for v in states) for q in got}, "states": states,
                     "in_edge": edge, "y_from_volts": m[f"m_ybeg{k}"], "y_to_volts": m[f"m_yend{k}"]}
         out["pin_energy"] = {k: max(v.values()) for k, v in toggles.items()}
         out["pin_energy_after"] = toggles
@@ -324,8 +329,10 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
         for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps2):
             if arc:
                 energy = -m[f"m_q{k}"] * vdd * 1e12 - (fl * vdd * vdd if y1 else 0.0)
-                out["far"]["arcs"][(pin, "rise" if y1 else "fall")] = {
-                    "delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
+                got = {"delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
+                prev = out["far"]["arcs"].get((pin, "rise" if y1 else "fall"))
+                out["far"]["arcs"][(pin, "rise" if y1 else "fall")] = \
+                    {q: max(got[q], prev[q]) for q in got} if prev else got
     if lg.kind == "tie":
         out["tie"] = {"level_volts": res["leak"]["y0"], "y_resistor_volts": res["tie"]["yr"]}
     for c, case in enumerate(caps):

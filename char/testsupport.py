@@ -50,12 +50,10 @@ def once(tmp_path_factory, name, fn):
 
 
 def test_jobs():
-    """Parallel ngspice runs of one test fixture: $CHAR_JOBS, else the cores shared
-    among the pytest-xdist workers."""
-    if os.environ.get("CHAR_JOBS"):
-        return jobs()
-    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1") or 1)
-    return max(1, jobs() // workers)
+    """Parallel ngspice runs of one shared test run ($CHAR_JOBS, else every core): the
+    other pytest-xdist workers wait on the run's lock (once) meanwhile, so a share of
+    the cores per worker would leave the rest idle."""
+    return jobs()
 
 
 test_jobs.__test__ = False      # not a test

@@ -64,12 +64,24 @@ def arc_delays(lib, cell, spec):
             continue
         senses[pin] = g.attrs.get("timing_sense")
         for edge in ("rise", "fall"):
+            if not g.find(f"cell_{edge}"):
+                continue            # an input that moves the output one way only
             i1, i2, rows = liberty.arc_table(lib, cell, lgc.out, pin, f"cell_{edge}")
             v = liberty.bilinear(i1, i2, rows, slew, load)
             if v < 0:
                 raise CharError(f"{cell} {pin}->{lgc.out} cell_{edge} at {slew} ns, {load} pF is {v:.4f} ns: "
                                 f"a specify delay cannot be negative")
             d[(pin, edge)] = v
+    # a path needs both delays: an output edge the input never causes (the plus input's
+    # fall) takes the largest delay of that edge over the cell's arcs, so an input that
+    # changes with the causing one never makes the edge earlier
+    for pin in senses:
+        for edge in ("rise", "fall"):
+            if (pin, edge) not in d:
+                other = [v for (p, e), v in d.items() if e == edge]
+                if not other:
+                    raise CharError(f"{cell}: no arc gives {lgc.out} a {edge} delay")
+                d[(pin, edge)] = max(other)
     return d, senses, slew, load
 
 

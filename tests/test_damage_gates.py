@@ -188,3 +188,47 @@ def test_kit_cell_under_our_name_is_caught_by_xor(tmp_path, cell):
     assert not ok, f"XOR missed the damage ({what})"
     assert (cell, kname) in [(e[0], e[1]) for e in equal], equal
     print(f"caught by XOR: {what} (nearest kit cell, XOR area {area * 1e-6:.3f} um2 before): {msg}")
+
+
+SWAP = [(n, a, b) for n in LOGIC for a, b in damage.asymmetric_pairs(CELLS[n])]
+
+
+def test_asymmetric_cells_are_found_from_the_logic():
+    """The swap below reaches every cell whose logic is not symmetric in two inputs (the
+    asymmetric C2's A and its plus input B), and no symmetric one (the symmetric C2s)."""
+    found = {n for n, _, _ in SWAP}
+    for n in LOGIC:
+        c = CELLS[n]
+        if c.statetable and "A" in c.inputs and "B" in c.inputs:
+            from char.logic import Logic
+            lg = Logic(c)
+            sym = all(lg.next((a, b), q) == lg.next((b, a), q) for a in (0, 1) for b in (0, 1) for q in (0, 1))
+            assert (n in found) == (not sym), n
+    assert found, "no cell with asymmetric inputs in the list"
+
+
+@pytest.mark.parametrize("cell,a,b", SWAP)
+def test_swapped_asymmetric_inputs_are_caught_by_lvs_and_simulation(tmp_path, cell, a, b):
+    """The layout's two inputs exchanged (their pin labels swapped): LVS fails, and the
+    extracted netlist no longer follows the cell's logic in the bench."""
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    what = damage.swap_labels(ly, top, a, b)
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / "rc",
+                               out=tmp_path / f"{cell}.rc.spice")
+    result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / "bench")
+    bad = cell_bench.failures(result, vdd, frac)
+    assert bad, f"the extracted simulation missed the damage ({what})"
+    print(f"caught by LVS ({msg}) and by the extracted simulation ({bad[0]}): {what}")
+
+
+def test_undamaged_asymmetric_cells_pass_the_simulation(tmp_path):
+    """The just-inside side of the swap: the built cells follow their logic in the same bench."""
+    for cell in sorted({n for n, _, _ in SWAP}):
+        rc, _ = extract.extract_rc(cell, gds=common.cell_gds(cell), workdir=tmp_path / f"rc_{cell}",
+                                   out=tmp_path / f"{cell}.rc.spice")
+        result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / f"bench_{cell}")
+        assert not cell_bench.failures(result, vdd, frac), cell

@@ -71,6 +71,137 @@ module yarcs_c2sym_f0 (A, B, Y
 endmodule
 `endcelldefine
 
+// yarcs_c2wf_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_f0_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_f0 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_f0_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.329, 0.597);
+    (B +=> Y) = (0.361, 0.607);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_f0_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_f0 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_f0_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.275, 0.303);
+    (B +=> Y) = (0.272, 0.299);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_f0_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_f0 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_f0_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.361, 0.321);
+    (B +=> Y) = (0.359, 0.321);
+  endspecify
+endmodule
+`endcelldefine
+
 // yarcs_inv_x1: Y = !A
 `celldefine
 module yarcs_inv_x1 (A, Y

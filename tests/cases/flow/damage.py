@@ -296,6 +296,40 @@ def move_label(ly, cell, pin):
             f"{onto} at ({pt.x / 1000:.3f}, {pt.y / 1000:.3f})")
 
 
+def swap_labels(ly, cell, a, b):
+    """Exchange the positions of pin labels `a` and `b` (li1 label and li1 pin layers): the
+    layout's inputs swapped, every shape left where it is."""
+    moved = []
+    for key in ("li1_label", "li1_pin"):
+        if key not in T.LAYERS:
+            continue
+        texts = {s.text.string: s for s in cell.shapes(layer(ly, key)).each() if s.is_text()}
+        if a in texts and b in texts:
+            ta, tb = texts[a].text.trans, texts[b].text.trans
+            texts[a].text = db.Text(a, tb)
+            texts[b].text = db.Text(b, ta)
+            moved.append(key)
+    assert moved, f"{cell.name}: no li1 labels {a} and {b} to swap"
+    return f"{cell.name}: pin labels {a} and {b} exchanged ({', '.join(moved)})"
+
+
+def asymmetric_pairs(cell):
+    """[(a, b)] input pairs whose exchange changes the cell's logic (its next state or
+    function at some input vector and state), from the cell's entry."""
+    from char.logic import Logic
+    import itertools
+    lg = Logic(cell)
+    out = []
+    for i, j in itertools.combinations(range(len(lg.inputs)), 2):
+        for vec in itertools.product((0, 1), repeat=len(lg.inputs)):
+            sw = list(vec)
+            sw[i], sw[j] = sw[j], sw[i]
+            if any(lg.next(vec, q) != lg.next(tuple(sw), q) for q in (0, 1)):
+                out.append((lg.inputs[i], lg.inputs[j]))
+                break
+    return out
+
+
 # ------------------------------------------------------------------ the kit-cell plant
 def plant_kit_cell(lib, cell, kit_shape):
     """The kit cell `kit_shape` (an xor.Shape3) copied into the library under our `cell`'s name."""
