@@ -61,7 +61,10 @@ PERIOD_NS = 25.0
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
 GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
-STATIC_OPTIONS = "reltol=1e-5 abstol=1e-19"
+# reltol 1e-5 left some held states at ff, -40 C (fA currents, nodes floating between
+# two off devices) without a DC solution; 1e-4 finds them all (as in char/characterize.py)
+STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19"
+STATIC_PIN_MAX_A = 1e-6   # a held state's output pin source carries leakage (pA..nA), not mA
 
 
 def independent_walk(lg):
@@ -191,17 +194,29 @@ def static_deck(lg, netlist, cor, spec, caps=()):
          f".include {Path(netlist).name}",
          f".temp {cor['temp_c']}",
          f".option gmin={gmin:g} {STATIC_OPTIONS}"]
+    # leakage: one instance, one state after another, its output pinned at the state's
+    # level by a source through 1 ohm.  A held state of a C-element is one of two stable
+    # points (and a metastable third): a nodeset on the output alone let some fall into
+    # the other, and with every state's instance in one circuit Newton, gmin and source
+    # stepping all failed at ff, -40 C.  Pinned, the state is the one solution; the
+    # leakage is the power of both sources (the pin source supplies what the output
+    # stage would, at the rail to within its leakage over its on-conductance)
     nodes, keys = [], []
     states = lg.leak_states() if lg.kind != "tie" else [(lg.tie_level,)]
+    L.append(f"vsl sl 0 {vdd}")
+    ren = {lg.out: "yl"}
+    for p in lg.inputs:
+        L.append(f"vl{p.lower()} l{p.lower()} 0 0")
+        ren[p] = f"l{p.lower()}"
+    L.append(instance_line("XL", netlist, bench_nets(lg.cell, ren, "sl"), lg.name))
+    # (a tie cell's level is what its test reads: left free, the resistor opened)
+    L += [f"rforce yl force {'1e18' if lg.kind == 'tie' else '1'}", "vforce force 0 0"]
+    leak_ctl = []
     for n, key in enumerate(states):
         *vec, q = key
-        L.append(f"vsl{n} sl{n} 0 {vdd}")
-        ren = {lg.out: f"yl{n}"}
-        for p, v in zip(lg.inputs, vec):
-            L.append(f"vl{n}{p.lower()} l{n}{p.lower()} 0 {v * vdd}")
-            ren[p] = f"l{n}{p.lower()}"
-        L.append(instance_line(f"XL{n}", netlist, bench_nets(lg.cell, ren, f"sl{n}"), lg.name))
-        nodes.append(f"v(yl{n})={q * vdd}")
+        leak_ctl += [f"alter vl{p.lower()} dc={v * vdd}" for p, v in zip(lg.inputs, vec)]
+        leak_ctl += [f"alter vforce dc={q * vdd}", "op",
+                     f'echo "RES leak{n} l=$&i(vsl) f=$&i(vforce) y=$&v(yl)"', "destroy all"]
         keys.append(key)
     if lg.kind == "tie":
         tdc = char_settings(spec)["tie_dc"]
@@ -226,11 +241,11 @@ def static_deck(lg, netlist, cor, spec, caps=()):
     if nodes:
         L.append(".nodeset " + " ".join(nodes))
     L.append(".control")
-    L.append("op")
-    L.append('echo "RES leak ' + " ".join(f"l{n}=$&i(vsl{n}) y{n}=$&v(yl{n})" for n in range(len(keys))) + '"')
+    L += leak_ctl
     if lg.kind == "tie":
-        L.append('echo "RES tie yr=$&v(yr)"')
+        L += ["op", 'echo "RES tie yr=$&v(yr)"']
     if cap_inst:
+        L.append("op")
         L.append('echo "RES ydc ' + " ".join(f"c{c}=$&v(yc{c})" for c in cap_inst) + '"')
         for i in range(N_BIAS):
             bias = vdd * i / (N_BIAS - 1)
@@ -307,16 +322,20 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
     text, keys = static_deck(lg, staged, cor, spec, caps)
     (run_dir / "static.cir").write_text(text)
     stdout = run_ngspice(run_dir / "static.cir", run_dir)
-    if "leak" in unconverged(stdout):
+    bad = sorted(t for t in unconverged(stdout) if t.startswith("leak"))
+    if bad:
         raise CharError(f"{cell.name} at {corner_name}: the independent leakage bench found no DC solution "
-                        f"({run_dir / 'static.log'})")
+                        f"for {', '.join(bad)} ({run_dir / 'static.log'})")
     res = parse_res(stdout, run_dir / "static.cir")
     leakage = {}
     for n, key in enumerate(keys):
-        if abs(res["leak"][f"y{n}"] - key[-1] * vdd) > 0.05 * vdd:
+        r = res[f"leak{n}"]
+        # the cell holds the state: its output at the level, and the pin source carries
+        # no more than leakage (a cell driving the other way would draw mA from it)
+        if abs(r["y"] - key[-1] * vdd) > 0.05 * vdd or abs(r["f"]) > STATIC_PIN_MAX_A:
             raise CharError(f"{run_dir}/static.cir: {cell.name} state {key} not held "
-                            f"({lg.out} = {res['leak'][f'y{n}']:.3f} V)")
-        nw = -res["leak"][f"l{n}"] * vdd * 1e9
+                            f"({lg.out} = {r['y']:.3f} V, {abs(r['f']):.3g} A through the pinning source)")
+        nw = -(r["l"] * vdd + r["f"] * key[-1] * vdd) * 1e9
         leakage[tuple(key)] = 0.0 if abs(nw) < res_nw else nw
     out["leakage"] = leakage
     if lg.kind in ("comb", "seq"):
@@ -334,7 +353,7 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
                 out["far"]["arcs"][(pin, "rise" if y1 else "fall")] = \
                     {q: max(got[q], prev[q]) for q in got} if prev else got
     if lg.kind == "tie":
-        out["tie"] = {"level_volts": res["leak"]["y0"], "y_resistor_volts": res["tie"]["yr"]}
+        out["tie"] = {"level_volts": res["leak0"]["y"], "y_resistor_volts": res["tie"]["yr"]}
     for c, case in enumerate(caps):
         # trapezoid integral of C(V) over the swing / swing = charge per volt
         cs = [res[f"c{i}"][f"c{c}"] for i in range(N_BIAS)]

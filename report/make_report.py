@@ -114,7 +114,7 @@ def block_size(defp):
 
 
 def f3(x):
-    return f"{x:.3f}"
+    return "-" if x is None else f"{x:.3f}"
 
 
 def main():
@@ -161,8 +161,11 @@ def main():
             leak = L.records(lib)[(name, "-", "-", "cell_leakage_power", ())]
             for rel in cell.inputs:
                 sense = L.timing_group(lib, name, out_pin, rel).attrs["timing_sense"]
-                f = [lib_point(lib, name, out_pin, rel, t) for t in
-                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")]
+                # '-': an output edge the input never causes (the asymmetric C2's plus input)
+                g = L.timing_group(lib, name, out_pin, rel)
+                f = [lib_point(lib, name, out_pin, rel, t) if g.find("cell_rise" if "rise" in t else "cell_fall")
+                     else None
+                     for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")]
                 out.append(f"| {name} | {corner} | {rel}->{out_pin} | {sense.split('_')[0]} | "
                            + " | ".join(f3(x) for x in f) + f" | {leak:.4g} |")
     out.append("")

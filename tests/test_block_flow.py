@@ -90,7 +90,7 @@ def test_netlist_has_the_join_tree_and_power():
     used = {cell for cell, _, _ in insts}
     missing = sorted(n for n, c in CELLS.items() if n not in used)
     assert not missing, f"cells of the list OpenROAD did not place: {missing}"
-    c2 = {i: conns for cell, i, conns in insts if cell == "yarcs_c2sym_f0"}
+    c2 = {i: conns for cell, i, conns in insts if CELLS.get(cell) and CELLS[cell].statetable}
     joins = {(c["A"], c["B"]): c["Y"] for c in c2.values()}
     j01, j23 = joins[("i0", "i1")], joins[("i2", "i3")]
     jy = joins[(j01, j23)]

@@ -75,8 +75,15 @@ def test_sta_times_every_arc(lib, tmp_path):
         if cell.char_kind not in ("comb", "seq"):
             continue
         out = cell.outputs[0]
-        for p, sense in logic.Logic(cell).senses().items():
+        lg = logic.Logic(cell)
+        # the input edges that move the output somewhere in the state graph (the
+        # asymmetric C2's plus input B only raises Y: no B fall arc)
+        moves = {(e.pin, e.edge) for s in lg.states() for i in range(len(lg.inputs))
+                 for e in [lg.edge(s, i)] if e.arc}
+        for p, sense in lg.senses().items():
             for edge in ("rise", "fall"):
+                if (p, edge) not in moves:
+                    continue
                 arcs.append((name, p, out, edge, sense))
                 L.append(f'puts "ARC {name} {p} {edge}"')
                 L.append(f"report_checks -unconstrained -{edge}_from [get_ports {name}_{p}] "

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import liberty, stimulus, verilog_model, vsim  # noqa: E402
+from char.logic import Logic  # noqa: E402
 from char.common import library, load_spec  # noqa: E402
 from char.testsupport import damaged  # noqa: E402
 
@@ -71,7 +72,9 @@ def test_model_follows_liberty_everywhere(cell, tmp_path):
     fails, walk, states = model_failures(MODEL, cell, tmp_path)
     kind = CELLS[cell].char_kind
     if kind == "seq":
-        assert len(states) == 6, states           # (A,B,IQ) reachable: 00/0 11/1 01/x 10/x
+        # every reachable (inputs, IQ) of the statetable: 6 for a C2 (00/0 11/1 01/x 10/x),
+        # 5 for the asymmetric one (its 10 holds, its 01 resets)
+        assert len(states) == len(Logic(CELLS[cell]).states()), states
     if kind != "tie":
         assert len(walk) - 1 >= 2 * len(states) - 2   # every state, each input toggled
     assert not fails, "\n".join(fails)

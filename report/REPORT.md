@@ -12,6 +12,9 @@ Width beside the lower bound the generator computes from each cell's columns (co
 | yarcs_fill_1 | fill | 0.48 | - | 4.07 | 1.95 |
 | yarcs_fill_2 | fill | 0.96 | - | 4.07 | 3.91 |
 | yarcs_c2sym_f0 | seq | 5.28 | 5.20 | 4.07 | 21.49 |
+| yarcs_c2wf_f0 | seq | 4.32 | 4.18 | 4.07 | 17.58 |
+| yarcs_c2vb_f0 | seq | 6.24 | 5.86 | 4.07 | 25.40 |
+| yarcs_c2asym_f0 | seq | 3.84 | 3.71 | 4.07 | 15.63 |
 | yarcs_inv_x1 | comb | 1.44 | 1.37 | 4.07 | 5.86 |
 | yarcs_inv_x2 | comb | 2.40 | 2.15 | 4.07 | 9.77 |
 | yarcs_inv_x4 | comb | 3.84 | 3.71 | 4.07 | 15.63 |
@@ -31,18 +34,44 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.431 | 0.499 | 0.206 | 0.165 | 0.074 | 0.165 | 0.01454 |
 | yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.540 | 0.619 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
 | yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.083 | 0.216 | 0.0004007 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004007 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.346 | 0.673 | 0.229 | 0.224 | 0.092 | 0.237 | 0.01032 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.395 | 0.710 | 0.229 | 0.223 | 0.106 | 0.231 | 0.01032 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.486 | 0.790 | 0.308 | 0.293 | 0.074 | 0.165 | 0.1483 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.539 | 0.819 | 0.307 | 0.293 | 0.085 | 0.159 | 0.1483 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.249 | 0.579 | 0.173 | 0.178 | 0.116 | 0.336 | 0.0002826 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.624 | 0.173 | 0.178 | 0.134 | 0.330 | 0.0002826 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.277 | 0.332 | 0.216 | 0.161 | 0.064 | 0.175 | 0.01715 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.273 | 0.328 | 0.215 | 0.161 | 0.063 | 0.174 | 0.01715 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.396 | 0.441 | 0.290 | 0.220 | 0.051 | 0.138 | 0.2442 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | B->Y | positive | 0.392 | 0.436 | 0.290 | 0.220 | 0.050 | 0.137 | 0.2442 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.190 | 0.255 | 0.164 | 0.125 | 0.080 | 0.219 | 0.0004707 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.218 | 0.0004707 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | A->Y | positive | 0.383 | 0.382 | 0.209 | 0.147 | 0.081 | 0.151 | 0.01205 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | B->Y | positive | 0.393 | - | 0.209 | - | 0.080 | - | 0.01205 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | A->Y | positive | 0.532 | 0.480 | 0.281 | 0.203 | 0.065 | 0.120 | 0.1718 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | B->Y | positive | 0.535 | - | 0.282 | - | 0.064 | - | 0.1718 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.285 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003429 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | B->Y | positive | 0.296 | - | 0.158 | - | 0.103 | - | 0.0003429 |
 | yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.248 | 0.165 | 0.199 | 0.166 | 0.050 | -0.002 | 0.006081 |
 | yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.295 | 0.221 | 0.242 | 0.195 | 0.037 | -0.005 | 0.08488 |
+| yarcs_inv_x1 | ff_n40C_3v60 | A->Y | negative | 0.211 | 0.125 | 0.166 | 0.147 | 0.072 | 0.007 | 0.0001712 |
 | yarcs_inv_x2 | tt_025C_3v30 | A->Y | negative | 0.184 | 0.105 | 0.142 | 0.124 | 0.099 | -0.007 | 0.01218 |
 | yarcs_inv_x2 | ss_100C_3v00 | A->Y | negative | 0.215 | 0.150 | 0.172 | 0.143 | 0.071 | -0.014 | 0.1685 |
+| yarcs_inv_x2 | ff_n40C_3v60 | A->Y | negative | 0.161 | 0.075 | 0.118 | 0.113 | 0.146 | 0.015 | 0.0003631 |
 | yarcs_inv_x4 | tt_025C_3v30 | A->Y | negative | 0.151 | 0.075 | 0.111 | 0.102 | 0.204 | -0.006 | 0.02433 |
 | yarcs_inv_x4 | ss_100C_3v00 | A->Y | negative | 0.173 | 0.112 | 0.134 | 0.115 | 0.146 | -0.024 | 0.3371 |
+| yarcs_inv_x4 | ff_n40C_3v60 | A->Y | negative | 0.135 | 0.049 | 0.095 | 0.094 | 0.303 | 0.043 | 0.0007344 |
 | yarcs_buf_x1 | tt_025C_3v30 | A->Y | positive | 0.238 | 0.288 | 0.154 | 0.111 | 0.039 | 0.088 | 0.01216 |
 | yarcs_buf_x1 | ss_100C_3v00 | A->Y | positive | 0.328 | 0.360 | 0.207 | 0.151 | 0.028 | 0.067 | 0.1698 |
+| yarcs_buf_x1 | ff_n40C_3v60 | A->Y | positive | 0.177 | 0.240 | 0.116 | 0.086 | 0.059 | 0.119 | 0.000343 |
 | yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.241 | 0.304 | 0.098 | 0.081 | 0.070 | 0.120 | 0.01824 |
 | yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.323 | 0.375 | 0.129 | 0.106 | 0.052 | 0.092 | 0.2534 |
+| yarcs_buf_x2 | ff_n40C_3v60 | A->Y | positive | 0.185 | 0.254 | 0.076 | 0.065 | 0.099 | 0.161 | 0.0005168 |
 | yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.298 | 0.370 | 0.084 | 0.079 | 0.152 | 0.208 | 0.03043 |
 | yarcs_buf_x4 | ss_100C_3v00 | A->Y | positive | 0.385 | 0.456 | 0.110 | 0.103 | 0.115 | 0.159 | 0.4219 |
+| yarcs_buf_x4 | ff_n40C_3v60 | A->Y | positive | 0.237 | 0.309 | 0.065 | 0.065 | 0.209 | 0.281 | 0.0008817 |
 
 Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc (10 uA sourced by a tie-high, sunk by a tie-low, output within 100 mV of its rail).
 
@@ -50,8 +79,10 @@ Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc (10
 |---|---|---|---|---|---|
 | yarcs_tiehi | tt_025C_3v30 | 3.2437 | 56.3 | 17.6 | 0 |
 | yarcs_tiehi | ss_100C_3v00 | 2.9236 | 76.4 | 13.0 | 0 |
+| yarcs_tiehi | ff_n40C_3v60 | 3.5577 | 42.3 | 23.4 | 0 |
 | yarcs_tielo | tt_025C_3v30 | 0.0294 | 29.4 | 33.1 | 0 |
 | yarcs_tielo | ss_100C_3v00 | 0.0427 | 42.7 | 22.9 | 0 |
+| yarcs_tielo | ff_n40C_3v60 | 0.0220 | 22.0 | 44.3 | 0 |
 
 ## Inverters and buffers beside the kit's hvl cells
 
@@ -59,17 +90,17 @@ The kit's cells carry their own taps; a yarcs cell is charged a share of a yarcs
 
 | cell | area um2 | with tap share um2 | A cap pF | tt rise ns | tt fall ns | ss rise ns | ss fall ns | tt E/cycle pJ | ss E/cycle pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.248 | 0.165 | 0.295 | 0.221 | 0.048 | 0.033 |
+| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.248 | 0.165 | 0.295 | 0.221 | 0.211 | 0.125 | 0.048 | 0.033 | 0.078 |
 | kit inv_1 | 5.86 | 5.86 | 0.00437 | 0.198 | 0.192 | 0.245 | 0.274 | 0.049 | 0.060 |
-| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.105 | 0.215 | 0.150 | 0.092 | 0.057 |
+| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.105 | 0.215 | 0.150 | 0.161 | 0.075 | 0.092 | 0.057 | 0.161 |
 | kit inv_2 | 9.77 | 9.77 | 0.00888 | 0.150 | 0.123 | 0.184 | 0.187 | 0.093 | 0.096 |
-| yarcs_inv_x4 | 15.63 | 16.19 | 0.01940 | 0.151 | 0.075 | 0.173 | 0.112 | 0.199 | 0.122 |
+| yarcs_inv_x4 | 15.63 | 16.19 | 0.01940 | 0.151 | 0.075 | 0.173 | 0.112 | 0.135 | 0.049 | 0.199 | 0.122 | 0.346 |
 | kit inv_4 | 15.63 | 15.63 | 0.01798 | 0.128 | 0.087 | 0.155 | 0.141 | 0.197 | 0.196 |
-| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.127 | 0.096 |
+| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.177 | 0.240 | 0.127 | 0.096 | 0.178 |
 | kit buf_1 | 9.77 | 9.77 | 0.00289 | 0.277 | 0.342 | 0.437 | 0.482 | 0.112 | 0.091 |
-| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.190 | 0.145 |
+| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.185 | 0.254 | 0.190 | 0.145 | 0.259 |
 | kit buf_2 | 13.68 | 13.68 | 0.00244 | 0.309 | 0.375 | 0.480 | 0.522 | 0.180 | 0.143 |
-| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.360 | 0.274 |
+| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.237 | 0.309 | 0.360 | 0.274 | 0.489 |
 | kit buf_4 | 19.54 | 19.54 | 0.00453 | 0.321 | 0.354 | 0.459 | 0.474 | 0.367 | 0.292 |
 
 ## Beside the kit's cheapest C2 of kit cells
@@ -83,7 +114,7 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 
 ## Block
 
-Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 5 x yarcs_c2sym_f0, 7 x yarcs_fill_1, 12 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
+Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 1 x yarcs_c2asym_f0, 2 x yarcs_c2sym_f0, 1 x yarcs_c2vb_f0, 1 x yarcs_c2wf_f0, 6 x yarcs_fill_1, 14 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
 
 ## CI
 
