@@ -60,6 +60,7 @@ class Cell:
     sites: int = None
     order: list = None
     entry: dict = field(default_factory=dict)
+    keeper: list = field(default_factory=list)      # devices of a weak feedback (topology `keeper`)
 
     @property
     def char_kind(self):
@@ -193,6 +194,22 @@ def _check_logic(cell, where, row_w):
         raise LibraryError(f"{where}: give exactly one of {', '.join(CHAR_KEYS)} (found {keys or 'none'})")
 
 
+def _keeper(e, devs, where):
+    """The entry's `keeper` (devices of a weak feedback that the stacks overpower: the
+    keeper margin bench, char/keeper.py): a list of CDL device names, each once."""
+    keeper = e.get("keeper")
+    if keeper is None:
+        return []
+    if not isinstance(keeper, list) or not keeper or not all(isinstance(k, str) for k in keeper):
+        raise LibraryError(f"{where}: keeper must be a list of device names, got {keeper!r}")
+    unknown = [k for k in keeper if k not in {d.name for d in devs}]
+    if unknown:
+        raise LibraryError(f"{where}: keeper names devices {unknown} not in {e['cdl']}")
+    if len(set(keeper)) != len(keeper):
+        raise LibraryError(f"{where}: keeper names a device twice: {keeper}")
+    return list(keeper)
+
+
 def load(path=TOPO):
     """{name: Cell} of every entry of the topology list, checked."""
     path = Path(path)
@@ -241,6 +258,9 @@ def load(path=TOPO):
                 bad = sorted(set(cell.order) - {d.name for d in devs})
                 if bad:
                     raise LibraryError(f"{where}: order names devices {bad} not in {e['cdl']}")
+            cell.keeper = _keeper(e, devs, where)
+        elif "keeper" in e:
+            raise LibraryError(f"{where}: a {kind} cell has no keeper (only logic cells do)")
         elif not isinstance(cell.sites, int) or cell.sites < 1:
             raise LibraryError(f"{where}: a {kind} cell needs sites (a whole number >= 1)")
         out[name] = cell
