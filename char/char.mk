@@ -95,3 +95,18 @@ simcheck: $(BUILD)/simcheck/report.txt
 $(BUILD)/simcheck/report.txt: $(CHAR_SIMCHECKS)
 	cat $^ > $@.tmp && mv $@.tmp $@
 	@cat $@
+
+# keeper margin of the ratioed cells (spec.yaml keeper_margin, char/keeper.py): per model
+# corner one ngspice process (side by side, CHAR_JOBS or the cores), every condition's
+# bisection of the keeper W on the hand-written CDL and the drawn extracted netlist
+#   make keeper      build/keeper/margin.json (a failed check keeps the previous one and
+#                    writes build/keeper/margin.rejected.json)
+KEEPER_SRC := $(CHAR_COMMON) char/keeper.py char/characterize.py char/benches/keeper.sp.tmpl
+KEEPER_NETLISTS := $(foreach c,$(KEEPER_CELLS),$(CHAR_CDL_$(c)) $(BUILD)/ext/$(c).rc.spice)
+$(filter $(BUILD)/ext/%,$(KEEPER_NETLISTS)): $(BUILD)/ext/.rc.done
+
+.PHONY: keeper
+ALL_TARGETS += keeper
+keeper: $(BUILD)/keeper/margin.json
+$(BUILD)/keeper/margin.json: $(KEEPER_NETLISTS) $(KEEPER_SRC)
+	time $(PY) -m char.keeper --out $@ --run-dir $(BUILD)/run/keeper
