@@ -7,6 +7,7 @@ only small simulations:
     worst limit/drawn ratio meets min_margin;
   - planted: a CDL whose keeper is twice the limit W at its fight's worst condition
     must fail to switch there, one at 0.9 x the limit must switch (keeper.py's bench);
+    an extracted netlist with its keeper nfet at twice the limit must fail there;
   - independent: a separate batch deck (literal W, its own stimulus, .meas) switches
     at 0.97 x and at the drawn W and not at 1.03 x the limit of each fight;
   - the gates at their edges (levels just inside/outside the rail band; a margin
@@ -32,7 +33,8 @@ sys.path.insert(0, str(ROOT))
 from cells.library import LibraryError, load  # noqa: E402
 from char import keeper  # noqa: E402
 from char.logic import Logic  # noqa: E402
-from char.common import CharError, library, load_spec, model_lib, prepare_run_dir, run_ngspice  # noqa: E402
+from char.common import (CharError, ensure_netlist, library, load_spec, model_lib, prepare_run_dir,  # noqa: E402
+                         run_ngspice)
 from char.testsupport import damaged  # noqa: E402
 
 SPEC = load_spec()
@@ -144,6 +146,24 @@ def test_planted_keeper_against_the_limit(tmp_path, cell, fight, factor, switche
     assert got[fight] is switches, f"{cell} {r['device']} W={factor * r['limit_w_um']:.4f} at {cond}: {got}"
     if switches:        # (a stuck output leaves the other fight's arcs unreached: not judged then)
         assert all(got.values()), f"the other keeper device (drawn) stopped switching: {got}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_planted_extracted_keeper_fails(tmp_path, cell):
+    """The extracted netlist's check: its keeper nfet (the one nfet of the keeper's L)
+    drawn at twice the limit W of the fall fight's worst condition must fail there."""
+    cond, rec = worst(cell, "fall")
+    r = rec["fights"]["fall"]
+    src = ensure_netlist(cell, "ext").read_text()
+    pat = rf"nfet_g5v0d10v5 .*\bw={r['drawn_w_um']:g} l={r['l_um']:g}\b"
+    lines = [x for x in src.splitlines() if re.search(pat, x)]
+    assert len(lines) == 1, f"keeper nfet not found once in the extracted netlist: {lines}"
+    bad = tmp_path / "planted.rc.spice"
+    bad.write_text(damaged(src, lines[0], lines[0].replace(f"w={r['drawn_w_um']:g} ",
+                                                          f"w={2 * r['limit_w_um']:.4f} ")))
+    got = keeper.check_points(cell, cond, [{}], tmp_path / "run", ext=bad)[0]
+    assert got["ext"] is False, f"a keeper nfet of 2x the limit W in the extracted netlist switched at {cond}"
+    assert got["fall"] and got["rise"], got
 
 
 # ---------------------------------------------------------------- independent check
