@@ -60,6 +60,7 @@ class Cell:
     sites: int = None
     order: list = None
     entry: dict = field(default_factory=dict)
+    kit: list = field(default_factory=list)     # the kit's nearest cells (full names), [] for none
 
     @property
     def char_kind(self):
@@ -193,8 +194,26 @@ def _check_logic(cell, where, row_w):
         raise LibraryError(f"{where}: give exactly one of {', '.join(CHAR_KEYS)} (found {keys or 'none'})")
 
 
-def load(path=TOPO):
-    """{name: Cell} of every entry of the topology list, checked."""
+def _check_kit(names, where, kit_root=None):
+    """The entry's `kit`: a list of kit cell names, each in the kit folder (cells/kit.py)."""
+    from cells import kit
+    if names is None:
+        return []
+    if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
+        raise LibraryError(f"{where}: kit must be a list of kit cell names (e.g. [{kit.PREFIX}inv_1]), got {names!r}")
+    for n in names:
+        if not kit.exists(n, kit_root):
+            try:
+                missing = kit.lef(n, kit_root)
+            except kit.KitError as e:
+                raise LibraryError(f"{where}: kit cell {n!r}: {e}") from None
+            raise LibraryError(f"{where}: kit cell {n} is not in the kit folder ({missing} missing)")
+    return list(names)
+
+
+def load(path=TOPO, kit_root=None):
+    """{name: Cell} of every entry of the topology list, checked (kit_root: the kit's
+    sky130_fd_sc_hvl folder the `kit` names are looked up in, default cells.kit.root())."""
     path = Path(path)
     try:
         topo = yaml.safe_load(path.read_text())
@@ -234,7 +253,7 @@ def load(path=TOPO):
         devs = [Device(d.name, d.type, d.d, d.g, d.s, d.b, d.w, d.l, fingers.get(d.name, 1)) for d in devs]
         cell = Cell(name, kind, cdl, dict(e.get("pins") or {}), ports, devs,
                     e.get("function"), e.get("statetable"), e.get("tie"), e.get("sites"),
-                    e.get("order"), e)
+                    e.get("order"), e, _check_kit(e.get("kit"), where, kit_root))
         if kind == "logic":
             _check_logic(cell, where, row_w)
             if cell.order:
