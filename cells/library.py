@@ -206,7 +206,7 @@ def _check_kit(names, where, kit_root=None):
             try:
                 missing = kit.lef(n, kit_root)
             except kit.KitError as e:
-                raise LibraryError(f"{where}: kit cell {n!r}: {e}") from None
+                raise LibraryError(f"{where}: {e}") from None
             raise LibraryError(f"{where}: kit cell {n} is not in the kit folder ({missing} missing)")
     return list(names)
 

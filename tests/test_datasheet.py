@@ -1,0 +1,510 @@
+"""The datasheets (make datasheets, report/datasheet.py).
+
+Every cell of the list has its page (a PDF of exactly one page, carrying the sha256 of the
+JSON it was drawn from) and its JSON; each number of the JSON equals the Liberty value read
+here apart from the datasheet's code (char/liberty.py's parser, this file's own
+interpolation and its own reading of the kit's LEF, lib.json and Liberty files), within
+spec.yaml tolerances.datasheet.  The gate, check(), is shown to catch planted errors: a
+delay x2, rise and fall swapped, one corner's figures under another, a pin capacitance of
+the wrong pin, a leakage min put for the mean or the max, the kit's leakage left in its
+uW, and a figure just past the tolerance on either side; a figure just inside passes.
+Bad inputs (a corner's Liberty missing, a Liberty without the cell, a kit cell not in the
+kit, the stated point outside a table) get an error naming the file and entry, and what
+was built before stays.
+"""
+import copy
+import hashlib
+import json
+import re
+import shutil
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cells.library import LibraryError, load  # noqa: E402
+from char import liberty  # noqa: E402
+from char.common import lib_name, library, load_spec  # noqa: E402
+from char.testsupport import damaged  # noqa: E402
+from flow.common import KIT_HVL  # noqa: E402
+from report import datasheet as D  # noqa: E402
+
+SPEC = load_spec()
+TOL = SPEC["tolerances"]["datasheet"]
+CORNERS = list(SPEC["corners"])
+PT = (SPEC["datasheet"]["slew_ns"], SPEC["datasheet"]["load_pf"])
+OUT = ROOT / "build" / "datasheet"
+CELLS = library()
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+NW = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3, "1mW": 1e6}       # a leakage unit in nW
+
+
+# ---------------------------------------------------------------- read apart from the datasheet
+def interp2(i1, i2, rows, x, y):
+    """Bilinear inside the grid: linear along the loads for every slew, then along the slews."""
+    return float(np.interp(x, i1, [np.interp(y, i2, r) for r in rows]))
+
+
+def close(got, want):
+    return abs(got - want) <= TOL["abs"] + TOL["rel"] * abs(want)
+
+
+@lru_cache(maxsize=None)
+def our_lib(corner):
+    path = ROOT / "lib" / "liberty" / f"{lib_name(corner, SPEC)}.lib"
+    return liberty.parse(path), path.read_text()
+
+
+@lru_cache(maxsize=None)
+def kit_lib(path):
+    return liberty.parse(path)
+
+
+def table_at(group):
+    i1, i2, rows = liberty.table_values(group)
+    return interp2(i1, i2, rows, *PT)
+
+
+def kit_source(name, corner):
+    """('json', per-cell lib.json dict, nW per unit) | ('lib', cell Group, nW per unit) | None."""
+    family = re.sub(r"_\d+$", "", name.split("__", 1)[1])
+    j = KIT_HVL / "cells" / family / f"{name}__{corner}.lib.json"
+    if j.is_file():
+        head = json.loads((KIT_HVL / "timing" / f"sky130_fd_sc_hvl__{corner}.lib.json").read_text())
+        return "json", json.loads(j.read_text()), NW[head["leakage_power_unit"]]
+    p = KIT_HVL / "timing" / f"sky130_fd_sc_hvl__{corner}.lib"
+    if p.is_file():
+        lib = kit_lib(p)
+        found = lib.find("cell", name)
+        if found:
+            return "lib", found[0], NW[lib.attrs["leakage_power_unit"]]
+    return None
+
+
+def kit_groups(src):
+    """(input caps {pin: pF}, output functions, [timing (pin, related, when, sense, {table: value})],
+    [power (pin, related, when, {table: value})], leakage nW, {when: nW}) of a kit source."""
+    kind, c, scale = src
+    caps, funcs, timing, power = {}, {}, [], []
+    if kind == "json":
+        for key, p in c.items():
+            if not key.startswith("pin,"):
+                continue
+            pin = key[4:]
+            if p["direction"] == "input":
+                caps[pin] = p["capacitance"]
+                continue
+            funcs[pin] = p["function"]
+            for kindg, out in (("timing", timing), ("internal_power", power)):
+                gs = p.get(kindg, [])
+                for g in (gs if isinstance(gs, list) else [gs]):
+                    vals = {k.split(",")[0]: interp2(v["index_1"], v["index_2"], v["values"], *PT)
+                            for k, v in g.items() if isinstance(v, dict)}
+                    rec = (pin, g["related_pin"], g.get("when", ""))
+                    out.append(rec + ((g["timing_sense"], vals) if kindg == "timing" else (vals,)))
+        states = {g["when"]: g["value"] * scale for g in c.get("leakage_power", [])}
+        return caps, funcs, timing, power, c["cell_leakage_power"] * scale, states
+    for p in c.find("pin"):
+        pin = p.args[0]
+        if p.attrs["direction"] == "input":
+            caps[pin] = float(p.attrs["capacitance"])
+            continue
+        funcs[pin] = p.attrs["function"]
+        for g in p.find("timing"):
+            timing.append((pin, g.attrs["related_pin"], g.attrs.get("when", ""), g.attrs["timing_sense"],
+                           {t.kind: table_at(t) for t in g.groups}))
+        for g in p.find("internal_power"):
+            power.append((pin, g.attrs["related_pin"], g.attrs.get("when", ""), {t.kind: table_at(t) for t in g.groups}))
+    states = {g.attrs.get("when", ""): float(g.attrs["value"]) * scale for g in c.find("leakage_power")}
+    return caps, funcs, timing, power, float(c.attrs["cell_leakage_power"]) * scale, states
+
+
+def kit_size(name):
+    family = re.sub(r"_\d+$", "", name.split("__", 1)[1])
+    text = (KIT_HVL / "cells" / family / f"{name}.lef").read_text()
+    m = re.search(rf"MACRO {name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    return float(m.group(1)), float(m.group(2))
+
+
+# ---------------------------------------------------------------- the gate
+def check(d):
+    """Every mismatch between a datasheet's JSON and the Liberty / kit files, as text."""
+    bad = []
+
+    def cmp(what, got, want):
+        if got is None or want is None:
+            if not (got is None and want is None):
+                bad.append(f"{what}: datasheet {got!r}, file {want!r}")
+        elif not isinstance(got, (int, float)) or not close(got, want):
+            bad.append(f"{what}: datasheet {got!r}, file {want!r}")
+
+    def same(what, got, want):
+        if got != want:
+            bad.append(f"{what}: datasheet {got!r}, file {want!r}")
+
+    name = d["cell"]
+    cell = CELLS[name]
+    same("corners", list(d["corners"]), CORNERS)
+    same("point", (d["point"]["slew_ns"], d["point"]["load_pf"]), PT)
+    cmp("size w x h vs area", d["size_um"][0] * d["size_um"][1], d["area_um2"])
+    for corner in CORNERS:
+        c = d["corners"].get(corner) or {}
+        lib, text = our_lib(corner)
+        cg = lib.find("cell", name)[0]
+        same(f"{corner} Liberty file", c.get("liberty"), f"lib/liberty/{lib_name(corner, SPEC)}.lib")
+        cmp(f"{corner} area", c.get("area_um2"), float(cg.attrs["area"]))
+        cmp(f"area ({corner})", d["area_um2"], float(cg.attrs["area"]))
+        if cell.char_kind is None:
+            same(f"{corner} figures of a cell without logic", sorted(c), ["area_um2", "liberty"])
+            continue
+        states = {g.attrs.get("when", "-"): float(g.attrs["value"]) for g in cg.find("leakage_power")}
+        lk = c.get("leakage_nw", {})
+        cmp(f"{corner} leakage mean", lk.get("mean"), float(cg.attrs["cell_leakage_power"]))
+        cmp(f"{corner} leakage min", lk.get("min"), min(states.values()))
+        cmp(f"{corner} leakage max", lk.get("max"), max(states.values()))
+        same(f"{corner} leakage states", sorted(lk.get("states", {})), sorted(states))
+        for w, v in states.items():
+            cmp(f"{corner} leakage {w}", lk.get("states", {}).get(w), v)
+        if cell.char_kind == "tie":
+            m = re.search(rf"cell \({name}\) \{{.*?DC test.*?(sourcing|sinking) (\S+) uA, \w+ = (\S+) V, (\S+) mV from "
+                          rf"(\w+) \(limit (\S+) mV\); the limit is reached at (\S+) uA", text, re.S)
+            t = c.get("tie_dc", {})
+            for k, g in (("current_ua", 2), ("output_v", 3), ("drop_mv", 4), ("limit_mv", 6), ("limit_current_ua", 7)):
+                cmp(f"{corner} DC test {k}", t.get(k), float(m.group(g)))
+            same(f"{corner} DC test rail", (t.get("load"), t.get("rail")), (m.group(1), m.group(5)))
+            continue
+        caps = c.get("pin_cap_pf", {})
+        same(f"{corner} pins with a capacitance", list(caps), cell.inputs)
+        for p in cell.inputs:
+            pa = cg.find("pin", p)[0].attrs
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                cmp(f"{corner} {p} {k}", caps.get(p, {}).get(k), float(pa[k]))
+        out = cg.find("pin", cell.outputs[0])[0]
+        arcs = {a["from"]: a for a in c.get("arcs", [])}
+        tgs = {g.attrs["related_pin"]: g for g in out.find("timing")}
+        pgs = {g.attrs["related_pin"]: g for g in out.find("internal_power")}
+        same(f"{corner} arcs", sorted(arcs), sorted(tgs))
+        for rp, g in tgs.items():
+            a = arcs.get(rp, {})
+            same(f"{corner} {rp} sense", a.get("sense"), g.attrs["timing_sense"])
+            want = {t.kind: table_at(t) for t in g.groups + (pgs[rp].groups if rp in pgs else [])}
+            for t in TABLES:
+                cmp(f"{corner} {rp}->{cell.outputs[0]} {t}", a.get(t), want.get(t))
+    lg = d["logic"]
+    lib0, _ = our_lib(CORNERS[0])
+    cg0 = lib0.find("cell", name)[0]
+    if cell.char_kind == "seq":
+        st = cg0.find("statetable")[0]
+        rows = [r.split() for r in st.attrs["table"].split(",")]
+        same("statetable", lg["rows"], [r[:-4] + [r[-1]] for r in rows])
+    if cell.char_kind == "comb":
+        same("function", lg["text"][0], f"{cell.outputs[0]} = {cg0.find('pin', cell.outputs[0])[0].attrs['function']}")
+    # the kit's nearest cells
+    same("kit cells", [k["cell"] for k in d["kit"]], cell.kit)
+    for k in d["kit"]:
+        kn = k["cell"]
+        w, h = kit_size(kn)
+        cmp(f"kit {kn} width", k["size_um"][0], w)
+        cmp(f"kit {kn} height", k["size_um"][1], h)
+        cmp(f"kit {kn} area", k["area_um2"], w * h)
+        same(f"kit {kn} corners", list(k["corners"]), CORNERS)
+        for corner in CORNERS:
+            kc, src = k["corners"].get(corner), kit_source(kn, corner)
+            if src is None or kc is None:
+                same(f"kit {kn} {corner} n/a", kc is None, src is None)
+                continue
+            caps, funcs, timing, power, leak, states = kit_groups(src)
+            same(f"kit {kn} {corner} input pins", sorted(kc["pin_cap_pf"]), sorted(caps))
+            for p, v in caps.items():
+                cmp(f"kit {kn} {corner} {p} capacitance", kc["pin_cap_pf"].get(p), v)
+            same(f"kit {kn} {corner} outputs", kc["outputs"], funcs)
+            cmp(f"kit {kn} {corner} leakage mean", kc["leakage_nw"]["mean"], leak)
+            same(f"kit {kn} {corner} leakage states", sorted(kc["leakage_nw"]["states"]), sorted(states))
+            for wh, v in states.items():
+                cmp(f"kit {kn} {corner} leakage {wh}", kc["leakage_nw"]["states"].get(wh), v)
+            cmp(f"kit {kn} {corner} leakage min", kc["leakage_nw"]["min"], min(states.values()) if states else None)
+            cmp(f"kit {kn} {corner} leakage max", kc["leakage_nw"]["max"], max(states.values()) if states else None)
+            same(f"kit {kn} {corner} arcs", [(a["to"], a["from"], a["when"]) for a in kc["arcs"]],
+                 [t[:3] for t in timing])
+            for a, (pin, rp, when, sense, vals) in zip(kc["arcs"], timing):
+                arc = f"kit {kn} {corner} {rp}->{pin} {when}"
+                same(f"{arc} sense", a["sense"], sense)
+                for t in TABLES[:4]:
+                    cmp(f"{arc} {t}", a[t], vals.get(t))
+                # power: the group of the same `when`, else the only one of the pin pair
+                pw = [g for g in power if g[:2] == (pin, rp)]
+                exact = [g for g in pw if g[2] == when]
+                want = exact[0] if exact else pw[0] if len(pw) == 1 else None
+                same(f"{arc} power group", a["power_when"], None if want is None else want[2])
+                for t in TABLES[4:]:
+                    cmp(f"{arc} {t}", a[t], None if want is None else want[3].get(t))
+    return bad
+
+
+# ---------------------------------------------------------------- the built pages
+def built(name):
+    p = OUT / f"{name}.json"
+    assert p.is_file(), f"{p.relative_to(ROOT)} missing: run `make datasheets`"
+    return json.loads(p.read_text())
+
+
+def pdf_pages(raw):
+    """Pages of a PDF: its page objects, and the page tree's count (both must agree)."""
+    pages = len(re.findall(rb"/Type\s*/Page\b(?!s)", raw))
+    counts = [int(n) for n in re.findall(rb"/Type\s*/Pages\b[^>]*?/Count\s+(\d+)", raw, re.S)]
+    counts += [int(n) for n in re.findall(rb"/Count\s+(\d+)[^>]*?/Type\s*/Pages\b", raw, re.S)]
+    return pages, counts
+
+
+def drawn_from(raw):
+    m = re.search(rb"sha256 ([0-9a-f]{64})", raw)
+    return m.group(1).decode() if m else None
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_cell_has_one_page_drawn_from_its_json(name):
+    j, pdf = OUT / f"{name}.json", OUT / f"{name}.pdf"
+    assert j.is_file() and pdf.is_file(), f"{name}: page or JSON missing in build/datasheet (make datasheets)"
+    raw = pdf.read_bytes()
+    assert raw.startswith(b"%PDF")
+    assert pdf_pages(raw) == (1, [1]), f"{pdf.name}: not exactly one page"
+    assert drawn_from(raw) == hashlib.sha256(j.read_bytes()).hexdigest(), f"{pdf.name} was not drawn from {j.name}"
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_figure_equals_the_liberty_and_the_kit(name):
+    assert check(built(name)) == []
+
+
+def test_page_gate_counts_pages_and_the_json(tmp_path):
+    """The page checks above see a second page and a page drawn from another JSON."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.backends.backend_pdf import PdfPages
+    two = tmp_path / "two.pdf"
+    with PdfPages(two, metadata={"Subject": "sha256 " + "0" * 64}) as pdf:
+        for _ in range(2):
+            fig = plt.figure(figsize=(8.27, 11.69))
+            pdf.savefig(fig)
+            plt.close(fig)
+    raw = two.read_bytes()
+    assert pdf_pages(raw) == (2, [2])
+    name = next(iter(CELLS))
+    assert drawn_from(raw) != hashlib.sha256((OUT / f"{name}.json").read_bytes()).hexdigest()
+
+
+# ---------------------------------------------------------------- planted errors
+def seq_cell():
+    """The first cell of the list with the most inputs (a C2): arcs differ by pin and edge."""
+    return max((n for n, c in CELLS.items() if c.char_kind in ("comb", "seq")), key=lambda n: len(CELLS[n].inputs))
+
+
+def kit_corner(d):
+    k = next(k for k in d["kit"] if k["corners"][CORNERS[0]])
+    return k, k["corners"][CORNERS[0]]
+
+
+def caught(d, word):
+    bad = check(d)
+    assert bad, "planted error not caught"
+    assert any(word in b for b in bad), bad
+
+
+def test_planted_delay_doubled():
+    d = copy.deepcopy(built(seq_cell()))
+    d["corners"][CORNERS[0]]["arcs"][0]["cell_rise"] *= 2
+    caught(d, "cell_rise")
+
+
+def test_planted_rise_fall_swapped():
+    d = copy.deepcopy(built(seq_cell()))
+    a = d["corners"][CORNERS[-1]]["arcs"][-1]
+    assert not close(a["cell_rise"], a["cell_fall"])
+    a["cell_rise"], a["cell_fall"] = a["cell_fall"], a["cell_rise"]
+    caught(d, "cell_fall")
+    d = copy.deepcopy(built(seq_cell()))
+    a = d["corners"][CORNERS[0]]["arcs"][0]
+    a["rise_power"], a["fall_power"] = a["fall_power"], a["rise_power"]
+    caught(d, "fall_power")
+
+
+def test_planted_corner_under_another():
+    d = copy.deepcopy(built(seq_cell()))
+    c = d["corners"]
+    c[CORNERS[0]], c[CORNERS[1]] = c[CORNERS[1]], c[CORNERS[0]]
+    caught(d, CORNERS[1])
+
+
+def test_planted_pin_cap_of_the_wrong_pin():
+    d = copy.deepcopy(built(seq_cell()))
+    caps = d["corners"][CORNERS[0]]["pin_cap_pf"]
+    p, q = list(caps)[:2]
+    assert not close(caps[p]["capacitance"], caps[q]["capacitance"])
+    caps[p] = dict(caps[q])
+    caught(d, f"{p} capacitance")
+
+
+@pytest.mark.parametrize("put", ["mean", "max"])
+def test_planted_leakage_min_for_mean_or_max(put):
+    d = copy.deepcopy(built(seq_cell()))
+    lk = d["corners"][CORNERS[0]]["leakage_nw"]
+    lk[put] = lk["min"]
+    caught(d, f"leakage {put}")
+
+
+def test_planted_kit_errors():
+    d0 = built(seq_cell())
+    d = copy.deepcopy(d0)
+    kit_corner(d)[1]["arcs"][0]["cell_fall"] *= 2
+    caught(d, "cell_fall")
+    d = copy.deepcopy(d0)
+    kc = kit_corner(d)[1]
+    kc["leakage_nw"]["mean"] /= NW["1uW"]            # left in the kit's unit
+    caught(d, "leakage mean")
+    d = copy.deepcopy(d0)
+    k = kit_corner(d)[0]
+    k["corners"][CORNERS[-1]], k["corners"][CORNERS[0]] = k["corners"][CORNERS[0]], k["corners"][CORNERS[-1]]
+    caught(d, "kit")
+    d = copy.deepcopy(d0)
+    a = next(a for a in kit_corner(d)[1]["arcs"] if a["power_when"] is not None)
+    a["rise_power"], a["fall_power"] = a["fall_power"], a["rise_power"]
+    caught(d, "fall_power")
+
+
+def nudge_paths(d):
+    """JSON paths of one figure of each kind: delay, transition, energy, pin cap, leakage,
+    area, tie-free; and the kit's delay, energy, pin cap."""
+    c0 = CORNERS[0]
+    pin = next(iter(d["corners"][c0]["pin_cap_pf"]))
+    k = next(i for i, k in enumerate(d["kit"]) if k["corners"][c0])
+    kpin = next(iter(d["kit"][k]["corners"][c0]["pin_cap_pf"]))
+    arc = ["corners", c0, "arcs", 0]
+    karc = ["kit", k, "corners", c0, "arcs", 0]
+    return [arc + ["cell_rise"], arc + ["fall_transition"], arc + ["fall_power"],
+            ["corners", CORNERS[-1], "pin_cap_pf", pin, "capacitance"],
+            ["corners", c0, "leakage_nw", "mean"], ["corners", CORNERS[-1], "area_um2"],
+            karc + ["cell_rise"], karc + ["rise_power"], ["kit", k, "corners", c0, "pin_cap_pf", kpin]]
+
+
+def _set(d, path, f):
+    for key in path[:-1]:
+        d = d[key]
+    d[path[-1]] = f(d[path[-1]])
+
+
+@pytest.mark.parametrize("k,ok", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_tolerance_just_inside_passes_just_past_fails(k, ok):
+    d0 = built(seq_cell())
+    for path in nudge_paths(d0):
+        d = copy.deepcopy(d0)
+        _set(d, path, lambda v: v + k * (TOL["abs"] + TOL["rel"] * abs(v)))
+        assert (check(d) == []) == ok, (path, check(d))
+
+
+# ---------------------------------------------------------------- bad inputs
+def _cells(*names):
+    return {n: CELLS[n] for n in names}
+
+
+def test_missing_corner_liberty_is_named_and_nothing_is_lost(tmp_path):
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    shutil.copy(ROOT / "lib" / "liberty" / f"{lib_name(CORNERS[0], SPEC)}.lib", libs)
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "yarcs_keep.json").write_text("{}")
+    missing = f"{lib_name(CORNERS[1], SPEC)}.lib"
+    with pytest.raises(D.DatasheetError, match=rf"{missing}: the Liberty of corner {CORNERS[1]} .* missing"):
+        D.write_data(out, SPEC, libs, cells=_cells(seq_cell()))
+    assert (out / "yarcs_keep.json").read_text() == "{}"
+
+
+def test_liberty_without_the_cell_is_named(tmp_path):
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    name = seq_cell()
+    for c in CORNERS:
+        shutil.copy(ROOT / "lib" / "liberty" / f"{lib_name(c, SPEC)}.lib", libs)
+    p = libs / f"{lib_name(CORNERS[-1], SPEC)}.lib"
+    p.write_text(damaged(p.read_text(), f"cell ({name})", "cell (yarcs_other)"))
+    with pytest.raises(D.DatasheetError, match=rf"{p.name}: no cell {name}"):
+        D.write_data(tmp_path / "out", SPEC, libs, cells=_cells(name))
+    assert not (tmp_path / "out").exists()
+
+
+def entry_damaged(topo, name, line):
+    """The cell list with the `kit:` line of entry `name` replaced by `line`."""
+    start = topo.index(f"\n  {name}:\n")
+    end = topo.find("\n  yarcs_", start + 1)
+    block = topo[start:end if end > 0 else len(topo)]
+    old = re.search(r"\n    kit: .*", block).group(0)
+    return topo[:start] + damaged(block, old, "\n    " + line) + topo[start + len(block):]
+
+
+@pytest.mark.parametrize("line,error", [
+    ("kit: [sky130_fd_sc_hvl__nokit_1]", r"kit cell sky130_fd_sc_hvl__nokit_1 is not in the kit folder \(.*/cells/nokit/"
+                                         r"sky130_fd_sc_hvl__nokit_1.lef missing\)"),
+    ("kit: [nokit]", r"kit cell 'nokit': not a sky130_fd_sc_hvl cell name"),
+    ("kit: sky130_fd_sc_hvl__inv_1", r"kit must be a list of kit cell names"),
+    ("kit: []", r"kit must be a list of kit cell names")])
+def test_kit_cell_not_in_the_kit_is_named(tmp_path, line, error):
+    name = seq_cell()
+    bad = tmp_path / "topologies.yaml"
+    bad.write_text(entry_damaged((ROOT / "cells" / "topologies.yaml").read_text(), name, line))
+    with pytest.raises(LibraryError, match=rf"topologies.yaml: {name}: {error}"):
+        load(bad)
+
+
+def test_kit_folder_missing_is_named(tmp_path):
+    with pytest.raises(LibraryError, match=r"topologies.yaml: yarcs_\w+: kit cell sky130_fd_sc_hvl__\w+ is not in the "
+                                           r"kit folder \(.*/nokit/cells/"):
+        load(ROOT / "cells" / "topologies.yaml", kit_root=tmp_path / "nokit")
+
+
+def test_kit_cell_without_a_kit_liberty_is_na():
+    """A kit cell the kit has no Liberty of at a corner (the fillers anywhere, every cell at
+    a corner the kit was not characterised at) reads as None: n/a on the page."""
+    from cells import kit
+    fill = next(n for c in CELLS.values() for n in c.kit if "fill" in n)
+    assert [kit.liberty(fill, c) for c in CORNERS] == [None] * len(CORNERS)
+    k = CELLS[seq_cell()].kit[0]
+    assert [kit.liberty(k, c) is None for c in CORNERS] == [kit_source(k, c) is None for c in CORNERS]
+
+
+@pytest.mark.parametrize("key,value,ok", [
+    ("slew_ns", "hi", False), ("slew_ns", "lo", False), ("slew_ns", "max", True), ("slew_ns", "min", True),
+    ("load_pf", "hi", False), ("load_pf", "lo", False), ("load_pf", "max", True), ("load_pf", "min", True)])
+def test_point_outside_a_table_is_refused(key, value, ok):
+    """The stated point must lie inside every table's index: just past either end fails."""
+    i1, i2, rows = liberty.arc_table(our_lib(CORNERS[0])[0], seq_cell(), CELLS[seq_cell()].outputs[0],
+                                     CELLS[seq_cell()].inputs[0], "cell_rise")
+    idx = i1 if key == "slew_ns" else i2
+    x = {"hi": max(idx) * 1.001, "lo": min(idx) * 0.999, "max": max(idx), "min": min(idx)}[value]
+    pt = (x, PT[1]) if key == "slew_ns" else (PT[0], x)
+    if ok:
+        assert D.at((i1, i2, rows), pt, "case") == pytest.approx(interp2(i1, i2, rows, *pt), rel=1e-9)
+    else:
+        with pytest.raises(D.DatasheetError, match=rf"spec.yaml: datasheet.{key} = .* lies outside the index"):
+            D.at((i1, i2, rows), pt, "case")
+
+
+def test_bad_spec_point_is_named():
+    spec = copy.deepcopy(SPEC)
+    del spec["datasheet"]["load_pf"]
+    with pytest.raises(D.DatasheetError, match="spec.yaml: datasheet needs slew_ns and load_pf"):
+        D.point(spec)
+
+
+def test_report_lines_quote_the_json():
+    lines = D.report_lines()
+    text = "\n".join(lines)
+    assert lines[0] == "## Datasheets"
+    for name in CELLS:
+        d = built(name)
+        assert re.search(rf"^\| {name} \| {d['area_um2']:.2f} \|", text, re.M), name
