@@ -197,3 +197,24 @@ def arcs(kc):
         exact = [g for g in same if g.when == t.when]
         out.append((t, exact[0] if exact else same[0] if len(same) == 1 else None))
     return out
+
+
+def point(name, corner, pin, related, table, slew, load, kit=None):
+    """One table of a kit cell at (slew, load), bilinear: the first timing or internal_power
+    group of `pin` related to `related` that holds `table` (what report/make_report.py
+    quotes for the inverters, buffers and the o21a_1 + a21o_1 pair)."""
+    from char import liberty as L
+    kc = liberty(name, corner, kit)
+    if kc is None:
+        raise KitError(f"kit cell {name}: no kit Liberty at {corner}")
+    for g in kc.timing + kc.power:
+        if (g.pin, g.related) == (pin, related) and table in g.tables:
+            return L.bilinear(*g.tables[table], slew, load)
+    raise KitError(f"{kc.source}: {name} has no {table} of {related}->{pin}")
+
+
+def pin_cap(name, corner, pin, kit=None):
+    kc = liberty(name, corner, kit)
+    if kc is None or pin not in kc.pins:
+        raise KitError(f"kit cell {name}: no pin {pin} at {corner}")
+    return kc.pins[pin]["capacitance"]

@@ -554,11 +554,10 @@ def report_lines(out_dir=OUT_DIR):
     data = {}
     for n in names:
         p = Path(out_dir) / f"{n}.json"
-        if p.is_file():
-            data[n] = json.loads(p.read_text())
-    if not data:
+        data[n] = json.loads(p.read_text()) if p.is_file() else None
+    if not any(data.values()):
         return out + ["Not built in this run (`make datasheets` writes build/datasheet/).", ""]
-    first = next(iter(data.values()))
+    first = next(d for d in data.values() if d)
     c0 = next(iter(first["corners"]))
     pt = first["point"]
     out += [f"One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from <cell>.json and the "
@@ -573,6 +572,9 @@ def report_lines(out_dir=OUT_DIR):
         return f"{max(v):.4f}" if v else "-"
 
     for n, d in data.items():
+        if d is None:
+            out.append(f"| {n} | not built | | | | | |")
+            continue
         c = d["corners"][c0]
         leak = c.get("leakage_nw", {}).get("mean")
         ours_ = [n, f"{d['area_um2']:.2f}", slowest(c.get("arcs", [])), "-" if leak is None else f"{leak:.4g}"]

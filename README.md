@@ -22,13 +22,13 @@ Verilog, report) reads the cell list.
 | folder | holds |
 |---|---|
 | rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
-| cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint), the hand-written CDL of every cell (its devices: type, nets, W, L) and `library.py`, which reads and checks both for every stage |
+| cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L), `library.py`, which reads and checks both for every stage, and `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner) |
 | generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
 | char/ | ngspice benches, Liberty and Verilog writers |
 | block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
-| report/ | the short committed report |
+| report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/) |
 | tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 | spec.yaml | the ONE spec file: corners, units, limits, block SDC, tolerances |
 | GAPS.md | the ONE list of figures not yet met |
