@@ -539,7 +539,11 @@ def write_pages(out_dir=OUT_DIR, gds_dir=GDS_DIR, cells=None):
     out = []
     for n, j, g in todo:
         raw = j.read_bytes()
-        out.append(draw_page(json.loads(raw), g, Path(out_dir) / f"{n}.pdf", hashlib.sha256(raw).hexdigest()))
+        try:
+            data = json.loads(raw)
+        except json.JSONDecodeError as e:
+            raise DatasheetError(f"{rel(j)}: not datasheet data ({e}); python -m report.datasheet data") from None
+        out.append(draw_page(data, g, Path(out_dir) / f"{n}.pdf", hashlib.sha256(raw).hexdigest()))
     return out
 
 

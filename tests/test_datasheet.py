@@ -467,6 +467,19 @@ def test_kit_folder_missing_is_named(tmp_path):
         load(ROOT / "cells" / "topologies.yaml", kit_root=tmp_path / "nokit")
 
 
+def test_page_of_broken_or_missing_data_is_named(tmp_path):
+    name = seq_cell()
+    with pytest.raises(D.DatasheetError, match=rf"{name}.json: datasheet data of {name} missing"):
+        D.write_pages(tmp_path, cells=[name])
+    (tmp_path / f"{name}.json").write_text("{")
+    (tmp_path / f"{name}.pdf").write_bytes(b"%PDF built before")
+    with pytest.raises(D.DatasheetError, match=rf"{name}.json: not datasheet data"):
+        D.write_pages(tmp_path, cells=[name])
+    assert (tmp_path / f"{name}.pdf").read_bytes() == b"%PDF built before"
+    with pytest.raises(D.DatasheetError, match=rf"nogds/{name}.gds: GDS of {name} missing"):
+        D.write_pages(tmp_path, gds_dir=tmp_path / "nogds", cells=[name])
+
+
 def test_kit_cell_without_a_kit_liberty_is_na():
     """A kit cell the kit has no Liberty of at a corner (the fillers anywhere, every cell at
     a corner the kit was not characterised at) reads as None: n/a on the page."""
