@@ -90,8 +90,10 @@ def _cell_group(lib, path, name):
     return found[0]
 
 
-def _leakage(cg):
+def _leakage(cg, path):
     states = {g.attrs.get("when", "-"): float(g.attrs["value"]) for g in cg.find("leakage_power")}
+    if not states or "cell_leakage_power" not in cg.attrs:
+        raise DatasheetError(f"{rel(path)}: {cg.args[0]} has no leakage_power groups or cell_leakage_power")
     return {"mean": float(cg.attrs["cell_leakage_power"]), "min": min(states.values()),
             "max": max(states.values()), "states": states}
 
@@ -132,7 +134,7 @@ def ours(cell, lg, corner, libs, pt):
     d = {"liberty": rel(path), "area_um2": float(cg.attrs["area"])}
     if lg.kind is None:
         return d
-    d["leakage_nw"] = _leakage(cg)
+    d["leakage_nw"] = _leakage(cg, path)
     if lg.kind == "tie":
         d["tie_dc"] = _tie_dc(text, cell.name, path)
         return d
