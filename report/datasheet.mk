@@ -15,8 +15,8 @@ ALL_TARGETS += datasheets
 
 datasheets: $(DS_DIR)/.done
 $(DS_DIR)/.data.done: $(DS_DATA_SRC) .venv/.done | tools-check
-	time $(PY) -m report.datasheet data --out-dir $(DS_DIR)
+	time $(PY) -m report.datasheet data --out-dir $(DS_DIR) --gds-dir $(BUILD)/gds
 	touch $@
 $(DS_DIR)/.done: $(DS_DIR)/.data.done report/datasheet.py $(BUILD)/gds/.done
-	time $(PY) -m report.datasheet pages --out-dir $(DS_DIR)
+	time $(PY) -m report.datasheet pages --out-dir $(DS_DIR) --gds-dir $(BUILD)/gds
 	touch $@

@@ -1,6 +1,6 @@
 """A one-page datasheet of every cell of the cell list, in two steps.
 
-  python -m report.datasheet data  [--out-dir build/datasheet]
+  python -m report.datasheet data  [--out-dir build/datasheet] [--gds-dir build/gds]
       build/datasheet/<cell>.json: every number the cell's page shows.  From the committed
       Liberty of every spec.yaml corner (lib/liberty/<library>__<corner>.lib): area, pin
       capacitances, per corner and arc the delay and transition of each output edge and its
@@ -10,7 +10,7 @@
       size from its GDS boundary; the function or statetable from its entry; the kit's
       nearest cells (the entry's `kit`, cells/kit.py) at the same point where the kit has
       a Liberty of that corner (n/a where it has none).
-  python -m report.datasheet pages [--out-dir build/datasheet]
+  python -m report.datasheet pages [--out-dir build/datasheet] [--gds-dir build/gds]
       build/datasheet/<cell>.pdf: one A4 page drawn from <cell>.json and build/gds/<cell>.gds
       ONLY (draw_page reads nothing else): the layout (nwell, diff/tap, poly, licon, li1,
       mcon, met1) with the pins named at their labels, the function, the tables.  The
@@ -602,9 +602,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("step", choices=("data", "pages"))
     ap.add_argument("--out-dir", default=str(OUT_DIR))
+    ap.add_argument("--gds-dir", default=str(GDS_DIR))
     args = ap.parse_args(argv)
     try:
-        paths = write_data(args.out_dir) if args.step == "data" else write_pages(args.out_dir)
+        paths = (write_data(args.out_dir, gds_dir=args.gds_dir) if args.step == "data"
+                 else write_pages(args.out_dir, args.gds_dir))
     except (DatasheetError, CharError) as e:
         print(f"report/datasheet.py: {e}", file=sys.stderr)
         return 1
