@@ -6,8 +6,9 @@ here apart from the datasheet's code (char/liberty.py's parser, this file's own
 interpolation and its own reading of the kit's LEF, lib.json and Liberty files), within
 spec.yaml tolerances.datasheet.  The gate, check(), is shown to catch planted errors: a
 delay x2, rise and fall swapped, one corner's figures under another, a pin capacitance of
-the wrong pin, a leakage min put for the mean or the max, the kit's leakage left in its
-uW, and a figure just past the tolerance on either side; a figure just inside passes.
+the wrong pin, a flipped timing sense, a leakage min put for the mean or the max, the
+kit's leakage left in its uW, and a figure just past the tolerance on either side; a
+figure just inside passes.
 Bad inputs (a corner's Liberty missing, a Liberty without the cell, a kit cell not in the
 kit, the stated point outside a table) get an error naming the file and entry, and what
 was built before stays.
@@ -332,6 +333,13 @@ def test_planted_rise_fall_swapped():
     a = d["corners"][CORNERS[0]]["arcs"][0]
     a["rise_power"], a["fall_power"] = a["fall_power"], a["rise_power"]
     caught(d, "fall_power")
+
+
+def test_planted_sense_flipped():
+    d = copy.deepcopy(built(seq_cell()))
+    a = d["corners"][CORNERS[0]]["arcs"][0]
+    a["sense"] = {"positive_unate": "negative_unate"}.get(a["sense"], "positive_unate")
+    caught(d, "sense")
 
 
 def test_planted_corner_under_another():
