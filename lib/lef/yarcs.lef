@@ -617,7 +617,7 @@ END yarcs_c2vb_f0
 MACRO yarcs_c2wf_f0
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.320 BY 4.070 ;
+  SIZE 4.800 BY 4.070 ;
   SYMMETRY X Y ;
   SITE unithv ;
   PIN A
@@ -625,8 +625,8 @@ MACRO yarcs_c2wf_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.475 1.210 2.805 1.750 ;
-        RECT 2.635 1.750 2.805 1.815 ;
+        RECT 2.935 1.210 3.305 1.750 ;
+        RECT 3.135 1.750 3.305 1.815 ;
     END
   END A
   PIN B
@@ -634,8 +634,8 @@ MACRO yarcs_c2wf_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.925 1.825 2.095 1.950 ;
-        RECT 1.925 1.950 2.395 2.490 ;
+        RECT 2.425 1.825 2.595 1.950 ;
+        RECT 2.425 1.950 2.855 2.490 ;
     END
   END B
   PIN Y
@@ -643,9 +643,10 @@ MACRO yarcs_c2wf_f0
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.420 1.580 1.020 2.120 ;
-        RECT 0.850 0.840 1.020 1.580 ;
-        RECT 3.805 0.515 3.975 3.640 ;
+        RECT 1.100 0.840 1.270 1.210 ;
+        RECT 1.100 1.210 1.300 1.750 ;
+        RECT 1.100 1.750 1.270 1.815 ;
+        RECT 4.305 0.515 4.475 3.640 ;
     END
   END Y
   PIN VPWR
@@ -653,7 +654,7 @@ MACRO yarcs_c2wf_f0
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 4.320 4.310 ;
+        RECT 0.000 3.830 4.800 4.310 ;
     END
   END VPWR
   PIN VGND
@@ -661,7 +662,7 @@ MACRO yarcs_c2wf_f0
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.320 0.240 ;
+        RECT 0.000 -0.240 4.800 0.240 ;
     END
   END VGND
   PIN VPB
@@ -674,40 +675,42 @@ MACRO yarcs_c2wf_f0
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 4.320 0.085 ;
-      RECT 0.000 3.985 4.320 4.155 ;
+      RECT 0.000 -0.085 4.800 0.085 ;
+      RECT 0.000 3.985 4.800 4.155 ;
       RECT 0.210 0.085 0.380 1.265 ;
       RECT 0.210 2.290 0.380 3.985 ;
-      RECT 1.510 0.935 1.680 2.860 ;
-      RECT 3.025 0.085 3.195 1.185 ;
-      RECT 3.025 2.290 3.195 3.985 ;
-      RECT 3.415 1.825 3.585 2.860 ;
+      RECT 2.010 0.935 2.180 2.860 ;
+      RECT 3.525 0.085 3.695 1.185 ;
+      RECT 3.525 2.290 3.695 3.985 ;
+      RECT 3.915 1.825 4.085 2.860 ;
     LAYER mcon ;
       RECT 0.155 -0.085 0.325 0.085 ;
       RECT 0.155 3.985 0.325 4.155 ;
       RECT 0.635 -0.085 0.805 0.085 ;
       RECT 0.635 3.985 0.805 4.155 ;
-      RECT 0.850 0.840 1.020 1.010 ;
+      RECT 1.100 0.840 1.270 1.010 ;
       RECT 1.115 -0.085 1.285 0.085 ;
       RECT 1.115 3.985 1.285 4.155 ;
-      RECT 1.510 2.690 1.680 2.860 ;
       RECT 1.595 -0.085 1.765 0.085 ;
       RECT 1.595 3.985 1.765 4.155 ;
+      RECT 2.010 2.690 2.180 2.860 ;
       RECT 2.075 -0.085 2.245 0.085 ;
       RECT 2.075 3.985 2.245 4.155 ;
       RECT 2.555 -0.085 2.725 0.085 ;
       RECT 2.555 3.985 2.725 4.155 ;
       RECT 3.035 -0.085 3.205 0.085 ;
       RECT 3.035 3.985 3.205 4.155 ;
-      RECT 3.415 2.690 3.585 2.860 ;
       RECT 3.515 -0.085 3.685 0.085 ;
       RECT 3.515 3.985 3.685 4.155 ;
-      RECT 3.805 0.840 3.975 1.010 ;
+      RECT 3.915 2.690 4.085 2.860 ;
       RECT 3.995 -0.085 4.165 0.085 ;
       RECT 3.995 3.985 4.165 4.155 ;
+      RECT 4.305 0.840 4.475 1.010 ;
+      RECT 4.475 -0.085 4.645 0.085 ;
+      RECT 4.475 3.985 4.645 4.155 ;
     LAYER met1 ;
-      RECT 0.790 0.810 4.035 1.040 ;
-      RECT 1.450 2.660 3.645 2.890 ;
+      RECT 1.040 0.810 4.535 1.040 ;
+      RECT 1.950 2.660 4.145 2.890 ;
   END
 END yarcs_c2wf_f0
 

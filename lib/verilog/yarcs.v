@@ -108,8 +108,8 @@ module yarcs_c2wf_f0 (A, B, Y
 `endif
   yarcs_c2wf_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.329, 0.597);
-    (B +=> Y) = (0.361, 0.607);
+    (A +=> Y) = (0.337, 0.502);
+    (B +=> Y) = (0.370, 0.515);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ Width beside the lower bound the generator computes from each cell's columns (co
 | yarcs_fill_1 | fill | 0.48 | - | 4.07 | 1.95 |
 | yarcs_fill_2 | fill | 0.96 | - | 4.07 | 3.91 |
 | yarcs_c2sym_f0 | seq | 5.28 | 5.20 | 4.07 | 21.49 |
-| yarcs_c2wf_f0 | seq | 4.32 | 4.18 | 4.07 | 17.58 |
+| yarcs_c2wf_f0 | seq | 4.80 | 4.68 | 4.07 | 19.54 |
 | yarcs_c2vb_f0 | seq | 6.24 | 5.86 | 4.07 | 25.40 |
 | yarcs_c2asym_f0 | seq | 3.84 | 3.71 | 4.07 | 15.63 |
 | yarcs_inv_x1 | comb | 1.44 | 1.37 | 4.07 | 5.86 |
@@ -36,12 +36,12 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
 | yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.083 | 0.216 | 0.0004007 |
 | yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004007 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.346 | 0.673 | 0.229 | 0.224 | 0.092 | 0.237 | 0.01032 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.395 | 0.710 | 0.229 | 0.223 | 0.106 | 0.231 | 0.01032 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.486 | 0.790 | 0.308 | 0.293 | 0.074 | 0.165 | 0.1483 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.539 | 0.819 | 0.307 | 0.293 | 0.085 | 0.159 | 0.1483 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.249 | 0.579 | 0.173 | 0.178 | 0.116 | 0.336 | 0.0002826 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.624 | 0.173 | 0.178 | 0.134 | 0.330 | 0.0002826 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.561 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01019 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.400 | 0.601 | 0.248 | 0.216 | 0.112 | 0.187 | 0.01019 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.494 | 0.697 | 0.333 | 0.292 | 0.079 | 0.143 | 0.1459 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.549 | 0.729 | 0.332 | 0.291 | 0.091 | 0.138 | 0.1459 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.467 | 0.187 | 0.171 | 0.120 | 0.263 | 0.0003026 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.517 | 0.187 | 0.170 | 0.138 | 0.260 | 0.0003026 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.277 | 0.332 | 0.216 | 0.161 | 0.064 | 0.175 | 0.01715 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.273 | 0.328 | 0.215 | 0.161 | 0.063 | 0.174 | 0.01715 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.396 | 0.441 | 0.290 | 0.220 | 0.051 | 0.138 | 0.2442 |
@@ -114,7 +114,7 @@ The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o
 
 ## Block
 
-Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 1 x yarcs_c2asym_f0, 2 x yarcs_c2sym_f0, 1 x yarcs_c2vb_f0, 1 x yarcs_c2wf_f0, 6 x yarcs_fill_1, 14 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
+Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 1 x yarcs_c2asym_f0, 2 x yarcs_c2sym_f0, 1 x yarcs_c2vb_f0, 1 x yarcs_c2wf_f0, 7 x yarcs_fill_1, 13 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
 
 ## CI
 
