@@ -61,7 +61,7 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 	$(PY) -m generators.build_cells
 	touch $@
 
--include flow/flow.mk char/char.mk block/block.mk
+-include flow/flow.mk char/char.mk block/block.mk study/study.mk
 
 # the report is regenerated into build/ and compared with the committed one (tests);
 # `make report-update` refreshes report/REPORT.md after a change (then commit it)

@@ -1,0 +1,31 @@
+# The C2 comparison (study/): every C2 of cells/topologies.yaml beside the kit's cheapest C2
+# of kit cells (spec.yaml c2_compare), both extracted, on one bench.
+#   make c2-kit            the kit pair's cells extracted by Magic from the kit's GDS, read in
+#                          place, and the pair's netlist (build/study/kit/)
+#   make c2-compare        the bench: one ngspice run per C2 and corner
+#                          (build/study/c2_compare.json; runs in build/run/study/c2_compare)
+#   make c2-compare-check  the independent check, other decks (build/study/c2_compare_check.json);
+#                          tests/test_study_c2_compare.py judges the table against it
+# Each step runs STUDY_JOBS ngspice processes at once (default 1: make -jN runs the steps
+# side by side, each in one job slot).
+STUDY_JOBS ?= 1
+STUDY_SRC := $(wildcard study/*.py study/benches/*.tmpl) char/common.py char/logic.py char/characterize.py \
+  char/area.py cells/library.py cells/topologies.yaml spec.yaml
+
+.PHONY: c2-kit c2-compare c2-compare-check
+ALL_TARGETS += c2-compare c2-compare-check
+
+c2-kit: $(BUILD)/study/kit/.done
+$(BUILD)/study/kit/.done: study/kit_pair.py study/c2_compare.py flow/extract.py flow/lvs.py flow/magic_extract.tcl \
+  spec.yaml | tools-check
+	@mkdir -p $(@D)
+	time $(PY) -m study.kit_pair
+	touch $@
+
+c2-compare: $(BUILD)/study/c2_compare.json
+$(BUILD)/study/c2_compare.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done $(BUILD)/gds/.done $(STUDY_SRC)
+	time $(PY) -m study.c2_compare --jobs $(STUDY_JOBS) --out $@
+
+c2-compare-check: $(BUILD)/study/c2_compare_check.json
+$(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done lib/lef/yarcs.lef $(STUDY_SRC)
+	time $(PY) -m study.c2_check --jobs $(STUDY_JOBS) --out $@
