@@ -32,7 +32,6 @@ the absolute floor of the figure's kind.  Output build/study/c2_compare_check.js
 """
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

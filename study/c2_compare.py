@@ -273,7 +273,8 @@ def compare_all(spec=None, run_root=RUN_DIR, n_jobs=None):
         cells[name] = {"source": source, "netlist": rel(net), "area_um2": area, "area_source": area_src,
                        "inputs": lg.inputs, "out": lg.out, "columns": columns(lg.inputs),
                        "not_in_logic": [c for c in columns(lg.inputs) if c not in have],
-                       "next_state": lg.expr, "corners": {}}
+                       "next_state": lg.expr, "corners": {},
+                       "parts": [i["cell"] for i in s["kit_pair"]["instances"]] if source == "kit" else [name]}
         todo += [(name, cell, net, c) for c in s["corners"]]
 
     def one(job):
@@ -309,7 +310,8 @@ def figure_rows(data):
     cors = data["bench"]["corners"]
     for name in data["order"]:
         c = data["cells"][name]
-        label = f"{name} ({'kit pair' if c['source'] == 'kit' else 'yarcs'}, {c['area_um2']:.2f} um2)"
+        what = "kit pair " + " + ".join(c["parts"]) if c["source"] == "kit" else "yarcs"
+        label = f"{name} ({what}, {c['area_um2']:.2f} um2)"
         pins = c["inputs"]
         for edge in ("rise", "fall"):
             for what, key in (("delay", "delay_ns"), ("transition", "transition_ns")):
@@ -342,13 +344,20 @@ def report_lines(path=OUT):
     notes = []
     for name in data["order"]:
         c = data["cells"][name]
-        extra = sorted({a for k in cors for a in c["corners"][k]["arcs"] if a not in c["columns"]})
+        extra = [a for a in c["corners"][cors[0]]["arcs"] if a not in c["columns"]]
         for a in extra:
+            arc = c["corners"][cors[0]]["arcs"][a]
+            cond = a.split("(", 1)[1].rstrip(")")
             d = " / ".join(_fmt(c["corners"][k]["arcs"][a]["delay_ns"]) for k in cors)
             t = " / ".join(_fmt(c["corners"][k]["arcs"][a]["transition_ns"]) for k in cors)
-            notes.append(f"{name} (next Y = {c['next_state']}): Y also switches on {a}: delay {d} ns, "
-                         f"transition {t} ns ({', '.join(cors)}); "
-                         + (f"{', '.join(c['not_in_logic'])}: n/a." if c["not_in_logic"] else ""))
+            notes.append(f"{name} (next Y = {c['next_state']}): Y also {arc['out_edge']}s on {arc['pin']}"
+                         f"{'+' if arc['in_edge'] == 'rise' else '-'} with {cond} (event {arc['event']} of the "
+                         f"walk): delay {d} ns, transition {t} ns ({', '.join(cors)}).")
+        for col in c["not_in_logic"]:
+            edge, pin = col.split()[:2]
+            notes.append(f"{name}: {col} n/a: Y never {edge}s on {pin}"
+                         f"{'+' if edge == 'rise' else '-'} with the other input already "
+                         f"{'high' if edge == 'rise' else 'low'} (next Y = {c['next_state']}).")
     if notes:
         out += [""] + [f"- {n}" for n in notes]
     return out + [""]
