@@ -3,12 +3,12 @@
 Every cell of the cell list: its area from the GDS boundary, its width beside the lower
 bound the generator computes from its columns (generators.cells.width_report(), "-"
 where it is not available), its delay, energy and leakage per corner from the committed
-Liberty files, a tie cell's DC test.  The inverters and buffers beside the kit's hvl
-inv_1/2/4 and buf_1/2/4 (the kit's Liberty, read in place from ../shared/kit: tt from
-the cells' lib.json, ss from timing/*ss_100C_3v00.lib); the kit cells hold their own
-taps, ours are charged a share of a yarcs_tap (see TAP_SHARE).  The C2 beside the kit's
-cheapest C2 made of kit cells (o21a_1 feeding a21o_1, Y fed back), the block's size from
-the routed DEF, CI's run time from report/measured.yaml (the last measured CI run).
+Liberty files, a tie cell's DC test.  The inverters and buffers beside the kit cell their
+entry names (`kit`, read in place through cells/kit.py); the kit cells hold their own
+taps, ours are charged a share of a yarcs_tap (see TAP_SHARE).  Every C2 beside the kit's
+cheapest C2 made of kit cells (study/c2_compare.py), the keeper margin of the ratioed
+cells (char/keeper.py), the datasheets (report/datasheet.py), the block's size from the
+routed DEF, CI's run time from report/measured.yaml (the last measured CI run).
 Figures are quoted at one table point: input slew 0.40 ns, load 0.010 pF.
 """
 import json
@@ -22,15 +22,15 @@ import yaml
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from char import liberty as L  # noqa: E402
+from cells import kit as K  # noqa: E402
+from char import keeper  # noqa: E402
 from char.common import library, load_spec  # noqa: E402
+from report import datasheet  # noqa: E402
+from study import c2_compare  # noqa: E402
 
 SLEW, LOAD = 0.40, 0.010
-C2 = "yarcs_c2sym_f0"
 TAP = "yarcs_tap"
-KIT = ROOT.parent / "shared" / "kit" / "sky130_fd_sc_hvl"
-KIT_SS = KIT / "timing" / "sky130_fd_sc_hvl__ss_100C_3v00.lib"
-KIT_PAIRS = [("yarcs_inv_x1", "inv_1"), ("yarcs_inv_x2", "inv_2"), ("yarcs_inv_x4", "inv_4"),
-             ("yarcs_buf_x1", "buf_1"), ("yarcs_buf_x2", "buf_2"), ("yarcs_buf_x4", "buf_4")]
+KIT_CORNERS = ("tt_025C_3v30", "ss_100C_3v00")      # the corners the kit has Liberty for
 
 
 def cell_area(gds):
@@ -63,43 +63,10 @@ def lib_point(lib, cell, out, rel, table):
     return L.bilinear(i1, i2, rows, SLEW, LOAD)
 
 
-def kit_json(cell):
-    return json.loads((KIT / "cells" / cell.split("_")[0] / f"sky130_fd_sc_hvl__{cell}__tt_025C_3v30.lib.json")
-                      .read_text())
-
-
-def kit_table(cell, pin, related, kind, slew, load):
-    """Bilinear point of a kit hvl table (lib.json, tt_025C_3v30), read in place."""
-    d = kit_json(cell)
-    for group in ("timing", "internal_power"):
-        ts = d[f"pin,{pin}"].get(group, [])
-        for t in (ts if isinstance(ts, list) else [ts]):
-            if t.get("related_pin") == related:
-                for k, tab in t.items():
-                    if k.startswith(kind + ","):
-                        return L.bilinear(tab["index_1"], tab["index_2"], tab["values"], slew, load)
-    raise KeyError(f"kit {cell} {related}->{pin} {kind}")
-
-
-_KIT_SS = {}
-
-
-def kit_ss_point(cell, pin, related, kind):
-    """Bilinear point of a kit hvl table at ss_100C_3v00 (timing/*.lib, read in place)."""
-    if "lib" not in _KIT_SS:
-        _KIT_SS["lib"] = L.parse(KIT_SS)
-    i1, i2, rows = L.arc_table(_KIT_SS["lib"], f"sky130_fd_sc_hvl__{cell}", pin, related, kind)
-    return L.bilinear(i1, i2, rows, SLEW, LOAD)
-
-
-def kit_pin_cap(cell, pin):
-    return kit_json(cell)[f"pin,{pin}"]["capacitance"]
-
-
-def kit_size(cell):
-    lef = (KIT / "cells" / cell.split("_")[0] / f"sky130_fd_sc_hvl__{cell}.lef").read_text()
-    m = re.findall(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.M)[-1]
-    return float(m[0]), float(m[1])
+def kit_pairs(cells):
+    """[(our cell, its kit cell)]: the one-input cells whose entry names one kit cell."""
+    return [(n, c.kit[0]) for n, c in cells.items()
+            if c.char_kind == "comb" and len(c.inputs) == 1 and len(c.kit) == 1]
 
 
 def block_size(defp):
@@ -200,55 +167,41 @@ def main():
             "compare).", "",
             "| cell | area um2 | with tap share um2 | A cap pF | tt rise ns | tt fall ns | ss rise ns | ss fall ns | "
             "tt E/cycle pJ | ss E/cycle pJ |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for ours, kit in KIT_PAIRS:
-        if ours not in cells or ours not in areas:
+    for ours, kit in kit_pairs(cells):
+        if ours not in areas:
             continue
         w = areas[ours] / spec["row"]["height_um"]
         share = w / site * tap_area / (pitch - tap_sites)
         cap = L.records(libs[corners[0]])[(ours, "A", "-", "capacitance", ())]
         row = [areas[ours], areas[ours] + share, cap]
-        for corner in corners:
+        for corner in KIT_CORNERS:
             row += [lib_point(libs[corner], ours, "Y", "A", "cell_rise"), lib_point(libs[corner], ours, "Y", "A", "cell_fall")]
-        for corner in corners:
+        for corner in KIT_CORNERS:
             row.append(lib_point(libs[corner], ours, "Y", "A", "rise_power")
                        + lib_point(libs[corner], ours, "Y", "A", "fall_power"))
         out.append(f"| {ours} | {row[0]:.2f} | {row[1]:.2f} | {row[2]:.5f} | " + " | ".join(f3(x) for x in row[3:]) + " |")
-        kw, kh = kit_size(kit)
-        kpin = "X" if kit.startswith("buf") else "Y"
-        krow = [kw * kh, kw * kh, kit_pin_cap(kit, "A"),
-                kit_table(kit, kpin, "A", "cell_rise", SLEW, LOAD), kit_table(kit, kpin, "A", "cell_fall", SLEW, LOAD),
-                kit_ss_point(kit, kpin, "A", "cell_rise"), kit_ss_point(kit, kpin, "A", "cell_fall"),
-                kit_table(kit, kpin, "A", "rise_power", SLEW, LOAD) + kit_table(kit, kpin, "A", "fall_power", SLEW, LOAD),
-                kit_ss_point(kit, kpin, "A", "rise_power") + kit_ss_point(kit, kpin, "A", "fall_power")]
-        out.append(f"| kit {kit} | {krow[0]:.2f} | {krow[1]:.2f} | {krow[2]:.5f} | "
+        kw, kh = K.size(kit)
+        kpin = K.liberty(kit, KIT_CORNERS[0]).timing[0].pin
+
+        def kp(corner, table):
+            return K.point(kit, corner, kpin, "A", table, SLEW, LOAD)
+        krow = [kw * kh, kw * kh, K.pin_cap(kit, KIT_CORNERS[0], "A")]
+        krow += [kp(c, t) for c in KIT_CORNERS for t in ("cell_rise", "cell_fall")]
+        krow += [kp(c, "rise_power") + kp(c, "fall_power") for c in KIT_CORNERS]
+        out.append(f"| kit {kit[len(K.PREFIX):]} | {krow[0]:.2f} | {krow[1]:.2f} | {krow[2]:.5f} | "
                    + " | ".join(f3(x) for x in krow[3:]) + " |")
     out.append("")
 
-    # ---- the C2 beside the kit's cheapest C2 of kit cells
-    out += ["## Beside the kit's cheapest C2 of kit cells", "",
-            "The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o_1 with Y fed "
-            "back (Y = a21o(A, B, o21a(A, B, Y))). Kit cells carry their own taps; yarcs cells share "
-            f"separate tap cells (yarcs_tap, {tap_area:.2f} um2, placed so every diffusion lies within 15 um of one).", ""]
-    kw = sum(kit_size(c)[0] for c in ("o21a_1", "a21o_1"))
-    kh = kit_size("a21o_1")[1]
-    lib = libs[corners[0]]
-    # rise: the last input arrives at a21o (A1->X); fall: o21a (A1->X) then a21o (B1->X)
-    k_rise = kit_table("a21o_1", "X", "A1", "cell_rise", SLEW, LOAD)
-    cb1 = kit_pin_cap("a21o_1", "B1")
-    k_f1 = kit_table("o21a_1", "X", "A1", "cell_fall", SLEW, cb1)
-    k_tr = kit_table("o21a_1", "X", "A1", "fall_transition", SLEW, cb1)
-    k_fall = k_f1 + kit_table("a21o_1", "X", "B1", "cell_fall", k_tr, LOAD)
-    ours = areas.get(C2)
-    out += ["| | area um2 | A->Y rise ns (tt) | A->Y fall ns (tt) |", "|---|---|---|---|",
-            f"| kit o21a_1 + a21o_1 | {kw * kh:.2f} | {k_rise:.3f} | {k_fall:.3f} |",
-            f"| {C2} | {ours:.2f} | {lib_point(lib, C2, 'Y', 'A', 'cell_rise'):.3f} | "
-            f"{lib_point(lib, C2, 'Y', 'A', 'cell_fall'):.3f} |", ""]
+    # ---- every C2 beside the kit's cheapest C2 of kit cells, the keeper margin, datasheets
+    out += c2_compare.report_lines()
+    out += keeper.report_lines()
+    out += datasheet.report_lines()
 
     out += ["## Block", ""]
     defp = ROOT / "build" / "block" / "block.def"
     if defp.exists():
         w, h, kinds = block_size(defp)
-        out.append(f"Join tree of {C2} (block/block.v: four inputs, two outputs, every logic cell of the "
+        out.append("Join tree of C2 elements (block/block.v: four inputs, two outputs, every logic cell of the "
                    f"list), placed and routed by OpenROAD: "
                    f"die {w:.2f} x {h:.2f} um = {w * h:.1f} um2; cells: "
                    + ", ".join(f"{n} x {k}" for k, n in sorted(kinds.items())) + ".")

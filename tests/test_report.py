@@ -34,7 +34,7 @@ def test_report_quotes_the_views():
         assert row, name
         assert abs(float(row.group(3)) - float(w) * float(h)) < 0.006, name
     # the kit pair is 2 x 4.32 x 4.07 (read in place from the kit's LEF files)
-    assert "| kit o21a_1 + a21o_1 | 35.16 |" in text
+    assert "sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2)" in text
 
 
 def test_report_has_every_cell_and_arc():

@@ -90,31 +90,141 @@ The kit's cells carry their own taps; a yarcs cell is charged a share of a yarcs
 
 | cell | area um2 | with tap share um2 | A cap pF | tt rise ns | tt fall ns | ss rise ns | ss fall ns | tt E/cycle pJ | ss E/cycle pJ |
 |---|---|---|---|---|---|---|---|---|---|
-| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.248 | 0.165 | 0.295 | 0.221 | 0.211 | 0.125 | 0.048 | 0.033 | 0.078 |
+| yarcs_inv_x1 | 5.86 | 6.07 | 0.00471 | 0.248 | 0.165 | 0.295 | 0.221 | 0.048 | 0.033 |
 | kit inv_1 | 5.86 | 5.86 | 0.00437 | 0.198 | 0.192 | 0.245 | 0.274 | 0.049 | 0.060 |
-| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.105 | 0.215 | 0.150 | 0.161 | 0.075 | 0.092 | 0.057 | 0.161 |
+| yarcs_inv_x2 | 9.77 | 10.12 | 0.00973 | 0.184 | 0.105 | 0.215 | 0.150 | 0.092 | 0.057 |
 | kit inv_2 | 9.77 | 9.77 | 0.00888 | 0.150 | 0.123 | 0.184 | 0.187 | 0.093 | 0.096 |
-| yarcs_inv_x4 | 15.63 | 16.19 | 0.01940 | 0.151 | 0.075 | 0.173 | 0.112 | 0.135 | 0.049 | 0.199 | 0.122 | 0.346 |
+| yarcs_inv_x4 | 15.63 | 16.19 | 0.01940 | 0.151 | 0.075 | 0.173 | 0.112 | 0.199 | 0.122 |
 | kit inv_4 | 15.63 | 15.63 | 0.01798 | 0.128 | 0.087 | 0.155 | 0.141 | 0.197 | 0.196 |
-| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.177 | 0.240 | 0.127 | 0.096 | 0.178 |
+| yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.127 | 0.096 |
 | kit buf_1 | 9.77 | 9.77 | 0.00289 | 0.277 | 0.342 | 0.437 | 0.482 | 0.112 | 0.091 |
-| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.185 | 0.254 | 0.190 | 0.145 | 0.259 |
+| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.190 | 0.145 |
 | kit buf_2 | 13.68 | 13.68 | 0.00244 | 0.309 | 0.375 | 0.480 | 0.522 | 0.180 | 0.143 |
-| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.237 | 0.309 | 0.360 | 0.274 | 0.489 |
+| yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.360 | 0.274 |
 | kit buf_4 | 19.54 | 19.54 | 0.00453 | 0.321 | 0.354 | 0.459 | 0.474 | 0.367 | 0.292 |
 
-## Beside the kit's cheapest C2 of kit cells
+## Every C2 beside the kit's cheapest C2 of kit cells
 
-The kit (sky130_fd_sc_hvl) has no C-element; its cheapest is o21a_1 feeding a21o_1 with Y fed back (Y = a21o(A, B, o21a(A, B, Y))). Kit cells carry their own taps; yarcs cells share separate tap cells (yarcs_tap, 3.91 um2, placed so every diffusion lies within 15 um of one).
+Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). Delay: 50 % of the last input to 50 % of Y; "A last": B was already at Y's new level when A switched. Transition: 20-80 % of Y. Energy per cycle: the supply energy (VPWR + VPB; the load's C VDD^2 included, the input drivers' not) of the eight input events A+ B+ A- B- B+ A+ B- A- (four output transitions) / 2. Leakage: one operating point per reachable state (A B Y) at gmin 1e-18. Area: ours from the GDS boundary, the kit pair's as the sum of its two cells' LEF sizes (the kit cells hold their own taps; ours share yarcs_tap cells). n/a: the cell's logic has no such arc. Each figure is checked against an independent bench (study/c2_check.py).
 
-| | area um2 | A->Y rise ns (tt) | A->Y fall ns (tt) |
+| C2 | figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
+|---|---|---|---|---|
+| yarcs_c2sym_f0 (yarcs, 21.49 um2) | delay rise ns, A last / B last | 0.367 / 0.394 | 0.510 / 0.539 | 0.273 / 0.300 |
+|  | transition rise ns, A last / B last | 0.205 / 0.205 | 0.277 / 0.278 | 0.153 / 0.153 |
+|  | delay fall ns, A last / B last | 0.427 / 0.437 | 0.579 / 0.586 | 0.325 / 0.339 |
+|  | transition fall ns, A last / B last | 0.164 / 0.164 | 0.228 / 0.228 | 0.124 / 0.124 |
+|  | energy per cycle pJ | 0.343 | 0.284 | 0.412 |
+|  | leakage ABY=000 nW | 0.00448 | 0.0904 | 8.84e-05 |
+|  | leakage ABY=010 nW | 0.022 | 0.306 | 0.000619 |
+|  | leakage ABY=011 nW | 0.0122 | 0.172 | 0.000338 |
+|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000683 |
+|  | leakage ABY=101 nW | 0.0122 | 0.171 | 0.000338 |
+|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000338 |
+| yarcs_c2wf_f0 (yarcs, 19.54 um2) | delay rise ns, A last / B last | 0.337 / 0.370 | 0.466 / 0.501 | 0.250 / 0.281 |
+|  | transition rise ns, A last / B last | 0.245 / 0.244 | 0.331 / 0.331 | 0.184 / 0.184 |
+|  | delay fall ns, A last / B last | 0.502 / 0.515 | 0.642 / 0.652 | 0.405 / 0.423 |
+|  | transition fall ns, A last / B last | 0.216 / 0.216 | 0.291 / 0.291 | 0.169 / 0.169 |
+|  | energy per cycle pJ | 0.386 | 0.307 | 0.486 |
+|  | leakage ABY=000 nW | 0.00197 | 0.0431 | 3.4e-05 |
+|  | leakage ABY=010 nW | 0.0102 | 0.148 | 0.000315 |
+|  | leakage ABY=011 nW | 0.0122 | 0.17 | 0.000367 |
+|  | leakage ABY=100 nW | 0.0125 | 0.177 | 0.000367 |
+|  | leakage ABY=101 nW | 0.0121 | 0.169 | 0.000366 |
+|  | leakage ABY=111 nW | 0.0121 | 0.168 | 0.000367 |
+| yarcs_c2vb_f0 (yarcs, 25.40 um2) | delay rise ns, A last / B last | 0.275 / 0.272 | 0.376 / 0.373 | 0.202 / 0.199 |
+|  | transition rise ns, A last / B last | 0.214 / 0.214 | 0.288 / 0.288 | 0.162 / 0.161 |
+|  | delay fall ns, A last / B last | 0.303 / 0.299 | 0.402 / 0.398 | 0.234 / 0.231 |
+|  | transition fall ns, A last / B last | 0.155 / 0.156 | 0.216 / 0.217 | 0.120 / 0.120 |
+|  | energy per cycle pJ | 0.351 | 0.286 | 0.421 |
+|  | leakage ABY=000 nW | 0.00322 | 0.0701 | 5.71e-05 |
+|  | leakage ABY=010 nW | 0.0316 | 0.44 | 0.000876 |
+|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000338 |
+|  | leakage ABY=100 nW | 0.0316 | 0.44 | 0.000876 |
+|  | leakage ABY=101 nW | 0.0122 | 0.173 | 0.000339 |
+|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000339 |
+| yarcs_c2asym_f0 (yarcs, 15.63 um2) | delay rise ns, A last / B last | 0.361 / 0.359 | 0.502 / 0.488 | 0.269 / 0.273 |
+|  | transition rise ns, A last / B last | 0.206 / 0.207 | 0.280 / 0.280 | 0.155 / 0.155 |
+|  | delay fall ns, A last / B last | 0.309 / n/a | 0.398 / n/a | 0.249 / n/a |
+|  | transition fall ns, A last / B last | 0.140 / n/a | 0.195 / n/a | 0.108 / n/a |
+|  | energy per cycle pJ | 0.323 | 0.267 | 0.391 |
+|  | leakage ABY=000 nW | 0.00178 | 0.04 | 3.84e-05 |
+|  | leakage ABY=010 nW | 0.00985 | 0.142 | 0.000281 |
+|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000704 |
+|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000345 |
+|  | leakage ABY=111 nW | 0.0122 | 0.17 | 0.000345 |
+| kit_o21a_a21o (kit pair sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2) | delay rise ns, A last / B last | 0.370 / 0.362 | 0.505 / 0.504 | 0.283 / 0.270 |
+|  | transition rise ns, A last / B last | 0.210 / 0.210 | 0.283 / 0.283 | 0.158 / 0.159 |
+|  | delay fall ns, A last / B last | 0.604 / 0.596 | 0.825 / 0.805 | 0.457 / 0.460 |
+|  | transition fall ns, A last / B last | 0.157 / 0.157 | 0.220 / 0.220 | 0.120 / 0.120 |
+|  | energy per cycle pJ | 0.483 | 0.397 | 0.584 |
+|  | leakage ABY=000 nW | 0.0162 | 0.243 | 0.000467 |
+|  | leakage ABY=010 nW | 0.0355 | 0.471 | 0.00109 |
+|  | leakage ABY=011 nW | 0.0237 | 0.319 | 0.000748 |
+|  | leakage ABY=100 nW | 0.0332 | 0.444 | 0.00102 |
+|  | leakage ABY=101 nW | 0.0237 | 0.318 | 0.000748 |
+|  | leakage ABY=111 nW | 0.0237 | 0.316 | 0.000742 |
+
+- yarcs_c2asym_f0 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.321 / 0.414 / 0.259 ns, transition 0.144 / 0.201 / 0.111 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f0: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+
+## Keeper margin (ratioed cells)
+
+Largest keeper W at the drawn L that the input stacks still overpower (output within 10% of its new rail 10.0 ns after the input edge; input slew 0.2 ns, load 0.01 pF), by bisection (10 steps in log W up to 16 x drawn) with the hand-written CDL. Required: limit/drawn >= 1.5 at the worst condition.
+
+**yarcs_c2wf_f0**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
 |---|---|---|---|
-| kit o21a_1 + a21o_1 | 35.16 | 0.347 | 0.598 |
-| yarcs_c2sym_f0 | 21.49 | 0.389 | 0.469 |
+| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
+| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
+| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
+| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
+| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
+| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
+| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
+| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
+| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
+| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
+| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
+| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
+
+## Datasheets
+
+One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from <cell>.json and the GDS). Figures at input slew 0.4 ns, load 0.01 pF, bilinear in the Liberty tables; below at tt_025C_3v30: the slowest arc's delay, the mean leakage, beside the kit's nearest cells (their own taps included).
+
+| cell | area um2 | slowest delay ns | leakage nW | kit cell | kit area um2 | kit slowest delay ns |
+|---|---|---|---|---|---|---|
+| yarcs_tap | 3.91 | - | - | - | - | - |
+| yarcs_fill_1 | 1.95 | - | - | sky130_fd_sc_hvl__fill_1 | 1.95 | n/a |
+| yarcs_fill_2 | 3.91 | - | - | sky130_fd_sc_hvl__fill_2 | 3.91 | n/a |
+| yarcs_c2sym_f0 | 21.49 | 0.4995 | 0.01454 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_f0 | 19.54 | 0.6008 | 0.01019 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_f0 | 25.40 | 0.3316 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_f0 | 15.63 | 0.3931 | 0.01205 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_inv_x1 | 5.86 | 0.2481 | 0.006081 | sky130_fd_sc_hvl__inv_1 | 5.86 | 0.1976 |
+| yarcs_inv_x2 | 9.77 | 0.1837 | 0.01218 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
+| yarcs_inv_x4 | 15.63 | 0.1509 | 0.02433 | sky130_fd_sc_hvl__inv_4 | 15.63 | 0.1281 |
+| yarcs_buf_x1 | 9.77 | 0.2880 | 0.01216 | sky130_fd_sc_hvl__buf_1 | 9.77 | 0.3415 |
+| yarcs_buf_x2 | 13.68 | 0.3040 | 0.01824 | sky130_fd_sc_hvl__buf_2 | 13.68 | 0.3747 |
+| yarcs_buf_x4 | 19.54 | 0.3702 | 0.03043 | sky130_fd_sc_hvl__buf_4 | 19.54 | 0.3540 |
+| yarcs_tiehi | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
+| yarcs_tielo | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
 
 ## Block
 
-Join tree of yarcs_c2sym_f0 (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 1 x yarcs_c2asym_f0, 2 x yarcs_c2sym_f0, 1 x yarcs_c2vb_f0, 1 x yarcs_c2wf_f0, 7 x yarcs_fill_1, 13 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
+Join tree of C2 elements (block/block.v: four inputs, two outputs, every logic cell of the list), placed and routed by OpenROAD: die 24.00 x 28.49 um = 683.8 um2; cells: 1 x yarcs_buf_x1, 1 x yarcs_buf_x2, 1 x yarcs_buf_x4, 1 x yarcs_c2asym_f0, 2 x yarcs_c2sym_f0, 1 x yarcs_c2vb_f0, 1 x yarcs_c2wf_f0, 7 x yarcs_fill_1, 13 x yarcs_fill_2, 1 x yarcs_inv_x1, 1 x yarcs_inv_x2, 1 x yarcs_inv_x4, 10 x yarcs_tap, 1 x yarcs_tiehi, 1 x yarcs_tielo.
 
 ## CI
 
