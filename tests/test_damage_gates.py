@@ -232,3 +232,32 @@ def test_undamaged_asymmetric_cells_pass_the_simulation(tmp_path):
                                    out=tmp_path / f"{cell}.rc.spice")
         result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / f"bench_{cell}")
         assert not cell_bench.failures(result, vdd, frac), cell
+
+
+KEEPERS = [n for n in LOGIC if CELLS[n].keeper]
+
+
+def test_keeper_cells_are_in_the_list():
+    assert KEEPERS, "no cell with a keeper in the list"
+
+
+@pytest.mark.parametrize("cell", KEEPERS)
+def test_cut_keeper_output_is_caught_by_lvs(tmp_path, cell):
+    """The keeper's output cut from the node it holds (each keeper device's drain diffusion
+    cut beside its gate): LVS fails.  The extracted simulation is reported: the node keeps
+    its charge through the bench's holds, so it may still pass."""
+    import json
+    rec = json.loads((common.GDS_DIR / f"{cell}.gen.json").read_text())
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    what = damage.cut_keeper_output(ly, top, CELLS[cell], rec)
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / "rc",
+                               out=tmp_path / f"{cell}.rc.spice")
+    result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / "bench")
+    bad = cell_bench.failures(result, vdd, frac)
+    ok_drc, drc_msg, _ = damage.drc_gate(lib, tmp_path / "d", [cell])
+    print(f"caught by LVS ({msg}); DRC {'fails too: ' + drc_msg if not ok_drc else 'passes'}; "
+          f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")

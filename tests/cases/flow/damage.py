@@ -330,6 +330,43 @@ def asymmetric_pairs(cell):
     return out
 
 
+def cut_keeper_output(ly, cell, lib_cell, gen_record):
+    """Cut each keeper device's drain (its output, the node it holds) from that node: the
+    diffusion removed in a strip one grid step narrower than the contact's gate spacing
+    (licon.11) beside the keeper's gate, on the drain's side, so the gate keeps its
+    source and the contacted diffusion beyond the strip stays the node's.  The columns
+    come from the generator's record (build/gds/<cell>.gen.json: the order, left to right,
+    each finger's left|right nets)."""
+    devs = {d.name: d for d in lib_cell.devices}
+    gates = _conductors(ly, cell)["gate"]
+    row_mid = dbu(common.load_spec()["row"]["height_um"]) // 2
+    strip = dbu(T.v("licon.11")) - G
+    out, diff_l = [], layer(ly, "diff")
+    for typ, below in (("nfet", True), ("pfet", False)):
+        row = sorted((g.bbox() for g in gates.each() if (g.bbox().center().y < row_mid) == below),
+                     key=lambda b: b.left)
+        k = 0
+        for col in gen_record["order"]:
+            spec = col[1] if typ == "nfet" else col[2]
+            if not spec:
+                continue
+            dev = spec.split(".")[0]
+            if dev in lib_cell.keeper:
+                gate = row[k]
+                left, right = spec.split(":")[1].split("|")
+                drain = devs[dev].d
+                assert drain in (left, right), f"{cell.name}: {dev} drain {drain} not beside its gate ({spec})"
+                x0 = gate.right if right == drain else gate.left - strip
+                box = db.Box(x0, gate.bottom - 10, x0 + strip, gate.top + 10)
+                rest = db.Region(cell.begin_shapes_rec(diff_l)).merged() - db.Region(box)
+                cell.shapes(diff_l).clear()
+                cell.shapes(diff_l).insert(rest)
+                out.append(f"{dev} drain ({drain}) diffusion cut at {um(box)}")
+            k += 1
+    assert out, f"{cell.name}: no keeper device found in the generator's columns"
+    return f"{cell.name}: " + "; ".join(out)
+
+
 # ------------------------------------------------------------------ the kit-cell plant
 def plant_kit_cell(lib, cell, kit_shape):
     """The kit cell `kit_shape` (an xor.Shape3) copied into the library under our `cell`'s name."""
