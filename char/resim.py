@@ -63,7 +63,8 @@ N_BIAS = 13           # DC points of the capacitance sweep
 GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
 # reltol 1e-5 left some held states at ff, -40 C (fA currents, nodes floating between
 # two off devices) without a DC solution; 1e-4 finds them all (as in char/characterize.py)
-STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19"
+# and at ff, -40 C some operating points need more than ngspice's 100 Newton steps
+STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19 itl1=1000"
 STATIC_PIN_MAX_A = 1e-6   # a held state's output pin source carries leakage (pA..nA), not mA
 
 
@@ -195,12 +196,14 @@ def static_deck(lg, netlist, cor, spec, caps=()):
          f".temp {cor['temp_c']}",
          f".option gmin={gmin:g} {STATIC_OPTIONS}"]
     # leakage: one instance, one state after another, its output pinned at the state's
-    # level by a source through 1 ohm.  A held state of a C-element is one of two stable
-    # points (and a metastable third): a nodeset on the output alone let some fall into
-    # the other, and with every state's instance in one circuit Newton, gmin and source
-    # stepping all failed at ff, -40 C.  Pinned, the state is the one solution; the
-    # leakage is the power of both sources (the pin source supplies what the output
-    # stage would, at the rail to within its leakage over its on-conductance)
+    # level by a source through 1 kohm.  A held state of a C-element is one of two
+    # stable points (and a metastable third): a nodeset on the output alone let some fall
+    # into the other, and with every state's instance in one circuit Newton, gmin and
+    # source stepping all failed at ff, -40 C.  Pinned, the state is the one solution; the
+    # leakage is the power of both sources (the pin source carries part of what the
+    # output stage would).  Through 1 ohm the fA currents fell below the voltage's
+    # double-precision step and Newton failed.  A tie cell's level is what its test
+    # reads: it is left free (1e18 ohm)
     nodes, keys = [], []
     states = lg.leak_states() if lg.kind != "tie" else [(lg.tie_level,)]
     L.append(f"vsl sl 0 {vdd}")
@@ -209,8 +212,7 @@ def static_deck(lg, netlist, cor, spec, caps=()):
         L.append(f"vl{p.lower()} l{p.lower()} 0 0")
         ren[p] = f"l{p.lower()}"
     L.append(instance_line("XL", netlist, bench_nets(lg.cell, ren, "sl"), lg.name))
-    # (a tie cell's level is what its test reads: left free, the resistor opened)
-    L += [f"rforce yl force {'1e18' if lg.kind == 'tie' else '1'}", "vforce force 0 0"]
+    L += [f"rforce yl force {'1e18' if lg.kind == 'tie' else '1k'}", "vforce force 0 0"]
     leak_ctl = []
     for n, key in enumerate(states):
         *vec, q = key
