@@ -13,6 +13,7 @@ The LEF-pin move is in tests/test_lef_view.py.
 """
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -26,6 +27,15 @@ LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 # (layer, spacing rule, width rule, {checker: text its error category holds})
 CUTS = [("li1", "li.3", "li.1", {"kit": "li.3", "magic": "(li.3)"}),
         ("met1", "m1.2", "m1.1", {"kit": "m1.2", "magic": "(met1.2)"})]
+
+
+def extracted_sim_failures(lib, cell, work, tag=""):
+    """The cell of the library folder `lib` extracted (R+C) and run through the logic bench:
+    the phases where its output misses the cell's logic (empty: it still works)."""
+    rc, _ = extract.extract_rc(cell, gds=Path(lib) / f"{cell}.gds", workdir=Path(work) / f"rc{tag}",
+                               out=Path(work) / f"{cell}{tag}.rc.spice")
+    result, vdd, frac = cell_bench.run(rc, CELLS[cell], Path(work) / f"bench{tag}")
+    return cell_bench.failures(result, vdd, frac)
 
 
 def kit():
@@ -140,10 +150,7 @@ def test_cut_internal_strap_is_caught_by_lvs(tmp_path, cell):
         ok, msg, r = damage.lvs_gate(lib, tmp_path / f"w{n}", cell)
         assert not ok, f"LVS missed the damage ({what}): {msg}"
         # the extracted simulation, reported (a cut parallel finger may still work)
-        rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / f"rc{n}",
-                                   out=tmp_path / f"{cell}.{n}.rc.spice")
-        result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / f"bench{n}")
-        bad = cell_bench.failures(result, vdd, frac)
+        bad = extracted_sim_failures(lib, cell, tmp_path, n)
         print(f"caught by LVS ({msg}); extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")
     print(f"{cell}: {len(straps)} internal met1 straps cut one at a time, each caught by LVS")
 
@@ -217,10 +224,7 @@ def test_swapped_asymmetric_inputs_are_caught_by_lvs_and_simulation(tmp_path, ce
     damage.save(ly, lib, cell)
     ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
     assert not ok, f"LVS missed the damage ({what}): {msg}"
-    rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / "rc",
-                               out=tmp_path / f"{cell}.rc.spice")
-    result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / "bench")
-    bad = cell_bench.failures(result, vdd, frac)
+    bad = extracted_sim_failures(lib, cell, tmp_path)
     assert bad, f"the extracted simulation missed the damage ({what})"
     print(f"caught by LVS ({msg}) and by the extracted simulation ({bad[0]}): {what}")
 
@@ -228,10 +232,7 @@ def test_swapped_asymmetric_inputs_are_caught_by_lvs_and_simulation(tmp_path, ce
 def test_undamaged_asymmetric_cells_pass_the_simulation(tmp_path):
     """The just-inside side of the swap: the built cells follow their logic in the same bench."""
     for cell in sorted({n for n, _, _ in SWAP}):
-        rc, _ = extract.extract_rc(cell, gds=common.cell_gds(cell), workdir=tmp_path / f"rc_{cell}",
-                                   out=tmp_path / f"{cell}.rc.spice")
-        result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / f"bench_{cell}")
-        assert not cell_bench.failures(result, vdd, frac), cell
+        assert not extracted_sim_failures(common.GDS_DIR, cell, tmp_path, f"_{cell}"), cell
 
 
 KEEPERS = [n for n in LOGIC if CELLS[n].keeper]
@@ -254,10 +255,7 @@ def test_cut_keeper_output_is_caught_by_lvs(tmp_path, cell):
     damage.save(ly, lib, cell)
     ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
     assert not ok, f"LVS missed the damage ({what}): {msg}"
-    rc, _ = extract.extract_rc(cell, gds=lib / f"{cell}.gds", workdir=tmp_path / "rc",
-                               out=tmp_path / f"{cell}.rc.spice")
-    result, vdd, frac = cell_bench.run(rc, CELLS[cell], tmp_path / "bench")
-    bad = cell_bench.failures(result, vdd, frac)
+    bad = extracted_sim_failures(lib, cell, tmp_path)
     ok_drc, drc_msg, _ = damage.drc_gate(lib, tmp_path / "d", [cell])
     print(f"caught by LVS ({msg}); DRC {'fails too: ' + drc_msg if not ok_drc else 'passes'}; "
           f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")

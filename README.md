@@ -25,7 +25,7 @@ Verilog, report) reads the cell list.
 | cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L), `library.py`, which reads and checks both for every stage, and `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner) |
 | generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
-| char/ | ngspice benches, Liberty and Verilog writers |
+| char/ | ngspice benches, Liberty and Verilog writers, the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`) |
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`) |
 | block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
