@@ -228,5 +228,5 @@ Join tree of C2 elements (block/block.v: four inputs, two outputs, every logic c
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 1026 s on 2 cores (2026-12-16).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 2210 s on 2 cores (2026-12-17).
 
