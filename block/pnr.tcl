@@ -1,7 +1,9 @@
-# yarcs block: place and route the C2 join tree with a direct OpenROAD script.
+# yarcs block: place and route one block of block/blocks.yaml with a direct OpenROAD script.
 # No ORFS flow: its floorplan and repair steps remove or resize async cells.
-# Run by block/run_block.py, which reads spec.yaml and sets the environment:
+# Run by block/run_block.py, which reads blocks.yaml and spec.yaml and sets the environment:
 #   YARCS_ROOT, BLOCK_OUT, TECH_LEF, CELL_LEF, LIB_DIR, TRACKS_INFO,
+#   BLOCK_NAME, BLOCK_NETLIST, BLOCK_TOP, BLOCK_SDC (the block's entry),
+#   FP_ROWS, FP_ROW_SITES (its floorplan, block/blocks.py plan), BLOCK_UTIL_MIN,
 #   BLOCK_SEED, BLOCK_GPL_ITER, BLOCK_DRT_ITER (spec.yaml block:),
 #   ROW_SITE, SITE_W, ROW_H, RAIL_W (spec.yaml row:),
 #   TAP_CELL, FILL_CELLS (the tap and the fillers of cells/topologies.yaml)
@@ -18,17 +20,18 @@ dict for {corner view} $yarcs_corners {
   # LIB_DIR is lib/liberty, or the STUB folder while char/ has not written the views
   read_liberty -corner $corner [file join $::env(LIB_DIR) [file tail [dict get $view liberty]]]
 }
-read_verilog [file join $root block/block.v]
-link_design yarcs_join4
-read_sdc [file join $root block/block.sdc]
+set name $::env(BLOCK_NAME)
+read_verilog $::env(BLOCK_NETLIST)
+link_design $::env(BLOCK_TOP)
+read_sdc $::env(BLOCK_SDC)
 
 # --- floorplan: rows of unithv, core on the site grid, margin for IO pins and straps
 set site_w $::env(SITE_W)
 set row_h $::env(ROW_H)
 set mx [expr {$fp_margin_sites * $site_w}]
 set my [expr {$fp_margin_rows * $row_h}]
-set core_w [expr {$fp_row_sites * $site_w}]
-set core_h [expr {$fp_rows * $row_h}]
+set core_w [expr {$::env(FP_ROW_SITES) * $site_w}]
+set core_h [expr {$::env(FP_ROWS) * $row_h}]
 initialize_floorplan -site $::env(ROW_SITE) \
   -die_area [list 0 0 [expr {2 * $mx + $core_w}] [expr {2 * $my + $core_h}]] \
   -core_area [list $mx $my [expr {$mx + $core_w}] [expr {$my + $core_h}]]
@@ -70,6 +73,24 @@ pdngen
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance 0.96
 global_placement -density $fp_density -initial_place_max_iter $::env(BLOCK_GPL_ITER)
 detailed_placement
+# utilisation: every cell placed so far (the netlist's and the taps) over the core area;
+# the fills come next and are not counted
+set core [[ord::get_db_block] getCoreArea]
+set core_a [expr {double([$core dx]) * [$core dy]}]
+set cell_a 0.0
+set ntap 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set m [$inst getMaster]
+  set cell_a [expr {$cell_a + double([$m getWidth]) * [$m getHeight]}]
+  if {[$m getName] eq $::env(TAP_CELL)} { incr ntap }
+}
+set util [expr {$cell_a / $core_a}]
+set fh [open [file join $out $name.util] w]
+puts $fh [format "utilisation %.4f cells_um2 %.3f core_um2 %.3f taps %d rows %s row_sites %s" $util \
+  [expr {$cell_a / 1e6}] [expr {$core_a / 1e6}] $ntap $::env(FP_ROWS) $::env(FP_ROW_SITES)]
+close $fh
+puts [format "yarcs: utilisation %.4f (cells incl. %d taps over the core; minimum %s)" $util $ntap $::env(BLOCK_UTIL_MIN)]
+if {$util < $::env(BLOCK_UTIL_MIN)} { error "yarcs: utilisation $util below $::env(BLOCK_UTIL_MIN) (block/blocks.yaml)" }
 # every gap filled: a gap breaks nwell/hvi/implant continuity (HV nwell spacing 2.0 um)
 filler_placement -prefix FILL_ $::env(FILL_CELLS)
 check_placement -verbose
@@ -99,8 +120,8 @@ set drt_violations [detailed_route_num_drvs]
 puts "yarcs: detailed_route violations $drt_violations"
 
 global_connect
-write_db [file join $out block.odb]
-write_def [file join $out block.def]
-write_verilog -include_pwr_gnd [file join $out block.pwr.v]
-write_verilog [file join $out block.v]
+write_db [file join $out $name.odb]
+write_def [file join $out $name.def]
+write_verilog -include_pwr_gnd [file join $out $name.pwr.v]
+write_verilog [file join $out $name.v]
 if {$drt_violations != 0} { error "yarcs: detailed_route left $drt_violations violations ([file join $out drt.rpt])" }

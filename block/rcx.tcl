@@ -5,8 +5,8 @@ set out  $::env(BLOCK_OUT)
 set corner $::env(BLOCK_CORNER)
 source [file join $root block/corners.tcl]
 set rules [file join $::env(PDK_ROOT) [dict get $yarcs_corners $corner rc_rules]]
-read_db [file join $out block.odb]
+read_db [file join $out $::env(BLOCK_NAME).odb]
 define_process_corner -ext_model_index 0 [dict get $yarcs_corners $corner rc]
 extract_parasitics -ext_model_file $rules
-write_spef [file join $out block.$corner.spef]
+write_spef [file join $out $::env(BLOCK_NAME).$corner.spef]
 puts "yarcs: $corner parasitics from $rules"

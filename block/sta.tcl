@@ -3,14 +3,14 @@
 set root $::env(YARCS_ROOT)
 set out  $::env(BLOCK_OUT)
 source [file join $root block/corners.tcl]
-read_db [file join $out block.odb]
+read_db [file join $out $::env(BLOCK_NAME).odb]
 define_corners {*}[dict keys $yarcs_corners]
 dict for {corner view} $yarcs_corners {
   read_liberty -corner $corner [file join $::env(LIB_DIR) [file tail [dict get $view liberty]]]
 }
-read_sdc [file join $root block/block.sdc]
+read_sdc $::env(BLOCK_SDC)
 dict for {corner view} $yarcs_corners {
-  read_spef -corner $corner [file join $out block.$corner.spef]
+  read_spef -corner $corner [file join $out $::env(BLOCK_NAME).$corner.spef]
 }
 set rpt [file join $out sta.rpt]
 set fh [open $rpt w]
