@@ -2,10 +2,11 @@
 #   make lef         - regenerate the LEF into build/lef and compare it with lib/lef/yarcs.lef
 #   make lef-update  - write lib/lef/yarcs.lef from build/gds (then commit it)
 # and for every block NAME of block/blocks.yaml (block = the join tree, ring, joinfork):
-#   make NAME        - netlist (a generated block: its script), start-up check (a block
+#   make NAME        - netlist (a generated block: its script), start-up proof (a block
 #                      with a start input), place and route, merged GDS, SPEF per corner,
-#                      timing: build/NAME/NAME.{src.v,logic.txt,def,odb,pwr.v,v,util,gds,
-#                      <corner>.spef}, sta.rpt
+#                      timing, power-up in ngspice (a block with a start input):
+#                      build/NAME/NAME.{src.v,logic.txt,def,odb,pwr.v,v,util,gds,
+#                      <corner>.spef}, sta.rpt, powerup/powerup.json
 #   make NAME-drc    - Magic drc(full) + kit KLayout deck + rules/yarcs_hv.drc on the
 #                      flattened block: build/NAME/drc/summary.txt
 #   make NAME-lvs    - Magic extraction vs write_verilog -include_pwr_gnd (netgen):
@@ -39,6 +40,7 @@ $(BUILD)/$(1)/.done: $(BUILD)/lef/.checked $(BLOCK_SRC)
 	time $(PY) block/run_block.py pnr --block $(1)
 	time $(PY) -m block.signoff merge --block $(1)
 	time $(PY) block/run_block.py rcx --block $(1)
+	time $(PY) -m block.ring_powerup --block $(1)
 	touch $$@
 
 $(1)-drc: $(BUILD)/$(1)/drc/.pass
