@@ -1,7 +1,7 @@
 """Shared test set-up: repo root on sys.path, the CI order the guide asks for (central
-cells and the routed block first, then the sequential cells with their arcs, then the
-rest), and `once`, a per-session cache for expensive products that tests build inside
-their own body (a broken input then fails the test with its message, never as a
+cells, then the routed ring (tests/test_ring.py) and the join tree, then the sequential
+cells with their arcs, then the rest, the generated block among them), and `once`, a
+per-session cache for expensive products that tests build inside their own body (a broken input then fails the test with its message, never as a
 fixture error)."""
 import sys
 from pathlib import Path
@@ -12,7 +12,8 @@ if str(ROOT) not in sys.path:
 
 # file-name stems in run order; anything not listed runs last
 ORDER = [
-    "test_drc", "test_lvs", "test_extract", "test_block", "test_lef",   # central cells + block
+    "test_drc", "test_lvs", "test_extract",                           # central cells
+    "test_ring", "test_block", "test_lef",                            # the routed ring, the join tree
     "test_char", "test_liberty", "test_verilog",                      # sequential cells, arcs
 ]
 

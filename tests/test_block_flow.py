@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from block import signoff, v2spice
+from block import blocks, signoff, v2spice
 from flow import common
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,7 +58,7 @@ def test_rows_continuous_with_taps_at_ends():
     comps, rows = def_components()
     size = lef_sizes()
     dist = float(tcl_set(ROOT / "block/floorplan.tcl", "fp_tap_distance"))
-    assert len(rows) == int(tcl_set(ROOT / "block/floorplan.tcl", "fp_rows"))
+    assert len(rows) == blocks.get("block").floorplan["rows"]
     for x0, y0, w in rows:
         cells = sorted((x, size[c], c) for n, c, x, y, o in comps if y == y0)
         # abutting from row start to row end: no gap, no overlap

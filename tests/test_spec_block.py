@@ -1,6 +1,7 @@
-"""The block's constraints equal spec.yaml: SDC (clock, IO delays, transition,
-load, limits, derates) in block/block.sdc and the corner -> Liberty / RC-rule pairs
-in block/corners.tcl.  Every planted off-by-one copy (period 10.1, derate 1.06, a
+"""Every block's constraints equal spec.yaml: SDC (clock, IO delays, transition,
+load, limits, derates) in the SDC each entry of block/blocks.yaml names (block/block.sdc)
+and the corner -> Liberty / RC-rule pairs in block/corners.tcl, which the flow's
+scripts read for every block.  Every planted off-by-one copy (period 10.1, derate 1.06, a
 swapped RC pair, ...) must fail; the files as committed must pass."""
 import re
 import shlex
@@ -134,6 +135,28 @@ def corner_mismatches(text, spec=SPEC):
 
 def test_block_sdc_equals_spec():
     assert sdc_mismatches(SDC.read_text()) == []
+
+
+from block import blocks as _blocks  # noqa: E402
+BLOCKS = _blocks.load()
+
+
+@pytest.mark.parametrize("name", list(BLOCKS))
+def test_every_block_sdc_equals_spec(name):
+    b = BLOCKS[name]
+    assert b.sdc.is_file(), f"block/blocks.yaml: {name}: sdc {b.sdc} missing"
+    assert sdc_mismatches(b.sdc.read_text()) == [], f"{name}: {b.sdc}"
+
+
+def test_every_block_script_reads_the_corners_and_its_sdc():
+    """pnr, rcx and sta take the block's SDC from its entry and the corners from
+    block/corners.tcl (one file for every block)."""
+    for script in ("pnr.tcl", "rcx.tcl", "sta.tcl"):
+        tcl = (ROOT / "block" / script).read_text()
+        assert "source [file join $root block/corners.tcl]" in tcl, script
+    for script in ("pnr.tcl", "sta.tcl"):
+        assert "read_sdc $::env(BLOCK_SDC)" in (ROOT / "block" / script).read_text(), script
+    assert '"BLOCK_SDC": str(need(block.sdc' in (ROOT / "block/run_block.py").read_text()
 
 
 def test_block_corners_equal_spec():
