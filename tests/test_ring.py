@@ -232,3 +232,29 @@ def test_ring_lvs_via_removed_fails(tmp_path):
     remove_one(product(".gds"), tmp_path / "novia.gds", lambda n: n.startswith("VIA_L1M1"))
     ok, why = signoff.do_lvs(tmp_path / "novia.gds", product(".pwr.v"), tmp_path, top=B.top)
     assert not ok, why
+
+
+# --- the report section -------------------------------------------------------------
+def test_report_lines_figures():
+    """The report's table reads the products: each block's utilisation there equals
+    OpenROAD's own figure (NAME.util), and the ring's resting state the proof's."""
+    from block import report
+    lines = report.report_lines()
+    for name, b in blocks.load().items():
+        row = next(l for l in lines if l.startswith(f"| {name} | {b.top} |"))
+        if "not built" in row:
+            continue
+        cols = [c.strip() for c in row.strip("|").split("|")]
+        assert abs(float(cols[6]) - products.util_file(b.out, name)["utilisation"]) <= 1e-4, row
+        assert cols[8] == "0" and cols[9] == "0 / 0 / 0" and cols[10] == "PASS", row
+    rest = ring_logic.explore(B.netlist, B.start).terminals[0]
+    want = " ".join(str(rest[n]) for n in ("c0", "c1", "c2", "c3"))
+    rows = [l for l in lines if re.match(r"\| (tt|ss|ff)_", l)]
+    assert rows and all(l.split("|")[3].strip() == want for l in rows), rows
+
+
+def test_report_lines_block_not_built(tmp_path, monkeypatch):
+    from block import report
+    monkeypatch.setattr(blocks.Block, "out", property(lambda self: tmp_path / self.name))
+    lines = report.report_lines()
+    assert any(l.startswith("| ring |") and "not built" in l for l in lines)

@@ -1,0 +1,103 @@
+"""The report's section on the routed blocks (report/make_report.py calls report_lines()).
+
+Reads build/<name>/ of every block of block/blocks.yaml: the placed DEF with the LEF
+(block/products.py), OpenROAD's utilisation, the route log, the DRC and LVS summaries,
+and for the ring its start-up proof (NAME.logic.txt) and power-up (powerup/powerup.json).
+A block not built is named as such.
+"""
+import json
+import re
+
+from block import blocks, products, v2spice
+
+
+def _cells(path):
+    _, _, insts = v2spice.parse_verilog(path.read_text())
+    out = {}
+    for cell, _, _ in insts:
+        out[cell] = out.get(cell, 0) + 1
+    return out
+
+
+def _ring_lines(b):
+    out = []
+    logic = b.product(".logic.txt")
+    if logic.is_file():
+        text = logic.read_text()
+        rest = re.search(r"one terminal state, (.*)", text)
+        states = re.search(r"(\d+) states with start low", text)
+        run = re.search(r"start high: (\d+) states reached, (\d+) deadlocks", text)
+        cyc = re.search(r"one cycle fires (\d+) gates: (.*)", text)
+        out += [f"Start-up of `{b.netlist.relative_to(blocks.ROOT)}` (block/ring_logic.py: every gate an "
+                f"own delay, every initial level, every interleaving): with {b.start} low, "
+                f"{states.group(1) if states else '?'} states lead to one resting state, "
+                f"{rest.group(1) if rest else 'none'}, with no cycle; with {b.start} high, "
+                f"{run.group(1) if run else '?'} states, {run.group(2) if run else '?'} deadlocks, every loop gate "
+                f"toggles on every cycle, no excitation on the loop withdrawn; one cycle fires "
+                f"{cyc.group(2) if cyc else '?'}. Verdict: {'PASS' if text.rstrip().endswith('PASS') else 'FAIL'}.", ""]
+    pu = b.out / "powerup" / "powerup.json"
+    if pu.is_file():
+        data = json.loads(pu.read_text())
+        out += [f"Power-up of the routed ring's netlist (CDL level, block/ring_powerup.py): supply ramped "
+                f"from 0 V, no initial condition, {b.start} low {data['hold_ns']:g} ns after the slowest ramp, "
+                f"then high for {data['run_ns']:g} ns; levels within {data['rail_frac'] * 100:g} % of a rail.", "",
+                "| corner | ramp ns | resting state (stage outputs c0 c1 c2 c3) | nets moving while held | "
+                "c0..c3 crossings after start |", "|---|---|---|---|---|"]
+        for r in data["runs"]:
+            st = " ".join(str(r["hold"].get(n)) for n in ("c0", "c1", "c2", "c3"))
+            cr = " ".join(str(r["crossings_run"].get(n)) for n in ("c0", "c1", "c2", "c3"))
+            out.append(f"| {r['corner']} | {r['ramp_ns']:g} | {st} | {', '.join(r['moving_in_hold']) or 'none'} "
+                       f"| {cr} |")
+        out.append("")
+    return out
+
+
+def report_lines():
+    from flow import common
+    fills = {n for n, c in common.library().items() if c.kind == "fill"}
+    out = ["## Routed blocks", "",
+           "Every block of block/blocks.yaml through one flow (block/block.mk: OpenROAD from direct Tcl, "
+           "tapcell, fills, detailed_route; merged GDS; Magic drc(full), the kit KLayout deck and our deck; "
+           "Magic + netgen LVS with power pins). Utilisation: the cells' area, taps counted, fills not, over "
+           "the core (from the DEF and the LEF; OpenROAD's own figure agrees to 1e-4).", "",
+           "| block | top | logic cells | C2s | rows x sites | core um2 | utilisation | minimum | route violations "
+           "| DRC magic / kit / yarcs | LVS |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    try:
+        blist = blocks.load()
+    except blocks.BlockError as e:
+        return out[:2] + [f"Block list unreadable: {e}", ""]
+    extra = []
+    cells = common.library()
+    for name, b in blist.items():
+        d = b.product(".def")
+        if not d.is_file() or not b.netlist.is_file():
+            out.append(f"| {name} | {b.top} | not built ({d} missing) | | | | | | | | |")
+            continue
+        mix = _cells(b.netlist)
+        n_c2 = sum(k for c, k in mix.items() if c in cells and cells[c].statetable)
+        u, _, core = products.utilisation(d, fills)
+        uf = products.util_file(b.out, name)
+        viol, _ = products.route_violations(b.out, name)
+        try:
+            counts, _ = products.drc_summary(b.out)
+            drc = " / ".join(str(counts.get(k, "-")) for k in ("magic", "kit", "yarcs"))
+        except OSError:
+            drc = f"not run (make {name}-drc)"
+        try:
+            lvs = products.lvs_summary(b.out)[0]
+        except OSError:
+            lvs = f"not run (make {name}-lvs)"
+        out.append(f"| {name} | {b.top} | {sum(mix.values())} | {n_c2} | {int(uf['rows'])} x {int(uf['row_sites'])} "
+                   f"| {core:.1f} | {u:.4f} | {b.utilisation_min:g} | {viol} | {drc} | {lvs} |")
+        if b.generate:
+            g = dict(b.generate)
+            extra.append(f"`{name}` is generated by {g.pop('script')} ("
+                         + ", ".join(f"{k} {v}" for k, v in g.items()) + "): "
+                         + ", ".join(f"{c} x {k}" for c, k in sorted(mix.items())) + ".")
+        if b.start:
+            extra += [""] + _ring_lines(b)
+    return out + [""] + extra + [""]
+
+
+if __name__ == "__main__":
+    print("\n".join(report_lines()))
