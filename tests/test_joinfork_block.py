@@ -14,6 +14,8 @@ from flow import common
 B = blocks.get("joinfork")
 CELLS = common.library()
 FILLS = {n for n, c in CELLS.items() if c.kind == "fill"}
+# the narrowest filler: its removal leaves the smallest gap a row can have (one site)
+NARROWEST = min(FILLS, key=lambda n: (CELLS[n].sites, n))
 TAP = common.the_tap(CELLS)
 C2 = {n for n, c in CELLS.items() if c.statetable}
 INV = {n for n, c in CELLS.items() if c.function == {"Y": "!A"}}
@@ -99,7 +101,7 @@ def _remove_one(tmp_path, name, pick):
 
 
 def test_generated_block_fill_removed_fails_drc(tmp_path):
-    gds = _remove_one(tmp_path, "nofill.gds", lambda n: n in FILLS)
+    gds = _remove_one(tmp_path, "nofill.gds", lambda n: n == NARROWEST)
     ok, runs = signoff.do_drc(gds, tmp_path, B.top)
     assert not ok
     assert next(r for r in runs if r.checker == "magic").count > 0

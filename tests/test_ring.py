@@ -16,6 +16,8 @@ from flow import common
 B = blocks.get("ring")
 CELLS = common.library()
 FILLS = {n for n, c in CELLS.items() if c.kind == "fill"}
+# the narrowest filler: its removal leaves the smallest gap a row can have (one site)
+NARROWEST = min(FILLS, key=lambda n: (CELLS[n].sites, n))
 TAP = common.the_tap(CELLS)
 RING = B.netlist.read_text()
 # the state the ring rests in while start is low (block/ring.v header)
@@ -221,7 +223,7 @@ def remove_one(gds, out, pick):
 
 
 def test_ring_drc_fill_removed_fails(tmp_path):
-    gone = remove_one(product(".gds"), tmp_path / "nofill.gds", lambda n: n in FILLS)
+    gone = remove_one(product(".gds"), tmp_path / "nofill.gds", lambda n: n == NARROWEST)
     ok, runs = signoff.do_drc(tmp_path / "nofill.gds", tmp_path, B.top)
     assert not ok, f"{gone} removed: DRC passed"
     magic = next(r for r in runs if r.checker == "magic")
