@@ -14,7 +14,17 @@
 # Each step prints its wall time (bash `time`).
 .PHONY: lef lef-update
 BLOCK_DIR := $(BUILD)/block
-BLOCKS := $(shell $(PY) -m block.blocks names)
+# the block names come from block/blocks.yaml through a generated include, made once the
+# venv exists (as char/char.mk does)
+BLOCK_VARS := $(BUILD)/blocks.mk
+$(BLOCK_VARS): block/blocks.yaml block/blocks.py .venv/.done
+	@mkdir -p $(@D)
+	$(PY) -m block.blocks makevars > $@.tmp && mv $@.tmp $@
+ifeq ($(strip $(MAKECMDGOALS)),)
+include $(BLOCK_VARS)
+else ifneq ($(filter-out $(CHAR_NOVARS_GOALS),$(MAKECMDGOALS)),)
+include $(BLOCK_VARS)
+endif
 BLOCK_SRC := block/blocks.yaml $(wildcard block/*.v block/*.sdc block/*.tcl block/*.py) spec.yaml \
              $(wildcard lib/liberty/*.lib) cells/topologies.yaml
 
@@ -52,9 +62,11 @@ $(1)-lvs: $(BUILD)/$(1)/lvs/.pass
 $(BUILD)/$(1)/lvs/.pass: $(BUILD)/$(1)/.done
 	time $(PY) -m block.signoff lvs --block $(1)
 	touch $$@
-
-ALL_TARGETS += $(1) $(1)-drc $(1)-lvs
 endef
-
-ALL_TARGETS += lef
 $(foreach b,$(BLOCKS),$(eval $(call block_rules,$(b))))
+
+# CI order: the blocks marked ci_first (the ring) before everything else of `make all`,
+# the others after the cells' views
+block_targets = $(foreach b,$(1),$(b) $(b)-drc $(b)-lvs)
+ALL_TARGETS := lef $(call block_targets,$(BLOCKS_FIRST)) $(ALL_TARGETS) \
+               $(call block_targets,$(filter-out $(BLOCKS_FIRST),$(BLOCKS)))

@@ -1,6 +1,7 @@
 """The block list (block/blocks.yaml), read and checked, and each block's floorplan.
 
-    .venv/bin/python -m block.blocks names          # the block names, for block/block.mk
+    .venv/bin/python -m block.blocks names          # the block names
+    .venv/bin/python -m block.blocks makevars       # BLOCKS := ..., included by block/block.mk
     .venv/bin/python -m block.blocks show NAME      # an entry with its floorplan
 
 A broken entry raises BlockError naming block/blocks.yaml, the block and the key.
@@ -31,6 +32,7 @@ class Block(NamedTuple):
     utilisation_min: float
     generate: dict
     start: str            # the block input held low at start-up ('' for none)
+    ci_first: bool = False   # built by `make all` before everything else
 
     @property
     def out(self):
@@ -56,7 +58,7 @@ def load(path=LIST):
             raise BlockError(f"{where}: a block name is lower case letters, digits and _")
         if not isinstance(e, dict):
             raise BlockError(f"{where}: the entry must be a mapping")
-        unknown = set(e) - {"netlist", "top", "sdc", "floorplan", "utilisation_min", "generate", "start"}
+        unknown = set(e) - {"netlist", "top", "sdc", "floorplan", "utilisation_min", "generate", "start", "ci_first"}
         if unknown:
             raise BlockError(f"{where}: unknown keys {sorted(unknown)}")
         for key in ("netlist", "top", "sdc", "floorplan"):
@@ -81,8 +83,11 @@ def load(path=LIST):
         start = e.get("start") or ""
         if not isinstance(start, str):
             raise BlockError(f"{where}: start must name one block input, got {start!r}")
+        first = e.get("ci_first", False)
+        if not isinstance(first, bool):
+            raise BlockError(f"{where}: ci_first must be true or false, got {first!r}")
         out[name] = Block(name, netlist, str(e["top"]), ROOT / e["sdc"], dict(fp), float(umin), dict(gen),
-                          start)
+                          start, first)
     return out
 
 
@@ -144,10 +149,15 @@ def main(argv):
     if argv[:1] == ["names"]:
         print(" ".join(load()))
         return 0
+    if argv[:1] == ["makevars"]:
+        bl = load()
+        print(f"# generated from {WHERE} by block/blocks.py\nBLOCKS := {' '.join(bl)}\n"
+              f"BLOCKS_FIRST := {' '.join(n for n, b in bl.items() if b.ci_first)}")
+        return 0
     if len(argv) == 2 and argv[0] == "show":
         print(get(argv[1]))
         return 0
-    sys.exit("usage: python -m block.blocks names | show NAME")
+    sys.exit("usage: python -m block.blocks names | makevars | show NAME")
 
 
 if __name__ == "__main__":
