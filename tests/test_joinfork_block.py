@@ -3,6 +3,7 @@ joinfork-drc joinfork-lvs): a fixed-seed join/fork network of at least 100 C2s o
 topology and inverters, placed at 80 % or more and routed with zero violations, DRC and
 LVS clean; a fill cell removed must fail DRC, a via removed must fail LVS; the generator
 is deterministic and refuses bad counts; a broken block entry is named."""
+import re
 import subprocess
 import sys
 
@@ -155,3 +156,34 @@ def test_failed_generation_keeps_the_netlist(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="failed"):
         run_block.generate(bad)
     assert net.read_text() == "// built before\n"
+
+
+# --- the DEF readers' gates, planted on copies of the placed DEF ----------------------
+def _def_without(tmp_path, pick):
+    lines = product(".def").read_text().splitlines(keepends=True)
+    k = next(i for i, l in enumerate(lines) if pick(l))
+    text = "".join(lines[:k] + lines[k + 1:])
+    n = int(re.search(r"\nCOMPONENTS (\d+) ;", text).group(1))
+    text = text.replace(f"\nCOMPONENTS {n} ;", f"\nCOMPONENTS {n - 1} ;")
+    p = tmp_path / "x.def"
+    p.write_text(text)
+    return p
+
+
+def test_planted_gap_and_missing_tap_caught(tmp_path):
+    gap = _def_without(tmp_path, lambda l: f" {NARROWEST} + " in l)
+    assert products.row_gaps(gap), "a removed filler left no gap"
+    assert not products.row_gaps(product(".def"))
+    notap = _def_without(tmp_path, lambda l: l.lstrip().startswith("- TAP_TAPCELL_ROW_2_") and f" {TAP} " in l)
+    _, worst = products.tap_spacing(notap, TAP)
+    assert worst > 14.0, worst
+    _, worst = products.tap_spacing(product(".def"), TAP)
+    assert worst <= 14.0
+
+
+def test_route_violation_count_read(tmp_path):
+    for n in (0, 1):
+        (tmp_path / "pnr.log").write_text(f"...\nyarcs: detailed_route violations {n}\n")
+        (tmp_path / "drt.rpt").write_text("" if n == 0 else "violation type: Short\n")
+        got, lines = products.route_violations(tmp_path, "x")
+        assert got == n and len(lines) == n
