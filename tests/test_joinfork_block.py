@@ -89,6 +89,8 @@ def test_generated_block_dense_and_clean():
     counts, verdict = products.drc_summary(B.out)
     assert verdict == "PASS" and counts == {"magic": 0, "kit": 0, "yarcs": 0}, counts
     assert products.lvs_summary(B.out)[0] == "PASS"
+    sta = (B.out / "sta.rpt").read_text()
+    assert "VIOLATED" not in sta and all(f"Corner: {c}" in sta for c in ("tt_025C_3v30", "ss_100C_3v00"))
 
 
 def _remove_one(tmp_path, name, pick):

@@ -194,6 +194,8 @@ def test_ring_routed_clean_and_dense():
     assert not products.row_gaps(product(".def"))
     _, worst = products.tap_spacing(product(".def"), TAP)
     assert worst <= 14.0, worst
+    sta = (B.out / "sta.rpt").read_text()
+    assert "VIOLATED" not in sta and "Corner: ss_100C_3v00" in sta
 
 
 def test_utilisation_gate_edges():
