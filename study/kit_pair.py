@@ -97,24 +97,32 @@ def device_count(netlist, cell):
     return sum(1 for line in read_subckt(netlist, cell)[1] if line[0] in "XxMm")
 
 
-def build(pair, out_dir=KIT_DIR, run_dir=RUN_DIR):
-    """Extract every kit cell of the pair and write the pair's netlist; returns its path.
-    A failed extraction keeps the previous files (extract_rc replaces only on success)."""
+def extract_cells(cells, out_dir=KIT_DIR, run_dir=RUN_DIR, where=WHERE):
+    """Extract each kit cell (read in place) into out_dir/<cell>.rc.spice; {cell: path}.
+    Each must have as many devices as the kit's own netlist of the cell (a lost layer or
+    label shows).  A failed extraction keeps the previous file (extract_rc replaces only
+    on success)."""
     from flow.extract import extract_rc
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlists = {}
-    for cell in pair_cells(pair):
+    for cell in cells:
         try:
             netlists[cell], _ = extract_rc(cell, gds=kit_view(cell, "gds"), cdl=kit_view(cell, "cdl"),
                                            workdir=Path(run_dir) / f"rc_{cell}", out=out_dir / f"{cell}.rc.spice")
         except flow_common.FlowError as e:
-            raise CharError(f"{WHERE}: extraction of kit cell {cell}: {e}") from None
-        # as many devices as the kit's own netlist of the cell (a lost layer or label shows)
+            raise CharError(f"{where}: extraction of kit cell {cell}: {e}") from None
         got, want = device_count(netlists[cell], cell), device_count(kit_view(cell, "spice"), cell)
         if got != want:
             raise CharError(f"{rel(netlists[cell])}: {got} devices extracted from {kit_view(cell, 'gds')}, the kit's "
                             f"{kit_view(cell, 'spice').name} has {want}")
+    return netlists
+
+
+def build(pair, out_dir=KIT_DIR, run_dir=RUN_DIR):
+    """Extract every kit cell of the pair and write the pair's netlist; returns its path."""
+    out_dir = Path(out_dir)
+    netlists = extract_cells(pair_cells(pair), out_dir, run_dir)
     text = [f"* {pair['name']}: kit cells extracted by study/kit_pair.py (Magic R+C, as flow/extract.py)"]
     for cell, path in netlists.items():
         text.append(f"* from {rel(path)}\n" + Path(path).read_text())

@@ -1,0 +1,360 @@
+"""The routed ring's timing from the Liberty (yarcs issue 7, part 3): OpenSTA's stage
+delays and SDF, the ring in Icarus with that SDF, and the cycle time the stage delays
+predict.
+
+OpenSTA (block/ring_sta.tcl in openroad: the routed block's .odb, the corner's Liberty
+and the corner's SPEF from OpenRCX) breaks the ring's loop: it disables one arc per
+loop (report_disabled_edges, "loop").  Such an arc's delay is still calculated by
+report_dcalc, but write_sdf writes 0 for it, and its output slew is missing downstream
+(a pin whose one arc of an edge is the disabled one has no slew of that edge).  So:
+
+  passes   PASSES runs of OpenSTA (a fixed count).  Each prints report_dcalc of every cell
+           arc of the ring and report_edges of every wire; after each, the pins of each
+           net driven through a loop-disabled arc get set_assigned_transition = the
+           largest output slew (OpenSTA's driver waveform slew) that report_dcalc gives
+           over every arc of that output and edge, for the next pass.
+  SDF      write_sdf of the last pass, the loop-disabled arcs' IOPATHs replaced by their
+           report_dcalc delays, the header's min::max triples given their typ (Icarus
+           reads typ).
+  delays   {arc: delay}: report_dcalc per cell arc (input edge -> output edge) and
+           report_edges per wire (driver pin -> load pin), the last pass: the input of
+           the formula.
+
+The formula: the ring's event graph (block/ring_logic.py: each transition of a gate's
+output caused by the input transitions it needs, from the netlist's logic) with arc
+delay = the wire delay from the cause's driver to the gate's pin + the gate's cell
+delay from that pin and edge to the output edge; the cycle time is the largest ratio
+(sum of the arc delays) / (tokens) over the graph's simple cycles, its critical cycle
+reported.
+
+Icarus: the routed netlist (OpenROAD's write_verilog), lib/verilog/yarcs.v (iverilog
+-gspecify -ginterconnect), $sdf_annotate of that SDF.  Icarus starts every net at x and
+a C-element ring never leaves x by itself, so the testbench forces, for 1 ns with start
+low, each sequential cell's input ports (ports only: -ginterconnect keeps them apart
+from the nets) to a vector that sets its output to the held state's level, then
+releases them; after hold_ns every net must sit at the held state; then start rises.
+Cycle time: as in ngspice, the mean period of the observed net over `cycles` whole
+cycles after `skip_cycles`.
+"""
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from block import ring_logic
+from char.common import ROOT, CharError, need_tool, rel
+
+STA_TCL = ROOT / "block" / "ring_sta.tcl"
+PASSES = 3
+RF = {"^": "rise", "v": "fall"}
+TB = """`timescale 1ns / 1ps
+// yarcs ring in Icarus with OpenSTA's SDF (block/ring_timing.py); do not edit
+module tb;
+  reg {start};
+  wire {outs};
+  {module} dut ({conns});
+  always @(dut.{obs}) $display("CHG %0d %b", $rtoi($realtime * 1000.0 + 0.5), dut.{obs});
+  initial begin
+    $sdf_annotate("{sdf}", dut);
+    {start} = 1'b0;
+{forces}
+    #1;
+{releases}
+    #{hold_ns:g};
+{checks}
+    {start} = 1'b1;
+    #{run_ns:g};
+    $finish;
+  end
+endmodule
+"""
+
+
+# ---------------------------------------------------------------- OpenSTA
+def pin(inst, p):
+    return f"{inst}/{p}"
+
+
+def loads(ring):
+    """[(driver pin, load pin)] of every wire from a gate's output to a gate's input."""
+    out = []
+    for g in ring.gates:
+        for p, n in ring.pins[g.inst].items():
+            if p in g.lg.inputs:
+                d = ring.driver(n)
+                if d is not None:
+                    out.append((pin(d.inst, d.lg.out), pin(g.inst, p)))
+    return out
+
+
+def queries(ring):
+    """Tcl printing every cell arc's report_dcalc, every wire's report_edges."""
+    lines = []
+    for g in ring.gates:
+        for p in g.lg.inputs:
+            lines += [f'puts "## ARC {g.inst} {p} {g.lg.out}"',
+                      f"report_dcalc -from {pin(g.inst, p)} -to {pin(g.inst, g.lg.out)} -max -digits 6"]
+    for d, l in loads(ring):
+        lines += [f'puts "## WIRE {d} {l}"', f"report_edges -from {d} -to {l} -digits 6"]
+    return "\n".join(lines) + "\n"
+
+
+def _num(s):
+    return None if "INF" in s else float(s)
+
+
+def parse_sta(text, where):
+    """{loop: [(inst, from, to)], arcs: {(inst, pin, in_rf, out_rf): {delay, slew}},
+    wires: {(driver, load, rf): delay}} from one pass's output."""
+    if "## DONE" not in text:
+        raise CharError(f"{where}: OpenSTA did not finish (no '## DONE'); see the log")
+    sections = re.split(r"^## ", text, flags=re.M)
+    res = {"loop": [], "arcs": {}, "wires": {}}
+    for sec in sections:
+        head, _, body = sec.partition("\n")
+        tok = head.split()
+        if not tok:
+            continue
+        if tok[0] == "DISABLED":
+            for line in body.splitlines():
+                f = line.split()
+                if len(f) == 4 and f[3] == "loop":
+                    res["loop"].append(tuple(f[:3]))
+        elif tok[0] == "ARC":
+            inst, p, out = tok[1:4]
+            blocks = re.split(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$", body, flags=re.M)
+            for k in range(1, len(blocks) - 4, 5):
+                a, ia, y, oa, blk = blocks[k:k + 5]
+                d = re.search(r"^Delay = (\S+)", blk, re.M)
+                s = re.search(r"^Driver waveform slew = (\S+)", blk, re.M) or re.search(r"^Slew = (\S+)", blk, re.M)
+                if not d or not s or a != p or y != out:
+                    raise CharError(f"{where}: report_dcalc of {inst} {p} -> {out}: cannot read {a} {ia} -> {y} {oa}")
+                res["arcs"][(inst, p, RF[ia], RF[oa])] = {"delay": float(d.group(1)), "slew": float(s.group(1))}
+            if not any(k[:2] == (inst, p) for k in res["arcs"]):
+                raise CharError(f"{where}: report_dcalc printed no arc {inst} {p} -> {out}")
+        elif tok[0] == "WIRE":
+            d, l = tok[1:3]
+            for m in re.finditer(r"^\s+([\^v]) -> ([\^v]) (\S+):(\S+)\s*$", body, re.M):
+                res["wires"][(d, l, RF[m.group(1)])] = float(m.group(4))
+            if not any(k[:2] == (d, l) for k in res["wires"]):
+                raise CharError(f"{where}: report_edges printed no wire {d} -> {l}")
+    return res
+
+
+def assignments(ring, res):
+    """set_assigned_transition Tcl for the pins of each net a loop-disabled arc drives:
+    per edge the largest output slew over every arc of that output (report_dcalc)."""
+    lines = []
+    for inst, frm, to in res["loop"]:
+        g = next((g for g in ring.gates if g.inst == inst), None)
+        if g is None:
+            raise CharError(f"OpenSTA disabled {inst} {frm} -> {to}: no gate {inst} in {rel(ring.path)}")
+        net = ring.pins[inst][to]
+        pins = [pin(inst, to)] + [l for d, l in loads(ring) if d == pin(inst, to)]
+        ports = [net] if net in ring.outputs else []
+        for rf in ("rise", "fall"):
+            slews = [v["slew"] for (i, p, _, o), v in res["arcs"].items() if i == inst and o == rf]
+            if slews:
+                objs = f"[get_pins {{{' '.join(pins)}}}]" + (f" [get_ports {{{' '.join(ports)}}}]" if ports else "")
+                lines.append(f"set_assigned_transition -{rf} {max(slews):.6f} {objs}")
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(ring, corner, lib, out_dir, design, spef=None, load_pf=0.0, passes=PASSES):
+    """PASSES OpenSTA runs at one corner in out_dir; returns (delays, sdf path).
+    design: {"db": .odb} or {"verilog": path, "top": module, "tech_lef": .., "cell_lef": ..}."""
+    need_tool("openroad")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "queries.tcl").write_text(queries(ring))
+    env = dict(os.environ, RING_LIB=str(lib), RING_QUERIES=str(out_dir / "queries.tcl"),
+               RING_LOAD_PF=f"{load_pf:g}")
+    if "db" in design:
+        env["RING_DB"] = str(design["db"])
+    else:
+        env.update(RING_VERILOG=str(design["verilog"]), RING_TOP=design["top"],
+                   TECH_LEF=str(design["tech_lef"]), CELL_LEF=str(design["cell_lef"]))
+    if spef:
+        env["RING_SPEF"] = str(spef)
+    for f in [Path(lib)] + ([Path(spef)] if spef else []) + [Path(v) for k, v in design.items() if k != "top"]:
+        if not f.exists():
+            raise CharError(f"{rel(f)}: missing (OpenSTA input of the ring at {corner})")
+    sdf = out_dir / "ring.raw.sdf"
+    res, history = None, []
+    for k in range(passes):
+        e = dict(env)
+        if res is not None:
+            (out_dir / "assign.tcl").write_text(assignments(ring, res))
+            e["RING_ASSIGN"] = str(out_dir / "assign.tcl")
+        if k == passes - 1:
+            e["RING_SDF"] = str(sdf)
+        log = out_dir / f"sta_pass{k}.log"
+        r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(STA_TCL)],
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=e, cwd=out_dir)
+        log.write_text(r.stdout)
+        errs = [l for l in r.stdout.splitlines() if re.match(r"\[?(ERROR|Error)", l.strip())]
+        if r.returncode != 0 or errs:
+            raise CharError(f"{rel(log)}: OpenSTA failed at {corner} (rc={r.returncode}): {'; '.join(errs[:3])}")
+        new = parse_sta(r.stdout, rel(log))
+        if res is not None:
+            history.append(max([abs(v["delay"] - res["arcs"][a]["delay"]) for a, v in new["arcs"].items()
+                                if a in res["arcs"]] or [0.0]))
+        res = new
+    delays = {"corner": corner, "lib": rel(lib), "spef": rel(spef) if spef else None, "passes": passes,
+              "last_pass_change_ns": history[-1] if history else None,
+              "loop_disabled": [list(x) for x in res["loop"]],
+              "arcs": [{"inst": i, "pin": p, "in": ri, "out": ro, "delay_ns": v["delay"], "slew_ns": v["slew"]}
+                       for (i, p, ri, ro), v in sorted(res["arcs"].items())],
+              "wires": [{"from": d, "to": l, "edge": rf, "delay_ns": v}
+                        for (d, l, rf), v in sorted(res["wires"].items())]}
+    return delays, sdf
+
+
+# ---------------------------------------------------------------- SDF
+def _triple(x):
+    return f"({x:.6f}:{x:.6f}:{x:.6f})"
+
+
+def fill_sdf(text, delays):
+    """The SDF with each loop-disabled arc's IOPATH given its report_dcalc delays (rise,
+    fall: by the output's edge) and the header's min::max triples their typ."""
+    text = re.sub(r"^(\s*\((?:VOLTAGE|TEMPERATURE) )([-\d.]+)::([-\d.]+)\)", r"\1\2:\3:\3)", text, flags=re.M)
+    text = re.sub(r'^(\s*\(PROCESS )"([-\d.]+)::([-\d.]+)"\)', r'\1"\2:\3:\3")', text, flags=re.M)
+    by = {(a["inst"], a["pin"], a["out"]): a["delay_ns"] for a in delays["arcs"]}
+    for inst, frm, to in delays["loop_disabled"]:
+        m = re.search(rf"\(INSTANCE {re.escape(inst)}\)(.*?)\n \)\n", text, re.S)
+        if not m:
+            raise CharError(f"SDF: no CELL of instance {inst} (its arc {frm} -> {to} is the loop break)")
+        vals = [by.get((inst, frm, rf)) for rf in ("rise", "fall")]
+        new = " ".join(_triple(v) if v is not None else "()" for v in vals)
+        cell, n = re.subn(rf"\(IOPATH {re.escape(frm)} {re.escape(to)} [^\n]*\)\)",
+                          f"(IOPATH {frm} {to} {new})", m.group(1))
+        if n != 1:
+            raise CharError(f"SDF: instance {inst} has {n} IOPATH {frm} {to} (the loop break), not one")
+        text = text[:m.start(1)] + cell + text[m.end(1):]
+    return text
+
+
+def scale_sdf_instance(text, inst, factor):
+    """The SDF with every IOPATH delay of one instance multiplied by factor (a planted error)."""
+    m = re.search(rf"\(INSTANCE {re.escape(inst)}\)(.*?)\n \)\n", text, re.S)
+    if not m:
+        raise CharError(f"SDF: no CELL of instance {inst}")
+
+    def scale(t):
+        return "(" + ":".join(f"{float(v) * factor:.6f}" if v else "" for v in t.group(1).split(":")) + ")"
+
+    cell = re.sub(r"(\(IOPATH \S+ \S+ )(.*)\)", lambda io: io.group(1) + re.sub(r"\(([-\d.:]+)\)", scale, io.group(2)) + ")",
+                  m.group(1))
+    return text[:m.start(1)] + cell + text[m.end(1):]
+
+
+# ---------------------------------------------------------------- the formula
+def arc_delay_fn(ring, delays):
+    """delay(Arc) = wire delay (cause's driver -> the gate's pin) + cell delay (pin, edges)."""
+    cell = {(a["inst"], a["pin"], a["in"], a["out"]): a["delay_ns"] for a in delays["arcs"]}
+    wire = {(w["from"], w["to"], w["edge"]): w["delay_ns"] for w in delays["wires"]}
+
+    def delay(arc):
+        rf_in, rf_out = ring_logic.EDGE[arc.src[1]], ring_logic.EDGE[arc.dst[1]]
+        d = ring.driver(arc.src[0])
+        key = (arc.inst, arc.pin, rf_in, rf_out)
+        if key not in cell:
+            raise CharError(f"OpenSTA gave no delay for {arc.inst} {arc.pin} {rf_in} -> {rf_out} "
+                            f"({ring_logic.label(arc.src)} -> {ring_logic.label(arc.dst)})")
+        w = wire.get((pin(d.inst, d.lg.out), pin(arc.inst, arc.pin), rf_in), 0.0) if d else 0.0
+        return cell[key] + w
+    return delay
+
+
+def formula(ring, held, start, delays, cycles=4):
+    """(cycle time ns, record) of the ring from the stage delays (module text)."""
+    arcs = ring_logic.event_graph(ring, held, {start: 1}, cycles=cycles)
+    delay = arc_delay_fn(ring, delays)
+    t, crit, dsum, toks = ring_logic.cycle_time(arcs, delay)
+    return t, {"cycle_ns": t, "tokens": toks, "delay_sum_ns": dsum,
+               "critical_cycle": [{"from": ring_logic.label(a.src), "to": ring_logic.label(a.dst),
+                                   "via": f"{a.inst}/{a.pin}", "delay_ns": delay(a)} for a in crit]}
+
+
+def scale_delays(delays, inst, factor):
+    """The stage-delay table with every cell arc of one instance multiplied by factor."""
+    out = json.loads(json.dumps(delays))
+    hit = 0
+    for a in out["arcs"]:
+        if a["inst"] == inst:
+            a["delay_ns"] *= factor
+            hit += 1
+    if not hit:
+        raise CharError(f"no arc of instance {inst} in the stage-delay table")
+    return out
+
+
+# ---------------------------------------------------------------- Icarus
+def setting_vector(g, level):
+    """Input levels (lg.inputs order) that set g's output to level whatever its state."""
+    import itertools
+    for vec in itertools.product((0, 1), repeat=len(g.lg.inputs)):
+        if g.lg.determined(vec) == level:
+            return vec
+    raise CharError(f"{g.inst} ({g.cell}): no input vector sets its output to {level}")
+
+
+def testbench(ring, sdf, start, obs, held, hold_ns, run_ns):
+    seq = [g for g in ring.gates if g.lg.kind == "seq"]
+    forces, releases = [], []
+    for g in seq:
+        for p, v in zip(g.lg.inputs, setting_vector(g, held[g.out])):
+            forces.append(f"    force dut.{g.inst}.{p} = 1'b{v};")
+            releases.append(f"    release dut.{g.inst}.{p};")
+    checks = [f'    $display("HELD {n} %b", dut.{n});' for n in ring.nets() if n != start]
+    others = [p for p in ring.inputs if p != start]
+    if others:
+        raise CharError(f"{rel(ring.path)}: inputs {others} besides {start}: the testbench drives start only")
+    return TB.format(start=start, outs=", ".join(ring.outputs), module=ring.module, obs=obs,
+                     conns=", ".join(f".{p}({p})" for p in [start] + ring.outputs), sdf=Path(sdf).name,
+                     forces="\n".join(forces), releases="\n".join(releases), hold_ns=hold_ns,
+                     checks="\n".join(checks), run_ns=run_ns)
+
+
+def run_icarus(ring, netlist, sdf_text, run_dir, start, obs, held, hold_ns, run_ns):
+    """(changes [(ps, level)] of the observed net after start rises, held {net: level}
+    read after the hold) of the ring in Icarus with the SDF."""
+    need_tool("iverilog")
+    need_tool("vvp")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "ring.sdf").write_text(sdf_text)
+    tb = run_dir / "tb.v"
+    tb.write_text(testbench(ring, run_dir / "ring.sdf", start, obs, held, hold_ns, run_ns))
+    exe = run_dir / "tb.vvp"
+    model = ROOT / "lib" / "verilog" / "yarcs.v"
+    r = subprocess.run(["iverilog", "-gspecify", "-ginterconnect", "-o", str(exe), str(model),
+                        str(Path(netlist).resolve()), str(tb)], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise CharError(f"{rel(tb)}: iverilog failed: {r.stderr.strip()[:500]}")
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "vvp.log").write_text(r.stdout + r.stderr)
+    bad = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"SDF (ERROR|WARNING)|^Error", l)]
+    if r.returncode != 0 or bad:
+        raise CharError(f"{rel(run_dir / 'vvp.log')}: vvp failed or the SDF did not annotate: {'; '.join(bad[:3])}")
+    t_start = int(round((1 + hold_ns) * 1000))
+    changes, held_seen = [], {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"CHG (\d+) (\S)", line)
+        if m and int(m.group(1)) > t_start:
+            changes.append((int(m.group(1)), m.group(2)))
+        m = re.match(r"HELD (\S+) (\S)", line)
+        if m:
+            held_seen[m.group(1)] = m.group(2)
+    return changes, held_seen
+
+
+def period_from_changes(changes, skip, cycles, where):
+    """Mean period (ns) of the rising changes: (t[skip + cycles] - t[skip]) / cycles."""
+    rises = [t for t, v in changes if v == "1"]
+    if len(rises) < skip + cycles + 1:
+        raise CharError(f"{where}: {len(rises)} rising edges after start, {skip + cycles + 1} needed "
+                        f"(skip {skip}, then {cycles} whole cycles): the ring does not oscillate")
+    return (rises[skip + cycles] - rises[skip]) / cycles / 1000.0
