@@ -13,7 +13,7 @@ ring unwired, of our cells and of the kit's.
             the supply ramps from 0 with start low, no initial condition on any node;
             every net is sampled at the end of the hold and must sit within
             tolerances.hold_state_rail_frac x vdd of its level in the held state (the
-            one stable state of the ring's logic with start low, block/ring_logic.py);
+            one stable state of the ring's logic with start low, block/ring_graph.py);
             then start rises.  Cycle time: the mean period of the observed net's rising
             50 % crossings over `cycles` whole cycles after `skip_cycles`; each measured
             cycle must swing within the rail fraction of both rails.  Energy per
@@ -39,7 +39,7 @@ from pathlib import Path
 
 import numpy as np
 
-from block import ring_logic
+from block import ring_graph
 from char.common import (ROOT, SUPPLY_NETS, CharError, corner, fill_template, instance_line, jobs, library,
                          load_spec, model_lib, netlist_of, prepare_run_dir, rel, run_ngspice, subckt_ports)
 
@@ -95,7 +95,7 @@ def rail_frac(spec=None):
 
 
 def ring_of(s, path=None):
-    ring = ring_logic.read_ring(ROOT / (path or s["netlist"]))
+    ring = ring_graph.read_ring(ROOT / (path or s["netlist"]))
     where = rel(ring.path)
     if s["start"] not in ring.inputs:
         raise CharError(f"{SECTION}.start: {s['start']!r} is not an input of {where} ({', '.join(ring.inputs)})")
@@ -105,7 +105,7 @@ def ring_of(s, path=None):
 
 
 def held(ring, s):
-    return ring_logic.held_state(ring, {s["start"]: 0})
+    return ring_graph.held_state(ring, {s["start"]: 0})
 
 
 # ---------------------------------------------------------------- extraction of the routed ring
@@ -178,7 +178,7 @@ def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "ring.rc.spice", r
     """Magic R+C of the routed ring (module text); returns a record of what it holds."""
     from flow.common import FlowError
     from flow.lvs import extract
-    ring = ring_logic.read_ring(verilog)
+    ring = ring_graph.read_ring(verilog)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     flat, placed = label_nets(gds, def_path, ring, top, run_dir / f"{top}_flat.gds")

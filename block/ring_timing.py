@@ -20,7 +20,7 @@ report_dcalc, but write_sdf writes 0 for it, and its output slew is missing down
            report_edges per wire (driver pin -> load pin), the last pass: the input of
            the formula.
 
-The formula: the ring's event graph (block/ring_logic.py: each transition of a gate's
+The formula: the ring's event graph (block/ring_graph.py: each transition of a gate's
 output caused by the input transitions it needs, from the netlist's logic) with arc
 delay = the wire delay from the cause's driver to the gate's pin + the gate's cell
 delay from that pin and edge to the output edge; the cycle time is the largest ratio
@@ -42,7 +42,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from block import ring_logic
+from block import ring_graph
 from char.common import ROOT, CharError, need_tool, rel
 
 STA_TCL = ROOT / "block" / "ring_sta.tcl"
@@ -257,12 +257,12 @@ def arc_delay_fn(ring, delays):
     wire = {(w["from"], w["to"], w["edge"]): w["delay_ns"] for w in delays["wires"]}
 
     def delay(arc):
-        rf_in, rf_out = ring_logic.EDGE[arc.src[1]], ring_logic.EDGE[arc.dst[1]]
+        rf_in, rf_out = ring_graph.EDGE[arc.src[1]], ring_graph.EDGE[arc.dst[1]]
         d = ring.driver(arc.src[0])
         key = (arc.inst, arc.pin, rf_in, rf_out)
         if key not in cell:
             raise CharError(f"OpenSTA gave no delay for {arc.inst} {arc.pin} {rf_in} -> {rf_out} "
-                            f"({ring_logic.label(arc.src)} -> {ring_logic.label(arc.dst)})")
+                            f"({ring_graph.label(arc.src)} -> {ring_graph.label(arc.dst)})")
         w = wire.get((pin(d.inst, d.lg.out), pin(arc.inst, arc.pin), rf_in), 0.0) if d else 0.0
         return cell[key] + w
     return delay
@@ -270,11 +270,11 @@ def arc_delay_fn(ring, delays):
 
 def formula(ring, held, start, delays, cycles=4):
     """(cycle time ns, record) of the ring from the stage delays (module text)."""
-    arcs = ring_logic.event_graph(ring, held, {start: 1}, cycles=cycles)
+    arcs = ring_graph.event_graph(ring, held, {start: 1}, cycles=cycles)
     delay = arc_delay_fn(ring, delays)
-    t, crit, dsum, toks = ring_logic.cycle_time(arcs, delay)
+    t, crit, dsum, toks = ring_graph.cycle_time(arcs, delay)
     return t, {"cycle_ns": t, "tokens": toks, "delay_sum_ns": dsum,
-               "critical_cycle": [{"from": ring_logic.label(a.src), "to": ring_logic.label(a.dst),
+               "critical_cycle": [{"from": ring_graph.label(a.src), "to": ring_graph.label(a.dst),
                                    "via": f"{a.inst}/{a.pin}", "delay_ns": delay(a)} for a in crit]}
 
 
