@@ -267,7 +267,7 @@ def simple_cycles(arcs):
             else:
                 stack.pop()
                 if path:
-                    on.discard(arcs[path.pop()].dst)
+                    on.discard(index[arcs[path.pop()].dst])
     return cycles
 
 

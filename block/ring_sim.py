@@ -24,10 +24,11 @@ ring unwired, of our cells and of the kit's.
             cells as kit cells, each kit cell extracted from its GDS in the kit, read in
             place, the same way: study/kit_pair.py).
 
-Products in build/ring: ring.rc.spice, extracted.json, unwired.json; runs in build/run/ring.
+Products in build/ring: sim/ring.rc.spice, extraction.json, extracted.json, unwired.json;
+runs in build/run/ring.
 
   .venv/bin/python -m block.ring_sim extract --gds G --def D --verilog V --top T
-  .venv/bin/python -m block.ring_sim spice   [--netlist build/ring/ring.rc.spice]
+  .venv/bin/python -m block.ring_sim spice   [--netlist build/ring/sim/ring.rc.spice]
   .venv/bin/python -m block.ring_sim unwired
 """
 import argparse
@@ -48,8 +49,10 @@ OUT_DIR = ROOT / "build" / "ring"
 RUN_DIR = ROOT / "build" / "run" / "ring"
 BENCH = ROOT / "block" / "ring_bench.sp.tmpl"
 RING_SUBCKT = "XRING"
+TOL_KEYS = ("cycle_rel", "energy_rel", "kit_energy_rel")
 BENCH_KEYS = ("ramp_ns", "hold_ns", "start_slew_ns", "run_ns", "step_ps", "skip_cycles", "cycles")
-OPTIONS = "reltol=1e-3"
+# KLU: the same waveform as ngspice's default Sparse solver, 2.5x faster on the extracted ring
+OPTIONS = "reltol=1e-3 klu"
 
 
 # ---------------------------------------------------------------- spec
@@ -79,8 +82,11 @@ def settings(spec=None):
         if k in ("skip_cycles", "cycles") and int(v) != v:
             raise CharError(f"{SECTION}.bench.{k}: needs a whole number, got {v!r}")
     tol = s.get("tolerance")
-    if not isinstance(tol, dict) or not isinstance(tol.get("cycle_rel"), (int, float)) or not 0 < tol["cycle_rel"] < 1:
-        raise CharError(f"{SECTION}.tolerance.cycle_rel: needs a fraction between 0 and 1")
+    if not isinstance(tol, dict) or set(tol) != set(TOL_KEYS):
+        raise CharError(f"{SECTION}.tolerance: needs exactly {', '.join(TOL_KEYS)}")
+    for k in TOL_KEYS:
+        if isinstance(tol[k], bool) or not isinstance(tol[k], (int, float)) or not 0 < tol[k] < 1:
+            raise CharError(f"{SECTION}.tolerance.{k}: needs a fraction between 0 and 1, got {tol[k]!r}")
     if not isinstance(s.get("kit"), dict) or not s["kit"]:
         raise CharError(f"{SECTION}.kit: needs our cell -> kit cells entries")
     return s
@@ -174,7 +180,7 @@ def device_count(netlist, cell):
     return sum(1 for line in read_subckt(netlist, cell)[1] if line[0] in "XxMm")
 
 
-def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "ring.rc.spice", run_dir=RUN_DIR / "extract"):
+def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "sim" / "ring.rc.spice", run_dir=RUN_DIR / "extract"):
     """Magic R+C of the routed ring (module text); returns a record of what it holds."""
     from flow.common import FlowError
     from flow.lvs import extract
@@ -208,7 +214,7 @@ def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "ring.rc.spice", r
     n_c = sum(1 for l in text.splitlines() if l[:1] in "Cc")
     rec = {"netlist": rel(out), "gds": rel(gds), "def": rel(def_path), "verilog": rel(verilog), "top": top,
            "devices": got, "resistors": n_r, "capacitors": n_c, "magic_s": round(secs, 2)}
-    (out.parent / "extract.json").write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
+    write_json(rec, OUT_DIR / "extraction.json")
     return rec
 
 
@@ -286,6 +292,36 @@ def unwired_deck(ring, source, s, run_dir):
         nets.update(supply_nets(SUPPLY_NETS))
         lines.append(instance_line(f"X{inst}", path, nets, name))
     return includes, lines, {n: n for n in ring.nets()}
+
+
+def kit_verilog(ring, s, module=None):
+    """(Verilog text of the ring of kit cells, {instance: [its nets inside]}): each of our
+    instances replaced by its kit cells (ring_sim.kit), a pin the entry names after our
+    cell's pin on that pin's net, any other on a net of the instance (<inst>_<name>)."""
+    cells = library()
+    module = module or f"{ring.module}_kit"
+    body, inner, nets = [], {}, set(ring.nets())
+    for inst, pins in ring.pins.items():
+        eq = kit_equivalent(s, ring.cells[inst], cells)
+        for k in eq["instances"]:
+            conns = []
+            for kp, n in k["pins"].items():
+                if n in pins:
+                    net = pins[n]
+                else:
+                    net = f"{inst}_{n}"
+                    inner.setdefault(inst, [])
+                    if net not in inner[inst]:
+                        inner[inst].append(net)
+                conns.append(f".{kp}({net})")
+            body.append(f"  {k['cell']} {inst}_{k['name']} ({', '.join(conns)});")
+    wires = sorted((nets | {n for v in inner.values() for n in v}) - set(ring.inputs) - set(ring.outputs))
+    ports = list(ring.inputs) + list(ring.outputs)
+    text = [f"// the ring {ring.module} of {rel(ring.path)} in kit cells (spec.yaml ring_sim.kit), unwired",
+            f"module {module} ({', '.join(ports)});",
+            f"  input {', '.join(ring.inputs)};", f"  output {', '.join(ring.outputs)};",
+            f"  wire {', '.join(wires)};", *body, "endmodule", ""]
+    return "\n".join(text), inner
 
 
 # ---------------------------------------------------------------- the bench
@@ -407,20 +443,44 @@ def sim_extracted(netlist, s=None, spec=None, run_root=RUN_DIR / "extracted", n_
 
 
 def sim_unwired(s=None, spec=None, run_root=RUN_DIR / "unwired", n_jobs=None):
-    """Our ring and the kit's, both unwired, at every corner of ring_sim."""
+    """Our ring and the kit's, both unwired, at every corner of ring_sim; beside each,
+    the Liberty's figures (block/ring_timing.py): ours, the formula's cycle time and
+    OpenSTA's energy per cycle (no parasitics); the kit's, OpenSTA's energy per cycle
+    from the kit's own Liberty where the kit has a Liberty file of the corner."""
+    from block import ring_timing
+    from cells import kit as kit_lib
     spec = spec or load_spec()
     s = s or settings(spec)
     ring = ring_of(s)
+    state = held(ring, s)
     parts = {src: unwired_deck(ring, src, s, Path(run_root) / src) for src in ("yarcs", "kit")}
     todo = [(src, c) for src in parts for c in s["corners"]]
     with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo)))) as ex:
         res = list(ex.map(lambda j: run_bench(f"the ring unwired ({j[0]})", parts[j[0]], ring, s, j[1],
                                               Path(run_root) / f"{j[0]}__{j[1]}", spec), todo))
-    out = {"ring": rel(ring.path), "bench": bench_settings(s, spec), "held_state": held(ring, s),
+    out = {"ring": rel(ring.path), "bench": bench_settings(s, spec), "held_state": state,
            "kit": {c: kit_equivalent(s, c, library())["instances"] for c in sorted(set(ring.cells.values()))},
-           "yarcs": {}, "kit_ring": {}}
+           "yarcs": {}, "kit_ring": {}, "liberty": {"yarcs": {}, "kit_ring": {}}}
     for (src, c), r in zip(todo, res):
         out["yarcs" if src == "yarcs" else "kit_ring"][c] = r
+    design = {"verilog": ring.path, "top": ring.module}
+    kit_v, inner = kit_verilog(ring, s)
+    kit_file = Path(run_root) / "kit_ring.v"
+    kit_file.write_text(kit_v)
+    for c in s["corners"]:
+        lt = ring_timing.corner_timing(ring, ring.path, state, s, c, Path(run_root) / f"sta_yarcs__{c}", design,
+                                       None, spec, icarus=False)
+        out["liberty"]["yarcs"][c] = {"formula_cycle_ns": lt["formula_cycle_ns"], "sta_energy": lt["sta_energy"],
+                                      "critical_cycle": lt["formula"]["critical_cycle"]}
+        lib = kit_lib.lib_path(c)
+        if lib.exists():
+            toggle = lt["sta_energy"]["toggling_nets"]
+            # a kit instance's inside nets toggle with its output (the pair's feedback net)
+            toggle = toggle + [n for i, v in inner.items()
+                               if any(ring.pins[i][p] in toggle for p in library()[ring.cells[i]].outputs) for n in v]
+            out["liberty"]["kit_ring"][c] = {"liberty": rel(lib), "sta_energy": ring_timing.power(
+                c, [lib], Path(run_root) / f"sta_kit__{c}", {"verilog": kit_file, "top": f"{ring.module}_kit"},
+                out["kit_ring"][c]["cycle_ns"], toggle, None, float(spec["block_sdc"]["output_load_pf"]))}
     return out
 
 
@@ -436,7 +496,7 @@ def report_lines(out_dir=OUT_DIR):
         d = json.loads(ext.read_text())
         cors = list(d["corners"])
         b = d["bench"]
-        xr = json.loads((out_dir / "extract.json").read_text()) if (out_dir / "extract.json").exists() else {}
+        xr = json.loads((out_dir / "extraction.json").read_text()) if (out_dir / "extraction.json").exists() else {}
         lines += [f"The routed ring ({d['ring']}) from its merged GDS, Magic R+C on the flat block "
                   f"({xr.get('devices', '?')} devices, {xr.get('resistors', '?')} R, {xr.get('capacitors', '?')} C: "
                   "cells and wires), in ngspice from the supply ramp "
@@ -494,9 +554,9 @@ def main(argv=None):
     e = sub.add_parser("extract")
     for k in ("gds", "def", "verilog", "top"):
         e.add_argument(f"--{k}", required=True)
-    e.add_argument("--out", default=str(OUT_DIR / "ring.rc.spice"))
+    e.add_argument("--out", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
     sp = sub.add_parser("spice")
-    sp.add_argument("--netlist", default=str(OUT_DIR / "ring.rc.spice"))
+    sp.add_argument("--netlist", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
     sp.add_argument("--out", default=str(OUT_DIR / "extracted.json"))
     sp.add_argument("--jobs", type=int)
     u = sub.add_parser("unwired")

@@ -43,8 +43,9 @@ import subprocess
 from pathlib import Path
 
 from block import ring_graph
-from char.common import ROOT, CharError, need_tool, rel
+from char.common import COMMITTED_LIB, ROOT, CharError, need_tool, rel
 
+OUT_DIR = ROOT / "build" / "ring"
 STA_TCL = ROOT / "block" / "ring_sta.tcl"
 PASSES = 3
 RF = {"^": "rise", "v": "fall"}
@@ -161,25 +162,50 @@ def assignments(ring, res):
     return "\n".join(lines) + "\n"
 
 
+def sta_env(corner, lib, design, spef=None, load_pf=0.0):
+    """(tool, environment) of block/ring_sta.tcl: openroad on the routed block's .odb,
+    or sta on a netlist alone.  design: {"db": .odb} or {"verilog": path, "top": module};
+    lib: one Liberty, or a list for a netlist alone."""
+    libs = [Path(x) for x in (lib if isinstance(lib, (list, tuple)) else [lib])]
+    env = dict(os.environ, RING_LIB=" ".join(str(x) for x in libs), RING_LOAD_PF=f"{load_pf:g}")
+    for k in ("RING_DB", "RING_VERILOG", "RING_TOP", "RING_SPEF", "RING_ASSIGN", "RING_SDF", "RING_QUERIES",
+              "RING_PERIOD", "RING_TOGGLE"):
+        env.pop(k, None)
+    if "db" in design:
+        tool = "openroad"
+        env["RING_DB"] = str(design["db"])
+    else:
+        tool = "sta"
+        env.update(RING_VERILOG=str(design["verilog"]), RING_TOP=design["top"])
+    if spef:
+        env["RING_SPEF"] = str(spef)
+    for f in libs + ([Path(spef)] if spef else []) + [Path(v) for k, v in design.items() if k != "top"]:
+        if not f.exists():
+            raise CharError(f"{rel(f)}: missing (OpenSTA input of the ring at {corner})")
+    return tool, env
+
+
+def sta_run(tool, env, out_dir, log_name, corner):
+    """One run of block/ring_sta.tcl; its output (also in out_dir/log_name)."""
+    need_tool(tool)
+    cmd = ["openroad", "-no_init", "-no_splash", "-exit", str(STA_TCL)] if tool == "openroad" else \
+        ["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)]
+    log = Path(out_dir) / log_name
+    r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env, cwd=out_dir)
+    log.write_text(r.stdout)
+    errs = [l for l in r.stdout.splitlines() if re.match(r"\[?(ERROR|Error)", l.strip())]
+    if r.returncode != 0 or errs or "## DONE" not in r.stdout:
+        raise CharError(f"{rel(log)}: OpenSTA failed at {corner} (rc={r.returncode}): {'; '.join(errs[:3])}")
+    return r.stdout
+
+
 def run_sta(ring, corner, lib, out_dir, design, spef=None, load_pf=0.0, passes=PASSES):
-    """PASSES OpenSTA runs at one corner in out_dir; returns (delays, sdf path).
-    design: {"db": .odb} or {"verilog": path, "top": module, "tech_lef": .., "cell_lef": ..}."""
-    need_tool("openroad")
+    """PASSES OpenSTA runs at one corner in out_dir; returns (delays, raw SDF path)."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "queries.tcl").write_text(queries(ring))
-    env = dict(os.environ, RING_LIB=str(lib), RING_QUERIES=str(out_dir / "queries.tcl"),
-               RING_LOAD_PF=f"{load_pf:g}")
-    if "db" in design:
-        env["RING_DB"] = str(design["db"])
-    else:
-        env.update(RING_VERILOG=str(design["verilog"]), RING_TOP=design["top"],
-                   TECH_LEF=str(design["tech_lef"]), CELL_LEF=str(design["cell_lef"]))
-    if spef:
-        env["RING_SPEF"] = str(spef)
-    for f in [Path(lib)] + ([Path(spef)] if spef else []) + [Path(v) for k, v in design.items() if k != "top"]:
-        if not f.exists():
-            raise CharError(f"{rel(f)}: missing (OpenSTA input of the ring at {corner})")
+    tool, env = sta_env(corner, lib, design, spef, load_pf)
+    env["RING_QUERIES"] = str(out_dir / "queries.tcl")
     sdf = out_dir / "ring.raw.sdf"
     res, history = None, []
     for k in range(passes):
@@ -189,26 +215,47 @@ def run_sta(ring, corner, lib, out_dir, design, spef=None, load_pf=0.0, passes=P
             e["RING_ASSIGN"] = str(out_dir / "assign.tcl")
         if k == passes - 1:
             e["RING_SDF"] = str(sdf)
-        log = out_dir / f"sta_pass{k}.log"
-        r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(STA_TCL)],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=e, cwd=out_dir)
-        log.write_text(r.stdout)
-        errs = [l for l in r.stdout.splitlines() if re.match(r"\[?(ERROR|Error)", l.strip())]
-        if r.returncode != 0 or errs:
-            raise CharError(f"{rel(log)}: OpenSTA failed at {corner} (rc={r.returncode}): {'; '.join(errs[:3])}")
-        new = parse_sta(r.stdout, rel(log))
+        new = parse_sta(sta_run(tool, e, out_dir, f"sta_pass{k}.log", corner), rel(out_dir / f"sta_pass{k}.log"))
         if res is not None:
             history.append(max([abs(v["delay"] - res["arcs"][a]["delay"]) for a, v in new["arcs"].items()
                                 if a in res["arcs"]] or [0.0]))
         res = new
-    delays = {"corner": corner, "lib": rel(lib), "spef": rel(spef) if spef else None, "passes": passes,
+    delays = {"corner": corner, "lib": [rel(x) for x in (lib if isinstance(lib, (list, tuple)) else [lib])],
+              "spef": rel(spef) if spef else None, "passes": passes,
               "last_pass_change_ns": history[-1] if history else None,
               "loop_disabled": [list(x) for x in res["loop"]],
               "arcs": [{"inst": i, "pin": p, "in": ri, "out": ro, "delay_ns": v["delay"], "slew_ns": v["slew"]}
                        for (i, p, ri, ro), v in sorted(res["arcs"].items())],
               "wires": [{"from": d, "to": l, "edge": rf, "delay_ns": v}
                         for (d, l, rf), v in sorted(res["wires"].items())]}
+    if (out_dir / "assign.tcl").exists():
+        delays["assigned_transitions"] = (out_dir / "assign.tcl").read_text().splitlines()
     return delays, sdf
+
+
+def power(corner, lib, out_dir, design, period_ns, toggle, spef=None, load_pf=0.0, assign=None):
+    """OpenSTA's energy per cycle (pJ) of the ring: report_power with every pin of the
+    `toggle` nets at 2 transitions per cycle of period_ns (internal and switching power
+    from the Liberty and the parasitics), times the period; its parts too."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tool, env = sta_env(corner, lib, design, spef, load_pf)
+    env.update(RING_PERIOD=f"{period_ns:.6f}", RING_TOGGLE=" ".join(toggle))
+    if assign:
+        env["RING_ASSIGN"] = str(assign)
+    text = sta_run(tool, env, out_dir, "power.log", corner)
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text.split("## POWER", 1)[-1], re.M)
+    if not m:
+        raise CharError(f"{rel(out_dir / 'power.log')}: no Total line in report_power")
+    w = [float(x) for x in m.groups()]
+    return {"energy_per_cycle_pj": w[3] * period_ns * 1e3, "internal_pj": w[0] * period_ns * 1e3,
+            "switching_pj": w[1] * period_ns * 1e3, "leakage_pj": w[2] * period_ns * 1e3,
+            "period_ns": period_ns, "toggling_nets": list(toggle)}
+
+
+def toggling(arcs):
+    """The nets that rise and fall in the running ring (from its event graph)."""
+    return sorted({a.dst[0] for a in arcs} | {a.src[0] for a in arcs})
 
 
 # ---------------------------------------------------------------- SDF
@@ -273,7 +320,7 @@ def formula(ring, held, start, delays, cycles=4):
     arcs = ring_graph.event_graph(ring, held, {start: 1}, cycles=cycles)
     delay = arc_delay_fn(ring, delays)
     t, crit, dsum, toks = ring_graph.cycle_time(arcs, delay)
-    return t, {"cycle_ns": t, "tokens": toks, "delay_sum_ns": dsum,
+    return t, {"cycle_ns": t, "tokens": toks, "delay_sum_ns": dsum, "toggling": toggling(arcs),
                "critical_cycle": [{"from": ring_graph.label(a.src), "to": ring_graph.label(a.dst),
                                    "via": f"{a.inst}/{a.pin}", "delay_ns": delay(a)} for a in crit]}
 
@@ -358,3 +405,110 @@ def period_from_changes(changes, skip, cycles, where):
         raise CharError(f"{where}: {len(rises)} rising edges after start, {skip + cycles + 1} needed "
                         f"(skip {skip}, then {cycles} whole cycles): the ring does not oscillate")
     return (rises[skip + cycles] - rises[skip]) / cycles / 1000.0
+
+
+# ---------------------------------------------------------------- per corner, and the CLI
+def our_lib(corner_name, spec=None):
+    from char.common import lib_name
+    p = COMMITTED_LIB / f"{lib_name(corner_name, spec)}.lib"
+    if not p.exists():
+        raise CharError(f"{rel(p)}: the Liberty of {corner_name} missing")
+    return p
+
+
+def corner_timing(ring, netlist, held, s, corner_name, out_dir, design, spef=None, spec=None, icarus=True):
+    """The ring's Liberty-side figures at one corner: OpenSTA's stage delays (written to
+    out_dir/delays.json) and SDF (out_dir/ring.sdf), the formula's cycle time, the Icarus
+    cycle time, OpenSTA's energy per cycle."""
+    from char.common import load_spec
+    spec = spec or load_spec()
+    out_dir = Path(out_dir)
+    load_pf = float(spec["block_sdc"]["output_load_pf"])
+    lib = our_lib(corner_name, spec)
+    delays, raw = run_sta(ring, corner_name, lib, out_dir, design, spef, load_pf)
+    (out_dir / "delays.json").write_text(json.dumps(delays, indent=1, sort_keys=True) + "\n")
+    t_f, rec = formula(ring, held, s["start"], delays)
+    res = {"formula_cycle_ns": t_f, "formula": rec, "delays": rel(out_dir / "delays.json"),
+           "loop_disabled": delays["loop_disabled"], "last_pass_change_ns": delays["last_pass_change_ns"]}
+    if icarus:
+        sdf = fill_sdf(Path(raw).read_text(), delays)
+        (out_dir / "ring.sdf").write_text(sdf)
+        b = s["bench"]
+        changes, seen = run_icarus(ring, netlist, sdf, out_dir / "icarus", s["start"], s["observe"], held,
+                                   b["hold_ns"], b["run_ns"])
+        wrong = {n: v for n, v in seen.items() if v != str(held[n])}
+        if wrong:
+            raise CharError(f"{rel(out_dir / 'icarus')}: after the hold the nets {wrong} differ from the held state")
+        res.update(sdf=rel(out_dir / "ring.sdf"), icarus_cycle_ns=period_from_changes(
+            changes, int(b["skip_cycles"]), int(b["cycles"]), rel(out_dir / "icarus")),
+            icarus_rises=sum(1 for _, v in changes if v == "1"))
+    assign = out_dir / "assign.tcl"
+    res["sta_energy"] = power(corner_name, lib, out_dir / "power", design, t_f, rec["toggling"], spef, load_pf,
+                              assign if assign.exists() else None)
+    return res
+
+
+def routed_timing(verilog, odb, spef_pattern, s=None, spec=None, out_root=OUT_DIR / "sim"):
+    """corner_timing of the routed ring at every corner of ring_sim."""
+    from block import ring_sim
+    from char.common import load_spec
+    spec = spec or load_spec()
+    s = s or ring_sim.settings(spec)
+    ring = ring_graph.read_ring(verilog)
+    held = ring_graph.held_state(ring, {s["start"]: 0})
+    out = {"verilog": rel(verilog), "odb": rel(odb), "timing_corners": s["timing_corners"],
+           "formula": FORMULA, "held_state": held, "corners": {}}
+    for c in s["corners"]:
+        spef = Path(str(spef_pattern).replace("{corner}", c))
+        out["corners"][c] = corner_timing(ring, verilog, held, s, c, Path(out_root) / f"sta_{c}", {"db": odb},
+                                          spef, spec)
+    return out
+
+
+FORMULA = ("T = max over the simple cycles C of the ring's event graph of sum_{a in C} d(a) / tokens(C); "
+           "d(a) of an arc (a transition of net x causing one of gate g's output) = OpenSTA's wire delay "
+           "from x's driver to g's pin + OpenSTA's cell delay of g from that pin and edge to the output edge "
+           "(report_dcalc, report_edges; Liberty and the corner's SPEF)")
+
+
+def report_notes(t):
+    """Notes under the report's ring table: the formula and its critical cycle."""
+    cors = list(t["corners"])
+    c0 = t["corners"][cors[0]]
+    crit = c0["formula"]["critical_cycle"]
+    path = " -> ".join([crit[0]["from"]] + [a["to"] for a in crit])
+    out = [f"- Formula: {t['formula']}. The critical cycle ({c0['formula']['tokens']} token) at every corner: "
+           f"{path} ({len(crit)} arcs).",
+           "- Icarus: the routed netlist with lib/verilog/yarcs.v and OpenSTA's SDF (iverilog -gspecify "
+           "-ginterconnect); its C-elements start at x, so each sequential cell's input ports are forced for "
+           "1 ns to set the held state, then released; every net must then sit at the held state.",
+           "- OpenSTA breaks the ring's loops at " + ", ".join(f"{i} {a}->{b}" for i, a, b in c0["loop_disabled"])
+           + ": write_sdf gives those arcs 0, so their IOPATHs carry report_dcalc's delay, and the slews they "
+           "would give are assigned to their nets' pins (set_assigned_transition, "
+           f"{PASSES} passes).",
+           f"- Gate: Icarus and the formula within the tolerance of the extracted ngspice cycle time at "
+           f"{', '.join(t['timing_corners'])}."]
+    return out
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--verilog", required=True, help="the routed netlist (write_verilog)")
+    ap.add_argument("--odb", required=True)
+    ap.add_argument("--spef", required=True, help="the SPEF path with {corner} in it")
+    ap.add_argument("--out", default=str(OUT_DIR / "timing.json"))
+    a = ap.parse_args(argv)
+    from char.characterize import write_json
+    try:
+        print(write_json(routed_timing(Path(a.verilog), Path(a.odb), a.spef), a.out))
+    except CharError as e:
+        print(f"block.ring_timing: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
