@@ -58,3 +58,36 @@ endef
 
 ALL_TARGETS += lef
 $(foreach b,$(BLOCKS),$(eval $(call block_rules,$(b))))
+
+# The routed ring after extraction (yarcs issue 7 part 3; spec.yaml ring_sim names the block):
+#   make ring-sim     Magic R+C of the ring's merged GDS, flattened with net labels from its
+#                     routed DEF and netlist (build/ring/sim/ring.rc.spice, build/ring/extraction.json),
+#                     then ngspice at every corner of ring_sim from the supply ramp, start low, then
+#                     running: held state, cycle time, energy per handshake (build/ring/extracted.json)
+#   make ring-timing  OpenSTA's stage delays and SDF of the routed ring (Liberty and SPEF), the cycle
+#                     time they predict, the ring in Icarus with that SDF, OpenSTA's energy per cycle
+#                     (build/ring/timing.json; per corner build/ring/sim/sta_<corner>/)
+#   make ring-kit     the same ring unwired, of our cells' extracted netlists and of kit cells
+#                     extracted from the kit's GDS in place, ngspice and the Liberty (build/ring/unwired.json)
+# Each runs its ngspice decks one at a time (one thread each): make -jN runs the steps side by side.
+.PHONY: ring-sim ring-timing ring-kit
+RING_SIM_BLOCK := $(shell $(PY) -m block.ring_sim block 2>/dev/null)
+RING_SIM_DIR := $(BUILD)/$(RING_SIM_BLOCK)
+RING_SIM_SRC := block/ring_sim.py block/ring_graph.py block/ring_timing.py block/ring_sta.tcl \
+  block/ring_bench.sp.tmpl block/blocks.yaml spec.yaml char/common.py char/logic.py cells/topologies.yaml \
+  cells/library.py $(wildcard block/*.v)
+ALL_TARGETS += ring-sim ring-timing ring-kit
+
+ring-sim: $(RING_SIM_DIR)/extracted.json
+$(RING_SIM_DIR)/extracted.json: $(RING_SIM_DIR)/.done $(BUILD)/ext/.rc.done $(RING_SIM_SRC) flow/magic_extract.tcl
+	time $(PY) -m block.ring_sim extract
+	time $(PY) -m block.ring_sim spice --jobs 1 --out $@
+
+ring-timing: $(RING_SIM_DIR)/timing.json
+$(RING_SIM_DIR)/timing.json: $(RING_SIM_DIR)/.done $(RING_SIM_SRC) $(wildcard lib/liberty/*.lib) lib/verilog/yarcs.v
+	time $(PY) -m block.ring_timing --out $@
+
+ring-kit: $(RING_SIM_DIR)/unwired.json
+$(RING_SIM_DIR)/unwired.json: $(BUILD)/ext/.rc.done $(RING_SIM_SRC) $(wildcard lib/liberty/*.lib) \
+  study/kit_pair.py flow/extract.py flow/magic_extract.tcl
+	time $(PY) -m block.ring_sim unwired --jobs 1 --out $@

@@ -27,7 +27,7 @@ ring unwired, of our cells and of the kit's.
 Products in build/ring: sim/ring.rc.spice, extraction.json, extracted.json, unwired.json;
 runs in build/run/ring.
 
-  .venv/bin/python -m block.ring_sim extract --gds G --def D --verilog V --top T
+  .venv/bin/python -m block.ring_sim extract  [--gds G --def D --verilog V --top T]
   .venv/bin/python -m block.ring_sim spice   [--netlist build/ring/sim/ring.rc.spice]
   .venv/bin/python -m block.ring_sim unwired
 """
@@ -57,14 +57,22 @@ OPTIONS = "reltol=1e-3 klu"
 
 # ---------------------------------------------------------------- spec
 def settings(spec=None):
-    """spec.yaml ring_sim, checked; a broken entry is named."""
+    """spec.yaml ring_sim, checked, with the block's netlist and start input (block/blocks.yaml
+    entry `block`); a broken entry is named."""
+    from block import blocks
     spec = spec or load_spec()
     s = spec.get("ring_sim")
     if not isinstance(s, dict):
-        raise CharError(f"{SECTION}: section missing (netlist, start, observe, corners, bench, tolerance, kit)")
-    for k in ("netlist", "start", "observe"):
+        raise CharError(f"{SECTION}: section missing (block, observe, corners, timing_corners, bench, tolerance, kit)")
+    for k in ("block", "observe"):
         if not isinstance(s.get(k), str) or not s[k]:
             raise CharError(f"{SECTION}.{k}: needs a name")
+    try:
+        b = blocks.get(s["block"])
+    except blocks.BlockError as e:
+        raise CharError(f"{SECTION}.block: {e}") from None
+    if not b.start:
+        raise CharError(f"{SECTION}.block: block {b.name} of {blocks.WHERE} names no start input")
     for k in ("corners", "timing_corners"):
         cors = s.get(k)
         if not isinstance(cors, list) or not cors:
@@ -72,11 +80,11 @@ def settings(spec=None):
         for c in cors:
             if c not in (spec.get("corners") or {}):
                 raise CharError(f"{SECTION}.{k}: {c!r} is not a row of spec.yaml corners")
-    b = s.get("bench")
-    if not isinstance(b, dict) or set(b) != set(BENCH_KEYS):
+    bench = s.get("bench")
+    if not isinstance(bench, dict) or set(bench) != set(BENCH_KEYS):
         raise CharError(f"{SECTION}.bench: needs exactly {', '.join(BENCH_KEYS)}")
     for k in BENCH_KEYS:
-        v = b[k]
+        v = bench[k]
         if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0 or (v == 0 and k != "skip_cycles"):
             raise CharError(f"{SECTION}.bench.{k}: needs a number > 0, got {v!r}")
         if k in ("skip_cycles", "cycles") and int(v) != v:
@@ -89,7 +97,13 @@ def settings(spec=None):
             raise CharError(f"{SECTION}.tolerance.{k}: needs a fraction between 0 and 1, got {tol[k]!r}")
     if not isinstance(s.get("kit"), dict) or not s["kit"]:
         raise CharError(f"{SECTION}.kit: needs our cell -> kit cells entries")
-    return s
+    return dict(s, netlist=rel(b.netlist), start=b.start, top=b.top, routed=routed_products(b))
+
+
+def routed_products(b):
+    """The block flow's products of the ring (block/block.mk): build/<name>/<name>.*."""
+    return {"gds": b.product(".gds"), "def": b.product(".def"), "verilog": b.product(".v"),
+            "odb": b.product(".odb"), "spef": b.product(".{corner}.spef"), "done": b.out / ".done"}
 
 
 def rail_frac(spec=None):
@@ -439,7 +453,7 @@ def sim_extracted(netlist, s=None, spec=None, run_root=RUN_DIR / "extracted", n_
         res = list(ex.map(lambda c: run_bench("the routed ring, extracted", parts, ring, s, c,
                                               Path(run_root) / c, spec), s["corners"]))
     return {"netlist": rel(netlist), "ring": rel(ring.path), "bench": bench_settings(s, spec),
-            "held_state": held(ring, s), "corners": dict(zip(s["corners"], res))}
+            "corner_order": s["corners"], "held_state": held(ring, s), "corners": dict(zip(s["corners"], res))}
 
 
 def sim_unwired(s=None, spec=None, run_root=RUN_DIR / "unwired", n_jobs=None):
@@ -458,7 +472,7 @@ def sim_unwired(s=None, spec=None, run_root=RUN_DIR / "unwired", n_jobs=None):
     with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo)))) as ex:
         res = list(ex.map(lambda j: run_bench(f"the ring unwired ({j[0]})", parts[j[0]], ring, s, j[1],
                                               Path(run_root) / f"{j[0]}__{j[1]}", spec), todo))
-    out = {"ring": rel(ring.path), "bench": bench_settings(s, spec), "held_state": state,
+    out = {"ring": rel(ring.path), "bench": bench_settings(s, spec), "held_state": state, "corner_order": s["corners"],
            "kit": {c: kit_equivalent(s, c, library())["instances"] for c in sorted(set(ring.cells.values()))},
            "yarcs": {}, "kit_ring": {}, "liberty": {"yarcs": {}, "kit_ring": {}}}
     for (src, c), r in zip(todo, res):
@@ -494,7 +508,7 @@ def report_lines(out_dir=OUT_DIR):
     ext, unw = out_dir / "extracted.json", out_dir / "unwired.json"
     if ext.exists():
         d = json.loads(ext.read_text())
-        cors = list(d["corners"])
+        cors = d["corner_order"]
         b = d["bench"]
         xr = json.loads((out_dir / "extraction.json").read_text()) if (out_dir / "extraction.json").exists() else {}
         lines += [f"The routed ring ({d['ring']}) from its merged GDS, Magic R+C on the flat block "
@@ -516,7 +530,10 @@ def report_lines(out_dir=OUT_DIR):
             t = json.loads(tim.read_text())
             row = lambda key: " | ".join(f"{t['corners'][c][key]:.3f}" if c in t["corners"] else "-" for c in cors)
             lines += [f"| cycle time ns (Icarus, OpenSTA SDF) | {row('icarus_cycle_ns')} |",
-                      f"| cycle time ns (formula, OpenSTA stage delays) | {row('formula_cycle_ns')} |"]
+                      f"| cycle time ns (formula, OpenSTA stage delays) | {row('formula_cycle_ns')} |",
+                      "| energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | " + " | ".join(
+                          f"{t['corners'][c]['sta_energy']['energy_per_cycle_pj']:.3f}" if c in t["corners"] else "-"
+                          for c in cors) + " |"]
             lines += [""] + ring_timing.report_notes(t)
         else:
             lines += ["", f"Gate-level timing not built in this run ({rel(tim)} missing: make ring-timing)."]
@@ -525,7 +542,7 @@ def report_lines(out_dir=OUT_DIR):
         lines += [f"Not built in this run ({rel(ext)} missing: make ring-sim).", ""]
     if unw.exists():
         u = json.loads(unw.read_text())
-        cors = list(u["yarcs"])
+        cors = u["corner_order"]
         lines += ["Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the cells' extracted "
                   "netlists, the kit's of kit cells extracted from the kit's GDS the same way (read in place): "
                   + "; ".join(f"{c} as {' + '.join(i['cell'].split('__')[-1] for i in v)}" for c, v in u["kit"].items())
@@ -535,6 +552,14 @@ def report_lines(out_dir=OUT_DIR):
             lines.append(f"| {name} | cycle time ns | " + " | ".join(f"{u[key][c]['cycle_ns']:.3f}" for c in cors) + " |")
             lines.append(f"| {name} | energy per handshake pJ | "
                          + " | ".join(f"{u[key][c]['energy_per_handshake_pj']:.3f}" for c in cors) + " |")
+        lib = u["liberty"]
+        lines.append("| yarcs | cycle time ns (formula, Liberty) | " + " | ".join(
+            f"{lib['yarcs'][c]['formula_cycle_ns']:.3f}" for c in cors) + " |")
+        lines.append("| yarcs | energy per cycle pJ (OpenSTA, Liberty) | " + " | ".join(
+            f"{lib['yarcs'][c]['sta_energy']['energy_per_cycle_pj']:.3f}" for c in cors) + " |")
+        lines.append("| kit | energy per cycle pJ (OpenSTA, the kit's Liberty) | " + " | ".join(
+            f"{lib['kit_ring'][c]['sta_energy']['energy_per_cycle_pj']:.3f}" if c in lib["kit_ring"] else "n/a"
+            for c in cors) + " |")
         lines.append("| kit / yarcs | energy per handshake | " + " | ".join(
             f"{u['kit_ring'][c]['energy_per_handshake_pj'] / u['yarcs'][c]['energy_per_handshake_pj']:.2f}" for c in cors) + " |")
         lines.append("")
@@ -551,9 +576,10 @@ def write_json(data, out):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="step", required=True)
+    sub.add_parser("block", help="print the ring's block name (block/block.mk)")
     e = sub.add_parser("extract")
     for k in ("gds", "def", "verilog", "top"):
-        e.add_argument(f"--{k}", required=True)
+        e.add_argument(f"--{k}", help="default: the block's routed product (spec.yaml ring_sim.block)")
     e.add_argument("--out", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
     sp = sub.add_parser("spice")
     sp.add_argument("--netlist", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
@@ -565,8 +591,14 @@ def main(argv=None):
     sub.add_parser("report")
     a = ap.parse_args(argv)
     try:
-        if a.step == "extract":
-            print(json.dumps(extract_routed(a.gds, getattr(a, "def"), a.verilog, a.top, a.out), indent=1))
+        if a.step == "block":
+            print(load_spec()["ring_sim"]["block"])
+        elif a.step == "extract":
+            s = settings()
+            r = s["routed"]
+            rec = extract_routed(a.gds or r["gds"], getattr(a, "def") or r["def"], a.verilog or r["verilog"],
+                                 a.top or s["top"], a.out)
+            print(json.dumps(rec, indent=1))
         elif a.step == "spice":
             print(write_json(sim_extracted(Path(a.netlist), n_jobs=a.jobs), a.out))
         elif a.step == "unwired":

@@ -495,14 +495,17 @@ def main(argv=None):
     import argparse
     import sys
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--verilog", required=True, help="the routed netlist (write_verilog)")
-    ap.add_argument("--odb", required=True)
-    ap.add_argument("--spef", required=True, help="the SPEF path with {corner} in it")
+    ap.add_argument("--verilog", help="the routed netlist (write_verilog); default the block's")
+    ap.add_argument("--odb")
+    ap.add_argument("--spef", help="the SPEF path with {corner} in it")
     ap.add_argument("--out", default=str(OUT_DIR / "timing.json"))
     a = ap.parse_args(argv)
+    from block import ring_sim
     from char.characterize import write_json
     try:
-        print(write_json(routed_timing(Path(a.verilog), Path(a.odb), a.spef), a.out))
+        r = ring_sim.settings()["routed"]
+        print(write_json(routed_timing(Path(a.verilog or r["verilog"]), Path(a.odb or r["odb"]),
+                                       a.spef or str(r["spef"])), a.out))
     except CharError as e:
         print(f"block.ring_timing: {e}", file=sys.stderr)
         return 2
