@@ -71,23 +71,22 @@ $(foreach b,$(BLOCKS),$(eval $(call block_rules,$(b))))
 #                     extracted from the kit's GDS in place, ngspice and the Liberty (build/ring/unwired.json)
 # Each runs its ngspice decks one at a time (one thread each): make -jN runs the steps side by side.
 .PHONY: ring-sim ring-timing ring-kit
-RING_SIM_BLOCK := $(shell $(PY) -m block.ring_sim block 2>/dev/null)
+RING_SIM_BLOCK := $(shell $(PY) -m block.ringsim.sim block 2>/dev/null)
 RING_SIM_DIR := $(BUILD)/$(RING_SIM_BLOCK)
-RING_SIM_SRC := block/ring_sim.py block/ring_graph.py block/ring_timing.py block/ring_sta.tcl \
-  block/ring_bench.sp.tmpl block/blocks.yaml spec.yaml char/common.py char/logic.py cells/topologies.yaml \
-  cells/library.py $(wildcard block/*.v)
+RING_SIM_SRC := $(wildcard block/ringsim/*.py block/ringsim/*.tcl block/ringsim/*.tmpl block/*.v) block/blocks.yaml \
+  spec.yaml char/common.py char/logic.py cells/topologies.yaml cells/library.py
 ALL_TARGETS += ring-sim ring-timing ring-kit
 
 ring-sim: $(RING_SIM_DIR)/extracted.json
 $(RING_SIM_DIR)/extracted.json: $(RING_SIM_DIR)/.done $(BUILD)/ext/.rc.done $(RING_SIM_SRC) flow/magic_extract.tcl
-	time $(PY) -m block.ring_sim extract
-	time $(PY) -m block.ring_sim spice --jobs 1 --out $@
+	time $(PY) -m block.ringsim.sim extract
+	time $(PY) -m block.ringsim.sim spice --jobs 1 --out $@
 
 ring-timing: $(RING_SIM_DIR)/timing.json
 $(RING_SIM_DIR)/timing.json: $(RING_SIM_DIR)/.done $(RING_SIM_SRC) $(wildcard lib/liberty/*.lib) lib/verilog/yarcs.v
-	time $(PY) -m block.ring_timing --out $@
+	time $(PY) -m block.ringsim.timing --out $@
 
 ring-kit: $(RING_SIM_DIR)/unwired.json
 $(RING_SIM_DIR)/unwired.json: $(BUILD)/ext/.rc.done $(RING_SIM_SRC) $(wildcard lib/liberty/*.lib) \
   study/kit_pair.py flow/extract.py flow/magic_extract.tcl
-	time $(PY) -m block.ring_sim unwired --jobs 1 --out $@
+	time $(PY) -m block.ringsim.sim unwired --jobs 1 --out $@

@@ -1,3 +1,7 @@
+// A small ring of our cells for the block/ringsim machinery tests: y0 = x & (start | y0)
+// passes x once start is high; the C2 waits for y0 and its buffered copy z; x = !c1.
+// With start low it rests at y0 = z = c1 = 0, x = 1; then it runs (period: the path
+// through the buffer, both edges).
 module yarcs_ring_small (start, out);
   input start;
   output out;

@@ -1,5 +1,5 @@
 """The logic of a ring netlist (a flat structural Verilog module of our cells), for the
-ring's simulations (block/ring_sim.py, block/ring_timing.py).
+ring's simulations (block/ringsim/sim.py, block/ringsim/timing.py).
 
 Each instance's logic is its cell's entry (char/logic.py); tap and fill cells carry
 none; a tie cell makes its net a constant.

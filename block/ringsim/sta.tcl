@@ -1,5 +1,5 @@
 # yarcs ring timing: OpenSTA (in openroad) on the routed ring at one corner, run by
-# block/ring_timing.py once per pass.  Environment:
+# block/ringsim/timing.py once per pass.  Environment:
 #   RING_DB                 the routed block's .odb, or (a netlist without layout)
 #   RING_VERILOG RING_TOP   a structural netlist and its module
 #   RING_LIB                the corner's Liberty (a list for a netlist alone)
@@ -9,7 +9,7 @@
 #                           loses, from the pass before), optional
 #   RING_QUERIES            Tcl of the reports to print (report_dcalc per cell arc,
 #                           report_edges per wire, report_slews per pin), written by
-#                           block/ring_timing.py from the ring's netlist
+#                           block/ringsim/timing.py from the ring's netlist
 #   RING_SDF                write_sdf here (optional)
 #   RING_PERIOD RING_TOGGLE the power check (optional): a clock of the ring's cycle time
 #                           (ns), every pin of the nets in RING_TOGGLE (a Tcl list) 2

@@ -9,11 +9,11 @@ ring unwired, of our cells and of the kit's.
             flat cell, all C): the cells' devices and internal R and C, the wires' R
             and C.  Checks: as many devices as the instances' own extracted netlists
             hold, and a node of every net of the ring.
-  spice     the bench (block/ring_bench.sp.tmpl) at each corner of spec.yaml ring_sim:
+  spice     the bench (block/ringsim/bench.sp.tmpl) at each corner of spec.yaml ring_sim:
             the supply ramps from 0 with start low, no initial condition on any node;
             every net is sampled at the end of the hold and must sit within
             tolerances.hold_state_rail_frac x vdd of its level in the held state (the
-            one stable state of the ring's logic with start low, block/ring_graph.py);
+            one stable state of the ring's logic with start low, block/ringsim/graph.py);
             then start rises.  Cycle time: the mean period of the observed net's rising
             50 % crossings over `cycles` whole cycles after `skip_cycles`; each measured
             cycle must swing within the rail fraction of both rails.  Energy per
@@ -24,12 +24,12 @@ ring unwired, of our cells and of the kit's.
             cells as kit cells, each kit cell extracted from its GDS in the kit, read in
             place, the same way: study/kit_pair.py).
 
-Products in build/ring: sim/ring.rc.spice, extraction.json, extracted.json, unwired.json;
-runs in build/run/ring.
+Products in build/<block> (the block flow's folder of spec.yaml ring_sim.block): sim/ring.rc.spice,
+extraction.json, extracted.json, unwired.json; runs in build/run/ring.
 
-  .venv/bin/python -m block.ring_sim extract  [--gds G --def D --verilog V --top T]
-  .venv/bin/python -m block.ring_sim spice   [--netlist build/ring/sim/ring.rc.spice]
-  .venv/bin/python -m block.ring_sim unwired
+  .venv/bin/python -m block.ringsim.sim extract  [--gds G --def D --verilog V --top T]
+  .venv/bin/python -m block.ringsim.sim spice   [--netlist build/ring/sim/ring.rc.spice]
+  .venv/bin/python -m block.ringsim.sim unwired
 """
 import argparse
 import json
@@ -40,14 +40,13 @@ from pathlib import Path
 
 import numpy as np
 
-from block import ring_graph
+from block.ringsim import graph as ring_graph
 from char.common import (ROOT, SUPPLY_NETS, CharError, corner, fill_template, instance_line, jobs, library,
                          load_spec, model_lib, netlist_of, prepare_run_dir, rel, run_ngspice, subckt_ports)
 
 SECTION = "spec.yaml ring_sim"
-OUT_DIR = ROOT / "build" / "ring"
 RUN_DIR = ROOT / "build" / "run" / "ring"
-BENCH = ROOT / "block" / "ring_bench.sp.tmpl"
+BENCH = Path(__file__).resolve().parent / "bench.sp.tmpl"
 RING_SUBCKT = "XRING"
 TOL_KEYS = ("cycle_rel", "energy_rel", "kit_energy_rel")
 BENCH_KEYS = ("ramp_ns", "hold_ns", "start_slew_ns", "run_ns", "step_ps", "skip_cycles", "cycles")
@@ -194,8 +193,15 @@ def device_count(netlist, cell):
     return sum(1 for line in read_subckt(netlist, cell)[1] if line[0] in "XxMm")
 
 
-def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "sim" / "ring.rc.spice", run_dir=RUN_DIR / "extract"):
-    """Magic R+C of the routed ring (module text); returns a record of what it holds."""
+def products_dir(s=None):
+    """build/<block>: the block flow's folder of the ring, where these products go too."""
+    return (s or settings())["routed"]["done"].parent
+
+
+def extract_routed(gds, def_path, verilog, top, out=None, run_dir=RUN_DIR / "extract"):
+    """Magic R+C of the routed ring (module text) into out (default
+    build/<block>/sim/ring.rc.spice); its record goes to build/<block>/extraction.json."""
+    out = Path(out) if out else products_dir() / "sim" / "ring.rc.spice"
     from flow.common import FlowError
     from flow.lvs import extract
     ring = ring_graph.read_ring(verilog)
@@ -222,13 +228,13 @@ def extract_routed(gds, def_path, verilog, top, out=OUT_DIR / "sim" / "ring.rc.s
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(f".{out.name}.tmp")
     tmp.write_text(f"* the routed ring {top} from {rel(gds)}, flattened with net labels "
-                   f"(block/ring_sim.py), Magic R+C\n" + text)
+                   f"(block/ringsim/sim.py), Magic R+C\n" + text)
     tmp.replace(out)
     n_r = sum(1 for l in text.splitlines() if l[:1] in "Rr")
     n_c = sum(1 for l in text.splitlines() if l[:1] in "Cc")
     rec = {"netlist": rel(out), "gds": rel(gds), "def": rel(def_path), "verilog": rel(verilog), "top": top,
            "devices": got, "resistors": n_r, "capacitors": n_c, "magic_s": round(secs, 2)}
-    write_json(rec, OUT_DIR / "extraction.json")
+    write_json(rec, products_dir() / "extraction.json")
     return rec
 
 
@@ -354,7 +360,8 @@ def write_deck(what, includes, instances, probe, ring, s, cor, run_dir, load_pf)
         "RAMP": f"{b['ramp_ns']:g}n", "THOLD": f"{t_hold:g}n", "TSR": f"{b['start_slew_ns'] / 0.6:g}n",
         "START": s["start"], "INSTANCES": "\n".join(instances), "LOADS": "\n".join(loads),
         "TSTEP": f"{b['step_ps']:g}p", "TSTOP": f"{t_hold + b['run_ns']:g}n", "MEAS": "\n".join(meas),
-        "ECHO": echo, "WAVE": "wave.txt", "OBS": probe[s["observe"]]})
+        "ECHO": echo, "WAVE": "wave.txt", "OBS": probe[s["observe"]],
+        "PROBES": " ".join(f"v({probe[n]})" for n in sample)})
     deck = Path(run_dir) / "ring.cir"
     deck.write_text(text)
     return deck, sample
@@ -394,12 +401,27 @@ def analyse(t, v, i, vdd, t_start, skip, cycles, frac, where):
         "window_ns": [round(t0 * 1e9, 4), round(t1 * 1e9, 4)]}
 
 
-def read_wave(path):
-    """time, v(obs), i(supply) from ngspice wrdata (each vector after its own time column)."""
+def read_wave(path, nets=()):
+    """time, v(obs), i(supply), {net: v} from ngspice wrdata (each vector after its own
+    time column: t v(obs) t i t v(net) ...)."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise CharError(f"{rel(path)}: expected 4 columns (t v t i), got {data.shape}")
-    return data[:, 0], data[:, 1], data[:, 3]
+    want = 2 * (2 + len(nets))
+    if data.ndim != 2 or data.shape[1] != want:
+        raise CharError(f"{rel(path)}: expected {want} columns (time and value of v(obs), i(supply) and "
+                        f"{len(nets)} nets), got {data.shape}")
+    return data[:, 0], data[:, 1], data[:, 3], {n: data[:, 5 + 2 * k] for k, n in enumerate(nets)}
+
+
+def edges(t, waves, vdd, t0, t1):
+    """{net: {"rise": [ns], "fall": [ns]}}: each net's vdd/2 crossings in [t0, t1]."""
+    out = {}
+    for n, v in waves.items():
+        rec = {}
+        for key, rising in (("rise", True), ("fall", False)):
+            x = crossings(t, v, vdd / 2, rising)
+            rec[key] = [round(float(y) * 1e9, 5) for y in x if t0 <= y <= t1]
+        out[n] = rec
+    return out
 
 
 def held_offenders(volts, state, vdd, frac):
@@ -428,10 +450,13 @@ def run_bench(what, deck_parts, ring, s, corner_name, run_dir, spec=None):
         raise CharError(f"{rel(deck)}: {what} at {corner_name}: with start low the ring does not hold the stated state: "
                         + ", ".join(f"{n} {v:.3f} V (held level {lv})" for n, lv, v in bad[:6]))
     b = s["bench"]
-    t, v, i = read_wave(Path(run_dir) / "wave.txt")
+    t, v, i, waves = read_wave(Path(run_dir) / "wave.txt", sample)
     t_hold = (b["ramp_ns"] + b["hold_ns"]) * 1e-9
     cyc, e, rec = analyse(t, v, i, vdd, t_hold, int(b["skip_cycles"]), int(b["cycles"]), frac,
                           f"{rel(deck)} ({what} at {corner_name})")
+    # every net's edges over the measured cycles and one cycle either side (the stage delays)
+    lo, hi = rec["window_ns"][0] * 1e-9 - cyc, rec["window_ns"][1] * 1e-9 + cyc
+    rec["edges_ns"] = edges(t, {n: w for n, w in waves.items() if n != s["start"]}, vdd, lo, hi)
     return {"cycle_ns": cyc * 1e9, "energy_per_handshake_pj": e * 1e12, "vdd": vdd,
             "held_v": {n: round(x, 5) for n, x in volts.items()}, "held_state": {n: state[n] for n in sample},
             "deck": rel(deck), **rec}
@@ -458,10 +483,10 @@ def sim_extracted(netlist, s=None, spec=None, run_root=RUN_DIR / "extracted", n_
 
 def sim_unwired(s=None, spec=None, run_root=RUN_DIR / "unwired", n_jobs=None):
     """Our ring and the kit's, both unwired, at every corner of ring_sim; beside each,
-    the Liberty's figures (block/ring_timing.py): ours, the formula's cycle time and
+    the Liberty's figures (block/ringsim/timing.py): ours, the formula's cycle time and
     OpenSTA's energy per cycle (no parasitics); the kit's, OpenSTA's energy per cycle
     from the kit's own Liberty where the kit has a Liberty file of the corner."""
-    from block import ring_timing
+    from block.ringsim import timing as ring_timing
     from cells import kit as kit_lib
     spec = spec or load_spec()
     s = s or settings(spec)
@@ -499,11 +524,11 @@ def sim_unwired(s=None, spec=None, run_root=RUN_DIR / "unwired", n_jobs=None):
 
 
 # ---------------------------------------------------------------- the report
-def report_lines(out_dir=OUT_DIR):
+def report_lines(out_dir=None):
     """The report's section: the routed ring extracted, its timing from the Liberty, and
-    the unwired ring beside the kit's."""
-    from block import ring_timing
-    out_dir = Path(out_dir)
+    the unwired ring beside the kit's (build/<block>/*.json)."""
+    from block.ringsim import timing as ring_timing
+    out_dir = Path(out_dir) if out_dir else products_dir()
     lines = ["## The four-stage ring: extracted, gate level, beside the kit", ""]
     ext, unw = out_dir / "extracted.json", out_dir / "unwired.json"
     if ext.exists():
@@ -535,6 +560,18 @@ def report_lines(out_dir=OUT_DIR):
                           f"{t['corners'][c]['sta_energy']['energy_per_cycle_pj']:.3f}" if c in t["corners"] else "-"
                           for c in cors) + " |"]
             lines += [""] + ring_timing.report_notes(t)
+            tc = [c for c in t["timing_corners"] if c in t["corners"] and c in d["corners"]]
+            cells = library()
+            stages = {c: (ring_timing.stage_delays(d["corners"][c]["edges_ns"], t["corners"][c]["formula"]["critical_cycle"]),
+                          t["corners"][c]["icarus_stages_ns"], t["corners"][c]["formula_stages_ns"]) for c in tc}
+            ring = ring_of(settings())
+            lines += ["", "Each stage's share of the cycle: its arcs on the critical cycle summed, from the extracted "
+                      "ring's waveforms (ngspice), from Icarus's and from the formula (ns):", "",
+                      "| stage | " + " | ".join(f"{c} ngspice / Icarus / formula" for c in tc) + " |",
+                      "|---|" + "---|" * len(tc)]
+            for inst in stages[tc[0]][0]:
+                lines.append(f"| {inst} ({ring.cells.get(inst, '?')}) | " + " | ".join(
+                    " / ".join(f"{x[inst]:.3f}" for x in stages[c]) for c in tc) + " |")
         else:
             lines += ["", f"Gate-level timing not built in this run ({rel(tim)} missing: make ring-timing)."]
         lines.append("")
@@ -580,13 +617,13 @@ def main(argv=None):
     e = sub.add_parser("extract")
     for k in ("gds", "def", "verilog", "top"):
         e.add_argument(f"--{k}", help="default: the block's routed product (spec.yaml ring_sim.block)")
-    e.add_argument("--out", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
+    e.add_argument("--out", help="default build/<block>/sim/ring.rc.spice")
     sp = sub.add_parser("spice")
-    sp.add_argument("--netlist", default=str(OUT_DIR / "sim" / "ring.rc.spice"))
-    sp.add_argument("--out", default=str(OUT_DIR / "extracted.json"))
+    sp.add_argument("--netlist", help="default build/<block>/sim/ring.rc.spice")
+    sp.add_argument("--out", help="default build/<block>/extracted.json")
     sp.add_argument("--jobs", type=int)
     u = sub.add_parser("unwired")
-    u.add_argument("--out", default=str(OUT_DIR / "unwired.json"))
+    u.add_argument("--out", help="default build/<block>/unwired.json")
     u.add_argument("--jobs", type=int)
     sub.add_parser("report")
     a = ap.parse_args(argv)
@@ -600,13 +637,15 @@ def main(argv=None):
                                  a.top or s["top"], a.out)
             print(json.dumps(rec, indent=1))
         elif a.step == "spice":
-            print(write_json(sim_extracted(Path(a.netlist), n_jobs=a.jobs), a.out))
+            d = products_dir()
+            print(write_json(sim_extracted(Path(a.netlist or d / "sim" / "ring.rc.spice"), n_jobs=a.jobs),
+                             a.out or d / "extracted.json"))
         elif a.step == "unwired":
-            print(write_json(sim_unwired(n_jobs=a.jobs), a.out))
+            print(write_json(sim_unwired(n_jobs=a.jobs), a.out or products_dir() / "unwired.json"))
         else:
             print("\n".join(report_lines()))
     except CharError as e:
-        print(f"block.ring_sim {a.step}: {e}", file=sys.stderr)
+        print(f"block.ringsim.sim {a.step}: {e}", file=sys.stderr)
         return 2
     return 0
 

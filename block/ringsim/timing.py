@@ -2,7 +2,7 @@
 delays and SDF, the ring in Icarus with that SDF, and the cycle time the stage delays
 predict.
 
-OpenSTA (block/ring_sta.tcl in openroad: the routed block's .odb, the corner's Liberty
+OpenSTA (block/ringsim/sta.tcl in openroad: the routed block's .odb, the corner's Liberty
 and the corner's SPEF from OpenRCX) breaks the ring's loop: it disables one arc per
 loop (report_disabled_edges, "loop").  Such an arc's delay is still calculated by
 report_dcalc, but write_sdf writes 0 for it, and its output slew is missing downstream
@@ -20,7 +20,7 @@ report_dcalc, but write_sdf writes 0 for it, and its output slew is missing down
            report_edges per wire (driver pin -> load pin), the last pass: the input of
            the formula.
 
-The formula: the ring's event graph (block/ring_graph.py: each transition of a gate's
+The formula: the ring's event graph (block/ringsim/graph.py: each transition of a gate's
 output caused by the input transitions it needs, from the netlist's logic) with arc
 delay = the wire delay from the cause's driver to the gate's pin + the gate's cell
 delay from that pin and edge to the output edge; the cycle time is the largest ratio
@@ -29,7 +29,7 @@ reported.
 
 Icarus: the routed netlist (OpenROAD's write_verilog), lib/verilog/yarcs.v (iverilog
 -gspecify -ginterconnect), $sdf_annotate of that SDF.  Icarus starts every net at x and
-a C-element ring never leaves x by itself, so the testbench forces, for 1 ns with start
+a C-element ring never leaves x by itself, so the testbench forces, for FORCE_NS with start
 low, each sequential cell's input ports (ports only: -ginterconnect keeps them apart
 from the nets) to a vector that sets its output to the held state's level, then
 releases them; after hold_ns every net must sit at the held state; then start rises.
@@ -42,25 +42,27 @@ import re
 import subprocess
 from pathlib import Path
 
-from block import ring_graph
+from block.ringsim import graph as ring_graph
 from char.common import COMMITTED_LIB, ROOT, CharError, need_tool, rel
 
-OUT_DIR = ROOT / "build" / "ring"
-STA_TCL = ROOT / "block" / "ring_sta.tcl"
+STA_TCL = Path(__file__).resolve().parent / "sta.tcl"
 PASSES = 3
+# Icarus: the held state is forced on the sequential cells' inputs this long, far more than
+# any stage's delay (a factor 2 planted in one included), before it is released
+FORCE_NS = 5.0
 RF = {"^": "rise", "v": "fall"}
 TB = """`timescale 1ns / 1ps
-// yarcs ring in Icarus with OpenSTA's SDF (block/ring_timing.py); do not edit
+// yarcs ring in Icarus with OpenSTA's SDF (block/ringsim/timing.py); do not edit
 module tb;
   reg {start};
   wire {outs};
   {module} dut ({conns});
-  always @(dut.{obs}) $display("CHG %0d %b", $rtoi($realtime * 1000.0 + 0.5), dut.{obs});
+{monitors}
   initial begin
     $sdf_annotate("{sdf}", dut);
     {start} = 1'b0;
 {forces}
-    #1;
+    #{force_ns:g};
 {releases}
     #{hold_ns:g};
 {checks}
@@ -163,7 +165,7 @@ def assignments(ring, res):
 
 
 def sta_env(corner, lib, design, spef=None, load_pf=0.0):
-    """(tool, environment) of block/ring_sta.tcl: openroad on the routed block's .odb,
+    """(tool, environment) of block/ringsim/sta.tcl: openroad on the routed block's .odb,
     or sta on a netlist alone.  design: {"db": .odb} or {"verilog": path, "top": module};
     lib: one Liberty, or a list for a netlist alone."""
     libs = [Path(x) for x in (lib if isinstance(lib, (list, tuple)) else [lib])]
@@ -186,7 +188,7 @@ def sta_env(corner, lib, design, spef=None, load_pf=0.0):
 
 
 def sta_run(tool, env, out_dir, log_name, corner):
-    """One run of block/ring_sta.tcl; its output (also in out_dir/log_name)."""
+    """One run of block/ringsim/sta.tcl; its output (also in out_dir/log_name)."""
     need_tool(tool)
     cmd = ["openroad", "-no_init", "-no_splash", "-exit", str(STA_TCL)] if tool == "openroad" else \
         ["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL)]
@@ -338,6 +340,48 @@ def scale_delays(delays, inst, factor):
     return out
 
 
+# ---------------------------------------------------------------- stage delays and agreement
+def agrees(x, ref, rel_tol):
+    """x within rel_tol of ref (both sides)."""
+    return abs(x / ref - 1.0) <= rel_tol
+
+
+def interval_ns(edges, src, dst):
+    """Mean over the dst transitions of {net: {"rise": [ns], "fall": [ns]}} of the time
+    from the latest src transition before each (events 'c1+', 'n3-'); None when none pairs."""
+    def times(label):
+        return edges.get(label[:-1], {}).get("rise" if label[-1] == "+" else "fall", [])
+    gaps = []
+    for tb in times(dst):
+        before = [x for x in times(src) if x <= tb]
+        if before:
+            gaps.append(tb - before[-1])
+    return sum(gaps) / len(gaps) if gaps else None
+
+
+def stage_delays(edges, critical_cycle):
+    """{instance: the sum over its arcs on the critical cycle of the intervals the edges
+    show}: each stage's share of the cycle time, measured on a waveform."""
+    out = {}
+    for a in critical_cycle:
+        d = interval_ns(edges, a["from"], a["to"])
+        if d is None:
+            raise CharError(f"no {a['from']} before a {a['to']} in the waveform's edges")
+        inst = a["via"].split("/")[0]
+        out[inst] = out.get(inst, 0.0) + d
+    return out
+
+
+def formula_stages(critical_cycle, delay=None):
+    """{instance: the sum of its arcs' delays on the critical cycle} (delay(arc record) or
+    the record's own delay_ns)."""
+    out = {}
+    for a in critical_cycle:
+        inst = a["via"].split("/")[0]
+        out[inst] = out.get(inst, 0.0) + (delay(a) if delay else a["delay_ns"])
+    return out
+
+
 # ---------------------------------------------------------------- Icarus
 def setting_vector(g, level):
     """Input levels (lg.inputs order) that set g's output to level whatever its state."""
@@ -355,18 +399,23 @@ def testbench(ring, sdf, start, obs, held, hold_ns, run_ns):
         for p, v in zip(g.lg.inputs, setting_vector(g, held[g.out])):
             forces.append(f"    force dut.{g.inst}.{p} = 1'b{v};")
             releases.append(f"    release dut.{g.inst}.{p};")
-    checks = [f'    $display("HELD {n} %b", dut.{n});' for n in ring.nets() if n != start]
+    nets = [n for n in ring.nets() if n != start]
+    checks = [f'    $display("HELD {n} %b", dut.{n});' for n in nets]
+    monitors = [f'  always @(dut.{n}) $display("CHG {n} %0d %b", $rtoi($realtime * 1000.0 + 0.5), dut.{n});'
+                for n in nets]
     others = [p for p in ring.inputs if p != start]
     if others:
         raise CharError(f"{rel(ring.path)}: inputs {others} besides {start}: the testbench drives start only")
-    return TB.format(start=start, outs=", ".join(ring.outputs), module=ring.module, obs=obs,
+    if obs not in nets:
+        raise CharError(f"{rel(ring.path)}: no net {obs} to observe")
+    return TB.format(start=start, outs=", ".join(ring.outputs), module=ring.module, monitors="\n".join(monitors),
                      conns=", ".join(f".{p}({p})" for p in [start] + ring.outputs), sdf=Path(sdf).name,
-                     forces="\n".join(forces), releases="\n".join(releases), hold_ns=hold_ns,
+                     forces="\n".join(forces), releases="\n".join(releases), force_ns=FORCE_NS, hold_ns=hold_ns,
                      checks="\n".join(checks), run_ns=run_ns)
 
 
 def run_icarus(ring, netlist, sdf_text, run_dir, start, obs, held, hold_ns, run_ns):
-    """(changes [(ps, level)] of the observed net after start rises, held {net: level}
+    """(changes {net: [(ps, level)]} of every net after start rises, held {net: level}
     read after the hold) of the ring in Icarus with the SDF."""
     need_tool("iverilog")
     need_tool("vvp")
@@ -386,12 +435,12 @@ def run_icarus(ring, netlist, sdf_text, run_dir, start, obs, held, hold_ns, run_
     bad = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"SDF (ERROR|WARNING)|^Error", l)]
     if r.returncode != 0 or bad:
         raise CharError(f"{rel(run_dir / 'vvp.log')}: vvp failed or the SDF did not annotate: {'; '.join(bad[:3])}")
-    t_start = int(round((1 + hold_ns) * 1000))
-    changes, held_seen = [], {}
+    t_start = int(round((FORCE_NS + hold_ns) * 1000))
+    changes, held_seen = {}, {}
     for line in r.stdout.splitlines():
-        m = re.match(r"CHG (\d+) (\S)", line)
-        if m and int(m.group(1)) > t_start:
-            changes.append((int(m.group(1)), m.group(2)))
+        m = re.match(r"CHG (\S+) (\d+) (\S)", line)
+        if m and int(m.group(2)) > t_start:
+            changes.setdefault(m.group(1), []).append((int(m.group(2)), m.group(3)))
         m = re.match(r"HELD (\S+) (\S)", line)
         if m:
             held_seen[m.group(1)] = m.group(2)
@@ -428,7 +477,8 @@ def corner_timing(ring, netlist, held, s, corner_name, out_dir, design, spef=Non
     delays, raw = run_sta(ring, corner_name, lib, out_dir, design, spef, load_pf)
     (out_dir / "delays.json").write_text(json.dumps(delays, indent=1, sort_keys=True) + "\n")
     t_f, rec = formula(ring, held, s["start"], delays)
-    res = {"formula_cycle_ns": t_f, "formula": rec, "delays": rel(out_dir / "delays.json"),
+    res = {"formula_cycle_ns": t_f, "formula": rec, "formula_stages_ns": formula_stages(rec["critical_cycle"]),
+           "delays": rel(out_dir / "delays.json"),
            "loop_disabled": delays["loop_disabled"], "last_pass_change_ns": delays["last_pass_change_ns"]}
     if icarus:
         sdf = fill_sdf(Path(raw).read_text(), delays)
@@ -439,21 +489,31 @@ def corner_timing(ring, netlist, held, s, corner_name, out_dir, design, spef=Non
         wrong = {n: v for n, v in seen.items() if v != str(held[n])}
         if wrong:
             raise CharError(f"{rel(out_dir / 'icarus')}: after the hold the nets {wrong} differ from the held state")
-        res.update(sdf=rel(out_dir / "ring.sdf"), icarus_cycle_ns=period_from_changes(
-            changes, int(b["skip_cycles"]), int(b["cycles"]), rel(out_dir / "icarus")),
-            icarus_rises=sum(1 for _, v in changes if v == "1"))
+        obs = changes.get(s["observe"], [])
+        t_ic = period_from_changes(obs, int(b["skip_cycles"]), int(b["cycles"]), rel(out_dir / "icarus"))
+        rises = [t for t, v in obs if v == "1"]
+        lo = (rises[int(b["skip_cycles"])] / 1000.0) - t_ic
+        hi = rises[int(b["skip_cycles"]) + int(b["cycles"])] / 1000.0 + t_ic
+        res.update(sdf=rel(out_dir / "ring.sdf"), icarus_cycle_ns=t_ic, icarus_rises=len(rises),
+                   icarus_window_ns=[lo, hi],
+                   icarus_edges_ns={n: {"rise": [t / 1000.0 for t, v in ch if v == "1" and lo <= t / 1000.0 <= hi],
+                                        "fall": [t / 1000.0 for t, v in ch if v == "0" and lo <= t / 1000.0 <= hi]}
+                                    for n, ch in sorted(changes.items())})
+        res["icarus_stages_ns"] = stage_delays(res["icarus_edges_ns"], rec["critical_cycle"])
     assign = out_dir / "assign.tcl"
     res["sta_energy"] = power(corner_name, lib, out_dir / "power", design, t_f, rec["toggling"], spef, load_pf,
                               assign if assign.exists() else None)
     return res
 
 
-def routed_timing(verilog, odb, spef_pattern, s=None, spec=None, out_root=OUT_DIR / "sim"):
-    """corner_timing of the routed ring at every corner of ring_sim."""
-    from block import ring_sim
+def routed_timing(verilog, odb, spef_pattern, s=None, spec=None, out_root=None):
+    """corner_timing of the routed ring at every corner of ring_sim (runs in
+    build/<block>/sim/sta_<corner>)."""
+    from block.ringsim import sim as ring_sim
     from char.common import load_spec
     spec = spec or load_spec()
     s = s or ring_sim.settings(spec)
+    out_root = out_root or ring_sim.products_dir(s) / "sim"
     ring = ring_graph.read_ring(verilog)
     held = ring_graph.held_state(ring, {s["start"]: 0})
     out = {"verilog": rel(verilog), "odb": rel(odb), "timing_corners": s["timing_corners"],
@@ -481,7 +541,7 @@ def report_notes(t):
            f"{path} ({len(crit)} arcs).",
            "- Icarus: the routed netlist with lib/verilog/yarcs.v and OpenSTA's SDF (iverilog -gspecify "
            "-ginterconnect); its C-elements start at x, so each sequential cell's input ports are forced for "
-           "1 ns to set the held state, then released; every net must then sit at the held state.",
+           f"{FORCE_NS:g} ns to set the held state, then released; every net must then sit at the held state.",
            "- OpenSTA breaks the ring's loops at " + ", ".join(f"{i} {a}->{b}" for i, a, b in c0["loop_disabled"])
            + ": write_sdf gives those arcs 0, so their IOPATHs carry report_dcalc's delay, and the slews they "
            "would give are assigned to their nets' pins (set_assigned_transition, "
@@ -498,16 +558,17 @@ def main(argv=None):
     ap.add_argument("--verilog", help="the routed netlist (write_verilog); default the block's")
     ap.add_argument("--odb")
     ap.add_argument("--spef", help="the SPEF path with {corner} in it")
-    ap.add_argument("--out", default=str(OUT_DIR / "timing.json"))
+    ap.add_argument("--out", help="default build/<block>/timing.json")
     a = ap.parse_args(argv)
-    from block import ring_sim
+    from block.ringsim import sim as ring_sim
     from char.characterize import write_json
     try:
-        r = ring_sim.settings()["routed"]
+        s = ring_sim.settings()
+        r = s["routed"]
         print(write_json(routed_timing(Path(a.verilog or r["verilog"]), Path(a.odb or r["odb"]),
-                                       a.spef or str(r["spef"])), a.out))
+                                       a.spef or str(r["spef"]), s), a.out or ring_sim.products_dir(s) / "timing.json"))
     except CharError as e:
-        print(f"block.ring_timing: {e}", file=sys.stderr)
+        print(f"block.ringsim.timing: {e}", file=sys.stderr)
         return 2
     return 0
 
