@@ -28,7 +28,7 @@ Products in build/<block> (the block flow's folder of spec.yaml ring_sim.block):
 extraction.json, extracted.json, unwired.json; runs in build/run/ring.
 
   .venv/bin/python -m block.ringsim.sim extract  [--gds G --def D --verilog V --top T]
-  .venv/bin/python -m block.ringsim.sim spice   [--netlist build/ring/sim/ring.rc.spice]
+  .venv/bin/python -m block.ringsim.sim spice   [--netlist build/<block>/sim/ring.rc.spice]
   .venv/bin/python -m block.ringsim.sim unwired
 """
 import argparse
@@ -156,8 +156,9 @@ def label_nets(gds, def_path, ring, top, out):
         child = inst.cell
         if child.name not in cells:
             continue                                # vias of the DEF
-        box = child.bbox_per_layer(boundary).transformed(inst.cplx_trans if inst.is_complex() else inst.trans) \
-            if boundary is not None else None
+        if inst.is_complex():
+            raise CharError(f"{rel(gds)}: {child.name} placed with a magnification or an odd angle (not from a DEF)")
+        box = child.bbox_per_layer(boundary).transformed(inst.trans) if boundary is not None else None
         if box is None or box.empty():
             raise CharError(f"{rel(gds)}: cell {child.name} has no boundary (235/4) to place it by")
         name = comps.get((child.name, box.left, box.bottom))
@@ -561,7 +562,6 @@ def report_lines(out_dir=None):
                           for c in cors) + " |"]
             lines += [""] + ring_timing.report_notes(t)
             tc = [c for c in t["timing_corners"] if c in t["corners"] and c in d["corners"]]
-            cells = library()
             stages = {c: (ring_timing.stage_delays(d["corners"][c]["edges_ns"], t["corners"][c]["formula"]["critical_cycle"]),
                           t["corners"][c]["icarus_stages_ns"], t["corners"][c]["formula_stages_ns"]) for c in tc}
             ring = ring_of(settings())
@@ -572,6 +572,18 @@ def report_lines(out_dir=None):
             for inst in stages[tc[0]][0]:
                 lines.append(f"| {inst} ({ring.cells.get(inst, '?')}) | " + " | ".join(
                     " / ".join(f"{x[inst]:.3f}" for x in stages[c]) for c in tc) + " |")
+            # a factor 2 in one stage adds that stage's delays to the cycle time
+            rel_tol = settings()["tolerance"]["cycle_rel"]
+            moved = {c: {i: (t["corners"][c]["formula_cycle_ns"] + f) / d["corners"][c]["cycle_ns"] - 1
+                         for i, f in stages[c][2].items()} for c in tc}
+            caught = [i for i in stages[tc[0]][0] if all(moved[c][i] > rel_tol for c in tc)]
+            lines += ["", f"A factor 2 planted in one stage's delays (in the SDF, in the formula's input) adds that "
+                      f"stage's share to the cycle time: the formula then stands, against the extracted cycle time, at "
+                      + ", ".join(f"{i} " + "/".join(f"{moved[c][i]:+.0%}" for c in tc) for i in stages[tc[0]][0])
+                      + f" ({', '.join(tc)}). The cycle-time gate ({rel_tol:.0%}) alone catches "
+                      + (", ".join(caught) if caught else "none")
+                      + f"; the stage gate (each stage's share within {rel_tol:.0%} of the extracted ring's) catches "
+                      "every stage (tests/test_ring_sim.py plants each)."]
         else:
             lines += ["", f"Gate-level timing not built in this run ({rel(tim)} missing: make ring-timing)."]
         lines.append("")
@@ -597,9 +609,19 @@ def report_lines(out_dir=None):
         lines.append("| kit | energy per cycle pJ (OpenSTA, the kit's Liberty) | " + " | ".join(
             f"{lib['kit_ring'][c]['sta_energy']['energy_per_cycle_pj']:.3f}" if c in lib["kit_ring"] else "n/a"
             for c in cors) + " |")
+        kit_lib = ", ".join(lib["kit_ring"]) or "none"
+        notes = [f"- The kit's own Liberty exists for {kit_lib} only (its tt figures are JSON per cell, no ff): "
+                 "elsewhere n/a. It is SkyWater's characterisation, not ours: "
+                 + ", ".join(f"{c} {lib['kit_ring'][c]['sta_energy']['energy_per_cycle_pj'] / u['kit_ring'][c]['energy_per_handshake_pj'] - 1:+.0%}"
+                             for c in lib["kit_ring"]) + " against the kit ring in our bench (ours: within "
+                 + f"{max(abs(lib['yarcs'][c]['sta_energy']['energy_per_cycle_pj'] / u['yarcs'][c]['energy_per_handshake_pj'] - 1) for c in cors):.0%}).",
+                 "- The kit ring's cycle time has no second figure to meet (the kit's cells have no logic entry of "
+                 "ours for the formula); it is shown for the energy's context.",
+                 "- yarcs_c2asym_f0 (next Y = A&(B|Y)) is o21a_1 alone in the kit ring (X = (A1|A2)&B1, A1 = B, "
+                 "A2 = Y, B1 = A); the symmetric C2s are the pair of spec.yaml c2_compare.kit_pair."]
         lines.append("| kit / yarcs | energy per handshake | " + " | ".join(
             f"{u['kit_ring'][c]['energy_per_handshake_pj'] / u['yarcs'][c]['energy_per_handshake_pj']:.2f}" for c in cors) + " |")
-        lines.append("")
+        lines += [""] + notes + [""]
     else:
         lines += [f"Unwired comparison not built in this run ({rel(unw)} missing: make ring-kit).", ""]
     return lines
