@@ -16,6 +16,8 @@ from flow import common
 B = blocks.get("ring")
 CELLS = common.library()
 FILLS = {n for n, c in CELLS.items() if c.kind == "fill"}
+# the narrowest filler: its removal leaves the smallest gap a row can have (one site)
+NARROWEST = min(FILLS, key=lambda n: (CELLS[n].sites, n))
 TAP = common.the_tap(CELLS)
 RING = B.netlist.read_text()
 # the state the ring rests in while start is low (block/ring.v header)
@@ -221,7 +223,7 @@ def remove_one(gds, out, pick):
 
 
 def test_ring_drc_fill_removed_fails(tmp_path):
-    gone = remove_one(product(".gds"), tmp_path / "nofill.gds", lambda n: n in FILLS)
+    gone = remove_one(product(".gds"), tmp_path / "nofill.gds", lambda n: n == NARROWEST)
     ok, runs = signoff.do_drc(tmp_path / "nofill.gds", tmp_path, B.top)
     assert not ok, f"{gone} removed: DRC passed"
     magic = next(r for r in runs if r.checker == "magic")
@@ -232,3 +234,29 @@ def test_ring_lvs_via_removed_fails(tmp_path):
     remove_one(product(".gds"), tmp_path / "novia.gds", lambda n: n.startswith("VIA_L1M1"))
     ok, why = signoff.do_lvs(tmp_path / "novia.gds", product(".pwr.v"), tmp_path, top=B.top)
     assert not ok, why
+
+
+# --- the report section -------------------------------------------------------------
+def test_report_lines_figures():
+    """The report's table reads the products: each block's utilisation there equals
+    OpenROAD's own figure (NAME.util), and the ring's resting state the proof's."""
+    from block import report
+    lines = report.report_lines()
+    for name, b in blocks.load().items():
+        row = next(l for l in lines if l.startswith(f"| {name} | {b.top} |"))
+        if "not built" in row:
+            continue
+        cols = [c.strip() for c in row.strip("|").split("|")]
+        assert abs(float(cols[6]) - products.util_file(b.out, name)["utilisation"]) <= 1e-4, row
+        assert cols[8] == "0" and cols[9] == "0 / 0 / 0" and cols[10] == "PASS", row
+    rest = ring_logic.explore(B.netlist, B.start).terminals[0]
+    want = " ".join(str(rest[n]) for n in ("c0", "c1", "c2", "c3"))
+    rows = [l for l in lines if re.match(r"\| (tt|ss|ff)_", l)]
+    assert rows and all(l.split("|")[3].strip() == want for l in rows), rows
+
+
+def test_report_lines_block_not_built(tmp_path, monkeypatch):
+    from block import report
+    monkeypatch.setattr(blocks.Block, "out", property(lambda self: tmp_path / self.name))
+    lines = report.report_lines()
+    assert any(l.startswith("| ring |") and "not built" in l for l in lines)
