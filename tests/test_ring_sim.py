@@ -58,7 +58,13 @@ def test_extraction_holds_cells_and_wires():
     want = sum(sim.device_count(ROOT / "build" / "ext" / f"{c}.rc.spice", c) for c in r.cells.values()
                if library()[c].kind == "logic")
     assert rec["devices"] == want
-    assert rec["resistors"] > 0 and rec["capacitors"] > 0      # wires and cells, R and C
+    # the wires' R and C on top of the cells' own (build/ext, extracted the same way)
+    from flow.extract import rc_stats
+    cells = [rc_stats(ROOT / "build" / "ext" / f"{c}.rc.spice") for c in r.cells.values()
+             if library()[c].kind == "logic"]
+    flat = rc_stats(ROOT / rec["netlist"])
+    assert flat[1] > sum(x[1] for x in cells) and flat[3] > sum(x[3] for x in cells)
+    assert (rec["resistors"], rec["cells_resistors"]) == (flat[1], sum(x[1] for x in cells))
     text = (ROOT / rec["netlist"]).read_text()
     for n in r.nets():
         assert f" {n} " in text or f" {n}." in text or f"\n{n} " in text, n

@@ -7,8 +7,10 @@ ring unwired, of our cells and of the kit's.
             bulk labels dropped: the block's own VPWR/VGND pins stay), then Magic R+C
             like a cell (flow/magic_extract.tcl, mode rc: ext2sim + extresist on the
             flat cell, all C): the cells' devices and internal R and C, the wires' R
-            and C.  Checks: as many devices as the instances' own extracted netlists
-            hold, and a node of every net of the ring.
+            and C.  (With the leaf cells' own A/B/Y labels left in, many nets share a
+            name and extresist crashed on the flat block; renamed, it holds.)  Checks:
+            as many devices as the instances' own extracted netlists hold, and a node
+            of every net of the ring.
   spice     the bench (block/ringsim/bench.sp.tmpl) at each corner of spec.yaml ring_sim:
             the supply ramps from 0 with start low, no initial condition on any node;
             every net is sampled at the end of the hold and must sit within
@@ -213,10 +215,13 @@ def extract_routed(gds, def_path, verilog, top, out=None, run_dir=RUN_DIR / "ext
         spice, secs = extract(flat, top, run_dir, "rc", run_dir / f"{top}.rc.spice")
     except FlowError as e:
         raise CharError(f"{rel(gds)}: Magic R+C extraction of the routed ring: {e}") from None
-    want = 0
+    from flow.extract import rc_stats
+    want, cells_r, cells_c = 0, 0, 0.0
     for inst, cell in placed.items():
         if library()[cell].kind == "logic":
             want += device_count(netlist_of(cell, "ext"), cell)
+            _, r, _, c_ff = rc_stats(netlist_of(cell, "ext"))
+            cells_r, cells_c = cells_r + r, cells_c + c_ff
     got = device_count(spice, top)
     if got != want:
         raise CharError(f"{rel(spice)}: {got} devices extracted, the instances' own netlists (build/ext) hold {want}")
@@ -231,10 +236,11 @@ def extract_routed(gds, def_path, verilog, top, out=None, run_dir=RUN_DIR / "ext
     tmp.write_text(f"* the routed ring {top} from {rel(gds)}, flattened with net labels "
                    f"(block/ringsim/sim.py), Magic R+C\n" + text)
     tmp.replace(out)
-    n_r = sum(1 for l in text.splitlines() if l[:1] in "Rr")
-    n_c = sum(1 for l in text.splitlines() if l[:1] in "Cc")
+    _, n_r, n_c, c_ff = rc_stats(out)
     rec = {"netlist": rel(out), "gds": rel(gds), "def": rel(def_path), "verilog": rel(verilog), "top": top,
-           "devices": got, "resistors": n_r, "capacitors": n_c, "magic_s": round(secs, 2)}
+           "devices": got, "resistors": n_r, "capacitors": n_c, "c_total_ff": round(c_ff, 3),
+           # the instances' own extracted netlists (build/ext) summed: what the wires add is the rest
+           "cells_resistors": cells_r, "cells_c_total_ff": round(cells_c, 3), "magic_s": round(secs, 2)}
     write_json(rec, products_dir() / "extraction.json")
     return rec
 
@@ -537,9 +543,14 @@ def report_lines(out_dir=None):
         cors = d["corner_order"]
         b = d["bench"]
         xr = json.loads((out_dir / "extraction.json").read_text()) if (out_dir / "extraction.json").exists() else {}
+        wires = (f"; the instances' own netlists hold {xr['cells_resistors']} R and {xr['cells_c_total_ff']:.1f} fF, "
+                 f"the wires add {xr['resistors'] - xr['cells_resistors']} R and "
+                 f"{xr['c_total_ff'] - xr['cells_c_total_ff']:.1f} fF") if "cells_resistors" in xr else ""
         lines += [f"The routed ring ({d['ring']}) from its merged GDS, Magic R+C on the flat block "
-                  f"({xr.get('devices', '?')} devices, {xr.get('resistors', '?')} R, {xr.get('capacitors', '?')} C: "
-                  "cells and wires), in ngspice from the supply ramp "
+                  f"({xr.get('devices', '?')} devices, {xr.get('resistors', '?')} R, {xr.get('capacitors', '?')} C"
+                  f"{wires}; extresist holds on the flat block once each leaf cell's pin labels are renamed to their "
+                  "nets: with the cells' own A/B/Y labels left in, many nets share a name and Magic crashed), "
+                  "in ngspice from the supply ramp "
                   f"({b['ramp_ns']:g} ns) with {b['start']} low and no initial condition on any node; the held state "
                   f"sampled {b['hold_ns']:g} ns later (every net within {b['hold_state_rail_frac']:g} x vdd of its "
                   f"level), then {b['start']} rises. Cycle time: the mean period of {b['observe']} over "
