@@ -20,7 +20,6 @@ the formula on a planted delay table, OpenSTA on a small ring of tests/cases/rin
 """
 import json
 import random
-from pathlib import Path
 
 import numpy as np
 import pytest

@@ -103,10 +103,6 @@ def queries(ring):
     return "\n".join(lines) + "\n"
 
 
-def _num(s):
-    return None if "INF" in s else float(s)
-
-
 def parse_sta(text, where):
     """{loop: [(inst, from, to)], arcs: {(inst, pin, in_rf, out_rf): {delay, slew}},
     wires: {(driver, load, rf): delay}} from one pass's output."""
