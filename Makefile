@@ -66,7 +66,8 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 # the report is regenerated into build/ and compared with the committed one (tests);
 # `make report-update` refreshes report/REPORT.md after a change (then commit it)
 REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wildcard lib/liberty/*.lib) \
-              $(BLOCK_DIR)/.done
+              $(foreach b,$(BLOCKS),$(BUILD)/$(b)/.done) $(BUILD)/keeper/margin.json $(BUILD)/study/c2_compare.json \
+              $(DS_DIR)/.done $(RING_SIM_DIR)/extracted.json $(RING_SIM_DIR)/timing.json $(RING_SIM_DIR)/unwired.json
 report: $(BUILD)/report/REPORT.md
 $(BUILD)/report/REPORT.md: $(REPORT_SRC)
 	@mkdir -p $(@D)

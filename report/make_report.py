@@ -7,8 +7,8 @@ Liberty files, a tie cell's DC test.  The inverters and buffers beside the kit c
 entry names (`kit`, read in place through cells/kit.py); the kit cells hold their own
 taps, ours are charged a share of a yarcs_tap (see TAP_SHARE).  Every C2 beside the kit's
 cheapest C2 made of kit cells (study/c2_compare.py), the keeper margin of the ratioed
-cells (char/keeper.py), the datasheets (report/datasheet.py), the block's size from the
-routed DEF, CI's run time from report/measured.yaml (the last measured CI run).
+cells (char/keeper.py), the datasheets (report/datasheet.py), every routed block
+(block/report.py), the ring after extraction (block/ringsim/), CI's run time from report/measured.yaml (the last measured CI run).
 Figures are quoted at one table point: input slew 0.40 ns, load 0.010 pF.
 """
 import json
@@ -25,6 +25,8 @@ from char import liberty as L  # noqa: E402
 from cells import kit as K  # noqa: E402
 from char import keeper  # noqa: E402
 from char.common import library, load_spec  # noqa: E402
+from block import report as blocks_report  # noqa: E402
+from block.ringsim import sim as ring_sim  # noqa: E402
 from report import datasheet  # noqa: E402
 from study import c2_compare  # noqa: E402
 
@@ -67,17 +69,6 @@ def kit_pairs(cells):
     """[(our cell, its kit cell)]: the one-input cells whose entry names one kit cell."""
     return [(n, c.kit[0]) for n, c in cells.items()
             if c.char_kind == "comb" and len(c.inputs) == 1 and len(c.kit) == 1]
-
-
-def block_size(defp):
-    text = defp.read_text()
-    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
-    x0, y0, x1, y1 = map(int, re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", text).groups())
-    comps = re.findall(r"^\s*- (\S+) (\S+)", text.split("COMPONENTS")[1].split("END COMPONENTS")[0], re.M)
-    kinds = {}
-    for _, m in comps:
-        kinds[m] = kinds.get(m, 0) + 1
-    return (x1 - x0) / units, (y1 - y0) / units, kinds
 
 
 def f3(x):
@@ -197,17 +188,9 @@ def main():
     out += keeper.report_lines()
     out += datasheet.report_lines()
 
-    out += ["## Block", ""]
-    defp = ROOT / "build" / "block" / "block.def"
-    if defp.exists():
-        w, h, kinds = block_size(defp)
-        out.append("Join tree of C2 elements (block/block.v: four inputs, two outputs, every logic cell of the "
-                   f"list), placed and routed by OpenROAD: "
-                   f"die {w:.2f} x {h:.2f} um = {w * h:.1f} um2; cells: "
-                   + ", ".join(f"{n} x {k}" for k, n in sorted(kinds.items())) + ".")
-    else:
-        out.append("Block not built in this run (build/block/block.def missing).")
-    out.append("")
+    # ---- the routed blocks, the ring after extraction
+    out += blocks_report.report_lines()
+    out += ring_sim.report_lines()
     meas = yaml.safe_load((ROOT / "report" / "measured.yaml").read_text())
     out += ["## CI", "", f"Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: "
             f"{meas['ci_run_time_s']} s on {meas['ci_cores']} cores ({meas['ci_date']}).", ""]

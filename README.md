@@ -27,7 +27,7 @@ Verilog, report) reads the cell list.
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
 | char/ | ngspice benches, Liberty and Verilog writers, the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`) |
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`) |
-| block/ | the OpenROAD block (join tree of C2s), merge, block DRC/LVS |
+| block/ | every block of `blocks.yaml` through one OpenROAD flow (the C2 join tree, the four-stage control ring `ring.v` with its start-up proof `ring_logic.py`, a generated join/fork network `gen_block.py`), merge, block DRC/LVS; `ringsim/`: the routed ring extracted and simulated, its gate-level timing, beside the kit's ring |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
 | report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/) |
 | tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
