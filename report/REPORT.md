@@ -299,5 +299,5 @@ Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the ce
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 2210 s on 2 cores (2026-12-17).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 2085 s on 2 cores (2026-12-17).
 
