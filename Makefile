@@ -3,7 +3,7 @@
 #                  cells/topologies.yaml: GDS, DRC in context, LVS, R+C extraction, XOR,
 #                  LEF, Liberty, Verilog, the routed block and the report
 #   make test    - everything `all` builds, then the sign-off tests (pytest, NPROC workers)
-#   make setup   - only the venv (.venv) and the tool/kit check
+#   make setup   - only the venv (.venv), the tool/kit check and the trimmed model library
 # A second `make all` with nothing changed runs no step again.  Steps run NPROC at a time
 # (default: every core the process may use); `make -jN all` chooses N.
 SHELL := /bin/bash
@@ -30,7 +30,15 @@ $(BUILD)/.venv.mk: .venv/.done
 	@mkdir -p $(@D)
 	@echo "# the venv is ready ($(PY)); see the top Makefile" > $@
 
-setup: .venv/.done tools-check
+setup: .venv/.done tools-check models
+
+# the kit's model library trimmed to the two g5v0d10v5 devices (char/models.py): every
+# ngspice bench loads it in 0.35 s instead of 7 s; never committed
+MODELS_LIB := $(BUILD)/models/sky130_g5v0d10v5.lib.spice
+.PHONY: models
+models: $(MODELS_LIB)
+$(MODELS_LIB): char/models.py spec.yaml .venv/.done | tools-check
+	$(PY) -m char.models --out $@
 
 # Python 3.11 (the project's); pyenv's copy if the shims are not on PATH
 PYTHON311 ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))

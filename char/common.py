@@ -161,15 +161,24 @@ def lib_name(corner_name, spec=None):
     return f"{spec['library']}__{corner_name}"
 
 
-def model_lib():
+def kit_model_lib():
     """The kit's combined SPICE library (much faster to load than libs.tech/ngspice)."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharError("nokit: PDK_ROOT is not set (need $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice)")
-    p = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not p.exists():
-        raise CharError(f"nokit: kit model library {p} missing")
-    return p
+    from char.models import ModelError, kit_lib
+    try:
+        return kit_lib()
+    except ModelError as e:
+        raise CharError(str(e)) from None
+
+
+def model_lib():
+    """The library every bench loads: the kit's combined library trimmed to the two
+    g5v0d10v5 devices (char/models.py, build/models/; loads in 0.35 s instead of 7 s, the
+    same figures to the printed digit), made here when missing or stale."""
+    from char.models import ModelError, ensure
+    try:
+        return ensure()
+    except ModelError as e:
+        raise CharError(str(e)) from None
 
 
 def need_tool(name):

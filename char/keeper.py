@@ -37,7 +37,7 @@ from pathlib import Path
 
 from char.characterize import ramp_ns
 from char.common import (BENCHES, ROOT, SPEC, CharError, bench_nets, fill_template, instance_line, jobs, library,
-                         load_spec, model_lib, parse_res, prepare_run_dir, rel, run_ngspice, stage_netlist)
+                         kit_model_lib, load_spec, model_lib, parse_res, prepare_run_dir, rel, run_ngspice, stage_netlist)
 from char.logic import Logic
 
 OUT = ROOT / "build" / "keeper" / "margin.json"
@@ -65,7 +65,7 @@ def _where(path):
 
 def kit_sections(lib=None):
     """Names of the `.lib` sections (model corners) of the kit's combined SPICE library."""
-    lib = Path(lib or model_lib())
+    lib = Path(lib or kit_model_lib())
     return {m.group(1) for m in re.finditer(r"^\.lib\s+(\S+)\s*$", lib.read_text(), re.M | re.I)}
 
 
@@ -107,7 +107,7 @@ def settings(spec=None, path=SPEC, cells=None):
     sections = kit_sections()
     for m in st["models"]:
         if m not in sections:
-            raise CharError(f"{where}.models: {m!r} is no model corner of the kit ({model_lib()} has "
+            raise CharError(f"{where}.models: {m!r} is no model corner of the kit ({kit_model_lib()} has "
                             f"{', '.join(sorted(sections))})")
     for v in st["vdd"]:
         _num(where, "vdd", v, lo=0)

@@ -14,6 +14,7 @@ import subprocess
 from collections import deque
 from pathlib import Path
 
+from char.common import model_lib
 from char.logic import Logic
 from flow import common
 from flow.lvs import read_subckt
@@ -98,7 +99,7 @@ def run(rc_spice, cell, workdir, corner="tt_025C_3v30"):
     spec = common.load_spec()
     c = spec["corners"][corner]
     vdd, frac = c["vdd"], spec["tolerances"]["hold_state_rail_frac"]
-    lib = common.kit_file("libs.tech/combined/sky130.lib.spice")
+    lib = model_lib()
     ngspice = common.tool("ngspice")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
