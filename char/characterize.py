@@ -52,6 +52,10 @@ TSTEP_NS = 0.01
 # keeps every toggle's energy within 0.03 fJ of a 10 ps-step run, in 2/3 of the time
 HOLD_STEP_RAMP_FRAC = 0.01
 ARC_OPTIONS = "reltol=1e-3"
+# the transients' linear solver: KLU gives the same delays and slews to the printed digit
+# as ngspice's default Sparse 1.3 and energies within 0.03 %, in 15 % less time.  The
+# operating points keep Sparse 1.3: at leak_gmin KLU moved fA leakage figures by up to 100 %
+TRAN_SOLVER, OP_SOLVER = "option klu", "option sparse"
 # leakage operating points: abstol 1e-18 A resolves fA currents; reltol 1e-6 made
 # Newton, gmin and source stepping all fail on nodes floating between two off devices
 # at gmin <= 1e-16 (the C2 with A = B = 1), and ngspice's transient-"op" fallback then
@@ -65,6 +69,37 @@ LEAK_TOLERANCES = "reltol=1e-4 abstol=1e-18 itl1=1000"
 STATIC_CURRENT_MAX_A = 1e-6
 TIE_SWEEP_FACTOR = 100    # the tie's limit current is looked for up to 100 x the stated one
 TIE_SWEEP_POINTS = 2000
+
+
+def arc_settle(spec=None):
+    """(window after an arc's ramp per output load of index_2, window after a toggle that
+    leaves the output alone, rail fraction of the guard), ns, from spec.yaml
+    characterisation.settle, checked: arc_ns a list as long as index_2, every window > 0
+    and <= SETTLE_NS (the long window), the fraction in (0, 0.05)."""
+    spec = spec or load_spec()
+    st = char_settings(spec).get("settle")
+    where = "spec.yaml: characterisation.settle"
+    loads = spec["liberty"]["index_2_output_load_pf"]
+    if not isinstance(st, dict) or any(k not in st for k in ("arc_ns", "toggle_ns", "rail_frac")):
+        raise CharError(f"{where}: a mapping with arc_ns (one window per output load), toggle_ns and rail_frac")
+    arc, tog, frac = st["arc_ns"], st["toggle_ns"], st["rail_frac"]
+    if not isinstance(arc, list) or len(arc) != len(loads):
+        raise CharError(f"{where}.arc_ns: {arc!r} must list one window per index_2 load ({len(loads)})")
+    for key, v in [("arc_ns", v) for v in arc] + [("toggle_ns", tog)]:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not 0 < v <= SETTLE_NS:
+            raise CharError(f"{where}.{key}: {v!r} must be a number > 0 and <= {SETTLE_NS:g} ns (the long window)")
+    if isinstance(frac, bool) or not isinstance(frac, (int, float)) or not 0 < frac < 0.05:
+        raise CharError(f"{where}.rail_frac: {frac!r} must be a number > 0 and < 0.05 (the walk's own 5 % check)")
+    return [float(v) for v in arc], float(tog), float(frac)
+
+
+def settle_kinds(spec=None):
+    """The cell kinds (comb, seq) whose arc walk runs with the short windows."""
+    st = char_settings(spec).get("settle") or {}
+    kinds = st.get("kinds", [])
+    if not isinstance(kinds, list) or any(k not in ("comb", "seq") for k in kinds):
+        raise CharError(f"spec.yaml: characterisation.settle.kinds: {kinds!r} must list kinds of comb, seq")
+    return kinds
 
 
 def leak_options(spec=None, gmin=None):
@@ -113,7 +148,7 @@ def level_param(pin):
     return f"lv_{pin.lower()}"
 
 
-def pwl(walk, pin, hold_settle_ns, start, base=None):
+def pwl(walk, pin, hold_settle_ns, start, base=None, by_kind=False):
     """PWL text for an input: its edges start at start + arcs*tper + others*tperh
     (parameters) and last tramp.  Without base: absolute levels, the first one the
     parameter lv_<pin> (the leakage states set it).  With base (the level of the source
@@ -122,44 +157,108 @@ def pwl(walk, pin, hold_settle_ns, start, base=None):
         c = level - (base or 0)
         return {0: "0", 1: "{vdd}", -1: "{-vdd}"}[c]
     pts = ["0 {%s}" % level_param(pin)] if base is None else ["0 0"]
-    for e, (na, nh) in zip(walk, edge_offsets(walk, hold_settle_ns)):
+    offsets = kind_offsets(walk) if by_kind else edge_offsets(walk, hold_settle_ns)
+    for e, (na, nh) in zip(walk, offsets):
         if e.pin == pin:
             t = f"{start}+{na}*tper+{nh}*tperh"
             pts.append(f"{{{t}}} {v(1 - e.level)} {{{t}+tramp}} {v(e.level)}")
     return " ".join(pts)
 
 
-def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out):
-    """The .control lines of one walk: alterparam + reset + tran + meas per (slew, load),
-    the other walk moved to 1 s; results echo as `RES <tag>s<i>l<j> k=v ...`."""
+def _window_meas(tag, walk, wins, vdd, y):
+    """meas lines and RES keys of one walk transient over the edge windows `wins`:
+    per edge the supply and input charge, the output near the window's end (y), at its
+    start (yb) and at its end (z); per arc of the arc walk the delay and output slew."""
     vmid, v20, v80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    L, keys = [], []
+    for k, (e, (t, t_end)) in enumerate(zip(walk, wins)):
+        win = f"from={t:g}n to={t_end:g}n"
+        L.append(f"meas tran e{k} integ i(vdd) {win}")
+        L.append(f"meas tran q{k} integ i(v{e.pin.lower()}) {win}")
+        L.append(f"meas tran y{k} find v({y}) at={t_end - 0.05:g}n")
+        keys += [f"e{k}", f"q{k}", f"y{k}"]
+        if e.arc and tag == "arc":
+            L.append(f"meas tran d{k} trig v({e.pin.lower()}) val={vmid:g} td={t:g}n {e.edge}=1 "
+                     f"targ v({y}) val={vmid:g} td={t:g}n {e.out_edge}=1")
+            a, b = (v20, v80) if e.y_after else (v80, v20)
+            L.append(f"meas tran s{k} trig v({y}) val={a:g} td={t:g}n {e.out_edge}=1 "
+                     f"targ v({y}) val={b:g} td={t:g}n {e.out_edge}=1")
+            L.append(f"meas tran yb{k} find v({y}) at={t:g}n")
+            L.append(f"meas tran z{k} find v({y}) at={t_end:g}n")
+            keys += [f"d{k}", f"s{k}", f"yb{k}", f"z{k}"]
+    return L, keys
+
+
+def kind_offsets(walk):
+    """(arcs, other toggles) before each edge, counted by kind: it starts at
+    tstart + arcs*tper + others*tperh."""
+    out, na, nh = [], 0, 0
+    for e in walk:
+        out.append((na, nh))
+        na, nh = (na + 1, nh) if e.arc else (na, nh + 1)
+    return out
+
+
+def kind_windows(walk, slew_ns, arc_settle_ns, toggle_settle_ns):
+    """(start, end) ns of each edge's window: the ramp plus arc_settle_ns after an arc,
+    plus toggle_settle_ns after a toggle that leaves the output alone."""
+    tper, tperh = period_ns(slew_ns, arc_settle_ns), period_ns(slew_ns, toggle_settle_ns)
+    starts = [T_START_NS + na * tper + nh * tperh for na, nh in kind_offsets(walk)]
+    ends = starts[1:] + [starts[-1] + (tper if walk[-1].arc else tperh)]
+    return [(round(a, 6), round(b, 6)) for a, b in zip(starts, ends)]
+
+
+def _guard_lines(walk, wins, vdd, rail_frac, y):
+    """ngspice lines setting `unsettled` to the number of edges whose output is farther
+    than rail_frac x vdd from its level at its window's end (the window was too short
+    for its figures to be final).  Only `find ... at=` inside the run: no measurement
+    here can fail, whatever the output did."""
+    tol = rail_frac * vdd
+    L = [f"meas tran g{k} find v({y}) at={t_end:g}n" for k, (_, t_end) in enumerate(wins)]
+    L.append("let unsettled = 0")
+    for k, e in enumerate(walk):
+        L.append(f"let unsettled = unsettled + (abs(g{k} - {e.y_after * vdd:g}) gt {tol:g})")
+    return L
+
+
+def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None, rail_frac=None):
+    """The .control lines of one walk: alterparam + reset + tran + meas per (slew, load),
+    the other walk moved to 1 s; results echo as `RES <tag>s<i>l<j> k=v ...`.
+    Without settle every arc's window is SETTLE_NS long and every other toggle's
+    hold_settle_ns.  settle = (window after an arc per load index, window after a toggle):
+    each run first with those windows; when the output sits farther than rail_frac x vdd
+    from its level at the end of any edge's window, its figures are not final and the run
+    is done again with the long windows; the RES line says which (`long=0|1`)."""
     y = out.lower()
     L = []
     for si, s in enumerate(slews):
-        wins = edge_windows(walk, s, hold_settle_ns)
         tstep = TSTEP_NS if tag == "arc" else max(TSTEP_NS, round(HOLD_STEP_RAMP_FRAC * ramp_ns(s), 4))
         for li, c in enumerate(loads):
-            L += [f"alterparam tsl={s:g}e-9", f"alterparam tper={period_ns(s, SETTLE_NS):g}e-9",
-                  f"alterparam tperh={period_ns(s, hold_settle_ns):g}e-9", f"alterparam cl={c:g}e-12",
-                  # the other walk starts 1 s later: its sources stay at their first level
-                  f"alterparam tsa={f'{T_START_NS:g}e-9' if tag == 'arc' else '1'}",
-                  f"alterparam tsh={f'{T_START_NS:g}e-9' if tag == 'hold' else '1'}",
-                  "reset", f"tran {tstep:g}n {wins[-1][1]:g}n"]
-            keys = []
-            for k, (e, (t, t_end)) in enumerate(zip(walk, wins)):
-                win = f"from={t:g}n to={t_end:g}n"
-                L.append(f"meas tran e{k} integ i(vdd) {win}")
-                L.append(f"meas tran q{k} integ i(v{e.pin.lower()}) {win}")
-                L.append(f"meas tran y{k} find v({y}) at={t_end - 0.05:g}n")
-                keys += [f"e{k}", f"q{k}", f"y{k}"]
-                if e.arc and tag == "arc":
-                    L.append(f"meas tran d{k} trig v({e.pin.lower()}) val={vmid:g} td={t:g}n {e.edge}=1 "
-                             f"targ v({y}) val={vmid:g} td={t:g}n {e.out_edge}=1")
-                    a, b = (v20, v80) if e.y_after else (v80, v20)
-                    L.append(f"meas tran s{k} trig v({y}) val={a:g} td={t:g}n {e.out_edge}=1 "
-                             f"targ v({y}) val={b:g} td={t:g}n {e.out_edge}=1")
-                    keys += [f"d{k}", f"s{k}"]
-            L.append(f'echo "RES {tag}s{si}l{li} ' + " ".join(f"{k}=$&{k}" for k in keys) + '"')
+            def run(arc_ns, toggle_ns):
+                wins = kind_windows(walk, s, arc_ns, toggle_ns)
+                meas, keys = _window_meas(tag, walk, wins, vdd, y)
+                return [f"alterparam tsl={s:g}e-9", f"alterparam tper={period_ns(s, arc_ns):g}e-9",
+                        f"alterparam tperh={period_ns(s, toggle_ns):g}e-9", f"alterparam cl={c:g}e-12",
+                        # the other walk starts 1 s later: its sources stay at their first level
+                        f"alterparam tsa={f'{T_START_NS:g}e-9' if tag == 'arc' else '1'}",
+                        f"alterparam tsh={f'{T_START_NS:g}e-9' if tag == 'hold' else '1'}",
+                        # one step past the last window: `find ... at=` its end lies inside the run
+                        "reset", TRAN_SOLVER, f"tran {tstep:g}n {wins[-1][1] + tstep:g}n"], meas, keys, wins
+            echo = f'echo "RES {tag}s{si}l{li} '
+            short = settle and (settle[0][li] < SETTLE_NS or settle[1] < hold_settle_ns)
+            if not short:
+                head, meas, keys, _ = run(SETTLE_NS, hold_settle_ns)
+                L += head + meas + [echo + " ".join(f"{k}=$&{k}" for k in keys) + '"']
+            else:
+                # the short windows first; their figures are measured only when every edge's
+                # output has settled by the end of its window, else the long windows' are
+                head, meas, keys, wins = run(settle[0][li], settle[1])
+                L += head + _guard_lines(walk, wins, vdd, rail_frac, y) + ["if unsettled"]
+                head_l, meas_l, _, _ = run(SETTLE_NS, hold_settle_ns)
+                L += ["  " + x for x in head_l + meas_l]
+                L += ["  " + echo + " ".join(f"{k}=$&{k}" for k in keys) + ' long=1"', "else"]
+                L += ["  " + x for x in meas]
+                L += ["  " + echo + " ".join(f"{k}=$&{k}" for k in keys) + ' long=0"', "end"]
             L.append("destroy all")
     return "\n".join(L)
 
@@ -186,7 +285,7 @@ def sanity_lines(out, level, vdd):
 def sanity_control(lg, vdd):
     """One operating point in the first state at the transient's options."""
     vec, q = lg.start()
-    return "\n".join(_set_state(lg, (*vec, q), vdd) + ["op"] + sanity_lines(lg.out, q, vdd) + ["destroy all"])
+    return "\n".join(_set_state(lg, (*vec, q), vdd) + [OP_SOLVER, "op"] + sanity_lines(lg.out, q, vdd) + ["destroy all"])
 
 
 def leak_control(lg, vdd, options):
@@ -195,7 +294,7 @@ def leak_control(lg, vdd, options):
     L = []
     for key in lg.leak_states():
         L += _set_state(lg, key, vdd) + [
-            f"option {options}", "op", f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"]
+            f"option {options}", OP_SOLVER, "op", f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"]
     return "\n".join(L)
 
 
@@ -222,13 +321,23 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
     sources = []
     for p, b in zip(lg.inputs, vec0):
         n = p.lower()
-        sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, SETTLE_NS, 'tsa')})")
-        sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, SETTLE_HOLD_NS, 'tsh', base=b)})")
+        sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, SETTLE_NS, 'tsa', by_kind=True)})")
+        sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, SETTLE_HOLD_NS, 'tsh', base=b, by_kind=True)})")
     control = [sanity_control(lg, vdd)]
     if hold_walk:
         control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out))
     if arc_walk:
-        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out))
+        # a combinational cell's every node follows its inputs: an edge's figures are final
+        # once its output has settled.  A sequential cell's are not: how long it rested
+        # before an arc moves the arc's delay (floating and slowly settling inner nodes),
+        # and its inner nodes draw supply current long after the output settled, so its
+        # windows stay SETTLE_NS (spec.yaml characterisation.settle says by how much)
+        settle = None
+        if lg.kind in settle_kinds(spec):
+            arc_ns, toggle_ns, rail_frac = arc_settle(spec)
+            settle = (arc_ns, toggle_ns)
+        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out, settle=settle,
+                                    rail_frac=settle and rail_frac))
     control.append(leak_control(lg, vdd, leak_options(spec, gmin)))
     text = fill_template(BENCHES / "arcs.sp.tmpl", {
         **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
@@ -335,20 +444,24 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
         if e.arc:
             t = arcs.setdefault(e.pin, {"sense": senses[e.pin]})
             t.setdefault(e.out_edge, {q: np.full((len(i1), len(i2)), -np.inf) for q in ("delay", "slew", "energy")})
-    sim_senses = {}
+    sim_senses, long_runs = {}, {"arc": [], "hold": []}
     for si in range(len(i1)):
         for li, c in enumerate(i2):
             r = _walk_record(raw, f"arcs{si}l{li}", arc_walk, vdd, lg, deck, f"slew {i1[si]} ns, load {c} pF")
+            if r.get("long"):
+                long_runs["arc"].append([i1[si], c])
             for p, s in simulated_senses(lg, r, arc_walk, vdd).items():
                 sim_senses.setdefault(p, set()).add(s)
             for k, e in enumerate(arc_walk):
                 charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)  # pF
                 if e.arc:
                     t = arcs[e.pin][e.out_edge]
-                    # energy drawn from the cell's supply (VPWR + VPB) in the window; the
-                    # load's C V^2 on a rising output belongs to switching power
+                    # energy drawn from the cell's supply (VPWR + VPB) in the window; what
+                    # a rising output puts into the load (C x VDD x its swing in the
+                    # window, C VDD^2 once settled) belongs to switching power
+                    swing = r[f"z{k}"] - r[f"yb{k}"]
                     got = {"delay": r[f"d{k}"] * 1e9, "slew": r[f"s{k}"] * 1e9,
-                           "energy": -r[f"e{k}"] * vdd * 1e12 - (c * vdd * vdd if e.y_after else 0.0)}
+                           "energy": -r[f"e{k}"] * vdd * 1e12 - (c * vdd * swing if e.y_after else 0.0)}
                     for q, val in got.items():
                         t[q][si, li] = max(t[q][si, li], val)
     # the sense is the function's, confirmed by the simulated output at every table point
@@ -362,6 +475,8 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
     seen = {}
     for si, s in enumerate(i1 if hold_walk else []):
         r = _walk_record(raw, f"holds{si}l0", hold_walk, vdd, lg, deck, f"slew {s} ns, hold walk")
+        if r.get("long"):
+            long_runs["hold"].append(s)
         for k, e in enumerate(hold_walk):
             charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)
             if k == 0 or e.arc:
@@ -389,6 +504,9 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
         "pin_energy_after": pin_energy_after,
         "pin_cap": {p: {e: float(np.max(v)) for e, v in d.items()} for p, d in charge.items()},
         "leakage": reduce_leakage(raw, lg, cor, spec, deck),
+        # the (slew ns, load pF) points of the arc walk and the slews of the hold walk whose
+        # runs needed the long windows (an output not settled at the end of a short one)
+        "settle_long": long_runs,
     }
 
 
