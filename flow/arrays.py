@@ -13,6 +13,10 @@ Beside each GDS, <name>.json lists the placed instances (cell, row, x, flips), s
 error is named by the cell it lies in.  Cells are read from build/gds/<cell>.gds; widths
 from each cell's boundary (235/4) in whole sites of spec.yaml.
 
+A batch context (build_batch) holds many such rows side by side, each a "slot" with
+its own copies of its cells under names of its own ('<cell>__<slot>'), the slots
+batch_gap() apart: one checker run judges every slot, each error named by its slot.
+
   .venv/bin/python -m flow.arrays [--out DIR]
 """
 import argparse
@@ -29,6 +33,9 @@ BOUNDARY = (235, 4)
 # kit sky130A.tech).  Taps are placed at most 2 * REACH_UM apart (centre to centre), 1 um
 # inside the rule, as the block's tapcell -distance 14 does.
 REACH_UM = 14.0
+# The latch-up reach itself (LU.2 / LU.3): the longest distance a checker looks across
+# for the layers we draw, so two slots of a batch must lie farther apart than this.
+LATCHUP_UM = 15.0
 
 
 def _site():
@@ -79,15 +86,15 @@ def orientation(flip, my):
     return {(False, False): "N", (True, False): "FS", (False, True): "FN", (True, True): "S"}[(flip, my)]
 
 
-def place_rows(ly, top, rows):
-    """rows: list of lists of row entries, left to right.  Row r sits at y = r * row height,
+def place_rows(ly, top, rows, x0=0.0):
+    """rows: list of lists of row entries, left to right from x0.  Row r sits at y = r * row height,
     odd rows mirrored about x (MX) so neighbouring rows share their VPWR or VGND rail.
     Returns [{cell, row, x0, x1, y0, y1, orient}] in um."""
     site_w, row_h = _site()
     dbu = ly.dbu
     placed = []
     for r, entries in enumerate(rows):
-        x = 0.0
+        x = x0
         flip = r % 2 == 1
         y = (r + 1) * row_h if flip else r * row_h
         for e in entries:
@@ -332,6 +339,62 @@ def build(kind, out_dir=None, gds_dir=None, rows=None, cells=None):
     path = common.write_gds(ly, out_dir / f"ctx_{kind}.gds")
     side = out_dir / f"ctx_{kind}.json"
     side.write_text(json.dumps(placed, indent=0) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------ the batch context
+def longest_rule_um():
+    """The longest distance any check looks across: every distance rule of the rule table
+    (rules/sky130_hv.py, um) and the latch-up reach."""
+    from rules import sky130_hv as T
+    return max([r.value for r in T.R.values() if r.unit == "um"] + [LATCHUP_UM])
+
+
+def batch_gap():
+    """Empty space (um, whole sites) between two slots of a batch: one site more than the
+    longest rule distance, so no error can reach from one slot into the next."""
+    site_w, _ = _site()
+    return round((int(longest_rule_um() / site_w) + 1) * site_w, 3)
+
+
+def build_batch(slots, out_dir, name="ctx_batch"):
+    """slots: [(slot, gds folder, row entries)], each row like a row context (tap | cell |
+    tap ...).  Every slot gets its own copy of each of its cells, read from its folder and
+    named '<cell>__<slot>' (a checker that reports in a cell's own frame then names the
+    slot), placed as one row; the slots lie side by side in that one row, batch_gap() apart,
+    so the batch is as high as a row context.  Writes <out>/<name>.gds and <name>.json (the
+    placed instances, each with its slot and its cell's name in the list) -> the GDS path."""
+    out_dir = Path(out_dir)
+    seen = set()
+    for slot, _, _ in slots:
+        if slot in seen or "__" in slot:
+            raise common.FlowError(f"flow/arrays.py: batch slot name {slot!r} repeated or holding '__'")
+        seen.add(slot)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    placed, x = [], 0.0
+    for slot, gds_dir, entries in slots:
+        rename = {}
+        for base in dict.fromkeys(_entry(e)[0] for e in entries):
+            src = db.Layout()
+            gds = common.cell_gds(base, gds_dir)
+            src.read(str(gds))
+            c = src.cell(base)
+            if c is None:
+                raise common.FlowError(f"{gds}: no top cell named {base}")
+            tgt = ly.create_cell(f"{base}__{slot}")
+            tgt.copy_tree(c)
+            tgt.flatten(-1, True)           # no shared subcells between slots
+            rename[base] = tgt.name
+        row = [(rename[_entry(e)[0]], _entry(e)[1]) for e in entries]
+        here = place_rows(ly, top, [row], x0=x)
+        for p in here:
+            p["slot"], p["base"] = slot, p["cell"].rsplit("__", 1)[0]
+        placed += here
+        x = round(max(p["x1"] for p in here) + batch_gap(), 3)
+    path = common.write_gds(ly, out_dir / f"{name}.gds")
+    (out_dir / f"{name}.json").write_text(json.dumps(placed, indent=0) + "\n")
     return path
 
 

@@ -240,6 +240,49 @@ def check_context(kind, out_dir, gds_dir=None, cells=None):
     return passed, runs, placed, lines
 
 
+def split_by_slot(runs, placed):
+    """{slot: [DrcRun per checker, holding only the errors that lie in that slot]} of a
+    batch context (flow/arrays.py build_batch).  An error that lies in no slot or in more
+    than one, and Magic's error tiles beyond the boxes it lists, count in EVERY slot: the
+    batch may make a slot fail that would pass alone, never the other way round."""
+    from flow import arrays
+    slot_of = {p["cell"]: p["slot"] for p in placed}
+    slots = list(dict.fromkeys(p["slot"] for p in placed))
+    out = {s: [] for s in slots}
+    for r in runs:
+        mine = {s: [] for s in slots}
+        for it in r.items:
+            where = {slot_of[w.split(" ")[0]] for w in arrays.cell_at(placed, it.bbox, it.cell)}
+            for s in (where if len(where) == 1 else slots):
+                mine[s].append(it)
+        unlisted = max(0, r.count - len(r.items))
+        for s in slots:
+            out[s].append(DrcRun(r.checker, len(mine[s]) + unlisted, mine[s], r.seconds, r.log, r.report))
+    return out
+
+
+def check_batch(slots, out_dir):
+    """Every slot of a batch context (flow/arrays.py build_batch: [(slot, gds folder, row
+    entries)]) judged by one run of each checker -> ({slot: (passed, message naming the
+    slot's cells with errors, [DrcRun of the slot per checker])}, placements, whole runs)."""
+    from flow import arrays
+    out_dir = Path(out_dir)
+    gds = arrays.build_batch(slots, out_dir / "ctx")
+    placed = arrays.placements(gds)
+    top = gds_top(gds)
+    runs = run_all(gds, out_dir / top, top)
+    out = {}
+    for slot, sruns in split_by_slot(runs, placed).items():
+        passed, msg = gate(sruns)
+        mine = [p for p in placed if p["slot"] == slot]
+        text = (f"DRC {slot}: {'PASS' if passed else 'FAIL'} ({msg}; {len(mine)} instances in a batch of "
+                f"{len({p['slot'] for p in placed})} slots, " + ", ".join(f"{r.checker} {r.seconds:.1f} s" for r in runs) + ")")
+        if not passed:
+            text += f" [errors in {', '.join(cells_with_errors(sruns, mine)) or 'no one slot: counted in every slot'}]"
+        out[slot] = (passed, text, sruns)
+    return out, placed, runs
+
+
 def signoff(out_dir=None, gds_dir=None, cells=None):
     """DRC of the sign-off contexts of every cell -> (passed, summary text)."""
     out_dir = Path(out_dir or common.BUILD / "drc")

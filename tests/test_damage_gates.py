@@ -10,6 +10,13 @@ GDS (tests/cases/flow/damage.py finds what to change from the geometry and the c
                     each with a message naming the cell, no traceback)
   kit-cell plant    the nearest kit cell copied in under the cell's name (XOR)
 The LEF-pin move is in tests/test_lef_view.py.
+
+Every copy DRC judges (the spacing cuts, the keeper cut, the undamaged library) sits in
+ONE batch context, each copy its own slot between taps under names of its own, the slots
+farther apart than any rule reaches; each checker runs once over it, once per session
+(damage.drc_batch), and each test judges its own slot.  The batch's own tests below
+show it hides nothing: a planted slot is named and only it, and no error can reach
+from one slot into the next.
 """
 import subprocess
 import sys
@@ -18,15 +25,37 @@ from pathlib import Path
 import pytest
 
 from cases.flow import cell_bench, damage
+from char import testsupport
 from conftest import once
-from flow import common, extract, xor
+from flow import arrays, common, drc, extract, xor
 from generators import lef as lefgen
+from rules import sky130_hv as T
 
 CELLS = common.library()
 LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
-# (layer, spacing rule, width rule, {checker: text its error category holds})
-CUTS = [("li1", "li.3", "li.1", {"kit": "li.3", "magic": "(li.3)"}),
-        ("met1", "m1.2", "m1.1", {"kit": "m1.2", "magic": "(met1.2)"})]
+CUTS = damage.CUTS
+
+
+def batch(tmp_path_factory):
+    """(slots, placements, whole runs) of the DRC batch, made and judged once per session
+    for every worker; a failed run fails each test that needs it with its message."""
+    def run(folder):
+        try:
+            return damage.drc_batch(folder)
+        except Exception as e:
+            return testsupport.Failed(f"the DRC batch (tests/cases/flow/damage.py drc_batch) failed: "
+                                      f"{type(e).__name__}: {e}")
+    return testsupport.need(testsupport.once(tmp_path_factory, "drc_batch", run))
+
+
+def drc_slot(tmp_path_factory, slot):
+    """(passed, message, runs, description) of one slot of the batch."""
+    slots = batch(tmp_path_factory)[0]
+    assert slot in slots, f"no slot {slot} in the DRC batch: {sorted(slots)}"
+    ok, msg, runs, what = slots[slot]
+    if ok is None:
+        pytest.fail(f"the damage of slot {slot} could not be made: {msg}", pytrace=False)
+    return ok, msg, runs, what
 
 
 def extracted_sim_failures(lib, cell, work, tag=""):
@@ -47,9 +76,9 @@ def kit():
     return once("kit_cells", load)
 
 
-def test_undamaged_library_passes_every_gate(tmp_path):
+def test_undamaged_library_passes_every_gate(tmp_path, tmp_path_factory):
     lib = damage.copy_lib(tmp_path / "lib")
-    ok, msg, _ = damage.drc_gate(lib, tmp_path)
+    ok, msg, _, _ = drc_slot(tmp_path_factory, damage.LIBRARY)
     assert ok, msg
     for cell in LOGIC:
         ok, msg, _ = damage.lvs_gate(lib, tmp_path, cell)
@@ -58,36 +87,24 @@ def test_undamaged_library_passes_every_gate(tmp_path):
     assert ok, msg
 
 
-def _internal_met1(cell):
-    """Does the cell draw met1 of its own (off the rails)?"""
-    ly, top = damage.open_cell(common.GDS_DIR, cell)
-    return bool(damage.internal_straps(ly, top)) or any(
-        not (b.bbox().bottom <= 0 or b.bbox().top >= damage.dbu(common.load_spec()["row"]["height_um"]))
-        for b in damage.region(ly, top, "met1").each())
-
-
 @pytest.mark.parametrize("cell", LOGIC)
-def test_spacing_cut_is_caught_by_drc(tmp_path, cell):
+def test_spacing_cut_is_caught_by_drc(tmp_path_factory, cell):
     """One grid step below the rule fails DRC (the rule named by each checker that
-    carries it, the error in this cell); exactly at the rule passes.  li.3 on every cell;
-    m1.2 on every cell that draws met1 of its own (a cell with only the rails has no met1
-    pair to bring closer: its rails are the row's, checked in the array)."""
+    carries it, the error in this cell's copy); exactly at the rule passes.  li.3 on every
+    cell; m1.2 on every cell that draws met1 of its own (a cell with only the rails has no
+    met1 pair to bring closer: its rails are the row's, checked in the array)."""
     done = []
     for key, rule, width_rule, tags in CUTS:
-        if key == "met1" and not _internal_met1(cell):
+        if key == "met1" and not damage.has_internal_met1(cell):
             continue
         for below in (False, True):
-            tag = f"{rule}_{int(below)}"
-            lib = damage.copy_lib(tmp_path / f"lib_{tag}")
-            ly, top = damage.open_cell(lib, cell)
-            what = damage.cut_spacing(ly, top, key, rule, width_rule, below=below)
-            damage.save(ly, lib, cell)
-            ok, msg, runs = damage.drc_gate(lib, tmp_path / f"w_{tag}", [cell])
+            slot = damage.cut_slot(cell, rule, below)
+            ok, msg, runs, what = drc_slot(tmp_path_factory, slot)
             if not below:
                 assert ok, f"at the rule ({what}) DRC must pass: {msg}"
                 continue
             assert not ok, f"DRC missed the damage ({what}): {msg}"
-            assert cell in msg, msg
+            assert damage.copy_name(cell, slot) in msg, msg
             by = {r.checker: r for r in runs}
             for checker, t in tags.items():
                 cats = {i.category for i in by[checker].items}
@@ -243,7 +260,7 @@ def test_keeper_cells_are_in_the_list():
 
 
 @pytest.mark.parametrize("cell", KEEPERS)
-def test_cut_keeper_output_is_caught_by_lvs(tmp_path, cell):
+def test_cut_keeper_output_is_caught_by_lvs(tmp_path, tmp_path_factory, cell):
     """The keeper's output cut from the node it holds (each keeper device's drain diffusion
     cut beside its gate): LVS fails.  The extracted simulation is reported: the node keeps
     its charge through the bench's holds, so it may still pass."""
@@ -256,6 +273,81 @@ def test_cut_keeper_output_is_caught_by_lvs(tmp_path, cell):
     ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
     assert not ok, f"LVS missed the damage ({what}): {msg}"
     bad = extracted_sim_failures(lib, cell, tmp_path)
-    ok_drc, drc_msg, _ = damage.drc_gate(lib, tmp_path / "d", [cell])
+    ok_drc, drc_msg, _, _ = drc_slot(tmp_path_factory, damage.keeper_slot(cell))
     print(f"caught by LVS ({msg}); DRC {'fails too: ' + drc_msg if not ok_drc else 'passes'}; "
           f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")
+
+
+# ------------------------------------------------------------------ the DRC batch hides nothing
+def test_drc_batch_names_the_planted_slot_only(tmp_path_factory):
+    """The planted slot (its taps carry errors on both outer edges of the slot) fails in
+    every checker, its errors reach both its outer edges (Magic and our deck report in the
+    batch's frame), and it sits between two clean slots that pass; every slot that fails is
+    one that must (a cut below its rule, the planted one) or may (a cut keeper output)."""
+    slots, placed, runs = batch(tmp_path_factory)
+    planted = damage.planted_slot()
+    ok, msg, sruns, what = drc_slot(tmp_path_factory, planted)
+    assert not ok, f"the batch hid the planted errors ({what}): {msg}"
+    assert {r.checker: r.count > 0 for r in sruns} == {"magic": True, "kit": True, "yarcs": True}, msg
+    mine = [p for p in placed if p["slot"] == planted]
+    x0, x1 = min(p["x0"] for p in mine), max(p["x1"] for p in mine)
+    for r in sruns:
+        if r.checker in ("magic", "yarcs"):
+            boxes = [it.bbox for it in r.items if it.bbox]
+            # Magic's box of a width error may stand out of the shape by up to the rule
+            assert any(b[0] <= x0 + 1e-3 for b in boxes) and any(b[2] >= x1 - 1e-3 for b in boxes), \
+                f"{r.checker}: the planted errors do not reach both edges of the slot ({x0}, {x1})"
+    order = list(slots)
+    i = order.index(planted)
+    for n in (order[i - 1], order[i + 1]):
+        assert slots[n][0] is True, f"the planted slot's neighbour {n} must pass: {slots[n][1]}"
+    must = {planted} | {damage.cut_slot(c, r, True) for c in LOGIC for _, r, _, _ in CUTS}
+    may = {damage.keeper_slot(c) for c in KEEPERS}
+    failing = {n for n, v in slots.items() if v[0] is False}
+    assert failing - must - may == set(), f"slots that must pass failed: {sorted(failing - must - may)}"
+    assert (must & set(slots)) <= failing, f"slots that must fail passed: {sorted((must & set(slots)) - failing)}"
+    # every error of the whole runs lies in exactly one slot: none was charged to all
+    for r in runs:
+        assert r.count == len(r.items), f"{r.checker}: {r.count} errors, {len(r.items)} listed"
+        assert sum(next(x for x in v[2] if x.checker == r.checker).count for v in slots.values() if v[2]) \
+            == r.count, f"{r.checker}: an error of the batch lies in no slot or in several"
+    print(f"caught by DRC in the batch ({msg}): {what}")
+
+
+def test_drc_batch_slots_lie_farther_apart_than_every_rule(tmp_path_factory):
+    """Between two slots of the batch lies more than the longest distance of every rule of
+    the rule table (rules/sky130_hv.py) and the latch-up reach, so no error (and no tap's
+    reach) can span two slots; the batch is one row, as high as the row context."""
+    _, placed, _ = batch(tmp_path_factory)
+    longest = max(r.value for r in T.R.values() if r.unit == "um")
+    assert arrays.batch_gap() > max(longest, arrays.LATCHUP_UM)
+    extent = {}
+    for p in placed:
+        e = extent.setdefault(p["slot"], [p["x0"], p["x1"]])
+        e[0], e[1] = min(e[0], p["x0"]), max(e[1], p["x1"])
+    spans = sorted(extent.values())
+    for (_, a1), (b0, _) in zip(spans, spans[1:]):
+        assert b0 - a1 > max(longest, arrays.LATCHUP_UM), f"slots {a1} and {b0} um lie too close"
+    h = common.load_spec()["row"]["height_um"]
+    assert {(p["y0"], p["y1"]) for p in placed} == {(0.0, h)}
+
+
+def test_split_by_slot_never_drops_an_error():
+    """The attribution itself: an error inside one slot's instance (by box, or in the
+    copy's own frame) counts in that slot only; one that spans two slots, lies between
+    them, has no box, or is a Magic error tile beyond the listed boxes, counts in every slot."""
+    placed = [dict(cell="a__s1", slot="s1", row=0, x0=0.0, x1=2.0, y0=0.0, y1=4.07, orient="N"),
+              dict(cell="t__s1", slot="s1", row=0, x0=2.0, x1=3.0, y0=0.0, y1=4.07, orient="N"),
+              dict(cell="a__s2", slot="s2", row=0, x0=20.0, x1=22.0, y0=0.0, y1=4.07, orient="N")]
+    runs = [drc.DrcRun("kit", 5, [drc.Item("in1", "top", (2.5, 1, 2.9, 2)),
+                                  drc.Item("own", "a__s2", (0.1, 0.1, 0.2, 0.2)),
+                                  drc.Item("span", "top", (2.9, 1, 20.1, 2)),
+                                  drc.Item("between", "top", (10, 1, 11, 2)),
+                                  drc.Item("nobox", "top", None)]),
+            drc.DrcRun("magic", 3, [drc.Item("in2", "top", (20.5, 1, 21, 2))])]
+    got = drc.split_by_slot(runs, placed)
+    cats = {s: {r.checker: sorted(i.category for i in r.items) for r in v} for s, v in got.items()}
+    assert cats["s1"] == {"kit": ["between", "in1", "nobox", "span"], "magic": []}
+    assert cats["s2"] == {"kit": ["between", "nobox", "own", "span"], "magic": ["in2"]}
+    counts = {s: {r.checker: r.count for r in v} for s, v in got.items()}
+    assert counts == {"s1": {"kit": 4, "magic": 2}, "s2": {"kit": 4, "magic": 3}}

@@ -380,6 +380,118 @@ def plant_kit_cell(lib, cell, kit_shape):
     return f"{cell}: replaced by the kit's {kit_shape.name} ({Path(kit_shape.source).name}) renamed"
 
 
+def has_internal_met1(cell):
+    """Does the built cell draw met1 of its own (off the rails)?"""
+    ly, top = open_cell(common.GDS_DIR, cell)
+    h = dbu(common.load_spec()["row"]["height_um"])
+    return bool(internal_straps(ly, top)) or any(
+        not (b.bbox().bottom <= 0 or b.bbox().top >= h) for b in region(ly, top, "met1").each())
+
+
+def plant_edge_errors(ly, cell):
+    """A square of li1 and one of diffusion, each half its width rule (li.1, hvdifftap.14),
+    against both side edges of the cell, each where its layer leaves room (its spacing rule
+    from every shape of the layer): errors of the kit deck and Magic (li.1) and of our deck
+    (hvdifftap.14) that lie on the cell's outer edges."""
+    h = dbu(common.load_spec()["row"]["height_um"])
+    w = cell.bbox().width()
+    out = []
+    for key, width_rule, space_rule in (("li1", "li.1", "li.3"), ("diff", "hvdifftap.14", "hvdifftap.15a")):
+        size = dbu(T.v(width_rule)) // 2 // G * G
+        keep = dbu(T.v(space_rule))
+        have = region(ly, cell, key)
+        for x0 in (0, w - size):
+            for y in range(keep, h - size - keep, G):
+                box = db.Box(x0, y, x0 + size, y + size)
+                if not have.interacting(db.Region(box).sized(keep)).count():
+                    cell.shapes(layer(ly, key)).insert(box)
+                    have = have + db.Region(box)
+                    out.append(f"{key} {um(box)}")
+                    break
+            else:
+                raise AssertionError(f"{cell.name}: no room for a {key} square on the edge at x {x0 / 1000:.3f}")
+    return f"{cell.name}: planted " + ", ".join(out)
+
+
+# ------------------------------------------------------------------ the DRC batch
+# (layer, spacing rule, width rule, {checker: text its error category holds})
+CUTS = [("li1", "li.3", "li.1", {"kit": "li.3", "magic": "(li.3)"}),
+        ("met1", "m1.2", "m1.1", {"kit": "m1.2", "magic": "(met1.2)"})]
+LIBRARY = "library"
+
+
+def cut_slot(cell, rule, below):
+    return f"{cell}_{rule.replace('.', '')}_{'below' if below else 'at'}"
+
+
+def keeper_slot(cell):
+    return f"{cell}_keeper_cut"
+
+
+def planted_slot():
+    return f"{common.the_tap()}_planted"
+
+
+def copy_name(cell, slot):
+    """The name a slot's copy of `cell` has in the batch (flow/arrays.py build_batch)."""
+    return f"{cell}__{slot}"
+
+
+def drc_copies(work):
+    """Every damaged copy DRC must judge, made in folders under `work`:
+    {slot: (gds folder, cells of the slot's row, description, or None and the error that
+    stopped the damage)}.  The undamaged library (its row context), each logic cell's
+    spacing cuts below and at li.3 and m1.2 (m1.2 only where the cell draws met1 of its
+    own), each keeper cell's cut output, and the planted slot: a row whose tap has errors
+    on both its edges, so on the slot's outer edges (flow/drc.py split_by_slot must name
+    that slot only)."""
+    import json
+    cells = common.library()
+    tap = common.the_tap(cells)
+    logic = logic_cells()
+    out = {LIBRARY: (common.GDS_DIR, arrays.row_context(cells, tap)[0], "the undamaged library")}
+
+    def one(slot, cell, damage_fn, row=None):
+        lib = copy_lib(Path(work) / slot)
+        ly, top = open_cell(lib, cell)
+        try:
+            what = damage_fn(ly, top)
+        except AssertionError as e:
+            out[slot] = (None, None, str(e))
+            return
+        save(ly, lib, cell)
+        out[slot] = (lib, row or [tap, cell, tap], what)
+
+    for cell in logic:
+        for key, rule, width_rule, _ in CUTS:
+            if key == "met1" and not has_internal_met1(cell):
+                continue
+            for below in (False, True):
+                one(cut_slot(cell, rule, below), cell,
+                    lambda ly, top: cut_spacing(ly, top, key, rule, width_rule, below=below))
+    for cell in logic:
+        if cells[cell].keeper:
+            rec = json.loads((common.GDS_DIR / f"{cell}.gen.json").read_text())
+            one(keeper_slot(cell), cell, lambda ly, top: cut_keeper_output(ly, top, cells[cell], rec))
+    # the planted slot (a logic cell between planted taps) between two clean ones: the
+    # library and the first cut at the rule
+    one(planted_slot(), tap, plant_edge_errors, [tap, logic[0], tap])
+    slots = list(out)
+    slots.insert(1, slots.pop())
+    return {s: out[s] for s in slots}
+
+
+def drc_batch(work):
+    """drc_copies(work) judged in one batch context, each checker run once (flow/drc.py
+    check_batch) -> ({slot: (passed, message, runs, description)}, the batch's placements,
+    the whole runs); a copy whose damage could not be made has (None, its error, [], None)."""
+    copies = drc_copies(work)
+    slots = [(s, lib, row) for s, (lib, row, _) in copies.items() if lib is not None]
+    judged, placed, runs = drc.check_batch(slots, Path(work) / "drc_batch")
+    return ({s: (judged[s] + (what,)) if lib is not None else (None, what, [], None)
+             for s, (lib, _, what) in copies.items()}, placed, runs)
+
+
 # ------------------------------------------------------------------ gates
 def drc_gate(lib, work, cells=None, kind="row"):
     """DRC of the row context (tap | cell | tap) of `cells` (default every logic cell)
