@@ -75,6 +75,41 @@ def extract(gds, cell, workdir, mode, out):
     return out, secs
 
 
+def extract_many(jobs, workdir):
+    """LVS extraction of several [(gds, cell, out spice)] in ONE Magic run (run folder
+    `workdir`): one start-up for many copies of cells (flow/magic_extract_many.tcl, each
+    job as extract(mode lvs) would do it).  -> [(out, error message or None)], in order;
+    only a finished job replaces its out file."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    todo, lines = [], []
+    for n, (gds, cell, out) in enumerate(jobs):
+        gds, out = Path(gds).resolve(), Path(out).resolve()
+        if not gds.exists():
+            raise common.MissingInput(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
+        if any(c in f"{gds}{cell}{out}" for c in "\t\n"):
+            raise LvsToolError(f"{gds} / {cell} / {out}: a tab or newline in a job")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = workdir / f"job{n}_{out.name}.tmp"
+        todo.append((out, tmp))
+        lines.append(f"{gds}\t{cell}\t{tmp}\n")
+    (workdir / "jobs.txt").write_text("".join(lines))
+    cmd = [common.tool("magic"), "-dnull", "-noconsole", "-rcfile", common.magicrc(),
+           common.FLOW_DIR / "magic_extract_many.tcl"]
+    rc, text, secs = common.run(cmd, workdir, "magic_lvs_many.log", env={"YARCS_JOBS": str(workdir / "jobs.txt")})
+    done = {l.split("\t")[1] for l in text.splitlines() if l.startswith("YARCS_EXTRACT_DONE\t")}
+    errs = {l.split("\t")[1]: l.split("\t", 2)[-1] for l in text.splitlines() if l.startswith("YARCS_EXTRACT_ERROR\t")}
+    res = []
+    for (gds, cell, _), (out, tmp) in zip(jobs, todo):
+        if str(tmp) in done and tmp.exists():
+            tmp.replace(out)
+            res.append((out, None))
+        else:
+            res.append((out, f"magic lvs extraction of {cell} from {gds} failed: "
+                             f"{errs.get(str(tmp), 'no output')} (log {workdir}/magic_lvs_many.log)"))
+    return res, secs
+
+
 # ------------------------------------------------------------------ netlists
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I)
 
@@ -291,6 +326,33 @@ def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None):
     if not cdl.exists():
         raise common.MissingInput(f"{cdl} missing (schematic of {cell})")
     return lvs_devices(cell, gds, cdl, workdir, out_spice)
+
+
+def lvs_many(jobs, workdir):
+    """LVS of several copies of logic cells [(cell, gds, run folder, out spice)]: their
+    extractions in one Magic run (extract_many), then netgen on each in its own run
+    folder against the cell's CDL -> [LvsResult or LvsToolError], in order (a copy whose
+    extraction or comparison failed gets its error)."""
+    lib = common.library()
+    for cell, *_ in jobs:
+        if cell not in lib or lib[cell].kind != "logic":
+            raise common.FlowError(f"cells/topologies.yaml: {cell} is not a logic cell (lvs_many takes logic cells)")
+    ext, secs = extract_many([(gds, cell, out) for cell, gds, _, out in jobs], workdir)
+    out = []
+    for (cell, gds, run, _), (spice, err) in zip(jobs, ext):
+        if err:
+            out.append(LvsToolError(err))
+            continue
+        Path(run).mkdir(parents=True, exist_ok=True)
+        try:
+            text, data, t2 = run_netgen(spice, lib[cell].cdl, cell, run)
+        except LvsToolError as e:           # this copy's error; the others are still compared
+            out.append(e)
+            continue
+        unique, props, pins, notes = parse_netgen(text, data, cell)
+        out.append(LvsResult(cell, unique and not props and not pins, unique, props, pins, notes,
+                             secs / len(jobs) + t2, str(Path(run) / "netgen.rpt")))
+    return out
 
 
 def main(argv=None):

@@ -18,6 +18,7 @@ farther apart than any rule reaches; each checker runs once over it, once per se
 show it hides nothing: a planted slot is named and only it, and no error can reach
 from one slot into the next.
 """
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,7 +28,7 @@ import pytest
 from cases.flow import cell_bench, damage
 from char import testsupport
 from conftest import once
-from flow import arrays, common, drc, extract, xor
+from flow import arrays, common, drc, extract, lvs, xor
 from generators import lef as lefgen
 from rules import sky130_hv as T
 
@@ -120,12 +121,14 @@ def test_removed_only_contact_is_caught_by_lvs(tmp_path, cell):
     ly, top = damage.open_cell(common.GDS_DIR, cell)
     found = damage.only_contacts(ly, top)
     assert any(k == "licon" for k, _ in found), f"{cell}: no poly/diffusion licon is the only one of its node"
+    libs, whats = [], []
     for n, (key, box) in enumerate(found):
         lib = damage.copy_lib(tmp_path / f"lib{n}")
         ly, top = damage.open_cell(lib, cell)
-        what = damage.remove_box(ly, top, key, box)
+        whats.append(damage.remove_box(ly, top, key, box))
         damage.save(ly, lib, cell)
-        ok, msg, r = damage.lvs_gate(lib, tmp_path / f"w{n}", cell)
+        libs.append(lib)
+    for what, (ok, msg, r) in zip(whats, damage.lvs_gates(libs, tmp_path / "w", cell)):
         assert not ok, f"LVS missed the damage ({what}): {msg}"
         print(f"caught by LVS: {what}: {msg}")
     print(f"{cell}: {len(found)} only-contacts removed one at a time, each caught by LVS")
@@ -159,12 +162,14 @@ def test_only_contact_finder_edges():
 def test_cut_internal_strap_is_caught_by_lvs(tmp_path, cell):
     ly, top = damage.open_cell(common.GDS_DIR, cell)
     straps = damage.internal_straps(ly, top)
+    libs, whats = [], []
     for n, (strap, ends) in enumerate(straps):
         lib = damage.copy_lib(tmp_path / f"lib{n}")
         ly, top = damage.open_cell(lib, cell)
-        what = damage.cut_strap(ly, top, strap, ends)
+        whats.append(damage.cut_strap(ly, top, strap, ends))
         damage.save(ly, lib, cell)
-        ok, msg, r = damage.lvs_gate(lib, tmp_path / f"w{n}", cell)
+        libs.append(lib)
+    for n, (lib, what, (ok, msg, r)) in enumerate(zip(libs, whats, damage.lvs_gates(libs, tmp_path / "w", cell))):
         assert not ok, f"LVS missed the damage ({what}): {msg}"
         # the extracted simulation, reported (a cut parallel finger may still work)
         bad = extracted_sim_failures(lib, cell, tmp_path, n)
@@ -351,3 +356,37 @@ def test_split_by_slot_never_drops_an_error():
     assert cats["s2"] == {"kit": ["between", "nobox", "own", "span"], "magic": ["in2"]}
     counts = {s: {r.checker: r.count for r in v} for s, v in got.items()}
     assert counts == {"s1": {"kit": 4, "magic": 2}, "s2": {"kit": 4, "magic": 3}}
+
+
+def test_lvs_batch_gives_each_copy_its_own_netlist(tmp_path):
+    """The damaged copies' LVS extractions share one Magic run (flow/lvs.py lvs_many):
+    each copy's netlist is byte for byte the one its own Magic run writes, copies of one
+    cell with different damage get different netlists (each GDS is read afresh, none sees
+    the copy before it), and each verdict is its copy's: the undamaged cell passes right
+    after a copy without the cell (a GDS of another cell: its own error) and before two
+    damaged ones."""
+    cell = next(c for c in LOGIC if len(damage.only_contacts(*damage.open_cell(common.GDS_DIR, c))) >= 2)
+    ly, top = damage.open_cell(common.GDS_DIR, cell)
+    wrong = tmp_path / "wrong"
+    wrong.mkdir()
+    shutil.copy(common.cell_gds(common.the_tap()), wrong / f"{cell}.gds")
+    libs = [wrong, common.GDS_DIR]
+    for n, (key, box) in enumerate(damage.only_contacts(ly, top)[:2]):
+        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        l2, t2 = damage.open_cell(lib, cell)
+        damage.remove_box(l2, t2, key, box)
+        damage.save(l2, lib, cell)
+        libs.append(lib)
+    jobs = [(cell, Path(lib) / f"{cell}.gds", tmp_path / f"run{n}", tmp_path / f"many{n}.spice")
+            for n, lib in enumerate(libs)]
+    res = lvs.lvs_many(jobs, tmp_path / "many")
+    assert isinstance(res[0], lvs.LvsToolError) and cell in str(res[0]), res[0]
+    assert [r.passed for r in res[1:]] == [True, False, False], [r.summary() for r in res[1:]]
+    texts = []
+    with pytest.raises(lvs.LvsToolError, match=cell):          # its own run fails alike
+        lvs.extract(jobs[0][1], cell, tmp_path / "own0", "lvs", tmp_path / "own0.spice")
+    for n, (c, gds, _, out) in list(enumerate(jobs))[1:]:
+        own, _ = lvs.extract(gds, c, tmp_path / f"own{n}", "lvs", tmp_path / f"own{n}.spice")
+        assert out.read_bytes() == own.read_bytes(), f"{gds}: the shared run's netlist differs from its own run's"
+        texts.append(out.read_text())
+    assert len(set(texts)) == len(texts), "two different copies got one netlist"

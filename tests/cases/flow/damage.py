@@ -514,6 +514,19 @@ def lvs_gate(lib, work, cell):
     return r.passed, r.summary(), r
 
 
+def lvs_gates(libs, work, cell):
+    """lvs_gate of `cell` from each library folder of `libs`, the extractions in one Magic
+    run -> [(passed, message, result)] in order; a copy whose extraction failed raises."""
+    jobs = [(cell, Path(lib) / f"{cell}.gds", Path(work) / f"lvs{n}_{cell}", Path(work) / f"{cell}.{n}.lvs.spice")
+            for n, lib in enumerate(libs)]
+    out = []
+    for r in lvs.lvs_many(jobs, Path(work) / "magic_lvs"):
+        if isinstance(r, Exception):
+            raise r
+        out.append((r.passed, r.summary(), r))
+    return out
+
+
 def xor_gate(lib, kit=None):
     equal, nearest, *_ = xor.check_library(lib, kit)
     return not equal, f"equal pairs: {equal}", equal
