@@ -493,21 +493,6 @@ def drc_batch(work):
 
 
 # ------------------------------------------------------------------ gates
-def drc_gate(lib, work, cells=None, kind="row"):
-    """DRC of the row context (tap | cell | tap) of `cells` (default every logic cell)
-    built from the library folder `lib` -> (passed, message naming the cells, runs)."""
-    lib_cells = common.library()
-    tap = common.the_tap(lib_cells)
-    names = cells or [n for n, c in lib_cells.items() if c.kind == "logic"]
-    sub = {n: lib_cells[n] for n in [tap] + list(names)}
-    ok, runs, placed, lines = drc.check_context(kind, Path(work) / f"drc_{kind}", lib, sub)
-    bad = drc.cells_with_errors(runs, placed)
-    msg = "; ".join(l for l in lines[:2])
-    if bad:
-        msg += f" [errors in {', '.join(bad)}]"
-    return ok, msg, runs
-
-
 def lvs_gate(lib, work, cell):
     r = lvs.lvs_cell(cell, gds=Path(lib) / f"{cell}.gds", workdir=Path(work) / f"lvs_{cell}",
                      out_spice=Path(work) / f"{cell}.lvs.spice")
