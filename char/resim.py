@@ -1,15 +1,17 @@
 """Independent re-simulation of every characterised cell, for checking the Liberty files.
 
 Written apart from char/characterize.py on purpose: other decks, another walk, other
-analyses, one off-grid (slew, load) point (check_point: the middle of a table cell).  Per cell and corner:
-  tran.cir    (comb, seq) batch deck, no .control: numeric PWL sources, one transient,
-              .meas lines.  The walk (independent_walk) is greedy, inputs tried last
+analyses, one off-grid (slew, load) point (check_point: the middle of a table cell).  Per cell
+and corner one ngspice session (resim.cir) sources three decks, each runnable alone:
+  tran.cir    (comb, seq) no .control: numeric PWL sources, one transient, .meas lines;
+              tran_far.cir the same at the far point (far_point).  Every edge has its own
+              window: its ramp and SETTLE_NS, the time step capped at TMAX_PS.  The walk (independent_walk) is greedy, inputs tried last
               first, and takes every arc and every toggle after every edge into its
               state (the characterisation takes a postman tour, inputs first first).
               Per edge: the output's level before and after, the supply charge, the
               charge drawn by the toggled pin; per arc: delay and output slew at
               the check point; per toggle that leaves the output unchanged: its supply
-              energy (integral over a PERIOD_NS window), the largest over the edges
+              energy (integral over its window), the largest over the edges
               into its state, as in the Liberty tables.
   static.cir  operating points with one instance and one supply per state: leakage of
               every reachable state at a tenth of spec.yaml's leak_gmin, with its own
@@ -57,7 +59,17 @@ def far_point(spec=None):
     return _mid(i1, i1[0]), _mid(i2, i2[-2])
 
 
-PERIOD_NS = 25.0
+# An edge's window: its ramp, then SETTLE_NS.  The slowest edge of the library settles in a
+# few ns (the largest Liberty delay 2.7 ns, transition 1.9 ns: ss, 80 fF).  Against 25 ns
+# windows at a 4 ps step, every cell at every corner: delays within 0.2 %, transitions
+# 0.45 %, arc energies 1.3 % (0.9 fJ), input-toggle energies 2.1 % (0.27 fJ; about the
+# leakage over the shorter window), pin charge 0.4 %; leakage, AC capacitance and tie
+# levels unchanged (the same static deck)
+SETTLE_NS = 8.0
+# time-step cap: ngspice's step control alone (reltol 1e-3, a large tmax) moved delays by
+# up to 12 % and slews by 60 %; against a 4 ps cap (8 ns windows) 10 ps moved the C2's
+# delays by < 0.02 %, transitions by < 0.08 %, energies by < 0.09 %, in half the time
+TMAX_PS = 10
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
 GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
@@ -132,9 +144,16 @@ def replay(lg, walk):
     return out
 
 
-def tran_deck(lg, netlist, cor, slew_ns, load_pf):
+def window_ns(slew_ns, settle_ns=SETTLE_NS):
+    """An edge's window: its 0-100 % ramp (20-80 % slew / 0.6) and the settling after it."""
+    return round(slew_ns / 0.6 + settle_ns, 4)
+
+
+def tran_deck(lg, netlist, cor, slew_ns, load_pf, tag="m", settle_ns=SETTLE_NS, tmax_ps=TMAX_PS):
+    """The transient deck of the walk at (slew, load); its .meas names start with tag_."""
     vdd = float(cor["vdd"])
     ramp = slew_ns / 0.6
+    period = window_ns(slew_ns, settle_ns)
     steps = replay(lg, independent_walk(lg))
     vec0, _ = lg.start()
     src = {p: [f"0 {v * vdd:.4f}"] for p, v in zip(lg.inputs, vec0)}
@@ -142,24 +161,24 @@ def tran_deck(lg, netlist, cor, slew_ns, load_pf):
     y = lg.out.lower()
     meas = []
     for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
-        t0 = FIRST_NS + k * PERIOD_NS
+        t0 = FIRST_NS + k * period
         src[pin].append(f"{t0:.4f}n {level[pin] * vdd:.4f} {t0 + ramp:.4f}n {lvl * vdd:.4f}")
         level[pin] = lvl
-        t1 = t0 + PERIOD_NS
-        meas.append(f".meas tran m_ybeg{k} find v({y}) at={t0 - 0.5:.4f}n")
-        meas.append(f".meas tran m_yend{k} find v({y}) at={t1 - 0.5:.4f}n")
-        meas.append(f".meas tran m_q{k} integ i(vsup) from={t0:.4f}n to={t1:.4f}n")
-        meas.append(f".meas tran m_qin{k} integ i(v{pin.lower()}) from={t0:.4f}n to={t1:.4f}n")
+        t1 = t0 + period
+        meas.append(f".meas tran {tag}_ybeg{k} find v({y}) at={t0 - 0.5:.4f}n")
+        meas.append(f".meas tran {tag}_yend{k} find v({y}) at={t1 - 0.5:.4f}n")
+        meas.append(f".meas tran {tag}_q{k} integ i(vsup) from={t0:.4f}n to={t1:.4f}n")
+        meas.append(f".meas tran {tag}_qin{k} integ i(v{pin.lower()}) from={t0:.4f}n to={t1:.4f}n")
         if arc:
             e_in = "rise" if lvl else "fall"
             e_out = "rise" if y1 else "fall"
-            meas.append(f".meas tran m_d{k} trig v({pin.lower()}) val={vdd / 2:.4f} td={t0:.4f}n {e_in}=1 "
+            meas.append(f".meas tran {tag}_d{k} trig v({pin.lower()}) val={vdd / 2:.4f} td={t0:.4f}n {e_in}=1 "
                         f"targ v({y}) val={vdd / 2:.4f} td={t0:.4f}n {e_out}=1")
             lo, hi = 0.2 * vdd, 0.8 * vdd
             first, second = (lo, hi) if y1 else (hi, lo)
-            meas.append(f".meas tran m_s{k} trig v({y}) val={first:.4f} td={t0:.4f}n {e_out}=1 "
+            meas.append(f".meas tran {tag}_s{k} trig v({y}) val={first:.4f} td={t0:.4f}n {e_out}=1 "
                         f"targ v({y}) val={second:.4f} td={t0:.4f}n {e_out}=1")
-    tstop = FIRST_NS + len(steps) * PERIOD_NS
+    tstop = FIRST_NS + len(steps) * period
     dut = instance_line("X1", netlist, bench_nets(lg.cell, supply="sup"), lg.name)
     lines = [f"* independent transient bench for {lg.name}, {cor['name']}: one run, .meas in the netlist",
              f".lib {model_lib()} {cor['models']}",
@@ -169,7 +188,7 @@ def tran_deck(lg, netlist, cor, slew_ns, load_pf):
              *[f"v{p.lower()} {p.lower()} 0 pwl({' '.join(src[p])})" for p in lg.inputs],
              dut,
              f"cload {y} 0 {load_pf}p",
-             f".tran 4p {tstop:.4f}n",
+             f".tran {tmax_ps:g}p {tstop:.4f}n 0 {tmax_ps:g}p",
              *meas,
              ".end"]
     return "\n".join(lines) + "\n", steps
@@ -263,21 +282,41 @@ def static_deck(lg, netlist, cor, spec, caps=()):
     return "\n".join(L) + "\n", keys
 
 
-def _meas(stdout, deck):
+def _meas(stdout, deck, tag="m"):
     vals = {}
     for line in stdout.splitlines():
-        m = re.match(r"^\s*(m_\w+)\s*=\s*([-+0-9.eE]+)", line)
+        m = re.match(rf"^\s*({tag}_\w+)\s*=\s*([-+0-9.eE]+)", line)
         if m:
-            vals[m.group(1)] = float(m.group(2))
+            vals[m.group(1)[len(tag) + 1:]] = float(m.group(2))
     if not vals:
         raise CharError(f"{deck}: no .meas results")
     return vals
 
 
-def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
-    """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW)."""
+def session_deck(lg, decks):
+    """One ngspice session for the cell and corner: each deck sourced and run in turn (a
+    deck with a .control section runs it when sourced); a RES line between them, so no
+    solver note of a transient is read as the static deck's."""
+    L = [f"* independent bench session for {lg.name}: " + ", ".join(d for d in decks), ".control"]
+    for d in decks:
+        L.append(f"source {d}")
+        if d != "static.cir":
+            L += ["run", "destroy all", f'echo "RES done_{Path(d).stem} ok=1"']
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def arc_figures(m, k, load_pf, vdd, y1):
+    energy = -m[f"q{k}"] * vdd * 1e12 - (load_pf * vdd * vdd if y1 else 0.0)
+    return {"delay": m[f"d{k}"] * 1e9, "slew": m[f"s{k}"] * 1e9, "energy": energy}
+
+
+def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SETTLE_NS, tmax_ps=TMAX_PS):
+    """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW).
+    settle_ns and tmax_ps: the windows and step cap (other values for measuring them)."""
     spec = spec or load_spec()
     slew_ns, load_pf = point or check_point(spec)
+    fs, fl = far_point(spec)
     cell = cell_of(cell) if isinstance(cell, str) else cell
     lg = logic.Logic(cell)
     cor = corner(corner_name, spec)
@@ -287,17 +326,30 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
     staged = stage_netlist(netlist, run_dir, cell)
     out = {"cell": cell.name, "kind": lg.kind, "corner": cor, "slew_ns": slew_ns, "load_pf": load_pf,
            "arcs": {}, "steps": [], "pin_energy": {}, "pin_energy_after": {}, "caps": {}}
-    steps = []
-    if lg.kind in ("comb", "seq"):
-        text, steps = tran_deck(lg, staged, cor, slew_ns, load_pf)
+    steps, decks = [], []
+    timed = lg.kind in ("comb", "seq")
+    if timed:
+        text, steps = tran_deck(lg, staged, cor, slew_ns, load_pf, "m", settle_ns, tmax_ps)
         (run_dir / "tran.cir").write_text(text)
-        m = _meas(run_ngspice(run_dir / "tran.cir", run_dir), run_dir / "tran.cir")
+        # the arcs again at the far point (fast input, heavy load)
+        text, steps2 = tran_deck(lg, staged, cor, fs, fl, "f", settle_ns, tmax_ps)
+        (run_dir / "tran_far.cir").write_text(text)
+        decks += ["tran.cir", "tran_far.cir"]
+    caps = cap_cases(lg, steps) if steps else []
+    text, keys = static_deck(lg, staged, cor, spec, caps)
+    (run_dir / "static.cir").write_text(text)
+    decks.append("static.cir")
+    (run_dir / "resim.cir").write_text(session_deck(lg, decks))
+    stdout = run_ngspice(run_dir / "resim.cir", run_dir)
+    log = run_dir / "resim.log"
+    if timed:
+        m = _meas(stdout, run_dir / "tran.cir", "m")
         toggles = {}
         for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
             edge = "rise" if lvl else "fall"
-            out["steps"].append({"vec": dict(zip(lg.inputs, vec)), "y_volts": m[f"m_yend{k}"],
-                                 "y_before_volts": m[f"m_ybeg{k}"], "y_before": y0, "pin": pin, "edge": edge,
-                                 "arc": arc, "pin_cap": abs(m[f"m_qin{k}"]) / vdd * 1e12})
+            out["steps"].append({"vec": dict(zip(lg.inputs, vec)), "y_volts": m[f"yend{k}"],
+                                 "y_before_volts": m[f"ybeg{k}"], "y_before": y0, "pin": pin, "edge": edge,
+                                 "arc": arc, "pin_cap": abs(m[f"qin{k}"]) / vdd * 1e12})
             if not arc and k > 0:
                 # the state before the toggle: the other inputs (unchanged) and, sequential, the output
                 pairs = [(p, v) for p, v in zip(lg.inputs, vec) if p != pin]
@@ -306,28 +358,23 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
                 when = logic.when_text(pairs)
                 before = steps[k - 1]
                 into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[5] else "")
-                toggles.setdefault((pin, edge, when), {})[into] = -m[f"m_q{k}"] * vdd * 1e12
+                toggles.setdefault((pin, edge, when), {})[into] = -m[f"q{k}"] * vdd * 1e12
             if arc:
                 out_edge = "rise" if y1 else "fall"
-                energy = -m[f"m_q{k}"] * vdd * 1e12 - (load_pf * vdd * vdd if y1 else 0.0)
-                got = {"delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
+                got = arc_figures(m, k, load_pf, vdd, y1)
                 # an arc sensitised from several states: the largest of each figure (the
                 # Liberty's unconditional arc is the worst case); every state's figures kept
                 prev = out["arcs"].get((pin, out_edge))
                 states = (prev["states"] if prev else []) + [dict(got, vec=dict(zip(lg.inputs, vec)))]
                 out["arcs"][(pin, out_edge)] = {
                     **{q: max(v[q] for v in states) for q in got}, "states": states,
-                    "in_edge": edge, "y_from_volts": m[f"m_ybeg{k}"], "y_to_volts": m[f"m_yend{k}"]}
+                    "in_edge": edge, "y_from_volts": m[f"ybeg{k}"], "y_to_volts": m[f"yend{k}"]}
         out["pin_energy"] = {k: max(v.values()) for k, v in toggles.items()}
         out["pin_energy_after"] = toggles
-    caps = cap_cases(lg, steps) if steps else []
-    text, keys = static_deck(lg, staged, cor, spec, caps)
-    (run_dir / "static.cir").write_text(text)
-    stdout = run_ngspice(run_dir / "static.cir", run_dir)
     bad = sorted(t for t in unconverged(stdout) if t.startswith("leak"))
     if bad:
         raise CharError(f"{cell.name} at {corner_name}: the independent leakage bench found no DC solution "
-                        f"for {', '.join(bad)} ({run_dir / 'static.log'})")
+                        f"for {', '.join(bad)} ({log})")
     res = parse_res(stdout, run_dir / "static.cir")
     leakage = {}
     for n, key in enumerate(keys):
@@ -340,17 +387,12 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None):
         nw = -(r["l"] * vdd + r["f"] * key[-1] * vdd) * 1e9
         leakage[tuple(key)] = 0.0 if abs(nw) < res_nw else nw
     out["leakage"] = leakage
-    if lg.kind in ("comb", "seq"):
-        # the arcs again at the far point (fast input, heavy load)
-        fs, fl = far_point(spec)
-        text, steps2 = tran_deck(lg, staged, cor, fs, fl)
-        (run_dir / "tran_far.cir").write_text(text)
-        m = _meas(run_ngspice(run_dir / "tran_far.cir", run_dir), run_dir / "tran_far.cir")
+    if timed:
+        m = _meas(stdout, run_dir / "tran_far.cir", "f")
         out["far"] = {"slew_ns": fs, "load_pf": fl, "arcs": {}}
         for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps2):
             if arc:
-                energy = -m[f"m_q{k}"] * vdd * 1e12 - (fl * vdd * vdd if y1 else 0.0)
-                got = {"delay": m[f"m_d{k}"] * 1e9, "slew": m[f"m_s{k}"] * 1e9, "energy": energy}
+                got = arc_figures(m, k, fl, vdd, y1)
                 prev = out["far"]["arcs"].get((pin, "rise" if y1 else "fall"))
                 out["far"]["arcs"][(pin, "rise" if y1 else "fall")] = \
                     {q: max(got[q], prev[q]) for q in got} if prev else got

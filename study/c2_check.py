@@ -1,7 +1,8 @@
 """Independent check of the C2 comparison table (study/c2_compare.py), written apart.
 
-Other decks and another measurement path, per C2 and corner (two ngspice runs, one
-thread, its own run folder), nothing shared with char/characterize.py's benches:
+Other decks and another measurement path, per C2 and corner (one ngspice session that
+sources its two decks in turn, one thread, its own run folder; the sessions side by side,
+--jobs or $CHAR_JOBS or the cores), nothing shared with char/characterize.py's benches:
 
   events   one copy of the C2 per input event of spec.yaml c2_compare.walk, each with
            its own supply, starting from the DC operating point of the state before its
@@ -242,8 +243,11 @@ def check(cell, netlist, corner_name, run_dir, spec=None):
     sdeck.write_text(static_deck(lg, staged, cor, events, states, spec))
     for f in [run_dir / "events.txt", *run_dir.glob("leak*.txt")]:
         f.unlink(missing_ok=True)
-    run_ngspice(deck, run_dir)
-    run_ngspice(sdeck, run_dir)
+    # one ngspice session: each deck sourced in turn runs its own .control section
+    session = run_dir / "c2_session.cir"
+    session.write_text(f"* independent C2 check: {lg.name} at {cor['name']}: {deck.name}, then {sdeck.name}\n"
+                       f".control\nsource {deck.name}\ndestroy all\nsource {sdeck.name}\n.endc\n.end\n")
+    run_ngspice(session, run_dir)
     arcs, energies = measure(lg, events, read_wrdata(run_dir / "events.txt"), vdd, deck)
     n_out = sum(y0 != y1 for *_, y0, y1 in events)
     leak = leak_values(run_dir, list(states), vdd, sdeck)
@@ -343,7 +347,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--run-dir", default=str(RUN_DIR))
-    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--jobs", type=int, help="parallel ngspice sessions (default $CHAR_JOBS or the cores)")
     ap.add_argument("--against", help="also judge this table (c2_compare.json) and exit 1 on a failure")
     a = ap.parse_args(argv)
     try:

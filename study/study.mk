@@ -6,8 +6,9 @@
 #                          (build/study/c2_compare.json; runs in build/run/study/c2_compare)
 #   make c2-compare-check  the independent check, other decks (build/study/c2_compare_check.json);
 #                          tests/test_study_c2_compare.py judges the table against it
-# Each step runs STUDY_JOBS ngspice processes at once (default 1: make -jN runs the steps
-# side by side, each in one job slot).
+# The bench runs STUDY_JOBS ngspice processes at once (default 1: make -jN runs the steps
+# side by side, each in one job slot); the check runs its sessions side by side on
+# $CHAR_JOBS or the cores (like char.keeper), so it leaves make's critical path.
 STUDY_JOBS ?= 1
 STUDY_SRC := $(wildcard study/*.py study/benches/*.tmpl) char/common.py char/logic.py char/characterize.py \
   char/area.py cells/library.py cells/topologies.yaml spec.yaml
@@ -28,4 +29,4 @@ $(BUILD)/study/c2_compare.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done $
 
 c2-compare-check: $(BUILD)/study/c2_compare_check.json
 $(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done lib/lef/yarcs.lef $(STUDY_SRC)
-	time $(PY) -m study.c2_check --jobs $(STUDY_JOBS) --out $@
+	time $(PY) -m study.c2_check --out $@
