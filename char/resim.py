@@ -5,7 +5,8 @@ analyses, one off-grid (slew, load) point (check_point: the middle of a table ce
 and corner one ngspice session (resim.cir) sources three decks, each runnable alone:
   tran.cir    (comb, seq) no .control: numeric PWL sources, one transient, .meas lines;
               tran_far.cir the same at the far point (far_point).  Every edge has its own
-              window: its ramp and SETTLE_NS, the time step capped at TMAX_PS.  The walk (independent_walk) is greedy, inputs tried last
+              window: its ramp and SETTLE_NS, the time step capped at TMAX_PS.  The
+              walk (independent_walk) is greedy, inputs tried last
               first, and takes every arc and every toggle after every edge into its
               state (the characterisation takes a postman tour, inputs first first).
               Per edge: the output's level before and after, the supply charge, the
