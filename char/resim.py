@@ -63,7 +63,7 @@ def far_point(spec=None):
 # An edge's window: its ramp, then SETTLE_NS.  The slowest edge of the library settles in a
 # few ns (the largest Liberty delay 2.7 ns, transition 1.9 ns: ss, 80 fF).  Against 25 ns
 # windows at a 4 ps step, every cell at every corner: delays within 0.2 %, transitions
-# 0.45 %, arc energies 1.3 % (0.9 fJ), input-toggle energies 2.1 % (0.27 fJ; about the
+# 0.45 %, arc energies 1.3 % (at most 1.4 fJ), input-toggle energies 2.1 % (0.46 fJ; about the
 # leakage over the shorter window), pin charge 0.4 %; leakage, AC capacitance and tie
 # levels unchanged (the same static deck)
 SETTLE_NS = 8.0
