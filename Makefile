@@ -69,7 +69,7 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 	$(PY) -m generators.build_cells
 	touch $@
 
--include flow/flow.mk char/char.mk block/block.mk report/datasheet.mk study/study.mk
+-include flow/flow.mk char/char.mk block/block.mk report/datasheet.mk study/study.mk report/bench.mk
 
 # the report is regenerated into build/ and compared with the committed one (tests);
 # `make report-update` refreshes report/REPORT.md after a change (then commit it)
@@ -85,7 +85,7 @@ report-update: report
 	cp $(BUILD)/report/REPORT.md report/REPORT.md
 
 gaps:
-	@echo "== figures not yet met (GAPS.md) =="; cat GAPS.md
+	@echo "== not yet built, not yet met (GAPS.md) =="; cat GAPS.md
 
 all: setup cells $(ALL_TARGETS) report
 

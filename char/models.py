@@ -1,10 +1,11 @@
-"""The kit's SPICE model library trimmed to the devices the library draws.
+"""The kit's SPICE model library trimmed to the devices the benches simulate.
 
 ngspice spends most of a short run reading $PDK_ROOT/<PDK>/libs.tech/combined/
 sky130.lib.spice: every section includes continuous/models_fet.spice (2 MB, every
-device of the kit).  This writes build/models/sky130_g5v0d10v5.lib.spice: the same
-`.lib` sections (tt, ss, ff, sf, fs, ...) with every kit file inlined, each `.subckt`
-block kept only when it defines a device of DEVICES (the cells' CDL use no other), and
+device of the kit).  This writes build/models/sky130_g5v0d10v5.lib.spice: the kit's
+`.lib` sections that spec.yaml names (its corners' and the keeper margin's models) with
+every kit file inlined, each `.subckt` block kept only when it defines a device of
+DEVICES (the cells' CDL and the kit cells the benches extract use no other), and
 every `.param` / `.option` line kept.  Top-level `.model` cards (other devices' binned
 models) are dropped: a device of ours that needed one would stop ngspice with an
 unknown model, never give a quiet wrong figure.  tests/test_models.py shows the
@@ -24,7 +25,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "models" / "sky130_g5v0d10v5.lib.spice"
 SPEC = ROOT / "spec.yaml"
-DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+# the two devices every cell of ours draws, and the poly resistor of the kit's conb_1
+# (the kit ring beside ours, block/ringsim/): the only devices any bench simulates
+DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_generic_po")
 
 
 class ModelError(RuntimeError):

@@ -1,0 +1,142 @@
+"""GAPS.md, the one list CI prints, is complete and true: every folding variant the mission
+plans for every C-element of the cell list (F2, F2N, F2P at the library's W; F2, F4, F4S,
+F2N, F2P at twice the W) is built or has its row with the device count its F0's CDL gives;
+the phase-2 cells, the critical-charge and drain-area measurements, the study's table,
+plots, floor and recommendation, the F4S-narrower-than-F4 test and the pin-assignment study
+each have a row until built; no row names a cell that exists.  Planted lists just past
+each side fail.  report/bench.py reads the planned cells from the same rows."""
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from report import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+GAPS = ROOT / "GAPS.md"
+TOPO = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())["cells"]
+# the mission's folding plan: (group infix, variants), fingers per variant (n, p)
+PLAN = [("", ("f2", "f2n", "f2p")), ("x2_", ("f2", "f4", "f4s", "f2n", "f2p"))]
+FINGERS = {"f2": (2, 2), "f2n": (2, 1), "f2p": (1, 2), "f4": (4, 4), "f4s": (4, 4)}
+# the other items of the mission, each by a word its row holds
+ITEMS = ["mutex", "c3", "latch controller", "critical charge", "drain area", "study table", "study plots",
+         "floor and recommendation", "F4S narrower than F4", "pin-assignment study"]
+KINDS = {"sequential", "combinational", "measurement", "study", "test", "figure", "view", "damage"}
+
+
+def rows(text):
+    out = []
+    for line in text.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 8 and re.fullmatch(r"\d+", cols[0]):
+            out.append(cols)
+    return out
+
+
+def c2_f0():
+    """The C-elements of the cell list at F0: (name, topology stem)."""
+    return [(n, n[len("yarcs_"):-len("_f0")]) for n, e in TOPO.items()
+            if e.get("statetable") and n.endswith("_f0") and len(e.get("pins", {}).get("input", [])) == 2]
+
+
+def devices(f0, variant):
+    """Extracted devices of a variant: each device in its fingers, a keeper in one."""
+    e = TOPO[f0]
+    keep = set(e.get("keeper") or [])
+    n = 0
+    for line in (ROOT / e["cdl"]).read_text().splitlines():
+        m = re.match(r"X(\S+)\s.*sky130_fd_pr__([np])fet", line)
+        if m:
+            n += 1 if m.group(1) in keep else FINGERS[variant][0 if m.group(2) == "n" else 1]
+    return n
+
+
+def planned():
+    return [(f"yarcs_{stem}_{grp}{v}", f0, v) for f0, stem in c2_f0() for grp, vs in PLAN for v in vs]
+
+
+def check(text):
+    """Failures of a GAPS.md text (empty: it passes)."""
+    fails = []
+    rs = rows(text)
+    if [int(r[0]) for r in rs] != list(range(1, len(rs) + 1)):
+        fails.append("rows not numbered 1..n")
+    named = {r[1].strip("`"): r for r in rs}
+    for r in rs:
+        if r[2] not in KINDS:
+            fails.append(f"row {r[0]}: kind {r[2]!r} not one of {sorted(KINDS)}")
+        if r[1].strip("`") in TOPO:
+            fails.append(f"row {r[0]}: {r[1].strip('`')} is built (cells/topologies.yaml): its row must go")
+    for name, f0, v in planned():
+        if name in TOPO:
+            continue
+        if name not in named:
+            fails.append(f"{name} is neither built nor in GAPS.md")
+        elif named[name][4] != str(devices(f0, v)):
+            fails.append(f"{name}: devices {named[name][4]}, its F0's CDL gives {devices(f0, v)}")
+    low = text.lower()
+    for item in ITEMS:
+        if item.lower() not in low:
+            fails.append(f"no row for {item!r}")
+    return fails
+
+
+def test_gaps_md_is_complete_and_true():
+    assert not check(GAPS.read_text()), "\n".join(check(GAPS.read_text()))
+
+
+def test_every_c2_topology_is_planned():
+    assert {s for _, s in c2_f0()} >= {"c2sym", "c2wf", "c2vb", "c2asym"}
+    assert len(planned()) == 8 * len(c2_f0())
+
+
+def _planted(tmp_path, text):
+    p = tmp_path / "GAPS.md"
+    p.write_text(text)
+    return check(p.read_text())
+
+
+def test_a_missing_variant_fails(tmp_path):
+    text = GAPS.read_text()
+    gone = planned()[-1][0]
+    lines = [l for l in text.splitlines() if f"`{gone}`" not in l]
+    # renumber so that only the missing row is wrong
+    n, out = 0, []
+    for l in lines:
+        cols = l.strip().strip("|").split("|")
+        if len(cols) == 8 and cols[0].strip().isdigit():
+            n += 1
+            l = f"| {n} |" + "|".join(cols[1:]) + "|"
+        out.append(l)
+    assert any(gone in f for f in _planted(tmp_path, "\n".join(out)))
+
+
+def test_a_row_for_a_built_cell_fails(tmp_path):
+    text = GAPS.read_text().rstrip("\n")
+    n = len(rows(text)) + 1
+    text += f"\n| {n} | `yarcs_c2sym_f0` | sequential | built already | 12 | built | built | – |\n"
+    assert any("yarcs_c2sym_f0 is built" in f for f in _planted(tmp_path, text))
+
+
+@pytest.mark.parametrize("delta", [-1, 1])
+def test_a_wrong_device_count_fails(tmp_path, delta):
+    name, f0, v = planned()[0]
+    text = GAPS.read_text()
+    good = devices(f0, v)
+    bad = re.sub(rf"(\| `{name}` \|[^|]*\|[^|]*\| ){good} \|", rf"\g<1>{good + delta} |", text)
+    assert bad != text
+    assert any(name in f and "devices" in f for f in _planted(tmp_path, bad))
+
+
+def test_a_missing_item_fails(tmp_path):
+    text = "\n".join(l for l in GAPS.read_text().splitlines() if "pin-assignment study" not in l.lower())
+    assert any("pin-assignment" in f for f in _planted(tmp_path, text))
+
+
+def test_bench_reads_the_planned_cells():
+    got = bench.planned(GAPS)
+    want = {name: devices(f0, v) for name, f0, v in planned() if name not in TOPO}
+    assert {n: d for n, _, d in got if n in want} == want
+    assert all(k == "sequential" for n, k, _ in got if n in want)
+    assert {"yarcs_mutex", "yarcs_c3sym_f0", "yarcs_latchctl"} <= {n for n, _, _ in got}

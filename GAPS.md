@@ -1,7 +1,61 @@
-# Figures not yet met
+# Not yet built, not yet met
 
-The ONE list of figures yarcs does not meet yet. CI prints it on every run; nothing
-else is skipped anywhere. No release is cut while this list holds a row.
+The ONE list CI prints (`.ci/run`, `make gaps`): every cell, variant, view, measurement and
+damage case of the mission not yet built, and every figure not yet met, one row each.  A
+row goes when its item is built and tested (tests/test_gaps.py: no row names a cell that
+exists, and every planned variant of every C-element is built or has its row).  Nothing
+else is skipped anywhere.  No release is cut while this list holds a row.
 
-| # | figure | target | measured | issue |
-|---|--------|--------|----------|-------|
+A cell's row stands for the cell with every view and gate an F0 cell passes: hand-written
+CDL and entry, layout by the one generator, DRC (Magic, the kit deck, ours) between taps and
+in the abutment array, LVS, R+C extraction, the extracted simulation against its Verilog at
+every corner, Liberty per corner with the independent re-simulation, LEF, Verilog, XOR
+against the kit, datasheet, every damage case of tests/test_damage_gates.py, and (a
+C-element) its critical charge and drain area.  `devices`: the devices of its extracted
+netlist (each finger one; the weak-feedback keeper stays one finger), which
+report/bench.py projects the CI cost from.
+
+| # | item | kind | what | devices | target | measured | issue |
+|---|------|------|------|---------|--------|----------|-------|
+| 1 | `yarcs_c2sym_f2` | sequential | static symmetric C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 24 | built, every gate | not built | 14 |
+| 2 | `yarcs_c2sym_f2n` | sequential | static symmetric C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 14 |
+| 3 | `yarcs_c2sym_f2p` | sequential | static symmetric C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 14 |
+| 4 | `yarcs_c2sym_x2_f2` | sequential | static symmetric C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
+| 5 | `yarcs_c2sym_x2_f4` | sequential | static symmetric C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
+| 6 | `yarcs_c2sym_x2_f4s` | sequential | static symmetric C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
+| 7 | `yarcs_c2sym_x2_f2n` | sequential | static symmetric C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
+| 8 | `yarcs_c2sym_x2_f2p` | sequential | static symmetric C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
+| 9 | `yarcs_c2wf_f2` | sequential | weak-feedback C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 14 | built, every gate | not built | 14 |
+| 10 | `yarcs_c2wf_f2n` | sequential | weak-feedback C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 11 | built, every gate | not built | 14 |
+| 11 | `yarcs_c2wf_f2p` | sequential | weak-feedback C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 11 | built, every gate | not built | 14 |
+| 12 | `yarcs_c2wf_x2_f2` | sequential | weak-feedback C2, F2 at twice the W: every device in 2 fingers of W/2 | 14 | built, every gate | not built | 15 |
+| 13 | `yarcs_c2wf_x2_f4` | sequential | weak-feedback C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 26 | built, every gate | not built | 15 |
+| 14 | `yarcs_c2wf_x2_f4s` | sequential | weak-feedback C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 26 | built, every gate | not built | 15 |
+| 15 | `yarcs_c2wf_x2_f2n` | sequential | weak-feedback C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 11 | built, every gate | not built | 15 |
+| 16 | `yarcs_c2wf_x2_f2p` | sequential | weak-feedback C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 11 | built, every gate | not built | 15 |
+| 17 | `yarcs_c2vb_f2` | sequential | van Berkel C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 24 | built, every gate | not built | 14 |
+| 18 | `yarcs_c2vb_f2n` | sequential | van Berkel C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 14 |
+| 19 | `yarcs_c2vb_f2p` | sequential | van Berkel C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 14 |
+| 20 | `yarcs_c2vb_x2_f2` | sequential | van Berkel C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
+| 21 | `yarcs_c2vb_x2_f4` | sequential | van Berkel C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
+| 22 | `yarcs_c2vb_x2_f4s` | sequential | van Berkel C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
+| 23 | `yarcs_c2vb_x2_f2n` | sequential | van Berkel C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
+| 24 | `yarcs_c2vb_x2_f2p` | sequential | van Berkel C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
+| 25 | `yarcs_c2asym_f2` | sequential | asymmetric C2 (plus input B), F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 16 | built, every gate | not built | 14 |
+| 26 | `yarcs_c2asym_f2n` | sequential | asymmetric C2 (plus input B), F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 12 | built, every gate | not built | 14 |
+| 27 | `yarcs_c2asym_f2p` | sequential | asymmetric C2 (plus input B), F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 12 | built, every gate | not built | 14 |
+| 28 | `yarcs_c2asym_x2_f2` | sequential | asymmetric C2 (plus input B), F2 at twice the W: every device in 2 fingers of W/2 | 16 | built, every gate | not built | 15 |
+| 29 | `yarcs_c2asym_x2_f4` | sequential | asymmetric C2 (plus input B), F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 32 | built, every gate | not built | 15 |
+| 30 | `yarcs_c2asym_x2_f4s` | sequential | asymmetric C2 (plus input B), F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 32 | built, every gate | not built | 15 |
+| 31 | `yarcs_c2asym_x2_f2n` | sequential | asymmetric C2 (plus input B), F2N at twice the W: n devices in 2 fingers, p as F0 | 12 | built, every gate | not built | 15 |
+| 32 | `yarcs_c2asym_x2_f2p` | sequential | asymmetric C2 (plus input B), F2P at twice the W: p devices in 2 fingers, n as F0 | 12 | built, every gate | not built | 15 |
+| 33 | `yarcs_mutex` | sequential | phase 2: mutual-exclusion element with a metastability filter (two cross-coupled NAND2 and the filter); estimate | 12 | built, every gate | not built | – |
+| 34 | `yarcs_c3sym_f0` | sequential | phase 2: three-input static symmetric C-element; estimate | 16 | built, every gate | not built | – |
+| 35 | `yarcs_latchctl` | sequential | phase 2: four-phase latch controller; estimate | 20 | built, every gate | not built | – |
+| 36 | critical charge | measurement | Qcrit of every sensitive drain of every C-element in each hold state (00, 11, both differing holds) at every corner: double-exponential injection at the device's terminal of the R+C netlist, bisection in log Q, all vectors of a corner in one ngspice session | – | every C2, every corner | not built | 12 |
+| 37 | exposed drain area | measurement | exposed and sensitive drain area per node and state of every C-element, from the layout | – | every C2 | not built | 12 |
+| 38 | study table | study | one row per C2 variant and the kit pair at tt, ss, ff: area, extracted delay, energy per transition, leakage, drain areas, minimum Qcrit per state; recomputed by an independent script | – | built | not built | 16 |
+| 39 | study plots | study | area vs minimum Qcrit, Qcrit per state, sensitive drain area per state, delay and energy vs area, widths beside the folding paper's Table I | – | built | not built | 16 |
+| 40 | Qcrit floor and recommendation | study | a critical-charge floor set from the F0 results by a rule in spec.yaml; the least-area variant meeting it | – | built | not built | 16 |
+| 41 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
+| 42 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |

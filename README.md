@@ -11,7 +11,9 @@ On a fresh clone, on a machine of the `chip` kind (EDA tools on PATH, the kit in
                         # cell of cells/topologies.yaml, its views, the routed block, the report
     make test           # the sign-off tests (pytest on all cores; builds what is missing first)
 
-`make all` called again with nothing changed runs no step again.  Steps run side by side on
+`make all` called again with nothing changed runs no step again.  Every ngspice bench loads the
+kit's model library trimmed to the devices it simulates (char/models.py, made at set-up in
+build/models/, never committed).  Steps run side by side on
 every core the process may use; `make -jN all` (or `taskset`) sets how many.  CI runs `.ci/run`: exactly these two commands, in this order, then GAPS.md.
 
 Adding a cell is adding its entry to cells/topologies.yaml and its hand-written CDL: every
@@ -29,9 +31,9 @@ Verilog, report) reads the cell list.
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`) |
 | block/ | every block of `blocks.yaml` through one OpenROAD flow (the C2 join tree, the four-stage control ring `ring.v` with its start-up proof `ring_logic.py`, a generated join/fork network `gen_block.py`), merge, block DRC/LVS; `ringsim/`: the routed ring extracted and simulated, its gate-level timing, beside the kit's ring |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
-| report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/) |
+| report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/); `bench.py` and `bench/`: the sign-off cost benchmark (`make bench`: the method before and HEAD, each as CI runs them, side by side, instrumented from outside; report/BENCH.md, committed) |
 | tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 | spec.yaml | the ONE spec file: corners, units, limits, block SDC, tolerances |
-| GAPS.md | the ONE list of figures not yet met |
+| GAPS.md | the ONE list CI prints: every cell, variant, view, measurement and damage case of the mission not yet built (a planned cell with its device count, which `make bench` projects the CI cost from), every figure not yet met (tests/test_gaps.py keeps it complete) |
 
 Build products go to `build/` and are never committed.
