@@ -5,7 +5,8 @@
 #   make verilog     build/char/yarcs.v: every cell's model + specify delays from the tt Liberty
 #   make lib-update  copy build/char/*.lib to lib/liberty/ and yarcs.v to lib/verilog/
 #   make simcheck    each logic cell's netlist vs lib/verilog/yarcs.v on every state/input
-#                    change at every corner, hold states held 100 ns (build/simcheck/report.txt)
+#                    change at every corner, hold states held 100 ns (build/simcheck/report.txt;
+#                    per cell and corner <cell>__<corner>.txt and the .json the tests judge again)
 # The cells, corners and library name come from the cell list and spec.yaml through a
 # generated include (build/char/vars.mk, char/makevars.py), made once the venv exists.
 # CHAR_SOURCE=ext (default) characterises the extracted netlists build/ext/<cell>.rc.spice;

@@ -9,8 +9,11 @@ Icarus run it; the check passes when every sampled output agrees (SPICE level wi
 hold_state_rail_frac of a rail) and, after every edge into a hold state (a statetable
 N row after a row that sets the output), the output stays within that fraction of its
 rail for hold_state_ns (spec.yaml tolerances).  A tie cell's output is sampled once.
+Each run also writes <run-dir>/<cell>__<corner>.json (walk, measured levels, the model's
+samples, failures), which the tests judge again instead of simulating again.
 """
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -95,8 +98,26 @@ def check_corner(cell, netlist, corner_name, run_dir, model=MODEL, lib_path=LIB_
         raise CharError(f"{cell} at {corner_name}: {e}") from None
     samples, _ = vsim.run_model(model, cell, lgc.inputs, lgc.out, walk, step, run_dir / "icarus",
                                 SAMPLE_BEFORE_NS)
-    return judge(f"{cell} {corner_name}", walk, res, samples, vdd, frac, spec["tolerances"]["hold_state_ns"],
-                 hold_steps(lgc, walk), lgc.out)
+    fails, detail = judge(f"{cell} {corner_name}", walk, res, samples, vdd, frac, spec["tolerances"]["hold_state_ns"],
+                          hold_steps(lgc, walk), lgc.out)
+    # what the gate was judged on, so a reader of the product can judge it again
+    detail.update(cell=cell, corner=corner_name, netlist=str(Path(netlist).resolve()), model=str(Path(model).resolve()),
+                  liberty=str(Path(lib_path).resolve()), res=res, samples=list(samples), out=lgc.out, step_ns=step)
+    return fails, detail
+
+
+def product_json(run_dir, cell, corner_name):
+    """build/simcheck/<cell>__<corner>.json: one run's walk, measured levels, model samples
+    and verdict, written beside make's <cell>__<corner>.txt."""
+    return Path(run_dir) / f"{cell}__{corner_name}.json"
+
+
+def write_product(run_dir, cell, corner_name, fails, detail):
+    path = product_json(run_dir, cell, corner_name)
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps({"fails": fails, **detail}) + "\n")
+    tmp.replace(path)
+    return path
 
 
 def judge(where, walk, res, samples, vdd, frac, hold_ns, holds=(), out="Y"):
@@ -204,6 +225,7 @@ def main(argv=None):
             print(f"{n} {c}: {len(detail['walk'])} steps, {len(detail['hold_steps'])} hold windows"
                   + (f", worst hold excursion {worst * 100:.3f} % of VDD" if worst is not None else "")
                   + f", {'PASS' if not fails else 'FAIL'}")
+            write_product(a.run_dir, n, c, fails, detail)
             all_fails += fails
     except CharError as e:
         print(f"simcheck: {e}", file=sys.stderr)

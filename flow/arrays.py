@@ -29,6 +29,9 @@ BOUNDARY = (235, 4)
 # kit sky130A.tech).  Taps are placed at most 2 * REACH_UM apart (centre to centre), 1 um
 # inside the rule, as the block's tapcell -distance 14 does.
 REACH_UM = 14.0
+# The abutment array is checked in groups of at most this many junctions (cell-side
+# pairs), side by side: the array grows with the square of the cell count, a group does not.
+JUNCTIONS_PER_GROUP = 120
 
 
 def _site():
@@ -85,7 +88,7 @@ def place_rows(ly, top, rows):
     Returns [{cell, row, x0, x1, y0, y1, orient}] in um."""
     site_w, row_h = _site()
     dbu = ly.dbu
-    placed = []
+    placed, widths = [], {}
     for r, entries in enumerate(rows):
         x = 0.0
         flip = r % 2 == 1
@@ -93,7 +96,9 @@ def place_rows(ly, top, rows):
         for e in entries:
             name, my = _entry(e)
             c = ly.cell(name)
-            w = cell_width(c)
+            if name not in widths:      # once per cell: cell_width reads spec.yaml
+                widths[name] = cell_width(c)
+            w = widths[name]
             # N, FS (MX), FN (MY) or S (R180); a y-mirrored cell's origin moves to its right side
             rot = {(False, False): db.Trans.R0, (True, False): db.Trans.M0,
                    (False, True): db.Trans.M90, (True, True): db.Trans.R180}[(flip, my)]
@@ -210,39 +215,96 @@ def _fill_to(row, width, fills, widths, site_w):
         need -= round(widths[f] / site_w)
 
 
-def pair_rows(names, tap, widths, fills, site_w):
-    """Three rows (N, FS, N), column by column: every unordered pair of cells (a, b), b in
-    the top and bottom rows and a in the middle one, so a meets b across VPWR and across
-    VGND; each column padded with fillers to its wider cell; a column of taps whenever the
-    next column would leave a diffusion out of reach."""
+def all_pairs(names):
+    """Every unordered pair of cells (a, b), a == b included, in the cell list's order."""
+    return [(a, b) for i, a in enumerate(names) for b in names[i:]]
+
+
+def pair_rows(pairs, tap, widths, fills, site_w):
+    """Three rows (N, FS, N), column by column: each pair of cells (a, b), b in the top and
+    bottom rows and a in the middle one, so a meets b across VPWR and across VGND; each
+    column padded with fillers to its wider cell; a column of taps whenever the next
+    column would leave a diffusion out of reach."""
     rows = [_Row(tap, widths) for _ in range(3)]
     x, last = widths[tap], widths[tap] / 2
-    for i, a in enumerate(names):
-        for b in names[i:]:
-            w = max(widths[a], widths[b])
-            if x + w + widths[tap] / 2 - last > 2 * REACH_UM + 1e-9:
-                for r in rows:
-                    r.add((tap, False))
-                last, x = x + widths[tap] / 2, x + widths[tap]
-            for r, c in zip(rows, (b, a, b)):
-                r.add((c, False))
-                _fill_to(r, w - widths[c], fills, widths, site_w)
-            x = round(x + w, 3)
+    for a, b in pairs:
+        w = max(widths[a], widths[b])
+        if x + w + widths[tap] / 2 - last > 2 * REACH_UM + 1e-9:
+            for r in rows:
+                r.add((tap, False))
+            last, x = x + widths[tap] / 2, x + widths[tap]
+        for r, c in zip(rows, (b, a, b)):
+            r.add((c, False))
+            _fill_to(r, w - widths[c], fills, widths, site_w)
+        x = round(x + w, 3)
     return rows
 
 
-def array_context(cells, tap, widths=None):
-    """Rows of row entries: the junction rows (every side of every cell against every side
-    of every cell) and three pair rows (every cell against every cell across each rail);
-    rows end in taps and are padded with fillers to one length."""
-    names = list(cells)
+def group_count(names, per_group=JUNCTIONS_PER_GROUP):
+    """How many groups the abutment array is checked in: its junctions in groups of at
+    most `per_group`.  A count, never the machine's cores: every machine builds and checks
+    the same layouts."""
+    if per_group < 1:
+        raise common.FlowError(f"flow/arrays.py: junctions per group {per_group}: must be >= 1")
+    return max(1, -(-len(junctions(names)) // per_group))
+
+
+def _fills(cells, widths):
     fills = sorted((n for n, c in cells.items() if c.kind == "fill"), key=lambda n: (-widths[n], n))
     if not fills:
         raise common.FlowError("cells/topologies.yaml: the abutment array needs a filler cell")
+    return fills
+
+
+def array_groups(cells, tap, widths, n_groups=1):
+    """The abutment array as `n_groups` arrays checked apart: [rows of row entries] per
+    group.  The junction trail (every side of every cell against every side of every
+    cell) is cut into n_groups pieces that overlap by one instance, so the abutment at
+    each cut is made at the start of the next piece; the pair columns (every cell
+    against every cell across each rail) are shared out in order; the union of the groups
+    makes every abutment of the one array (n_groups=1 is that array)."""
+    names = list(cells)
+    fills = _fills(cells, widths)
     site_w, _ = _site()
-    pairs = pair_rows(names, tap, widths, fills, site_w)
-    target = max(r.x for r in pairs)
+    pairs = all_pairs(names)
     seq = junction_trail(names, (tap, "R"))
+    n = max(1, min(n_groups, len(pairs), len(seq)))
+    # cut both lists where their running width passes each n-th of its total, so the
+    # groups are of about one size
+    cut_p = _cuts([max(widths[a], widths[b]) for a, b in pairs], n)
+    cut_s = _cuts([widths[name] for name, _ in seq], n)
+    groups = []
+    for g in range(n):
+        piece = seq[max(0, cut_s[g] - 1):cut_s[g + 1]]
+        groups.append(_group_rows(piece, pairs[cut_p[g]:cut_p[g + 1]], tap, widths, fills, site_w))
+    # every cell in all four orientations (N and FN in an even row, FS and S in an odd
+    # one) somewhere in the array: what no group has goes into the last group
+    out = groups[-1]
+    for name in names:
+        for parity in (0, 1):
+            for my in (False, True):
+                if not any((name, my) in r.items for rows in groups for r in rows[parity::2]):
+                    last = max(i for i in range(len(out)) if i % 2 == parity)
+                    out[last].push((name, my))
+    return [_pad_rows(rows, tap, fills, widths, site_w) for rows in groups]
+
+
+def _cuts(sizes, n):
+    """Indices 0 = c0 <= c1 ... <= cn = len(sizes): slice k holds about sum(sizes) / n."""
+    total, run, cuts = sum(sizes), 0.0, [0]
+    for i, w in enumerate(sizes):
+        run += w
+        while len(cuts) < n and run >= total * len(cuts) / n - 1e-9:
+            cuts.append(i + 1)
+    cuts += [len(sizes)] * (n + 1 - len(cuts))
+    return cuts
+
+
+def _group_rows(seq, pairs, tap, widths, fills, site_w):
+    """One group's rows: the junction instances `seq` in rows as long as its three pair rows,
+    then those (they start on an unflipped row)."""
+    prs = pair_rows(pairs, tap, widths, fills, site_w)
+    target = max(r.x for r in prs)
     out, row = [], _Row(tap, widths)
     for inst in seq:
         if row.x >= target:
@@ -253,18 +315,14 @@ def array_context(cells, tap, widths=None):
                 row.push(prev)          # the abutment prev|inst is made in the new row
         row.push(inst)
     out.append(row)
-    if len(out) % 2:
-        out.append(_Row(tap, widths))   # the pair rows start on an unflipped row
-    out += pairs
-    # every cell in all four orientations: N and FN in an even row, FS and S in an odd one
-    for name in names:
-        for parity in (0, 1):
-            for my in (False, True):
-                if not any((name, my) in r.items for r in out[parity::2]):
-                    last = max(i for i in range(len(out)) if i % 2 == parity)
-                    out[last].push((name, my))
-    # pad every row to one length with fillers and end it with a tap; a tap put in for the
-    # reach while padding lengthens that row, so pad again to the new longest row
+    # the pair rows follow (N, FS, N or FS, N, FS): either way the middle row shares
+    # one rail with the row below and the other with the row above
+    return out + prs
+
+
+def _pad_rows(out, tap, fills, widths, site_w):
+    """Every row padded with fillers to one length and ended with a tap; a tap put in for
+    the reach while padding lengthens that row, so pad again to the new longest row."""
     length = max(r.x + widths[tap] for r in out)
     for _ in range(10):
         padded = [_pad(r, length, fills, widths, site_w) for r in out]
@@ -274,6 +332,14 @@ def array_context(cells, tap, widths=None):
         length = longest
     raise common.FlowError("flow/arrays.py: the array's rows cannot be padded to one length "
                            f"with the fillers {fills}")
+
+
+def array_context(cells, tap, widths=None):
+    """Rows of row entries of the whole abutment array in one: the junction rows (every
+    side of every cell against every side of every cell) and three pair rows (every cell
+    against every cell across each rail); rows end in taps and are padded with fillers to
+    one length."""
+    return array_groups(cells, tap, widths, 1)[0]
 
 
 def _pad(row, length, fills, widths, site_w):
@@ -333,6 +399,29 @@ def build(kind, out_dir=None, gds_dir=None, rows=None, cells=None):
     side = out_dir / f"ctx_{kind}.json"
     side.write_text(json.dumps(placed, indent=0) + "\n")
     return path
+
+
+def group_name(k):
+    return f"array_g{k}"
+
+
+def build_groups(out_dir=None, gds_dir=None, cells=None, n_groups=None):
+    """Write the abutment array's groups (ctx_array_g<k>.gds and .json, k from 0) and
+    remove the files of groups beyond them (an older, larger split); returns the GDS paths."""
+    out_dir = Path(out_dir or common.BUILD / "drc_ctx")
+    cells = cells if cells is not None else common.library()
+    tap = common.the_tap(cells)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    widths = {n: cell_width(_load(ly, n, gds_dir)) for n in cells}
+    n = n_groups or group_count(list(cells))
+    groups = array_groups(cells, tap, widths, n)
+    paths = [build(group_name(k), out_dir, gds_dir, rows=rows, cells=cells) for k, rows in enumerate(groups)]
+    keep = {p.name for p in paths} | {p.with_suffix(".json").name for p in paths}
+    for old in list(out_dir.glob("ctx_array_g*.gds")) + list(out_dir.glob("ctx_array_g*.json")):
+        if old.name not in keep:
+            old.unlink()
+    return paths
 
 
 def placements(gds):

@@ -38,6 +38,24 @@ class MissingInput(FlowError, FileNotFoundError):
     """A build product the step reads is not there (says how to build it)."""
 
 
+def jobs():
+    """Checker runs side by side: $CHAR_JOBS, else the cores this process may use (the
+    same knob as char/common.py jobs())."""
+    env = os.environ.get("CHAR_JOBS")
+    if env:
+        try:
+            n = int(env)
+        except ValueError:
+            raise FlowError(f"CHAR_JOBS={env!r}: not a whole number") from None
+        if n < 1:
+            raise FlowError(f"CHAR_JOBS={env!r}: must be >= 1")
+        return n
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -5,8 +5,10 @@ The gate passes only when every checker counts zero (spec.yaml tolerances.drc_er
 
   .venv/bin/python -m flow.drc GDS [--top CELL] [--out DIR]
   .venv/bin/python -m flow.drc --signoff      (every cell between taps and the abutment array
-                                               of every cell, flow/arrays.py; summary in
-                                               build/drc/summary.txt, errors named by cell)
+                                               of every cell in groups, flow/arrays.py, the
+                                               runs side by side ($CHAR_JOBS or the cores);
+                                               summary in build/drc/summary.txt, errors
+                                               named by cell)
 """
 import argparse
 import re
@@ -217,15 +219,8 @@ def cells_with_errors(runs, placed):
     return sorted(out)
 
 
-def check_context(kind, out_dir, gds_dir=None, cells=None):
-    """Build context `kind` (row|array) of `cells` and run every checker on it ->
-    (passed, runs, placement list, summary lines)."""
-    from flow import arrays
-    out_dir = Path(out_dir)
-    gds = arrays.build(kind, out_dir / "ctx", gds_dir, cells=cells)
-    placed = arrays.placements(gds)
-    top = f"ctx_{kind}"
-    runs = run_all(gds, out_dir / top, top)
+def context_lines(top, runs, placed):
+    """Summary lines of one checked context: verdict, counts, size, the cells with errors."""
     passed, msg = gate(runs)
     width = max((p["x1"] for p in placed), default=0)
     rows = len({p["row"] for p in placed})
@@ -237,17 +232,68 @@ def check_context(kind, out_dir, gds_dir=None, cells=None):
     for r in runs:
         if r.count:
             lines.append(describe(r, placed=placed))
+    return passed, lines
+
+
+def check_contexts(gds_list, out_dir, n_jobs=None):
+    """Every checker on every context GDS (top cell = its file name), the runs side by
+    side, n_jobs (default common.jobs()) at once; each context's runs in <out_dir>/<top>/.
+    Returns [(top, passed, [magic, kit, yarcs], placement list, summary lines)] in order."""
+    from concurrent.futures import ThreadPoolExecutor
+    from flow import arrays
+    out_dir = Path(out_dir)
+    tops = [Path(g).stem for g in gds_list]
+    checkers = {"magic": lambda g, w, t: run_magic(g, w, [t], flatten=True)[t],
+                "kit": lambda g, w, t: run_kit(g, w, t),
+                "yarcs": lambda g, w, t: run_yarcs(g, w, t)}
+    # the largest contexts first, so the last runs to finish are short ones
+    todo = sorted(((Path(g).stat().st_size, g, top, name) for g, top in zip(gds_list, tops) for name in checkers),
+                  key=lambda t: -t[0])
+    with ThreadPoolExecutor(max(1, min(n_jobs or common.jobs(), len(todo)))) as ex:
+        futs = {(top, name): ex.submit(checkers[name], g, out_dir / top, top) for _, g, top, name in todo}
+        out = []
+        for g, top in zip(gds_list, tops):
+            runs = [futs[(top, name)].result() for name in checkers]
+            placed = arrays.placements(g)
+            passed, lines = context_lines(top, runs, placed)
+            out.append((top, passed, runs, placed, lines))
+    return out
+
+
+def check_context(kind, out_dir, gds_dir=None, cells=None):
+    """Build context `kind` (row|array, the array in one piece) of `cells` and run every
+    checker on it -> (passed, runs, placement list, summary lines)."""
+    from flow import arrays
+    gds = arrays.build(kind, Path(out_dir) / "ctx", gds_dir, cells=cells)
+    (_, passed, runs, placed, lines), = check_contexts([gds], out_dir)
     return passed, runs, placed, lines
 
 
-def signoff(out_dir=None, gds_dir=None, cells=None):
-    """DRC of the sign-off contexts of every cell -> (passed, summary text)."""
+def signoff(out_dir=None, gds_dir=None, cells=None, n_groups=None, n_jobs=None):
+    """DRC of the sign-off contexts of every cell: the row and the abutment array's groups
+    (flow/arrays.py build_groups), every checker on each, side by side -> (passed, summary
+    text).  The summary names the cell of each error."""
+    import shutil
+    from flow import arrays
     out_dir = Path(out_dir or common.BUILD / "drc")
+    ctx = out_dir / "ctx"
+    row = arrays.build("row", ctx, gds_dir, cells=cells)
+    groups = arrays.build_groups(ctx, gds_dir, cells, n_groups)
+    # the array of an earlier build, checked in one piece, and the runs of groups gone
+    keep = {g.stem for g in groups}
+    for old in [ctx / "ctx_array.gds", ctx / "ctx_array.json"]:
+        old.unlink(missing_ok=True)
+    for old in [out_dir / "ctx_array", *out_dir.glob("ctx_array_g*")]:
+        if old.is_dir() and old.name not in keep:
+            shutil.rmtree(old)
+    results = check_contexts([row] + groups, out_dir, n_jobs)
     lines, ok = [], True
-    for kind in ("row", "array"):
-        passed, _, _, text = check_context(kind, out_dir, gds_dir, cells)
+    for top, passed, _, _, text in results:
         ok &= passed
         lines += text
+    bad = [top for top, passed, *_ in results[1:] if not passed]
+    lines.append(f"DRC ctx_array: {'PASS' if not bad else 'FAIL'} ({len(groups)} groups"
+                 + (f"; failed: {', '.join(bad)}" if bad else "") + ")")
     text = "\n".join(lines)
     (out_dir / "summary.txt").write_text(text + "\n")
     return ok, text

@@ -1,8 +1,11 @@
 # Physical verification (flow/) of every cell of cells/topologies.yaml:
 #   make drc      Magic drc(full) + kit KLayout deck + rules/yarcs_hv.drc on the row context
 #                 (every logic cell between two taps) and the abutment array (every side of
-#                 every cell against every side of every cell, N/FS/FN/S), zero errors
-#                 required (build/drc/summary.txt names the cell of each error)
+#                 every cell against every side of every cell, N/FS/FN/S, in groups of
+#                 flow/arrays.py JUNCTIONS_PER_GROUP checked side by side, CHAR_JOBS or the
+#                 cores at once), zero errors required (build/drc/summary.txt names the cell
+#                 of each error; build/drc/ctx/ the contexts, build/drc/ctx_*/ each checker's
+#                 results, which the tests read)
 #   make lvs      Magic extraction + netgen vs each logic cell's CDL; taps and fillers by
 #                 their connectivity test (build/ext/<cell>.lvs.spice, build/ext/lvs_summary.txt)
 #   make extract  R+C netlists of every logic cell for simulation (build/ext/<cell>.rc.spice)

@@ -1,9 +1,14 @@
 """Extracted netlist of every logic cell vs its Verilog model (char/simcheck.py): the
 same walk over every state and input change in ngspice (one run per cell and corner)
 and Icarus; sampled outputs agree and every hold state keeps the output within 10 % of
-its rail for 100 ns; a tie cell's level is its model's.  Planted: the C2 keeper's
-feedback cut must fail the hold check; a buffer's netlist in place of an inverter's and
-a tie-low's in place of a tie-high's must fail the level check."""
+its rail for 100 ns; a tie cell's level is its model's.  The per-cell runs are make's
+(`make simcheck`: build/simcheck/<cell>__<corner>.txt and .json): the tests read them
+and judge them again, and refuse a product older than any input make lists for it.
+Planted (their own small decks): the C2 keeper's feedback cut must fail the hold check;
+a buffer's netlist in place of an inverter's and a tie-low's in place of a tie-high's
+must fail the level check."""
+import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -14,18 +19,58 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import simcheck, stimulus  # noqa: E402
-from char.common import cell_of, load_spec, typical_corner  # noqa: E402
+from char.common import cell_of, corner as corner_of, load_spec, netlist_of, typical_corner  # noqa: E402
 from char.testsupport import logic_cells, netlist  # noqa: E402
+from products import fresh, require_fresh  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
 C2 = "yarcs_c2sym_f0"
 
 
+SIMCHECK = ROOT / "build" / "simcheck"
+
+
+def read_product(cell, corner, folder=SIMCHECK, inputs=None):
+    """make's run of `cell` at `corner` (its JSON, then its .txt), refused when missing or
+    older than an input make lists for it (`inputs`, default make's own list)."""
+    txt, js = folder / f"{cell}__{corner}.txt", simcheck.product_json(folder, cell, corner)
+    check = (lambda ps: require_fresh(ps, inputs, "simcheck")) if inputs is not None else \
+        (lambda ps: fresh(ps, f"build/simcheck/{cell}__{corner}.txt", "simcheck"))
+    check([js])
+    d = json.loads(js.read_text())
+    # a failing run leaves its JSON but no .txt: show its failures first
+    assert not d["fails"], f"{js}: " + "\n".join(d["fails"])
+    check([txt])
+    return d, txt.read_text()
+
+
+def judge_again(cell, corner, d):
+    """The gate on the product's measured levels and model samples, with the walk, hold
+    windows, corner and tolerances of now -> (failures, detail)."""
+    lgc, walk = simcheck.walk_from(cell)
+    assert [tuple(v) for v in d["walk"]] == walk, f"{cell} {corner}: the product's walk is not the walk of now"
+    holds = simcheck.hold_steps(lgc, walk)
+    assert d["hold_steps"] == holds, f"{cell} {corner}: hold windows {d['hold_steps']}, want {holds}"
+    tol = SPEC["tolerances"]
+    assert d["step_ns"] == float(tol["hold_state_ns"]) + simcheck.MARGIN_NS
+    vdd = float(corner_of(corner, SPEC)["vdd"])
+    assert d["vdd"] == vdd
+    return simcheck.judge(f"{cell} {corner}", walk, d["res"], d["samples"], vdd, float(tol["hold_state_rail_frac"]),
+                          tol["hold_state_ns"], holds, lgc.out)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", logic_cells())
-def test_netlist_agrees_with_model(cell, corner, tmp_path):
-    fails, detail = simcheck.check_corner(cell, netlist(cell), corner, tmp_path, spec=SPEC)
+def test_netlist_agrees_with_model(cell, corner):
+    d, txt = read_product(cell, corner)
+    source = os.environ.get("CHAR_SOURCE", "ext")
+    want = netlist_of(cell, source).resolve()
+    assert Path(d["netlist"]) == want, f"{cell} {corner}: make simulated {d['netlist']}, not {want}; " \
+                                       f"run `make simcheck CHAR_SOURCE={source}`"
+    assert Path(d["model"]) == simcheck.MODEL.resolve() and Path(d["liberty"]) == Path(simcheck.LIB_TT).resolve()
+    assert txt.startswith(f"{cell} {corner}: ") and txt.rstrip().endswith("PASS"), txt
+    fails, detail = judge_again(cell, corner, d)
     assert not fails, "\n".join(fails)
     kind = cell_of(cell).char_kind
     if kind == "seq":
@@ -34,6 +79,37 @@ def test_netlist_agrees_with_model(cell, corner, tmp_path):
         assert len(detail["walk"]) - 1 >= 2         # every input change, both ways
     else:
         assert len(detail["walk"]) == 1
+
+
+def test_stale_product_is_refused(tmp_path):
+    """A copy of make's run older than a copy of one of its inputs fails, naming the
+    product and `make simcheck`; the same copy as new as the input is read."""
+    import shutil
+    cell, corner = C2, typical_corner(SPEC)
+    for name in (f"{cell}__{corner}.txt", f"{cell}__{corner}.json"):
+        shutil.copy2(SIMCHECK / name, tmp_path / name)
+    inp = tmp_path / "simcheck.py"
+    shutil.copy2(ROOT / "char" / "simcheck.py", inp)
+    t = inp.stat().st_mtime_ns
+    for name in (f"{cell}__{corner}.txt", f"{cell}__{corner}.json"):
+        os.utime(tmp_path / name, ns=(t - 10**9, t - 10**9))
+    with pytest.raises(pytest.fail.Exception, match=rf"{cell}__{corner}.json: older than its input .*simcheck.py; "
+                                                    r"run `make simcheck`"):
+        read_product(cell, corner, tmp_path, [inp])
+    for name in (f"{cell}__{corner}.txt", f"{cell}__{corner}.json"):
+        os.utime(tmp_path / name, ns=(t, t))
+    d, _ = read_product(cell, corner, tmp_path, [inp])
+    assert d["cell"] == cell
+
+
+def test_failed_run_in_product_fails():
+    """A product whose levels miss the model (a sample flipped) fails when judged again."""
+    d, _ = read_product(C2, typical_corner(SPEC))
+    d = json.loads(json.dumps(d))
+    vdd = d["vdd"]
+    d["res"]["y1"] = vdd - d["res"]["y1"]
+    fails, _ = judge_again(C2, typical_corner(SPEC), d)
+    assert any("step 1" in f for f in fails), fails
 
 
 def test_walk_covers_every_state_and_toggle():

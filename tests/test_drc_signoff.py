@@ -1,26 +1,66 @@
 """DRC sign-off of every cell of cells/topologies.yaml in context: the row (every logic
 cell between two taps) and the abutment array (rows flipped about shared rails, every
-side of every cell against every side of every cell, taps within the latch-up reach).
-Magic drc(full), the kit deck (feol, beol, offgrid) and rules/yarcs_hv.drc must each
-count zero errors; the contexts' own properties are checked independently of the
-builder, and a lone cell, or taps set just too far apart, must fail."""
+side of every cell against every side of every cell, taps within the latch-up reach),
+checked in groups side by side.  The contexts and the checkers' results are make's
+(`make drc`, build/drc/): read back, refused when older than any input make lists for
+them.  Magic drc(full), the kit deck (feol, beol, offgrid) and rules/yarcs_hv.drc must
+each count zero errors on every context; the contexts' own properties are checked from
+the GDS, independently of the builder (the union of the groups makes every abutment the
+one-piece array makes); a lone cell, taps set just too far apart, and an error planted
+in one group must fail (the last named by its cell)."""
+import os
+import shutil
+
 import klayout.db as db
 import pytest
 
-from conftest import once
 from flow import arrays, common, drc
+from products import fresh, make_inputs, require_fresh
 
 CELLS = common.library()
 LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 TAP = common.the_tap(CELLS)
 LU_UM = 15.0            # Magic LU.2 / LU.3: every diffusion within 15 um of a tap contact
+DRC_OUT = common.BUILD / "drc"
+N_GROUPS = arrays.group_count(list(CELLS))
+KINDS = ["row"] + [arrays.group_name(k) for k in range(N_GROUPS)]
+CHECKERS = ("magic", "kit", "yarcs")
 
 
-def contexts(tmp_path_factory):
-    def build():
-        work = tmp_path_factory.mktemp("ctx")
-        return work, {k: arrays.build(k, work) for k in ("row", "array")}
-    return once("drc_contexts", build)
+def _results(top):
+    d = DRC_OUT / top
+    return [d / "magic_drc.log", d / "kit.lyrdb", d / "yarcs.lyrdb"]
+
+
+def contexts():
+    """{kind: make's context GDS} (the row and every group of the array), each with its
+    placement list and checker results, all newer than every input of `make drc`."""
+    ctx = DRC_OUT / "ctx"
+    g = {k: ctx / f"ctx_{k}.gds" for k in KINDS}
+    products = [p for k in KINDS for p in (g[k], g[k].with_suffix(".json"), *_results(f"ctx_{k}"))]
+    fresh(products + [DRC_OUT / "summary.txt"], "build/drc/.done", "drc")
+    extra = sorted(set(ctx.glob("ctx_array*.gds")) - set(g.values()))
+    assert not extra, f"{ctx}: contexts that are not this build's groups: {extra}; run `make drc`"
+    return g
+
+
+def read_runs(top, gds):
+    """[magic, kit, yarcs] DrcRuns read from make's results of context `top`, each newer
+    than the context GDS it checked and naming its top cell."""
+    import xml.etree.ElementTree as ET
+    files = _results(top)
+    for f in files:
+        assert f.stat().st_mtime_ns >= gds.stat().st_mtime_ns, f"{f} is older than {gds}; run `make drc`"
+    m = drc.parse_magic(files[0].read_text())
+    assert top in m, f"{files[0]}: no Magic count of {top}"
+    runs = [m[top]]
+    for f, deck in ((files[1], common.kit_drc_deck()), (files[2], common.HV_DECK)):
+        root = ET.parse(f).getroot()
+        assert root.findtext("top-cell") == top, f"{f}: top cell {root.findtext('top-cell')}, want {top}"
+        assert f"/{deck.name}'" in (root.findtext("generator") or ""), f"{f}: not a report of {deck.name}"
+        items = drc.parse_lyrdb(f)
+        runs.append(drc.DrcRun(f.stem, len(items), items, report=str(f)))
+    return runs
 
 
 def _instances(gds):
@@ -50,8 +90,8 @@ def _rows(inst):
     return {r: sorted(v) for r, v in rows.items()}
 
 
-def test_row_context_has_every_logic_cell_between_taps(tmp_path_factory):
-    _, g = contexts(tmp_path_factory)
+def test_row_context_has_every_logic_cell_between_taps():
+    g = contexts()
     rows = _rows(_instances(g["row"]))
     assert len(rows) == 1
     names = [n for _, _, n, *_ in rows[0]]
@@ -61,67 +101,170 @@ def test_row_context_has_every_logic_cell_between_taps(tmp_path_factory):
         assert names[i - 1] == TAP and names[i + 1] == TAP, f"{cell} not between two taps: {names}"
 
 
-def test_array_is_placed_as_a_placer_would(tmp_path_factory):
-    _, g = contexts(tmp_path_factory)
-    spec = common.load_spec()
-    site = spec["row"]["site"]["width_um"]
-    rows = _rows(_instances(g["array"]))
-    assert len(rows) >= 2 and sorted(rows) == list(range(len(rows))), "rows must abut on the row pitch"
+_SIDE = {False: ("L", "R"), True: ("R", "L")}
+
+
+def _check_placed_rows(rows, what):
+    """One array (or group) as a placer would place it: rows on the pitch, odd rows
+    flipped, taps at both ends and within the latch-up reach, no gap, one length."""
+    site = common.load_spec()["row"]["site"]["width_um"]
+    assert len(rows) >= 2 and sorted(rows) == list(range(len(rows))), f"{what}: rows must abut on the row pitch"
     ends = set()
     for r, row in rows.items():
         # odd rows flipped about x (FS / S): each shares its VPWR or VGND rail with a neighbour
-        assert all(fy == (r % 2 == 1) for *_, fy in row), f"row {r}: flip about x wrong"
-        assert row[0][2] == TAP and row[-1][2] == TAP, f"row {r} does not start and end with a tap"
+        assert all(fy == (r % 2 == 1) for *_, fy in row), f"{what} row {r}: flip about x wrong"
+        assert row[0][2] == TAP and row[-1][2] == TAP, f"{what} row {r} does not start and end with a tap"
         edge = 0.0
         for x0, x1, name, *_ in row:
-            assert abs(x0 - edge) < 1e-6, f"row {r}: gap or overlap at x={x0} ({name})"
+            assert abs(x0 - edge) < 1e-6, f"{what} row {r}: gap or overlap at x={x0} ({name})"
             assert abs(x0 / site - round(x0 / site)) < 1e-6
             edge = x1
         ends.add(round(edge, 3))
         # latch-up: every point of the row within LU_UM of a tap centre (taps at most 2 LU_UM apart)
         taps = [(x0 + x1) / 2 for x0, x1, name, *_ in row if name == TAP]
         for a, b in zip(taps, taps[1:]):
-            assert b - a <= 2 * LU_UM, f"row {r}: taps at {a:.2f} and {b:.2f} um are more than {2 * LU_UM} um apart"
-    assert len(ends) == 1, f"rows of unequal length: {sorted(ends)}"
-    # every cell in all four orientations, and every side of every cell against every side
-    orient = {}
-    for row in rows.values():
-        for _, _, name, fx, fy in row:
-            orient.setdefault(name, set()).add((fx, fy))
-    for name in CELLS:
-        assert orient.get(name) == {(False, False), (True, False), (False, True), (True, True)}, \
-            f"{name}: orientations {orient.get(name)} (want N, FS, FN, S)"
-    side = {False: ("L", "R"), True: ("R", "L")}
+            assert b - a <= 2 * LU_UM, \
+                f"{what} row {r}: taps at {a:.2f} and {b:.2f} um are more than {2 * LU_UM} um apart"
+    assert len(ends) == 1, f"{what}: rows of unequal length: {sorted(ends)}"
+
+
+def _made(rows):
+    """Abutting pairs of cell sides, (cell, 'L'|'R'), of horizontally adjacent instances."""
     made = set()
     for row in rows.values():
         for a, b in zip(row, row[1:]):
-            made.add(tuple(sorted(((a[2], side[a[3]][1]), (b[2], side[b[3]][0])))))
+            made.add(tuple(sorted(((a[2], _SIDE[a[3]][1]), (b[2], _SIDE[b[3]][0])))))
+    return made
+
+
+def _faced(rows, parity):
+    """Pairs of cells facing each other across the rail between rows r and r+1, r % 2 == parity."""
+    faced = set()
+    for r in rows:
+        if r % 2 != parity or r + 1 not in rows:
+            continue
+        for a0, a1, a, *_ in rows[r]:
+            for b0, b1, b, *_ in rows[r + 1]:
+                if a0 < b1 and b0 < a1:
+                    faced.add(tuple(sorted((a, b))))
+    return faced
+
+
+def _check_union(groups, what):
+    """The union of the groups (each {row: instances}) against what the array must make;
+    returns its abutting pairs."""
+    orient, made = {}, set()
+    for rows in groups:
+        for row in rows.values():
+            for _, _, name, fx, fy in row:
+                orient.setdefault(name, set()).add((fx, fy))
+        made |= _made(rows)
+    # every cell in all four orientations, and every side of every cell against every side
+    for name in CELLS:
+        assert orient.get(name) == {(False, False), (True, False), (False, True), (True, True)}, \
+            f"{what}: {name}: orientations {orient.get(name)} (want N, FS, FN, S)"
     want = arrays.junctions(list(CELLS))
-    assert want <= made, f"abutments missing: {sorted(want - made)[:10]}"
+    assert want <= made, f"{what}: abutments missing: {sorted(want - made)[:10]}"
     assert len(want) == len(CELLS) * (2 * len(CELLS) + 1)
     # every cell faces every cell (itself too) across VPWR and across VGND
+    pairs = {tuple(sorted((a, b))) for a in CELLS for b in CELLS}
     for rail, parity in (("VPWR", 0), ("VGND", 1)):
-        faced = set()
-        for r in rows:
-            if r % 2 != parity or r + 1 not in rows:
-                continue
-            for a0, a1, a, *_ in rows[r]:
-                for b0, b1, b, *_ in rows[r + 1]:
-                    if a0 < b1 and b0 < a1:
-                        faced.add(tuple(sorted((a, b))))
-        pairs = {tuple(sorted((a, b))) for a in CELLS for b in CELLS}
-        assert pairs <= faced, f"across {rail}, never facing: {sorted(pairs - faced)[:10]}"
+        faced = set().union(*(_faced(rows, parity) for rows in groups))
+        assert pairs <= faced, f"{what}: across {rail}, never facing: {sorted(pairs - faced)[:10]}"
+    return made
 
 
-@pytest.mark.parametrize("kind", ["row", "array"])
-def test_context_drc_clean(tmp_path_factory, kind):
-    work, g = contexts(tmp_path_factory)
+def test_array_is_placed_as_a_placer_would(tmp_path):
+    g = contexts()
+    groups = [_rows(_instances(g[k])) for k in KINDS[1:]]
+    for k, rows in zip(KINDS[1:], groups):
+        _check_placed_rows(rows, k)
+    made = _check_union(groups, f"the {N_GROUPS} groups")
+    # the same abutments as the array built in one piece (read back from its GDS)
+    one = _rows(_instances(arrays.build("array", tmp_path, cells=CELLS)))
+    _check_placed_rows(one, "one-piece array")
+    assert made == _made(one) == arrays.junctions(list(CELLS))
+
+
+@pytest.mark.parametrize("n", [2, 5])
+def test_any_split_makes_every_abutment(tmp_path, n):
+    """The array cut into other numbers of groups (fresh, from make's cells) still makes
+    every abutment, each group placed as a placer would."""
+    paths = arrays.build_groups(tmp_path, cells=CELLS, n_groups=n)
+    assert [p.name for p in paths] == [f"ctx_{arrays.group_name(k)}.gds" for k in range(n)]
+    groups = [_rows(_instances(p)) for p in paths]
+    for p, rows in zip(paths, groups):
+        _check_placed_rows(rows, p.name)
+    assert _check_union(groups, f"{n} groups") == arrays.junctions(list(CELLS))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_context_drc_clean(kind):
+    g = contexts()
     top = f"ctx_{kind}"
-    runs = drc.run_all(g[kind], work / top, top)
+    runs = read_runs(top, g[kind])
     ok, msg = drc.gate(runs)
     placed = arrays.placements(g[kind])
     assert ok, f"DRC {top}: {msg}\n" + "\n".join(drc.describe(r, placed=placed) for r in runs)
-    print(f"DRC {top}: {msg}; " + ", ".join(f"{r.checker} {r.seconds:.1f} s" for r in runs))
+    line = next((l for l in (DRC_OUT / "summary.txt").read_text().splitlines() if l.startswith(f"DRC {top}: ")), "")
+    assert line.startswith(f"DRC {top}: PASS ({msg};"), f"summary.txt: {line!r}, want PASS ({msg})"
+
+
+def test_make_lists_the_flow_and_cell_sources():
+    """The inputs a DRC product is held against are make's, followed down to the sources."""
+    got = {p.relative_to(common.REPO).as_posix() for p in make_inputs("build/drc/.done")}
+    for want in ("flow/arrays.py", "flow/drc.py", "rules/yarcs_hv.drc", "spec.yaml", "build/gds/.done",
+                 "generators/logic.py", "cells/topologies.yaml"):
+        assert want in got, f"{want} not among make's inputs of build/drc/.done: {sorted(got)}"
+
+
+def test_stale_context_is_refused(tmp_path):
+    """A copy of make's row context older than a copy of one of its inputs fails, naming
+    the product and `make drc`; as new as the input, it is read."""
+    gds, inp = tmp_path / "ctx_row.gds", tmp_path / "arrays.py"
+    shutil.copy2(DRC_OUT / "ctx" / "ctx_row.gds", gds)
+    shutil.copy2(common.REPO / "flow" / "arrays.py", inp)
+    t = inp.stat().st_mtime_ns
+    os.utime(gds, ns=(t - 10**9, t - 10**9))
+    with pytest.raises(pytest.fail.Exception, match=r"ctx_row.gds: older than its input .*arrays.py; run `make drc`"):
+        require_fresh([gds], [inp], "drc")
+    os.utime(gds, ns=(t, t))
+    assert require_fresh([gds], [inp], "drc") == [gds]
+
+
+def test_summary_names_every_context():
+    contexts()
+    lines = (DRC_OUT / "summary.txt").read_text().splitlines()
+    tops = [l.split(":")[0][4:] for l in lines if l.startswith("DRC ")]
+    assert tops == [f"ctx_{k}" for k in KINDS] + ["ctx_array"], tops
+    assert lines[-1] == f"DRC ctx_array: PASS ({N_GROUPS} groups)"
+
+
+def test_error_planted_in_one_group_is_named_by_its_cell(tmp_path):
+    """A small array of a few cells in two groups, checked side by side as `make drc`
+    does; a met2 square below the minimum width, drawn in the middle of one instance of
+    one group only: that group fails, naming the cell; the other passes."""
+    cell = min(LOGIC, key=lambda n: (CELLS[n].sites, n))
+    fills = [n for n, c in CELLS.items() if c.kind == "fill"]
+    few = {n: CELLS[n] for n in [TAP, *fills, cell]}
+    paths = arrays.build_groups(tmp_path / "ctx", cells=few, n_groups=2)
+    bad = paths[1]
+    placed = arrays.placements(bad)
+    p = next(p for p in placed if p["cell"] == cell)
+    ly = db.Layout()
+    ly.read(str(bad))
+    top = ly.top_cell()
+    x, y = (p["x0"] + p["x1"]) / 2, (p["y0"] + p["y1"]) / 2
+    top.shapes(ly.layer(69, 20)).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))   # met2 drawing
+    common.write_gds(ly, bad)
+    results = drc.check_contexts(paths, tmp_path)
+    (top0, ok0, runs0, _, lines0), (top1, ok1, runs1, placed1, lines1) = results
+    assert ok0, "\n".join(lines0)
+    assert not ok1, f"planted met2 square in {top1} passed:\n" + "\n".join(lines1)
+    assert drc.cells_with_errors(runs1, placed1) == [cell], "\n".join(lines1)
+    assert f"  cells with errors: {cell}" in lines1
+    by = {r.checker: r.count for r in runs1}
+    assert by["magic"] > 0 and by["kit"] > 0, by
 
 
 @pytest.mark.parametrize("cell", LOGIC)

@@ -24,13 +24,13 @@ Verilog, report) reads the cell list.
 | rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
 | cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L), `library.py`, which reads and checks both for every stage, and `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner) |
 | generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), the LEF writer |
-| flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array), DRC, LVS, extraction, XOR against the kit |
+| flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array in groups checked side by side), DRC, LVS, extraction, XOR against the kit |
 | char/ | ngspice benches, Liberty and Verilog writers, the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`) |
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`) |
 | block/ | every block of `blocks.yaml` through one OpenROAD flow (the C2 join tree, the four-stage control ring `ring.v` with its start-up proof `ring_logic.py`, a generated join/fork network `gen_block.py`), merge, block DRC/LVS; `ringsim/`: the routed ring extracted and simulated, its gate-level timing, beside the kit's ring |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
 | report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/) |
-| tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
+| tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/products.py`: the tests that read make's products (DRC contexts and results, simcheck runs, cell GDS, LEF, the merged block) refuse one older than any input make lists for it |
 | spec.yaml | the ONE spec file: corners, units, limits, block SDC, tolerances |
 | GAPS.md | the ONE list of figures not yet met |
 
