@@ -262,10 +262,11 @@ def check_contexts(gds_list, out_dir, n_jobs=None):
 
 def check_context(kind, out_dir, gds_dir=None, cells=None):
     """Build context `kind` (row|array, the array in one piece) of `cells` and run every
-    checker on it -> (passed, runs, placement list, summary lines)."""
+    checker on it, one after the other (the tests' workers run side by side) ->
+    (passed, runs, placement list, summary lines)."""
     from flow import arrays
     gds = arrays.build(kind, Path(out_dir) / "ctx", gds_dir, cells=cells)
-    (_, passed, runs, placed, lines), = check_contexts([gds], out_dir)
+    (_, passed, runs, placed, lines), = check_contexts([gds], out_dir, n_jobs=1)
     return passed, runs, placed, lines
 
 
