@@ -73,7 +73,7 @@ def tool_bin(out):
 
 def start(side, tree, logs, cores, n):
     """`make all` then `make test` in `tree`, pinned to `cores`, NPROC n, instrumented."""
-    logs = Path(logs)
+    logs = Path(logs).resolve()
     logs.mkdir(parents=True, exist_ok=True)
     for f in ("make.jsonl", "test.jsonl", "tool.jsonl", "times.json", "run.log"):
         (logs / f).unlink(missing_ok=True)
@@ -92,7 +92,7 @@ def start(side, tree, logs, cores, n):
 
 def run(out, base=None, cores=None):
     """Both clones, side by side, each on half of the cores this process may use."""
-    out = Path(out)
+    out = Path(out).resolve()
     b = settings()
     have = sorted(os.sched_getaffinity(0))
     n = min(len(have) // 2, cores or len(have) // 2)
