@@ -206,14 +206,16 @@ def test_moved_pin_label_is_caught_by_lvs_and_lef(tmp_path, cell):
 
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_kit_cell_under_our_name_is_caught_by_xor(tmp_path, cell):
-    """The kit cell nearest to ours (smallest XOR) copied in under our cell's name."""
-    ours = xor.our_cells(common.GDS_DIR, [cell])
-    _, nearest = xor.compare(ours, kit())
+    """The kit cell nearest to ours (smallest XOR) copied in under our cell's name.  The copy
+    holds that cell alone: the gate compares each cell of a folder with every kit cell on its
+    own, so the other cells (each passing, test_undamaged_library_passes_every_gate) would
+    only repeat their own comparison."""
+    lib = damage.copy_lib(tmp_path / "lib", [cell])
+    _, nearest = xor.compare(xor.our_cells(lib, [cell]), kit())
     area, kname, _ = nearest[cell]
     shape = next(k for k in kit() if k.name == kname)
-    lib = damage.copy_lib(tmp_path / "lib")
     what = damage.plant_kit_cell(lib, cell, shape)
-    ok, msg, equal = damage.xor_gate(lib, kit())
+    ok, msg, equal = damage.xor_gate(lib, kit(), [cell])
     assert not ok, f"XOR missed the damage ({what})"
     assert (cell, kname) in [(e[0], e[1]) for e in equal], equal
     print(f"caught by XOR: {what} (nearest kit cell, XOR area {area * 1e-6:.3f} um2 before): {msg}")

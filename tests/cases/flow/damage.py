@@ -21,11 +21,11 @@ def logic_cells():
     return [n for n, c in common.library().items() if c.kind == "logic"]
 
 
-def copy_lib(dst):
-    """Copy the built library GDS (every cell of the list) into dst; returns dst."""
+def copy_lib(dst, cells=None):
+    """Copy the built library GDS (every cell of the list, or `cells`) into dst; returns dst."""
     dst = Path(dst)
     dst.mkdir(parents=True, exist_ok=True)
-    for cell in common.library():
+    for cell in cells or common.library():
         shutil.copy(common.cell_gds(cell), dst / f"{cell}.gds")
     return dst
 
@@ -512,6 +512,6 @@ def lvs_gates(libs, work, cell):
     return out
 
 
-def xor_gate(lib, kit=None):
-    equal, nearest, *_ = xor.check_library(lib, kit)
+def xor_gate(lib, kit=None, names=None):
+    equal, nearest, *_ = xor.check_library(lib, kit, names)
     return not equal, f"equal pairs: {equal}", equal
