@@ -111,7 +111,9 @@ def run(out, base=None, cores=None):
                 ends[side] = time.time()
                 (out / side / "times.json").write_text(json.dumps({"rc": p.returncode, "wall": ends[side] - t0}) + "\n")
         time.sleep(1.0)
-    (out / "run.json").write_text(json.dumps({"revs": revs, "cores_each": n}, indent=1) + "\n")
+    shas = {s: subprocess.run(["git", "-C", str(out / s / "tree"), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True).stdout.strip() for s in SIDES}
+    (out / "run.json").write_text(json.dumps({"revs": revs, "commits": shas, "cores_each": n}, indent=1) + "\n")
     bad = [s for s in SIDES if procs[s].returncode != 0]
     if bad:
         raise BenchError(f"bench: the {', '.join(bad)} run failed; see {', '.join(str(out / s / 'run.log') for s in bad)}")
@@ -306,8 +308,8 @@ def render(logs, tree=None, measured=None):
     so, sn = f["sides"]["old"], f["sides"]["new"]
     L = ["# Sign-off cost (`make bench`)", "",
          f"Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, "
-         f"each on {run['cores_each']} cores of its own: before = `{run['revs']['old']}`, after = the committed "
-         f"HEAD.  CPU seconds (user + system, every process), attributed as report/bench.py says.  "
+         f"each on {run['cores_each']} cores of its own: before = `{run.get('commits', run['revs'])['old']}`, after = "
+         f"`{run.get('commits', {}).get('new', 'HEAD')}`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  "
          f"Regenerate with `make bench` (about twice a CI run's wall time).", "",
          "## Whole run", "",
          "| | before | after | after / before |", "|---|---|---|---|",

@@ -192,8 +192,11 @@ def main():
     out += blocks_report.report_lines()
     out += ring_sim.report_lines()
     meas = yaml.safe_load((ROOT / "report" / "measured.yaml").read_text())
+    eight = f", {meas['ci_run_time_s_8_cores']} s on 8 cores" if meas.get("ci_run_time_s_8_cores") else ""
     out += ["## CI", "", f"Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: "
-            f"{meas['ci_run_time_s']} s on {meas['ci_cores']} cores ({meas['ci_date']}).", ""]
+            f"{meas['ci_run_time_s']} s on {meas['ci_cores']} cores{eight} ({meas['ci_date']}).  What each step "
+            f"and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md "
+            f"(`make bench`).", ""]
     print("\n".join(out))
 
 

@@ -140,3 +140,46 @@ def test_bench_reads_the_planned_cells():
     assert {n: d for n, _, d in got if n in want} == want
     assert all(k == "sequential" for n, k, _ in got if n in want)
     assert {"yarcs_mutex", "yarcs_c3sym_f0", "yarcs_latchctl"} <= {n for n, _, _ in got}
+
+
+def bench_figures(text):
+    """(C-element cost per device after / before, projected 2-core CI minutes) as
+    report/BENCH.md prints them."""
+    ratio = re.search(r"\| a C-element per device \(s\) \| [\d.]+ \| [\d.]+ \| ([\d.]+) \|", text)
+    proj = re.search(r"Projected CI wall on 2 cores: (\d+) min", text)
+    return float(ratio.group(1)), int(proj.group(1))
+
+
+def figure_fails(gaps, bench_md, spec):
+    """A figure BENCH.md shows unmet must have its GAPS.md row quoting it; one met must not."""
+    fails = []
+    ratio, minutes = bench_figures(bench_md)
+    b = spec["bench"]
+    rows_ = {r[1]: r for r in rows(gaps) if r[2] == "figure"}
+    for name, value, limit, text in (("CI cost of one more C-element per device", ratio, b["marginal_frac_max"], f"{ratio:.2f}"),
+                                     ("CI of the planned library on 2 cores", minutes, b["ci_minutes_max"], f"{minutes} min")):
+        if value > limit and (name not in rows_ or not rows_[name][6].startswith(text)):
+            fails.append(f"{name}: BENCH.md shows {text} against {limit}: GAPS.md must quote it")
+        if value <= limit and name in rows_:
+            fails.append(f"{name}: met ({text} against {limit}): its GAPS.md row must go")
+    return fails
+
+
+def test_unmet_bench_figures_are_in_gaps():
+    spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    bench_md = (ROOT / "report" / "BENCH.md").read_text()
+    assert not figure_fails(GAPS.read_text(), bench_md, spec)
+
+
+@pytest.mark.parametrize("edit", ["met", "other value"])
+def test_bench_figure_rows_follow_bench_md(edit):
+    spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    bench_md = (ROOT / "report" / "BENCH.md").read_text()
+    ratio, minutes = bench_figures(bench_md)
+    if edit == "met":          # just inside both limits: the rows must go
+        bench_md = bench_md.replace(f"| {ratio:.2f} | <= ", f"| {spec['bench']['marginal_frac_max']:.2f} | <= ")
+        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {spec['bench']['ci_minutes_max']} min")
+        assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == 2
+    else:                      # a figure GAPS.md does not quote
+        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {minutes + 1} min")
+        assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == 1
