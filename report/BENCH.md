@@ -1,132 +1,133 @@
 # Sign-off cost (`make bench`)
 
-Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `0ca9424`, after = the committed HEAD.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
+Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `0ca9424`, after = `000c548`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
 
 ## Whole run
 
 | | before | after | after / before |
 |---|---|---|---|
-| CPU, make all + make test (s) | 6427 | 2114 | 0.33 |
-| wall on 4 cores (s) | 1931 | 598 | 0.31 |
-| the library's own (no cell named) (s) | 1039 | 669 | |
+| CPU, make all + make test (s) | 8394 | 2789 | 0.33 |
+| wall on 4 cores (s) | 2589 | 816 | 0.32 |
+| the library's own (no cell named) (s) | 1281 | 917 | |
 
 ## Per step (CPU s; make steps by module, tests by file)
 
 | step | before | after | after / before |
 |---|---|---|---|
-| tests/test_char_resim.py | 1251.8 | 25.9 | 0.02 |
-| char.characterize | 1136.4 | 772.1 | 0.68 |
-| tests/test_damage_gates.py | 893.0 | 222.5 | 0.25 |
-| tests/test_char_leakage.py | 545.8 | 139.5 | 0.26 |
-| tests/test_char_simcheck.py | 320.1 | 7.6 | 0.02 |
-| tests/test_extract_rc.py | 308.3 | 38.2 | 0.12 |
-| char.simcheck | 252.6 | 80.6 | 0.32 |
-| study.c2_check | 202.7 | 42.0 | 0.21 |
-| tests/test_char_tie.py | 198.3 | 17.3 | 0.09 |
-| tests/test_drc_signoff.py | 176.1 | 69.2 | 0.39 |
-| tests/test_reproducible.py | 117.8 | 9.8 | 0.08 |
-| flow.drc | 109.5 | 75.3 | 0.69 |
-| study.c2_compare | 105.4 | 23.8 | 0.23 |
-| block.ringsim.sim unwired | 100.6 | 61.9 | 0.62 |
-| char.keeper | 81.5 | 54.8 | 0.67 |
-| tests/test_char_errors.py | 57.6 | 7.4 | 0.13 |
-| block.ringsim.sim spice | 55.0 | 31.9 | 0.58 |
-| tests/test_keeper_margin.py | 51.5 | 7.7 | 0.15 |
-| tests/test_lvs_cells.py | 50.8 | 39.1 | 0.77 |
-| tests/test_generators.py | 41.1 | 34.2 | 0.83 |
-| block.signoff drc | 33.6 | 36.0 | 1.07 |
-| tests/test_models.py | – | 34.2 | new |
-| block.ring_powerup | 31.3 | 17.6 | 0.56 |
-| tests/test_liberty_regression.py | 26.6 | 7.0 | 0.26 |
-| tests/test_ring.py | 24.8 | 15.7 | 0.63 |
-| tests/test_block_flow.py | 22.9 | 23.3 | 1.02 |
-| tests/test_joinfork_block.py | 22.7 | 19.5 | 0.86 |
-| tests/test_rules_table.py | 22.3 | 18.8 | 0.84 |
-| block/run_block.py pnr | 18.4 | 19.5 | 1.06 |
-| tests/test_drc_gate.py | 17.7 | 18.4 | 1.04 |
-| .venv/bin/pip | 15.4 | 16.7 | 1.08 |
-| tests/test_rules_deck.py | 16.2 | 12.6 | 0.77 |
-| flow.lvs | 11.5 | 11.2 | 0.97 |
-| flow.extract | 8.5 | 9.2 | 1.09 |
-| report.datasheet pages | 7.1 | 7.3 | 1.03 |
-| generators.build_cells | 7.2 | 7.3 | 1.02 |
-| tests/test_verilog_model.py | 7.2 | 5.1 | 0.71 |
-| tests/test_xor_kit.py | 6.7 | 5.9 | 0.88 |
-| tests/test_ring_sim.py | 6.7 | 5.6 | 0.84 |
-| tests/test_report.py | 6.2 | 4.2 | 0.68 |
-| /root/.py | 5.9 | 4.8 | 0.82 |
-| flow.xor | 5.4 | 5.5 | 1.03 |
-| block/run_block.py rcx | 4.2 | 4.8 | 1.13 |
-| block.signoff lvs | 4.6 | 4.1 | 0.88 |
-| mkdir | 3.5 | 3.8 | 1.07 |
-| block.ringsim.timing | 3.6 | 3.6 | 1.00 |
-| tests/test_datasheet.py | 3.5 | 3.6 | 1.00 |
-| mv | 2.9 | 3.1 | 1.10 |
-| block.ringsim.sim | 2.6 | 2.3 | 0.88 |
-| tests/test_liberty_sta.py | 2.6 | 2.4 | 0.93 |
-| study.kit_pair | 1.9 | 2.0 | 1.02 |
-| block/run_block.py logic | 1.3 | 1.9 | 1.41 |
-| report/make_report.py | 1.9 | 1.3 | 0.69 |
-| tests/test_lef_view.py | 1.5 | 1.7 | 1.13 |
-| block.signoff merge | 1.4 | 1.6 | 1.20 |
-| block.ringsim.sim extract | 1.4 | 1.6 | 1.18 |
-| touch | 1.6 | 1.6 | 1.00 |
-| tests/test_char_make.py | 1.4 | 1.1 | 0.77 |
-| char.merge | 1.2 | 1.2 | 0.98 |
-| report.datasheet data | 1.1 | 0.9 | 0.84 |
+| tests/test_char_resim.py | 1589.4 | 38.1 | 0.02 |
+| char.characterize | 1513.2 | 1051.2 | 0.69 |
+| tests/test_damage_gates.py | 1088.1 | 182.1 | 0.17 |
+| tests/test_char_leakage.py | 813.0 | 208.0 | 0.26 |
+| tests/test_char_simcheck.py | 398.7 | 11.7 | 0.03 |
+| tests/test_extract_rc.py | 398.0 | 55.0 | 0.14 |
+| char.simcheck | 393.5 | 104.3 | 0.27 |
+| study.c2_check | 266.5 | 46.2 | 0.17 |
+| tests/test_char_tie.py | 265.5 | 26.2 | 0.10 |
+| tests/test_drc_signoff.py | 242.3 | 111.6 | 0.46 |
+| study.c2_compare | 136.7 | 31.5 | 0.23 |
+| flow.drc | 133.3 | 99.0 | 0.74 |
+| char.keeper | 127.5 | 76.8 | 0.60 |
+| block.ringsim.sim unwired | 123.8 | 72.1 | 0.58 |
+| tests/test_reproducible.py | 117.0 | 11.3 | 0.10 |
+| block.ringsim.sim spice | 79.9 | 47.1 | 0.59 |
+| tests/test_char_errors.py | 77.2 | 10.4 | 0.14 |
+| tests/test_lvs_cells.py | 64.1 | 56.9 | 0.89 |
+| tests/test_keeper_margin.py | 58.6 | 7.2 | 0.12 |
+| tests/test_generators.py | 53.3 | 45.9 | 0.86 |
+| block.signoff drc | 52.9 | 51.2 | 0.97 |
+| block.ring_powerup | 43.0 | 18.6 | 0.43 |
+| tests/test_models.py | – | 39.5 | new |
+| tests/test_block_flow.py | 29.5 | 37.5 | 1.27 |
+| tests/test_liberty_regression.py | 31.1 | 11.0 | 0.35 |
+| tests/test_char_settle.py | – | 30.5 | new |
+| tests/test_drc_gate.py | 22.8 | 30.3 | 1.32 |
+| tests/test_ring.py | 23.4 | 26.7 | 1.14 |
+| tests/test_rules_table.py | 26.5 | 26.3 | 0.99 |
+| block/run_block.py pnr | 25.6 | 25.3 | 0.99 |
+| tests/test_joinfork_block.py | 25.0 | 22.9 | 0.92 |
+| .venv/bin/pip | 17.6 | 18.0 | 1.02 |
+| tests/test_rules_deck.py | 17.5 | 16.7 | 0.96 |
+| flow.lvs | 13.0 | 13.6 | 1.05 |
+| report.datasheet pages | 11.7 | 11.6 | 0.99 |
+| flow.extract | 10.4 | 10.4 | 1.00 |
+| generators.build_cells | 8.8 | 9.5 | 1.08 |
+| tests/test_verilog_model.py | 6.9 | 8.0 | 1.15 |
+| tests/test_ring_sim.py | 6.9 | 8.0 | 1.16 |
+| tests/test_xor_kit.py | 7.4 | 4.9 | 0.66 |
+| tests/test_report.py | 6.5 | 5.2 | 0.80 |
+| block.signoff lvs | 6.2 | 5.7 | 0.91 |
+| flow.xor | 4.3 | 6.0 | 1.37 |
+| /root/.py | 5.7 | 5.6 | 0.99 |
+| block.ringsim.timing | 5.6 | 5.1 | 0.93 |
+| block/run_block.py rcx | 4.8 | 5.5 | 1.13 |
+| mkdir | 4.5 | 4.5 | 0.99 |
+| tests/test_datasheet.py | 4.0 | 3.8 | 0.94 |
+| mv | 4.0 | 4.0 | 1.00 |
+| tests/test_liberty_sta.py | 2.9 | 3.4 | 1.18 |
+| block.ringsim.sim | 2.8 | 2.8 | 0.99 |
+| tests/test_lef_view.py | 2.1 | 2.5 | 1.16 |
+| block.ringsim.sim extract | 2.1 | 2.1 | 1.04 |
+| study.kit_pair | 2.1 | 2.1 | 0.97 |
+| block/run_block.py logic | 2.1 | 1.9 | 0.92 |
+| touch | 2.0 | 2.0 | 1.02 |
+| report/make_report.py | 1.9 | 2.0 | 1.07 |
+| char.merge | 1.6 | 1.7 | 1.07 |
+| block.signoff merge | 1.5 | 1.6 | 1.08 |
+| tests/test_char_make.py | 1.4 | 1.6 | 1.12 |
+| report.datasheet data | 1.2 | 1.3 | 1.05 |
 
 ## Per cell (CPU s over every step and test; devices of the extracted netlist)
 
 | cell | devices | before | after | after per device |
 |---|---|---|---|---|
-| yarcs_tap | – | 9 | 8 | – |
-| yarcs_fill_1 | – | 8 | 7 | – |
-| yarcs_fill_2 | – | 8 | 9 | – |
-| yarcs_c2sym_f0 | 12 | 760 | 291 | 24.3 |
-| yarcs_c2wf_f0 | 8 | 694 | 258 | 32.3 |
-| yarcs_c2vb_f0 | 12 | 823 | 292 | 24.4 |
-| yarcs_c2asym_f0 | 8 | 596 | 196 | 24.5 |
-| yarcs_inv_x1 | 2 | 266 | 39 | 19.6 |
-| yarcs_inv_x2 | 4 | 281 | 48 | 12.1 |
-| yarcs_inv_x4 | 8 | 322 | 57 | 7.2 |
-| yarcs_buf_x1 | 4 | 303 | 47 | 11.8 |
-| yarcs_buf_x2 | 6 | 317 | 49 | 8.2 |
-| yarcs_buf_x4 | 10 | 356 | 63 | 6.3 |
-| yarcs_tiehi | 2 | 338 | 34 | 16.9 |
-| yarcs_tielo | 2 | 307 | 45 | 22.5 |
+| yarcs_tap | – | 10 | 1 | – |
+| yarcs_fill_1 | – | 11 | 2 | – |
+| yarcs_fill_2 | – | 11 | 2 | – |
+| yarcs_c2sym_f0 | 12 | 971 | 393 | 32.7 |
+| yarcs_c2wf_f0 | 8 | 948 | 345 | 43.2 |
+| yarcs_c2vb_f0 | 12 | 1115 | 408 | 34.0 |
+| yarcs_c2asym_f0 | 8 | 777 | 257 | 32.1 |
+| yarcs_inv_x1 | 2 | 386 | 48 | 23.8 |
+| yarcs_inv_x2 | 4 | 380 | 54 | 13.6 |
+| yarcs_inv_x4 | 8 | 441 | 72 | 9.0 |
+| yarcs_buf_x1 | 4 | 391 | 54 | 13.5 |
+| yarcs_buf_x2 | 6 | 397 | 61 | 10.2 |
+| yarcs_buf_x4 | 10 | 445 | 82 | 8.2 |
+| yarcs_tiehi | 2 | 423 | 38 | 18.9 |
+| yarcs_tielo | 2 | 406 | 55 | 27.3 |
 
 ## Per cell and corner (CPU s)
 
 | cell | ff_n40C_3v60 before / after | ss_100C_3v00 before / after | tt_025C_3v30 before / after |
 |---|---|---|---|
-| yarcs_c2sym_f0 | 299 / 72 | 112 / 77 | 162 / 100 |
-| yarcs_c2wf_f0 | 213 / 53 | 80 / 47 | 116 / 67 |
-| yarcs_c2vb_f0 | 349 / 72 | 116 / 69 | 149 / 105 |
-| yarcs_c2asym_f0 | 236 / 54 | 77 / 50 | 130 / 60 |
-| yarcs_inv_x1 | 106 / 6 | 31 / 6 | 73 / 8 |
-| yarcs_inv_x2 | 97 / 7 | 36 / 9 | 80 / 12 |
-| yarcs_inv_x4 | 116 / 11 | 42 / 12 | 85 / 14 |
-| yarcs_buf_x1 | 104 / 8 | 36 / 8 | 86 / 10 |
-| yarcs_buf_x2 | 114 / 9 | 35 / 9 | 86 / 12 |
-| yarcs_buf_x4 | 129 / 11 | 48 / 13 | 92 / 16 |
-| yarcs_tiehi | 85 / 4 | 56 / 4 | 97 / 5 |
-| yarcs_tielo | 91 / 13 | 57 / 4 | 107 / 7 |
+| yarcs_c2sym_f0 | 386 / 98 | 147 / 97 | 205 / 148 |
+| yarcs_c2wf_f0 | 311 / 68 | 98 / 69 | 160 / 92 |
+| yarcs_c2vb_f0 | 499 / 101 | 151 / 90 | 208 / 162 |
+| yarcs_c2asym_f0 | 303 / 69 | 105 / 64 | 170 / 87 |
+| yarcs_inv_x1 | 154 / 8 | 44 / 8 | 112 / 12 |
+| yarcs_inv_x2 | 132 / 10 | 46 / 10 | 115 / 15 |
+| yarcs_inv_x4 | 156 / 15 | 57 / 12 | 127 / 21 |
+| yarcs_buf_x1 | 130 / 9 | 50 / 9 | 113 / 14 |
+| yarcs_buf_x2 | 132 / 12 | 54 / 10 | 118 / 18 |
+| yarcs_buf_x4 | 140 / 17 | 68 / 17 | 134 / 25 |
+| yarcs_tiehi | 95 / 5 | 73 / 5 | 139 / 7 |
+| yarcs_tielo | 114 / 20 | 77 / 7 | 147 / 10 |
 
 ## Marginal cost of one more cell over the whole CI (three corners)
 
 | | before | after | after / before | target |
 |---|---|---|---|---|
-| a C-element (mean of 4) (s) | 718 | 260 | 0.36 | |
-| a C-element per device (s) | 71.8 | 26.0 | 0.36 | <= 0.2 |
-| a combinational cell (mean of 6) (s) | 308 | 51 | 0.17 | |
+| a C-element (mean of 4) (s) | 953 | 351 | 0.37 | |
+| a C-element per device (s) | 95.3 | 35.1 | 0.37 | <= 0.2 |
+| a combinational cell (mean of 6) (s) | 407 | 62 | 0.15 | |
 
-C-element cost after = 98 s + 16.2 s per device (least squares over the 4 C-elements).
+C-element cost after = 103 s + 24.8 s per device (least squares over the 4 C-elements).
 
 ## The planned library (GAPS.md)
 
-35 more cells (10 logic cells now, 45 planned): +15513 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1450 s for the steps that grow with the cell count (spec.yaml bench.scaling), 19077 s CPU in all.
+35 more cells (10 logic cells now, 45 planned): +22141 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1906 s for the steps that grow with the cell count (spec.yaml bench.scaling), 26836 s CPU in all.
 
-Projected CI wall on 2 cores: 165 min (the last fresh-clone CI on 2 cores, 1099 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 176 min (the last fresh-clone CI on 2 cores, 1099 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
 
 ## The new characterisation against the committed Liberty (made by the method before)
 
