@@ -118,37 +118,11 @@ def period_ns(slew_ns, settle_ns):
     return round(ramp_ns(slew_ns) + settle_ns, 3)
 
 
-def settles(walk, hold_settle_ns):
-    """Settling after each edge: SETTLE_NS after an arc, hold_settle_ns after the rest."""
-    return [SETTLE_NS if e.arc else hold_settle_ns for e in walk]
-
-
-def edge_offsets(walk, hold_settle_ns):
-    """(arcs, other toggles) before each edge: it starts at tstart + arcs*tper + others*tperh
-    (tperh = tper when the two settling times are equal)."""
-    out, na, nh = [], 0, 0
-    for e, st in zip(walk, settles(walk, hold_settle_ns)):
-        out.append((na, nh))
-        if st == SETTLE_NS:
-            na += 1
-        else:
-            nh += 1
-    return out
-
-
-def edge_windows(walk, slew_ns, hold_settle_ns):
-    """(start, end) ns of each edge's window; an edge's window ends where the next begins."""
-    tper, tperh = period_ns(slew_ns, SETTLE_NS), period_ns(slew_ns, hold_settle_ns)
-    starts = [T_START_NS + na * tper + nh * tperh for na, nh in edge_offsets(walk, hold_settle_ns)]
-    last = tper if settles(walk, hold_settle_ns)[-1] == SETTLE_NS else tperh
-    return list(zip(starts, starts[1:] + [starts[-1] + last]))
-
-
 def level_param(pin):
     return f"lv_{pin.lower()}"
 
 
-def pwl(walk, pin, hold_settle_ns, start, base=None, by_kind=False):
+def pwl(walk, pin, start, base=None):
     """PWL text for an input: its edges start at start + arcs*tper + others*tperh
     (parameters) and last tramp.  Without base: absolute levels, the first one the
     parameter lv_<pin> (the leakage states set it).  With base (the level of the source
@@ -157,8 +131,7 @@ def pwl(walk, pin, hold_settle_ns, start, base=None, by_kind=False):
         c = level - (base or 0)
         return {0: "0", 1: "{vdd}", -1: "{-vdd}"}[c]
     pts = ["0 {%s}" % level_param(pin)] if base is None else ["0 0"]
-    offsets = kind_offsets(walk) if by_kind else edge_offsets(walk, hold_settle_ns)
-    for e, (na, nh) in zip(walk, offsets):
+    for e, (na, nh) in zip(walk, edge_offsets(walk)):
         if e.pin == pin:
             t = f"{start}+{na}*tper+{nh}*tperh"
             pts.append(f"{{{t}}} {v(1 - e.level)} {{{t}+tramp}} {v(e.level)}")
@@ -189,9 +162,9 @@ def _window_meas(tag, walk, wins, vdd, y):
     return L, keys
 
 
-def kind_offsets(walk):
-    """(arcs, other toggles) before each edge, counted by kind: it starts at
-    tstart + arcs*tper + others*tperh."""
+def edge_offsets(walk):
+    """(arcs, other toggles) before each edge: it starts at tstart + arcs*tper + others*tperh
+    (tper: the ramp and an arc's settling, tperh: the ramp and a toggle's)."""
     out, na, nh = [], 0, 0
     for e in walk:
         out.append((na, nh))
@@ -199,11 +172,12 @@ def kind_offsets(walk):
     return out
 
 
-def kind_windows(walk, slew_ns, arc_settle_ns, toggle_settle_ns):
+def edge_windows(walk, slew_ns, arc_settle_ns, toggle_settle_ns):
     """(start, end) ns of each edge's window: the ramp plus arc_settle_ns after an arc,
-    plus toggle_settle_ns after a toggle that leaves the output alone."""
+    plus toggle_settle_ns after a toggle that leaves the output alone; an edge's window
+    ends where the next begins."""
     tper, tperh = period_ns(slew_ns, arc_settle_ns), period_ns(slew_ns, toggle_settle_ns)
-    starts = [T_START_NS + na * tper + nh * tperh for na, nh in kind_offsets(walk)]
+    starts = [T_START_NS + na * tper + nh * tperh for na, nh in edge_offsets(walk)]
     ends = starts[1:] + [starts[-1] + (tper if walk[-1].arc else tperh)]
     return [(round(a, 6), round(b, 6)) for a, b in zip(starts, ends)]
 
@@ -221,12 +195,12 @@ def _guard_lines(walk, wins, vdd, rail_frac, y):
     return L
 
 
-def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None, rail_frac=None):
+def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None):
     """The .control lines of one walk: alterparam + reset + tran + meas per (slew, load),
     the other walk moved to 1 s; results echo as `RES <tag>s<i>l<j> k=v ...`.
     Without settle every arc's window is SETTLE_NS long and every other toggle's
-    hold_settle_ns.  settle = (window after an arc per load index, window after a toggle):
-    each run first with those windows; when the output sits farther than rail_frac x vdd
+    hold_settle_ns.  settle = (window after an arc per load index, window after a toggle,
+    rail_frac): each run first with those windows; when the output sits farther than rail_frac x vdd
     from its level at the end of any edge's window, its figures are not final and the run
     is done again with the long windows; the RES line says which (`long=0|1`)."""
     y = out.lower()
@@ -235,7 +209,7 @@ def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None,
         tstep = TSTEP_NS if tag == "arc" else max(TSTEP_NS, round(HOLD_STEP_RAMP_FRAC * ramp_ns(s), 4))
         for li, c in enumerate(loads):
             def run(arc_ns, toggle_ns):
-                wins = kind_windows(walk, s, arc_ns, toggle_ns)
+                wins = edge_windows(walk, s, arc_ns, toggle_ns)
                 meas, keys = _window_meas(tag, walk, wins, vdd, y)
                 return [f"alterparam tsl={s:g}e-9", f"alterparam tper={period_ns(s, arc_ns):g}e-9",
                         f"alterparam tperh={period_ns(s, toggle_ns):g}e-9", f"alterparam cl={c:g}e-12",
@@ -253,7 +227,7 @@ def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None,
                 # the short windows first; their figures are measured only when every edge's
                 # output has settled by the end of its window, else the long windows' are
                 head, meas, keys, wins = run(settle[0][li], settle[1])
-                L += head + _guard_lines(walk, wins, vdd, rail_frac, y) + ["if unsettled"]
+                L += head + _guard_lines(walk, wins, vdd, settle[2], y) + ["if unsettled"]
                 head_l, meas_l, _, _ = run(SETTLE_NS, hold_settle_ns)
                 L += ["  " + x for x in head_l + meas_l]
                 L += ["  " + echo + " ".join(f"{k}=$&{k}" for k in keys) + ' long=1"', "else"]
@@ -321,8 +295,8 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
     sources = []
     for p, b in zip(lg.inputs, vec0):
         n = p.lower()
-        sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, SETTLE_NS, 'tsa', by_kind=True)})")
-        sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, SETTLE_HOLD_NS, 'tsh', base=b, by_kind=True)})")
+        sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, 'tsa')})")
+        sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, 'tsh', base=b)})")
     control = [sanity_control(lg, vdd)]
     if hold_walk:
         control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out))
@@ -332,12 +306,8 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
         # before an arc moves the arc's delay (floating and slowly settling inner nodes),
         # and its inner nodes draw supply current long after the output settled, so its
         # windows stay SETTLE_NS (spec.yaml characterisation.settle says by how much)
-        settle = None
-        if lg.kind in settle_kinds(spec):
-            arc_ns, toggle_ns, rail_frac = arc_settle(spec)
-            settle = (arc_ns, toggle_ns)
-        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out, settle=settle,
-                                    rail_frac=settle and rail_frac))
+        settle = arc_settle(spec) if lg.kind in settle_kinds(spec) else None
+        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out, settle=settle))
     control.append(leak_control(lg, vdd, leak_options(spec, gmin)))
     text = fill_template(BENCHES / "arcs.sp.tmpl", {
         **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
@@ -444,12 +414,12 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
         if e.arc:
             t = arcs.setdefault(e.pin, {"sense": senses[e.pin]})
             t.setdefault(e.out_edge, {q: np.full((len(i1), len(i2)), -np.inf) for q in ("delay", "slew", "energy")})
-    sim_senses, long_runs = {}, {"arc": [], "hold": []}
+    sim_senses, long_runs = {}, []
     for si in range(len(i1)):
         for li, c in enumerate(i2):
             r = _walk_record(raw, f"arcs{si}l{li}", arc_walk, vdd, lg, deck, f"slew {i1[si]} ns, load {c} pF")
             if r.get("long"):
-                long_runs["arc"].append([i1[si], c])
+                long_runs.append([i1[si], c])
             for p, s in simulated_senses(lg, r, arc_walk, vdd).items():
                 sim_senses.setdefault(p, set()).add(s)
             for k, e in enumerate(arc_walk):
@@ -475,8 +445,6 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
     seen = {}
     for si, s in enumerate(i1 if hold_walk else []):
         r = _walk_record(raw, f"holds{si}l0", hold_walk, vdd, lg, deck, f"slew {s} ns, hold walk")
-        if r.get("long"):
-            long_runs["hold"].append(s)
         for k, e in enumerate(hold_walk):
             charge[e.pin][e.edge].append(abs(r[f"q{k}"]) / vdd * 1e12)
             if k == 0 or e.arc:
@@ -504,8 +472,8 @@ def reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk):
         "pin_energy_after": pin_energy_after,
         "pin_cap": {p: {e: float(np.max(v)) for e, v in d.items()} for p, d in charge.items()},
         "leakage": reduce_leakage(raw, lg, cor, spec, deck),
-        # the (slew ns, load pF) points of the arc walk and the slews of the hold walk whose
-        # runs needed the long windows (an output not settled at the end of a short one)
+        # the (slew ns, load pF) points whose arc-walk run needed the long windows (an
+        # output not settled at the end of a short one)
         "settle_long": long_runs,
     }
 

@@ -68,7 +68,7 @@ def _include_path(card, base):
     return (Path(base) / m.group(1)).resolve() if m else None
 
 
-def _trim(path, keep, seen_files):
+def _trim(path, keep):
     """The cards of `path` and of the files it includes, inlined: .subckt blocks of `keep`
     only, top-level .model cards dropped, everything else (params, options) kept."""
     out, skip, depth = [], False, 0
@@ -83,8 +83,7 @@ def _trim(path, keep, seen_files):
             inc = _include_path(card, Path(path).parent)
             if inc is None:
                 raise ModelError(f"{path}: cannot read the include card {card.strip()!r}")
-            seen_files.add(inc)
-            out += _trim(inc, keep, seen_files)
+            out += _trim(inc, keep)
         elif not skip and not (depth == 0 and word == ".model"):
             out.append(card)
         if word == ".ends":
@@ -124,7 +123,7 @@ def render(lib=None, devices=DEVICES, only=None):
         body = []
         for card in cards:
             inc = _include_path(card, lib.parent) if card.split()[0].lower() == ".include" else None
-            body += _trim(inc, keep, set()) if inc else [card]
+            body += _trim(inc, keep) if inc else [card]
         found |= {b.split()[1] for b in body if b.split()[0].lower() == ".subckt"}
         parts += [f".lib {name}", *body, f".endl {name}"]
     missing = keep - found

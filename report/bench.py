@@ -71,7 +71,7 @@ def tool_bin(out):
     return b
 
 
-def start(side, tree, logs, cores, n):
+def start(tree, logs, cores, n):
     """`make all` then `make test` in `tree`, pinned to `cores`, NPROC n, instrumented."""
     logs = Path(logs).resolve()
     logs.mkdir(parents=True, exist_ok=True)
@@ -103,7 +103,7 @@ def run(out, base=None, cores=None):
     procs = {}
     for i, side in enumerate(SIDES):
         tree = clone(revs[side], out / side / "tree")
-        procs[side] = start(side, tree, out / side, have[i * n:(i + 1) * n], n)
+        procs[side] = start(tree, out / side, have[i * n:(i + 1) * n], n)
     t0, ends = time.time(), {}
     while len(ends) < len(procs):          # each side's wall ends when its own run does
         for side, p in procs.items():
@@ -236,11 +236,11 @@ def figures(logs, tree=None, measured=None):
     spec = yaml.safe_load((tree / "spec.yaml").read_text())
     b = settings(spec)
     topo = yaml.safe_load((tree / "cells" / "topologies.yaml").read_text())
-    cells = list(topo["cells"]) if "cells" in topo else list(topo)
+    cells = list(topo["cells"])
     corners = list(spec["corners"])
     sides = {s: attribute(logs / s, cells, corners) for s in SIDES}
     kinds = {}
-    for name, entry in (topo["cells"] if "cells" in topo else topo).items():
+    for name, entry in topo["cells"].items():
         if isinstance(entry, dict):
             kinds[name] = "sequential" if entry.get("statetable") else \
                 ("combinational" if entry.get("function") else entry.get("kind", "other"))

@@ -205,7 +205,7 @@ def write_deck(lg, netlist, cor, run_dir, s, spec):
     vdd = float(cor["vdd"])
     (vec0, q0), walk = walk_edges(lg, s["walk"])
     slew, load = float(s["slew_ns"]), float(s["load_pf"])
-    sources = [f"V{p.lower()} {p.lower()} 0 PWL({pwl(walk, p, SETTLE_NS, 'tsa')})" for p in lg.inputs]
+    sources = [f"V{p.lower()} {p.lower()} 0 PWL({pwl(walk, p, 'tsa')})" for p in lg.inputs]
     control = [sanity_control(lg, vdd),
                "\n".join(_set_state(lg, (*vec0, q0), vdd)),
                walk_control("arc", walk, SETTLE_NS, [slew], [load], vdd, lg.out),
@@ -233,7 +233,7 @@ def run(cell, netlist, corner_name, run_dir, spec=None):
     raw = run_deck(deck, run_dir, lg, cor, netlist)
     r = _walk_record(raw, "arcs0l0", walk, vdd, lg, deck, f"the C2 walk {' '.join(s['walk'])}")
     arcs, events = {}, []
-    for k, (e, (t0, t1)) in enumerate(zip(walk, edge_windows(walk, float(s["slew_ns"]), SETTLE_NS))):
+    for k, (e, (t0, t1)) in enumerate(zip(walk, edge_windows(walk, float(s["slew_ns"]), SETTLE_NS, SETTLE_NS))):
         events.append({"event": f"{e.pin}{'+' if e.level else '-'}", "y_after": e.y_after,
                        "energy_pj": -r[f"e{k}"] * vdd * 1e12, "window_ns": [round(t0, 4), round(t1, 4)]})
         if e.arc:

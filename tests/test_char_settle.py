@@ -41,7 +41,7 @@ def long_run(tmp_path_factory):
 
 def test_spec_windows_do_not_fall_back_and_agree(long_run, tmp_path):
     res = run(tmp_path, "short", SPEC)
-    assert res["settle_long"] == {"arc": [], "hold": []}
+    assert res["settle_long"] == []
     tol = SPEC["tolerances"]["liberty_regression"]
     for pin, arcs in res["arcs"].items():
         for edge in ("rise", "fall"):
@@ -56,7 +56,7 @@ def test_a_guard_no_output_meets_falls_back_everywhere(long_run, tmp_path):
     the long-window run's to the last digit."""
     res = run(tmp_path, "fallback", with_settle(rail_frac=1e-9))
     n = len(SPEC["liberty"]["index_1_input_transition_ns"]) * len(SPEC["liberty"]["index_2_output_load_pf"])
-    assert len(res["settle_long"]["arc"]) == n
+    assert len(res["settle_long"]) == n
     assert figures(res) == figures(long_run)
 
 
@@ -66,7 +66,7 @@ def test_windows_too_short_fall_back_where_unsettled(long_run, tmp_path):
     settles within its own ramp, and its figures agree far inside the gate."""
     res = run(tmp_path, "short", with_settle(arc_ns=[0.05] * 7))
     slews, loads = SPEC["liberty"]["index_1_input_transition_ns"], SPEC["liberty"]["index_2_output_load_pf"]
-    back = {(s, l) for s, l in res["settle_long"]["arc"]}
+    back = {(s, l) for s, l in res["settle_long"]}
     assert {(s, l) for s in slews if s <= 0.8 for l in loads} <= back
     tol = SPEC["tolerances"]["liberty_regression"]
     for pin, arcs in res["arcs"].items():
@@ -87,7 +87,7 @@ def test_one_load_too_short_falls_back_alone(tmp_path):
     arc[-1] = 0.05
     res = run(tmp_path, "one", with_settle(arc_ns=arc))
     heavy = SPEC["liberty"]["index_2_output_load_pf"][-1]
-    assert res["settle_long"]["arc"] and all(load == heavy for _, load in res["settle_long"]["arc"])
+    assert res["settle_long"] and all(load == heavy for _, load in res["settle_long"])
 
 
 def test_sequential_cells_keep_the_long_windows(tmp_path):
