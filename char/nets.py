@@ -1,0 +1,184 @@
+"""The nets of an extracted netlist named as the hand-written CDL names them.
+
+Magic names a net without a label after a point of its geometry (a_485_107); the R+C
+netlist splits each net into nodes (YB's a_485_107.t0, a_485_107.n2, ...).  The hardening
+figures (char/qcrit.py, char/drain_area.py) are given per net of the CDL (YB, N1, ...):
+this module finds which extracted net is which.
+
+  base_net("a_485_107.t3") == "a_485_107"      the net of an R+C node
+  devices(netlist, cell)                       the MOS devices of a SPICE/CDL subcircuit
+  cdl_names(cell, netlist)                     {extracted net: CDL net}
+
+The match is a colour refinement over the two device graphs, LVS-style: parallel
+fingers merge into one device of their total W, the ports keep their names, and every
+other net takes the colour of its devices (type, W, L, which terminal) and of their other
+nets, until nothing changes.  Each colour must then hold one net on each side.  LVS has
+already matched the two; a net this cannot tell apart (a netlist that does not match its
+CDL, or a symmetry LVS resolved by guessing) is an error naming the cell and the nets.
+"""
+import re
+from collections import Counter, defaultdict
+from pathlib import Path
+from typing import NamedTuple
+
+from char.common import CharError
+
+_NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+_MOS = {"nfet": "n", "pfet": "p"}
+
+
+class Mos(NamedTuple):
+    name: str
+    type: str        # n | p
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    params: dict
+
+
+def base_net(node):
+    """The net an R+C node belongs to (Magic's extresist names nodes <net>.tK / <net>.nK)."""
+    return _NODE_SUFFIX.sub("", node)
+
+
+def _lines(path):
+    out, cur = [], ""
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+"):
+            cur += " " + raw[1:]
+            continue
+        if cur:
+            out.append(cur)
+        cur = raw
+    if cur:
+        out.append(cur)
+    return out
+
+
+def subckt(path, cell):
+    """(ports, body lines) of `.subckt cell` in a SPICE or CDL file."""
+    ports, body, inside = None, [], False
+    for line in _lines(path):
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports, inside = [t for t in tok[2:] if "=" not in t], True
+            continue
+        if inside and tok[0].lower().startswith(".ends"):
+            break
+        if inside and not tok[0].startswith("*"):
+            body.append(re.sub(r"\s\*\*.*$", "", line.strip()))
+    if ports is None:
+        raise CharError(f"{path}: no .subckt {cell}")
+    return ports, body
+
+
+def devices(path, cell):
+    """[Mos] of the subcircuit: every X/M line on a g5v0d10v5 model (node names as written)."""
+    out = []
+    for line in subckt(path, cell)[1]:
+        tok = line.split()
+        if tok[0][0] not in "XxMm":
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        model = pos[-1] if pos else ""
+        kind = next((v for k, v in _MOS.items() if k in model), None)
+        if kind is None or len(pos) < 5:
+            continue
+        try:
+            w, l = float(params["w"]), float(params["l"])
+        except (KeyError, ValueError):
+            raise CharError(f"{path}: {tok[0]} has no numeric w= and l=") from None
+        out.append(Mos(tok[0], kind, pos[0], pos[1], pos[2], pos[3], w, l, params))
+    return out
+
+
+def _graph(devs, net_of):
+    """Parallel fingers merged: {(type, gate, frozenset(d, s), round(L)): total W}."""
+    merged = defaultdict(float)
+    for m in devs:
+        key = (m.type, net_of(m.g), frozenset((net_of(m.d), net_of(m.s))), round(m.l, 4))
+        merged[key] += m.w
+    return [(t, g, tuple(sorted(sd)), l, round(w, 4)) for (t, g, sd, l), w in merged.items()]
+
+
+def _refine(graph, ports):
+    nets = {g for _, g, _, _, _ in graph} | {n for _, _, sd, _, _ in graph for n in sd}
+    colour = {n: (n if n in ports else "?") for n in nets}
+    for _ in range(len(nets) + 1):
+        sig = defaultdict(list)
+        for t, g, sd, l, w in graph:
+            a, b = (sd + sd)[:2]
+            sig[g].append(("g", t, l, w, tuple(sorted((colour[a], colour[b])))))
+            sig[a].append(("sd", t, l, w, colour[g], colour[b]))
+            if b != a:
+                sig[b].append(("sd", t, l, w, colour[g], colour[a]))
+            else:
+                sig[a].append(("sd", t, l, w, colour[g], colour[a]))
+        new = {n: (n if n in ports else repr(sorted(map(repr, sig[n])))) for n in nets}
+        # compress to short stable names so a colour stays comparable across the two sides
+        if len(set(new.values())) == len(set(colour.values())):
+            break
+        colour = new
+    return colour
+
+
+def cdl_names(cell, netlist, cdl=None):
+    """{extracted net: CDL net} of the cell's netlist (R+C or LVS), the rails and ports
+    included.  cell: a cells.library Cell (its CDL and ports) or a name with cdl given."""
+    name = cell if isinstance(cell, str) else cell.name
+    cdl = Path(cdl) if cdl else Path(cell.cdl)
+    lay = devices(netlist, name)
+    sch = devices(cdl, name)
+    if not lay:
+        raise CharError(f"{netlist}: no MOS devices in .subckt {name}")
+    ports = set(subckt(cdl, name)[0])
+    g_lay = _graph(lay, base_net)
+    g_sch = _graph(sch, lambda n: n)
+    # one refinement over both graphs at once: the same colour means the same net
+    tagged = [(t, ("L", g) if g not in ports else g, tuple(("L", n) if n not in ports else n for n in sd), l, w)
+              for t, g, sd, l, w in g_lay]
+    tagged += [(t, ("S", g) if g not in ports else g, tuple(("S", n) if n not in ports else n for n in sd), l, w)
+               for t, g, sd, l, w in g_sch]
+    colour = _refine(tagged, ports)
+    by = defaultdict(lambda: {"L": [], "S": []})
+    for n, c in colour.items():
+        if isinstance(n, tuple):
+            by[c][n[0]].append(n[1])
+    out = {p: p for p in ports}
+    bad = []
+    for c, side in by.items():
+        if len(side["L"]) == 1 and len(side["S"]) == 1:
+            out[side["L"][0]] = side["S"][0]
+        else:
+            bad.append(f"layout {sorted(side['L']) or '-'} vs CDL {sorted(side['S']) or '-'}")
+    if bad:
+        raise CharError(f"{netlist}: nets of {name} not matched one to one with {cdl}: " + "; ".join(sorted(bad)))
+    return out
+
+
+def device_names(cell, netlist, cdl=None):
+    """{extracted device name: CDL device name (without X)} through the net match:
+    a device of the layout is the CDL device of its type, gate and source/drain nets
+    (fingers of one CDL device share its name)."""
+    name = cell if isinstance(cell, str) else cell.name
+    cdl = Path(cdl) if cdl else Path(cell.cdl)
+    nets = cdl_names(cell, netlist, cdl)
+    sch = {}
+    for m in devices(cdl, name):
+        sch.setdefault((m.type, m.g, frozenset((m.d, m.s)), round(m.l, 4)), []).append(m.name.lstrip("Xx"))
+    out = {}
+    for m in devices(netlist, name):
+        key = (m.type, nets[base_net(m.g)], frozenset((nets[base_net(m.d)], nets[base_net(m.s)])), round(m.l, 4))
+        out[m.name] = "/".join(sch.get(key, ["?"]))
+    return out
+
+
+def counts(netlist, cell):
+    """Counter of device types of a netlist's subcircuit (n, p)."""
+    return Counter(m.type for m in devices(netlist, cell))
