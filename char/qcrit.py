@@ -1,0 +1,573 @@
+"""Critical charge of every sensitive drain of a cell in every stable state (spec.yaml
+hardening), from its extracted R+C netlist: the measurement engine of the hardness study.
+
+Per cell and corner two ngspice runs, one thread each, in the cell's run folder:
+
+  states   one operating point per stable state, all states' copies in one circuit:
+           every reachable (inputs, output) of char/logic.py, the inputs on the rails
+           and a nodeset on the output; the output must sit within
+           tolerances.hold_state_rail_frac of its level, else the state does not hold
+           (an error naming the cell, state and the nodes left between the rails).
+  strikes  every vector of the cell and corner in ONE session (models loaded once):
+           a vector is (state, sensitive terminal, criterion).  A terminal is an R+C
+           node on which a device's drain or source diffusion sits; it is sensitive
+           when its junction is reverse-biased in that state's DC solution: an
+           n-diffusion terminal above threshold_frac x vdd (the strike's current flows
+           out of the node into the body), a p-diffusion terminal below it (into the
+           node from the body).  Each vector is its own copy of the cell (and of the
+           fan-out inverter it drives) in one circuit, all bisected side by side: per
+           pulse one transient at q_max, then `steps` transients, each copy at the
+           geometric mean of its own bracket (alterparam + reset).
+
+Criteria: transient = the output crosses threshold_frac x vdd after the strike (every
+state); upset = the output on the wrong side of it upset_ns after the strike (the holds:
+a state the inputs do not force).  A vector that does not flip at q_max is reported as
+such ("no flip", no number); one that flips at every tested charge is reported below
+its bracket's top.  A node's figure is the minimum over its terminals, a state's the
+minimum over its nodes.
+
+Bodies: Magic's R+C netlist ties the device bodies through a resistor network (VNB.tK,
+VPB.tK); a large strike returning through it forward-biases junctions against kOhms
+(../shared/notes/toolchain.md).  The engine ties every device body to its ideal rail
+(body="rails", the bench's VNB and VPB) and returns the strike current there; body="netlist"
+keeps the network and returns the current into the struck device's own body node, the
+side run that shows what the tie changes (`--body netlist`, the report).
+
+  .venv/bin/python -m char.qcrit --cell C --corner K [--out F] [--run-dir D] [--body rails|netlist]
+"""
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+from char import logic, nets
+from char.common import (ROOT, CharError, NgspiceFailed, cell_of, corner, load_spec, model_lib,
+                         prepare_run_dir, rel, run_ngspice)
+
+OUT_DIR = ROOT / "build" / "study" / "qcrit"
+RUN_DIR = ROOT / "build" / "run" / "qcrit"
+SECTION = "spec.yaml hardening"
+CRITERIA = ("transient", "upset")
+BODY_MODES = ("rails", "netlist")
+# the rails of the bench: VPWR and VPB on the supply, VGND and VNB on ground
+RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+DIFF_TYPE = {"n": "VNB", "p": "VPB"}
+
+
+# ---------------------------------------------------------------- settings
+def _num(where, v, lo=None, whole=False):
+    ok = isinstance(v, (int, float)) and not isinstance(v, bool) and (not whole or float(v).is_integer())
+    if not ok or (lo is not None and v <= lo):
+        kind = "a whole number" if whole else "a number"
+        raise CharError(f"{where}: needs {kind}{f' > {lo:g}' if lo is not None else ''}, got {v!r}")
+    return int(v) if whole else float(v)
+
+
+def settings(spec=None):
+    """spec.yaml hardening, checked; a broken entry is named."""
+    spec = spec or load_spec()
+    h = spec.get("hardening")
+    if not isinstance(h, dict):
+        raise CharError(f"{SECTION}: section missing")
+    cors = h.get("corners")
+    if not isinstance(cors, list) or not cors:
+        raise CharError(f"{SECTION}.corners: needs a list of corner names")
+    for c in cors + list(h.get("pulse_corners") or []):
+        if c not in (spec.get("corners") or {}):
+            raise CharError(f"{SECTION}: corner {c!r} is not a row of spec.yaml corners")
+    pulses = h.get("pulses")
+    if not isinstance(pulses, list) or not pulses:
+        raise CharError(f"{SECTION}.pulses: needs a list of {{name, tr_ps, tf_ps, upset_ns}}")
+    names = []
+    for i, p in enumerate(pulses):
+        where = f"{SECTION}.pulses[{i}]"
+        if not isinstance(p, dict) or not isinstance(p.get("name"), str) or not re.fullmatch(r"[a-z]\w*", p["name"]):
+            raise CharError(f"{where}: needs a name (lower-case word)")
+        tr, tf = _num(f"{where}.tr_ps", p.get("tr_ps"), 0), _num(f"{where}.tf_ps", p.get("tf_ps"), 0)
+        if tf <= tr:
+            raise CharError(f"{where}: tf_ps ({tf:g}) must exceed tr_ps ({tr:g})")
+        _num(f"{where}.upset_ns", p.get("upset_ns"), 0)
+        names.append(p["name"])
+    if len(set(names)) != len(names):
+        raise CharError(f"{SECTION}.pulses: names repeat ({names})")
+    if h.get("main_pulse") not in names:
+        raise CharError(f"{SECTION}.main_pulse: {h.get('main_pulse')!r} is not one of the pulses {names}")
+    if not isinstance(h.get("pulse_corners"), list):
+        raise CharError(f"{SECTION}.pulse_corners: needs a list of corner names")
+    _num(f"{SECTION}.strike_ns", h.get("strike_ns"), 0)
+    thr = _num(f"{SECTION}.threshold_frac", h.get("threshold_frac"), 0)
+    if thr >= 1:
+        raise CharError(f"{SECTION}.threshold_frac: needs a number between 0 and 1, got {thr!r}")
+    s = h.get("search")
+    if not isinstance(s, dict):
+        raise CharError(f"{SECTION}.search: needs q_min_fc, q_max_fc, steps")
+    qmin = _num(f"{SECTION}.search.q_min_fc", s.get("q_min_fc"), 0)
+    qmax = _num(f"{SECTION}.search.q_max_fc", s.get("q_max_fc"), 0)
+    if qmax <= qmin:
+        raise CharError(f"{SECTION}.search: q_max_fc ({qmax:g}) must exceed q_min_fc ({qmin:g})")
+    _num(f"{SECTION}.search.steps", s.get("steps"), 0, whole=True)
+    _num(f"{SECTION}.tmax_ps", h.get("tmax_ps"), 0)
+    if not isinstance(h.get("tran_options"), str):
+        raise CharError(f"{SECTION}.tran_options: needs ngspice option text")
+    if not isinstance(h.get("load"), str):
+        raise CharError(f"{SECTION}.load: needs a cell name")
+    for k in ("references", "kit_references"):
+        if not isinstance(h.get(k, []), list):
+            raise CharError(f"{SECTION}.{k}: needs a list of cell names")
+    return h
+
+
+def pulses_at(h, corner_name):
+    """The pulses run at a corner: the main pulse everywhere, the rest at pulse_corners."""
+    return [p for p in h["pulses"] if p["name"] == h["main_pulse"] or corner_name in h["pulse_corners"]]
+
+
+def cells(spec=None):
+    """The cells measured: every logic cell with a statetable, then hardening.references."""
+    from char.common import library
+    h = settings(spec)
+    lib = library()
+    out = [n for n, c in lib.items() if c.kind == "logic" and c.statetable]
+    for n in h.get("references", []):
+        if n not in lib:
+            raise CharError(f"{SECTION}.references: {n!r} is not a cell of cells/topologies.yaml")
+        out.append(n)
+    return out
+
+
+# ---------------------------------------------------------------- states
+def states(lg):
+    """[(key, record)] of every reachable stable state: key 'ABY=010'; record: the input
+    levels, the output level, 'forced' or 'hold', the criteria it is judged on and a label
+    ('00', '11', 'hold Y=0 (A=1 B=0)')."""
+    out = []
+    for vec, q in lg.states():
+        held = lg.determined(vec) is None
+        key = "".join(lg.inputs) + lg.out + "=" + "".join(map(str, vec)) + str(q)
+        ins = " ".join(f"{p}={v}" for p, v in zip(lg.inputs, vec))
+        if held:
+            label = f"hold {lg.out}={q} ({ins})"
+        elif len(set(vec)) == 1 and len(vec) > 1:
+            label = "".join(map(str, vec))
+        else:
+            label = f"{ins} ({lg.out}={q})"
+        out.append((key, {"inputs": dict(zip(lg.inputs, vec)), "y": q, "kind": "hold" if held else "forced",
+                          "criteria": list(CRITERIA) if held else ["transient"], "label": label}))
+    return out
+
+
+# ---------------------------------------------------------------- the netlist
+class Dut:
+    """The extracted netlist of one cell, ready to copy into a bench: its elements with
+    node names, the MOS terminals, and the CDL name of every net."""
+
+    def __init__(self, cell, netlist, cdl=None, body="rails"):
+        if body not in BODY_MODES:
+            raise CharError(f"body {body!r}: one of {', '.join(BODY_MODES)}")
+        self.name = cell if isinstance(cell, str) else cell.name
+        self.netlist = Path(netlist)
+        if not self.netlist.exists():
+            raise CharError(f"{rel(self.netlist)}: netlist of {self.name} missing (make extract)")
+        self.ports, body_lines = nets.subckt(self.netlist, self.name)
+        for p in RAIL_NODES:
+            if p not in self.ports:
+                raise CharError(f"{rel(self.netlist)}: .subckt {self.name} has no port {p}")
+        self.cdl_net = nets.cdl_names(cell, self.netlist, cdl)
+        self.cdl_dev = nets.device_names(cell, self.netlist, cdl)
+        self.elements = []        # (name, [nodes], rest of the line)
+        self.terminals = {}       # (node, type) -> [(device, role)]
+        self.body_of = {}         # device -> its body node in the netlist
+        for line in body_lines:
+            tok = line.split()
+            head = tok[0][0].upper()
+            if head in "XM":
+                pos = [t for t in tok[1:] if "=" not in t]
+                model = pos[-1]
+                typ = "n" if "nfet" in model else "p" if "pfet" in model else None
+                if typ is None:
+                    raise CharError(f"{rel(self.netlist)}: {tok[0]} is not a g5v0d10v5 device ({model})")
+                d, g, s, b = pos[:4]
+                self.body_of[tok[0]] = b
+                node_b = DIFF_TYPE[typ] if body == "rails" else b
+                self.elements.append((tok[0], [d, g, s, node_b], " ".join(tok[5:])))
+                for node, role in ((d, "d"), (s, "s")):
+                    self.terminals.setdefault((node, typ), []).append((tok[0], role))
+            elif head in "RC":
+                self.elements.append((tok[0], tok[1:3], " ".join(tok[3:])))
+            else:
+                raise CharError(f"{rel(self.netlist)}: element {tok[0]} of {self.name} not known to the "
+                                f"strike bench (X, M, R, C)")
+        self._node_ids = {}
+        self.body_mode = body
+
+    def net(self, node):
+        """CDL name of the net an R+C node belongs to."""
+        base = nets.base_net(node)
+        return self.cdl_net.get(base, base)
+
+    def candidate_terminals(self):
+        """(node, type) of every diffusion terminal not on a rail, sorted."""
+        return sorted(t for t in self.terminals if self.net(t[0]) not in RAIL_NODES)
+
+    def node_id(self, node):
+        return self._node_ids.setdefault(node, f"{len(self._node_ids)}")
+
+    def copy(self, tag, port_nodes):
+        """Lines of one copy: element names and inner nodes suffixed by tag, the ports on
+        port_nodes; returns (lines, node renamer)."""
+        def ren(n):
+            if n in port_nodes:
+                return port_nodes[n]
+            return f"{tag}_{self.node_id(n)}"
+        lines = [f"{name}_{tag} " + " ".join(ren(n) for n in nodes) + f" {rest}" for name, nodes, rest in self.elements]
+        return lines, ren
+
+
+def load_subckt(h, run_dir):
+    """The fan-out load: the extracted netlist of hardening.load staged in the run folder
+    (ngspice reads Magic's trailing '**' notes as parameters: they are dropped)."""
+    name = h["load"]
+    path = ROOT / "build" / "ext" / f"{name}.rc.spice"
+    if not path.exists():
+        raise CharError(f"{rel(path)}: netlist of the load {name} ({SECTION}.load) missing (make extract)")
+    ports, body = nets.subckt(path, name)
+    for p in ("A", "Y", *RAIL_NODES):
+        if p not in ports:
+            raise CharError(f"{rel(path)}: the load {name} has no port {p} ({SECTION}.load)")
+    text = [f"* the fan-out load: {rel(path)}", f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]
+    out = Path(run_dir) / "load.spice"
+    out.write_text("\n".join(text) + "\n")
+    return out, name, ports
+
+
+def _ports_of_state(dut, lg, st, tag):
+    nodes = dict(RAIL_NODES)
+    for p, v in st["inputs"].items():
+        nodes[p] = "vpwr" if v else "0"
+    nodes[lg.out] = f"{tag}_out"
+    return nodes
+
+
+def _load_line(tag, out_node, load_name, load_ports):
+    nodes = {"A": out_node, "Y": f"{tag}_lo", **RAIL_NODES}
+    return f"XL_{tag} " + " ".join(nodes[p] for p in load_ports) + f" {load_name}"
+
+
+def _header(title, cor, options):
+    return [f"* {title}", f".lib {model_lib()} {cor['models']}", f".temp {cor['temp_c']}",
+            f".option {options}", f"VDD vpwr 0 {float(cor['vdd']):g}"]
+
+
+# ---------------------------------------------------------------- DC states
+def dc_states(dut, lg, cor, h, run_dir, spec):
+    """{state key: {R+C node: volts}} of every stable state (one op, all states in one
+    circuit); the output must hold its level (tolerances.hold_state_rail_frac)."""
+    vdd = float(cor["vdd"])
+    load_path, load_name, load_ports = load_subckt(h, run_dir)
+    lines = _header(f"yarcs strike bench, DC states: {dut.name} at {cor['name']}", cor, "")
+    lines.append(f".include {load_path.name}")
+    sts = states(lg)
+    probes = {}
+    nodes_all = sorted({n for _, nodes, _ in dut.elements for n in nodes})
+    for i, (key, st) in enumerate(sts):
+        tag = f"s{i}"
+        ports = _ports_of_state(dut, lg, st, tag)
+        body, ren = dut.copy(tag, ports)
+        lines += [f"* state {key} ({st['label']})", *body, _load_line(tag, ports[lg.out], load_name, load_ports),
+                  f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}"]
+        probes[key] = {n: ren(n) for n in nodes_all if ren(n) not in ("0", "vpwr")}
+    lines += [".control", "op"]
+    for i, (key, _) in enumerate(sts):
+        for n, node in probes[key].items():
+            lines.append(f'echo "DC {key} {n} $&v({node})"')
+    lines += [".endc", ".end"]
+    deck = Path(run_dir) / "states.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    out = run_ngspice(deck, run_dir)
+    volts = {key: {} for key, _ in sts}
+    for line in out.splitlines():
+        m = re.match(r"^DC (\S+) (\S+) (\S+)$", line.strip())
+        if m and m.group(1) in volts:
+            try:
+                volts[m.group(1)][m.group(2)] = float(m.group(3))
+            except ValueError:
+                raise CharError(f"{rel(deck)}: no DC value of {m.group(2)} in state {m.group(1)}") from None
+    frac = float(spec["tolerances"]["hold_state_rail_frac"])
+    for key, st in sts:
+        v = volts[key]
+        if lg.out not in v:
+            raise CharError(f"{rel(deck)}: no DC solution of {dut.name} in state {key}")
+        want = st["y"] * vdd
+        if abs(v[lg.out] - want) > frac * vdd:
+            mid = sorted({dut.net(n) for n, x in v.items() if frac * vdd < x < (1 - frac) * vdd})
+            raise CharError(
+                f"{dut.name} at {cor['name']}: state {key} ({st['label']}) does not hold: {lg.out} = "
+                f"{v[lg.out]:.3f} V at DC, not within {frac:g} x vdd of {want:g} V; node(s) between the rails: "
+                f"{', '.join(mid) or 'none'} (see {rel(deck)})")
+    return sts, volts
+
+
+def sensitive(dut, sts, volts, vdd, thr):
+    """[(state key, node, type, volts)] of every reverse-biased diffusion terminal."""
+    out = []
+    for key, _ in sts:
+        for node, typ in dut.candidate_terminals():
+            v = volts[key].get(node)
+            if v is None:
+                raise CharError(f"{dut.name}: no DC value of terminal {node} in state {key}")
+            if (typ == "n" and v > thr * vdd) or (typ == "p" and v < thr * vdd):
+                out.append((key, node, typ, v))
+    return out
+
+
+# ---------------------------------------------------------------- the strike session
+def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
+    """The session's deck: one copy per vector, every pulse's bisection in .control.
+    plant: {vector index: 'sign'} strikes that vector's terminal with the other type's
+    polarity (a planted error for the checks' tests)."""
+    vdd = float(cor["vdd"])
+    thr = float(h["threshold_frac"]) * vdd
+    s = h["search"]
+    qmin, qmax, steps = float(s["q_min_fc"]) * 1e-15, float(s["q_max_fc"]) * 1e-15, int(s["steps"])
+    ts = float(h["strike_ns"])
+    load_path, load_name, load_ports = load_subckt(h, run_dir)
+    lines = _header(f"yarcs strike bench: {dut.name} at {cor['name']}, {len(vectors)} vectors", cor,
+                    h["tran_options"])
+    lines.append(f".include {load_path.name}")
+    first = pulses[0]
+    lines.append(f".param tr={first['tr_ps']:g}p tf={first['tf_ps']:g}p ts={ts:g}n")
+    st_of = dict(sts)
+    outs = []
+    for k, (key, node, typ, crit) in enumerate(vectors):
+        st = st_of[key]
+        tag = f"v{k}"
+        ports = _ports_of_state(dut, lg, st, tag)
+        body, ren = dut.copy(tag, ports)
+        t = ren(node)
+        pol = typ if not (plant and plant.get(k) == "sign") else {"n": "p", "p": "n"}[typ]
+        # n: out of the node into the body; p: into the node from the body.  The body is
+        # the ideal rail, or (body="netlist") the struck device's own body node
+        if dut.body_mode == "netlist":
+            ret = ren(dut.body_of[dut.terminals[(node, typ)][0][0]])
+        else:
+            ret = "0" if pol == "n" else "vpwr"
+        src = f"EXP(0 {{q{k}/(tf-tr)}} {{ts}} {{tr}} {{ts}} {{tf}})"
+        lines += [f"* vector {k}: state {key}, {typ} terminal {node} ({dut.net(node)}), {crit}", *body,
+                  _load_line(tag, ports[lg.out], load_name, load_ports),
+                  f".param q{k}={qmax:g}",
+                  f"IS{k} {t} {ret} {src}" if pol == "n" else f"IS{k} {ret} {t} {src}",
+                  f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}"]
+        outs.append(ports[lg.out])
+    ctl = [".control", "set noaskquit"]
+    for p in pulses:
+        t_end = ts + float(p["upset_ns"])
+        ctl += [f"* ---- pulse {p['name']}: tr {p['tr_ps']:g} ps, tf {p['tf_ps']:g} ps",
+                f"alterparam tr={p['tr_ps']:g}p", f"alterparam tf={p['tf_ps']:g}p"]
+        ctl += [f"let lo{k} = {qmin:g}" for k in range(len(vectors))]
+        ctl += [f"let hi{k} = {qmax:g}" for k in range(len(vectors))]
+        ctl += [f"let top{k} = 0" for k in range(len(vectors))]
+        ctl += [f"let q{k} = {qmax:g}" for k in range(len(vectors))]
+        ctl += ["let step = 0", f"repeat {steps + 1}"]
+        ctl += [f"  alterparam q{k} = $&q{k}" for k in range(len(vectors))]
+        # the step cap of tmax_ps: every vector's accuracy its own, whatever else the circuit holds
+        ctl += ["  reset", f"  tran 1p {t_end:g}n 0 {float(h['tmax_ps']):g}p",
+                "  let tlast = time[length(time) - 1]",
+                f'  echo "STEP {p["name"]} $&step $&tlast"']
+        for k, (key, node, typ, crit) in enumerate(vectors):
+            y = st_of[key]["y"]
+            o = outs[k]
+            if crit == "transient":
+                ctl.append(f"  let ex = {'vecmin' if y else 'vecmax'}(v({o}))")
+            else:
+                ctl.append(f"  let ex = v({o})[length(time) - 1]")
+            flip = f"ex lt {thr:g}" if y else f"ex gt {thr:g}"
+            ctl += [f"  if {flip}", f"    let hi{k} = q{k}", "    if step eq 0", f"      let top{k} = 1", "    end",
+                    "  else", "    if step gt 0", f"      let lo{k} = q{k}", "    end", "  end"]
+        ctl += ["  destroy all", "  let step = step + 1"]
+        # the next charge: the bracket's geometric mean; a vector that did not flip at the
+        # top rests at zero charge
+        ctl += [f"  let q{k} = sqrt(lo{k} * hi{k}) * top{k}" for k in range(len(vectors))]
+        ctl += ["end"]
+        ctl += [f'echo "RES {p["name"]} {k} $&top{k} $&lo{k} $&hi{k}"' for k in range(len(vectors))]
+    ctl += [".endc", ".end"]
+    deck = Path(run_dir) / "strikes.cir"
+    deck.write_text("\n".join(lines + ctl) + "\n")
+    return deck
+
+
+def parse_strikes(out, deck, vectors, pulses, t_ends):
+    """{pulse: {vector: (flipped at top, lo, hi)}}; every transient must have reached its end."""
+    res = {p["name"]: {} for p in pulses}
+    for line in out.splitlines():
+        m = re.match(r"^STEP (\S+) (\S+) (\S+)$", line.strip())
+        if m:
+            try:
+                t_last, t_end = float(m.group(3)), t_ends[m.group(1)]
+            except (ValueError, KeyError):
+                raise CharError(f"{rel(deck)}: transient {m.group(2)} of pulse {m.group(1)} gave no time") from None
+            if t_last < t_end * (1 - 1e-6):
+                raise CharError(f"{rel(deck)}: transient {m.group(2)} of pulse {m.group(1)} stopped at "
+                                f"{t_last * 1e9:.4f} ns of {t_end * 1e9:g} ns (see its log)")
+        m = re.match(r"^RES (\S+) (\d+) (\S+) (\S+) (\S+)$", line.strip())
+        if m and m.group(1) in res:
+            try:
+                res[m.group(1)][int(m.group(2))] = (float(m.group(3)) > 0.5, float(m.group(4)), float(m.group(5)))
+            except ValueError:
+                raise CharError(f"{rel(deck)}: no result for vector {m.group(2)} of pulse {m.group(1)}") from None
+    for p in pulses:
+        missing = [k for k in range(len(vectors)) if k not in res[p["name"]]]
+        if missing:
+            raise CharError(f"{rel(deck)}: no result for vector(s) {missing[:5]} of pulse {p['name']}")
+    return res
+
+
+def child_cpu():
+    """CPU seconds of this process's finished children (ngspice runs one at a time here)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# ---------------------------------------------------------------- one cell, one corner
+def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", plant=None, only=None):
+    """Every vector of one cell at one corner: the result record (see write()).
+    only: [(state key, node)] to strike (a subset: the body side run); plant: see strike_deck."""
+    spec = spec or load_spec()
+    h = settings(spec)
+    cor = corner(corner_name, spec)
+    cell_obj = cell_of(cell) if isinstance(cell, str) else cell
+    lg = logic.Logic(cell_obj)
+    if lg.kind not in ("comb", "seq"):
+        raise CharError(f"{cell_obj.name}: a {lg.kind} cell has no states to strike")
+    run_dir = prepare_run_dir(run_dir)
+    dut = Dut(cell_obj, netlist, cdl, body)
+    vdd = float(cor["vdd"])
+    t0, c0 = time.process_time(), child_cpu()
+    sts, volts = dc_states(dut, lg, cor, h, run_dir, spec)
+    sens = sensitive(dut, sts, volts, vdd, float(h["threshold_frac"]))
+    if only is not None:
+        sens = [x for x in sens if (x[0], x[1]) in set(map(tuple, only))]
+    st_of = dict(sts)
+    vectors = [(key, node, typ, crit) for key, node, typ, _ in sens for crit in st_of[key]["criteria"]]
+    if not vectors:
+        raise CharError(f"{cell_obj.name} at {corner_name}: no sensitive terminal in any state")
+    pulses = pulses_at(h, corner_name)
+    deck = strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant)
+    c1 = child_cpu()
+    try:
+        out = run_ngspice(deck, run_dir)
+    except NgspiceFailed as e:
+        raise CharError(f"{cell_obj.name} at {corner_name}: the strike session failed: {e}") from None
+    c2 = child_cpu()
+    t_ends = {p["name"]: (float(h["strike_ns"]) + float(p["upset_ns"])) * 1e-9 for p in pulses}
+    res = parse_strikes(out, deck, vectors, pulses, t_ends)
+    qmin = float(h["search"]["q_min_fc"])
+    vrecs = []
+    for k, (key, node, typ, crit) in enumerate(vectors):
+        rec = {"state": key, "node": dut.net(node), "terminal": node, "type": typ, "criterion": crit,
+               "dc_v": round(volts[key][node], 6),
+               "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(node, typ)]],
+               "pulses": {}}
+        for p in pulses:
+            top, lo, hi = res[p["name"]][k]
+            lo_fc, hi_fc = lo * 1e15, hi * 1e15
+            if not top:
+                rec["pulses"][p["name"]] = {"result": "no flip", "qcrit_fc": None, "bracket_fc": [float(h["search"]["q_max_fc"]), None]}
+            elif lo_fc <= qmin * (1 + 1e-9):
+                rec["pulses"][p["name"]] = {"result": "below", "qcrit_fc": None, "bracket_fc": [None, round(hi_fc, 6)]}
+            else:
+                rec["pulses"][p["name"]] = {"result": "flip", "qcrit_fc": round(math.sqrt(lo_fc * hi_fc), 4),
+                                            "bracket_fc": [round(lo_fc, 4), round(hi_fc, 4)]}
+        vrecs.append(rec)
+    return {
+        "cell": cell_obj.name, "corner": corner_name, "netlist": rel(netlist), "body": body,
+        "vdd": vdd, "threshold_v": float(h["threshold_frac"]) * vdd,
+        "load": h["load"], "search": h["search"], "tran_options": h["tran_options"],
+        "pulses": pulses, "main_pulse": h["main_pulse"],
+        "states": {key: {**st, "dc": {dut.net(n): round(v, 6) for n, v in sorted(volts[key].items())
+                                      if nets.base_net(n) == n or n == lg.out}}
+                   for key, st in sts},
+        "terminals": [{"node": n, "type": t, "net": dut.net(n),
+                       "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(n, t)]]}
+                      for n, t in dut.candidate_terminals()],
+        "vectors": vrecs,
+        "summary": summarise(vrecs, sts, pulses),
+        "cpu_s": {"states": round(c1 - c0, 3), "strikes": round(c2 - c1, 3),
+                  "python": round(time.process_time() - t0, 3)},
+        "decks": [rel(Path(run_dir) / "states.cir"), rel(deck)],
+    }
+
+
+def summarise(vrecs, sts, pulses):
+    """Per pulse, state and criterion: each node's figure (min over its terminals) and the
+    state's minimum with its node; 'no flip' when no terminal flipped at q_max."""
+    out = {}
+    for p in pulses:
+        name = p["name"]
+        per = {}
+        for key, st in sts:
+            per[key] = {}
+            for crit in st["criteria"]:
+                nodes = {}
+                for v in vrecs:
+                    if v["state"] != key or v["criterion"] != crit:
+                        continue
+                    r = v["pulses"][name]
+                    cur = nodes.get(v["node"])
+                    val = _order(r)
+                    if cur is None or val < _order(cur):
+                        nodes[v["node"]] = {**r, "terminal": v["terminal"], "type": v["type"]}
+                worst = min(nodes.items(), key=lambda kv: _order(kv[1]), default=None)
+                per[key][crit] = {"nodes": nodes,
+                                  "min": None if worst is None else {"node": worst[0], **worst[1]}}
+        out[name] = per
+    return out
+
+
+def _order(r):
+    """Sort key of a result: below the bracket < a figure < no flip."""
+    if r["result"] == "below":
+        return -1.0
+    if r["result"] == "no flip":
+        return math.inf
+    return r["qcrit_fc"]
+
+
+def out_path(cell_name, corner_name, out_dir=OUT_DIR):
+    return Path(out_dir) / f"{cell_name}__{corner_name}.json"
+
+
+def write(rec, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(json.dumps(rec, indent=1, sort_keys=False) + "\n")
+    tmp.replace(path)
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--netlist", help="default build/ext/<cell>.rc.spice")
+    ap.add_argument("--out")
+    ap.add_argument("--run-dir")
+    ap.add_argument("--body", default="rails", choices=BODY_MODES)
+    a = ap.parse_args(argv)
+    try:
+        netlist = Path(a.netlist) if a.netlist else ROOT / "build" / "ext" / f"{a.cell}.rc.spice"
+        run_dir = Path(a.run_dir) if a.run_dir else RUN_DIR / f"{a.cell}__{a.corner}"
+        rec = measure(a.cell, netlist, a.corner, run_dir, body=a.body)
+        print(write(rec, a.out or out_path(a.cell, a.corner)))
+    except CharError as e:
+        print(f"char.qcrit: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,330 @@
+"""The critical-charge engine (char/qcrit.py) checked by a bench written apart from it.
+
+Same cell, netlist, load, states and pulse; everything else its own:
+
+  injection  a behavioural current (B source) of the double exponential written out,
+             I = q (exp(-t'/tf) - exp(-t'/tr)) / (tf - tr), t' = time - ts from ts on,
+             with a voltage source of breakpoints at the strike's start and through its
+             rise, so the solver lands on them;
+  terminals  its own operating point per state and its own choice of the reverse-biased
+             terminals (which must be the engine's);
+  search     a sweep refined around the crossing: `grid` charges spaced evenly in log Q
+             over the search bounds, all side by side in one transient; then `grid` more
+             between the last charge that did not flip and the first that did, `stages`
+             times; the critical charge is where the output's excursion (its extreme after
+             the strike for a transient, its level upset_ns after the strike for an upset)
+             crosses the threshold, interpolated linearly in log Q between those two.
+
+Vectors: at corners_all (tt) every vector of the engine's result; elsewhere the terminals
+of each state's worst node per criterion in the engine's result.  compare() judges the
+engine's figures against these within hardening.check.rel per (state, node, criterion).
+
+  .venv/bin/python -m char.qcrit_check --cell C --corner K [--engine F] [--out F]
+"""
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from char import logic, qcrit
+from char.common import ROOT, CharError, cell_of, corner, load_spec, model_lib, prepare_run_dir, rel, run_ngspice
+
+OUT_DIR = ROOT / "build" / "study" / "qcrit_check"
+RUN_DIR = ROOT / "build" / "run" / "qcrit_check"
+WHERE = "spec.yaml hardening.check"
+
+
+def settings(spec=None):
+    spec = spec or load_spec()
+    h = qcrit.settings(spec)
+    c = h.get("check")
+    if not isinstance(c, dict):
+        raise CharError(f"{WHERE}: section missing (rel, grid, stages, corners_all)")
+    rel_tol = c.get("rel")
+    if not isinstance(rel_tol, (int, float)) or isinstance(rel_tol, bool) or not 0 < rel_tol < 1:
+        raise CharError(f"{WHERE}.rel: needs a fraction between 0 and 1, got {rel_tol!r}")
+    for k, lo in (("grid", 3), ("stages", 1), ("batch", 1)):
+        v = c.get(k)
+        if not isinstance(v, int) or isinstance(v, bool) or v < lo:
+            raise CharError(f"{WHERE}.{k}: needs a whole number >= {lo}, got {v!r}")
+    if not isinstance(c.get("corners_all"), list) or any(x not in h["corners"] for x in c["corners_all"]):
+        raise CharError(f"{WHERE}.corners_all: needs corners of {qcrit.SECTION}.corners, got {c.get('corners_all')!r}")
+    return h, c
+
+
+# ---------------------------------------------------------------- which vectors
+def chosen(engine, corners_all):
+    """[(state, node, terminal, type, criterion)] the check measures, from the engine's
+    result: all at corners_all, else the terminals of each state's worst node per criterion
+    (the main pulse)."""
+    main = engine["main_pulse"]
+    if engine["corner"] in corners_all:
+        keep = None
+    else:
+        keep = set()
+        for key, crits in engine["summary"][main].items():
+            for crit, x in crits.items():
+                if x["min"] is not None:
+                    keep.add((key, x["min"]["node"], crit))
+    return [(v["state"], v["node"], v["terminal"], v["type"], v["criterion"]) for v in engine["vectors"]
+            if keep is None or (v["state"], v["node"], v["criterion"]) in keep]
+
+
+# ---------------------------------------------------------------- the bench
+def _own_terminals(dut, lg, cor, h, run_dir, spec):
+    """The check's own operating points and reverse-biased terminals: {(state, terminal, type)}."""
+    vdd = float(cor["vdd"])
+    thr = float(h["threshold_frac"]) * vdd
+    lines = [f"* yarcs Qcrit check, DC states: {dut.name} at {cor['name']}", f".lib {model_lib()} {cor['models']}",
+             f".temp {cor['temp_c']}", f"VSUP vdd_ 0 {vdd:g}"]
+    load_path, load_name, load_ports = qcrit.load_subckt(h, run_dir)
+    lines.append(f".include {load_path.name}")
+    sts = qcrit.states(lg)
+    rails = {"VPWR": "vdd_", "VPB": "vdd_", "VGND": "0", "VNB": "0"}
+    probe = {}
+    for i, (key, st) in enumerate(sts):
+        tag = f"d{i}"
+        ports = dict(rails)
+        ports.update({p: ("vdd_" if v else "0") for p, v in st["inputs"].items()})
+        ports[lg.out] = f"{tag}_y"
+        body, ren = dut.copy(tag, ports)
+        lines += body
+        lines.append(f"XLD{i} " + " ".join({"A": ports[lg.out], "Y": f"{tag}_ly", **rails}[p] for p in load_ports)
+                     + f" {load_name}")
+        lines.append(f".ic v({ports[lg.out]})={st['y'] * vdd:g}")
+        probe[key] = {(n, t): ren(n) for n, t in dut.candidate_terminals()}
+        probe[key][("__out", "")] = ports[lg.out]
+    # the state by another road than the engine's nodeset: the output forced by .ic for the
+    # operating point, then released for 2 ns
+    lines += [".control", "tran 10p 2n 0 10p"]
+    for key, pr in probe.items():
+        for (n, t), node in pr.items():
+            lines += [f"let e = v({node})[length(time) - 1]", f'echo "OPV {key} {n} {t} $&e"']
+    lines += [".endc", ".end"]
+    deck = Path(run_dir) / "check_states.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    out = run_ngspice(deck, run_dir)
+    sens, outv = set(), {}
+    for line in out.splitlines():
+        m = re.match(r"^OPV (\S+) (\S+) (\S*) (\S+)$", line.strip())
+        if not m:
+            continue
+        key, n, t, v = m.group(1), m.group(2), m.group(3), float(m.group(4))
+        if n == "__out":
+            outv[key] = v
+        elif (t == "n" and v > thr) or (t == "p" and v < thr):
+            sens.add((key, n, t))
+    return sens, outv, deck
+
+
+def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
+    """One transient of the vectors at each of their grid charges; {(vector, j): excursion}."""
+    vdd = float(cor["vdd"])
+    ts, tr, tf = float(h["strike_ns"]) * 1e-9, float(pulse["tr_ps"]) * 1e-12, float(pulse["tf_ps"]) * 1e-12
+    t_end = ts + float(pulse["upset_ns"]) * 1e-9
+    rails = {"VPWR": "vdd_", "VPB": "vdd_", "VGND": "0", "VNB": "0"}
+    load_path, load_name, load_ports = qcrit.load_subckt(h, run_dir)
+    lines = [f"* yarcs Qcrit check: {dut.name} at {cor['name']}, pulse {pulse['name']}",
+             f".lib {model_lib()} {cor['models']}", f".temp {cor['temp_c']}", f".option {h['tran_options']}",
+             f"VSUP vdd_ 0 {vdd:g}", f".include {load_path.name}"]
+    # breakpoints: the strike's start and its rise, for the solver to land on
+    bp = [0.0, ts] + [ts + tr * f for f in (0.25, 0.5, 1, 2, 4, 8)] + [ts + tf * f for f in (0.5, 1, 2, 4)]
+    bp = sorted(set(x for x in bp if x < t_end))
+    lines.append("VBP bp_ 0 PWL(" + " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(bp)) + ")")
+    rbp = "RBP bp_ 0 1k"
+    lines.append(rbp)
+    st_of = dict(qcrit.states(lg))
+    outs = {}
+    for k, (key, node, term, typ, crit) in enumerate(vectors):
+        st = st_of[key]
+        for j, q in enumerate(grids[k]):
+            tag = f"c{k}_{j}"
+            ports = dict(rails)
+            ports.update({p: ("vdd_" if v else "0") for p, v in st["inputs"].items()})
+            ports[lg.out] = f"{tag}_y"
+            body, ren = dut.copy(tag, ports)
+            lines += body
+            lines.append(f"XLD{tag} " + " ".join({"A": ports[lg.out], "Y": f"{tag}_ly", **rails}[p] for p in load_ports)
+                         + f" {load_name}")
+            lines.append(f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}")
+            expr = (f"{q:.9e} * (exp(-max(time - {ts:.6e}, 0) / {tf:.6e}) - exp(-max(time - {ts:.6e}, 0) / {tr:.6e}))"
+                    f" / {tf - tr:.6e} * u(time - {ts:.6e})")
+            t = ren(term)
+            # n: out of the node into the body (ground); p: into the node from the supply
+            lines.append(f"B{tag} {t} 0 I = {expr}" if typ == "n" else f"B{tag} vdd_ {t} I = {expr}")
+            outs[(k, j)] = (ports[lg.out], st["y"], crit)
+    lines += [".control", f"tran 1p {t_end:.6e} 0 {float(h['tmax_ps']):g}p", "let tl = time[length(time) - 1]",
+              'echo "TEND $&tl"']
+    for (k, j), (o, y, crit) in outs.items():
+        if crit == "transient":
+            lines.append(f"let e = {'vecmin' if y else 'vecmax'}(v({o}))")
+        else:
+            lines.append(f"let e = v({o})[length(time) - 1]")
+        lines.append(f'echo "EXC {k} {j} $&e"')
+    lines += [".endc", ".end"]
+    deck = Path(run_dir) / f"check_{pulse['name']}_stage{stage}_part{part}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    out = run_ngspice(deck, run_dir)
+    exc, tend = {}, None
+    for line in out.splitlines():
+        m = re.match(r"^EXC (\d+) (\d+) (\S+)$", line.strip())
+        if m:
+            exc[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
+        m = re.match(r"^TEND (\S+)$", line.strip())
+        if m:
+            tend = float(m.group(1))
+    if tend is None or tend < t_end * (1 - 1e-6):
+        raise CharError(f"{rel(deck)}: the check's transient stopped at {tend} s of {t_end:g} s")
+    if len(exc) != len(outs):
+        raise CharError(f"{rel(deck)}: {len(outs) - len(exc)} excursions missing")
+    return exc
+
+
+def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
+    """The check's figure of every chosen vector at the main pulse."""
+    spec = spec or load_spec()
+    h, c = settings(spec)
+    cor = corner(corner_name, spec)
+    cell_obj = cell_of(cell) if isinstance(cell, str) else cell
+    lg = logic.Logic(cell_obj)
+    run_dir = prepare_run_dir(run_dir)
+    dut = qcrit.Dut(cell_obj, netlist, cdl, "rails")
+    vdd = float(cor["vdd"])
+    thr = float(h["threshold_frac"]) * vdd
+    sens, outv, sdeck = _own_terminals(dut, lg, cor, h, run_dir, spec)
+    frac = float(spec["tolerances"]["hold_state_rail_frac"])
+    for key, st in qcrit.states(lg):
+        if abs(outv.get(key, math.inf) - st["y"] * vdd) > frac * vdd:
+            raise CharError(f"{cell_obj.name} at {corner_name}: state {key} ({st['label']}) does not hold in the "
+                            f"check: {lg.out} = {outv.get(key)} V ({rel(sdeck)})")
+    eng_sens = {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
+    if sens != eng_sens:
+        raise CharError(f"{cell_obj.name} at {corner_name}: the check finds other sensitive terminals than the "
+                        f"engine: only the check {sorted(sens - eng_sens)[:6]}, only the engine "
+                        f"{sorted(eng_sens - sens)[:6]} ({rel(sdeck)})")
+    vectors = chosen(engine, c["corners_all"])
+    pulse = next(p for p in h["pulses"] if p["name"] == h["main_pulse"])
+    qmin, qmax = float(h["search"]["q_min_fc"]) * 1e-15, float(h["search"]["q_max_fc"]) * 1e-15
+    g = int(c["grid"])
+    lo = [qmin] * len(vectors)
+    hi = [qmax] * len(vectors)
+    found = [None] * len(vectors)       # (q_no_flip, e_no, q_flip, e_flip) of the last stage
+    status = ["open"] * len(vectors)
+    for stage in range(int(c["stages"])):
+        grids = [[lo[k] * (hi[k] / lo[k]) ** (j / (g - 1)) for j in range(g)] for k in range(len(vectors))]
+        exc = {}
+        todo = [k for k in range(len(vectors)) if status[k] == "open"]
+        per = max(1, int(c["batch"]) // g)
+        for part, first in enumerate(range(0, len(todo), per)):
+            ks = todo[first:first + per]
+            got = bench(dut, lg, cor, h, c, run_dir, [vectors[k] for k in ks], pulse, [grids[k] for k in ks],
+                        stage, part)
+            exc.update({(ks[i], j): e for (i, j), e in got.items()})
+        for k, (key, node, term, typ, crit) in enumerate(vectors):
+            if status[k] != "open":
+                continue
+            y = dict(qcrit.states(lg))[key]["y"]
+            flips = [(exc[(k, j)] < thr) if y else (exc[(k, j)] > thr) for j in range(g)]
+            if stage == 0 and not flips[-1]:
+                status[k] = "no flip"
+                continue
+            if stage == 0 and flips[0]:
+                status[k] = "below"
+                continue
+            j = flips.index(True)
+            lo[k], hi[k] = grids[k][j - 1], grids[k][j]
+            found[k] = (grids[k][j - 1], exc[(k, j - 1)], grids[k][j], exc[(k, j)])
+    res = []
+    for k, (key, node, term, typ, crit) in enumerate(vectors):
+        rec = {"state": key, "node": node, "terminal": term, "type": typ, "criterion": crit}
+        if status[k] != "open":
+            rec.update({"result": status[k], "qcrit_fc": None})
+        else:
+            q0, e0, q1, e1 = found[k]
+            f = (thr - e0) / (e1 - e0) if e1 != e0 else 0.5
+            q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
+            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4), "bracket_fc": [q0 * 1e15, q1 * 1e15]})
+        res.append(rec)
+    return {"cell": cell_obj.name, "corner": corner_name, "pulse": pulse["name"], "netlist": rel(netlist),
+            "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res}
+
+
+# ---------------------------------------------------------------- the verdict
+def engine_node_figures(engine, pulse=None):
+    pulse = pulse or engine["main_pulse"]
+    out = {}
+    for v in engine["vectors"]:
+        r = v["pulses"][pulse]
+        key = (v["state"], v["node"], v["criterion"])
+        val = (-1.0 if r["result"] == "below" else math.inf if r["result"] == "no flip" else r["qcrit_fc"])
+        if key not in out or val < out[key]:
+            out[key] = val
+    return out
+
+
+def compare(engine, check, rel_tol):
+    """[text] of every (state, node, criterion) the check measured where the engine's
+    figure is off by more than rel_tol (or one flips where the other does not); empty when
+    they agree.  The cells and corners must be the same."""
+    if engine["cell"] != check["cell"] or engine["corner"] != check["corner"]:
+        return [f"the engine's result is of {engine['cell']} at {engine['corner']}, the check's of "
+                f"{check['cell']} at {check['corner']}"]
+    eng = engine_node_figures(engine)
+    chk = {}
+    for v in check["vectors"]:
+        key = (v["state"], v["node"], v["criterion"])
+        val = -1.0 if v["result"] == "below" else math.inf if v["result"] == "no flip" else v["qcrit_fc"]
+        if key not in chk or val < chk[key]:
+            chk[key] = val
+    bad = []
+    for key, cv in sorted(chk.items()):
+        ev = eng.get(key)
+        where = f"{engine['cell']} at {engine['corner']}, state {key[0]}, node {key[1]}, {key[2]}"
+        if ev is None:
+            bad.append(f"{where}: no engine figure")
+        elif math.isinf(ev) or math.isinf(cv) or ev < 0 or cv < 0:
+            if ev != cv:
+                bad.append(f"{where}: engine {_txt(ev)}, check {_txt(cv)}")
+        elif abs(ev - cv) > rel_tol * cv:
+            bad.append(f"{where}: engine {ev:.4g} fC, check {cv:.4g} fC ({(ev / cv - 1) * 100:+.2f} %, limit "
+                       f"{rel_tol * 100:g} %)")
+    return bad
+
+
+def _txt(v):
+    return "no flip" if math.isinf(v) else "below the bracket" if v < 0 else f"{v:.4g} fC"
+
+
+def out_path(cell_name, corner_name, out_dir=OUT_DIR):
+    return Path(out_dir) / f"{cell_name}__{corner_name}.json"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--netlist")
+    ap.add_argument("--engine", help="the engine's result (default build/study/qcrit/<cell>__<corner>.json)")
+    ap.add_argument("--out")
+    ap.add_argument("--run-dir")
+    a = ap.parse_args(argv)
+    try:
+        eng_path = Path(a.engine) if a.engine else qcrit.out_path(a.cell, a.corner)
+        if not eng_path.exists():
+            raise CharError(f"{rel(eng_path)}: the engine's result missing (make qcrit)")
+        engine = json.loads(eng_path.read_text())
+        netlist = Path(a.netlist) if a.netlist else ROOT / "build" / "ext" / f"{a.cell}.rc.spice"
+        run_dir = Path(a.run_dir) if a.run_dir else RUN_DIR / f"{a.cell}__{a.corner}"
+        rec = measure(a.cell, netlist, a.corner, engine, run_dir)
+        rec["engine"] = rel(eng_path)
+        print(qcrit.write(rec, a.out or out_path(a.cell, a.corner)))
+    except CharError as e:
+        print(f"char.qcrit_check: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
