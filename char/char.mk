@@ -14,7 +14,7 @@
 CHAR_SOURCE ?= ext
 CHAR_VARS := $(BUILD)/char/vars.mk
 
-$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py .venv/.done
+$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py char/drain_area.py .venv/.done
 	@mkdir -p $(@D)
 	$(PY) -m char.makevars > $@.tmp && mv $@.tmp $@
 
@@ -111,3 +111,23 @@ ALL_TARGETS += keeper
 keeper: $(BUILD)/keeper/margin.json
 $(BUILD)/keeper/margin.json: $(KEEPER_NETLISTS) $(KEEPER_SRC)
 	time $(PY) -m char.keeper --out $@ --run-dir $(BUILD)/run/keeper
+
+# exposed drain area per net of every C-element and spec.yaml hardening.references
+# (char/drain_area.py): the R+C netlist's AD/AS summed per net and diffusion type against
+# the GDS's diffusion measured by geometry (char/drain_geometry.py), within
+# spec.yaml hardening.drain_area
+#   make drain-area  build/study/drain_area/<cell>.json (a disagreement keeps the previous
+#                    one, writes <cell>.rejected.json and fails naming the cell and the net)
+DRAIN_AREA_DIR := $(BUILD)/study/drain_area
+DRAIN_AREA_SRC := $(CHAR_COMMON) char/drain_area.py char/drain_geometry.py char/nets.py rules/sky130_hv.py
+DRAIN_AREA_EXT := $(foreach c,$(DRAIN_AREA_CELLS),$(BUILD)/ext/$(c).rc.spice)
+$(DRAIN_AREA_EXT): $(BUILD)/ext/.rc.done
+
+.PHONY: drain-area
+ALL_TARGETS += drain-area
+drain-area: $(foreach c,$(DRAIN_AREA_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
+define DRAIN_AREA_RUN
+$(DRAIN_AREA_DIR)/$(1).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/gds/.done $(CHAR_CDL_$(1)) $(DRAIN_AREA_SRC)
+	$(PY) -m char.drain_area --cell $(1) --out-dir $(DRAIN_AREA_DIR)
+endef
+$(foreach c,$(DRAIN_AREA_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))

@@ -1,12 +1,14 @@
 """Make variables of the characterisation, from spec.yaml and the cell list: the
 library name, the corners, the typical corner and the cells with logic, each with its
-CDL, and the ratioed cells of the keeper margin (spec.yaml keeper_margin.cells).  char/char.mk includes what this prints (build/char/vars.mk, made after the venv
+CDL, and the ratioed cells of the keeper margin (spec.yaml keeper_margin.cells), the cells of the
+drain-area check (char/drain_area.py cells()).  char/char.mk includes what this prints (build/char/vars.mk, made after the venv
 exists), so nothing cell- or corner-specific is written in a Makefile.
 
   .venv/bin/python -m char.makevars > build/char/vars.mk
 """
 import sys
 
+from char import drain_area
 from char.common import CharError, library, load_spec, rel, typical_corner
 
 
@@ -21,6 +23,7 @@ def text():
              f"CHAR_CELLS := {' '.join(logic)}"]
     lines += [f"CHAR_CDL_{n} := {rel(cells[n].cdl)}" for n in logic]
     lines.append(f"KEEPER_CELLS := {' '.join((spec.get('keeper_margin') or {}).get('cells') or [])}")
+    lines.append(f"DRAIN_AREA_CELLS := {' '.join(drain_area.cells(spec, cells))}")
     return "\n".join(lines) + "\n"
 
 

@@ -9,6 +9,9 @@ this module finds which extracted net is which.
   devices(netlist, cell)                       the MOS devices of a SPICE/CDL subcircuit
   cdl_names(cell, netlist)                     {extracted net: CDL net}
 
+A netlist is a SPICE file or a list of Mos already read (char/drain_geometry.py feeds the
+devices KLayout extracts from a GDS).
+
 The match is a colour refinement over the two device graphs, LVS-style: parallel
 fingers merge into one device of their total W, the ports keep their names, and every
 other net takes the colour of its devices (type, W, L, which terminal) and of their other
@@ -98,6 +101,13 @@ def devices(path, cell):
     return out
 
 
+def _layout(netlist, name):
+    """(devices, what to name in a message) of a netlist file or a [Mos] list."""
+    if isinstance(netlist, (list, tuple)):
+        return list(netlist), f"{name} (the given devices)"
+    return devices(netlist, name), str(netlist)
+
+
 def _graph(devs, net_of):
     """Parallel fingers merged: {(type, gate, frozenset(d, s), round(L)): total W}."""
     merged = defaultdict(float)
@@ -130,13 +140,14 @@ def _refine(graph, ports):
 
 def cdl_names(cell, netlist, cdl=None):
     """{extracted net: CDL net} of the cell's netlist (R+C or LVS), the rails and ports
-    included.  cell: a cells.library Cell (its CDL and ports) or a name with cdl given."""
+    included.  cell: a cells.library Cell (its CDL and ports) or a name with cdl given;
+    netlist: a SPICE file or a [Mos] list (node names as written)."""
     name = cell if isinstance(cell, str) else cell.name
     cdl = Path(cdl) if cdl else Path(cell.cdl)
-    lay = devices(netlist, name)
+    lay, where = _layout(netlist, name)
     sch = devices(cdl, name)
     if not lay:
-        raise CharError(f"{netlist}: no MOS devices in .subckt {name}")
+        raise CharError(f"{where}: no MOS devices in .subckt {name}")
     ports = set(subckt(cdl, name)[0])
     g_lay = _graph(lay, base_net)
     g_sch = _graph(sch, lambda n: n)
@@ -158,7 +169,7 @@ def cdl_names(cell, netlist, cdl=None):
         else:
             bad.append(f"layout {sorted(side['L']) or '-'} vs CDL {sorted(side['S']) or '-'}")
     if bad:
-        raise CharError(f"{netlist}: nets of {name} not matched one to one with {cdl}: " + "; ".join(sorted(bad)))
+        raise CharError(f"{where}: nets of {name} not matched one to one with {cdl}: " + "; ".join(sorted(bad)))
     return out
 
 
@@ -173,7 +184,7 @@ def device_names(cell, netlist, cdl=None):
     for m in devices(cdl, name):
         sch.setdefault((m.type, m.g, frozenset((m.d, m.s)), round(m.l, 4)), []).append(m.name.lstrip("Xx"))
     out = {}
-    for m in devices(netlist, name):
+    for m in _layout(netlist, name)[0]:
         key = (m.type, nets[base_net(m.g)], frozenset((nets[base_net(m.d)], nets[base_net(m.s)])), round(m.l, 4))
         out[m.name] = "/".join(sch.get(key, ["?"]))
     return out
