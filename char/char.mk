@@ -14,7 +14,7 @@
 CHAR_SOURCE ?= ext
 CHAR_VARS := $(BUILD)/char/vars.mk
 
-$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py char/drain_area.py .venv/.done
+$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py char/drain_area.py char/qcrit.py .venv/.done
 	@mkdir -p $(@D)
 	$(PY) -m char.makevars > $@.tmp && mv $@.tmp $@
 
@@ -131,3 +131,34 @@ $(DRAIN_AREA_DIR)/$(1).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/gds/.done $(CHA
 	$(PY) -m char.drain_area --cell $(1) --out-dir $(DRAIN_AREA_DIR)
 endef
 $(foreach c,$(DRAIN_AREA_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
+
+# critical charge of every sensitive drain of the same cells in every stable state at every
+# corner of spec.yaml hardening (char/qcrit.py): per cell and corner one ngspice session
+# holds every vector; then the independent bench (char/qcrit_check.py) on them
+#   make qcrit        build/study/qcrit/<cell>__<corner>.json
+#   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
+QCRIT_DIR := $(BUILD)/study/qcrit
+QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
+QCRIT_SRC := $(CHAR_COMMON) char/qcrit.py char/nets.py char/models.py
+QCRIT_RUNS := $(foreach c,$(DRAIN_AREA_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
+QCRIT_CHECKS := $(patsubst $(QCRIT_DIR)/%,$(QCRIT_CHECK_DIR)/%,$(QCRIT_RUNS))
+
+.PHONY: qcrit qcrit-check
+ALL_TARGETS += qcrit qcrit-check
+qcrit: $(QCRIT_RUNS)
+qcrit-check: $(QCRIT_CHECKS)
+define QCRIT_RUN
+$(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(CHAR_CDL_$(1)) $(MODELS_LIB) $(QCRIT_SRC)
+	$(PY) -m char.qcrit --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit/$(1)__$(2)
+$(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json char/qcrit_check.py
+	$(PY) -m char.qcrit_check --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit_check/$(1)__$(2)
+endef
+$(foreach c,$(DRAIN_AREA_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_RUN,$(c),$(k)))))
+
+# the body tie's side run (spec.yaml hardening.body_side, char/qcrit.py body_side)
+#   make qcrit-body   build/study/qcrit/body_side.json (fails past body_side.rel_max)
+.PHONY: qcrit-body
+ALL_TARGETS += qcrit-body
+qcrit-body: $(QCRIT_DIR)/body_side.json
+$(QCRIT_DIR)/body_side.json: $(QCRIT_RUNS) $(QCRIT_SRC)
+	$(PY) -m char.qcrit --body-side --out $@

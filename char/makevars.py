@@ -8,7 +8,7 @@ exists), so nothing cell- or corner-specific is written in a Makefile.
 """
 import sys
 
-from char import drain_area
+from char import drain_area, qcrit
 from char.common import CharError, library, load_spec, rel, typical_corner
 
 
@@ -24,6 +24,10 @@ def text():
     lines += [f"CHAR_CDL_{n} := {rel(cells[n].cdl)}" for n in logic]
     lines.append(f"KEEPER_CELLS := {' '.join((spec.get('keeper_margin') or {}).get('cells') or [])}")
     lines.append(f"DRAIN_AREA_CELLS := {' '.join(drain_area.cells(spec, cells))}")
+    # the critical-charge engine's cells and corners (char/qcrit.py)
+    hard = qcrit.settings(spec)
+    lines.append(f"QCRIT_CORNERS := {' '.join(hard['corners'])}")
+    lines.append(f"QCRIT_LOAD := {hard['load']}")
     return "\n".join(lines) + "\n"
 
 

@@ -138,10 +138,12 @@ def _refine(graph, ports):
     return colour
 
 
-def cdl_names(cell, netlist, cdl=None):
+def cdl_names(cell, netlist, cdl=None, strict=True):
     """{extracted net: CDL net} of the cell's netlist (R+C or LVS), the rails and ports
     included.  cell: a cells.library Cell (its CDL and ports) or a name with cdl given;
-    netlist: a SPICE file or a [Mos] list (node names as written)."""
+    netlist: a SPICE file or a [Mos] list (node names as written).  strict=False: a netlist
+    that does not match its CDL (a damaged layout) gives the nets that still match one to
+    one, the rest left out."""
     name = cell if isinstance(cell, str) else cell.name
     cdl = Path(cdl) if cdl else Path(cell.cdl)
     lay, where = _layout(netlist, name)
@@ -168,25 +170,31 @@ def cdl_names(cell, netlist, cdl=None):
             out[side["L"][0]] = side["S"][0]
         else:
             bad.append(f"layout {sorted(side['L']) or '-'} vs CDL {sorted(side['S']) or '-'}")
-    if bad:
+    if bad and strict:
         raise CharError(f"{where}: nets of {name} not matched one to one with {cdl}: " + "; ".join(sorted(bad)))
     return out
 
 
-def device_names(cell, netlist, cdl=None):
+def device_names(cell, netlist, cdl=None, strict=True):
     """{extracted device name: CDL device name (without X)} through the net match:
     a device of the layout is the CDL device of its type, gate and source/drain nets
     (fingers of one CDL device share its name)."""
     name = cell if isinstance(cell, str) else cell.name
     cdl = Path(cdl) if cdl else Path(cell.cdl)
-    nets = cdl_names(cell, netlist, cdl)
-    sch = {}
-    for m in devices(cdl, name):
-        sch.setdefault((m.type, m.g, frozenset((m.d, m.s)), round(m.l, 4)), []).append(m.name.lstrip("Xx"))
+    nets = cdl_names(cell, netlist, cdl, strict)
+    cdl_devs = devices(cdl, name)
     out = {}
     for m in _layout(netlist, name)[0]:
-        key = (m.type, nets[base_net(m.g)], frozenset((nets[base_net(m.d)], nets[base_net(m.s)])), round(m.l, 4))
-        out[m.name] = "/".join(sch.get(key, ["?"]))
+        net = lambda n: nets.get(base_net(n))
+        g, d, s_ = net(m.g), net(m.d), net(m.s)
+        # the CDL device of the same type, L, gate and source/drain nets; where the match
+        # lost a net (a damaged layout), the one whose known nets fit, if it is the only one
+        fits = [c for c in cdl_devs if c.type == m.type and round(c.l, 4) == round(m.l, 4)
+                and (g is None or c.g == g)
+                and (d is None or d in (c.d, c.s)) and (s_ is None or s_ in (c.d, c.s))
+                and (d is None or s_ is None or {d, s_} == {c.d, c.s})]
+        names = sorted({c.name.lstrip("Xx") for c in fits})
+        out[m.name] = "/".join(names) if len(names) == 1 or (g and d and s_ and names) else "?"
     return out
 
 

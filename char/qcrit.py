@@ -27,13 +27,17 @@ its bracket's top.  A node's figure is the minimum over its terminals, a state's
 minimum over its nodes.
 
 Bodies: Magic's R+C netlist ties the device bodies through a resistor network (VNB.tK,
-VPB.tK); a large strike returning through it forward-biases junctions against kOhms
-(../shared/notes/toolchain.md).  The engine ties every device body to its ideal rail
-(body="rails", the bench's VNB and VPB) and returns the strike current there; body="netlist"
-keeps the network and returns the current into the struck device's own body node, the
-side run that shows what the tie changes (`--body netlist`, the report).
+VPB.tK) that ends at the cell's own VNB/VPB label; a cell of this library holds no tap (the
+tap cells do), so the network is not the path a collected charge takes to a tap, and a large
+strike returning through it forward-biases junctions against kOhms (nodes near 18 V:
+../shared/notes/toolchain.md).  The engine ties every device body to its ideal rail
+(body="rails", the bench's VNB and VPB) and returns the strike current there.  The side run
+(body_side(), `--body-side`) measures what that changes: body="netlist" keeps the network
+for the devices and returns the strike at the rail (the tie alone: within
+hardening.body_side.rel_max), body="netlist-return" also returns the strike into the struck
+device's own body node (reported).
 
-  .venv/bin/python -m char.qcrit --cell C --corner K [--out F] [--run-dir D] [--body rails|netlist]
+  .venv/bin/python -m char.qcrit --cell C --corner K [--out F] [--run-dir D] [--body MODE]
 """
 import argparse
 import json
@@ -52,7 +56,7 @@ OUT_DIR = ROOT / "build" / "study" / "qcrit"
 RUN_DIR = ROOT / "build" / "run" / "qcrit"
 SECTION = "spec.yaml hardening"
 CRITERIA = ("transient", "upset")
-BODY_MODES = ("rails", "netlist")
+BODY_MODES = ("rails", "netlist", "netlist-return")
 # the rails of the bench: VPWR and VPB on the supply, VGND and VNB on ground
 RAIL_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 DIFF_TYPE = {"n": "VNB", "p": "VPB"}
@@ -127,16 +131,10 @@ def pulses_at(h, corner_name):
 
 
 def cells(spec=None):
-    """The cells measured: every logic cell with a statetable, then hardening.references."""
-    from char.common import library
-    h = settings(spec)
-    lib = library()
-    out = [n for n, c in lib.items() if c.kind == "logic" and c.statetable]
-    for n in h.get("references", []):
-        if n not in lib:
-            raise CharError(f"{SECTION}.references: {n!r} is not a cell of cells/topologies.yaml")
-        out.append(n)
-    return out
+    """The cells measured: the drain-area check's (every logic cell with a statetable, then
+    hardening.references)."""
+    from char import drain_area
+    return drain_area.cells(spec)
 
 
 # ---------------------------------------------------------------- states
@@ -176,8 +174,15 @@ class Dut:
         for p in RAIL_NODES:
             if p not in self.ports:
                 raise CharError(f"{rel(self.netlist)}: .subckt {self.name} has no port {p}")
-        self.cdl_net = nets.cdl_names(cell, self.netlist, cdl)
-        self.cdl_dev = nets.device_names(cell, self.netlist, cdl)
+        # a netlist that no longer matches its CDL (a damaged layout) is still measured: its
+        # nets that match keep the CDL's names, the rest Magic's
+        try:
+            self.cdl_net = nets.cdl_names(cell, self.netlist, cdl)
+            self.mismatch = ""
+        except CharError as e:
+            self.cdl_net = nets.cdl_names(cell, self.netlist, cdl, strict=False)
+            self.mismatch = str(e)
+        self.cdl_dev = nets.device_names(cell, self.netlist, cdl, strict=False)
         self.elements = []        # (name, [nodes], rest of the line)
         self.terminals = {}       # (node, type) -> [(device, role)]
         self.body_of = {}         # device -> its body node in the netlist
@@ -208,6 +213,21 @@ class Dut:
         """CDL name of the net an R+C node belongs to."""
         base = nets.base_net(node)
         return self.cdl_net.get(base, base)
+
+    def described(self, net):
+        """A net for a message: its CDL name, or (a net the CDL match lost) Magic's name and
+        the devices it drives and sits on."""
+        if net in self.cdl_net.values():
+            return net
+        gates, sd = [], []
+        for name, nodes, _ in self.elements:
+            if name in self.body_of:
+                dev = f"{name} ({self.cdl_dev.get(name, '?')})"
+                if nets.base_net(nodes[1]) == net:
+                    gates.append(dev)
+                if net in (nets.base_net(nodes[0]), nets.base_net(nodes[2])):
+                    sd.append(dev)
+        return f"{net} (gate of {', '.join(gates) or 'none'}; diffusion of {', '.join(sd) or 'none'})"
 
     def candidate_terminals(self):
         """(node, type) of every diffusion terminal not on a rail, sorted."""
@@ -303,7 +323,7 @@ def dc_states(dut, lg, cor, h, run_dir, spec):
             raise CharError(f"{rel(deck)}: no DC solution of {dut.name} in state {key}")
         want = st["y"] * vdd
         if abs(v[lg.out] - want) > frac * vdd:
-            mid = sorted({dut.net(n) for n, x in v.items() if frac * vdd < x < (1 - frac) * vdd})
+            mid = [dut.described(n) for n in sorted({dut.net(n) for n, x in v.items() if frac * vdd < x < (1 - frac) * vdd})]
             raise CharError(
                 f"{dut.name} at {cor['name']}: state {key} ({st['label']}) does not hold: {lg.out} = "
                 f"{v[lg.out]:.3f} V at DC, not within {frac:g} x vdd of {want:g} V; node(s) between the rails: "
@@ -350,8 +370,8 @@ def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
         t = ren(node)
         pol = typ if not (plant and plant.get(k) == "sign") else {"n": "p", "p": "n"}[typ]
         # n: out of the node into the body; p: into the node from the body.  The body is
-        # the ideal rail, or (body="netlist") the struck device's own body node
-        if dut.body_mode == "netlist":
+        # the ideal rail, or (body="netlist-return") the struck device's own body node
+        if dut.body_mode == "netlist-return":
             ret = ren(dut.body_of[dut.terminals[(node, typ)][0][0]])
         else:
             ret = "0" if pol == "n" else "vpwr"
@@ -434,7 +454,8 @@ def child_cpu():
 # ---------------------------------------------------------------- one cell, one corner
 def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", plant=None, only=None):
     """Every vector of one cell at one corner: the result record (see write()).
-    only: [(state key, node)] to strike (a subset: the body side run); plant: see strike_deck."""
+    only: [(state key, terminal, criterion)] to strike (a subset: the body side run); plant: see
+    strike_deck."""
     spec = spec or load_spec()
     h = settings(spec)
     cor = corner(corner_name, spec)
@@ -448,10 +469,10 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
     t0, c0 = time.process_time(), child_cpu()
     sts, volts = dc_states(dut, lg, cor, h, run_dir, spec)
     sens = sensitive(dut, sts, volts, vdd, float(h["threshold_frac"]))
-    if only is not None:
-        sens = [x for x in sens if (x[0], x[1]) in set(map(tuple, only))]
     st_of = dict(sts)
     vectors = [(key, node, typ, crit) for key, node, typ, _ in sens for crit in st_of[key]["criteria"]]
+    if only is not None:
+        vectors = [v for v in vectors if (v[0], v[1], v[3]) in set(map(tuple, only))]
     if not vectors:
         raise CharError(f"{cell_obj.name} at {corner_name}: no sensitive terminal in any state")
     pulses = pulses_at(h, corner_name)
@@ -484,6 +505,7 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
         vrecs.append(rec)
     return {
         "cell": cell_obj.name, "corner": corner_name, "netlist": rel(netlist), "body": body,
+        "netlist_mismatch": dut.mismatch, "subset": only is not None, "planted": bool(plant),
         "vdd": vdd, "threshold_v": float(h["threshold_frac"]) * vdd,
         "load": h["load"], "search": h["search"], "tran_options": h["tran_options"],
         "pulses": pulses, "main_pulse": h["main_pulse"],
@@ -536,6 +558,62 @@ def _order(r):
     return r["qcrit_fc"]
 
 
+# ---------------------------------------------------------------- the body tie's side run
+def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
+    """The engine's figures with the bodies tied to the ideal rails (its own result of
+    hardening.body_side.cell at .corner) against the same vectors with Magic's body network
+    kept, at the main pulse, on every vector whose tied figure lies below q_max_fc / 1.5 (a
+    larger strike through the network's kOhms forward-biases junctions:
+    ../shared/notes/toolchain.md): body="netlist" (the strike returned at the rail: the tie
+    alone, its largest relative difference within rel_max) and body="netlist-return" (the
+    strike returned through the network into the struck device's body node: reported)."""
+    spec = spec or load_spec()
+    h = settings(spec)
+    b = h.get("body_side")
+    where = f"{SECTION}.body_side"
+    if not isinstance(b, dict):
+        raise CharError(f"{where}: needs cell, corner, q_max_fc, rel_max")
+    if b.get("corner") not in h["corners"]:
+        raise CharError(f"{where}.corner: {b.get('corner')!r} is not one of {SECTION}.corners")
+    if b.get("cell") not in cells(spec):
+        raise CharError(f"{where}.cell: {b.get('cell')!r} is not a cell the engine measures")
+    qmax = _num(f"{where}.q_max_fc", b.get("q_max_fc"), float(h["search"]["q_min_fc"]))
+    rel_max = _num(f"{where}.rel_max", b.get("rel_max"), 0)
+    tied_path = out_path(b["cell"], b["corner"], out_dir)
+    if not tied_path.exists():
+        raise CharError(f"{rel(tied_path)}: the engine's result missing (make qcrit)")
+    tied = json.loads(tied_path.read_text())
+    main = h["main_pulse"]
+    pick = [(v["state"], v["terminal"], v["criterion"]) for v in tied["vectors"]
+            if v["pulses"][main]["qcrit_fc"] is not None and v["pulses"][main]["qcrit_fc"] < qmax / 1.5]
+    side = json.loads(json.dumps(spec))
+    side["hardening"]["search"]["q_max_fc"] = qmax
+    side["hardening"]["pulse_corners"] = []
+    out = {"cell": b["cell"], "corner": b["corner"], "pulse": main, "q_max_fc": qmax, "rel_max": rel_max,
+           "tied": rel(tied_path)}
+    for mode in ("netlist", "netlist-return"):
+        rec = measure(b["cell"], ROOT / tied["netlist"], b["corner"], Path(run_dir) / mode, side, body=mode,
+                      only=pick)
+        by = {(v["state"], v["terminal"], v["criterion"]): v["pulses"][main] for v in rec["vectors"]}
+        pairs, worst = [], None
+        for v in tied["vectors"]:
+            key = (v["state"], v["terminal"], v["criterion"])
+            if key not in by:
+                continue
+            a_, n = v["pulses"][main], by[key]
+            pair = {"state": key[0], "node": v["node"], "terminal": key[1], "type": v["type"], "criterion": key[2],
+                    "tied_fc": a_["qcrit_fc"], "side_fc": n["qcrit_fc"], "side_result": n["result"]}
+            # a vector that no longer flips within q_max moved by more than q_max / 1.5 allows
+            pair["rel"] = round(n["qcrit_fc"] / a_["qcrit_fc"] - 1, 6) if n["qcrit_fc"] is not None else \
+                round(qmax / a_["qcrit_fc"] - 1, 6)
+            if worst is None or abs(pair["rel"]) > abs(worst["rel"]):
+                worst = pair
+            pairs.append(pair)
+        out[mode] = {"vectors": len(pairs), "largest": worst, "pairs": pairs, "cpu_s": rec["cpu_s"]}
+    out["pass"] = out["netlist"]["largest"] is None or abs(out["netlist"]["largest"]["rel"]) <= rel_max
+    return out
+
+
 def out_path(cell_name, corner_name, out_dir=OUT_DIR):
     return Path(out_dir) / f"{cell_name}__{corner_name}.json"
 
@@ -551,14 +629,26 @@ def write(rec, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--corner", required=True)
+    ap.add_argument("--cell")
+    ap.add_argument("--corner")
     ap.add_argument("--netlist", help="default build/ext/<cell>.rc.spice")
     ap.add_argument("--out")
     ap.add_argument("--run-dir")
     ap.add_argument("--body", default="rails", choices=BODY_MODES)
+    ap.add_argument("--body-side", action="store_true", help="the body tie's side run (hardening.body_side)")
     a = ap.parse_args(argv)
     try:
+        if a.body_side:
+            rec = body_side()
+            print(write(rec, a.out or OUT_DIR / "body_side.json"))
+            if not rec["pass"]:
+                w = rec["netlist"]["largest"]
+                raise CharError(f"{SECTION}.body_side: tying the bodies to the rails moved the critical charge of "
+                                f"{rec['cell']} state {w['state']} node {w['node']} ({w['criterion']}) by "
+                                f"{w['rel'] * 100:+.2f} %, more than rel_max {rec['rel_max'] * 100:g} %")
+            return 0
+        if not (a.cell and a.corner):
+            raise CharError("--cell and --corner are needed (or --body-side)")
         netlist = Path(a.netlist) if a.netlist else ROOT / "build" / "ext" / f"{a.cell}.rc.spice"
         run_dir = Path(a.run_dir) if a.run_dir else RUN_DIR / f"{a.cell}__{a.corner}"
         rec = measure(a.cell, netlist, a.corner, run_dir, body=a.body)

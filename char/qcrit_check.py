@@ -9,14 +9,17 @@ Same cell, netlist, load, states and pulse; everything else its own:
   terminals  its own operating point per state and its own choice of the reverse-biased
              terminals (which must be the engine's);
   search     a sweep refined around the crossing: `grid` charges spaced evenly in log Q
-             over the search bounds, all side by side in one transient; then `grid` more
-             between the last charge that did not flip and the first that did, `stages`
-             times; the critical charge is where the output's excursion (its extreme after
-             the strike for a transient, its level upset_ns after the strike for an upset)
-             crosses the threshold, interpolated linearly in log Q between those two.
+             from the engine's figure / span to x span, side by side in one transient; then
+             `grid` more between the last charge that did not flip and the first that did,
+             `stages` sweeps in all; the critical charge is where the output's excursion
+             (its extreme after the strike for a transient, its level upset_ns after the
+             strike for an upset) crosses the threshold, interpolated linearly in log Q
+             between those two.  A crossing outside the first sweep is a disagreement; an
+             engine's "no flip" is checked at the search's top, "below" at its bottom.
 
-Vectors: at corners_all (tt) every vector of the engine's result; elsewhere the terminals
-of each state's worst node per criterion in the engine's result.  compare() judges the
+Vectors: at corners_all (tt) every node of every state and criterion, elsewhere each
+state's worst node per criterion, each at the terminal that gives the engine's figure for it
+(a node's figure is the minimum over its terminals).  compare() judges the
 engine's figures against these within hardening.check.rel per (state, node, criterion).
 
   .venv/bin/python -m char.qcrit_check --cell C --corner K [--engine F] [--out F]
@@ -45,6 +48,9 @@ def settings(spec=None):
     rel_tol = c.get("rel")
     if not isinstance(rel_tol, (int, float)) or isinstance(rel_tol, bool) or not 0 < rel_tol < 1:
         raise CharError(f"{WHERE}.rel: needs a fraction between 0 and 1, got {rel_tol!r}")
+    span = c.get("span")
+    if not isinstance(span, (int, float)) or isinstance(span, bool) or span <= 1:
+        raise CharError(f"{WHERE}.span: needs a number > 1, got {span!r}")
     for k, lo in (("grid", 3), ("stages", 1), ("batch", 1)):
         v = c.get(k)
         if not isinstance(v, int) or isinstance(v, bool) or v < lo:
@@ -56,20 +62,20 @@ def settings(spec=None):
 
 # ---------------------------------------------------------------- which vectors
 def chosen(engine, corners_all):
-    """[(state, node, terminal, type, criterion)] the check measures, from the engine's
-    result: all at corners_all, else the terminals of each state's worst node per criterion
-    (the main pulse)."""
+    """[(state, node, terminal, type, criterion, engine's result)] the check measures, from
+    the engine's result at the main pulse: at corners_all every node of every state and
+    criterion, elsewhere each state's worst node per criterion; a node by the terminal that
+    gives its figure (the minimum over its terminals)."""
     main = engine["main_pulse"]
-    if engine["corner"] in corners_all:
-        keep = None
-    else:
-        keep = set()
-        for key, crits in engine["summary"][main].items():
-            for crit, x in crits.items():
-                if x["min"] is not None:
-                    keep.add((key, x["min"]["node"], crit))
-    return [(v["state"], v["node"], v["terminal"], v["type"], v["criterion"]) for v in engine["vectors"]
-            if keep is None or (v["state"], v["node"], v["criterion"]) in keep]
+    keep = {}
+    for key, crits in engine["summary"][main].items():
+        for crit, x in crits.items():
+            nodes = x["nodes"] if engine["corner"] in corners_all else \
+                ({x["min"]["node"]: x["min"]} if x["min"] is not None else {})
+            for node, fig in nodes.items():
+                keep[(key, fig["terminal"], crit)] = node
+    return [(v["state"], v["node"], v["terminal"], v["type"], v["criterion"], v["pulses"][main])
+            for v in engine["vectors"] if (v["state"], v["terminal"], v["criterion"]) in keep]
 
 
 # ---------------------------------------------------------------- the bench
@@ -190,6 +196,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
     cell_obj = cell_of(cell) if isinstance(cell, str) else cell
     lg = logic.Logic(cell_obj)
     run_dir = prepare_run_dir(run_dir)
+    c0 = qcrit.child_cpu()
     dut = qcrit.Dut(cell_obj, netlist, cdl, "rails")
     vdd = float(cor["vdd"])
     thr = float(h["threshold_frac"]) * vdd
@@ -200,55 +207,78 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
             raise CharError(f"{cell_obj.name} at {corner_name}: state {key} ({st['label']}) does not hold in the "
                             f"check: {lg.out} = {outv.get(key)} V ({rel(sdeck)})")
     eng_sens = {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
-    if sens != eng_sens:
+    # a result of some vectors only (engine's `only`) must hold none the check does not
+    if (sens != eng_sens) if not engine.get("subset") else not eng_sens <= sens:
         raise CharError(f"{cell_obj.name} at {corner_name}: the check finds other sensitive terminals than the "
                         f"engine: only the check {sorted(sens - eng_sens)[:6]}, only the engine "
                         f"{sorted(eng_sens - sens)[:6]} ({rel(sdeck)})")
-    vectors = chosen(engine, c["corners_all"])
+    picked = chosen(engine, c["corners_all"])
+    vectors = [v[:5] for v in picked]
     pulse = next(p for p in h["pulses"] if p["name"] == h["main_pulse"])
     qmin, qmax = float(h["search"]["q_min_fc"]) * 1e-15, float(h["search"]["q_max_fc"]) * 1e-15
-    g = int(c["grid"])
-    lo = [qmin] * len(vectors)
-    hi = [qmax] * len(vectors)
-    found = [None] * len(vectors)       # (q_no_flip, e_no, q_flip, e_flip) of the last stage
-    status = ["open"] * len(vectors)
+    g, span = int(c["grid"]), float(c["span"])
+    y_of = {key: st["y"] for key, st in qcrit.states(lg)}
+    # the first sweep: around the engine's figure, or at the search's end the engine names
+    grids, status, found = [], [], [None] * len(vectors)
+    for _, _, _, _, _, r in picked:
+        if r["result"] == "no flip":
+            grids.append([qmax])
+        elif r["result"] == "below":
+            grids.append([qmin])
+        else:
+            q = r["qcrit_fc"] * 1e-15
+            grids.append([q / span * span ** (2 * j / (g - 1)) for j in range(g)])
+        status.append("open")
     for stage in range(int(c["stages"])):
-        grids = [[lo[k] * (hi[k] / lo[k]) ** (j / (g - 1)) for j in range(g)] for k in range(len(vectors))]
         exc = {}
         todo = [k for k in range(len(vectors)) if status[k] == "open"]
+        if not todo:
+            break
         per = max(1, int(c["batch"]) // g)
         for part, first in enumerate(range(0, len(todo), per)):
             ks = todo[first:first + per]
             got = bench(dut, lg, cor, h, c, run_dir, [vectors[k] for k in ks], pulse, [grids[k] for k in ks],
                         stage, part)
             exc.update({(ks[i], j): e for (i, j), e in got.items()})
-        for k, (key, node, term, typ, crit) in enumerate(vectors):
-            if status[k] != "open":
+        for k in todo:
+            y = y_of[vectors[k][0]]
+            flips = [(exc[(k, j)] < thr) if y else (exc[(k, j)] > thr) for j in range(len(grids[k]))]
+            if len(grids[k]) == 1:
+                at_top = grids[k][0] == qmax
+                status[k] = ("no flip" if not flips[0] else "flips at the top") if at_top else \
+                    ("below" if flips[0] else "no flip at the bottom")
                 continue
-            y = dict(qcrit.states(lg))[key]["y"]
-            flips = [(exc[(k, j)] < thr) if y else (exc[(k, j)] > thr) for j in range(g)]
-            if stage == 0 and not flips[-1]:
-                status[k] = "no flip"
+            if (not flips[-1] or flips[0]) and found[k] is not None:
+                # a refinement that no longer brackets the crossing (an upset near its critical
+                # charge rests at mid-rail until upset_ns, where a step's timing tips it): the
+                # last bracket stands
+                status[k] = "frozen"
                 continue
-            if stage == 0 and flips[0]:
-                status[k] = "below"
+            if not flips[-1]:
+                status[k] = f"no flip up to {grids[k][-1] * 1e15:.4g} fC"
+                continue
+            if flips[0]:
+                status[k] = f"flips at {grids[k][0] * 1e15:.4g} fC already"
                 continue
             j = flips.index(True)
-            lo[k], hi[k] = grids[k][j - 1], grids[k][j]
             found[k] = (grids[k][j - 1], exc[(k, j - 1)], grids[k][j], exc[(k, j)])
+            q0, q1 = grids[k][j - 1], grids[k][j]
+            grids[k] = [q0 * (q1 / q0) ** (i / (g - 1)) for i in range(g)]
     res = []
     for k, (key, node, term, typ, crit) in enumerate(vectors):
         rec = {"state": key, "node": node, "terminal": term, "type": typ, "criterion": crit}
-        if status[k] != "open":
+        if status[k] not in ("open", "frozen"):
             rec.update({"result": status[k], "qcrit_fc": None})
         else:
             q0, e0, q1, e1 = found[k]
             f = (thr - e0) / (e1 - e0) if e1 != e0 else 0.5
             q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
-            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4), "bracket_fc": [q0 * 1e15, q1 * 1e15]})
+            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4), "bracket_fc": [q0 * 1e15, q1 * 1e15],
+                        "refined": status[k] == "open"})
         res.append(rec)
     return {"cell": cell_obj.name, "corner": corner_name, "pulse": pulse["name"], "netlist": rel(netlist),
-            "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res}
+            "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res,
+            "cpu_s": round(qcrit.child_cpu() - c0, 3)}
 
 
 # ---------------------------------------------------------------- the verdict
@@ -273,12 +303,17 @@ def compare(engine, check, rel_tol):
                 f"{check['cell']} at {check['corner']}"]
     eng = engine_node_figures(engine)
     chk = {}
+    bad = []
     for v in check["vectors"]:
         key = (v["state"], v["node"], v["criterion"])
+        if v["result"] not in ("flip", "no flip", "below"):
+            bad.append(f"{engine['cell']} at {engine['corner']}, state {key[0]}, node {key[1]} (terminal "
+                       f"{v['terminal']}), {key[2]}: the check {v['result']}, the engine "
+                       f"{_txt(eng.get(key, math.nan))}")
+            continue
         val = -1.0 if v["result"] == "below" else math.inf if v["result"] == "no flip" else v["qcrit_fc"]
         if key not in chk or val < chk[key]:
             chk[key] = val
-    bad = []
     for key, cv in sorted(chk.items()):
         ev = eng.get(key)
         where = f"{engine['cell']} at {engine['corner']}, state {key[0]}, node {key[1]}, {key[2]}"
@@ -294,6 +329,8 @@ def compare(engine, check, rel_tol):
 
 
 def _txt(v):
+    if v is None or math.isnan(v):
+        return "no figure"
     return "no flip" if math.isinf(v) else "below the bracket" if v < 0 else f"{v:.4g} fC"
 
 

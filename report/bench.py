@@ -377,6 +377,86 @@ def render(logs, tree=None, measured=None):
     return "\n".join(L) + "\n"
 
 
+# ------------------------------------------------------------------ the hardness engine
+HARD_BEGIN, HARD_END = "<!-- hardness: report/bench.py hardness -->", "<!-- /hardness -->"
+
+
+def hardness(tree=ROOT):
+    """CPU of the hardness engine per cell and corner, from its own results (the ngspice runs'
+    CPU each run records): the engine (states + strikes), the independent check, the body
+    side run; per C-element and per device; what it adds to the planned library."""
+    tree = Path(tree)
+    spec = yaml.safe_load((tree / "spec.yaml").read_text())
+    h = spec.get("hardening") or {}
+    corners = list(h.get("corners") or [])
+    qdir, cdir = tree / "build" / "study" / "qcrit", tree / "build" / "study" / "qcrit_check"
+    rows, per_cell = [], {}
+    for p in sorted(qdir.glob("*__*.json")):
+        cell, corner = p.stem.rsplit("__", 1)
+        r = json.loads(p.read_text())
+        c = cdir / p.name
+        chk = json.loads(c.read_text()).get("cpu_s", 0.0) if c.exists() else 0.0
+        eng = r["cpu_s"]["states"] + r["cpu_s"]["strikes"]
+        rows.append({"cell": cell, "corner": corner, "vectors": len(r["vectors"]), "pulses": len(r["pulses"]),
+                     "engine_s": eng, "check_s": chk})
+        per_cell[cell] = per_cell.get(cell, 0.0) + eng + chk
+    side = qdir / "body_side.json"
+    side_s = 0.0
+    if side.exists():
+        sd = json.loads(side.read_text())
+        side_s = sum(sd[m]["cpu_s"]["states"] + sd[m]["cpu_s"]["strikes"] for m in ("netlist", "netlist-return"))
+    topo = yaml.safe_load((tree / "cells" / "topologies.yaml").read_text())["cells"]
+    c2 = [c for c in per_cell if isinstance(topo.get(c), dict) and topo[c].get("statetable")]
+    dev = {c: devices(c, tree) for c in c2}
+    pts = [(dev[c], per_cell[c]) for c in c2 if dev[c]]
+    a, b = fit(pts) if pts else (0.0, 0.0)
+    plan = [(n, d) for n, k, d in planned(tree / "GAPS.md") if k == "sequential"]
+    add = sum(a + b * d for _, d in plan)
+    return {"rows": rows, "per_cell": per_cell, "c2": c2, "devices": dev, "fit": (a, b), "side_s": side_s,
+            "planned_c2": len(plan), "planned_add_s": add, "corners": corners}
+
+
+def hardness_section(tree=ROOT, measured=None):
+    f = hardness(tree)
+    ci = measured_ci(measured or Path(tree) / "report" / "measured.yaml")
+    L = [HARD_BEGIN, "## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)", "",
+         "CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_check.py): the engine "
+         "(its operating points and its one strike session per cell and corner: every vector, every pulse of the "
+         "corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.", "",
+         "| cell | corner | vectors | pulses | engine (s) | check (s) |", "|---|---|---|---|---|---|"]
+    for r in f["rows"]:
+        L.append(f"| {r['cell']} | {r['corner']} | {r['vectors']} | {r['pulses']} | {r['engine_s']:.1f} | "
+                 f"{r['check_s']:.1f} |")
+    tot = sum(f["per_cell"].values())
+    L += ["", f"In all {tot:.0f} s, and {f['side_s']:.0f} s for the body tie's side run.  Per C-element "
+          f"(every corner, engine and check): " + ", ".join(f"{c} {f['per_cell'][c]:.0f} s ({f['devices'][c]} devices)"
+                                                            for c in f["c2"]) + ".", ""]
+    a, b = f["fit"]
+    L.append(f"A C-element's hardness costs {a:.0f} s + {b:.1f} s per device (least squares over the "
+             f"{len(f['c2'])} C-elements); the {f['planned_c2']} C-elements GAPS.md plans add "
+             f"{f['planned_add_s']:.0f} s CPU to the planned library above")
+    if ci.get("wall_s_2_cores"):
+        L[-1] += (f", about {f['planned_add_s'] / 2 / 60:.0f} min more on 2 cores at full use.")
+    else:
+        L[-1] += "."
+    L.append(HARD_END)
+    return "\n".join(L) + "\n"
+
+
+def write_hardness(path=ROOT / "report" / "BENCH.md", tree=ROOT):
+    """Put the hardness section into BENCH.md (replacing the previous one)."""
+    path = Path(path)
+    text = path.read_text() if path.exists() else ""
+    sec = hardness_section(tree)
+    if HARD_BEGIN in text and HARD_END in text:
+        a, b = text.index(HARD_BEGIN), text.index(HARD_END) + len(HARD_END) + 1
+        text = text[:a] + sec + text[b:]
+    else:
+        text = text.rstrip("\n") + "\n\n" + sec
+    path.write_text(text)
+    return path
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -384,6 +464,7 @@ def main(argv=None):
     r.add_argument("--out", default=str(ROOT / "build" / "bench"))
     r.add_argument("--base")
     r.add_argument("--cores", type=int)
+    sub.add_parser("hardness")
     t = sub.add_parser("table")
     t.add_argument("--logs", default=str(ROOT / "build" / "bench"))
     t.add_argument("--out", default=str(ROOT / "report" / "BENCH.md"))
@@ -391,8 +472,14 @@ def main(argv=None):
     try:
         if a.cmd == "run":
             print(run(a.out, a.base, a.cores))
+        elif a.cmd == "hardness":
+            print(write_hardness())
         else:
+            # the whole table, the hardness section kept (it is made apart, from the engine's results)
+            old = Path(a.out).read_text() if Path(a.out).exists() else ""
             text = render(a.logs, measured=ROOT / "report" / "measured.yaml")
+            if HARD_BEGIN in old and HARD_END in old:
+                text = text.rstrip("\n") + "\n\n" + old[old.index(HARD_BEGIN):old.index(HARD_END) + len(HARD_END)] + "\n"
             Path(a.out).write_text(text)
             print(a.out)
     except (BenchError, subprocess.CalledProcessError) as e:

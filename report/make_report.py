@@ -28,7 +28,7 @@ from char.common import library, load_spec  # noqa: E402
 from block import report as blocks_report  # noqa: E402
 from block.ringsim import sim as ring_sim  # noqa: E402
 from report import datasheet  # noqa: E402
-from study import c2_compare  # noqa: E402
+from study import c2_compare, hardness  # noqa: E402
 
 SLEW, LOAD = 0.40, 0.010
 TAP = "yarcs_tap"
@@ -186,6 +186,7 @@ def main():
     # ---- every C2 beside the kit's cheapest C2 of kit cells, the keeper margin, datasheets
     out += c2_compare.report_lines()
     out += keeper.report_lines()
+    out += hardness.report_lines()
     out += datasheet.report_lines()
 
     # ---- the routed blocks, the ring after extraction

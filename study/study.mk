@@ -30,3 +30,15 @@ $(BUILD)/study/c2_compare.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done $
 c2-compare-check: $(BUILD)/study/c2_compare_check.json
 $(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done lib/lef/yarcs.lef $(STUDY_SRC)
 	time $(PY) -m study.c2_check --out $@
+
+# the kit's reference cells of spec.yaml hardening.kit_references (study/qcrit_kit.py):
+# extracted from the kit's GDS in place, critical charge at every corner and drain area
+#   make qcrit-kit    build/study/qcrit/<kit cell>__<corner>.json, build/study/drain_area/<kit cell>.json
+.PHONY: qcrit-kit
+ALL_TARGETS += qcrit-kit
+qcrit-kit: $(BUILD)/study/qcrit/.kit.done
+$(BUILD)/study/qcrit/.kit.done: study/qcrit_kit.py study/kit_pair.py flow/extract.py char/qcrit.py char/nets.py \
+  char/drain_area.py char/drain_geometry.py $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(MODELS_LIB) spec.yaml | tools-check
+	@mkdir -p $(@D)
+	$(PY) -m study.qcrit_kit
+	touch $@

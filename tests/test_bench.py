@@ -125,3 +125,42 @@ def test_liberty_difference_per_entry(tmp_path):
     r, a, cell = d["tt_025C_3v30"]["cell_rise"]
     assert cell == "yarcs_inv_x1" and r == pytest.approx(0.001, rel=1e-3) and a == pytest.approx(v * 0.001, rel=1e-2)
     assert all(w[0] == 0 for e, w in d["tt_025C_3v30"].items() if e != "cell_rise")
+
+
+# ------------------------------------------------------------------ the hardness engine's CPU
+def _hard_tree(tmp_path, cpu):
+    """The case tree with engine and check results of {(cell, corner): (engine s, check s)}."""
+    tree = tmp_path / "tree"
+    shutil.copytree(CASE / "tree", tree)
+    q, c = tree / "build" / "study" / "qcrit", tree / "build" / "study" / "qcrit_check"
+    q.mkdir(parents=True)
+    c.mkdir(parents=True)
+    for (cell, corner), (eng, chk) in cpu.items():
+        (q / f"{cell}__{corner}.json").write_text(json.dumps(
+            {"vectors": [{}] * 3, "pulses": [{}], "cpu_s": {"states": 1.0, "strikes": eng - 1.0}}))
+        (c / f"{cell}__{corner}.json").write_text(json.dumps({"cpu_s": chk}))
+    return tree
+
+
+def test_hardness_cpu_per_cell_and_projection(tmp_path):
+    cpu = {("yarcs_ca_f0", k): (30.0, 10.0) for k in CORNERS}
+    cpu.update({("yarcs_cb_f0", k): (50.0, 20.0) for k in CORNERS})
+    f = bench.hardness(_hard_tree(tmp_path, cpu))
+    assert f["per_cell"] == pytest.approx({"yarcs_ca_f0": 80.0, "yarcs_cb_f0": 140.0})
+    # 8 and 12 devices (the case CDLs): 80 = a + 8 b, 140 = a + 12 b
+    assert f["fit"] == pytest.approx((-40.0, 15.0))
+    # GAPS.md of the case plans one C-element of 16 devices
+    assert f["planned_c2"] == 1 and f["planned_add_s"] == pytest.approx(-40 + 15 * 16)
+    text = bench.hardness_section(f and _hard_tree(tmp_path / "again", cpu))
+    assert "| yarcs_cb_f0 | ss_100C_3v00 | 3 | 1 | 50.0 | 20.0 |" in text
+    assert "-40 s + 15.0 s per device" in text
+
+
+def test_hardness_section_replaces_its_old_copy(tmp_path):
+    tree = _hard_tree(tmp_path, {("yarcs_ca_f0", CORNERS[0]): (30.0, 10.0)})
+    md = tmp_path / "BENCH.md"
+    md.write_text("# kept\n")
+    bench.write_hardness(md, tree)
+    bench.write_hardness(md, tree)
+    text = md.read_text()
+    assert text.startswith("# kept\n") and text.count(bench.HARD_BEGIN) == 1 and text.count(bench.HARD_END) == 1

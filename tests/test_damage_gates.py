@@ -281,8 +281,22 @@ def test_cut_keeper_output_is_caught_by_lvs(tmp_path, tmp_path_factory, cell):
     assert not ok, f"LVS missed the damage ({what}): {msg}"
     bad = extracted_sim_failures(lib, cell, tmp_path)
     ok_drc, drc_msg, _, _ = drc_slot(tmp_path_factory, damage.keeper_slot(cell))
+    # the critical-charge engine sees it too: a differing hold no longer holds at DC (the
+    # node the keeper held floats), named by cell, state and node
+    from char import qcrit
+    from char.common import CharError, load_spec
+    spec = load_spec()
+    spec["hardening"]["pulse_corners"] = []
+    corner = spec["hardening"]["corners"][0]
+    rc = Path(tmp_path) / f"{cell}.rc.spice"
+    with pytest.raises(CharError) as e:
+        qcrit.measure(cell, rc, corner, tmp_path / "qcrit", spec)
+    held = [k for k, st in qcrit.states(qcrit.logic.Logic(CELLS[cell])) if st["kind"] == "hold"]
+    text = str(e.value)
+    assert cell in text and "does not hold" in text and any(k in text for k in held), text
+    assert "gate of" in text and "(MP0)" in text, text      # the floating node: the output inverter's input
     print(f"caught by LVS ({msg}); DRC {'fails too: ' + drc_msg if not ok_drc else 'passes'}; "
-          f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")
+          f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}; critical-charge engine: {text}: {what}")
 
 
 # ------------------------------------------------------------------ the DRC batch hides nothing

@@ -1,7 +1,7 @@
 """GAPS.md, the one list CI prints, is complete and true: every folding variant the mission
 plans for every C-element of the cell list (F2, F2N, F2P at the library's W; F2, F4, F4S,
 F2N, F2P at twice the W) is built or has its row with the device count its F0's CDL gives;
-the phase-2 cells, the critical-charge and drain-area measurements, the study's table,
+the phase-2 cells, the study's table,
 plots, floor and recommendation, the F4S-narrower-than-F4 test and the pin-assignment study
 each have a row until built; no row names a cell that exists.  Planted lists just past
 each side fail.  report/bench.py reads the planned cells from the same rows."""
@@ -20,7 +20,7 @@ TOPO = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())["cells"]
 PLAN = [("", ("f2", "f2n", "f2p")), ("x2_", ("f2", "f4", "f4s", "f2n", "f2p"))]
 FINGERS = {"f2": (2, 2), "f2n": (2, 1), "f2p": (1, 2), "f4": (4, 4), "f4s": (4, 4)}
 # the other items of the mission, each by a word its row holds
-ITEMS = ["mutex", "c3", "latch controller", "critical charge", "drain area", "study table", "study plots",
+ITEMS = ["mutex", "c3", "latch controller", "study table", "study plots",
          "floor and recommendation", "F4S narrower than F4", "pin-assignment study"]
 KINDS = {"sequential", "combinational", "measurement", "study", "test", "figure", "view", "damage"}
 

@@ -1,0 +1,324 @@
+"""The critical-charge engine (char/qcrit.py) and its independent check (char/qcrit_check.py).
+
+The products of `make qcrit qcrit-check qcrit-body qcrit-kit` are read, never built again.
+Every figure of the engine is judged against the check within spec.yaml hardening.check.rel
+(every vector at tt, each state's worst node elsewhere); planted copies of the results (a
+figure doubled, one state's node given another's figure, one corner's table given to
+another, one item just past the limit on each side while the rest are right) must fail and
+the same just inside must pass.  One planted simulation: the n-drain polarity used on a
+p-drain.  The states come from each cell's statetable; the vectors from each state's DC
+solution (an n terminal above, a p terminal below threshold_frac x vdd).
+"""
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from char import logic, qcrit, qcrit_check  # noqa: E402
+from char.common import CharError, library, load_spec  # noqa: E402
+from tests.products import fresh  # noqa: E402
+
+SPEC = load_spec()
+H = qcrit.settings(SPEC)
+HC = SPEC["hardening"]["check"]
+REL = float(HC["rel"])
+CELLS = qcrit.cells(SPEC)
+CORNERS = list(H["corners"])
+LIB = library()
+MAIN = H["main_pulse"]
+TT = HC["corners_all"][0]
+
+
+def engine(cell, corner):
+    path = qcrit.out_path(cell, corner)
+    fresh([path], f"build/study/qcrit/{cell}__{corner}.json", "qcrit")
+    return json.loads(path.read_text())
+
+
+def check(cell, corner):
+    path = qcrit_check.out_path(cell, corner)
+    fresh([path], f"build/study/qcrit_check/{cell}__{corner}.json", "qcrit-check")
+    return json.loads(path.read_text())
+
+
+# ---------------------------------------------------------------- the spec section
+def test_spec_section_reads():
+    h = qcrit.settings(SPEC)
+    assert h["main_pulse"] in [p["name"] for p in h["pulses"]]
+    qcrit_check.settings(SPEC)
+
+
+BROKEN = [
+    (lambda h: h.pop("pulses"), "hardening.pulses"),
+    (lambda h: h["pulses"][0].update(tf_ps=h["pulses"][0]["tr_ps"]), "tf_ps"),
+    (lambda h: h["pulses"][1].update(name=h["pulses"][0]["name"]), "names repeat"),
+    (lambda h: h.update(main_pulse="nopulse"), "hardening.main_pulse"),
+    (lambda h: h.update(corners=["nocorner"]), "nocorner"),
+    (lambda h: h["search"].update(q_max_fc=h["search"]["q_min_fc"]), "q_max_fc"),
+    (lambda h: h["search"].update(steps=0), "hardening.search.steps"),
+    (lambda h: h["search"].update(steps=2.5), "hardening.search.steps"),
+    (lambda h: h.update(threshold_frac=1.0), "hardening.threshold_frac"),
+    (lambda h: h.update(threshold_frac=0), "hardening.threshold_frac"),
+    (lambda h: h.update(tmax_ps=0), "hardening.tmax_ps"),
+    (lambda h: h.update(strike_ns=-1), "hardening.strike_ns"),
+    (lambda h: h.pop("load"), "hardening.load"),
+]
+
+
+@pytest.mark.parametrize("change,named", BROKEN)
+def test_broken_spec_entry_is_named(change, named):
+    spec = copy.deepcopy(SPEC)
+    change(spec["hardening"])
+    with pytest.raises(CharError) as e:
+        qcrit.settings(spec)
+    assert named in str(e.value) and "spec.yaml hardening" in str(e.value)
+
+
+@pytest.mark.parametrize("change,named", [
+    (lambda c: c.update(rel=0), "check.rel"), (lambda c: c.update(rel=1), "check.rel"),
+    (lambda c: c.update(grid=2), "check.grid"), (lambda c: c.update(span=1.0), "check.span"),
+    (lambda c: c.update(corners_all=["nocorner"]), "check.corners_all")])
+def test_broken_check_entry_is_named(change, named):
+    spec = copy.deepcopy(SPEC)
+    change(spec["hardening"]["check"])
+    with pytest.raises(CharError) as e:
+        qcrit_check.settings(spec)
+    assert named in str(e.value)
+
+
+def test_just_valid_entries_pass():
+    spec = copy.deepcopy(SPEC)
+    h = spec["hardening"]
+    h["pulses"][0]["tf_ps"] = h["pulses"][0]["tr_ps"] + 1e-6
+    h["threshold_frac"] = 0.999
+    h["search"]["q_max_fc"] = h["search"]["q_min_fc"] * (1 + 1e-9)
+    h["search"]["steps"] = 1
+    qcrit.settings(spec)
+
+
+# ---------------------------------------------------------------- states from the statetable
+def test_states_are_every_stable_state():
+    for name in CELLS:
+        lg = logic.Logic(LIB[name])
+        sts = dict(qcrit.states(lg))
+        assert len(sts) == len(lg.states())
+        for key, st in sts.items():
+            held = lg.determined(tuple(st["inputs"][p] for p in lg.inputs)) is None
+            assert st["kind"] == ("hold" if held else "forced")
+            assert st["criteria"] == (["transient", "upset"] if held else ["transient"])
+
+
+def test_symmetric_c2_holds_both_differing_states_the_asymmetric_fewer():
+    sym = dict(qcrit.states(logic.Logic(LIB["yarcs_c2sym_f0"])))
+    asym = dict(qcrit.states(logic.Logic(LIB["yarcs_c2asym_f0"])))
+    assert sorted(k for k, s in sym.items() if s["kind"] == "hold") == ["ABY=010", "ABY=011", "ABY=100", "ABY=101"]
+    # next Y = A&(B|Y): only A=1 B=0 holds; A=0 B=1 forces Y=0
+    assert sorted(k for k, s in asym.items() if s["kind"] == "hold") == ["ABY=100", "ABY=101"]
+    assert asym["ABY=010"]["kind"] == "forced"
+    assert {sym["ABY=000"]["label"], sym["ABY=111"]["label"]} == {"00", "11"}
+
+
+# ---------------------------------------------------------------- the products
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_state_and_sensitive_terminal_is_struck(cell, corner):
+    r = engine(cell, corner)
+    lg = logic.Logic(LIB[cell])
+    sts = dict(qcrit.states(lg))
+    assert set(r["states"]) == set(sts)
+    assert not r["subset"] and not r["planted"] and not r["netlist_mismatch"]
+    thr = r["threshold_v"]
+    for v in r["vectors"]:
+        assert (v["dc_v"] > thr) if v["type"] == "n" else (v["dc_v"] < thr), v
+        assert v["criterion"] in sts[v["state"]]["criteria"]
+    # every state has at least one sensitive terminal per criterion, each on a named net
+    for key, st in sts.items():
+        for crit in st["criteria"]:
+            assert any(v["state"] == key and v["criterion"] == crit for v in r["vectors"]), (key, crit)
+    assert {p["name"] for p in r["pulses"]} == {p["name"] for p in qcrit.pulses_at(H, corner)}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_bisection_brackets_and_node_minimum(cell):
+    r = engine(cell, TT)
+    s = H["search"]
+    ratio = (s["q_max_fc"] / s["q_min_fc"]) ** (1 / 2 ** s["steps"])
+    for v in r["vectors"]:
+        for name, p in v["pulses"].items():
+            if p["result"] == "flip":
+                lo, hi = p["bracket_fc"]
+                assert lo < p["qcrit_fc"] < hi and hi / lo <= ratio * (1 + 1e-6), (v["terminal"], name, p)
+    for name, per in r["summary"].items():
+        for key, crits in per.items():
+            for crit, x in crits.items():
+                for node, fig in x["nodes"].items():
+                    own = [v["pulses"][name] for v in r["vectors"]
+                           if v["state"] == key and v["node"] == node and v["criterion"] == crit]
+                    assert qcrit._order(fig) == min(qcrit._order(o) for o in own)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_an_upset_needs_at_least_a_transient_charge(cell):
+    r = engine(cell, TT)
+    by = {(v["state"], v["terminal"], v["criterion"]): v["pulses"][MAIN] for v in r["vectors"]}
+    for (key, term, crit), p in by.items():
+        if crit == "upset" and p["qcrit_fc"] is not None:
+            t = by[(key, term, "transient")]
+            assert t["qcrit_fc"] is not None and t["bracket_fc"][0] <= p["bracket_fc"][1], (key, term, t, p)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_engine_agrees_with_the_independent_bench(cell, corner):
+    e, c = engine(cell, corner), check(cell, corner)
+    bad = qcrit_check.compare(e, c, REL)
+    assert not bad, "\n".join(bad)
+    got = {(v["state"], v["node"], v["criterion"]) for v in c["vectors"]}
+    if corner in HC["corners_all"]:
+        want = {(k, n, cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items() for n in x["nodes"]}
+    else:
+        want = {(k, x["min"]["node"], cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items()}
+    assert got == want
+    print(f"{cell} {corner}: {len(c['vectors'])} vectors within {REL:.0%}")
+
+
+# ---------------------------------------------------------------- planted copies
+def _pair(cell="yarcs_c2wf_f0", corner=TT):
+    return copy.deepcopy(engine(cell, corner)), check(cell, corner)
+
+
+def _node_keys(c):
+    out = {}
+    for v in c["vectors"]:
+        if v["qcrit_fc"] is not None:
+            k = (v["state"], v["node"], v["criterion"])
+            out[k] = min(out.get(k, math.inf), v["qcrit_fc"])
+    return out
+
+
+def _set_node(e, key, value):
+    """The engine's figure of one (state, node, criterion) set to value (every terminal)."""
+    for v in e["vectors"]:
+        if (v["state"], v["node"], v["criterion"]) == key:
+            v["pulses"][MAIN] = {**v["pulses"][MAIN], "result": "flip", "qcrit_fc": value}
+
+
+def test_planted_doubled_figure_fails():
+    e, c = _pair()
+    key, q = sorted(_node_keys(c).items())[0]
+    _set_node(e, key, 2 * q)
+    bad = qcrit_check.compare(e, c, REL)
+    assert len(bad) == 1 and key[1] in bad[0] and key[0] in bad[0], bad
+
+
+def test_planted_other_states_figure_fails():
+    e, c = _pair()
+    figs = _node_keys(c)
+    # one state's node given the figure of the same node in another state
+    a, b = next((k1, k2) for k1 in figs for k2 in figs if k1[1:] == k2[1:] and k1 != k2
+                and abs(figs[k1] / figs[k2] - 1) > 2 * REL)
+    _set_node(e, a, figs[b])
+    bad = qcrit_check.compare(e, c, REL)
+    assert len(bad) == 1 and a[0] in bad[0], bad
+
+
+def test_planted_other_corners_table_fails():
+    e_ss = engine("yarcs_c2wf_f0", "ss_100C_3v00")
+    e, c = _pair()
+    ss = {(v["state"], v["terminal"], v["criterion"]): v["pulses"][MAIN] for v in e_ss["vectors"]}
+    for v in e["vectors"]:
+        k = (v["state"], v["terminal"], v["criterion"])
+        if k in ss:
+            v["pulses"][MAIN] = ss[k]
+    bad = qcrit_check.compare(e, c, REL)
+    assert bad, "the ss table under the tt label passed"
+    # the labels alone also differ when the whole record is given
+    assert qcrit_check.compare(e_ss, c, REL)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor,fails", [(1 + REL * 1.002, True), (1 - REL * 1.002, True),
+                                          (1 + REL * 0.998, False), (1 - REL * 0.998, False)])
+def test_one_item_at_the_limit(corner, factor, fails):
+    """One (state, node, criterion) of every cell moved just past / just inside the limit,
+    each side, the rest right: each move is judged alone."""
+    for cell in CELLS:
+        e, c = copy.deepcopy(engine(cell, corner)), check(cell, corner)
+        for key, q in sorted(_node_keys(c).items())[:3]:
+            planted = copy.deepcopy(e)
+            _set_node(planted, key, q * factor)
+            bad = qcrit_check.compare(planted, c, REL)
+            assert bool(bad) == fails, (cell, corner, key, factor, bad)
+            if fails:
+                assert len(bad) == 1 and key[1] in bad[0]
+
+
+def test_no_flip_against_a_figure_fails():
+    e, c = _pair()
+    key = sorted(_node_keys(c))[0]
+    for v in e["vectors"]:
+        if (v["state"], v["node"], v["criterion"]) == key:
+            v["pulses"][MAIN] = {"result": "no flip", "qcrit_fc": None, "bracket_fc": [H["search"]["q_max_fc"], None]}
+    assert qcrit_check.compare(e, c, REL)
+
+
+def test_planted_n_polarity_on_a_p_drain_is_caught(tmp_path):
+    """The engine run with one p-drain struck as an n-drain (current out of a low node):
+    the check, which strikes it the right way, disagrees."""
+    cell, corner = "yarcs_c2wf_f0", TT
+    e = engine(cell, corner)
+    v = next(v for v in e["vectors"] if v["type"] == "p" and v["criterion"] == "transient"
+             and v["pulses"][MAIN]["qcrit_fc"] is not None)
+    spec = copy.deepcopy(SPEC)
+    spec["hardening"]["pulse_corners"] = []
+    only = [(v["state"], v["terminal"], "transient")]
+    netlist = ROOT / e["netlist"]
+    planted = qcrit.measure(cell, netlist, corner, tmp_path / "planted", spec, plant={0: "sign"}, only=only)
+    honest = qcrit.measure(cell, netlist, corner, tmp_path / "honest", spec, only=only)
+    assert honest["vectors"][0]["pulses"][MAIN]["qcrit_fc"] == pytest.approx(v["pulses"][MAIN]["qcrit_fc"], rel=0.01)
+    c = qcrit_check.measure(cell, netlist, corner, planted, tmp_path / "check", spec)
+    bad = qcrit_check.compare(planted, c, REL)
+    assert bad and v["node"] in bad[0], bad
+    print(f"caught by the check: {bad[0]}")
+
+
+# ---------------------------------------------------------------- the body tie, the kit reference
+def test_body_tie_side_run_within_its_limit():
+    path = qcrit.OUT_DIR / "body_side.json"
+    fresh([path], "build/study/qcrit/body_side.json", "qcrit-body")
+    r = json.loads(path.read_text())
+    b = H["body_side"]
+    assert r["netlist"]["vectors"] > 0 and r["pass"]
+    worst = max(abs(p["rel"]) for p in r["netlist"]["pairs"])
+    assert worst <= b["rel_max"] < REL
+    assert r["netlist"]["largest"]["rel"] == pytest.approx(max((p["rel"] for p in r["netlist"]["pairs"]), key=abs))
+    print(f"body tie: largest {worst:.2%} over {r['netlist']['vectors']} vectors; strike returned through the "
+          f"network: {r['netlist-return']['largest']['rel']:+.1%} ({r['netlist-return']['largest']['node']})")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_reference_measured_like_ours(corner):
+    for name in H["kit_references"]:
+        path = qcrit.out_path(name, corner)
+        fresh([path], "build/study/qcrit/.kit.done", "qcrit-kit")
+        r = json.loads(path.read_text())
+        ours = engine(H["load"], corner)
+        assert set(r["states"]) == set(ours["states"]) and not r["netlist_mismatch"]
+        for key in r["states"]:
+            k = r["summary"][MAIN][key]["transient"]["min"]["qcrit_fc"]
+            o = ours["summary"][MAIN][key]["transient"]["min"]["qcrit_fc"]
+            # the same function and row: within a factor of 3 of ours
+            assert k is not None and o is not None and 1 / 3 < k / o < 3, (name, key, k, o)
+
+
+def test_wrong_kit_reference_is_named():
+    from study import qcrit_kit
+    with pytest.raises(CharError) as e:
+        qcrit_kit.kit_cell("sky130_fd_sc_hvl__nokit_1")
+    assert "nokit" in str(e.value)

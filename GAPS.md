@@ -52,13 +52,11 @@ report/bench.py projects the CI cost from.
 | 33 | `yarcs_mutex` | sequential | phase 2: mutual-exclusion element with a metastability filter (two cross-coupled NAND2 and the filter); estimate | 12 | built, every gate | not built | – |
 | 34 | `yarcs_c3sym_f0` | sequential | phase 2: three-input static symmetric C-element; estimate | 16 | built, every gate | not built | – |
 | 35 | `yarcs_latchctl` | sequential | phase 2: four-phase latch controller; estimate | 20 | built, every gate | not built | – |
-| 36 | critical charge | measurement | Qcrit of every sensitive drain of every C-element in each hold state (00, 11, both differing holds) at every corner: double-exponential injection at the device's terminal of the R+C netlist, bisection in log Q, all vectors of a corner in one ngspice session | – | every C2, every corner | not built | 12 |
-| 37 | exposed drain area | measurement | exposed and sensitive drain area per node and state of every C-element, from the layout | – | every C2 | not built | 12 |
-| 38 | study table | study | one row per C2 variant and the kit pair at tt, ss, ff: area, extracted delay, energy per transition, leakage, drain areas, minimum Qcrit per state; recomputed by an independent script | – | built | not built | 16 |
-| 39 | study plots | study | area vs minimum Qcrit, Qcrit per state, sensitive drain area per state, delay and energy vs area, widths beside the folding paper's Table I | – | built | not built | 16 |
-| 40 | Qcrit floor and recommendation | study | a critical-charge floor set from the F0 results by a rule in spec.yaml; the least-area variant meeting it | – | built | not built | 16 |
-| 41 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
-| 42 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
-| 43 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after the cost cut / before; its characterisation (3 corners, 75 % of it) keeps its 10 ns windows at a 10 ps step cap: a shorter rest before an arc moved delays by up to 1.1 ps and a shorter window after an arc its energy by 3.4 % (spec.yaml characterisation.settle), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 0.37 (35.1 s against 95.3 s per device) | 11 |
-| 44 | CI of the planned library on 2 cores | figure | report/BENCH.md: today's fresh-clone CI scaled by the CPU the library GAPS.md plans adds (its C-elements at 103 s + 24.8 s per device) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 176 min projected | 11 |
+| 36 | study table | study | one row per C2 variant and the kit pair at tt, ss, ff: area, extracted delay, energy per transition, leakage, drain areas, minimum Qcrit per state; recomputed by an independent script | – | built | not built | 16 |
+| 37 | study plots | study | area vs minimum Qcrit, Qcrit per state, sensitive drain area per state, delay and energy vs area, widths beside the folding paper's Table I | – | built | not built | 16 |
+| 38 | Qcrit floor and recommendation | study | a critical-charge floor set from the F0 results by a rule in spec.yaml; the least-area variant meeting it | – | built | not built | 16 |
+| 39 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
+| 40 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
+| 41 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after the cost cut / before; its characterisation (3 corners, 75 % of it) keeps its 10 ns windows at a 10 ps step cap: a shorter rest before an arc moved delays by up to 1.1 ps and a shorter window after an arc its energy by 3.4 % (spec.yaml characterisation.settle), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 0.37 (35.1 s against 95.3 s per device) | 11 |
+| 42 | CI of the planned library on 2 cores | figure | report/BENCH.md: today's fresh-clone CI scaled by the CPU the library GAPS.md plans adds (its C-elements at 103 s + 24.8 s per device) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 176 min projected | 11 |
 
