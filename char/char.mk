@@ -29,7 +29,7 @@ endif
 # what each step reads (a run does not read the Liberty writer: a change there merges again only)
 CHAR_COMMON := char/common.py char/logic.py spec.yaml cells/topologies.yaml cells/library.py
 CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
-CHAR_MERGE_SRC := $(CHAR_COMMON) char/liberty.py char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) \
+CHAR_MERGE_SRC := $(CHAR_COMMON) char/liberty.py char/merge.py char/area.py char/qcrit.py $(wildcard lib/lef/yarcs.lef) \
   $(BUILD)/gds/.done
 CHAR_VERILOG_SRC := $(CHAR_COMMON) char/liberty.py char/verilog_model.py char/stimulus.py
 CHAR_SIM_SRC := $(CHAR_COMMON) char/liberty.py char/simcheck.py char/stimulus.py char/vsim.py \
@@ -60,10 +60,16 @@ $(BUILD)/char/cells/$(1)__$(2).json: $(call char_netlist,$(1)) $(CHAR_SRC)
 endef
 $(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_RUN,$(c),$(k)))))
 
-# one Liberty file per corner, the cells in the cell list's order
+# one Liberty file per corner, the cells in the cell list's order; each C-element carries
+# its minimum critical charge at a spec.yaml hardening corner, read from the results of
+# `make qcrit` (QCRIT_DIR, set here: a rule's prerequisites expand as make reads it, so
+# a variable set further down would be empty in them).  The qcrit runs' cell list is
+# DRAIN_AREA_CELLS: the C-elements and spec.yaml hardening.references
+QCRIT_DIR := $(BUILD)/study/qcrit
 define CHAR_MERGE
-$(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char/cells/$(c)__$(1).json) $(CHAR_MERGE_SRC)
-	$(PY) -m char.merge --corner $(1) --in-dir $(BUILD)/char/cells --out-dir $(BUILD)/char
+$(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char/cells/$(c)__$(1).json) $(CHAR_MERGE_SRC) \
+  $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(DRAIN_AREA_CELLS),$(QCRIT_DIR)/$(c)__$(1).json))
+	$(PY) -m char.merge --corner $(1) --in-dir $(BUILD)/char/cells --out-dir $(BUILD)/char --qcrit-dir $(QCRIT_DIR)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_MERGE,$(k))))
 
@@ -137,7 +143,6 @@ $(foreach c,$(DRAIN_AREA_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
 # holds every vector; then the independent bench (char/qcrit_check.py) on them
 #   make qcrit        build/study/qcrit/<cell>__<corner>.json
 #   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
-QCRIT_DIR := $(BUILD)/study/qcrit
 QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
 QCRIT_SRC := $(CHAR_COMMON) char/qcrit.py char/nets.py char/models.py
 QCRIT_RUNS := $(foreach c,$(DRAIN_AREA_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))

@@ -5,7 +5,8 @@ write_library() turns the characterisation results of every cell at one corner
 Liberty file; parse() reads any Liberty file into groups; records() flattens it
 into {(cell, pin, arc, table, index): value} so two files are compared number by
 number (char/checks.py).  `arc` is the related pin of a timing/internal_power
-group ("-" for a pin's own entries, the `when` condition for leakage).
+group ("-" for a pin's own entries, the `when` condition for leakage).  A library-level
+`define` is kept per attribute name (attrs key "define(<name>)").
 """
 import re
 from dataclasses import dataclass, field
@@ -16,6 +17,9 @@ from char.common import CharError, load_spec
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TIME_TABLES = set(DELAY_TABLES)
+# user-defined cell attributes (Liberty `define`): a C-element's minimum critical charge
+# at the corner and where it is (char/merge.py reads them from char/qcrit.py's results)
+QCRIT_ATTRS = (("yarcs_qcrit_min_fc", "float"), ("yarcs_qcrit_min_at", "string"))
 SUPPLY_PINS = (  # name, pg_type, voltage level (vdd or 0), related bias pin
     ("VPWR", "primary_power", "vdd", "VPB"),
     ("VGND", "primary_ground", "0", "VNB"),
@@ -100,6 +104,11 @@ HEADER = """ * Every cell of cells/topologies.yaml, in its order; each logic cel
  * Leakage: one operating point per reachable state at gmin {gmin:g} (spec.yaml
  * characterisation.leak_gmin); below {res:g} nW (the bench's resolution) it is 0.
  * Tie cells: function "1" / "0", no timing arcs; their DC test is in the cell's comment.
+ * yarcs_qcrit_min_fc (fC, a C-element's): its minimum critical charge at this corner, over
+ * every stable state, sensitive drain node and criterion (transient; upset in a hold state)
+ * of char/qcrit.py at spec.yaml hardening.main_pulse; yarcs_qcrit_min_at: where, as
+ * "<state> <node> <criterion>".  A cell no strike flipped up to the search's top, or a
+ * corner not measured, has a comment instead.
  * Tap and fill cells: area and supply pins only.
  * Regenerate with `make char lib-update`; do not edit by hand. */"""
 
@@ -191,11 +200,22 @@ def _output_pin(L, res, lg, spec, i1, i2):
     L.append("    }")
 
 
-def _cell(L, res, lg, area, spec, i1, i2):
+def _qcrit(L, q):
+    """A C-element's critical-charge attributes, or the comment saying why there are none."""
+    if q["fc"] is None:
+        L.append(f"    /* {q['note']} */")
+        return
+    L.append(f"    {QCRIT_ATTRS[0][0]} : {_fmt(q['fc'])};")
+    L.append(f'    {QCRIT_ATTRS[1][0]} : "{q["at"]}";')
+
+
+def _cell(L, res, lg, area, spec, i1, i2, q=None):
     a = L.append
     a("")
     a(f"  cell ({lg.name}) {{")
     a(f"    area : {_fmt(area[0])};  /* {area[1]} */")
+    if q is not None:
+        _qcrit(L, q)
     if lg.kind is None:
         a("    dont_touch : true;")
         a("    dont_use : true;")
@@ -232,10 +252,11 @@ def _cell(L, res, lg, area, spec, i1, i2):
     a("  }")
 
 
-def write_library(corner_name, results, areas, out_path, spec=None):
+def write_library(corner_name, results, areas, out_path, spec=None, qcrit=None):
     """results: [(Logic, result dict of char.characterize.characterise())] in the cell
-    list's order; areas: {cell: (um2, source text)}.  Writes the Liberty file (a temp
-    file renamed)."""
+    list's order; areas: {cell: (um2, source text)}; qcrit: {C-element: {"fc": fC or None,
+    "at": text, "note": text}} (char/merge.py), one for every cell with a statetable.
+    Writes the Liberty file (a temp file renamed)."""
     spec = spec or load_spec()
     from char.common import char_settings, corner, lib_name
     lib = spec["liberty"]
@@ -246,6 +267,9 @@ def write_library(corner_name, results, areas, out_path, spec=None):
         if res.get("index_1", i1) != list(i1) or res.get("index_2", i2) != list(i2):
             raise CharError(f"{lg.name} at {corner_name}: characterised on other table indices than spec.yaml "
                             f"(rerun `make char`)")
+        if lg.kind == "seq" and lg.name not in (qcrit or {}):
+            raise CharError(f"{lg.name} at {corner_name}: no critical-charge record for its Liberty (char/merge.py "
+                            f"reads it from the `make qcrit` results)")
     name = lib_name(corner_name, spec)
     cs = char_settings(spec)
     L = []
@@ -287,6 +311,8 @@ def write_library(corner_name, results, areas, out_path, spec=None):
     a("  default_leakage_power_density : 0;")
     a("  default_cell_leakage_power : 0;")
     a("  default_fanout_load : 1;")
+    for attr, kind in QCRIT_ATTRS:
+        a(f"  define ({attr}, cell, {kind});")
     tpl = templates(spec)
     a(f"  lu_table_template ({tpl['delay']}) {{")
     a("    variable_1 : input_net_transition;")
@@ -307,7 +333,7 @@ def write_library(corner_name, results, areas, out_path, spec=None):
     for lg, res in results:
         if lg.name not in areas:
             raise CharError(f"{lg.name}: no area (no LEF, GDS or placeholder)")
-        _cell(L, res, lg, areas[lg.name], spec, i1, i2)
+        _cell(L, res, lg, areas[lg.name], spec, i1, i2, (qcrit or {}).get(lg.name) if lg.kind == "seq" else None)
     a("}")
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -411,7 +437,8 @@ def _parse_tokens(toks):
                 else:
                     if pos < len(toks) and toks[pos] == ("p", ";"):
                         pos += 1
-                    g.attrs[name] = args
+                    # a library holds one define per attribute: each kept under its own key
+                    g.attrs[f"define({args[0]})" if name == "define" and args else name] = args
             else:
                 raise CharError(f"Liberty: unexpected token {toks[pos]} after {name}")
 

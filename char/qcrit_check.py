@@ -14,8 +14,12 @@ Same cell, netlist, load, states and pulse; everything else its own:
              `stages` sweeps in all; the critical charge is where the output's excursion
              (its extreme after the strike for a transient, its level upset_ns after the
              strike for an upset) crosses the threshold, interpolated linearly in log Q
-             between those two.  A crossing outside the first sweep is a disagreement; an
-             engine's "no flip" is checked at the search's top, "below" at its bottom.
+             between those two for a transient (its extreme moves smoothly with Q), the
+             bracket's middle for an upset (its final level steps).  A crossing outside the
+             first sweep is a disagreement; an engine's "no flip" is checked at the search's
+             top, "below" at its bottom.  Where the outcome is not monotonic in Q at the
+             sweep's resolution (a no-flip above a flip: an upset near its critical charge
+             rests at mid-rail until upset_ns), the middle of that band is the figure.
 
 Vectors: at corners_all (tt) every node of every state and criterion, elsewhere each
 state's worst node per criterion, each at the terminal that gives the engine's figure for it
@@ -219,7 +223,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
     g, span = int(c["grid"]), float(c["span"])
     y_of = {key: st["y"] for key, st in qcrit.states(lg)}
     # the first sweep: around the engine's figure, or at the search's end the engine names
-    grids, status, found = [], [], [None] * len(vectors)
+    grids, status = [], []
     for _, _, _, _, _, r in picked:
         if r["result"] == "no flip":
             grids.append([qmax])
@@ -229,6 +233,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
             q = r["qcrit_fc"] * 1e-15
             grids.append([q / span * span ** (2 * j / (g - 1)) for j in range(g)])
         status.append("open")
+    seen = [[] for _ in vectors]          # (q, excursion, flipped) of every run of a vector
     for stage in range(int(c["stages"])):
         exc = {}
         todo = [k for k in range(len(vectors)) if status[k] == "open"]
@@ -242,43 +247,56 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
             exc.update({(ks[i], j): e for (i, j), e in got.items()})
         for k in todo:
             y = y_of[vectors[k][0]]
-            flips = [(exc[(k, j)] < thr) if y else (exc[(k, j)] > thr) for j in range(len(grids[k]))]
-            if len(grids[k]) == 1:
-                at_top = grids[k][0] == qmax
-                status[k] = ("no flip" if not flips[0] else "flips at the top") if at_top else \
-                    ("below" if flips[0] else "no flip at the bottom")
+            runs = [(q, exc[(k, j)], (exc[(k, j)] < thr) if y else (exc[(k, j)] > thr)) for j, q in enumerate(grids[k])]
+            seen[k] += runs
+            if len(runs) == 1:
+                at_top = runs[0][0] == qmax
+                status[k] = ("no flip" if not runs[0][2] else "flips at the top") if at_top else \
+                    ("below" if runs[0][2] else "no flip at the bottom")
                 continue
-            if (not flips[-1] or flips[0]) and found[k] is not None:
-                # a refinement that no longer brackets the crossing (an upset near its critical
-                # charge rests at mid-rail until upset_ns, where a step's timing tips it): the
-                # last bracket stands
-                status[k] = "frozen"
+            if stage == 0 and not runs[-1][2]:
+                status[k] = f"no flip up to {runs[-1][0] * 1e15:.4g} fC"
                 continue
-            if not flips[-1]:
-                status[k] = f"no flip up to {grids[k][-1] * 1e15:.4g} fC"
+            if stage == 0 and runs[0][2]:
+                status[k] = f"flips at {runs[0][0] * 1e15:.4g} fC already"
                 continue
-            if flips[0]:
-                status[k] = f"flips at {grids[k][0] * 1e15:.4g} fC already"
+            lo, hi = _bracket(seen[k])
+            if lo[0] >= hi[0]:
+                # a no-flip above a flip: the outcome is not monotonic at this resolution
+                # (an upset near its critical charge rests at mid-rail until upset_ns, where
+                # the time steps tip it): the band between them is the answer
+                status[k] = "band"
                 continue
-            j = flips.index(True)
-            found[k] = (grids[k][j - 1], exc[(k, j - 1)], grids[k][j], exc[(k, j)])
-            q0, q1 = grids[k][j - 1], grids[k][j]
-            grids[k] = [q0 * (q1 / q0) ** (i / (g - 1)) for i in range(g)]
+            grids[k] = [lo[0] * (hi[0] / lo[0]) ** (i / (g - 1)) for i in range(g)]
     res = []
     for k, (key, node, term, typ, crit) in enumerate(vectors):
         rec = {"state": key, "node": node, "terminal": term, "type": typ, "criterion": crit}
-        if status[k] not in ("open", "frozen"):
+        if status[k] not in ("open", "band"):
             rec.update({"result": status[k], "qcrit_fc": None})
         else:
-            q0, e0, q1, e1 = found[k]
-            f = (thr - e0) / (e1 - e0) if e1 != e0 else 0.5
-            q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
-            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4), "bracket_fc": [q0 * 1e15, q1 * 1e15],
-                        "refined": status[k] == "open"})
+            (q0, e0, _), (q1, e1, _) = _bracket(seen[k])
+            if crit == "transient" and q0 < q1 and e1 != e0:
+                # the output's extreme moves smoothly with the charge: interpolated in log Q
+                f = (thr - e0) / (e1 - e0)
+                q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
+            else:
+                # an upset's final level steps with the charge: the bracket's middle
+                q = math.sqrt(q0 * q1)
+            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4),
+                        "bracket_fc": [round(min(q0, q1) * 1e15, 4), round(max(q0, q1) * 1e15, 4)],
+                        "band": status[k] == "band"})
         res.append(rec)
     return {"cell": cell_obj.name, "corner": corner_name, "pulse": pulse["name"], "netlist": rel(netlist),
             "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res,
             "cpu_s": round(qcrit.child_cpu() - c0, 3)}
+
+
+def _bracket(runs):
+    """((q, excursion, False) of the largest charge that did not flip, (q, excursion, True)
+    of the smallest that did) over every run of a vector."""
+    no = max((r for r in runs if not r[2]), key=lambda r: r[0])
+    yes = min((r for r in runs if r[2]), key=lambda r: r[0])
+    return no, yes
 
 
 # ---------------------------------------------------------------- the verdict

@@ -9,7 +9,13 @@
       reachable states, each state, their min and max), a tie cell's DC test; the cell's
       size from its GDS boundary; the function or statetable from its entry; the kit's
       nearest cells (the entry's `kit`, cells/kit.py) at the same point where the kit has
-      a Liberty of that corner (n/a where it has none).
+      a Liberty of that corner (n/a where it has none).  A C-element's and a spec.yaml
+      hardening.references cell's hardness: per spec.yaml hardening corner and stable state
+      the minimum critical charge at the main pulse with its node and criterion (or "no
+      flip"), from the engine's results (char/qcrit.py, build/study/qcrit/<cell>__<corner>.json,
+      `make qcrit`), and its drain area per node (n and p diffusion, um2) from
+      build/study/drain_area/<cell>.json (char/drain_area.py, `make drain-area`).
+  python -m report.datasheet data  ... [--qcrit-dir D] [--drain-area-dir D]
   python -m report.datasheet pages [--out-dir build/datasheet] [--gds-dir build/gds]
       build/datasheet/<cell>.pdf: one A4 page drawn from <cell>.json and build/gds/<cell>.gds
       ONLY (draw_page reads nothing else): the layout (nwell, diff/tap, poly, licon, li1,
@@ -32,13 +38,18 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells import kit as K  # noqa: E402
+from char import drain_area as DA  # noqa: E402
 from char import liberty as L  # noqa: E402
+from char import merge as M  # noqa: E402
+from char import qcrit as Q  # noqa: E402
 from char.area import gds_size  # noqa: E402
 from char.common import COMMITTED_LIB, CharError, lib_name, library, load_spec, rel  # noqa: E402
 from char.logic import Logic  # noqa: E402
 
 OUT_DIR = ROOT / "build" / "datasheet"
 GDS_DIR = ROOT / "build" / "gds"
+QCRIT_DIR = Q.OUT_DIR
+DRAIN_AREA_DIR = DA.OUT_DIR
 TABLES = L.DELAY_TABLES + L.POWER_TABLES          # per arc, in this order on the page
 
 
@@ -209,14 +220,65 @@ def _kit_corner(kc, pt, kit):
                            "max": max(states.values()) if states else None, "states": states}}
 
 
+# ---------------------------------------------------------------- hardness
+def hardened_cells(spec):
+    """The cells whose page shows their hardness: the C-elements and spec.yaml
+    hardening.references (the engine's cells)."""
+    try:
+        return Q.cells(spec)
+    except CharError as e:
+        raise DatasheetError(str(e)) from None
+
+
+def hardness(name, spec, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
+    """Per spec.yaml hardening corner and stable state: the main pulse's minimum critical
+    charge with its node and criterion (char/merge.py's reading of the engine's result);
+    the drain area of every net with diffusion, n and p (um2, the extracted netlist's
+    AD/AS, which agree with the GDS within spec.yaml hardening.drain_area)."""
+    try:
+        h = Q.settings(spec)
+        pulse = next(p for p in h["pulses"] if p["name"] == h["main_pulse"])
+        corners = {}
+        for corner in h["corners"]:
+            path = Q.out_path(name, corner, qcrit_dir)
+            rec = M.load_qcrit(path, name, corner, spec)
+            states = M.qcrit_states(rec, path)
+            corners[corner] = {"source": rel(path), "states": states,
+                               "min": min(states, key=_q_order) if states else None}
+    except CharError as e:
+        raise DatasheetError(str(e)) from None
+    da = Path(drain_dir) / f"{name}.json"
+    try:
+        rec = json.loads(da.read_text())
+        if rec.get("cell") != name or rec.get("agree") is not True:
+            raise ValueError(f"holds {rec.get('cell')} (agree: {rec.get('agree')}), expected {name} agreeing")
+        nets = {n: {"n": float(v["n"]["magic"]), "p": float(v["p"]["magic"]), "rail": bool(v["rail"])}
+                for n, v in rec["nets"].items()}
+    except FileNotFoundError:
+        raise DatasheetError(f"{rel(da)}: drain areas of {name} missing (make drain-area)") from None
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
+        raise DatasheetError(f"{rel(da)}: not a drain-area record of {name} ({e}; make drain-area)") from None
+    return {"pulse": {k: pulse[k] for k in ("name", "tr_ps", "tf_ps", "upset_ns")},
+            "search_fc": [float(h["search"]["q_min_fc"]), float(h["search"]["q_max_fc"])],
+            "corners": corners,
+            "drain_area_um2": {"source": rel(da), "from": "the extracted netlist's AD/AS per net",
+                               "nets": {n: v for n, v in nets.items() if v["n"] or v["p"]}}}
+
+
+def _q_order(s):
+    """Sort key of a state's minimum: below the search < a figure < no flip < no node."""
+    return {"below": -1.0, "no flip": float("inf"), "no node": float("inf")}.get(s["result"], s["qcrit_fc"])
+
+
 # ---------------------------------------------------------------- one cell's data
-def cell_data(cell, spec, libs, pt, gds_dir=GDS_DIR, kit=None):
+def cell_data(cell, spec, libs, pt, gds_dir=GDS_DIR, kit=None, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
     lg = Logic(cell)
     corners = list(spec["corners"])
     size = gds_size(cell.name, gds_dir)
     if size is None:
         raise DatasheetError(f"{rel(Path(gds_dir) / (cell.name + '.gds'))}: GDS of {cell.name} missing (make cells)")
     per = {c: ours(cell, lg, c, libs, pt) for c in corners}
+    hard = hardness(cell.name, spec, qcrit_dir, drain_dir) if cell.name in hardened_cells(spec) else None
     return {
         "cell": cell.name, "kind": cell.kind, "char_kind": lg.kind,
         "library": spec["library"],
@@ -229,6 +291,7 @@ def cell_data(cell, spec, libs, pt, gds_dir=GDS_DIR, kit=None):
         "corners": per,
         "kit_root": str(K.root(kit)),
         "kit": [kit_data(n, corners, pt, kit) for n in cell.kit],
+        **({"hardness": hard} if hard else {}),
     }
 
 
@@ -240,13 +303,14 @@ def _write(path, data):
     tmp.replace(path)
 
 
-def write_data(out_dir=OUT_DIR, spec=None, lib_dir=COMMITTED_LIB, gds_dir=GDS_DIR, cells=None, kit=None):
+def write_data(out_dir=OUT_DIR, spec=None, lib_dir=COMMITTED_LIB, gds_dir=GDS_DIR, cells=None, kit=None,
+               qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
     """build/datasheet/<cell>.json of every cell (or of `cells`); returns the paths."""
     spec = spec or load_spec()
     pt = point(spec)
     libs = load_libs(spec, lib_dir)
     lib_cells = cells if cells is not None else _library()
-    data = {n: cell_data(c, spec, libs, pt, gds_dir, kit) for n, c in lib_cells.items()}
+    data = {n: cell_data(c, spec, libs, pt, gds_dir, kit, qcrit_dir, drain_dir) for n, c in lib_cells.items()}
     paths = []
     for n, d in data.items():           # written once every cell's figures are read
         paths.append(Path(out_dir) / f"{n}.json")
@@ -404,14 +468,17 @@ def _tables(page, d):
                   f"ns, pF, pJ, nW.", size=7)
     per = d["corners"]
     first = per[corners[0]]
+    hd = d.get("hardness")
     if "pin_cap_pf" in first:
-        page.heading("Input capacitance pF (capacitance = max of rise, fall)")
-        rows = []
-        for c in corners:
-            for p, v in per[c]["pin_cap_pf"].items():
-                rows.append([c, p, _fmt(v["capacitance"], "c"), _fmt(v["rise_capacitance"], "c"),
-                             _fmt(v["fall_capacitance"], "c")])
-        page.table(["corner", "pin", "capacitance", "rise", "fall"], rows, [0.16, 0.06, 0.1, 0.1, 0.1])
+        def caps():
+            page.heading("Input capacitance pF (capacitance = max of rise, fall)")
+            rows = []
+            for c in corners:
+                for p, v in per[c]["pin_cap_pf"].items():
+                    rows.append([c, p, _fmt(v["capacitance"], "c"), _fmt(v["rise_capacitance"], "c"),
+                                 _fmt(v["fall_capacitance"], "c")])
+            page.table(["corner", "pin", "capacitance", "rise", "fall"], rows, [0.16, 0.06, 0.1, 0.1, 0.1])
+        _beside(page, caps, (lambda: _drain_table(page, hd, 0.62)) if hd else None)
     if "arcs" in first:
         page.heading("Delay, output transition (ns) and internal energy (pJ) per arc and output edge")
         rows = []
@@ -431,12 +498,19 @@ def _tables(page, d):
         page.table(["corner", "load", "output V", f"from {t['rail']} mV", "limit mV", "limit reached at uA"], rows,
                    [0.15, 0.14, 0.1, 0.12, 0.1, 0.14])
     if "leakage_nw" in first:
-        page.heading("Leakage nW (mean = cell_leakage_power over the reachable states)")
-        states = list(first["leakage_nw"]["states"])
-        rows = [[s if s != "-" else "(every state)"] + [_fmt(per[c]["leakage_nw"]["states"].get(s), "l") for c in corners]
-                for s in states]
-        rows += [[k] + [_fmt(per[c]["leakage_nw"][k], "l") for c in corners] for k in ("mean", "min", "max")]
-        page.table(["state"] + corners, rows, [0.2] + [0.14] * len(corners))
+        def leakage():
+            # beside the critical charge: a narrower table under a shorter heading
+            page.heading("Leakage nW (mean = cell_leakage_power)" if hd else
+                         "Leakage nW (mean = cell_leakage_power over the reachable states)")
+            states = list(first["leakage_nw"]["states"])
+            rows = [[s if s != "-" else "(every state)"] + [_fmt(per[c]["leakage_nw"]["states"].get(s), "l")
+                                                            for c in corners] for s in states]
+            rows += [[k] + [_fmt(per[c]["leakage_nw"][k], "l") for c in corners] for k in ("mean", "min", "max")]
+            page.table(["state"] + corners, rows, ([0.12] + [0.095] * len(corners)) if hd else
+                       ([0.2] + [0.14] * len(corners)))
+        _beside(page, leakage, (lambda: _qcrit_table(page, hd, 0.47)) if hd else None)
+    elif hd:
+        _qcrit_table(page, hd, 0.05)
     if not d["kit"]:
         page.heading("The kit's nearest cell")
         page.note("none near in sky130_fd_sc_hvl (its cells hold their own taps)", size=7)
@@ -463,6 +537,50 @@ def _tables(page, d):
             rows = [[c, "n/a (no kit Liberty: area only)"] + [""] * 7 for c in k["corners"]]
         page.table(["corner", "arc", "cell_rise", "cell_fall", "rise_tr", "fall_tr", "E rise", "E fall", "leak nW"],
                    rows, [0.15, 0.17, 0.08, 0.08, 0.08, 0.08, 0.08, 0.08, 0.08])
+
+
+def _beside(page, left, right):
+    """left() and then right() drawn from the same height (right at its own x); the page
+    goes on under the taller of the two."""
+    y0 = page.y
+    left()
+    if right is None:
+        return
+    y1, page.y = page.y, y0
+    right()
+    page.y = min(page.y, y1)
+
+
+def _q_text(s, hd):
+    """A state's minimum critical charge as the page shows it: fC, node, criterion."""
+    if s["result"] == "flip":
+        return f"{s['qcrit_fc']:#.4g} {s['node']} {s['criterion']}"
+    if s["result"] == "below":
+        return f"< {hd['search_fc'][0]:g} {s['node']} {s['criterion']}"
+    return {"no flip": "no flip", "no node": "-"}[s["result"]]
+
+
+def _qcrit_table(page, hd, x):
+    """Per state (rows) and hardening corner (columns): the main pulse's minimum critical
+    charge, its node and criterion; the cell's minimum under them."""
+    p = hd["pulse"]
+    cs = list(hd["corners"])
+    page.heading(f"Critical charge fC ({p['name']} pulse, tr {p['tr_ps']:g} / tf {p['tf_ps']:g} ps)", x=x)
+    by = {c: {s["state"]: s for s in hd["corners"][c]["states"]} for c in cs}
+    rows = [[k + (" hold" if s["kind"] == "hold" else "")] + [_q_text(by[c][k], hd) if k in by[c] else "?" for c in cs]
+            for k, s in by[cs[0]].items()]
+    rows.append(["minimum"] + [_q_text(hd["corners"][c]["min"], hd) if hd["corners"][c]["min"] else "-" for c in cs])
+    page.table(["state"] + cs, rows, [0.095] + [0.125] * len(cs), x=x, size=6.2)
+    page.note(f"each state's worst node and criterion; no flip: none up to {hd['search_fc'][1]:g} fC", x=x, size=5.8)
+
+
+def _drain_table(page, hd, x):
+    """Drain area per net (n and p diffusion) of the extracted netlist."""
+    page.heading("Drain area um2 per node (AD/AS)", x=x)
+    nets = hd["drain_area_um2"]["nets"]
+    rows = [[n + (" (rail)" if v["rail"] else ""), f"{v['n']:.4f}", f"{v['p']:.4f}"]
+            for n, v in sorted(nets.items(), key=lambda kv: (kv[1]["rail"], kv[0]))]
+    page.table(["node", "n diff", "p diff"], rows, [0.12, 0.08, 0.08], x=x)
 
 
 def draw_page(data, gds, out, digest=""):
@@ -603,9 +721,12 @@ def main(argv=None):
     ap.add_argument("step", choices=("data", "pages"))
     ap.add_argument("--out-dir", default=str(OUT_DIR))
     ap.add_argument("--gds-dir", default=str(GDS_DIR))
+    ap.add_argument("--qcrit-dir", default=str(QCRIT_DIR), help="the critical-charge results (make qcrit)")
+    ap.add_argument("--drain-area-dir", default=str(DRAIN_AREA_DIR), help="the drain areas (make drain-area)")
     args = ap.parse_args(argv)
     try:
-        paths = (write_data(args.out_dir, gds_dir=args.gds_dir) if args.step == "data"
+        paths = (write_data(args.out_dir, gds_dir=args.gds_dir, qcrit_dir=args.qcrit_dir,
+                            drain_dir=args.drain_area_dir) if args.step == "data"
                  else write_pages(args.out_dir, args.gds_dir))
     except (DatasheetError, CharError) as e:
         print(f"report/datasheet.py: {e}", file=sys.stderr)

@@ -9,6 +9,13 @@ delay x2, rise and fall swapped, one corner's figures under another, a pin capac
 the wrong pin, a flipped timing sense, a leakage min put for the mean or the max, the
 kit's leakage left in its uW, and a figure just past the tolerance on either side; a
 figure just inside passes.
+A C-element's and a spec.yaml hardening.references cell's data also hold, per hardening
+corner and stable state, the main pulse's minimum critical charge with its node and
+criterion, and the drain area per node: checked against the engine's results
+(build/study/qcrit, its vectors read here) and build/study/drain_area read apart; planted:
+one state's charge doubled, another node or criterion named, a "no flip" put for a figure,
+corners swapped, n and p swapped, a node dropped, and the tolerance on either side; a
+missing result is named with the make step that writes it.
 Bad inputs (a corner's Liberty missing, a Liberty without the cell, a kit cell not in the
 kit, the stated point outside a table) get an error naming the file and entry, and what
 was built before stays.
@@ -43,6 +50,11 @@ OUT = ROOT / "build" / "datasheet"
 CELLS = library()
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 NW = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3, "1mW": 1e6}       # a leakage unit in nW
+HARD = SPEC["hardening"]
+# the cells whose hardness the page shows: every C-element, then the references
+HARD_CELLS = [n for n, c in CELLS.items() if c.statetable] + [n for n in HARD["references"] if not CELLS[n].statetable]
+QCRIT_DIR = ROOT / "build" / "study" / "qcrit"
+DRAIN_DIR = ROOT / "build" / "study" / "drain_area"
 
 
 # ---------------------------------------------------------------- read apart from the datasheet
@@ -125,6 +137,37 @@ def kit_groups(src):
     return caps, funcs, timing, power, float(c.attrs["cell_leakage_power"]) * scale, states
 
 
+@lru_cache(maxsize=None)
+def engine_states(name, corner):
+    """{state: (result, fC or None, {(node, criterion) at that charge}, kind, label)} of the
+    engine's result, from its vectors at the main pulse: below the search < a figure <
+    no flip; a state without a sensitive node has result 'no node'."""
+    rec = json.loads((QCRIT_DIR / f"{name}__{corner}.json").read_text())
+    pulse = HARD["main_pulse"]
+    assert rec["main_pulse"] == pulse
+    out = {}
+    for key, st in rec["states"].items():
+        res = [(v["pulses"][pulse], (v["node"], v["criterion"])) for v in rec["vectors"] if v["state"] == key]
+        if not res:
+            out[key] = ("no node", None, set(), st["kind"], st["label"])
+            continue
+        for kind in ("below", "flip", "no flip"):
+            hit = [(r, at) for r, at in res if r["result"] == kind]
+            if hit:
+                break
+        q = min(r["qcrit_fc"] for r, _ in hit) if kind == "flip" else None
+        out[key] = (kind, q, {at for r, at in hit if r["qcrit_fc"] == q}, st["kind"], st["label"])
+    return out
+
+
+@lru_cache(maxsize=None)
+def drain_nets(name):
+    """{net: (n um2, p um2, rail)} of every net with diffusion, read from the drain-area record."""
+    rec = json.loads((DRAIN_DIR / f"{name}.json").read_text())
+    return {n: (v["n"]["magic"], v["p"]["magic"], v["rail"]) for n, v in rec["nets"].items()
+            if v["n"]["magic"] or v["p"]["magic"]}
+
+
 def kit_size(name):
     family = re.sub(r"_\d+$", "", name.split("__", 1)[1])
     text = (KIT_HVL / "cells" / family / f"{name}.lef").read_text()
@@ -196,6 +239,48 @@ def check(d):
             want = {t.kind: table_at(t) for t in g.groups + (pgs[rp].groups if rp in pgs else [])}
             for t in TABLES:
                 cmp(f"{corner} {rp}->{cell.outputs[0]} {t}", a.get(t), want.get(t))
+    # hardness: per hardening corner and state, and the drain areas
+    h = d.get("hardness")
+    if name not in HARD_CELLS:
+        same("hardness of a cell the engine does not measure", h, None)
+    elif not isinstance(h, dict):
+        bad.append(f"hardness: datasheet {h!r}, the engine measures {name}")
+    else:
+        pulse = next(p for p in HARD["pulses"] if p["name"] == HARD["main_pulse"])
+        same("qcrit pulse", h["pulse"], {k: pulse[k] for k in ("name", "tr_ps", "tf_ps", "upset_ns")})
+        same("qcrit corners", list(h["corners"]), HARD["corners"])
+        order = {"below": 0, "flip": 1, "no flip": 2, "no node": 3}
+        for corner in HARD["corners"]:
+            hc = h["corners"].get(corner) or {}
+            want = engine_states(name, corner)
+            got = {s["state"]: s for s in hc.get("states", [])}
+            same(f"{corner} qcrit states", list(got), list(want))
+            for key, (res, q, at, kind, label) in want.items():
+                s = got.get(key, {})
+                where = f"{corner} qcrit {key}"
+                same(f"{where} result", s.get("result"), res)
+                cmp(f"{where} fC", s.get("qcrit_fc"), q)
+                if res in ("flip", "below") and (s.get("node"), s.get("criterion")) not in at:
+                    bad.append(f"{where} node, criterion: datasheet {(s.get('node'), s.get('criterion'))}, "
+                               f"engine {sorted(at)}")
+                same(f"{where} kind, label", (s.get("kind"), s.get("label")), (kind, label))
+            # the cell's minimum: the lowest state (below < a figure < no flip)
+            lo = min(want.values(), key=lambda w: (order[w[0]], w[1] or 0.0))
+            m = hc.get("min") or {}
+            same(f"{corner} qcrit minimum result", m.get("result"), lo[0])
+            cmp(f"{corner} qcrit minimum fC", m.get("qcrit_fc"), lo[1])
+            tied = {(k, *a) for k, w in want.items() if w[:2] == lo[:2] for a in w[2]}
+            if lo[0] in ("flip", "below") and (m.get("state"), m.get("node"), m.get("criterion")) not in tied:
+                bad.append(f"{corner} qcrit minimum at {(m.get('state'), m.get('node'), m.get('criterion'))}, "
+                           f"engine {sorted(tied)}")
+        nets = (h.get("drain_area_um2") or {}).get("nets", {})
+        want = drain_nets(name)
+        same("drain area nodes", sorted(nets), sorted(want))
+        for net, (n, p, rail) in want.items():
+            v = nets.get(net, {})
+            cmp(f"drain area {net} n", v.get("n"), n)
+            cmp(f"drain area {net} p", v.get("p"), p)
+            same(f"drain area {net} rail", v.get("rail"), rail)
     lg = d["logic"]
     lib0, _ = our_lib(CORNERS[0])
     cg0 = lib0.find("cell", name)[0]
@@ -385,16 +470,92 @@ def test_planted_kit_errors():
     caught(d, "fall_power")
 
 
+def hard_states(d, corner):
+    return d["hardness"]["corners"][corner]["states"]
+
+
+def test_planted_one_state_qcrit_doubled():
+    """One state at one corner doubled, every other figure right: that one is named."""
+    d = copy.deepcopy(built(seq_cell()))
+    corner = HARD["corners"][-1]
+    s = next(s for s in hard_states(d, corner) if s["qcrit_fc"])
+    s["qcrit_fc"] *= 2
+    bad = check(d)
+    assert bad == [f"{corner} qcrit {s['state']} fC: datasheet {s['qcrit_fc']!r}, file {s['qcrit_fc'] / 2!r}"], bad
+
+
+def test_planted_other_node_or_criterion():
+    d0 = built(seq_cell())
+    corner = HARD["corners"][0]
+    want = engine_states(seq_cell(), corner)
+    nodes = {n for s in want.values() for n, _ in s[2]} | set(drain_nets(seq_cell()))
+    d = copy.deepcopy(d0)
+    s = next(s for s in hard_states(d, corner) if s["result"] == "flip")
+    s["node"] = next(n for n in sorted(nodes) if (n, s["criterion"]) not in want[s["state"]][2])
+    caught(d, f"{corner} qcrit {s['state']} node, criterion")
+    # a hold state named with the criterion that is not at its minimum
+    d = copy.deepcopy(d0)
+    holds = [s for s in hard_states(d, corner) if s["kind"] == "hold" and s["result"] == "flip"
+             and (s["node"], {"transient": "upset", "upset": "transient"}[s["criterion"]]) not in want[s["state"]][2]]
+    assert holds, "no hold state whose two criteria differ at its minimum"
+    holds[0]["criterion"] = {"transient": "upset", "upset": "transient"}[holds[0]["criterion"]]
+    caught(d, f"{corner} qcrit {holds[0]['state']} node, criterion")
+
+
+def test_planted_no_flip_for_a_figure():
+    d = copy.deepcopy(built(seq_cell()))
+    corner = HARD["corners"][0]
+    s = next(s for s in hard_states(d, corner) if s["result"] == "flip")
+    s.update(result="no flip", qcrit_fc=None, node=None, criterion=None)
+    caught(d, f"{corner} qcrit {s['state']} result")
+
+
+def test_planted_qcrit_corners_swapped():
+    d = copy.deepcopy(built(seq_cell()))
+    c = d["hardness"]["corners"]
+    a, b = HARD["corners"][0], HARD["corners"][-1]
+    c[a], c[b] = c[b], c[a]
+    caught(d, f"{b} qcrit")
+
+
+def test_planted_drain_area_errors():
+    d0 = built(seq_cell())
+    d = copy.deepcopy(d0)
+    nets = d["hardness"]["drain_area_um2"]["nets"]
+    net = next(n for n, v in nets.items() if not close(v["n"], v["p"]))
+    nets[net]["n"], nets[net]["p"] = nets[net]["p"], nets[net]["n"]
+    caught(d, f"drain area {net} p")
+    d = copy.deepcopy(d0)
+    del d["hardness"]["drain_area_um2"]["nets"][net]
+    caught(d, "drain area nodes")
+
+
+def test_planted_hardness_on_the_wrong_cells():
+    """A measured cell without its hardness, and one the engine does not measure with it."""
+    d = copy.deepcopy(built(HARD_CELLS[-1]))
+    del d["hardness"]
+    caught(d, "hardness")
+    other = next(n for n, c in CELLS.items() if n not in HARD_CELLS and c.char_kind == "comb")
+    d = copy.deepcopy(built(other))
+    d["hardness"] = copy.deepcopy(built(HARD_CELLS[-1])["hardness"])
+    caught(d, "hardness of a cell the engine does not measure")
+
+
 def nudge_paths(d):
-    """JSON paths of one figure of each kind: delay, transition, energy, pin cap, leakage,
-    area, tie-free; and the kit's delay, energy, pin cap."""
+    """JSON paths of one figure of each kind: a state's critical charge, a drain area,
+    delay, transition, energy, pin cap, leakage, area, tie-free; and the kit's delay,
+    energy, pin cap."""
     c0 = CORNERS[0]
     pin = next(iter(d["corners"][c0]["pin_cap_pf"]))
     k = next(i for i, k in enumerate(d["kit"]) if k["corners"][c0])
     kpin = next(iter(d["kit"][k]["corners"][c0]["pin_cap_pf"]))
     arc = ["corners", c0, "arcs", 0]
     karc = ["kit", k, "corners", c0, "arcs", 0]
-    return [arc + ["cell_rise"], arc + ["fall_transition"], arc + ["fall_power"],
+    hc = ["hardness", "corners", HARD["corners"][-1], "states"]
+    st = next(i for i, s in enumerate(d["hardness"]["corners"][HARD["corners"][-1]]["states"]) if s["qcrit_fc"])
+    net = next(n for n, v in d["hardness"]["drain_area_um2"]["nets"].items() if v["p"])
+    return [hc + [st, "qcrit_fc"], ["hardness", "drain_area_um2", "nets", net, "p"],
+            arc + ["cell_rise"], arc + ["fall_transition"], arc + ["fall_power"],
             ["corners", CORNERS[-1], "pin_cap_pf", pin, "capacitance"],
             ["corners", c0, "leakage_nw", "mean"], ["corners", CORNERS[-1], "area_um2"],
             karc + ["cell_rise"], karc + ["rise_power"], ["kit", k, "corners", c0, "pin_cap_pf", kpin]]
@@ -431,6 +592,33 @@ def test_missing_corner_liberty_is_named_and_nothing_is_lost(tmp_path):
     with pytest.raises(D.DatasheetError, match=rf"{missing}: the Liberty of corner {CORNERS[1]} .* missing"):
         D.write_data(out, SPEC, libs, cells=_cells(seq_cell()))
     assert (out / "yarcs_keep.json").read_text() == "{}"
+
+
+@pytest.mark.parametrize("what", ["qcrit", "drain_area", "drain_area_rejected"])
+def test_missing_hardness_input_is_named_and_nothing_is_lost(tmp_path, what):
+    """A measured cell's engine result or drain-area record missing (or one the check
+    rejected): the file and the make step are named, what was built stays."""
+    name = seq_cell()
+    qdir, ddir = tmp_path / "qcrit", tmp_path / "drain_area"
+    shutil.copytree(QCRIT_DIR, qdir)
+    shutil.copytree(DRAIN_DIR, ddir)
+    corner = HARD["corners"][-1]
+    if what == "qcrit":
+        (qdir / f"{name}__{corner}.json").unlink()
+        error = rf"{name}__{corner}.json: no critical-charge result of {name} at {corner} \(run `make qcrit`"
+    elif what == "drain_area":
+        (ddir / f"{name}.json").unlink()
+        error = rf"{name}.json: drain areas of {name} missing \(make drain-area\)"
+    else:
+        rec = json.loads((ddir / f"{name}.json").read_text())
+        (ddir / f"{name}.json").write_text(json.dumps({**rec, "agree": False}))
+        error = rf"{name}.json: not a drain-area record of {name} \(holds {name} \(agree: False\)"
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / f"{name}.json").write_text("{}")
+    with pytest.raises(D.DatasheetError, match=error):
+        D.write_data(out, SPEC, cells=_cells(name), qcrit_dir=qdir, drain_dir=ddir)
+    assert (out / f"{name}.json").read_text() == "{}"
 
 
 def test_liberty_without_the_cell_is_named(tmp_path):

@@ -4,7 +4,14 @@ tolerances.liberty_regression (1 %, or 0.5 ps on time tables, or the leakage ben
 resolution on leakage), compared by (cell, pin, arc, table, index); an input pin's
 internal_power groups are told apart by their `when`.  The same results give the same
 bytes (fixed merge order, nothing of the run in the file).  Planted cases check the gate
-itself just inside and just outside its limits, also on the input-pin tables alone."""
+itself just inside and just outside its limits, also on the input-pin tables alone.
+Each C-element carries its minimum critical charge (yarcs_qcrit_min_fc, fC, and
+yarcs_qcrit_min_at): a fresh file's equals the engine's results read apart; the gate
+compares it within the rel tolerance, and planted copies (one C2's figure doubled, all
+scaled just inside and past 1 %, the place changed, the attribute or its define dropped)
+show it does; the merge's bad inputs (no result, another cell's, a side run's, another
+main pulse, a flip below the search) are named."""
+import copy
 import json
 import os
 import random
@@ -18,7 +25,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import characterize, checks, merge  # noqa: E402
+from char import characterize, checks, liberty, merge  # noqa: E402
 from char.common import CharError, lib_name, library, load_spec  # noqa: E402
 from char.testsupport import committed_lib, damaged, logic_cells, need, netlist, once, test_jobs  # noqa: E402
 
@@ -220,3 +227,222 @@ def test_gate_catches_the_ci_damaged_copy(cell, tmp_path):
     f.write_text(text[:i] + seg + text[j:])
     fails = checks.regression(base, f, SPEC)
     assert fails and all(cell in x for x in fails), fails[:3]
+
+
+# ---- the critical charge each C-element carries ---------------------------------------
+# yarcs_qcrit_min_fc (fC) and yarcs_qcrit_min_at: char/merge.py's reading of the engine's
+# results (char/qcrit.py); the gate compares the figure within the rel tolerance, where it
+# is exactly.  The engine's result is read here apart, from its vectors.
+QCRIT_DIR = ROOT / "build" / "study" / "qcrit"
+QCASE = ROOT / "tests" / "cases" / "char" / "qcrit_c2wf_tt.json"     # one engine result (C2 wf, tt)
+HARD = SPEC["hardening"]
+C2S = [n for n, c in library().items() if c.statetable]
+QNUM = re.compile(r"(    yarcs_qcrit_min_fc : )([-\d.eE+]+);")
+
+
+def engine_min(rec):
+    """(fC, {(state, node, criterion) at that charge}) of an engine result at its main
+    pulse over every vector; (None, set()) when no vector flipped."""
+    pulse = rec["main_pulse"]
+    res = [v["pulses"][pulse] | {"at": (v["state"], v["node"], v["criterion"])} for v in rec["vectors"]]
+    assert not [r for r in res if r["result"] == "below"], "a vector flips below the search"
+    flips = [r for r in res if r["result"] == "flip"]
+    if not flips:
+        return None, set()
+    q = min(r["qcrit_fc"] for r in flips)
+    return q, {r["at"] for r in flips if r["qcrit_fc"] == q}
+
+
+def qcrit_attrs(text):
+    """{cell: (fC or None, where or None)} of a Liberty text, through char/liberty.py."""
+    rec = liberty.records(liberty.parse(text))
+    return {c: (rec.get((c, "-", "-", "yarcs_qcrit_min_fc", ())), rec.get((c, "-", "-", "yarcs_qcrit_min_at", ())))
+            for c in C2S if any(k[0] == c for k in rec)}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fresh_qcrit_is_the_engines_minimum(corner, fresh):
+    """Each C2 of a fresh Liberty carries the minimum over every vector of its engine
+    result at the corner (build/study/qcrit), and where it is; a corner outside
+    spec.yaml hardening.corners carries none."""
+    libs, _ = need(fresh)
+    got = qcrit_attrs(libs[corner])
+    assert sorted(got) == sorted(C2S)
+    assert "define (yarcs_qcrit_min_fc, cell, float);" in libs[corner]
+    assert "define (yarcs_qcrit_min_at, cell, string);" in libs[corner]
+    for c in C2S:
+        fc, at = got[c]
+        if corner not in HARD["corners"]:
+            assert fc is None and at is None, c
+            continue
+        q, where = engine_min(json.loads((QCRIT_DIR / f"{c}__{corner}.json").read_text()))
+        if q is None:
+            assert fc is None and at is None, f"{c}: no vector flipped, the Liberty says {fc} fC"
+            continue
+        assert fc == pytest.approx(q, rel=1e-5), f"{c} at {corner}: Liberty {fc} fC, engine {q} fC"
+        assert tuple(at.split()) in where, f"{c} at {corner}: Liberty at {at!r}, engine at {sorted(where)}"
+
+
+# the merge on one engine result (tests/cases): written, read back, and its bad inputs
+CASE_CELL, CASE_CORNER = "yarcs_c2wf_f0", "tt_025C_3v30"
+
+
+def case(**change):
+    rec = json.loads(QCASE.read_text())
+    rec.update(change)
+    return rec
+
+
+def no_flip(rec, states=None):
+    """Every vector (of `states`, else all) and summary entry made 'no flip'."""
+    for v in rec["vectors"]:
+        if states is None or v["state"] in states:
+            v["pulses"][rec["main_pulse"]] = {"result": "no flip", "qcrit_fc": None, "bracket_fc": [2000.0, None]}
+    for key, per in rec["summary"][rec["main_pulse"]].items():
+        if states is None or key in states:
+            for crit in per.values():
+                for n in crit["nodes"].values():
+                    n.update(result="no flip", qcrit_fc=None)
+                crit["min"].update(result="no flip", qcrit_fc=None)
+    return rec
+
+
+def merged(tmp_path, rec, spec=SPEC):
+    """The Liberty text of the case's cell at the case's corner merged with `rec` as its
+    engine result (None: no result file)."""
+    qdir = tmp_path / "qcrit"
+    qdir.mkdir(exist_ok=True)
+    if rec is not None:
+        (qdir / f"{CASE_CELL}__{CASE_CORNER}.json").write_text(json.dumps(rec))
+    return merge.write_corner(CASE_CORNER, ROOT / "build" / "char" / "cells", tmp_path / "out", spec,
+                              cells=[CASE_CELL], qcrit_dir=qdir).read_text()
+
+
+def test_merge_writes_the_minimum_and_it_reads_back(tmp_path):
+    rec = case()
+    text = merged(tmp_path, rec)
+    q, where = engine_min(rec)
+    assert (q, where) == (19.8544, {("ABY=010", "N1", "transient"), ("ABY=010", "N1", "upset")})
+    assert "    yarcs_qcrit_min_fc : 19.8544;\n" in text
+    assert '    yarcs_qcrit_min_at : "ABY=010 N1 transient";\n' in text    # a tie: the first criterion
+    assert qcrit_attrs(text) == {CASE_CELL: (19.8544, "ABY=010 N1 transient")}
+    lib = checks.lib_records(tmp_path / "out" / f"{lib_name(CASE_CORNER, SPEC)}.lib")
+    assert lib[("library", "-", "-", "define(yarcs_qcrit_min_fc)", ())] == "yarcs_qcrit_min_fc cell float"
+    assert lib[("library", "-", "-", "define(yarcs_qcrit_min_at)", ())] == "yarcs_qcrit_min_at cell string"
+
+
+def test_merge_one_state_no_flip_moves_the_minimum(tmp_path):
+    """The worst state made unflippable: the minimum is the next state's."""
+    rec = no_flip(case(), {"ABY=010"})
+    q, where = engine_min(rec)
+    assert qcrit_attrs(merged(tmp_path, rec)) == {CASE_CELL: (q, "ABY=100 YB transient")}
+    assert ("ABY=100", "YB", "transient") in where
+
+
+def test_merge_no_flip_anywhere_gives_a_comment(tmp_path):
+    rec = no_flip(case())
+    assert engine_min(rec) == (None, set())
+    text = merged(tmp_path, rec)
+    assert qcrit_attrs(text) == {CASE_CELL: (None, None)}
+    assert "/* yarcs_qcrit_min_fc: none, no strike up to 2000 fC flipped it in any state (main pulse) */" in text
+    assert "define (yarcs_qcrit_min_fc, cell, float);" in text
+
+
+def test_merge_corner_outside_hardening_gives_a_comment(tmp_path):
+    spec = copy.deepcopy(SPEC)
+    spec["hardening"]["corners"] = [c for c in spec["hardening"]["corners"] if c != CASE_CORNER]
+    text = merged(tmp_path, None, spec)
+    assert qcrit_attrs(text) == {CASE_CELL: (None, None)}
+    assert "/* yarcs_qcrit_min_fc: not measured at this corner (spec.yaml hardening.corners) */" in text
+
+
+@pytest.mark.parametrize("bad,error", [
+    ("missing", rf"{CASE_CELL}__{CASE_CORNER}.json: no critical-charge result of {CASE_CELL} at {CASE_CORNER} "
+                r"\(run `make qcrit`"),
+    ("not_json", rf"{CASE_CELL}__{CASE_CORNER}.json: not a critical-charge result"),
+    ("other_cell", rf"holds yarcs_c2sym_f0 at {CASE_CORNER}, expected {CASE_CELL} at {CASE_CORNER}"),
+    ("netlist_body", r"a side run with body 'netlist'"),
+    ("other_pulse", r"main pulse 'slow', spec.yaml hardening.main_pulse is 'main'"),
+    ("no_summary", r"no states, or a summary of pulse main"),
+    ("below", r"state ABY=010 node N1 transient: flips below the search's bottom \(spec.yaml "
+              r"hardening.search.q_min_fc 2.0 fC\)")])
+def test_merge_bad_engine_result_is_named(tmp_path, bad, error):
+    out = tmp_path / "out" / f"{lib_name(CASE_CORNER, SPEC)}.lib"
+    out.parent.mkdir()
+    out.write_text("built before\n")
+    rec = {"missing": None, "not_json": "{", "other_cell": case(cell="yarcs_c2sym_f0"),
+           "netlist_body": case(body="netlist"), "other_pulse": case(main_pulse="slow"),
+           "no_summary": case(summary={}), "below": case()}[bad]
+    if bad == "below":
+        m = rec["summary"]["main"]["ABY=010"]["transient"]["min"]
+        m.update(result="below", qcrit_fc=None)
+    qdir = tmp_path / "qcrit"
+    qdir.mkdir()
+    if rec is not None:
+        (qdir / f"{CASE_CELL}__{CASE_CORNER}.json").write_text(rec if isinstance(rec, str) else json.dumps(rec))
+    with pytest.raises(CharError, match=error):
+        merge.write_corner(CASE_CORNER, ROOT / "build" / "char" / "cells", out.parent, SPEC, cells=[CASE_CELL],
+                           qcrit_dir=qdir)
+    assert out.read_text() == "built before\n"
+
+
+# the gate on the attribute: planted copies of a committed Liberty
+def qcrit_base():
+    """A committed Liberty of a hardening corner; every C2 must carry the attribute."""
+    base = committed(HARD["corners"][0])
+    text = base.read_text()
+    assert len(QNUM.findall(text)) == len(C2S), f"{base.name}: not every C2 carries yarcs_qcrit_min_fc " \
+        f"(`make char lib-update`)"
+    return base, text
+
+
+def scale_qcrit(text, factor, cell=None):
+    """yarcs_qcrit_min_fc multiplied by factor in every C2 (or in `cell` only)."""
+    def fix(m):
+        return m.group(1) + f"{float(m.group(2)) * factor:.9g};"
+    if cell is None:
+        return QNUM.sub(fix, text)
+    i = text.index(f"  cell ({cell})")
+    j = text.index("\n  }\n", i)
+    return text[:i] + QNUM.sub(fix, text[i:j]) + text[j:]
+
+
+@pytest.mark.parametrize("cell", C2S)
+def test_gate_catches_one_c2_qcrit_doubled(cell, tmp_path):
+    """One C2's critical charge doubled, the rest untouched: that cell's entry alone fails."""
+    base, text = qcrit_base()
+    f = tmp_path / "doubled.lib"
+    f.write_text(scale_qcrit(text, 2.0, cell))
+    fails = checks.regression(base, f, SPEC)
+    assert len(fails) == 1 and f"('{cell}', '-', '-', 'yarcs_qcrit_min_fc', ())" in fails[0], fails
+
+
+@pytest.mark.parametrize("factor,passes", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
+def test_gate_relative_on_qcrit(factor, passes, tmp_path):
+    base, text = qcrit_base()
+    f = tmp_path / "scaled.lib"
+    f.write_text(scale_qcrit(text, factor))
+    fails = checks.regression(base, f, SPEC)
+    assert (not fails) == passes, f"factor {factor}: {fails[:2]}"
+    assert all("yarcs_qcrit_min_fc" in x for x in fails), fails[:3]
+
+
+@pytest.mark.parametrize("case_", ["where_changed", "attribute_dropped", "define_dropped"])
+def test_gate_qcrit_structure(case_, tmp_path):
+    base, text = qcrit_base()
+    cell = C2S[-1]
+    i = text.index(f"  cell ({cell})")
+    seg = text[i:text.index("\n  }\n", i)]
+    if case_ == "where_changed":
+        old = re.search(r'    yarcs_qcrit_min_at : "(\S+) (\S+) (\S+)";', seg)
+        other = "upset" if old.group(3) == "transient" else "transient"
+        new = seg.replace(old.group(0), f'    yarcs_qcrit_min_at : "{old.group(1)} {old.group(2)} {other}";')
+        bad = text.replace(seg, new)
+    elif case_ == "attribute_dropped":
+        bad = text.replace(seg, QNUM.sub("", seg))
+    else:
+        bad = damaged(text, "  define (yarcs_qcrit_min_at, cell, string);\n", "")
+    f = tmp_path / "bad.lib"
+    f.write_text(bad)
+    fails = checks.regression(base, f, SPEC)
+    assert fails and all("qcrit" in x for x in fails), fails

@@ -3,7 +3,10 @@ arc of every cell: in a netlist holding one of each logic cell, the delay OpenST
 reports from each input edge is the Liberty table of the output edge the arc's sense
 gives (bilinear at the set input transition and load), with that output edge.  Its power
 report uses the C2's input-pin internal_power groups (`when` on the other input and Y);
-damaged copies (planted) make it warn or fail."""
+damaged copies (planted) make it warn or fail.  The files read hold the library's `define`
+of the C-elements' critical-charge attributes and every C-element's values (or, at a
+corner not measured, its comment): OpenSTA reads those with no warning too, and warns on a
+define of two arguments or a string value missing its opening quote."""
 import re
 import subprocess
 import sys
@@ -38,9 +41,29 @@ def sta_read(lib, tmp_path):
                "read.tcl")
 
 
+def carries_qcrit(text, corner):
+    """The defines, and per C-element its two attributes (a hardening corner) or the
+    comment saying why not: what the read below must take silently."""
+    bad = [d for d in ("define (yarcs_qcrit_min_fc, cell, float);", "define (yarcs_qcrit_min_at, cell, string);")
+           if f"  {d}\n" not in text]
+    for name, cell in CELLS.items():
+        if not cell.statetable:
+            continue
+        seg = text[text.index(f"  cell ({name})"):]
+        seg = seg[:seg.index("\n  }\n")]
+        has = re.search(r"\n    yarcs_qcrit_min_fc : [\d.eE+-]+;\n    yarcs_qcrit_min_at : \"\S+ \S+ \S+\";\n", seg)
+        note = "/* yarcs_qcrit_min_fc: " in seg
+        if not (has if corner in SPEC["hardening"]["corners"] and not note else note):
+            bad.append(f"{name}: no yarcs_qcrit_min_fc / yarcs_qcrit_min_at pair or comment")
+    return bad
+
+
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
 def test_sta_reads_without_warning(lib, tmp_path):
     assert lib.exists(), f"{lib} missing: run `make char lib-update`"
+    corner = next(c for c in SPEC["corners"] if lib.name == f"{lib_name(c, SPEC)}.lib")
+    missing = carries_qcrit(lib.read_text(), corner)
+    assert not missing, f"{lib.name} lacks the critical-charge entries (make char lib-update): {missing}"
     rc, out = sta_read(lib, tmp_path)
     bad = [l for l in out.splitlines() if "Warning" in l or "Error" in l]
     assert rc == 0 and not bad, f"{lib}: OpenSTA says:\n" + "\n".join(bad or [out[-500:]])
@@ -136,6 +159,8 @@ BROKEN = {
     "when_names_IQ": ('when : "!A & !B & !Y"', 'when : "!A & !B & !IQ"'),
     "unknown_related_pin": ('related_pin : "A";', 'related_pin : "C";'),
     "function_names_unknown_pin": ('function : "!A";', 'function : "!C";'),
+    "qcrit_define_two_args": ("define (yarcs_qcrit_min_fc, cell, float);", "define (yarcs_qcrit_min_fc, cell);"),
+    "qcrit_at_quote_dropped": ('    yarcs_qcrit_min_at : "', "    yarcs_qcrit_min_at : "),
     "truncated": (None, None),
 }
 

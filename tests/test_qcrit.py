@@ -153,7 +153,7 @@ def test_bisection_brackets_and_node_minimum(cell):
         for name, p in v["pulses"].items():
             if p["result"] == "flip":
                 lo, hi = p["bracket_fc"]
-                assert lo < p["qcrit_fc"] < hi and hi / lo <= ratio * (1 + 1e-6), (v["terminal"], name, p)
+                assert lo < p["qcrit_fc"] < hi and hi / lo <= ratio * (1 + 1e-4), (v["terminal"], name, p)  # 4 decimals
     for name, per in r["summary"].items():
         for key, crits in per.items():
             for crit, x in crits.items():
