@@ -85,7 +85,7 @@ def settings(spec=None):
             raise CharError(f"{SECTION}: corner {c!r} is not a row of spec.yaml corners")
     pulses = h.get("pulses")
     if not isinstance(pulses, list) or not pulses:
-        raise CharError(f"{SECTION}.pulses: needs a list of {{name, tr_ps, tf_ps, upset_ns}}")
+        raise CharError(f"{SECTION}.pulses: needs a list of {{name, tr_ps, tf_ps, upset_ns, tmax_ps}}")
     names = []
     for i, p in enumerate(pulses):
         where = f"{SECTION}.pulses[{i}]"
@@ -95,6 +95,7 @@ def settings(spec=None):
         if tf <= tr:
             raise CharError(f"{where}: tf_ps ({tf:g}) must exceed tr_ps ({tr:g})")
         _num(f"{where}.upset_ns", p.get("upset_ns"), 0)
+        _num(f"{where}.tmax_ps", p.get("tmax_ps"), 0)
         names.append(p["name"])
     if len(set(names)) != len(names):
         raise CharError(f"{SECTION}.pulses: names repeat ({names})")
@@ -114,7 +115,6 @@ def settings(spec=None):
     if qmax <= qmin:
         raise CharError(f"{SECTION}.search: q_max_fc ({qmax:g}) must exceed q_min_fc ({qmin:g})")
     _num(f"{SECTION}.search.steps", s.get("steps"), 0, whole=True)
-    _num(f"{SECTION}.tmax_ps", h.get("tmax_ps"), 0)
     if not isinstance(h.get("tran_options"), str):
         raise CharError(f"{SECTION}.tran_options: needs ngspice option text")
     if not isinstance(h.get("load"), str):
@@ -393,8 +393,8 @@ def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
         ctl += [f"let q{k} = {qmax:g}" for k in range(len(vectors))]
         ctl += ["let step = 0", f"repeat {steps + 1}"]
         ctl += [f"  alterparam q{k} = $&q{k}" for k in range(len(vectors))]
-        # the step cap of tmax_ps: every vector's accuracy its own, whatever else the circuit holds
-        ctl += ["  reset", f"  tran 1p {t_end:g}n 0 {float(h['tmax_ps']):g}p",
+        # the pulse's step cap: every vector's accuracy its own, whatever else the circuit holds
+        ctl += ["  reset", f"  tran 1p {t_end:g}n 0 {float(p['tmax_ps']):g}p",
                 "  let tlast = time[length(time) - 1]",
                 f'  echo "STEP {p["name"]} $&step $&tlast"']
         for k, (key, node, typ, crit) in enumerate(vectors):

@@ -83,29 +83,37 @@ def chosen(engine, corners_all):
 
 
 # ---------------------------------------------------------------- the bench
+RAILS = {"VPWR": "vdd_", "VPB": "vdd_", "VGND": "0", "VNB": "0"}
+
+
+def _copy(dut, lg, st, tag, load):
+    """(lines, node renamer, output node) of one copy of the cell in a state, its output on
+    the fan-out load (load: the staged load's path, name and ports)."""
+    ports = dict(RAILS)
+    ports.update({p: ("vdd_" if v else "0") for p, v in st["inputs"].items()})
+    ports[lg.out] = f"{tag}_y"
+    body, ren = dut.copy(tag, ports)
+    _, load_name, load_ports = load
+    body.append(f"XLD{tag} " + " ".join({"A": ports[lg.out], "Y": f"{tag}_ly", **RAILS}[p] for p in load_ports)
+                + f" {load_name}")
+    return body, ren, ports[lg.out]
+
+
 def _own_terminals(dut, lg, cor, h, run_dir, spec):
     """The check's own operating points and reverse-biased terminals: {(state, terminal, type)}."""
     vdd = float(cor["vdd"])
     thr = float(h["threshold_frac"]) * vdd
     lines = [f"* yarcs Qcrit check, DC states: {dut.name} at {cor['name']}", f".lib {model_lib()} {cor['models']}",
              f".temp {cor['temp_c']}", f"VSUP vdd_ 0 {vdd:g}"]
-    load_path, load_name, load_ports = qcrit.load_subckt(h, run_dir)
-    lines.append(f".include {load_path.name}")
+    load = qcrit.load_subckt(h, run_dir)
+    lines.append(f".include {load[0].name}")
     sts = qcrit.states(lg)
-    rails = {"VPWR": "vdd_", "VPB": "vdd_", "VGND": "0", "VNB": "0"}
     probe = {}
     for i, (key, st) in enumerate(sts):
-        tag = f"d{i}"
-        ports = dict(rails)
-        ports.update({p: ("vdd_" if v else "0") for p, v in st["inputs"].items()})
-        ports[lg.out] = f"{tag}_y"
-        body, ren = dut.copy(tag, ports)
-        lines += body
-        lines.append(f"XLD{i} " + " ".join({"A": ports[lg.out], "Y": f"{tag}_ly", **rails}[p] for p in load_ports)
-                     + f" {load_name}")
-        lines.append(f".ic v({ports[lg.out]})={st['y'] * vdd:g}")
+        body, ren, out = _copy(dut, lg, st, f"d{i}", load)
+        lines += body + [f".ic v({out})={st['y'] * vdd:g}"]
         probe[key] = {(n, t): ren(n) for n, t in dut.candidate_terminals()}
-        probe[key][("__out", "")] = ports[lg.out]
+        probe[key][("__out", "")] = out
     # the state by another road than the engine's nodeset: the output forced by .ic for the
     # operating point, then released for 2 ns
     lines += [".control", "tran 10p 2n 0 10p"]
@@ -134,11 +142,10 @@ def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
     vdd = float(cor["vdd"])
     ts, tr, tf = float(h["strike_ns"]) * 1e-9, float(pulse["tr_ps"]) * 1e-12, float(pulse["tf_ps"]) * 1e-12
     t_end = ts + float(pulse["upset_ns"]) * 1e-9
-    rails = {"VPWR": "vdd_", "VPB": "vdd_", "VGND": "0", "VNB": "0"}
-    load_path, load_name, load_ports = qcrit.load_subckt(h, run_dir)
+    load = qcrit.load_subckt(h, run_dir)
     lines = [f"* yarcs Qcrit check: {dut.name} at {cor['name']}, pulse {pulse['name']}",
              f".lib {model_lib()} {cor['models']}", f".temp {cor['temp_c']}", f".option {h['tran_options']}",
-             f"VSUP vdd_ 0 {vdd:g}", f".include {load_path.name}"]
+             f"VSUP vdd_ 0 {vdd:g}", f".include {load[0].name}"]
     # breakpoints: the strike's start and its rise, for the solver to land on
     bp = [0.0, ts] + [ts + tr * f for f in (0.25, 0.5, 1, 2, 4, 8)] + [ts + tf * f for f in (0.5, 1, 2, 4)]
     bp = sorted(set(x for x in bp if x < t_end))
@@ -151,21 +158,15 @@ def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
         st = st_of[key]
         for j, q in enumerate(grids[k]):
             tag = f"c{k}_{j}"
-            ports = dict(rails)
-            ports.update({p: ("vdd_" if v else "0") for p, v in st["inputs"].items()})
-            ports[lg.out] = f"{tag}_y"
-            body, ren = dut.copy(tag, ports)
-            lines += body
-            lines.append(f"XLD{tag} " + " ".join({"A": ports[lg.out], "Y": f"{tag}_ly", **rails}[p] for p in load_ports)
-                         + f" {load_name}")
-            lines.append(f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}")
+            body, ren, out = _copy(dut, lg, st, tag, load)
+            lines += body + [f".nodeset v({out})={st['y'] * vdd:g}"]
             expr = (f"{q:.9e} * (exp(-max(time - {ts:.6e}, 0) / {tf:.6e}) - exp(-max(time - {ts:.6e}, 0) / {tr:.6e}))"
                     f" / {tf - tr:.6e} * u(time - {ts:.6e})")
             t = ren(term)
             # n: out of the node into the body (ground); p: into the node from the supply
             lines.append(f"B{tag} {t} 0 I = {expr}" if typ == "n" else f"B{tag} vdd_ {t} I = {expr}")
-            outs[(k, j)] = (ports[lg.out], st["y"], crit)
-    lines += [".control", f"tran 1p {t_end:.6e} 0 {float(h['tmax_ps']):g}p", "let tl = time[length(time) - 1]",
+            outs[(k, j)] = (out, st["y"], crit)
+    lines += [".control", f"tran 1p {t_end:.6e} 0 {float(pulse['tmax_ps']):g}p", "let tl = time[length(time) - 1]",
               'echo "TEND $&tl"']
     for (k, j), (o, y, crit) in outs.items():
         if crit == "transient":

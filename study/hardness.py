@@ -81,6 +81,7 @@ def report_lines(spec=None):
     if not any(data.values()):
         return out + ["Not built in this run (build/study/qcrit missing: make qcrit).", ""]
     pm = {p["name"]: p for p in h["pulses"]}
+    caps = ", ".join(f"{p['name']} {p['tmax_ps']:g} ps" for p in h["pulses"])
     s = h["search"]
     out += [
         f"Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its "
@@ -91,7 +92,7 @@ def report_lines(spec=None):
         f"{h['threshold_frac']:g} x vdd; upset (holds): the output on the wrong side upset_ns after the strike. "
         f"Bisection in log Q from {s['q_min_fc']:g} to {s['q_max_fc']:g} fC, {s['steps']} steps after one run at the "
         f"top (bracket {(s['q_max_fc'] / s['q_min_fc']) ** (1 / 2 ** s['steps']) * 100 - 100:.2f} %), every "
-        f"vector of a cell and corner in one ngspice session; a step cap of {h['tmax_ps']:g} ps. Bodies on the "
+        f"vector of a cell and corner in one ngspice session; a step cap per pulse ({caps}). Bodies on the "
         f"ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its "
         f"terminals, a state's over its nodes and criteria; 'no flip': none at {s['q_max_fc']:g} fC.", ""]
     # ---- the main table

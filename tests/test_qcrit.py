@@ -65,7 +65,7 @@ BROKEN = [
     (lambda h: h["search"].update(steps=2.5), "hardening.search.steps"),
     (lambda h: h.update(threshold_frac=1.0), "hardening.threshold_frac"),
     (lambda h: h.update(threshold_frac=0), "hardening.threshold_frac"),
-    (lambda h: h.update(tmax_ps=0), "hardening.tmax_ps"),
+    (lambda h: h["pulses"][0].update(tmax_ps=0), "tmax_ps"),
     (lambda h: h.update(strike_ns=-1), "hardening.strike_ns"),
     (lambda h: h.pop("load"), "hardening.load"),
 ]

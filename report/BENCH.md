@@ -154,3 +154,34 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
 - 2 cores (taskset): 1099 s; 8 cores: 421 s (report/measured.yaml, 2026-12-17).
+
+<!-- hardness: report/bench.py hardness -->
+## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)
+
+CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_check.py): the engine (its operating points and its one strike session per cell and corner: every vector, every pulse of the corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.
+
+| cell | corner | vectors | pulses | engine (s) | check (s) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 1.2 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 1.1 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 2.9 | 0.0 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 37.5 | 14.1 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 26.7 | 14.9 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 95.5 | 29.4 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 113.4 | 36.5 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 92.5 | 37.0 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 317.3 | 69.8 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 182.0 | 33.9 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 174.9 | 37.9 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 503.4 | 104.9 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 68.9 | 28.0 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 57.9 | 24.0 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 177.4 | 49.3 |
+| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 1.4 | 2.1 |
+| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 1.0 | 2.0 |
+| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 2.6 | 1.9 |
+
+In all 2343 s, and 113 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 218 s (8 devices), yarcs_c2sym_f0 666 s (12 devices), yarcs_c2vb_f0 1037 s (12 devices), yarcs_c2wf_f0 405 s (8 devices).
+
+A C-element's hardness costs -768 s + 135.0 s per device (least squares over the 4 C-elements); the 35 C-elements GAPS.md plans add 74088 s CPU to the planned library above, about 617 min more on 2 cores at full use.
+<!-- /hardness -->

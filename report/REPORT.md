@@ -196,6 +196,149 @@ Largest keeper W at the drawn L that the input stacks still overpower (output wi
 | fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
 
+## Critical charge and exposed drain area
+
+Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at the terminal node of the R+C netlist of every reverse-biased drain junction of that state's DC solution: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session; a step cap of 5 ps. Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its terminals, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
+
+### Minimum critical charge per state, fC (main pulse: tr 5 ps, tf 50 ps, upset judged 2 ns after the strike)
+
+| cell | state | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
+|---|---|---|---|---|
+| yarcs_c2sym_f0 | ABY=000 00 | 48.2 (Y, transient) | 37.3 (Y, transient) | 60.4 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 35.8 (YB, transient) | 31.0 (YB, transient) | 41.6 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 37.8 (Y, transient) | 30.4 (Y, transient) | 47.1 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 39.5 (YB, transient) | 34.1 (YB, transient) | 46.3 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 37.9 (Y, transient) | 30.6 (Y, transient) | 47.2 (Y, transient) |
+|  | ABY=111 11 | 37.1 (Y, transient) | 30.0 (Y, transient) | 46.0 (Y, transient) |
+| yarcs_c2wf_f0 | ABY=000 00 | 38.8 (YB, transient) | 32.7 (YB, transient) | 46.6 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 19.9 (N1, transient) | 17.2 (YB, transient) | 23.1 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 26.2 (YB, transient) | 22.0 (YB, transient) | 31.7 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 23.7 (YB, transient) | 20.6 (YB, transient) | 27.4 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 24.6 (YB, transient) | 20.7 (YB, transient) | 30.1 (YB, transient) |
+|  | ABY=111 11 | 41.8 (Y, transient) | 34.1 (Y, transient) | 51.6 (Y, transient) |
+| yarcs_c2vb_f0 | ABY=000 00 | 48.9 (Y, transient) | 37.7 (Y, transient) | 61.5 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 37.7 (N1, transient) | 32.8 (YB, transient) | 43.0 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 38.2 (Y, transient) | 30.8 (Y, transient) | 47.4 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.3 (N2, transient) | 32.6 (YB, transient) | 42.4 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 38.1 (Y, transient) | 30.7 (Y, transient) | 47.2 (Y, transient) |
+|  | ABY=111 11 | 37.8 (Y, transient) | 30.5 (Y, transient) | 46.8 (Y, transient) |
+| yarcs_c2asym_f0 | ABY=000 00 | 48.0 (Y, transient) | 37.1 (Y, transient) | 60.0 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 47.4 (Y, transient) | 36.3 (Y, transient) | 59.8 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 32.4 (YB, transient) | 27.7 (YB, transient) | 38.1 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 37.7 (Y, transient) | 30.3 (Y, transient) | 45.7 (YB, transient) |
+|  | ABY=111 11 | 36.7 (Y, transient) | 29.5 (Y, transient) | 45.7 (Y, transient) |
+| yarcs_inv_x1 | AY=01 A=0 (Y=1) | 28.0 (Y, transient) | 22.1 (Y, transient) | 35.6 (Y, transient) |
+|  | AY=10 A=1 (Y=0) | 36.4 (Y, transient) | 27.4 (Y, transient) | 46.9 (Y, transient) |
+| sky130_fd_sc_hvl__inv_1 | AY=01 A=0 (Y=1) | 29.6 (Y, transient) | 23.3 (Y, transient) | 37.4 (Y, transient) |
+|  | AY=10 A=1 (Y=0) | 34.9 (Y, transient) | 26.4 (Y, transient) | 44.6 (Y, transient) |
+
+Worst node of each cell (main pulse, every state and corner):
+
+- yarcs_c2sym_f0: 30.0 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2wf_f0: 17.2 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2vb_f0: 30.5 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2asym_f0: 27.7 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_inv_x1: 22.1 fC at Y (transient) in state AY=01 at ss_100C_3v00
+- sky130_fd_sc_hvl__inv_1: 23.3 fC at Y (transient) in state AY=01 at ss_100C_3v00
+
+### Pulse shapes at tt_025C_3v30: minimum per state and criterion, fC
+
+| cell | state | criterion | main (5/50 ps) | slow (10/100 ps) | long (50/200 ps) |
+|---|---|---|---|---|---|
+| yarcs_c2sym_f0 | ABY=000 | transient | 48.2 (Y) | 69.2 (YB) | 103.3 (YB) |
+|  | ABY=010 | transient | 35.8 (YB) | 41.7 (N1) | 55.9 (N1) |
+|  | ABY=010 | upset | 35.8 (YB) | 41.7 (N1) | 55.9 (N1) |
+|  | ABY=011 | transient | 37.8 (Y) | 52.6 (Y) | 76.5 (YB) |
+|  | ABY=011 | upset | 42.4 (YB) | 52.8 (YB) | 76.5 (YB) |
+|  | ABY=100 | transient | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
+|  | ABY=100 | upset | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
+|  | ABY=101 | transient | 37.9 (Y) | 50.4 (YB) | 73.2 (P1) |
+|  | ABY=101 | upset | 40.7 (YB) | 50.4 (YB) | 73.2 (P1) |
+|  | ABY=111 | transient | 37.1 (Y) | 51.2 (Y) | 81.3 (Y) |
+| yarcs_c2wf_f0 | ABY=000 | transient | 38.8 (YB) | 47.6 (YB) | 67.1 (YB) |
+|  | ABY=010 | transient | 19.9 (N1) | 21.4 (N1) | 24.7 (N1) |
+|  | ABY=010 | upset | 19.9 (N1) | 21.4 (N1) | 24.7 (N1) |
+|  | ABY=011 | transient | 26.2 (YB) | 30.0 (YB) | 38.3 (YB) |
+|  | ABY=011 | upset | 26.4 (YB) | 30.2 (YB) | 38.3 (YB) |
+|  | ABY=100 | transient | 23.7 (YB) | 25.5 (YB) | 29.2 (YB) |
+|  | ABY=100 | upset | 23.7 (YB) | 25.5 (YB) | 29.2 (YB) |
+|  | ABY=101 | transient | 24.6 (YB) | 28.3 (YB) | 36.3 (YB) |
+|  | ABY=101 | upset | 24.9 (YB) | 28.4 (YB) | 36.4 (YB) |
+|  | ABY=111 | transient | 41.8 (Y) | 56.9 (Y) | 87.9 (Y) |
+| yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 70.6 (Y) | 104.7 (YB) |
+|  | ABY=010 | transient | 37.7 (N1) | 42.3 (N1) | 53.2 (N1) |
+|  | ABY=010 | upset | 37.7 (N1) | 42.3 (N1) | 53.2 (N1) |
+|  | ABY=011 | transient | 38.2 (Y) | 47.6 (YB) | 65.1 (YB) |
+|  | ABY=011 | upset | 40.5 (YB) | 47.7 (YB) | 65.1 (YB) |
+|  | ABY=100 | transient | 37.3 (N2) | 41.8 (N2) | 52.6 (N2) |
+|  | ABY=100 | upset | 37.3 (N2) | 41.8 (N2) | 52.6 (N2) |
+|  | ABY=101 | transient | 38.1 (Y) | 48.0 (YB) | 65.5 (YB) |
+|  | ABY=101 | upset | 40.7 (YB) | 48.2 (YB) | 65.7 (YB) |
+|  | ABY=111 | transient | 37.8 (Y) | 51.9 (Y) | 82.4 (Y) |
+| yarcs_c2asym_f0 | ABY=000 | transient | 48.0 (Y) | 69.9 (Y) | 117.8 (Y) |
+|  | ABY=010 | transient | 47.4 (Y) | 70.1 (Y) | 104.0 (N1) |
+|  | ABY=100 | transient | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
+|  | ABY=100 | upset | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
+|  | ABY=101 | transient | 37.7 (Y) | 48.0 (YB) | 72.0 (YB) |
+|  | ABY=101 | upset | 37.8 (YB) | 48.0 (YB) | 72.0 (YB) |
+|  | ABY=111 | transient | 36.7 (Y) | 51.2 (Y) | 82.1 (Y) |
+| yarcs_inv_x1 | AY=01 | transient | 28.0 (Y) | 40.9 (Y) | 71.3 (Y) |
+|  | AY=10 | transient | 36.4 (Y) | 56.1 (Y) | 104.0 (Y) |
+| sky130_fd_sc_hvl__inv_1 | AY=01 | transient | 29.6 (Y) | 43.3 (Y) | 75.5 (Y) |
+|  | AY=10 | transient | 34.9 (Y) | 52.8 (Y) | 95.6 (Y) |
+
+### Exposed drain area per node, um2 (the R+C netlist's AD/AS per net, equal to the GDS's diffusion by geometry within spec.yaml hardening.drain_area)
+
+| cell | node | n | p | sensitive in (tt) |
+|---|---|---|---|---|
+| yarcs_c2sym_f0 | A | 0.0000 | 0.0000 | - |
+|  | B | 0.0000 | 0.0000 | - |
+|  | N1 | 0.1764 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.2940 | 101 |
+|  | XN | 0.4746 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7910 | - |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_f0 | A | 0.0000 | 0.0000 | - |
+|  | B | 0.0000 | 0.0000 | - |
+|  | N1 | 0.1764 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.2940 | 101 |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2415 | 0.3815 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_f0 | A | 0.0000 | 0.0000 | - |
+|  | B | 0.0000 | 0.0000 | - |
+|  | N1 | 0.4746 | 0.0000 | 010 |
+|  | N2 | 0.4746 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.7910 | 101 |
+|  | P2 | 0.0000 | 0.7910 | 011 |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2asym_f0 | A | 0.0000 | 0.0000 | - |
+|  | B | 0.0000 | 0.0000 | - |
+|  | N1 | 0.4746 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | - |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
+| yarcs_inv_x1 | A | 0.0000 | 0.0000 | - |
+|  | Y | 0.2394 | 0.3990 | 01, 10 |
+| sky130_fd_sc_hvl__inv_1 | A | 0.0000 | 0.0000 | - |
+|  | VNB | 0.0000 | 0.0000 | - |
+|  | VPB | 0.0000 | 0.0000 | - |
+|  | Y | 0.2137 | 0.4275 | 01, 10 |
+
+Sensitive drain area per state at tt, um2 (n / p / total):
+
+- yarcs_c2sym_f0: 000 0.235 / 0.399 / 0.634; 010 0.412 / 0.399 / 0.811; 011 0.239 / 0.392 / 0.631; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.686 / 0.925; 111 0.239 / 0.392 / 0.631
+- yarcs_c2wf_f0: 000 0.241 / 0.399 / 0.641; 010 0.418 / 0.399 / 0.817; 011 0.239 / 0.382 / 0.621; 100 0.241 / 0.399 / 0.641; 101 0.239 / 0.675 / 0.915; 111 0.239 / 0.382 / 0.621
+- yarcs_c2vb_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 011 0.239 / 1.183 / 1.422; 100 0.710 / 0.399 / 1.109; 101 0.239 / 1.183 / 1.422; 111 0.239 / 0.392 / 0.631
+- yarcs_c2asym_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
+- yarcs_inv_x1: 01 0.239 / 0.000 / 0.239; 10 0.000 / 0.399 / 0.399
+- sky130_fd_sc_hvl__inv_1: 01 0.214 / 0.000 / 0.214; 10 0.000 / 0.427 / 0.427
+
+Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 36 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.96 % (Y, ABY=010, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +20.6 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
+
+Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 171 terminal figures, the engine within 1.13 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+
 ## Datasheets
 
 One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from <cell>.json and the GDS). Figures at input slew 0.4 ns, load 0.01 pF, bilinear in the Liberty tables; below at tt_025C_3v30: the slowest arc's delay, the mean leakage, beside the kit's nearest cells (their own taps included).
@@ -258,7 +401,7 @@ Held state with start low: c0=1 c1=0 c2=0 c3=0 g01=0 hi=1 hl=1 lo=0 n1=1 n2=1 n3
 |---|---|---|---|
 | cycle time ns (extracted, ngspice) | 4.812 | 6.653 | 3.614 |
 | energy per handshake pJ | 5.299 | 4.275 | 6.532 |
-| cycle time ns (Icarus, OpenSTA SDF) | 4.539 | 6.276 | 3.409 |
+| cycle time ns (Icarus, OpenSTA SDF) | 4.539 | 6.276 | 3.408 |
 | cycle time ns (formula, OpenSTA stage delays) | 4.538 | 6.275 | 3.410 |
 | energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | 4.925 | 3.988 | 6.035 |
 
@@ -274,7 +417,7 @@ Each stage's share of the cycle: its arcs on the critical cycle summed, from the
 | gs (yarcs_c2asym_f0) | 0.665 / 0.607 / 0.608 | 0.936 / 0.856 / 0.855 |
 | s1 (yarcs_c2wf_f0) | 1.168 / 1.092 / 1.092 | 1.565 / 1.467 / 1.467 |
 | s2 (yarcs_c2vb_f0) | 0.831 / 0.783 / 0.782 | 1.160 / 1.093 / 1.093 |
-| s3 (yarcs_c2asym_f0) | 0.956 / 0.935 / 0.935 | 1.328 / 1.293 / 1.294 |
+| s3 (yarcs_c2asym_f0) | 0.956 / 0.935 / 0.935 | 1.328 / 1.293 / 1.293 |
 | i3 (yarcs_inv_x4) | 0.282 / 0.261 / 0.261 | 0.398 / 0.367 / 0.368 |
 | s0 (yarcs_c2sym_f0) | 0.911 / 0.861 / 0.860 | 1.266 / 1.200 / 1.199 |
 
