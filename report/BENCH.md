@@ -162,26 +162,26 @@ CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_c
 
 | cell | corner | vectors | pulses | engine (s) | check (s) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 1.2 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 1.1 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 2.9 | 0.0 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 37.5 | 14.1 |
-| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 26.7 | 14.9 |
-| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 95.5 | 29.4 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 113.4 | 36.5 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 92.5 | 37.0 |
-| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 317.3 | 69.8 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 182.0 | 33.9 |
-| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 174.9 | 37.9 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 503.4 | 104.9 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 68.9 | 28.0 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 57.9 | 24.0 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 177.4 | 49.3 |
-| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 1.4 | 2.1 |
-| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 1.0 | 2.0 |
-| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 2.6 | 1.9 |
+| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 1.1 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 1.2 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 2.5 | 0.0 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 35.9 | 14.6 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 32.2 | 17.0 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 71.6 | 26.2 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 120.0 | 37.7 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 134.1 | 47.6 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 255.9 | 86.0 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 191.1 | 44.7 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 215.0 | 33.2 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 474.0 | 110.2 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 70.1 | 21.0 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 75.9 | 25.0 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 169.9 | 50.6 |
+| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 1.7 | 1.9 |
+| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 1.7 | 1.9 |
+| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 2.1 | 1.9 |
 
-In all 2343 s, and 113 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 218 s (8 devices), yarcs_c2sym_f0 666 s (12 devices), yarcs_c2vb_f0 1037 s (12 devices), yarcs_c2wf_f0 405 s (8 devices).
+In all 2375 s, and 124 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 198 s (8 devices), yarcs_c2sym_f0 681 s (12 devices), yarcs_c2vb_f0 1068 s (12 devices), yarcs_c2wf_f0 412 s (8 devices).
 
-A C-element's hardness costs -768 s + 135.0 s per device (least squares over the 4 C-elements); the 35 C-elements GAPS.md plans add 74088 s CPU to the planned library above, about 617 min more on 2 cores at full use.
+A C-element's hardness costs -835 s + 142.4 s per device (least squares over the 4 C-elements); the 35 C-elements GAPS.md plans add 77337 s CPU to the planned library above, about 644 min more on 2 cores at full use.
 <!-- /hardness -->

@@ -198,7 +198,7 @@ Largest keeper W at the drawn L that the input stacks still overpower (output wi
 
 ## Critical charge and exposed drain area
 
-Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at the terminal node of the R+C netlist of every reverse-biased drain junction of that state's DC solution: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session; a step cap of 5 ps. Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its terminals, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
+Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at the terminal node of the R+C netlist of every reverse-biased drain junction of that state's DC solution: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session; a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its terminals, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
 
 ### Minimum critical charge per state, fC (main pulse: tr 5 ps, tf 50 ps, upset judged 2 ns after the strike)
 
@@ -246,46 +246,46 @@ Worst node of each cell (main pulse, every state and corner):
 | cell | state | criterion | main (5/50 ps) | slow (10/100 ps) | long (50/200 ps) |
 |---|---|---|---|---|---|
 | yarcs_c2sym_f0 | ABY=000 | transient | 48.2 (Y) | 69.2 (YB) | 103.3 (YB) |
-|  | ABY=010 | transient | 35.8 (YB) | 41.7 (N1) | 55.9 (N1) |
-|  | ABY=010 | upset | 35.8 (YB) | 41.7 (N1) | 55.9 (N1) |
-|  | ABY=011 | transient | 37.8 (Y) | 52.6 (Y) | 76.5 (YB) |
+|  | ABY=010 | transient | 35.8 (YB) | 41.7 (N1) | 56.1 (N1) |
+|  | ABY=010 | upset | 35.8 (YB) | 41.7 (N1) | 56.1 (N1) |
+|  | ABY=011 | transient | 37.8 (Y) | 52.8 (Y) | 76.5 (YB) |
 |  | ABY=011 | upset | 42.4 (YB) | 52.8 (YB) | 76.5 (YB) |
 |  | ABY=100 | transient | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
 |  | ABY=100 | upset | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
 |  | ABY=101 | transient | 37.9 (Y) | 50.4 (YB) | 73.2 (P1) |
-|  | ABY=101 | upset | 40.7 (YB) | 50.4 (YB) | 73.2 (P1) |
-|  | ABY=111 | transient | 37.1 (Y) | 51.2 (Y) | 81.3 (Y) |
-| yarcs_c2wf_f0 | ABY=000 | transient | 38.8 (YB) | 47.6 (YB) | 67.1 (YB) |
-|  | ABY=010 | transient | 19.9 (N1) | 21.4 (N1) | 24.7 (N1) |
-|  | ABY=010 | upset | 19.9 (N1) | 21.4 (N1) | 24.7 (N1) |
-|  | ABY=011 | transient | 26.2 (YB) | 30.0 (YB) | 38.3 (YB) |
-|  | ABY=011 | upset | 26.4 (YB) | 30.2 (YB) | 38.3 (YB) |
-|  | ABY=100 | transient | 23.7 (YB) | 25.5 (YB) | 29.2 (YB) |
-|  | ABY=100 | upset | 23.7 (YB) | 25.5 (YB) | 29.2 (YB) |
-|  | ABY=101 | transient | 24.6 (YB) | 28.3 (YB) | 36.3 (YB) |
-|  | ABY=101 | upset | 24.9 (YB) | 28.4 (YB) | 36.4 (YB) |
-|  | ABY=111 | transient | 41.8 (Y) | 56.9 (Y) | 87.9 (Y) |
-| yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 70.6 (Y) | 104.7 (YB) |
-|  | ABY=010 | transient | 37.7 (N1) | 42.3 (N1) | 53.2 (N1) |
-|  | ABY=010 | upset | 37.7 (N1) | 42.3 (N1) | 53.2 (N1) |
-|  | ABY=011 | transient | 38.2 (Y) | 47.6 (YB) | 65.1 (YB) |
-|  | ABY=011 | upset | 40.5 (YB) | 47.7 (YB) | 65.1 (YB) |
-|  | ABY=100 | transient | 37.3 (N2) | 41.8 (N2) | 52.6 (N2) |
-|  | ABY=100 | upset | 37.3 (N2) | 41.8 (N2) | 52.6 (N2) |
-|  | ABY=101 | transient | 38.1 (Y) | 48.0 (YB) | 65.5 (YB) |
-|  | ABY=101 | upset | 40.7 (YB) | 48.2 (YB) | 65.7 (YB) |
-|  | ABY=111 | transient | 37.8 (Y) | 51.9 (Y) | 82.4 (Y) |
+|  | ABY=101 | upset | 40.7 (YB) | 50.5 (YB) | 73.2 (P1) |
+|  | ABY=111 | transient | 37.1 (Y) | 51.2 (Y) | 81.6 (Y) |
+| yarcs_c2wf_f0 | ABY=000 | transient | 38.8 (YB) | 47.7 (YB) | 67.1 (YB) |
+|  | ABY=010 | transient | 19.9 (N1) | 21.5 (N1) | 24.8 (N1) |
+|  | ABY=010 | upset | 19.9 (N1) | 21.5 (N1) | 24.8 (N1) |
+|  | ABY=011 | transient | 26.2 (YB) | 30.1 (YB) | 38.3 (YB) |
+|  | ABY=011 | upset | 26.4 (YB) | 30.2 (YB) | 38.5 (YB) |
+|  | ABY=100 | transient | 23.7 (YB) | 25.6 (YB) | 29.3 (YB) |
+|  | ABY=100 | upset | 23.7 (YB) | 25.6 (YB) | 29.3 (YB) |
+|  | ABY=101 | transient | 24.6 (YB) | 28.3 (YB) | 36.4 (YB) |
+|  | ABY=101 | upset | 24.9 (YB) | 28.5 (YB) | 36.4 (YB) |
+|  | ABY=111 | transient | 41.8 (Y) | 57.1 (Y) | 88.2 (Y) |
+| yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 71.1 (Y) | 105.1 (YB) |
+|  | ABY=010 | transient | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=010 | upset | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=011 | transient | 38.2 (Y) | 47.9 (YB) | 65.1 (YB) |
+|  | ABY=011 | upset | 40.5 (YB) | 48.0 (YB) | 65.3 (YB) |
+|  | ABY=100 | transient | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=100 | upset | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=101 | transient | 38.1 (Y) | 48.2 (YB) | 65.7 (YB) |
+|  | ABY=101 | upset | 40.7 (YB) | 48.4 (YB) | 65.7 (YB) |
+|  | ABY=111 | transient | 37.8 (Y) | 52.1 (Y) | 82.7 (Y) |
 | yarcs_c2asym_f0 | ABY=000 | transient | 48.0 (Y) | 69.9 (Y) | 117.8 (Y) |
 |  | ABY=010 | transient | 47.4 (Y) | 70.1 (Y) | 104.0 (N1) |
 |  | ABY=100 | transient | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
 |  | ABY=100 | upset | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
 |  | ABY=101 | transient | 37.7 (Y) | 48.0 (YB) | 72.0 (YB) |
-|  | ABY=101 | upset | 37.8 (YB) | 48.0 (YB) | 72.0 (YB) |
-|  | ABY=111 | transient | 36.7 (Y) | 51.2 (Y) | 82.1 (Y) |
-| yarcs_inv_x1 | AY=01 | transient | 28.0 (Y) | 40.9 (Y) | 71.3 (Y) |
-|  | AY=10 | transient | 36.4 (Y) | 56.1 (Y) | 104.0 (Y) |
-| sky130_fd_sc_hvl__inv_1 | AY=01 | transient | 29.6 (Y) | 43.3 (Y) | 75.5 (Y) |
-|  | AY=10 | transient | 34.9 (Y) | 52.8 (Y) | 95.6 (Y) |
+|  | ABY=101 | upset | 37.8 (YB) | 48.2 (YB) | 72.0 (YB) |
+|  | ABY=111 | transient | 36.7 (Y) | 51.4 (Y) | 82.4 (Y) |
+| yarcs_inv_x1 | AY=01 | transient | 28.0 (Y) | 41.1 (Y) | 71.3 (Y) |
+|  | AY=10 | transient | 36.4 (Y) | 56.3 (Y) | 104.0 (Y) |
+| sky130_fd_sc_hvl__inv_1 | AY=01 | transient | 29.6 (Y) | 43.4 (Y) | 75.8 (Y) |
+|  | AY=10 | transient | 34.9 (Y) | 53.0 (Y) | 95.9 (Y) |
 
 ### Exposed drain area per node, um2 (the R+C netlist's AD/AS per net, equal to the GDS's diffusion by geometry within spec.yaml hardening.drain_area)
 
