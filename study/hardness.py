@@ -155,8 +155,8 @@ def report_lines(spec=None):
         r = data[cell].get(cors[0])
         first = True
         for net, x in d["nets"].items():
-            if x.get("rail"):
-                continue
+            if x.get("rail") or not (x["n"]["magic"] or x["p"]["magic"]):
+                continue            # a rail, or a net on gates only
             sens = [key for key in (r["states"] if r else []) if any(p[0] == net for p in sensitive_pairs(r, key))]
             out.append(f"| {cell if first else ''} | {net} | {x['n']['magic']:.4f} | {x['p']['magic']:.4f} | "
                        f"{', '.join(s_.split('=')[1] for s_ in sens) or '-'} |")

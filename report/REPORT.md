@@ -291,40 +291,28 @@ Worst node of each cell (main pulse, every state and corner):
 
 | cell | node | n | p | sensitive in (tt) |
 |---|---|---|---|---|
-| yarcs_c2sym_f0 | A | 0.0000 | 0.0000 | - |
-|  | B | 0.0000 | 0.0000 | - |
-|  | N1 | 0.1764 | 0.0000 | 010 |
+| yarcs_c2sym_f0 | N1 | 0.1764 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.2940 | 101 |
 |  | XN | 0.4746 | 0.0000 | - |
 |  | XP | 0.0000 | 0.7910 | - |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
-| yarcs_c2wf_f0 | A | 0.0000 | 0.0000 | - |
-|  | B | 0.0000 | 0.0000 | - |
-|  | N1 | 0.1764 | 0.0000 | 010 |
+| yarcs_c2wf_f0 | N1 | 0.1764 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.2940 | 101 |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2415 | 0.3815 | 000, 010, 011, 100, 101, 111 |
-| yarcs_c2vb_f0 | A | 0.0000 | 0.0000 | - |
-|  | B | 0.0000 | 0.0000 | - |
-|  | N1 | 0.4746 | 0.0000 | 010 |
+| yarcs_c2vb_f0 | N1 | 0.4746 | 0.0000 | 010 |
 |  | N2 | 0.4746 | 0.0000 | 100 |
 |  | P1 | 0.0000 | 0.7910 | 101 |
 |  | P2 | 0.0000 | 0.7910 | 011 |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
-| yarcs_c2asym_f0 | A | 0.0000 | 0.0000 | - |
-|  | B | 0.0000 | 0.0000 | - |
-|  | N1 | 0.4746 | 0.0000 | 010 |
+| yarcs_c2asym_f0 | N1 | 0.4746 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | - |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
-| yarcs_inv_x1 | A | 0.0000 | 0.0000 | - |
-|  | Y | 0.2394 | 0.3990 | 01, 10 |
-| sky130_fd_sc_hvl__inv_1 | A | 0.0000 | 0.0000 | - |
-|  | VNB | 0.0000 | 0.0000 | - |
-|  | VPB | 0.0000 | 0.0000 | - |
-|  | Y | 0.2137 | 0.4275 | 01, 10 |
+| yarcs_inv_x1 | Y | 0.2394 | 0.3990 | 01, 10 |
+| sky130_fd_sc_hvl__inv_1 | Y | 0.2137 | 0.4275 | 01, 10 |
 
 Sensitive drain area per state at tt, um2 (n / p / total):
 
@@ -442,5 +430,5 @@ Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the ce
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 1099 s on 2 cores, 421 s on 8 cores (2026-12-17).  What each step and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md (`make bench`).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 1099 s on 2 cores, 825 s on 8 cores (2026-12-17).  What each step and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md (`make bench`).
 
