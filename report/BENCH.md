@@ -162,26 +162,26 @@ CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_c
 
 | cell | corner | vectors | pulses | engine (s) | check (s) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 1.1 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 1.2 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 2.5 | 0.0 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 35.9 | 14.6 |
-| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 32.2 | 17.0 |
-| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 71.6 | 26.2 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 120.0 | 37.7 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 134.1 | 47.6 |
-| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 255.9 | 86.0 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 191.1 | 44.7 |
-| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 215.0 | 33.2 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 474.0 | 110.2 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 70.1 | 21.0 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 75.9 | 25.0 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 169.9 | 50.6 |
-| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 1.7 | 1.9 |
-| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 1.7 | 1.9 |
-| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 2.1 | 1.9 |
+| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 1.6 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 1.6 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 2.6 | 0.0 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 33.2 | 13.1 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 26.3 | 17.6 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 68.5 | 37.5 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 98.3 | 30.2 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 78.4 | 40.8 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 206.0 | 98.1 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 186.3 | 28.1 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 140.7 | 47.9 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 392.8 | 87.2 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 56.0 | 24.6 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 56.5 | 22.8 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 116.4 | 52.6 |
+| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 1.5 | 2.1 |
+| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 1.3 | 1.7 |
+| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 3.3 | 1.3 |
 
-In all 2375 s, and 124 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 198 s (8 devices), yarcs_c2sym_f0 681 s (12 devices), yarcs_c2vb_f0 1068 s (12 devices), yarcs_c2wf_f0 412 s (8 devices).
+In all 1977 s, and 114 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 196 s (8 devices), yarcs_c2sym_f0 552 s (12 devices), yarcs_c2vb_f0 883 s (12 devices), yarcs_c2wf_f0 329 s (8 devices).
 
-A C-element's hardness costs -835 s + 142.4 s per device (least squares over the 4 C-elements); the 35 C-elements GAPS.md plans add 77337 s CPU to the planned library above, about 644 min more on 2 cores at full use.
+A C-element's hardness costs -647 s + 113.7 s per device (least squares over the 4 C-elements); the 35 C-elements GAPS.md plans add 62389 s CPU to the planned library above, about 520 min more on 2 cores at full use.
 <!-- /hardness -->
