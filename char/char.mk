@@ -63,12 +63,12 @@ $(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_RUN,$(c
 # one Liberty file per corner, the cells in the cell list's order; each C-element carries
 # its minimum critical charge at a spec.yaml hardening corner, read from the results of
 # `make qcrit` (QCRIT_DIR, set here: a rule's prerequisites expand as make reads it, so
-# a variable set further down would be empty in them).  The qcrit runs' cell list is
-# DRAIN_AREA_CELLS: the C-elements and spec.yaml hardening.references
+# a variable set further down would be empty in them).  HARDNESS_CELLS: the C-elements
+# and spec.yaml hardening.references
 QCRIT_DIR := $(BUILD)/study/qcrit
 define CHAR_MERGE
 $(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char/cells/$(c)__$(1).json) $(CHAR_MERGE_SRC) \
-  $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(DRAIN_AREA_CELLS),$(QCRIT_DIR)/$(c)__$(1).json))
+  $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(HARDNESS_CELLS),$(QCRIT_DIR)/$(c)__$(1).json))
 	$(PY) -m char.merge --corner $(1) --in-dir $(BUILD)/char/cells --out-dir $(BUILD)/char --qcrit-dir $(QCRIT_DIR)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_MERGE,$(k))))
@@ -126,17 +126,17 @@ $(BUILD)/keeper/margin.json: $(KEEPER_NETLISTS) $(KEEPER_SRC)
 #                    one, writes <cell>.rejected.json and fails naming the cell and the net)
 DRAIN_AREA_DIR := $(BUILD)/study/drain_area
 DRAIN_AREA_SRC := $(CHAR_COMMON) char/drain_area.py char/drain_geometry.py char/nets.py rules/sky130_hv.py
-DRAIN_AREA_EXT := $(foreach c,$(DRAIN_AREA_CELLS),$(BUILD)/ext/$(c).rc.spice)
+DRAIN_AREA_EXT := $(foreach c,$(HARDNESS_CELLS),$(BUILD)/ext/$(c).rc.spice)
 $(DRAIN_AREA_EXT): $(BUILD)/ext/.rc.done
 
 .PHONY: drain-area
 ALL_TARGETS += drain-area
-drain-area: $(foreach c,$(DRAIN_AREA_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
+drain-area: $(foreach c,$(HARDNESS_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
 define DRAIN_AREA_RUN
 $(DRAIN_AREA_DIR)/$(1).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/gds/.done $(CHAR_CDL_$(1)) $(DRAIN_AREA_SRC)
 	$(PY) -m char.drain_area --cell $(1) --out-dir $(DRAIN_AREA_DIR)
 endef
-$(foreach c,$(DRAIN_AREA_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
+$(foreach c,$(HARDNESS_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
 
 # critical charge of every sensitive drain of the same cells in every stable state at every
 # corner of spec.yaml hardening (char/qcrit.py): per cell and corner one ngspice session
@@ -145,7 +145,7 @@ $(foreach c,$(DRAIN_AREA_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
 #   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
 QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
 QCRIT_SRC := $(CHAR_COMMON) char/qcrit.py char/nets.py char/models.py
-QCRIT_RUNS := $(foreach c,$(DRAIN_AREA_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
+QCRIT_RUNS := $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
 QCRIT_CHECKS := $(patsubst $(QCRIT_DIR)/%,$(QCRIT_CHECK_DIR)/%,$(QCRIT_RUNS))
 
 .PHONY: qcrit qcrit-check
@@ -158,7 +158,7 @@ $(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LO
 $(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json char/qcrit_check.py
 	$(PY) -m char.qcrit_check --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit_check/$(1)__$(2)
 endef
-$(foreach c,$(DRAIN_AREA_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_RUN,$(c),$(k)))))
+$(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_RUN,$(c),$(k)))))
 
 # the body tie's side run (spec.yaml hardening.body_side, char/qcrit.py body_side)
 #   make qcrit-body   build/study/qcrit/body_side.json (fails past body_side.rel_max)

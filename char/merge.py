@@ -16,7 +16,6 @@ spec.yaml hardening.corners has no such result; the cell then says so in a comme
 """
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -64,11 +63,6 @@ def results(corner_name, in_dir, spec=None, cells=None):
 
 
 # ---------------------------------------------------------------- critical charge
-def _order(r):
-    """Sort key of an engine result: below the search < a figure < no flip."""
-    return {"below": -1.0, "no flip": math.inf}.get(r["result"], r.get("qcrit_fc"))
-
-
 def load_qcrit(path, cell, corner_name, spec=None):
     """The engine's result of one cell at one corner (char/qcrit.py), checked: the cell,
     the corner, the ideal-rail bodies and spec.yaml's main pulse."""
@@ -120,7 +114,7 @@ def qcrit_states(rec, path="the result"):
                     (m["result"] == "flip" and not isinstance(m.get("qcrit_fc"), (int, float))):
                 raise CharError(f"{rel(path)}: state {key} {crit}: the minimum {m!r} is none of flip (a number), "
                                 f"no flip, below at a node")
-            if worst is None or _order(m) < _order(worst):
+            if worst is None or qcrit.order(m) < qcrit.order(worst):
                 worst = {**m, "criterion": crit}
         rec_st = {"state": key, "label": st.get("label", key), "kind": st.get("kind")}
         if worst is None:
@@ -137,7 +131,7 @@ def qcrit_min(rec, path="the result"):
     "note"}; fc None with a note when no strike up to the search's top flipped the cell.
     A strike flipping it below the search's bottom has no figure: an error."""
     per = [s for s in qcrit_states(rec, path) if s["result"] != "no node"]
-    worst = min(per, key=_order, default=None)
+    worst = min(per, key=qcrit.order, default=None)
     pulse = rec["main_pulse"]
     if worst is not None and worst["result"] == "below":
         raise CharError(f"{rel(path)}: {rec['cell']} at {rec['corner']}, state {worst['state']} node {worst['node']} "

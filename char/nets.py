@@ -20,7 +20,7 @@ already matched the two; a net this cannot tell apart (a netlist that does not m
 CDL, or a symmetry LVS resolved by guessing) is an error naming the cell and the nets.
 """
 import re
-from collections import Counter, defaultdict
+from collections import defaultdict
 from pathlib import Path
 from typing import NamedTuple
 
@@ -130,8 +130,11 @@ def _refine(graph, ports):
                 sig[b].append(("sd", t, l, w, colour[g], colour[a]))
             else:
                 sig[a].append(("sd", t, l, w, colour[g], colour[a]))
-        new = {n: (n if n in ports else repr(sorted(map(repr, sig[n])))) for n in nets}
-        # compress to short stable names so a colour stays comparable across the two sides
+        full = {n: repr((colour[n], sorted(map(repr, sig[n])))) for n in nets if n not in ports}
+        # each distinct signature becomes a short name (the same on both sides: one refinement
+        # over both graphs), so colours do not nest and grow round after round
+        short = {f: f"c{i}" for i, f in enumerate(sorted(set(full.values())))}
+        new = {n: (n if n in ports else short[full[n]]) for n in nets}
         if len(set(new.values())) == len(set(colour.values())):
             break
         colour = new
@@ -196,8 +199,3 @@ def device_names(cell, netlist, cdl=None, strict=True):
         names = sorted({c.name.lstrip("Xx") for c in fits})
         out[m.name] = "/".join(names) if len(names) == 1 or (g and d and s_ and names) else "?"
     return out
-
-
-def counts(netlist, cell):
-    """Counter of device types of a netlist's subcircuit (n, p)."""
-    return Counter(m.type for m in devices(netlist, cell))

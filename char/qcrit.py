@@ -322,13 +322,23 @@ def dc_states(dut, lg, cor, h, run_dir, spec):
         if lg.out not in v:
             raise CharError(f"{rel(deck)}: no DC solution of {dut.name} in state {key}")
         want = st["y"] * vdd
-        if abs(v[lg.out] - want) > frac * vdd:
+        if not holds(v[lg.out], st["y"], vdd, frac):
             mid = [dut.described(n) for n in sorted({dut.net(n) for n, x in v.items() if frac * vdd < x < (1 - frac) * vdd})]
             raise CharError(
                 f"{dut.name} at {cor['name']}: state {key} ({st['label']}) does not hold: {lg.out} = "
                 f"{v[lg.out]:.3f} V at DC, not within {frac:g} x vdd of {want:g} V; node(s) between the rails: "
                 f"{', '.join(mid) or 'none'} (see {rel(deck)})")
     return sts, volts
+
+
+def holds(v_out, level, vdd, frac):
+    """The output at DC within frac x vdd of its state's level (tolerances.hold_state_rail_frac)."""
+    return abs(v_out - level * vdd) <= frac * vdd
+
+
+def reverse_biased(typ, v, vdd, thr):
+    """A diffusion terminal's junction is reverse-biased: n above, p below thr x vdd."""
+    return v > thr * vdd if typ == "n" else v < thr * vdd
 
 
 def sensitive(dut, sts, volts, vdd, thr):
@@ -339,7 +349,7 @@ def sensitive(dut, sts, volts, vdd, thr):
             v = volts[key].get(node)
             if v is None:
                 raise CharError(f"{dut.name}: no DC value of terminal {node} in state {key}")
-            if (typ == "n" and v > thr * vdd) or (typ == "p" and v < thr * vdd):
+            if reverse_biased(typ, v, vdd, thr):
                 out.append((key, node, typ, v))
     return out
 
@@ -539,21 +549,21 @@ def summarise(vrecs, sts, pulses):
                         continue
                     r = v["pulses"][name]
                     cur = nodes.get(v["node"])
-                    val = _order(r)
-                    if cur is None or val < _order(cur):
+                    val = order(r)
+                    if cur is None or val < order(cur):
                         nodes[v["node"]] = {**r, "terminal": v["terminal"], "type": v["type"]}
-                worst = min(nodes.items(), key=lambda kv: _order(kv[1]), default=None)
+                worst = min(nodes.items(), key=lambda kv: order(kv[1]), default=None)
                 per[key][crit] = {"nodes": nodes,
                                   "min": None if worst is None else {"node": worst[0], **worst[1]}}
         out[name] = per
     return out
 
 
-def _order(r):
-    """Sort key of a result: below the bracket < a figure < no flip."""
+def order(r):
+    """Sort key of a result: below the search < a figure < no flip (or no sensitive node)."""
     if r["result"] == "below":
         return -1.0
-    if r["result"] == "no flip":
+    if r["result"] in ("no flip", "no node"):
         return math.inf
     return r["qcrit_fc"]
 
@@ -595,7 +605,7 @@ def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
         rec = measure(b["cell"], ROOT / tied["netlist"], b["corner"], Path(run_dir) / mode, side, body=mode,
                       only=pick)
         by = {(v["state"], v["terminal"], v["criterion"]): v["pulses"][main] for v in rec["vectors"]}
-        pairs, worst = [], None
+        pairs = []
         for v in tied["vectors"]:
             key = (v["state"], v["terminal"], v["criterion"])
             if key not in by:
@@ -606,12 +616,19 @@ def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
             # a vector that no longer flips within q_max moved by more than q_max / 1.5 allows
             pair["rel"] = round(n["qcrit_fc"] / a_["qcrit_fc"] - 1, 6) if n["qcrit_fc"] is not None else \
                 round(qmax / a_["qcrit_fc"] - 1, 6)
-            if worst is None or abs(pair["rel"]) > abs(worst["rel"]):
-                worst = pair
             pairs.append(pair)
-        out[mode] = {"vectors": len(pairs), "largest": worst, "pairs": pairs, "cpu_s": rec["cpu_s"]}
-    out["pass"] = out["netlist"]["largest"] is None or abs(out["netlist"]["largest"]["rel"]) <= rel_max
+        out[mode] = {"vectors": len(pairs), "pairs": pairs, "cpu_s": rec["cpu_s"]}
+        out[mode]["largest"], ok = body_verdict(pairs, rel_max)
+        if mode == "netlist":
+            out["pass"] = ok
     return out
+
+
+def body_verdict(pairs, rel_max):
+    """(the pair of the largest relative difference, every difference within rel_max), either
+    side of zero; no pair passes."""
+    worst = max(pairs, key=lambda p: abs(p["rel"]), default=None)
+    return worst, worst is None or abs(worst["rel"]) <= rel_max
 
 
 def out_path(cell_name, corner_name, out_dir=OUT_DIR):

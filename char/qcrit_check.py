@@ -301,16 +301,21 @@ def _bracket(runs):
 
 
 # ---------------------------------------------------------------- the verdict
-def engine_node_figures(engine, pulse=None):
-    pulse = pulse or engine["main_pulse"]
+def node_figures(vectors, result):
+    """{(state, node, criterion): the minimum over the node's terminals} as qcrit.order() keys
+    (below the search -1, no flip inf); result(v) gives a vector's result."""
     out = {}
-    for v in engine["vectors"]:
-        r = v["pulses"][pulse]
+    for v in vectors:
         key = (v["state"], v["node"], v["criterion"])
-        val = (-1.0 if r["result"] == "below" else math.inf if r["result"] == "no flip" else r["qcrit_fc"])
+        val = qcrit.order(result(v))
         if key not in out or val < out[key]:
             out[key] = val
     return out
+
+
+def engine_node_figures(engine, pulse=None):
+    pulse = pulse or engine["main_pulse"]
+    return node_figures(engine["vectors"], lambda v: v["pulses"][pulse])
 
 
 def compare(engine, check, rel_tol):
@@ -321,18 +326,14 @@ def compare(engine, check, rel_tol):
         return [f"the engine's result is of {engine['cell']} at {engine['corner']}, the check's of "
                 f"{check['cell']} at {check['corner']}"]
     eng = engine_node_figures(engine)
-    chk = {}
     bad = []
     for v in check["vectors"]:
-        key = (v["state"], v["node"], v["criterion"])
         if v["result"] not in ("flip", "no flip", "below"):
+            key = (v["state"], v["node"], v["criterion"])
             bad.append(f"{engine['cell']} at {engine['corner']}, state {key[0]}, node {key[1]} (terminal "
                        f"{v['terminal']}), {key[2]}: the check {v['result']}, the engine "
                        f"{_txt(eng.get(key, math.nan))}")
-            continue
-        val = -1.0 if v["result"] == "below" else math.inf if v["result"] == "no flip" else v["qcrit_fc"]
-        if key not in chk or val < chk[key]:
-            chk[key] = val
+    chk = node_figures([v for v in check["vectors"] if v["result"] in ("flip", "no flip", "below")], lambda v: v)
     for key, cv in sorted(chk.items()):
         ev = eng.get(key)
         where = f"{engine['cell']} at {engine['corner']}, state {key[0]}, node {key[1]}, {key[2]}"

@@ -244,7 +244,7 @@ def hardness(name, spec, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
             rec = M.load_qcrit(path, name, corner, spec)
             states = M.qcrit_states(rec, path)
             corners[corner] = {"source": rel(path), "states": states,
-                               "min": min(states, key=_q_order) if states else None}
+                               "min": min(states, key=Q.order) if states else None}
     except CharError as e:
         raise DatasheetError(str(e)) from None
     da = Path(drain_dir) / f"{name}.json"
@@ -263,11 +263,6 @@ def hardness(name, spec, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
             "corners": corners,
             "drain_area_um2": {"source": rel(da), "from": "the extracted netlist's AD/AS per net",
                                "nets": {n: v for n, v in nets.items() if v["n"] or v["p"]}}}
-
-
-def _q_order(s):
-    """Sort key of a state's minimum: below the search < a figure < no flip < no node."""
-    return {"below": -1.0, "no flip": float("inf"), "no node": float("inf")}.get(s["result"], s["qcrit_fc"])
 
 
 # ---------------------------------------------------------------- one cell's data

@@ -11,7 +11,7 @@ import json
 import math
 from pathlib import Path
 
-from char import qcrit, qcrit_check
+from char import merge, qcrit, qcrit_check
 from char.common import CharError, load_spec, rel
 
 DRAIN_DIR = qcrit.ROOT / "build" / "study" / "drain_area"
@@ -29,26 +29,19 @@ def cells(spec):
     return qcrit.cells(spec) + list(h.get("kit_references") or [])
 
 
-def state_min(rec, pulse, key):
-    """(figure text, node, criterion) of a state's minimum over its criteria at a pulse."""
-    crits = rec["summary"][pulse][key]
-    best = None
-    for crit, x in crits.items():
-        m = x["min"]
-        if m is None:
-            continue
-        if best is None or qcrit._order(m) < qcrit._order(best[0]):
-            best = (m, crit)
-    return best
+def state_minima(rec):
+    """{state: its minimum over nodes and criteria at the main pulse} (char/merge.py's
+    reading of the engine's result, as the Liberty and the datasheets have it)."""
+    return {m["state"]: m for m in merge.qcrit_states(rec)}
 
 
 def fig(m):
-    if m is None:
+    if m is None or m["result"] == "no node":
         return "n/a"
     if m["result"] == "no flip":
         return "no flip"
     if m["result"] == "below":
-        return f"< {m['bracket_fc'][1]:.3g}"
+        return "below the search"
     return f"{m['qcrit_fc']:.1f}"
 
 
@@ -109,21 +102,19 @@ def report_lines(spec=None):
             label = first["states"][key]["label"]
             vals = []
             for k in cors:
-                r = recs.get(k)
-                b = state_min(r, main, key) if r else None
-                vals.append("n/a" if b is None else f"{fig(b[0])} ({b[0]['node']}, {b[1]})")
+                b = state_minima(recs[k])[key] if k in recs else None
+                vals.append("n/a" if b is None else f"{fig(b)} ({b['node']}, {b['criterion']})")
             out.append(f"| {cell if n == 0 else ''} | {key} {label} | " + " | ".join(vals) + " |")
     out += ["", "Worst node of each cell (main pulse, every state and corner):", ""]
     for cell, recs in data.items():
         worst = None
         for k, r in recs.items():
-            for key in r["states"]:
-                b = state_min(r, main, key)
-                if b and (worst is None or qcrit._order(b[0]) < qcrit._order(worst[0])):
-                    worst = (b[0], b[1], key, k)
+            for key, b in state_minima(r).items():
+                if worst is None or qcrit.order(b) < qcrit.order(worst[0]):
+                    worst = (b, k)
         if worst:
-            out.append(f"- {cell}: {fig(worst[0])} fC at {worst[0]['node']} ({worst[1]}) in state {worst[2]} at "
-                       f"{worst[3]}")
+            b, k = worst
+            out.append(f"- {cell}: {fig(b)} fC at {b['node']} ({b['criterion']}) in state {b['state']} at {k}")
     # ---- the pulse shapes
     pcs = [k for k in cors if k in h["pulse_corners"]]
     for k in pcs:

@@ -160,7 +160,7 @@ def test_bisection_brackets_and_node_minimum(cell):
                 for node, fig in x["nodes"].items():
                     own = [v["pulses"][name] for v in r["vectors"]
                            if v["state"] == key and v["node"] == node and v["criterion"] == crit]
-                    assert qcrit._order(fig) == min(qcrit._order(o) for o in own)
+                    assert qcrit.order(fig) == min(qcrit.order(o) for o in own)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -322,3 +322,61 @@ def test_wrong_kit_reference_is_named():
     with pytest.raises(CharError) as e:
         qcrit_kit.kit_cell("sky130_fd_sc_hvl__nokit_1")
     assert "nokit" in str(e.value)
+
+
+# ---------------------------------------------------------------- the engine's own gates
+@pytest.mark.parametrize("typ", ["n", "p"])
+def test_reverse_bias_at_the_threshold(typ):
+    """An n terminal just above threshold_frac x vdd is struck, just below not; a p terminal
+    the other way round."""
+    vdd, thr = 3.3, float(H["threshold_frac"])
+    above, below = thr * vdd * (1 + 1e-6), thr * vdd * (1 - 1e-6)
+    assert qcrit.reverse_biased(typ, above, vdd, thr) == (typ == "n")
+    assert qcrit.reverse_biased(typ, below, vdd, thr) == (typ == "p")
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_hold_check_at_its_limit(level):
+    """The output within hold_state_rail_frac x vdd of its level holds, just past does not,
+    on the side toward the other rail."""
+    vdd, frac = 3.3, float(SPEC["tolerances"]["hold_state_rail_frac"])
+    toward = -1 if level else 1
+    assert qcrit.holds(level * vdd + toward * frac * vdd * 0.999, level, vdd, frac)
+    assert not qcrit.holds(level * vdd + toward * frac * vdd * 1.001, level, vdd, frac)
+    assert qcrit.holds(level * vdd, level, vdd, frac)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_body_side_verdict_at_its_limit(sign):
+    """One pair of the side run just past rel_max (either sign) fails, the rest inside;
+    just inside passes."""
+    lim = float(H["body_side"]["rel_max"])
+    pairs = [{"rel": 0.1 * lim}, {"rel": -0.5 * lim}, {"rel": sign * lim * 1.001}]
+    worst, ok = qcrit.body_verdict(pairs, lim)
+    assert not ok and worst is pairs[2]
+    pairs[2]["rel"] = sign * lim * 0.999
+    assert qcrit.body_verdict(pairs, lim)[1]
+    assert qcrit.body_verdict([], lim) == (None, True)
+
+
+def test_net_match_names_every_internal_net_and_refuses_a_mismatch(tmp_path):
+    """Every internal net of every measured cell's extracted netlist gets its CDL name; a
+    copy with one device's gate moved onto another net no longer matches (an error naming
+    the cell), and strict=False still names the ports."""
+    from char import nets
+    for name in CELLS:
+        got = nets.cdl_names(LIB[name], ROOT / "build" / "ext" / f"{name}.rc.spice")
+        cdl_nets = {n for m in nets.devices(LIB[name].cdl, name) for n in (m.d, m.g, m.s)}
+        assert cdl_nets <= set(got.values()), (name, cdl_nets - set(got.values()))
+    src = (ROOT / "build" / "ext" / "yarcs_c2sym_f0.rc.spice").read_text().splitlines()
+    i = next(k for k, l in enumerate(src) if l.startswith("X") and " A." in l)
+    toks = src[i].split()
+    toks[2] = "B.t0"                                   # the gate of one A device onto B
+    src[i] = " ".join(toks)
+    bad = tmp_path / "bad.spice"
+    bad.write_text("\n".join(src) + "\n")
+    with pytest.raises(CharError) as e:
+        nets.cdl_names(LIB["yarcs_c2sym_f0"], bad)
+    assert "yarcs_c2sym_f0" in str(e.value) and "not matched" in str(e.value)
+    loose = nets.cdl_names(LIB["yarcs_c2sym_f0"], bad, strict=False)
+    assert {"A", "B", "Y", "VPWR", "VGND"} <= set(loose.values())
