@@ -63,7 +63,9 @@ tools-check:
 	@echo "setup: tools and kit present"
 
 # every step below waits for the tool check (order-only: it never makes a step stale)
-CELL_SRC := $(wildcard generators/*.py rules/*.py cells/*.py cells/cdl/*.cdl) cells/topologies.yaml spec.yaml
+# rules/kit_anchors.py (the table's anchors in the kit, read by tests only) feeds no product
+CELL_SRC := $(filter-out rules/kit_anchors.py,$(wildcard generators/*.py rules/*.py cells/*.py cells/cdl/*.cdl)) \
+            cells/topologies.yaml spec.yaml
 cells: $(BUILD)/gds/.done
 $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 	$(PY) -m generators.build_cells

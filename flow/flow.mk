@@ -11,7 +11,8 @@
 #   make extract  R+C netlists of every logic cell for simulation (build/ext/<cell>.rc.spice)
 #   make xor      diff/poly/met1 XOR of every yarcs cell vs every kit cell (build/xor/xor_report.txt)
 # Each step prints its wall time.
-FLOW_SRC := $(wildcard flow/*.py flow/*.tcl rules/*.py rules/*.drc cells/*.py) spec.yaml cells/topologies.yaml
+FLOW_SRC := $(filter-out rules/kit_anchors.py,$(wildcard flow/*.py flow/*.tcl rules/*.py rules/*.drc cells/*.py)) \
+            spec.yaml cells/topologies.yaml
 
 .PHONY: drc lvs extract xor
 ALL_TARGETS += drc lvs extract xor

@@ -89,10 +89,14 @@ _r("hvntm.5", "hvntm.5", "space", ("pdiff", "hvntm"), 0.185, "um",
 _r("hvntm.6a", "hvntm.6a", "space", ("ptap", "hvntm"), 0.185, "um",
    "PER hvntm.6a (space, no overlap, p+ tap to hvntm)", "yarcs")
 # implants
-_r("nsd.1", "nsd.1", "width", ("nsdm",), 0.38, "um", "PER nsd.1; KLD nsd.1", "kit")
-_r("nsd.2", "nsd.2", "space", ("nsdm",), 0.38, "um", "PER nsd.2; KLD nsd.2", "kit")
-_r("psd.1", "psd.1", "width", ("psdm",), 0.38, "um", "PER psd.1; KLD psd.1", "kit")
-_r("psd.2", "psd.2", "space", ("psdm",), 0.38, "um", "PER psd.2; KLD psd.2", "kit")
+_r("nsd.1", "nsd.1", "width", ("nsdm",), 0.38, "um",
+   "PER nsd.1; KLD nsdm.2 (the kit deck's width check)", "kit")
+_r("nsd.2", "nsd.2", "space", ("nsdm",), 0.38, "um",
+   "PER nsd.2; KLD nsdm.1 (the kit deck's spacing check)", "kit")
+_r("psd.1", "psd.1", "width", ("psdm",), 0.38, "um",
+   "PER psd.1; KLD psdm.2 (the kit deck's width check)", "kit")
+_r("psd.2", "psd.2", "space", ("psdm",), 0.38, "um",
+   "PER psd.2; KLD psdm.1 (the kit deck's spacing check)", "kit")
 _r("nsd.5a", "nsd.5a", "enclosure", ("ndiff", "nsdm"), 0.125, "um", "PER nsd.5a", "yarcs")
 _r("psd.5a", "psd.5a", "enclosure", ("pdiff", "psdm"), 0.125, "um", "PER psd.5a", "yarcs")
 # poly
@@ -132,7 +136,8 @@ _r("ct.1", "ct.1", "exact", ("mcon",), 0.17, "um", "PER ct.1; KLD ct.1", "kit")
 _r("ct.2", "ct.2", "space", ("mcon",), 0.19, "um", "PER ct.2; KLD ct.2", "kit")
 _r("m1.1", "m1.1", "width", ("met1",), 0.14, "um", "PER m1.1; KLD m1.1", "kit")
 _r("m1.2", "m1.2", "space", ("met1",), 0.14, "um", "PER m1.2; KLD m1.2", "kit")
-_r("m1.4", "m1.4", "enclosure", ("mcon", "met1"), 0.03, "um", "PER m1.4; KLD m1.4", "kit")
+_r("m1.4", "m1.4", "enclosure", ("mcon", "met1"), 0.03, "um",
+   "PER m1.4; KLD 791_m1.4 (its m1.4: mcon outside met1)", "kit")
 _r("m1.5", "m1.5", "enclosure", ("mcon", "met1"), 0.06, "um",
    "PER m1.5 (0.06 on two opposite sides)", "kit")
 _r("m1.6", "m1.6", "area", ("met1",), 0.083, "um2", "PER m1.6; KLD m1.6", "kit")

@@ -23,7 +23,7 @@ Verilog, report) reads the cell list.
 ## Layout of the tree
 | folder | holds |
 |---|---|
-| rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check |
+| rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check; `kit_anchors.py`: each rule's value tied to the kit's own statement of it (Magic tech file, KLayout deck, read at run time) or, where the kit states it nowhere, pinned with its periphery-rule source (`python -m rules.kit_anchors --table`) |
 | cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L), `library.py`, which reads and checks both for every stage, and `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner) |
 | generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array in groups checked side by side, a batch of many rows judged in one run, each error named by its row), DRC, LVS (many copies extracted in one Magic run), extraction, XOR against the kit |
