@@ -1,12 +1,15 @@
 """Build every cell of cells/topologies.yaml into build/gds/<cell>.gds (top cell = <cell>).
 
-usage: python -m generators.build_cells [--out build/gds] [cell ...]
-Each cell is written to a temporary file and renamed, so a failing cell never
-removes or truncates the GDS of a cell already built; the other cells are still
-built and the failures are listed at the end (exit 1).  Beside each logic cell,
-<cell>.gen.json records the generator's choices: width, lower bound from the
-columns, column order, search counts.  GDS are written without time stamps: the
-same source gives the same bytes.
+usage: python -m generators.build_cells [--out build/gds] [--topo cells/topologies.yaml] [cell ...]
+Each cell is written to a temporary file, read back and checked for connectivity
+(generators/connect.py: every net of the cell list one connected piece, no two nets in
+one), then renamed, so a failing cell never removes or truncates the GDS of a cell
+already built and never leaves a GDS of its own; the other cells are still built and the
+failures are listed at the end (exit 1), each naming the cell and the net.  Beside each
+cell, <cell>.contacts.json records the licons the generator means to draw at each
+contact; beside each logic cell, <cell>.gen.json records the generator's choices: width,
+lower bound from the columns, column order, search counts.  GDS are written without
+time stamps: the same source gives the same bytes.
 """
 import argparse
 import json
@@ -17,6 +20,8 @@ from pathlib import Path
 import klayout.db as db
 
 from cells import library
+from rules.sky130_hv import v
+from generators import connect
 from generators import template as T
 from generators.cells import GENERATORS
 from generators.draw import new_layout
@@ -42,28 +47,43 @@ def library_row(path=TOPO):
     return T.LogicRow(w["n"], w["p"])
 
 
-def _write(ly, name, out):
-    tmp = out / f".{name}.tmp.gds"
-    save = db.SaveLayoutOptions()
-    save.gds2_write_timestamps = False
-    ly.write(str(tmp), save)
-    os.replace(tmp, out / f"{name}.gds")
+def _json(rec, path):
+    tmp = path.with_name(f".{path.name}.tmp")
+    tmp.write_text(json.dumps(rec, indent=1) + "\n")
+    os.replace(tmp, path)
 
 
 def build_one(cell, row, out):
+    """Draw one cell, check its connectivity on the written bytes, then make it a product:
+    <cell>.gds, <cell>.contacts.json (the licons the generator means to draw at each
+    contact: generators/logic.py contact_plan) and, for a logic cell, <cell>.gen.json.  A
+    cell that fails the check leaves no file and its earlier products as they were."""
     ly = new_layout()
     res = GENERATORS[cell.kind](ly, cell, row)
+    if isinstance(res, tuple):              # tap, fill: (cell, width, plan, probes)
+        _, width, plan, probes = res
+    else:
+        width, plan, probes = res.width, res.contacts, res.probes
+    tmp = out / f".{cell.name}.tmp.gds"
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    try:
+        ly.write(str(tmp), save)
+        back = db.Layout()
+        back.read(str(tmp))
+        connect.check(back, back.cell(cell.name), probes, cell.signal_pins, cell.name)
+        os.replace(tmp, out / f"{cell.name}.gds")
+    finally:
+        tmp.unlink(missing_ok=True)
+    _json({"cell": cell.name, "licon_um": T.LICON, "licon_space_um": v("licon.2"), **plan},
+          out / f"{cell.name}.contacts.json")
     if isinstance(res, tuple):
-        _write(ly, cell.name, out)
-        return res[1], None
-    _write(ly, cell.name, out)
-    rec = {"cell": cell.name, "width_um": res.width, "sites": round(res.width / T.SITE_W),
+        return width, None
+    _json({"cell": cell.name, "width_um": res.width, "sites": round(res.width / T.SITE_W),
            "lower_bound_um": res.lower_bound, "shift_nm": res.shift, "search_nodes": res.search_nodes,
            "order": [[c.g, c.n and f"{c.n.dev}.{c.n.k}:{c.n.a}|{c.n.b}",
-                      c.p and f"{c.p.dev}.{c.p.k}:{c.p.a}|{c.p.b}"] for c in res.order]}
-    tmp = out / f".{cell.name}.gen.json.tmp"
-    tmp.write_text(json.dumps(rec, indent=1) + "\n")
-    os.replace(tmp, out / f"{cell.name}.gen.json")
+                      c.p and f"{c.p.dev}.{c.p.k}:{c.p.a}|{c.p.b}"] for c in res.order]},
+          out / f"{cell.name}.gen.json")
     return res.width, res
 
 
@@ -93,10 +113,11 @@ def build(names=None, out=ROOT / "build" / "gds", topo=TOPO):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    ap.add_argument("--topo", default=str(TOPO), help="the cell list (default cells/topologies.yaml)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:
-        built = build(a.cells or None, a.out)
+        built = build(a.cells or None, a.out, a.topo)
     except (BuildError, KeyError) as e:
         print(f"build_cells: {e}", file=sys.stderr)
         return 1

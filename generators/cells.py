@@ -7,6 +7,7 @@ import math
 
 from rules.sky130_hv import v
 from generators import template as T
+from generators.connect import Probe
 from generators.draw import Cell
 
 LICON = T.LICON
@@ -76,8 +77,15 @@ def contact_column(c: Cell, cx, centres):
 
 
 # ----------------------------------------------------------------------------- tap / fill
+def tap_licons(y0, y1):
+    """Centres of a tap contact column over the tap [y0, y1]: the most that fit at the
+    licon.2 pitch with licon.7 of tap above and below."""
+    return licon_stack(r3(y0 + v("licon.7")), r3(y1 - v("licon.7")))
+
+
 def tap(layout, cell, row):
-    """Separate tap cell: p-tap to VGND under the nwell, n-tap to VPWR inside it."""
+    """Separate tap cell: p-tap to VGND under the nwell, n-tap to VPWR inside it.
+    Returns (cell, width, contact plan, connectivity probes) (see generators/logic.py)."""
     name = cell.name
     width = r3(cell.sites * T.SITE_W)
     lv = T.tap_levels(row)
@@ -93,24 +101,28 @@ def tap(layout, cell, row):
     px0 = r3(T.HVNTM_EXT + v("hvntm.6a"))
     nx0 = r3(max(px0, v("hvdifftap.19")))
     cx = r3(width / 2)
+    plan, probes = [], []
     for (x0, y0, y1, net_y) in ((px0, lv["ptap_bot"], lv["ptap_top"], 0.0),
                                 (nx0, lv["ntap_bot"], lv["ntap_top"], H)):
         c.box("tap", x0, y0, r3(width - x0), y1)
-        ys = licon_stack(r3(y0 + v("licon.7")), r3(y1 - v("licon.7")))
+        ys = tap_licons(y0, y1)
         contact_column(c, cx, ys)
+        net, row_ = ("VGND", "p") if net_y == 0.0 else ("VPWR", "n")
+        plan.append({"column": 0, "row": row_, "net": net, "x_um": cx, "tap_um": [y0, y1], "licons": len(ys)})
+        probes.append(Probe(net, "sd", round(x0 * 1000) + 1, round((y0 + y1) * 500), f"{row_}-tap"))
         lo, hi = r3(ys[0] - LICON / 2 - LI_ENC), r3(ys[-1] + LICON / 2 + LI_ENC)
         if net_y == 0.0:
             c.box("li1", r3(cx - LI_HALF), r3(-LI_HALF), r3(cx + LI_HALF), hi)
         else:
             c.box("li1", r3(cx - LI_HALF), lo, r3(cx + LI_HALF), r3(H + LI_HALF))
-    return c.cell, width
+    return c.cell, width, {"sd": [], "tap": plan, "gate": []}, probes
 
 
 def fill(layout, cell, row):
     width = r3(cell.sites * T.SITE_W)
     c = Cell(layout, cell.name)
     draw_row_frame(c, width, row=row)
-    return c.cell, width
+    return c.cell, width, {"sd": [], "tap": [], "gate": []}, []
 
 
 # ----------------------------------------------------------------------------- logic

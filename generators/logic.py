@@ -23,7 +23,11 @@ table (rules/sky130_hv.py) and the row template (generators/template.py):
    search back to the next routing, then to the next column placement (the block slid inside
    the site slack, then one more site).
 
-The result is the cell, its width and a record of the choices (column order, lower bound).
+The result is the cell, its width and a record of the choices (column order, lower bound),
+with the licons meant for each contact (contact_plan: the most that fit in each S/D column,
+one per gate contact) and the places where the cell list puts each net (terminal_probes):
+build_cells writes the first beside the GDS and checks the drawn cell against the second
+(generators/connect.py) before the GDS becomes a product.
 """
 import itertools
 import math
@@ -33,6 +37,7 @@ import klayout.db as db
 
 from rules.sky130_hv import v
 from generators import template as T
+from generators.connect import Probe
 
 SEARCH_NODES = 200000       # column-order search: nodes visited at most
 KEEP_ORDERS = 12            # column orders handed to the router, best first
@@ -327,7 +332,7 @@ class Placed:
     cols: list
     gates: list                      # (x0, x1) per column
     diffs: list                      # (row, x0, x1, y0, y1) diffusion rectangles
-    contacts: list                   # (row, net, x, ys) licon centres
+    contacts: list                   # (row, net, x, (y0, y1)) diffusion contacts and their band
     terms: list
     lower_bound: int = 0
 
@@ -342,11 +347,9 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
     width = (math.ceil(lb / site) + extra_sites) * site
     if shift > width - lb:
         return None
-    ylev = {"n": (nm(row.ndiff_top), -1), "p": (nm(row.pdiff_bot), +1)}
 
     def yband(row_, wf):
-        edge, sgn = ylev[row_]
-        return (edge - wf, edge) if sgn < 0 else (edge, edge + wf)
+        return finger_band(row, row_, wf)
 
     x = side + shift
     gates, diffs, contacts, terms = [], [], [], []
@@ -407,7 +410,7 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
                 y0, y1 = yband(row_, f.wf)
                 diffs.append((row_, gates[k][0], gates[k][1], y0, y1))
     for row_, net, cx, (y0, y1) in contacts:
-        ys = licon_centres(y0 + DIFF_ENC, y1 - DIFF_ENC)
+        ys = diff_licons(y0, y1)
         box = (cx - HALF_LI, ys[0] - HALF_MC - LI_ENC, cx + HALF_LI, ys[-1] + HALF_MC + LI_ENC)
         terms.append(Term(net, "diff", row_, cx, box))
     for k, c in enumerate(cols):
@@ -420,6 +423,58 @@ def licon_centres(lo, hi):
     while y + LICON <= hi:
         out.append(y + HALF_MC)
         y += LICON + LICON_SP
+    return out
+
+
+def diff_licons(y0, y1):
+    """Centres (nm) of the licons of a diffusion contact column over the band [y0, y1]: the
+    most that fit at the licon.2 pitch with licon.5c of diffusion round each, from the bottom."""
+    return licon_centres(y0 + DIFF_ENC, y1 - DIFF_ENC)
+
+
+def finger_band(row, row_, wf):
+    """(y0, y1) nm of a finger of width wf on row_ (n: below the n diffusion top, p: above
+    the p diffusion bottom), as place() draws it."""
+    if row_ == "n":
+        return nm(row.ndiff_top) - wf, nm(row.ndiff_top)
+    return nm(row.pdiff_bot), nm(row.pdiff_bot) + wf
+
+
+def contact_plan(pl, router, levels):
+    """What the generator means to contact, per place, with the licons it draws there:
+    every diffusion contact column (S/D columns numbered by their x, left to right, n and p
+    at one x sharing a number) and every gate contact (one licon: a gate-contact level is
+    one licon tall and its li1 pad one li1 wide).  Written beside the GDS by build_cells."""
+    xs = sorted({cx for _, _, cx, _ in pl.contacts})
+    sd = []
+    for row_, net, cx, (y0, y1) in pl.contacts:
+        sd.append({"column": xs.index(cx), "row": row_, "net": net, "x_um": cx / 1000,
+                   "diff_um": [y0 / 1000, y1 / 1000], "licons": len(diff_licons(y0, y1))})
+    sd.sort(key=lambda r: (r["column"], r["row"]))
+    gates = []
+    for k, col in enumerate(pl.cols):
+        lo, hi = router.lev[levels[k]]
+        gates.append({"column": k, "net": col.g, "x_um": (pl.gates[k][0] + pl.gates[k][1]) // 2 / 1000,
+                      "level": levels[k], "level_um": [lo / 1000, hi / 1000],
+                      "poly_um": [pl.gates[k][0] / 1000, pl.gates[k][1] / 1000], "licons": 1})
+    return {"sd": sd, "gate": gates}
+
+
+def terminal_probes(cell, pl, row):
+    """Where the cell list says each net must be (generators/connect.py): each finger's gate
+    on the poly over its diffusion and its diffusion one nm either side of the gate."""
+    out = []
+    for k, col in enumerate(pl.cols):
+        x0, x1 = pl.gates[k]
+        for row_, f in (("n", col.n), ("p", col.p)):
+            if f is None:
+                continue
+            y0, y1 = finger_band(row, row_, f.wf)
+            yc = (y0 + y1) // 2
+            name = f"{f.dev}.{f.k}"
+            out += [Probe(f.g, "poly", (x0 + x1) // 2, yc, f"gate of {name} (column {k})"),
+                    Probe(f.a, "sd", x0 - 1, yc, f"diffusion of {name} left of column {k}"),
+                    Probe(f.b, "sd", x1 + 1, yc, f"diffusion of {name} right of column {k}")]
     return out
 
 
@@ -706,11 +761,22 @@ class Router:
                 count[0] += 1
                 if count[0] > nodes:
                     return
-                if state.fits(net, o):
+                if self.joins_pin(chosen, net, o) and state.fits(net, o):
                     state.push(net, o)
                     yield from dfs(i + 1)
                     state.pop(net, o)
         yield from dfs_pins(0)
+
+    def joins_pin(self, chosen, net, o):
+        """A pin is placed before the routing, against a contact strip of its net or a gate
+        pad at either level; it joins its net only if the routing draws that pad: the pin's
+        li1 must touch the net's contact strips or the li1 of the option `o`."""
+        if net not in chosen:
+            return True
+        own = db.Region()
+        for b in self.base.by["li1"].get(net, []) + o.get("li1", []):
+            own.insert(b)
+        return not own.interacting(db.Region(chosen[net][0])).is_empty()
 
     # -- pins
     def via_pad(self, x, y):
@@ -774,6 +840,8 @@ class Result:
     search_nodes: int
     shift: int
     pins: dict = field(default_factory=dict)
+    contacts: dict = field(default_factory=dict)     # contact_plan
+    probes: list = field(default_factory=list)       # terminal_probes
 
 
 def generate(layout, cell, row, draw_frame):
@@ -800,8 +868,9 @@ def generate(layout, cell, row, draw_frame):
                     continue
                 router = Router(cell, pl, row, nets)
                 for shapes, pins in router.solutions(cell.signal_pins):
-                    c = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
-                    return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins)
+                    c, levels = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
+                    return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins,
+                                  contact_plan(pl, router, levels), terminal_probes(cell, pl, row))
                 tried.append((extra, shift))
     raise GenError(f"cells/topologies.yaml: {cell.name}: no routing with pins found "
                    f"({len(orders)} column orders, {len(tried)} placements tried)")
@@ -853,7 +922,7 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
         rect("npc", box(0, lo, pl.width, hi))
     # diffusion contacts
     for row_, net, cx, (y0, y1) in pl.contacts:
-        for cy in licon_centres(y0 + DIFF_ENC, y1 - DIFF_ENC):
+        for cy in diff_licons(y0, y1):
             c.square("licon", um(cx), um(cy), LICON / 1000)
     # li1, mcon, met1 of the routing (rails are the frame's)
     pin_nets = set(cell.signal_pins)
@@ -887,4 +956,4 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
             rect("met1", b)
     for net, (b, xp, ys) in sorted(pins.items()):
         c.label("li1_label", net, um(xp), um(ys[0]))
-    return c.cell
+    return c.cell, lev_of

@@ -2,9 +2,13 @@
 generator fail loudly, naming the file and the entry; a failed build loses nothing already
 built; every logic cell is drawn within a site of its columns' lower bound, with its
 fingers as the entry says, and every signal pin sits on an li1 pin track, reachable from
-at least two met1 tracks (checked here from the GDS, independently of the generator)."""
+at least two met1 tracks (checked here from the GDS, independently of the generator).
+The generator checks each cell it draws for connectivity (generators/connect.py) and
+refuses one with a net in two pieces or two nets in one, naming the cell and the net."""
+import dataclasses
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +20,7 @@ import yaml
 from cells import library
 from rules import sky130_hv as rt
 from generators import template as T
-from generators import build_cells
+from generators import build_cells, connect
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -197,7 +201,7 @@ def gen_record(cell):
 
 
 def c2_fits(sites):
-    return sites <= 11          # issue 5: no wider than the hand-placed C2 it replaced
+    return sites <= 11          # no wider than the hand-placed C2 the generator replaced
 
 
 def test_c2_no_wider_than_11_sites():
@@ -326,7 +330,6 @@ def test_keeper_case_is_clean(tmp_path, fold):
     """A cell with a minimum-W, 2 um-long keeper beside full-W devices (unequal W on shared
     diffusion), unfolded and with every other device in two fingers of W/2: DRC (Magic
     drc(full), kit deck, our deck) clean between taps, flipped and mirrored, and LVS-clean."""
-    from flow import arrays, drc, lvs
     topo = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())
     tap = dict(topo["cells"]["yarcs_tap"], cdl=str(ROOT / topo["cells"]["yarcs_tap"]["cdl"]))
     case = {"kind": "logic", "cdl": str(CASE_CDL),
@@ -340,16 +343,26 @@ def test_keeper_case_is_clean(tmp_path, fold):
     gds = tmp_path / "gds"
     build_cells.build(None, gds, p)
     n = "yarcs_case_keeper"
+    assert_clean_between_taps(tmp_path, gds, n, CASE_CDL)
+    got = gates_of_gds(gds / f"{n}.gds", n)
+    assert (0.42, 2.0) in got["nfet"] and (0.42, 2.0) in got["pfet"], got    # the keeper: W 0.42, L 2
+
+
+def assert_clean_between_taps(tmp_path, gds, n, cdl):
+    """Cell `n` of the folder `gds` (which holds the library's tap, or gets it built here):
+    DRC clean (Magic drc(full), kit deck, our deck) between taps, flipped and mirrored, and
+    LVS-clean against `cdl`."""
+    from flow import arrays, drc, lvs
+    if not (gds / "yarcs_tap.gds").exists():
+        build_cells.build(["yarcs_tap"], gds)
     rows = [["yarcs_tap", n, n, ("yarcs_tap", True)], ["yarcs_tap", (n, True), n, ("yarcs_tap", True)]]
     ctx = arrays.build("row", tmp_path / "ctx", gds, rows=rows)
     runs = drc.run_all(ctx, tmp_path / "drc", "ctx_row")
     ok, msg = drc.gate(runs)
-    assert ok, msg + "\n" + "\n".join(drc.describe(r) for r in runs if r.count)
-    r = lvs.lvs_cell(n, gds=gds / f"{n}.gds", cdl=CASE_CDL, workdir=tmp_path / "lvs",
+    assert ok, f"{n}: " + msg + "\n" + "\n".join(drc.describe(r) for r in runs if r.count)
+    r = lvs.lvs_cell(n, gds=gds / f"{n}.gds", cdl=cdl, workdir=tmp_path / "lvs",
                      out_spice=tmp_path / f"{n}.spice", kind="logic")
-    assert r.passed, r.summary()
-    got = gates_of_gds(gds / f"{n}.gds", n)
-    assert (0.42, 2.0) in got["nfet"] and (0.42, 2.0) in got["pfet"], got    # the keeper: W 0.42, L 2
+    assert r.passed, f"{n}: LVS: " + r.summary()
 
 
 def gates_of_gds(path, cell):
@@ -377,3 +390,128 @@ def test_order_hint_is_followed(tmp_path):
         rec = json.loads((tmp_path / "gds" / "yarcs_buf_x1.gen.json").read_text())
         devs = [c[1].split(".")[0] for c in rec["order"]]
         assert devs == hint, (hint, rec["order"])
+
+
+# ------------------------------------------------------------------ the generator's connectivity check
+KEEPER_L075 = ROOT / "tests" / "cases" / "generators" / "c2wf_keeper_l075.yaml"
+C2WF = "yarcs_c2wf_f0"
+
+
+def run_build(topo, out, patch=""):
+    """generators.build_cells as make runs it, on the cell list `topo`, in its own process
+    (`patch`: Python run first, to plant a fault in the generator)."""
+    code = (f"import sys\n{patch}\nfrom generators import build_cells\n"
+            f"sys.exit(build_cells.main(['--topo', {str(topo)!r}, '--out', {str(out)!r}]))")
+    return subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_keeper_l075_case_is_the_library_cell_but_the_keeper_l():
+    """The case is the library's weak-feedback C2 with only the keeper's L changed."""
+    lib = {d.name: d for d in library.load()[C2WF].devices}
+    case = {d.name: d for d in library.load(KEEPER_L075)[C2WF].devices}
+    assert sorted(lib) == sorted(case), f"{KEEPER_L075.name}: devices {sorted(case)}, library {sorted(lib)}"
+    for name, d in lib.items():
+        want = dataclasses.replace(d, l=0.75) if name in ("MNK", "MPK") else d
+        assert case[name] == want, f"{KEEPER_L075.name}: device {name} {case[name]}, expected {want}"
+
+
+def test_keeper_l075_draws_clean_and_connected(tmp_path):
+    """The weak-feedback C2 with its keeper at L 0.75 um (a legal CDL): the generator exits 0
+    and the cell is DRC-clean between taps and LVS-clean (its pin B once missed its gate
+    contact: a pin placed against one gate-contact level while the routing took the other)."""
+    out = tmp_path / "gds"
+    r = run_build(KEEPER_L075, out)
+    assert r.returncode == 0, f"{C2WF} (keeper L 0.75): the generator failed:\n{r.stderr}"
+    cdl = ROOT / yaml.safe_load(KEEPER_L075.read_text())["cells"][C2WF]["cdl"]
+    assert_clean_between_taps(tmp_path, out, C2WF, cdl)
+
+
+def test_keeper_l075_pin_cut_is_refused(tmp_path):
+    """The same case with the router's pin-to-gate-pad test taken out: the generator draws
+    pin B apart from B's gates, and its connectivity check exits non-zero naming the cell,
+    the net and the devices, and leaves no GDS."""
+    out = tmp_path / "gds"
+    r = run_build(KEEPER_L075, out, "from generators import logic\n"
+                  "logic.Router.joins_pin = lambda self, chosen, net, o: True")
+    assert r.returncode == 1, f"{C2WF}: exit {r.returncode}, expected 1:\n{r.stdout}\n{r.stderr}"
+    assert "Traceback" not in r.stderr, r.stderr
+    assert re.search(rf"{C2WF}: net B is not connected: 2 separate pieces: .*gate of MNB\.0 .*\| pin label B",
+                     r.stderr), r.stderr
+    assert not (out / f"{C2WF}.gds").exists(), f"{C2WF}: a GDS was left behind"
+    assert not list(out.glob(".*.tmp*")), f"temporary files left: {list(out.glob('.*'))}"
+
+
+def drawn(name):
+    """(layout, Result) of library cell `name`, drawn in memory."""
+    from generators.cells import GENERATORS
+    from generators.draw import new_layout
+    ly = new_layout()
+    return ly, GENERATORS["logic"](ly, library.load()[name], build_cells.library_row())
+
+
+def replace_layer(ly, cell, key, region):
+    li = ly.layer(*rt.LAYERS[key])
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(region)
+
+
+def region(ly, cell, key):
+    return db.Region(cell.shapes(ly.layer(*rt.LAYERS[key])))
+
+
+@pytest.mark.parametrize("damage", ["none_c2asym", "none_inv", "gate_cut", "short", "no_label", "extra_gate",
+                                    "no_diffusion"])
+def test_connectivity_check_names_the_net(damage):
+    """Planted faults in drawn copies, each named with the cell and the net (or the gate):
+    the asymmetric C2's plus-input (B) p gate cut from its contact; yarcs_inv_x1's input
+    bridged to its output in li1; its pin label taken away; a poly strip across its
+    diffusion; its n diffusion taken away.  The undamaged cells pass (every cell of the
+    library passes it in every build: generators/build_cells.py refuses one that fails)."""
+    name = "yarcs_c2asym_f0" if damage in ("gate_cut", "none_c2asym") else "yarcs_inv_x1"
+    c = library.load()[name]
+    ly, res = drawn(name)
+    cell = res.cell
+    row = build_cells.library_row()
+    um = lambda x: int(round(x * 1000))  # noqa: E731
+    if damage.startswith("none"):
+        bad = connect.problems(ly, cell, res.probes, c.signal_pins)
+        assert bad == [], f"{name}, undamaged: " + "\n".join(bad)
+        return
+    if damage == "gate_cut":
+        pb = next(d for d in c.devices if d.g == "B" and d.type == "pfet")
+        k = next(k for k, col in enumerate(res.order) if col.p and col.p.dev == pb.name)
+        g = next(r for r in res.contacts["gate"] if r["column"] == k)
+        x = um(g["x_um"])
+        # between the upper gate-contact level (and its poly enclosure) and the p diffusion
+        cut = db.Box(x - 2000, um(row.l2_top + rt.v("licon.8a")) + 5, x + 2000, um(row.pdiff_bot) - 5)
+        replace_layer(ly, cell, "poly", region(ly, cell, "poly") - (db.Region(cut) & region(ly, cell, "poly")
+                                                                    .interacting(db.Region(db.Box(x, 0, x + 1, 5000)))))
+        want = rf"{name}: net B is not connected: 2 separate pieces: .*gate of {pb.name}\.0 \(column {k}\)"
+    elif damage == "short":
+        li = region(ly, cell, "li1").merged()
+        a = next(p for p in li.each() if p.inside(db.Point(*next((q.x, q.y) for q in connect.label_probes(ly, cell)
+                                                                    if q.net == "A"))))
+        y = next(p for p in li.each() if p.inside(db.Point(*next((q.x, q.y) for q in connect.label_probes(ly, cell)
+                                                                    if q.net == "Y"))))
+        ba, by = a.bbox(), y.bbox()
+        bridge = db.Box(min(ba.center().x, by.center().x), ba.center().y, max(ba.center().x, by.center().x),
+                        ba.center().y + um(rt.v("li.1")))
+        replace_layer(ly, cell, "li1", li + db.Region(bridge))
+        want = rf"{name}: nets A and Y are shorted in one piece"
+    elif damage == "no_label":
+        li = ly.layer(*rt.LAYERS["li1_label"])
+        for s in list(cell.shapes(li).each()):
+            if s.is_text() and s.text.string == "A":
+                cell.shapes(li).erase(s)
+        want = rf"{name}: pin A has no label"
+    elif damage == "extra_gate":
+        d = region(ly, cell, "diff").bbox()
+        strip = db.Box(d.right - 100, d.bottom - 200, d.right - 50, d.top + 200)
+        replace_layer(ly, cell, "poly", region(ly, cell, "poly") + db.Region(strip))
+        want = rf"{name}: a gate \(diffusion under poly\) at \({(d.right - 75) / 1000:g}, .*is no device"
+    else:
+        n_row = db.Region(db.Box(0, 0, 10 ** 6, um(row.nwell_bot)))
+        replace_layer(ly, cell, "diff", region(ly, cell, "diff") - n_row)
+        want = rf"{name}: net VGND: nothing drawn on sd at the diffusion of MN0\.0"
+    bad = connect.problems(ly, cell, res.probes, c.signal_pins)
+    assert any(re.search(want, b) for b in bad), f"{name} ({damage}): expected /{want}/ among:\n" + "\n".join(bad)
