@@ -21,6 +21,7 @@ from cells import library
 from rules import sky130_hv as rt
 from generators import template as T
 from generators import build_cells, connect
+from products import fresh
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -194,10 +195,14 @@ def test_cli_error_is_clear(tmp_path):
 
 
 # ------------------------------------------------------------------ the built cells
+def built(cell, ext):
+    """build/gds/<cell><ext>, refused (the test fails naming it) when missing or older than
+    any input make lists for the cells: a failed build leaves none to read silently."""
+    return fresh([GDS / f"{cell}{ext}"], "build/gds/.done", "cells")[0]
+
+
 def gen_record(cell):
-    p = GDS / f"{cell}.gen.json"
-    assert p.exists(), f"{p} missing: run `make cells`"
-    return json.loads(p.read_text())
+    return json.loads(built(cell, ".gen.json").read_text())
 
 
 def c2_fits(sites):
@@ -229,7 +234,7 @@ def test_overhead_gate_edges(width, ok):
 
 
 def gates_of(cell):
-    return gates_of_gds(GDS / f"{cell}.gds", cell)
+    return gates_of_gds(built(cell, ".gds"), cell)
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -296,7 +301,7 @@ def pin_access(gds, cell, extra_met1=()):
 @pytest.mark.parametrize("cell", LOGIC)
 def test_pins_on_tracks_reachable_from_two_met1_tracks(cell):
     c = library.load()[cell]
-    acc = pin_access(GDS / f"{cell}.gds", cell)
+    acc = pin_access(built(cell, ".gds"), cell)
     assert sorted(acc) == sorted(c.signal_pins), f"{cell}: labelled pins {sorted(acc)}"
     for pin, pts in acc.items():
         tracks = {y for _, y in pts}
@@ -309,7 +314,7 @@ def test_pin_access_check_edges(dy, ok):
     and a met1 bar over the highest one exactly m1.2 above its via pad (pass: two tracks)
     or one nm closer (fail: one track left)."""
     cell = "yarcs_inv_x1"
-    acc = pin_access(GDS / f"{cell}.gds", cell)["A"]
+    acc = pin_access(built(cell, ".gds"), cell)["A"]
     ys = sorted({y for _, y in acc})
     lo, hi = ys[0], ys[-1]
     assert hi > lo, f"A pin tracks {ys}"
@@ -317,7 +322,7 @@ def test_pin_access_check_edges(dy, ok):
     extra = [db.Box(x - 145, y - 115, x + 145, y + 115) for x, y in acc if y not in (lo, hi)]
     bottom = hi + 115 + s1 - dy          # the upright via pad (0.29 tall) is blocked either way
     extra += [db.Box(x - 400, bottom, x + 400, bottom + 200) for x, y in acc if y == hi]
-    n = len({y for _, y in pin_access(GDS / f"{cell}.gds", cell, extra)["A"]})
+    n = len({y for _, y in pin_access(built(cell, ".gds"), cell, extra)["A"]})
     assert (n >= 2) == ok, f"bar {dy} nm closer than m1.2: {n} track(s) left"
 
 
