@@ -40,17 +40,17 @@ CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(CHAR_TT).lib
 .PHONY: char verilog lib-update simcheck
 ALL_TARGETS += char verilog simcheck
 
-# a cell's netlist: the extracted one (the flow's extraction of every logic cell; a cell
-# it did not extract after the last GDS build is extracted here), or its CDL
+# a cell's netlist: the extracted one (flow/flow.mk's per-cell rule: a cell whose
+# extraction fails stops only its own runs), or its CDL
 ifeq ($(CHAR_SOURCE),cdl)
 char_netlist = $(CHAR_CDL_$(1))
 else ifeq ($(CHAR_SOURCE),ext)
 char_netlist = $(BUILD)/ext/$(1).rc.spice
-$(BUILD)/ext/%.rc.spice: $(BUILD)/ext/.rc.done
-	@test $@ -nt $(BUILD)/gds/.done || $(PY) -m flow.extract $*
 else
 $(error CHAR_SOURCE=$(CHAR_SOURCE): use ext or cdl)
 endif
+# `make extract`'s stamp: every logic cell's netlist (flow/flow.mk)
+$(BUILD)/ext/.rc.done: $(foreach c,$(CHAR_CELLS),$(BUILD)/ext/$(c).rc.spice)
 
 # one run per cell and corner
 define CHAR_RUN
@@ -110,7 +110,6 @@ $(BUILD)/simcheck/report.txt: $(CHAR_SIMCHECKS)
 #                    writes build/keeper/margin.rejected.json)
 KEEPER_SRC := $(CHAR_COMMON) char/keeper.py char/characterize.py char/benches/keeper.sp.tmpl
 KEEPER_NETLISTS := $(foreach c,$(KEEPER_CELLS),$(CHAR_CDL_$(c)) $(BUILD)/ext/$(c).rc.spice)
-$(filter $(BUILD)/ext/%,$(KEEPER_NETLISTS)): $(BUILD)/ext/.rc.done
 
 .PHONY: keeper
 ALL_TARGETS += keeper
@@ -126,8 +125,6 @@ $(BUILD)/keeper/margin.json: $(KEEPER_NETLISTS) $(KEEPER_SRC)
 #                    one, writes <cell>.rejected.json and fails naming the cell and the net)
 DRAIN_AREA_DIR := $(BUILD)/study/drain_area
 DRAIN_AREA_SRC := $(CHAR_COMMON) char/drain_area.py char/drain_geometry.py char/nets.py rules/sky130_hv.py
-DRAIN_AREA_EXT := $(foreach c,$(HARDNESS_CELLS),$(BUILD)/ext/$(c).rc.spice)
-$(DRAIN_AREA_EXT): $(BUILD)/ext/.rc.done
 
 .PHONY: drain-area
 ALL_TARGETS += drain-area

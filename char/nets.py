@@ -8,6 +8,8 @@ this module finds which extracted net is which.
   base_net("a_485_107.t3") == "a_485_107"      the net of an R+C node
   devices(netlist, cell)                       the MOS devices of a SPICE/CDL subcircuit
   cdl_names(cell, netlist)                     {extracted net: CDL net}
+  floating_gates(cell, netlist)                the devices whose gate reaches no pin and no
+                                               diffusion, each named as the CDL names it
 
 A netlist is a SPICE file or a list of Mos already read (char/drain_geometry.py feeds the
 devices KLayout extracts from a GDS).
@@ -198,4 +200,68 @@ def device_names(cell, netlist, cdl=None, strict=True):
                 and (d is None or s_ is None or {d, s_} == {c.d, c.s})]
         names = sorted({c.name.lstrip("Xx") for c in fits})
         out[m.name] = "/".join(names) if len(names) == 1 or (g and d and s_ and names) else "?"
+    return out
+
+
+class Floating(NamedTuple):
+    device: str        # the extracted device (X7)
+    type: str          # n | p
+    net: str           # the extracted net its gate is on (a_110_432#)
+    cdl_device: str    # the CDL device it is ("MPB"), "?" when no one join of its net matches
+    cdl_net: str       # the CDL net its gate belongs on ("B"), or "?"
+
+    def text(self, cell):
+        kind = f"{self.type}fet"
+        if self.cdl_device == "?":
+            return (f"{cell}: gate of extracted {self.device} ({kind}) floats: its net {self.net} "
+                    f"reaches no pin and no diffusion")
+        return (f"{cell}: gate of {self.cdl_device} (extracted {self.device}, {kind}) is not on net "
+                f"{self.cdl_net}: floating (its net {self.net} reaches no pin and no diffusion)")
+
+
+# joins tried at most when naming several floating nets at once (each a refinement of a
+# cell's few devices: well under a second in all)
+MAX_JOINS = 2000
+
+
+def floating_gates(cell, netlist, cdl=None):
+    """[Floating] of the netlist's devices whose gate net reaches no port and no source or
+    drain: a gate cut from its input or from the node that drives it (LVS sees only a net
+    more; the simulation may still pass).  Each is named as the CDL names it: the floating
+    nets are joined to other nets of the netlist, every choice in turn, and the choice under
+    which the netlist matches its CDL one to one names the CDL net and the device.  An
+    undamaged netlist gives []."""
+    import itertools
+    name = cell if isinstance(cell, str) else cell.name
+    cdl = Path(cdl) if cdl else Path(cell.cdl)
+    lay, _ = _layout(netlist, name)
+    ports = set(subckt(cdl, name)[0])
+    sd = {base_net(n) for m in lay for n in (m.d, m.s)}
+    gate = {}
+    for m in lay:
+        gate.setdefault(base_net(m.g), []).append(m)
+    loose = sorted(n for n in gate if n not in sd and n not in ports)
+    if not loose:
+        return []
+    targets = sorted(ports | sd)
+    found = None
+    if len(targets) ** len(loose) <= MAX_JOINS:
+        for choice in itertools.product(targets, repeat=len(loose)):
+            join = dict(zip(loose, choice))
+            moved = [m._replace(g=join.get(base_net(m.g), m.g)) for m in lay]
+            try:
+                nets = cdl_names(cell, moved, cdl)
+                devs = device_names(cell, moved, cdl)
+            except CharError:
+                continue
+            found = (join, nets, devs)
+            break
+    out = []
+    for net in loose:
+        for m in gate[net]:
+            if found:
+                join, nets, devs = found
+                out.append(Floating(m.name, m.type, net, devs.get(m.name, "?"), nets.get(join[net], "?")))
+            else:
+                out.append(Floating(m.name, m.type, net, "?", "?"))
     return out

@@ -59,6 +59,12 @@ def test_jobs():
 test_jobs.__test__ = False      # not a test
 
 
+def _refused():
+    """The exception pytest.fail raises (a product refused by tests/products.py)."""
+    import pytest
+    return pytest.fail.Exception
+
+
 def per_cell(fn, cells, corners, n_jobs=None):
     """{corner: {cell: fn(cell, corner) or Failed(message)}}, the runs side by side; a
     cell whose netlist cannot be made or whose run fails fails its own tests only."""
@@ -70,6 +76,8 @@ def per_cell(fn, cells, corners, n_jobs=None):
             return job, fn(c, k)
         except CharError as e:
             return job, Failed(f"{c} at {k}: {e}")
+        except _refused() as e:         # a product refused (fresh_netlist): this cell's tests fail
+            return job, Failed(f"{c} at {k}: {e.msg}")
 
     out = {k: {} for k in corners}
     with ThreadPoolExecutor(max(1, min(n_jobs or test_jobs(), len(todo) or 1))) as ex:
@@ -78,9 +86,28 @@ def per_cell(fn, cells, corners, n_jobs=None):
     return out
 
 
-def netlist(cell):
-    """The cell's netlist for the tests ($CHAR_SOURCE, default the extracted one)."""
-    return ensure_netlist(cell)
+def netlist(cell, source=None):
+    """The cell's netlist for the tests ($CHAR_SOURCE, default the extracted one).  An
+    extracted netlist must be newer than every input make lists for it: one a failed
+    extraction left behind (older than its GDS) fails the test naming it and its make
+    target, never is simulated (fresh_netlist)."""
+    source = source or os.environ.get("CHAR_SOURCE", "ext")
+    path = ensure_netlist(cell, source)
+    if source == "ext":
+        fresh_netlist(cell, path)
+    return path
+
+
+def fresh_netlist(cell, path=None):
+    """`path` (default build/ext/<cell>.rc.spice) checked against the inputs make lists
+    for build/ext/<cell>.rc.spice (tests/products.py: make's own rule database)."""
+    tests = str(ROOT / "tests")
+    if tests not in sys.path:
+        sys.path.insert(0, tests)
+    from products import fresh
+    name = cell if isinstance(cell, str) else cell.name
+    target = f"build/ext/{name}.rc.spice"
+    return fresh([path or ROOT / target], target, target)[0]
 
 
 def logic_cells():

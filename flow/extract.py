@@ -7,9 +7,12 @@ bench can instance it positionally like the schematic.
 
   .venv/bin/python -m flow.extract [CELL ...]   (default: every logic cell of cells/topologies.yaml)
 
-A damaged cell (a pin label lost or moved onto another net, so Magic makes other ports)
-is an error naming the cell and the ports it lacks or has too many, never a traceback;
-the previous netlist of that cell is kept.
+A damaged cell is an error naming the cell and what is wrong, never a traceback: two
+ports on one net (a pin label moved onto another pin's or a rail's shape, a tie output
+bridged to a rail: "yarcs_tiehi: ports HI and VGND are one net in the layout"), or a
+port lacking or too many.  Its netlist is written only on success: a failed cell keeps
+its previous netlist, older than the GDS, which the tests refuse (tests/products.py) and
+make extracts again.
 """
 import argparse
 import re
@@ -17,7 +20,7 @@ import sys
 from pathlib import Path
 
 from flow import common
-from flow.lvs import LvsToolError, extract, read_subckt
+from flow.lvs import LvsToolError, extract, read_subckt, shorted_ports, shorts_text
 
 
 def order_ports(spice, cell, cdl):
@@ -54,7 +57,26 @@ def extract_rc(cell, gds=None, cdl=None, workdir=None, out=None):
     workdir = Path(workdir) if workdir else common.BUILD / "run" / f"rc_{cell}"
     out = Path(out) if out else common.EXT_DIR / f"{cell}.rc.spice"
     tmp = Path(workdir).resolve() / f"{cell}.rc.spice"
-    spice, secs = extract(gds, cell, workdir, "rc", tmp)
+    cdl_ports, _ = read_subckt(cdl, cell)
+    ext = Path(workdir).resolve() / f"{cell}.ext"
+
+    def shorts():
+        # the CDL's ports, also those Magic dropped as aliases of another port's net
+        found = shorted_ports(ext, cdl_ports)
+        if found:
+            return LvsToolError(f"{cell}: {shorts_text(found)} in the layout (a pin label on another "
+                                f"net's shape, or a short between them); no R+C netlist written "
+                                f"(log {Path(workdir).resolve()}/magic_rc.log)")
+    try:
+        spice, secs = extract(gds, cell, workdir, "rc", tmp)
+    except LvsToolError:
+        err = shorts()
+        if err:
+            raise err from None
+        raise
+    err = shorts()
+    if err:
+        raise err
     order_ports(spice, cell, cdl)
     out.parent.mkdir(parents=True, exist_ok=True)
     Path(spice).replace(out)

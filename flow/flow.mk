@@ -8,7 +8,9 @@
 #                 results, which the tests read)
 #   make lvs      Magic extraction + netgen vs each logic cell's CDL; taps and fillers by
 #                 their connectivity test (build/ext/<cell>.lvs.spice, build/ext/lvs_summary.txt)
-#   make extract  R+C netlists of every logic cell for simulation (build/ext/<cell>.rc.spice)
+#   make extract  R+C netlists of every logic cell for simulation (build/ext/<cell>.rc.spice),
+#                 one step per cell: a cell whose extraction fails stops only the steps
+#                 that read its netlist (make -k goes on with every other cell)
 #   make xor      diff/poly/met1 XOR of every yarcs cell vs every kit cell (build/xor/xor_report.txt)
 # Each step prints its wall time.
 FLOW_SRC := $(wildcard flow/*.py flow/*.tcl rules/*.py rules/*.drc cells/*.py) spec.yaml cells/topologies.yaml
@@ -26,13 +28,22 @@ $(BUILD)/ext/.lvs.done: $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cd
 	time $(PY) -m flow.lvs
 	touch $@
 
-# the stamp takes the time the step began: older than every netlist it wrote, so a rule
-# that makes a netlist from the stamp finds the netlist up to date on the next run
+# One netlist per cell, from that cell's GDS (a GDS changed by hand is extracted again).
+# flow.extract writes a netlist only when its extraction succeeds: a failed cell keeps
+# its previous netlist, older than its GDS, so make tries it again and the tests refuse it.
+# The stamp is every logic cell's netlist; its prerequisites are listed in char/char.mk,
+# where the cell list (build/char/vars.mk) has been read.
+RC_SRC := $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cdl)
+$(BUILD)/ext/%.rc.spice: $(BUILD)/gds/%.gds $(RC_SRC)
+	$(PY) -m flow.extract $*
+# a cell's GDS is written by `make cells` (its stamp); nothing to do here.  Precious: a
+# file made through a pattern chain is otherwise removed by make as an intermediate
+$(BUILD)/gds/%.gds: $(BUILD)/gds/.done ;
+.PRECIOUS: $(BUILD)/gds/%.gds $(BUILD)/ext/%.rc.spice
+
 extract: $(BUILD)/ext/.rc.done
-$(BUILD)/ext/.rc.done: $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cdl)
-	@mkdir -p $(@D) && touch $@.start
-	time $(PY) -m flow.extract
-	mv $@.start $@
+$(BUILD)/ext/.rc.done:
+	@mkdir -p $(@D) && touch $@
 
 xor: $(BUILD)/xor/.done
 $(BUILD)/xor/.done: $(BUILD)/gds/.done $(FLOW_SRC)

@@ -10,6 +10,11 @@ devices' W, so they match the CDL's one device of total W (a one-grid-step W err
 the total, or on one finger, stays a property error: the tolerance is half a grid step
 over the largest W of the schematic).
 
+A failed comparison names what netgen's counts leave unnamed: two ports on one net (from
+Magic's .ext) and each floating gate ("gate of MPB (layout X7, pfet) is not on net B:
+floating ..."; a net that reaches gates only, matched to the schematic net netgen's
+fragments show short of a gate of that class).
+
 A cell without devices (tap, filler) cannot be compared by netgen ("no elements"): its
 gate is the connectivity of the extracted .ext.  Tap: nwell (VPB) tied to VPWR,
 substrate (VNB) tied to VGND, VPWR and VGND apart.  Filler: all four ports present,
@@ -54,25 +59,62 @@ class LvsResult:
 
 
 # ------------------------------------------------------------------ extraction
+# what Magic writes into the run folder for a cell: removed before each run, so a
+# diagnosis never reads an earlier run's files
+MAGIC_FILES = (".ext", ".sim", ".nodes", ".res.ext")
+
+
 def extract(gds, cell, workdir, mode, out):
-    """Magic extraction of `cell` from `gds` in run folder `workdir` into spice file `out`."""
+    """Magic extraction of `cell` from `gds` in run folder `workdir` into spice file `out`.
+    A failed run is an error naming the cell and, where the layout's .ext shows it, what is
+    wrong (two ports on one net: Magic's extresist dies on them without output)."""
     gds, workdir, out = Path(gds).resolve(), Path(workdir).resolve(), Path(out).resolve()
     if not gds.exists():
         raise common.MissingInput(f"{gds} missing: build it with `.venv/bin/python -m generators.build_cells`")
     workdir.mkdir(parents=True, exist_ok=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = workdir / (out.name + ".tmp")
+    for f in [tmp] + [workdir / f"{cell}{ext}" for ext in MAGIC_FILES]:
+        f.unlink(missing_ok=True)
     cmd = [common.tool("magic"), "-dnull", "-noconsole", "-rcfile", common.magicrc(),
            common.FLOW_DIR / "magic_extract.tcl"]
     rc, text, secs = common.run(cmd, workdir, f"magic_{mode}.log",
                                 env={"YARCS_GDS": str(gds), "YARCS_CELL": cell,
                                      "YARCS_MODE": mode, "YARCS_OUT": str(tmp)})
     if "YARCS_EXTRACT_DONE" not in text or not tmp.exists():
-        err = [l for l in text.splitlines() if "YARCS_EXTRACT_ERROR" in l]
-        raise LvsToolError(f"magic {mode} extraction of {cell} failed: "
-                           f"{err[0] if err else 'no output'} (log {workdir}/magic_{mode}.log)")
+        log = f"log {workdir}/magic_{mode}.log"
+        shorts = shorted_ports(workdir / f"{cell}.ext")
+        if shorts:
+            raise LvsToolError(f"{cell}: {shorts_text(shorts)} in the layout (a pin label on another "
+                               f"net's shape, or a short between them): Magic's {mode} extraction "
+                               f"cannot keep them apart and stopped ({log})")
+        err = [l.split("\t", 1)[-1] for l in text.splitlines() if "YARCS_EXTRACT_ERROR" in l]
+        why = err[0] if err else (f"Magic ended without output (exit status {rc}"
+                                  f"{', killed by signal %d' % -rc if rc < 0 else ''})")
+        raise LvsToolError(f"magic {mode} extraction of {cell} failed: {why} ({log})")
     tmp.replace(out)          # only a finished extraction replaces the previous one
     return out, secs
+
+
+def shorted_ports(ext_path, ports=None):
+    """[[port, port, ...]] groups of ports that a Magic .ext puts on one net (each group in
+    the order of `ports`, default the .ext's own ports); [] when the .ext is missing.
+    `ports` may name ports Magic dropped for sharing a net (they are then aliases)."""
+    ext_path = Path(ext_path)
+    if not ext_path.exists():
+        return []
+    nets, ext_ports = ext_nets(ext_path)
+    names = list(ports) if ports is not None else sorted(ext_ports)
+    groups = {}
+    for p in names:
+        if p in nets:
+            groups.setdefault(nets[p], []).append(p)
+    return [g for g in groups.values() if len(g) > 1]
+
+
+def shorts_text(groups):
+    """'ports HI and VGND are one net' (one clause per group)."""
+    return "; ".join(f"ports {', '.join(g[:-1])} and {g[-1]} are one net" for g in groups)
 
 
 def extract_many(jobs, workdir):
@@ -205,6 +247,86 @@ def parse_netgen(report_text, json_data, cell):
     return unique, props, pins, notes
 
 
+# ------------------------------------------------------------------ floating gates
+def gate_only_nets(spice, cell):
+    """{net: [(device, model)]} of the nets of subckt `cell` that reach gates only: no
+    port and no source/drain (a gate cut from its input or from the node that drives it)."""
+    ports, body = read_subckt(spice, cell)
+    gates, sd = {}, set()
+    for line in body:
+        toks = line.split()
+        pos = [t for t in toks[1:] if "=" not in t]
+        if toks[0][0] not in "XxMm" or len(pos) < 5:
+            continue
+        gates.setdefault(pos[1], []).append((toks[0], pos[-1]))
+        sd |= {pos[0], pos[2]}
+    return {n: devs for n, devs in gates.items() if n not in sd and n not in ports}
+
+
+def net_fragments(report_text):
+    """[(layout, schematic)] fragments of netgen's "NET mismatches" section, side by side:
+    each (net name or None for "(no matching net)", {(device class, pin number): fanout})."""
+    lines = report_text.splitlines()
+    start = next((i for i, l in enumerate(lines) if l.startswith("NET mismatches")), None)
+    if start is None:
+        return []
+    rows, dashes = [], 0
+    for line in lines[start + 1:]:
+        if line.startswith("-----"):
+            dashes += 1
+            if dashes == 2:
+                break
+            continue
+        if dashes == 1 and "|" in line:
+            rows.append(line.split("|", 1))
+    sides = ({}, {})
+    for k in (0, 1):
+        cur = None
+        for r, row in enumerate(rows):
+            text = row[k].strip()
+            if text.startswith("Net:") or text.startswith("(no matching net)"):
+                cur = sides[k][r] = (text[4:].strip() if text.startswith("Net:") else None, {})
+            elif cur is not None and "=" in text and "/" in text:
+                dev, n = text.rsplit("=", 1)
+                cls, pin = dev.strip().rsplit("/", 1)
+                cur[1][(cls, pin)] = cur[1].get((cls, pin), 0) + int(n)
+    return [(sides[0][r], sides[1][r]) for r in sorted(sides[0]) if r in sides[1]]
+
+
+def floating_gate_notes(lay_spice, cdl, cell, report_text):
+    """One note per layout device whose gate floats: its CDL name where netgen's net
+    fragments show which schematic net lacks a gate of its class ("gate of MPB (layout X7,
+    pfet) is not on net B: floating ..."), else the layout device and its net."""
+    floating = gate_only_nets(lay_spice, cell)
+    if not floating:
+        return []
+    short = {}          # schematic net -> {class: gates the layout's net lacks}
+    for (_, lay), (s_net, sch) in net_fragments(report_text):
+        for (cls, pin), n in sch.items():
+            if s_net and pin == "2" and n > lay.get((cls, pin), 0):
+                short.setdefault(s_net, {})[cls] = n - lay.get((cls, pin), 0)
+    cdl_devs = []
+    for line in read_subckt(cdl, cell)[1]:
+        toks = line.split()
+        pos = [t for t in toks[1:] if "=" not in t]
+        if toks[0][0] in "XxMm" and len(pos) >= 5:
+            cdl_devs.append((toks[0][1:] if toks[0][0] in "Xx" else toks[0], pos[1], pos[-1]))
+    notes = []
+    for net, devs in sorted(floating.items()):
+        for dev, model in devs:
+            kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else model
+            cand = sorted({(name, g) for name, g, m in cdl_devs if m == model and model in short.get(g, {})})
+            if len({n for n, _ in cand}) == 1:
+                name, g = cand[0]
+                notes.append(f"gate of {name} (layout {dev}, {kind}) is not on net {g}: floating "
+                             f"(its net {net} reaches no pin and no diffusion)")
+            else:
+                maybe = f"; one of {', '.join(n for n, _ in cand)}" if cand else ""
+                notes.append(f"gate of layout {dev} ({kind}) floats: its net {net} reaches no pin "
+                             f"and no diffusion{maybe}")
+    return notes
+
+
 def run_netgen(lay_spice, cdl, cell, workdir):
     workdir = Path(workdir).resolve()
     tol = property_tolerance(cdl, cell)
@@ -231,6 +353,10 @@ def lvs_devices(cell, gds, cdl, workdir, out_spice):
     text, data, t2 = run_netgen(lay, cdl, cell, workdir)
     unique, props, pins, notes = parse_netgen(text, data, cell)
     passed = unique and not props and not pins
+    if not passed:          # what netgen's counts do not name: shorted ports, floating gates
+        shorts = shorted_ports(Path(workdir) / f"{cell}.ext", read_subckt(cdl, cell)[0])
+        notes = ([f"{shorts_text(shorts)} in the layout"] if shorts else []) \
+            + floating_gate_notes(lay, cdl, cell, text) + notes
     return LvsResult(cell, passed, unique, props, pins, notes, t1 + t2, str(Path(workdir) / "netgen.rpt"))
 
 
@@ -350,6 +476,8 @@ def lvs_many(jobs, workdir):
             out.append(e)
             continue
         unique, props, pins, notes = parse_netgen(text, data, cell)
+        if not (unique and not props and not pins):
+            notes = floating_gate_notes(spice, lib[cell].cdl, cell, text) + notes
         out.append(LvsResult(cell, unique and not props and not pins, unique, props, pins, notes,
                              secs / len(jobs) + t2, str(Path(run) / "netgen.rpt")))
     return out

@@ -1,8 +1,11 @@
 """R+C extraction for simulation (build/ext/<cell>.rc.spice) of every logic cell: subckt
 named after the cell with the CDL's ports in the CDL's order, the CDL's devices as the
 entry folds them (N_F fingers of W/N_F), parasitic R and C present, and the netlist
-simulates as its entry says (function, statetable or tie) at both corners.  A damaged
-cell (a pin label moved onto another net) is an error naming the cell, never a traceback."""
+simulates as its entry says (function, statetable or tie) at both corners, and no gate
+floats (char/nets.py floating_gates: a gate net that reaches no pin and no diffusion).  A
+damaged cell (a pin label moved onto another net) is an error naming the cell, never a
+traceback; a cell whose extraction fails fails its tests with the extraction's message
+(tests/test_extract_failures.py plants the damages)."""
 import subprocess
 import sys
 from collections import Counter
@@ -11,6 +14,7 @@ import pytest
 
 from cases.flow import cell_bench, damage
 from cells.library import MODELS
+from char import nets
 from conftest import once
 from flow import common, extract, lvs
 
@@ -18,12 +22,17 @@ CELLS = common.library()
 LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 
 
-def rc(tmp_path_factory, cell):
+def rc(tmp_path_factory, cell, gds=None):
+    """(work folder, R+C netlist) of the cell extracted once per session from build/gds
+    (or `gds`); a failed extraction fails the test with its message (no traceback)."""
     def build():
         work = tmp_path_factory.mktemp(f"rc_{cell}")
-        out, _ = extract.extract_rc(cell, workdir=work / "run", out=work / f"{cell}.rc.spice")
+        out, _ = extract.extract_rc(cell, gds=gds, workdir=work / "run", out=work / f"{cell}.rc.spice")
         return work, out
-    return once(("rc", cell), build)
+    try:
+        return once(("rc", cell, str(gds)), build)
+    except common.FlowError as e:
+        pytest.fail(f"R+C extraction of {cell} failed: {e}", pytrace=False)
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -31,7 +40,8 @@ def test_ports_match_the_cdl(tmp_path_factory, cell):
     _, out = rc(tmp_path_factory, cell)
     ports, _ = lvs.read_subckt(out, cell)
     cdl_ports, _ = lvs.read_subckt(CELLS[cell].cdl, cell)
-    assert ports == cdl_ports == CELLS[cell].ports
+    assert ports == cdl_ports == CELLS[cell].ports, \
+        f"{cell}: extracted ports {ports}, CDL {cdl_ports}, cell list {CELLS[cell].ports}"
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -49,12 +59,20 @@ def test_devices_are_the_cdl_folded(tmp_path_factory, cell):
 def test_has_parasitic_r_and_c(tmp_path_factory, cell):
     _, out = rc(tmp_path_factory, cell)
     n_dev, n_r, n_c, c_tot = extract.rc_stats(out)
-    assert n_dev == sum(d.nf for d in CELLS[cell].devices)
+    want = sum(d.nf for d in CELLS[cell].devices)
+    assert n_dev == want, f"{cell}: {n_dev} devices extracted, the entry's fingers are {want}"
     assert n_c > 0 and 0.5 < c_tot < 1000.0, f"{cell}: {n_c} C, total {c_tot} fF"
     assert n_r > 0, f"{cell}: no parasitic R"
     # Magic's '**FLOATING' notes must be ngspice comments ('$'), or ngspice stops
     for line in out.read_text().splitlines():
-        assert "**FLOATING" not in line or "$ **FLOATING" in line, line
+        assert "**FLOATING" not in line or "$ **FLOATING" in line, f"{cell}: not an ngspice comment: {line}"
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_no_gate_floats(tmp_path_factory, cell):
+    _, out = rc(tmp_path_factory, cell)
+    bad = nets.floating_gates(CELLS[cell], out)
+    assert not bad, "; ".join(f.text(cell) for f in bad)
 
 
 def test_mismatched_ports_are_refused(tmp_path_factory, tmp_path):

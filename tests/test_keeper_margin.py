@@ -33,20 +33,37 @@ sys.path.insert(0, str(ROOT))
 from cells.library import LibraryError, load  # noqa: E402
 from char import keeper  # noqa: E402
 from char.logic import Logic  # noqa: E402
-from char.common import (CharError, ensure_netlist, library, load_spec, model_lib, prepare_run_dir,  # noqa: E402
+from char.common import (CharError, library, load_spec, model_lib, prepare_run_dir,  # noqa: E402
                          run_ngspice)
-from char.testsupport import damaged  # noqa: E402
+from char.testsupport import damaged, netlist  # noqa: E402
+from products import fresh  # noqa: E402
 
 SPEC = load_spec()
 KM = SPEC["keeper_margin"]
 CELLS = list(KM["cells"])
 
 
-@lru_cache(maxsize=None)
 def result():
     """The latest result (margin.json, or margin.rejected.json when the last run failed);
-    made through make when neither exists.  A lock keeps parallel workers from running
-    the sweep twice."""
+    made through make when neither exists, and refused (naming it and `make keeper`) when
+    older than an input make lists for margin.json: a result of netlists a failed
+    extraction left behind is never judged."""
+    out, rej = keeper.OUT, keeper.rejected_path()
+    _made()
+    latest = rej if rej.exists() and (not out.exists() or rej.stat().st_mtime_ns > out.stat().st_mtime_ns) else out
+    fresh([latest], "build/keeper/margin.json", "keeper")
+    return _loaded()
+
+
+@lru_cache(maxsize=None)
+def _loaded():
+    return keeper.current_result()
+
+
+@lru_cache(maxsize=None)
+def _made():
+    """margin.json made through make when neither result exists.  A lock keeps parallel
+    workers from running the sweep twice."""
     if not keeper.OUT.exists() and not keeper.rejected_path().exists():
         lock = ROOT / "build" / ".keeper.lock"
         lock.parent.mkdir(parents=True, exist_ok=True)
@@ -55,7 +72,6 @@ def result():
             if not keeper.OUT.exists() and not keeper.rejected_path().exists():
                 env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
                 subprocess.run(["make", "-C", str(ROOT), "build/keeper/margin.json"], capture_output=True, env=env)
-    return keeper.current_result()
 
 
 def worst(cell, fight):
@@ -154,7 +170,7 @@ def test_planted_extracted_keeper_fails(tmp_path, cell):
     drawn at twice the limit W of the fall fight's worst condition must fail there."""
     cond, rec = worst(cell, "fall")
     r = rec["fights"]["fall"]
-    src = ensure_netlist(cell, "ext").read_text()
+    src = netlist(cell, "ext").read_text()
     pat = rf"nfet_g5v0d10v5 .*\bw={r['drawn_w_um']:g} l={r['l_um']:g}\b"
     lines = [x for x in src.splitlines() if re.search(pat, x)]
     assert len(lines) == 1, f"keeper nfet not found once in the extracted netlist: {lines}"
