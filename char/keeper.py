@@ -23,10 +23,10 @@ steered the search), and switching must be monotonic in s.
 
 The result, build/keeper/margin.json: per cell, condition and fight the limit W (the
 largest switching W found), the first failing W above it, both W/L, the drawn W/L and
-the ratio limit/drawn; the worst (smallest ratio) condition; pass/fail against
-min_margin.  It is written only when everything passes; otherwise the rejected result
-goes to margin.rejected.json beside it, the previous result stays, and the exit code
-is 1 with every failure named.
+the ratio limit/drawn (where the drawn keeper does not switch: none, and why); the
+worst (smallest ratio) condition; pass/fail against min_margin.  It is written only
+when everything passes; otherwise the rejected result goes to margin.rejected.json
+beside it, the previous result stays, and the exit code is 1 with every failure named.
 """
 import argparse
 import json
@@ -336,6 +336,26 @@ def switched(lg, st, who, rec, vdd):
     return True
 
 
+def fault(lg, st, who, rec, vdd):
+    """None when `who` switched (see switched), else what went wrong at its first failing
+    arc: the output not at its new rail within_ns after the edge, or not at its old rail at
+    the edge's start (it never got there: the opposite edge is stuck from the start or an
+    earlier arc, and this arc was not judged)."""
+    frac, within = float(st["switch"]["rail_frac"]), st["switch"]["within_ns"]
+    lo_v, hi_v = frac * vdd, (1 - frac) * vdd
+    for k, e, _, _ in judged(lg, st, who):
+        b, a = rec[f"b{k}"], rec[f"a{k}"]
+        old_ok, new_ok = (b < lo_v, a > hi_v) if e.y_after else (b > hi_v, a < lo_v)
+        old, new = ("low", "high") if e.y_after else ("high", "low")
+        edge = f"{e.pin}{'+' if e.level else '-'}"
+        if not old_ok:
+            return (f"the output was not {old} ({b:.3g} V) at the start of the {edge} edge: it never got there "
+                    f"(its {'fall' if e.y_after else 'rise'} is stuck), so this arc was not judged")
+        if not new_ok:
+            return f"the output was still at {a:.3g} V {within} ns after the {edge} edge (not {new})"
+    return None
+
+
 def reduce(raw, lg, st, conds, fd, deck, ext=True):
     """{condition: record} of one model corner's search from the RES lines."""
     res = {}
@@ -357,6 +377,7 @@ def reduce(raw, lg, st, conds, fd, deck, ext=True):
             rec["fights"][f] = {
                 "device": d.name, "type": d.type, "l_um": d.l, "drawn_w_um": d.w, "drawn_wl": round(d.w / d.l, 4),
                 "drawn_switches": drawn_ok,
+                "drawn_fault": fault(lg, st, f, drawn, vdd),
                 "limit_w_um": round(d.w * lim, 4) if lim else None,
                 "limit_wl": round(d.w * lim / d.l, 4) if lim else None,
                 "fail_w_um": round(d.w * bad[0], 4) if bad else None,
@@ -368,6 +389,7 @@ def reduce(raw, lg, st, conds, fd, deck, ext=True):
             if e is None:
                 raise CharError(f"{deck}: no extracted-netlist run at {name}")
             rec["ext_drawn_switches"] = switched(lg, st, "ext", e, vdd)
+            rec["ext_fault"] = fault(lg, st, "ext", e, vdd)
         res[name] = rec
     return res
 
@@ -434,13 +456,20 @@ def verdict(results, st):
         for name, rec in conds.items():
             for f, r in rec["fights"].items():
                 if not r["drawn_switches"]:
-                    fails.append(f"{cell} at {name}: the drawn keeper {r['device']} (W/L {r['drawn_wl']}) does not "
-                                 f"let the output {f} (hand-written CDL)")
+                    why = r.get("drawn_fault")
+                    if why and why.endswith("not judged"):
+                        fails.append(f"{cell} at {name}: the {f} fight (keeper {r['device']}): {why} "
+                                     f"(hand-written CDL)")
+                    else:
+                        fails.append(f"{cell} at {name}: the drawn keeper {r['device']} (W/L {r['drawn_wl']}) does "
+                                     f"not let the output {f} (hand-written CDL)" + (f": {why}" if why else ""))
                     continue
                 if worst is None or r["ratio"] < worst[2]:
                     worst = (name, f, r["ratio"])
             if rec.get("ext_drawn_switches") is False:
-                fails.append(f"{cell} at {name}: the extracted netlist (drawn keeper) does not switch")
+                why = rec.get("ext_fault")
+                fails.append(f"{cell} at {name}: the extracted netlist (drawn keeper) does not switch" +
+                             (f": {why}" if why else ""))
         margin = worst[2] if worst else None
         if margin is not None and margin < k:
             r = conds[worst[0]]["fights"][worst[1]]

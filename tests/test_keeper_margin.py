@@ -14,6 +14,10 @@ only small simulations:
     just below/above min_margin) on made-up records;
   - bad input: a keeper naming a device the CDL lacks, a model corner `nokit`, a CDL
     without the keeper device: errors naming the file; a failed check keeps the result.
+The result is read only when newer than everything make lists for it.  Every gate fails
+cleanly, naming the cell, the condition and what is wrong (a broken spec entry, a drawn
+keeper that does not switch, a failed run): the check_* functions take the result, and
+tests/test_keeper_failures.py plants the cases.
 """
 import fcntl
 import json
@@ -27,23 +31,50 @@ from pathlib import Path
 import pytest
 import yaml
 
+Failed = pytest.fail.Exception      # raised `from None`: a failure, not a chained traceback
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cells.library import LibraryError, load  # noqa: E402
 from char import keeper  # noqa: E402
 from char.logic import Logic  # noqa: E402
-from char.common import (CharError, ensure_netlist, library, load_spec, model_lib, prepare_run_dir,  # noqa: E402
-                         run_ngspice)
+from char.common import (SPEC as SPEC_FILE, CharError, ensure_netlist, library, load_spec, model_lib,  # noqa: E402
+                         prepare_run_dir, rel, run_ngspice)
 from char.testsupport import damaged  # noqa: E402
+from products import fresh  # noqa: E402
 
-SPEC = load_spec()
-KM = SPEC["keeper_margin"]
-CELLS = list(KM["cells"])
+
+def _collect():
+    """(spec, keeper_margin, cells, [(cell, fight)], error) read at collection.  A broken
+    spec or topology is kept as `error` and every test fails with it (pytest would call
+    an exception here a collection ERROR)."""
+    try:
+        spec = load_spec()
+        km = spec["keeper_margin"]
+        cells = list(km["cells"])
+        return spec, km, cells, [(c, f) for c in cells for f in sorted(keeper.fights(library()[c]))], None
+    except (CharError, KeyError, TypeError) as e:
+        msg = str(e) if isinstance(e, CharError) else f"spec.yaml: keeper_margin.cells unreadable ({e!r})"
+        return {}, {}, ["(no cell)"], [("(no cell)", "(no fight)")], msg
+
+
+SPEC, KM, CELLS, CASES, SETUP_ERROR = _collect()
+SPEC_PATH = SPEC_FILE           # the spec the gates read (tests/test_keeper_failures.py plants copies)
+
+
+def settings(spec=None, path=None):
+    """keeper.settings of the spec (SPEC_PATH by default); a broken entry is a test
+    failure naming the file and the key, never a raised CharError."""
+    if SETUP_ERROR:
+        pytest.fail(SETUP_ERROR, pytrace=False)
+    try:
+        return keeper.settings(spec, path=path or SPEC_PATH)
+    except CharError as e:
+        raise Failed(str(e), pytrace=False) from None
 
 
 @lru_cache(maxsize=None)
-def result():
+def _latest():
     """The latest result (margin.json, or margin.rejected.json when the last run failed);
     made through make when neither exists.  A lock keeps parallel workers from running
     the sweep twice."""
@@ -55,21 +86,52 @@ def result():
             if not keeper.OUT.exists() and not keeper.rejected_path().exists():
                 env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
                 subprocess.run(["make", "-C", str(ROOT), "build/keeper/margin.json"], capture_output=True, env=env)
-    return keeper.current_result()
+    out, rej = keeper.OUT, keeper.rejected_path()
+    return rej if rej.exists() and (not out.exists() or rej.stat().st_mtime_ns > out.stat().st_mtime_ns) else out
 
 
-def worst(cell, fight):
-    """(condition, record) with the smallest limit/drawn ratio of one fight."""
-    conds = result()["cells"][cell]["conditions"]
-    name = min(conds, key=lambda c: conds[c]["fights"][fight]["ratio"] or 0)
+def result():
+    """The latest result, refused when older than anything make lists for it (a failed
+    `make keeper` leaves the previous one: the tests must not judge it)."""
+    settings()
+    path = _latest()
+    fresh([path], "build/keeper/margin.json", "keeper")
+    try:
+        return keeper.load_result(path)
+    except CharError as e:
+        raise Failed(str(e), pytrace=False) from None
+
+
+def _fail(head, lines):
+    if lines:
+        pytest.fail(head + ("\n  " + "\n  ".join(lines) if len(lines) > 1 else " " + lines[0]), pytrace=False)
+
+
+def not_switching(doc, cell, fight=None):
+    """{condition: [what]} where the drawn keeper does not switch (every fight, or one)."""
+    out = {}
+    for name, rec in doc["cells"][cell]["conditions"].items():
+        for f, r in rec["fights"].items():
+            if (fight is None or f == fight) and not r["drawn_switches"]:
+                out.setdefault(name, []).append(f"{f} fight ({r['device']}, W/L {r['drawn_wl']})" +
+                                                (f": {r['drawn_fault']}" if r.get("drawn_fault") else ""))
+        if fight is None and rec.get("ext_drawn_switches") is False:
+            out.setdefault(name, []).append("extracted netlist" +
+                                            (f": {rec['ext_fault']}" if rec.get("ext_fault") else ""))
+    return out
+
+
+def worst(cell, fight, doc=None):
+    """(condition, record) with the smallest limit/drawn ratio of one fight; a condition
+    where the drawn keeper does not switch has no limit to plant against: a failure
+    naming it."""
+    doc = doc or result()
+    stuck = not_switching(doc, cell, fight)
+    _fail(f"{cell}: the drawn keeper does not switch ({fight} fight), no limit W to plant a keeper against, at",
+          [f"{n}: {'; '.join(w)}" for n, w in stuck.items()])
+    conds = doc["cells"][cell]["conditions"]
+    name = min(conds, key=lambda c: conds[c]["fights"][fight]["ratio"])
     return name, conds[name]
-
-
-def fights_of(cell):
-    return sorted(keeper.fights(library()[cell]))
-
-
-CASES = [(c, f) for c in CELLS for f in fights_of(c)]
 
 
 # ---------------------------------------------------------------- the result
@@ -79,50 +141,100 @@ def _name(models, temp_c, vdd):
     return "%s_%sC_%dv%02d" % (models, t, int(vdd), round(vdd * 100) % 100)
 
 
+def check_result(doc, km, cell, devices, fights, where="build/keeper/margin.json"):
+    """The result holds every condition of km, named as the spec's corners are, for the
+    devices of the CDL ({name: Device}) and the cell's fights, and its figures agree with
+    each other; a condition whose drawn keeper does not switch has no limit (check_drawn
+    names it)."""
+    other = [f"keeper_margin.{k}: {doc['spec'].get(k)!r} there, {km.get(k)!r} in the spec"
+             for k in keeper.KEYS if doc["spec"].get(k) != km.get(k)]
+    _fail(f"{where} was made from another spec (make keeper):", other)
+    conds = doc["cells"][cell]["conditions"]
+    want = [_name(m, t, v) for m in km["models"] for v in km["vdd"] for t in km["temp_c"]]
+    _fail(f"{where}: {cell}:", [] if list(conds) == want else
+          [f"conditions {list(conds)}, the spec's are {want}"])
+    top, steps = km["search"]["w_max_factor"], km["search"]["steps"]
+    bracket = top ** (1 / 2 ** steps)              # the bisection's last interval, as a ratio
+    bad = []
+    for name, rec in conds.items():
+        if _name(rec["models"], rec["temp_c"], rec["vdd"]) != name:
+            bad.append(f"{name}: holds {rec['models']} {rec['temp_c']} C {rec['vdd']} V")
+        if sorted(rec["fights"]) != sorted(fights):
+            bad.append(f"{name}: fights {sorted(rec['fights'])}, the cell's {sorted(fights)}")
+        for f, r in rec["fights"].items():
+            dev = devices.get(r["device"])
+            if dev is None:
+                bad.append(f"{name} {f}: device {r['device']} is not in the CDL")
+                continue
+            if (r["drawn_w_um"], r["l_um"]) != (dev.w, dev.l):
+                bad.append(f"{name} {f}: {r['device']} W/L {r['drawn_w_um']}/{r['l_um']} um, the CDL's "
+                           f"{dev.w}/{dev.l}")
+            if abs(r["drawn_wl"] - dev.w / dev.l) > 1e-3 * dev.w / dev.l:
+                bad.append(f"{name} {f}: drawn W/L {r['drawn_wl']}, W/L of the CDL {dev.w / dev.l:.4f}")
+            if r["limit_w_um"] is None:
+                if r["drawn_switches"]:
+                    bad.append(f"{name} {f}: no limit W although the drawn keeper switches")
+                continue
+            if abs(r["limit_wl"] - r["limit_w_um"] / r["l_um"]) > 1e-3 * r["limit_wl"] or \
+                    abs(r["ratio"] - r["limit_w_um"] / r["drawn_w_um"]) > 1e-3 * r["ratio"]:
+                bad.append(f"{name} {f}: limit W/L {r['limit_wl']} or ratio {r['ratio']} disagrees with "
+                           f"limit W {r['limit_w_um']}")
+            if r["at_search_top"]:
+                bad.append(f"{name} {f}: switches at the top of the search ({top} x drawn)")
+            elif not r["limit_w_um"] < r["fail_w_um"] <= r["limit_w_um"] * bracket * 1.001:
+                bad.append(f"{name} {f}: the bisection left {r['limit_w_um']} .. {r['fail_w_um']}")
+    _fail(f"{where}: {cell}:", bad)
+
+
+def check_drawn(doc, cell):
+    """The drawn keeper switches at every condition (hand-written and extracted)."""
+    _fail(f"{cell}: the drawn keeper does not switch at",
+          [f"{n}: {'; '.join(w)}" for n, w in not_switching(doc, cell).items()])
+
+
+def check_margin(doc, cell, km):
+    """The worst limit/drawn ratio of the conditions meets min_margin; with a condition
+    where the drawn keeper does not switch there is no margin at all."""
+    c = doc["cells"][cell]
+    stuck = not_switching(doc, cell)
+    _fail(f"{cell}: no keeper margin (required {km['min_margin']}): the drawn keeper does not switch at",
+          [f"{n}: {'; '.join(w)}" for n, w in stuck.items()])
+    ratios = {(n, f): r["ratio"] for n, rec in c["conditions"].items() for f, r in rec["fights"].items()}
+    (wn, wf), low = min(ratios.items(), key=lambda kv: kv[1])
+    _fail(f"{cell}:", [] if (c["worst"]["condition"], c["worst"]["fight"], c["margin"]) == (wn, wf, low) else
+          [f"the result names worst {c['worst']} margin {c['margin']}, its conditions {wn} {wf} {low}"])
+    _fail(f"{cell}:", [] if c["margin"] >= km["min_margin"] else
+          [f"keeper margin {c['margin']} < {km['min_margin']} (spec.yaml keeper_margin.min_margin) at {wn} "
+           f"({wf} fight)"])
+    _fail(f"{cell}: the result failed:", [] if doc["pass"] else doc["failures"])
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_result_holds_every_condition(cell):
     doc = result()
-    assert doc["spec"] == {k: KM[k] for k in keeper.KEYS}, "the result was made from another spec"
-    conds = doc["cells"][cell]["conditions"]
-    want = [_name(m, t, v) for m in KM["models"] for v in KM["vdd"] for t in KM["temp_c"]]
-    assert len(want) == 20 and list(conds) == want
-    top, steps = KM["search"]["w_max_factor"], KM["search"]["steps"]
-    bracket = top ** (1 / 2 ** steps)              # the bisection's last interval, as a ratio
-    for name, rec in conds.items():
-        assert _name(rec["models"], rec["temp_c"], rec["vdd"]) == name
-        assert sorted(rec["fights"]) == fights_of(cell)
-        for f, r in rec["fights"].items():
-            dev = next(d for d in library()[cell].devices if d.name == r["device"])
-            assert (r["drawn_w_um"], r["l_um"]) == (dev.w, dev.l)
-            assert r["drawn_wl"] == pytest.approx(dev.w / dev.l, rel=1e-3)
-            assert r["limit_wl"] == pytest.approx(r["limit_w_um"] / r["l_um"], rel=1e-3)
-            assert r["ratio"] == pytest.approx(r["limit_w_um"] / r["drawn_w_um"], rel=1e-3)
-            assert not r["at_search_top"], f"{name} {f}: switches at the top of the search"
-            assert r["limit_w_um"] < r["fail_w_um"] <= r["limit_w_um"] * bracket * 1.001, \
-                f"{name} {f}: the bisection left {r['limit_w_um']} .. {r['fail_w_um']}"
+    check_result(doc, KM, cell, {d.name: d for d in library()[cell].devices}, [f for c, f in CASES if c == cell])
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_drawn_keeper_switches_everywhere(cell):
-    conds = result()["cells"][cell]["conditions"]
-    bad = [f"{n} {f}" for n, rec in conds.items() for f, r in rec["fights"].items() if not r["drawn_switches"]]
-    bad += [f"{n} extracted" for n, rec in conds.items() if not rec["ext_drawn_switches"]]
-    assert not bad, f"{cell}: the drawn keeper does not switch at {bad}"
+    check_drawn(result(), cell)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_margin_meets_spec(cell):
-    doc = result()
-    c = doc["cells"][cell]
-    ratios = {(n, f): r["ratio"] for n, rec in c["conditions"].items() for f, r in rec["fights"].items()}
-    (wn, wf), low = min(ratios.items(), key=lambda kv: kv[1])
-    assert (c["worst"]["condition"], c["worst"]["fight"], c["margin"]) == (wn, wf, low)
-    assert c["margin"] >= KM["min_margin"], \
-        f"{cell}: keeper margin {c['margin']} < {KM['min_margin']} at {wn} ({wf} fight); {doc['failures']}"
-    assert doc["pass"], doc["failures"]
+    check_margin(result(), cell, KM)
 
 
 # ---------------------------------------------------------------- planted keepers
+def check_points(cell, cond, points, run_dir, **kw):
+    """keeper.check_points; a failed run (ngspice, a staged netlist) fails the test with
+    its message."""
+    try:
+        return keeper.check_points(cell, cond, points, run_dir, **kw)
+    except CharError as e:
+        raise Failed(f"{cell} at {cond}: {e}", pytrace=False) from None
+
+
 def planted_cdl(tmp_path, cell, device, w, tag):
     """The cell's CDL with one keeper device's W set to w."""
     c = library()[cell]
@@ -142,7 +254,7 @@ def test_planted_keeper_against_the_limit(tmp_path, cell, fight, factor, switche
     cond, rec = worst(cell, fight)
     r = rec["fights"][fight]
     cdl = planted_cdl(tmp_path, cell, r["device"], factor * r["limit_w_um"], "planted")
-    got = keeper.check_points(cell, cond, [{}], tmp_path / "run", cdl=cdl)[0]
+    got = check_points(cell, cond, [{}], tmp_path / "run", cdl=cdl)[0]
     assert got[fight] is switches, f"{cell} {r['device']} W={factor * r['limit_w_um']:.4f} at {cond}: {got}"
     if switches:        # (a stuck output leaves the other fight's arcs unreached: not judged then)
         assert all(got.values()), f"the other keeper device (drawn) stopped switching: {got}"
@@ -154,16 +266,22 @@ def test_planted_extracted_keeper_fails(tmp_path, cell):
     drawn at twice the limit W of the fall fight's worst condition must fail there."""
     cond, rec = worst(cell, "fall")
     r = rec["fights"]["fall"]
-    src = ensure_netlist(cell, "ext").read_text()
+    try:
+        path = ensure_netlist(cell, "ext")
+    except CharError as e:
+        raise Failed(str(e), pytrace=False) from None
+    fresh([path], f"build/ext/{cell}.rc.spice", f"build/ext/{cell}.rc.spice")
+    src = path.read_text()
     pat = rf"nfet_g5v0d10v5 .*\bw={r['drawn_w_um']:g} l={r['l_um']:g}\b"
     lines = [x for x in src.splitlines() if re.search(pat, x)]
-    assert len(lines) == 1, f"keeper nfet not found once in the extracted netlist: {lines}"
+    assert len(lines) == 1, f"{cell}: keeper nfet (W {r['drawn_w_um']} L {r['l_um']}) not found once in " \
+                            f"{path}: {lines}"
     bad = tmp_path / "planted.rc.spice"
     bad.write_text(damaged(src, lines[0], lines[0].replace(f"w={r['drawn_w_um']:g} ",
                                                           f"w={2 * r['limit_w_um']:.4f} ")))
-    got = keeper.check_points(cell, cond, [{}], tmp_path / "run", ext=bad)[0]
-    assert got["ext"] is False, f"a keeper nfet of 2x the limit W in the extracted netlist switched at {cond}"
-    assert got["fall"] and got["rise"], got
+    got = check_points(cell, cond, [{}], tmp_path / "run", ext=bad)[0]
+    assert got["ext"] is False, f"{cell}: a keeper nfet of 2x the limit W in the extracted netlist switched at {cond}"
+    assert got["fall"] and got["rise"], f"{cell} at {cond}: the drawn CDL beside the planted netlist: {got}"
 
 
 # ---------------------------------------------------------------- independent check
@@ -199,8 +317,15 @@ def independent(tmp_path, cell, fight, rec, widths):
             lines.append(f".meas tran ya{j}_{o} find v(y{j}_{o}) at={t_after:.4f}n")
     lines += [f".tran 0.01n {t_after + 1:.4f}n", ".end"]
     (run / "indep.cir").write_text("* independent keeper check\n" + "\n".join(lines) + "\n")
-    out = run_ngspice(run / "indep.cir", run)
+    try:
+        out = run_ngspice(run / "indep.cir", run)
+    except CharError as e:
+        raise Failed(f"{cell} {fight} at {rec['models']} {rec['temp_c']} C {rec['vdd']} V: {e}",
+                     pytrace=False) from None
     val = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(y[ab]\d+_\d)\s*=\s*(\S+)", out, re.M)}
+    gone = [f"y{s}{j}_{o}" for j in range(len(widths)) for o in range(2) for s in "ba" if f"y{s}{j}_{o}" not in val]
+    if gone:
+        pytest.fail(f"{cell} {fight}: the independent deck {run / 'indep.cir'} printed no {gone}", pytrace=False)
     old_ok = (lambda v: v < frac * vdd) if fight == "rise" else (lambda v: v > (1 - frac) * vdd)
     new_ok = (lambda v: v > (1 - frac) * vdd) if fight == "rise" else (lambda v: v < frac * vdd)
     return {w: all(old_ok(val[f"yb{j}_{o}"]) and new_ok(val[f"ya{j}_{o}"]) for o in range(2))
@@ -220,8 +345,9 @@ def test_limit_point_by_independent_deck(tmp_path, cell, fight):
 # ---------------------------------------------------------------- the gates at their edges
 @pytest.mark.parametrize("fight", ["rise", "fall"])
 def test_switch_judgement_at_the_rail_band(fight):
+    st = settings()
     cell = library()[CELLS[0]]
-    lg, st, vdd = Logic(cell), keeper.settings(), 3.0
+    lg, vdd = Logic(cell), 3.0
     frac, eps = KM["switch"]["rail_frac"], 1e-4
     arcs = keeper.judged(lg, st, fight)
     assert len(arcs) == 2, "one arc per last input"
@@ -246,14 +372,17 @@ def _record(ratio, drawn=True, ext=True):
                                        "ext_drawn_switches": ext}}}
 
 
+MIN = KM.get("min_margin") if isinstance(KM.get("min_margin"), (int, float)) else 0.0   # settings() judges it
+
+
 @pytest.mark.parametrize("ratio,drawn,ext,msg", [
-    (KM["min_margin"] + 0.001, True, True, None),
-    (KM["min_margin"] - 0.001, True, True, "keeper margin"),
-    (KM["min_margin"] + 0.001, False, True, "does not let the output fall"),
-    (KM["min_margin"] + 0.001, True, False, "extracted netlist"),
+    (MIN + 0.001, True, True, None),
+    (MIN - 0.001, True, True, "keeper margin"),
+    (MIN + 0.001, False, True, "does not let the output fall"),
+    (MIN + 0.001, True, False, "extracted netlist"),
 ])
 def test_margin_gate_at_its_edges(ratio, drawn, ext, msg):
-    summary, fails = keeper.verdict(_record(ratio, drawn, ext), keeper.settings())
+    summary, fails = keeper.verdict(_record(ratio, drawn, ext), settings())
     if msg is None:
         assert not fails and summary["cellx"]["margin"] == ratio
         assert summary["cellx"]["worst"] == {"condition": "tt_025C_3v30", "fight": "fall"}
@@ -319,11 +448,16 @@ def test_failed_check_keeps_the_previous_result(tmp_path):
 
 
 def test_report_lines_name_the_worst_condition():
-    lines = keeper.report_lines()
     doc = result()
+    lines = keeper.report_lines(_latest())
     rows = [x for x in lines if x.startswith("| ") and "_" in x.split("|")[1]]
-    assert len(rows) == sum(len(c["conditions"]) for c in doc["cells"].values())
+    assert len(rows) == sum(len(c["conditions"]) for c in doc["cells"].values()), \
+        f"{rel(_latest())}: the report has {len(rows)} condition rows, the result " \
+        f"{sum(len(c['conditions']) for c in doc['cells'].values())} conditions"
     for cell, c in doc["cells"].items():
-        assert any(f"| {c['worst']['condition']} (worst)" in x for x in rows)
+        if c["worst"] is None:
+            pytest.fail(f"{cell}: no worst condition (the drawn keeper switches nowhere): {doc['failures']}",
+                        pytrace=False)
+        assert any(f"| {c['worst']['condition']} (worst)" in x for x in rows), f"{cell}: no row of the worst condition"
         assert any(f"**{cell}**: worst {c['worst']['condition']}" in x and f"margin {c['margin']:.2f}" in x
                    for x in lines)
