@@ -41,6 +41,7 @@ from char.common import lib_name, library, load_spec  # noqa: E402
 from char.testsupport import damaged  # noqa: E402
 from flow.common import KIT_HVL  # noqa: E402
 from report import datasheet as D  # noqa: E402
+from products import fresh  # noqa: E402
 
 SPEC = load_spec()
 TOL = SPEC["tolerances"]["datasheet"]
@@ -142,7 +143,8 @@ def engine_states(name, corner):
     """{state: (result, fC or None, {(node, criterion) at that charge}, kind, label)} of the
     engine's result, from its vectors at the main pulse: below the search < a figure <
     no flip; a state without a sensitive node has result 'no node'."""
-    rec = json.loads((QCRIT_DIR / f"{name}__{corner}.json").read_text())
+    path = QCRIT_DIR / f"{name}__{corner}.json"
+    rec = json.loads(fresh([path], str(path.relative_to(ROOT)), "qcrit")[0].read_text())
     pulse = HARD["main_pulse"]
     assert rec["main_pulse"] == pulse
     out = {}
@@ -163,7 +165,8 @@ def engine_states(name, corner):
 @lru_cache(maxsize=None)
 def drain_nets(name):
     """{net: (n um2, p um2, rail)} of every net with diffusion, read from the drain-area record."""
-    rec = json.loads((DRAIN_DIR / f"{name}.json").read_text())
+    path = DRAIN_DIR / f"{name}.json"
+    rec = json.loads(fresh([path], str(path.relative_to(ROOT)), "drain-area")[0].read_text())
     return {n: (v["n"]["magic"], v["p"]["magic"], v["rail"]) for n, v in rec["nets"].items()
             if v["n"]["magic"] or v["p"]["magic"]}
 
@@ -335,7 +338,7 @@ def check(d):
 # ---------------------------------------------------------------- the built pages
 def built(name):
     p = OUT / f"{name}.json"
-    assert p.is_file(), f"{p.relative_to(ROOT)} missing: run `make datasheets`"
+    fresh([p], "build/datasheet/.data.done", "datasheets")
     return json.loads(p.read_text())
 
 
@@ -355,7 +358,8 @@ def drawn_from(raw):
 @pytest.mark.parametrize("name", list(CELLS))
 def test_every_cell_has_one_page_drawn_from_its_json(name):
     j, pdf = OUT / f"{name}.json", OUT / f"{name}.pdf"
-    assert j.is_file() and pdf.is_file(), f"{name}: page or JSON missing in build/datasheet (make datasheets)"
+    fresh([j], "build/datasheet/.data.done", "datasheets")
+    fresh([pdf], "build/datasheet/.done", "datasheets")
     raw = pdf.read_bytes()
     assert raw.startswith(b"%PDF")
     assert pdf_pages(raw) == (1, [1]), f"{pdf.name}: not exactly one page"

@@ -41,7 +41,9 @@ PITCH_UM = v("licon.1") + v("licon.2")      # one contact pitch
 
 
 def files(cell):
-    return ROOT / "build" / "ext" / f"{cell}.rc.spice", ROOT / "build" / "gds" / f"{cell}.gds"
+    """The cell's R+C netlist and GDS, each refused when older than an input make lists."""
+    net, gds = f"build/ext/{cell}.rc.spice", f"build/gds/{cell}.gds"
+    return fresh([ROOT / net], net, net)[0], fresh([ROOT / gds], "build/gds/.done", "cells")[0]
 
 
 def product(cell):

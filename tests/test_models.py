@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from char import models
-from char.common import ensure_netlist, model_lib
+from char.common import model_lib
+from char.testsupport import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -66,7 +67,7 @@ echo "RES d1=$&d1 d2=$&d2 e=$&e ir=$&i(vdd) y=$&v(y)"
 
 @pytest.mark.parametrize("section", models.spec_sections())
 def test_same_figures_as_the_kit_library(section, tmp_path):
-    net = ensure_netlist("yarcs_c2sym_f0")
+    net = netlist("yarcs_c2sym_f0")
     ours = _deck(model_lib(), section, net, tmp_path)
     kit = _deck(models.kit_lib(), section, net, tmp_path)
     assert ours and ours == kit, f"{section}: {ours} vs {kit}"

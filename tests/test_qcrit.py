@@ -359,16 +359,22 @@ def test_body_side_verdict_at_its_limit(sign):
     assert qcrit.body_verdict([], lim) == (None, True)
 
 
+def ext_netlist(name):
+    """build/ext/<name>.rc.spice, refused when older than an input make lists for it."""
+    target = f"build/ext/{name}.rc.spice"
+    return fresh([ROOT / target], target, target)[0]
+
+
 def test_net_match_names_every_internal_net_and_refuses_a_mismatch(tmp_path):
     """Every internal net of every measured cell's extracted netlist gets its CDL name; a
     copy with one device's gate moved onto another net no longer matches (an error naming
     the cell), and strict=False still names the ports."""
     from char import nets
     for name in CELLS:
-        got = nets.cdl_names(LIB[name], ROOT / "build" / "ext" / f"{name}.rc.spice")
+        got = nets.cdl_names(LIB[name], ext_netlist(name))
         cdl_nets = {n for m in nets.devices(LIB[name].cdl, name) for n in (m.d, m.g, m.s)}
         assert cdl_nets <= set(got.values()), (name, cdl_nets - set(got.values()))
-    src = (ROOT / "build" / "ext" / "yarcs_c2sym_f0.rc.spice").read_text().splitlines()
+    src = ext_netlist("yarcs_c2sym_f0").read_text().splitlines()
     i = next(k for k, l in enumerate(src) if l.startswith("X") and " A." in l)
     toks = src[i].split()
     toks[2] = "B.t0"                                   # the gate of one A device onto B
