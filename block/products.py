@@ -131,6 +131,8 @@ def drc_summary(out):
 
 
 def lvs_summary(out):
+    """(PASS or FAIL, the reason: on a failure the first mismatch netgen lists) of
+    <out>/lvs/summary.txt."""
     text = (pathlib.Path(out) / "lvs" / "summary.txt").read_text()
-    m = re.search(r"^LVS \S+: (PASS|FAIL) \((.*?)\);", text, re.M)
+    m = re.search(r"^LVS \S+: (PASS|FAIL) \((.*)\); layout ", text, re.M)
     return (m.group(1), m.group(2)) if m else (None, text.strip())

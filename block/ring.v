@@ -1,4 +1,4 @@
-// yarcs ring: a four-stage micropipeline control ring (yarcs issue 7 part 1), by hand.
+// yarcs ring: a four-stage micropipeline control ring, by hand.
 // Ports (stable; read by the ring simulation): input start; outputs y0 y1 y2 y3, the
 // four stage outputs c0..c3 through buffers.  Supplies VPWR/VGND are added by the flow
 // (write_verilog -include_pwr_gnd); taps and fills by block/pnr.tcl.
@@ -17,7 +17,7 @@
 // input B is `start`: while start is low g01 can only fall, once start is high g01 = c0.
 //
 // Start-up (block/ring_logic.py explores every initial level of every gate output
-// and every interleaving; tests/test_ring_logic.py):
+// and every interleaving; tests/test_ring.py):
 // - The ring has no state where every gate holds once start is high: a ring of C2s
 //   without the inverting link has four (0000, 0101, 1010, 1111 hold every stage),
 //   and a gate that passes its input once start is high keeps each of them a resting

@@ -18,8 +18,12 @@ Tie cells drive constants; the one block input named by --hold is the start inpu
         can go on for ever without that gate toggling).  Also counted: excitations
         withdrawn before they fire (hazards; a speed-independent circuit has none).
 
-A netlist cell without logic in the list (tap, fill) or an unknown cell is refused
-with the netlist file and the instance named.
+A netlist cell without logic in the list (tap, fill), an unknown cell, or a block
+input that a cell drives too (a tie on the start net) is refused with the netlist file
+and the instance named.  A netlist that fails the check is told why by `findings()`:
+the start input read by no gate, a loop gate fed by a tie (named with the tie), and
+what the exploration found (no resting state, several, a cycle, a deadlock ...);
+`rest_state()` returns the one resting state or raises RingLogicError with them.
 """
 import argparse
 import itertools
@@ -44,6 +48,7 @@ class Gate(NamedTuple):
     out: str          # the net it drives
     ins: tuple        # its input nets, in the entry's input order
     table: dict       # (input levels, q) -> next q
+    pins: tuple = ()  # the input pins, in the order of ins
 
 
 class Result(NamedTuple):
@@ -59,6 +64,7 @@ class Result(NamedTuple):
     loop: list                # gates on a cycle of the netlist (the ring)
     idle: list                # gates off the loop, not fed by constants alone, that never
                               # rise and fall once the ring runs
+    why: tuple = ()           # what is wrong, each naming the instance or net (findings())
 
     @property
     def loop_hazards(self):
@@ -99,6 +105,10 @@ def gates_of(path, cells=None):
         out = conns[lg.out]
         if out in drivers:
             raise RingLogicError(f"{path}: net {out} driven by {drivers[out]} and {inst}")
+        if out in inputs:
+            what = f"tied {'high' if lg.tie_level else 'low'} by" if lg.kind == "tie" else "driven by"
+            raise RingLogicError(f"{path}: block input {out} is also {what} {cell} {inst}: "
+                                 "an input of the block has no driver inside it")
         drivers[out] = inst
         if lg.kind == "tie":
             const[out] = lg.tie_level
@@ -106,7 +116,7 @@ def gates_of(path, cells=None):
         ins = tuple(conns[p] for p in lg.inputs)
         table = {(vec, q): lg.next(vec, q)
                  for vec in itertools.product((0, 1), repeat=len(ins)) for q in (0, 1)}
-        gates.append(Gate(inst, cell, out, ins, table))
+        gates.append(Gate(inst, cell, out, ins, table, tuple(lg.inputs)))
     for g in gates:
         for n in g.ins:
             if n not in drivers and n not in inputs:
@@ -288,9 +298,74 @@ def explore(path, hold="start", cells=None):
         if s in first:
             period = trace[first[s]:]
     named = [dict(zip(nets, t)) for t in terminals]
-    return Result(nets, len(every), named, livelock, len(seen),
-                  [dict(zip(nets, d)) for d in deadlocks], stalled, hazards, period,
-                  [gates[k].inst for k in loop], sorted(set(idle)))
+    res = Result(nets, len(every), named, livelock, len(seen),
+                 [dict(zip(nets, d)) for d in deadlocks], stalled, hazards, period,
+                 [gates[k].inst for k in loop], sorted(set(idle)))
+    if res.ok:
+        return res
+    return res._replace(why=tuple(findings(res, gates, const, hold, _tie_cells(path, cells))))
+
+
+def _tie_cells(path, cells=None):
+    """{net: (instance, cell)} of the tie cells of a netlist (gates_of has read it already)."""
+    from flow import common
+    cells = cells if cells is not None else common.library()
+    _, _, insts = v2spice.parse_verilog(pathlib.Path(path).read_text())
+    return {conns[p]: (inst, cell) for cell, inst, conns in insts
+            if cells.get(cell) is not None and cells[cell].tie for p in cells[cell].tie}
+
+
+def _state(s):
+    return " ".join(f"{k}={v}" for k, v in s.items())
+
+
+def findings(res, gates, const, hold, ties):
+    """What is wrong with the start-up, each item naming the instance or net: the netlist's
+    structure (the start input read by no gate, a loop gate fed by a tie) first, then what
+    the exploration found (explore() fills Result.why with them when the check fails)."""
+    out = []
+    if not any(hold in g.ins for g in gates):
+        out.append(f"the start input {hold} drives no gate")
+    for g in gates:
+        if g.inst not in res.loop:
+            continue
+        for pin, net in zip(g.pins, g.ins):
+            if net in const:
+                inst, cell = ties.get(net, ("?", "a tie"))
+                out.append(f"loop gate {g.inst} ({g.cell}) has input {pin} on net {net}, tied "
+                           f"{'high' if const[net] else 'low'} by {cell} {inst}")
+    if not res.loop:
+        out.append("no gate output comes back to its own inputs: no ring")
+    if not res.terminals:
+        out.append(f"with {hold} low no state rests: the ring never holds its reset state")
+    elif len(res.terminals) > 1:
+        out.append(f"with {hold} low {len(res.terminals)} states rest, not one: "
+                   + "; ".join(_state(s) for s in res.terminals[:2]) + ("; ..." if len(res.terminals) > 2 else ""))
+    if res.livelock:
+        out.append(f"with {hold} low the ring runs on for ever (a cycle of states)")
+    if res.deadlocks:
+        out.append(f"with {hold} high the ring stops in {len(res.deadlocks)} state(s), e.g. {_state(res.deadlocks[0])}")
+    if res.stalled:
+        out.append(f"with {hold} high loop gates {', '.join(res.stalled)} do not toggle on every cycle")
+    if res.idle:
+        out.append(f"with {hold} high gates off the loop {', '.join(res.idle)} never rise and fall")
+    if res.loop_hazards:
+        out.append(f"with {hold} high excitations withdrawn on the loop: {res.loop_hazards}")
+    return out
+
+
+def rest_state(path, hold="start", block=None, cells=None):
+    """The one state the netlist rests in with `hold` low, when the start-up check passes;
+    otherwise RingLogicError naming the block, the netlist and what is wrong."""
+    tag = f"{block}: " if block else ""
+    try:
+        res = explore(path, hold, cells)
+    except RingLogicError as e:
+        raise RingLogicError(f"{tag}{e}") from None
+    if not res.ok:
+        raise RingLogicError(f"{tag}{path}: the start-up check fails: "
+                             + "; ".join(res.why or ["see block/ring_logic.py's description"]))
+    return res.terminals[0]
 
 
 def describe(res, path):
@@ -310,6 +385,7 @@ def describe(res, path):
                      f"off the loop (outputs lagging the ring): "
                      f"{ {g: n for g, n in res.hazards.items() if g not in res.loop} or 'none'}")
         lines.append(f"  start high: one cycle fires {len(res.period)} gates: {' '.join(res.period)}")
+    lines += [f"  wrong: {w}" for w in res.why]
     lines.append(f"  {'PASS' if res.ok else 'FAIL'}")
     return "\n".join(lines)
 

@@ -138,7 +138,10 @@ def main(argv=None):
     except v2spice.NetlistError as e:
         sys.exit(f"block/ring_powerup.py: {pwr}: {e}")
     from block import ring_logic
-    gates, _, _, _ = ring_logic.gates_of(block.netlist)
+    try:
+        gates, _, _, _ = ring_logic.gates_of(block.netlist)
+    except ring_logic.RingLogicError as e:
+        sys.exit(f"block/ring_powerup.py: {block.name}: {e}")
     nets = [g.out for g in gates if g.out not in ports]
     out.mkdir(parents=True, exist_ok=True)
     schematic = out / "schematic.spice"

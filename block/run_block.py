@@ -179,20 +179,25 @@ def generate(block):
 
 def logic(block, out):
     """The start-up proof of a block with a start input (block/ring_logic.py) into
-    <out>/NAME.logic.txt; fails the step when it does not hold."""
+    <out>/NAME.logic.txt, written whatever the verdict (it is always the current netlist's);
+    fails the step when it does not hold, naming the block and what is wrong."""
     if not block.start:
         print(f"{block.name}: no start input: no start-up check")
         return 0
     from block import ring_logic
+    report = out / f"{block.name}.logic.txt"
     try:
         res = ring_logic.explore(block.netlist, block.start)
     except ring_logic.RingLogicError as e:
-        sys.exit(f"block/run_block.py: {e}")
-    text = ring_logic.describe(res, block.netlist.relative_to(ROOT)) + "\n"
-    (out / f"{block.name}.logic.txt").write_text(text)
+        # the verdict on this netlist replaces one on an earlier netlist
+        report.write_text(f"{e}\n  FAIL\n")
+        sys.exit(f"block/run_block.py: {block.name}: {e}")
+    shown = block.netlist.relative_to(ROOT) if block.netlist.is_relative_to(ROOT) else block.netlist
+    text = ring_logic.describe(res, shown) + "\n"
+    report.write_text(text)
     print(text, end="")
     if not res.ok:
-        sys.exit(f"block/run_block.py: {block.name}: the start-up check fails ({out / f'{block.name}.logic.txt'})")
+        sys.exit(f"block/run_block.py: {block.name}: the start-up check fails: {'; '.join(res.why)} ({report})")
     return 0
 
 

@@ -11,6 +11,7 @@ import pytest
 
 from block import blocks, signoff, v2spice
 from flow import common
+from products import fresh          # tests/products.py: make's products, newer than their inputs
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/block"
@@ -21,9 +22,8 @@ FILLS = [n for n, c in CELLS.items() if c.kind == "fill"]
 
 
 def product(name):
-    p = OUT / name
-    assert p.is_file(), f"{p} missing: run `make block`"
-    return p
+    """build/block/<name>, a product of `make block` newer than its inputs."""
+    return fresh([OUT / name], "build/block/.done", "block")[0]
 
 
 def tcl_set(path, name):
@@ -136,7 +136,7 @@ def test_timing_reported_at_both_corners():
 # --- DRC --------------------------------------------------------------------------
 def test_block_drc_clean(tmp_path):
     ok, runs = signoff.do_drc(product("block.gds"), tmp_path)
-    assert ok, "\n".join(f"{r.checker}: {r.count} {r.by_category()}" for r in runs)
+    assert ok, "block: DRC FAIL:\n" + "\n".join(f"{r.checker}: {r.count} {r.by_category()}" for r in runs)
     assert [r.count for r in runs] == [0, 0, 0]
 
 
@@ -168,7 +168,7 @@ def _damaged_gds(path):
 def test_block_drc_damaged_caught(tmp_path):
     gds = _damaged_gds(tmp_path / "damaged.gds")
     ok, runs = signoff.do_drc(gds, tmp_path)
-    assert not ok
+    assert not ok, "block: DRC passed with a gap, no taps and a met2 sliver"
     magic, kit, _ = runs
     cats = " ".join(magic.by_category())
     assert "nwell.8" in cats, cats        # the gap: HV nwell to nwell < 2.0 um
@@ -179,7 +179,7 @@ def test_block_drc_damaged_caught(tmp_path):
 # --- LVS --------------------------------------------------------------------------
 def test_block_lvs_clean(tmp_path):
     ok, why = signoff.do_lvs(product("block.gds"), product("block.pwr.v"), tmp_path)
-    assert ok, why
+    assert ok, f"block: LVS FAIL: {why}"
 
 
 def test_block_lvs_open_caught(tmp_path):
@@ -190,8 +190,9 @@ def test_block_lvs_open_caught(tmp_path):
     via = next(i for i in top.each_inst() if i.cell.name.startswith("VIA_L1M1"))
     via.delete()
     layout.write(str(tmp_path / "open.gds"))
-    ok, why = signoff.do_lvs(tmp_path / "open.gds", product("block.pwr.v"), tmp_path)
-    assert not ok, why
+    ok, why = signoff.do_lvs(tmp_path / "open.gds", product("block.pwr.v"), tmp_path, def_path=product("block.def"))
+    assert not ok, f"block: LVS passed with a via removed: {why}"
+    assert "is split in the layout (an open)" in why, f"block: LVS with a via removed names no open: {why}"
 
 
 def test_block_lvs_short_caught(tmp_path):
@@ -207,8 +208,8 @@ def test_block_lvs_short_caught(tmp_path):
     bar = db.Box(min(a.x, b.x) - 150, min(a.y, b.y) - 150, max(a.x, b.x) + 150, max(a.y, b.y) + 150)
     top.shapes(layout.layer(70, 20)).insert(bar)
     layout.write(str(tmp_path / "short.gds"))
-    ok, why = signoff.do_lvs(tmp_path / "short.gds", product("block.pwr.v"), tmp_path)
-    assert not ok, why
+    ok, why = signoff.do_lvs(tmp_path / "short.gds", product("block.pwr.v"), tmp_path, def_path=product("block.def"))
+    assert not ok, f"block: LVS passed with i0 and i1 shorted: {why}"
 
 
 def test_block_lvs_wrong_connection_caught(tmp_path):
@@ -218,7 +219,7 @@ def test_block_lvs_wrong_connection_caught(tmp_path):
     assert bad != text
     ok, why = signoff.do_lvs(product("block.gds"), None, tmp_path,
                              schematic_text=v2spice.to_spice(bad))
-    assert not ok, why
+    assert not ok, f"block: LVS passed with a C2's B on i0: {why}"
 
 
 @pytest.mark.parametrize("step,caught", [

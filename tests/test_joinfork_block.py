@@ -11,6 +11,7 @@ import pytest
 
 from block import blocks, gen_block, products, signoff, v2spice
 from flow import common
+from products import fresh          # tests/products.py: make's products, newer than their inputs
 
 B = blocks.get("joinfork")
 CELLS = common.library()
@@ -23,9 +24,14 @@ INV = {n for n, c in CELLS.items() if c.function == {"Y": "!A"}}
 
 
 def product(suffix):
-    p = B.product(suffix)
-    assert p.is_file(), f"{p} missing: run `make {B.name}`"
-    return p
+    """build/joinfork/joinfork<suffix>, a product of `make joinfork` newer than its inputs."""
+    return built(B.product(suffix))
+
+
+def built(path, step=""):
+    """A product of `make joinfork` (or `make joinfork-<step>`), newer than its inputs."""
+    target = f"build/{B.name}/{step}/.pass" if step else f"build/{B.name}/.done"
+    return fresh([path], target, f"{B.name}-{step}" if step else B.name)[0]
 
 
 def test_generated_netlist_mix():
@@ -77,6 +83,10 @@ def test_generator_refuses_bad_counts(tmp_path):
 
 
 def test_generated_block_dense_and_clean():
+    for name in ("pnr.log", f"{B.name}.util", "sta.rpt"):
+        built(B.out / name)
+    built(B.out / "drc" / "summary.txt", "drc")
+    built(B.out / "lvs" / "summary.txt", "lvs")
     n, lines = products.route_violations(B.out, B.name)
     assert n == 0 and lines == [], (n, lines)
     u, _, core = products.utilisation(product(".def"), FILLS)
@@ -87,8 +97,10 @@ def test_generated_block_dense_and_clean():
     _, worst = products.tap_spacing(product(".def"), TAP)
     assert worst <= 14.0, worst
     counts, verdict = products.drc_summary(B.out)
-    assert verdict == "PASS" and counts == {"magic": 0, "kit": 0, "yarcs": 0}, counts
-    assert products.lvs_summary(B.out)[0] == "PASS"
+    assert verdict == "PASS" and counts == {"magic": 0, "kit": 0, "yarcs": 0}, \
+        f"{B.name}: DRC {verdict}: errors {counts} ({B.out / 'drc' / 'summary.txt'})"
+    verdict, why = products.lvs_summary(B.out)
+    assert verdict == "PASS", f"{B.name}: LVS {verdict}: {why} ({B.out / 'lvs' / 'summary.txt'})"
     sta = (B.out / "sta.rpt").read_text()
     assert "VIOLATED" not in sta and all(f"Corner: {c}" in sta for c in ("tt_025C_3v30", "ss_100C_3v00"))
 
@@ -112,8 +124,8 @@ def test_generated_block_fill_removed_fails_drc(tmp_path):
 
 def test_generated_block_via_removed_fails_lvs(tmp_path):
     gds = _remove_one(tmp_path, "novia.gds", lambda n: n.startswith("VIA_L1M1"))
-    ok, why = signoff.do_lvs(gds, product(".pwr.v"), tmp_path, top=B.top)
-    assert not ok, why
+    ok, why = signoff.do_lvs(gds, product(".pwr.v"), tmp_path, top=B.top, def_path=product(".def"))
+    assert not ok, f"{B.name}: LVS passed with a via removed: {why}"
 
 
 # --- the block list's bad input --------------------------------------------------------

@@ -1,13 +1,13 @@
-"""The routed ring after extraction, at gate level and beside the kit (block/ringsim/,
-yarcs issue 7 part 3).  The simulations are make steps (make ring-sim ring-timing
-ring-kit: build/<block>/extraction.json, extracted.json, timing.json, unwired.json);
-these tests read them and run only small checks of their own (Icarus on a planted SDF,
+"""The routed ring after extraction, at gate level and beside the kit (block/ringsim/).
+The simulations are make steps (make ring-sim ring-timing ring-kit:
+build/<block>/extraction.json, extracted.json, timing.json, unwired.json, each read only
+when newer than its inputs, tests/products.py); these tests read them and run only small checks of their own (Icarus on a planted SDF,
 the formula on a planted delay table, OpenSTA on a small ring of tests/cases/ring).
 
   the extraction    as many devices as the instances' own extracted netlists, wire R and C
   held state        every corner, every ring: each net within hold_state_rail_frac of its
                     level in the held state, which block/ring_logic.py's exhaustive proof
-                    (the ring branch's, apart from this code) finds too
+                    (the block flow's start-up check, apart from this code) finds too
   oscillation       enough whole cycles, full swing, a steady period
   agreement         Icarus and the formula within tolerance.cycle_rel of the extracted
                     ngspice cycle time at the timing corners, each stage's share of the
@@ -16,7 +16,9 @@ the formula on a planted delay table, OpenSTA on a small ring of tests/cases/rin
                     input, breaks the agreement (the stage's share always; the cycle time
                     where the stage is a large enough part of it); unplanted, it holds
   gates             each limit just inside passes and just outside fails, both sides
-  bad input         a broken spec entry, netlist, SDF or missing file is named
+  bad input         a broken spec entry, netlist, SDF or missing file is named; a ring
+                    netlist that block/ringsim/graph.py or the proof refuses fails the
+                    test that reads it, naming the block and what is wrong
 """
 import json
 import random
@@ -27,6 +29,7 @@ import pytest
 from block import ring_logic
 from block.ringsim import graph, sim, timing
 from char.common import ROOT, CharError, library, load_spec
+from products import fresh          # tests/products.py: make's products, newer than their inputs
 
 SPEC = load_spec()
 S = sim.settings(SPEC)
@@ -36,18 +39,38 @@ TOL = S["tolerance"]
 FRAC = sim.rail_frac(SPEC)
 
 
+# each product's make target and goal (block/block.mk); extraction.json comes with extracted.json
+MADE_BY = {"extraction.json": ("extracted.json", "ring-sim"), "extracted.json": ("extracted.json", "ring-sim"),
+           "timing.json": ("timing.json", "ring-timing"), "unwired.json": ("unwired.json", "ring-kit")}
+
+
 def product(name):
-    p = OUT / name
-    assert p.exists(), f"{p} missing: make ring-sim ring-timing ring-kit"
+    """A product of make ring-sim / ring-timing / ring-kit, newer than its inputs."""
+    target, goal = MADE_BY[name]
+    p = fresh([OUT / name], str((OUT / target).relative_to(ROOT)), goal)[0]
     return json.loads(p.read_text())
 
 
+def named(fn, *args):
+    """fn(*args); a ring netlist refused (CharError, RingLogicError) fails the test with
+    the block's name and the reason, not with a traceback."""
+    try:
+        return fn(*args)
+    except (CharError, ring_logic.RingLogicError) as e:
+        pytest.fail(f"{S['block']}: {e}", pytrace=False)
+
+
 def ring():
-    return sim.ring_of(S)
+    return named(sim.ring_of, S)
 
 
 def routed_ring():
-    return graph.read_ring(S["routed"]["verilog"])
+    return named(graph.read_ring, S["routed"]["verilog"])
+
+
+def held_of(r):
+    """The ring's held state with start low (graph.py); none or several fails the test."""
+    return named(graph.held_state, r, {S["start"]: 0})
 
 
 # ---------------------------------------------------------------- the extraction
@@ -80,12 +103,14 @@ def runs():
 
 
 def test_held_state_is_the_proved_one():
-    proof = ring_logic.explore(ROOT / S["netlist"], S["start"])
-    assert proof.ok and len(proof.terminals) == 1
-    held = graph.held_state(ring(), {S["start"]: 0})
-    assert {n: held[n] for n in proof.terminals[0]} == proof.terminals[0]
-    assert product("extracted.json")["held_state"] == held
-    assert product("unwired.json")["held_state"] == held
+    try:
+        rest = ring_logic.rest_state(ROOT / S["netlist"], S["start"], S["block"])
+    except ring_logic.RingLogicError as e:
+        pytest.fail(str(e), pytrace=False)
+    held = held_of(ring())
+    assert {n: held[n] for n in rest} == rest, f"{S['block']}: graph.py's held state {held} is not the proof's {rest}"
+    for name in ("extracted.json", "unwired.json"):
+        assert product(name)["held_state"] == held, f"{OUT / name}: held state is not {held}; make ring-sim ring-kit"
 
 
 def test_every_run_holds_while_start_low():
@@ -140,7 +165,7 @@ def planted_stages():
 
 def sdf_run(corner, sdf_text, run_dir):
     r = routed_ring()
-    held = graph.held_state(r, {S["start"]: 0})
+    held = held_of(r)
     b = S["bench"]
     changes, seen = timing.run_icarus(r, S["routed"]["verilog"], sdf_text, run_dir, S["start"], S["observe"], held,
                                       b["hold_ns"], b["run_ns"])
@@ -174,7 +199,7 @@ def test_planted_factor2_in_the_formula_input_breaks_agreement(corner):
     t = product("timing.json")["corners"][corner]
     delays = json.loads((ROOT / t["delays"]).read_text())
     r = routed_ring()
-    held = graph.held_state(r, {S["start"]: 0})
+    held = held_of(r)
     cyc, rec = timing.formula(r, held, S["start"], delays)
     assert cyc == pytest.approx(t["formula_cycle_ns"], rel=1e-9)
     assert not failures(corner, cyc, timing.formula_stages(rec["critical_cycle"]))

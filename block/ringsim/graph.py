@@ -108,6 +108,11 @@ def read_ring(path, cells=None):
             gates.append(Gate(inst, cell, lg, tuple(conns[p] for p in lg.inputs), conns[lg.out]))
     ring = Ring(str(path), module, [p for p in decl["input"] if p], [p for p in decl["output"] if p],
                 gates, ties, pins, used)
+    for n in ring.inputs:
+        if n in drivers:
+            tied = f" (tied {'high' if ties[n] else 'low'})" if n in ties else ""
+            raise CharError(f"{where}: module input {n} is also driven by {used[drivers[n]]} {drivers[n]}{tied}: "
+                            "an input of the ring has no driver inside it")
     for g in gates:
         for n in g.ins:
             if n not in drivers and n not in ring.inputs:

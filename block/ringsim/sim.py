@@ -1,5 +1,5 @@
-"""The routed ring after extraction, in ngspice (yarcs issue 7, part 3), and the same
-ring unwired, of our cells and of the kit's.
+"""The routed ring after extraction, in ngspice, and the same ring unwired, of our
+cells and of the kit's.
 
   extract   the routed ring's merged GDS, flattened by KLayout with every leaf cell's
             signal-pin label renamed to the net its instance connects (the routed DEF

@@ -1,4 +1,4 @@
-"""The routed ring's timing from the Liberty (yarcs issue 7, part 3): OpenSTA's stage
+"""The routed ring's timing from the Liberty: OpenSTA's stage
 delays and SDF, the ring in Icarus with that SDF, and the cycle time the stage delays
 predict.
 

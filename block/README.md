@@ -49,7 +49,7 @@ whose plus input a tie holds high: tie-high directly, tie-low through an inverte
 | blocks.yaml, blocks.py | the block list, read and checked; floorplan from a utilisation (`plan`) |
 | block.v, ring.v | hand-written netlists (taps and fills are added by pnr.tcl) |
 | gen_block.py | the join/fork network generator (fixed seed; cells taken from the list by their logic) |
-| ring_logic.py | start-up and run of a netlist as speed-independent logic, every initial state and interleaving |
+| ring_logic.py | start-up and run of a netlist as speed-independent logic, every initial state and interleaving; a failure says what is wrong, naming the instance and net (the start input read by no gate, a loop gate fed by a tie, no resting state ...) |
 | ring_powerup.py | the routed ring's netlist in ngspice from a fast and a slow supply ramp, every corner |
 | block.sdc | constraints; values = spec.yaml block_sdc (tests/test_spec_block.py) |
 | corners.tcl | corner -> Liberty, RC rules; pairs = spec.yaml corners |
@@ -60,7 +60,7 @@ whose plus input a tie holds high: tie-high directly, tie-low through an inverte
 | stub_liberty.py | placeholder Liberty (marked STUB) of every cell of the list, while lib/liberty/*.lib are missing |
 | merge_gds.py | routed DEF + build/gds cells -> build/NAME/NAME.gds (KLayout) |
 | v2spice.py | write_verilog -include_pwr_gnd -> SPICE over cells/cdl/*.cdl |
-| signoff.py | merge, DRC (flow/drc.py) and LVS (flow/netgen_setup.tcl, flow/lvs.py) of a block |
+| signoff.py | merge, DRC (flow/drc.py) and LVS (flow/netgen_setup.tcl, flow/lvs.py) of a block; a failed LVS names the first mismatch netgen lists: the instance of the routed netlist (or the first property error) and the nets, the layout's names as the routed DEF's instances |
 | products.py | readers of the products apart from the tools (DEF rows, utilisation, summaries) |
 | report.py | the report's section on the blocks (`report_lines()`) |
 

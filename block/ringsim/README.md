@@ -1,6 +1,6 @@
 # block/ringsim/: the routed ring after extraction, at gate level, beside the kit
 
-yarcs issue 7, part 3.  Settings: spec.yaml `ring_sim` (the block of block/blocks.yaml,
+Settings: spec.yaml `ring_sim` (the block of block/blocks.yaml,
 the observed net, corners, bench, tolerances, each of our cells as kit cells).
 
     make ring-sim      # Magic R+C of the ring's merged GDS, ngspice at every corner
