@@ -71,7 +71,7 @@ block_targets = $(foreach b,$(1),$(b) $(b)-drc $(b)-lvs)
 ALL_TARGETS := lef $(call block_targets,$(BLOCKS_FIRST)) $(ALL_TARGETS) \
                $(call block_targets,$(filter-out $(BLOCKS_FIRST),$(BLOCKS)))
 
-# The routed ring after extraction (yarcs issue 7 part 3; spec.yaml ring_sim names the block):
+# The routed ring after extraction (spec.yaml ring_sim names the block):
 #   make ring-sim     Magic R+C of the ring's merged GDS, flattened with net labels from its
 #                     routed DEF and netlist (build/ring/sim/ring.rc.spice, build/ring/extraction.json),
 #                     then ngspice at every corner of ring_sim from the supply ramp, start low, then

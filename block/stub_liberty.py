@@ -5,7 +5,7 @@
 Writes OUT_DIR/yarcs__<corner>.lib for every corner of spec.yaml.  Every number in
 it is a placeholder (scalar delays, no characterisation): the files say STUB in
 their name-line and in a comment, and block timing reports made with them are not
-figures.  The real views come from the characterisation helper (char/).
+figures.  The real views come from the characterisation (char/).
 """
 import pathlib
 import re

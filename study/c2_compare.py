@@ -1,4 +1,4 @@
-"""The C2 comparison bench (yarcs issue 6, part 4): every C2 beside the kit's cheapest C2
+"""The C2 comparison bench: every C2 beside the kit's cheapest C2
 of kit cells, both extracted, on one bench.
 
 The C2s: every logic cell with a statetable in cells/topologies.yaml (its Magic R+C

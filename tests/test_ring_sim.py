@@ -51,6 +51,12 @@ def product(name):
     return json.loads(p.read_text())
 
 
+def ext_netlist(cell):
+    """build/ext/<cell>.rc.spice, refused when older than an input make lists for it."""
+    target = f"build/ext/{cell}.rc.spice"
+    return fresh([ROOT / target], target, target)[0]
+
+
 def named(fn, *args):
     """fn(*args); a ring netlist refused (CharError, RingLogicError) fails the test with
     the block's name and the reason, not with a traceback."""
@@ -77,12 +83,12 @@ def held_of(r):
 def test_extraction_holds_cells_and_wires():
     rec = product("extraction.json")
     r = routed_ring()
-    want = sum(sim.device_count(ROOT / "build" / "ext" / f"{c}.rc.spice", c) for c in r.cells.values()
+    want = sum(sim.device_count(ext_netlist(c), c) for c in r.cells.values()
                if library()[c].kind == "logic")
     assert rec["devices"] == want
     # the wires' R and C on top of the cells' own (build/ext, extracted the same way)
     from flow.extract import rc_stats
-    cells = [rc_stats(ROOT / "build" / "ext" / f"{c}.rc.spice") for c in r.cells.values()
+    cells = [rc_stats(ext_netlist(c)) for c in r.cells.values()
              if library()[c].kind == "logic"]
     flat = rc_stats(ROOT / rec["netlist"])
     assert flat[1] > sum(x[1] for x in cells) and flat[3] > sum(x[3] for x in cells)
