@@ -37,9 +37,11 @@ $(BUILD)/ext/.lvs.done: $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cd
 RC_SRC := $(BUILD)/gds/.done $(FLOW_SRC) $(wildcard cells/cdl/*.cdl)
 $(BUILD)/ext/%.rc.spice: $(BUILD)/gds/%.gds $(RC_SRC)
 	$(PY) -m flow.extract $*
-# a cell's GDS is written by `make cells` (its stamp); nothing to do here.  Precious: a
-# file made through a pattern chain is otherwise removed by make as an intermediate
-$(BUILD)/gds/%.gds: $(BUILD)/gds/.done ;
+# a cell's GDS is written by `make cells` (the stamp above, written after every GDS):
+# nothing to do here, and no prerequisite, or every GDS would be older than the stamp and
+# every netlist made again by each `make`.  Precious: a file made through a pattern chain
+# is otherwise removed by make as an intermediate
+$(BUILD)/gds/%.gds: ;
 .PRECIOUS: $(BUILD)/gds/%.gds $(BUILD)/ext/%.rc.spice
 
 extract: $(BUILD)/ext/.rc.done

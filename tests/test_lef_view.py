@@ -14,7 +14,7 @@ import pytest
 import yaml
 
 from conftest import once
-from products import fresh
+from products import fresh as fresh_product
 from generators import lef as lefgen
 from rules import sky130_hv as T_RULES
 
@@ -31,7 +31,7 @@ PIN_LAYERS = {"li1": ((67, 20), (67, 16), (67, 5)), "met1": ((68, 20), (68, 16),
 
 def gds(cell):
     p = GDS_DIR / f"{cell}.gds"
-    return fresh([p], "build/gds/.done", "cells")[0]
+    return fresh_product([p], "build/gds/.done", "cells")[0]
 
 
 # --- an independent LEF reader: {macro: {"size": (w, h), "pins": {pin: [(layer, x1, y1, x2, y2)]}}}
