@@ -1,4 +1,4 @@
-"""Shared test set-up: repo root on sys.path, the CI order the guide asks for (central
+"""Shared test set-up: repo root on sys.path, the CI order of the mission (central
 cells, then the routed ring (tests/test_ring.py) and the join tree, then the sequential
 cells with their arcs, then the rest, the generated block among them), and `once`, a
 per-session cache for expensive products that tests build inside their own body (a broken input then fails the test with its message, never as a

@@ -10,7 +10,7 @@
 #            another value for a string)
 #   step:    one step of a number (the planted copies move it by this much)
 #   other:   a string's planted value; extra: an element a tightened list copy adds
-#   source:  where the number comes from: the developers' guide (quoted), the kit, or
+#   source:  where the number comes from: the mission (quoted), the kit, or
 #            spec.yaml's own comment (the project's measured or derived choice)
 #   kit:     optional: the kit's own statement of it, read at run time
 #            {corner: C, attr: voltage|temperature}  timing/sky130_fd_sc_hvl__C.lib(.json)
@@ -23,21 +23,21 @@
 spec.yaml:
   # ---- the corners and their corner-RC pairs
   - {key: corners.tt_025C_3v30.models, value: tt, loosen: any, other: ff,
-     source: "developers' guide: the corners and their corner-RC pairs; the kit's Liberty corner tt_025C_3v30"}
+     source: "the mission: the corners and their corner-RC pairs; the kit's Liberty corner tt_025C_3v30"}
   - {key: corners.tt_025C_3v30.temp_c, value: 25, loosen: any, step: 1,
      source: "the kit's Liberty corner tt_025C_3v30 (operating_conditions temperature)",
      kit: {corner: tt_025C_3v30, attr: temperature}}
   - {key: corners.tt_025C_3v30.vdd, value: 3.30, loosen: any, step: 0.01,
-     source: "developers' guide: 'Devices ... 3.3 V'; the kit's Liberty corner tt_025C_3v30 (voltage)",
+     source: "the mission: 'Devices ... 3.3 V'; the kit's Liberty corner tt_025C_3v30 (voltage)",
      kit: {corner: tt_025C_3v30, attr: voltage}}
   - {key: corners.tt_025C_3v30.rc, value: nom, loosen: any, other: min,
-     source: "developers' guide: the corner-RC pairs (typical corner, nominal RC)"}
+     source: "the mission: the corner-RC pairs (typical corner, nominal RC)"}
   - {key: corners.tt_025C_3v30.rc_rules, value: sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre,
      loosen: any, other: sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre,
-     source: "developers' guide: the corner-RC pairs; the kit's OpenRCX rules of the nominal RC",
+     source: "the mission: the corner-RC pairs; the kit's OpenRCX rules of the nominal RC",
      kit: {pdk_file: nom}}
   - {key: corners.ss_100C_3v00.models, value: ss, loosen: any, other: tt,
-     source: "developers' guide: the corners and their corner-RC pairs; the kit's Liberty corner ss_100C_3v00"}
+     source: "the mission: the corners and their corner-RC pairs; the kit's Liberty corner ss_100C_3v00"}
   - {key: corners.ss_100C_3v00.temp_c, value: 100, loosen: down, step: 1,
      source: "the kit's Liberty corner ss_100C_3v00 (operating_conditions temperature)",
      kit: {corner: ss_100C_3v00, attr: temperature}}
@@ -45,22 +45,22 @@ spec.yaml:
      source: "the kit's Liberty corner ss_100C_3v00 (operating_conditions voltage)",
      kit: {corner: ss_100C_3v00, attr: voltage}}
   - {key: corners.ss_100C_3v00.rc, value: max, loosen: any, other: nom,
-     source: "developers' guide: the corner-RC pairs (slow corner, largest RC)"}
+     source: "the mission: the corner-RC pairs (slow corner, largest RC)"}
   - {key: corners.ss_100C_3v00.rc_rules, value: sky130A/libs.tech/openlane/rules.openrcx.sky130A.max.calibre,
      loosen: any, other: sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre,
-     source: "developers' guide: the corner-RC pairs; the kit's OpenRCX rules of the largest RC",
+     source: "the mission: the corner-RC pairs; the kit's OpenRCX rules of the largest RC",
      kit: {pdk_file: max}}
   - {key: corners.ff_n40C_3v60.models, value: ff, loosen: any, other: tt,
-     source: "developers' guide: the corners and their corner-RC pairs"}
+     source: "the mission: the corners and their corner-RC pairs"}
   - {key: corners.ff_n40C_3v60.temp_c, value: -40, loosen: up, step: 1,
-     source: "developers' guide: the corners and their corner-RC pairs"}
+     source: "the mission: the corners and their corner-RC pairs"}
   - {key: corners.ff_n40C_3v60.vdd, value: 3.60, loosen: down, step: 0.01,
-     source: "developers' guide: the corners and their corner-RC pairs"}
+     source: "the mission: the corners and their corner-RC pairs"}
   - {key: corners.ff_n40C_3v60.rc, value: min, loosen: any, other: nom,
-     source: "developers' guide: the corner-RC pairs (fast corner, smallest RC)"}
+     source: "the mission: the corner-RC pairs (fast corner, smallest RC)"}
   - {key: corners.ff_n40C_3v60.rc_rules, value: sky130A/libs.tech/openlane/rules.openrcx.sky130A.min.calibre,
      loosen: any, other: sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre,
-     source: "developers' guide: the corner-RC pairs; the kit's OpenRCX rules of the smallest RC",
+     source: "the mission: the corner-RC pairs; the kit's OpenRCX rules of the smallest RC",
      kit: {pdk_file: min}}
   # ---- the table grid and its limits, the measurement thresholds
   - {key: liberty.index_1_input_transition_ns, value: [0.10, 0.20, 0.35, 0.55, 0.80, 1.20, 2.00, 3.75], loosen: drop,
@@ -88,24 +88,24 @@ spec.yaml:
      source: "spec.yaml characterisation comment: the tie output within 0.10 V of its rail at that current"}
   # ---- the row
   - {key: row.height_um, value: 4.07, loosen: any, step: 0.005,
-     source: "developers' guide: 'Row 4.07 um'; the kit's SITE unithv",
+     source: "the mission: 'Row 4.07 um'; the kit's SITE unithv",
      kit: {site: unithv, attr: height}}
   - {key: row.site.width_um, value: 0.48, loosen: any, step: 0.005,
-     source: "developers' guide: 'site 0.48 um'; the kit's SITE unithv",
+     source: "the mission: 'site 0.48 um'; the kit's SITE unithv",
      kit: {site: unithv, attr: width}}
   - {key: row.site.height_um, value: 4.07, loosen: any, step: 0.005,
-     source: "developers' guide: 'Row 4.07 um'; the kit's SITE unithv",
+     source: "the mission: 'Row 4.07 um'; the kit's SITE unithv",
      kit: {site: unithv, attr: height}}
   - {key: row.site.name, value: unithv, loosen: any, other: unithvdbl,
      source: "the kit's thick-oxide single-height site (tech/sky130_fd_sc_hvl.tlef)"}
   - {key: row.met1_tracks.pitch_um, value: 0.37, loosen: any, step: 0.005,
-     source: "developers' guide: '11 met1 tracks, pitch 0.37'; the kit's tracks.info",
+     source: "the mission: '11 met1 tracks, pitch 0.37'; the kit's tracks.info",
      kit: {tracks: met1, attr: pitch}}
   - {key: row.met1_tracks.offset_um, value: 0.185, loosen: any, step: 0.005,
      source: "the kit's tracks.info (met1 Y offset: half the pitch)",
      kit: {tracks: met1, attr: offset}}
   - {key: row.met1_tracks.count, value: 11, loosen: any, step: 1,
-     source: "developers' guide: '11 met1 tracks'; the kit's site height over the met1 pitch",
+     source: "the mission: '11 met1 tracks'; the kit's site height over the met1 pitch",
      kit: {tracks: met1, attr: count, site: unithv}}
   - {key: row.li1_pin_tracks.pitch_um, value: 0.48, loosen: any, step: 0.005,
      source: "the kit's tracks.info (li1 X pitch: one site)",
@@ -114,7 +114,7 @@ spec.yaml:
      source: "the kit's tracks.info (li1 X offset)",
      kit: {tracks: li1, attr: offset}}
   - {key: row.met1_rail_width_um, value: 0.48, loosen: any, step: 0.005,
-     source: "developers' guide: 'met1 rails of a recorded width': the width recorded here (every cell's rails and the block's followpins)"}
+     source: "the mission: 'met1 rails of a recorded width': the width recorded here (every cell's rails and the block's followpins)"}
   # ---- the block's constraints (block/block.sdc equals these: tests/test_spec_block.py)
   - {key: block_sdc.clock.period_ns, value: 10.0, loosen: up, step: 0.1,
      source: "spec.yaml block_sdc: the block's constraints (block/block.sdc; a virtual clock: the IO delays' reference); spec.yaml records no further reason"}
@@ -136,13 +136,13 @@ spec.yaml:
      source: "spec.yaml block_sdc: the block's derates (block/block.sdc: -late 1.05); spec.yaml records no further reason"}
   # ---- the gate tolerances
   - {key: tolerances.liberty_regression.rel, value: 0.01, loosen: up, step: 0.001,
-     source: "developers' guide: 'each committed Liberty figure within 1% (or 0.5 ps) of a fresh run'"}
+     source: "the mission: 'each committed Liberty figure within 1% (or 0.5 ps) of a fresh run'"}
   - {key: tolerances.liberty_regression.abs_ns, value: 0.0005, loosen: up, step: 0.0001,
-     source: "developers' guide: 'each committed Liberty figure within 1% (or 0.5 ps) of a fresh run'"}
+     source: "the mission: 'each committed Liberty figure within 1% (or 0.5 ps) of a fresh run'"}
   - {key: tolerances.arc_resim.rel, value: 0.05, loosen: up, step: 0.001,
-     source: "developers' guide: 'one arc per cell re-simulates within 5% or 2 ps'"}
+     source: "the mission: 'one arc per cell re-simulates within 5% or 2 ps'"}
   - {key: tolerances.arc_resim.abs_ns, value: 0.002, loosen: up, step: 0.0001,
-     source: "developers' guide: 'one arc per cell re-simulates within 5% or 2 ps'"}
+     source: "the mission: 'one arc per cell re-simulates within 5% or 2 ps'"}
   - {key: tolerances.arc_resim.abs_pj, value: 0.001, loosen: up, step: 0.0001,
      source: "spec.yaml tolerances comment: the input-toggle energies' floor of the re-simulation"}
   - {key: tolerances.arc_energy_abs_pj, value: 0.001, loosen: up, step: 0.0001,
@@ -150,13 +150,13 @@ spec.yaml:
   - {key: tolerances.leakage_gmin.rel, value: 0.01, loosen: up, step: 0.001,
      source: "spec.yaml tolerances and characterisation comments: leakage at leak_gmin vs at leak_gmin/10 (measured: within 0.2 %)"}
   - {key: tolerances.hold_state_rail_frac, value: 0.10, loosen: up, step: 0.01,
-     source: "developers' guide: 'ngspice on the Magic R+C netlist matches the Verilog model at every corner, hold states included'; spec.yaml: Y within 10% of its rail"}
+     source: "the mission: 'ngspice on the Magic R+C netlist matches the Verilog model at every corner, hold states included'; spec.yaml: Y within 10% of its rail"}
   - {key: tolerances.hold_state_ns, value: 100, loosen: down, step: 1,
-     source: "developers' guide: 'hold states included': each state held this long"}
+     source: "the mission: 'hold states included': each state held this long"}
   - {key: tolerances.lef_pin_offset_um, value: 0.0, loosen: up, step: 0.001,
-     source: "developers' guide: 'Committed LEF equals the regenerated one'"}
+     source: "the mission: 'Committed LEF equals the regenerated one'"}
   - {key: tolerances.drc_errors_max, value: 0, loosen: up, step: 1,
-     source: "developers' guide: 'Magic drc(full), the kit's KLayout deck and ours: zero on each cell'"}
+     source: "the mission: 'Magic drc(full), the kit's KLayout deck and ours: zero on each cell'"}
   - {key: tolerances.datasheet.rel, value: 1.0e-6, loosen: up, step: 1.0e-7,
      source: "spec.yaml tolerances comment: a datasheet figure and the Liberty value are the same table arithmetic, only rounding differs"}
   - {key: tolerances.datasheet.abs, value: 1.0e-9, loosen: up, step: 1.0e-10,
@@ -226,7 +226,7 @@ spec.yaml:
      source: "spec.yaml ring_sim comment: the kit ring vs the kit's own Liberty (+28 % at ss): catches a factor of 2"}
   # ---- the CI
   - {key: bench.ci_minutes_max, value: 60, loosen: up, step: 1,
-     source: "developers' guide: 'CI ends within 60 minutes on a 2-core machine'"}
+     source: "the mission: 'CI ends within 60 minutes on a 2-core machine'"}
   - {key: bench.marginal_frac_max, value: 0.2, loosen: up, step: 0.01,
      source: "spec.yaml bench comment: one more C-element's CI cost per device at most this fraction of the cost before"}
 block/blocks.yaml:
