@@ -1,133 +1,141 @@
 # Sign-off cost (`make bench`)
 
-Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `0ca9424`, after = `000c548`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
+Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `0ca9424`, after = `e84dc45`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
 
 ## Whole run
 
 | | before | after | after / before |
 |---|---|---|---|
-| CPU, make all + make test (s) | 8394 | 2789 | 0.33 |
-| wall on 4 cores (s) | 2589 | 816 | 0.32 |
-| the library's own (no cell named) (s) | 1281 | 917 | |
+| CPU, make all + make test (s) | 4675 | 3160 | 0.68 |
+| wall on 4 cores (s) | 1420 | 847 | 0.60 |
+| the library's own (no cell named) (s) | 743 | 646 | |
 
 ## Per step (CPU s; make steps by module, tests by file)
 
 | step | before | after | after / before |
 |---|---|---|---|
-| tests/test_char_resim.py | 1589.4 | 38.1 | 0.02 |
-| char.characterize | 1513.2 | 1051.2 | 0.69 |
-| tests/test_damage_gates.py | 1088.1 | 182.1 | 0.17 |
-| tests/test_char_leakage.py | 813.0 | 208.0 | 0.26 |
-| tests/test_char_simcheck.py | 398.7 | 11.7 | 0.03 |
-| tests/test_extract_rc.py | 398.0 | 55.0 | 0.14 |
-| char.simcheck | 393.5 | 104.3 | 0.27 |
-| study.c2_check | 266.5 | 46.2 | 0.17 |
-| tests/test_char_tie.py | 265.5 | 26.2 | 0.10 |
-| tests/test_drc_signoff.py | 242.3 | 111.6 | 0.46 |
-| study.c2_compare | 136.7 | 31.5 | 0.23 |
-| flow.drc | 133.3 | 99.0 | 0.74 |
-| char.keeper | 127.5 | 76.8 | 0.60 |
-| block.ringsim.sim unwired | 123.8 | 72.1 | 0.58 |
-| tests/test_reproducible.py | 117.0 | 11.3 | 0.10 |
-| block.ringsim.sim spice | 79.9 | 47.1 | 0.59 |
-| tests/test_char_errors.py | 77.2 | 10.4 | 0.14 |
-| tests/test_lvs_cells.py | 64.1 | 56.9 | 0.89 |
-| tests/test_keeper_margin.py | 58.6 | 7.2 | 0.12 |
-| tests/test_generators.py | 53.3 | 45.9 | 0.86 |
-| block.signoff drc | 52.9 | 51.2 | 0.97 |
-| block.ring_powerup | 43.0 | 18.6 | 0.43 |
-| tests/test_models.py | – | 39.5 | new |
-| tests/test_block_flow.py | 29.5 | 37.5 | 1.27 |
-| tests/test_liberty_regression.py | 31.1 | 11.0 | 0.35 |
-| tests/test_char_settle.py | – | 30.5 | new |
-| tests/test_drc_gate.py | 22.8 | 30.3 | 1.32 |
-| tests/test_ring.py | 23.4 | 26.7 | 1.14 |
-| tests/test_rules_table.py | 26.5 | 26.3 | 0.99 |
-| block/run_block.py pnr | 25.6 | 25.3 | 0.99 |
-| tests/test_joinfork_block.py | 25.0 | 22.9 | 0.92 |
-| .venv/bin/pip | 17.6 | 18.0 | 1.02 |
-| tests/test_rules_deck.py | 17.5 | 16.7 | 0.96 |
-| flow.lvs | 13.0 | 13.6 | 1.05 |
-| report.datasheet pages | 11.7 | 11.6 | 0.99 |
-| flow.extract | 10.4 | 10.4 | 1.00 |
-| generators.build_cells | 8.8 | 9.5 | 1.08 |
-| tests/test_verilog_model.py | 6.9 | 8.0 | 1.15 |
-| tests/test_ring_sim.py | 6.9 | 8.0 | 1.16 |
-| tests/test_xor_kit.py | 7.4 | 4.9 | 0.66 |
-| tests/test_report.py | 6.5 | 5.2 | 0.80 |
-| block.signoff lvs | 6.2 | 5.7 | 0.91 |
-| flow.xor | 4.3 | 6.0 | 1.37 |
-| /root/.py | 5.7 | 5.6 | 0.99 |
-| block.ringsim.timing | 5.6 | 5.1 | 0.93 |
-| block/run_block.py rcx | 4.8 | 5.5 | 1.13 |
-| mkdir | 4.5 | 4.5 | 0.99 |
-| tests/test_datasheet.py | 4.0 | 3.8 | 0.94 |
-| mv | 4.0 | 4.0 | 1.00 |
-| tests/test_liberty_sta.py | 2.9 | 3.4 | 1.18 |
-| block.ringsim.sim | 2.8 | 2.8 | 0.99 |
-| tests/test_lef_view.py | 2.1 | 2.5 | 1.16 |
-| block.ringsim.sim extract | 2.1 | 2.1 | 1.04 |
-| study.kit_pair | 2.1 | 2.1 | 0.97 |
-| block/run_block.py logic | 2.1 | 1.9 | 0.92 |
-| touch | 2.0 | 2.0 | 1.02 |
-| report/make_report.py | 1.9 | 2.0 | 1.07 |
-| char.merge | 1.6 | 1.7 | 1.07 |
-| block.signoff merge | 1.5 | 1.6 | 1.08 |
-| tests/test_char_make.py | 1.4 | 1.6 | 1.12 |
-| report.datasheet data | 1.2 | 1.3 | 1.05 |
+| char.qcrit | – | 1151.2 | new |
+| char.characterize | 875.7 | 600.4 | 0.69 |
+| tests/test_char_resim.py | 875.2 | 114.8 | 0.13 |
+| tests/test_damage_gates.py | 640.2 | 106.2 | 0.17 |
+| tests/test_char_leakage.py | 395.5 | 28.9 | 0.07 |
+| char.qcrit_check | – | 352.1 | new |
+| tests/test_char_simcheck.py | 236.2 | 6.9 | 0.03 |
+| char.simcheck | 206.1 | 61.0 | 0.30 |
+| tests/test_extract_rc.py | 199.6 | 34.5 | 0.17 |
+| tests/test_char_tie.py | 153.4 | 15.0 | 0.10 |
+| study.c2_check | 141.4 | 24.9 | 0.18 |
+| tests/test_drc_signoff.py | 134.4 | 60.8 | 0.45 |
+| study.c2_compare | 79.0 | 18.7 | 0.24 |
+| flow.drc | 78.2 | 47.6 | 0.61 |
+| tests/test_reproducible.py | 74.2 | 8.4 | 0.11 |
+| block.ringsim.sim unwired | 70.7 | 42.6 | 0.60 |
+| char.keeper | 69.8 | 43.3 | 0.62 |
+| tests/test_generators.py | 30.9 | 56.3 | 1.82 |
+| block.ringsim.sim spice | 44.7 | 25.9 | 0.58 |
+| tests/test_char_errors.py | 42.5 | 5.9 | 0.14 |
+| tests/test_keeper_margin.py | 36.4 | 5.1 | 0.14 |
+| tests/test_lvs_cells.py | 32.4 | 30.8 | 0.95 |
+| block.signoff drc | 27.6 | 27.1 | 0.98 |
+| block.ring_powerup | 25.2 | 12.4 | 0.49 |
+| tests/test_models.py | – | 22.3 | new |
+| tests/test_liberty_regression.py | 20.0 | 6.9 | 0.35 |
+| tests/test_block_flow.py | 17.3 | 17.4 | 1.01 |
+| tests/test_char_settle.py | – | 17.1 | new |
+| block/run_block.py pnr | 13.6 | 15.5 | 1.15 |
+| tests/test_ring.py | 15.3 | 12.9 | 0.85 |
+| tests/test_drc_gate.py | 13.5 | 14.7 | 1.09 |
+| tests/test_joinfork_block.py | 14.4 | 13.3 | 0.92 |
+| tests/test_rules_table.py | 7.8 | 14.2 | 1.83 |
+| tests/test_extract_failures.py | – | 12.4 | new |
+| tests/test_rules_deck.py | 10.3 | 10.0 | 0.97 |
+| .venv/bin/pip | 9.8 | 9.8 | 1.00 |
+| flow.lvs | 7.4 | 6.9 | 0.93 |
+| report.datasheet pages | 6.5 | 6.7 | 1.03 |
+| flow.extract | 5.5 | 6.6 | 1.19 |
+| generators.build_cells | 5.4 | 5.5 | 1.02 |
+| study.qcrit_kit | – | 5.3 | new |
+| tests/test_block_failures.py | – | 5.0 | new |
+| tests/test_qcrit.py | – | 4.9 | new |
+| tests/test_ring_sim.py | 4.9 | 4.8 | 0.98 |
+| tests/test_verilog_model.py | 4.8 | 4.7 | 0.97 |
+| tests/test_report.py | 4.3 | 4.0 | 0.93 |
+| block.signoff lvs | 3.7 | 3.8 | 1.00 |
+| tests/test_drain_area.py | – | 3.5 | new |
+| block/run_block.py rcx | 2.9 | 3.5 | 1.21 |
+| tests/test_xor_kit.py | 3.4 | 3.4 | 1.02 |
+| block.ringsim.timing | 3.1 | 3.2 | 1.02 |
+| /root/.py | 3.1 | 3.1 | 1.00 |
+| mkdir | 2.8 | 2.9 | 1.03 |
+| tests/test_keeper_failures.py | – | 2.8 | new |
+| flow.xor | 2.8 | 2.7 | 0.97 |
+| tests/test_datasheet.py | 2.4 | 2.7 | 1.13 |
+| mv | 2.4 | 2.3 | 0.95 |
+| tests/test_liberty_sta.py | 2.2 | 2.3 | 1.07 |
+| block.ringsim.sim | 2.2 | 2.1 | 0.94 |
+| tests/test_lef_view.py | 1.1 | 1.9 | 1.66 |
+| char.drain_area | – | 1.8 | new |
+| report/make_report.py | 1.2 | 1.5 | 1.30 |
+| study.kit_pair | 1.3 | 1.4 | 1.04 |
+| touch | 1.2 | 1.3 | 1.08 |
+| block.ringsim.sim extract | 1.2 | 1.3 | 1.07 |
+| block/run_block.py logic | 1.2 | 1.1 | 0.97 |
+| tests/test_char_make.py | 1.0 | 1.2 | 1.13 |
+| char.merge | 1.0 | 1.1 | 1.13 |
+| block.signoff merge | 0.9 | 1.0 | 1.14 |
 
 ## Per cell (CPU s over every step and test; devices of the extracted netlist)
 
 | cell | devices | before | after | after per device |
 |---|---|---|---|---|
-| yarcs_tap | – | 10 | 1 | – |
-| yarcs_fill_1 | – | 11 | 2 | – |
-| yarcs_fill_2 | – | 11 | 2 | – |
-| yarcs_c2sym_f0 | 12 | 971 | 393 | 32.7 |
-| yarcs_c2wf_f0 | 8 | 948 | 345 | 43.2 |
-| yarcs_c2vb_f0 | 12 | 1115 | 408 | 34.0 |
-| yarcs_c2asym_f0 | 8 | 777 | 257 | 32.1 |
-| yarcs_inv_x1 | 2 | 386 | 48 | 23.8 |
-| yarcs_inv_x2 | 4 | 380 | 54 | 13.6 |
-| yarcs_inv_x4 | 8 | 441 | 72 | 9.0 |
-| yarcs_buf_x1 | 4 | 391 | 54 | 13.5 |
-| yarcs_buf_x2 | 6 | 397 | 61 | 10.2 |
-| yarcs_buf_x4 | 10 | 445 | 82 | 8.2 |
-| yarcs_tiehi | 2 | 423 | 38 | 18.9 |
-| yarcs_tielo | 2 | 406 | 55 | 27.3 |
+| yarcs_tap | – | 6 | 1 | – |
+| yarcs_fill_1 | – | 7 | 1 | – |
+| yarcs_fill_2 | – | 7 | 1 | – |
+| yarcs_c2sym_f0 | 12 | 583 | 626 | 52.1 |
+| yarcs_c2wf_f0 | 8 | 557 | 459 | 57.4 |
+| yarcs_c2vb_f0 | 12 | 611 | 839 | 69.9 |
+| yarcs_c2asym_f0 | 8 | 425 | 297 | 37.2 |
+| yarcs_inv_x1 | 2 | 189 | 38 | 19.2 |
+| yarcs_inv_x2 | 4 | 200 | 31 | 7.8 |
+| yarcs_inv_x4 | 8 | 235 | 44 | 5.5 |
+| yarcs_buf_x1 | 4 | 207 | 33 | 8.3 |
+| yarcs_buf_x2 | 6 | 211 | 37 | 6.2 |
+| yarcs_buf_x4 | 10 | 243 | 49 | 4.9 |
+| yarcs_tiehi | 2 | 236 | 24 | 12.2 |
+| yarcs_tielo | 2 | 215 | 33 | 16.4 |
 
 ## Per cell and corner (CPU s)
 
 | cell | ff_n40C_3v60 before / after | ss_100C_3v00 before / after | tt_025C_3v30 before / after |
 |---|---|---|---|
-| yarcs_c2sym_f0 | 386 / 98 | 147 / 97 | 205 / 148 |
-| yarcs_c2wf_f0 | 311 / 68 | 98 / 69 | 160 / 92 |
-| yarcs_c2vb_f0 | 499 / 101 | 151 / 90 | 208 / 162 |
-| yarcs_c2asym_f0 | 303 / 69 | 105 / 64 | 170 / 87 |
-| yarcs_inv_x1 | 154 / 8 | 44 / 8 | 112 / 12 |
-| yarcs_inv_x2 | 132 / 10 | 46 / 10 | 115 / 15 |
-| yarcs_inv_x4 | 156 / 15 | 57 / 12 | 127 / 21 |
-| yarcs_buf_x1 | 130 / 9 | 50 / 9 | 113 / 14 |
-| yarcs_buf_x2 | 132 / 12 | 54 / 10 | 118 / 18 |
-| yarcs_buf_x4 | 140 / 17 | 68 / 17 | 134 / 25 |
-| yarcs_tiehi | 95 / 5 | 73 / 5 | 139 / 7 |
-| yarcs_tielo | 114 / 20 | 77 / 7 | 147 / 10 |
+| yarcs_c2sym_f0 | 245 / 155 | 86 / 160 | 121 / 279 |
+| yarcs_c2wf_f0 | 176 / 99 | 65 / 112 | 95 / 177 |
+| yarcs_c2vb_f0 | 260 / 197 | 86 / 223 | 120 / 385 |
+| yarcs_c2asym_f0 | 161 / 75 | 58 / 82 | 94 / 117 |
+| yarcs_inv_x1 | 72 / 8 | 23 / 9 | 53 / 9 |
+| yarcs_inv_x2 | 67 / 6 | 24 / 7 | 56 / 6 |
+| yarcs_inv_x4 | 80 / 10 | 31 / 11 | 65 / 9 |
+| yarcs_buf_x1 | 68 / 6 | 24 / 7 | 60 / 6 |
+| yarcs_buf_x2 | 72 / 7 | 27 / 9 | 59 / 7 |
+| yarcs_buf_x4 | 87 / 11 | 35 / 13 | 66 / 10 |
+| yarcs_tiehi | 60 / 4 | 42 / 3 | 72 / 3 |
+| yarcs_tielo | 64 / 13 | 39 / 4 | 76 / 4 |
 
 ## Marginal cost of one more cell over the whole CI (three corners)
 
 | | before | after | after / before | target |
 |---|---|---|---|---|
-| a C-element (mean of 4) (s) | 953 | 351 | 0.37 | |
-| a C-element per device (s) | 95.3 | 35.1 | 0.37 | <= 0.2 |
-| a combinational cell (mean of 6) (s) | 407 | 62 | 0.15 | |
+| a C-element (mean of 4) (s) | 544 | 555 | 1.02 | |
+| a C-element per device (s) | 54.4 | 55.5 | 1.02 | <= 0.2 |
+| a combinational cell (mean of 6) (s) | 214 | 39 | 0.18 | |
 
-C-element cost after = 103 s + 24.8 s per device (least squares over the 4 C-elements).
+C-element cost after = -330 s + 88.5 s per device (least squares over the 4 C-elements).
 
 ## The planned library (GAPS.md)
 
-35 more cells (10 logic cells now, 45 planned): +22141 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1906 s for the steps that grow with the cell count (spec.yaml bench.scaling), 26836 s CPU in all.
+35 more cells (10 logic cells now, 45 planned): +54673 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +916 s for the steps that grow with the cell count (spec.yaml bench.scaling), 58748 s CPU in all.
 
-Projected CI wall on 2 cores: 176 min (the last fresh-clone CI on 2 cores, 1099 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 553 min (the last fresh-clone CI on 2 cores, 1784 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
 
 ## The new characterisation against the committed Liberty (made by the method before)
 
@@ -136,24 +144,25 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 | entry | ff_n40C_3v60 | ss_100C_3v00 | tt_025C_3v30 |
 |---|---|---|---|
 | area | 0.000 % (0, yarcs_tap) | 0.000 % (0, yarcs_tap) | 0.000 % (0, yarcs_tap) |
-| capacitance | 0.019 % (8.9e-07, yarcs_buf_x2) | 0.035 % (1.6e-06, yarcs_buf_x1) | 0.069 % (3e-06, yarcs_c2asym_f0) |
-| cell_fall | 0.000 % (0, yarcs_c2sym_f0) | 0.032 % (0.00027, yarcs_buf_x1) | 0.001 % (6e-06, yarcs_buf_x1) |
+| capacitance | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
+| cell_fall | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | cell_leakage_power | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | cell_rise | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
-| fall_capacitance | 0.034 % (6.7e-06, yarcs_inv_x4) | 0.060 % (2.4e-06, yarcs_c2asym_f0) | 0.058 % (2.4e-06, yarcs_c2asym_f0) |
-| fall_power | 0.110 % (0.00017, yarcs_buf_x2) | 0.114 % (8.2e-05, yarcs_buf_x1) | 0.110 % (1.7e-07, yarcs_inv_x2) |
-| fall_transition | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (1e-06, yarcs_buf_x1) | 0.000 % (1e-06, yarcs_buf_x1) |
+| fall_capacitance | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
+| fall_power | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
+| fall_transition | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | function | 0.000 % (0, yarcs_tiehi) | 0.000 % (0, yarcs_tiehi) | 0.000 % (0, yarcs_tiehi) |
 | leakage_power | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | max_capacitance | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | max_transition | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
-| rise_capacitance | 0.001 % (1e-07, yarcs_inv_x4) | 0.024 % (1e-06, yarcs_c2asym_f0) | 0.069 % (3e-06, yarcs_c2asym_f0) |
-| rise_power | 0.141 % (0.00028, yarcs_inv_x4) | 0.053 % (3.6e-05, yarcs_inv_x2) | 0.056 % (4.6e-05, yarcs_inv_x2) |
+| rise_capacitance | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
+| rise_power | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 | rise_transition | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
+| yarcs_qcrit_min_fc | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) | 0.000 % (0, yarcs_c2sym_f0) |
 
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-- 2 cores (taskset): 1099 s; 8 cores: 421 s (report/measured.yaml, 2026-12-17).
+- 2 cores (taskset): 1784 s; 8 cores: 698 s (report/measured.yaml, 2026-12-17).
 
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)
