@@ -11,9 +11,8 @@ the total, or on one finger, stays a property error: the tolerance is half a gri
 over the largest W of the schematic).
 
 A failed comparison names what netgen's counts leave unnamed: two ports on one net (from
-Magic's .ext) and each floating gate ("gate of MPB (layout X7, pfet) is not on net B:
-floating ..."; a net that reaches gates only, matched to the schematic net netgen's
-fragments show short of a gate of that class).
+Magic's .ext) and each floating gate ("gate of MPB (extracted X7, pfet) is not on net B:
+floating ..."; char/nets.py floating_gates, as the extraction tests name it).
 
 A cell without devices (tap, filler) cannot be compared by netgen ("no elements"): its
 gate is the connectivity of the extracted .ext.  Tap: nwell (VPB) tied to VPWR,
@@ -248,83 +247,14 @@ def parse_netgen(report_text, json_data, cell):
 
 
 # ------------------------------------------------------------------ floating gates
-def gate_only_nets(spice, cell):
-    """{net: [(device, model)]} of the nets of subckt `cell` that reach gates only: no
-    port and no source/drain (a gate cut from its input or from the node that drives it)."""
-    ports, body = read_subckt(spice, cell)
-    gates, sd = {}, set()
-    for line in body:
-        toks = line.split()
-        pos = [t for t in toks[1:] if "=" not in t]
-        if toks[0][0] not in "XxMm" or len(pos) < 5:
-            continue
-        gates.setdefault(pos[1], []).append((toks[0], pos[-1]))
-        sd |= {pos[0], pos[2]}
-    return {n: devs for n, devs in gates.items() if n not in sd and n not in ports}
-
-
-def net_fragments(report_text):
-    """[(layout, schematic)] fragments of netgen's "NET mismatches" section, side by side:
-    each (net name or None for "(no matching net)", {(device class, pin number): fanout})."""
-    lines = report_text.splitlines()
-    start = next((i for i, l in enumerate(lines) if l.startswith("NET mismatches")), None)
-    if start is None:
-        return []
-    rows, dashes = [], 0
-    for line in lines[start + 1:]:
-        if line.startswith("-----"):
-            dashes += 1
-            if dashes == 2:
-                break
-            continue
-        if dashes == 1 and "|" in line:
-            rows.append(line.split("|", 1))
-    sides = ({}, {})
-    for k in (0, 1):
-        cur = None
-        for r, row in enumerate(rows):
-            text = row[k].strip()
-            if text.startswith("Net:") or text.startswith("(no matching net)"):
-                cur = sides[k][r] = (text[4:].strip() if text.startswith("Net:") else None, {})
-            elif cur is not None and "=" in text and "/" in text:
-                dev, n = text.rsplit("=", 1)
-                cls, pin = dev.strip().rsplit("/", 1)
-                cur[1][(cls, pin)] = cur[1].get((cls, pin), 0) + int(n)
-    return [(sides[0][r], sides[1][r]) for r in sorted(sides[0]) if r in sides[1]]
-
-
-def floating_gate_notes(lay_spice, cdl, cell, report_text):
-    """One note per layout device whose gate floats: its CDL name where netgen's net
-    fragments show which schematic net lacks a gate of its class ("gate of MPB (layout X7,
-    pfet) is not on net B: floating ..."), else the layout device and its net."""
-    floating = gate_only_nets(lay_spice, cell)
-    if not floating:
-        return []
-    short = {}          # schematic net -> {class: gates the layout's net lacks}
-    for (_, lay), (s_net, sch) in net_fragments(report_text):
-        for (cls, pin), n in sch.items():
-            if s_net and pin == "2" and n > lay.get((cls, pin), 0):
-                short.setdefault(s_net, {})[cls] = n - lay.get((cls, pin), 0)
-    cdl_devs = []
-    for line in read_subckt(cdl, cell)[1]:
-        toks = line.split()
-        pos = [t for t in toks[1:] if "=" not in t]
-        if toks[0][0] in "XxMm" and len(pos) >= 5:
-            cdl_devs.append((toks[0][1:] if toks[0][0] in "Xx" else toks[0], pos[1], pos[-1]))
-    notes = []
-    for net, devs in sorted(floating.items()):
-        for dev, model in devs:
-            kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else model
-            cand = sorted({(name, g) for name, g, m in cdl_devs if m == model and model in short.get(g, {})})
-            if len({n for n, _ in cand}) == 1:
-                name, g = cand[0]
-                notes.append(f"gate of {name} (layout {dev}, {kind}) is not on net {g}: floating "
-                             f"(its net {net} reaches no pin and no diffusion)")
-            else:
-                maybe = f"; one of {', '.join(n for n, _ in cand)}" if cand else ""
-                notes.append(f"gate of layout {dev} ({kind}) floats: its net {net} reaches no pin "
-                             f"and no diffusion{maybe}")
-    return notes
+def floating_gate_notes(lay_spice, cdl, cell):
+    """One note per layout device whose gate reaches no pin and no diffusion, named as the
+    CDL names it (char/nets.py floating_gates, the one finder the extraction tests use)."""
+    from char import nets            # the netlist matcher; it imports nothing of flow
+    try:
+        return [f.text(cell).split(": ", 1)[1] for f in nets.floating_gates(cell, lay_spice, cdl)]
+    except nets.CharError as e:       # a netlist the matcher cannot read: netgen's counts stand
+        return [f"floating gates not named: {e}"]
 
 
 def run_netgen(lay_spice, cdl, cell, workdir):
@@ -356,7 +286,7 @@ def lvs_devices(cell, gds, cdl, workdir, out_spice):
     if not passed:          # what netgen's counts do not name: shorted ports, floating gates
         shorts = shorted_ports(Path(workdir) / f"{cell}.ext", read_subckt(cdl, cell)[0])
         notes = ([f"{shorts_text(shorts)} in the layout"] if shorts else []) \
-            + floating_gate_notes(lay, cdl, cell, text) + notes
+            + floating_gate_notes(lay, cdl, cell) + notes
     return LvsResult(cell, passed, unique, props, pins, notes, t1 + t2, str(Path(workdir) / "netgen.rpt"))
 
 
@@ -477,7 +407,7 @@ def lvs_many(jobs, workdir):
             continue
         unique, props, pins, notes = parse_netgen(text, data, cell)
         if not (unique and not props and not pins):
-            notes = floating_gate_notes(spice, lib[cell].cdl, cell, text) + notes
+            notes = floating_gate_notes(spice, lib[cell].cdl, cell) + notes
         out.append(LvsResult(cell, unique and not props and not pins, unique, props, pins, notes,
                              secs / len(jobs) + t2, str(Path(run) / "netgen.rpt")))
     return out

@@ -4,25 +4,6 @@
 # Environment: YARCS_GDS, YARCS_CELL, YARCS_OUT (spice file), YARCS_MODE:
 #   lvs  devices and connectivity only (ext2spice lvs)
 #   rc   R and C for simulation: ext2sim + extresist on the flat leaf cell, all C (cthresh 0)
-# Two ports on one net (a pin label on another net's shape, a short) make extresist die
-# without output: rc mode stops before it, naming them (flow/lvs.py reads the .ext again).
-proc yarcs_shorted_ports {ext} {
-    set fh [open $ext r]
-    set lines [split [read $fh] "\n"]
-    close $fh
-    set ports {}
-    foreach line $lines {
-        if {[regexp {^port "([^"]+)"} $line -> p]} { lappend ports $p }
-    }
-    set out {}
-    foreach line $lines {
-        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b] && $a ne $b
-            && [lsearch -exact $ports $a] >= 0 && [lsearch -exact $ports $b] >= 0} {
-            lappend out "$a and $b"
-        }
-    }
-    return $out
-}
 if {[catch {
     gds read $::env(YARCS_GDS)
     load $::env(YARCS_CELL)
@@ -35,10 +16,6 @@ if {[catch {
     } elseif {$mode == "rc"} {
         extract do all
         extract all
-        set shorts [yarcs_shorted_ports $::env(YARCS_CELL).ext]
-        if {[llength $shorts]} {
-            error "ports [join $shorts {; }] are one net (extresist not run)"
-        }
         ext2sim labels on
         ext2sim
         extresist tolerance 10

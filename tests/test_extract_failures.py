@@ -188,7 +188,7 @@ def test_cut_plus_input_gate_is_named_by_lvs(tmp_path):
     lib, what = damaged_copy(tmp_path, ASYM, lambda ly, top: X.cut_gate(ly, top, "B", "p"))
     ok, msg, _ = damage.lvs_gate(lib, tmp_path / "w", ASYM)
     assert not ok, f"LVS missed the damage ({what}): {msg}"
-    assert f"LVS {ASYM}: FAIL" in msg and "gate of MPB (layout " in msg and "is not on net B: floating" in msg, msg
+    assert f"LVS {ASYM}: FAIL" in msg and "gate of MPB (extracted " in msg and "is not on net B: floating" in msg, msg
     print(f"caught by LVS: {what}: {msg}")
 
 
