@@ -58,5 +58,5 @@ report/bench.py projects the CI cost from.
 | 39 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
 | 40 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
 | 41 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev); after now holds the hardness engine (char.qcrit 1151 s and char.qcrit_check 352 s CPU, nearly all of it the four C2s', of the 2221 s they cost in all) and the sign-off anchors; its characterisation (3 corners) keeps its 10 ns windows at a 10 ps step cap: a shorter rest before an arc moved delays by up to 1.1 ps and a shorter window after an arc its energy by 3.4 % (spec.yaml characterisation.settle), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 1.02 (55.5 s against 54.4 s per device) | 11 |
-| 42 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans adds (its C-elements at -330 s + 88.5 s per device, the hardness engine included, combinational cells at the mean) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 553 min projected (today's CI: 1784 s on 2 cores) | 11 |
+| 42 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans adds (its C-elements at -330 s + 88.5 s per device, the hardness engine included, combinational cells at the mean) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 465 min projected (today's CI: 1501 s on 2 cores) | 11 |
 
