@@ -68,7 +68,7 @@ CELL_SRC := $(filter-out rules/kit_anchors.py,$(wildcard generators/*.py rules/*
             cells/topologies.yaml spec.yaml
 cells: $(BUILD)/gds/.done
 $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
-	$(PY) -m generators.build_cells
+	$(PY) -m generators.build_cells --jobs $(NPROC)
 	touch $@
 
 -include flow/flow.mk char/char.mk block/block.mk report/datasheet.mk study/study.mk report/bench.mk
@@ -78,7 +78,8 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wildcard lib/liberty/*.lib) \
               $(foreach b,$(BLOCKS),$(BUILD)/$(b)/.done) $(BUILD)/keeper/margin.json $(BUILD)/study/c2_compare.json \
               $(DS_DIR)/.done $(RING_SIM_DIR)/extracted.json $(RING_SIM_DIR)/timing.json $(RING_SIM_DIR)/unwired.json \
-              $(QCRIT_RUNS) $(QCRIT_CHECKS) $(QCRIT_DIR)/body_side.json $(BUILD)/study/qcrit/.kit.done study/hardness.py \
+              $(QCRIT_RUNS) $(QCRIT_CHECKS) $(QCRIT_DIR)/body_side.json $(QCRIT_DIR)/terminal_side.json \
+              $(BUILD)/study/qcrit/.kit.done study/hardness.py study/folding.py \
               $(foreach c,$(HARDNESS_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
 report: $(BUILD)/report/REPORT.md
 $(BUILD)/report/REPORT.md: $(REPORT_SRC)

@@ -4,12 +4,17 @@
 // tie-high cell holds high, passes jy on (next Y = A & (1 | Y) = A) to a buffer that drives y;
 // a tie-low cell drives an inverter whose high output holds the B of another C2 passing
 // jy on through an inverter chain (x2, x4: jp = ju) and two buffers (x1, x4) to y1.
+// The folded C2s join i0..i3 again in three trees, one per folding (F2, F2N, F2P: the
+// symmetric and weak-feedback C2 at the leaves, the van Berkel C2 at the root); the
+// asymmetric C2s, folded likewise, join the three roots in a chain (A the new root, B
+// the chain so far; the last one's B held high) whose end a buffer drives to y2.
 // Tap and fill cells are not in this netlist: block/pnr.tcl inserts them (tapcell,
 // filler_placement).
-module yarcs_join4 (i0, i1, i2, i3, y, y1);
+module yarcs_join4 (i0, i1, i2, i3, y, y1, y2);
   input i0, i1, i2, i3;
-  output y, y1;
+  output y, y1, y2;
   wire j01, j23, jy, hi, jt, lo, hl, ju, jn, jp, jb;
+  wire f01, f23, fy, n01, n23, ny, p01, p23, py, a1, a2, a3;
   yarcs_c2sym_f0 c01 (.A(i0), .B(i1), .Y(j01));
   yarcs_c2vb_f0 c23 (.A(i2), .B(i3), .Y(j23));
   yarcs_c2wf_f0 cy (.A(j01), .B(j23), .Y(jy));
@@ -23,4 +28,17 @@ module yarcs_join4 (i0, i1, i2, i3, y, y1);
   yarcs_inv_x4 n4 (.A(jn), .Y(jp));
   yarcs_buf_x1 b1 (.A(jp), .Y(jb));
   yarcs_buf_x4 b4 (.A(jb), .Y(y1));
+  yarcs_c2sym_f2 fs (.A(i0), .B(i1), .Y(f01));
+  yarcs_c2wf_f2 fw (.A(i2), .B(i3), .Y(f23));
+  yarcs_c2vb_f2 fv (.A(f01), .B(f23), .Y(fy));
+  yarcs_c2sym_f2n ns (.A(i0), .B(i1), .Y(n01));
+  yarcs_c2wf_f2n nw (.A(i2), .B(i3), .Y(n23));
+  yarcs_c2vb_f2n nv (.A(n01), .B(n23), .Y(ny));
+  yarcs_c2sym_f2p ps (.A(i0), .B(i1), .Y(p01));
+  yarcs_c2wf_f2p pw (.A(i2), .B(i3), .Y(p23));
+  yarcs_c2vb_f2p pv (.A(p01), .B(p23), .Y(py));
+  yarcs_c2asym_f2 af (.A(fy), .B(ny), .Y(a1));
+  yarcs_c2asym_f2n an (.A(py), .B(a1), .Y(a2));
+  yarcs_c2asym_f2p ap (.A(a2), .B(hi), .Y(a3));
+  yarcs_buf_x1 o2 (.A(a3), .Y(y2));
 endmodule

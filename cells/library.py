@@ -87,6 +87,34 @@ class Cell:
             out |= {d.d, d.g, d.s}
         return out
 
+    @property
+    def circuit(self):
+        """The devices as the CDL gives them, fingers aside: cells of one circuit are
+        foldings of one another (folding keeps every device's total W)."""
+        return tuple(sorted((d.name, d.type, d.d, d.g, d.s, d.b, d.w, d.l) for d in self.devices))
+
+    @property
+    def folding(self):
+        """The folding label from the fingers (the keeper, which cannot fold, aside): F0 none
+        folded; F<N> every device in N fingers; F<N>N / F<N>P only the n / p devices; None
+        for any other mix."""
+        devs = [d for d in self.devices if d.name not in self.keeper]
+        nfs = {d.nf for d in devs if d.nf > 1}
+        if not nfs:
+            return "F0"
+        if len(nfs) > 1:
+            return None
+        n = nfs.pop()
+        folded = {d.type for d in devs if d.nf == n}
+        flat = {d.type for d in devs if d.nf == 1}
+        if not flat:
+            return f"F{n}"
+        if folded == {"nfet"} and flat == {"pfet"}:
+            return f"F{n}N"
+        if folded == {"pfet"} and flat == {"nfet"}:
+            return f"F{n}P"
+        return None
+
 
 def _rel(p):
     try:

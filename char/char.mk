@@ -164,3 +164,12 @@ ALL_TARGETS += qcrit-body
 qcrit-body: $(QCRIT_DIR)/body_side.json
 $(QCRIT_DIR)/body_side.json: $(QCRIT_RUNS) $(QCRIT_SRC)
 	$(PY) -m char.qcrit --body-side --out $@
+
+# every terminal of one cell struck against the terminal that stands for its node
+# (spec.yaml hardening.terminal_side, char/qcrit.py terminal_side)
+#   make qcrit-terminal   build/study/qcrit/terminal_side.json (fails past terminal_side.rel_max)
+.PHONY: qcrit-terminal
+ALL_TARGETS += qcrit-terminal
+qcrit-terminal: $(QCRIT_DIR)/terminal_side.json
+$(QCRIT_DIR)/terminal_side.json: $(QCRIT_DIR)/$(QCRIT_TERMINAL_SIDE).json $(QCRIT_SRC)
+	$(PY) -m char.qcrit --terminal-side --out $@

@@ -62,8 +62,10 @@ TRAN_SOLVER, OP_SOLVER = "option klu", "option sparse"
 # returned 47 nW for a 0.012 nW state.  At 1e-4 every state converges and gives the
 # same figures to 5 digits where both converge.  An op that still falls back fails.
 # At ff, -40 C a state's op can take more than ngspice's 100 Newton steps (itl1): at 100
-# the C2 with A = B = Y = 1 fell back to a transient op at a tenth of leak_gmin.
-LEAK_TOLERANCES = "reltol=1e-4 abstol=1e-18 itl1=1000"
+# the C2 with A = B = Y = 1 fell back to a transient op at a tenth of leak_gmin; at 1000
+# the static symmetric C2 folded F2N did in that state (at 5000 it converges, the figure
+# 0.28 pA at leak_gmin and at a tenth of it).
+LEAK_TOLERANCES = "reltol=1e-4 abstol=1e-18 itl1=5000"
 # a static cell draws no DC current in a settled state: more than this in the sanity
 # operating point means the supplies are swapped or shorted (leakage is pA to nA)
 STATIC_CURRENT_MAX_A = 1e-6

@@ -30,6 +30,9 @@ def text():
     hard = qcrit.settings(spec)
     lines.append(f"QCRIT_CORNERS := {' '.join(hard['corners'])}")
     lines.append(f"QCRIT_LOAD := {hard['load']}")
+    # the engine's run the terminal side run compares with (hardening.terminal_side)
+    side = hard.get("terminal_side") or {}
+    lines.append(f"QCRIT_TERMINAL_SIDE := {side.get('cell', '')}__{side.get('corner', '')}")
     return "\n".join(lines) + "\n"
 
 

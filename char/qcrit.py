@@ -8,16 +8,22 @@ Per cell and corner two ngspice runs, one thread each, in the cell's run folder:
            and a nodeset on the output; the output must sit within
            tolerances.hold_state_rail_frac of its level, else the state does not hold
            (an error naming the cell, state and the nodes left between the rails).
-  strikes  every vector of the cell and corner in ONE session (models loaded once):
-           a vector is (state, sensitive terminal, criterion).  A terminal is an R+C
-           node on which a device's drain or source diffusion sits; it is sensitive
-           when its junction is reverse-biased in that state's DC solution: an
+  strikes  every vector of the cell and corner in ONE session (one ngspice process): a
+           vector is (state, sensitive node and diffusion type, criterion).  A terminal
+           is an R+C node on which a device's drain or source diffusion sits; it is
+           sensitive when its junction is reverse-biased in that state's DC solution: an
            n-diffusion terminal above threshold_frac x vdd (the strike's current flows
            out of the node into the body), a p-diffusion terminal below it (into the
-           node from the body).  Each vector is its own copy of the cell (and of the
-           fan-out inverter it drives) in one circuit, all bisected side by side: per
-           pulse one transient at q_max, then `steps` transients, each copy at the
-           geometric mean of its own bracket (alterparam + reset).
+           node from the body).  Magic gives every device terminal its own node, so a
+           net's shared or folded drain has several, joined by li1: the engine strikes
+           each node and type at one of them (representatives: the largest AD/AS), and
+           the side run (terminal_side(), `--terminal-side`) strikes every terminal of
+           one cell and bounds the difference (hardening.terminal_side).  Each vector is
+           its own copy of the cell (and of the fan-out inverter it drives); the session
+           sources circuits of at most hardening.batch copies in turn, each bisecting
+           its copies side by side: per pulse one transient at q_max, then `steps`
+           transients, each copy at the geometric mean of its own bracket (alterparam +
+           reset).
 
 Criteria: transient = the output crosses threshold_frac x vdd after the strike (every
 state); upset = the output on the wrong side of it upset_ns after the strike (the holds:
@@ -38,6 +44,7 @@ hardening.body_side.rel_max), body="netlist-return" also returns the strike into
 device's own body node (reported).
 
   .venv/bin/python -m char.qcrit --cell C --corner K [--out F] [--run-dir D] [--body MODE]
+  .venv/bin/python -m char.qcrit --body-side | --terminal-side [--out F]
 """
 import argparse
 import json
@@ -115,6 +122,7 @@ def settings(spec=None):
     if qmax <= qmin:
         raise CharError(f"{SECTION}.search: q_max_fc ({qmax:g}) must exceed q_min_fc ({qmin:g})")
     _num(f"{SECTION}.search.steps", s.get("steps"), 0, whole=True)
+    _num(f"{SECTION}.batch", h.get("batch"), 0, whole=True)
     if not isinstance(h.get("tran_options"), str):
         raise CharError(f"{SECTION}.tran_options: needs ngspice option text")
     if not isinstance(h.get("load"), str):
@@ -185,6 +193,7 @@ class Dut:
         self.cdl_dev = nets.device_names(cell, self.netlist, cdl, strict=False)
         self.elements = []        # (name, [nodes], rest of the line)
         self.terminals = {}       # (node, type) -> [(device, role)]
+        self.area = {}            # (node, type) -> the AD/AS Magic gives its device terminals (um2)
         self.body_of = {}         # device -> its body node in the netlist
         for line in body_lines:
             tok = line.split()
@@ -199,8 +208,10 @@ class Dut:
                 self.body_of[tok[0]] = b
                 node_b = DIFF_TYPE[typ] if body == "rails" else b
                 self.elements.append((tok[0], [d, g, s, node_b], " ".join(tok[5:])))
+                props = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
                 for node, role in ((d, "d"), (s, "s")):
                     self.terminals.setdefault((node, typ), []).append((tok[0], role))
+                    self.area[(node, typ)] = self.area.get((node, typ), 0.0) + _area(props.get(f"a{role}"))
             elif head in "RC":
                 self.elements.append((tok[0], tok[1:3], " ".join(tok[3:])))
             else:
@@ -245,6 +256,36 @@ class Dut:
             return f"{tag}_{self.node_id(n)}"
         lines = [f"{name}_{tag} " + " ".join(ren(n) for n in nodes) + f" {rest}" for name, nodes, rest in self.elements]
         return lines, ren
+
+
+def _area(text):
+    """An AD/AS value of Magic's netlist in um2 (0 where none is written)."""
+    try:
+        return float(text) if text else 0.0
+    except ValueError:
+        return 0.0
+
+
+def representatives(dut, sens):
+    """The engine strikes each sensitive node of a state once per diffusion type: at the
+    terminal of that (net, type) with the largest AD/AS (ties: the first by name).  Magic's
+    R+C netlist gives every device its own terminal node, so a net whose diffusion is shared
+    by several devices, or folded into several islands, has several terminals, joined by
+    li1 of a few ohms; the side run (terminal_side) strikes every terminal of a cell and
+    bounds how far they differ.  Returns (the vectors' sens entries, {(state, node, type):
+    [the other sensitive terminals it stands for]})."""
+    groups = {}
+    for item in sens:
+        key, node, typ, _ = item
+        groups.setdefault((key, dut.net(node), typ), []).append(item)
+    out, stands = [], {}
+    for items in groups.values():
+        rep = min(items, key=lambda it: (-round(dut.area.get((it[1], it[2]), 0.0), 6), it[1]))
+        out.append(rep)
+        stands[(rep[0], rep[1], rep[2])] = sorted(it[1] for it in items if it is not rep)
+    order = {id(it): i for i, it in enumerate(sens)}
+    out.sort(key=lambda it: order[id(it)])
+    return out, stands
 
 
 def load_subckt(h, run_dir):
@@ -356,23 +397,47 @@ def sensitive(dut, sts, volts, vdd, thr):
 
 # ---------------------------------------------------------------- the strike session
 def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
-    """The session's deck: one copy per vector, every pulse's bisection in .control.
-    plant: {vector index: 'sign'} strikes that vector's terminal with the other type's
-    polarity (a planted error for the checks' tests)."""
+    """The session's deck (strikes.cir): it sources the batch circuits strikes_<b>.cir in turn,
+    each at most hardening.batch copies (one per vector) with every pulse's bisection in its
+    own .control, and removes each after its run.  One ngspice process, the models of
+    each batch read once.  plant: {vector index: 'sign'} strikes that vector's terminal with
+    the other type's polarity (a planted error for the checks' tests)."""
+    batch = int(h["batch"])
+    run_dir = Path(run_dir)
+    for old in run_dir.glob("strikes_*.cir"):
+        old.unlink()
+    groups = [list(range(i, min(i + batch, len(vectors)))) for i in range(0, len(vectors), batch)]
+    session = [f"* yarcs strike session: {dut.name} at {cor['name']}, {len(vectors)} vectors in "
+               f"{len(groups)} circuit(s) of at most {batch}", ".control", "set noaskquit"]
+    for b, ks in enumerate(groups):
+        name = f"strikes_{b}.cir"
+        (run_dir / name).write_text("\n".join(_batch_lines(dut, lg, cor, h, run_dir, sts, vectors, ks, pulses,
+                                                             plant, f"{b + 1} of {len(groups)}")) + "\n")
+        session += [f"source {name}", "remcirc"]
+    session += [".endc", ".end"]
+    deck = run_dir / "strikes.cir"
+    deck.write_text("\n".join(session) + "\n")
+    return deck
+
+
+def _batch_lines(dut, lg, cor, h, run_dir, sts, vectors, ks, pulses, plant, label):
+    """One circuit of the session: a copy per vector k of ks (the cell in its state, its
+    fan-out load, the strike source) and every pulse's bisection of them side by side."""
     vdd = float(cor["vdd"])
     thr = float(h["threshold_frac"]) * vdd
     s = h["search"]
     qmin, qmax, steps = float(s["q_min_fc"]) * 1e-15, float(s["q_max_fc"]) * 1e-15, int(s["steps"])
     ts = float(h["strike_ns"])
     load_path, load_name, load_ports = load_subckt(h, run_dir)
-    lines = _header(f"yarcs strike bench: {dut.name} at {cor['name']}, {len(vectors)} vectors", cor,
-                    h["tran_options"])
+    lines = _header(f"yarcs strike bench: {dut.name} at {cor['name']}, circuit {label}: vectors {ks[0]}..{ks[-1]}",
+                    cor, h["tran_options"])
     lines.append(f".include {load_path.name}")
     first = pulses[0]
     lines.append(f".param tr={first['tr_ps']:g}p tf={first['tf_ps']:g}p ts={ts:g}n")
     st_of = dict(sts)
-    outs = []
-    for k, (key, node, typ, crit) in enumerate(vectors):
+    outs = {}
+    for k in ks:
+        key, node, typ, crit = vectors[k]
         st = st_of[key]
         tag = f"v{k}"
         ports = _ports_of_state(dut, lg, st, tag)
@@ -391,23 +456,24 @@ def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
                   f".param q{k}={qmax:g}",
                   f"IS{k} {t} {ret} {src}" if pol == "n" else f"IS{k} {ret} {t} {src}",
                   f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}"]
-        outs.append(ports[lg.out])
+        outs[k] = ports[lg.out]
     ctl = [".control", "set noaskquit"]
     for p in pulses:
         t_end = ts + float(p["upset_ns"])
         ctl += [f"* ---- pulse {p['name']}: tr {p['tr_ps']:g} ps, tf {p['tf_ps']:g} ps",
                 f"alterparam tr={p['tr_ps']:g}p", f"alterparam tf={p['tf_ps']:g}p"]
-        ctl += [f"let lo{k} = {qmin:g}" for k in range(len(vectors))]
-        ctl += [f"let hi{k} = {qmax:g}" for k in range(len(vectors))]
-        ctl += [f"let top{k} = 0" for k in range(len(vectors))]
-        ctl += [f"let q{k} = {qmax:g}" for k in range(len(vectors))]
+        ctl += [f"let lo{k} = {qmin:g}" for k in ks]
+        ctl += [f"let hi{k} = {qmax:g}" for k in ks]
+        ctl += [f"let top{k} = 0" for k in ks]
+        ctl += [f"let q{k} = {qmax:g}" for k in ks]
         ctl += ["let step = 0", f"repeat {steps + 1}"]
-        ctl += [f"  alterparam q{k} = $&q{k}" for k in range(len(vectors))]
+        ctl += [f"  alterparam q{k} = $&q{k}" for k in ks]
         # the pulse's step cap: every vector's accuracy its own, whatever else the circuit holds
         ctl += ["  reset", f"  tran 1p {t_end:g}n 0 {float(p['tmax_ps']):g}p",
                 "  let tlast = time[length(time) - 1]",
                 f'  echo "STEP {p["name"]} $&step $&tlast"']
-        for k, (key, node, typ, crit) in enumerate(vectors):
+        for k in ks:
+            key, node, typ, crit = vectors[k]
             y = st_of[key]["y"]
             o = outs[k]
             if crit == "transient":
@@ -420,13 +486,11 @@ def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
         ctl += ["  destroy all", "  let step = step + 1"]
         # the next charge: the bracket's geometric mean; a vector that did not flip at the
         # top rests at zero charge
-        ctl += [f"  let q{k} = sqrt(lo{k} * hi{k}) * top{k}" for k in range(len(vectors))]
+        ctl += [f"  let q{k} = sqrt(lo{k} * hi{k}) * top{k}" for k in ks]
         ctl += ["end"]
-        ctl += [f'echo "RES {p["name"]} {k} $&top{k} $&lo{k} $&hi{k}"' for k in range(len(vectors))]
+        ctl += [f'echo "RES {p["name"]} {k} $&top{k} $&lo{k} $&hi{k}"' for k in ks]
     ctl += [".endc", ".end"]
-    deck = Path(run_dir) / "strikes.cir"
-    deck.write_text("\n".join(lines + ctl) + "\n")
-    return deck
+    return lines + ctl
 
 
 def parse_strikes(out, deck, vectors, pulses, t_ends):
@@ -462,10 +526,12 @@ def child_cpu():
 
 
 # ---------------------------------------------------------------- one cell, one corner
-def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", plant=None, only=None):
+def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", plant=None, only=None,
+            every_terminal=False, pulse_names=None):
     """Every vector of one cell at one corner: the result record (see write()).
     only: [(state key, terminal, criterion)] to strike (a subset: the body side run); plant: see
-    strike_deck."""
+    strike_deck; every_terminal: strike every sensitive terminal, not one per node and type
+    (the terminal side run); pulse_names: these pulses only (default: the corner's)."""
     spec = spec or load_spec()
     h = settings(spec)
     cor = corner(corner_name, spec)
@@ -479,6 +545,10 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
     t0, c0 = time.process_time(), child_cpu()
     sts, volts = dc_states(dut, lg, cor, h, run_dir, spec)
     sens = sensitive(dut, sts, volts, vdd, float(h["threshold_frac"]))
+    sens_all = [[key, node, typ, round(v, 6)] for key, node, typ, v in sens]
+    stands = {}
+    if not every_terminal:
+        sens, stands = representatives(dut, sens)
     st_of = dict(sts)
     vectors = [(key, node, typ, crit) for key, node, typ, _ in sens for crit in st_of[key]["criteria"]]
     if only is not None:
@@ -486,6 +556,8 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
     if not vectors:
         raise CharError(f"{cell_obj.name} at {corner_name}: no sensitive terminal in any state")
     pulses = pulses_at(h, corner_name)
+    if pulse_names is not None:
+        pulses = [p for p in h["pulses"] if p["name"] in pulse_names]
     deck = strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant)
     c1 = child_cpu()
     try:
@@ -501,6 +573,7 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
         rec = {"state": key, "node": dut.net(node), "terminal": node, "type": typ, "criterion": crit,
                "dc_v": round(volts[key][node], 6),
                "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(node, typ)]],
+               "stands_for": stands.get((key, node, typ), []),
                "pulses": {}}
         for p in pulses:
             top, lo, hi = res[p["name"]][k]
@@ -516,20 +589,24 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
     return {
         "cell": cell_obj.name, "corner": corner_name, "netlist": rel(netlist), "body": body,
         "netlist_mismatch": dut.mismatch, "subset": only is not None, "planted": bool(plant),
+        "strike_at": "every sensitive terminal" if every_terminal else
+                     "one terminal per sensitive node and diffusion type (its largest AD/AS)",
         "vdd": vdd, "threshold_v": float(h["threshold_frac"]) * vdd,
         "load": h["load"], "search": h["search"], "tran_options": h["tran_options"],
         "pulses": pulses, "main_pulse": h["main_pulse"],
         "states": {key: {**st, "dc": {dut.net(n): round(v, 6) for n, v in sorted(volts[key].items())
                                       if nets.base_net(n) == n or n == lg.out}}
                    for key, st in sts},
-        "terminals": [{"node": n, "type": t, "net": dut.net(n),
+        "terminals": [{"node": n, "type": t, "net": dut.net(n), "area_um2": round(dut.area.get((n, t), 0.0), 6),
                        "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(n, t)]]}
                       for n, t in dut.candidate_terminals()],
+        "sensitive_terminals": sens_all,
         "vectors": vrecs,
         "summary": summarise(vrecs, sts, pulses),
         "cpu_s": {"states": round(c1 - c0, 3), "strikes": round(c2 - c1, 3),
                   "python": round(time.process_time() - t0, 3)},
-        "decks": [rel(Path(run_dir) / "states.cir"), rel(deck)],
+        "decks": [rel(Path(run_dir) / "states.cir"), rel(deck),
+                  *(rel(p) for p in sorted(Path(run_dir).glob("strikes_*.cir"), key=lambda p: int(p.stem[8:])))],
     }
 
 
@@ -568,6 +645,22 @@ def order(r):
     return r["qcrit_fc"]
 
 
+# ---------------------------------------------------------------- the side runs
+def side_settings(spec, key, needs):
+    """(hardening, its side-run entry `key`, where, rel_max), checked: the entry names a
+    corner of the engine and a cell it measures; a broken one is named."""
+    h = settings(spec)
+    b = h.get(key)
+    where = f"{SECTION}.{key}"
+    if not isinstance(b, dict):
+        raise CharError(f"{where}: needs {needs}")
+    if b.get("corner") not in h["corners"]:
+        raise CharError(f"{where}.corner: {b.get('corner')!r} is not one of {SECTION}.corners")
+    if b.get("cell") not in cells(spec):
+        raise CharError(f"{where}.cell: {b.get('cell')!r} is not a cell the engine measures")
+    return h, b, where, _num(f"{where}.rel_max", b.get("rel_max"), 0)
+
+
 # ---------------------------------------------------------------- the body tie's side run
 def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
     """The engine's figures with the bodies tied to the ideal rails (its own result of
@@ -578,17 +671,8 @@ def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
     alone, its largest relative difference within rel_max) and body="netlist-return" (the
     strike returned through the network into the struck device's body node: reported)."""
     spec = spec or load_spec()
-    h = settings(spec)
-    b = h.get("body_side")
-    where = f"{SECTION}.body_side"
-    if not isinstance(b, dict):
-        raise CharError(f"{where}: needs cell, corner, q_max_fc, rel_max")
-    if b.get("corner") not in h["corners"]:
-        raise CharError(f"{where}.corner: {b.get('corner')!r} is not one of {SECTION}.corners")
-    if b.get("cell") not in cells(spec):
-        raise CharError(f"{where}.cell: {b.get('cell')!r} is not a cell the engine measures")
+    h, b, where, rel_max = side_settings(spec, "body_side", "cell, corner, q_max_fc, rel_max")
     qmax = _num(f"{where}.q_max_fc", b.get("q_max_fc"), float(h["search"]["q_min_fc"]))
-    rel_max = _num(f"{where}.rel_max", b.get("rel_max"), 0)
     tied_path = out_path(b["cell"], b["corner"], out_dir)
     if not tied_path.exists():
         raise CharError(f"{rel(tied_path)}: the engine's result missing (make qcrit)")
@@ -618,17 +702,63 @@ def body_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "body_side"):
                 round(qmax / a_["qcrit_fc"] - 1, 6)
             pairs.append(pair)
         out[mode] = {"vectors": len(pairs), "pairs": pairs, "cpu_s": rec["cpu_s"]}
-        out[mode]["largest"], ok = body_verdict(pairs, rel_max)
+        out[mode]["largest"], ok = side_verdict(pairs, rel_max)
         if mode == "netlist":
             out["pass"] = ok
     return out
 
 
-def body_verdict(pairs, rel_max):
-    """(the pair of the largest relative difference, every difference within rel_max), either
-    side of zero; no pair passes."""
-    worst = max(pairs, key=lambda p: abs(p["rel"]), default=None)
-    return worst, worst is None or abs(worst["rel"]) <= rel_max
+def side_verdict(pairs, rel_max):
+    """A side run's verdict: (the pair of the largest relative difference, every difference
+    within rel_max either side of zero); a pair whose outcome differs in kind (rel None:
+    'no flip' against a figure) fails; no pair passes."""
+    worst = max(pairs, key=lambda p: math.inf if p["rel"] is None else abs(p["rel"]), default=None)
+    return worst, worst is None or (worst["rel"] is not None and abs(worst["rel"]) <= rel_max)
+
+
+# ---------------------------------------------------------------- every terminal's side run
+def terminal_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "terminal_side"):
+    """The engine's figures (one terminal per sensitive node and type: representatives)
+    against every sensitive terminal struck, hardening.terminal_side.cell at .corner, main
+    pulse: each terminal's figure beside the one of the terminal that stands for it, the
+    largest relative difference within rel_max."""
+    spec = spec or load_spec()
+    h, b, where, rel_max = side_settings(spec, "terminal_side", "cell, corner, rel_max")
+    eng_path = out_path(b["cell"], b["corner"], out_dir)
+    if not eng_path.exists():
+        raise CharError(f"{rel(eng_path)}: the engine's result missing (make qcrit)")
+    eng = json.loads(eng_path.read_text())
+    main = h["main_pulse"]
+    rec = measure(b["cell"], ROOT / eng["netlist"], b["corner"], run_dir, spec, every_terminal=True,
+                  pulse_names=[main])
+    by_term = {(v["state"], v["terminal"], v["criterion"]): v for v in rec["vectors"]}
+    pairs = []
+    for v in eng["vectors"]:
+        for t in [v["terminal"], *v.get("stands_for", [])]:
+            o = by_term.get((v["state"], t, v["criterion"]))
+            if o is None:
+                raise CharError(f"{b['cell']} at {b['corner']}: terminal {t} of {v['node']} (state {v['state']}, "
+                                f"{v['criterion']}) not struck by the side run")
+            pairs.append({"state": v["state"], "node": v["node"], "type": v["type"], "criterion": v["criterion"],
+                          "terminal": t, "stands_for_it": v["terminal"],
+                          "engine": v["pulses"][main], "side": o["pulses"][main]})
+    for p in pairs:
+        p["rel"] = pair_rel(p["engine"], p["side"])
+    struck = {(v["state"], v["terminal"], v["criterion"]) for v in rec["vectors"]}
+    covered = {(p["state"], p["terminal"], p["criterion"]) for p in pairs}
+    worst, ok = side_verdict(pairs, rel_max)
+    return {"cell": b["cell"], "corner": b["corner"], "pulse": main, "rel_max": rel_max, "engine": rel(eng_path),
+            "terminals": len({p["terminal"] for p in pairs}), "vectors": len(pairs),
+            "not_covered": sorted(map(list, struck - covered)), "pairs": pairs, "largest": worst,
+            "pass": ok and not (struck - covered), "cpu_s": rec["cpu_s"]}
+
+
+def pair_rel(engine, side):
+    """A terminal's figure against its representative's: the relative difference, 0 where
+    both are alike beyond a figure ('no flip' both, 'below' both), None where only one is."""
+    if engine["qcrit_fc"] is not None and side["qcrit_fc"] is not None:
+        return round(side["qcrit_fc"] / engine["qcrit_fc"] - 1, 6)
+    return 0.0 if engine["result"] == side["result"] else None
 
 
 def out_path(cell_name, corner_name, out_dir=OUT_DIR):
@@ -653,6 +783,8 @@ def main(argv=None):
     ap.add_argument("--run-dir")
     ap.add_argument("--body", default="rails", choices=BODY_MODES)
     ap.add_argument("--body-side", action="store_true", help="the body tie's side run (hardening.body_side)")
+    ap.add_argument("--terminal-side", action="store_true",
+                    help="every terminal against its representative (hardening.terminal_side)")
     a = ap.parse_args(argv)
     try:
         if a.body_side:
@@ -664,8 +796,21 @@ def main(argv=None):
                                 f"{rec['cell']} state {w['state']} node {w['node']} ({w['criterion']}) by "
                                 f"{w['rel'] * 100:+.2f} %, more than rel_max {rec['rel_max'] * 100:g} %")
             return 0
+        if a.terminal_side:
+            rec = terminal_side()
+            print(write(rec, a.out or OUT_DIR / "terminal_side.json"))
+            if not rec["pass"]:
+                w = rec["largest"]
+                if rec["not_covered"]:
+                    raise CharError(f"{SECTION}.terminal_side: vectors struck but not covered by a representative: "
+                                    f"{rec['not_covered'][:5]}")
+                moved = "differs in kind" if w["rel"] is None else f"differs by {w['rel'] * 100:+.2f} %"
+                raise CharError(f"{SECTION}.terminal_side: in {rec['cell']} state {w['state']} node {w['node']} "
+                                f"({w['criterion']}) terminal {w['terminal']} {moved} from {w['stands_for_it']}, "
+                                f"which stands for it; rel_max {rec['rel_max'] * 100:g} %")
+            return 0
         if not (a.cell and a.corner):
-            raise CharError("--cell and --corner are needed (or --body-side)")
+            raise CharError("--cell and --corner are needed (or --body-side, --terminal-side)")
         netlist = Path(a.netlist) if a.netlist else ROOT / "build" / "ext" / f"{a.cell}.rc.spice"
         run_dir = Path(a.run_dir) if a.run_dir else RUN_DIR / f"{a.cell}__{a.corner}"
         rec = measure(a.cell, netlist, a.corner, run_dir, body=a.body)

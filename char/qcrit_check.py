@@ -7,7 +7,8 @@ Same cell, netlist, load, states and pulse; everything else its own:
              with a voltage source of breakpoints at the strike's start and through its
              rise, so the solver lands on them;
   terminals  its own operating point per state and its own choice of the reverse-biased
-             terminals (which must be the engine's);
+             terminals (which must be every one the engine found; it strikes one per node
+             and type);
   search     a sweep refined around the crossing: `grid` charges spaced evenly in log Q
              from the engine's figure / span to x span, side by side in one transient; then
              `grid` more between the last charge that did not flip and the first that did,
@@ -21,8 +22,8 @@ Same cell, netlist, load, states and pulse; everything else its own:
              sweep's resolution (a no-flip above a flip: an upset near its critical charge
              rests at mid-rail until upset_ns), the middle of that band is the figure.
 
-Vectors: at corners_all (tt) every node of every state and criterion, elsewhere each
-state's worst node per criterion, each at the terminal that gives the engine's figure for it
+Vectors: for the cells of cells_all at corners_all (tt) every node of every state and
+criterion, elsewhere each state's worst node per criterion (the figures the report gives), each at the terminal that gives the engine's figure for it
 (a node's figure is the minimum over its terminals).  compare() judges the
 engine's figures against these within hardening.check.rel per (state, node, criterion).
 
@@ -36,7 +37,8 @@ import sys
 from pathlib import Path
 
 from char import logic, qcrit
-from char.common import ROOT, CharError, cell_of, corner, load_spec, model_lib, prepare_run_dir, rel, run_ngspice
+from char.common import (ROOT, CharError, NgspiceFailed, cell_of, corner, load_spec, model_lib, prepare_run_dir,
+                         rel, run_ngspice)
 
 OUT_DIR = ROOT / "build" / "study" / "qcrit_check"
 RUN_DIR = ROOT / "build" / "run" / "qcrit_check"
@@ -61,20 +63,30 @@ def settings(spec=None):
             raise CharError(f"{WHERE}.{k}: needs a whole number >= {lo}, got {v!r}")
     if not isinstance(c.get("corners_all"), list) or any(x not in h["corners"] for x in c["corners_all"]):
         raise CharError(f"{WHERE}.corners_all: needs corners of {qcrit.SECTION}.corners, got {c.get('corners_all')!r}")
+    measured = qcrit.cells(spec)
+    if not isinstance(c.get("cells_all"), list) or any(x not in measured for x in c["cells_all"]):
+        raise CharError(f"{WHERE}.cells_all: needs cells the engine measures, got {c.get('cells_all')!r}")
     return h, c
 
 
 # ---------------------------------------------------------------- which vectors
-def chosen(engine, corners_all):
+def every_node(engine, c):
+    """Does the check measure every node of this result (a cell of cells_all at a corner of
+    corners_all), or each state's worst node per criterion?"""
+    return engine["cell"] in c["cells_all"] and engine["corner"] in c["corners_all"]
+
+
+def chosen(engine, c):
     """[(state, node, terminal, type, criterion, engine's result)] the check measures, from
-    the engine's result at the main pulse: at corners_all every node of every state and
-    criterion, elsewhere each state's worst node per criterion; a node by the terminal that
-    gives its figure (the minimum over its terminals)."""
+    the engine's result at the main pulse: for the cells of cells_all at corners_all every
+    node of every state and criterion, elsewhere each state's worst node per criterion; a
+    node by the terminal that gives its figure (the minimum over its terminals)."""
     main = engine["main_pulse"]
     keep = {}
+    every = every_node(engine, c)
     for key, crits in engine["summary"][main].items():
         for crit, x in crits.items():
-            nodes = x["nodes"] if engine["corner"] in corners_all else \
+            nodes = x["nodes"] if every else \
                 ({x["min"]["node"]: x["min"]} if x["min"] is not None else {})
             for node, fig in nodes.items():
                 keep[(key, fig["terminal"], crit)] = node
@@ -137,8 +149,28 @@ def _own_terminals(dut, lg, cor, h, run_dir, spec):
     return sens, outv, deck
 
 
-def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
-    """One transient of the vectors at each of their grid charges; {(vector, j): excursion}."""
+# a transient that ngspice aborts ("timestep too small": once, on the van Berkel C2 at tt,
+# a part of 7 copies at 40-44 fC right after a breakpoint; at 4 ps, with gear or with a
+# larger gmin it ran) is run again at this step cap, the 1 ps reference against which the
+# pulses' caps were chosen (spec.yaml hardening tran_options)
+RETRY_TMAX_PS = 1.0          # the record lists them (retried_at_1ps)
+
+
+def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0, retried=None):
+    """One transient of the vectors at each of their grid charges; {(vector, j): excursion}.
+    retried: a list the deck of a transient run again at RETRY_TMAX_PS is added to."""
+    try:
+        return _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, float(pulse["tmax_ps"]))
+    except NgspiceFailed as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        exc = _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, RETRY_TMAX_PS, "_retry")
+        if retried is not None:
+            retried.append(f"check_{pulse['name']}_stage{stage}_part{part}")
+        return exc
+
+
+def _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, tmax_ps, suffix=""):
     vdd = float(cor["vdd"])
     ts, tr, tf = float(h["strike_ns"]) * 1e-9, float(pulse["tr_ps"]) * 1e-12, float(pulse["tf_ps"]) * 1e-12
     t_end = ts + float(pulse["upset_ns"]) * 1e-9
@@ -166,7 +198,7 @@ def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
             # n: out of the node into the body (ground); p: into the node from the supply
             lines.append(f"B{tag} {t} 0 I = {expr}" if typ == "n" else f"B{tag} vdd_ {t} I = {expr}")
             outs[(k, j)] = (out, st["y"], crit)
-    lines += [".control", f"tran 1p {t_end:.6e} 0 {float(pulse['tmax_ps']):g}p", "let tl = time[length(time) - 1]",
+    lines += [".control", f"tran 1p {t_end:.6e} 0 {tmax_ps:g}p", "let tl = time[length(time) - 1]",
               'echo "TEND $&tl"']
     for (k, j), (o, y, crit) in outs.items():
         if crit == "transient":
@@ -175,7 +207,7 @@ def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0):
             lines.append(f"let e = v({o})[length(time) - 1]")
         lines.append(f'echo "EXC {k} {j} $&e"')
     lines += [".endc", ".end"]
-    deck = Path(run_dir) / f"check_{pulse['name']}_stage{stage}_part{part}.cir"
+    deck = Path(run_dir) / f"check_{pulse['name']}_stage{stage}_part{part}{suffix}.cir"
     deck.write_text("\n".join(lines) + "\n")
     out = run_ngspice(deck, run_dir)
     exc, tend = {}, None
@@ -211,13 +243,16 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
         if abs(outv.get(key, math.inf) - st["y"] * vdd) > frac * vdd:
             raise CharError(f"{cell_obj.name} at {corner_name}: state {key} ({st['label']}) does not hold in the "
                             f"check: {lg.out} = {outv.get(key)} V ({rel(sdeck)})")
-    eng_sens = {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
+    # the engine's sensitive terminals: all it found (it strikes one per node and type)
+    eng_sens = {(s_, n_, t_) for s_, n_, t_, _ in engine.get("sensitive_terminals", [])} or \
+        {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
+    struck = {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
     # a result of some vectors only (engine's `only`) must hold none the check does not
-    if (sens != eng_sens) if not engine.get("subset") else not eng_sens <= sens:
+    if ((sens != eng_sens) if not engine.get("subset") else not eng_sens <= sens) or not struck <= sens:
         raise CharError(f"{cell_obj.name} at {corner_name}: the check finds other sensitive terminals than the "
                         f"engine: only the check {sorted(sens - eng_sens)[:6]}, only the engine "
                         f"{sorted(eng_sens - sens)[:6]} ({rel(sdeck)})")
-    picked = chosen(engine, c["corners_all"])
+    picked = chosen(engine, c)
     vectors = [v[:5] for v in picked]
     pulse = next(p for p in h["pulses"] if p["name"] == h["main_pulse"])
     qmin, qmax = float(h["search"]["q_min_fc"]) * 1e-15, float(h["search"]["q_max_fc"]) * 1e-15
@@ -235,6 +270,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
             grids.append([q / span * span ** (2 * j / (g - 1)) for j in range(g)])
         status.append("open")
     seen = [[] for _ in vectors]          # (q, excursion, flipped) of every run of a vector
+    retried = []                          # transients run again at RETRY_TMAX_PS
     for stage in range(int(c["stages"])):
         exc = {}
         todo = [k for k in range(len(vectors)) if status[k] == "open"]
@@ -244,7 +280,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
         for part, first in enumerate(range(0, len(todo), per)):
             ks = todo[first:first + per]
             got = bench(dut, lg, cor, h, c, run_dir, [vectors[k] for k in ks], pulse, [grids[k] for k in ks],
-                        stage, part)
+                        stage, part, retried)
             exc.update({(ks[i], j): e for (i, j), e in got.items()})
         for k in todo:
             y = y_of[vectors[k][0]]
@@ -289,7 +325,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
         res.append(rec)
     return {"cell": cell_obj.name, "corner": corner_name, "pulse": pulse["name"], "netlist": rel(netlist),
             "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res,
-            "cpu_s": round(qcrit.child_cpu() - c0, 3)}
+            "retried_at_1ps": retried, "cpu_s": round(qcrit.child_cpu() - c0, 3)}
 
 
 def _bracket(runs):

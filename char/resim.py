@@ -2,7 +2,7 @@
 
 Written apart from char/characterize.py on purpose: other decks, another walk, other
 analyses, one off-grid (slew, load) point (check_point: the middle of a table cell).  Per cell
-and corner one ngspice session (resim.cir) sources three decks, each runnable alone:
+and corner one ngspice session (resim.cir) sources three or four decks, each runnable alone:
   tran.cir    (comb, seq) no .control: numeric PWL sources, one transient, .meas lines;
               tran_far.cir the same at the far point (far_point).  Every edge has its own
               window: its ramp and SETTLE_NS, the time step capped at TMAX_PS.  The
@@ -14,6 +14,9 @@ and corner one ngspice session (resim.cir) sources three decks, each runnable al
               the check point; per toggle that leaves the output unchanged: its supply
               energy (integral over its window), the largest over the edges
               into its state, as in the Liberty tables.
+  tran_toggle.cir  (a walk with such toggles) the same walk at the smallest index_2 load,
+              where the characterisation takes the input pins' energies: the toggles'
+              energies come from it.
   static.cir  operating points with one instance and one supply per state: leakage of
               every reachable state at a tenth of spec.yaml's leak_gmin, with its own
               tolerances; the input capacitance of every toggle that leaves the output
@@ -76,8 +79,10 @@ N_BIAS = 13           # DC points of the capacitance sweep
 GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
 # reltol 1e-5 left some held states at ff, -40 C (fA currents, nodes floating between
 # two off devices) without a DC solution; 1e-4 finds them all (as in char/characterize.py)
-# and at ff, -40 C some operating points need more than ngspice's 100 Newton steps
-STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19 itl1=1000"
+# and at ff, -40 C some operating points need more than ngspice's 100 Newton steps: the
+# static symmetric C2 folded F2N at A = B = Y = 1 more than 1000 (every stepping failed
+# there; at 5000 it converges, as on the C2 comparison bench)
+STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19 itl1=5000"
 STATIC_PIN_MAX_A = 1e-6   # a held state's output pin source carries leakage (pA..nA), not mA
 
 
@@ -312,6 +317,24 @@ def arc_figures(m, k, load_pf, vdd, y1):
     return {"delay": m[f"d{k}"] * 1e9, "slew": m[f"s{k}"] * 1e9, "energy": energy}
 
 
+def _toggles(lg, steps, m, vdd):
+    """{(pin, edge, when): {edge into the state: supply energy pJ}} of every toggle of a walk
+    that leaves the output unchanged."""
+    toggles = {}
+    for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
+        if arc or k == 0:
+            continue
+        # the state before the toggle: the other inputs (unchanged) and, sequential, the output
+        pairs = [(p, v) for p, v in zip(lg.inputs, vec) if p != pin]
+        if lg.kind == "seq":
+            pairs.append((lg.out, y0))
+        when = logic.when_text(pairs)
+        before = steps[k - 1]
+        into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[5] else "")
+        toggles.setdefault((pin, "rise" if lvl else "fall", when), {})[into] = -m[f"q{k}"] * vdd * 1e12
+    return toggles
+
+
 def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SETTLE_NS, tmax_ps=TMAX_PS):
     """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW).
     settle_ns and tmax_ps: the windows and step cap (other values for measuring them)."""
@@ -336,6 +359,17 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SE
         text, steps2 = tran_deck(lg, staged, cor, fs, fl, "f", settle_ns, tmax_ps)
         (run_dir / "tran_far.cir").write_text(text)
         decks += ["tran.cir", "tran_far.cir"]
+        if any(not st[5] for st in steps[1:]):
+            # the toggles that leave the output alone once more at the Liberty's load: the
+            # characterisation takes input-pin energies at the smallest index_2 load (the
+            # hold walk), and a node a toggle finds floating keeps what the arc before it
+            # left, which that arc's load sets (the van Berkel C2 folded F2N at ff: 8 %
+            # between 0.002 pF and 0.0245 pF on the arc before)
+            tl = min(float(x) for x in spec["liberty"]["index_2_output_load_pf"])
+            text, steps3 = tran_deck(lg, staged, cor, slew_ns, tl, "t", settle_ns, tmax_ps)
+            (run_dir / "tran_toggle.cir").write_text(text)
+            decks.append("tran_toggle.cir")
+            out["toggle_load_pf"] = tl
     caps = cap_cases(lg, steps) if steps else []
     text, keys = static_deck(lg, staged, cor, spec, caps)
     (run_dir / "static.cir").write_text(text)
@@ -345,21 +379,14 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SE
     log = run_dir / "resim.log"
     if timed:
         m = _meas(stdout, run_dir / "tran.cir", "m")
-        toggles = {}
+        toggles = _toggles(lg, steps, m, vdd)
+        if "toggle_load_pf" in out:
+            toggles = _toggles(lg, steps3, _meas(stdout, run_dir / "tran_toggle.cir", "t"), vdd)
         for k, (pin, lvl, vec, y0, y1, arc) in enumerate(steps):
             edge = "rise" if lvl else "fall"
             out["steps"].append({"vec": dict(zip(lg.inputs, vec)), "y_volts": m[f"yend{k}"],
                                  "y_before_volts": m[f"ybeg{k}"], "y_before": y0, "pin": pin, "edge": edge,
                                  "arc": arc, "pin_cap": abs(m[f"qin{k}"]) / vdd * 1e12})
-            if not arc and k > 0:
-                # the state before the toggle: the other inputs (unchanged) and, sequential, the output
-                pairs = [(p, v) for p, v in zip(lg.inputs, vec) if p != pin]
-                if lg.kind == "seq":
-                    pairs.append((lg.out, y0))
-                when = logic.when_text(pairs)
-                before = steps[k - 1]
-                into = f"{before[0]} {'rise' if before[1] else 'fall'}" + (" (arc)" if before[5] else "")
-                toggles.setdefault((pin, edge, when), {})[into] = -m[f"q{k}"] * vdd * 1e12
             if arc:
                 out_edge = "rise" if y1 else "fall"
                 got = arc_figures(m, k, load_pf, vdd, y1)

@@ -1,6 +1,6 @@
 """Build every cell of cells/topologies.yaml into build/gds/<cell>.gds (top cell = <cell>).
 
-usage: python -m generators.build_cells [--out build/gds] [--topo cells/topologies.yaml] [cell ...]
+usage: python -m generators.build_cells [--out build/gds] [--topo cells/topologies.yaml] [--jobs N] [cell ...]
 Each cell is written to a temporary file, read back and checked for connectivity
 (generators/connect.py: every net of the cell list one connected piece, no two nets in
 one), then renamed, so a failing cell never removes or truncates the GDS of a cell
@@ -15,6 +15,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -87,8 +88,18 @@ def build_one(cell, row, out):
     return res.width, res
 
 
-def build(names=None, out=ROOT / "build" / "gds", topo=TOPO):
-    """Build the cells (all, or `names`); returns {cell: width}.  Raises BuildError listing
+def _build_named(name, topo, out):
+    """One cell by name in a worker process: (width, None) or (None, the failure)."""
+    cells = load_topologies(topo)
+    try:
+        return build_one(cells[name], library_row(topo), Path(out))[0], None
+    except ValueError as e:              # GenError, template errors: name the cell
+        return None, f"{name}: {e}"
+
+
+def build(names=None, out=ROOT / "build" / "gds", topo=TOPO, jobs=1):
+    """Build the cells (all, or `names`), `jobs` at a time (each cell's search is its own:
+    the bytes do not depend on jobs); returns {cell: width}.  Raises BuildError listing
     every cell that failed after building all the others."""
     cells = load_topologies(topo)
     unknown = sorted(set(names or []) - set(cells))
@@ -98,13 +109,22 @@ def build(names=None, out=ROOT / "build" / "gds", topo=TOPO):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     built, failed = {}, []
-    for name, cell in cells.items():
-        if names and name not in names:
-            continue
-        try:
-            built[name] = build_one(cell, row, out)[0]
-        except ValueError as e:          # GenError, template errors: name the cell
-            failed.append(f"{name}: {e}")
+    todo = [name for name in cells if not names or name in names]
+    if jobs > 1 and len(todo) > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
+            results = list(pool.map(_build_named, todo, [str(topo)] * len(todo), [str(out)] * len(todo)))
+    else:
+        results = []
+        for name in todo:
+            try:
+                results.append((build_one(cells[name], row, out)[0], None))
+            except ValueError as e:      # GenError, template errors: name the cell
+                results.append((None, f"{name}: {e}"))
+    for name, (width, err) in zip(todo, results):
+        if err:
+            failed.append(err)
+        else:
+            built[name] = width
     if failed:
         raise BuildError("cells not built (the others are):\n  " + "\n  ".join(failed))
     return built
@@ -114,10 +134,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=str(ROOT / "build" / "gds"))
     ap.add_argument("--topo", default=str(TOPO), help="the cell list (default cells/topologies.yaml)")
+    ap.add_argument("--jobs", type=int, default=1, help="cells drawn side by side (default 1)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:
-        built = build(a.cells or None, a.out, a.topo)
+        built = build(a.cells or None, a.out, a.topo, max(1, a.jobs))
     except (BuildError, KeyError) as e:
         print(f"build_cells: {e}", file=sys.stderr)
         return 1

@@ -536,13 +536,18 @@ class Shapes:
         if bs:
             own = {(b.left, b.bottom, b.right, b.top) for b in self.by["mcon"].get(net, [])}
             allm = self.region("mcon")
-            for b in bs:
+            for i, b in enumerate(bs):
                 if (b.left, b.bottom, b.right, b.top) in own:
                     continue            # the same contact again
                 if b.left < MCON_S // 2 or b.right > self.width - MCON_S // 2:
                     return False
                 if not (db.Region(b).sized(MCON_S) & allm).is_empty():
                     return False
+                # two of the candidate's own contacts a grid step apart merge into one mcon
+                # longer than ct.1 allows: distinct contacts keep ct.2 between them
+                for c in bs[:i]:
+                    if c != b and not (db.Region(b).sized(MCON_S) & db.Region(c)).is_empty():
+                        return False
         return True
 
     def push(self, net, cand):

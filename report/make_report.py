@@ -7,7 +7,8 @@ Liberty files, a tie cell's DC test.  The inverters and buffers beside the kit c
 entry names (`kit`, read in place through cells/kit.py); the kit cells hold their own
 taps, ours are charged a share of a yarcs_tap (see TAP_SHARE).  Every C2 beside the kit's
 cheapest C2 made of kit cells (study/c2_compare.py), the keeper margin of the ratioed
-cells (char/keeper.py), the datasheets (report/datasheet.py), every routed block
+cells (char/keeper.py), each C-element's folded variants beside its unfolded one
+(study/folding.py), the datasheets (report/datasheet.py), every routed block
 (block/report.py), the ring after extraction (block/ringsim/), CI's run time from report/measured.yaml (the last measured CI run).
 Figures are quoted at one table point: input slew 0.40 ns, load 0.010 pF.
 """
@@ -28,7 +29,7 @@ from char.common import library, load_spec  # noqa: E402
 from block import report as blocks_report  # noqa: E402
 from block.ringsim import sim as ring_sim  # noqa: E402
 from report import datasheet  # noqa: E402
-from study import c2_compare, hardness  # noqa: E402
+from study import c2_compare, folding, hardness  # noqa: E402
 
 SLEW, LOAD = 0.40, 0.010
 TAP = "yarcs_tap"
@@ -187,6 +188,7 @@ def main():
     out += c2_compare.report_lines()
     out += keeper.report_lines()
     out += hardness.report_lines()
+    out += folding.report_lines(spec)
     out += datasheet.report_lines()
 
     # ---- the routed blocks, the ring after extraction

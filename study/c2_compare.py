@@ -48,8 +48,17 @@ SECTION = "spec.yaml c2_compare"
 # Newton's iteration limit at the leakage points (the tolerances are the characterisation's):
 # at ngspice's default of 100 the van Berkel C2's state A = B = Y = 1 at ff_n40C_3v60 did
 # not converge (the transient-op fallback gave 927 nA); at 1000 it gives 94 fA, as does a
-# tenth of the gmin (0.04 %)
-LEAK_ITL1 = "itl1=1000"
+# tenth of the gmin (0.04 %).  The static symmetric C2 folded F2N in the same state and
+# corner needs more: at 1000 every stepping failed (the fallback gave 956 nA), at 5000 it
+# gives 0.278 pA, as do 20000 and a tenth of the gmin (0.01 %)
+LEAK_ITL1 = "itl1=5000"
+
+
+def leak_tolerances(spec=None):
+    """The characterisation's leakage options with Newton's limit replaced by LEAK_ITL1 (an
+    option line naming itl1 twice keeps ngspice's first: appended, it changed nothing)."""
+    opts = re.sub(r"\bitl1=\S+", "", leak_options(spec)).split()
+    return " ".join(opts + [LEAK_ITL1])
 TOL_KEYS = ("rel", "abs_ns", "abs_pj", "abs_um2", "abs_nw")
 DEFINITION = (
     "Input ramps of {slew:g} ns (20-80 %), {load:g} pF on Y, extracted netlists (Magic R+C). Delay: 50 % of the "
@@ -209,7 +218,7 @@ def write_deck(lg, netlist, cor, run_dir, s, spec):
     control = [sanity_control(lg, vdd),
                "\n".join(_set_state(lg, (*vec0, q0), vdd)),
                walk_control("arc", walk, SETTLE_NS, [slew], [load], vdd, lg.out),
-               leak_control(lg, vdd, f"{leak_options(spec)} {LEAK_ITL1}")]
+               leak_control(lg, vdd, leak_tolerances(spec))]
     text = fill_template(BENCH, {
         **common_values(lg, staged, Path(netlist), cor, run_dir), "OPTIONS": ARC_OPTIONS,
         "SLEW": f"{slew:g}n", "LOAD": f"{load:g}p", "TSTART": f"{T_START_NS:g}n",

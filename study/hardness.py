@@ -1,8 +1,8 @@
 """The report's hardness section: per C-element and stable state the minimum critical charge
 (char/qcrit.py) at every corner and for every pulse shape, the exposed drain area per node
 and the part of it that is sensitive in each state (char/drain_area.py), the inverters (ours
-and the kit's inv_1, study/qcrit_kit.py) as a reference, the body tie's side run and the
-independent check (char/qcrit_check.py).
+and the kit's inv_1, study/qcrit_kit.py) as a reference, the body tie's and the terminals'
+side runs and the independent check (char/qcrit_check.py).
 
   report_lines()                 the Markdown section (report/make_report.py)
   table(spec)                    the figures it prints, as data
@@ -79,15 +79,17 @@ def report_lines(spec=None):
     out += [
         f"Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its "
         f"output driving one extracted {h['load']}. A strike is a double-exponential current Q/(tf - tr) "
-        f"(exp(-t/tf) - exp(-t/tr)) at the terminal node of the R+C netlist of every reverse-biased drain junction "
-        f"of that state's DC solution: an n-diffusion terminal above {h['threshold_frac']:g} x vdd (current out of "
-        f"the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses "
+        f"(exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC "
+        f"solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an "
+        f"n-diffusion terminal above {h['threshold_frac']:g} x vdd (current out of the node), a p-diffusion "
+        f"terminal below it (current into the node). Transient: the output crosses "
         f"{h['threshold_frac']:g} x vdd; upset (holds): the output on the wrong side upset_ns after the strike. "
         f"Bisection in log Q from {s['q_min_fc']:g} to {s['q_max_fc']:g} fC, {s['steps']} steps after one run at the "
         f"top (bracket {(s['q_max_fc'] / s['q_min_fc']) ** (1 / 2 ** s['steps']) * 100 - 100:.2f} %), every "
-        f"vector of a cell and corner in one ngspice session; a step cap per pulse ({caps}). Bodies on the "
+        f"vector of a cell and corner in one ngspice session (circuits of at most {h['batch']} cop"
+        f"{'y' if h['batch'] == 1 else 'ies'}, sourced in turn); a step cap per pulse ({caps}). Bodies on the "
         f"ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its "
-        f"terminals, a state's over its nodes and criteria; 'no flip': none at {s['q_max_fc']:g} fC.", ""]
+        f"diffusion types, a state's over its nodes and criteria; 'no flip': none at {s['q_max_fc']:g} fC.", ""]
     # ---- the main table
     pmain = pm[main]
     out += [f"### Minimum critical charge per state, fC ({main} pulse: tr {pmain['tr_ps']:g} ps, tf "
@@ -176,6 +178,17 @@ def report_lines(spec=None):
                 f"that network as well moved figures by up to {b['rel'] * 100:+.1f} % ({b['type']}-strike on "
                 f"{b['node']}, {b['state']}, {b['criterion']}): the in-cell network ends at the cell's own label, "
                 f"not at a tap cell, so the engine keeps the rails."]
+    term = _load(qcrit.OUT_DIR / "terminal_side.json")
+    if term:
+        w = term["largest"]
+        stood = sum(1 for p in term["pairs"] if p["terminal"] != p["stands_for_it"])
+        moved = "differs in kind" if w["rel"] is None else f"{abs(w['rel']) * 100:.2f} %"
+        out += ["", f"One terminal per node (side run, {term['cell']} at {term['corner']}, main pulse): Magic's R+C "
+                f"netlist gives each device its own terminal node, so a shared or folded drain has several; the "
+                f"engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all "
+                f"{term['terminals']} terminals ({term['vectors']} vectors, {stood} of them stood for by another "
+                f"terminal of their node) moved no figure from its node's by more than {moved} ({w['node']}, "
+                f"{w['state']}, {w['criterion']}, terminal {w['terminal']}; limit {term['rel_max'] * 100:g} %)."]
     chk = []
     for cell, recs in data.items():
         for k, r in recs.items():

@@ -80,7 +80,7 @@ def test_netlist_has_the_join_tree_and_power():
     on through a C2 whose B a tie-high holds high, then a buffer to y, and through a C2
     whose B an inverter of a tie-low holds high, then inverters and buffers to y1."""
     _, ports, insts = v2spice.parse_verilog(product("block.pwr.v").read_text())
-    assert ports == ["i0", "i1", "i2", "i3", "y", "y1", "VGND", "VPWR"]
+    assert ports == ["i0", "i1", "i2", "i3", "y", "y1", "y2", "VGND", "VPWR"]
     _, _, hand = v2spice.parse_verilog((ROOT / "block/block.v").read_text())
     routed = {i: (cell, conns) for cell, i, conns in insts}
     for cell, inst, conns in hand:
@@ -90,7 +90,10 @@ def test_netlist_has_the_join_tree_and_power():
     used = {cell for cell, _, _ in insts}
     missing = sorted(n for n, c in CELLS.items() if n not in used)
     assert not missing, f"cells of the list OpenROAD did not place: {missing}"
-    c2 = {i: conns for cell, i, conns in insts if CELLS.get(cell) and CELLS[cell].statetable}
+    def folded(cell):
+        return any(d.nf > 1 for d in CELLS[cell].devices)
+
+    c2 = {i: conns for cell, i, conns in insts if CELLS.get(cell) and CELLS[cell].statetable and not folded(cell)}
     joins = {(c["A"], c["B"]): c["Y"] for c in c2.values()}
     j01, j23 = joins[("i0", "i1")], joins[("i2", "i3")]
     jy = joins[(j01, j23)]
@@ -102,6 +105,19 @@ def test_netlist_has_the_join_tree_and_power():
     assert len(through) == 2, f"C2s passing {jy} on with B held high: {through}"
     bufs = [c for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].function == {"Y": "A"}]
     assert any(c["A"] in through and c["Y"] == "y" for c in bufs), "no buffer drives y from a pass C2"
+    # the folded C2s: per folding a tree C(C(i0,i1), C(i2,i3)) of folded cells, the three
+    # roots joined by a chain of folded asymmetric C2s, its end buffered to y2
+    fold = [(cell, c) for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].statetable and folded(cell)]
+    left = {c["Y"] for _, c in fold if (c["A"], c["B"]) == ("i0", "i1")}
+    right = {c["Y"] for _, c in fold if (c["A"], c["B"]) == ("i2", "i3")}
+    roots = {c["Y"] for _, c in fold if c["A"] in left and c["B"] in right}
+    assert len(left) == len(right) == len(roots) == 3, (left, right, roots)
+    chain = [c for cell, c in fold if CELLS[cell].statetable["next_state"].replace(" ", "") == "A&(B|IQ)"]
+    made = {c["Y"] for c in chain}
+    read = {c[p] for c in chain for p in ("A", "B")}
+    assert read - made - high == roots, f"the asymmetric chain reads {sorted(read - made)}, roots {sorted(roots)}"
+    end = made - read
+    assert len(end) == 1 and any(c["A"] in end and c["Y"] == "y2" for c in bufs), f"chain end {end} not buffered to y2"
     for cell, inst, conns in insts:
         assert conns["VPWR"] == conns["VPB"] == "VPWR", inst
         assert conns["VGND"] == conns["VNB"] == "VGND", inst

@@ -9,6 +9,8 @@ GDS (tests/cases/flow/damage.py finds what to change from the geometry and the c
   label moved       a pin label moved onto another net's shape (LVS and the LEF writer,
                     each with a message naming the cell, no traceback)
   kit-cell plant    the nearest kit cell copied in under the cell's name (XOR)
+  dropped finger    one finger of a folded device dropped (LVS, on W)
+  finger contact    one folded finger's drain contact removed, every licon of it (LVS)
 The LEF-pin move is in tests/test_lef_view.py.
 
 Every copy DRC judges (the spacing cuts, the keeper cut, the undamaged library) sits in
@@ -294,9 +296,51 @@ def test_cut_keeper_output_is_caught_by_lvs(tmp_path, tmp_path_factory, cell):
     held = [k for k, st in qcrit.states(qcrit.logic.Logic(CELLS[cell])) if st["kind"] == "hold"]
     text = str(e.value)
     assert cell in text and "does not hold" in text and any(k in text for k in held), text
-    assert "gate of" in text and "(MP0)" in text, text      # the floating node: the output inverter's input
+    if "between the rails: none" not in text:
+        # a node left floating is named by what it drives: the output inverter's input
+        assert "gate of" in text and "(MP0)" in text, text
     print(f"caught by LVS ({msg}); DRC {'fails too: ' + drc_msg if not ok_drc else 'passes'}; "
           f"extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}; critical-charge engine: {text}: {what}")
+
+
+FOLDED = [n for n in LOGIC if any(d.nf > 1 for d in CELLS[n].devices)]
+
+
+def test_folded_cells_are_in_the_list():
+    assert FOLDED, "no cell with a folded device in the list"
+
+
+def _gen_record(cell):
+    import json
+    return json.loads((common.GDS_DIR / f"{cell}.gen.json").read_text())
+
+
+@pytest.mark.parametrize("cell", FOLDED)
+def test_dropped_finger_is_caught_by_lvs_on_w(tmp_path, cell):
+    """One finger of a folded device dropped (its channel's diffusion removed): LVS fails
+    on that device's W (a property error: netgen sums parallel fingers), not only on a
+    count."""
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    what = damage.drop_finger(ly, top, CELLS[cell], _gen_record(cell))
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    assert r.property_errors, f"LVS failed, but not on W ({what}): {msg}"
+    print(f"caught by LVS on W ({msg}): {what}")
+
+
+@pytest.mark.parametrize("cell", FOLDED)
+def test_removed_finger_drain_contact_is_caught_by_lvs(tmp_path, cell):
+    """Every licon of one folded finger's drain contact removed: LVS fails; the contact
+    count against the generator's plan (tests/test_contacts.py) is reported."""
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    what = damage.remove_finger_drain_contact(ly, top, CELLS[cell], _gen_record(cell))
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    print(f"caught by LVS ({msg}): {what}")
 
 
 # ------------------------------------------------------------------ the DRC batch hides nothing

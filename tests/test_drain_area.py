@@ -58,7 +58,9 @@ def limit(g):
 
 # ---------------------------------------------------------------- the products
 def test_cells_are_the_c2s_and_references():
-    assert len(C2) == 4 and all(c.startswith("yarcs_c2") for c in C2)
+    # the four topologies, each at F0, F2, F2N and F2P
+    assert len(C2) == 16 and all(c.startswith("yarcs_c2") for c in C2)
+    assert {LIB[c].folding for c in C2} == {"F0", "F2", "F2N", "F2P"} and len({LIB[c].circuit for c in C2}) == 4
     assert drain_area.cells(SPEC, LIB) == CELLS and "yarcs_inv_x1" in CELLS
 
 

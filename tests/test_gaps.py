@@ -121,7 +121,7 @@ def test_a_row_for_a_built_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("delta", [-1, 1])
 def test_a_wrong_device_count_fails(tmp_path, delta):
-    name, f0, v = planned()[0]
+    name, f0, v = next(p for p in planned() if p[0] not in TOPO)
     text = GAPS.read_text()
     good = devices(f0, v)
     bad = re.sub(rf"(\| `{name}` \|[^|]*\|[^|]*\| ){good} \|", rf"\g<1>{good + delta} |", text)

@@ -520,3 +520,20 @@ def test_connectivity_check_names_the_net(damage):
         want = rf"{name}: net VGND: nothing drawn on sd at the diffusion of MN0\.0"
     bad = connect.problems(ly, cell, res.probes, c.signal_pins)
     assert any(re.search(want, b) for b in bad), f"{name} ({damage}): expected /{want}/ among:\n" + "\n".join(bad)
+
+
+# ------------------------------------------------------------------ the router's own contacts
+@pytest.mark.parametrize("gap_nm,ok", [(0, True), (190, True), (185, False), (5 - 170, False)],
+                         ids=["same-contact", "ct.2-apart", "just-inside-ct.2", "5nm-offset"])
+def test_router_refuses_its_own_contacts_too_close(gap_nm, ok):
+    """One routing option of one net with two li1-met1 contacts: the same contact twice
+    is one mcon; two distinct ones keep ct.2 between them (two mcons offset by a grid step
+    merge into one 0.175 um long, which the kit deck's ct.1_b flags)."""
+    from generators import logic as G
+    s = G.Shapes(10000, 4070)
+    mc = rt.v("ct.1") * 1000
+    x0 = 2000
+    a = G.box(x0, 2000, x0 + int(mc), 2000 + int(mc))
+    x1 = x0 if gap_nm == 0 else x0 + int(mc) + gap_nm
+    b = G.box(x1, 2000, x1 + int(mc), 2000 + int(mc))
+    assert s.fits("Y", {"mcon": [a, b]}) == ok

@@ -83,7 +83,9 @@ def test_broken_spec_entry_is_named(change, named):
 @pytest.mark.parametrize("change,named", [
     (lambda c: c.update(rel=0), "check.rel"), (lambda c: c.update(rel=1), "check.rel"),
     (lambda c: c.update(grid=2), "check.grid"), (lambda c: c.update(span=1.0), "check.span"),
-    (lambda c: c.update(corners_all=["nocorner"]), "check.corners_all")])
+    (lambda c: c.update(corners_all=["nocorner"]), "check.corners_all"),
+    (lambda c: c.update(cells_all=["sky130_fd_sc_hvl__nokit_1"]), "check.cells_all"),
+    (lambda c: c.update(cells_all="yarcs_c2sym_f0"), "check.cells_all")])
 def test_broken_check_entry_is_named(change, named):
     spec = copy.deepcopy(SPEC)
     change(spec["hardening"]["check"])
@@ -180,7 +182,7 @@ def test_engine_agrees_with_the_independent_bench(cell, corner):
     bad = qcrit_check.compare(e, c, REL)
     assert not bad, "\n".join(bad)
     got = {(v["state"], v["node"], v["criterion"]) for v in c["vectors"]}
-    if corner in HC["corners_all"]:
+    if qcrit_check.every_node(e, HC):
         want = {(k, n, cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items() for n in x["nodes"]}
     else:
         want = {(k, x["min"]["node"], cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items()}
@@ -352,11 +354,11 @@ def test_body_side_verdict_at_its_limit(sign):
     just inside passes."""
     lim = float(H["body_side"]["rel_max"])
     pairs = [{"rel": 0.1 * lim}, {"rel": -0.5 * lim}, {"rel": sign * lim * 1.001}]
-    worst, ok = qcrit.body_verdict(pairs, lim)
+    worst, ok = qcrit.side_verdict(pairs, lim)
     assert not ok and worst is pairs[2]
     pairs[2]["rel"] = sign * lim * 0.999
-    assert qcrit.body_verdict(pairs, lim)[1]
-    assert qcrit.body_verdict([], lim) == (None, True)
+    assert qcrit.side_verdict(pairs, lim)[1]
+    assert qcrit.side_verdict([], lim) == (None, True)
 
 
 def ext_netlist(name):
@@ -386,3 +388,111 @@ def test_net_match_names_every_internal_net_and_refuses_a_mismatch(tmp_path):
     assert "yarcs_c2sym_f0" in str(e.value) and "not matched" in str(e.value)
     loose = nets.cdl_names(LIB["yarcs_c2sym_f0"], bad, strict=False)
     assert {"A", "B", "Y", "VPWR", "VGND"} <= set(loose.values())
+
+
+# ---------------------------------------------------------------- one terminal per node and type
+def _terminal_areas(netlist, cell):
+    """{(node, type): AD/AS summed} read from the R+C netlist apart from the engine."""
+    import re
+    text = Path(netlist).read_text().replace("\n+", " ")
+    out = {}
+    inside = False
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = tok[1] == cell
+            continue
+        if not inside or tok[0][0].upper() not in "XM":
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        typ = "n" if "nfet" in pos[-1] else "p"
+        props = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+        for node, key in ((pos[0], "ad"), (pos[2], "as")):
+            out[(node, typ)] = out.get((node, typ), 0.0) + float(re.sub(r"[^0-9.eE+-]", "", props.get(key, "0")) or 0)
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_node_struck_at_its_largest_terminal(cell):
+    """Every sensitive terminal of a state is struck or stood for by the one struck for its
+    node and type, and that one has the largest AD/AS of them (read from the netlist here)."""
+    r = engine(cell, TT)
+    areas = _terminal_areas(ROOT / r["netlist"], cell)
+    net_of = {(t["node"], t["type"]): t["net"] for t in r["terminals"]}
+    thr = r["threshold_v"]
+    seen = set()
+    for v in r["vectors"]:
+        group = [v["terminal"], *v["stands_for"]]
+        assert all(net_of[(t, v["type"])] == v["node"] for t in group), v
+        best = max(areas[(t, v["type"])] for t in group)
+        assert areas[(v["terminal"], v["type"])] == pytest.approx(best, abs=1e-9), (v["terminal"], group)
+        seen |= {(v["state"], t, v["type"], v["criterion"]) for t in group}
+    lg = logic.Logic(LIB[cell])
+    sts = dict(qcrit.states(lg))
+    assert r["sensitive_terminals"]
+    for key, node, typ, vdc in r["sensitive_terminals"]:
+        assert qcrit.reverse_biased(typ, vdc, r["vdd"], float(H["threshold_frac"])), (key, node, vdc)
+        for crit in sts[key]["criteria"]:
+            assert (key, node, typ, crit) in seen, (key, node, crit)
+
+
+def test_terminal_side_run_within_its_limit():
+    path = qcrit.OUT_DIR / "terminal_side.json"
+    fresh([path], "build/study/qcrit/terminal_side.json", "qcrit-terminal")
+    r = json.loads(path.read_text())
+    b = H["terminal_side"]
+    assert r["pass"] and not r["not_covered"] and r["vectors"] > 0
+    stood = [p for p in r["pairs"] if p["terminal"] != p["stands_for_it"]]
+    assert stood, "the side run's cell has no node with a second terminal"
+    worst = max(abs(p["rel"]) for p in r["pairs"])
+    assert worst <= b["rel_max"] < REL
+    print(f"terminal side run ({r['cell']}, {r['corner']}): {r['vectors']} vectors, {len(stood)} stood for, "
+          f"largest {worst:.2%}")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_terminal_side_verdict_at_its_limit(sign):
+    """One terminal just past rel_max from its representative (either sign) fails, the rest
+    inside; just inside passes; an outcome of another kind ('no flip' against a figure)
+    fails."""
+    lim = float(H["terminal_side"]["rel_max"])
+    pairs = [{"rel": 0.2 * lim}, {"rel": -0.5 * lim}, {"rel": sign * lim * 1.001}]
+    worst, ok = qcrit.side_verdict(pairs, lim)
+    assert not ok and worst is pairs[2]
+    pairs[2]["rel"] = sign * lim * 0.999
+    assert qcrit.side_verdict(pairs, lim)[1]
+    pairs[1]["rel"] = None
+    worst, ok = qcrit.side_verdict(pairs, lim)
+    assert not ok and worst is pairs[1]
+    fig = {"result": "flip", "qcrit_fc": 40.0}
+    assert qcrit.pair_rel(fig, {"result": "no flip", "qcrit_fc": None}) is None
+    assert qcrit.pair_rel({"result": "no flip", "qcrit_fc": None}, {"result": "no flip", "qcrit_fc": None}) == 0.0
+    assert qcrit.pair_rel(fig, {"result": "flip", "qcrit_fc": 40.4}) == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("message,retries", [("doAnalyses: TRAN:  Timestep too small; time = 6e-11", True),
+                                             ("Error: no such vector", False)])
+def test_check_runs_an_aborted_transient_again_at_1ps(monkeypatch, message, retries):
+    """The check's transient aborted by ngspice's "timestep too small" is run again at the
+    1 ps reference cap and listed; any other failure is raised as it is."""
+    from char.common import NgspiceFailed
+    calls = []
+
+    def fake(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, tmax_ps, suffix=""):
+        calls.append((tmax_ps, suffix))
+        if len(calls) == 1:
+            raise NgspiceFailed(f"deck.cir: ngspice failed (rc=1); see deck.log: {message}", "")
+        return {(0, 0): 1.0}
+    monkeypatch.setattr(qcrit_check, "_bench", fake)
+    pulse = {"name": "main", "tmax_ps": 5}
+    log = []
+    if retries:
+        assert qcrit_check.bench(None, None, None, None, None, "run", [], pulse, [], 1, 12, log) == {(0, 0): 1.0}
+        assert calls == [(5.0, ""), (qcrit_check.RETRY_TMAX_PS, "_retry")] and qcrit_check.RETRY_TMAX_PS == 1.0
+        assert log == ["check_main_stage1_part12"]
+    else:
+        with pytest.raises(NgspiceFailed):
+            qcrit_check.bench(None, None, None, None, None, "run", [], pulse, [], 1, 12, log)
+        assert calls == [(5.0, "")] and log == []

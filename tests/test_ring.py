@@ -160,10 +160,32 @@ def test_ring_logic_bad_input(tmp_path):
 
 
 # --- every cell of the list, doing real work -----------------------------------------
+def folded_c2s():
+    """The C2s drawn folded (F2, F2N, F2P ...): not in the ring (GAPS.md: its start-up proof
+    enumerates 2**bits states), placed and routed in the join block and the join/fork block."""
+    return {n for n, c in CELLS.items() if c.statetable and c.folding != "F0"}
+
+
+def test_folded_c2s_are_routed_in_the_join_blocks():
+    """Every C2 not in the ring is an unfolded C2's folding, and both join blocks hold it;
+    while there is one, GAPS.md lists the ring as not yet holding every cell."""
+    gaps = (common.REPO / "GAPS.md").read_text()
+    assert not folded_c2s() or "| ring uses every cell |" in gaps, "GAPS.md: no row for the ring's missing cells"
+    f0 = {CELLS[n].circuit for n, c in CELLS.items() if c.statetable and c.folding == "F0"}
+    for n in folded_c2s():
+        assert CELLS[n].circuit in f0, f"{n}: no unfolded C2 of its circuit"
+    for blk in ("block", "joinfork"):
+        pwr = common.REPO / "build" / blk / f"{blk}.pwr.v"
+        fresh([pwr], f"build/{blk}/.done", blk)
+        used = {cell for cell, _, _ in v2spice.parse_verilog(pwr.read_text())[2]}
+        assert folded_c2s() <= used, f"{blk}: folded C2s not routed: {sorted(folded_c2s() - used)}"
+
+
 def test_ring_uses_every_cell_doing_work():
     _, ports, insts = v2spice.parse_verilog(product(".pwr.v").read_text())
     used = {cell for cell, _, _ in insts}
-    assert used == set(CELLS), f"not in the routed ring: {sorted(set(CELLS) - used)}"
+    want = set(CELLS) - folded_c2s()
+    assert used == want, f"not in the routed ring: {sorted(want - used)}; not of the ring: {sorted(used - want)}"
     readers = {}
     for cell, inst, conns in insts:
         for p in CELLS[cell].inputs:
@@ -182,7 +204,7 @@ def test_ring_uses_every_cell_doing_work():
     res = proof()
     _, _, hand = v2spice.parse_verilog(RING)
     loop_cells = {cell for cell, inst, _ in hand if inst in res.loop}
-    c2 = {n for n, c in CELLS.items() if c.statetable}
+    c2 = {n for n, c in CELLS.items() if c.statetable} - folded_c2s()
     assert c2 <= loop_cells, f"C2 topologies not in the loop: {c2 - loop_cells}"
     bufs = {n for n, c in CELLS.items() if c.function == {"Y": "A"}}
     drivers = {conns[CELLS[cell].outputs[0]]: cell for cell, _, conns in insts if CELLS[cell].outputs}

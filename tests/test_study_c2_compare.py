@@ -393,3 +393,12 @@ def test_kit_extraction_device_count_gate(lost, passes, monkeypatch, tmp_path):
                                             r"sky130_fd_sc_hvl__o21a_1.spice has 8"):
             kit_pair.build(pair, tmp_path / "kit", tmp_path / "run")
         assert not (tmp_path / "kit" / f"{pair['name']}.rc.spice").exists()
+
+
+def test_leakage_points_name_newton_limit_once():
+    """The bench's leakage options carry Newton's limit once, its own: ngspice keeps the
+    first of two itl1 on one option line, so an appended one would change nothing."""
+    from study import c2_compare
+    opts = c2_compare.leak_tolerances().split()
+    assert [o for o in opts if o.startswith("itl1=")] == [c2_compare.LEAK_ITL1]
+    assert all(o in opts for o in c2_compare.leak_options().split() if not o.startswith("itl1="))

@@ -71,6 +71,135 @@ module yarcs_c2sym_f0 (A, B, Y
 endmodule
 `endcelldefine
 
+// yarcs_c2sym_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.395, 0.470);
+    (B +=> Y) = (0.419, 0.473);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2sym_f2n: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_f2n_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_f2n (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_f2n_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.402, 0.474);
+    (B +=> Y) = (0.419, 0.486);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2sym_f2p: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_f2p_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_f2p (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_f2p_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.418, 0.485);
+    (B +=> Y) = (0.445, 0.478);
+  endspecify
+endmodule
+`endcelldefine
+
 // yarcs_c2wf_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
 primitive yarcs_c2wf_f0_udp (y, a, b);
   output y;
@@ -110,6 +239,135 @@ module yarcs_c2wf_f0 (A, B, Y
   specify
     (A +=> Y) = (0.337, 0.502);
     (B +=> Y) = (0.370, 0.515);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.363, 0.548);
+    (B +=> Y) = (0.391, 0.555);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_f2n: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_f2n_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_f2n (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_f2n_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.369, 0.535);
+    (B +=> Y) = (0.392, 0.549);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_f2p: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_f2p_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_f2p (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_f2p_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.360, 0.560);
+    (B +=> Y) = (0.392, 0.558);
   endspecify
 endmodule
 `endcelldefine
@@ -157,6 +415,135 @@ module yarcs_c2vb_f0 (A, B, Y
 endmodule
 `endcelldefine
 
+// yarcs_c2vb_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.290, 0.323);
+    (B +=> Y) = (0.290, 0.321);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_f2n: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_f2n_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_f2n (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_f2n_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.286, 0.314);
+    (B +=> Y) = (0.288, 0.314);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_f2p: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_f2p_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_f2p (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_f2p_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.305, 0.338);
+    (B +=> Y) = (0.305, 0.337);
+  endspecify
+endmodule
+`endcelldefine
+
 // yarcs_c2asym_f0: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
 primitive yarcs_c2asym_f0_udp (y, a, b);
   output y;
@@ -198,6 +585,141 @@ module yarcs_c2asym_f0 (A, B, Y
   specify
     (A +=> Y) = (0.361, 0.321);
     (B +=> Y) = (0.359, 0.321);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.405, 0.350);
+    (B +=> Y) = (0.400, 0.350);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_f2n: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_f2n_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_f2n (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_f2n_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.398, 0.349);
+    (B +=> Y) = (0.396, 0.349);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_f2p: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_f2p_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_f2p (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_f2p_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.408, 0.354);
+    (B +=> Y) = (0.405, 0.354);
   endspecify
 endmodule
 `endcelldefine

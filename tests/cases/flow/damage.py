@@ -330,41 +330,99 @@ def asymmetric_pairs(cell):
     return out
 
 
+def finger_gates(ly, cell, gen_record):
+    """[(device, finger index, "nfet"|"pfet", left net, right net, gate box)] of every
+    finger, matched to the drawn gates (poly over diffusion) of its row left to right from
+    the generator's record (build/gds/<cell>.gen.json: the column order, each finger's
+    left|right nets)."""
+    gates = _conductors(ly, cell)["gate"]
+    row_mid = dbu(common.load_spec()["row"]["height_um"]) // 2
+    out = []
+    for typ, below in (("nfet", True), ("pfet", False)):
+        row = sorted((g.bbox() for g in gates.each() if (g.bbox().center().y < row_mid) == below),
+                     key=lambda b: b.left)
+        specs = [col[1] if typ == "nfet" else col[2] for col in gen_record["order"]]
+        specs = [x for x in specs if x]
+        assert len(specs) == len(row), f"{cell.name}: {len(row)} {typ} gates drawn, {len(specs)} in the record"
+        for x, gate in zip(specs, row):
+            dev, rest = x.split(".", 1)
+            k, nets = rest.split(":", 1)
+            left, right = nets.split("|")
+            out.append((dev, int(k), typ, left, right, gate))
+    return out
+
+
+def _cut_diff(ly, cell, box):
+    diff_l = layer(ly, "diff")
+    rest = db.Region(cell.begin_shapes_rec(diff_l)).merged() - db.Region(box)
+    cell.shapes(diff_l).clear()
+    cell.shapes(diff_l).insert(rest)
+
+
 def cut_keeper_output(ly, cell, lib_cell, gen_record):
     """Cut each keeper device's drain (its output, the node it holds) from that node: the
     diffusion removed in a strip one grid step narrower than the contact's gate spacing
     (licon.11) beside the keeper's gate, on the drain's side, so the gate keeps its
-    source and the contacted diffusion beyond the strip stays the node's.  The columns
-    come from the generator's record (build/gds/<cell>.gen.json: the order, left to right,
-    each finger's left|right nets)."""
+    source and the contacted diffusion beyond the strip stays the node's."""
     devs = {d.name: d for d in lib_cell.devices}
-    gates = _conductors(ly, cell)["gate"]
-    row_mid = dbu(common.load_spec()["row"]["height_um"]) // 2
     strip = dbu(T.v("licon.11")) - G
-    out, diff_l = [], layer(ly, "diff")
-    for typ, below in (("nfet", True), ("pfet", False)):
-        row = sorted((g.bbox() for g in gates.each() if (g.bbox().center().y < row_mid) == below),
-                     key=lambda b: b.left)
-        k = 0
-        for col in gen_record["order"]:
-            spec = col[1] if typ == "nfet" else col[2]
-            if not spec:
-                continue
-            dev = spec.split(".")[0]
-            if dev in lib_cell.keeper:
-                gate = row[k]
-                left, right = spec.split(":")[1].split("|")
-                drain = devs[dev].d
-                assert drain in (left, right), f"{cell.name}: {dev} drain {drain} not beside its gate ({spec})"
-                x0 = gate.right if right == drain else gate.left - strip
-                box = db.Box(x0, gate.bottom - 10, x0 + strip, gate.top + 10)
-                rest = db.Region(cell.begin_shapes_rec(diff_l)).merged() - db.Region(box)
-                cell.shapes(diff_l).clear()
-                cell.shapes(diff_l).insert(rest)
-                out.append(f"{dev} drain ({drain}) diffusion cut at {um(box)}")
-            k += 1
+    out = []
+    for dev, k, typ, left, right, gate in finger_gates(ly, cell, gen_record):
+        if dev not in lib_cell.keeper:
+            continue
+        drain = devs[dev].d
+        assert drain in (left, right), f"{cell.name}: {dev} drain {drain} not beside its gate ({left}|{right})"
+        x0 = gate.right if right == drain else gate.left - strip
+        box = db.Box(x0, gate.bottom - 10, x0 + strip, gate.top + 10)
+        _cut_diff(ly, cell, box)
+        out.append(f"{dev} drain ({drain}) diffusion cut at {um(box)}")
     assert out, f"{cell.name}: no keeper device found in the generator's columns"
     return f"{cell.name}: " + "; ".join(out)
+
+
+def folded_finger(lib_cell, ly, cell, gen_record):
+    """The first finger, left to right in the n row then the p row, of a device drawn in
+    two or more fingers: (device, finger index, type, left net, right net, gate box)."""
+    nf = {d.name: d.nf for d in lib_cell.devices}
+    for f in finger_gates(ly, cell, gen_record):
+        if nf[f[0]] > 1:
+            return f
+    raise AssertionError(f"{cell.name}: no device of two or more fingers")
+
+
+def drop_finger(ly, cell, lib_cell, gen_record):
+    """One finger of a folded device dropped: the diffusion under its gate removed (the
+    poly stays, over field), so that finger is no transistor and its two sides are two
+    islands; the device keeps its other fingers, W short by one finger's W."""
+    dev, k, typ, left, right, gate = folded_finger(lib_cell, ly, cell, gen_record)
+    _cut_diff(ly, cell, db.Box(gate.left, gate.bottom - 10, gate.right, gate.top + 10))
+    d = next(x for x in lib_cell.devices if x.name == dev)
+    return (f"{cell.name}: finger {k} of {dev} ({d.nf} x {d.w / d.nf:g} um, {left}|{right}) dropped: its "
+            f"channel's diffusion {um(gate)} removed")
+
+
+def remove_finger_drain_contact(ly, cell, lib_cell, gen_record):
+    """Every licon of the contact on the drain side of one finger of a folded device (the
+    finger folded_finger picks) removed: the drain of that finger (and of a finger sharing
+    the contact) reaches its net no longer."""
+    dev, k, typ, left, right, gate = folded_finger(lib_cell, ly, cell, gen_record)
+    d = next(x for x in lib_cell.devices if x.name == dev)
+    drain = d.d
+    assert drain in (left, right), f"{cell.name}: {dev} drain {drain} not beside its gate ({left}|{right})"
+    lic = layer(ly, "licon")
+    diff = region(ly, cell, "diff")
+    island = next(p for p in diff.each() if db.Region(p).interacting(db.Region(gate)).count())
+    side = [s for s in cell.shapes(lic).each() if island.bbox().contains(s.bbox().center()) and
+            db.Region(island).interacting(db.Region(s.bbox())).count() and
+            ((s.bbox().left >= gate.right) if right == drain else (s.bbox().right <= gate.left))]
+    assert side, f"{cell.name}: no licon on the drain side of {dev} finger {k}"
+    near = min(side, key=lambda s: abs(s.bbox().center().x - gate.center().x)).bbox().center().x
+    gone = [s.bbox() for s in side if s.bbox().center().x == near]
+    for s in list(cell.shapes(lic).each()):
+        if s.bbox() in gone:
+            cell.shapes(lic).erase(s)
+    return (f"{cell.name}: the drain contact ({drain}, {len(gone)} licon(s) at x {near / 1000:.3f} um) of finger {k} "
+            f"of {dev} ({left}|{right}) removed")
 
 
 # ------------------------------------------------------------------ the kit-cell plant

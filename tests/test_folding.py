@@ -1,0 +1,132 @@
+"""The folded C-elements: each a folding of an unfolded C2 of the list (the same CDL devices,
+total W and L), named by its folding, the keeper one finger; the report's folding section
+(study/folding.py) traced figure by figure to the files it reads, recomputed here.  The
+folding label's edges: planted entries one device off each kind fail to be the kind."""
+import copy
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from cells import library
+from study import folding
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = library.load()
+GROUPS = folding.groups(CELLS)
+SUFFIX = {"F0": "f0", "F2": "f2", "F2N": "f2n", "F2P": "f2p"}
+
+
+def test_every_c2_has_its_three_foldings():
+    """Each unfolded C2 has F2, F2N and F2P of its circuit, named <topology>_<folding>."""
+    assert len(GROUPS) >= 4
+    for f0, members in GROUPS:
+        got = {f: n for f, n in members}
+        assert set(got) >= {"F0", "F2", "F2N", "F2P"}, (f0, got)
+        stem = f0[: -len("_f0")]
+        for f, n in got.items():
+            assert n == f"{stem}_{SUFFIX[f]}", (f, n)
+
+
+@pytest.mark.parametrize("f0,members", GROUPS, ids=[g[0] for g in GROUPS])
+def test_variants_keep_every_device_and_its_total_w(f0, members):
+    """Read apart from the grouping: every variant's CDL holds its F0's devices (names,
+    nets, total W, L); its fingers are W / N_F each; a keeper stays one finger."""
+    base = {d.name: d for d in CELLS[f0].devices}
+    for _, name in members:
+        c = CELLS[name]
+        ports, devs = library.read_cdl(c.cdl, name)
+        assert ports == CELLS[f0].ports
+        assert {d.name: (d.type, d.d, d.g, d.s, d.b, d.w, d.l) for d in devs} == \
+            {d.name: (d.type, d.d, d.g, d.s, d.b, d.w, d.l) for d in base.values()}, name
+        for d in c.devices:
+            assert d.wf * d.nf == pytest.approx(base[d.name].w, abs=1e-9), (name, d)
+            if d.name in c.keeper:
+                assert d.nf == 1, f"{name}: keeper {d.name} in {d.nf} fingers"
+
+
+def _with_fingers(cell, fingers):
+    devs = [dataclasses.replace(d, nf=fingers.get(d.name, 1)) for d in cell.devices]
+    return dataclasses.replace(cell, devices=devs)
+
+
+def test_folding_label_edges():
+    """F2N is every n device in two fingers and no p device: one p device folded too, or
+    one n device left unfolded, is no F2N; likewise F2P and F2; a keeper never counts."""
+    c = CELLS["yarcs_c2wf_f0"]
+    n = [d.name for d in c.devices if d.type == "nfet" and d.name not in c.keeper]
+    p = [d.name for d in c.devices if d.type == "pfet" and d.name not in c.keeper]
+    two = lambda names: {x: 2 for x in names}  # noqa: E731
+    assert _with_fingers(c, {}).folding == "F0"
+    assert _with_fingers(c, two(n)).folding == "F2N"
+    assert _with_fingers(c, two(p)).folding == "F2P"
+    assert _with_fingers(c, two(n + p)).folding == "F2"
+    assert _with_fingers(c, two(n + p[:1])).folding is None
+    assert _with_fingers(c, two(n[1:])).folding is None
+    assert _with_fingers(c, two(p + n[:1])).folding is None
+    assert _with_fingers(c, {**two(n + p), p[0]: 4}).folding is None
+    assert _with_fingers(c, {x: 4 for x in n + p}).folding == "F4"
+
+
+def _json(path):
+    return json.loads(Path(path).read_text())
+
+
+def test_report_figures_trace_to_their_files():
+    """Every figure of the folding table recomputed from the files it names."""
+    from char import qcrit
+    from char.common import load_spec
+    spec = load_spec()
+    h = qcrit.settings(spec)
+    cmp = _json(folding.C2_COMPARE)
+    data = folding.table(spec, CELLS)
+    assert set(data) == {f0 for f0, _ in GROUPS}
+    for f0, d in data.items():
+        g0 = _json(folding.GDS_DIR / f"{f0}.gen.json")
+        for v in d["variants"]:
+            name = v["cell"]
+            g = _json(folding.GDS_DIR / f"{name}.gen.json")
+            assert v["width_um"] == g["width_um"] and v["lower_bound_um"] == g["lower_bound_um"]
+            assert v["ratio"] == pytest.approx(g["width_um"] / g0["width_um"], abs=1e-4)
+            assert v["area_um2"] == pytest.approx(g["width_um"] * spec["row"]["height_um"], abs=1e-4)
+            c = cmp["cells"][name]
+            for k in d["corners"]:
+                arcs = c["corners"][k]["arcs"]
+                four = [arcs[f"{e} {p} last"]["delay_ns"] for e in ("rise", "fall") for p in ("A", "B")
+                        if f"{e} {p} last" in arcs]
+                assert v["worst_delay_ns"][k] == max(four)
+                assert v["energy_cycle_pj"][k] == c["corners"][k]["energy_cycle_pj"]
+                e = _json(qcrit.out_path(name, k))
+                for st in e["states"]:
+                    res = [x["pulses"][h["main_pulse"]] for x in e["vectors"] if x["state"] == st]
+                    got = v["qcrit_fc"][k][st]
+                    figs = [r["qcrit_fc"] for r in res if r["qcrit_fc"] is not None]
+                    if any(r["result"] == "below" for r in res):
+                        assert got["result"] == "below", (name, k, st)
+                    elif figs:
+                        assert got["qcrit_fc"] == min(figs), (name, k, st)
+                    else:
+                        assert got["qcrit_fc"] is None, (name, k, st)
+            da = _json(folding.DRAIN_DIR / f"{name}.json")
+            for n in folding.NODES:
+                assert v["drain_um2"][n] == {t: da["nets"][n][t]["geometry"] for t in ("n", "p")}
+
+
+def test_worst_edge_takes_the_largest_of_the_four():
+    arcs = {"rise A last": {"delay_ns": 0.3}, "rise B last": {"delay_ns": 0.4},
+            "fall A last": {"delay_ns": 0.2}, "fall B last": {"delay_ns": 0.1},
+            "fall A- (B=1)": {"delay_ns": 9.0}}
+    assert folding.worst_edge(arcs) == 0.4
+    arcs["fall B last"]["delay_ns"] = 0.41
+    assert folding.worst_edge(arcs) == 0.41
+    assert folding.worst_edge({}) is None
+
+
+def test_report_section_names_every_variant_and_the_paper():
+    text = "\n".join(folding.report_lines())
+    for _, members in GROUPS:
+        for f, n in members:
+            assert f"| {n} | {f} |" in text
+    assert "Table I" in text and folding.PAPER in text and "~1.5x" in text
+    assert "stays one finger" in text

@@ -17,46 +17,35 @@ report/bench.py projects the CI cost from.
 
 | # | item | kind | what | devices | target | measured | issue |
 |---|------|------|------|---------|--------|----------|-------|
-| 1 | `yarcs_c2sym_f2` | sequential | static symmetric C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 24 | built, every gate | not built | 14 |
-| 2 | `yarcs_c2sym_f2n` | sequential | static symmetric C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 14 |
-| 3 | `yarcs_c2sym_f2p` | sequential | static symmetric C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 14 |
-| 4 | `yarcs_c2sym_x2_f2` | sequential | static symmetric C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
-| 5 | `yarcs_c2sym_x2_f4` | sequential | static symmetric C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
-| 6 | `yarcs_c2sym_x2_f4s` | sequential | static symmetric C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
-| 7 | `yarcs_c2sym_x2_f2n` | sequential | static symmetric C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
-| 8 | `yarcs_c2sym_x2_f2p` | sequential | static symmetric C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
-| 9 | `yarcs_c2wf_f2` | sequential | weak-feedback C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 14 | built, every gate | not built | 14 |
-| 10 | `yarcs_c2wf_f2n` | sequential | weak-feedback C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 11 | built, every gate | not built | 14 |
-| 11 | `yarcs_c2wf_f2p` | sequential | weak-feedback C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 11 | built, every gate | not built | 14 |
-| 12 | `yarcs_c2wf_x2_f2` | sequential | weak-feedback C2, F2 at twice the W: every device in 2 fingers of W/2 | 14 | built, every gate | not built | 15 |
-| 13 | `yarcs_c2wf_x2_f4` | sequential | weak-feedback C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 26 | built, every gate | not built | 15 |
-| 14 | `yarcs_c2wf_x2_f4s` | sequential | weak-feedback C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 26 | built, every gate | not built | 15 |
-| 15 | `yarcs_c2wf_x2_f2n` | sequential | weak-feedback C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 11 | built, every gate | not built | 15 |
-| 16 | `yarcs_c2wf_x2_f2p` | sequential | weak-feedback C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 11 | built, every gate | not built | 15 |
-| 17 | `yarcs_c2vb_f2` | sequential | van Berkel C2, F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 24 | built, every gate | not built | 14 |
-| 18 | `yarcs_c2vb_f2n` | sequential | van Berkel C2, F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 14 |
-| 19 | `yarcs_c2vb_f2p` | sequential | van Berkel C2, F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 14 |
-| 20 | `yarcs_c2vb_x2_f2` | sequential | van Berkel C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
-| 21 | `yarcs_c2vb_x2_f4` | sequential | van Berkel C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
-| 22 | `yarcs_c2vb_x2_f4s` | sequential | van Berkel C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
-| 23 | `yarcs_c2vb_x2_f2n` | sequential | van Berkel C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
-| 24 | `yarcs_c2vb_x2_f2p` | sequential | van Berkel C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
-| 25 | `yarcs_c2asym_f2` | sequential | asymmetric C2 (plus input B), F2 at library W (n 0.84, p 1.40 um): every device in 2 fingers of W/2 | 16 | built, every gate | not built | 14 |
-| 26 | `yarcs_c2asym_f2n` | sequential | asymmetric C2 (plus input B), F2N at library W (n 0.84, p 1.40 um): n devices in 2 fingers, p as F0 | 12 | built, every gate | not built | 14 |
-| 27 | `yarcs_c2asym_f2p` | sequential | asymmetric C2 (plus input B), F2P at library W (n 0.84, p 1.40 um): p devices in 2 fingers, n as F0 | 12 | built, every gate | not built | 14 |
-| 28 | `yarcs_c2asym_x2_f2` | sequential | asymmetric C2 (plus input B), F2 at twice the W: every device in 2 fingers of W/2 | 16 | built, every gate | not built | 15 |
-| 29 | `yarcs_c2asym_x2_f4` | sequential | asymmetric C2 (plus input B), F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 32 | built, every gate | not built | 15 |
-| 30 | `yarcs_c2asym_x2_f4s` | sequential | asymmetric C2 (plus input B), F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 32 | built, every gate | not built | 15 |
-| 31 | `yarcs_c2asym_x2_f2n` | sequential | asymmetric C2 (plus input B), F2N at twice the W: n devices in 2 fingers, p as F0 | 12 | built, every gate | not built | 15 |
-| 32 | `yarcs_c2asym_x2_f2p` | sequential | asymmetric C2 (plus input B), F2P at twice the W: p devices in 2 fingers, n as F0 | 12 | built, every gate | not built | 15 |
-| 33 | `yarcs_mutex` | sequential | phase 2: mutual-exclusion element with a metastability filter (two cross-coupled NAND2 and the filter); estimate | 12 | built, every gate | not built | – |
-| 34 | `yarcs_c3sym_f0` | sequential | phase 2: three-input static symmetric C-element; estimate | 16 | built, every gate | not built | – |
-| 35 | `yarcs_latchctl` | sequential | phase 2: four-phase latch controller; estimate | 20 | built, every gate | not built | – |
-| 36 | study table | study | one row per C2 variant and the kit pair at tt, ss, ff: area, extracted delay, energy per transition, leakage, drain areas, minimum Qcrit per state; recomputed by an independent script | – | built | not built | 16 |
-| 37 | study plots | study | area vs minimum Qcrit, Qcrit per state, sensitive drain area per state, delay and energy vs area, widths beside the folding paper's Table I | – | built | not built | 16 |
-| 38 | Qcrit floor and recommendation | study | a critical-charge floor set from the F0 results by a rule in spec.yaml; the least-area variant meeting it | – | built | not built | 16 |
-| 39 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
-| 40 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
-| 41 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev); after now holds the hardness engine (char.qcrit 1151 s and char.qcrit_check 352 s CPU, nearly all of it the four C2s', of the 2221 s they cost in all) and the sign-off anchors; its characterisation (3 corners) keeps its 10 ns windows at a 10 ps step cap: a shorter rest before an arc moved delays by up to 1.1 ps and a shorter window after an arc its energy by 3.4 % (spec.yaml characterisation.settle), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 1.02 (55.5 s against 54.4 s per device) | 11 |
-| 42 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans adds (its C-elements at -330 s + 88.5 s per device, the hardness engine included, combinational cells at the mean) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 465 min projected (today's CI: 1501 s on 2 cores) | 11 |
+| 1 | `yarcs_c2sym_x2_f2` | sequential | static symmetric C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
+| 2 | `yarcs_c2sym_x2_f4` | sequential | static symmetric C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
+| 3 | `yarcs_c2sym_x2_f4s` | sequential | static symmetric C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
+| 4 | `yarcs_c2sym_x2_f2n` | sequential | static symmetric C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
+| 5 | `yarcs_c2sym_x2_f2p` | sequential | static symmetric C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
+| 6 | `yarcs_c2wf_x2_f2` | sequential | weak-feedback C2, F2 at twice the W: every device in 2 fingers of W/2 | 14 | built, every gate | not built | 15 |
+| 7 | `yarcs_c2wf_x2_f4` | sequential | weak-feedback C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 26 | built, every gate | not built | 15 |
+| 8 | `yarcs_c2wf_x2_f4s` | sequential | weak-feedback C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 26 | built, every gate | not built | 15 |
+| 9 | `yarcs_c2wf_x2_f2n` | sequential | weak-feedback C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 11 | built, every gate | not built | 15 |
+| 10 | `yarcs_c2wf_x2_f2p` | sequential | weak-feedback C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 11 | built, every gate | not built | 15 |
+| 11 | `yarcs_c2vb_x2_f2` | sequential | van Berkel C2, F2 at twice the W: every device in 2 fingers of W/2 | 24 | built, every gate | not built | 15 |
+| 12 | `yarcs_c2vb_x2_f4` | sequential | van Berkel C2, F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 48 | built, every gate | not built | 15 |
+| 13 | `yarcs_c2vb_x2_f4s` | sequential | van Berkel C2, F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 48 | built, every gate | not built | 15 |
+| 14 | `yarcs_c2vb_x2_f2n` | sequential | van Berkel C2, F2N at twice the W: n devices in 2 fingers, p as F0 | 18 | built, every gate | not built | 15 |
+| 15 | `yarcs_c2vb_x2_f2p` | sequential | van Berkel C2, F2P at twice the W: p devices in 2 fingers, n as F0 | 18 | built, every gate | not built | 15 |
+| 16 | `yarcs_c2asym_x2_f2` | sequential | asymmetric C2 (plus input B), F2 at twice the W: every device in 2 fingers of W/2 | 16 | built, every gate | not built | 15 |
+| 17 | `yarcs_c2asym_x2_f4` | sequential | asymmetric C2 (plus input B), F4 at twice the W: every device in 4 fingers of W/4, one strip per network | 32 | built, every gate | not built | 15 |
+| 18 | `yarcs_c2asym_x2_f4s` | sequential | asymmetric C2 (plus input B), F4S at twice the W: 4 fingers of W/4 in two stacked strips per network (diffusion splitting) | 32 | built, every gate | not built | 15 |
+| 19 | `yarcs_c2asym_x2_f2n` | sequential | asymmetric C2 (plus input B), F2N at twice the W: n devices in 2 fingers, p as F0 | 12 | built, every gate | not built | 15 |
+| 20 | `yarcs_c2asym_x2_f2p` | sequential | asymmetric C2 (plus input B), F2P at twice the W: p devices in 2 fingers, n as F0 | 12 | built, every gate | not built | 15 |
+| 21 | `yarcs_mutex` | sequential | phase 2: mutual-exclusion element with a metastability filter (two cross-coupled NAND2 and the filter); estimate | 12 | built, every gate | not built | – |
+| 22 | `yarcs_c3sym_f0` | sequential | phase 2: three-input static symmetric C-element; estimate | 16 | built, every gate | not built | – |
+| 23 | `yarcs_latchctl` | sequential | phase 2: four-phase latch controller; estimate | 20 | built, every gate | not built | – |
+| 24 | study table | study | one row per C2 variant and the kit pair at tt, ss, ff: area, extracted delay, energy per transition, leakage, drain areas, minimum Qcrit per state; recomputed by an independent script | – | built | not built | 16 |
+| 25 | study plots | study | area vs minimum Qcrit, Qcrit per state, sensitive drain area per state, delay and energy vs area, widths beside the folding paper's Table I | – | built | not built | 16 |
+| 26 | Qcrit floor and recommendation | study | a critical-charge floor set from the F0 results by a rule in spec.yaml; the least-area variant meeting it | – | built | not built | 16 |
+| 27 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
+| 28 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
+| 29 | ring uses every cell | test | the four-stage ring placed and routed with every cell of the list: it holds one C2 of each topology (F0) on its loop and every inverter, buffer and tie; the twelve folded C2s (F2, F2N, F2P) are routed in the join block and the join/fork block instead, since the ring's start-up proof (block/ring_logic.py) enumerates 2**bits states (15 gates today; 12 more would be 4096 times as many) | – | built, proved | folded C2s not in the ring | 14 |
+| 30 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev); after now holds the hardness engine (char.qcrit 1151 s and char.qcrit_check 352 s CPU, nearly all of it the four C2s', of the 2221 s they cost in all) and the sign-off anchors; its characterisation (3 corners) keeps its 10 ns windows at a 10 ps step cap: a shorter rest before an arc moved delays by up to 1.1 ps and a shorter window after an arc its energy by 3.4 % (spec.yaml characterisation.settle), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 1.02 (55.5 s against 54.4 s per device) | 11 |
+| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans adds (its C-elements at -330 s + 88.5 s per device, the hardness engine included, combinational cells at the mean) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 465 min projected (today's CI: 1501 s on 2 cores) | 11 |
 

@@ -12,9 +12,21 @@ Width beside the lower bound the generator computes from each cell's columns (co
 | yarcs_fill_1 | fill | 0.48 | - | 4.07 | 1.95 |
 | yarcs_fill_2 | fill | 0.96 | - | 4.07 | 3.91 |
 | yarcs_c2sym_f0 | seq | 5.28 | 5.20 | 4.07 | 21.49 |
+| yarcs_c2sym_f2 | seq | 10.08 | 9.95 | 4.07 | 41.03 |
+| yarcs_c2sym_f2n | seq | 10.08 | 9.96 | 4.07 | 41.03 |
+| yarcs_c2sym_f2p | seq | 10.08 | 9.96 | 4.07 | 41.03 |
 | yarcs_c2wf_f0 | seq | 4.80 | 4.68 | 4.07 | 19.54 |
+| yarcs_c2wf_f2 | seq | 7.20 | 7.09 | 4.07 | 29.30 |
+| yarcs_c2wf_f2n | seq | 7.20 | 7.06 | 4.07 | 29.30 |
+| yarcs_c2wf_f2p | seq | 7.20 | 7.10 | 4.07 | 29.30 |
 | yarcs_c2vb_f0 | seq | 6.24 | 5.86 | 4.07 | 25.40 |
+| yarcs_c2vb_f2 | seq | 10.08 | 9.95 | 4.07 | 41.03 |
+| yarcs_c2vb_f2n | seq | 10.08 | 9.96 | 4.07 | 41.03 |
+| yarcs_c2vb_f2p | seq | 10.08 | 9.96 | 4.07 | 41.03 |
 | yarcs_c2asym_f0 | seq | 3.84 | 3.71 | 4.07 | 15.63 |
+| yarcs_c2asym_f2 | seq | 7.20 | 6.83 | 4.07 | 29.30 |
+| yarcs_c2asym_f2n | seq | 7.20 | 6.83 | 4.07 | 29.30 |
+| yarcs_c2asym_f2p | seq | 7.20 | 6.83 | 4.07 | 29.30 |
 | yarcs_inv_x1 | comb | 1.44 | 1.37 | 4.07 | 5.86 |
 | yarcs_inv_x2 | comb | 2.40 | 2.15 | 4.07 | 9.77 |
 | yarcs_inv_x4 | comb | 3.84 | 3.71 | 4.07 | 15.63 |
@@ -36,24 +48,96 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
 | yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.083 | 0.216 | 0.0004007 |
 | yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004007 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | A->Y | positive | 0.418 | 0.512 | 0.220 | 0.176 | 0.067 | 0.204 | 0.02851 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | B->Y | positive | 0.457 | 0.536 | 0.220 | 0.176 | 0.077 | 0.196 | 0.02851 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | A->Y | positive | 0.602 | 0.704 | 0.306 | 0.254 | 0.054 | 0.164 | 0.2929 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | B->Y | positive | 0.641 | 0.718 | 0.306 | 0.254 | 0.062 | 0.158 | 0.2929 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | A->Y | positive | 0.302 | 0.392 | 0.164 | 0.132 | 0.090 | 0.258 | 0.001571 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | B->Y | positive | 0.340 | 0.421 | 0.164 | 0.131 | 0.100 | 0.248 | 0.001571 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | A->Y | positive | 0.421 | 0.517 | 0.239 | 0.188 | 0.083 | 0.202 | 0.02813 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | B->Y | positive | 0.455 | 0.551 | 0.238 | 0.187 | 0.101 | 0.188 | 0.02813 |
+| yarcs_c2sym_f2n | ss_100C_3v00 | A->Y | positive | 0.605 | 0.696 | 0.323 | 0.268 | 0.069 | 0.163 | 0.2887 |
+| yarcs_c2sym_f2n | ss_100C_3v00 | B->Y | positive | 0.634 | 0.725 | 0.323 | 0.267 | 0.083 | 0.151 | 0.2887 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | A->Y | positive | 0.303 | 0.402 | 0.178 | 0.142 | 0.106 | 0.253 | 0.001167 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | B->Y | positive | 0.336 | 0.440 | 0.179 | 0.141 | 0.127 | 0.235 | 0.001167 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | A->Y | positive | 0.443 | 0.525 | 0.234 | 0.188 | 0.076 | 0.207 | 0.01479 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | B->Y | positive | 0.489 | 0.539 | 0.234 | 0.188 | 0.091 | 0.190 | 0.01479 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | A->Y | positive | 0.622 | 0.715 | 0.324 | 0.263 | 0.062 | 0.168 | 0.2115 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | B->Y | positive | 0.669 | 0.716 | 0.324 | 0.263 | 0.075 | 0.153 | 0.2115 |
+| yarcs_c2sym_f2p | ff_n40C_3v60 | A->Y | positive | 0.329 | 0.402 | 0.174 | 0.143 | 0.097 | 0.258 | 0.0006356 |
+| yarcs_c2sym_f2p | ff_n40C_3v60 | B->Y | positive | 0.371 | 0.425 | 0.174 | 0.143 | 0.113 | 0.237 | 0.0006356 |
 | yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.561 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01019 |
 | yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.400 | 0.601 | 0.248 | 0.216 | 0.112 | 0.187 | 0.01019 |
 | yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.494 | 0.697 | 0.333 | 0.292 | 0.079 | 0.143 | 0.1459 |
 | yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.549 | 0.729 | 0.332 | 0.291 | 0.091 | 0.138 | 0.1459 |
 | yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.467 | 0.187 | 0.171 | 0.120 | 0.263 | 0.0003026 |
 | yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.517 | 0.187 | 0.170 | 0.138 | 0.260 | 0.0003026 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | A->Y | positive | 0.376 | 0.604 | 0.264 | 0.230 | 0.106 | 0.225 | 0.0197 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | B->Y | positive | 0.422 | 0.637 | 0.264 | 0.229 | 0.124 | 0.211 | 0.0197 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | A->Y | positive | 0.549 | 0.793 | 0.365 | 0.324 | 0.086 | 0.170 | 0.2045 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.596 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2045 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.132 | 0.300 | 0.0009382 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | B->Y | positive | 0.304 | 0.524 | 0.197 | 0.173 | 0.154 | 0.287 | 0.0009382 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.385 | 0.592 | 0.251 | 0.221 | 0.100 | 0.216 | 0.01956 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.251 | 0.220 | 0.116 | 0.210 | 0.01956 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.556 | 0.758 | 0.340 | 0.307 | 0.081 | 0.163 | 0.2018 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.594 | 0.791 | 0.339 | 0.307 | 0.094 | 0.158 | 0.2018 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.269 | 0.480 | 0.190 | 0.170 | 0.124 | 0.288 | 0.000811 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.306 | 0.530 | 0.190 | 0.168 | 0.145 | 0.284 | 0.000811 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.376 | 0.616 | 0.258 | 0.231 | 0.102 | 0.224 | 0.01025 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.429 | 0.639 | 0.257 | 0.231 | 0.118 | 0.210 | 0.01025 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.535 | 0.797 | 0.356 | 0.316 | 0.083 | 0.169 | 0.1494 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.590 | 0.807 | 0.355 | 0.316 | 0.096 | 0.158 | 0.1494 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.268 | 0.494 | 0.192 | 0.179 | 0.126 | 0.299 | 0.0003225 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.316 | 0.531 | 0.192 | 0.178 | 0.146 | 0.286 | 0.0003225 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.277 | 0.332 | 0.216 | 0.161 | 0.064 | 0.175 | 0.01715 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.273 | 0.328 | 0.215 | 0.161 | 0.063 | 0.174 | 0.01715 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.396 | 0.441 | 0.290 | 0.220 | 0.051 | 0.138 | 0.2442 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | B->Y | positive | 0.392 | 0.436 | 0.290 | 0.220 | 0.050 | 0.137 | 0.2442 |
 | yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.190 | 0.255 | 0.164 | 0.125 | 0.080 | 0.219 | 0.0004707 |
 | yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.218 | 0.0004707 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | A->Y | positive | 0.294 | 0.355 | 0.226 | 0.164 | 0.068 | 0.206 | 0.03358 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | B->Y | positive | 0.293 | 0.352 | 0.226 | 0.164 | 0.066 | 0.206 | 0.03358 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | A->Y | positive | 0.433 | 0.488 | 0.310 | 0.234 | 0.054 | 0.164 | 0.3439 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | B->Y | positive | 0.433 | 0.484 | 0.310 | 0.234 | 0.053 | 0.164 | 0.3439 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | A->Y | positive | 0.197 | 0.266 | 0.169 | 0.125 | 0.087 | 0.257 | 0.001793 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | B->Y | positive | 0.197 | 0.264 | 0.168 | 0.124 | 0.084 | 0.257 | 0.001793 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | A->Y | positive | 0.289 | 0.347 | 0.220 | 0.162 | 0.068 | 0.190 | 0.0332 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | B->Y | positive | 0.291 | 0.347 | 0.221 | 0.162 | 0.056 | 0.202 | 0.0332 |
+| yarcs_c2vb_f2n | ss_100C_3v00 | A->Y | positive | 0.423 | 0.468 | 0.297 | 0.229 | 0.055 | 0.152 | 0.3389 |
+| yarcs_c2vb_f2n | ss_100C_3v00 | B->Y | positive | 0.426 | 0.468 | 0.297 | 0.229 | 0.044 | 0.162 | 0.3389 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | A->Y | positive | 0.194 | 0.265 | 0.166 | 0.123 | 0.087 | 0.237 | 0.001396 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | B->Y | positive | 0.195 | 0.265 | 0.167 | 0.123 | 0.071 | 0.251 | 0.001396 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | A->Y | positive | 0.312 | 0.370 | 0.246 | 0.183 | 0.078 | 0.210 | 0.01745 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | B->Y | positive | 0.312 | 0.368 | 0.245 | 0.183 | 0.072 | 0.216 | 0.01745 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | A->Y | positive | 0.447 | 0.500 | 0.338 | 0.251 | 0.064 | 0.167 | 0.2491 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | B->Y | positive | 0.446 | 0.498 | 0.338 | 0.252 | 0.059 | 0.172 | 0.2491 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | A->Y | positive | 0.216 | 0.279 | 0.183 | 0.141 | 0.098 | 0.262 | 0.0007743 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | B->Y | positive | 0.217 | 0.278 | 0.182 | 0.141 | 0.090 | 0.268 | 0.0007743 |
 | yarcs_c2asym_f0 | tt_025C_3v30 | A->Y | positive | 0.383 | 0.382 | 0.209 | 0.147 | 0.081 | 0.151 | 0.01205 |
 | yarcs_c2asym_f0 | tt_025C_3v30 | B->Y | positive | 0.393 | - | 0.209 | - | 0.080 | - | 0.01205 |
 | yarcs_c2asym_f0 | ss_100C_3v00 | A->Y | positive | 0.532 | 0.480 | 0.281 | 0.203 | 0.065 | 0.120 | 0.1718 |
 | yarcs_c2asym_f0 | ss_100C_3v00 | B->Y | positive | 0.535 | - | 0.282 | - | 0.064 | - | 0.1718 |
 | yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.285 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003429 |
 | yarcs_c2asym_f0 | ff_n40C_3v60 | B->Y | positive | 0.296 | - | 0.158 | - | 0.103 | - | 0.0003429 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | A->Y | positive | 0.427 | 0.414 | 0.241 | 0.164 | 0.103 | 0.183 | 0.02354 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | B->Y | positive | 0.436 | - | 0.241 | - | 0.103 | - | 0.02354 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | A->Y | positive | 0.613 | 0.535 | 0.333 | 0.236 | 0.083 | 0.145 | 0.2428 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | B->Y | positive | 0.609 | - | 0.334 | - | 0.083 | - | 0.2428 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.236 | 0.001222 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | B->Y | positive | 0.324 | - | 0.179 | - | 0.133 | - | 0.001222 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.419 | 0.414 | 0.236 | 0.163 | 0.102 | 0.176 | 0.02332 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.430 | - | 0.237 | - | 0.102 | - | 0.02332 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.598 | 0.529 | 0.321 | 0.233 | 0.083 | 0.140 | 0.2392 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | B->Y | positive | 0.597 | - | 0.321 | - | 0.083 | - | 0.2392 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.304 | 0.339 | 0.178 | 0.124 | 0.131 | 0.225 | 0.0009735 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.319 | - | 0.178 | - | 0.131 | - | 0.0009735 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.433 | 0.416 | 0.240 | 0.171 | 0.101 | 0.180 | 0.0122 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.241 | - | 0.100 | - | 0.0122 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.606 | 0.532 | 0.333 | 0.237 | 0.081 | 0.143 | 0.1759 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.608 | - | 0.334 | - | 0.081 | - | 0.1759 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.322 | 0.338 | 0.178 | 0.132 | 0.129 | 0.228 | 0.0004591 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.336 | - | 0.178 | - | 0.127 | - | 0.0004591 |
 | yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.248 | 0.165 | 0.199 | 0.166 | 0.050 | -0.002 | 0.006081 |
 | yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.295 | 0.221 | 0.242 | 0.195 | 0.037 | -0.005 | 0.08488 |
 | yarcs_inv_x1 | ff_n40C_3v60 | A->Y | negative | 0.211 | 0.125 | 0.166 | 0.147 | 0.072 | 0.007 | 0.0001712 |
@@ -120,6 +204,39 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000683 |
 |  | leakage ABY=101 nW | 0.0122 | 0.171 | 0.000338 |
 |  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000338 |
+| yarcs_c2sym_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.395 / 0.419 | 0.570 / 0.592 | 0.289 / 0.314 |
+|  | transition rise ns, A last / B last | 0.219 / 0.219 | 0.305 / 0.305 | 0.162 / 0.162 |
+|  | delay fall ns, A last / B last | 0.470 / 0.473 | 0.665 / 0.661 | 0.347 / 0.357 |
+|  | transition fall ns, A last / B last | 0.175 / 0.175 | 0.253 / 0.254 | 0.129 / 0.129 |
+|  | energy per cycle pJ | 0.382 | 0.315 | 0.461 |
+|  | leakage ABY=000 nW | 0.00845 | 0.121 | 0.00062 |
+|  | leakage ABY=010 nW | 0.0429 | 0.432 | 0.00218 |
+|  | leakage ABY=011 nW | 0.0241 | 0.245 | 0.00141 |
+|  | leakage ABY=100 nW | 0.0476 | 0.475 | 0.00239 |
+|  | leakage ABY=101 nW | 0.024 | 0.245 | 0.00141 |
+|  | leakage ABY=111 nW | 0.024 | 0.239 | 0.00141 |
+| yarcs_c2sym_f2n (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.402 / 0.419 | 0.575 / 0.587 | 0.293 / 0.314 |
+|  | transition rise ns, A last / B last | 0.237 / 0.237 | 0.322 / 0.322 | 0.178 / 0.177 |
+|  | delay fall ns, A last / B last | 0.474 / 0.486 | 0.657 / 0.665 | 0.356 / 0.372 |
+|  | transition fall ns, A last / B last | 0.187 / 0.186 | 0.267 / 0.267 | 0.140 / 0.139 |
+|  | energy per cycle pJ | 0.404 | 0.335 | 0.484 |
+|  | leakage ABY=000 nW | 0.00809 | 0.118 | 0.000226 |
+|  | leakage ABY=010 nW | 0.0426 | 0.429 | 0.00179 |
+|  | leakage ABY=011 nW | 0.0236 | 0.239 | 0.001 |
+|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00198 |
+|  | leakage ABY=101 nW | 0.0236 | 0.238 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.001 |
+| yarcs_c2sym_f2p (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.418 / 0.445 | 0.590 / 0.618 | 0.310 / 0.337 |
+|  | transition rise ns, A last / B last | 0.233 / 0.233 | 0.324 / 0.324 | 0.172 / 0.172 |
+|  | delay fall ns, A last / B last | 0.485 / 0.478 | 0.676 / 0.659 | 0.360 / 0.363 |
+|  | transition fall ns, A last / B last | 0.187 / 0.187 | 0.262 / 0.263 | 0.141 / 0.140 |
+|  | energy per cycle pJ | 0.398 | 0.330 | 0.477 |
+|  | leakage ABY=000 nW | 0.00472 | 0.0939 | 0.000314 |
+|  | leakage ABY=010 nW | 0.0222 | 0.309 | 0.000851 |
+|  | leakage ABY=011 nW | 0.0125 | 0.178 | 0.00057 |
+|  | leakage ABY=100 nW | 0.0245 | 0.338 | 0.000915 |
+|  | leakage ABY=101 nW | 0.0124 | 0.177 | 0.00057 |
+|  | leakage ABY=111 nW | 0.0124 | 0.172 | 0.00057 |
 | yarcs_c2wf_f0 (yarcs, 19.54 um2) | delay rise ns, A last / B last | 0.337 / 0.370 | 0.466 / 0.501 | 0.250 / 0.281 |
 |  | transition rise ns, A last / B last | 0.245 / 0.244 | 0.331 / 0.331 | 0.184 / 0.184 |
 |  | delay fall ns, A last / B last | 0.502 / 0.515 | 0.642 / 0.652 | 0.405 / 0.423 |
@@ -131,6 +248,39 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0125 | 0.177 | 0.000367 |
 |  | leakage ABY=101 nW | 0.0121 | 0.169 | 0.000366 |
 |  | leakage ABY=111 nW | 0.0121 | 0.168 | 0.000367 |
+| yarcs_c2wf_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.363 / 0.391 | 0.520 / 0.545 | 0.264 / 0.293 |
+|  | transition rise ns, A last / B last | 0.261 / 0.261 | 0.363 / 0.363 | 0.194 / 0.194 |
+|  | delay fall ns, A last / B last | 0.548 / 0.555 | 0.740 / 0.741 | 0.423 / 0.436 |
+|  | transition fall ns, A last / B last | 0.229 / 0.229 | 0.324 / 0.324 | 0.173 / 0.172 |
+|  | energy per cycle pJ | 0.430 | 0.344 | 0.538 |
+|  | leakage ABY=000 nW | 0.00338 | 0.0566 | 0.000208 |
+|  | leakage ABY=010 nW | 0.0195 | 0.206 | 0.000924 |
+|  | leakage ABY=011 nW | 0.0238 | 0.24 | 0.00112 |
+|  | leakage ABY=100 nW | 0.0241 | 0.249 | 0.00113 |
+|  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.00112 |
+|  | leakage ABY=111 nW | 0.0237 | 0.236 | 0.00112 |
+| yarcs_c2wf_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.369 / 0.392 | 0.525 / 0.544 | 0.270 / 0.294 |
+|  | transition rise ns, A last / B last | 0.248 / 0.248 | 0.338 / 0.338 | 0.187 / 0.186 |
+|  | delay fall ns, A last / B last | 0.535 / 0.549 | 0.706 / 0.716 | 0.420 / 0.438 |
+|  | transition fall ns, A last / B last | 0.220 / 0.219 | 0.307 / 0.307 | 0.168 / 0.168 |
+|  | energy per cycle pJ | 0.419 | 0.335 | 0.523 |
+|  | leakage ABY=000 nW | 0.00324 | 0.0534 | 7.88e-05 |
+|  | leakage ABY=010 nW | 0.0193 | 0.203 | 0.000795 |
+|  | leakage ABY=011 nW | 0.0236 | 0.237 | 0.001 |
+|  | leakage ABY=100 nW | 0.0239 | 0.246 | 0.000993 |
+|  | leakage ABY=101 nW | 0.0236 | 0.237 | 0.001 |
+|  | leakage ABY=111 nW | 0.0236 | 0.235 | 0.001 |
+| yarcs_c2wf_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.360 / 0.392 | 0.505 / 0.537 | 0.265 / 0.297 |
+|  | transition rise ns, A last / B last | 0.255 / 0.254 | 0.354 / 0.354 | 0.189 / 0.188 |
+|  | delay fall ns, A last / B last | 0.560 / 0.558 | 0.745 / 0.735 | 0.435 / 0.441 |
+|  | transition fall ns, A last / B last | 0.230 / 0.230 | 0.316 / 0.316 | 0.177 / 0.177 |
+|  | energy per cycle pJ | 0.420 | 0.335 | 0.524 |
+|  | leakage ABY=000 nW | 0.00204 | 0.0477 | 7.62e-05 |
+|  | leakage ABY=010 nW | 0.0103 | 0.153 | 0.000319 |
+|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000383 |
+|  | leakage ABY=100 nW | 0.0126 | 0.182 | 0.00039 |
+|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000383 |
+|  | leakage ABY=111 nW | 0.0122 | 0.169 | 0.000383 |
 | yarcs_c2vb_f0 (yarcs, 25.40 um2) | delay rise ns, A last / B last | 0.275 / 0.272 | 0.376 / 0.373 | 0.202 / 0.199 |
 |  | transition rise ns, A last / B last | 0.214 / 0.214 | 0.288 / 0.288 | 0.162 / 0.161 |
 |  | delay fall ns, A last / B last | 0.303 / 0.299 | 0.402 / 0.398 | 0.234 / 0.231 |
@@ -142,6 +292,39 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0316 | 0.44 | 0.000876 |
 |  | leakage ABY=101 nW | 0.0122 | 0.173 | 0.000339 |
 |  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000339 |
+| yarcs_c2vb_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.290 / 0.290 | 0.409 / 0.409 | 0.210 / 0.210 |
+|  | transition rise ns, A last / B last | 0.224 / 0.224 | 0.308 / 0.308 | 0.167 / 0.167 |
+|  | delay fall ns, A last / B last | 0.323 / 0.321 | 0.445 / 0.443 | 0.243 / 0.241 |
+|  | transition fall ns, A last / B last | 0.159 / 0.159 | 0.231 / 0.231 | 0.119 / 0.119 |
+|  | energy per cycle pJ | 0.387 | 0.316 | 0.465 |
+|  | leakage ABY=000 nW | 0.0062 | 0.0919 | 0.000569 |
+|  | leakage ABY=010 nW | 0.0616 | 0.618 | 0.00297 |
+|  | leakage ABY=011 nW | 0.0241 | 0.249 | 0.00141 |
+|  | leakage ABY=100 nW | 0.0616 | 0.618 | 0.00297 |
+|  | leakage ABY=101 nW | 0.0241 | 0.249 | 0.00141 |
+|  | leakage ABY=111 nW | 0.024 | 0.238 | 0.00141 |
+| yarcs_c2vb_f2n (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.286 / 0.288 | 0.400 / 0.402 | 0.207 / 0.209 |
+|  | transition rise ns, A last / B last | 0.219 / 0.219 | 0.295 / 0.295 | 0.165 / 0.165 |
+|  | delay fall ns, A last / B last | 0.314 / 0.314 | 0.425 / 0.426 | 0.240 / 0.241 |
+|  | transition fall ns, A last / B last | 0.157 / 0.157 | 0.226 / 0.226 | 0.118 / 0.118 |
+|  | energy per cycle pJ | 0.382 | 0.312 | 0.458 |
+|  | leakage ABY=000 nW | 0.00584 | 0.0886 | 0.000185 |
+|  | leakage ABY=010 nW | 0.0612 | 0.614 | 0.00259 |
+|  | leakage ABY=011 nW | 0.0237 | 0.24 | 0.001 |
+|  | leakage ABY=100 nW | 0.0612 | 0.614 | 0.00259 |
+|  | leakage ABY=101 nW | 0.0237 | 0.24 | 0.001 |
+|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.001 |
+| yarcs_c2vb_f2p (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.305 / 0.305 | 0.422 / 0.421 | 0.225 / 0.225 |
+|  | transition rise ns, A last / B last | 0.244 / 0.244 | 0.336 / 0.337 | 0.182 / 0.182 |
+|  | delay fall ns, A last / B last | 0.338 / 0.337 | 0.459 / 0.456 | 0.258 / 0.257 |
+|  | transition fall ns, A last / B last | 0.178 / 0.178 | 0.249 / 0.249 | 0.136 / 0.137 |
+|  | energy per cycle pJ | 0.400 | 0.327 | 0.480 |
+|  | leakage ABY=000 nW | 0.00348 | 0.0734 | 0.000339 |
+|  | leakage ABY=010 nW | 0.0319 | 0.443 | 0.00118 |
+|  | leakage ABY=011 nW | 0.0125 | 0.182 | 0.000595 |
+|  | leakage ABY=100 nW | 0.0319 | 0.443 | 0.00116 |
+|  | leakage ABY=101 nW | 0.0125 | 0.182 | 0.000621 |
+|  | leakage ABY=111 nW | 0.0124 | 0.171 | 0.000595 |
 | yarcs_c2asym_f0 (yarcs, 15.63 um2) | delay rise ns, A last / B last | 0.361 / 0.359 | 0.502 / 0.488 | 0.269 / 0.273 |
 |  | transition rise ns, A last / B last | 0.206 / 0.207 | 0.280 / 0.280 | 0.155 / 0.155 |
 |  | delay fall ns, A last / B last | 0.309 / n/a | 0.398 / n/a | 0.249 / n/a |
@@ -152,6 +335,36 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000704 |
 |  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000345 |
 |  | leakage ABY=111 nW | 0.0122 | 0.17 | 0.000345 |
+| yarcs_c2asym_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.406 / 0.400 | 0.583 / 0.561 | 0.297 / 0.301 |
+|  | transition rise ns, A last / B last | 0.239 / 0.239 | 0.332 / 0.333 | 0.177 / 0.177 |
+|  | delay fall ns, A last / B last | 0.338 / n/a | 0.451 / n/a | 0.266 / n/a |
+|  | transition fall ns, A last / B last | 0.156 / n/a | 0.226 / n/a | 0.117 / n/a |
+|  | energy per cycle pJ | 0.378 | 0.311 | 0.460 |
+|  | leakage ABY=000 nW | 0.00335 | 0.0532 | 0.000317 |
+|  | leakage ABY=010 nW | 0.0192 | 0.199 | 0.00103 |
+|  | leakage ABY=100 nW | 0.0474 | 0.475 | 0.00221 |
+|  | leakage ABY=101 nW | 0.0239 | 0.245 | 0.00126 |
+|  | leakage ABY=111 nW | 0.0238 | 0.242 | 0.00126 |
+| yarcs_c2asym_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.398 / 0.396 | 0.568 / 0.550 | 0.292 / 0.297 |
+|  | transition rise ns, A last / B last | 0.234 / 0.234 | 0.319 / 0.319 | 0.176 / 0.176 |
+|  | delay fall ns, A last / B last | 0.336 / n/a | 0.444 / n/a | 0.267 / n/a |
+|  | transition fall ns, A last / B last | 0.155 / n/a | 0.223 / n/a | 0.116 / n/a |
+|  | energy per cycle pJ | 0.370 | 0.305 | 0.448 |
+|  | leakage ABY=000 nW | 0.00315 | 0.05 | 8.84e-05 |
+|  | leakage ABY=010 nW | 0.019 | 0.196 | 0.000792 |
+|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00199 |
+|  | leakage ABY=101 nW | 0.0236 | 0.24 | 0.000997 |
+|  | leakage ABY=111 nW | 0.0236 | 0.239 | 0.000997 |
+| yarcs_c2asym_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.408 / 0.405 | 0.575 / 0.559 | 0.303 / 0.307 |
+|  | transition rise ns, A last / B last | 0.238 / 0.238 | 0.332 / 0.333 | 0.175 / 0.176 |
+|  | delay fall ns, A last / B last | 0.342 / n/a | 0.450 / n/a | 0.272 / n/a |
+|  | transition fall ns, A last / B last | 0.163 / n/a | 0.227 / n/a | 0.125 / n/a |
+|  | energy per cycle pJ | 0.373 | 0.308 | 0.450 |
+|  | leakage ABY=000 nW | 0.0019 | 0.0433 | 0.000155 |
+|  | leakage ABY=010 nW | 0.00998 | 0.145 | 0.000385 |
+|  | leakage ABY=100 nW | 0.0244 | 0.338 | 0.000794 |
+|  | leakage ABY=101 nW | 0.0124 | 0.178 | 0.000475 |
+|  | leakage ABY=111 nW | 0.0123 | 0.175 | 0.000475 |
 | kit_o21a_a21o (kit pair sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2) | delay rise ns, A last / B last | 0.370 / 0.362 | 0.505 / 0.504 | 0.283 / 0.270 |
 |  | transition rise ns, A last / B last | 0.210 / 0.210 | 0.283 / 0.283 | 0.158 / 0.159 |
 |  | delay fall ns, A last / B last | 0.604 / 0.596 | 0.825 / 0.805 | 0.457 / 0.460 |
@@ -166,6 +379,12 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 
 - yarcs_c2asym_f0 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.321 / 0.414 / 0.259 ns, transition 0.144 / 0.201 / 0.111 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f0: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_f2 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.350 / 0.469 / 0.277 ns, transition 0.161 / 0.234 / 0.120 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f2: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_f2n (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.349 / 0.461 / 0.277 ns, transition 0.160 / 0.232 / 0.120 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f2n: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_f2p (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.354 / 0.466 / 0.282 ns, transition 0.168 / 0.235 / 0.129 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f2p: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
 
 ## Keeper margin (ratioed cells)
 
@@ -196,37 +415,181 @@ Largest keeper W at the drawn L that the input stacks still overpower (output wi
 | fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
 
+**yarcs_c2wf_f2**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
+| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
+| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
+| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
+| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
+| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
+| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
+| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
+| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
+| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
+| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
+| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
+
+**yarcs_c2wf_f2n**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
+| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
+| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
+| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
+| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
+| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
+| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
+| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
+| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
+| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
+| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
+| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
+
+**yarcs_c2wf_f2p**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
+| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
+| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
+| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
+| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
+| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
+| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
+| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
+| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
+| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
+| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
+| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
+
 ## Critical charge and exposed drain area
 
-Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at the terminal node of the R+C netlist of every reverse-biased drain junction of that state's DC solution: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session; a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its terminals, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
+Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session (circuits of at most 1 copy, sourced in turn); a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its diffusion types, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
 
 ### Minimum critical charge per state, fC (main pulse: tr 5 ps, tf 50 ps, upset judged 2 ns after the strike)
 
 | cell | state | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
 |---|---|---|---|---|
-| yarcs_c2sym_f0 | ABY=000 00 | 48.2 (Y, transient) | 37.3 (Y, transient) | 60.4 (Y, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 35.8 (YB, transient) | 31.0 (YB, transient) | 41.6 (N1, transient) |
-|  | ABY=011 hold Y=1 (A=0 B=1) | 37.8 (Y, transient) | 30.4 (Y, transient) | 47.1 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 39.5 (YB, transient) | 34.1 (YB, transient) | 46.3 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 37.9 (Y, transient) | 30.6 (Y, transient) | 47.2 (Y, transient) |
-|  | ABY=111 11 | 37.1 (Y, transient) | 30.0 (Y, transient) | 46.0 (Y, transient) |
-| yarcs_c2wf_f0 | ABY=000 00 | 38.8 (YB, transient) | 32.7 (YB, transient) | 46.6 (YB, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 19.9 (N1, transient) | 17.2 (YB, transient) | 23.1 (N1, transient) |
-|  | ABY=011 hold Y=1 (A=0 B=1) | 26.2 (YB, transient) | 22.0 (YB, transient) | 31.7 (YB, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 23.7 (YB, transient) | 20.6 (YB, transient) | 27.4 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 24.6 (YB, transient) | 20.7 (YB, transient) | 30.1 (YB, transient) |
-|  | ABY=111 11 | 41.8 (Y, transient) | 34.1 (Y, transient) | 51.6 (Y, transient) |
-| yarcs_c2vb_f0 | ABY=000 00 | 48.9 (Y, transient) | 37.7 (Y, transient) | 61.5 (Y, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 37.7 (N1, transient) | 32.8 (YB, transient) | 43.0 (N1, transient) |
+| yarcs_c2sym_f0 | ABY=000 00 | 48.4 (Y, transient) | 37.4 (Y, transient) | 60.6 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 35.9 (YB, transient) | 31.1 (YB, transient) | 41.7 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 37.9 (Y, transient) | 30.5 (Y, transient) | 47.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 39.6 (YB, transient) | 34.2 (YB, transient) | 46.5 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 38.1 (Y, transient) | 30.6 (Y, transient) | 47.4 (Y, transient) |
+|  | ABY=111 11 | 37.3 (Y, transient) | 30.1 (Y, transient) | 46.1 (Y, transient) |
+| yarcs_c2sym_f2 | ABY=000 00 | 50.4 (Y, transient) | 38.2 (Y, transient) | 64.0 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 41.3 (YB, transient) | 35.7 (YB, transient) | 48.2 (YB, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 38.6 (Y, transient) | 30.8 (Y, transient) | 48.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 45.7 (YB, transient) | 38.6 (Y, transient) | 53.7 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 38.7 (Y, transient) | 30.9 (Y, transient) | 48.4 (Y, transient) |
+|  | ABY=111 11 | 37.9 (Y, transient) | 30.5 (Y, transient) | 47.2 (Y, transient) |
+| yarcs_c2sym_f2n | ABY=000 00 | 54.8 (Y, transient) | 42.3 (Y, transient) | 68.9 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 42.3 (YB, transient) | 36.7 (YB, transient) | 48.4 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 43.6 (Y, transient) | 35.3 (Y, transient) | 53.7 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.4 (YB, transient) | 37.7 (YB, transient) | 50.5 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 43.9 (Y, transient) | 35.6 (Y, transient) | 53.9 (Y, transient) |
+|  | ABY=111 11 | 42.8 (Y, transient) | 35.0 (Y, transient) | 52.6 (Y, transient) |
+| yarcs_c2sym_f2p | ABY=000 00 | 52.1 (Y, transient) | 40.6 (Y, transient) | 64.9 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 41.6 (YB, transient) | 35.9 (YB, transient) | 48.5 (YB, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 40.9 (Y, transient) | 32.9 (Y, transient) | 50.9 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 47.4 (YB, transient) | 40.9 (Y, transient) | 55.4 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 41.1 (Y, transient) | 33.0 (Y, transient) | 51.1 (Y, transient) |
+|  | ABY=111 11 | 40.5 (Y, transient) | 32.6 (Y, transient) | 50.0 (Y, transient) |
+| yarcs_c2wf_f0 | ABY=000 00 | 39.0 (YB, transient) | 32.9 (YB, transient) | 46.8 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 20.0 (N1, transient) | 17.3 (YB, transient) | 23.1 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 26.4 (YB, transient) | 22.1 (YB, transient) | 31.7 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 23.8 (YB, transient) | 20.7 (YB, transient) | 27.4 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 24.8 (YB, transient) | 20.9 (YB, transient) | 30.2 (YB, transient) |
+|  | ABY=111 11 | 42.1 (Y, transient) | 34.3 (Y, transient) | 51.7 (Y, transient) |
+| yarcs_c2wf_f2 | ABY=000 00 | 44.2 (YB, transient) | 37.3 (YB, transient) | 52.6 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 24.1 (YB, transient) | 21.0 (YB, transient) | 27.7 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 30.4 (YB, transient) | 26.2 (YB, transient) | 35.9 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 28.4 (YB, transient) | 24.8 (YB, transient) | 32.7 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 27.8 (YB, transient) | 24.1 (YB, transient) | 33.0 (YB, transient) |
+|  | ABY=111 11 | 43.4 (Y, transient) | 35.0 (Y, transient) | 53.5 (Y, transient) |
+| yarcs_c2wf_f2n | ABY=000 00 | 44.9 (YB, transient) | 38.1 (YB, transient) | 53.2 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 25.7 (N1, transient) | 22.3 (YB, transient) | 29.5 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 31.3 (YB, transient) | 27.2 (YB, transient) | 36.8 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 28.0 (YB, transient) | 24.5 (YB, transient) | 32.2 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 27.5 (YB, transient) | 23.9 (YB, transient) | 32.6 (YB, transient) |
+|  | ABY=111 11 | 42.1 (Y, transient) | 34.3 (Y, transient) | 51.7 (Y, transient) |
+| yarcs_c2wf_f2p | ABY=000 00 | 43.7 (YB, transient) | 36.9 (YB, transient) | 52.1 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 22.6 (N1, transient) | 19.9 (N1, transient) | 25.8 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 29.4 (YB, transient) | 24.9 (YB, transient) | 35.1 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 28.6 (YB, transient) | 25.1 (YB, transient) | 32.7 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 28.6 (YB, transient) | 24.5 (YB, transient) | 34.2 (YB, transient) |
+|  | ABY=111 11 | 42.6 (Y, transient) | 34.4 (Y, transient) | 52.6 (Y, transient) |
+| yarcs_c2vb_f0 | ABY=000 00 | 48.9 (Y, transient) | 37.8 (Y, transient) | 61.5 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 37.8 (YB, transient) | 32.9 (YB, transient) | 43.0 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 38.2 (Y, transient) | 30.8 (Y, transient) | 47.4 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 37.3 (N2, transient) | 32.6 (YB, transient) | 42.4 (N2, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 38.1 (Y, transient) | 30.7 (Y, transient) | 47.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.4 (YB, transient) | 32.6 (YB, transient) | 42.6 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 38.1 (Y, transient) | 30.8 (Y, transient) | 47.2 (Y, transient) |
 |  | ABY=111 11 | 37.8 (Y, transient) | 30.5 (Y, transient) | 46.8 (Y, transient) |
-| yarcs_c2asym_f0 | ABY=000 00 | 48.0 (Y, transient) | 37.1 (Y, transient) | 60.0 (Y, transient) |
-|  | ABY=010 A=0 B=1 (Y=0) | 47.4 (Y, transient) | 36.3 (Y, transient) | 59.8 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 32.4 (YB, transient) | 27.7 (YB, transient) | 38.1 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 37.7 (Y, transient) | 30.3 (Y, transient) | 45.7 (YB, transient) |
-|  | ABY=111 11 | 36.7 (Y, transient) | 29.5 (Y, transient) | 45.7 (Y, transient) |
+| yarcs_c2vb_f2 | ABY=000 00 | 50.4 (Y, transient) | 38.2 (Y, transient) | 64.2 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 43.1 (YB, transient) | 37.6 (YB, transient) | 49.5 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 38.6 (Y, transient) | 30.8 (Y, transient) | 48.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.6 (YB, transient) | 37.8 (YB, transient) | 49.7 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 38.6 (Y, transient) | 30.8 (Y, transient) | 48.2 (Y, transient) |
+|  | ABY=111 11 | 38.3 (Y, transient) | 30.7 (Y, transient) | 47.7 (Y, transient) |
+| yarcs_c2vb_f2n | ABY=000 00 | 50.0 (Y, transient) | 38.1 (Y, transient) | 63.6 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 43.1 (YB, transient) | 37.6 (YB, transient) | 49.2 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 39.4 (Y, transient) | 31.6 (Y, transient) | 49.0 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.6 (YB, transient) | 48.9 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 39.2 (Y, transient) | 31.6 (Y, transient) | 48.9 (Y, transient) |
+|  | ABY=111 11 | 38.8 (Y, transient) | 31.4 (Y, transient) | 48.2 (Y, transient) |
+| yarcs_c2vb_f2p | ABY=000 00 | 53.2 (Y, transient) | 41.6 (Y, transient) | 66.2 (Y, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 42.7 (YB, transient) | 37.3 (YB, transient) | 49.2 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 42.6 (Y, transient) | 34.2 (Y, transient) | 53.0 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.6 (YB, transient) | 49.5 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 42.6 (Y, transient) | 34.2 (Y, transient) | 53.0 (Y, transient) |
+|  | ABY=111 11 | 42.3 (Y, transient) | 34.1 (Y, transient) | 52.4 (Y, transient) |
+| yarcs_c2asym_f0 | ABY=000 00 | 48.2 (Y, transient) | 37.2 (Y, transient) | 60.4 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 47.6 (Y, transient) | 36.6 (Y, transient) | 60.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 32.5 (YB, transient) | 27.9 (YB, transient) | 38.3 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 37.8 (YB, transient) | 30.5 (Y, transient) | 45.8 (YB, transient) |
+|  | ABY=111 11 | 36.9 (Y, transient) | 29.7 (Y, transient) | 45.8 (Y, transient) |
+| yarcs_c2asym_f2 | ABY=000 00 | 53.7 (Y, transient) | 41.3 (Y, transient) | 67.8 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 53.3 (Y, transient) | 40.6 (Y, transient) | 67.5 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.1 (YB, transient) | 32.1 (YB, transient) | 43.6 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 41.8 (Y, transient) | 33.6 (Y, transient) | 51.9 (Y, transient) |
+|  | ABY=111 11 | 41.0 (Y, transient) | 33.0 (Y, transient) | 50.9 (Y, transient) |
+| yarcs_c2asym_f2n | ABY=000 00 | 53.9 (Y, transient) | 41.3 (Y, transient) | 67.8 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 53.5 (Y, transient) | 40.7 (Y, transient) | 67.8 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.4 (YB, transient) | 32.4 (YB, transient) | 43.6 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 42.6 (Y, transient) | 34.5 (Y, transient) | 51.9 (YB, transient) |
+|  | ABY=111 11 | 41.6 (Y, transient) | 33.8 (Y, transient) | 51.2 (Y, transient) |
+| yarcs_c2asym_f2p | ABY=000 00 | 52.8 (Y, transient) | 41.4 (Y, transient) | 65.5 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 52.3 (Y, transient) | 40.9 (Y, transient) | 65.1 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 36.9 (YB, transient) | 31.8 (YB, transient) | 43.1 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 42.7 (YB, transient) | 34.4 (Y, transient) | 51.2 (YB, transient) |
+|  | ABY=111 11 | 42.0 (Y, transient) | 33.8 (Y, transient) | 52.1 (Y, transient) |
 | yarcs_inv_x1 | AY=01 A=0 (Y=1) | 28.0 (Y, transient) | 22.1 (Y, transient) | 35.6 (Y, transient) |
 |  | AY=10 A=1 (Y=0) | 36.4 (Y, transient) | 27.4 (Y, transient) | 46.9 (Y, transient) |
 | sky130_fd_sc_hvl__inv_1 | AY=01 A=0 (Y=1) | 29.6 (Y, transient) | 23.3 (Y, transient) | 37.4 (Y, transient) |
@@ -234,10 +597,22 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 
 Worst node of each cell (main pulse, every state and corner):
 
-- yarcs_c2sym_f0: 30.0 fC at Y (transient) in state ABY=111 at ss_100C_3v00
-- yarcs_c2wf_f0: 17.2 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2sym_f0: 30.1 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2sym_f2: 30.5 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2sym_f2n: 35.0 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2sym_f2p: 32.6 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2wf_f0: 17.3 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2wf_f2: 21.0 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2wf_f2n: 22.3 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2wf_f2p: 19.9 fC at N1 (transient) in state ABY=010 at ss_100C_3v00
 - yarcs_c2vb_f0: 30.5 fC at Y (transient) in state ABY=111 at ss_100C_3v00
-- yarcs_c2asym_f0: 27.7 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2vb_f2: 30.7 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2vb_f2n: 31.4 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2vb_f2p: 34.1 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2asym_f0: 27.9 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2asym_f2: 32.1 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2asym_f2n: 32.4 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2asym_f2p: 31.8 fC at YB (transient) in state ABY=100 at ss_100C_3v00
 - yarcs_inv_x1: 22.1 fC at Y (transient) in state AY=01 at ss_100C_3v00
 - sky130_fd_sc_hvl__inv_1: 23.3 fC at Y (transient) in state AY=01 at ss_100C_3v00
 
@@ -245,43 +620,154 @@ Worst node of each cell (main pulse, every state and corner):
 
 | cell | state | criterion | main (5/50 ps) | slow (10/100 ps) | long (50/200 ps) |
 |---|---|---|---|---|---|
-| yarcs_c2sym_f0 | ABY=000 | transient | 48.2 (Y) | 69.2 (YB) | 103.3 (YB) |
-|  | ABY=010 | transient | 35.8 (YB) | 41.7 (N1) | 56.1 (N1) |
-|  | ABY=010 | upset | 35.8 (YB) | 41.7 (N1) | 56.1 (N1) |
-|  | ABY=011 | transient | 37.8 (Y) | 52.8 (Y) | 76.5 (YB) |
-|  | ABY=011 | upset | 42.4 (YB) | 52.8 (YB) | 76.5 (YB) |
-|  | ABY=100 | transient | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
-|  | ABY=100 | upset | 39.5 (YB) | 46.6 (YB) | 62.1 (YB) |
-|  | ABY=101 | transient | 37.9 (Y) | 50.4 (YB) | 73.2 (P1) |
-|  | ABY=101 | upset | 40.7 (YB) | 50.5 (YB) | 73.2 (P1) |
-|  | ABY=111 | transient | 37.1 (Y) | 51.2 (Y) | 81.6 (Y) |
-| yarcs_c2wf_f0 | ABY=000 | transient | 38.8 (YB) | 47.7 (YB) | 67.1 (YB) |
-|  | ABY=010 | transient | 19.9 (N1) | 21.5 (N1) | 24.8 (N1) |
-|  | ABY=010 | upset | 19.9 (N1) | 21.5 (N1) | 24.8 (N1) |
-|  | ABY=011 | transient | 26.2 (YB) | 30.1 (YB) | 38.3 (YB) |
-|  | ABY=011 | upset | 26.4 (YB) | 30.2 (YB) | 38.5 (YB) |
-|  | ABY=100 | transient | 23.7 (YB) | 25.6 (YB) | 29.3 (YB) |
-|  | ABY=100 | upset | 23.7 (YB) | 25.6 (YB) | 29.3 (YB) |
-|  | ABY=101 | transient | 24.6 (YB) | 28.3 (YB) | 36.4 (YB) |
-|  | ABY=101 | upset | 24.9 (YB) | 28.5 (YB) | 36.4 (YB) |
-|  | ABY=111 | transient | 41.8 (Y) | 57.1 (Y) | 88.2 (Y) |
+| yarcs_c2sym_f0 | ABY=000 | transient | 48.4 (Y) | 69.6 (YB) | 103.7 (YB) |
+|  | ABY=010 | transient | 35.9 (YB) | 41.7 (N1) | 56.1 (N1) |
+|  | ABY=010 | upset | 35.9 (YB) | 41.7 (N1) | 56.1 (N1) |
+|  | ABY=011 | transient | 37.9 (Y) | 53.0 (Y) | 76.8 (YB) |
+|  | ABY=011 | upset | 42.6 (YB) | 53.0 (YB) | 76.8 (YB) |
+|  | ABY=100 | transient | 39.6 (YB) | 46.8 (YB) | 62.3 (YB) |
+|  | ABY=100 | upset | 39.6 (YB) | 46.8 (YB) | 62.3 (YB) |
+|  | ABY=101 | transient | 38.1 (Y) | 50.5 (YB) | 73.2 (P1) |
+|  | ABY=101 | upset | 40.9 (YB) | 50.7 (YB) | 73.2 (P1) |
+|  | ABY=111 | transient | 37.3 (Y) | 51.4 (Y) | 81.6 (Y) |
+| yarcs_c2sym_f2 | ABY=000 | transient | 50.4 (Y) | 73.2 (Y) | 109.8 (YB) |
+|  | ABY=010 | transient | 41.3 (YB) | 47.2 (N1) | 61.3 (N1) |
+|  | ABY=010 | upset | 41.3 (YB) | 47.2 (N1) | 61.3 (N1) |
+|  | ABY=011 | transient | 38.6 (Y) | 53.3 (Y) | 83.3 (YB) |
+|  | ABY=011 | upset | 48.9 (YB) | 59.6 (YB) | 83.3 (YB) |
+|  | ABY=100 | transient | 45.7 (YB) | 53.2 (YB) | 68.5 (YB) |
+|  | ABY=100 | upset | 45.7 (YB) | 53.2 (YB) | 68.5 (YB) |
+|  | ABY=101 | transient | 38.7 (Y) | 53.5 (Y) | 78.1 (YB) |
+|  | ABY=101 | upset | 45.8 (YB) | 55.7 (YB) | 78.1 (YB) |
+|  | ABY=111 | transient | 37.9 (Y) | 52.1 (Y) | 81.9 (Y) |
+| yarcs_c2sym_f2n | ABY=000 | transient | 54.8 (Y) | 75.2 (YB) | 109.0 (YB) |
+|  | ABY=010 | transient | 42.3 (YB) | 48.2 (N1) | 62.1 (N1) |
+|  | ABY=010 | upset | 42.3 (YB) | 48.2 (N1) | 62.1 (N1) |
+|  | ABY=011 | transient | 43.6 (Y) | 59.0 (Y) | 85.0 (YB) |
+|  | ABY=011 | upset | 50.2 (YB) | 61.3 (YB) | 85.0 (YB) |
+|  | ABY=100 | transient | 43.4 (YB) | 50.5 (YB) | 66.2 (YB) |
+|  | ABY=100 | upset | 43.4 (YB) | 50.5 (YB) | 66.2 (YB) |
+|  | ABY=101 | transient | 43.9 (Y) | 55.9 (YB) | 79.4 (P1) |
+|  | ABY=101 | upset | 45.8 (YB) | 56.1 (YB) | 79.4 (P1) |
+|  | ABY=111 | transient | 42.8 (Y) | 57.6 (Y) | 88.5 (Y) |
+| yarcs_c2sym_f2p | ABY=000 | transient | 52.1 (Y) | 74.5 (Y) | 110.9 (YB) |
+|  | ABY=010 | transient | 41.6 (YB) | 47.4 (N1) | 61.9 (N1) |
+|  | ABY=010 | upset | 41.6 (YB) | 47.4 (N1) | 61.9 (N1) |
+|  | ABY=011 | transient | 40.9 (Y) | 55.9 (Y) | 81.9 (YB) |
+|  | ABY=011 | upset | 47.9 (YB) | 58.4 (YB) | 81.9 (YB) |
+|  | ABY=100 | transient | 47.4 (YB) | 54.8 (YB) | 70.3 (YB) |
+|  | ABY=100 | upset | 47.4 (YB) | 54.8 (YB) | 70.3 (YB) |
+|  | ABY=101 | transient | 41.1 (Y) | 56.1 (Y) | 80.0 (YB) |
+|  | ABY=101 | upset | 47.4 (YB) | 57.3 (YB) | 80.0 (YB) |
+|  | ABY=111 | transient | 40.5 (Y) | 54.8 (Y) | 84.4 (Y) |
+| yarcs_c2wf_f0 | ABY=000 | transient | 39.0 (YB) | 47.7 (YB) | 67.1 (YB) |
+|  | ABY=010 | transient | 20.0 (N1) | 21.5 (N1) | 24.8 (N1) |
+|  | ABY=010 | upset | 20.0 (N1) | 21.5 (N1) | 24.8 (N1) |
+|  | ABY=011 | transient | 26.4 (YB) | 30.2 (YB) | 38.5 (YB) |
+|  | ABY=011 | upset | 26.5 (YB) | 30.3 (YB) | 38.5 (YB) |
+|  | ABY=100 | transient | 23.8 (YB) | 25.7 (YB) | 29.3 (YB) |
+|  | ABY=100 | upset | 23.8 (YB) | 25.7 (YB) | 29.3 (YB) |
+|  | ABY=101 | transient | 24.8 (YB) | 28.4 (YB) | 36.4 (YB) |
+|  | ABY=101 | upset | 25.1 (YB) | 28.6 (YB) | 36.4 (YB) |
+|  | ABY=111 | transient | 42.1 (Y) | 57.1 (Y) | 88.2 (Y) |
+| yarcs_c2wf_f2 | ABY=000 | transient | 44.2 (YB) | 52.8 (YB) | 71.8 (YB) |
+|  | ABY=010 | transient | 24.1 (YB) | 25.7 (N1) | 29.0 (N1) |
+|  | ABY=010 | upset | 24.1 (YB) | 25.7 (N1) | 29.0 (N1) |
+|  | ABY=011 | transient | 30.4 (YB) | 34.2 (YB) | 42.3 (YB) |
+|  | ABY=011 | upset | 30.7 (YB) | 34.4 (YB) | 42.4 (YB) |
+|  | ABY=100 | transient | 28.4 (YB) | 30.3 (YB) | 34.1 (YB) |
+|  | ABY=100 | upset | 28.4 (YB) | 30.3 (YB) | 34.1 (YB) |
+|  | ABY=101 | transient | 27.8 (YB) | 31.3 (YB) | 39.1 (YB) |
+|  | ABY=101 | upset | 28.1 (YB) | 31.5 (YB) | 39.2 (YB) |
+|  | ABY=111 | transient | 43.4 (Y) | 58.4 (Y) | 89.1 (Y) |
+| yarcs_c2wf_f2n | ABY=000 | transient | 44.9 (YB) | 53.7 (YB) | 73.5 (YB) |
+|  | ABY=010 | transient | 25.7 (N1) | 27.2 (N1) | 30.6 (N1) |
+|  | ABY=010 | upset | 25.7 (N1) | 27.2 (N1) | 30.6 (N1) |
+|  | ABY=011 | transient | 31.3 (YB) | 35.1 (YB) | 43.3 (YB) |
+|  | ABY=011 | upset | 31.6 (YB) | 35.3 (YB) | 43.4 (YB) |
+|  | ABY=100 | transient | 28.0 (YB) | 29.9 (YB) | 33.6 (YB) |
+|  | ABY=100 | upset | 28.0 (YB) | 29.9 (YB) | 33.6 (YB) |
+|  | ABY=101 | transient | 27.5 (YB) | 31.1 (YB) | 39.0 (YB) |
+|  | ABY=101 | upset | 27.8 (YB) | 31.3 (YB) | 39.0 (YB) |
+|  | ABY=111 | transient | 42.1 (Y) | 57.3 (Y) | 88.2 (Y) |
+| yarcs_c2wf_f2p | ABY=000 | transient | 43.7 (YB) | 52.4 (YB) | 71.8 (YB) |
+|  | ABY=010 | transient | 22.6 (N1) | 24.1 (N1) | 27.4 (N1) |
+|  | ABY=010 | upset | 22.6 (N1) | 24.1 (N1) | 27.4 (N1) |
+|  | ABY=011 | transient | 29.4 (YB) | 33.2 (YB) | 41.4 (YB) |
+|  | ABY=011 | upset | 29.6 (YB) | 33.4 (YB) | 41.6 (YB) |
+|  | ABY=100 | transient | 28.6 (YB) | 30.6 (YB) | 34.3 (YB) |
+|  | ABY=100 | upset | 28.6 (YB) | 30.6 (YB) | 34.3 (YB) |
+|  | ABY=101 | transient | 28.6 (YB) | 32.1 (YB) | 40.0 (YB) |
+|  | ABY=101 | upset | 28.8 (YB) | 32.3 (YB) | 40.2 (YB) |
+|  | ABY=111 | transient | 42.6 (Y) | 57.4 (Y) | 88.2 (Y) |
 | yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 71.1 (Y) | 105.1 (YB) |
-|  | ABY=010 | transient | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
-|  | ABY=010 | upset | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
-|  | ABY=011 | transient | 38.2 (Y) | 47.9 (YB) | 65.1 (YB) |
+|  | ABY=010 | transient | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=010 | upset | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=011 | transient | 38.2 (Y) | 47.9 (YB) | 65.3 (YB) |
 |  | ABY=011 | upset | 40.5 (YB) | 48.0 (YB) | 65.3 (YB) |
-|  | ABY=100 | transient | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
-|  | ABY=100 | upset | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=100 | transient | 37.4 (YB) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=100 | upset | 37.4 (YB) | 42.1 (N2) | 52.8 (N2) |
 |  | ABY=101 | transient | 38.1 (Y) | 48.2 (YB) | 65.7 (YB) |
 |  | ABY=101 | upset | 40.7 (YB) | 48.4 (YB) | 65.7 (YB) |
 |  | ABY=111 | transient | 37.8 (Y) | 52.1 (Y) | 82.7 (Y) |
-| yarcs_c2asym_f0 | ABY=000 | transient | 48.0 (Y) | 69.9 (Y) | 117.8 (Y) |
-|  | ABY=010 | transient | 47.4 (Y) | 70.1 (Y) | 104.0 (N1) |
-|  | ABY=100 | transient | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
-|  | ABY=100 | upset | 32.4 (YB) | 38.8 (YB) | 53.7 (YB) |
-|  | ABY=101 | transient | 37.7 (Y) | 48.0 (YB) | 72.0 (YB) |
-|  | ABY=101 | upset | 37.8 (YB) | 48.2 (YB) | 72.0 (YB) |
-|  | ABY=111 | transient | 36.7 (Y) | 51.4 (Y) | 82.4 (Y) |
+| yarcs_c2vb_f2 | ABY=000 | transient | 50.4 (Y) | 73.2 (Y) | 111.6 (YB) |
+|  | ABY=010 | transient | 43.1 (YB) | 48.0 (N1) | 58.6 (N1) |
+|  | ABY=010 | upset | 43.1 (YB) | 48.0 (N1) | 58.6 (N1) |
+|  | ABY=011 | transient | 38.6 (Y) | 53.2 (YB) | 70.8 (YB) |
+|  | ABY=011 | upset | 45.7 (YB) | 53.5 (YB) | 70.8 (YB) |
+|  | ABY=100 | transient | 43.6 (YB) | 48.4 (N2) | 59.0 (N2) |
+|  | ABY=100 | upset | 43.6 (YB) | 48.4 (N2) | 59.0 (N2) |
+|  | ABY=101 | transient | 38.6 (Y) | 53.0 (YB) | 70.3 (YB) |
+|  | ABY=101 | upset | 45.5 (YB) | 53.3 (YB) | 70.3 (YB) |
+|  | ABY=111 | transient | 38.3 (Y) | 52.6 (Y) | 82.7 (Y) |
+| yarcs_c2vb_f2n | ABY=000 | transient | 50.0 (Y) | 72.7 (Y) | 110.5 (YB) |
+|  | ABY=010 | transient | 43.1 (YB) | 47.9 (N1) | 58.8 (N1) |
+|  | ABY=010 | upset | 43.1 (YB) | 47.9 (N1) | 58.8 (N1) |
+|  | ABY=011 | transient | 39.4 (Y) | 52.1 (YB) | 69.6 (YB) |
+|  | ABY=011 | upset | 44.6 (YB) | 52.4 (YB) | 69.9 (YB) |
+|  | ABY=100 | transient | 43.0 (YB) | 47.7 (N2) | 58.6 (N2) |
+|  | ABY=100 | upset | 43.0 (YB) | 47.7 (N2) | 58.6 (N2) |
+|  | ABY=101 | transient | 39.2 (Y) | 52.1 (YB) | 69.6 (YB) |
+|  | ABY=101 | upset | 44.6 (YB) | 52.4 (YB) | 69.6 (YB) |
+|  | ABY=111 | transient | 38.8 (Y) | 53.5 (Y) | 84.4 (Y) |
+| yarcs_c2vb_f2p | ABY=000 | transient | 53.2 (Y) | 75.8 (Y) | 112.8 (YB) |
+|  | ABY=010 | transient | 42.7 (YB) | 47.2 (N1) | 58.0 (N1) |
+|  | ABY=010 | upset | 42.7 (YB) | 47.2 (N1) | 58.0 (N1) |
+|  | ABY=011 | transient | 42.6 (Y) | 53.7 (YB) | 71.1 (YB) |
+|  | ABY=011 | upset | 46.3 (YB) | 53.9 (YB) | 71.3 (YB) |
+|  | ABY=100 | transient | 43.0 (YB) | 47.6 (N2) | 58.2 (N2) |
+|  | ABY=100 | upset | 43.0 (YB) | 47.6 (N2) | 58.2 (N2) |
+|  | ABY=101 | transient | 42.6 (Y) | 54.4 (YB) | 72.3 (YB) |
+|  | ABY=101 | upset | 46.9 (YB) | 54.6 (YB) | 72.3 (YB) |
+|  | ABY=111 | transient | 42.3 (Y) | 57.1 (Y) | 87.6 (Y) |
+| yarcs_c2asym_f0 | ABY=000 | transient | 48.2 (Y) | 70.1 (Y) | 118.2 (Y) |
+|  | ABY=010 | transient | 47.6 (Y) | 70.3 (Y) | 104.0 (N1) |
+|  | ABY=100 | transient | 32.5 (YB) | 39.0 (YB) | 53.9 (YB) |
+|  | ABY=100 | upset | 32.5 (YB) | 39.0 (YB) | 53.9 (YB) |
+|  | ABY=101 | transient | 37.8 (YB) | 48.2 (YB) | 72.3 (YB) |
+|  | ABY=101 | upset | 37.9 (YB) | 48.4 (YB) | 72.3 (YB) |
+|  | ABY=111 | transient | 36.9 (Y) | 51.6 (Y) | 82.4 (Y) |
+| yarcs_c2asym_f2 | ABY=000 | transient | 53.7 (Y) | 76.8 (Y) | 126.5 (Y) |
+|  | ABY=010 | transient | 53.3 (Y) | 77.0 (Y) | 113.5 (N1) |
+|  | ABY=100 | transient | 37.1 (YB) | 43.4 (YB) | 58.0 (YB) |
+|  | ABY=100 | upset | 37.1 (YB) | 43.4 (YB) | 58.0 (YB) |
+|  | ABY=101 | transient | 41.8 (Y) | 54.1 (YB) | 78.4 (YB) |
+|  | ABY=101 | upset | 43.4 (YB) | 54.1 (YB) | 78.4 (YB) |
+|  | ABY=111 | transient | 41.0 (Y) | 55.7 (Y) | 86.1 (Y) |
+| yarcs_c2asym_f2n | ABY=000 | transient | 53.9 (Y) | 77.0 (Y) | 126.9 (Y) |
+|  | ABY=010 | transient | 53.5 (Y) | 77.3 (Y) | 112.0 (N1) |
+|  | ABY=100 | transient | 37.4 (YB) | 44.0 (YB) | 58.8 (YB) |
+|  | ABY=100 | upset | 37.4 (YB) | 44.0 (YB) | 58.8 (YB) |
+|  | ABY=101 | transient | 42.6 (Y) | 53.9 (YB) | 78.1 (YB) |
+|  | ABY=101 | upset | 43.4 (YB) | 53.9 (YB) | 78.1 (YB) |
+|  | ABY=111 | transient | 41.6 (Y) | 56.7 (Y) | 87.9 (Y) |
+| yarcs_c2asym_f2p | ABY=000 | transient | 52.8 (Y) | 75.2 (Y) | 123.1 (Y) |
+|  | ABY=010 | transient | 52.3 (Y) | 75.2 (Y) | 112.0 (N1) |
+|  | ABY=100 | transient | 36.9 (YB) | 43.1 (YB) | 57.4 (YB) |
+|  | ABY=100 | upset | 36.9 (YB) | 43.1 (YB) | 57.4 (YB) |
+|  | ABY=101 | transient | 42.7 (YB) | 53.2 (YB) | 77.0 (YB) |
+|  | ABY=101 | upset | 42.8 (YB) | 53.2 (YB) | 77.0 (YB) |
+|  | ABY=111 | transient | 42.0 (Y) | 57.1 (Y) | 87.9 (Y) |
 | yarcs_inv_x1 | AY=01 | transient | 28.0 (Y) | 41.1 (Y) | 71.3 (Y) |
 |  | AY=10 | transient | 36.4 (Y) | 56.3 (Y) | 104.0 (Y) |
 | sky130_fd_sc_hvl__inv_1 | AY=01 | transient | 29.6 (Y) | 43.4 (Y) | 75.8 (Y) |
@@ -297,17 +783,77 @@ Worst node of each cell (main pulse, every state and corner):
 |  | XP | 0.0000 | 0.7910 | - |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2sym_f2 | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | XN | 0.3528 | 0.0000 | - |
+|  | XP | 0.0000 | 0.5880 | - |
+|  | Y | 0.1176 | 0.1960 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2sym_f2n | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | XN | 0.4746 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7910 | - |
+|  | Y | 0.1197 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2sym_f2p | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | XN | 0.4746 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7910 | - |
+|  | Y | 0.2394 | 0.1995 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
 | yarcs_c2wf_f0 | N1 | 0.1764 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.2940 | 101 |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2415 | 0.3815 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_f2 | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | Y | 0.1176 | 0.1960 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2373 | 0.3157 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_f2n | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | Y | 0.1197 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2394 | 0.5187 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_f2p | N1 | 0.2352 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | 101 |
+|  | Y | 0.2394 | 0.1995 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.3591 | 0.4060 | 000, 010, 011, 100, 101, 111 |
 | yarcs_c2vb_f0 | N1 | 0.4746 | 0.0000 | 010 |
 |  | N2 | 0.4746 | 0.0000 | 100 |
 |  | P1 | 0.0000 | 0.7910 | 101 |
 |  | P2 | 0.0000 | 0.7910 | 011 |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 011, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_f2 | N1 | 0.3528 | 0.0000 | 010 |
+|  | N2 | 0.3528 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.5880 | 101 |
+|  | P2 | 0.0000 | 0.5880 | 011 |
+|  | Y | 0.1176 | 0.1960 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_f2n | N1 | 0.3549 | 0.0000 | 010 |
+|  | N2 | 0.3549 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.7910 | 101 |
+|  | P2 | 0.0000 | 0.7910 | 011 |
+|  | Y | 0.1197 | 0.3990 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_f2p | N1 | 0.4746 | 0.0000 | 010 |
+|  | N2 | 0.4746 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.5915 | 101 |
+|  | P2 | 0.0000 | 0.5915 | 011 |
+|  | Y | 0.2394 | 0.1995 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 011, 100, 101, 111 |
 | yarcs_c2asym_f0 | N1 | 0.4746 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | - |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
+| yarcs_c2asym_f2 | N1 | 0.3528 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | - |
+|  | Y | 0.1176 | 0.1960 | 000, 010, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
+| yarcs_c2asym_f2n | N1 | 0.3549 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.3920 | - |
+|  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
+|  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
+| yarcs_c2asym_f2p | N1 | 0.4746 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | - |
 |  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
@@ -317,15 +863,127 @@ Worst node of each cell (main pulse, every state and corner):
 Sensitive drain area per state at tt, um2 (n / p / total):
 
 - yarcs_c2sym_f0: 000 0.235 / 0.399 / 0.634; 010 0.412 / 0.399 / 0.811; 011 0.239 / 0.392 / 0.631; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.686 / 0.925; 111 0.239 / 0.392 / 0.631
+- yarcs_c2sym_f2: 000 0.235 / 0.196 / 0.431; 010 0.470 / 0.196 / 0.666; 011 0.118 / 0.392 / 0.510; 100 0.235 / 0.196 / 0.431; 101 0.118 / 0.784 / 0.902; 111 0.118 / 0.392 / 0.510
+- yarcs_c2sym_f2n: 000 0.235 / 0.399 / 0.634; 010 0.470 / 0.399 / 0.869; 011 0.120 / 0.392 / 0.512; 100 0.235 / 0.399 / 0.634; 101 0.120 / 0.784 / 0.904; 111 0.120 / 0.392 / 0.512
+- yarcs_c2sym_f2p: 000 0.235 / 0.200 / 0.435; 010 0.470 / 0.200 / 0.670; 011 0.239 / 0.392 / 0.631; 100 0.235 / 0.200 / 0.435; 101 0.239 / 0.784 / 1.023; 111 0.239 / 0.392 / 0.631
 - yarcs_c2wf_f0: 000 0.241 / 0.399 / 0.641; 010 0.418 / 0.399 / 0.817; 011 0.239 / 0.382 / 0.621; 100 0.241 / 0.399 / 0.641; 101 0.239 / 0.675 / 0.915; 111 0.239 / 0.382 / 0.621
+- yarcs_c2wf_f2: 000 0.237 / 0.196 / 0.433; 010 0.473 / 0.196 / 0.669; 011 0.118 / 0.316 / 0.433; 100 0.237 / 0.196 / 0.433; 101 0.118 / 0.708 / 0.825; 111 0.118 / 0.316 / 0.433
+- yarcs_c2wf_f2n: 000 0.239 / 0.399 / 0.638; 010 0.475 / 0.399 / 0.874; 011 0.120 / 0.519 / 0.638; 100 0.239 / 0.399 / 0.638; 101 0.120 / 0.911 / 1.030; 111 0.120 / 0.519 / 0.638
+- yarcs_c2wf_f2p: 000 0.359 / 0.200 / 0.559; 010 0.594 / 0.200 / 0.794; 011 0.239 / 0.406 / 0.645; 100 0.359 / 0.200 / 0.559; 101 0.239 / 0.798 / 1.037; 111 0.239 / 0.406 / 0.645
 - yarcs_c2vb_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 011 0.239 / 1.183 / 1.422; 100 0.710 / 0.399 / 1.109; 101 0.239 / 1.183 / 1.422; 111 0.239 / 0.392 / 0.631
+- yarcs_c2vb_f2: 000 0.235 / 0.196 / 0.431; 010 0.588 / 0.196 / 0.784; 011 0.118 / 0.980 / 1.098; 100 0.588 / 0.196 / 0.784; 101 0.118 / 0.980 / 1.098; 111 0.118 / 0.392 / 0.510
+- yarcs_c2vb_f2n: 000 0.235 / 0.399 / 0.634; 010 0.590 / 0.399 / 0.989; 011 0.120 / 1.183 / 1.303; 100 0.590 / 0.399 / 0.989; 101 0.120 / 1.183 / 1.303; 111 0.120 / 0.392 / 0.512
+- yarcs_c2vb_f2p: 000 0.235 / 0.200 / 0.435; 010 0.710 / 0.200 / 0.909; 011 0.239 / 0.984 / 1.223; 100 0.710 / 0.200 / 0.909; 101 0.239 / 0.984 / 1.223; 111 0.239 / 0.392 / 0.631
 - yarcs_c2asym_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
+- yarcs_c2asym_f2: 000 0.235 / 0.196 / 0.431; 010 0.588 / 0.196 / 0.784; 100 0.235 / 0.196 / 0.431; 101 0.118 / 0.392 / 0.510; 111 0.118 / 0.392 / 0.510
+- yarcs_c2asym_f2n: 000 0.235 / 0.399 / 0.634; 010 0.590 / 0.399 / 0.989; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
+- yarcs_c2asym_f2p: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
 - yarcs_inv_x1: 01 0.239 / 0.000 / 0.239; 10 0.000 / 0.399 / 0.399
 - sky130_fd_sc_hvl__inv_1: 01 0.214 / 0.000 / 0.214; 10 0.000 / 0.427 / 0.427
 
-Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 36 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.96 % (Y, ABY=010, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +20.6 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
+Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.39 % (Y, ABY=011, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +19.8 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
 
-Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 171 terminal figures, the engine within 1.13 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+One terminal per node (side run, yarcs_c2wf_f2 at tt_025C_3v30, main pulse): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several; the engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all 18 terminals (66 vectors, 42 of them stood for by another terminal of their node) moved no figure from its node's by more than 0.34 % (YB, ABY=101, upset, terminal a_38_191.t0; limit 1 %).
+
+Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 504 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+
+## Folding: each C-element beside its unfolded self
+
+Each variant keeps every device's total W (its CDL is the unfolded cell's, the entry's `fingers` cut a device into N_F fingers of W_F = W / N_F): F2 folds every device into two fingers, F2N the n devices only, F2P the p devices only.  A weak-feedback keeper (W 0.42 um, the models' smallest bin) cannot fold and stays one finger in every variant.  Width over the F0 width beside the area ratio of Exploiting Transistor Folding Layout as RHBD Technique against Single-Event Transients, Table I (its designs in a 65 nm bulk row, compared, never a pass mark; it folds every device, so F2N and F2P have no column there), and beside the generator's lower bound from the cell's own columns.
+
+| cell | folding | fingers | width um (sites) | / F0 | Table I | column bound um | width / bound |
+|---|---|---|---|---|---|---|---|
+| yarcs_c2sym_f0 | F0 | none | 5.28 (11) | 1.00 | 1 (original) | 5.20 | 1.015 |
+| yarcs_c2sym_f2 | F2 | every device x2 | 10.08 (21) | 1.91 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2sym_f2n | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.91 | no column | 9.96 | 1.013 |
+| yarcs_c2sym_f2p | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.91 | no column | 9.96 | 1.013 |
+| yarcs_c2wf_f0 | F0 | none | 4.80 (10) | 1.00 | 1 (original) | 4.68 | 1.025 |
+| yarcs_c2wf_f2 | F2 | every device x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 7.09 | 1.015 |
+| yarcs_c2wf_f2n | F2N | MN0, MNA, MNB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | no column | 7.06 | 1.020 |
+| yarcs_c2wf_f2p | F2P | MP0, MPA, MPB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | no column | 7.10 | 1.014 |
+| yarcs_c2vb_f0 | F0 | none | 6.24 (13) | 1.00 | 1 (original) | 5.86 | 1.065 |
+| yarcs_c2vb_f2 | F2 | every device x2 | 10.08 (21) | 1.62 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2vb_f2n | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.62 | no column | 9.96 | 1.012 |
+| yarcs_c2vb_f2p | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.62 | no column | 9.96 | 1.012 |
+| yarcs_c2asym_f0 | F0 | none | 3.84 (8) | 1.00 | 1 (original) | 3.71 | 1.035 |
+| yarcs_c2asym_f2 | F2 | every device x2 | 7.20 (15) | 1.88 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 6.83 | 1.054 |
+| yarcs_c2asym_f2n | F2N | MN0, MNA, MNB, MNY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
+| yarcs_c2asym_f2p | F2P | MP0, MPA, MPB, MPY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
+
+### yarcs_c2sym: F0, F2, F2N, F2P
+
+Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
+
+| figure | yarcs_c2sym_f0 (F0) | yarcs_c2sym_f2 (F2) | yarcs_c2sym_f2n (F2N) | yarcs_c2sym_f2p (F2P) |
+|---|---|---|---|---|
+| area um2 | 21.49 | 41.03 | 41.03 | 41.03 |
+| width / F0 | 1.00 | 1.91 | 1.91 | 1.91 |
+| worst-edge delay ns | 0.437 / 0.586 / 0.339 | 0.473 / 0.665 / 0.357 | 0.486 / 0.665 / 0.372 | 0.485 / 0.676 / 0.363 |
+| energy per cycle pJ | 0.343 / 0.284 / 0.412 | 0.382 / 0.315 / 0.461 | 0.404 / 0.335 / 0.484 | 0.398 / 0.330 / 0.477 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| min Qcrit ABY=000 fC | 48.4 / 37.4 / 60.6 | 50.4 / 38.2 / 64.0 | 54.8 / 42.3 / 68.9 | 52.1 / 40.6 / 64.9 |
+| min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.3 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 |
+| min Qcrit ABY=011 fC | 37.9 / 30.5 / 47.2 | 38.6 / 30.8 / 48.2 | 43.6 / 35.3 / 53.7 | 40.9 / 32.9 / 50.9 |
+| min Qcrit ABY=100 fC | 39.6 / 34.2 / 46.5 | 45.7 / 38.6 / 53.7 | 43.4 / 37.7 / 50.5 | 47.4 / 40.9 / 55.4 |
+| min Qcrit ABY=101 fC | 38.1 / 30.6 / 47.4 | 38.7 / 30.9 / 48.4 | 43.9 / 35.6 / 53.9 | 41.1 / 33.0 / 51.1 |
+| min Qcrit ABY=111 fC | 37.3 / 30.1 / 46.1 | 37.9 / 30.5 / 47.2 | 42.8 / 35.0 / 52.6 | 40.5 / 32.6 / 50.0 |
+
+### yarcs_c2wf: F0, F2, F2N, F2P
+
+Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
+
+| figure | yarcs_c2wf_f0 (F0) | yarcs_c2wf_f2 (F2) | yarcs_c2wf_f2n (F2N) | yarcs_c2wf_f2p (F2P) |
+|---|---|---|---|---|
+| area um2 | 19.54 | 29.30 | 29.30 | 29.30 |
+| width / F0 | 1.00 | 1.50 | 1.50 | 1.50 |
+| worst-edge delay ns | 0.515 / 0.652 / 0.423 | 0.555 / 0.741 / 0.436 | 0.549 / 0.716 / 0.438 | 0.560 / 0.745 / 0.441 |
+| energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.419 / 0.335 / 0.523 | 0.420 / 0.335 / 0.524 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2394 / 0.5187 | 0.3591 / 0.4060 |
+| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 44.9 / 38.1 / 53.2 | 43.7 / 36.9 / 52.1 |
+| min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 25.7 / 22.3 / 29.5 | 22.6 / 19.9 / 25.8 |
+| min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 31.3 / 27.2 / 36.8 | 29.4 / 24.9 / 35.1 |
+| min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 28.0 / 24.5 / 32.2 | 28.6 / 25.1 / 32.7 |
+| min Qcrit ABY=101 fC | 24.8 / 20.9 / 30.2 | 27.8 / 24.1 / 33.0 | 27.5 / 23.9 / 32.6 | 28.6 / 24.5 / 34.2 |
+| min Qcrit ABY=111 fC | 42.1 / 34.3 / 51.7 | 43.4 / 35.0 / 53.5 | 42.1 / 34.3 / 51.7 | 42.6 / 34.4 / 52.6 |
+
+### yarcs_c2vb: F0, F2, F2N, F2P
+
+Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
+
+| figure | yarcs_c2vb_f0 (F0) | yarcs_c2vb_f2 (F2) | yarcs_c2vb_f2n (F2N) | yarcs_c2vb_f2p (F2P) |
+|---|---|---|---|---|
+| area um2 | 25.40 | 41.03 | 41.03 | 41.03 |
+| width / F0 | 1.00 | 1.62 | 1.62 | 1.62 |
+| worst-edge delay ns | 0.303 / 0.402 / 0.234 | 0.323 / 0.445 / 0.243 | 0.314 / 0.426 / 0.241 | 0.338 / 0.459 / 0.258 |
+| energy per cycle pJ | 0.351 / 0.286 / 0.421 | 0.387 / 0.316 / 0.465 | 0.382 / 0.312 / 0.458 | 0.400 / 0.327 / 0.480 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| min Qcrit ABY=000 fC | 48.9 / 37.8 / 61.5 | 50.4 / 38.2 / 64.2 | 50.0 / 38.1 / 63.6 | 53.2 / 41.6 / 66.2 |
+| min Qcrit ABY=010 fC | 37.8 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 |
+| min Qcrit ABY=011 fC | 38.2 / 30.8 / 47.4 | 38.6 / 30.8 / 48.2 | 39.4 / 31.6 / 49.0 | 42.6 / 34.2 / 53.0 |
+| min Qcrit ABY=100 fC | 37.4 / 32.6 / 42.6 | 43.6 / 37.8 / 49.7 | 43.0 / 37.6 / 48.9 | 43.0 / 37.6 / 49.5 |
+| min Qcrit ABY=101 fC | 38.1 / 30.8 / 47.2 | 38.6 / 30.8 / 48.2 | 39.2 / 31.6 / 48.9 | 42.6 / 34.2 / 53.0 |
+| min Qcrit ABY=111 fC | 37.8 / 30.5 / 46.8 | 38.3 / 30.7 / 47.7 | 38.8 / 31.4 / 48.2 | 42.3 / 34.1 / 52.4 |
+
+### yarcs_c2asym: F0, F2, F2N, F2P
+
+Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
+
+| figure | yarcs_c2asym_f0 (F0) | yarcs_c2asym_f2 (F2) | yarcs_c2asym_f2n (F2N) | yarcs_c2asym_f2p (F2P) |
+|---|---|---|---|---|
+| area um2 | 15.63 | 29.30 | 29.30 | 29.30 |
+| width / F0 | 1.00 | 1.88 | 1.88 | 1.88 |
+| worst-edge delay ns | 0.361 / 0.502 / 0.273 | 0.406 / 0.583 / 0.301 | 0.398 / 0.568 / 0.297 | 0.408 / 0.575 / 0.307 |
+| energy per cycle pJ | 0.323 / 0.267 / 0.391 | 0.378 / 0.311 / 0.460 | 0.370 / 0.305 / 0.448 | 0.373 / 0.308 / 0.450 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.2394 / 0.3990 | 0.2394 / 0.3990 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 53.9 / 41.3 / 67.8 | 52.8 / 41.4 / 65.5 |
+| min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 53.5 / 40.7 / 67.8 | 52.3 / 40.9 / 65.1 |
+| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.6 | 37.4 / 32.4 / 43.6 | 36.9 / 31.8 / 43.1 |
+| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 42.6 / 34.5 / 51.9 | 42.7 / 34.4 / 51.2 |
+| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 41.6 / 33.8 / 51.2 | 42.0 / 33.8 / 52.1 |
 
 ## Datasheets
 
@@ -338,11 +996,35 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 | yarcs_fill_2 | 3.91 | - | - | sky130_fd_sc_hvl__fill_2 | 3.91 | n/a |
 | yarcs_c2sym_f0 | 21.49 | 0.4995 | 0.01454 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2sym_f2 | 41.03 | 0.5356 | 0.02851 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2sym_f2n | 41.03 | 0.5513 | 0.02813 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2sym_f2p | 41.03 | 0.5392 | 0.01479 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2wf_f0 | 19.54 | 0.6008 | 0.01019 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_f2 | 29.30 | 0.6366 | 0.0197 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_f2n | 29.30 | 0.6321 | 0.01956 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_f2p | 29.30 | 0.6395 | 0.01025 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2vb_f0 | 25.40 | 0.3316 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_f2 | 41.03 | 0.3548 | 0.03358 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_f2n | 41.03 | 0.3473 | 0.0332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_f2p | 41.03 | 0.3697 | 0.01745 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2asym_f0 | 15.63 | 0.3931 | 0.01205 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_f2 | 29.30 | 0.4358 | 0.02354 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_f2n | 29.30 | 0.4299 | 0.02332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_f2p | 29.30 | 0.4441 | 0.0122 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_inv_x1 | 5.86 | 0.2481 | 0.006081 | sky130_fd_sc_hvl__inv_1 | 5.86 | 0.1976 |
 | yarcs_inv_x2 | 9.77 | 0.1837 | 0.01218 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
@@ -359,9 +1041,9 @@ Every block of block/blocks.yaml through one flow (block/block.mk: OpenROAD from
 
 | block | top | logic cells | C2s | rows x sites | core um2 | utilisation | minimum | route violations | DRC magic / kit / yarcs | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| block | yarcs_join4 | 13 | 5 | 5 x 30 | 293.0 | 0.7800 | 0 | 0 | 0 / 0 / 0 | PASS |
+| block | yarcs_join4 | 26 | 17 | 18 x 30 | 1054.9 | 0.7222 | 0 | 0 | 0 / 0 / 0 | PASS |
 | ring | yarcs_ring | 17 | 7 | 7 x 31 | 423.9 | 0.7235 | 0.7 | 0 | 0 / 0 / 0 | PASS |
-| joinfork | yarcs_joinfork | 175 | 120 | 17 x 126 | 4184.6 | 0.8053 | 0.8 | 0 | 0 / 0 / 0 | PASS |
+| joinfork | yarcs_joinfork | 175 | 120 | 25 x 122 | 5958.5 | 0.8072 | 0.8 | 0 | 0 / 0 / 0 | PASS |
 
 
 Start-up of `block/ring.v` (block/ring_logic.py: every gate an own delay, every initial level, every interleaving): with start low, 32768 states lead to one resting state, c0=1 g01=0 c1=0 c2=0 c3=0 n1=1 n2=1 n3=1 hl=1 p2=0 p3=0 y0=1 y1=0 y2=0 y3=0, with no cycle; with start high, 2304 states, 0 deadlocks, every loop gate toggles on every cycle, no excitation on the loop withdrawn; one cycle fires gs s1 s2 s3 i1 i2 i3 s0 gs s1 s2 s3 i1 i2 i3 s0. Verdict: PASS.
@@ -377,7 +1059,7 @@ Power-up of the routed ring's netlist (CDL level, block/ring_powerup.py): supply
 | ff_n40C_3v60 | 10 | 1 0 0 0 | none | 51 51 51 51 |
 | ff_n40C_3v60 | 300 | 1 0 0 0 | none | 51 51 51 51 |
 
-`joinfork` is generated by block/gen_block.py (seed 7, c2 120, inverters 40, inputs 16, outputs 16): yarcs_buf_x1 x 5, yarcs_buf_x2 x 5, yarcs_buf_x4 x 5, yarcs_c2asym_f0 x 30, yarcs_c2sym_f0 x 30, yarcs_c2vb_f0 x 30, yarcs_c2wf_f0 x 30, yarcs_inv_x1 x 14, yarcs_inv_x2 x 13, yarcs_inv_x4 x 13.
+`joinfork` is generated by block/gen_block.py (seed 7, c2 120, inverters 40, inputs 16, outputs 16): yarcs_buf_x1 x 5, yarcs_buf_x2 x 5, yarcs_buf_x4 x 5, yarcs_c2asym_f0 x 8, yarcs_c2asym_f2 x 8, yarcs_c2asym_f2n x 8, yarcs_c2asym_f2p x 8, yarcs_c2sym_f0 x 8, yarcs_c2sym_f2 x 8, yarcs_c2sym_f2n x 8, yarcs_c2sym_f2p x 8, yarcs_c2vb_f0 x 7, yarcs_c2vb_f2 x 7, yarcs_c2vb_f2n x 7, yarcs_c2vb_f2p x 7, yarcs_c2wf_f0 x 7, yarcs_c2wf_f2 x 7, yarcs_c2wf_f2n x 7, yarcs_c2wf_f2p x 7, yarcs_inv_x1 x 14, yarcs_inv_x2 x 13, yarcs_inv_x4 x 13.
 
 ## The four-stage ring: extracted, gate level, beside the kit
 
