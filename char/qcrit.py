@@ -110,6 +110,8 @@ def settings(spec=None):
         raise CharError(f"{SECTION}.main_pulse: {h.get('main_pulse')!r} is not one of the pulses {names}")
     if not isinstance(h.get("pulse_corners"), list):
         raise CharError(f"{SECTION}.pulse_corners: needs a list of corner names")
+    if not isinstance(h.get("pulse_cells"), list) or not all(isinstance(c, str) for c in h["pulse_cells"]):
+        raise CharError(f"{SECTION}.pulse_cells: needs a list of cell names")
     _num(f"{SECTION}.strike_ns", h.get("strike_ns"), 0)
     thr = _num(f"{SECTION}.threshold_frac", h.get("threshold_frac"), 0)
     if thr >= 1:
@@ -133,9 +135,11 @@ def settings(spec=None):
     return h
 
 
-def pulses_at(h, corner_name):
-    """The pulses run at a corner: the main pulse everywhere, the rest at pulse_corners."""
-    return [p for p in h["pulses"] if p["name"] == h["main_pulse"] or corner_name in h["pulse_corners"]]
+def pulses_at(h, corner_name, cell=None):
+    """The pulses run on a cell at a corner: the main pulse everywhere, the rest at
+    pulse_corners on the cells of pulse_cells (every cell when cell is None)."""
+    shaped = corner_name in h["pulse_corners"] and (cell is None or cell in h["pulse_cells"])
+    return [p for p in h["pulses"] if p["name"] == h["main_pulse"] or shaped]
 
 
 def cells(spec=None):
@@ -555,7 +559,7 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
         vectors = [v for v in vectors if (v[0], v[1], v[3]) in set(map(tuple, only))]
     if not vectors:
         raise CharError(f"{cell_obj.name} at {corner_name}: no sensitive terminal in any state")
-    pulses = pulses_at(h, corner_name)
+    pulses = pulses_at(h, corner_name, cell_obj.name)
     if pulse_names is not None:
         pulses = [p for p in h["pulses"] if p["name"] in pulse_names]
     deck = strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant)

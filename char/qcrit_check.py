@@ -23,7 +23,8 @@ Same cell, netlist, load, states and pulse; everything else its own:
              rests at mid-rail until upset_ns), the middle of that band is the figure.
 
 Vectors: for the cells of cells_all at corners_all (tt) every node of every state and
-criterion, elsewhere each state's worst node per criterion (the figures the report gives), each at the terminal that gives the engine's figure for it
+criterion, elsewhere each state's minimum over nodes and criteria (the figure the report
+and the Liberty give), each at the terminal that gives the engine's figure for it
 (a node's figure is the minimum over its terminals).  compare() judges the
 engine's figures against these within hardening.check.rel per (state, node, criterion).
 
@@ -72,24 +73,31 @@ def settings(spec=None):
 # ---------------------------------------------------------------- which vectors
 def every_node(engine, c):
     """Does the check measure every node of this result (a cell of cells_all at a corner of
-    corners_all), or each state's worst node per criterion?"""
+    corners_all), or each state's minimum over nodes and criteria?"""
     return engine["cell"] in c["cells_all"] and engine["corner"] in c["corners_all"]
 
 
 def chosen(engine, c):
     """[(state, node, terminal, type, criterion, engine's result)] the check measures, from
     the engine's result at the main pulse: for the cells of cells_all at corners_all every
-    node of every state and criterion, elsewhere each state's worst node per criterion; a
+    node of every state and criterion, elsewhere each state's minimum over its nodes and
+    criteria (the figure the report and the Liberty give; on a tie the first criterion); a
     node by the terminal that gives its figure (the minimum over its terminals)."""
     main = engine["main_pulse"]
     keep = {}
     every = every_node(engine, c)
     for key, crits in engine["summary"][main].items():
+        if every:
+            for crit, x in crits.items():
+                for node, fig in x["nodes"].items():
+                    keep[(key, fig["terminal"], crit)] = node
+            continue
+        worst = None
         for crit, x in crits.items():
-            nodes = x["nodes"] if every else \
-                ({x["min"]["node"]: x["min"]} if x["min"] is not None else {})
-            for node, fig in nodes.items():
-                keep[(key, fig["terminal"], crit)] = node
+            if x["min"] is not None and (worst is None or qcrit.order(x["min"]) < qcrit.order(worst[1])):
+                worst = (crit, x["min"])
+        if worst is not None:
+            keep[(key, worst[1]["terminal"], worst[0])] = worst[1]["node"]
     return [(v["state"], v["node"], v["terminal"], v["type"], v["criterion"], v["pulses"][main])
             for v in engine["vectors"] if (v["state"], v["terminal"], v["criterion"]) in keep]
 

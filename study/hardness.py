@@ -122,13 +122,15 @@ def report_lines(spec=None):
     for k in pcs:
         names = [p["name"] for p in qcrit.pulses_at(h, k)]
         out += ["", f"### Pulse shapes at {k}: minimum per state and criterion, fC", "",
+                f"The cells of spec.yaml hardening.pulse_cells ({', '.join(h['pulse_cells'])}); the others "
+                f"at the main pulse only.", "",
                 "| cell | state | criterion | " + " | ".join(f"{n} ({pm[n]['tr_ps']:g}/{pm[n]['tf_ps']:g} ps)"
                                                            for n in names) + " |",
                 "|---|---|---|" + "---|" * len(names)]
         for cell, recs in data.items():
             r = recs.get(k)
-            if not r:
-                continue
+            if not r or any(n not in r["summary"] for n in names):
+                continue            # a cell measured at the main pulse only (hardening.pulse_cells)
             first = True
             for key, st in r["states"].items():
                 for crit in st["criteria"]:

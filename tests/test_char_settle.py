@@ -90,16 +90,23 @@ def test_one_load_too_short_falls_back_alone(tmp_path):
     assert res["settle_long"] and all(load == heavy for _, load in res["settle_long"])
 
 
-def test_sequential_cells_keep_the_long_windows(tmp_path):
+@pytest.mark.parametrize("kinds,short", [(None, True), (["comb"], False)], ids=["spec", "comb-only"])
+def test_sequential_cells_take_the_windows_their_kind_is_given(tmp_path, kinds, short):
+    """A C-element's arc walk takes the short windows with the guard when spec.yaml lists
+    seq in settle.kinds, the long ones (no guard) in a copy that lists comb only."""
     from char import logic
     from char.common import cell_of
+    spec = SPEC if kinds is None else with_settle(kinds=kinds)
     lg = logic.Logic(cell_of("yarcs_c2sym_f0"))
-    assert lg.kind not in C.settle_kinds(SPEC)
-    deck, _, _ = C.write_arc_deck(lg, netlist("yarcs_c2sym_f0"), C.corner(TT, SPEC), tmp_path, SPEC)
+    assert (lg.kind in C.settle_kinds(spec)) == short
+    deck, _, _ = C.write_arc_deck(lg, netlist("yarcs_c2sym_f0"), C.corner(TT, SPEC), tmp_path, spec)
     text = deck.read_text()
-    assert "unsettled" not in text and f"alterparam tper={C.period_ns(0.1, C.SETTLE_NS):g}e-9" in text
+    if short:
+        assert "if unsettled" in text
+    else:
+        assert "unsettled" not in text and f"alterparam tper={C.period_ns(0.1, C.SETTLE_NS):g}e-9" in text
     lg = logic.Logic(cell_of(CELL))
-    deck, _, _ = C.write_arc_deck(lg, netlist(CELL), C.corner(TT, SPEC), tmp_path / "inv", SPEC)
+    deck, _, _ = C.write_arc_deck(lg, netlist(CELL), C.corner(TT, SPEC), tmp_path / "inv", spec)
     assert "if unsettled" in deck.read_text()
 
 

@@ -20,7 +20,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import logic, qcrit, qcrit_check  # noqa: E402
+from char import logic, merge, qcrit, qcrit_check  # noqa: E402
 from char.common import CharError, library, load_spec  # noqa: E402
 from tests.products import fresh  # noqa: E402
 
@@ -143,7 +143,7 @@ def test_every_state_and_sensitive_terminal_is_struck(cell, corner):
     for key, st in sts.items():
         for crit in st["criteria"]:
             assert any(v["state"] == key and v["criterion"] == crit for v in r["vectors"]), (key, crit)
-    assert {p["name"] for p in r["pulses"]} == {p["name"] for p in qcrit.pulses_at(H, corner)}
+    assert {p["name"] for p in r["pulses"]} == {p["name"] for p in qcrit.pulses_at(H, corner, cell)}
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -185,7 +185,8 @@ def test_engine_agrees_with_the_independent_bench(cell, corner):
     if qcrit_check.every_node(e, HC):
         want = {(k, n, cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items() for n in x["nodes"]}
     else:
-        want = {(k, x["min"]["node"], cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items()}
+        # each state's minimum over its nodes and criteria, as the Liberty has it
+        want = {(m["state"], m["node"], m["criterion"]) for m in merge.qcrit_states(e) if m["node"]}
     assert got == want
     print(f"{cell} {corner}: {len(c['vectors'])} vectors within {REL:.0%}")
 
@@ -496,3 +497,21 @@ def test_check_runs_an_aborted_transient_again_at_1ps(monkeypatch, message, retr
         with pytest.raises(NgspiceFailed):
             qcrit_check.bench(None, None, None, None, None, "run", [], pulse, [], 1, 12, log)
         assert calls == [(5.0, "")] and log == []
+
+
+def test_pulse_shapes_on_the_pulse_cells_only():
+    """The slow and long pulses at pulse_corners on the cells of pulse_cells, the main pulse
+    on every cell everywhere; a cell of the list just named gets them, one not named not."""
+    h = copy.deepcopy(H)
+    corner = h["pulse_corners"][0]
+    other = next(c for c in CORNERS if c not in h["pulse_corners"])
+    names = lambda c, k: {p["name"] for p in qcrit.pulses_at(h, k, c)}  # noqa: E731
+    every = {p["name"] for p in h["pulses"]}
+    for cell in CELLS:
+        assert names(cell, corner) == (every if cell in h["pulse_cells"] else {MAIN}), cell
+        assert names(cell, other) == {MAIN}
+    h["pulse_cells"] = []
+    assert names(CELLS[0], corner) == {MAIN}
+    h["pulse_cells"] = [CELLS[0]]
+    assert names(CELLS[0], corner) == every
+    assert set(H["pulse_cells"]) >= {c for c in CELLS if LIB[c].folding == "F0"}

@@ -65,7 +65,7 @@ module yarcs_c2sym_f0 (A, B, Y
 `endif
   yarcs_c2sym_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.367, 0.427);
+    (A +=> Y) = (0.366, 0.426);
     (B +=> Y) = (0.394, 0.437);
   endspecify
 endmodule
@@ -108,7 +108,7 @@ module yarcs_c2sym_f2 (A, B, Y
 `endif
   yarcs_c2sym_f2_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.395, 0.470);
+    (A +=> Y) = (0.394, 0.469);
     (B +=> Y) = (0.419, 0.473);
   endspecify
 endmodule
@@ -151,7 +151,7 @@ module yarcs_c2sym_f2n (A, B, Y
 `endif
   yarcs_c2sym_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.402, 0.474);
+    (A +=> Y) = (0.401, 0.473);
     (B +=> Y) = (0.419, 0.486);
   endspecify
 endmodule
@@ -194,7 +194,7 @@ module yarcs_c2sym_f2p (A, B, Y
 `endif
   yarcs_c2sym_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.418, 0.485);
+    (A +=> Y) = (0.418, 0.483);
     (B +=> Y) = (0.445, 0.478);
   endspecify
 endmodule
@@ -237,8 +237,8 @@ module yarcs_c2wf_f0 (A, B, Y
 `endif
   yarcs_c2wf_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.337, 0.502);
-    (B +=> Y) = (0.370, 0.515);
+    (A +=> Y) = (0.337, 0.501);
+    (B +=> Y) = (0.371, 0.515);
   endspecify
 endmodule
 `endcelldefine
@@ -280,8 +280,8 @@ module yarcs_c2wf_f2 (A, B, Y
 `endif
   yarcs_c2wf_f2_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.363, 0.548);
-    (B +=> Y) = (0.391, 0.555);
+    (A +=> Y) = (0.362, 0.547);
+    (B +=> Y) = (0.392, 0.555);
   endspecify
 endmodule
 `endcelldefine
@@ -323,8 +323,8 @@ module yarcs_c2wf_f2n (A, B, Y
 `endif
   yarcs_c2wf_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.369, 0.535);
-    (B +=> Y) = (0.392, 0.549);
+    (A +=> Y) = (0.368, 0.534);
+    (B +=> Y) = (0.393, 0.549);
   endspecify
 endmodule
 `endcelldefine
@@ -366,7 +366,7 @@ module yarcs_c2wf_f2p (A, B, Y
 `endif
   yarcs_c2wf_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.360, 0.560);
+    (A +=> Y) = (0.359, 0.558);
     (B +=> Y) = (0.392, 0.558);
   endspecify
 endmodule
@@ -409,8 +409,8 @@ module yarcs_c2vb_f0 (A, B, Y
 `endif
   yarcs_c2vb_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.275, 0.303);
-    (B +=> Y) = (0.272, 0.299);
+    (A +=> Y) = (0.274, 0.301);
+    (B +=> Y) = (0.271, 0.298);
   endspecify
 endmodule
 `endcelldefine
@@ -452,8 +452,8 @@ module yarcs_c2vb_f2 (A, B, Y
 `endif
   yarcs_c2vb_f2_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.290, 0.323);
-    (B +=> Y) = (0.290, 0.321);
+    (A +=> Y) = (0.289, 0.321);
+    (B +=> Y) = (0.289, 0.319);
   endspecify
 endmodule
 `endcelldefine
@@ -495,8 +495,8 @@ module yarcs_c2vb_f2n (A, B, Y
 `endif
   yarcs_c2vb_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.286, 0.314);
-    (B +=> Y) = (0.288, 0.314);
+    (A +=> Y) = (0.285, 0.313);
+    (B +=> Y) = (0.287, 0.313);
   endspecify
 endmodule
 `endcelldefine
@@ -538,8 +538,8 @@ module yarcs_c2vb_f2p (A, B, Y
 `endif
   yarcs_c2vb_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.305, 0.338);
-    (B +=> Y) = (0.305, 0.337);
+    (A +=> Y) = (0.304, 0.337);
+    (B +=> Y) = (0.304, 0.335);
   endspecify
 endmodule
 `endcelldefine
@@ -583,7 +583,7 @@ module yarcs_c2asym_f0 (A, B, Y
 `endif
   yarcs_c2asym_f0_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.361, 0.321);
+    (A +=> Y) = (0.360, 0.321);
     (B +=> Y) = (0.359, 0.321);
   endspecify
 endmodule
@@ -628,7 +628,7 @@ module yarcs_c2asym_f2 (A, B, Y
 `endif
   yarcs_c2asym_f2_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.405, 0.350);
+    (A +=> Y) = (0.404, 0.350);
     (B +=> Y) = (0.400, 0.350);
   endspecify
 endmodule
@@ -673,7 +673,7 @@ module yarcs_c2asym_f2n (A, B, Y
 `endif
   yarcs_c2asym_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.398, 0.349);
+    (A +=> Y) = (0.397, 0.349);
     (B +=> Y) = (0.396, 0.349);
   endspecify
 endmodule
@@ -718,7 +718,7 @@ module yarcs_c2asym_f2p (A, B, Y
 `endif
   yarcs_c2asym_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.408, 0.354);
+    (A +=> Y) = (0.407, 0.354);
     (B +=> Y) = (0.405, 0.354);
   endspecify
 endmodule

@@ -42,99 +42,99 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 
 | cell | corner | arc | sense | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | E fall pJ | leakage nW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.389 | 0.469 | 0.206 | 0.165 | 0.064 | 0.171 | 0.01454 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.388 | 0.468 | 0.206 | 0.165 | 0.064 | 0.171 | 0.01454 |
 | yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.431 | 0.499 | 0.206 | 0.165 | 0.074 | 0.165 | 0.01454 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.540 | 0.619 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.540 | 0.618 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
 | yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.083 | 0.216 | 0.0004007 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.084 | 0.216 | 0.0004007 |
 | yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004007 |
-| yarcs_c2sym_f2 | tt_025C_3v30 | A->Y | positive | 0.418 | 0.512 | 0.220 | 0.176 | 0.067 | 0.204 | 0.02851 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | A->Y | positive | 0.417 | 0.511 | 0.220 | 0.176 | 0.067 | 0.204 | 0.02851 |
 | yarcs_c2sym_f2 | tt_025C_3v30 | B->Y | positive | 0.457 | 0.536 | 0.220 | 0.176 | 0.077 | 0.196 | 0.02851 |
-| yarcs_c2sym_f2 | ss_100C_3v00 | A->Y | positive | 0.602 | 0.704 | 0.306 | 0.254 | 0.054 | 0.164 | 0.2929 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | A->Y | positive | 0.601 | 0.702 | 0.306 | 0.254 | 0.054 | 0.163 | 0.2929 |
 | yarcs_c2sym_f2 | ss_100C_3v00 | B->Y | positive | 0.641 | 0.718 | 0.306 | 0.254 | 0.062 | 0.158 | 0.2929 |
-| yarcs_c2sym_f2 | ff_n40C_3v60 | A->Y | positive | 0.302 | 0.392 | 0.164 | 0.132 | 0.090 | 0.258 | 0.001571 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | A->Y | positive | 0.301 | 0.392 | 0.164 | 0.132 | 0.090 | 0.257 | 0.001571 |
 | yarcs_c2sym_f2 | ff_n40C_3v60 | B->Y | positive | 0.340 | 0.421 | 0.164 | 0.131 | 0.100 | 0.248 | 0.001571 |
-| yarcs_c2sym_f2n | tt_025C_3v30 | A->Y | positive | 0.421 | 0.517 | 0.239 | 0.188 | 0.083 | 0.202 | 0.02813 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | A->Y | positive | 0.420 | 0.516 | 0.239 | 0.188 | 0.084 | 0.202 | 0.02813 |
 | yarcs_c2sym_f2n | tt_025C_3v30 | B->Y | positive | 0.455 | 0.551 | 0.238 | 0.187 | 0.101 | 0.188 | 0.02813 |
-| yarcs_c2sym_f2n | ss_100C_3v00 | A->Y | positive | 0.605 | 0.696 | 0.323 | 0.268 | 0.069 | 0.163 | 0.2887 |
+| yarcs_c2sym_f2n | ss_100C_3v00 | A->Y | positive | 0.602 | 0.695 | 0.323 | 0.268 | 0.069 | 0.163 | 0.2887 |
 | yarcs_c2sym_f2n | ss_100C_3v00 | B->Y | positive | 0.634 | 0.725 | 0.323 | 0.267 | 0.083 | 0.151 | 0.2887 |
-| yarcs_c2sym_f2n | ff_n40C_3v60 | A->Y | positive | 0.303 | 0.402 | 0.178 | 0.142 | 0.106 | 0.253 | 0.001167 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | A->Y | positive | 0.303 | 0.402 | 0.178 | 0.142 | 0.107 | 0.253 | 0.001167 |
 | yarcs_c2sym_f2n | ff_n40C_3v60 | B->Y | positive | 0.336 | 0.440 | 0.179 | 0.141 | 0.127 | 0.235 | 0.001167 |
-| yarcs_c2sym_f2p | tt_025C_3v30 | A->Y | positive | 0.443 | 0.525 | 0.234 | 0.188 | 0.076 | 0.207 | 0.01479 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | A->Y | positive | 0.443 | 0.523 | 0.234 | 0.188 | 0.076 | 0.207 | 0.01479 |
 | yarcs_c2sym_f2p | tt_025C_3v30 | B->Y | positive | 0.489 | 0.539 | 0.234 | 0.188 | 0.091 | 0.190 | 0.01479 |
-| yarcs_c2sym_f2p | ss_100C_3v00 | A->Y | positive | 0.622 | 0.715 | 0.324 | 0.263 | 0.062 | 0.168 | 0.2115 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | A->Y | positive | 0.621 | 0.712 | 0.324 | 0.263 | 0.062 | 0.167 | 0.2115 |
 | yarcs_c2sym_f2p | ss_100C_3v00 | B->Y | positive | 0.669 | 0.716 | 0.324 | 0.263 | 0.075 | 0.153 | 0.2115 |
 | yarcs_c2sym_f2p | ff_n40C_3v60 | A->Y | positive | 0.329 | 0.402 | 0.174 | 0.143 | 0.097 | 0.258 | 0.0006356 |
 | yarcs_c2sym_f2p | ff_n40C_3v60 | B->Y | positive | 0.371 | 0.425 | 0.174 | 0.143 | 0.113 | 0.237 | 0.0006356 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.561 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01019 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.560 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01019 |
 | yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.400 | 0.601 | 0.248 | 0.216 | 0.112 | 0.187 | 0.01019 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.494 | 0.697 | 0.333 | 0.292 | 0.079 | 0.143 | 0.1459 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.549 | 0.729 | 0.332 | 0.291 | 0.091 | 0.138 | 0.1459 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.493 | 0.695 | 0.333 | 0.292 | 0.079 | 0.143 | 0.1459 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.550 | 0.729 | 0.332 | 0.291 | 0.090 | 0.138 | 0.1459 |
 | yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.467 | 0.187 | 0.171 | 0.120 | 0.263 | 0.0003026 |
 | yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.517 | 0.187 | 0.170 | 0.138 | 0.260 | 0.0003026 |
-| yarcs_c2wf_f2 | tt_025C_3v30 | A->Y | positive | 0.376 | 0.604 | 0.264 | 0.230 | 0.106 | 0.225 | 0.0197 |
-| yarcs_c2wf_f2 | tt_025C_3v30 | B->Y | positive | 0.422 | 0.637 | 0.264 | 0.229 | 0.124 | 0.211 | 0.0197 |
-| yarcs_c2wf_f2 | ss_100C_3v00 | A->Y | positive | 0.549 | 0.793 | 0.365 | 0.324 | 0.086 | 0.170 | 0.2045 |
-| yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.596 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2045 |
-| yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.132 | 0.300 | 0.0009382 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | A->Y | positive | 0.375 | 0.603 | 0.264 | 0.230 | 0.106 | 0.224 | 0.0197 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | B->Y | positive | 0.423 | 0.637 | 0.264 | 0.229 | 0.124 | 0.211 | 0.0197 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | A->Y | positive | 0.547 | 0.791 | 0.365 | 0.324 | 0.087 | 0.170 | 0.2045 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.598 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2045 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.133 | 0.300 | 0.0009382 |
 | yarcs_c2wf_f2 | ff_n40C_3v60 | B->Y | positive | 0.304 | 0.524 | 0.197 | 0.173 | 0.154 | 0.287 | 0.0009382 |
-| yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.385 | 0.592 | 0.251 | 0.221 | 0.100 | 0.216 | 0.01956 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.384 | 0.592 | 0.251 | 0.221 | 0.100 | 0.216 | 0.01956 |
 | yarcs_c2wf_f2n | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.251 | 0.220 | 0.116 | 0.210 | 0.01956 |
-| yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.556 | 0.758 | 0.340 | 0.307 | 0.081 | 0.163 | 0.2018 |
-| yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.594 | 0.791 | 0.339 | 0.307 | 0.094 | 0.158 | 0.2018 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.269 | 0.480 | 0.190 | 0.170 | 0.124 | 0.288 | 0.000811 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.553 | 0.757 | 0.340 | 0.307 | 0.081 | 0.163 | 0.2018 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.595 | 0.791 | 0.339 | 0.307 | 0.094 | 0.158 | 0.2018 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.268 | 0.480 | 0.190 | 0.170 | 0.125 | 0.288 | 0.000811 |
 | yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.306 | 0.530 | 0.190 | 0.168 | 0.145 | 0.284 | 0.000811 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.376 | 0.616 | 0.258 | 0.231 | 0.102 | 0.224 | 0.01025 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.376 | 0.615 | 0.258 | 0.231 | 0.102 | 0.223 | 0.01025 |
 | yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.429 | 0.639 | 0.257 | 0.231 | 0.118 | 0.210 | 0.01025 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.535 | 0.797 | 0.356 | 0.316 | 0.083 | 0.169 | 0.1494 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.590 | 0.807 | 0.355 | 0.316 | 0.096 | 0.158 | 0.1494 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.268 | 0.494 | 0.192 | 0.179 | 0.126 | 0.299 | 0.0003225 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.534 | 0.795 | 0.356 | 0.317 | 0.083 | 0.169 | 0.1494 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.592 | 0.807 | 0.355 | 0.316 | 0.095 | 0.157 | 0.1494 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.267 | 0.493 | 0.192 | 0.179 | 0.127 | 0.298 | 0.0003225 |
 | yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.316 | 0.531 | 0.192 | 0.178 | 0.146 | 0.286 | 0.0003225 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.277 | 0.332 | 0.216 | 0.161 | 0.064 | 0.175 | 0.01715 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.273 | 0.328 | 0.215 | 0.161 | 0.063 | 0.174 | 0.01715 |
-| yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.396 | 0.441 | 0.290 | 0.220 | 0.051 | 0.138 | 0.2442 |
-| yarcs_c2vb_f0 | ss_100C_3v00 | B->Y | positive | 0.392 | 0.436 | 0.290 | 0.220 | 0.050 | 0.137 | 0.2442 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.190 | 0.255 | 0.164 | 0.125 | 0.080 | 0.219 | 0.0004707 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.218 | 0.0004707 |
-| yarcs_c2vb_f2 | tt_025C_3v30 | A->Y | positive | 0.294 | 0.355 | 0.226 | 0.164 | 0.068 | 0.206 | 0.03358 |
-| yarcs_c2vb_f2 | tt_025C_3v30 | B->Y | positive | 0.293 | 0.352 | 0.226 | 0.164 | 0.066 | 0.206 | 0.03358 |
-| yarcs_c2vb_f2 | ss_100C_3v00 | A->Y | positive | 0.433 | 0.488 | 0.310 | 0.234 | 0.054 | 0.164 | 0.3439 |
-| yarcs_c2vb_f2 | ss_100C_3v00 | B->Y | positive | 0.433 | 0.484 | 0.310 | 0.234 | 0.053 | 0.164 | 0.3439 |
-| yarcs_c2vb_f2 | ff_n40C_3v60 | A->Y | positive | 0.197 | 0.266 | 0.169 | 0.125 | 0.087 | 0.257 | 0.001793 |
-| yarcs_c2vb_f2 | ff_n40C_3v60 | B->Y | positive | 0.197 | 0.264 | 0.168 | 0.124 | 0.084 | 0.257 | 0.001793 |
-| yarcs_c2vb_f2n | tt_025C_3v30 | A->Y | positive | 0.289 | 0.347 | 0.220 | 0.162 | 0.068 | 0.190 | 0.0332 |
-| yarcs_c2vb_f2n | tt_025C_3v30 | B->Y | positive | 0.291 | 0.347 | 0.221 | 0.162 | 0.056 | 0.202 | 0.0332 |
-| yarcs_c2vb_f2n | ss_100C_3v00 | A->Y | positive | 0.423 | 0.468 | 0.297 | 0.229 | 0.055 | 0.152 | 0.3389 |
-| yarcs_c2vb_f2n | ss_100C_3v00 | B->Y | positive | 0.426 | 0.468 | 0.297 | 0.229 | 0.044 | 0.162 | 0.3389 |
-| yarcs_c2vb_f2n | ff_n40C_3v60 | A->Y | positive | 0.194 | 0.265 | 0.166 | 0.123 | 0.087 | 0.237 | 0.001396 |
-| yarcs_c2vb_f2n | ff_n40C_3v60 | B->Y | positive | 0.195 | 0.265 | 0.167 | 0.123 | 0.071 | 0.251 | 0.001396 |
-| yarcs_c2vb_f2p | tt_025C_3v30 | A->Y | positive | 0.312 | 0.370 | 0.246 | 0.183 | 0.078 | 0.210 | 0.01745 |
-| yarcs_c2vb_f2p | tt_025C_3v30 | B->Y | positive | 0.312 | 0.368 | 0.245 | 0.183 | 0.072 | 0.216 | 0.01745 |
-| yarcs_c2vb_f2p | ss_100C_3v00 | A->Y | positive | 0.447 | 0.500 | 0.338 | 0.251 | 0.064 | 0.167 | 0.2491 |
-| yarcs_c2vb_f2p | ss_100C_3v00 | B->Y | positive | 0.446 | 0.498 | 0.338 | 0.252 | 0.059 | 0.172 | 0.2491 |
-| yarcs_c2vb_f2p | ff_n40C_3v60 | A->Y | positive | 0.216 | 0.279 | 0.183 | 0.141 | 0.098 | 0.262 | 0.0007743 |
-| yarcs_c2vb_f2p | ff_n40C_3v60 | B->Y | positive | 0.217 | 0.278 | 0.182 | 0.141 | 0.090 | 0.268 | 0.0007743 |
-| yarcs_c2asym_f0 | tt_025C_3v30 | A->Y | positive | 0.383 | 0.382 | 0.209 | 0.147 | 0.081 | 0.151 | 0.01205 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.276 | 0.330 | 0.216 | 0.161 | 0.063 | 0.172 | 0.01715 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.272 | 0.326 | 0.215 | 0.161 | 0.061 | 0.172 | 0.01715 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.394 | 0.438 | 0.290 | 0.220 | 0.050 | 0.136 | 0.2442 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | B->Y | positive | 0.390 | 0.434 | 0.290 | 0.220 | 0.049 | 0.135 | 0.2442 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.189 | 0.254 | 0.164 | 0.125 | 0.080 | 0.217 | 0.0004707 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.216 | 0.0004707 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | A->Y | positive | 0.293 | 0.353 | 0.226 | 0.164 | 0.067 | 0.203 | 0.03358 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | B->Y | positive | 0.292 | 0.351 | 0.226 | 0.164 | 0.065 | 0.203 | 0.03358 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | A->Y | positive | 0.431 | 0.484 | 0.310 | 0.234 | 0.054 | 0.161 | 0.3439 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | B->Y | positive | 0.431 | 0.481 | 0.310 | 0.234 | 0.052 | 0.161 | 0.3439 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | A->Y | positive | 0.197 | 0.265 | 0.169 | 0.125 | 0.087 | 0.255 | 0.001793 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | B->Y | positive | 0.197 | 0.263 | 0.169 | 0.125 | 0.084 | 0.255 | 0.001793 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | A->Y | positive | 0.288 | 0.346 | 0.220 | 0.162 | 0.067 | 0.187 | 0.0332 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | B->Y | positive | 0.289 | 0.346 | 0.221 | 0.162 | 0.055 | 0.199 | 0.0332 |
+| yarcs_c2vb_f2n | ss_100C_3v00 | A->Y | positive | 0.421 | 0.465 | 0.297 | 0.229 | 0.054 | 0.150 | 0.3389 |
+| yarcs_c2vb_f2n | ss_100C_3v00 | B->Y | positive | 0.423 | 0.466 | 0.297 | 0.229 | 0.043 | 0.159 | 0.3389 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | A->Y | positive | 0.193 | 0.264 | 0.166 | 0.123 | 0.086 | 0.235 | 0.001396 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | B->Y | positive | 0.194 | 0.264 | 0.167 | 0.123 | 0.071 | 0.248 | 0.001396 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | A->Y | positive | 0.311 | 0.368 | 0.246 | 0.183 | 0.078 | 0.207 | 0.01745 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | B->Y | positive | 0.311 | 0.366 | 0.245 | 0.183 | 0.071 | 0.213 | 0.01745 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | A->Y | positive | 0.445 | 0.497 | 0.338 | 0.251 | 0.063 | 0.165 | 0.2491 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | B->Y | positive | 0.444 | 0.494 | 0.338 | 0.252 | 0.058 | 0.169 | 0.2491 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | A->Y | positive | 0.216 | 0.278 | 0.183 | 0.141 | 0.098 | 0.259 | 0.0007743 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | B->Y | positive | 0.217 | 0.277 | 0.182 | 0.141 | 0.090 | 0.265 | 0.0007743 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | A->Y | positive | 0.383 | 0.382 | 0.209 | 0.147 | 0.081 | 0.150 | 0.01205 |
 | yarcs_c2asym_f0 | tt_025C_3v30 | B->Y | positive | 0.393 | - | 0.209 | - | 0.080 | - | 0.01205 |
-| yarcs_c2asym_f0 | ss_100C_3v00 | A->Y | positive | 0.532 | 0.480 | 0.281 | 0.203 | 0.065 | 0.120 | 0.1718 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | A->Y | positive | 0.530 | 0.480 | 0.281 | 0.203 | 0.065 | 0.119 | 0.1718 |
 | yarcs_c2asym_f0 | ss_100C_3v00 | B->Y | positive | 0.535 | - | 0.282 | - | 0.064 | - | 0.1718 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.285 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003429 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.284 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003429 |
 | yarcs_c2asym_f0 | ff_n40C_3v60 | B->Y | positive | 0.296 | - | 0.158 | - | 0.103 | - | 0.0003429 |
-| yarcs_c2asym_f2 | tt_025C_3v30 | A->Y | positive | 0.427 | 0.414 | 0.241 | 0.164 | 0.103 | 0.183 | 0.02354 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | A->Y | positive | 0.427 | 0.414 | 0.241 | 0.164 | 0.104 | 0.183 | 0.02354 |
 | yarcs_c2asym_f2 | tt_025C_3v30 | B->Y | positive | 0.436 | - | 0.241 | - | 0.103 | - | 0.02354 |
-| yarcs_c2asym_f2 | ss_100C_3v00 | A->Y | positive | 0.613 | 0.535 | 0.333 | 0.236 | 0.083 | 0.145 | 0.2428 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | A->Y | positive | 0.611 | 0.535 | 0.333 | 0.236 | 0.083 | 0.144 | 0.2428 |
 | yarcs_c2asym_f2 | ss_100C_3v00 | B->Y | positive | 0.609 | - | 0.334 | - | 0.083 | - | 0.2428 |
-| yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.236 | 0.001222 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.235 | 0.001222 |
 | yarcs_c2asym_f2 | ff_n40C_3v60 | B->Y | positive | 0.324 | - | 0.179 | - | 0.133 | - | 0.001222 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.419 | 0.414 | 0.236 | 0.163 | 0.102 | 0.176 | 0.02332 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.430 | - | 0.237 | - | 0.102 | - | 0.02332 |
-| yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.598 | 0.529 | 0.321 | 0.233 | 0.083 | 0.140 | 0.2392 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.418 | 0.414 | 0.236 | 0.163 | 0.103 | 0.175 | 0.02332 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.430 | - | 0.237 | - | 0.103 | - | 0.02332 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.596 | 0.529 | 0.321 | 0.233 | 0.083 | 0.139 | 0.2392 |
 | yarcs_c2asym_f2n | ss_100C_3v00 | B->Y | positive | 0.597 | - | 0.321 | - | 0.083 | - | 0.2392 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.304 | 0.339 | 0.178 | 0.124 | 0.131 | 0.225 | 0.0009735 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.304 | 0.339 | 0.178 | 0.124 | 0.132 | 0.224 | 0.0009735 |
 | yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.319 | - | 0.178 | - | 0.131 | - | 0.0009735 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.433 | 0.416 | 0.240 | 0.171 | 0.101 | 0.180 | 0.0122 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.432 | 0.416 | 0.240 | 0.171 | 0.101 | 0.179 | 0.0122 |
 | yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.241 | - | 0.100 | - | 0.0122 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.606 | 0.532 | 0.333 | 0.237 | 0.081 | 0.143 | 0.1759 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.604 | 0.532 | 0.333 | 0.237 | 0.082 | 0.143 | 0.1759 |
 | yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.608 | - | 0.334 | - | 0.081 | - | 0.1759 |
 | yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.322 | 0.338 | 0.178 | 0.132 | 0.129 | 0.228 | 0.0004591 |
 | yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.336 | - | 0.178 | - | 0.127 | - | 0.0004591 |
@@ -618,6 +618,8 @@ Worst node of each cell (main pulse, every state and corner):
 
 ### Pulse shapes at tt_025C_3v30: minimum per state and criterion, fC
 
+The cells of spec.yaml hardening.pulse_cells (yarcs_c2sym_f0, yarcs_c2wf_f0, yarcs_c2vb_f0, yarcs_c2asym_f0, yarcs_inv_x1, sky130_fd_sc_hvl__inv_1); the others at the main pulse only.
+
 | cell | state | criterion | main (5/50 ps) | slow (10/100 ps) | long (50/200 ps) |
 |---|---|---|---|---|---|
 | yarcs_c2sym_f0 | ABY=000 | transient | 48.4 (Y) | 69.6 (YB) | 103.7 (YB) |
@@ -630,36 +632,6 @@ Worst node of each cell (main pulse, every state and corner):
 |  | ABY=101 | transient | 38.1 (Y) | 50.5 (YB) | 73.2 (P1) |
 |  | ABY=101 | upset | 40.9 (YB) | 50.7 (YB) | 73.2 (P1) |
 |  | ABY=111 | transient | 37.3 (Y) | 51.4 (Y) | 81.6 (Y) |
-| yarcs_c2sym_f2 | ABY=000 | transient | 50.4 (Y) | 73.2 (Y) | 109.8 (YB) |
-|  | ABY=010 | transient | 41.3 (YB) | 47.2 (N1) | 61.3 (N1) |
-|  | ABY=010 | upset | 41.3 (YB) | 47.2 (N1) | 61.3 (N1) |
-|  | ABY=011 | transient | 38.6 (Y) | 53.3 (Y) | 83.3 (YB) |
-|  | ABY=011 | upset | 48.9 (YB) | 59.6 (YB) | 83.3 (YB) |
-|  | ABY=100 | transient | 45.7 (YB) | 53.2 (YB) | 68.5 (YB) |
-|  | ABY=100 | upset | 45.7 (YB) | 53.2 (YB) | 68.5 (YB) |
-|  | ABY=101 | transient | 38.7 (Y) | 53.5 (Y) | 78.1 (YB) |
-|  | ABY=101 | upset | 45.8 (YB) | 55.7 (YB) | 78.1 (YB) |
-|  | ABY=111 | transient | 37.9 (Y) | 52.1 (Y) | 81.9 (Y) |
-| yarcs_c2sym_f2n | ABY=000 | transient | 54.8 (Y) | 75.2 (YB) | 109.0 (YB) |
-|  | ABY=010 | transient | 42.3 (YB) | 48.2 (N1) | 62.1 (N1) |
-|  | ABY=010 | upset | 42.3 (YB) | 48.2 (N1) | 62.1 (N1) |
-|  | ABY=011 | transient | 43.6 (Y) | 59.0 (Y) | 85.0 (YB) |
-|  | ABY=011 | upset | 50.2 (YB) | 61.3 (YB) | 85.0 (YB) |
-|  | ABY=100 | transient | 43.4 (YB) | 50.5 (YB) | 66.2 (YB) |
-|  | ABY=100 | upset | 43.4 (YB) | 50.5 (YB) | 66.2 (YB) |
-|  | ABY=101 | transient | 43.9 (Y) | 55.9 (YB) | 79.4 (P1) |
-|  | ABY=101 | upset | 45.8 (YB) | 56.1 (YB) | 79.4 (P1) |
-|  | ABY=111 | transient | 42.8 (Y) | 57.6 (Y) | 88.5 (Y) |
-| yarcs_c2sym_f2p | ABY=000 | transient | 52.1 (Y) | 74.5 (Y) | 110.9 (YB) |
-|  | ABY=010 | transient | 41.6 (YB) | 47.4 (N1) | 61.9 (N1) |
-|  | ABY=010 | upset | 41.6 (YB) | 47.4 (N1) | 61.9 (N1) |
-|  | ABY=011 | transient | 40.9 (Y) | 55.9 (Y) | 81.9 (YB) |
-|  | ABY=011 | upset | 47.9 (YB) | 58.4 (YB) | 81.9 (YB) |
-|  | ABY=100 | transient | 47.4 (YB) | 54.8 (YB) | 70.3 (YB) |
-|  | ABY=100 | upset | 47.4 (YB) | 54.8 (YB) | 70.3 (YB) |
-|  | ABY=101 | transient | 41.1 (Y) | 56.1 (Y) | 80.0 (YB) |
-|  | ABY=101 | upset | 47.4 (YB) | 57.3 (YB) | 80.0 (YB) |
-|  | ABY=111 | transient | 40.5 (Y) | 54.8 (Y) | 84.4 (Y) |
 | yarcs_c2wf_f0 | ABY=000 | transient | 39.0 (YB) | 47.7 (YB) | 67.1 (YB) |
 |  | ABY=010 | transient | 20.0 (N1) | 21.5 (N1) | 24.8 (N1) |
 |  | ABY=010 | upset | 20.0 (N1) | 21.5 (N1) | 24.8 (N1) |
@@ -670,36 +642,6 @@ Worst node of each cell (main pulse, every state and corner):
 |  | ABY=101 | transient | 24.8 (YB) | 28.4 (YB) | 36.4 (YB) |
 |  | ABY=101 | upset | 25.1 (YB) | 28.6 (YB) | 36.4 (YB) |
 |  | ABY=111 | transient | 42.1 (Y) | 57.1 (Y) | 88.2 (Y) |
-| yarcs_c2wf_f2 | ABY=000 | transient | 44.2 (YB) | 52.8 (YB) | 71.8 (YB) |
-|  | ABY=010 | transient | 24.1 (YB) | 25.7 (N1) | 29.0 (N1) |
-|  | ABY=010 | upset | 24.1 (YB) | 25.7 (N1) | 29.0 (N1) |
-|  | ABY=011 | transient | 30.4 (YB) | 34.2 (YB) | 42.3 (YB) |
-|  | ABY=011 | upset | 30.7 (YB) | 34.4 (YB) | 42.4 (YB) |
-|  | ABY=100 | transient | 28.4 (YB) | 30.3 (YB) | 34.1 (YB) |
-|  | ABY=100 | upset | 28.4 (YB) | 30.3 (YB) | 34.1 (YB) |
-|  | ABY=101 | transient | 27.8 (YB) | 31.3 (YB) | 39.1 (YB) |
-|  | ABY=101 | upset | 28.1 (YB) | 31.5 (YB) | 39.2 (YB) |
-|  | ABY=111 | transient | 43.4 (Y) | 58.4 (Y) | 89.1 (Y) |
-| yarcs_c2wf_f2n | ABY=000 | transient | 44.9 (YB) | 53.7 (YB) | 73.5 (YB) |
-|  | ABY=010 | transient | 25.7 (N1) | 27.2 (N1) | 30.6 (N1) |
-|  | ABY=010 | upset | 25.7 (N1) | 27.2 (N1) | 30.6 (N1) |
-|  | ABY=011 | transient | 31.3 (YB) | 35.1 (YB) | 43.3 (YB) |
-|  | ABY=011 | upset | 31.6 (YB) | 35.3 (YB) | 43.4 (YB) |
-|  | ABY=100 | transient | 28.0 (YB) | 29.9 (YB) | 33.6 (YB) |
-|  | ABY=100 | upset | 28.0 (YB) | 29.9 (YB) | 33.6 (YB) |
-|  | ABY=101 | transient | 27.5 (YB) | 31.1 (YB) | 39.0 (YB) |
-|  | ABY=101 | upset | 27.8 (YB) | 31.3 (YB) | 39.0 (YB) |
-|  | ABY=111 | transient | 42.1 (Y) | 57.3 (Y) | 88.2 (Y) |
-| yarcs_c2wf_f2p | ABY=000 | transient | 43.7 (YB) | 52.4 (YB) | 71.8 (YB) |
-|  | ABY=010 | transient | 22.6 (N1) | 24.1 (N1) | 27.4 (N1) |
-|  | ABY=010 | upset | 22.6 (N1) | 24.1 (N1) | 27.4 (N1) |
-|  | ABY=011 | transient | 29.4 (YB) | 33.2 (YB) | 41.4 (YB) |
-|  | ABY=011 | upset | 29.6 (YB) | 33.4 (YB) | 41.6 (YB) |
-|  | ABY=100 | transient | 28.6 (YB) | 30.6 (YB) | 34.3 (YB) |
-|  | ABY=100 | upset | 28.6 (YB) | 30.6 (YB) | 34.3 (YB) |
-|  | ABY=101 | transient | 28.6 (YB) | 32.1 (YB) | 40.0 (YB) |
-|  | ABY=101 | upset | 28.8 (YB) | 32.3 (YB) | 40.2 (YB) |
-|  | ABY=111 | transient | 42.6 (Y) | 57.4 (Y) | 88.2 (Y) |
 | yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 71.1 (Y) | 105.1 (YB) |
 |  | ABY=010 | transient | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
 |  | ABY=010 | upset | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
@@ -710,36 +652,6 @@ Worst node of each cell (main pulse, every state and corner):
 |  | ABY=101 | transient | 38.1 (Y) | 48.2 (YB) | 65.7 (YB) |
 |  | ABY=101 | upset | 40.7 (YB) | 48.4 (YB) | 65.7 (YB) |
 |  | ABY=111 | transient | 37.8 (Y) | 52.1 (Y) | 82.7 (Y) |
-| yarcs_c2vb_f2 | ABY=000 | transient | 50.4 (Y) | 73.2 (Y) | 111.6 (YB) |
-|  | ABY=010 | transient | 43.1 (YB) | 48.0 (N1) | 58.6 (N1) |
-|  | ABY=010 | upset | 43.1 (YB) | 48.0 (N1) | 58.6 (N1) |
-|  | ABY=011 | transient | 38.6 (Y) | 53.2 (YB) | 70.8 (YB) |
-|  | ABY=011 | upset | 45.7 (YB) | 53.5 (YB) | 70.8 (YB) |
-|  | ABY=100 | transient | 43.6 (YB) | 48.4 (N2) | 59.0 (N2) |
-|  | ABY=100 | upset | 43.6 (YB) | 48.4 (N2) | 59.0 (N2) |
-|  | ABY=101 | transient | 38.6 (Y) | 53.0 (YB) | 70.3 (YB) |
-|  | ABY=101 | upset | 45.5 (YB) | 53.3 (YB) | 70.3 (YB) |
-|  | ABY=111 | transient | 38.3 (Y) | 52.6 (Y) | 82.7 (Y) |
-| yarcs_c2vb_f2n | ABY=000 | transient | 50.0 (Y) | 72.7 (Y) | 110.5 (YB) |
-|  | ABY=010 | transient | 43.1 (YB) | 47.9 (N1) | 58.8 (N1) |
-|  | ABY=010 | upset | 43.1 (YB) | 47.9 (N1) | 58.8 (N1) |
-|  | ABY=011 | transient | 39.4 (Y) | 52.1 (YB) | 69.6 (YB) |
-|  | ABY=011 | upset | 44.6 (YB) | 52.4 (YB) | 69.9 (YB) |
-|  | ABY=100 | transient | 43.0 (YB) | 47.7 (N2) | 58.6 (N2) |
-|  | ABY=100 | upset | 43.0 (YB) | 47.7 (N2) | 58.6 (N2) |
-|  | ABY=101 | transient | 39.2 (Y) | 52.1 (YB) | 69.6 (YB) |
-|  | ABY=101 | upset | 44.6 (YB) | 52.4 (YB) | 69.6 (YB) |
-|  | ABY=111 | transient | 38.8 (Y) | 53.5 (Y) | 84.4 (Y) |
-| yarcs_c2vb_f2p | ABY=000 | transient | 53.2 (Y) | 75.8 (Y) | 112.8 (YB) |
-|  | ABY=010 | transient | 42.7 (YB) | 47.2 (N1) | 58.0 (N1) |
-|  | ABY=010 | upset | 42.7 (YB) | 47.2 (N1) | 58.0 (N1) |
-|  | ABY=011 | transient | 42.6 (Y) | 53.7 (YB) | 71.1 (YB) |
-|  | ABY=011 | upset | 46.3 (YB) | 53.9 (YB) | 71.3 (YB) |
-|  | ABY=100 | transient | 43.0 (YB) | 47.6 (N2) | 58.2 (N2) |
-|  | ABY=100 | upset | 43.0 (YB) | 47.6 (N2) | 58.2 (N2) |
-|  | ABY=101 | transient | 42.6 (Y) | 54.4 (YB) | 72.3 (YB) |
-|  | ABY=101 | upset | 46.9 (YB) | 54.6 (YB) | 72.3 (YB) |
-|  | ABY=111 | transient | 42.3 (Y) | 57.1 (Y) | 87.6 (Y) |
 | yarcs_c2asym_f0 | ABY=000 | transient | 48.2 (Y) | 70.1 (Y) | 118.2 (Y) |
 |  | ABY=010 | transient | 47.6 (Y) | 70.3 (Y) | 104.0 (N1) |
 |  | ABY=100 | transient | 32.5 (YB) | 39.0 (YB) | 53.9 (YB) |
@@ -747,27 +659,6 @@ Worst node of each cell (main pulse, every state and corner):
 |  | ABY=101 | transient | 37.8 (YB) | 48.2 (YB) | 72.3 (YB) |
 |  | ABY=101 | upset | 37.9 (YB) | 48.4 (YB) | 72.3 (YB) |
 |  | ABY=111 | transient | 36.9 (Y) | 51.6 (Y) | 82.4 (Y) |
-| yarcs_c2asym_f2 | ABY=000 | transient | 53.7 (Y) | 76.8 (Y) | 126.5 (Y) |
-|  | ABY=010 | transient | 53.3 (Y) | 77.0 (Y) | 113.5 (N1) |
-|  | ABY=100 | transient | 37.1 (YB) | 43.4 (YB) | 58.0 (YB) |
-|  | ABY=100 | upset | 37.1 (YB) | 43.4 (YB) | 58.0 (YB) |
-|  | ABY=101 | transient | 41.8 (Y) | 54.1 (YB) | 78.4 (YB) |
-|  | ABY=101 | upset | 43.4 (YB) | 54.1 (YB) | 78.4 (YB) |
-|  | ABY=111 | transient | 41.0 (Y) | 55.7 (Y) | 86.1 (Y) |
-| yarcs_c2asym_f2n | ABY=000 | transient | 53.9 (Y) | 77.0 (Y) | 126.9 (Y) |
-|  | ABY=010 | transient | 53.5 (Y) | 77.3 (Y) | 112.0 (N1) |
-|  | ABY=100 | transient | 37.4 (YB) | 44.0 (YB) | 58.8 (YB) |
-|  | ABY=100 | upset | 37.4 (YB) | 44.0 (YB) | 58.8 (YB) |
-|  | ABY=101 | transient | 42.6 (Y) | 53.9 (YB) | 78.1 (YB) |
-|  | ABY=101 | upset | 43.4 (YB) | 53.9 (YB) | 78.1 (YB) |
-|  | ABY=111 | transient | 41.6 (Y) | 56.7 (Y) | 87.9 (Y) |
-| yarcs_c2asym_f2p | ABY=000 | transient | 52.8 (Y) | 75.2 (Y) | 123.1 (Y) |
-|  | ABY=010 | transient | 52.3 (Y) | 75.2 (Y) | 112.0 (N1) |
-|  | ABY=100 | transient | 36.9 (YB) | 43.1 (YB) | 57.4 (YB) |
-|  | ABY=100 | upset | 36.9 (YB) | 43.1 (YB) | 57.4 (YB) |
-|  | ABY=101 | transient | 42.7 (YB) | 53.2 (YB) | 77.0 (YB) |
-|  | ABY=101 | upset | 42.8 (YB) | 53.2 (YB) | 77.0 (YB) |
-|  | ABY=111 | transient | 42.0 (Y) | 57.1 (Y) | 87.9 (Y) |
 | yarcs_inv_x1 | AY=01 | transient | 28.0 (Y) | 41.1 (Y) | 71.3 (Y) |
 |  | AY=10 | transient | 36.4 (Y) | 56.3 (Y) | 104.0 (Y) |
 | sky130_fd_sc_hvl__inv_1 | AY=01 | transient | 29.6 (Y) | 43.4 (Y) | 75.8 (Y) |
@@ -885,7 +776,7 @@ Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Mag
 
 One terminal per node (side run, yarcs_c2wf_f2 at tt_025C_3v30, main pulse): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several; the engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all 18 terminals (66 vectors, 42 of them stood for by another terminal of their node) moved no figure from its node's by more than 0.34 % (YB, ABY=101, upset, terminal a_38_191.t0; limit 1 %).
 
-Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 504 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
 
 ## Folding: each C-element beside its unfolded self
 
@@ -1010,13 +901,13 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2wf_f2p | 29.30 | 0.6395 | 0.01025 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f0 | 25.40 | 0.3316 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f0 | 25.40 | 0.3300 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2 | 41.03 | 0.3548 | 0.03358 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2 | 41.03 | 0.3530 | 0.03358 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2n | 41.03 | 0.3473 | 0.0332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2n | 41.03 | 0.3459 | 0.0332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2p | 41.03 | 0.3697 | 0.01745 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2p | 41.03 | 0.3678 | 0.01745 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2asym_f0 | 15.63 | 0.3931 | 0.01205 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
@@ -1071,9 +962,9 @@ Held state with start low: c0=1 c1=0 c2=0 c3=0 g01=0 hi=1 hl=1 lo=0 n1=1 n2=1 n3
 |---|---|---|---|
 | cycle time ns (extracted, ngspice) | 4.812 | 6.653 | 3.614 |
 | energy per handshake pJ | 5.299 | 4.275 | 6.532 |
-| cycle time ns (Icarus, OpenSTA SDF) | 4.539 | 6.276 | 3.408 |
-| cycle time ns (formula, OpenSTA stage delays) | 4.538 | 6.275 | 3.410 |
-| energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | 4.925 | 3.988 | 6.035 |
+| cycle time ns (Icarus, OpenSTA SDF) | 4.530 | 6.263 | 3.406 |
+| cycle time ns (formula, OpenSTA stage delays) | 4.531 | 6.263 | 3.406 |
+| energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | 4.918 | 3.982 | 6.029 |
 
 - Formula: T = max over the simple cycles C of the ring's event graph of sum_{a in C} d(a) / tokens(C); d(a) of an arc (a transition of net x causing one of gate g's output) = OpenSTA's wire delay from x's driver to g's pin + OpenSTA's cell delay of g from that pin and edge to the output edge (report_dcalc, report_edges; Liberty and the corner's SPEF). The critical cycle (1 token) at every corner: c0- -> g01- -> c1- -> c2- -> c3- -> n3+ -> c0+ -> g01+ -> c1+ -> c2+ -> c3+ -> n3- -> c0- (12 arcs).
 - Icarus: the routed netlist with lib/verilog/yarcs.v and OpenSTA's SDF (iverilog -gspecify -ginterconnect); its C-elements start at x, so each sequential cell's input ports are forced for 5 ns to set the held state, then released; every net must then sit at the held state.
@@ -1084,14 +975,14 @@ Each stage's share of the cycle: its arcs on the critical cycle summed, from the
 
 | stage | tt_025C_3v30 ngspice / Icarus / formula | ss_100C_3v00 ngspice / Icarus / formula |
 |---|---|---|
-| gs (yarcs_c2asym_f0) | 0.665 / 0.607 / 0.608 | 0.936 / 0.856 / 0.855 |
-| s1 (yarcs_c2wf_f0) | 1.168 / 1.092 / 1.092 | 1.565 / 1.467 / 1.467 |
-| s2 (yarcs_c2vb_f0) | 0.831 / 0.783 / 0.782 | 1.160 / 1.093 / 1.093 |
-| s3 (yarcs_c2asym_f0) | 0.956 / 0.935 / 0.935 | 1.328 / 1.293 / 1.293 |
-| i3 (yarcs_inv_x4) | 0.282 / 0.261 / 0.261 | 0.398 / 0.367 / 0.368 |
-| s0 (yarcs_c2sym_f0) | 0.911 / 0.861 / 0.860 | 1.266 / 1.200 / 1.199 |
+| gs (yarcs_c2asym_f0) | 0.665 / 0.606 / 0.607 | 0.936 / 0.855 / 0.854 |
+| s1 (yarcs_c2wf_f0) | 1.168 / 1.090 / 1.091 | 1.565 / 1.465 / 1.466 |
+| s2 (yarcs_c2vb_f0) | 0.831 / 0.780 / 0.779 | 1.160 / 1.088 / 1.088 |
+| s3 (yarcs_c2asym_f0) | 0.956 / 0.934 / 0.935 | 1.328 / 1.291 / 1.292 |
+| i3 (yarcs_inv_x4) | 0.282 / 0.261 / 0.261 | 0.398 / 0.367 / 0.367 |
+| s0 (yarcs_c2sym_f0) | 0.911 / 0.859 / 0.858 | 1.266 / 1.197 / 1.196 |
 
-A factor 2 planted in one stage's delays (in the SDF, in the formula's input) adds that stage's share to the cycle time: the formula then stands, against the extracted cycle time, at gs +7%/+7%, s1 +17%/+16%, s2 +11%/+11%, s3 +14%/+14%, i3 -0%/-0%, s0 +12%/+12% (tt_025C_3v30, ss_100C_3v00). The cycle-time gate (15%) alone catches s1; the stage gate (each stage's share within 15% of the extracted ring's) catches every stage (tests/test_ring_sim.py plants each).
+A factor 2 planted in one stage's delays (in the SDF, in the formula's input) adds that stage's share to the cycle time: the formula then stands, against the extracted cycle time, at gs +7%/+7%, s1 +17%/+16%, s2 +10%/+10%, s3 +14%/+14%, i3 -0%/-0%, s0 +12%/+12% (tt_025C_3v30, ss_100C_3v00). The cycle-time gate (15%) alone catches s1; the stage gate (each stage's share within 15% of the extracted ring's) catches every stage (tests/test_ring_sim.py plants each).
 
 Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the cells' extracted netlists, the kit's of kit cells extracted from the kit's GDS the same way (read in place): yarcs_buf_x1 as buf_1; yarcs_buf_x2 as buf_2; yarcs_buf_x4 as buf_4; yarcs_c2asym_f0 as o21a_1; yarcs_c2sym_f0 as o21a_1 + a21o_1; yarcs_c2vb_f0 as o21a_1 + a21o_1; yarcs_c2wf_f0 as o21a_1 + a21o_1; yarcs_inv_x1 as inv_1; yarcs_inv_x2 as inv_2; yarcs_inv_x4 as inv_4; yarcs_tiehi as conb_1; yarcs_tielo as conb_1.
 
@@ -1101,8 +992,8 @@ Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the ce
 | yarcs | energy per handshake pJ | 4.727 | 3.809 | 5.832 |
 | kit | cycle time ns | 5.019 | 6.990 | 3.742 |
 | kit | energy per handshake pJ | 5.079 | 4.117 | 6.226 |
-| yarcs | cycle time ns (formula, Liberty) | 4.351 | 5.996 | 3.280 |
-| yarcs | energy per cycle pJ (OpenSTA, Liberty) | 4.705 | 3.791 | 5.794 |
+| yarcs | cycle time ns (formula, Liberty) | 4.344 | 5.983 | 3.276 |
+| yarcs | energy per cycle pJ (OpenSTA, Liberty) | 4.698 | 3.784 | 5.788 |
 | kit | energy per cycle pJ (OpenSTA, the kit's Liberty) | n/a | 5.262 | n/a |
 | kit / yarcs | energy per handshake | 1.07 | 1.08 | 1.07 |
 
