@@ -135,7 +135,7 @@ C-element cost after = -330 s + 88.5 s per device (least squares over the 4 C-el
 
 35 more cells (10 logic cells now, 45 planned): +54673 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +916 s for the steps that grow with the cell count (spec.yaml bench.scaling), 58748 s CPU in all.
 
-Projected CI wall on 2 cores: 465 min (the last fresh-clone CI on 2 cores, 1501 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 1506 min (the last fresh-clone CI on 2 cores, 4859 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
 
 ## The new characterisation against the committed Liberty (made by the method before)
 
@@ -162,7 +162,7 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-- 2 cores (taskset): 1501 s; 8 cores: 487 s (report/measured.yaml, 2026-12-17).
+- 2 cores (taskset): 4859 s; 8 cores: None s (report/measured.yaml, 2026-12-18).
 
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)

@@ -1003,5 +1003,5 @@ Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the ce
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 1501 s on 2 cores, 487 s on 8 cores (2026-12-17).  What each step and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md (`make bench`).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: 4859 s on 2 cores (2026-12-18).  What each step and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md (`make bench`).
 
