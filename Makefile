@@ -71,7 +71,7 @@ $(BUILD)/gds/.done: $(CELL_SRC) .venv/.done | tools-check
 	$(PY) -m generators.build_cells --jobs $(NPROC)
 	touch $@
 
--include flow/flow.mk char/char.mk block/block.mk report/datasheet.mk study/study.mk report/bench.mk
+-include flow/flow.mk char/char.mk hardness/hardness.mk block/block.mk report/datasheet.mk study/study.mk report/bench.mk
 
 # the report is regenerated into build/ and compared with the committed one (tests);
 # `make report-update` refreshes report/REPORT.md after a change (then commit it)

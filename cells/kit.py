@@ -1,5 +1,5 @@
 """The kit's thick-oxide library (sky130_fd_sc_hvl), read in place from ../shared/kit
-(flow.common.KIT_HVL, $YARCS_KIT_HVL to move it): which cells it has, their size (the
+(KIT_HVL, $YARCS_KIT_HVL to move it): which cells it has, their size (the
 LEF's SIZE) and their Liberty figures per corner.  Nothing is copied.
 
 A kit cell's Liberty at one corner comes from its own cells/<family>/<cell>__<corner>.lib.json
@@ -13,11 +13,16 @@ The cell list names kit cells by their full name (`kit: [sky130_fd_sc_hvl__inv_1
 cells/topologies.yaml); cells/library.py asks exists() for each.
 """
 import json
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from flow.common import KIT_HVL
+from cells import liberty as L
+
+# the kit's thick-oxide library, read in place from ../shared/kit beside the clone
+KIT_HVL = Path(os.environ.get("YARCS_KIT_HVL", Path(__file__).resolve().parents[2] / "shared" / "kit"
+                              / "sky130_fd_sc_hvl"))
 
 PREFIX = "sky130_fd_sc_hvl__"
 LIBRARY = "sky130_fd_sc_hvl"
@@ -141,14 +146,15 @@ _LIBS = {}
 
 
 def _parsed(path):
-    from char import liberty as L
     if path not in _LIBS:
-        _LIBS[path] = L.parse(path)
+        try:
+            _LIBS[path] = L.parse(path)
+        except L.LibertyError as e:
+            raise KitError(str(e)) from None
     return _LIBS[path]
 
 
 def _from_lib(name, corner, path):
-    from char import liberty as L
     lib = _parsed(path)
     cells = lib.find("cell", name)
     if not cells:
@@ -203,7 +209,6 @@ def point(name, corner, pin, related, table, slew, load, kit=None):
     """One table of a kit cell at (slew, load), bilinear: the first timing or internal_power
     group of `pin` related to `related` that holds `table` (what report/make_report.py
     quotes for the inverters, buffers and the o21a_1 + a21o_1 pair)."""
-    from char import liberty as L
     kc = liberty(name, corner, kit)
     if kc is None:
         raise KitError(f"kit cell {name}: no kit Liberty at {corner}")

@@ -14,7 +14,7 @@
 CHAR_SOURCE ?= ext
 CHAR_VARS := $(BUILD)/char/vars.mk
 
-$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py char/drain_area.py char/qcrit.py .venv/.done
+$(CHAR_VARS): spec.yaml cells/topologies.yaml char/makevars.py char/common.py .venv/.done
 	@mkdir -p $(@D)
 	$(PY) -m char.makevars > $@.tmp && mv $@.tmp $@
 
@@ -29,7 +29,7 @@ endif
 # what each step reads (a run does not read the Liberty writer: a change there merges again only)
 CHAR_COMMON := char/common.py char/logic.py spec.yaml cells/topologies.yaml cells/library.py
 CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
-CHAR_MERGE_SRC := $(CHAR_COMMON) char/liberty.py char/merge.py char/area.py char/qcrit.py $(wildcard lib/lef/yarcs.lef) \
+CHAR_MERGE_SRC := $(CHAR_COMMON) cells/liberty.py char/liberty.py char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) \
   $(BUILD)/gds/.done
 CHAR_VERILOG_SRC := $(CHAR_COMMON) char/liberty.py char/verilog_model.py char/stimulus.py
 CHAR_SIM_SRC := $(CHAR_COMMON) char/liberty.py char/simcheck.py char/stimulus.py char/vsim.py \
@@ -61,14 +61,14 @@ endef
 $(foreach c,$(CHAR_CELLS),$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_RUN,$(c),$(k)))))
 
 # one Liberty file per corner, the cells in the cell list's order; each C-element carries
-# its minimum critical charge at a spec.yaml hardening corner, read from the results of
-# `make qcrit` (QCRIT_DIR, set here: a rule's prerequisites expand as make reads it, so
-# a variable set further down would be empty in them).  HARDNESS_CELLS: the C-elements
-# and spec.yaml hardening.references
+# its minimum critical charge at the corner, read from the minima of the hardness step
+# (hardness/hardness.mk: $(QCRIT_DIR)/minima__<corner>.json, made from `make qcrit`'s
+# results; QCRIT_DIR is set here: a rule's prerequisites expand as make reads it, so a
+# variable set further down would be empty in them)
 QCRIT_DIR := $(BUILD)/study/qcrit
 define CHAR_MERGE
 $(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char/cells/$(c)__$(1).json) $(CHAR_MERGE_SRC) \
-  $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(HARDNESS_CELLS),$(QCRIT_DIR)/$(c)__$(1).json))
+  $(QCRIT_DIR)/minima__$(1).json
 	$(PY) -m char.merge --corner $(1) --in-dir $(BUILD)/char/cells --out-dir $(BUILD)/char --qcrit-dir $(QCRIT_DIR)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_MERGE,$(k))))
@@ -116,60 +116,3 @@ ALL_TARGETS += keeper
 keeper: $(BUILD)/keeper/margin.json
 $(BUILD)/keeper/margin.json: $(KEEPER_NETLISTS) $(KEEPER_SRC)
 	time $(PY) -m char.keeper --out $@ --run-dir $(BUILD)/run/keeper
-
-# exposed drain area per net of every C-element and spec.yaml hardening.references
-# (char/drain_area.py): the R+C netlist's AD/AS summed per net and diffusion type against
-# the GDS's diffusion measured by geometry (char/drain_geometry.py), within
-# spec.yaml hardening.drain_area
-#   make drain-area  build/study/drain_area/<cell>.json (a disagreement keeps the previous
-#                    one, writes <cell>.rejected.json and fails naming the cell and the net)
-DRAIN_AREA_DIR := $(BUILD)/study/drain_area
-DRAIN_AREA_SRC := $(CHAR_COMMON) char/drain_area.py char/drain_geometry.py char/nets.py rules/sky130_hv.py
-
-.PHONY: drain-area
-ALL_TARGETS += drain-area
-drain-area: $(foreach c,$(HARDNESS_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
-define DRAIN_AREA_RUN
-$(DRAIN_AREA_DIR)/$(1).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/gds/.done $(CHAR_CDL_$(1)) $(DRAIN_AREA_SRC)
-	$(PY) -m char.drain_area --cell $(1) --out-dir $(DRAIN_AREA_DIR)
-endef
-$(foreach c,$(HARDNESS_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
-
-# critical charge of every sensitive drain of the same cells in every stable state at every
-# corner of spec.yaml hardening (char/qcrit.py): per cell and corner one ngspice session
-# holds every vector; then the independent bench (char/qcrit_check.py) on them
-#   make qcrit        build/study/qcrit/<cell>__<corner>.json
-#   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
-QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
-QCRIT_SRC := $(CHAR_COMMON) char/qcrit.py char/nets.py char/models.py
-QCRIT_RUNS := $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
-QCRIT_CHECKS := $(patsubst $(QCRIT_DIR)/%,$(QCRIT_CHECK_DIR)/%,$(QCRIT_RUNS))
-
-.PHONY: qcrit qcrit-check
-ALL_TARGETS += qcrit qcrit-check
-qcrit: $(QCRIT_RUNS)
-qcrit-check: $(QCRIT_CHECKS)
-define QCRIT_RUN
-$(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(CHAR_CDL_$(1)) $(MODELS_LIB) $(QCRIT_SRC)
-	$(PY) -m char.qcrit --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit/$(1)__$(2)
-$(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json char/qcrit_check.py
-	$(PY) -m char.qcrit_check --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit_check/$(1)__$(2)
-endef
-$(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_RUN,$(c),$(k)))))
-
-# the body tie's side run (spec.yaml hardening.body_side, char/qcrit.py body_side)
-#   make qcrit-body   build/study/qcrit/body_side.json (fails past body_side.rel_max)
-.PHONY: qcrit-body
-ALL_TARGETS += qcrit-body
-qcrit-body: $(QCRIT_DIR)/body_side.json
-$(QCRIT_DIR)/body_side.json: $(QCRIT_RUNS) $(QCRIT_SRC)
-	$(PY) -m char.qcrit --body-side --out $@
-
-# every terminal of one cell struck against the terminal that stands for its node
-# (spec.yaml hardening.terminal_side, char/qcrit.py terminal_side)
-#   make qcrit-terminal   build/study/qcrit/terminal_side.json (fails past terminal_side.rel_max)
-.PHONY: qcrit-terminal
-ALL_TARGETS += qcrit-terminal
-qcrit-terminal: $(QCRIT_DIR)/terminal_side.json
-$(QCRIT_DIR)/terminal_side.json: $(QCRIT_DIR)/$(QCRIT_TERMINAL_SIDE).json $(QCRIT_SRC)
-	$(PY) -m char.qcrit --terminal-side --out $@

@@ -1,14 +1,14 @@
 """Make variables of the characterisation, from spec.yaml and the cell list: the
 library name, the corners, the typical corner and the cells with logic, each with its
-CDL, and the ratioed cells of the keeper margin (spec.yaml keeper_margin.cells), the cells of the
-hardness measures (char/drain_area.py cells()) and their corners and load.  char/char.mk includes what this prints (build/char/vars.mk, made after the venv
-exists), so nothing cell- or corner-specific is written in a Makefile.
+CDL, and the ratioed cells of the keeper margin (spec.yaml keeper_margin.cells).
+char/char.mk includes what this prints (build/char/vars.mk, made after the venv exists),
+so nothing cell- or corner-specific is written in a Makefile (the hardness measures' own:
+hardness/makevars.py).
 
   .venv/bin/python -m char.makevars > build/char/vars.mk
 """
 import sys
 
-from char import drain_area, qcrit
 from char.common import CharError, library, load_spec, rel, typical_corner
 
 
@@ -23,16 +23,6 @@ def text():
              f"CHAR_CELLS := {' '.join(logic)}"]
     lines += [f"CHAR_CDL_{n} := {rel(cells[n].cdl)}" for n in logic]
     lines.append(f"KEEPER_CELLS := {' '.join((spec.get('keeper_margin') or {}).get('cells') or [])}")
-    # the cells of the hardness measures (drain area and critical charge): the C-elements and
-    # spec.yaml hardening.references
-    lines.append(f"HARDNESS_CELLS := {' '.join(drain_area.cells(spec, cells))}")
-    # the critical-charge engine's cells and corners (char/qcrit.py)
-    hard = qcrit.settings(spec)
-    lines.append(f"QCRIT_CORNERS := {' '.join(hard['corners'])}")
-    lines.append(f"QCRIT_LOAD := {hard['load']}")
-    # the engine's run the terminal side run compares with (hardening.terminal_side)
-    side = hard.get("terminal_side") or {}
-    lines.append(f"QCRIT_TERMINAL_SIDE := {side.get('cell', '')}__{side.get('corner', '')}")
     return "\n".join(lines) + "\n"
 
 

@@ -2,7 +2,7 @@
 
 Magic names a net without a label after a point of its geometry (a_485_107); the R+C
 netlist splits each net into nodes (YB's a_485_107.t0, a_485_107.n2, ...).  The hardening
-figures (char/qcrit.py, char/drain_area.py) are given per net of the CDL (YB, N1, ...):
+figures (hardness/qcrit.py, hardness/drain_area.py) are given per net of the CDL (YB, N1, ...):
 this module finds which extracted net is which.
 
   base_net("a_485_107.t3") == "a_485_107"      the net of an R+C node
@@ -11,7 +11,7 @@ this module finds which extracted net is which.
   floating_gates(cell, netlist)                the devices whose gate reaches no pin and no
                                                diffusion, each named as the CDL names it
 
-A netlist is a SPICE file or a list of Mos already read (char/drain_geometry.py feeds the
+A netlist is a SPICE file or a list of Mos already read (hardness/drain_geometry.py feeds the
 devices KLayout extracts from a GDS).
 
 The match is a colour refinement over the two device graphs, LVS-style: parallel

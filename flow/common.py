@@ -17,8 +17,8 @@ FLOW_DIR = REPO / "flow"
 HV_DECK = REPO / "rules" / "yarcs_hv.drc"
 CDL_DIR = REPO / "cells" / "cdl"
 SPEC = REPO / "spec.yaml"
-# the kit's thick-oxide library, read in place from ../shared/kit beside the clone
-KIT_HVL = Path(os.environ.get("YARCS_KIT_HVL", REPO.parent / "shared" / "kit" / "sky130_fd_sc_hvl"))
+# the kit's thick-oxide library, read in place from ../shared/kit beside the clone (cells/kit.py)
+from cells.kit import KIT_HVL  # noqa: E402
 
 
 class FlowError(RuntimeError):

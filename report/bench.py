@@ -420,7 +420,7 @@ def hardness_section(tree=ROOT, measured=None):
     f = hardness(tree)
     ci = measured_ci(measured or Path(tree) / "report" / "measured.yaml")
     L = [HARD_BEGIN, "## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)", "",
-         "CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_check.py): the engine "
+         "CPU seconds of the ngspice runs each result records (hardness/qcrit.py, hardness/qcrit_check.py): the engine "
          "(its operating points and its one strike session per cell and corner: every vector, every pulse of the "
          "corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.", "",
          "| cell | corner | vectors | pulses | engine (s) | check (s) |", "|---|---|---|---|---|---|"]

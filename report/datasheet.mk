@@ -13,8 +13,8 @@
 DS_DIR := $(BUILD)/datasheet
 DS_LIBS := $(wildcard $(foreach k,$(CHAR_CORNERS),lib/liberty/$(CHAR_LIBRARY)__$(k).lib))
 DS_HARD := $(QCRIT_RUNS) $(foreach c,$(HARDNESS_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
-DS_DATA_SRC := report/datasheet.py cells/kit.py cells/library.py char/liberty.py char/logic.py char/area.py \
-  char/common.py char/merge.py char/qcrit.py char/drain_area.py spec.yaml cells/topologies.yaml \
+DS_DATA_SRC := report/datasheet.py cells/kit.py cells/library.py cells/liberty.py char/liberty.py char/logic.py char/area.py \
+  char/common.py hardness/results.py hardness/qcrit.py hardness/drain_area.py spec.yaml cells/topologies.yaml \
   $(wildcard cells/cdl/*.cdl) $(DS_LIBS) $(BUILD)/gds/.done $(DS_HARD)
 
 .PHONY: datasheets

@@ -12,9 +12,9 @@
       a Liberty of that corner (n/a where it has none).  A C-element's and a spec.yaml
       hardening.references cell's hardness: per spec.yaml hardening corner and stable state
       the minimum critical charge at the main pulse with its node and criterion (or "no
-      flip"), from the engine's results (char/qcrit.py, build/study/qcrit/<cell>__<corner>.json,
+      flip"), from the engine's results (hardness/qcrit.py, build/study/qcrit/<cell>__<corner>.json,
       `make qcrit`), and its drain area per node (n and p diffusion, um2) from
-      build/study/drain_area/<cell>.json (char/drain_area.py, `make drain-area`).
+      build/study/drain_area/<cell>.json (hardness/drain_area.py, `make drain-area`).
   python -m report.datasheet data  ... [--qcrit-dir D] [--drain-area-dir D]
   python -m report.datasheet pages [--out-dir build/datasheet] [--gds-dir build/gds]
       build/datasheet/<cell>.pdf: one A4 page drawn from <cell>.json and build/gds/<cell>.gds
@@ -38,10 +38,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells import kit as K  # noqa: E402
-from char import drain_area as DA  # noqa: E402
+from hardness import drain_area as DA  # noqa: E402
 from char import liberty as L  # noqa: E402
-from char import merge as M  # noqa: E402
-from char import qcrit as Q  # noqa: E402
+from hardness import results as R  # noqa: E402
+from hardness import qcrit as Q  # noqa: E402
 from char.area import gds_size  # noqa: E402
 from char.common import COMMITTED_LIB, CharError, lib_name, library, load_spec, rel  # noqa: E402
 from char.logic import Logic  # noqa: E402
@@ -232,7 +232,7 @@ def hardened_cells(spec):
 
 def hardness(name, spec, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
     """Per spec.yaml hardening corner and stable state: the main pulse's minimum critical
-    charge with its node and criterion (char/merge.py's reading of the engine's result);
+    charge with its node and criterion (hardness/results.py's reading of the engine's result);
     the drain area of every net with diffusion, n and p (um2, the extracted netlist's
     AD/AS, which agree with the GDS within spec.yaml hardening.drain_area)."""
     try:
@@ -241,8 +241,8 @@ def hardness(name, spec, qcrit_dir=QCRIT_DIR, drain_dir=DRAIN_AREA_DIR):
         corners = {}
         for corner in h["corners"]:
             path = Q.out_path(name, corner, qcrit_dir)
-            rec = M.load_qcrit(path, name, corner, spec)
-            states = M.qcrit_states(rec, path)
+            rec = R.load_qcrit(path, name, corner, spec)
+            states = R.qcrit_states(rec, path)
             corners[corner] = {"source": rel(path), "states": states,
                                "min": min(states, key=Q.order) if states else None}
     except CharError as e:

@@ -1,8 +1,8 @@
 """The report's hardness section: per C-element and stable state the minimum critical charge
-(char/qcrit.py) at every corner and for every pulse shape, the exposed drain area per node
-and the part of it that is sensitive in each state (char/drain_area.py), the inverters (ours
+(hardness/qcrit.py) at every corner and for every pulse shape, the exposed drain area per node
+and the part of it that is sensitive in each state (hardness/drain_area.py), the inverters (ours
 and the kit's inv_1, study/qcrit_kit.py) as a reference, the body tie's and the terminals'
-side runs and the independent check (char/qcrit_check.py).
+side runs and the independent check (hardness/qcrit_check.py).
 
   report_lines()                 the Markdown section (report/make_report.py)
   table(spec)                    the figures it prints, as data
@@ -11,7 +11,8 @@ import json
 import math
 from pathlib import Path
 
-from char import merge, qcrit, qcrit_check
+from hardness import results
+from hardness import qcrit, qcrit_check
 from char.common import CharError, load_spec, rel
 
 DRAIN_DIR = qcrit.ROOT / "build" / "study" / "drain_area"
@@ -30,9 +31,9 @@ def cells(spec):
 
 
 def state_minima(rec):
-    """{state: its minimum over nodes and criteria at the main pulse} (char/merge.py's
+    """{state: its minimum over nodes and criteria at the main pulse} (hardness/results.py's
     reading of the engine's result, as the Liberty and the datasheets have it)."""
-    return {m["state"]: m for m in merge.qcrit_states(rec)}
+    return {m["state"]: m for m in results.qcrit_states(rec)}
 
 
 def fig(m):
@@ -88,7 +89,7 @@ def report_lines(spec=None):
         f"top (bracket {(s['q_max_fc'] / s['q_min_fc']) ** (1 / 2 ** s['steps']) * 100 - 100:.2f} %), every "
         f"vector of a cell and corner in one ngspice session (circuits of at most {h['batch']} cop"
         f"{'y' if h['batch'] == 1 else 'ies'}, sourced in turn); a step cap per pulse ({caps}). Bodies on the "
-        f"ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its "
+        f"ideal rails, the strike returned there (hardness/qcrit.py). A node's figure is the minimum over its "
         f"diffusion types, a state's over its nodes and criteria; 'no flip': none at {s['q_max_fc']:g} fC.", ""]
     # ---- the main table
     pmain = pm[main]
@@ -204,7 +205,7 @@ def report_lines(spec=None):
                     chk.append((abs(e / v["qcrit_fc"] - 1), cell, k))
     if chk:
         w = max(chk)
-        out += ["", f"Independent check (char/qcrit_check.py: a behavioural current source, its own operating "
+        out += ["", f"Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating "
                 f"points and a sweep refined around the crossing): {len(chk)} terminal figures, the engine within "
                 f"{w[0] * 100:.2f} % of them at most ({w[1]} at {w[2]}; limit {h['check']['rel'] * 100:g} %)."]
     return out + [""]

@@ -1,8 +1,8 @@
 """The kit's reference cells (spec.yaml hardening.kit_references) measured by the hardness
 engine exactly as ours: each extracted by Magic from its GDS read in place (as the C2
 comparison and the ring bench extract kit cells, study/kit_pair.py), its critical charge at
-every corner of spec.yaml hardening (char/qcrit.py) and its drain area per net
-(char/drain_area.py, both measures).  The logic comes from the kit cell's name: an inverter
+every corner of spec.yaml hardening (hardness/qcrit.py) and its drain area per net
+(hardness/drain_area.py, both measures).  The logic comes from the kit cell's name: an inverter
 (inv_N) is Y = !A.
 
   build/study/kit/<kit cell>.rc.spice                      the extraction
@@ -15,7 +15,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from char import drain_area, qcrit
+from hardness import drain_area, qcrit
 from char.common import CharError, load_spec
 from study import kit_pair
 

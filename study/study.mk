@@ -37,8 +37,8 @@ $(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.
 .PHONY: qcrit-kit
 ALL_TARGETS += qcrit-kit
 qcrit-kit: $(BUILD)/study/qcrit/.kit.done
-$(BUILD)/study/qcrit/.kit.done: study/qcrit_kit.py study/kit_pair.py flow/extract.py char/qcrit.py char/nets.py \
-  char/drain_area.py char/drain_geometry.py $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(MODELS_LIB) spec.yaml | tools-check
+$(BUILD)/study/qcrit/.kit.done: study/qcrit_kit.py study/kit_pair.py flow/extract.py hardness/qcrit.py char/nets.py \
+  hardness/drain_area.py hardness/drain_geometry.py $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(MODELS_LIB) spec.yaml | tools-check
 	@mkdir -p $(@D)
 	$(PY) -m study.qcrit_kit
 	touch $@

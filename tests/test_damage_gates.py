@@ -285,7 +285,7 @@ def test_cut_keeper_output_is_caught_by_lvs(tmp_path, tmp_path_factory, cell):
     ok_drc, drc_msg, _, _ = drc_slot(tmp_path_factory, damage.keeper_slot(cell))
     # the critical-charge engine sees it too: a differing hold no longer holds at DC (the
     # node the keeper held floats), named by cell, state and node
-    from char import qcrit
+    from hardness import qcrit
     from char.common import CharError, load_spec
     spec = load_spec()
     spec["hardening"]["pulse_corners"] = []

@@ -1,4 +1,4 @@
-"""Exposed drain area per net (char/drain_area.py, char/drain_geometry.py, spec.yaml
+"""Exposed drain area per net (hardness/drain_area.py, hardness/drain_geometry.py, spec.yaml
 hardening.drain_area, built by `make drain-area` into build/study/drain_area/<cell>.json).
   - every C-element and hardening reference: the product is fresh, the measures agree,
     the product holds what the build's netlist and GDS give now, the terminals of a net
@@ -25,7 +25,7 @@ import yaml
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import drain_area, drain_geometry  # noqa: E402
+from hardness import drain_area, drain_geometry  # noqa: E402
 from char.common import CharError, library, load_spec  # noqa: E402
 from char.nets import cdl_names  # noqa: E402
 from rules.sky130_hv import LAYERS, v  # noqa: E402
@@ -333,5 +333,5 @@ def test_make_rule_lists_every_cell(tmp_path):
                        text=True, env=env)
     assert r.returncode == 0, r.stdout[-1500:] + r.stderr[-1500:]
     out = r.stdout
-    runs = [out.index(f"char.drain_area --cell {c} --out-dir {build}/study/drain_area") for c in CELLS]
+    runs = [out.index(f"hardness.drain_area --cell {c} --out-dir {build}/study/drain_area") for c in CELLS]
     assert out.index("generators.build_cells") < min(runs) and out.index("flow.extract") < min(runs)

@@ -75,7 +75,7 @@ def _json(path):
 
 def test_report_figures_trace_to_their_files():
     """Every figure of the folding table recomputed from the files it names."""
-    from char import qcrit
+    from hardness import qcrit
     from char.common import load_spec
     spec = load_spec()
     h = qcrit.settings(spec)

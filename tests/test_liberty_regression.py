@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import characterize, checks, liberty, merge  # noqa: E402
+from hardness import qcrit, results  # noqa: E402
 from char.common import CharError, lib_name, library, load_spec  # noqa: E402
 from char.testsupport import committed_lib, damaged, logic_cells, need, netlist, once, test_jobs  # noqa: E402
 
@@ -230,8 +231,8 @@ def test_gate_catches_the_ci_damaged_copy(cell, tmp_path):
 
 
 # ---- the critical charge each C-element carries ---------------------------------------
-# yarcs_qcrit_min_fc (fC) and yarcs_qcrit_min_at: char/merge.py's reading of the engine's
-# results (char/qcrit.py); the gate compares the figure within the rel tolerance, where it
+# yarcs_qcrit_min_fc (fC) and yarcs_qcrit_min_at: hardness/results.py's reading of the engine's
+# results (hardness/qcrit.py), written by char/merge.py; the gate compares the figure within the rel tolerance, where it
 # is exactly.  The engine's result is read here apart, from its vectors.
 QCRIT_DIR = ROOT / "build" / "study" / "qcrit"
 QCASE = ROOT / "tests" / "cases" / "char" / "qcrit_c2wf_tt.json"     # one engine result (C2 wf, tt)
@@ -309,11 +310,13 @@ def no_flip(rec, states=None):
 
 def merged(tmp_path, rec, spec=SPEC):
     """The Liberty text of the case's cell at the case's corner merged with `rec` as its
-    engine result (None: no result file)."""
+    engine result (None: no result file): the minima written (hardness/results.py), then
+    the merge."""
     qdir = tmp_path / "qcrit"
     qdir.mkdir(exist_ok=True)
     if rec is not None:
         (qdir / f"{CASE_CELL}__{CASE_CORNER}.json").write_text(json.dumps(rec))
+    results.write_minima(CASE_CORNER, qdir, spec, cells=[CASE_CELL])
     return merge.write_corner(CASE_CORNER, ROOT / "build" / "char" / "cells", tmp_path / "out", spec,
                               cells=[CASE_CELL], qcrit_dir=qdir).read_text()
 
@@ -356,6 +359,16 @@ def test_merge_corner_outside_hardening_gives_a_comment(tmp_path):
     assert "/* yarcs_qcrit_min_fc: not measured at this corner (spec.yaml hardening.corners) */" in text
 
 
+def below(rec):
+    """The case's N1 strikes of state ABY=010 made to flip below the search, its summary
+    made again from the vectors (hardness/qcrit.py summarise)."""
+    for v in rec["vectors"]:
+        if v["state"] == "ABY=010" and v["node"] == "N1":
+            v["pulses"][rec["main_pulse"]] = {"result": "below", "qcrit_fc": None, "bracket_fc": [None, 2.0]}
+    rec["summary"] = qcrit.summarise(rec["vectors"], list(rec["states"].items()), rec["pulses"])
+    return rec
+
+
 @pytest.mark.parametrize("bad,error", [
     ("missing", rf"{CASE_CELL}__{CASE_CORNER}.json: no critical-charge result of {CASE_CELL} at {CASE_CORNER} "
                 r"\(run `make qcrit`"),
@@ -367,19 +380,47 @@ def test_merge_corner_outside_hardening_gives_a_comment(tmp_path):
     ("below", r"state ABY=010 node N1 transient: flips below the search's bottom \(spec.yaml "
               r"hardening.search.q_min_fc 2.0 fC\)")])
 def test_merge_bad_engine_result_is_named(tmp_path, bad, error):
+    """A bad engine result stops the minima (hardness/results.py) with its file named, and
+    the merge, without them, names the missing minima; the Liberty built before stays."""
     out = tmp_path / "out" / f"{lib_name(CASE_CORNER, SPEC)}.lib"
     out.parent.mkdir()
     out.write_text("built before\n")
     rec = {"missing": None, "not_json": "{", "other_cell": case(cell="yarcs_c2sym_f0"),
            "netlist_body": case(body="netlist"), "other_pulse": case(main_pulse="slow"),
-           "no_summary": case(summary={}), "below": case()}[bad]
-    if bad == "below":
-        m = rec["summary"]["main"]["ABY=010"]["transient"]["min"]
-        m.update(result="below", qcrit_fc=None)
+           "no_summary": case(summary={}), "below": below(case())}[bad]
     qdir = tmp_path / "qcrit"
     qdir.mkdir()
     if rec is not None:
         (qdir / f"{CASE_CELL}__{CASE_CORNER}.json").write_text(rec if isinstance(rec, str) else json.dumps(rec))
+    with pytest.raises(CharError, match=error):
+        results.write_minima(CASE_CORNER, qdir, SPEC, cells=[CASE_CELL])
+    assert not (qdir / f"minima__{CASE_CORNER}.json").exists()
+    with pytest.raises(CharError, match=rf"minima__{CASE_CORNER}.json: no critical-charge minima at {CASE_CORNER} "
+                                        r"\(run `make qcrit`"):
+        merge.write_corner(CASE_CORNER, ROOT / "build" / "char" / "cells", out.parent, SPEC, cells=[CASE_CELL],
+                           qcrit_dir=qdir)
+    assert out.read_text() == "built before\n"
+
+
+@pytest.mark.parametrize("bad,error", [
+    ("other_corner", r"not the critical-charge minima of tt_025C_3v30"),
+    ("cell_missing", rf"{CASE_CELL}: no minimum \(a figure with its place, or a note\): None"),
+    ("figure_without_place", rf"{CASE_CELL}: no minimum .*'fc': 19.8"),
+    ("garbled", r"not a file of critical-charge minima")])
+def test_merge_bad_minima_are_named(tmp_path, bad, error):
+    """The merge reads the minima as data: a file of another corner, a C-element missing, a
+    figure without its place or a garbled file is named, and the Liberty built before stays."""
+    out = tmp_path / "out" / f"{lib_name(CASE_CORNER, SPEC)}.lib"
+    out.parent.mkdir()
+    out.write_text("built before\n")
+    qdir = tmp_path / "qcrit"
+    qdir.mkdir()
+    good = {"corner": CASE_CORNER, "cells": {CASE_CELL: {"fc": 19.8, "at": "ABY=010 N1 transient", "note": None}}}
+    text = {"other_corner": json.dumps({**good, "corner": "ss_100C_3v00"}),
+            "cell_missing": json.dumps({**good, "cells": {}}),
+            "figure_without_place": json.dumps({**good, "cells": {CASE_CELL: {"fc": 19.8, "at": None, "note": None}}}),
+            "garbled": json.dumps(good)[:-9]}[bad]
+    (qdir / f"minima__{CASE_CORNER}.json").write_text(text)
     with pytest.raises(CharError, match=error):
         merge.write_corner(CASE_CORNER, ROOT / "build" / "char" / "cells", out.parent, SPEC, cells=[CASE_CELL],
                            qcrit_dir=qdir)

@@ -1,4 +1,4 @@
-"""The critical-charge engine (char/qcrit.py) and its independent check (char/qcrit_check.py).
+"""The critical-charge engine (hardness/qcrit.py) and its independent check (hardness/qcrit_check.py).
 
 The products of `make qcrit qcrit-check qcrit-body qcrit-kit` are read, never built again.
 Every figure of the engine is judged against the check within spec.yaml hardening.check.rel
@@ -20,7 +20,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from char import logic, merge, qcrit, qcrit_check  # noqa: E402
+from char import logic  # noqa: E402
+from hardness import qcrit, qcrit_check, results  # noqa: E402
 from char.common import CharError, library, load_spec  # noqa: E402
 from tests.products import fresh  # noqa: E402
 
@@ -186,7 +187,7 @@ def test_engine_agrees_with_the_independent_bench(cell, corner):
         want = {(k, n, cr) for k, crits in e["summary"][MAIN].items() for cr, x in crits.items() for n in x["nodes"]}
     else:
         # each state's minimum over its nodes and criteria, as the Liberty has it
-        want = {(m["state"], m["node"], m["criterion"]) for m in merge.qcrit_states(e) if m["node"]}
+        want = {(m["state"], m["node"], m["criterion"]) for m in results.qcrit_states(e) if m["node"]}
     assert got == want
     print(f"{cell} {corner}: {len(c['vectors'])} vectors within {REL:.0%}")
 

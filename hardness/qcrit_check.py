@@ -1,4 +1,4 @@
-"""The critical-charge engine (char/qcrit.py) checked by a bench written apart from it.
+"""The critical-charge engine (hardness/qcrit.py) checked by a bench written apart from it.
 
 Same cell, netlist, load, states and pulse; everything else its own:
 
@@ -28,7 +28,7 @@ and the Liberty give), each at the terminal that gives the engine's figure for i
 (a node's figure is the minimum over its terminals).  compare() judges the
 engine's figures against these within hardening.check.rel per (state, node, criterion).
 
-  .venv/bin/python -m char.qcrit_check --cell C --corner K [--engine F] [--out F]
+  .venv/bin/python -m hardness.qcrit_check --cell C --corner K [--engine F] [--out F]
 """
 import argparse
 import json
@@ -37,7 +37,8 @@ import re
 import sys
 from pathlib import Path
 
-from char import logic, qcrit
+from char import logic
+from hardness import qcrit
 from char.common import (ROOT, CharError, NgspiceFailed, cell_of, corner, load_spec, model_lib, prepare_run_dir,
                          rel, run_ngspice)
 
@@ -422,7 +423,7 @@ def main(argv=None):
         rec["engine"] = rel(eng_path)
         print(qcrit.write(rec, a.out or out_path(a.cell, a.corner)))
     except CharError as e:
-        print(f"char.qcrit_check: {e}", file=sys.stderr)
+        print(f"hardness.qcrit_check: {e}", file=sys.stderr)
         return 2
     return 0
 

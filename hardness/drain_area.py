@@ -1,5 +1,5 @@
 """Exposed source/drain diffusion area per net of a cell, from its extracted netlist,
-checked against the GDS measured by geometry (char/drain_geometry.py).
+checked against the GDS measured by geometry (hardness/drain_geometry.py).
 
   from_netlist(cell, netlist, cdl=None)   per CDL net: n and p diffusion area (um2) summed
                                           from the AD/AS of every device terminal on it
@@ -8,7 +8,7 @@ checked against the GDS measured by geometry (char/drain_geometry.py).
   disagreements(magic, geometry, tol)     [(net, type, magic, geometry)] beyond tol, [] if none
   measure(cell, netlist, gds, cdl=None)   both measures, per net and type, and the verdict
 
-  .venv/bin/python -m char.drain_area [--cell C ...] [--out-dir build/study/drain_area]
+  .venv/bin/python -m hardness.drain_area [--cell C ...] [--out-dir build/study/drain_area]
       writes <out-dir>/<cell>.json for every C-element (a logic cell with a statetable in
       cells/topologies.yaml) and spec.yaml hardening.references, or the cells named, from
       build/ext/<cell>.rc.spice and build/gds/<cell>.gds.  A cell whose two measures
@@ -42,7 +42,7 @@ from pathlib import Path
 import yaml
 
 from cells.library import RAILS
-from char import drain_geometry
+from hardness import drain_geometry
 from char.common import ROOT, SPEC, CharError, library, load_spec, rel
 from char.nets import base_net, device_names, devices, cdl_names
 
@@ -293,15 +293,15 @@ def main(argv=None):
             target = write(rec, a.out_dir)
             w = rec["largest_difference"]
             if rec["agree"]:
-                print(f"char.drain_area: {name}: agree (largest difference {w['difference']:+.6f} um2, "
+                print(f"hardness.drain_area: {name}: agree (largest difference {w['difference']:+.6f} um2, "
                       f"{w['net']} {w['type']}); wrote {rel(target)}")
             else:
                 fails.append(f"{rec['message']}\n  (wrote {rel(target)}; {name}.json kept)")
     except CharError as e:
-        print(f"char.drain_area: {e}", file=sys.stderr)
+        print(f"hardness.drain_area: {e}", file=sys.stderr)
         return 1
     if fails:
-        print("char.drain_area: FAILED\n" + "\n".join(fails), file=sys.stderr)
+        print("hardness.drain_area: FAILED\n" + "\n".join(fails), file=sys.stderr)
         return 1
     return 0
 

@@ -43,8 +43,8 @@ for the devices and returns the strike at the rail (the tie alone: within
 hardening.body_side.rel_max), body="netlist-return" also returns the strike into the struck
 device's own body node (reported).
 
-  .venv/bin/python -m char.qcrit --cell C --corner K [--out F] [--run-dir D] [--body MODE]
-  .venv/bin/python -m char.qcrit --body-side | --terminal-side [--out F]
+  .venv/bin/python -m hardness.qcrit --cell C --corner K [--out F] [--run-dir D] [--body MODE]
+  .venv/bin/python -m hardness.qcrit --body-side | --terminal-side [--out F]
 """
 import argparse
 import json
@@ -145,7 +145,7 @@ def pulses_at(h, corner_name, cell=None):
 def cells(spec=None):
     """The cells measured: the drain-area check's (every logic cell with a statetable, then
     hardening.references)."""
-    from char import drain_area
+    from hardness import drain_area
     return drain_area.cells(spec)
 
 
@@ -820,7 +820,7 @@ def main(argv=None):
         rec = measure(a.cell, netlist, a.corner, run_dir, body=a.body)
         print(write(rec, a.out or out_path(a.cell, a.corner)))
     except CharError as e:
-        print(f"char.qcrit: {e}", file=sys.stderr)
+        print(f"hardness.qcrit: {e}", file=sys.stderr)
         return 2
     return 0
 

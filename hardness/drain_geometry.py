@@ -1,5 +1,5 @@
 """Source/drain diffusion area per net measured on a cell's GDS by geometry (klayout.db),
-apart from Magic's extraction: the second opinion on char/drain_area.py's AD/AS sums.
+apart from Magic's extraction: the second opinion on hardness/drain_area.py's AD/AS sums.
 
   extract(gds, cell=None)          Geometry: KLayout's devices and the area per KLayout net
   cdl_areas(cell, gds, cdl=None)   {CDL net: {"n": um2, "p": um2}} and the devices, CDL-named

@@ -14,12 +14,12 @@ Both methods run as CI runs them (`make all`, then `make test`) side by side on 
 
 | step | before | after | after / before |
 |---|---|---|---|
-| char.qcrit | – | 1151.2 | new |
+| hardness.qcrit | – | 1151.2 | new |
 | char.characterize | 875.7 | 600.4 | 0.69 |
 | tests/test_char_resim.py | 875.2 | 114.8 | 0.13 |
 | tests/test_damage_gates.py | 640.2 | 106.2 | 0.17 |
 | tests/test_char_leakage.py | 395.5 | 28.9 | 0.07 |
-| char.qcrit_check | – | 352.1 | new |
+| hardness.qcrit_check | – | 352.1 | new |
 | tests/test_char_simcheck.py | 236.2 | 6.9 | 0.03 |
 | char.simcheck | 206.1 | 61.0 | 0.30 |
 | tests/test_extract_rc.py | 199.6 | 34.5 | 0.17 |
@@ -74,7 +74,7 @@ Both methods run as CI runs them (`make all`, then `make test`) side by side on 
 | tests/test_liberty_sta.py | 2.2 | 2.3 | 1.07 |
 | block.ringsim.sim | 2.2 | 2.1 | 0.94 |
 | tests/test_lef_view.py | 1.1 | 1.9 | 1.66 |
-| char.drain_area | – | 1.8 | new |
+| hardness.drain_area | – | 1.8 | new |
 | report/make_report.py | 1.2 | 1.5 | 1.30 |
 | study.kit_pair | 1.3 | 1.4 | 1.04 |
 | touch | 1.2 | 1.3 | 1.08 |
@@ -167,7 +167,7 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)
 
-CPU seconds of the ngspice runs each result records (char/qcrit.py, char/qcrit_check.py): the engine (its operating points and its one strike session per cell and corner: every vector, every pulse of the corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.
+CPU seconds of the ngspice runs each result records (hardness/qcrit.py, hardness/qcrit_check.py): the engine (its operating points and its one strike session per cell and corner: every vector, every pulse of the corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.
 
 | cell | corner | vectors | pulses | engine (s) | check (s) |
 |---|---|---|---|---|---|

@@ -492,7 +492,7 @@ Largest keeper W at the drawn L that the input stacks still overpower (output wi
 
 ## Critical charge and exposed drain area
 
-Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session (circuits of at most 1 copy, sourced in turn); a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (char/qcrit.py). A node's figure is the minimum over its diffusion types, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
+Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session (circuits of at most 1 copy, sourced in turn); a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (hardness/qcrit.py). A node's figure is the minimum over its diffusion types, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
 
 ### Minimum critical charge per state, fC (main pulse: tr 5 ps, tf 50 ps, upset judged 2 ns after the strike)
 
@@ -776,7 +776,7 @@ Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Mag
 
 One terminal per node (side run, yarcs_c2wf_f2 at tt_025C_3v30, main pulse): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several; the engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all 18 terminals (66 vectors, 42 of them stood for by another terminal of their node) moved no figure from its node's by more than 0.34 % (YB, ABY=101, upset, terminal a_38_191.t0; limit 1 %).
 
-Independent check (char/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
 
 ## Folding: each C-element beside its unfolded self
 
