@@ -62,15 +62,6 @@ qcrit-body: $(QCRIT_DIR)/body_side.json
 $(QCRIT_DIR)/body_side.json: $(QCRIT_RUNS) $(QCRIT_SRC)
 	$(PY) -m hardness.qcrit --body-side --out $@
 
-# every terminal of one cell struck against the terminal that stands for its node
-# (spec.yaml hardening.terminal_side, hardness/qcrit.py terminal_side)
-#   make qcrit-terminal   build/study/qcrit/terminal_side.json (fails past terminal_side.rel_max)
-.PHONY: qcrit-terminal
-ALL_TARGETS += qcrit-terminal
-qcrit-terminal: $(QCRIT_DIR)/terminal_side.json
-$(QCRIT_DIR)/terminal_side.json: $(QCRIT_DIR)/$(QCRIT_TERMINAL_SIDE).json $(QCRIT_SRC)
-	$(PY) -m hardness.qcrit --terminal-side --out $@
-
 # each C-element's minimum critical charge per corner, for the Liberty (char/merge.py):
 # the engine's results read by hardness/results.py, each summary checked against its own
 # vectors first; a corner outside hardening.corners gets a note

@@ -8,22 +8,30 @@ Per cell and corner two ngspice runs, one thread each, in the cell's run folder:
            and a nodeset on the output; the output must sit within
            tolerances.hold_state_rail_frac of its level, else the state does not hold
            (an error naming the cell, state and the nodes left between the rails).
-  strikes  every vector of the cell and corner in ONE session (one ngspice process): a
-           vector is (state, sensitive node and diffusion type, criterion).  A terminal
-           is an R+C node on which a device's drain or source diffusion sits; it is
-           sensitive when its junction is reverse-biased in that state's DC solution: an
-           n-diffusion terminal above threshold_frac x vdd (the strike's current flows
-           out of the node into the body), a p-diffusion terminal below it (into the
-           node from the body).  Magic gives every device terminal its own node, so a
-           net's shared or folded drain has several, joined by li1: the engine strikes
-           each node and type at one of them (representatives: the largest AD/AS), and
-           the side run (terminal_side(), `--terminal-side`) strikes every terminal of
-           one cell and bounds the difference (hardening.terminal_side).  Each vector is
-           its own copy of the cell (and of the fan-out inverter it drives); the session
-           sources circuits of at most hardening.batch copies in turn, each bisecting
-           its copies side by side: per pulse one transient at q_max, then `steps`
-           transients, each copy at the geometric mean of its own bracket (alterparam +
-           reset).
+  strikes  ONE session (hardness/session.py: ngspice driven command by command, each next
+           transient chosen from the last one's outcome; strikes.cmd in the run folder
+           holds every command).  A terminal is an R+C node on which a device's drain or
+           source diffusion sits; it is sensitive when its junction is reverse-biased in
+           that state's DC solution: an n-diffusion terminal above threshold_frac x vdd
+           (the strike's current flows out of the node into the body), a p-diffusion
+           terminal below it (into the node from the body).  A site is a state and one
+           sensitive terminal: its circuit (site_<k>.cir) holds one copy of the cell in
+           that state, the fan-out inverter it drives and the strike source, whose
+           waveform each transient sets in place (`alter`).  Every sensitive terminal is
+           struck.  Magic gives every device terminal its own node, so a net's shared or
+           folded drain has several, joined by li1; a node's figure is the least over its
+           terminals.  Its lead (the largest AD/AS) is searched in full; each other
+           terminal is struck just below the lead's first flip and searched on only when it
+           flips there (hardness/qcrit.py search_follower), so the node's figure is exact
+           and a terminal not below its lead is recorded as "not below".
+  search   the first flip on the grid of hardening.search (hardness/search.py): the
+           transient criterion first, each of its transients stopped at the output's
+           crossing (ngspice `stop when`: the transient up to there is the whole run's, so
+           its verdict is decided); then, in a hold state, the upset, whose first flip is
+           at or above the transient's, struck first there; the lead is struck first at
+           the median of the session's earlier leads, the other pulses at the main pulse's
+           figure.  Every charge struck is a grid point, so a monotonic outcome gives the
+           bracket a bisection of the whole grid gives, to the last digit.
 
 Criteria: transient = the output crosses threshold_frac x vdd after the strike (every
 state); upset = the output on the wrong side of it upset_ns after the strike (the holds:
@@ -44,7 +52,7 @@ hardening.body_side.rel_max), body="netlist-return" also returns the strike into
 device's own body node (reported).
 
   .venv/bin/python -m hardness.qcrit --cell C --corner K [--out F] [--run-dir D] [--body MODE]
-  .venv/bin/python -m hardness.qcrit --body-side | --terminal-side [--out F]
+  .venv/bin/python -m hardness.qcrit --body-side [--out F]
 """
 import argparse
 import json
@@ -56,6 +64,8 @@ import time
 from pathlib import Path
 
 from char import logic, nets
+from hardness import search
+from hardness.session import Session
 from char.common import (ROOT, CharError, NgspiceFailed, cell_of, corner, load_spec, model_lib,
                          prepare_run_dir, rel, run_ngspice)
 
@@ -124,7 +134,6 @@ def settings(spec=None):
     if qmax <= qmin:
         raise CharError(f"{SECTION}.search: q_max_fc ({qmax:g}) must exceed q_min_fc ({qmin:g})")
     _num(f"{SECTION}.search.steps", s.get("steps"), 0, whole=True)
-    _num(f"{SECTION}.batch", h.get("batch"), 0, whole=True)
     if not isinstance(h.get("tran_options"), str):
         raise CharError(f"{SECTION}.tran_options: needs ngspice option text")
     if not isinstance(h.get("load"), str):
@@ -271,13 +280,11 @@ def _area(text):
 
 
 def representatives(dut, sens):
-    """The engine strikes each sensitive node of a state once per diffusion type: at the
-    terminal of that (net, type) with the largest AD/AS (ties: the first by name).  Magic's
-    R+C netlist gives every device its own terminal node, so a net whose diffusion is shared
-    by several devices, or folded into several islands, has several terminals, joined by
-    li1 of a few ohms; the side run (terminal_side) strikes every terminal of a cell and
-    bounds how far they differ.  Returns (the vectors' sens entries, {(state, node, type):
-    [the other sensitive terminals it stands for]})."""
+    """Each sensitive node's lead per state and diffusion type: its terminal of that (net,
+    type) with the largest AD/AS (ties: the first by name).  Magic's R+C netlist gives every
+    device its own terminal node, so a net whose diffusion is shared by several devices, or
+    folded into several islands, has several terminals, joined by li1.  Returns (the leads'
+    sens entries, {(state, lead, type): [the node's other sensitive terminals]})."""
     groups = {}
     for item in sens:
         key, node, typ, _ = item
@@ -400,127 +407,174 @@ def sensitive(dut, sts, volts, vdd, thr):
 
 
 # ---------------------------------------------------------------- the strike session
-def strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant=None):
-    """The session's deck (strikes.cir): it sources the batch circuits strikes_<b>.cir in turn,
-    each at most hardening.batch copies (one per vector) with every pulse's bisection in its
-    own .control, and removes each after its run.  One ngspice process, the models of
-    each batch read once.  plant: {vector index: 'sign'} strikes that vector's terminal with
-    the other type's polarity (a planted error for the checks' tests)."""
-    batch = int(h["batch"])
-    run_dir = Path(run_dir)
-    for old in run_dir.glob("strikes_*.cir"):
-        old.unlink()
-    groups = [list(range(i, min(i + batch, len(vectors)))) for i in range(0, len(vectors), batch)]
-    session = [f"* yarcs strike session: {dut.name} at {cor['name']}, {len(vectors)} vectors in "
-               f"{len(groups)} circuit(s) of at most {batch}", ".control", "set noaskquit"]
-    for b, ks in enumerate(groups):
-        name = f"strikes_{b}.cir"
-        (run_dir / name).write_text("\n".join(_batch_lines(dut, lg, cor, h, run_dir, sts, vectors, ks, pulses,
-                                                             plant, f"{b + 1} of {len(groups)}")) + "\n")
-        session += [f"source {name}", "remcirc"]
-    session += [".endc", ".end"]
-    deck = run_dir / "strikes.cir"
-    deck.write_text("\n".join(session) + "\n")
-    return deck
-
-
-def _batch_lines(dut, lg, cor, h, run_dir, sts, vectors, ks, pulses, plant, label):
-    """One circuit of the session: a copy per vector k of ks (the cell in its state, its
-    fan-out load, the strike source) and every pulse's bisection of them side by side."""
+def state_circuit(dut, lg, cor, h, run_dir, st, key, sites, s_idx):
+    """The circuit of one state's sites (a site: a sensitive terminal of one diffusion
+    type): the cell in that state, its fan-out load and one strike source per site (IS<k>
+    on site k's terminal), each at zero until its own transients set it (`alter`).  A
+    current source at zero adds nothing to the circuit's equations, so each site's
+    transients are those of a circuit holding its source alone; the circuit (and the
+    models of its devices) is read once per state, not once per site.
+    sites: [(k, terminal, type)].  Returns (its file in the run folder, the output node)."""
     vdd = float(cor["vdd"])
-    thr = float(h["threshold_frac"]) * vdd
-    s = h["search"]
-    qmin, qmax, steps = float(s["q_min_fc"]) * 1e-15, float(s["q_max_fc"]) * 1e-15, int(s["steps"])
-    ts = float(h["strike_ns"])
     load_path, load_name, load_ports = load_subckt(h, run_dir)
-    lines = _header(f"yarcs strike bench: {dut.name} at {cor['name']}, circuit {label}: vectors {ks[0]}..{ks[-1]}",
-                    cor, h["tran_options"])
-    lines.append(f".include {load_path.name}")
-    first = pulses[0]
-    lines.append(f".param tr={first['tr_ps']:g}p tf={first['tf_ps']:g}p ts={ts:g}n")
-    st_of = dict(sts)
-    outs = {}
-    for k in ks:
-        key, node, typ, crit = vectors[k]
-        st = st_of[key]
-        tag = f"v{k}"
-        ports = _ports_of_state(dut, lg, st, tag)
-        body, ren = dut.copy(tag, ports)
+    tag = f"s{s_idx}"
+    ports = _ports_of_state(dut, lg, st, tag)
+    body, ren = dut.copy(tag, ports)
+    ts = float(h["strike_ns"])
+    lines = _header(f"yarcs strike bench: {dut.name} at {cor['name']}, state {key} ({st['label']}): "
+                    f"{len(sites)} site(s)", cor, h["tran_options"])
+    lines += [f".include {load_path.name}", *body, _load_line(tag, ports[lg.out], load_name, load_ports)]
+    for k, node, typ in sites:
         t = ren(node)
-        pol = typ if not (plant and plant.get(k) == "sign") else {"n": "p", "p": "n"}[typ]
-        # n: out of the node into the body; p: into the node from the body.  The body is
-        # the ideal rail, or (body="netlist-return") the struck device's own body node
+        # n: out of the node into the body; p: into the node from the body.  The body is the
+        # ideal rail, or (body="netlist-return") the struck device's own body node
         if dut.body_mode == "netlist-return":
             ret = ren(dut.body_of[dut.terminals[(node, typ)][0][0]])
         else:
-            ret = "0" if pol == "n" else "vpwr"
-        src = f"EXP(0 {{q{k}/(tf-tr)}} {{ts}} {{tr}} {{ts}} {{tf}})"
-        lines += [f"* vector {k}: state {key}, {typ} terminal {node} ({dut.net(node)}), {crit}", *body,
-                  _load_line(tag, ports[lg.out], load_name, load_ports),
-                  f".param q{k}={qmax:g}",
-                  f"IS{k} {t} {ret} {src}" if pol == "n" else f"IS{k} {ret} {t} {src}",
-                  f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}"]
-        outs[k] = ports[lg.out]
-    ctl = [".control", "set noaskquit"]
-    for p in pulses:
-        t_end = ts + float(p["upset_ns"])
-        ctl += [f"* ---- pulse {p['name']}: tr {p['tr_ps']:g} ps, tf {p['tf_ps']:g} ps",
-                f"alterparam tr={p['tr_ps']:g}p", f"alterparam tf={p['tf_ps']:g}p"]
-        ctl += [f"let lo{k} = {qmin:g}" for k in ks]
-        ctl += [f"let hi{k} = {qmax:g}" for k in ks]
-        ctl += [f"let top{k} = 0" for k in ks]
-        ctl += [f"let q{k} = {qmax:g}" for k in ks]
-        ctl += ["let step = 0", f"repeat {steps + 1}"]
-        ctl += [f"  alterparam q{k} = $&q{k}" for k in ks]
-        # the pulse's step cap: every vector's accuracy its own, whatever else the circuit holds
-        ctl += ["  reset", f"  tran 1p {t_end:g}n 0 {float(p['tmax_ps']):g}p",
-                "  let tlast = time[length(time) - 1]",
-                f'  echo "STEP {p["name"]} $&step $&tlast"']
-        for k in ks:
-            key, node, typ, crit = vectors[k]
-            y = st_of[key]["y"]
-            o = outs[k]
-            if crit == "transient":
-                ctl.append(f"  let ex = {'vecmin' if y else 'vecmax'}(v({o}))")
-            else:
-                ctl.append(f"  let ex = v({o})[length(time) - 1]")
-            flip = f"ex lt {thr:g}" if y else f"ex gt {thr:g}"
-            ctl += [f"  if {flip}", f"    let hi{k} = q{k}", "    if step eq 0", f"      let top{k} = 1", "    end",
-                    "  else", "    if step gt 0", f"      let lo{k} = q{k}", "    end", "  end"]
-        ctl += ["  destroy all", "  let step = step + 1"]
-        # the next charge: the bracket's geometric mean; a vector that did not flip at the
-        # top rests at zero charge
-        ctl += [f"  let q{k} = sqrt(lo{k} * hi{k}) * top{k}" for k in ks]
-        ctl += ["end"]
-        ctl += [f'echo "RES {p["name"]} {k} $&top{k} $&lo{k} $&hi{k}"' for k in ks]
-    ctl += [".endc", ".end"]
-    return lines + ctl
+            ret = "0" if typ == "n" else "vpwr"
+        src = f"EXP(0 0 {ts:g}n 5p {ts:g}n 50p)"
+        lines += [f"* site {k}: {typ} terminal {node} ({dut.net(node)})",
+                  f"IS{k} {t} {ret} {src}" if typ == "n" else f"IS{k} {ret} {t} {src}"]
+    lines += [f".nodeset v({ports[lg.out]})={st['y'] * vdd:g}", ".end"]
+    path = Path(run_dir) / f"state_{s_idx}.cir"
+    path.write_text("\n".join(lines) + "\n")
+    return path, ports[lg.out]
 
 
-def parse_strikes(out, deck, vectors, pulses, t_ends):
-    """{pulse: {vector: (flipped at top, lo, hi)}}; every transient must have reached its end."""
-    res = {p["name"]: {} for p in pulses}
-    for line in out.splitlines():
-        m = re.match(r"^STEP (\S+) (\S+) (\S+)$", line.strip())
-        if m:
-            try:
-                t_last, t_end = float(m.group(3)), t_ends[m.group(1)]
-            except (ValueError, KeyError):
-                raise CharError(f"{rel(deck)}: transient {m.group(2)} of pulse {m.group(1)} gave no time") from None
-            if t_last < t_end * (1 - 1e-6):
-                raise CharError(f"{rel(deck)}: transient {m.group(2)} of pulse {m.group(1)} stopped at "
-                                f"{t_last * 1e9:.4f} ns of {t_end * 1e9:g} ns (see its log)")
-        m = re.match(r"^RES (\S+) (\d+) (\S+) (\S+) (\S+)$", line.strip())
-        if m and m.group(1) in res:
-            try:
-                res[m.group(1)][int(m.group(2))] = (float(m.group(3)) > 0.5, float(m.group(4)), float(m.group(5)))
-            except ValueError:
-                raise CharError(f"{rel(deck)}: no result for vector {m.group(2)} of pulse {m.group(1)}") from None
-    for p in pulses:
-        missing = [k for k in range(len(vectors)) if k not in res[p["name"]]]
-        if missing:
-            raise CharError(f"{rel(deck)}: no result for vector(s) {missing[:5]} of pulse {p['name']}")
-    return res
+class Striker:
+    """The transients of one site in the session: strike(j, pulse, stop) runs the transient
+    at grid point j of spec.yaml hardening.search and returns (crossed, upset, stopped).
+    crossed: the output crossed threshold_frac x vdd after the strike (the transient
+    criterion); upset: it sits on the wrong side of it upset_ns after the strike (None when
+    the run stopped); stop: end the transient at the crossing (ngspice `stop when`), whose
+    verdict is then decided: the transient up to that point is the whole run's."""
+
+    def __init__(self, session, h, cor, y, out_node, where, source="is0"):
+        self.s, self.h, self.y, self.o, self.where, self.src = session, h, y, out_node, where, source.lower()
+        self.thr = float(h["threshold_frac"]) * float(cor["vdd"])
+        s = h["search"]
+        self.qmin, self.qmax, self.n = float(s["q_min_fc"]) * 1e-15, float(s["q_max_fc"]) * 1e-15, 2 ** int(s["steps"])
+        self.runs = []              # (pulse, j, crossed, upset, stopped)
+
+    def q(self, j):
+        return search.grid_q(j, self.qmin, self.qmax, self.n)
+
+    def strike(self, j, pulse, stop):
+        t_end = (float(self.h["strike_ns"]) + float(pulse["upset_ns"])) * 1e-9
+        below = self.y == 1           # the output falls from 1 or rises from 0
+        rel_op = "lt" if below else "gt"
+        # the source's waveform altered in place: a `reset` (what alterparam needs) re-reads
+        # the circuit and its models and cost more than a whole transient
+        tr, tf, ts = float(pulse["tr_ps"]) * 1e-12, float(pulse["tf_ps"]) * 1e-12, float(self.h["strike_ns"]) * 1e-9
+        cmd = [f"alter @{self.src}[exp] = [ 0 {self.q(j) / (tf - tr):.12e} {ts:.9e} {tr:.9e} {ts:.9e} {tf:.9e} ]"]
+        if stop:
+            cmd.append(f"stop when v({self.o}) {rel_op} {self.thr:.9g}")
+        cmd += [f"tran 1p {t_end:.6e} 0 {float(pulse['tmax_ps']):g}p",
+                "let tlast = time[length(time) - 1]",
+                f"let ex = {'vecmin' if below else 'vecmax'}(v({self.o}))",
+                f"let crossed = ex {rel_op} {self.thr:.9g}",
+                f"let upset = v({self.o})[length(time) - 1] {rel_op} {self.thr:.9g}",
+                "let stopped = tlast lt " + f"{t_end * (1 - 1e-6):.9e}",
+                'echo "RUN $&crossed $&upset $&stopped $&tlast"']
+        cmd += ["delete all", "destroy all"] if stop else ["destroy all"]
+        out = self.s.send(cmd)
+        got = [l.split()[1:] for l in out.splitlines() if l.startswith("RUN ")]
+        if len(got) != 1 or len(got[0]) != 4:
+            raise CharError(f"{self.where}: transient at {self.q(j) * 1e15:.4g} fC ({pulse['name']} pulse) gave no "
+                            f"result (log {rel(self.s.log_path)})")
+        try:
+            crossed, upset, stopped = (float(x) > 0.5 for x in got[0][:3])
+            tlast = float(got[0][3])
+        except ValueError:
+            raise CharError(f"{self.where}: transient at {self.q(j) * 1e15:.4g} fC ({pulse['name']} pulse): "
+                            f"unreadable result {got[0]} (log {rel(self.s.log_path)})") from None
+        # a transient ends at its window's end, or (stop) at its crossing: anything else
+        # (an abort ngspice did not name) has no verdict
+        if stopped and not (stop and crossed):
+            raise CharError(f"{self.where}: transient at {self.q(j) * 1e15:.4g} fC ({pulse['name']} pulse) stopped "
+                            f"at {tlast * 1e9:.4f} ns of {t_end * 1e9:g} ns without a crossing (log "
+                            f"{rel(self.s.log_path)})")
+        self.runs.append((pulse["name"], j, crossed, None if stopped else upset, stopped))
+        return crossed, (None if stopped else upset), stopped
+
+    def done(self):
+        """The site's source back at zero: the next site of the state strikes alone."""
+        ts = float(self.h["strike_ns"]) * 1e-9
+        self.s.send([f"alter @{self.src}[exp] = [ 0 0 {ts:.9e} 5e-12 {ts:.9e} 5e-11 ]"])
+
+
+def search_site(striker, pulse, criteria, seed=None, step=None):
+    """{criterion: (grid index of the first flip (n + 1: no flip at q_max), True)} of one
+    site and pulse.  The transient criterion first, each transient stopped at its crossing;
+    then the upset (a hold state), whose first flip is at or above the transient's (an
+    output that never crossed cannot sit on the wrong side), struck first at the
+    transient's own first flip (where most upsets of a node struck through the feedback
+    lie), then a few grid points above it, then by bisection.  seed: {criterion: grid
+    index} to strike first (the main pulse's figures for the other pulses)."""
+    n = striker.n
+    seed = seed or {}
+    jt, _ = search.first_flip(lambda j: striker.strike(j, pulse, stop=True)[0], n, seed=seed.get("transient"),
+                              step=step or 1)
+    out = {"transient": (jt, True)}
+    if "upset" in criteria:
+        if jt > n:
+            out["upset"] = (n + 1, True)          # q_max never crossed: it cannot upset there
+        else:
+            s_u = seed.get("upset")
+            s_u = jt if s_u is None or s_u < jt else s_u
+            ju, _ = search.first_flip(lambda j: striker.strike(j, pulse, stop=False)[1], n, lo=jt - 1,
+                                      seed=s_u, step=step if s_u != jt and step else UPSET_STEP)
+            out["upset"] = (ju, True)
+    return out
+
+
+def search_follower(striker, pulse, criteria, lead):
+    """Another terminal of a node whose lead terminal (`lead`: its search_site result at
+    this pulse) is known: the node's figure is the least over its terminals, so this one
+    needs its own figure only where it lies below the lead's.  Struck once just below the
+    lead's first flip (per criterion): no flip there puts its own first flip at or above
+    the lead's ((lead's index, False): "not below"); a flip there is searched on down to
+    its own first flip ((index, True)).  Either way the node's least first flip is exact."""
+    n = striker.n
+    out = {}
+    jl = lead["transient"][0]
+    f_t = lambda j: striker.strike(j, pulse, stop=True)[0]  # noqa: E731
+    if jl > n:                                 # the lead never flips: does this one, at q_max?
+        if f_t(n):
+            out["transient"] = (search.first_flip(f_t, n, hi=n, seed=n - 1, step=1)[0], True)
+        else:
+            out["transient"] = (n + 1, True)
+    elif jl <= 1 or not f_t(jl - 1):          # the grid's first point, or no flip just below the lead
+        out["transient"] = (jl, False)
+    else:
+        out["transient"] = (search.first_flip(f_t, n, hi=jl - 1, seed=jl - 2, step=1)[0], True)
+    if "upset" in criteria:
+        jul = lead["upset"][0]
+        jt, exact = out["transient"]
+        # charges below its first crossing cannot upset it
+        lo = min(jt, n + 1) - 1 if exact else max(jl - 1, 0)
+        f_u = lambda j: striker.strike(j, pulse, stop=False)[1]  # noqa: E731
+        if lo >= n:
+            out["upset"] = (n + 1, True)
+        elif jul > n:
+            out["upset"] = (search.first_flip(f_u, n, lo=lo, hi=n, seed=n - 1, step=1)[0], True) if f_u(n) \
+                else (n + 1, True)
+        elif jul - 1 <= lo or not f_u(jul - 1):
+            out["upset"] = (jul, False)
+        else:
+            out["upset"] = (search.first_flip(f_u, n, lo=lo, hi=jul - 1, seed=jul - 2, step=1)[0], True)
+    return out
+
+
+# the upset's gallop out of its seed: one run just above the transient's first flip
+# catches the upsets a few grid points above it (most strikes through the feedback), a
+# bisection the rest (a strike on the output itself, whose upset lies far above)
+UPSET_STEP = 4
+# a pulse seeded from the main pulse's figure of its site; a node's lead from the median
+# of the session's earlier leads (the grid points of one cell's leads spread over about
+# 200: a gallop of 16 reaches most in two or three runs)
+PULSE_STEP = 8
+LEARN_STEP = 16
 
 
 def child_cpu():
@@ -529,13 +583,27 @@ def child_cpu():
     return r.ru_utime + r.ru_stime
 
 
+def _result(found, striker, lead=None):
+    """A vector's record of one pulse from its (first-flip grid index, exact); not exact:
+    a terminal not below its node's lead (`lead`), whose own figure was not sought."""
+    j, exact = found
+    n = striker.n
+    if not exact:
+        return {"result": "not below", "qcrit_fc": None, "lead": lead,
+                "bracket_fc": [round(striker.q(j - 1) * 1e15, 4) if j > 1 else None, None]}
+    if j > n:
+        return {"result": "no flip", "qcrit_fc": None, "bracket_fc": [round(striker.qmax * 1e15, 4), None]}
+    if j <= 1:
+        return {"result": "below", "qcrit_fc": None, "bracket_fc": [None, round(striker.q(j) * 1e15, 6)]}
+    lo, hi = striker.q(j - 1) * 1e15, striker.q(j) * 1e15
+    return {"result": "flip", "qcrit_fc": round(math.sqrt(lo * hi), 4), "bracket_fc": [round(lo, 4), round(hi, 4)]}
+
+
 # ---------------------------------------------------------------- one cell, one corner
-def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", plant=None, only=None,
-            every_terminal=False, pulse_names=None):
+def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rails", only=None, pulse_names=None):
     """Every vector of one cell at one corner: the result record (see write()).
-    only: [(state key, terminal, criterion)] to strike (a subset: the body side run); plant: see
-    strike_deck; every_terminal: strike every sensitive terminal, not one per node and type
-    (the terminal side run); pulse_names: these pulses only (default: the corner's)."""
+    only: [(state key, terminal, criterion)] to strike (a subset: the body side run; each
+    its own full search); pulse_names: these pulses only (default: the corner's)."""
     spec = spec or load_spec()
     h = settings(spec)
     cor = corner(corner_name, spec)
@@ -550,67 +618,116 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
     sts, volts = dc_states(dut, lg, cor, h, run_dir, spec)
     sens = sensitive(dut, sts, volts, vdd, float(h["threshold_frac"]))
     sens_all = [[key, node, typ, round(v, 6)] for key, node, typ, v in sens]
-    stands = {}
-    if not every_terminal:
-        sens, stands = representatives(dut, sens)
     st_of = dict(sts)
-    vectors = [(key, node, typ, crit) for key, node, typ, _ in sens for crit in st_of[key]["criteria"]]
-    if only is not None:
-        vectors = [v for v in vectors if (v[0], v[1], v[3]) in set(map(tuple, only))]
-    if not vectors:
+    # every sensitive terminal is struck; each node's lead (its largest AD/AS) first, its
+    # other terminals after it, each needing its own figure only below the lead's
+    leads, others = representatives(dut, sens)
+    lead_of, ordered = {}, []
+    for key, node, typ, _ in leads:
+        ordered.append((key, node, typ))
+        lead_of[(key, node, typ)] = None
+        for other in others[(key, node, typ)]:
+            ordered.append((key, other, typ))
+            lead_of[(key, other, typ)] = node
+    pick = None if only is None else set(map(tuple, only))
+    sites = {}
+    for key, node, typ in ordered:
+        crits = [c for c in st_of[key]["criteria"] if pick is None or (key, node, c) in pick]
+        if crits:
+            sites[(key, node, typ)] = crits
+    if only is not None:                        # a subset: each site its own figure, searched in full
+        lead_of = {site: None for site in lead_of}
+    if not sites:
         raise CharError(f"{cell_obj.name} at {corner_name}: no sensitive terminal in any state")
     pulses = pulses_at(h, corner_name, cell_obj.name)
     if pulse_names is not None:
         pulses = [p for p in h["pulses"] if p["name"] in pulse_names]
-    deck = strike_deck(dut, lg, cor, h, run_dir, sts, vectors, pulses, plant)
+    main = next((p for p in pulses if p["name"] == h["main_pulse"]), None)
+    pulses = ([main] if main else []) + [p for p in pulses if p is not main]
     c1 = child_cpu()
+    res, runs, found = {}, {}, {p["name"]: [] for p in pulses}
+    for old in run_dir.glob("state_*.cir"):
+        old.unlink()
+    by_state = {}
+    for k, (key, node, typ) in enumerate(sites):
+        by_state.setdefault(key, []).append((k, node, typ))
     try:
-        out = run_ngspice(deck, run_dir)
+        with Session(run_dir, "strikes") as sess:
+            for s_idx, (key, group) in enumerate(by_state.items()):
+                path, out_node = state_circuit(dut, lg, cor, h, run_dir, st_of[key], key, group, s_idx)
+                sess.send([f"source {path.name}"])
+                for k, node, typ in group:
+                    crits = sites[(key, node, typ)]
+                    where = f"{cell_obj.name} at {corner_name}, state {key}, {typ} terminal {node} ({dut.net(node)})"
+                    striker = Striker(sess, h, cor, st_of[key]["y"], out_node, where, f"IS{k}")
+                    lead = lead_of[(key, node, typ)]
+                    for p in pulses:
+                        if lead is not None:
+                            res[(key, node, typ, p["name"])] = search_follower(striker, p, crits,
+                                                                              res[(key, lead, typ, p["name"])])
+                        elif p is main or main is None:
+                            # struck first where the session's earlier leads flipped (their
+                            # median): the charges of one cell's nodes lie close together
+                            seen = sorted(found[p["name"]])
+                            seed = {"transient": seen[len(seen) // 2]} if seen else None
+                            res[(key, node, typ, p["name"])] = search_site(striker, p, crits, seed, LEARN_STEP)
+                        else:
+                            seed = {c: j for c, (j, _) in res[(key, node, typ, main["name"])].items()}
+                            res[(key, node, typ, p["name"])] = search_site(striker, p, crits, seed, PULSE_STEP)
+                        jt = res[(key, node, typ, p["name"])]["transient"][0]
+                        if lead is None and jt <= striker.n:
+                            found[p["name"]].append(jt)
+                    striker.done()
+                    runs[(key, node, typ)] = striker.runs
+                sess.send(["remcirc"])
     except NgspiceFailed as e:
         raise CharError(f"{cell_obj.name} at {corner_name}: the strike session failed: {e}") from None
     c2 = child_cpu()
-    t_ends = {p["name"]: (float(h["strike_ns"]) + float(p["upset_ns"])) * 1e-9 for p in pulses}
-    res = parse_strikes(out, deck, vectors, pulses, t_ends)
-    qmin = float(h["search"]["q_min_fc"])
+    grid = Striker(None, h, cor, 1, None, "")
     vrecs = []
-    for k, (key, node, typ, crit) in enumerate(vectors):
-        rec = {"state": key, "node": dut.net(node), "terminal": node, "type": typ, "criterion": crit,
-               "dc_v": round(volts[key][node], 6),
-               "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(node, typ)]],
-               "stands_for": stands.get((key, node, typ), []),
-               "pulses": {}}
-        for p in pulses:
-            top, lo, hi = res[p["name"]][k]
-            lo_fc, hi_fc = lo * 1e15, hi * 1e15
-            if not top:
-                rec["pulses"][p["name"]] = {"result": "no flip", "qcrit_fc": None, "bracket_fc": [float(h["search"]["q_max_fc"]), None]}
-            elif lo_fc <= qmin * (1 + 1e-9):
-                rec["pulses"][p["name"]] = {"result": "below", "qcrit_fc": None, "bracket_fc": [None, round(hi_fc, 6)]}
-            else:
-                rec["pulses"][p["name"]] = {"result": "flip", "qcrit_fc": round(math.sqrt(lo_fc * hi_fc), 4),
-                                            "bracket_fc": [round(lo_fc, 4), round(hi_fc, 4)]}
-        vrecs.append(rec)
+    for (key, node, typ), crits in sites.items():
+        site_runs = runs[(key, node, typ)]
+        for crit in crits:
+            vrecs.append({
+                "state": key, "node": dut.net(node), "terminal": node, "type": typ, "criterion": crit,
+                "dc_v": round(volts[key][node], 6),
+                "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(node, typ)]],
+                "lead": lead_of[(key, node, typ)],
+                "pulses": {p["name"]: _result(res[(key, node, typ, p["name"])][crit], grid, lead_of[(key, node, typ)])
+                           for p in pulses},
+                # the site's transients (both criteria of a hold state come from one site's runs)
+                "site_transients": {"full": sum(1 for r in site_runs if not r[4]),
+                                    "stopped": sum(1 for r in site_runs if r[4])}})
+    pulses = sorted(pulses, key=lambda p: [q["name"] for q in h["pulses"]].index(p["name"]))
+    n_full = sum(1 for rr in runs.values() for r in rr if not r[4])
+    n_stop = sum(1 for rr in runs.values() for r in rr if r[4])
     return {
         "cell": cell_obj.name, "corner": corner_name, "netlist": rel(netlist), "body": body,
-        "netlist_mismatch": dut.mismatch, "subset": only is not None, "planted": bool(plant),
-        "strike_at": "every sensitive terminal" if every_terminal else
-                     "one terminal per sensitive node and diffusion type (its largest AD/AS)",
+        "netlist_mismatch": dut.mismatch, "subset": only is not None,
+        "strike_at": "every sensitive terminal; each node's lead (its largest AD/AS) searched, its other terminals "
+                     "only below the lead's figure",
         "vdd": vdd, "threshold_v": float(h["threshold_frac"]) * vdd,
         "load": h["load"], "search": h["search"], "tran_options": h["tran_options"],
+        "method": "grid search (hardness/search.py): the first flip on the grid of spec.yaml hardening.search; "
+                  "each site's transient criterion first, its runs stopped at the crossing, then its upset",
         "pulses": pulses, "main_pulse": h["main_pulse"],
-        "states": {key: {**st, "dc": {dut.net(n): round(v, 6) for n, v in sorted(volts[key].items())
-                                      if nets.base_net(n) == n or n == lg.out}}
+        "states": {key: {**st, "dc": {dut.net(nd): round(v, 6) for nd, v in sorted(volts[key].items())
+                                      if nets.base_net(nd) == nd or nd == lg.out}}
                    for key, st in sts},
-        "terminals": [{"node": n, "type": t, "net": dut.net(n), "area_um2": round(dut.area.get((n, t), 0.0), 6),
-                       "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(n, t)]]}
-                      for n, t in dut.candidate_terminals()],
+        "terminals": [{"node": nd, "type": t, "net": dut.net(nd), "area_um2": round(dut.area.get((nd, t), 0.0), 6),
+                       "devices": [f"{d} ({dut.cdl_dev.get(d, '?')}, {role})" for d, role in dut.terminals[(nd, t)]]}
+                      for nd, t in dut.candidate_terminals()],
         "sensitive_terminals": sens_all,
         "vectors": vrecs,
         "summary": summarise(vrecs, sts, pulses),
+        "transients": {"sites": len(sites), "full": n_full, "stopped": n_stop},
+        # every transient of every site: [pulse, grid index, crossed, upset (None: stopped), stopped]
+        "runs": [{"state": key, "terminal": node, "type": typ, "lead": lead_of[(key, node, typ)],
+                  "runs": [list(r) for r in runs[(key, node, typ)]]} for (key, node, typ) in sites],
         "cpu_s": {"states": round(c1 - c0, 3), "strikes": round(c2 - c1, 3),
                   "python": round(time.process_time() - t0, 3)},
-        "decks": [rel(Path(run_dir) / "states.cir"), rel(deck),
-                  *(rel(p) for p in sorted(Path(run_dir).glob("strikes_*.cir"), key=lambda p: int(p.stem[8:])))],
+        "decks": [rel(Path(run_dir) / "states.cir"), rel(Path(run_dir) / "strikes.cmd"),
+                  *(rel(q) for q in sorted(Path(run_dir).glob("state_*.cir"), key=lambda q: int(q.stem[6:])))],
     }
 
 
@@ -641,10 +758,12 @@ def summarise(vrecs, sts, pulses):
 
 
 def order(r):
-    """Sort key of a result: below the search < a figure < no flip (or no sensitive node)."""
+    """Sort key of a result: below the search < a figure < no flip (or no sensitive node,
+    or a terminal not below its node's lead, whose own figure was not sought: the lead's
+    figure is the node's)."""
     if r["result"] == "below":
         return -1.0
-    if r["result"] in ("no flip", "no node"):
+    if r["result"] in ("no flip", "no node", "not below"):
         return math.inf
     return r["qcrit_fc"]
 
@@ -720,51 +839,6 @@ def side_verdict(pairs, rel_max):
     return worst, worst is None or (worst["rel"] is not None and abs(worst["rel"]) <= rel_max)
 
 
-# ---------------------------------------------------------------- every terminal's side run
-def terminal_side(spec=None, out_dir=OUT_DIR, run_dir=RUN_DIR / "terminal_side"):
-    """The engine's figures (one terminal per sensitive node and type: representatives)
-    against every sensitive terminal struck, hardening.terminal_side.cell at .corner, main
-    pulse: each terminal's figure beside the one of the terminal that stands for it, the
-    largest relative difference within rel_max."""
-    spec = spec or load_spec()
-    h, b, where, rel_max = side_settings(spec, "terminal_side", "cell, corner, rel_max")
-    eng_path = out_path(b["cell"], b["corner"], out_dir)
-    if not eng_path.exists():
-        raise CharError(f"{rel(eng_path)}: the engine's result missing (make qcrit)")
-    eng = json.loads(eng_path.read_text())
-    main = h["main_pulse"]
-    rec = measure(b["cell"], ROOT / eng["netlist"], b["corner"], run_dir, spec, every_terminal=True,
-                  pulse_names=[main])
-    by_term = {(v["state"], v["terminal"], v["criterion"]): v for v in rec["vectors"]}
-    pairs = []
-    for v in eng["vectors"]:
-        for t in [v["terminal"], *v.get("stands_for", [])]:
-            o = by_term.get((v["state"], t, v["criterion"]))
-            if o is None:
-                raise CharError(f"{b['cell']} at {b['corner']}: terminal {t} of {v['node']} (state {v['state']}, "
-                                f"{v['criterion']}) not struck by the side run")
-            pairs.append({"state": v["state"], "node": v["node"], "type": v["type"], "criterion": v["criterion"],
-                          "terminal": t, "stands_for_it": v["terminal"],
-                          "engine": v["pulses"][main], "side": o["pulses"][main]})
-    for p in pairs:
-        p["rel"] = pair_rel(p["engine"], p["side"])
-    struck = {(v["state"], v["terminal"], v["criterion"]) for v in rec["vectors"]}
-    covered = {(p["state"], p["terminal"], p["criterion"]) for p in pairs}
-    worst, ok = side_verdict(pairs, rel_max)
-    return {"cell": b["cell"], "corner": b["corner"], "pulse": main, "rel_max": rel_max, "engine": rel(eng_path),
-            "terminals": len({p["terminal"] for p in pairs}), "vectors": len(pairs),
-            "not_covered": sorted(map(list, struck - covered)), "pairs": pairs, "largest": worst,
-            "pass": ok and not (struck - covered), "cpu_s": rec["cpu_s"]}
-
-
-def pair_rel(engine, side):
-    """A terminal's figure against its representative's: the relative difference, 0 where
-    both are alike beyond a figure ('no flip' both, 'below' both), None where only one is."""
-    if engine["qcrit_fc"] is not None and side["qcrit_fc"] is not None:
-        return round(side["qcrit_fc"] / engine["qcrit_fc"] - 1, 6)
-    return 0.0 if engine["result"] == side["result"] else None
-
-
 def out_path(cell_name, corner_name, out_dir=OUT_DIR):
     return Path(out_dir) / f"{cell_name}__{corner_name}.json"
 
@@ -787,8 +861,6 @@ def main(argv=None):
     ap.add_argument("--run-dir")
     ap.add_argument("--body", default="rails", choices=BODY_MODES)
     ap.add_argument("--body-side", action="store_true", help="the body tie's side run (hardening.body_side)")
-    ap.add_argument("--terminal-side", action="store_true",
-                    help="every terminal against its representative (hardening.terminal_side)")
     a = ap.parse_args(argv)
     try:
         if a.body_side:
@@ -800,21 +872,8 @@ def main(argv=None):
                                 f"{rec['cell']} state {w['state']} node {w['node']} ({w['criterion']}) by "
                                 f"{w['rel'] * 100:+.2f} %, more than rel_max {rec['rel_max'] * 100:g} %")
             return 0
-        if a.terminal_side:
-            rec = terminal_side()
-            print(write(rec, a.out or OUT_DIR / "terminal_side.json"))
-            if not rec["pass"]:
-                w = rec["largest"]
-                if rec["not_covered"]:
-                    raise CharError(f"{SECTION}.terminal_side: vectors struck but not covered by a representative: "
-                                    f"{rec['not_covered'][:5]}")
-                moved = "differs in kind" if w["rel"] is None else f"differs by {w['rel'] * 100:+.2f} %"
-                raise CharError(f"{SECTION}.terminal_side: in {rec['cell']} state {w['state']} node {w['node']} "
-                                f"({w['criterion']}) terminal {w['terminal']} {moved} from {w['stands_for_it']}, "
-                                f"which stands for it; rel_max {rec['rel_max'] * 100:g} %")
-            return 0
         if not (a.cell and a.corner):
-            raise CharError("--cell and --corner are needed (or --body-side, --terminal-side)")
+            raise CharError("--cell and --corner are needed (or --body-side)")
         netlist = Path(a.netlist) if a.netlist else ROOT / "build" / "ext" / f"{a.cell}.rc.spice"
         run_dir = Path(a.run_dir) if a.run_dir else RUN_DIR / f"{a.cell}__{a.corner}"
         rec = measure(a.cell, netlist, a.corner, run_dir, body=a.body)

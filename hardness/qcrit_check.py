@@ -7,26 +7,29 @@ Same cell, netlist, load, states and pulse; everything else its own:
              with a voltage source of breakpoints at the strike's start and through its
              rise, so the solver lands on them;
   terminals  its own operating point per state and its own choice of the reverse-biased
-             terminals (which must be every one the engine found; it strikes one per node
-             and type);
-  search     a sweep refined around the crossing: `grid` charges spaced evenly in log Q
-             from the engine's figure / span to x span, side by side in one transient; then
-             `grid` more between the last charge that did not flip and the first that did,
-             `stages` sweeps in all; the critical charge is where the output's excursion
-             (its extreme after the strike for a transient, its level upset_ns after the
-             strike for an upset) crosses the threshold, interpolated linearly in log Q
-             between those two for a transient (its extreme moves smoothly with Q), the
-             bracket's middle for an upset (its final level steps).  A crossing outside the
-             first sweep is a disagreement; an engine's "no flip" is checked at the search's
-             top, "below" at its bottom.  Where the outcome is not monotonic in Q at the
-             sweep's resolution (a no-flip above a flip: an upset near its critical charge
-             rests at mid-rail until upset_ns), the middle of that band is the figure.
+             terminals (which must be every one the engine found);
+  search     a sweep refined around the crossing: charges[0] charges spaced evenly in log Q
+             from the engine's figure / span to x span, then charges[i] more between the
+             last charge that did not flip and the first that did, for each refinement i;
+             each charge one transient of its own, run to its end, in one ngspice session
+             per cell and corner (hardness/session.py), one circuit per state holding a
+             source per vector (the others at zero); the critical charge is where the
+             output's excursion (its extreme after the strike for a transient, its level
+             upset_ns after the strike for an upset) crosses the threshold, interpolated
+             linearly in log Q between those two for a transient (its extreme moves smoothly
+             with Q), the bracket's middle for an upset (its final level steps).  A crossing
+             outside the first sweep is a disagreement; an engine's "no flip" is checked at
+             the search's top, "below" at its bottom.  Where the outcome is not monotonic in
+             Q at the sweep's resolution (a no-flip above a flip: an upset near its critical
+             charge rests at mid-rail until upset_ns), the middle of that band is the figure.
 
 Vectors: for the cells of cells_all at corners_all (tt) every node of every state and
 criterion, elsewhere each state's minimum over nodes and criteria (the figure the report
 and the Liberty give), each at the terminal that gives the engine's figure for it
 (a node's figure is the minimum over its terminals).  compare() judges the
-engine's figures against these within hardening.check.rel per (state, node, criterion).
+engine's figures against these within hardening.check.rel per (state, node, criterion),
+the engine's summary against its own vectors (exactly: the Liberty and the report read
+the summary) and each state's minimum in that summary against the check's figure there.
 
   .venv/bin/python -m hardness.qcrit_check --cell C --corner K [--engine F] [--out F]
 """
@@ -39,6 +42,8 @@ from pathlib import Path
 
 from char import logic
 from hardness import qcrit
+from hardness.results import summary_disagreements
+from hardness.session import Session
 from char.common import (ROOT, CharError, NgspiceFailed, cell_of, corner, load_spec, model_lib, prepare_run_dir,
                          rel, run_ngspice)
 
@@ -52,23 +57,33 @@ def settings(spec=None):
     h = qcrit.settings(spec)
     c = h.get("check")
     if not isinstance(c, dict):
-        raise CharError(f"{WHERE}: section missing (rel, grid, stages, corners_all)")
+        raise CharError(f"{WHERE}: section missing (rel, span, charges, corners_all, cells_all)")
     rel_tol = c.get("rel")
     if not isinstance(rel_tol, (int, float)) or isinstance(rel_tol, bool) or not 0 < rel_tol < 1:
         raise CharError(f"{WHERE}.rel: needs a fraction between 0 and 1, got {rel_tol!r}")
     span = c.get("span")
     if not isinstance(span, (int, float)) or isinstance(span, bool) or span <= 1:
         raise CharError(f"{WHERE}.span: needs a number > 1, got {span!r}")
-    for k, lo in (("grid", 3), ("stages", 1), ("batch", 1)):
-        v = c.get(k)
-        if not isinstance(v, int) or isinstance(v, bool) or v < lo:
-            raise CharError(f"{WHERE}.{k}: needs a whole number >= {lo}, got {v!r}")
+    ch = c.get("charges")
+    if not isinstance(ch, list) or not ch or any(not isinstance(x, int) or isinstance(x, bool) for x in ch) \
+            or ch[0] < 3 or any(x < 1 for x in ch[1:]):
+        raise CharError(f"{WHERE}.charges: needs a list of whole numbers, the first sweep's (>= 3, its ends "
+                        f"included) then each refinement's (>= 1, between the bracket's ends), got {ch!r}")
     if not isinstance(c.get("corners_all"), list) or any(x not in h["corners"] for x in c["corners_all"]):
         raise CharError(f"{WHERE}.corners_all: needs corners of {qcrit.SECTION}.corners, got {c.get('corners_all')!r}")
     measured = qcrit.cells(spec)
     if not isinstance(c.get("cells_all"), list) or any(x not in measured for x in c["cells_all"]):
         raise CharError(f"{WHERE}.cells_all: needs cells the engine measures, got {c.get('cells_all')!r}")
     return h, c
+
+
+def last_bracket(c):
+    """The ratio of the last bracket the sweeps leave: span^2 over (first - 1) x (each
+    refinement + 1) intervals."""
+    n = c["charges"][0] - 1
+    for x in c["charges"][1:]:
+        n *= x + 1
+    return (float(c["span"]) ** 2) ** (1 / n)
 
 
 # ---------------------------------------------------------------- which vectors
@@ -159,79 +174,115 @@ def _own_terminals(dut, lg, cor, h, run_dir, spec):
 
 
 # a transient that ngspice aborts ("timestep too small": once, on the van Berkel C2 at tt,
-# a part of 7 copies at 40-44 fC right after a breakpoint; at 4 ps, with gear or with a
-# larger gmin it ran) is run again at this step cap, the 1 ps reference against which the
-# pulses' caps were chosen (spec.yaml hardening tran_options)
+# at 40-44 fC right after a breakpoint; at 4 ps, with gear or with a larger gmin it ran)
+# is run again at this step cap, the 1 ps reference against which the pulses' caps were
+# chosen (spec.yaml hardening tran_options)
 RETRY_TMAX_PS = 1.0          # the record lists them (retried_at_1ps)
 
 
-def bench(dut, lg, cor, h, c, run_dir, vectors, pulse, grids, stage=0, part=0, retried=None):
-    """One transient of the vectors at each of their grid charges; {(vector, j): excursion}.
-    retried: a list the deck of a transient run again at RETRY_TMAX_PS is added to."""
-    try:
-        return _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, float(pulse["tmax_ps"]))
-    except NgspiceFailed as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-        exc = _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, RETRY_TMAX_PS, "_retry")
-        if retried is not None:
-            retried.append(f"check_{pulse['name']}_stage{stage}_part{part}")
-        return exc
-
-
-def _bench(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, tmax_ps, suffix=""):
+def state_deck(dut, lg, cor, h, run_dir, st, key, s_idx, vectors, pulse):
+    """The check's circuit of one state: the cell in that state on its load, and per vector
+    k of `vectors` [(k, terminal, type)] a behavioural current source of the double
+    exponential written out, its charge the voltage of its own source VQ<k> in fC (0 until
+    its runs set it: a source at zero adds no current), with a voltage source of
+    breakpoints at the strike's start and through its rise so the solver lands on them.
+    Returns (the file, the output node)."""
     vdd = float(cor["vdd"])
     ts, tr, tf = float(h["strike_ns"]) * 1e-9, float(pulse["tr_ps"]) * 1e-12, float(pulse["tf_ps"]) * 1e-12
     t_end = ts + float(pulse["upset_ns"]) * 1e-9
     load = qcrit.load_subckt(h, run_dir)
-    lines = [f"* yarcs Qcrit check: {dut.name} at {cor['name']}, pulse {pulse['name']}",
+    lines = [f"* yarcs Qcrit check: {dut.name} at {cor['name']}, pulse {pulse['name']}, state {key}",
              f".lib {model_lib()} {cor['models']}", f".temp {cor['temp_c']}", f".option {h['tran_options']}",
              f"VSUP vdd_ 0 {vdd:g}", f".include {load[0].name}"]
     # breakpoints: the strike's start and its rise, for the solver to land on
     bp = [0.0, ts] + [ts + tr * f for f in (0.25, 0.5, 1, 2, 4, 8)] + [ts + tf * f for f in (0.5, 1, 2, 4)]
     bp = sorted(set(x for x in bp if x < t_end))
     lines.append("VBP bp_ 0 PWL(" + " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(bp)) + ")")
-    rbp = "RBP bp_ 0 1k"
-    lines.append(rbp)
-    st_of = dict(qcrit.states(lg))
-    outs = {}
-    for k, (key, node, term, typ, crit) in enumerate(vectors):
-        st = st_of[key]
-        for j, q in enumerate(grids[k]):
-            tag = f"c{k}_{j}"
-            body, ren, out = _copy(dut, lg, st, tag, load)
-            lines += body + [f".nodeset v({out})={st['y'] * vdd:g}"]
-            expr = (f"{q:.9e} * (exp(-max(time - {ts:.6e}, 0) / {tf:.6e}) - exp(-max(time - {ts:.6e}, 0) / {tr:.6e}))"
-                    f" / {tf - tr:.6e} * u(time - {ts:.6e})")
-            t = ren(term)
-            # n: out of the node into the body (ground); p: into the node from the supply
-            lines.append(f"B{tag} {t} 0 I = {expr}" if typ == "n" else f"B{tag} vdd_ {t} I = {expr}")
-            outs[(k, j)] = (out, st["y"], crit)
-    lines += [".control", f"tran 1p {t_end:.6e} 0 {tmax_ps:g}p", "let tl = time[length(time) - 1]",
-              'echo "TEND $&tl"']
-    for (k, j), (o, y, crit) in outs.items():
-        if crit == "transient":
-            lines.append(f"let e = {'vecmin' if y else 'vecmax'}(v({o}))")
-        else:
-            lines.append(f"let e = v({o})[length(time) - 1]")
-        lines.append(f'echo "EXC {k} {j} $&e"')
-    lines += [".endc", ".end"]
-    deck = Path(run_dir) / f"check_{pulse['name']}_stage{stage}_part{part}{suffix}.cir"
+    lines.append("RBP bp_ 0 1k")
+    body, ren, out = _copy(dut, lg, st, f"c{s_idx}", load)
+    lines += body + [f".nodeset v({out})={st['y'] * vdd:g}"]
+    for k, term, typ in vectors:
+        expr = (f"v(qc{k}) * 1e-15 * (exp(-max(time - {ts:.6e}, 0) / {tf:.6e}) - exp(-max(time - {ts:.6e}, 0) / "
+                f"{tr:.6e})) / {tf - tr:.6e} * u(time - {ts:.6e})")
+        t = ren(term)
+        # n: out of the node into the body (ground); p: into the node from the supply
+        lines += [f"VQ{k} qc{k} 0 DC 0",
+                  f"B{k} {t} 0 I = {expr}" if typ == "n" else f"B{k} vdd_ {t} I = {expr}"]
+    lines.append(".end")
+    deck = Path(run_dir) / f"check_{pulse['name']}_state{s_idx}.cir"
     deck.write_text("\n".join(lines) + "\n")
-    out = run_ngspice(deck, run_dir)
-    exc, tend = {}, None
-    for line in out.splitlines():
-        m = re.match(r"^EXC (\d+) (\d+) (\S+)$", line.strip())
-        if m:
-            exc[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
-        m = re.match(r"^TEND (\S+)$", line.strip())
-        if m:
-            tend = float(m.group(1))
-    if tend is None or tend < t_end * (1 - 1e-6):
-        raise CharError(f"{rel(deck)}: the check's transient stopped at {tend} s of {t_end:g} s")
-    if len(exc) != len(outs):
-        raise CharError(f"{rel(deck)}: {len(outs) - len(exc)} excursions missing")
-    return exc
+    return deck, out, t_end
+
+
+class Sweeper:
+    """One vector's transients in the check's session: excursion(q) sets its source to q,
+    runs the transient to its end and returns the output's excursion (its extreme after the
+    strike for a transient, its level upset_ns after the strike for an upset)."""
+
+    def __init__(self, sess, k, out, y, crit, t_end, tmax_ps, where, retried):
+        self.s, self.k, self.out, self.y, self.crit = sess, k, out, y, crit
+        self.t_end, self.tmax, self.where, self.retried, self.runs = t_end, tmax_ps, where, retried, 0
+
+    def excursion(self, q):
+        self.runs += 1
+        try:
+            return self._run(q, self.tmax)
+        except NgspiceFailed as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            self.s.send(["destroy all"])
+            self.retried.append(f"{self.where} at {q * 1e15:.4g} fC")
+            return self._run(q, RETRY_TMAX_PS)
+
+    def _run(self, q, tmax_ps):
+        ext = f"{'vecmin' if self.y else 'vecmax'}(v({self.out}))" if self.crit == "transient" else \
+            f"v({self.out})[length(time) - 1]"
+        got = self.s.send([f"alter VQ{self.k} dc = {q * 1e15:.9e}", f"tran 1p {self.t_end:.6e} 0 {tmax_ps:g}p",
+                           "let tl = time[length(time) - 1]", f"let e = {ext}", 'echo "EXC $&tl $&e"',
+                           "destroy all"])
+        m = [l.split() for l in got.splitlines() if l.startswith("EXC ")]
+        if len(m) != 1 or len(m[0]) != 3:
+            raise CharError(f"{self.where}: the check's transient at {q * 1e15:.4g} fC gave no excursion "
+                            f"(log {rel(self.s.log_path)})")
+        if float(m[0][1]) < self.t_end * (1 - 1e-6):
+            raise CharError(f"{self.where}: the check's transient stopped at {m[0][1]} s of {self.t_end:g} s")
+        return float(m[0][2])
+
+    def done(self):
+        self.s.send([f"alter VQ{self.k} dc = 0"])
+
+
+def sweep(exc, flips, fig, c, qmin, qmax, result):
+    """The check's search for one vector: `charges[0]` charges spaced evenly in log Q from
+    fig / span to fig x span (both ends struck), then each refinement's `charges[i]` charges
+    between the last that did not flip and the first that did.  exc(q): the excursion;
+    flips(e): its verdict.  The engine's 'no flip' is checked at q_max, its 'below' at
+    q_min.  Returns (status, [(q, excursion, flipped)])."""
+    if result == "no flip":
+        e = exc(qmax)
+        return ("no flip" if not flips(e) else "flips at the top"), [(qmax, e, flips(e))]
+    if result == "below":
+        e = exc(qmin)
+        return ("below" if flips(e) else "no flip at the bottom"), [(qmin, e, flips(e))]
+    span = float(c["span"])
+    g = c["charges"][0]
+    grid = [fig / span * span ** (2 * j / (g - 1)) for j in range(g)]
+    seen = [(q, e, flips(e)) for q in grid for e in [exc(q)]]
+    if not seen[-1][2]:
+        return f"no flip up to {seen[-1][0] * 1e15:.4g} fC", seen
+    if seen[0][2]:
+        return f"flips at {seen[0][0] * 1e15:.4g} fC already", seen
+    for n_in in c["charges"][1:]:
+        lo, hi = _bracket(seen)
+        if lo[0] >= hi[0]:
+            # a no-flip above a flip: the outcome is not monotonic at this resolution (an
+            # upset near its critical charge rests at mid-rail until upset_ns, where the
+            # time steps tip it): the band between them is the answer
+            return "band", seen
+        pts = [lo[0] * (hi[0] / lo[0]) ** (i / (n_in + 1)) for i in range(1, n_in + 1)]
+        seen += [(q, e, flips(e)) for q in pts for e in [exc(q)]]
+    lo, hi = _bracket(seen)
+    return ("band" if lo[0] >= hi[0] else "open"), seen
 
 
 def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
@@ -252,7 +303,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
         if abs(outv.get(key, math.inf) - st["y"] * vdd) > frac * vdd:
             raise CharError(f"{cell_obj.name} at {corner_name}: state {key} ({st['label']}) does not hold in the "
                             f"check: {lg.out} = {outv.get(key)} V ({rel(sdeck)})")
-    # the engine's sensitive terminals: all it found (it strikes one per node and type)
+    # the engine's sensitive terminals: every one it found, each struck
     eng_sens = {(s_, n_, t_) for s_, n_, t_, _ in engine.get("sensitive_terminals", [])} or \
         {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
     struck = {(v["state"], v["terminal"], v["type"]) for v in engine["vectors"]}
@@ -262,79 +313,53 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
                         f"engine: only the check {sorted(sens - eng_sens)[:6]}, only the engine "
                         f"{sorted(eng_sens - sens)[:6]} ({rel(sdeck)})")
     picked = chosen(engine, c)
-    vectors = [v[:5] for v in picked]
     pulse = next(p for p in h["pulses"] if p["name"] == h["main_pulse"])
     qmin, qmax = float(h["search"]["q_min_fc"]) * 1e-15, float(h["search"]["q_max_fc"]) * 1e-15
-    g, span = int(c["grid"]), float(c["span"])
-    y_of = {key: st["y"] for key, st in qcrit.states(lg)}
-    # the first sweep: around the engine's figure, or at the search's end the engine names
-    grids, status = [], []
-    for _, _, _, _, _, r in picked:
-        if r["result"] == "no flip":
-            grids.append([qmax])
-        elif r["result"] == "below":
-            grids.append([qmin])
-        else:
-            q = r["qcrit_fc"] * 1e-15
-            grids.append([q / span * span ** (2 * j / (g - 1)) for j in range(g)])
-        status.append("open")
-    seen = [[] for _ in vectors]          # (q, excursion, flipped) of every run of a vector
-    retried = []                          # transients run again at RETRY_TMAX_PS
-    for stage in range(int(c["stages"])):
-        exc = {}
-        todo = [k for k in range(len(vectors)) if status[k] == "open"]
-        if not todo:
-            break
-        per = max(1, int(c["batch"]) // g)
-        for part, first in enumerate(range(0, len(todo), per)):
-            ks = todo[first:first + per]
-            got = bench(dut, lg, cor, h, c, run_dir, [vectors[k] for k in ks], pulse, [grids[k] for k in ks],
-                        stage, part, retried)
-            exc.update({(ks[i], j): e for (i, j), e in got.items()})
-        for k in todo:
-            y = y_of[vectors[k][0]]
-            runs = [(q, exc[(k, j)], (exc[(k, j)] < thr) if y else (exc[(k, j)] > thr)) for j, q in enumerate(grids[k])]
-            seen[k] += runs
-            if len(runs) == 1:
-                at_top = runs[0][0] == qmax
-                status[k] = ("no flip" if not runs[0][2] else "flips at the top") if at_top else \
-                    ("below" if runs[0][2] else "no flip at the bottom")
-                continue
-            if stage == 0 and not runs[-1][2]:
-                status[k] = f"no flip up to {runs[-1][0] * 1e15:.4g} fC"
-                continue
-            if stage == 0 and runs[0][2]:
-                status[k] = f"flips at {runs[0][0] * 1e15:.4g} fC already"
-                continue
-            lo, hi = _bracket(seen[k])
-            if lo[0] >= hi[0]:
-                # a no-flip above a flip: the outcome is not monotonic at this resolution
-                # (an upset near its critical charge rests at mid-rail until upset_ns, where
-                # the time steps tip it): the band between them is the answer
-                status[k] = "band"
-                continue
-            grids[k] = [lo[0] * (hi[0] / lo[0]) ** (i / (g - 1)) for i in range(g)]
-    res = []
-    for k, (key, node, term, typ, crit) in enumerate(vectors):
-        rec = {"state": key, "node": node, "terminal": term, "type": typ, "criterion": crit}
-        if status[k] not in ("open", "band"):
-            rec.update({"result": status[k], "qcrit_fc": None})
-        else:
-            (q0, e0, _), (q1, e1, _) = _bracket(seen[k])
-            if crit == "transient" and q0 < q1 and e1 != e0:
-                # the output's extreme moves smoothly with the charge: interpolated in log Q
-                f = (thr - e0) / (e1 - e0)
-                q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
-            else:
-                # an upset's final level steps with the charge: the bracket's middle
-                q = math.sqrt(q0 * q1)
-            rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4),
-                        "bracket_fc": [round(min(q0, q1) * 1e15, 4), round(max(q0, q1) * 1e15, 4)],
-                        "band": status[k] == "band"})
-        res.append(rec)
+    sts = dict(qcrit.states(lg))
+    by_state = {}
+    for k, v in enumerate(picked):
+        by_state.setdefault(v[0], []).append((k, v))
+    retried, res = [], [None] * len(picked)
+    try:
+        with Session(run_dir, "check") as sess:
+            for s_idx, (key, group) in enumerate(by_state.items()):
+                st = sts[key]
+                deck, out, t_end = state_deck(dut, lg, cor, h, run_dir, st, key, s_idx,
+                                              [(k, v[2], v[3]) for k, v in group], pulse)
+                sess.send([f"source {deck.name}"])
+                for k, (key_, node, term, typ, crit, r) in group:
+                    where = f"{cell_obj.name} at {corner_name}, state {key}, {node} (terminal {term}), {crit}"
+                    sw = Sweeper(sess, k, out, st["y"], crit, t_end, float(pulse["tmax_ps"]), where, retried)
+                    flips = (lambda e: e < thr) if st["y"] else (lambda e: e > thr)
+                    status, seen = sweep(sw.excursion, flips, (r["qcrit_fc"] or 0) * 1e-15, c, qmin, qmax, r["result"])
+                    sw.done()
+                    res[k] = _figure(key, node, term, typ, crit, status, seen, thr, sw.runs)
+                sess.send(["remcirc"])
+    except NgspiceFailed as e:
+        raise CharError(f"{cell_obj.name} at {corner_name}: the check's session failed: {e}") from None
     return {"cell": cell_obj.name, "corner": corner_name, "pulse": pulse["name"], "netlist": rel(netlist),
-            "engine": engine.get("source", ""), "grid": g, "stages": int(c["stages"]), "vectors": res,
+            "engine": engine.get("source", ""), "charges": list(c["charges"]), "span": float(c["span"]),
+            "last_bracket": round(last_bracket(c) - 1, 6), "vectors": res,
             "retried_at_1ps": retried, "cpu_s": round(qcrit.child_cpu() - c0, 3)}
+
+
+def _figure(key, node, term, typ, crit, status, seen, thr, runs):
+    rec = {"state": key, "node": node, "terminal": term, "type": typ, "criterion": crit, "charges": runs}
+    if status not in ("open", "band"):
+        rec.update({"result": status, "qcrit_fc": None})
+        return rec
+    (q0, e0, _), (q1, e1, _) = _bracket(seen)
+    if crit == "transient" and q0 < q1 and e1 != e0:
+        # the output's extreme moves smoothly with the charge: interpolated in log Q
+        f = (thr - e0) / (e1 - e0)
+        q = math.exp(math.log(q0) + f * (math.log(q1) - math.log(q0)))
+    else:
+        # an upset's final level steps with the charge: the bracket's middle
+        q = math.sqrt(q0 * q1)
+    rec.update({"result": "flip", "qcrit_fc": round(q * 1e15, 4),
+                "bracket_fc": [round(min(q0, q1) * 1e15, 4), round(max(q0, q1) * 1e15, 4)],
+                "band": status == "band"})
+    return rec
 
 
 def _bracket(runs):
@@ -390,6 +415,27 @@ def compare(engine, check, rel_tol):
         elif abs(ev - cv) > rel_tol * cv:
             bad.append(f"{where}: engine {ev:.4g} fC, check {cv:.4g} fC ({(ev / cv - 1) * 100:+.2f} %, limit "
                        f"{rel_tol * 100:g} %)")
+    # the summary the Liberty and the report read: it must follow from the vectors, and each
+    # state's minimum (figure, node, criterion) must be what the check's bench gives there
+    where = f"{engine['cell']} at {engine['corner']}"
+    bad += [f"{where}: the summary does not follow from the vectors: {x}" for x in summary_disagreements(engine)]
+    for key, crits in (engine.get("summary") or {}).get(engine["main_pulse"], {}).items():
+        worst = None
+        for crit, x in crits.items():
+            if x["min"] is not None and (worst is None or qcrit.order(x["min"]) < qcrit.order(worst[1])):
+                worst = (crit, x["min"])
+        if worst is None:
+            continue
+        crit, m = worst
+        cv, sv = chk.get((key, m["node"], crit)), qcrit.order(m)
+        at = f"{where}, state {key}: its minimum ({m['node']}, {crit}, {_txt(sv)})"
+        if cv is None:
+            bad.append(f"{at}: the check has no figure there")
+        elif math.isinf(sv) or math.isinf(cv) or sv < 0 or cv < 0:
+            if sv != cv:
+                bad.append(f"{at}: the check {_txt(cv)}")
+        elif abs(sv - cv) > rel_tol * cv:
+            bad.append(f"{at}: the check {cv:.4g} fC ({(sv / cv - 1) * 100:+.2f} %, limit {rel_tol * 100:g} %)")
     return bad
 
 

@@ -81,14 +81,16 @@ def report_lines(spec=None):
         f"Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its "
         f"output driving one extracted {h['load']}. A strike is a double-exponential current Q/(tf - tr) "
         f"(exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC "
-        f"solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an "
+        f"solution, at each of the node's terminals in the R+C netlist: an "
         f"n-diffusion terminal above {h['threshold_frac']:g} x vdd (current out of the node), a p-diffusion "
         f"terminal below it (current into the node). Transient: the output crosses "
         f"{h['threshold_frac']:g} x vdd; upset (holds): the output on the wrong side upset_ns after the strike. "
-        f"Bisection in log Q from {s['q_min_fc']:g} to {s['q_max_fc']:g} fC, {s['steps']} steps after one run at the "
-        f"top (bracket {(s['q_max_fc'] / s['q_min_fc']) ** (1 / 2 ** s['steps']) * 100 - 100:.2f} %), every "
-        f"vector of a cell and corner in one ngspice session (circuits of at most {h['batch']} cop"
-        f"{'y' if h['batch'] == 1 else 'ies'}, sourced in turn); a step cap per pulse ({caps}). Bodies on the "
+        f"The critical charge is the first flip on a grid in log Q from {s['q_min_fc']:g} to {s['q_max_fc']:g} fC "
+        f"of 2^{s['steps']} steps (bracket {(s['q_max_fc'] / s['q_min_fc']) ** (1 / 2 ** s['steps']) * 100 - 100:.2f} "
+        f"%), found by hardness/search.py from fewer transients than a bisection needs, to the same grid point; a "
+        f"transient stops at its crossing; each node's lead terminal (largest AD/AS) is searched, its other "
+        f"terminals only below the lead's figure. One ngspice session per cell and corner, one circuit per state "
+        f"and terminal; a step cap per pulse ({caps}). Bodies on the "
         f"ideal rails, the strike returned there (hardness/qcrit.py). A node's figure is the minimum over its "
         f"diffusion types, a state's over its nodes and criteria; 'no flip': none at {s['q_max_fc']:g} fC.", ""]
     # ---- the main table
@@ -181,17 +183,27 @@ def report_lines(spec=None):
                 f"that network as well moved figures by up to {b['rel'] * 100:+.1f} % ({b['type']}-strike on "
                 f"{b['node']}, {b['state']}, {b['criterion']}): the in-cell network ends at the cell's own label, "
                 f"not at a tap cell, so the engine keeps the rails."]
-    term = _load(qcrit.OUT_DIR / "terminal_side.json")
-    if term:
-        w = term["largest"]
-        stood = sum(1 for p in term["pairs"] if p["terminal"] != p["stands_for_it"])
-        moved = "differs in kind" if w["rel"] is None else f"{abs(w['rel']) * 100:.2f} %"
-        out += ["", f"One terminal per node (side run, {term['cell']} at {term['corner']}, main pulse): Magic's R+C "
-                f"netlist gives each device its own terminal node, so a shared or folded drain has several; the "
-                f"engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all "
-                f"{term['terminals']} terminals ({term['vectors']} vectors, {stood} of them stood for by another "
-                f"terminal of their node) moved no figure from its node's by more than {moved} ({w['node']}, "
-                f"{w['state']}, {w['criterion']}, terminal {w['terminal']}; limit {term['rel_max'] * 100:g} %)."]
+    # ---- every terminal of a node: where another terminal lies below the lead
+    low, n_follow = [], 0
+    for cell, recs in data.items():
+        for k, r in recs.items():
+            lead = {(v["state"], v["terminal"], v["criterion"]): v for v in r["vectors"] if v.get("lead") is None}
+            for v in r["vectors"]:
+                if v.get("lead") is None:
+                    continue
+                n_follow += 1
+                f, l_ = v["pulses"][main], lead.get((v["state"], v["lead"], v["criterion"]), {}).get("pulses", {}).get(main)
+                if f and l_ and f["qcrit_fc"] is not None and l_["qcrit_fc"] is not None:
+                    low.append((f["qcrit_fc"] / l_["qcrit_fc"] - 1, cell, k, v["state"], v["node"], v["criterion"]))
+    if n_follow:
+        low.sort()
+        big = [x for x in low if x[0] < -0.01]
+        w = low[0] if low else None
+        out += ["", f"Every terminal of a node ({main} pulse, every cell and corner): Magic's R+C netlist gives each "
+                f"device its own terminal node, so a shared or folded drain has several. Of {n_follow} vectors at a "
+                f"node's other terminals, {len(low)} lie below the lead's figure"
+                + (f", {len(big)} of them by more than 1 %, most {w[0] * 100:+.2f} % ({w[1]} at {w[2]}, {w[3]} "
+                   f"{w[4]}, {w[5]})" if w else "") + "; the node's figure is the least over its terminals."]
     chk = []
     for cell, recs in data.items():
         for k, r in recs.items():

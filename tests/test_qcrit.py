@@ -83,7 +83,9 @@ def test_broken_spec_entry_is_named(change, named):
 
 @pytest.mark.parametrize("change,named", [
     (lambda c: c.update(rel=0), "check.rel"), (lambda c: c.update(rel=1), "check.rel"),
-    (lambda c: c.update(grid=2), "check.grid"), (lambda c: c.update(span=1.0), "check.span"),
+    (lambda c: c.update(charges=[2, 3]), "check.charges"), (lambda c: c.update(charges=[4, 0]), "check.charges"),
+    (lambda c: c.update(charges=[]), "check.charges"), (lambda c: c.pop("charges"), "check.charges"),
+    (lambda c: c.update(span=1.0), "check.span"),
     (lambda c: c.update(corners_all=["nocorner"]), "check.corners_all"),
     (lambda c: c.update(cells_all=["sky130_fd_sc_hvl__nokit_1"]), "check.cells_all"),
     (lambda c: c.update(cells_all="yarcs_c2sym_f0"), "check.cells_all")])
@@ -135,7 +137,7 @@ def test_every_state_and_sensitive_terminal_is_struck(cell, corner):
     lg = logic.Logic(LIB[cell])
     sts = dict(qcrit.states(lg))
     assert set(r["states"]) == set(sts)
-    assert not r["subset"] and not r["planted"] and not r["netlist_mismatch"]
+    assert not r["subset"] and not r["netlist_mismatch"]
     thr = r["threshold_v"]
     for v in r["vectors"]:
         assert (v["dc_v"] > thr) if v["type"] == "n" else (v["dc_v"] < thr), v
@@ -192,6 +194,53 @@ def test_engine_agrees_with_the_independent_bench(cell, corner):
     print(f"{cell} {corner}: {len(c['vectors'])} vectors within {REL:.0%}")
 
 
+# ---------------------------------------------------------------- the search against a bisection
+BISECT = [("yarcs_c2sym_f0", TT), ("yarcs_c2vb_f2", "ss_100C_3v00")]
+
+
+def _bisect_in_ngspice(cell, corner, v, run_dir):
+    """The method before hardness/search.py on one vector: a run at q_max, then 11 halvings
+    of the grid, every transient run to its end (no stop), in a session of its own."""
+    from hardness.session import Session
+    from char.common import corner as corner_of
+    cor = corner_of(corner, SPEC)
+    lg = logic.Logic(LIB[cell])
+    st = dict(qcrit.states(lg))[v["state"]]
+    dut = qcrit.Dut(LIB[cell], ROOT / engine(cell, corner)["netlist"])
+    pulse = next(p for p in H["pulses"] if p["name"] == MAIN)
+    path, out = qcrit.state_circuit(dut, lg, cor, H, run_dir, st, v["state"], [(0, v["terminal"], v["type"])], 0)
+    with Session(run_dir, "bisect") as sess:
+        sess.send([f"source {path.name}"])
+        sk = qcrit.Striker(sess, H, cor, st["y"], out, cell, "IS0")
+        pick = 0 if v["criterion"] == "transient" else 1
+        flips = lambda j: sk.strike(j, pulse, stop=False)[pick]  # noqa: E731
+        n = sk.n
+        if not flips(n):
+            return qcrit._result((n + 1, True), sk)
+        lo, hi = 0, n
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            lo, hi = (lo, mid) if flips(mid) else (mid, hi)
+        return qcrit._result((hi, True), sk)
+
+
+@pytest.mark.parametrize("cell,corner", BISECT)
+def test_engine_figure_is_the_bisections(cell, corner, tmp_path):
+    """On an unfolded and a folded C-element: a forced state's transient and a hold state's
+    upset of the node each state's figure comes from, bisected in ngspice the old way (every
+    transient to its end): the same bracket as the engine's search, to the last digit."""
+    e = engine(cell, corner)
+    picked = []
+    for kind, crit in (("forced", "transient"), ("hold", "upset")):
+        key = next(k for k, st in e["states"].items() if st["kind"] == kind)
+        m = e["summary"][MAIN][key][crit]["min"]
+        picked.append(next(v for v in e["vectors"] if (v["state"], v["terminal"], v["criterion"]) ==
+                           (key, m["terminal"], crit)))
+    for i, v in enumerate(picked):
+        got = _bisect_in_ngspice(cell, corner, v, tmp_path / f"b{i}")
+        assert got == {k: v["pulses"][MAIN][k] for k in got}, (cell, corner, v["state"], v["terminal"], got)
+
+
 # ---------------------------------------------------------------- planted copies
 def _pair(cell="yarcs_c2wf_f0", corner=TT):
     return copy.deepcopy(engine(cell, corner)), check(cell, corner)
@@ -207,10 +256,12 @@ def _node_keys(c):
 
 
 def _set_node(e, key, value):
-    """The engine's figure of one (state, node, criterion) set to value (every terminal)."""
+    """The engine's figure of one (state, node, criterion) set to value (every terminal with
+    a figure), its summary made again from the vectors (so only the figure is planted)."""
     for v in e["vectors"]:
-        if (v["state"], v["node"], v["criterion"]) == key:
+        if (v["state"], v["node"], v["criterion"]) == key and v["pulses"][MAIN]["result"] != "not below":
             v["pulses"][MAIN] = {**v["pulses"][MAIN], "result": "flip", "qcrit_fc": value}
+    e["summary"] = qcrit.summarise(e["vectors"], list(e["states"].items()), e["pulses"])
 
 
 def test_planted_doubled_figure_fails():
@@ -263,6 +314,69 @@ def test_one_item_at_the_limit(corner, factor, fails):
                 assert len(bad) == 1 and key[1] in bad[0]
 
 
+def _state_min(e, key):
+    """(criterion, minimum record) of a state in the engine's summary at the main pulse."""
+    return min(((c, x["min"]) for c, x in e["summary"][MAIN][key].items() if x["min"]),
+               key=lambda cm: qcrit.order(cm[1]))
+
+
+@pytest.mark.parametrize("cell", ["yarcs_c2sym_f0", "yarcs_c2sym_f2p"])
+def test_planted_summary_minima_swapped_fail(cell):
+    """Two states' minima swapped in the summary (ABY=100 and ABY=101), the per-vector
+    figures untouched: the check names the summary that does not follow from the vectors,
+    and the Liberty's reading (hardness/results.py) refuses it."""
+    e, c = copy.deepcopy(engine(cell, TT)), check(cell, TT)
+    (ca, ma), (cb, mb) = _state_min(e, "ABY=100"), _state_min(e, "ABY=101")
+    e["summary"][MAIN]["ABY=100"][ca]["min"], e["summary"][MAIN]["ABY=101"][cb]["min"] = mb, ma
+    bad = qcrit_check.compare(e, c, REL)
+    assert any("summary does not follow" in b and "ABY=100" in b for b in bad), bad
+    assert any("summary does not follow" in b and "ABY=101" in b for b in bad), bad
+    assert results.summary_disagreements(e)
+
+
+@pytest.mark.parametrize("factor,fails", [(1 + REL * 1.002, True), (1 - REL * 1.002, True),
+                                          (1 + REL * 0.998, False), (1 - REL * 0.998, False)])
+def test_planted_state_minimum_moved_at_the_limit(factor, fails):
+    """One state's minimum moved in the engine's vectors and summary alike (the record
+    consistent), every other state right: past the limit the check's bench fails it, naming
+    the state; just inside it passes."""
+    e, c = copy.deepcopy(engine("yarcs_c2sym_f2", TT)), check("yarcs_c2sym_f2", TT)
+    # a state whose minimum lies clear of its next node (so a move of 5 % keeps it the minimum)
+    key = next(k for k in e["states"] if _clear_minimum(e, k, 1.12))
+    crit, m = _state_min(e, key)
+    cv = {(v["state"], v["node"], v["criterion"]): v["qcrit_fc"] for v in c["vectors"]}[(key, m["node"], crit)]
+    for c2, x in e["summary"][MAIN][key].items():       # the node's criteria at that figure alike
+        if m["node"] in x["nodes"] and qcrit.order(x["nodes"][m["node"]]) == qcrit.order(m):
+            _set_node(e, (key, m["node"], c2), cv * factor)
+    assert not results.summary_disagreements(e)
+    assert _state_min(e, key)[1]["node"] == m["node"]
+    bad = qcrit_check.compare(e, c, REL)
+    assert bool(bad) == fails, bad
+    if fails:
+        assert all(key in b for b in bad), bad
+
+
+def _clear_minimum(e, key, ratio):
+    """The state's least figure at least `ratio` below every other node's (any criterion);
+    its own node's other criterion at least `ratio` above it too, or equal to it (then
+    moved with it)."""
+    crit, m = _state_min(e, key)
+    low = qcrit.order(m)
+    others = [qcrit.order(f) for c, x in e["summary"][MAIN][key].items() for n, f in x["nodes"].items()
+              if n != m["node"] or (c != crit and qcrit.order(f) != low)]
+    return 0 < low < math.inf and all(o > ratio * low for o in others)
+
+
+def test_planted_summary_minimum_moved_slightly_fails():
+    """The summary's minimum of one state moved by 0.1 % alone (its vectors untouched):
+    a summary that does not follow from its vectors fails whatever the size."""
+    e, c = copy.deepcopy(engine("yarcs_c2wf_f0", TT)), check("yarcs_c2wf_f0", TT)
+    crit, m = _state_min(e, "ABY=010")
+    m["qcrit_fc"] = round(m["qcrit_fc"] * 1.001, 4)
+    bad = qcrit_check.compare(e, c, REL)
+    assert bad and all("summary does not follow" in b for b in bad) and "ABY=010" in bad[0], bad
+
+
 def test_no_flip_against_a_figure_fails():
     e, c = _pair()
     key = sorted(_node_keys(c))[0]
@@ -272,9 +386,32 @@ def test_no_flip_against_a_figure_fails():
     assert qcrit_check.compare(e, c, REL)
 
 
+POLARITY_BUG = """# A DELIBERATE TEST BUG (tests/test_qcrit.py): a copy of hardness/qcrit.py whose strike
+# source drives every terminal the n-drain way (current out of the node) and returns it at
+# ground, a p-drain included.  Never imported by the product.
+"""
+
+
+def planted_engine(tmp_path):
+    """A copy of hardness/qcrit.py with the polarity bug above, imported under its own name."""
+    import importlib.util
+    src = (ROOT / "hardness" / "qcrit.py").read_text()
+    good_src = 'f"IS{k} {t} {ret} {src}" if typ == "n" else f"IS{k} {ret} {t} {src}"'
+    good_ret = 'ret = "0" if typ == "n" else "vpwr"'
+    assert src.count(good_src) == 1 and src.count(good_ret) == 1, "the strike source line moved: update the plant"
+    bad = POLARITY_BUG + src.replace(good_src, 'f"IS{k} {t} {ret} {src}"').replace(good_ret, 'ret = "0"')
+    path = tmp_path / "qcrit_planted.py"
+    path.write_text(bad)
+    spec_ = importlib.util.spec_from_file_location("qcrit_planted", path)
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod
+
+
 def test_planted_n_polarity_on_a_p_drain_is_caught(tmp_path):
-    """The engine run with one p-drain struck as an n-drain (current out of a low node):
-    the check, which strikes it the right way, disagrees."""
+    """The engine's copy with every drain struck the n way (the planted bug above), on one
+    p-drain vector: the check, which strikes it the right way, disagrees; the engine as it
+    is gives its own figure again."""
     cell, corner = "yarcs_c2wf_f0", TT
     e = engine(cell, corner)
     v = next(v for v in e["vectors"] if v["type"] == "p" and v["criterion"] == "transient"
@@ -283,9 +420,9 @@ def test_planted_n_polarity_on_a_p_drain_is_caught(tmp_path):
     spec["hardening"]["pulse_corners"] = []
     only = [(v["state"], v["terminal"], "transient")]
     netlist = ROOT / e["netlist"]
-    planted = qcrit.measure(cell, netlist, corner, tmp_path / "planted", spec, plant={0: "sign"}, only=only)
+    planted = planted_engine(tmp_path).measure(cell, netlist, corner, tmp_path / "planted", spec, only=only)
     honest = qcrit.measure(cell, netlist, corner, tmp_path / "honest", spec, only=only)
-    assert honest["vectors"][0]["pulses"][MAIN]["qcrit_fc"] == pytest.approx(v["pulses"][MAIN]["qcrit_fc"], rel=0.01)
+    assert honest["vectors"][0]["pulses"][MAIN]["qcrit_fc"] == v["pulses"][MAIN]["qcrit_fc"]
     c = qcrit_check.measure(cell, netlist, corner, planted, tmp_path / "check", spec)
     bad = qcrit_check.compare(planted, c, REL)
     assert bad and v["node"] in bad[0], bad
@@ -416,88 +553,98 @@ def _terminal_areas(netlist, cell):
     return out
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_each_node_struck_at_its_largest_terminal(cell):
-    """Every sensitive terminal of a state is struck or stood for by the one struck for its
-    node and type, and that one has the largest AD/AS of them (read from the netlist here)."""
-    r = engine(cell, TT)
+def test_every_sensitive_terminal_is_struck_and_each_node_led_by_its_largest(cell, corner):
+    """Every sensitive terminal of every state is struck for every criterion of its state;
+    each node's lead has the largest AD/AS of the node's sensitive terminals (read from the
+    netlist here); every other terminal names its lead and is either 'not below' it or has
+    its own figure below the lead's; the node's figure in the summary is the least."""
+    r = engine(cell, corner)
     areas = _terminal_areas(ROOT / r["netlist"], cell)
     net_of = {(t["node"], t["type"]): t["net"] for t in r["terminals"]}
-    thr = r["threshold_v"]
-    seen = set()
-    for v in r["vectors"]:
-        group = [v["terminal"], *v["stands_for"]]
-        assert all(net_of[(t, v["type"])] == v["node"] for t in group), v
-        best = max(areas[(t, v["type"])] for t in group)
-        assert areas[(v["terminal"], v["type"])] == pytest.approx(best, abs=1e-9), (v["terminal"], group)
-        seen |= {(v["state"], t, v["type"], v["criterion"]) for t in group}
     lg = logic.Logic(LIB[cell])
     sts = dict(qcrit.states(lg))
     assert r["sensitive_terminals"]
+    struck = {(v["state"], v["terminal"], v["type"], v["criterion"]): v for v in r["vectors"]}
     for key, node, typ, vdc in r["sensitive_terminals"]:
         assert qcrit.reverse_biased(typ, vdc, r["vdd"], float(H["threshold_frac"])), (key, node, vdc)
         for crit in sts[key]["criteria"]:
-            assert (key, node, typ, crit) in seen, (key, node, crit)
-
-
-def test_terminal_side_run_within_its_limit():
-    path = qcrit.OUT_DIR / "terminal_side.json"
-    fresh([path], "build/study/qcrit/terminal_side.json", "qcrit-terminal")
-    r = json.loads(path.read_text())
-    b = H["terminal_side"]
-    assert r["pass"] and not r["not_covered"] and r["vectors"] > 0
-    stood = [p for p in r["pairs"] if p["terminal"] != p["stands_for_it"]]
-    assert stood, "the side run's cell has no node with a second terminal"
-    worst = max(abs(p["rel"]) for p in r["pairs"])
-    assert worst <= b["rel_max"] < REL
-    print(f"terminal side run ({r['cell']}, {r['corner']}): {r['vectors']} vectors, {len(stood)} stood for, "
-          f"largest {worst:.2%}")
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_terminal_side_verdict_at_its_limit(sign):
-    """One terminal just past rel_max from its representative (either sign) fails, the rest
-    inside; just inside passes; an outcome of another kind ('no flip' against a figure)
-    fails."""
-    lim = float(H["terminal_side"]["rel_max"])
-    pairs = [{"rel": 0.2 * lim}, {"rel": -0.5 * lim}, {"rel": sign * lim * 1.001}]
-    worst, ok = qcrit.side_verdict(pairs, lim)
-    assert not ok and worst is pairs[2]
-    pairs[2]["rel"] = sign * lim * 0.999
-    assert qcrit.side_verdict(pairs, lim)[1]
-    pairs[1]["rel"] = None
-    worst, ok = qcrit.side_verdict(pairs, lim)
-    assert not ok and worst is pairs[1]
-    fig = {"result": "flip", "qcrit_fc": 40.0}
-    assert qcrit.pair_rel(fig, {"result": "no flip", "qcrit_fc": None}) is None
-    assert qcrit.pair_rel({"result": "no flip", "qcrit_fc": None}, {"result": "no flip", "qcrit_fc": None}) == 0.0
-    assert qcrit.pair_rel(fig, {"result": "flip", "qcrit_fc": 40.4}) == pytest.approx(0.01)
+            assert (key, node, typ, crit) in struck, (key, node, crit)
+    assert len(struck) == len(r["vectors"])
+    for (key, node, typ, crit), v in struck.items():
+        group = [t for k, t, ty, _ in r["sensitive_terminals"] if k == key and ty == typ and net_of[(t, ty)] == v["node"]]
+        lead = v["lead"] or node
+        assert areas[(lead, typ)] == pytest.approx(max(areas[(t, typ)] for t in group), abs=1e-9), (lead, group)
+        if v["lead"] is None:
+            continue
+        lv = struck[(key, v["lead"], typ, crit)]
+        assert lv["lead"] is None
+        for name, p in v["pulses"].items():
+            lp = lv["pulses"][name]
+            if p["result"] == "not below":
+                assert p["lead"] == v["lead"] and lp["result"] in ("flip", "below"), (v, lp)
+            else:
+                assert qcrit.order(p) <= qcrit.order(lp), (key, node, crit, p, lp)
+    for name, per in r["summary"].items():
+        for key, crits in per.items():
+            for crit, x in crits.items():
+                for node, fig in x["nodes"].items():
+                    own = [v["pulses"][name] for v in r["vectors"]
+                           if v["state"] == key and v["node"] == node and v["criterion"] == crit]
+                    assert fig["result"] != "not below" and qcrit.order(fig) == min(qcrit.order(o) for o in own)
 
 
 @pytest.mark.parametrize("message,retries", [("doAnalyses: TRAN:  Timestep too small; time = 6e-11", True),
                                              ("Error: no such vector", False)])
-def test_check_runs_an_aborted_transient_again_at_1ps(monkeypatch, message, retries):
+def test_check_runs_an_aborted_transient_again_at_1ps(message, retries):
     """The check's transient aborted by ngspice's "timestep too small" is run again at the
     1 ps reference cap and listed; any other failure is raised as it is."""
     from char.common import NgspiceFailed
-    calls = []
+    calls, sent = [], []
 
-    def fake(dut, lg, cor, h, run_dir, vectors, pulse, grids, stage, part, tmax_ps, suffix=""):
-        calls.append((tmax_ps, suffix))
-        if len(calls) == 1:
-            raise NgspiceFailed(f"deck.cir: ngspice failed (rc=1); see deck.log: {message}", "")
-        return {(0, 0): 1.0}
-    monkeypatch.setattr(qcrit_check, "_bench", fake)
-    pulse = {"name": "main", "tmax_ps": 5}
+    class FakeSession:
+        def send(self, lines):
+            sent.append(lines)
+            return ""
+
+    class Probe(qcrit_check.Sweeper):
+        def _run(self, q, tmax_ps):
+            calls.append(tmax_ps)
+            if len(calls) == 1:
+                raise NgspiceFailed(f"ngspice refused 'tran ...' (session s.cmd, log s.log): {message}", "")
+            return 1.0
     log = []
+    sw = Probe(FakeSession(), 0, "y", 1, "transient", 2.02e-9, 5.0, "cell at tt, state ABY=000", log)
     if retries:
-        assert qcrit_check.bench(None, None, None, None, None, "run", [], pulse, [], 1, 12, log) == {(0, 0): 1.0}
-        assert calls == [(5.0, ""), (qcrit_check.RETRY_TMAX_PS, "_retry")] and qcrit_check.RETRY_TMAX_PS == 1.0
-        assert log == ["check_main_stage1_part12"]
+        assert sw.excursion(4e-14) == 1.0
+        assert calls == [5.0, qcrit_check.RETRY_TMAX_PS] and qcrit_check.RETRY_TMAX_PS == 1.0
+        assert log == ["cell at tt, state ABY=000 at 40 fC"] and sent == [["destroy all"]]
     else:
         with pytest.raises(NgspiceFailed):
-            qcrit_check.bench(None, None, None, None, None, "run", [], pulse, [], 1, 12, log)
-        assert calls == [(5.0, "")] and log == []
+            sw.excursion(4e-14)
+        assert calls == [5.0] and log == []
+
+
+def test_check_sweep_leaves_the_last_bracket_of_the_spec():
+    """charges [4, 3, 2] over 0.8..1.25x: 3 x 4 x 3 = 36 intervals, the 1.25 % last bracket
+    of the sweep before (7 and 7 with the ends struck again), from 9 charges; the sweep
+    strikes exactly those, brackets a monotonic outcome and names a crossing outside it."""
+    h, c = qcrit_check.settings(SPEC)
+    assert c["charges"] == [4, 3, 2] and c["span"] == 1.25
+    assert qcrit_check.last_bracket(c) == pytest.approx(1.5625 ** (1 / 36))
+    assert qcrit_check.last_bracket(c) - 1 < 0.0125
+    for crit_q in (0.81, 0.95, 1.0, 1.13, 1.249):
+        seen = []
+        exc = lambda q: (seen.append(q), 1.0 if q >= crit_q * 1e-14 else 0.0)[1]  # noqa: E731
+        status, runs = qcrit_check.sweep(exc, lambda e: e > 0.5, 1e-14, c, 2e-15, 2e-12, "flip")
+        assert status == "open" and len(seen) == 9 == len(set(seen)), (crit_q, seen)
+        lo, hi = qcrit_check._bracket(runs)
+        assert lo[0] < crit_q * 1e-14 <= hi[0] and hi[0] / lo[0] == pytest.approx(qcrit_check.last_bracket(c))
+    for outside, named in ((0.7, "flips at"), (1.3, "no flip up to")):
+        status, _ = qcrit_check.sweep(lambda q: 1.0 if q >= outside * 1e-14 else 0.0, lambda e: e > 0.5, 1e-14, c,
+                                      2e-15, 2e-12, "flip")
+        assert status.startswith(named), status
 
 
 def test_pulse_shapes_on_the_pulse_cells_only():

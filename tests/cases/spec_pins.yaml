@@ -195,8 +195,6 @@ spec.yaml:
      source: "spec.yaml hardening comment: the independent bench's figure vs the engine's"}
   - {key: hardening.body_side.rel_max, value: 0.02, loosen: up, step: 0.001,
      source: "spec.yaml hardening comment: the body tie moved no figure by more than 0.96 % (measured), far inside check.rel"}
-  - {key: hardening.terminal_side.rel_max, value: 0.01, loosen: up, step: 0.001,
-     source: "spec.yaml hardening comment: the terminals of one node moved no figure by more than one bracket (0.34 %, measured), far inside check.rel"}
   - {key: hardening.drain_area.rel, value: 0.0005, loosen: up, step: 0.0001,
      source: "spec.yaml hardening comment: ten times Magic's printed rounding (5e-5 relative)"}
   - {key: hardening.drain_area.abs_um2, value: 0.001, loosen: up, step: 0.0001,
