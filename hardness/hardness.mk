@@ -38,7 +38,7 @@ $(foreach c,$(HARDNESS_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
 #   make qcrit        build/study/qcrit/<cell>__<corner>.json
 #   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
 QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
-QCRIT_SRC := $(CHAR_COMMON) hardness/qcrit.py char/nets.py char/models.py
+QCRIT_SRC := $(CHAR_COMMON) hardness/qcrit.py hardness/search.py hardness/session.py char/nets.py char/models.py
 QCRIT_RUNS := $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
 QCRIT_CHECKS := $(patsubst $(QCRIT_DIR)/%,$(QCRIT_CHECK_DIR)/%,$(QCRIT_RUNS))
 
@@ -49,7 +49,7 @@ qcrit-check: $(QCRIT_CHECKS)
 define QCRIT_RUN
 $(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(CHAR_CDL_$(1)) $(MODELS_LIB) $(QCRIT_SRC)
 	$(PY) -m hardness.qcrit --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit/$(1)__$(2)
-$(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json hardness/qcrit_check.py
+$(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json hardness/qcrit_check.py hardness/results.py
 	$(PY) -m hardness.qcrit_check --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit_check/$(1)__$(2)
 endef
 $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_RUN,$(c),$(k)))))
@@ -59,7 +59,7 @@ $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(eval $(call QCRIT_R
 .PHONY: qcrit-body
 ALL_TARGETS += qcrit-body
 qcrit-body: $(QCRIT_DIR)/body_side.json
-$(QCRIT_DIR)/body_side.json: $(QCRIT_RUNS) $(QCRIT_SRC)
+$(QCRIT_DIR)/body_side.json: $(QCRIT_DIR)/$(QCRIT_BODY_SIDE).json $(QCRIT_SRC)
 	$(PY) -m hardness.qcrit --body-side --out $@
 
 # each C-element's minimum critical charge per corner, for the Liberty (char/merge.py):

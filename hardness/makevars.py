@@ -1,6 +1,7 @@
 """Make variables of the hardness measures, from spec.yaml and the cell list: the cells
 measured (hardness/drain_area.py cells(): the C-elements and spec.yaml
-hardening.references) and the engine's corners and load.  hardness/hardness.mk includes what this prints
+hardening.references), the engine's corners and load, and the engine's run the body tie's side run
+compares with.  hardness/hardness.mk includes what this prints
 (build/hardness/vars.mk).
 
   .venv/bin/python -m hardness.makevars > build/hardness/vars.mk
@@ -22,6 +23,9 @@ def text():
     hard = qcrit.settings(spec)
     lines.append(f"QCRIT_CORNERS := {' '.join(hard['corners'])}")
     lines.append(f"QCRIT_LOAD := {hard['load']}")
+    # the engine's run the body tie's side run compares with (hardening.body_side)
+    side = hard.get("body_side") or {}
+    lines.append(f"QCRIT_BODY_SIDE := {side.get('cell', '')}__{side.get('corner', '')}")
     return "\n".join(lines) + "\n"
 
 

@@ -655,7 +655,8 @@ def measure(cell, netlist, corner_name, run_dir, spec=None, cdl=None, body="rail
         with Session(run_dir, "strikes") as sess:
             for s_idx, (key, group) in enumerate(by_state.items()):
                 path, out_node = state_circuit(dut, lg, cor, h, run_dir, st_of[key], key, group, s_idx)
-                sess.send([f"source {path.name}"])
+                # noinit: no table of the initial solution printed for each transient
+                sess.send([f"source {path.name}", "option noinit"])
                 for k, node, typ in group:
                     crits = sites[(key, node, typ)]
                     where = f"{cell_obj.name} at {corner_name}, state {key}, {typ} terminal {node} ({dut.net(node)})"

@@ -326,7 +326,7 @@ def measure(cell, netlist, corner_name, engine, run_dir, spec=None, cdl=None):
                 st = sts[key]
                 deck, out, t_end = state_deck(dut, lg, cor, h, run_dir, st, key, s_idx,
                                               [(k, v[2], v[3]) for k, v in group], pulse)
-                sess.send([f"source {deck.name}"])
+                sess.send([f"source {deck.name}", "option noinit"])      # no initial-solution tables
                 for k, (key_, node, term, typ, crit, r) in group:
                     where = f"{cell_obj.name} at {corner_name}, state {key}, {node} (terminal {term}), {crit}"
                     sw = Sweeper(sess, k, out, st["y"], crit, t_end, float(pulse["tmax_ps"]), where, retried)

@@ -271,8 +271,11 @@ def figures(logs, tree=None, measured=None):
     out.update(planned=plan, planned_cpu=cpu_plan, planned_added_cells=add, planned_scaled=scaled,
                library_now=lib_now, n_now=n_now, n_plan=n_plan)
     ci = measured_ci(measured or tree / "report" / "measured.yaml")
-    w2 = ci.get("wall_s_2_cores")
-    out["planned_wall_2_cores_min"] = (w2 * cpu_plan / sides["new"]["total"] / 60) if w2 else None
+    # the last fresh-clone CI on 2 and on 8 cores, each scaled by the CPU planned / the CPU
+    # now (the run's share of idle cores taken as it is now)
+    for n in (2, 8):
+        w = ci.get(f"wall_s_{n}_cores")
+        out[f"planned_wall_{n}_cores_min"] = (w * cpu_plan / sides["new"]["total"] / 60) if w else None
     out["ci"] = ci
     return out
 
@@ -355,10 +358,12 @@ def render(logs, tree=None, measured=None):
           f"+{f['planned_added_cells']:.0f} s CPU for the cells (C-elements by the fit above, combinational ones "
           f"at the mean), +{f['planned_scaled']:.0f} s for the steps that grow with the cell count "
           f"(spec.yaml bench.scaling), {f['planned_cpu']:.0f} s CPU in all.", ""]
-    if f["planned_wall_2_cores_min"] is not None:
-        L.append(f"Projected CI wall on 2 cores: {f['planned_wall_2_cores_min']:.0f} min (the last fresh-clone CI "
-                 f"on 2 cores, {ci['wall_s_2_cores']:.0f} s, scaled by the CPU after / the CPU planned); "
-                 f"limit {b['ci_minutes_max']} min (spec.yaml bench.ci_minutes_max).")
+    for n in (2, 8):
+        if f[f"planned_wall_{n}_cores_min"] is not None:
+            L.append(f"Projected CI wall on {n} cores: {f[f'planned_wall_{n}_cores_min']:.0f} min (the last "
+                     f"fresh-clone CI on {n} cores, {ci[f'wall_s_{n}_cores']:.0f} s, scaled by the CPU planned / the "
+                     f"CPU after); limit {b['ci_minutes_max']} min (spec.yaml bench.ci_minutes_max).")
+            L.append("")
     tree = Path(tree or Path(logs) / "new" / "tree")
     diff = liberty_diff(tree / "build" / "char", tree / "lib" / "liberty", sorted({k.split("|")[1] for k in sn["cell_corner"]} |
                                      set(yaml.safe_load((tree / "spec.yaml").read_text())["corners"])))
@@ -372,7 +377,7 @@ def render(logs, tree=None, measured=None):
             cells = [f"{w[e][0] * 100:.3f} % ({w[e][1]:.2g}, {w[e][2]})" if e in w else "–" for w in diff.values()]
             L.append(f"| {e} | " + " | ".join(cells) + " |")
     L += ["", "## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)", "",
-          f"- 2 cores (taskset): {ci.get('wall_s_2_cores', '–')} s; 8 cores: {ci.get('wall_s_8_cores', '–')} s "
+          f"- 2 cores (taskset): {ci.get('wall_s_2_cores') or '–'} s; 8 cores: {ci.get('wall_s_8_cores') or '–'} s "
           f"(report/measured.yaml, {ci.get('date', '–')})."]
     return "\n".join(L) + "\n"
 

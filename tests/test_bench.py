@@ -54,13 +54,15 @@ def test_figures_and_projection():
     assert f["planned_scaled"] == pytest.approx(40 * ((5 / 3) ** 2 - 1))
     assert f["planned_cpu"] == pytest.approx(120 + 58 + 40 * 16 / 9)
     assert f["planned_wall_2_cores_min"] == pytest.approx(1200 * (120 + 58 + 40 * 16 / 9) / 120 / 60)
+    assert f["planned_wall_8_cores_min"] == pytest.approx(400 * (120 + 58 + 40 * 16 / 9) / 120 / 60)
 
 
 def test_report_quotes_the_figures():
     text = bench.render(CASE, tree=CASE / "tree")
     for s in ("| CPU, make all + make test (s) | 400 | 120 | 0.30 |", "| a C-element per device (s) | 16.5 | 3.3 | 0.20 | <= 0.2 |",
               "| yarcs_cb_f0 | 12 | 200 | 40 | 3.3 |", "| char.characterize | 270.0 | 54.0 | 0.20 |",
-              "Projected CI wall on 2 cores: 42 min", "-2 s + 3.5 s per device"):
+              "Projected CI wall on 2 cores: 42 min", "Projected CI wall on 8 cores: 14 min",
+              "-2 s + 3.5 s per device"):
         assert s in text, s
 
 

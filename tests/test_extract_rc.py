@@ -1,8 +1,10 @@
-"""R+C extraction for simulation (build/ext/<cell>.rc.spice) of every logic cell: subckt
-named after the cell with the CDL's ports in the CDL's order, the CDL's devices as the
-entry folds them (N_F fingers of W/N_F), parasitic R and C present, and the netlist
-simulates as its entry says (function, statetable or tie) at both corners, and no gate
-floats (char/nets.py floating_gates: a gate net that reaches no pin and no diffusion).  A
+"""R+C extraction for simulation (build/ext/<cell>.rc.spice, make's products, read and
+refused when older than their inputs) of every logic cell: subckt named after the cell with
+the CDL's ports in the CDL's order, the CDL's devices as the entry folds them (N_F fingers
+of W/N_F), parasitic R and C present, and no gate floats (char/nets.py floating_gates: a
+gate net that reaches no pin and no diffusion).  That each netlist works as its entry says
+at every corner, hold states included, is make's simulation against the Verilog (`make
+simcheck`), judged by tests/test_char_simcheck.py; it is not simulated again here.  A
 damaged cell (a pin label moved onto another net) is an error naming the cell, never a
 traceback; a cell whose extraction fails fails its tests with the extraction's message
 (tests/test_extract_failures.py plants the damages)."""
@@ -12,27 +14,22 @@ from collections import Counter
 
 import pytest
 
-from cases.flow import cell_bench, damage
+from cases.flow import damage
 from cells.library import MODELS
 from char import nets
-from conftest import once
+from products import fresh
 from flow import common, extract, lvs
 
 CELLS = common.library()
 LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 
 
-def rc(tmp_path_factory, cell, gds=None):
-    """(work folder, R+C netlist) of the cell extracted once per session from build/gds
-    (or `gds`); a failed extraction fails the test with its message (no traceback)."""
-    def build():
-        work = tmp_path_factory.mktemp(f"rc_{cell}")
-        out, _ = extract.extract_rc(cell, gds=gds, workdir=work / "run", out=work / f"{cell}.rc.spice")
-        return work, out
-    try:
-        return once(("rc", cell, str(gds)), build)
-    except common.FlowError as e:
-        pytest.fail(f"R+C extraction of {cell} failed: {e}", pytrace=False)
+def rc(tmp_path_factory, cell):
+    """(folder, R+C netlist) of the cell: make's product (build/ext/<cell>.rc.spice, `make
+    extract`), refused when older than an input make lists for it; never extracted again."""
+    target = f"build/ext/{cell}.rc.spice"
+    out = fresh([common.REPO / target], target, target)[0]
+    return out.parent, out
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -85,15 +82,6 @@ def test_mismatched_ports_are_refused(tmp_path_factory, tmp_path):
     copy.write_text(out.read_text())
     with pytest.raises(lvs.LvsToolError, match=cell):
         extract.order_ports(copy, cell, bad)
-
-
-@pytest.mark.parametrize("corner", list(common.load_spec()["corners"]))
-@pytest.mark.parametrize("cell", LOGIC)
-def test_extracted_cell_simulates_as_its_entry(tmp_path_factory, tmp_path, cell, corner):
-    _, out = rc(tmp_path_factory, cell)
-    result, vdd, frac = cell_bench.run(out, CELLS[cell], tmp_path / "bench", corner)
-    bad = cell_bench.failures(result, vdd, frac)
-    assert not bad, f"extracted {cell} at {corner} fails its {CELLS[cell].char_kind} table: {bad}"
 
 
 @pytest.mark.parametrize("cell", [n for n in LOGIC if len(CELLS[n].signal_pins) > 1])

@@ -143,21 +143,23 @@ def test_bench_reads_the_planned_cells():
 
 
 def bench_figures(text):
-    """(C-element cost per device after / before, projected 2-core CI minutes) as
-    report/BENCH.md prints them."""
+    """(C-element cost per device after / before, projected CI minutes of the planned
+    library on 2 cores, on 8 cores) as report/BENCH.md prints them."""
     ratio = re.search(r"\| a C-element per device \(s\) \| [\d.]+ \| [\d.]+ \| ([\d.]+) \|", text)
-    proj = re.search(r"Projected CI wall on 2 cores: (\d+) min", text)
-    return float(ratio.group(1)), int(proj.group(1))
+    proj = [re.search(rf"Projected CI wall on {n} cores: (\d+) min", text) for n in (2, 8)]
+    assert ratio and all(proj), "report/BENCH.md: no per-device ratio or no projection on 2 and 8 cores"
+    return float(ratio.group(1)), int(proj[0].group(1)), int(proj[1].group(1))
 
 
 def figure_fails(gaps, bench_md, spec):
     """A figure BENCH.md shows unmet must have its GAPS.md row quoting it; one met must not."""
     fails = []
-    ratio, minutes = bench_figures(bench_md)
+    ratio, minutes, minutes8 = bench_figures(bench_md)
     b = spec["bench"]
     rows_ = {r[1]: r for r in rows(gaps) if r[2] == "figure"}
     for name, value, limit, text in (("CI cost of one more C-element per device", ratio, b["marginal_frac_max"], f"{ratio:.2f}"),
-                                     ("CI of the planned library on 2 cores", minutes, b["ci_minutes_max"], f"{minutes} min")):
+                                     ("CI of the planned library on 2 cores", minutes, b["ci_minutes_max"], f"{minutes} min"),
+                                     ("CI of the planned library on 8 cores", minutes8, b["ci_minutes_max"], f"{minutes8} min")):
         if value > limit and (name not in rows_ or not rows_[name][6].startswith(text)):
             fails.append(f"{name}: BENCH.md shows {text} against {limit}: GAPS.md must quote it")
         if value <= limit and name in rows_:
@@ -175,11 +177,16 @@ def test_unmet_bench_figures_are_in_gaps():
 def test_bench_figure_rows_follow_bench_md(edit):
     spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
     bench_md = (ROOT / "report" / "BENCH.md").read_text()
-    ratio, minutes = bench_figures(bench_md)
-    if edit == "met":          # just inside both limits: the rows must go
+    ratio, minutes, minutes8 = bench_figures(bench_md)
+    unmet = [ratio > spec["bench"]["marginal_frac_max"], minutes > spec["bench"]["ci_minutes_max"],
+             minutes8 > spec["bench"]["ci_minutes_max"]]
+    if edit == "met":          # just inside every limit: each unmet figure's row must go
         bench_md = bench_md.replace(f"| {ratio:.2f} | <= ", f"| {spec['bench']['marginal_frac_max']:.2f} | <= ")
         bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {spec['bench']['ci_minutes_max']} min")
+        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {spec['bench']['ci_minutes_max']} min")
+        assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == sum(unmet)
+    else:                      # a figure past its limit that GAPS.md does not quote
+        over = spec["bench"]["ci_minutes_max"] + 1
+        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {max(minutes + 1, over)} min")
+        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {max(minutes8 + 1, over)} min")
         assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == 2
-    else:                      # a figure GAPS.md does not quote
-        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {minutes + 1} min")
-        assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == 1

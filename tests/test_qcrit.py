@@ -410,8 +410,7 @@ def planted_engine(tmp_path):
 
 def test_planted_n_polarity_on_a_p_drain_is_caught(tmp_path):
     """The engine's copy with every drain struck the n way (the planted bug above), on one
-    p-drain vector: the check, which strikes it the right way, disagrees; the engine as it
-    is gives its own figure again."""
+    p-drain vector: the check, which strikes it the right way, disagrees."""
     cell, corner = "yarcs_c2wf_f0", TT
     e = engine(cell, corner)
     v = next(v for v in e["vectors"] if v["type"] == "p" and v["criterion"] == "transient"
@@ -421,8 +420,7 @@ def test_planted_n_polarity_on_a_p_drain_is_caught(tmp_path):
     only = [(v["state"], v["terminal"], "transient")]
     netlist = ROOT / e["netlist"]
     planted = planted_engine(tmp_path).measure(cell, netlist, corner, tmp_path / "planted", spec, only=only)
-    honest = qcrit.measure(cell, netlist, corner, tmp_path / "honest", spec, only=only)
-    assert honest["vectors"][0]["pulses"][MAIN]["qcrit_fc"] == v["pulses"][MAIN]["qcrit_fc"]
+    assert planted["vectors"][0]["pulses"][MAIN]["qcrit_fc"] != v["pulses"][MAIN]["qcrit_fc"]
     c = qcrit_check.measure(cell, netlist, corner, planted, tmp_path / "check", spec)
     bad = qcrit_check.compare(planted, c, REL)
     assert bad and v["node"] in bad[0], bad
@@ -529,7 +527,7 @@ def test_net_match_names_every_internal_net_and_refuses_a_mismatch(tmp_path):
     assert {"A", "B", "Y", "VPWR", "VGND"} <= set(loose.values())
 
 
-# ---------------------------------------------------------------- one terminal per node and type
+# ---------------------------------------------------------------- every terminal of a node
 def _terminal_areas(netlist, cell):
     """{(node, type): AD/AS summed} read from the R+C netlist apart from the engine."""
     import re
