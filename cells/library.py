@@ -22,6 +22,9 @@ CHAR_KEYS = ("function", "statetable", "tie")
 MIN_FINGER_W = 0.42        # the g5v0d10v5 models' smallest W bin (../shared/notes/toolchain.md)
 RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 BULK = {"nfet": "VNB", "pfet": "VPB"}
+# the order of a cell's ports in every view (CDL .SUBCKT line, LEF, Verilog module,
+# Liberty): the entry's pins by kind in this order, each kind as the entry lists it
+PIN_KINDS = ("input", "output", "power", "bulk")
 
 
 class LibraryError(ValueError):
@@ -46,13 +49,47 @@ class Device:
         return round(self.w / self.nf, 4)
 
 
+def canonical_ports(pins):
+    """The views' port order of an entry's `pins`: input, output, power, bulk."""
+    return [p for k in PIN_KINDS for p in (pins or {}).get(k, [])]
+
+
+def port_order_fault(ports, order):
+    """What is wrong with the port list `ports` against `order` (None when equal): ports
+    missing or extra, two ports swapped, or each port out of place with both positions."""
+    ports, order = list(ports), list(order)
+    if ports == order:
+        return None
+    missing = [p for p in order if p not in ports]
+    extra = [p for p in ports if p not in order]
+    twice = sorted({p for p in ports if ports.count(p) > 1})
+    if missing or extra or twice:
+        return "; ".join([f"missing {', '.join(missing)}"] * bool(missing) + [f"extra {', '.join(extra)}"] * bool(extra)
+                         + [f"{', '.join(twice)} listed twice"] * bool(twice))
+    off = [i for i, (a, b) in enumerate(zip(ports, order)) if a != b]
+    if len(off) == 2:
+        return f"{ports[off[1]]} and {ports[off[0]]} swapped"
+    return "out of place: " + ", ".join(f"{ports[i]} at position {i + 1} (the views' {order.index(ports[i]) + 1})"
+                                        for i in off)
+
+
+def port_order_error(cell, ports, order):
+    """The message of a .SUBCKT line whose port order is not the views' (None when it is):
+    a netlist instantiating the cell by position would wire the ports it names crosswise."""
+    fault = port_order_fault(ports, order)
+    if fault is None:
+        return None
+    return (f"{cell}: .SUBCKT port order {' '.join(ports)} differs from the views' order {' '.join(order)} "
+            f"(the entry's pins by kind: {', '.join(PIN_KINDS)}, as the LEF and the Verilog module list them): {fault}")
+
+
 @dataclass
 class Cell:
     name: str
     kind: str
     cdl: Path
     pins: dict
-    ports: list = field(default_factory=list)       # CDL .SUBCKT port order
+    ports: list = field(default_factory=list)       # CDL .SUBCKT port order (= port_order, checked)
     devices: list = field(default_factory=list)
     function: dict = None
     statetable: dict = None
@@ -80,6 +117,11 @@ class Cell:
     @property
     def signal_pins(self):
         return self.inputs + self.outputs
+
+    @property
+    def port_order(self):
+        """The order every view lists the ports in (canonical_ports of the entry's pins)."""
+        return canonical_ports(self.pins)
 
     def nets(self):
         out = set()
@@ -178,7 +220,7 @@ def _rules():
 def _check_logic(cell, where, row_w):
     v = _rules()
     ports = set(cell.ports)
-    declared = [p for k in ("input", "output", "power", "bulk") for p in cell.pins.get(k, [])]
+    declared = canonical_ports(cell.pins)
     if sorted(declared) != sorted(ports):
         raise LibraryError(f"{where}: pins {sorted(declared)} differ from the CDL ports {sorted(ports)}")
     if not cell.devices:
@@ -310,6 +352,11 @@ def load(path=TOPO, kit_root=None):
             raise LibraryError(f"{where}: a {kind} cell has no keeper (only logic cells do)")
         elif not isinstance(cell.sites, int) or cell.sites < 1:
             raise LibraryError(f"{where}: a {kind} cell needs sites (a whole number >= 1)")
+        # a netlist may instantiate the cell by position: the .SUBCKT line lists the ports
+        # as every other view does (flow/lvs.py checks it again on the CDL it is given)
+        bad = port_order_error(name, ports, cell.port_order)
+        if bad:
+            raise LibraryError(f"{_rel(path)}: {bad} (CDL {_rel(cdl)})")
         out[name] = cell
     return out
 

@@ -14,6 +14,12 @@ A failed comparison names what netgen's counts leave unnamed: two ports on one n
 Magic's .ext) and each floating gate ("gate of MPB (extracted X7, pfet) is not on net B:
 floating ..."; char/nets.py floating_gates, as the extraction tests name it).
 
+Port order: netgen matches the top cell's pins by name, so a CDL whose .SUBCKT line lists
+two ports swapped would match; a netlist that instantiates the cell by position would wire
+them crosswise.  The gate therefore also compares the CDL's .SUBCKT port order with the
+order every view uses (the entry's pins: input, output, power, bulk; cells/library.py
+canonical_ports) and fails naming the cell and the ports out of place ("A and B swapped").
+
 A cell without devices (tap, filler) cannot be compared by netgen ("no elements"): its
 gate is the connectivity of the extracted .ext.  Tap: nwell (VPB) tied to VPWR,
 substrate (VNB) tied to VGND, VPWR and VGND apart.  Filler: all four ports present,
@@ -278,10 +284,25 @@ def run_netgen(lay_spice, cdl, cell, workdir):
     return rpt.read_text(), data, secs
 
 
-def lvs_devices(cell, gds, cdl, workdir, out_spice):
+def port_order_errors(cdl, cell, order):
+    """[message] when the CDL's .SUBCKT ports of `cell` are not in `order` (the views'
+    order, cells/library.py canonical_ports), else []."""
+    from cells.library import port_order_error
+    if not order:
+        raise LvsToolError(f"{cell}: no port order to compare {cdl} with (a cell outside "
+                           f"cells/topologies.yaml needs its entry's canonical_ports)")
+    bad = port_order_error(cell, read_subckt(cdl, cell)[0], list(order))
+    return [f"{bad} ({cdl})"] if bad else []
+
+
+def lvs_devices(cell, gds, cdl, workdir, out_spice, order):
+    """LVS of a logic cell against `cdl`: netgen's unique match without property errors,
+    and the CDL's .SUBCKT ports in `order` (the views' order)."""
+    order_errs = port_order_errors(cdl, cell, order)
     lay, t1 = extract(gds, cell, workdir, "lvs", out_spice)
     text, data, t2 = run_netgen(lay, cdl, cell, workdir)
     unique, props, pins, notes = parse_netgen(text, data, cell)
+    pins = order_errs + pins
     passed = unique and not props and not pins
     if not passed:          # what netgen's counts do not name: shorted ports, floating gates
         shorts = shorted_ports(Path(workdir) / f"{cell}.ext", read_subckt(cdl, cell)[0])
@@ -364,50 +385,59 @@ def cells_to_check(names=None):
     return cells
 
 
-def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None):
+def lvs_cell(cell, gds=None, cdl=None, workdir=None, out_spice=None, kind=None, order=None):
     """LVS of one cell of the list: logic cells against their CDL (or `cdl`), taps and
-    fillers by their stated connectivity test."""
+    fillers by their stated connectivity test; the CDL's .SUBCKT port order against
+    `order` (default the entry's port_order; a cell outside the list must give it)."""
     entry = common.library().get(cell)
     if entry is None and kind is None:
         raise common.FlowError(f"cells/topologies.yaml: no cell {cell}")
     kind = kind or entry.kind
+    order = order or (entry.port_order if entry else None)
     gds = Path(gds) if gds else common.cell_gds(cell)
     workdir = Path(workdir) if workdir else common.BUILD / "run" / f"lvs_{cell}"
     out_spice = Path(out_spice) if out_spice else common.EXT_DIR / f"{cell}.lvs.spice"
-    if kind == "tap":
-        return lvs_tap(cell, gds, workdir, out_spice)
-    if kind == "fill":
-        return lvs_fill(cell, gds, workdir, out_spice)
-    cdl = Path(cdl) if cdl else entry.cdl
-    if not cdl.exists():
-        raise common.MissingInput(f"{cdl} missing (schematic of {cell})")
-    return lvs_devices(cell, gds, cdl, workdir, out_spice)
+    cdl = Path(cdl) if cdl else (entry.cdl if entry else None)
+    if cdl is None or not cdl.exists():
+        raise common.MissingInput(f"{cdl or 'no CDL'} missing (schematic of {cell})")
+    if kind in ("tap", "fill"):
+        # no devices to compare, but the block's netlist instantiates its CDL too
+        r = (lvs_tap if kind == "tap" else lvs_fill)(cell, gds, workdir, out_spice)
+        errs = port_order_errors(cdl, cell, order)
+        if errs:
+            r.passed, r.unique, r.pin_errors = False, False, errs + r.pin_errors
+        return r
+    return lvs_devices(cell, gds, cdl, workdir, out_spice, order)
 
 
 def lvs_many(jobs, workdir):
-    """LVS of several copies of logic cells [(cell, gds, run folder, out spice)]: their
-    extractions in one Magic run (extract_many), then netgen on each in its own run
-    folder against the cell's CDL -> [LvsResult or LvsToolError], in order (a copy whose
+    """LVS of several copies of logic cells [(cell, gds, run folder, out spice[, cdl])]:
+    their extractions in one Magic run (extract_many), then netgen on each in its own run
+    folder against the job's CDL (default the cell's) and the CDL's .SUBCKT port order
+    against the entry's -> [LvsResult or LvsToolError], in order (a copy whose
     extraction or comparison failed gets its error)."""
     lib = common.library()
     for cell, *_ in jobs:
         if cell not in lib or lib[cell].kind != "logic":
             raise common.FlowError(f"cells/topologies.yaml: {cell} is not a logic cell (lvs_many takes logic cells)")
-    ext, secs = extract_many([(gds, cell, out) for cell, gds, _, out in jobs], workdir)
+    cdls = [Path(j[4]) if len(j) > 4 and j[4] else lib[j[0]].cdl for j in jobs]
+    ext, secs = extract_many([(gds, cell, out) for cell, gds, _, out, *_ in jobs], workdir)
     out = []
-    for (cell, gds, run, _), (spice, err) in zip(jobs, ext):
+    for (cell, gds, run, *_), cdl, (spice, err) in zip(jobs, cdls, ext):
         if err:
             out.append(LvsToolError(err))
             continue
         Path(run).mkdir(parents=True, exist_ok=True)
         try:
-            text, data, t2 = run_netgen(spice, lib[cell].cdl, cell, run)
+            order_errs = port_order_errors(cdl, cell, lib[cell].port_order)
+            text, data, t2 = run_netgen(spice, cdl, cell, run)
         except LvsToolError as e:           # this copy's error; the others are still compared
             out.append(e)
             continue
         unique, props, pins, notes = parse_netgen(text, data, cell)
+        pins = order_errs + pins
         if not (unique and not props and not pins):
-            notes = floating_gate_notes(spice, lib[cell].cdl, cell) + notes
+            notes = floating_gate_notes(spice, cdl, cell) + notes
         out.append(LvsResult(cell, unique and not props and not pins, unique, props, pins, notes,
                              secs / len(jobs) + t2, str(Path(run) / "netgen.rpt")))
     return out

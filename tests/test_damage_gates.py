@@ -11,7 +11,12 @@ GDS (tests/cases/flow/damage.py finds what to change from the geometry and the c
   kit-cell plant    the nearest kit cell copied in under the cell's name (XOR)
   dropped finger    one finger of a folded device dropped (LVS, on W)
   finger contact    one folded finger's drain contact removed, every licon of it (LVS)
-The LEF-pin move is in tests/test_lef_view.py.
+  port swap         two ports swapped on a copy of the CDL's .SUBCKT line, two signal
+                    ports (a symmetric and an asymmetric C-element), two supplies, two bulks:
+                    netgen matches pins by name, so LVS's port-order check catches it
+                    (the unswapped copy passes)
+The LEF-pin move is in tests/test_lef_view.py; W/L just past the LVS property tolerance
+in tests/test_lvs_cells.py.
 
 Every copy DRC judges (the spacing cuts, the keeper cut, the undamaged library) sits in
 ONE batch context, each copy its own slot between taps under names of its own, the slots
@@ -450,3 +455,81 @@ def test_lvs_batch_gives_each_copy_its_own_netlist(tmp_path):
         assert out.read_bytes() == own.read_bytes(), f"{gds}: the shared run's netlist differs from its own run's"
         texts.append(out.read_text())
     assert len(set(texts)) == len(texts), "two different copies got one netlist"
+
+
+# ------------------------------------------------------------------ the CDL's port order
+# (cell, port, port) swapped on a copy of the cell's .SUBCKT line: two signal ports of a
+# symmetric C-element (electrically the same cell, but A and B have their own arcs and
+# loads) and of an asymmetric one, two supplies and two bulks
+PORT_SWAPS = [("yarcs_c2sym_f2", "A", "B"), ("yarcs_c2asym_f0", "A", "B"),
+              ("yarcs_c2asym_f0", "VPWR", "VGND"), ("yarcs_c2sym_f2", "VPB", "VNB")]
+
+
+def test_port_swap_cells_are_in_the_list():
+    """The planted swaps name cells and ports of the list: a symmetric C-element and an
+    asymmetric one (found from the logic, as the label swap above finds them)."""
+    for cell, a, b in PORT_SWAPS:
+        assert cell in LOGIC and {a, b} <= set(CELLS[cell].ports), (cell, a, b)
+    asym = {n for n, _, _ in SWAP}
+    assert "yarcs_c2asym_f0" in asym and "yarcs_c2sym_f2" not in asym, asym
+    assert CELLS["yarcs_c2sym_f2"].statetable and CELLS["yarcs_c2asym_f0"].statetable
+
+
+def test_swapped_subckt_ports_are_caught_by_lvs(tmp_path):
+    """Each planted swap fails LVS (lvs_many, the damage tests' batch) with a message naming
+    the cell and the two ports, netgen's own match unique; the same cells against an
+    unchanged copy of their CDL pass; a port left off the .SUBCKT line (a garbled list)
+    fails too.  The asymmetric cell's signal swap also fails through lvs_cell
+    (lvs_devices), the path of `python -m flow.lvs` and `make lvs`."""
+    jobs, cases = [], []
+    for n, (cell, a, b) in enumerate(PORT_SWAPS):
+        cdl, what = damage.swap_subckt_ports(cell, a, b, tmp_path / f"swap{n}" / f"{cell}.cdl")
+        cases.append(("swap", cell, (a, b), what))
+        jobs.append((cell, common.cell_gds(cell), tmp_path / f"run{n}", tmp_path / f"{cell}.{n}.lvs.spice", cdl))
+    for cell in sorted({c for c, _, _ in PORT_SWAPS}):
+        n = len(jobs)
+        text = CELLS[cell].cdl.read_text()
+        cdl = tmp_path / f"same{n}" / f"{cell}.cdl"
+        cdl.parent.mkdir()
+        cdl.write_text(text)
+        cases.append(("same", cell, (), f"{cell}: an unchanged copy of its CDL"))
+        jobs.append((cell, common.cell_gds(cell), tmp_path / f"run{n}", tmp_path / f"{cell}.{n}.lvs.spice", cdl))
+    n = len(jobs)
+    cdl, what = damage.drop_subckt_port("yarcs_c2asym_f0", "VNB", tmp_path / f"drop{n}" / "yarcs_c2asym_f0.cdl")
+    cases.append(("drop", "yarcs_c2asym_f0", ("VNB",), what))
+    jobs.append(("yarcs_c2asym_f0", common.cell_gds("yarcs_c2asym_f0"), tmp_path / f"run{n}",
+                 tmp_path / f"yarcs_c2asym_f0.{n}.lvs.spice", cdl))
+    res = lvs.lvs_many(jobs, tmp_path / "magic")
+    for (kind, cell, ports, what), r in zip(cases, res):
+        assert not isinstance(r, Exception), f"{what}: LVS could not run: {r}"
+        if kind == "same":
+            assert r.passed, f"{what}: {r.summary()}"
+            continue
+        assert not r.passed, f"LVS missed the damage ({what}): {r.summary()}"
+        order = [e for e in r.pin_errors if ".SUBCKT port order" in e]
+        assert order and order[0].startswith(f"{cell}: "), f"{what}: no port-order error naming {cell}: {r.summary()}"
+        if kind == "swap":
+            a, b = sorted(ports, key=CELLS[cell].port_order.index)
+            assert f": {a} and {b} swapped (" in order[0], order[0]
+            assert r.unique and not r.property_errors, f"netgen alone passes it ({what}): {r.summary()}"
+        else:
+            assert f"missing {ports[0]}" in order[0], order[0]
+        print(f"caught by LVS ({order[0]}): {what}")
+    # the single-cell path (lvs_devices) sees it too
+    cell, a, b = PORT_SWAPS[1]
+    cdl = jobs[1][4]
+    r = lvs.lvs_cell(cell, cdl=cdl, workdir=tmp_path / "single", out_spice=tmp_path / "single.spice")
+    assert not r.passed and any(f"{cell}: .SUBCKT port order" in e and f"{a} and {b} swapped" in e
+                                for e in r.pin_errors), r.summary()
+
+
+def test_cdl_without_the_cell_cannot_pass_lvs(tmp_path):
+    """A CDL copy that no longer holds `.SUBCKT cell` (its input removed): the comparison
+    cannot run, an error naming the cell, never a pass."""
+    cell = "yarcs_c2asym_f0"
+    text = CELLS[cell].cdl.read_text().replace(f".SUBCKT {cell} ", f".SUBCKT {cell}_gone ")
+    cdl = damage.planted_cdl(cell, tmp_path / f"{cell}.cdl", text, f"{cell}: .SUBCKT renamed {cell}_gone")
+    res = lvs.lvs_many([(cell, common.cell_gds(cell), tmp_path / "run", tmp_path / "x.spice", cdl)], tmp_path / "m")
+    assert isinstance(res[0], lvs.LvsToolError) and cell in str(res[0]), res[0]
+    with pytest.raises(lvs.LvsToolError, match=cell):
+        lvs.lvs_cell(cell, cdl=cdl, workdir=tmp_path / "single", out_spice=tmp_path / "single.spice")

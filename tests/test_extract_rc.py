@@ -80,7 +80,7 @@ def test_mismatched_ports_are_refused(tmp_path_factory, tmp_path):
     _, out = rc(tmp_path_factory, cell)
     cdl = CELLS[cell].cdl
     bad = tmp_path / "bad.cdl"
-    bad.write_text(cdl.read_text().replace("VGND VNB VPB VPWR", "VGND VSUB VPB VPWR", 1))
+    bad.write_text(cdl.read_text().replace(" VPB VNB\n", " VPB VSUB\n", 1))
     copy = tmp_path / "x.spice"
     copy.write_text(out.read_text())
     with pytest.raises(lvs.LvsToolError, match=cell):

@@ -37,13 +37,40 @@ def test_variants_keep_every_device_and_its_total_w(f0, members):
     for _, name in members:
         c = CELLS[name]
         ports, devs = library.read_cdl(c.cdl, name)
-        assert ports == CELLS[f0].ports
+        bad = port_fault(name, ports, f0)
+        assert not bad, bad
         assert {d.name: (d.type, d.d, d.g, d.s, d.b, d.w, d.l) for d in devs} == \
             {d.name: (d.type, d.d, d.g, d.s, d.b, d.w, d.l) for d in base.values()}, name
         for d in c.devices:
             assert d.wf * d.nf == pytest.approx(base[d.name].w, abs=1e-9), (name, d)
             if d.name in c.keeper:
                 assert d.nf == 1, f"{name}: keeper {d.name} in {d.nf} fingers"
+
+
+def port_fault(name, ports, f0):
+    """None, or what is wrong with a variant's .SUBCKT ports: not the views' order (the
+    entry's pins), or not its F0's ports in its F0's order; named by cell and ports."""
+    bad = library.port_order_error(name, ports, CELLS[name].port_order)
+    if bad:
+        return f"{CELLS[name].cdl.name}: {bad}"
+    bad = library.port_order_fault(ports, CELLS[f0].ports)
+    if bad:
+        return f"{name}: .SUBCKT ports {' '.join(ports)} differ from its F0 {f0}'s {' '.join(CELLS[f0].ports)}: {bad}"
+    return None
+
+
+def test_port_fault_names_the_cell_and_the_swap():
+    """The edge of the check above: a variant's port list with two ports swapped (as a
+    swapped .SUBCKT line would read) is named with the cell and the two ports; its own
+    list passes."""
+    f0, members = GROUPS[0]
+    name = next(n for f, n in members if f != "F0")
+    ports = list(CELLS[name].ports)
+    assert port_fault(name, ports, f0) is None
+    i, j = ports.index("A"), ports.index("B")
+    ports[i], ports[j] = ports[j], ports[i]
+    bad = port_fault(name, ports, f0)
+    assert bad and f"{name}: .SUBCKT port order" in bad and "A and B swapped" in bad, bad
 
 
 def _with_fingers(cell, fingers):

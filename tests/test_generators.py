@@ -81,7 +81,7 @@ def test_site_and_tracks_from_spec():
 
 # ------------------------------------------------------------------ the cell list: bad input
 INV = """* test inverter
-.SUBCKT yarcs_t A Y VGND VNB VPB VPWR
+.SUBCKT yarcs_t A Y VPWR VGND VPB VNB
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={ln}
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
 .ENDS yarcs_t
@@ -115,6 +115,10 @@ def topo_with(tmp_path, cdl_text, **entry):
     ("no_w", False, r"device XMN0 needs numeric w= and l="),
     ("other_model", False, r"model 'sky130_fd_pr__nfet_01v8' is not one of"),
     ("two_functions", False, r"give exactly one of function, statetable, tie"),
+    # the .SUBCKT ports in the views' order (input, output, power, bulk), or refused
+    ("signal_swap", False, r"\.SUBCKT port order Y A VPWR VGND VPB VNB differs from the views' order "
+                           r"A Y VPWR VGND VPB VNB .*: A and Y swapped"),
+    ("supply_swap", False, r"\.SUBCKT port order A Y VGND VPWR VPB VNB .*: VPWR and VGND swapped"),
 ])
 def test_bad_entry_names_file_and_entry(tmp_path, case, ok, msg):
     cdl, entry = INV.format(wn=0.84, ln=0.5), {}
@@ -145,6 +149,10 @@ def test_bad_entry_names_file_and_entry(tmp_path, case, ok, msg):
         cdl = cdl.replace("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_01v8")
     elif case == "two_functions":
         entry = {"tie": {"Y": 1}}
+    elif case == "signal_swap":
+        cdl = cdl.replace(".SUBCKT yarcs_t A Y ", ".SUBCKT yarcs_t Y A ")
+    elif case == "supply_swap":
+        cdl = cdl.replace(" VPWR VGND VPB VNB\n", " VGND VPWR VPB VNB\n", 1)
     p = topo_with(tmp_path, cdl, **entry)
     if ok:
         assert "yarcs_t" in library.load(p)
@@ -348,15 +356,15 @@ def test_keeper_case_is_clean(tmp_path, fold):
     gds = tmp_path / "gds"
     build_cells.build(None, gds, p)
     n = "yarcs_case_keeper"
-    assert_clean_between_taps(tmp_path, gds, n, CASE_CDL)
+    assert_clean_between_taps(tmp_path, gds, n, CASE_CDL, library.canonical_ports(case["pins"]))
     got = gates_of_gds(gds / f"{n}.gds", n)
     assert (0.42, 2.0) in got["nfet"] and (0.42, 2.0) in got["pfet"], got    # the keeper: W 0.42, L 2
 
 
-def assert_clean_between_taps(tmp_path, gds, n, cdl):
+def assert_clean_between_taps(tmp_path, gds, n, cdl, order=None):
     """Cell `n` of the folder `gds` (which holds the library's tap, or gets it built here):
     DRC clean (Magic drc(full), kit deck, our deck) between taps, flipped and mirrored, and
-    LVS-clean against `cdl`."""
+    LVS-clean against `cdl` (its .SUBCKT ports in `order`, default the library entry's)."""
     from flow import arrays, drc, lvs
     if not (gds / "yarcs_tap.gds").exists():
         build_cells.build(["yarcs_tap"], gds)
@@ -366,7 +374,7 @@ def assert_clean_between_taps(tmp_path, gds, n, cdl):
     ok, msg = drc.gate(runs)
     assert ok, f"{n}: " + msg + "\n" + "\n".join(drc.describe(r) for r in runs if r.count)
     r = lvs.lvs_cell(n, gds=gds / f"{n}.gds", cdl=cdl, workdir=tmp_path / "lvs",
-                     out_spice=tmp_path / f"{n}.spice", kind="logic")
+                     out_spice=tmp_path / f"{n}.spice", kind="logic", order=order)
     assert r.passed, f"{n}: LVS: " + r.summary()
 
 

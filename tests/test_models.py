@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from char import models
-from char.common import model_lib
+from char.common import instance_line, model_lib
 from char.testsupport import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,9 +35,14 @@ def test_sections_and_devices():
     assert top_models == 0, "a .model card outside the kept devices"
 
 
+# the C2's ports on the deck's nodes by name (the netlist's .subckt order is its own)
+DUT_NETS = {"A": "a", "B": "b", "Y": "y", "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+
+
 def _deck(lib, section, netlist, tmp):
     d = tmp / f"{section}_{Path(lib).stem}"
     d.mkdir()
+    dut = instance_line("XDUT", netlist, DUT_NETS, "yarcs_c2sym_f0")
     (d / ".spiceinit").write_text("set num_threads=1\n")
     (d / "dut.spice").write_text(Path(netlist).read_text())
     (d / "t.cir").write_text(f"""* trimmed vs kit library
@@ -47,7 +52,7 @@ def _deck(lib, section, netlist, tmp):
 VDD vpwr 0 3.3
 Va a 0 PWL(0 0 1n 0 1.2n 3.3 4n 3.3 4.2n 0)
 Vb b 0 PWL(0 0 2n 0 2.2n 3.3 5n 3.3 5.2n 0)
-XDUT a b y 0 0 vpwr vpwr yarcs_c2sym_f0
+{dut}
 CL y 0 10f
 XR vpwr r sky130_fd_pr__res_generic_po w=0.51 l=0.045
 RL r 0 1k

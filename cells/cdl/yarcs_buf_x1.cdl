@@ -1,6 +1,6 @@
 * yarcs_buf_x1: buffer, drive x1: an input inverter A -> AB (one finger per device)
 * and an output inverter AB -> Y of 1 finger(s) per device (total W below).  Hand-written.
-.SUBCKT yarcs_buf_x1 A Y VGND VNB VPB VPWR
+.SUBCKT yarcs_buf_x1 A Y VPWR VGND VPB VNB
 * input stage
 XMN0 AB A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 AB A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5

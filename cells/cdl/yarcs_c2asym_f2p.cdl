@@ -3,7 +3,7 @@
 * The devices and their total W are those of yarcs_c2asym_f0: folding keeps the
 * total W of every device; LVS sums the fingers of each device.
 * Hand-written; device names match cells/topologies.yaml.
-.SUBCKT yarcs_c2asym_f2p A B Y VGND VNB VPB VPWR
+.SUBCKT yarcs_c2asym_f2p A B Y VPWR VGND VPB VNB
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5

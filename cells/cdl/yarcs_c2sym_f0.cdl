@@ -4,7 +4,7 @@
 * Y in series with A||B.  Hand-written; device names match cells/topologies.yaml.
 * Internal nodes: YB (complex-gate output), N1/P1 (series A-B stack),
 * XN/XP (feedback branch: Y device to A||B).
-.SUBCKT yarcs_c2sym_f0 A B Y VGND VNB VPB VPWR
+.SUBCKT yarcs_c2sym_f0 A B Y VPWR VGND VPB VNB
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5

@@ -4,7 +4,7 @@
 * AB + AY + BY, the pull-up for !A!B + !A!Y + !B!Y, so YB = NOT maj(A, B, Y); the
 * output inverter drives Y and feeds it back.  Hand-written; device names match
 * cells/topologies.yaml.  Internal nodes: YB, N1/N2 and P1/P2 (branch middles).
-.SUBCKT yarcs_c2vb_f0 A B Y VGND VNB VPB VPWR
+.SUBCKT yarcs_c2vb_f0 A B Y VPWR VGND VPB VNB
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5

@@ -6,7 +6,7 @@
 * stack overpowered an nfet keeper only 1.13x stronger than drawn (sf, -40 C, 3.0 V),
 * below spec.yaml keeper_margin.min_margin (1.5).  Hand-written; device names
 * match cells/topologies.yaml.  Internal nodes: YB, N1/P1 (series stacks).
-.SUBCKT yarcs_c2wf_f0 A B Y VGND VNB VPB VPWR
+.SUBCKT yarcs_c2wf_f0 A B Y VPWR VGND VPB VNB
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5

@@ -550,6 +550,62 @@ def drc_batch(work):
              for s, (lib, _, what) in copies.items()}, placed, runs)
 
 
+# ------------------------------------------------------------------ damaged copies of a CDL
+def planted_cdl(cell, out, text, what):
+    """A copy of `cell`'s CDL holding `text`, written to `out`; its first lines say it is a
+    deliberate test bug and what was changed.  -> out."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* DELIBERATE TEST BUG: a damaged copy of {common.library()[cell].cdl.name} made by the "
+                   f"tests (tests/cases/flow/damage.py), never the cell's CDL: {what}\n" + text)
+    return out
+
+
+def subckt_line(text, cell):
+    """(start, end) of the `.SUBCKT cell` line in a CDL text (no continuation lines)."""
+    import re
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s[^\n]*$", text, re.M | re.I)
+    assert m, f"{cell}: no .SUBCKT {cell} line"
+    assert not text[m.end():].startswith("\n+"), f"{cell}: .SUBCKT line continued; cannot edit its ports"
+    return m.start(), m.end()
+
+
+def swap_subckt_ports(cell, a, b, out):
+    """`cell`'s CDL with ports a and b exchanged on its .SUBCKT line (names and body
+    unchanged) -> (copy, description)."""
+    text = common.library()[cell].cdl.read_text()
+    i, j = subckt_line(text, cell)
+    head, ports = text[i:j].split()[:2], text[i:j].split()[2:]
+    assert a in ports and b in ports and a != b, f"{cell}: ports {a}, {b} not both on {ports}"
+    ia, ib = ports.index(a), ports.index(b)
+    ports[ia], ports[ib] = b, a
+    what = f"{cell}: ports {a} and {b} swapped on the .SUBCKT line ({' '.join(ports)})"
+    return planted_cdl(cell, out, text[:i] + " ".join(head + ports) + text[j:], what), what
+
+
+def drop_subckt_port(cell, port, out):
+    """`cell`'s CDL with `port` left off its .SUBCKT line (a garbled port list)."""
+    text = common.library()[cell].cdl.read_text()
+    i, j = subckt_line(text, cell)
+    toks = text[i:j].split()
+    assert port in toks[2:], f"{cell}: no port {port}"
+    what = f"{cell}: port {port} left off the .SUBCKT line"
+    return planted_cdl(cell, out, text[:i] + " ".join(t for t in toks if t != port) + text[j:], what), what
+
+
+def scale_device(cell, device, param, factor, out):
+    """`cell`'s CDL with device's `param` (w or l) multiplied by `factor`, written with
+    enough digits that the change is exact to 1e-7 um -> (copy, old, new, description)."""
+    import re
+    text = common.library()[cell].cdl.read_text()
+    m = re.search(rf"^(X{re.escape(device)}\s.*?\b{param}=)([0-9.]+)", text, re.M | re.I)
+    assert m, f"{cell}: {device} {param} not in its CDL"
+    old = float(m.group(2))
+    new = round(old * factor, 7)
+    what = f"{cell}: {device} {param} {old} -> {new:.7f} (x{factor:.7f})"
+    return planted_cdl(cell, out, text[:m.start(2)] + f"{new:.7f}" + text[m.end(2):], what), old, new, what
+
+
 # ------------------------------------------------------------------ gates
 def lvs_gate(lib, work, cell):
     r = lvs.lvs_cell(cell, gds=Path(lib) / f"{cell}.gds", workdir=Path(work) / f"lvs_{cell}",
@@ -557,11 +613,13 @@ def lvs_gate(lib, work, cell):
     return r.passed, r.summary(), r
 
 
-def lvs_gates(libs, work, cell):
-    """lvs_gate of `cell` from each library folder of `libs`, the extractions in one Magic
-    run -> [(passed, message, result)] in order; a copy whose extraction failed raises."""
-    jobs = [(cell, Path(lib) / f"{cell}.gds", Path(work) / f"lvs{n}_{cell}", Path(work) / f"{cell}.{n}.lvs.spice")
-            for n, lib in enumerate(libs)]
+def lvs_gates(libs, work, cell, cdls=None):
+    """lvs_gate of `cell` from each library folder of `libs` (against each CDL of `cdls`,
+    default the cell's), the extractions in one Magic run -> [(passed, message, result)]
+    in order; a copy whose extraction or comparison could not run raises."""
+    cdls = cdls or [None] * len(libs)
+    jobs = [(cell, Path(lib) / f"{cell}.gds", Path(work) / f"lvs{n}_{cell}", Path(work) / f"{cell}.{n}.lvs.spice", cdl)
+            for n, (lib, cdl) in enumerate(zip(libs, cdls))]
     out = []
     for r in lvs.lvs_many(jobs, Path(work) / "magic_lvs"):
         if isinstance(r, Exception):

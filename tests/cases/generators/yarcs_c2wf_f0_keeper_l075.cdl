@@ -4,7 +4,7 @@
 * against the upper level's pad: the pin was drawn apart from its gate (generators/logic.py
 * Router.joins_pin now refuses such a routing; generators/connect.py names the cut net).
 * Devices as in the library CDL but the keeper's L (tests/test_generators.py checks this).
-.SUBCKT yarcs_c2wf_f0 A B Y VGND VNB VPB VPWR
+.SUBCKT yarcs_c2wf_f0 A B Y VPWR VGND VPB VNB
 * output inverter
 XMN0 Y YB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XMP0 Y YB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
