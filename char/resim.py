@@ -74,6 +74,11 @@ SETTLE_NS = 8.0
 # up to 12 % and slews by 60 %; against a 4 ps cap (8 ns windows) 10 ps moved the C2's
 # delays by < 0.02 %, transitions by < 0.08 %, energies by < 0.09 %, in half the time
 TMAX_PS = 10
+# the transients' linear solver: KLU gave every figure of the folded symmetric C2 at ss to
+# 3e-5 of the default solver's (a rail level of 1.6 nV moved by 0.05 pV; no delay, slew or
+# energy by more than its sixth digit) in 0.73x the CPU.  The static deck keeps Sparse 1.3:
+# at its tiny gmin KLU moved fA leakage figures (char/characterize.py)
+TRAN_SOLVER = ".option klu"
 FIRST_NS = 5.0
 N_BIAS = 13           # DC points of the capacitance sweep
 GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
@@ -190,6 +195,7 @@ def tran_deck(lg, netlist, cor, slew_ns, load_pf, tag="m", settle_ns=SETTLE_NS, 
              f".lib {model_lib()} {cor['models']}",
              f".include {Path(netlist).name}",
              f".temp {cor['temp_c']}",
+             TRAN_SOLVER,
              f"vsup sup 0 {vdd}",
              *[f"v{p.lower()} {p.lower()} 0 pwl({' '.join(src[p])})" for p in lg.inputs],
              dut,

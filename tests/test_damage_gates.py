@@ -5,7 +5,7 @@ GDS (tests/cases/flow/damage.py finds what to change from the geometry and the c
   spacing cut       an li1 / met1 shape grown to one grid step below li.3 / m1.2 (DRC);
                     grown to exactly the rule it passes
   only contact      each contact that is the only link of a node removed (LVS)
-  strap cut         each internal met1 wire cut (LVS; the extracted simulation is reported)
+  strap cut         each internal met1 wire cut (LVS)
   label moved       a pin label moved onto another net's shape (LVS and the LEF writer,
                     each with a message naming the cell, no traceback)
   kit-cell plant    the nearest kit cell copied in under the cell's name (XOR)
@@ -178,9 +178,7 @@ def test_cut_internal_strap_is_caught_by_lvs(tmp_path, cell):
         libs.append(lib)
     for n, (lib, what, (ok, msg, r)) in enumerate(zip(libs, whats, damage.lvs_gates(libs, tmp_path / "w", cell))):
         assert not ok, f"LVS missed the damage ({what}): {msg}"
-        # the extracted simulation, reported (a cut parallel finger may still work)
-        bad = extracted_sim_failures(lib, cell, tmp_path, n)
-        print(f"caught by LVS ({msg}); extracted sim {'fails too: ' + bad[0] if bad else 'still passes'}: {what}")
+        print(f"caught by LVS ({msg}): {what}")
     print(f"{cell}: {len(straps)} internal met1 straps cut one at a time, each caught by LVS")
 
 
@@ -261,9 +259,14 @@ def test_swapped_asymmetric_inputs_are_caught_by_lvs_and_simulation(tmp_path, ce
 
 
 def test_undamaged_asymmetric_cells_pass_the_simulation(tmp_path):
-    """The just-inside side of the swap: the built cells follow their logic in the same bench."""
+    """The just-inside side of the swap: the built cells (make's R+C netlists, refused when
+    older than their inputs) follow their logic in the same bench."""
+    from products import fresh
     for cell in sorted({n for n, _, _ in SWAP}):
-        assert not extracted_sim_failures(common.GDS_DIR, cell, tmp_path, f"_{cell}"), cell
+        target = f"build/ext/{cell}.rc.spice"
+        rc = fresh([common.REPO / target], target, target)[0]
+        result, vdd, frac = cell_bench.run(rc, CELLS[cell], Path(tmp_path) / f"bench_{cell}")
+        assert not cell_bench.failures(result, vdd, frac), cell
 
 
 KEEPERS = [n for n in LOGIC if CELLS[n].keeper]

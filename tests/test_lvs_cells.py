@@ -41,16 +41,21 @@ def _widest(cell):
 
 
 @pytest.mark.parametrize("cell", list(CELLS))
-def test_cell_passes_lvs(tmp_path, cell):
-    r = lvs.lvs_cell(cell, workdir=tmp_path, out_spice=tmp_path / f"{cell}.lvs.spice")
-    assert r.passed, r.summary()
+def test_cell_passes_lvs(cell):
+    """make's LVS of the cell (`make lvs`: build/ext/lvs_summary.txt and the cell's LVS
+    netlist, refused when older than an input make lists for them) passed; not run again."""
+    summary, spice = fresh_product([common.EXT_DIR / "lvs_summary.txt", common.EXT_DIR / f"{cell}.lvs.spice"],
+                                   "build/ext/.lvs.done", "lvs")
+    line = [l for l in summary.read_text().splitlines() if l.startswith(f"LVS {cell}: ")]
+    assert len(line) == 1, f"{summary}: no line (or several) for {cell}"
+    assert line[0].startswith(f"LVS {cell}: PASS"), line[0]
     if CELLS[cell].kind == "logic":
-        ports, body = lvs.read_subckt(tmp_path / f"{cell}.lvs.spice", cell)
+        ports, body = lvs.read_subckt(spice, cell)
         assert sorted(ports) == sorted(CELLS[cell].ports)
         # the layout really has N_F fingers of W/N_F per device (netgen merged them)
         fingers = sorted((d.type, round(d.wf, 3)) for d in CELLS[cell].devices for _ in range(d.nf))
         lay = sorted(("nfet" if "nfet" in m else "pfet", round(w, 3))
-                     for _, m, w, _ in lvs.device_sizes(tmp_path / f"{cell}.lvs.spice", cell))
+                     for _, m, w, _ in lvs.device_sizes(spice, cell))
         assert lay == fingers, f"{cell}: layout fingers {lay} vs the entry's {fingers}"
 
 
