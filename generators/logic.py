@@ -141,9 +141,14 @@ class Nets:
         self.gates = {d.g for d in cell.devices}
         self.rails = {"VGND", "VPWR"}
 
+    def threshold(self, net):
+        """Places at which a diffusion node needs a contact: a rail, a pin or a gate net at
+        any, a series node only when it lies at more than one."""
+        return 0 if net in self.rails or net in self.pins or net in self.gates else 2
+
     def needs_contact(self, net, count):
         """A diffusion node needs a contact unless it is a series node seen at one place only."""
-        return net in self.rails or net in self.pins or net in self.gates or count > 1
+        return count >= self.threshold(net)
 
 
 def boundary_need(cols, i, nets, counts):
@@ -215,7 +220,16 @@ def wire_span(cols):
 
 
 def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
-    """Best column sequences (list of Column lists), best first, by (width, wire span)."""
+    """Best column sequences (list of Column lists), best first, by (width, wire span).
+
+    A node of the search is a prefix of columns.  What a node needs is carried down the path
+    rather than recomputed over its whole prefix: the fingers left (a bit mask: the same set
+    as the lists), the node counts (a column adds places, never removes one), the width of
+    the boundaries between columns (one changes only when a series node it shares gains a
+    second place and needs its contact) and the candidate columns, which depend only on the
+    fingers left and the last column's right nets.  Every width is boundary_need's own and
+    every bound lower_bound's, so the search visits, counts and keeps what a recomputation
+    over the prefix at each node does."""
     fingers = fingers_of(cell)
     n_f = [f for f in fingers if f.type == "nfet"]
     p_f = [f for f in fingers if f.type == "pfet"]
@@ -223,24 +237,22 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
     best = []          # (width, span, cols)
     visited = [0]
     hint_rank = {d: i for i, d in enumerate(hint or [])}
+    bit = {id(f): 1 << i for i, f in enumerate(fingers)}
 
     side = nm(T.DIFF_SIDE)
 
-    def lower_bound(cols, rem_n, rem_p):
-        """No order that starts with `cols` is narrower: boundaries left of the last column
-        are known (a contact can only be added later), each later one is at least a poly
-        space and the right end at least a diffusion end."""
-        counts = node_counts(cols)
-        known = sum(boundary_need(cols, i, nets, counts)[0] for i in range(-1, len(cols) - 1))
-        placed_l = sum(c.l for c in cols)
-        # columns still to come: at least max(n, p) fingers of the remaining keys
+    def rest(rem_n, rem_p):
+        """lower_bound's part for the fingers still to place: no order that starts with the
+        placed columns is narrower than its boundaries known so far (left of the last column:
+        a contact can only be added later), a poly space for each later column and a
+        diffusion end on the right."""
         later = 0
         for key in keys:
             later += max(sum(1 for f in rem_n if (f.g, f.l) == key), sum(1 for f in rem_p if (f.g, f.l) == key))
         rem_l = sum(max([f.l for f in rem_n + rem_p if (f.g, f.l) == key] or [0]) *
                     max(sum(1 for f in rem_n if (f.g, f.l) == key), sum(1 for f in rem_p if (f.g, f.l) == key))
                     for key in keys)
-        return 2 * side + known + placed_l + rem_l + later * POLY_S + DIFF_PAST_GATE
+        return rem_l + later * POLY_S + DIFF_PAST_GATE
 
     def candidates(cols, rem_n, rem_p):
         last = cols[-1] if cols else None
@@ -274,35 +286,110 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
         out.sort(key=lambda t: (t[0], t[1]))
         return out
 
+    # Memos.  Keys by id() are safe: every Column lives in `alike` until the search ends.
+    cands = {}          # (fingers left, last column's right nets) -> [(column, its finger bits)]
+    alike = {}          # (gate, L, n finger, p finger) -> the one Column object of that value
+    sides = {}          # id(column) -> (n left, n right, p left, p right) nets
+    ends = {}           # id(column) -> (width left of it as the first column, right of it as the last)
+    rests = {}          # fingers left -> rest()
+    pairs = {}          # (id(left), id(right)) -> (n net shared, p net shared, {contact flags: width})
+    th = {x: nets.threshold(x) for f in fingers for x in (f.a, f.b)}    # needs_contact(x, k): k >= th[x]
+
+    def children(cols, mask, key):
+        got = cands.get(key)
+        if got is None:
+            rem_n = [f for f in n_f if mask & bit[id(f)]]
+            rem_p = [f for f in p_f if mask & bit[id(f)]]
+            got = []
+            for _, _, col, nf_, pf_ in candidates(cols, rem_n, rem_p):
+                col = alike.setdefault((col.g, col.l, col.n, col.p), col)
+                if id(col) not in sides:
+                    sides[id(col)] = (col.side("n", True), col.side("n", False),
+                                      col.side("p", True), col.side("p", False))
+                    ends[id(col)] = (boundary_need([col], -1, nets, {})[0], boundary_need([col], 0, nets, {})[0])
+                got.append((col, (bit[id(nf_)] if nf_ else 0) | (bit[id(pf_)] if pf_ else 0)))
+            cands[key] = got
+        return got
+
+    def between(left, right, counts):
+        """boundary_need's width of the boundary between two columns, under `counts`: it
+        reads the counts only to ask needs_contact of the net each row shares there."""
+        pair = pairs.get((id(left), id(right)))
+        if pair is None:
+            ls, rs = sides[id(left)], sides[id(right)]
+            pair = pairs[(id(left), id(right))] = (ls[1] if ls[1] is not None and ls[1] == rs[0] else None,
+                                                   ls[3] if ls[3] is not None and ls[3] == rs[2] else None, {})
+        sn, sp, widths = pair
+        key = (sn is not None and counts.get(sn, 0) >= th[sn], sp is not None and counts.get(sp, 0) >= th[sp])
+        w = widths.get(key)
+        if w is None:
+            w = widths[key] = boundary_need([left, right], 0, nets, counts)[0]
+        return w
+
     reached = {}        # (fingers left, last column's right nets) -> narrowest width seen
 
-    def dfs(cols, rem_n, rem_p):
+    def dfs(cols, mask, counts, s_in, sum_l, first_w):
+        """cols: the prefix, its last column new; counts, s_in (the boundaries between
+        columns), sum_l, first_w: the same for the prefix without its last column."""
         visited[0] += 1
         if visited[0] > nodes:
             return
         if cols:
-            key = (tuple(sorted(id(f) for f in rem_n + rem_p)), cols[-1].side("n", False), cols[-1].side("p", False))
-            w = layout_width(cols, nets)
+            c = cols[-1]
+            cs = sides[id(c)]
+            # node_counts of the prefix: the new column's left nets join the old right end
+            # (unless already there), its right nets make the new right end
+            new = dict(counts)
+            if len(cols) == 1:
+                places = cs
+                first_w = ends[id(c)][0]
+            else:
+                ls = sides[id(cols[-2])]
+                places = (cs[0] if cs[0] != ls[1] else None, cs[2] if cs[2] != ls[3] else None, cs[1], cs[3])
+            flips = ()
+            for x in places:
+                if x is not None:
+                    k = new[x] = new.get(x, 0) + 1
+                    if k == th[x]:          # one place at a time: it needs its contact from now on
+                        flips += (x,)
+            # the boundaries that share a net which needs its contact from now on widen
+            if flips:
+                for j in range(len(cols) - 2):
+                    sn, sp, _ = pairs[(id(cols[j]), id(cols[j + 1]))]
+                    if sn in flips or sp in flips:
+                        s_in += between(cols[j], cols[j + 1], new) - between(cols[j], cols[j + 1], counts)
+            counts = new
+            sum_l += c.l
+            if len(cols) > 1:
+                s_in += between(cols[-2], c, counts)
+            w = 2 * side + sum_l + first_w + s_in + ends[id(c)][1]
+            key = (mask, cs[1], cs[3])
             if key in reached and w > reached[key]:
                 return
             reached[key] = min(w, reached.get(key, w))
-        if not rem_n and not rem_p:
-            w = layout_width(cols, nets)
+        else:
+            key = None
+        if not mask:
+            w = w if cols else layout_width(cols, nets)
             s = wire_span(cols)
             best.append((w, s, list(cols)))
             best.sort(key=lambda t: (t[0], t[1]))
             del best[keep * 4:]
             return
-        if len(best) >= keep and cols and lower_bound(cols, rem_n, rem_p) > best[min(len(best), keep) - 1][0]:
-            return
-        for _, _, col, nf_, pf_ in candidates(cols, rem_n, rem_p):
+        if len(best) >= keep and cols:
+            r = rests.get(mask)
+            if r is None:
+                r = rests[mask] = rest([f for f in n_f if mask & bit[id(f)]], [f for f in p_f if mask & bit[id(f)]])
+            if 2 * side + first_w + s_in + sum_l + r > best[min(len(best), keep) - 1][0]:
+                return
+        for col, bits in children(cols, mask, key):
             cols.append(col)
-            dfs(cols, [f for f in rem_n if f is not nf_], [f for f in rem_p if f is not pf_])
+            dfs(cols, mask & ~bits, counts, s_in, sum_l, first_w)
             cols.pop()
             if visited[0] > nodes:
                 return
 
-    dfs([], n_f, p_f)
+    dfs([], sum(bit.values()), {}, 0, 0, 0)
     if not best:
         raise GenError(f"{cell.name}: no column order found")
     # distinct orders, best first
@@ -483,22 +570,73 @@ def box(x0, y0, x1, y1):
     return db.Box(int(x0), int(y0), int(x1), int(y1))
 
 
+def _tup(b):
+    return b.left, b.bottom, b.right, b.top
+
+
+def _near(cand, d, boxes):
+    """Does any box of `cand` grown by d on every side overlap one of `boxes` (area, not a
+    touch)?  That is Region(cand).sized(d) & Region(boxes) not empty, for boxes of positive
+    width and height: a union of boxes grown by d (klayout's sizing of a Manhattan polygon,
+    square corners) is the union of the grown boxes, and two unions of boxes share area
+    exactly when two of their boxes do."""
+    for l, b, r, t in cand:
+        l, b, r, t = l - d, b - d, r + d, t + d
+        for ol, ob, or_, ot in boxes:
+            if l < or_ and ol < r and b < ot and ob < t:
+                return True
+    return False
+
+
+def _flat(t):
+    """A box of no area: klayout's Region decides what it does (Shapes.fits asks klayout)."""
+    return t[0] >= t[2] or t[1] >= t[3]
+
+
+def _prepare(cb, d):
+    """(boxes, boxes grown by d, bounding box of the grown ones, a box of no area among them)"""
+    cb = tuple(cb)
+    grown = tuple((l - d, b - d, r + d, t + d) for l, b, r, t in cb)
+    bbox = (min(g[0] for g in grown), min(g[1] for g in grown), max(g[2] for g in grown), max(g[3] for g in grown))
+    return cb, grown, bbox, any(_flat(t) for t in cb)
+
+
 class Shapes:
-    """li1 / met1 / mcon boxes per net, with the spacing checks the router needs."""
+    """li1 / met1 / mcon boxes per net, with the spacing checks the router needs.  The boxes
+    are also kept as (left, bottom, right, top) tuples: fits() measures the space to other
+    nets on them, and asks klayout only what needs a polygon (a net's own space, notch and
+    width; a box of no area), each answer kept for the same net boxes and candidate.  The
+    boxes a copy starts with stay while the router adds and takes back its own above them:
+    a candidate's space to those is measured once."""
     LAYERS = ("li1", "met1", "mcon")
 
-    def __init__(self, width, height):
+    def __init__(self, width, height, memo=None):
         self.by = {k: {} for k in self.LAYERS}
+        self.tup = {k: {} for k in self.LAYERS}
+        self.dyn = {k: {} for k in self.LAYERS}     # net -> its tuples added since the copy
+        self.hull = {k: {} for k in self.LAYERS}    # net -> bounding box of those
         self.width, self.height = width, height
+        self.flat = False               # a box of no area was added
         self._cache = {}
+        self._memo = {} if memo is None else memo       # shared by copies: answers by content
+        self._cands = {}                # id(cand) -> (cand, its boxes as tuples per layer)
+        self._still = {}                # (layer, grown boxes, exclude) -> near the boxes of the copy
 
     def copy(self):
-        s = Shapes(self.width, self.height)
+        s = Shapes(self.width, self.height, self._memo)
         s.by = {k: {n: list(b) for n, b in d.items()} for k, d in self.by.items()}
+        s.tup = {k: {n: list(b) for n, b in d.items()} for k, d in self.tup.items()}
+        s.flat = self.flat
         return s
 
     def add(self, net, layer, b):
         self.by[layer].setdefault(net, []).append(b)
+        t = _tup(b)
+        self.tup[layer].setdefault(net, []).append(t)
+        self.dyn[layer].setdefault(net, []).append(t)
+        h = self.hull[layer].get(net)
+        self.hull[layer][net] = t if h is None else (min(h[0], t[0]), min(h[1], t[1]), max(h[2], t[2]), max(h[3], t[3]))
+        self.flat = self.flat or _flat(t)
         self._cache.clear()
 
     def region(self, layer, nets=None, exclude=None):
@@ -515,38 +653,108 @@ class Shapes:
                     r.insert(b)
         return r
 
+    SPACE = {"li1": LI_S, "met1": M1_S, "mcon": MCON_S}
+
+    def _tuples(self, cand):
+        """{layer: (boxes as tuples, each grown by the layer's space, their bounding box)}.
+        The candidate is kept with them, so its id names it as long as the entry lives."""
+        got = self._cands.get(id(cand))
+        if got is None:
+            got = self._cands[id(cand)] = (cand, {k: _prepare([_tup(b) for b in bs], self.SPACE[k])
+                                                  for k, bs in cand.items() if bs})
+        return got[1]
+
+    def near(self, layer, cb, d, exclude=None, each=False, prep=None):
+        """Region(cb).sized(d) & (every net's boxes on `layer` but exclude's) not empty (each:
+        that of one box of cb at least).  prep: _prepare(cb, d)."""
+        cb, grown, bbox, flat = prep or _prepare(cb, d)
+        if self.flat or flat:
+            other = self.region(layer, exclude=exclude)
+            for part in ([(t,) for t in cb] if each else [cb]):
+                c = db.Region()
+                for t in part:
+                    c.insert(box(*t))
+                if not (c.sized(d) & other).is_empty():
+                    return True
+            return False
+        tup, dyn = self.tup[layer], self.dyn[layer]
+        still = self._still.get((layer, grown, exclude))
+        if still is None:
+            still = self._still[(layer, grown, exclude)] = self._scan(
+                grown, bbox, ((n, bs[:len(bs) - len(dyn.get(n, ()))]) for n, bs in tup.items()), exclude)
+        if still:
+            return True
+        gl, gb, gr, gt = bbox
+        for n, (hl, hb, hr, ht) in self.hull[layer].items():
+            if n == exclude or not (gl < hr and hl < gr and gb < ht and hb < gt):
+                continue
+            for ol, ob, or_, ot in dyn[n]:
+                # the grown candidate's bounding box first: most boxes lie outside it
+                if gl < or_ and ol < gr and gb < ot and ob < gt:
+                    for l, b, r, t in grown:
+                        if l < or_ and ol < r and b < ot and ob < t:
+                            return True
+        return False
+
+    @staticmethod
+    def _scan(grown, bbox, nets, exclude):
+        """near() over (net, boxes) pairs, the grown candidate and its bounding box given."""
+        gl, gb, gr, gt = bbox
+        for n, bs in nets:
+            if n == exclude:
+                continue
+            for ol, ob, or_, ot in bs:
+                if gl < or_ and ol < gr and gb < ot and ob < gt:
+                    for l, b, r, t in grown:
+                        if l < or_ and ol < r and b < ot and ob < t:
+                            return True
+        return False
+
+    def _own_ok(self, layer, net, cb, sp, wmin):
+        """The net's boxes on `layer` with the candidate's: no space or width error."""
+        key = (layer, sp, wmin, tuple(self.tup[layer].get(net, ())), cb)
+        ok = self._memo.get(key)
+        if ok is None:
+            c = db.Region()
+            for t in cb:
+                c.insert(box(*t))
+            own = self.region(layer, nets={net}) + c
+            ok = self._memo[key] = own.space_check(sp).is_empty() and own.width_check(wmin).is_empty()
+        return ok
+
     def fits(self, net, cand, rails_ok=False):
         """Can `net` add the boxes cand = {layer: [Box]} without breaking a rule?"""
+        ct = self._tuples(cand)
         for layer, sp, wmin, edge in (("li1", LI_S, LI_W, LI_S // 2), ("met1", M1_S, M1_W, M1_S // 2)):
-            bs = cand.get(layer, [])
-            if not bs:
+            prep = ct.get(layer)
+            if not prep:
                 continue
-            c = db.Region()
-            for b in bs:
-                if b.left < edge or b.right > self.width - edge:
+            cb = prep[0]
+            for t in cb:
+                if t[0] < edge or t[2] > self.width - edge:
                     return False
-                c.insert(b)
-            other = self.region(layer, exclude=net)
-            if not (c.sized(sp) & other).is_empty():
+            if self.near(layer, cb, sp, net, prep=prep):
                 return False
-            own = self.region(layer, nets={net}) + c
-            if not own.space_check(sp).is_empty() or not own.width_check(wmin).is_empty():
+            if not self._own_ok(layer, net, cb, sp, wmin):
                 return False
-        bs = cand.get("mcon", [])
-        if bs:
-            own = {(b.left, b.bottom, b.right, b.top) for b in self.by["mcon"].get(net, [])}
-            allm = self.region("mcon")
-            for i, b in enumerate(bs):
-                if (b.left, b.bottom, b.right, b.top) in own:
-                    continue            # the same contact again
-                if b.left < MCON_S // 2 or b.right > self.width - MCON_S // 2:
+        prep = ct.get("mcon")
+        if prep:
+            cb = prep[0]
+            own = self.tup["mcon"].get(net, ())
+            new = [t for t in cb if t not in own]       # the same contact again is no new one
+            for t in new:
+                if t[0] < MCON_S // 2 or t[2] > self.width - MCON_S // 2:
                     return False
-                if not (db.Region(b).sized(MCON_S) & allm).is_empty():
-                    return False
+            if new and self.near("mcon", new, MCON_S, each=True, prep=prep if len(new) == len(cb) else None):
+                return False
+            for i, t in enumerate(cb):
+                if t in own:
+                    continue
                 # two of the candidate's own contacts a grid step apart merge into one mcon
                 # longer than ct.1 allows: distinct contacts keep ct.2 between them
-                for c in bs[:i]:
-                    if c != b and not (db.Region(b).sized(MCON_S) & db.Region(c)).is_empty():
+                for c in cb[:i]:
+                    if c != t and (_near((t,), MCON_S, (c,)) if not (_flat(t) or _flat(c)) else
+                                   not (db.Region(box(*t)).sized(MCON_S) & db.Region(box(*c))).is_empty()):
                         return False
         return True
 
@@ -557,8 +765,21 @@ class Shapes:
 
     def pop(self, net, cand):
         for layer, bs in cand.items():
+            if not bs:
+                continue
+            dyn = self.dyn[layer].get(net, [])
             for _ in bs:
                 self.by[layer][net].pop()
+                self.tup[layer][net].pop()
+                if dyn:
+                    dyn.pop()
+                else:                   # a box the copy started with: measure again
+                    self._still.clear()
+            if dyn:
+                self.hull[layer][net] = (min(t[0] for t in dyn), min(t[1] for t in dyn),
+                                         max(t[2] for t in dyn), max(t[3] for t in dyn))
+            else:
+                self.hull[layer].pop(net, None)
         self._cache.clear()
 
 
@@ -574,6 +795,7 @@ class Router:
                        if y - HALF_MC - M1_ENC - M1_S >= rail_half and y + HALF_MC + M1_ENC + M1_S <= H - rail_half]
         self.lev = {1: (nm(row.l1_bot), nm(row.l1_top)), 2: (nm(row.l2_bot), nm(row.l2_top))}
         self.base = Shapes(placed.width, H)
+        self._joins = {}
         self.pin_tracks = []
         k = 0
         while nm(T.li_pin_track(k)) + HALF_LI <= placed.width - LI_S // 2:
@@ -778,6 +1000,14 @@ class Router:
         li1 must touch the net's contact strips or the li1 of the option `o`."""
         if net not in chosen:
             return True
+        # the answer is kept with `o`, so its id names it as long as the entry lives
+        key = (net, _tup(chosen[net][0]), id(o))
+        got = self._joins.get(key)
+        if got is None:
+            got = self._joins[key] = (o, self._joins_pin(chosen, net, o))
+        return got[1]
+
+    def _joins_pin(self, chosen, net, o):
         own = db.Region()
         for b in self.base.by["li1"].get(net, []) + o.get("li1", []):
             own.insert(b)
@@ -809,14 +1039,15 @@ class Router:
                     # reach the lane: overlap it by at least one li1 width (or cover a pad)
                     y0 = min(y0, max(r.bottom, min(y1, r.top) - LI_W))
                     y1 = max(y1, min(r.top, max(y0, r.bottom) + LI_W))
-                    b = box(xp - half, y0, xp + half, y1)
-                    key = (b.left, b.bottom, b.right, b.top)
+                    # a box of positive width and height (y0 < y1 round two tracks)
+                    key = (xp - half, y0, xp + half, y1)
                     if key not in seen:
                         seen.add(key)
-                        out.append((b.area(), xp, b, (self.tracks[k1], self.tracks[k2])))
-        out.sort(key=lambda t: (t[0], t[1], t[2].bottom))
+                        out.append(((key[2] - key[0]) * (key[3] - key[1]), xp, key, (self.tracks[k1], self.tracks[k2])))
+        out.sort(key=lambda t: (t[0], t[1], t[2][1]))
         good = []
-        for _, xp, b, ys in out:
+        for _, xp, key, ys in out:
+            b = box(*key)
             if shapes.fits(net, {"li1": [b]}) and all(self.access(shapes, xp, y) for y in ys):
                 good.append((b, xp, list(ys)))
                 if len(good) >= most:
@@ -825,14 +1056,12 @@ class Router:
 
     def access(self, shapes, x, y):
         """Can the router drop its li1-met1 via (L1M1_PR) at (x, y), clear of the cell?"""
-        m1 = shapes.region("met1")
-        mc = shapes.region("mcon")
-        if not (db.Region(self.mcon_at(x, y)).sized(MCON_S) & mc).is_empty():
+        if shapes.near("mcon", (_tup(self.mcon_at(x, y)),), MCON_S):
             return False
         pad = self.via_pad(x, y)
         if pad.left < M1_S // 2 or pad.right > self.pl.width - M1_S // 2:
             return False
-        return (db.Region(pad).sized(M1_S) & m1).is_empty()
+        return not shapes.near("met1", (_tup(pad),), M1_S)
 
 
 # ----------------------------------------------------------------------------- drawing
