@@ -54,6 +54,8 @@ KIT_HVL ?= $(abspath $(CURDIR)/../shared/kit/sky130_fd_sc_hvl)
 tools-check:
 	@for t in magic netgen klayout ngspice openroad sta iverilog vvp; do \
 	  command -v $$t >/dev/null || { echo "setup: tool '$$t' not on PATH"; exit 1; }; done
+	@ldconfig -p 2>/dev/null | grep -q 'libngspice.so.0 ' || \
+	  { echo "setup: ngspice's shared library libngspice.so.0 not found (char/ngrest.py loads it)"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A/libs.tech" || \
 	  { echo "setup: nokit: PDK_ROOT unset or \$$PDK_ROOT/sky130A missing"; exit 1; }
 	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef" || \

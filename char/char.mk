@@ -28,7 +28,7 @@ endif
 
 # what each step reads (a run does not read the Liberty writer: a change there merges again only)
 CHAR_COMMON := char/common.py char/logic.py spec.yaml cells/topologies.yaml cells/library.py
-CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
+CHAR_SRC := $(CHAR_COMMON) char/characterize.py char/ngrest.py char/benches/arcs.sp.tmpl char/benches/tie.sp.tmpl
 CHAR_MERGE_SRC := $(CHAR_COMMON) cells/liberty.py char/liberty.py char/merge.py char/area.py $(wildcard lib/lef/yarcs.lef) \
   $(BUILD)/gds/.done
 CHAR_VERILOG_SRC := $(CHAR_COMMON) char/liberty.py char/verilog_model.py char/stimulus.py

@@ -21,6 +21,9 @@ Cell.char_kind):
   tie        char/benches/tie.sp.tmpl: the level, the leakage and the DC test of
              spec.yaml characterisation.tie_dc (no timing arcs).
   None       (tap, fill) nothing to simulate: the Liberty gets area and pg_pins.
+The arc deck of a kind listed in spec.yaml characterisation.rest_step runs through
+char/ngrest.py (ngspice's shared library: a longer time step where the cell rests); the
+deck stays an ordinary one, `ngspice -b` runs it with the step cap everywhere.
 The result of a run is a JSON file (build/char/cells/<cell>__<corner>.json); the
 Liberty file of a corner merges the results of every cell in the cell list's order
 (char/merge.py), so it is byte-identical from run to run.
@@ -102,6 +105,47 @@ def settle_kinds(spec=None):
     if not isinstance(kinds, list) or any(k not in ("comb", "seq") for k in kinds):
         raise CharError(f"spec.yaml: characterisation.settle.kinds: {kinds!r} must list kinds of comb, seq")
     return kinds
+
+
+def rest_step(spec=None):
+    """spec.yaml characterisation.rest_step, checked: {kinds, max_ns, margin_ns, rail_frac,
+    slope_v_per_ns, current_a} (char/ngrest.py: the step where the cell rests)."""
+    st = char_settings(spec).get("rest_step")
+    where = "spec.yaml: characterisation.rest_step"
+    keys = ("kinds", "max_ns", "margin_ns", "rail_frac", "slope_v_per_ns", "current_a")
+    if not isinstance(st, dict) or any(k not in st for k in keys):
+        raise CharError(f"{where}: a mapping with {', '.join(keys)}")
+    kinds = st["kinds"]
+    if not isinstance(kinds, list) or any(k not in ("comb", "seq") for k in kinds):
+        raise CharError(f"{where}.kinds: {kinds!r} must list kinds of comb, seq")
+    for k in keys[1:]:
+        v = st[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+            raise CharError(f"{where}.{k}: {v!r} must be a number > 0")
+    if not st["margin_ns"] < SETTLE_NS:
+        raise CharError(f"{where}.margin_ns: {st['margin_ns']!r} must be < {SETTLE_NS:g} ns (the long window)")
+    if not st["rail_frac"] < 0.05:
+        raise CharError(f"{where}.rail_frac: {st['rail_frac']!r} must be < 0.05 (the walk's own 5 % check)")
+    return dict(st, kinds=list(kinds))
+
+
+def rest_schedule(walk, wins, slew_ns, vdd, out, rest):
+    """The `* REST` schedule of one walk transient (char/ngrest.py): per edge its window
+    start, the end of its input ramp, the window end and the output's level after it, s
+    and V; the output and the supply and input currents it watches."""
+    tr = ramp_ns(slew_ns)
+    return {"max": rest["max_ns"] * 1e-9, "margin": rest["margin_ns"] * 1e-9, "ytol": rest["rail_frac"] * vdd,
+            "slope": rest["slope_v_per_ns"] * 1e9, "imax": rest["current_a"], "y": out.lower(),
+            "i": ["vdd#branch"] + [f"v{p.lower()}#branch" for p in sorted({e.pin for e in walk})],
+            "edges": [[a * 1e-9, (a + tr) * 1e-9, b * 1e-9, e.y_after * vdd] for e, (a, b) in zip(walk, wins)]}
+
+
+def rests(lg, spec=None, walks=True):
+    """rest_step() when this cell's walks run through char/ngrest.py (its kind listed), else None."""
+    if not walks or lg.kind not in ("comb", "seq"):
+        return None
+    rest = rest_step(spec)
+    return rest if lg.kind in rest["kinds"] else None
 
 
 def leak_options(spec=None, gmin=None):
@@ -197,40 +241,46 @@ def _guard_lines(walk, wins, vdd, rail_frac, y):
     return L
 
 
-def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None):
+def walk_control(tag, walk, hold_settle_ns, slews, loads, vdd, out, settle=None, rest=None):
     """The .control lines of one walk: alterparam + reset + tran + meas per (slew, load),
     the other walk moved to 1 s; results echo as `RES <tag>s<i>l<j> k=v ...`.
     Without settle every arc's window is SETTLE_NS long and every other toggle's
     hold_settle_ns.  settle = (window after an arc per load index, window after a toggle,
     rail_frac): each run first with those windows; when the output sits farther than rail_frac x vdd
     from its level at the end of any edge's window, its figures are not final and the run
-    is done again with the long windows; the RES line says which (`long=0|1`)."""
+    is done again with the long windows; the RES line says which (`long=0|1`).
+    rest (rest_step()): each tran is preceded by its `* REST` schedule and an echo naming
+    it, for char/ngrest.py (ngspice -b skips the comment)."""
     y = out.lower()
     L = []
     for si, s in enumerate(slews):
         tstep = TSTEP_NS if tag == "arc" else max(TSTEP_NS, round(HOLD_STEP_RAMP_FRAC * ramp_ns(s), 4))
         for li, c in enumerate(loads):
-            def run(arc_ns, toggle_ns):
+            def run(arc_ns, toggle_ns, rid):
                 wins = edge_windows(walk, s, arc_ns, toggle_ns)
                 meas, keys = _window_meas(tag, walk, wins, vdd, y)
+                # one step past the last window: `find ... at=` its end lies inside the run
+                stop = wins[-1][1] + tstep
+                mark = [] if not rest else [
+                    f"* REST {rid} " + json.dumps(rest_schedule(walk, wins, s, vdd, out, rest),
+                                                  separators=(",", ":")), f'echo "REST {rid}"']
                 return [f"alterparam tsl={s:g}e-9", f"alterparam tper={period_ns(s, arc_ns):g}e-9",
                         f"alterparam tperh={period_ns(s, toggle_ns):g}e-9", f"alterparam cl={c:g}e-12",
                         # the other walk starts 1 s later: its sources stay at their first level
                         f"alterparam tsa={f'{T_START_NS:g}e-9' if tag == 'arc' else '1'}",
                         f"alterparam tsh={f'{T_START_NS:g}e-9' if tag == 'hold' else '1'}",
-                        # one step past the last window: `find ... at=` its end lies inside the run
-                        "reset", TRAN_SOLVER, f"tran {tstep:g}n {wins[-1][1] + tstep:g}n"], meas, keys, wins
+                        "reset", TRAN_SOLVER] + mark + [f"tran {tstep:g}n {stop:g}n"], meas, keys, wins
             echo = f'echo "RES {tag}s{si}l{li} '
             short = settle and (settle[0][li] < SETTLE_NS or settle[1] < hold_settle_ns)
             if not short:
-                head, meas, keys, _ = run(SETTLE_NS, hold_settle_ns)
+                head, meas, keys, _ = run(SETTLE_NS, hold_settle_ns, f"{tag}s{si}l{li}")
                 L += head + meas + [echo + " ".join(f"{k}=$&{k}" for k in keys) + '"']
             else:
                 # the short windows first; their figures are measured only when every edge's
                 # output has settled by the end of its window, else the long windows' are
-                head, meas, keys, wins = run(settle[0][li], settle[1])
+                head, meas, keys, wins = run(settle[0][li], settle[1], f"{tag}s{si}l{li}")
                 L += head + _guard_lines(walk, wins, vdd, settle[2], y) + ["if unsettled"]
-                head_l, meas_l, _, _ = run(SETTLE_NS, hold_settle_ns)
+                head_l, meas_l, _, _ = run(SETTLE_NS, hold_settle_ns, f"{tag}s{si}l{li}long")
                 L += ["  " + x for x in head_l + meas_l]
                 L += ["  " + echo + " ".join(f"{k}=$&{k}" for k in keys) + ' long=1"', "else"]
                 L += ["  " + x for x in meas]
@@ -299,9 +349,10 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
         n = p.lower()
         sources.append(f"V{n} {n} {n}h PWL({pwl(arc_walk, p, 'tsa')})")
         sources.append(f"V{n}H {n}h 0 PWL({pwl(hold_walk, p, 'tsh', base=b)})")
+    rest = rests(lg, spec, walks)
     control = [sanity_control(lg, vdd)]
     if hold_walk:
-        control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out))
+        control.append(walk_control("hold", hold_walk, SETTLE_HOLD_NS, i1, i2[:1], vdd, lg.out, rest=rest))
     if arc_walk:
         # a combinational cell's every node follows its inputs: an edge's figures are final
         # once its output has settled.  A sequential cell's are not: how long it rested
@@ -309,14 +360,18 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
         # and its inner nodes draw supply current long after the output settled, so its
         # windows stay SETTLE_NS (spec.yaml characterisation.settle says by how much)
         settle = arc_settle(spec) if lg.kind in settle_kinds(spec) else None
-        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out, settle=settle))
+        control.append(walk_control("arc", arc_walk, SETTLE_NS, i1, i2, vdd, lg.out, settle=settle, rest=rest))
     control.append(leak_control(lg, vdd, leak_options(spec, gmin)))
     text = fill_template(BENCHES / "arcs.sp.tmpl", {
         **common_values(lg, staged, source, cor, run_dir), "OPTIONS": ARC_OPTIONS,
         "SLEW0": f"{i1[0]:g}n", "LOAD0": f"{i2[0]:g}p", "TSTART": f"{T_START_NS:g}n",
         "TPER0": f"{period_ns(i1[0], SETTLE_NS):g}n", "TPERH0": f"{period_ns(i1[0], SETTLE_HOLD_NS):g}n",
         "LEVEL_PARAMS": " ".join(f"{level_param(p)}={v * vdd:g}" for p, v in zip(lg.inputs, vec0)),
-        "YS0": f"{q0 * vdd:g}", "SOURCES": "\n".join(sources), "CONTROL": "\n".join(control)})
+        "YS0": f"{q0 * vdd:g}", "SOURCES": "\n".join(sources), "CONTROL": "\n".join(control),
+        # only what the meas lines read is stored (the figures are the same to the last
+        # digit; char/ngrest.py reads the output and the currents at every step)
+        "SAVE": " ".join([f"v({lg.out.lower()})"] + [f"v({p.lower()})" for p in lg.inputs] + ["i(vdd)"]
+                         + [f"i(v{p.lower()})" for p in lg.inputs])})
     if hold_walk and dict(hold_walk[0].before) != dict(zip(lg.inputs, vec0)):
         raise CharError(f"{lg.name}: the hold walk does not start in the first state")
     deck = run_dir / "arcs.cir"
@@ -346,11 +401,19 @@ def _sanity(raw, lg, cor, source, where):
             f"cell ({rel(source)}; {where})")
 
 
-def run_deck(deck, run_dir, lg, cor, source):
-    """ngspice on the deck; a failed run whose sanity point shows a broken supply is
-    reported as that, naming the cell."""
+# the arc deck of a kind listed in spec.yaml characterisation.rest_step runs through
+# ngspice's shared library: `ngspice -b` has one step cap per transient (10 ps: the
+# edges need it), so a C-element's rests between edges cost as many steps as its edges;
+# char/ngrest.py lets the steps grow there only (the folded C2: 182 k steps instead of
+# 289 k at tt, 216 k instead of 365 k at ss; every figure within 0.07 %)
+REST_RUNNER = [sys.executable, str(Path(__file__).resolve().parent / "ngrest.py")]
+
+
+def run_deck(deck, run_dir, lg, cor, source, rest=False):
+    """ngspice on the deck (through char/ngrest.py when rest); a failed run whose sanity
+    point shows a broken supply is reported as that, naming the cell."""
     try:
-        out = run_ngspice(deck, run_dir)
+        out = run_ngspice(deck, run_dir, runner=REST_RUNNER if rest else None)
     except NgspiceFailed as e:
         try:
             raw = parse_res(e.stdout, deck, only={"sanity"})
@@ -574,7 +637,7 @@ def characterise(cell, netlist, corner_name, run_dir, spec=None, gmin=None):
                             f"{res['tie']['current_ua']:g} uA): " + "; ".join(res["tie"]["fails"]))
         return res
     deck, arc_walk, hold_walk = write_arc_deck(lg, netlist, cor, run_dir, spec, gmin)
-    raw = run_deck(deck, run_dir, lg, cor, netlist)
+    raw = run_deck(deck, run_dir, lg, cor, netlist, rest=rests(lg, spec) is not None)
     res.update(reduce_results(raw, lg, cor, spec, deck, arc_walk, hold_walk))
     return res
 

@@ -261,15 +261,16 @@ def prepare_run_dir(run_dir):
     return run_dir
 
 
-def run_ngspice(deck, run_dir, log_name=None):
-    """Run `ngspice -b deck` in run_dir; return its output (stdout and stderr in the order
-    written: stdout unbuffered through stdbuf, so a solver warning sits before the RES
-    line of its analysis).  Raises NgspiceFailed on a failed run."""
+def run_ngspice(deck, run_dir, log_name=None, runner=None):
+    """Run `ngspice -b deck` (or `runner + [deck]`: char/ngrest.py, ngspice's shared
+    library) in run_dir; return its output (stdout and stderr in the order written: stdout
+    unbuffered through stdbuf, so a solver warning sits before the RES line of its
+    analysis).  Raises NgspiceFailed on a failed run."""
     need_tool("ngspice")
     run_dir = prepare_run_dir(run_dir)
     deck = Path(deck)
     log = run_dir / (log_name or deck.stem + ".log")
-    cmd = ["ngspice", "-b", deck.name]
+    cmd = list(runner) + [deck.name] if runner else ["ngspice", "-b", deck.name]
     if shutil.which("stdbuf"):
         cmd = ["stdbuf", "-o0"] + cmd
     r = subprocess.run(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
