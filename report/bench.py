@@ -402,8 +402,10 @@ def hardness(tree=ROOT):
         c = cdir / p.name
         chk = json.loads(c.read_text()).get("cpu_s", 0.0) if c.exists() else 0.0
         eng = r["cpu_s"]["states"] + r["cpu_s"]["strikes"]
+        t = r.get("transients") or {}
+        per = (t.get("full", 0) + t.get("stopped", 0)) / (len(r["vectors"]) * len(r["pulses"])) if t else None
         rows.append({"cell": cell, "corner": corner, "vectors": len(r["vectors"]), "pulses": len(r["pulses"]),
-                     "engine_s": eng, "check_s": chk})
+                     "per_vector": per, "engine_s": eng, "check_s": chk})
         per_cell[cell] = per_cell.get(cell, 0.0) + eng + chk
     side = qdir / "body_side.json"
     side_s = 0.0
@@ -428,9 +430,11 @@ def hardness_section(tree=ROOT, measured=None):
          "CPU seconds of the ngspice runs each result records (hardness/qcrit.py, hardness/qcrit_check.py): the engine "
          "(its operating points and its one strike session per cell and corner: every vector, every pulse of the "
          "corner) and the independent check.  Regenerate with `.venv/bin/python -m report.bench hardness`.", "",
-         "| cell | corner | vectors | pulses | engine (s) | check (s) |", "|---|---|---|---|---|---|"]
+         "| cell | corner | vectors | pulses | transients a vector and pulse | engine (s) | check (s) |",
+         "|---|---|---|---|---|---|---|"]
     for r in f["rows"]:
-        L.append(f"| {r['cell']} | {r['corner']} | {r['vectors']} | {r['pulses']} | {r['engine_s']:.1f} | "
+        per = "–" if r["per_vector"] is None else f"{r['per_vector']:.1f}"
+        L.append(f"| {r['cell']} | {r['corner']} | {r['vectors']} | {r['pulses']} | {per} | {r['engine_s']:.1f} | "
                  f"{r['check_s']:.1f} |")
     tot = sum(f["per_cell"].values())
     L += ["", f"In all {tot:.0f} s, and {f['side_s']:.0f} s for the body tie's side run.  Per C-element "

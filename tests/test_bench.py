@@ -154,7 +154,7 @@ def test_hardness_cpu_per_cell_and_projection(tmp_path):
     # GAPS.md of the case plans one C-element of 16 devices
     assert f["planned_c2"] == 1 and f["planned_add_s"] == pytest.approx(-40 + 15 * 16)
     text = bench.hardness_section(f and _hard_tree(tmp_path / "again", cpu))
-    assert "| yarcs_cb_f0 | ss_100C_3v00 | 3 | 1 | 50.0 | 20.0 |" in text
+    assert "| yarcs_cb_f0 | ss_100C_3v00 | 3 | 1 | – | 50.0 | 20.0 |" in text
     assert "-40 s + 15.0 s per device" in text
 
 
@@ -166,3 +166,17 @@ def test_hardness_section_replaces_its_old_copy(tmp_path):
     bench.write_hardness(md, tree)
     text = md.read_text()
     assert text.startswith("# kept\n") and text.count(bench.HARD_BEGIN) == 1 and text.count(bench.HARD_END) == 1
+
+
+def test_hardness_transients_per_vector(tmp_path):
+    """A result that records its transients: their count over vectors x pulses (3 vectors,
+    1 pulse, 20 run to the end and 10 stopped: 10.0 a vector); one that does not: '–'."""
+    tree = _hard_tree(tmp_path, {("yarcs_ca_f0", CORNERS[0]): (30.0, 10.0), ("yarcs_cb_f0", CORNERS[0]): (50.0, 20.0)})
+    p = tree / "build" / "study" / "qcrit" / f"yarcs_ca_f0__{CORNERS[0]}.json"
+    r = json.loads(p.read_text())
+    r["transients"] = {"sites": 2, "full": 20, "stopped": 10}
+    p.write_text(json.dumps(r))
+    rows = {x["cell"]: x for x in bench.hardness(tree)["rows"]}
+    assert rows["yarcs_ca_f0"]["per_vector"] == pytest.approx(10.0) and rows["yarcs_cb_f0"]["per_vector"] is None
+    text = bench.hardness_section(tree)
+    assert f"| yarcs_ca_f0 | {CORNERS[0]} | 3 | 1 | 10.0 | 30.0 | 10.0 |" in text

@@ -82,15 +82,16 @@ def test_same_results_same_bytes(corner, fresh, tmp_path):
     assert not re.search(r"\b(19|20)\d\d-\d\d-\d\d\b|seconds|elapsed", again)
 
 
-def test_same_run_same_result(tmp_path):
-    """One cell characterised twice (own run folders) gives byte-identical results."""
+def test_same_run_same_result(tmp_path, fresh):
+    """One cell characterised again (its own run folder, another process than make's) gives
+    byte-identical results to make's run of it (build/char/cells)."""
     cell, corner = "yarcs_inv_x1", CORNERS[0]
-    outs = []
-    for k in range(2):
-        res = characterize.characterise(cell, netlist(cell), corner, tmp_path / f"run{k}", SPEC)
-        outs.append(characterize.write_json(res, tmp_path / f"r{k}.json").read_bytes())
-    assert outs[0] == outs[1]
-    assert json.loads(outs[0])["cell"] == cell
+    _, out = need(fresh)
+    made = out / "cells" / f"{cell}__{corner}.json"
+    res = characterize.characterise(cell, netlist(cell), corner, tmp_path / "run", SPEC)
+    again = characterize.write_json(res, tmp_path / "again.json").read_bytes()
+    assert again == made.read_bytes(), f"{made}: make's run differs from a run of the same source again"
+    assert json.loads(again)["cell"] == cell
 
 
 # ---- the gate itself -------------------------------------------------------

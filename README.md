@@ -32,7 +32,7 @@ Verilog, report) reads the cell list.
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`), the kit's reference inverter measured by the hardness engine (`qcrit_kit.py`, `make qcrit-kit`), the report's hardness section (`hardness.py`), each C2's folded variants beside its unfolded one (`folding.py`) |
 | block/ | every block of `blocks.yaml` through one OpenROAD flow (the C2 join tree, the four-stage control ring `ring.v` with its start-up proof `ring_logic.py`, a generated join/fork network `gen_block.py`), merge, block DRC/LVS; `ringsim/`: the routed ring extracted and simulated, its gate-level timing, beside the kit's ring |
 | lib/ | committed views: LEF, Liberty per corner, Verilog |
-| report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/); `bench.py` and `bench/`: the sign-off cost benchmark (`make bench`: the method before and HEAD, each as CI runs them, side by side, instrumented from outside; report/BENCH.md, committed) |
+| report/ | the short committed report; `datasheet.py`: one A4 page per cell (`make datasheets`, build/datasheet/); `bench.py` and `bench/`: the sign-off cost benchmark (`make bench`: the method before and HEAD, each as CI runs them, side by side, instrumented from outside; per step, cell and corner, a C-element's cost per device fitted over every C-element, the CI of GAPS.md's library projected on 2 and on 8 cores; report/BENCH.md, committed) |
 | tests/ | sign-off tests; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere; `tests/products.py`: the tests that read make's products (DRC contexts and results, simcheck runs, cell GDS, LEF, the merged block) refuse one older than any input make lists for it; `tests/cases/spec_pins.yaml`: every sign-off number of spec.yaml and block/blocks.yaml that a limit fixes, with where it comes from (tests/test_spec_pins.py) |
 | spec.yaml | the ONE spec file: corners, units, limits, block SDC, tolerances |
 | GAPS.md | the ONE list CI prints: every cell, variant, view, measurement and damage case of the mission not yet built (a planned cell with its device count, which `make bench` projects the CI cost from), every figure not yet met (tests/test_gaps.py keeps it complete) |
