@@ -397,6 +397,8 @@ def hardness(tree=ROOT):
     qdir, cdir = tree / "build" / "study" / "qcrit", tree / "build" / "study" / "qcrit_check"
     rows, per_cell = [], {}
     for p in sorted(qdir.glob("*__*.json")):
+        if p.name.startswith("minima__"):          # each corner's minima (hardness/results.py)
+            continue
         cell, corner = p.stem.rsplit("__", 1)
         r = json.loads(p.read_text())
         c = cdir / p.name

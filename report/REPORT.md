@@ -492,7 +492,7 @@ Largest keeper W at the drawn L that the input stacks still overpower (output wi
 
 ## Critical charge and exposed drain area
 
-Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC solution, once per diffusion type, at the node's terminal of the largest AD/AS in the R+C netlist: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. Bisection in log Q from 2 to 2000 fC, 11 steps after one run at the top (bracket 0.34 %), every vector of a cell and corner in one ngspice session (circuits of at most 1 copy, sourced in turn); a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (hardness/qcrit.py). A node's figure is the minimum over its diffusion types, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
+Every stable state of each cell (from its statetable; a hold is a state its inputs do not force), its output driving one extracted yarcs_inv_x1. A strike is a double-exponential current Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) at every node with a reverse-biased drain junction in that state's DC solution, at each of the node's terminals in the R+C netlist: an n-diffusion terminal above 0.5 x vdd (current out of the node), a p-diffusion terminal below it (current into the node). Transient: the output crosses 0.5 x vdd; upset (holds): the output on the wrong side upset_ns after the strike. The critical charge is the first flip on a grid in log Q from 2 to 2000 fC of 2^11 steps (bracket 0.34 %), found by hardness/search.py from fewer transients than a bisection needs, to the same grid point; a transient stops at its crossing; each node's lead terminal (largest AD/AS) is searched, its other terminals only below the lead's figure. One ngspice session per cell and corner, one circuit per state and terminal; a step cap per pulse (main 5 ps, slow 10 ps, long 20 ps). Bodies on the ideal rails, the strike returned there (hardness/qcrit.py). A node's figure is the minimum over its diffusion types, a state's over its nodes and criteria; 'no flip': none at 2000 fC.
 
 ### Minimum critical charge per state, fC (main pulse: tr 5 ps, tf 50 ps, upset judged 2 ns after the strike)
 
@@ -511,7 +511,7 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=101 hold Y=1 (A=1 B=0) | 38.7 (Y, transient) | 30.9 (Y, transient) | 48.4 (Y, transient) |
 |  | ABY=111 11 | 37.9 (Y, transient) | 30.5 (Y, transient) | 47.2 (Y, transient) |
 | yarcs_c2sym_f2n | ABY=000 00 | 54.8 (Y, transient) | 42.3 (Y, transient) | 68.9 (Y, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 42.3 (YB, transient) | 36.7 (YB, transient) | 48.4 (N1, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 42.1 (YB, transient) | 36.7 (YB, transient) | 48.4 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 43.6 (Y, transient) | 35.3 (Y, transient) | 53.7 (Y, transient) |
 |  | ABY=100 hold Y=0 (A=1 B=0) | 43.4 (YB, transient) | 37.7 (YB, transient) | 50.5 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 43.9 (Y, transient) | 35.6 (Y, transient) | 53.9 (Y, transient) |
@@ -534,7 +534,7 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=100 hold Y=0 (A=1 B=0) | 28.4 (YB, transient) | 24.8 (YB, transient) | 32.7 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 27.8 (YB, transient) | 24.1 (YB, transient) | 33.0 (YB, transient) |
 |  | ABY=111 11 | 43.4 (Y, transient) | 35.0 (Y, transient) | 53.5 (Y, transient) |
-| yarcs_c2wf_f2n | ABY=000 00 | 44.9 (YB, transient) | 38.1 (YB, transient) | 53.2 (YB, transient) |
+| yarcs_c2wf_f2n | ABY=000 00 | 44.8 (YB, transient) | 38.1 (YB, transient) | 53.2 (YB, transient) |
 |  | ABY=010 hold Y=0 (A=0 B=1) | 25.7 (N1, transient) | 22.3 (YB, transient) | 29.5 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 31.3 (YB, transient) | 27.2 (YB, transient) | 36.8 (YB, transient) |
 |  | ABY=100 hold Y=0 (A=1 B=0) | 28.0 (YB, transient) | 24.5 (YB, transient) | 32.2 (YB, transient) |
@@ -547,27 +547,27 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=101 hold Y=1 (A=1 B=0) | 28.6 (YB, transient) | 24.5 (YB, transient) | 34.2 (YB, transient) |
 |  | ABY=111 11 | 42.6 (Y, transient) | 34.4 (Y, transient) | 52.6 (Y, transient) |
 | yarcs_c2vb_f0 | ABY=000 00 | 48.9 (Y, transient) | 37.8 (Y, transient) | 61.5 (Y, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 37.8 (YB, transient) | 32.9 (YB, transient) | 43.0 (N1, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 37.7 (N1, transient) | 32.9 (YB, transient) | 43.0 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 38.2 (Y, transient) | 30.8 (Y, transient) | 47.4 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 37.4 (YB, transient) | 32.6 (YB, transient) | 42.6 (N2, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.3 (N2, transient) | 32.6 (YB, transient) | 42.4 (N2, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 38.1 (Y, transient) | 30.8 (Y, transient) | 47.2 (Y, transient) |
 |  | ABY=111 11 | 37.8 (Y, transient) | 30.5 (Y, transient) | 46.8 (Y, transient) |
 | yarcs_c2vb_f2 | ABY=000 00 | 50.4 (Y, transient) | 38.2 (Y, transient) | 64.2 (Y, transient) |
 |  | ABY=010 hold Y=0 (A=0 B=1) | 43.1 (YB, transient) | 37.6 (YB, transient) | 49.5 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 38.6 (Y, transient) | 30.8 (Y, transient) | 48.2 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 43.6 (YB, transient) | 37.8 (YB, transient) | 49.7 (N2, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.4 (YB, transient) | 37.8 (YB, transient) | 49.7 (N2, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 38.6 (Y, transient) | 30.8 (Y, transient) | 48.2 (Y, transient) |
 |  | ABY=111 11 | 38.3 (Y, transient) | 30.7 (Y, transient) | 47.7 (Y, transient) |
 | yarcs_c2vb_f2n | ABY=000 00 | 50.0 (Y, transient) | 38.1 (Y, transient) | 63.6 (Y, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 43.1 (YB, transient) | 37.6 (YB, transient) | 49.2 (N1, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 43.1 (N1, transient) | 37.6 (YB, transient) | 49.2 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 39.4 (Y, transient) | 31.6 (Y, transient) | 49.0 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.6 (YB, transient) | 48.9 (N2, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.4 (YB, transient) | 48.9 (N2, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 39.2 (Y, transient) | 31.6 (Y, transient) | 48.9 (Y, transient) |
 |  | ABY=111 11 | 38.8 (Y, transient) | 31.4 (Y, transient) | 48.2 (Y, transient) |
 | yarcs_c2vb_f2p | ABY=000 00 | 53.2 (Y, transient) | 41.6 (Y, transient) | 66.2 (Y, transient) |
 |  | ABY=010 hold Y=0 (A=0 B=1) | 42.7 (YB, transient) | 37.3 (YB, transient) | 49.2 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 42.6 (Y, transient) | 34.2 (Y, transient) | 53.0 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.6 (YB, transient) | 49.5 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 43.0 (YB, transient) | 37.6 (YB, transient) | 49.4 (N2, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 42.6 (Y, transient) | 34.2 (Y, transient) | 53.0 (Y, transient) |
 |  | ABY=111 11 | 42.3 (Y, transient) | 34.1 (Y, transient) | 52.4 (Y, transient) |
 | yarcs_c2asym_f0 | ABY=000 00 | 48.2 (Y, transient) | 37.2 (Y, transient) | 60.4 (Y, transient) |
@@ -577,14 +577,14 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=111 11 | 36.9 (Y, transient) | 29.7 (Y, transient) | 45.8 (Y, transient) |
 | yarcs_c2asym_f2 | ABY=000 00 | 53.7 (Y, transient) | 41.3 (Y, transient) | 67.8 (Y, transient) |
 |  | ABY=010 A=0 B=1 (Y=0) | 53.3 (Y, transient) | 40.6 (Y, transient) | 67.5 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 37.1 (YB, transient) | 32.1 (YB, transient) | 43.6 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 37.1 (YB, transient) | 32.1 (YB, transient) | 43.4 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 41.8 (Y, transient) | 33.6 (Y, transient) | 51.9 (Y, transient) |
 |  | ABY=111 11 | 41.0 (Y, transient) | 33.0 (Y, transient) | 50.9 (Y, transient) |
 | yarcs_c2asym_f2n | ABY=000 00 | 53.9 (Y, transient) | 41.3 (Y, transient) | 67.8 (Y, transient) |
 |  | ABY=010 A=0 B=1 (Y=0) | 53.5 (Y, transient) | 40.7 (Y, transient) | 67.8 (Y, transient) |
 |  | ABY=100 hold Y=0 (A=1 B=0) | 37.4 (YB, transient) | 32.4 (YB, transient) | 43.6 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 42.6 (Y, transient) | 34.5 (Y, transient) | 51.9 (YB, transient) |
-|  | ABY=111 11 | 41.6 (Y, transient) | 33.8 (Y, transient) | 51.2 (Y, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 42.1 (Y, transient) | 34.3 (Y, transient) | 51.9 (Y, transient) |
+|  | ABY=111 11 | 41.3 (Y, transient) | 33.6 (Y, transient) | 50.7 (Y, transient) |
 | yarcs_c2asym_f2p | ABY=000 00 | 52.8 (Y, transient) | 41.4 (Y, transient) | 65.5 (Y, transient) |
 |  | ABY=010 A=0 B=1 (Y=0) | 52.3 (Y, transient) | 40.9 (Y, transient) | 65.1 (Y, transient) |
 |  | ABY=100 hold Y=0 (A=1 B=0) | 36.9 (YB, transient) | 31.8 (YB, transient) | 43.1 (YB, transient) |
@@ -643,12 +643,12 @@ The cells of spec.yaml hardening.pulse_cells (yarcs_c2sym_f0, yarcs_c2wf_f0, yar
 |  | ABY=101 | upset | 25.1 (YB) | 28.6 (YB) | 36.4 (YB) |
 |  | ABY=111 | transient | 42.1 (Y) | 57.1 (Y) | 88.2 (Y) |
 | yarcs_c2vb_f0 | ABY=000 | transient | 48.9 (Y) | 71.1 (Y) | 105.1 (YB) |
-|  | ABY=010 | transient | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
-|  | ABY=010 | upset | 37.8 (YB) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=010 | transient | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
+|  | ABY=010 | upset | 37.7 (N1) | 42.6 (N1) | 53.3 (N1) |
 |  | ABY=011 | transient | 38.2 (Y) | 47.9 (YB) | 65.3 (YB) |
 |  | ABY=011 | upset | 40.5 (YB) | 48.0 (YB) | 65.3 (YB) |
-|  | ABY=100 | transient | 37.4 (YB) | 42.1 (N2) | 52.8 (N2) |
-|  | ABY=100 | upset | 37.4 (YB) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=100 | transient | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
+|  | ABY=100 | upset | 37.3 (N2) | 42.1 (N2) | 52.8 (N2) |
 |  | ABY=101 | transient | 38.1 (Y) | 48.2 (YB) | 65.7 (YB) |
 |  | ABY=101 | upset | 40.7 (YB) | 48.4 (YB) | 65.7 (YB) |
 |  | ABY=111 | transient | 37.8 (Y) | 52.1 (Y) | 82.7 (Y) |
@@ -774,7 +774,7 @@ Sensitive drain area per state at tt, um2 (n / p / total):
 
 Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.39 % (Y, ABY=011, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +19.8 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
 
-One terminal per node (side run, yarcs_c2wf_f2 at tt_025C_3v30, main pulse): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several; the engine strikes each node and diffusion type at its terminal of the largest AD/AS. Striking all 18 terminals (66 vectors, 42 of them stood for by another terminal of their node) moved no figure from its node's by more than 0.34 % (YB, ABY=101, upset, terminal a_38_191.t0; limit 1 %).
+Every terminal of a node (main pulse, every cell and corner): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several. Of 1620 vectors at a node's other terminals, 329 lie below the lead's figure, 161 of them by more than 1 %, most -5.89 % (yarcs_c2vb_f2 at ss_100C_3v00, ABY=101 P1, upset); the node's figure is the least over its terminals.
 
 Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
 
@@ -814,7 +814,7 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
 | min Qcrit ABY=000 fC | 48.4 / 37.4 / 60.6 | 50.4 / 38.2 / 64.0 | 54.8 / 42.3 / 68.9 | 52.1 / 40.6 / 64.9 |
-| min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.3 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 |
+| min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.1 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 |
 | min Qcrit ABY=011 fC | 37.9 / 30.5 / 47.2 | 38.6 / 30.8 / 48.2 | 43.6 / 35.3 / 53.7 | 40.9 / 32.9 / 50.9 |
 | min Qcrit ABY=100 fC | 39.6 / 34.2 / 46.5 | 45.7 / 38.6 / 53.7 | 43.4 / 37.7 / 50.5 | 47.4 / 40.9 / 55.4 |
 | min Qcrit ABY=101 fC | 38.1 / 30.6 / 47.4 | 38.7 / 30.9 / 48.4 | 43.9 / 35.6 / 53.9 | 41.1 / 33.0 / 51.1 |
@@ -832,7 +832,7 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.419 / 0.335 / 0.523 | 0.420 / 0.335 / 0.524 |
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
 | drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2394 / 0.5187 | 0.3591 / 0.4060 |
-| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 44.9 / 38.1 / 53.2 | 43.7 / 36.9 / 52.1 |
+| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 44.8 / 38.1 / 53.2 | 43.7 / 36.9 / 52.1 |
 | min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 25.7 / 22.3 / 29.5 | 22.6 / 19.9 / 25.8 |
 | min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 31.3 / 27.2 / 36.8 | 29.4 / 24.9 / 35.1 |
 | min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 28.0 / 24.5 / 32.2 | 28.6 / 25.1 / 32.7 |
@@ -852,9 +852,9 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
 | min Qcrit ABY=000 fC | 48.9 / 37.8 / 61.5 | 50.4 / 38.2 / 64.2 | 50.0 / 38.1 / 63.6 | 53.2 / 41.6 / 66.2 |
-| min Qcrit ABY=010 fC | 37.8 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 |
+| min Qcrit ABY=010 fC | 37.7 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 |
 | min Qcrit ABY=011 fC | 38.2 / 30.8 / 47.4 | 38.6 / 30.8 / 48.2 | 39.4 / 31.6 / 49.0 | 42.6 / 34.2 / 53.0 |
-| min Qcrit ABY=100 fC | 37.4 / 32.6 / 42.6 | 43.6 / 37.8 / 49.7 | 43.0 / 37.6 / 48.9 | 43.0 / 37.6 / 49.5 |
+| min Qcrit ABY=100 fC | 37.3 / 32.6 / 42.4 | 43.4 / 37.8 / 49.7 | 43.0 / 37.4 / 48.9 | 43.0 / 37.6 / 49.4 |
 | min Qcrit ABY=101 fC | 38.1 / 30.8 / 47.2 | 38.6 / 30.8 / 48.2 | 39.2 / 31.6 / 48.9 | 42.6 / 34.2 / 53.0 |
 | min Qcrit ABY=111 fC | 37.8 / 30.5 / 46.8 | 38.3 / 30.7 / 47.7 | 38.8 / 31.4 / 48.2 | 42.3 / 34.1 / 52.4 |
 
@@ -872,9 +872,9 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
 | min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 53.9 / 41.3 / 67.8 | 52.8 / 41.4 / 65.5 |
 | min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 53.5 / 40.7 / 67.8 | 52.3 / 40.9 / 65.1 |
-| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.6 | 37.4 / 32.4 / 43.6 | 36.9 / 31.8 / 43.1 |
-| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 42.6 / 34.5 / 51.9 | 42.7 / 34.4 / 51.2 |
-| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 41.6 / 33.8 / 51.2 | 42.0 / 33.8 / 52.1 |
+| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.4 | 37.4 / 32.4 / 43.6 | 36.9 / 31.8 / 43.1 |
+| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 42.1 / 34.3 / 51.9 | 42.7 / 34.4 / 51.2 |
+| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 41.3 / 33.6 / 50.7 | 42.0 / 33.8 / 52.1 |
 
 ## Datasheets
 
