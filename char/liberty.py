@@ -8,7 +8,7 @@ import functools
 from pathlib import Path
 
 from cells import liberty as reader
-from cells.liberty import Group, bilinear, interp1, records, table_values  # noqa: F401  (the reader's)
+from cells.liberty import Group, _val, bilinear, interp1, records, table_values  # noqa: F401  (the reader's)
 from char.common import CharError, load_spec
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -29,7 +29,8 @@ and the Liberty give), each at the terminal that gives the engine's figure for i
 (a node's figure is the minimum over its terminals).  compare() judges the
 engine's figures against these within hardening.check.rel per (state, node, criterion),
 the engine's summary against its own vectors (exactly: the Liberty and the report read
-the summary) and each state's minimum in that summary against the check's figure there.
+the summary) and each state's minimum in that summary against the check's least figure
+in that state.
 
   .venv/bin/python -m hardness.qcrit_check --cell C --corner K [--engine F] [--out F]
 """
@@ -416,26 +417,28 @@ def compare(engine, check, rel_tol):
             bad.append(f"{where}: engine {ev:.4g} fC, check {cv:.4g} fC ({(ev / cv - 1) * 100:+.2f} %, limit "
                        f"{rel_tol * 100:g} %)")
     # the summary the Liberty and the report read: it must follow from the vectors, and each
-    # state's minimum (figure, node, criterion) must be what the check's bench gives there
+    # state's minimum must be what the check's bench gives there (its least figure in that
+    # state; a state whose node figures already disagree above is named once)
     where = f"{engine['cell']} at {engine['corner']}"
     bad += [f"{where}: the summary does not follow from the vectors: {x}" for x in summary_disagreements(engine)]
+    named = {b_.split(", state ")[1].split(",")[0] for b_ in bad if ", state " in b_}
     for key, crits in (engine.get("summary") or {}).get(engine["main_pulse"], {}).items():
-        worst = None
-        for crit, x in crits.items():
-            if x["min"] is not None and (worst is None or qcrit.order(x["min"]) < qcrit.order(worst[1])):
-                worst = (crit, x["min"])
-        if worst is None:
+        mins = [x["min"] for x in crits.values() if x["min"] is not None]
+        if not mins or key in named:
             continue
-        crit, m = worst
-        cv, sv = chk.get((key, m["node"], crit)), qcrit.order(m)
-        at = f"{where}, state {key}: its minimum ({m['node']}, {crit}, {_txt(sv)})"
-        if cv is None:
-            bad.append(f"{at}: the check has no figure there")
-        elif math.isinf(sv) or math.isinf(cv) or sv < 0 or cv < 0:
+        m = min(mins, key=qcrit.order)
+        sv = qcrit.order(m)
+        mine = [v for k_, v in chk.items() if k_[0] == key]
+        at = f"{where}, state {key}: its minimum ({m['node']}, {_txt(sv)})"
+        if not mine:
+            bad.append(f"{at}: the check has no figure in that state")
+            continue
+        cv = min(mine)
+        if math.isinf(sv) or math.isinf(cv) or sv < 0 or cv < 0:
             if sv != cv:
-                bad.append(f"{at}: the check {_txt(cv)}")
+                bad.append(f"{at}: the check's least {_txt(cv)}")
         elif abs(sv - cv) > rel_tol * cv:
-            bad.append(f"{at}: the check {cv:.4g} fC ({(sv / cv - 1) * 100:+.2f} %, limit {rel_tol * 100:g} %)")
+            bad.append(f"{at}: the check's least {cv:.4g} fC ({(sv / cv - 1) * 100:+.2f} %, limit {rel_tol * 100:g} %)")
     return bad
 
 

@@ -326,7 +326,7 @@ def test_make_rule_lists_every_cell(tmp_path):
     C2 and reference after the GDS and their extraction."""
     import os
     import subprocess
-    assert "ALL_TARGETS += drain-area" in (ROOT / "char" / "char.mk").read_text()
+    assert "ALL_TARGETS += drain-area" in (ROOT / "hardness" / "hardness.mk").read_text()
     build = tmp_path / "build"
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     r = subprocess.run(["make", "-n", "-C", str(ROOT), f"BUILD={build}", "drain-area"], capture_output=True,

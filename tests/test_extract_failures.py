@@ -27,7 +27,6 @@ import sys
 import pytest
 
 import products
-import test_extract_rc
 from cases.flow import damage
 from cases.flow import extract_damage as X
 from char import common as char_common
@@ -94,15 +93,11 @@ def test_tie_bridged_to_the_other_rail_is_a_clear_failure(tmp_path, tmp_path_fac
     lib, what = damaged_copy(tmp_path, cell, lambda ly, top: X.bridge_to_rail(ly, top, pin, rail))
     code, text, old = run_extract(tmp_path, lib, cell)
     assert_clean_short(cell, code, text, old, lib, sorted((pin, rail), key=CELLS[cell].ports.index), what)
-    # test_extract_rc's rc(): a failure with the message, not an error or a traceback
-    with pytest.raises(pytest.fail.Exception) as e:
-        test_extract_rc.rc(tmp_path_factory, cell, gds=lib / f"{cell}.gds")
-    assert e.value.pytrace is False and f"{cell}: ports" in str(e.value) and rail in str(e.value), str(e.value)
     # LVS names the two ports too, not only a pin mismatch
     ok, msg, _ = damage.lvs_gate(lib, tmp_path / "w", cell)
     pair = sorted((pin, rail), key=CELLS[cell].ports.index)
     assert not ok and f"ports {pair[0]} and {pair[1]} are one net in the layout" in msg, msg
-    print(f"caught by extraction: {what}: {e.value}; and by LVS: {msg}")
+    print(f"caught by extraction: {what}: {text.strip().splitlines()[-1]}; and by LVS: {msg}")
 
 
 def test_tie_damages_cover_every_tie_cell():

@@ -296,16 +296,12 @@ def case(**change):
 
 
 def no_flip(rec, states=None):
-    """Every vector (of `states`, else all) and summary entry made 'no flip'."""
+    """Every vector (of `states`, else all) made 'no flip', the summary made again from the
+    vectors (hardness/qcrit.py summarise)."""
     for v in rec["vectors"]:
         if states is None or v["state"] in states:
             v["pulses"][rec["main_pulse"]] = {"result": "no flip", "qcrit_fc": None, "bracket_fc": [2000.0, None]}
-    for key, per in rec["summary"][rec["main_pulse"]].items():
-        if states is None or key in states:
-            for crit in per.values():
-                for n in crit["nodes"].values():
-                    n.update(result="no flip", qcrit_fc=None)
-                crit["min"].update(result="no flip", qcrit_fc=None)
+    rec["summary"] = qcrit.summarise(rec["vectors"], list(rec["states"].items()), rec["pulses"])
     return rec
 
 

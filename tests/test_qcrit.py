@@ -175,7 +175,9 @@ def test_an_upset_needs_at_least_a_transient_charge(cell):
     for (key, term, crit), p in by.items():
         if crit == "upset" and p["qcrit_fc"] is not None:
             t = by[(key, term, "transient")]
-            assert t["qcrit_fc"] is not None and t["bracket_fc"][0] <= p["bracket_fc"][1], (key, term, t, p)
+            # a terminal not below its lead: its transient at or above the lead's bracket
+            assert (t["qcrit_fc"] is not None or t["result"] == "not below") and \
+                t["bracket_fc"][0] <= p["bracket_fc"][1], (key, term, t, p)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -206,6 +208,8 @@ def _bisect_in_ngspice(cell, corner, v, run_dir):
     cor = corner_of(corner, SPEC)
     lg = logic.Logic(LIB[cell])
     st = dict(qcrit.states(lg))[v["state"]]
+    from char.common import prepare_run_dir
+    run_dir = prepare_run_dir(run_dir)
     dut = qcrit.Dut(LIB[cell], ROOT / engine(cell, corner)["netlist"])
     pulse = next(p for p in H["pulses"] if p["name"] == MAIN)
     path, out = qcrit.state_circuit(dut, lg, cor, H, run_dir, st, v["state"], [(0, v["terminal"], v["type"])], 0)
