@@ -15,9 +15,10 @@ Per cell and corner two ngspice runs, one thread each, in the cell's run folder:
            that state's DC solution: an n-diffusion terminal above threshold_frac x vdd
            (the strike's current flows out of the node into the body), a p-diffusion
            terminal below it (into the node from the body).  A site is a state and one
-           sensitive terminal: its circuit (site_<k>.cir) holds one copy of the cell in
-           that state, the fan-out inverter it drives and the strike source, whose
-           waveform each transient sets in place (`alter`).  Every sensitive terminal is
+           sensitive terminal.  One circuit per state (state_<s>.cir) holds one copy of
+           the cell in that state, the fan-out inverter it drives and a strike source per
+           site, each at zero but the one struck, whose waveform each transient sets in
+           place (`alter`: no `reset`, which reads the models again).  Every sensitive terminal is
            struck.  Magic gives every device terminal its own node, so a net's shared or
            folded drain has several, joined by li1; a node's figure is the least over its
            terminals.  Its lead (the largest AD/AS) is searched in full; each other

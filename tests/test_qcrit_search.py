@@ -194,3 +194,25 @@ def test_every_combination_of_the_site_search_is_the_bisections():
         got = qcrit.search_site(st, MAIN, ["transient", "upset"])
         assert got["transient"][0] == bisection(lambda j: j >= jt, 16)
         assert got["upset"][0] == bisection(lambda j: j >= ju, 16)
+
+
+# ---------------------------------------------------------------- the session
+def test_session_runs_commands_and_refuses_what_ngspice_refuses(tmp_path):
+    """hardness/session.py on a small circuit: a transient's result read back; a command
+    ngspice refuses and ngspice ending are errors naming the command, never a silent
+    pass; every command sent is in the transcript."""
+    from char.common import CharError, NgspiceFailed
+    from hardness.session import Session
+    (tmp_path / "c.cir").write_text("* rc\nV1 in 0 PWL(0 0 1n 1)\nR1 in out 1k\nC1 out 0 1p\n.end\n")
+    with Session(tmp_path, "s") as s:
+        s.send(["source c.cir", "option noinit"])
+        out = s.send(["tran 1p 5n 0 10p", "let v = v(out)[length(time) - 1]", 'echo "END $&v"', "destroy all"])
+        end = [float(l.split()[1]) for l in out.splitlines() if l.startswith("END ")]
+        assert len(end) == 1 and 0.9 < end[0] < 1.0, out          # 1 - exp(-4) and a little
+        with pytest.raises(NgspiceFailed, match="ngspice refused 'let w = v\\(nosuchnode\\)'"):
+            s.send(["let w = v(nosuchnode)"])
+        with pytest.raises(CharError, match="line break"):
+            s.send(["echo a\necho b"])
+        with pytest.raises(NgspiceFailed, match="ngspice ended .* at 'quit'"):
+            s.send(["quit"])
+    assert "tran 1p 5n 0 10p" in (tmp_path / "s.cmd").read_text()
