@@ -72,8 +72,15 @@ def far_point(spec=None):
 SETTLE_NS = 8.0
 # time-step cap: ngspice's step control alone (reltol 1e-3, a large tmax) moved delays by
 # up to 12 % and slews by 60 %; against a 4 ps cap (8 ns windows) 10 ps moved the C2's
-# delays by < 0.02 %, transitions by < 0.08 %, energies by < 0.09 %, in half the time
+# delays by < 0.02 %, transitions by < 0.08 %, energies by < 0.09 %, in half the time.
+# A C-element's (kind seq) edges are slower: against 10 ps, 20 ps moved no figure of the
+# folded symmetric C2 at tt, ss, ff, the asymmetric C2 at tt, ss, ff, and the van Berkel
+# C2 and the folded F2N weak-feedback C2 at ff by more than 0.37 % (an arc energy), a
+# transition by 0.32 %, a delay by 0.03 %: within a tenth of the gate this bench judges
+# the Liberty with (tolerances.arc_resim 5 %), in 0.6x the CPU.  The buffer x4's output
+# rise moved by 1.5 % at ff: the other kinds keep 10 ps
 TMAX_PS = 10
+TMAX_PS_SEQ = 20
 # the transients' linear solver: KLU gave every figure of the folded symmetric C2 at ss to
 # 3e-5 of the default solver's (a rail level of 1.6 nV moved by 0.05 pV; no delay, slew or
 # energy by more than its sixth digit) in 0.73x the CPU.  The static deck keeps Sparse 1.3:
@@ -341,14 +348,17 @@ def _toggles(lg, steps, m, vdd):
     return toggles
 
 
-def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SETTLE_NS, tmax_ps=TMAX_PS):
+def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SETTLE_NS, tmax_ps=None):
     """Independent results of one cell at one corner in Liberty units (ns, pF, pJ, nW).
-    settle_ns and tmax_ps: the windows and step cap (other values for measuring them)."""
+    settle_ns and tmax_ps: the windows and step cap (other values for measuring them; the
+    cap by default TMAX_PS_SEQ for a C-element, TMAX_PS for the rest)."""
     spec = spec or load_spec()
     slew_ns, load_pf = point or check_point(spec)
     fs, fl = far_point(spec)
     cell = cell_of(cell) if isinstance(cell, str) else cell
     lg = logic.Logic(cell)
+    if tmax_ps is None:
+        tmax_ps = TMAX_PS_SEQ if lg.kind == "seq" else TMAX_PS
     cor = corner(corner_name, spec)
     vdd = float(cor["vdd"])
     res_nw = float(char_settings(spec)["leak_resolution_nw"])

@@ -117,10 +117,15 @@ def test_a_missing_shared_library_fails_the_run(tmp_path, monkeypatch):
 # ---- one C-element: through the shared library vs ngspice -b --------------------------
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
+    """(folder, the capped run here, make's run through the shared library: its result
+    and its run folder, refused when older than an input make lists for it)."""
+    from products import fresh
     base = tmp_path_factory.mktemp("rest")
     capped = C.characterise(CELL, netlist(CELL), TT, base / "capped", with_rest(kinds=[]))
-    rest = C.characterise(CELL, netlist(CELL), TT, base / "rest", SPEC)
-    return base, capped, rest
+    target = f"build/char/cells/{CELL}__{TT}.json"
+    made = fresh([C.ROOT / target], target, "char")[0]
+    (base / "rest").symlink_to(C.ROOT / "build" / "run" / "char" / f"{CELL}__{TT}")
+    return base, capped, json.loads(made.read_text())
 
 
 def figures(res):
@@ -146,16 +151,24 @@ def test_the_rest_run_agrees_far_inside_the_regression_gate(runs):
     widened = int(log.split("ngrest: ")[-1].split()[0])
     assert widened > 1000, "no step past the cap: the runner did nothing"
     tol = SPEC["tolerances"]["liberty_regression"]
-    for (name, a), (_, b) in zip(figures(rest), figures(capped)):
+    got, ref = dict(figures(rest)), dict(figures(capped))
+    assert set(got) == set(ref), sorted(set(got) ^ set(ref))[:5]
+    for name, b in ref.items():
+        a = got[name]
         floor = 0.1 * tol["abs_ns"] if any(q in name for q in ("delay", "slew")) else 0.0
         assert abs(a - b) <= max(0.1 * tol["rel"] * abs(b), floor) * (1 + 1e-9), (name, a, b)
-    assert rest["leakage"] == capped["leakage"]
+    assert json.loads(json.dumps(capped["leakage"])) == rest["leakage"]
     assert len(figures(rest)) == len(figures(capped)) > 200
 
 
 def test_the_rest_deck_run_by_ngspice_is_the_capped_run(runs):
     """ngspice -b skips the schedule: the same numbers as the deck without it, to the digit."""
     base, capped, _ = runs
-    out = run_ngspice(base / "rest" / "arcs.cir", base / "rest", log_name="plain.log")
+    plain = base / "plain"
+    plain.mkdir()
+    for f in (base / "rest").iterdir():
+        if f.suffix in (".cir", ".spice", ".lib") or f.name == ".spiceinit":
+            (plain / f.name).write_bytes(f.read_bytes())
+    out = run_ngspice(plain / "arcs.cir", plain, log_name="plain.log")
     ref = (base / "capped" / "arcs.log").read_text()
     assert parse_res(out) == parse_res(ref)

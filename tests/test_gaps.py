@@ -144,11 +144,12 @@ def test_bench_reads_the_planned_cells():
 
 def bench_figures(text):
     """(C-element cost per device after / before, projected CI minutes of the planned
-    library on 2 cores, on 8 cores) as report/BENCH.md prints them."""
+    library on 2 cores, on 8 cores) as report/BENCH.md prints them; a projection is None
+    where no fresh-clone CI on that many cores is recorded (report/measured.yaml)."""
     ratio = re.search(r"\| a C-element per device \(s\) \| [\d.]+ \| [\d.]+ \| ([\d.]+) \|", text)
+    assert ratio, "report/BENCH.md: no per-device ratio"
     proj = [re.search(rf"Projected CI wall on {n} cores: (\d+) min", text) for n in (2, 8)]
-    assert ratio and all(proj), "report/BENCH.md: no per-device ratio or no projection on 2 and 8 cores"
-    return float(ratio.group(1)), int(proj[0].group(1)), int(proj[1].group(1))
+    return float(ratio.group(1)), *(int(m.group(1)) if m else None for m in proj)
 
 
 def figure_fails(gaps, bench_md, spec):
@@ -160,6 +161,11 @@ def figure_fails(gaps, bench_md, spec):
     for name, value, limit, text in (("CI cost of one more C-element per device", ratio, b["marginal_frac_max"], f"{ratio:.2f}"),
                                      ("CI of the planned library on 2 cores", minutes, b["ci_minutes_max"], f"{minutes} min"),
                                      ("CI of the planned library on 8 cores", minutes8, b["ci_minutes_max"], f"{minutes8} min")):
+        if value is None:      # no CI on those cores recorded: not measured, so not met
+            if name not in rows_ or not rows_[name][6].startswith("not measured"):
+                fails.append(f"{name}: BENCH.md has no projection (no fresh-clone CI recorded): GAPS.md must say "
+                             f"'not measured'")
+            continue
         if value > limit and (name not in rows_ or not rows_[name][6].startswith(text)):
             fails.append(f"{name}: BENCH.md shows {text} against {limit}: GAPS.md must quote it")
         if value <= limit and name in rows_:
@@ -178,15 +184,36 @@ def test_bench_figure_rows_follow_bench_md(edit):
     spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
     bench_md = (ROOT / "report" / "BENCH.md").read_text()
     ratio, minutes, minutes8 = bench_figures(bench_md)
-    unmet = [ratio > spec["bench"]["marginal_frac_max"], minutes > spec["bench"]["ci_minutes_max"],
-             minutes8 > spec["bench"]["ci_minutes_max"]]
-    if edit == "met":          # just inside every limit: each unmet figure's row must go
+    lim = spec["bench"]["ci_minutes_max"]
+    # a projection BENCH.md lacks is written in (the same sentence as render() writes)
+    for n, m in ((2, minutes), (8, minutes8)):
+        if m is None:
+            bench_md += f"\nProjected CI wall on {n} cores: {lim + 7} min (planted)\n"
+    ratio, minutes, minutes8 = bench_figures(bench_md)
+    rows_ = {r[1] for r in rows(GAPS.read_text()) if r[2] == "figure"}
+    unmet = [n in rows_ for n in ("CI cost of one more C-element per device", "CI of the planned library on 2 cores",
+                                  "CI of the planned library on 8 cores")]
+    if edit == "met":          # just inside every limit: each listed figure's row must go
         bench_md = bench_md.replace(f"| {ratio:.2f} | <= ", f"| {spec['bench']['marginal_frac_max']:.2f} | <= ")
-        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {spec['bench']['ci_minutes_max']} min")
-        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {spec['bench']['ci_minutes_max']} min")
+        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {lim} min")
+        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {lim} min")
         assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == sum(unmet)
     else:                      # a figure past its limit that GAPS.md does not quote
-        over = spec["bench"]["ci_minutes_max"] + 1
-        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {max(minutes + 1, over)} min")
-        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {max(minutes8 + 1, over)} min")
+        bench_md = bench_md.replace(f"2 cores: {minutes} min", f"2 cores: {max(minutes, lim) + 11} min")
+        bench_md = bench_md.replace(f"8 cores: {minutes8} min", f"8 cores: {max(minutes8, lim) + 11} min")
         assert len(figure_fails(GAPS.read_text(), bench_md, spec)) == 2
+
+
+def test_an_unmeasured_projection_needs_its_row():
+    """No 8-core CI recorded (BENCH.md without its projection): GAPS.md must list the
+    figure as 'not measured'; a row quoting a number instead fails."""
+    spec = yaml.safe_load((ROOT / "spec.yaml").read_text())
+    bench_md = re.sub(r"Projected CI wall on 8 cores: \d+ min[^\n]*", "", (ROOT / "report" / "BENCH.md").read_text())
+    gaps = GAPS.read_text()
+    name = "CI of the planned library on 8 cores"
+    row = next((r for r in rows(gaps) if r[1] == name), None)
+    text = gaps if row and row[6].startswith("not measured") else \
+        gaps.rstrip("\n") + f"\n| {len(rows(gaps)) + 1} | {name} | figure | x | – | <= 60 min | not measured | 23 |\n"
+    assert not [f for f in figure_fails(text, bench_md, spec) if name in f]
+    quoted = text.replace("| not measured | 23 |", "| 55 min | 23 |")
+    assert [f for f in figure_fails(quoted, bench_md, spec) if name in f]

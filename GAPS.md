@@ -46,7 +46,8 @@ report/bench.py projects the CI cost from.
 | 27 | F4S narrower than F4 | test | each C-element's F4S cell narrower than its F4 (the folding paper, Section III) | – | passes | not built | 15 |
 | 28 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
 | 29 | ring uses every cell | test | the four-stage ring placed and routed with every cell of the list: it holds one C2 of each topology (F0) on its loop and every inverter, buffer and tie; the twelve folded C2s (F2, F2N, F2P) are routed in the join block and the join/fork block instead, since the ring's start-up proof (block/ring_logic.py) enumerates 2**bits states (15 gates today; 12 more would be 4096 times as many) | – | built, proved | folded C2s not in the ring | 14 |
-| 30 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev); after now holds the hardness engine (hardness.qcrit 1151 s and hardness.qcrit_check 352 s CPU, nearly all of it the four C2s', of the 2221 s they cost in all) and the sign-off anchors; its characterisation (3 corners) takes the short windows at a 10 ps step cap (spec.yaml characterisation.settle: 0.66x the CPU of the 10 ns ones), and ngspice's truncation-error control with a longer step cap moved delays by up to 12 % | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 1.02 (55.5 s against 54.4 s per device) | 11 |
-| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans adds (its C-elements at -330 s + 88.5 s per device, the hardness engine included, combinational cells at the mean) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 1506 min projected (today's CI: 4859 s on 2 cores) | 11 |
-| 32 | CI on 2 cores | figure | the fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`, taskset to 2 cores) of today's library: its C-elements' characterisation (folded cells 1.6-2.4x an unfolded one's), the hardness engine and check, and the tests' independent re-simulation at every corner | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 81 min (4859 s) | 14 |
+| 30 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev 723fac6, both runs side by side in one `make bench`); after holds the hardness engine's grid search with every terminal struck, the check's 9 charges, the characterisation's longer step where a C-element rests, KLU in the strike, check, re-simulation and simcheck transients, and the tests that no longer extract, run LVS or simulate again what make did | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 0.66 (33.9 s against 51.1 s per device) | 23 |
+| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 238 min projected (from the 2-core CI of 723fac6, 4859 s) | 23 |
+| 32 | CI of the planned library on 8 cores | figure | report/BENCH.md: the last fresh-clone CI on 8 cores scaled as row 31 | – | <= 60 min (spec.yaml bench.ci_minutes_max) | not measured | 23 |
+| 33 | CI on 2 cores | figure | the fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`, taskset to 2 cores) of today's library since the cost cut of issue 23 | – | <= 60 min (spec.yaml bench.ci_minutes_max) | not measured | 23 |
 

@@ -1,141 +1,178 @@
 # Sign-off cost (`make bench`)
 
-Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `0ca9424`, after = `e84dc45`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
+Both methods run as CI runs them (`make all`, then `make test`) side by side on one machine, each on 4 cores of its own: before = `723fac6`, after = `629dd1b`.  CPU seconds (user + system, every process), attributed as report/bench.py says.  Regenerate with `make bench` (about twice a CI run's wall time).
 
 ## Whole run
 
 | | before | after | after / before |
 |---|---|---|---|
-| CPU, make all + make test (s) | 4675 | 3160 | 0.68 |
-| wall on 4 cores (s) | 1420 | 847 | 0.60 |
-| the library's own (no cell named) (s) | 743 | 646 | |
+| CPU, make all + make test (s) | 15050 | 10290 | 0.68 |
+| wall on 4 cores (s) | 4123 | 2895 | 0.70 |
+| the library's own (no cell named) (s) | 2450 | 1778 | |
 
 ## Per step (CPU s; make steps by module, tests by file)
 
 | step | before | after | after / before |
 |---|---|---|---|
-| hardness.qcrit | – | 1151.2 | new |
-| char.characterize | 875.7 | 600.4 | 0.69 |
-| tests/test_char_resim.py | 875.2 | 114.8 | 0.13 |
-| tests/test_damage_gates.py | 640.2 | 106.2 | 0.17 |
-| tests/test_char_leakage.py | 395.5 | 28.9 | 0.07 |
-| hardness.qcrit_check | – | 352.1 | new |
-| tests/test_char_simcheck.py | 236.2 | 6.9 | 0.03 |
-| char.simcheck | 206.1 | 61.0 | 0.30 |
-| tests/test_extract_rc.py | 199.6 | 34.5 | 0.17 |
-| tests/test_char_tie.py | 153.4 | 15.0 | 0.10 |
-| study.c2_check | 141.4 | 24.9 | 0.18 |
-| tests/test_drc_signoff.py | 134.4 | 60.8 | 0.45 |
-| study.c2_compare | 79.0 | 18.7 | 0.24 |
-| flow.drc | 78.2 | 47.6 | 0.61 |
-| tests/test_reproducible.py | 74.2 | 8.4 | 0.11 |
-| block.ringsim.sim unwired | 70.7 | 42.6 | 0.60 |
-| char.keeper | 69.8 | 43.3 | 0.62 |
-| tests/test_generators.py | 30.9 | 56.3 | 1.82 |
-| block.ringsim.sim spice | 44.7 | 25.9 | 0.58 |
-| tests/test_char_errors.py | 42.5 | 5.9 | 0.14 |
-| tests/test_keeper_margin.py | 36.4 | 5.1 | 0.14 |
-| tests/test_lvs_cells.py | 32.4 | 30.8 | 0.95 |
-| block.signoff drc | 27.6 | 27.1 | 0.98 |
-| block.ring_powerup | 25.2 | 12.4 | 0.49 |
-| tests/test_models.py | – | 22.3 | new |
-| tests/test_liberty_regression.py | 20.0 | 6.9 | 0.35 |
-| tests/test_block_flow.py | 17.3 | 17.4 | 1.01 |
-| tests/test_char_settle.py | – | 17.1 | new |
-| block/run_block.py pnr | 13.6 | 15.5 | 1.15 |
-| tests/test_ring.py | 15.3 | 12.9 | 0.85 |
-| tests/test_drc_gate.py | 13.5 | 14.7 | 1.09 |
-| tests/test_joinfork_block.py | 14.4 | 13.3 | 0.92 |
-| tests/test_rules_table.py | 7.8 | 14.2 | 1.83 |
-| tests/test_extract_failures.py | – | 12.4 | new |
-| tests/test_rules_deck.py | 10.3 | 10.0 | 0.97 |
-| .venv/bin/pip | 9.8 | 9.8 | 1.00 |
-| flow.lvs | 7.4 | 6.9 | 0.93 |
-| report.datasheet pages | 6.5 | 6.7 | 1.03 |
-| flow.extract | 5.5 | 6.6 | 1.19 |
-| generators.build_cells | 5.4 | 5.5 | 1.02 |
-| study.qcrit_kit | – | 5.3 | new |
-| tests/test_block_failures.py | – | 5.0 | new |
-| tests/test_qcrit.py | – | 4.9 | new |
-| tests/test_ring_sim.py | 4.9 | 4.8 | 0.98 |
-| tests/test_verilog_model.py | 4.8 | 4.7 | 0.97 |
-| tests/test_report.py | 4.3 | 4.0 | 0.93 |
-| block.signoff lvs | 3.7 | 3.8 | 1.00 |
-| tests/test_drain_area.py | – | 3.5 | new |
-| block/run_block.py rcx | 2.9 | 3.5 | 1.21 |
-| tests/test_xor_kit.py | 3.4 | 3.4 | 1.02 |
-| block.ringsim.timing | 3.1 | 3.2 | 1.02 |
-| /root/.py | 3.1 | 3.1 | 1.00 |
-| mkdir | 2.8 | 2.9 | 1.03 |
-| tests/test_keeper_failures.py | – | 2.8 | new |
-| flow.xor | 2.8 | 2.7 | 0.97 |
-| tests/test_datasheet.py | 2.4 | 2.7 | 1.13 |
-| mv | 2.4 | 2.3 | 0.95 |
-| tests/test_liberty_sta.py | 2.2 | 2.3 | 1.07 |
-| block.ringsim.sim | 2.2 | 2.1 | 0.94 |
-| tests/test_lef_view.py | 1.1 | 1.9 | 1.66 |
-| hardness.drain_area | – | 1.8 | new |
-| report/make_report.py | 1.2 | 1.5 | 1.30 |
-| study.kit_pair | 1.3 | 1.4 | 1.04 |
-| touch | 1.2 | 1.3 | 1.08 |
-| block.ringsim.sim extract | 1.2 | 1.3 | 1.07 |
-| block/run_block.py logic | 1.2 | 1.1 | 0.97 |
-| tests/test_char_make.py | 1.0 | 1.2 | 1.13 |
-| char.merge | 1.0 | 1.1 | 1.13 |
-| block.signoff merge | 0.9 | 1.0 | 1.14 |
+| char.characterize | 3451.8 | 3117.0 | 0.90 |
+| char.qcrit | 3336.4 | 0.0 | 0.00 |
+| tests/test_char_leakage.py | 1883.2 | 141.4 | 0.08 |
+| tests/test_char_resim.py | 93.2 | 1657.0 | 17.78 |
+| char.qcrit_check | 1519.0 | 0.0 | 0.00 |
+| hardness.qcrit | – | 1206.5 | new |
+| tests/test_damage_gates.py | 731.5 | 439.5 | 0.60 |
+| char.simcheck | 633.9 | 487.8 | 0.77 |
+| hardness.qcrit_check | – | 506.9 | new |
+| flow.drc | 460.5 | 477.1 | 1.04 |
+| char.keeper | 398.8 | 374.2 | 0.94 |
+| tests/test_reproducible.py | 378.3 | 55.9 | 0.15 |
+| generators.build_cells | 370.7 | 36.7 | 0.10 |
+| study.c2_check | 217.7 | 232.0 | 1.07 |
+| tests/test_drc_signoff.py | 158.8 | 191.3 | 1.20 |
+| tests/test_extract_rc.py | 151.7 | 21.1 | 0.14 |
+| tests/test_generators.py | 135.5 | 57.2 | 0.42 |
+| study.c2_compare | 133.1 | 133.4 | 1.00 |
+| tests/test_lvs_cells.py | 107.2 | 102.6 | 0.96 |
+| tests/test_char_rest.py | – | 93.8 | new |
+| block.ringsim.sim unwired | 82.1 | 90.4 | 1.10 |
+| block.signoff drc | 47.3 | 55.8 | 1.18 |
+| block/run_block.py pnr | 42.5 | 48.1 | 1.13 |
+| block.ringsim.sim spice | 46.3 | 43.6 | 0.94 |
+| tests/test_block_flow.py | 32.4 | 44.8 | 1.39 |
+| tests/test_models.py | 37.1 | 41.2 | 1.11 |
+| tests/test_extract_failures.py | 39.4 | 32.4 | 0.82 |
+| tests/test_joinfork_block.py | 32.3 | 30.7 | 0.95 |
+| tests/test_keeper_margin.py | 30.9 | 31.1 | 1.01 |
+| tests/test_char_settle.py | 29.9 | 28.4 | 0.95 |
+| report.datasheet pages | 22.3 | 29.7 | 1.33 |
+| tests/test_ring.py | 18.9 | 25.6 | 1.35 |
+| tests/test_drc_gate.py | 22.9 | 25.5 | 1.11 |
+| tests/test_char_tie.py | 24.2 | 24.7 | 1.02 |
+| tests/test_liberty_regression.py | 23.5 | 19.2 | 0.82 |
+| block.ring_powerup | 17.9 | 23.2 | 1.30 |
+| tests/test_rules_table.py | 22.7 | 10.4 | 0.46 |
+| flow.extract | 19.6 | 22.5 | 1.14 |
+| flow.lvs | 19.6 | 19.7 | 1.01 |
+| tests/test_keeper_failures.py | 19.2 | 19.4 | 1.01 |
+| tests/test_verilog_model.py | 14.4 | 17.4 | 1.21 |
+| tests/test_report.py | 16.8 | 14.8 | 0.88 |
+| tests/test_qcrit.py | 10.8 | 16.6 | 1.54 |
+| .venv/bin/pip | 15.5 | 15.4 | 1.00 |
+| tests/test_lef_view.py | 12.0 | 15.1 | 1.26 |
+| tests/test_drain_area.py | 8.8 | 14.2 | 1.61 |
+| tests/test_rules_deck.py | 13.7 | 14.1 | 1.03 |
+| tests/test_char_simcheck.py | 14.0 | 13.0 | 0.93 |
+| tests/test_xor_kit.py | 13.1 | 13.8 | 1.05 |
+| flow.xor | 13.6 | 13.5 | 0.99 |
+| tests/test_block_failures.py | 8.7 | 12.3 | 1.42 |
+| char.drain_area | 11.3 | 0.0 | 0.00 |
+| hardness.drain_area | – | 11.0 | new |
+| tests/test_generator_search.py | – | 10.5 | new |
+| tests/test_char_errors.py | 9.8 | 10.5 | 1.07 |
+| tests/test_ring_sim.py | 8.8 | 10.1 | 1.14 |
+| study.qcrit_kit | 9.6 | 6.7 | 0.70 |
+| mkdir | 7.1 | 6.6 | 0.93 |
+| tests/test_datasheet.py | 7.1 | 6.3 | 0.89 |
+| block.signoff lvs | 6.0 | 6.7 | 1.11 |
+| mv | 6.5 | 5.7 | 0.88 |
+| block/run_block.py rcx | 4.4 | 5.7 | 1.30 |
+| /root/.py | 4.9 | 4.9 | 1.00 |
+| block.ringsim.timing | 4.5 | 4.2 | 0.94 |
+| report/make_report.py | 4.1 | 3.9 | 0.95 |
+| tests/test_liberty_sta.py | 3.7 | 4.0 | 1.11 |
+| tests/test_imports.py | – | 3.1 | new |
+| block.ringsim.sim | 3.0 | 2.8 | 0.93 |
+| tests/test_contacts.py | 2.7 | 2.6 | 0.96 |
+| study.kit_pair | 2.2 | 1.8 | 0.81 |
+| report.datasheet data | 2.0 | 2.0 | 0.99 |
+| tests/test_qcrit_search.py | – | 2.0 | new |
+| tests/test_char_make.py | 1.8 | 2.0 | 1.11 |
+| block/run_block.py logic | 1.9 | 1.9 | 1.00 |
+| char.merge | 1.5 | 1.8 | 1.20 |
+| block.ringsim.sim extract | 1.8 | 1.8 | 1.01 |
+| touch | 1.4 | 1.6 | 1.09 |
+| block.signoff merge | 1.2 | 1.5 | 1.24 |
+| tests/test_spec_pins.py | 1.4 | 0.9 | 0.60 |
+| hardness.results | – | 1.2 | new |
+| tests/test_rules_anchors.py | 1.1 | 1.0 | 0.91 |
 
 ## Per cell (CPU s over every step and test; devices of the extracted netlist)
 
 | cell | devices | before | after | after per device |
 |---|---|---|---|---|
-| yarcs_tap | – | 6 | 1 | – |
-| yarcs_fill_1 | – | 7 | 1 | – |
-| yarcs_fill_2 | – | 7 | 1 | – |
-| yarcs_c2sym_f0 | 12 | 583 | 626 | 52.1 |
-| yarcs_c2wf_f0 | 8 | 557 | 459 | 57.4 |
-| yarcs_c2vb_f0 | 12 | 611 | 839 | 69.9 |
-| yarcs_c2asym_f0 | 8 | 425 | 297 | 37.2 |
-| yarcs_inv_x1 | 2 | 189 | 38 | 19.2 |
-| yarcs_inv_x2 | 4 | 200 | 31 | 7.8 |
-| yarcs_inv_x4 | 8 | 235 | 44 | 5.5 |
-| yarcs_buf_x1 | 4 | 207 | 33 | 8.3 |
-| yarcs_buf_x2 | 6 | 211 | 37 | 6.2 |
-| yarcs_buf_x4 | 10 | 243 | 49 | 4.9 |
-| yarcs_tiehi | 2 | 236 | 24 | 12.2 |
-| yarcs_tielo | 2 | 215 | 33 | 16.4 |
+| yarcs_tap | – | 2 | 1 | – |
+| yarcs_fill_1 | – | 3 | 2 | – |
+| yarcs_fill_2 | – | 3 | 2 | – |
+| yarcs_c2sym_f0 | 12 | 715 | 352 | 29.4 |
+| yarcs_c2sym_f2 | 24 | 1187 | 722 | 30.1 |
+| yarcs_c2sym_f2n | 18 | 975 | 695 | 38.6 |
+| yarcs_c2sym_f2p | 18 | 828 | 540 | 30.0 |
+| yarcs_c2wf_f0 | 8 | 538 | 367 | 45.9 |
+| yarcs_c2wf_f2 | 14 | 746 | 568 | 40.5 |
+| yarcs_c2wf_f2n | 11 | 564 | 441 | 40.1 |
+| yarcs_c2wf_f2p | 11 | 602 | 434 | 39.4 |
+| yarcs_c2vb_f0 | 12 | 749 | 446 | 37.1 |
+| yarcs_c2vb_f2 | 24 | 1236 | 832 | 34.7 |
+| yarcs_c2vb_f2n | 18 | 1101 | 754 | 41.9 |
+| yarcs_c2vb_f2p | 18 | 903 | 589 | 32.7 |
+| yarcs_c2asym_f0 | 8 | 361 | 223 | 27.9 |
+| yarcs_c2asym_f2 | 16 | 649 | 443 | 27.7 |
+| yarcs_c2asym_f2n | 12 | 447 | 284 | 23.7 |
+| yarcs_c2asym_f2p | 12 | 447 | 304 | 25.3 |
+| yarcs_inv_x1 | 2 | 76 | 63 | 31.5 |
+| yarcs_inv_x2 | 4 | 63 | 59 | 14.9 |
+| yarcs_inv_x4 | 8 | 82 | 82 | 10.2 |
+| yarcs_buf_x1 | 4 | 63 | 60 | 14.9 |
+| yarcs_buf_x2 | 6 | 70 | 68 | 11.4 |
+| yarcs_buf_x4 | 10 | 92 | 89 | 8.9 |
+| yarcs_tiehi | 2 | 42 | 38 | 19.1 |
+| yarcs_tielo | 2 | 56 | 54 | 26.9 |
 
 ## Per cell and corner (CPU s)
 
 | cell | ff_n40C_3v60 before / after | ss_100C_3v00 before / after | tt_025C_3v30 before / after |
 |---|---|---|---|
-| yarcs_c2sym_f0 | 245 / 155 | 86 / 160 | 121 / 279 |
-| yarcs_c2wf_f0 | 176 / 99 | 65 / 112 | 95 / 177 |
-| yarcs_c2vb_f0 | 260 / 197 | 86 / 223 | 120 / 385 |
-| yarcs_c2asym_f0 | 161 / 75 | 58 / 82 | 94 / 117 |
-| yarcs_inv_x1 | 72 / 8 | 23 / 9 | 53 / 9 |
-| yarcs_inv_x2 | 67 / 6 | 24 / 7 | 56 / 6 |
-| yarcs_inv_x4 | 80 / 10 | 31 / 11 | 65 / 9 |
-| yarcs_buf_x1 | 68 / 6 | 24 / 7 | 60 / 6 |
-| yarcs_buf_x2 | 72 / 7 | 27 / 9 | 59 / 7 |
-| yarcs_buf_x4 | 87 / 11 | 35 / 13 | 66 / 10 |
-| yarcs_tiehi | 60 / 4 | 42 / 3 | 72 / 3 |
-| yarcs_tielo | 64 / 13 | 39 / 4 | 76 / 4 |
+| yarcs_c2sym_f0 | 135 / 72 | 141 / 123 | 330 / 115 |
+| yarcs_c2sym_f2 | 303 / 179 | 327 / 301 | 449 / 167 |
+| yarcs_c2sym_f2n | 200 / 122 | 235 / 394 | 457 / 113 |
+| yarcs_c2sym_f2p | 209 / 117 | 242 / 243 | 302 / 124 |
+| yarcs_c2wf_f0 | 87 / 62 | 109 / 91 | 210 / 83 |
+| yarcs_c2wf_f2 | 152 / 93 | 190 / 197 | 214 / 99 |
+| yarcs_c2wf_f2n | 113 / 81 | 129 / 134 | 159 / 80 |
+| yarcs_c2wf_f2p | 120 / 80 | 146 / 132 | 169 / 76 |
+| yarcs_c2vb_f0 | 129 / 87 | 154 / 199 | 408 / 121 |
+| yarcs_c2vb_f2 | 304 / 187 | 341 / 375 | 474 / 188 |
+| yarcs_c2vb_f2n | 228 / 138 | 242 / 425 | 532 / 127 |
+| yarcs_c2vb_f2p | 224 / 134 | 261 / 259 | 335 / 137 |
+| yarcs_c2asym_f0 | 84 / 48 | 80 / 75 | 157 / 61 |
+| yarcs_c2asym_f2 | 158 / 110 | 181 / 186 | 240 / 93 |
+| yarcs_c2asym_f2n | 115 / 70 | 129 / 104 | 151 / 64 |
+| yarcs_c2asym_f2p | 115 / 82 | 124 / 114 | 155 / 66 |
+| yarcs_inv_x1 | 17 / 13 | 16 / 15 | 22 / 14 |
+| yarcs_inv_x2 | 11 / 10 | 13 / 13 | 16 / 12 |
+| yarcs_inv_x4 | 17 / 16 | 17 / 23 | 22 / 18 |
+| yarcs_buf_x1 | 11 / 12 | 14 / 14 | 16 / 13 |
+| yarcs_buf_x2 | 13 / 15 | 15 / 17 | 19 / 15 |
+| yarcs_buf_x4 | 18 / 22 | 21 / 22 | 27 / 22 |
+| yarcs_tiehi | 6 / 5 | 5 / 5 | 7 / 7 |
+| yarcs_tielo | 20 / 18 | 7 / 6 | 9 / 9 |
 
 ## Marginal cost of one more cell over the whole CI (three corners)
 
 | | before | after | after / before | target |
 |---|---|---|---|---|
-| a C-element (mean of 4) (s) | 544 | 555 | 1.02 | |
-| a C-element per device (s) | 54.4 | 55.5 | 1.02 | <= 0.2 |
-| a combinational cell (mean of 6) (s) | 214 | 39 | 0.18 | |
+| a C-element (mean of 16) (s) | 753 | 500 | 0.66 | |
+| a C-element per device (s) | 51.1 | 33.9 | 0.66 | <= 0.2 |
+| a combinational cell (mean of 6) (s) | 74 | 70 | 0.94 | |
 
-C-element cost after = -330 s + 88.5 s per device (least squares over the 4 C-elements).
+C-element cost after = 23 s + 32.3 s per device (least squares over the 16 C-elements).
 
 ## The planned library (GAPS.md)
 
-35 more cells (10 logic cells now, 45 planned): +54673 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +916 s for the steps that grow with the cell count (spec.yaml bench.scaling), 58748 s CPU in all.
+23 more cells (22 logic cells now, 45 planned): +18373 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1519 s for the steps that grow with the cell count (spec.yaml bench.scaling), 30182 s CPU in all.
 
-Projected CI wall on 2 cores: 1506 min (the last fresh-clone CI on 2 cores, 4859 s, scaled by the CPU after / the CPU planned); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 238 min (the last fresh-clone CI on 2 cores, 4859 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
+
 
 ## The new characterisation against the committed Liberty (made by the method before)
 
@@ -162,7 +199,7 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-- 2 cores (taskset): 4859 s; 8 cores: None s (report/measured.yaml, 2026-12-18).
+- 2 cores (taskset): 4859 s; 8 cores: – s (report/measured.yaml, 2026-12-18).
 
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)
