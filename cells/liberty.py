@@ -63,12 +63,24 @@ def parse(path_or_text):
             text = Path(path_or_text).read_text()
         except OSError as e:
             raise LibertyError(f"{where}: cannot read Liberty file ({e})")
+    hit = _PARSED.get(text)
+    if hit is not None:
+        return hit
     try:
-        return _parse_tokens(_tokens(text))
+        top = _parse_tokens(_tokens(text))
     except IndexError:
         raise LibertyError(f"{where}: Liberty text ends inside a group or attribute")
     except LibertyError as e:
         raise LibertyError(f"{where}: {e}")
+    # the last few texts parsed, by their content: a check that reads one file several
+    # times (char/checks.py entries: three) parses it once; no reader changes the tree
+    _PARSED[text] = top
+    while len(_PARSED) > _PARSED_MAX:
+        _PARSED.pop(next(iter(_PARSED)))
+    return top
+
+
+_PARSED, _PARSED_MAX = {}, 4
 
 
 def _parse_tokens(toks):

@@ -298,12 +298,22 @@ def _check_kit(names, where, kit_root=None):
     return list(names)
 
 
+# libyaml's parser where PyYAML has it: the same data as yaml.safe_load, about 9x faster on
+# spec.yaml and the topology list, which every step and many tests read
+_YAML_LOADER = getattr(yaml, "CSafeLoader", yaml.SafeLoader)
+
+
+def read_yaml(text):
+    """yaml.safe_load(text), by libyaml's parser where it is built in."""
+    return yaml.load(text, Loader=_YAML_LOADER)
+
+
 def load(path=TOPO, kit_root=None):
     """{name: Cell} of every entry of the topology list, checked (kit_root: the kit's
     sky130_fd_sc_hvl folder the `kit` names are looked up in, default cells.kit.root())."""
     path = Path(path)
     try:
-        topo = yaml.safe_load(path.read_text())
+        topo = read_yaml(path.read_text())
     except FileNotFoundError:
         raise LibraryError(f"{_rel(path)}: topology list missing")
     except yaml.YAMLError as e:
@@ -362,11 +372,11 @@ def load(path=TOPO, kit_root=None):
 
 
 def row_w(path=TOPO):
-    return yaml.safe_load(Path(path).read_text())["row_w"]
+    return read_yaml(Path(path).read_text())["row_w"]
 
 
 def prefix(path=TOPO):
-    return yaml.safe_load(Path(path).read_text())["library_prefix"]
+    return read_yaml(Path(path).read_text())["library_prefix"]
 
 
 def logic_cells(path=TOPO):

@@ -10,7 +10,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec.yaml"
@@ -56,15 +55,17 @@ def jobs():
 
 
 def load_spec(path=SPEC):
+    from cells.library import read_yaml
     try:
-        return yaml.safe_load(Path(path).read_text())
+        return read_yaml(Path(path).read_text())
     except FileNotFoundError:
         raise CharError(f"{path}: spec file missing")
 
 
 def load_topologies(path=TOPO):
+    from cells.library import read_yaml
     try:
-        return yaml.safe_load(Path(path).read_text())
+        return read_yaml(Path(path).read_text())
     except FileNotFoundError:
         raise CharError(f"{path}: topology list missing")
 

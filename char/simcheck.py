@@ -28,6 +28,12 @@ LIB_TT = COMMITTED_LIB / f"{lib_name(typical_corner())}.lib"
 MARGIN_NS = 20.0      # each step: hold window + margin before the sample
 SAMPLE_BEFORE_NS = 1.0
 TSTEP_NS = 0.05
+# the time-step cap: ngspice caps at TSTEP_NS when none is given; the PWL corners and the
+# truncation error set the steps around an edge either way.  Against the 0.05 ns cap, on
+# all 72 runs (every logic cell at every corner), a 0.5 ns cap moved no sample and no hold
+# window's min or max by more than 0.09 % of VDD (the gate: tolerances.hold_state_rail_frac,
+# 10 %), in 0.13x the CPU (van Berkel F2 at ss: 12.4 s -> 1.6 s)
+TMAX_NS = 0.5
 
 
 def walk_from(cell, lib_path=LIB_TT):
@@ -76,7 +82,7 @@ def spice_deck(lgc, netlist, cor, walk, spec, source):
         "TEMP": cor["temp_c"], "VDD": f"{vdd:g}", "OUT": y,
         "SOURCES": "\n".join(f"V{p} {p.lower()} 0 PWL({pwl(i)})" for i, p in enumerate(lgc.inputs)),
         "DUT": dut, "LOAD": f"{sdc['output_load_pf']:g}", "STEP_NS": f"{step:g}", "HOLD_NS": f"{hold_ns:g}",
-        "TSTEP": f"{TSTEP_NS:g}", "TSTOP": f"{len(walk) * step:g}", "MEAS": "\n".join(meas),
+        "TSTEP": f"{TSTEP_NS:g}", "TMAX": f"{TMAX_NS:g}", "TSTOP": f"{len(walk) * step:g}", "MEAS": "\n".join(meas),
         "ECHO": 'echo "RES sim ' + " ".join(f"{k}=$&{k}" for k in keys) + '"'}), step
 
 

@@ -94,9 +94,8 @@ def tool(name):
 
 
 def load_spec():
-    import yaml
-    with open(SPEC) as f:
-        return yaml.safe_load(f)
+    from cells.library import read_yaml
+    return read_yaml(Path(SPEC).read_text())
 
 
 def cell_gds(cell, gds_dir=None):

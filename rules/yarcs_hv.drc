@@ -76,18 +76,27 @@ gate_len_edges = gate.edges.inside_part(diff)
 gate_w_edges   = gate.edges.not(gate_len_edges)
 
 # "encloses by v in one direction": the contact grown by v along x, or along y,
-# lies inside the outer layer (PER licon.7, licon.8a).  Per contact, in Ruby.
+# lies inside the outer layer (PER licon.7, licon.8a).  Every contact's two grown boxes
+# are judged at once, each alone (raw: no merging of neighbouring boxes), against the
+# merged outer layer; a contact fails when both of its boxes do.  (A loop subtracting
+# the whole layer from each box took 16 of the 20 s of a 700-instance array.)
 def yarcs_one_direction(engine, inner, outer, v)
   dbu_v = (v / engine.dbu).round
   outer_r = outer.data.dup
   outer_r.merged_semantics = true
-  bad = RBA::Region::new
+  contacts = []
+  grown = { :x => RBA::Region::new, :y => RBA::Region::new }
+  grown.each_value { |g| g.merged_semantics = false }
   inner.data.each do |p|
     b = p.bbox
-    ok_x = (RBA::Region::new(b.enlarged(dbu_v, 0)) - outer_r).is_empty?
-    ok_y = (RBA::Region::new(b.enlarged(0, dbu_v)) - outer_r).is_empty?
-    bad.insert(p) unless ok_x || ok_y
+    contacts << [p, b.enlarged(dbu_v, 0), b.enlarged(0, dbu_v)]
+    grown[:x].insert(contacts[-1][1])
+    grown[:y].insert(contacts[-1][2])
   end
+  out = {}
+  grown.each { |k, g| out[k] = {}; g.not_inside(outer_r).each { |q| out[k][q.bbox.to_s] = true } }
+  bad = RBA::Region::new
+  contacts.each { |p, bx, by| bad.insert(p) if out[:x][bx.to_s] && out[:y][by.to_s] }
   DRC::DRCLayer::new(engine, bad)
 end
 

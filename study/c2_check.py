@@ -51,6 +51,11 @@ SETTLE_NS = 6.0
 # time-step cap: crossings are interpolated between points this close; a 4 ps cap moved
 # no delay by more than 0.1 ps and ran 1.6 times longer
 TMAX_PS = 10
+# the transient's linear solver: KLU gave every figure of the folded symmetric and the
+# weak-feedback F0 C2 at tt, ss and ff to 7e-7 of the default solver's, in 0.7x to 0.85x
+# the CPU (one circuit of many copies); the static deck keeps Sparse 1.3 (fA leakage,
+# char/characterize.py)
+EVENTS_OPTIONS = "reltol=1e-4 klu"
 GMIN_FACTOR = 0.1
 # the characterisation's leakage tolerances; Newton's iteration limits (op, DC sweep
 # points) raised from ngspice's 100 and 50, as for the bench
@@ -109,7 +114,7 @@ def events_deck(lg, staged, cor, s, events):
     vdd = float(cor["vdd"])
     ramp = float(s["slew_ns"]) / 0.6
     tstop = T_EVENT_NS + ramp + SETTLE_NS
-    L = _head(lg, staged, cor, "one copy per event, one transient") + [".option reltol=1e-4"]
+    L = _head(lg, staged, cor, "one copy per event, one transient") + [f".option {EVENTS_OPTIONS}"]
     # each copy from the DC state before its event: its inputs, and Y held at its level
     # by .ic while the operating point is found (a nodeset, a first guess only, let the
     # weak-feedback C2 at ff_n40C_3v60 start a copy at the other level)

@@ -130,7 +130,7 @@ def test_removed_only_contact_is_caught_by_lvs(tmp_path, cell):
     assert any(k == "licon" for k, _ in found), f"{cell}: no poly/diffusion licon is the only one of its node"
     libs, whats = [], []
     for n, (key, box) in enumerate(found):
-        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        lib = damage.copy_lib(tmp_path / f"lib{n}", [cell])     # LVS reads this cell's GDS alone
         ly, top = damage.open_cell(lib, cell)
         whats.append(damage.remove_box(ly, top, key, box))
         damage.save(ly, lib, cell)
@@ -171,7 +171,7 @@ def test_cut_internal_strap_is_caught_by_lvs(tmp_path, cell):
     straps = damage.internal_straps(ly, top)
     libs, whats = [], []
     for n, (strap, ends) in enumerate(straps):
-        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        lib = damage.copy_lib(tmp_path / f"lib{n}", [cell])     # LVS reads this cell's GDS alone
         ly, top = damage.open_cell(lib, cell)
         whats.append(damage.cut_strap(ly, top, strap, ends))
         damage.save(ly, lib, cell)
@@ -440,7 +440,7 @@ def test_lvs_batch_gives_each_copy_its_own_netlist(tmp_path):
     shutil.copy(common.cell_gds(common.the_tap()), wrong / f"{cell}.gds")
     libs = [wrong, common.GDS_DIR]
     for n, (key, box) in enumerate(damage.only_contacts(ly, top)[:2]):
-        lib = damage.copy_lib(tmp_path / f"lib{n}")
+        lib = damage.copy_lib(tmp_path / f"lib{n}", [cell])
         l2, t2 = damage.open_cell(lib, cell)
         damage.remove_box(l2, t2, key, box)
         damage.save(l2, lib, cell)

@@ -267,15 +267,35 @@ def test_error_planted_in_one_group_is_named_by_its_cell(tmp_path):
     assert by["magic"] > 0 and by["kit"] > 0, by
 
 
-@pytest.mark.parametrize("cell", LOGIC)
-def test_lone_cell_is_not_clean_without_taps(tmp_path, cell):
-    """Sanity of the contexts: alone, a logic cell lacks its taps (Magic LU) and its
-    nwell ends on the cell side (hvdifftap.17): the checkers must see that."""
-    gds = common.cell_gds(cell)
-    m = drc.run_magic(gds, tmp_path, [cell])[cell]
-    y = drc.run_yarcs(gds, tmp_path, cell)
-    assert m.count > 0 and y.count > 0, (drc.describe(m), drc.describe(y))
-    assert any("LU." in i.category for i in m.items), drc.describe(m)
+def test_lone_cells_are_not_clean_without_taps(tmp_path):
+    """Sanity of the contexts: alone, every logic cell lacks its taps (Magic LU) and its
+    nwell ends on the cell side (hvdifftap.17): the checkers must see that in each cell.
+    The cells lie in one layout without taps, batch_gap() apart (no rule reaches from one
+    into the next), checked by one Magic and one deck run; an error counts for a cell only
+    when it lies in that cell alone."""
+    slots = [(cell, common.GDS_DIR, [cell]) for cell in LOGIC]
+    gds = arrays.build_batch(slots, tmp_path / "ctx", name="ctx_lone")
+    placed = arrays.placements(gds)
+    assert sorted(p["base"] for p in placed) == sorted(LOGIC), placed
+    top = drc.gds_top(gds)
+    m = drc.run_magic(gds, tmp_path / "magic", [top], flatten=True)[top]
+    y = drc.run_yarcs(gds, tmp_path / "yarcs", top)
+    slot_of = {p["cell"]: p["slot"] for p in placed}
+
+    def own(run):
+        out = {cell: [] for cell in LOGIC}
+        for it in run.items:
+            where = {slot_of[w.split(" ")[0]] for w in arrays.cell_at(placed, it.bbox, it.cell)}
+            if len(where) == 1:
+                out[where.pop()].append(it)
+        return out
+
+    mo, yo = own(m), own(y)
+    clean = [cell for cell in LOGIC if not mo[cell] or not yo[cell] or not any("LU." in i.category for i in mo[cell])]
+    assert not clean, "lone cells the checkers found clean (no LU error in Magic, or no deck error): " + ", ".join(
+        f"{c} (magic {sorted({i.category for i in mo[c]})}, yarcs {sorted({i.category for i in yo[c]})})" for c in clean)
+    print(f"{len(LOGIC)} lone cells, each with Magic LU and deck errors of its own "
+          f"(magic {m.count}, yarcs {y.count} in all)")
 
 
 def test_taps_too_far_apart_fail_latch_up(tmp_path):

@@ -59,23 +59,29 @@ def test_cell_passes_lvs(cell):
         assert lay == fingers, f"{cell}: layout fingers {lay} vs the entry's {fingers}"
 
 
+# one grid step, each side; under half a step (inside the tolerance); one step of L
+GRID_CASES = [("w", +GRID, True), ("w", -GRID, True), ("w", +GRID * 0.4, False), ("l", +GRID, True)]
+
+
 @pytest.mark.parametrize("cell", LOGIC)
-@pytest.mark.parametrize("param,delta,caught", [
-    ("w", +GRID, True), ("w", -GRID, True),        # one grid step, each side
-    ("w", +GRID * 0.4, False),                     # under half a step: inside the tolerance
-    ("l", +GRID, True),
-])
-def test_grid_step_on_the_widest_device(tmp_path, cell, param, delta, caught):
+def test_grid_step_on_the_widest_device(tmp_path, cell):
+    """Each case of GRID_CASES on the cell's widest device, in a copy of the CDL each; the
+    copies share one Magic run (flow/lvs.py lvs_many), netgen judges each on its own."""
     dev = _widest(cell)
-    cdl, old, new = _cdl_with(tmp_path, cell, dev.name, param, delta)
-    r = lvs.lvs_cell(cell, cdl=cdl, workdir=tmp_path, out_spice=tmp_path / f"{cell}.lvs.spice")
-    if caught:
-        assert not r.passed, f"{cell}: {dev.name} (nf={dev.nf}) {param} {old} -> {new} passed LVS: {r.summary()}"
-        assert r.unique, "topology is unchanged, so netgen still matches uniquely"
-        assert r.property_errors, r.summary()
-        print(f"caught by LVS (property error): {cell} {dev.name} nf={dev.nf} {param} {old} -> {new}")
-    else:
-        assert r.passed, f"{cell}: {dev.name} {param} {old} -> {new} (under half a grid step) failed: {r.summary()}"
+    jobs, cases = [], []
+    for n, (param, delta, caught) in enumerate(GRID_CASES):
+        cdl, old, new = _cdl_with(tmp_path / f"c{n}", cell, dev.name, param, delta)
+        cases.append((caught, f"{cell}: {dev.name} (nf={dev.nf}) {param} {old} -> {new}"))
+        jobs.append((cell, common.cell_gds(cell), tmp_path / f"run{n}", tmp_path / f"{cell}.{n}.lvs.spice", cdl))
+    for (caught, what), r in zip(cases, lvs.lvs_many(jobs, tmp_path / "magic")):
+        assert not isinstance(r, Exception), f"{what}: LVS could not run: {r}"
+        if caught:
+            assert not r.passed, f"{what} passed LVS: {r.summary()}"
+            assert r.unique, "topology is unchanged, so netgen still matches uniquely"
+            assert r.property_errors, r.summary()
+            print(f"caught by LVS (property error): {what}")
+        else:
+            assert r.passed, f"{what} (under half a grid step) failed: {r.summary()}"
 
 
 # W and L just past the tolerance the gate sets (flow/lvs.py property_tolerance: half a grid
