@@ -196,10 +196,12 @@ def main():
     out += ring_sim.report_lines()
     meas = yaml.safe_load((ROOT / "report" / "measured.yaml").read_text())
     eight = f", {meas['ci_run_time_s_8_cores']} s on 8 cores" if meas.get("ci_run_time_s_8_cores") else ""
-    out += ["## CI", "", f"Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone: "
-            f"{meas['ci_run_time_s']} s on {meas['ci_cores']} cores{eight} ({meas['ci_date']}).  What each step "
-            f"and cell costs, before and after the trimmed model library and the faster benches: report/BENCH.md "
-            f"(`make bench`).", ""]
+    commit = f" of {meas['ci_commit']}" if meas.get("ci_commit") else ""
+    out += ["## CI", "", f"Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone{commit}: "
+            f"{meas['ci_run_time_s']} s on {meas['ci_cores']} cores{eight} ({meas['ci_date']}; limit "
+            f"{spec['bench']['ci_minutes_max']} min, spec.yaml bench.ci_minutes_max).  What each step and cell "
+            f"costs, the method of spec.yaml bench.base_rev against a later one, and the planned library's CI "
+            f"projected: report/BENCH.md (`make bench`).", ""]
     print("\n".join(out))
 
 

@@ -171,7 +171,9 @@ C-element cost after = 23 s + 32.3 s per device (least squares over the 16 C-ele
 
 23 more cells (22 logic cells now, 45 planned): +18373 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1519 s for the steps that grow with the cell count (spec.yaml bench.scaling), 30182 s CPU in all.
 
-Projected CI wall on 2 cores: 238 min (the last fresh-clone CI on 2 cores, 4859 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 186 min (the last fresh-clone CI on 2 cores, 3804 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
+
+Projected CI wall on 8 cores: 71 min (the last fresh-clone CI on 8 cores, 1448 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
 
 
 ## The new characterisation against the committed Liberty (made by the method before)
@@ -199,7 +201,7 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-- 2 cores (taskset): 4859 s; 8 cores: – s (report/measured.yaml, 2026-12-18).
+- 2 cores (taskset): 3804 s; 8 cores: 1448 s (report/measured.yaml, 2026-12-18).
 
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)
@@ -208,62 +210,62 @@ CPU seconds of the ngspice runs each result records (hardness/qcrit.py, hardness
 
 | cell | corner | vectors | pulses | transients a vector and pulse | engine (s) | check (s) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 10.5 | 1.5 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 9.5 | 1.2 | 0.0 |
-| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 12.5 | 2.1 | 0.0 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 5.9 | 6.9 | 4.6 |
-| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 6.4 | 6.8 | 4.6 |
-| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 6.5 | 12.6 | 10.3 |
-| yarcs_c2asym_f2 | ff_n40C_3v60 | 48 | 1 | 3.5 | 16.1 | 9.3 |
-| yarcs_c2asym_f2 | ss_100C_3v00 | 48 | 1 | 3.6 | 20.5 | 8.2 |
-| yarcs_c2asym_f2 | tt_025C_3v30 | 48 | 1 | 3.5 | 13.7 | 7.1 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | 38 | 1 | 4.2 | 8.8 | 4.7 |
-| yarcs_c2asym_f2n | ss_100C_3v00 | 38 | 1 | 4.4 | 13.7 | 5.9 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | 38 | 1 | 4.4 | 9.3 | 7.6 |
-| yarcs_c2asym_f2p | ff_n40C_3v60 | 34 | 1 | 4.5 | 8.9 | 5.7 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | 34 | 1 | 4.8 | 10.3 | 7.2 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | 34 | 1 | 4.6 | 9.0 | 4.8 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 5.5 | 15.0 | 6.1 |
-| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 5.5 | 14.9 | 6.3 |
-| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 5.6 | 25.5 | 18.7 |
-| yarcs_c2sym_f2 | ff_n40C_3v60 | 76 | 1 | 3.2 | 33.2 | 12.8 |
-| yarcs_c2sym_f2 | ss_100C_3v00 | 76 | 1 | 3.3 | 41.9 | 12.0 |
-| yarcs_c2sym_f2 | tt_025C_3v30 | 76 | 1 | 3.3 | 30.1 | 13.1 |
-| yarcs_c2sym_f2n | ff_n40C_3v60 | 57 | 1 | 3.9 | 21.1 | 9.6 |
-| yarcs_c2sym_f2n | ss_100C_3v00 | 57 | 1 | 4.0 | 25.7 | 10.3 |
-| yarcs_c2sym_f2n | tt_025C_3v30 | 57 | 1 | 4.0 | 20.3 | 9.6 |
-| yarcs_c2sym_f2p | ff_n40C_3v60 | 57 | 1 | 4.0 | 24.3 | 9.9 |
-| yarcs_c2sym_f2p | ss_100C_3v00 | 57 | 1 | 4.2 | 27.5 | 9.3 |
-| yarcs_c2sym_f2p | tt_025C_3v30 | 57 | 1 | 4.2 | 20.9 | 9.5 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 5.3 | 20.2 | 6.0 |
-| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 6.4 | 28.4 | 6.2 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 5.0 | 32.3 | 25.0 |
-| yarcs_c2vb_f2 | ff_n40C_3v60 | 108 | 1 | 3.0 | 41.6 | 15.2 |
-| yarcs_c2vb_f2 | ss_100C_3v00 | 108 | 1 | 4.0 | 62.8 | 13.6 |
-| yarcs_c2vb_f2 | tt_025C_3v30 | 108 | 1 | 3.6 | 46.1 | 11.6 |
-| yarcs_c2vb_f2n | ff_n40C_3v60 | 81 | 1 | 4.0 | 28.2 | 9.5 |
-| yarcs_c2vb_f2n | ss_100C_3v00 | 81 | 1 | 5.5 | 48.5 | 9.8 |
-| yarcs_c2vb_f2n | tt_025C_3v30 | 81 | 1 | 4.6 | 30.5 | 9.5 |
-| yarcs_c2vb_f2p | ff_n40C_3v60 | 81 | 1 | 3.6 | 24.9 | 8.8 |
-| yarcs_c2vb_f2p | ss_100C_3v00 | 81 | 1 | 4.5 | 40.8 | 10.5 |
-| yarcs_c2vb_f2p | tt_025C_3v30 | 81 | 1 | 4.2 | 29.2 | 8.9 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 6.1 | 16.6 | 5.5 |
-| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 6.1 | 13.9 | 7.1 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 6.0 | 20.2 | 14.6 |
-| yarcs_c2wf_f2 | ff_n40C_3v60 | 66 | 1 | 3.8 | 24.3 | 8.5 |
-| yarcs_c2wf_f2 | ss_100C_3v00 | 66 | 1 | 3.8 | 20.6 | 7.2 |
-| yarcs_c2wf_f2 | tt_025C_3v30 | 66 | 1 | 3.8 | 17.9 | 8.6 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | 52 | 1 | 4.6 | 14.8 | 7.5 |
-| yarcs_c2wf_f2n | ss_100C_3v00 | 52 | 1 | 4.6 | 18.0 | 5.9 |
-| yarcs_c2wf_f2n | tt_025C_3v30 | 52 | 1 | 4.6 | 13.3 | 6.0 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | 52 | 1 | 4.7 | 16.5 | 6.1 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | 52 | 1 | 4.6 | 21.3 | 6.4 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | 52 | 1 | 4.7 | 13.4 | 6.4 |
-| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 10.5 | 1.1 | 1.0 |
-| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 10.5 | 1.5 | 1.0 |
-| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 12.5 | 1.4 | 1.0 |
+| sky130_fd_sc_hvl__inv_1 | ff_n40C_3v60 | 2 | 1 | 10.5 | 1.4 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | ss_100C_3v00 | 2 | 1 | 9.5 | 1.4 | 0.0 |
+| sky130_fd_sc_hvl__inv_1 | tt_025C_3v30 | 2 | 3 | 12.5 | 2.2 | 0.0 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | 24 | 1 | 5.9 | 8.2 | 4.0 |
+| yarcs_c2asym_f0 | ss_100C_3v00 | 24 | 1 | 6.4 | 9.8 | 4.0 |
+| yarcs_c2asym_f0 | tt_025C_3v30 | 24 | 3 | 6.5 | 18.1 | 8.7 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | 48 | 1 | 3.5 | 16.4 | 7.3 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | 48 | 1 | 3.6 | 14.4 | 6.5 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | 48 | 1 | 3.5 | 17.5 | 6.5 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | 38 | 1 | 4.2 | 12.5 | 4.8 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | 38 | 1 | 4.4 | 9.9 | 5.2 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | 38 | 1 | 4.4 | 13.0 | 5.0 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | 34 | 1 | 4.5 | 9.4 | 5.3 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | 34 | 1 | 4.8 | 13.1 | 5.1 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | 34 | 1 | 4.6 | 12.0 | 7.0 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | 38 | 1 | 5.5 | 19.3 | 7.2 |
+| yarcs_c2sym_f0 | ss_100C_3v00 | 38 | 1 | 5.5 | 15.9 | 7.5 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | 38 | 3 | 5.6 | 38.3 | 26.1 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | 76 | 1 | 3.2 | 37.5 | 13.2 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | 76 | 1 | 3.3 | 38.1 | 16.0 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | 76 | 1 | 3.3 | 37.8 | 15.7 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | 57 | 1 | 3.9 | 19.3 | 12.0 |
+| yarcs_c2sym_f2n | ss_100C_3v00 | 57 | 1 | 4.0 | 29.0 | 10.6 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | 57 | 1 | 4.0 | 25.7 | 9.9 |
+| yarcs_c2sym_f2p | ff_n40C_3v60 | 57 | 1 | 4.0 | 19.9 | 11.8 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | 57 | 1 | 4.2 | 22.7 | 13.9 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | 57 | 1 | 4.2 | 22.8 | 9.3 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | 54 | 1 | 5.3 | 20.2 | 6.5 |
+| yarcs_c2vb_f0 | ss_100C_3v00 | 54 | 1 | 6.4 | 24.5 | 6.4 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | 54 | 3 | 5.0 | 45.8 | 27.0 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | 108 | 1 | 3.0 | 44.8 | 11.9 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | 108 | 1 | 4.0 | 58.6 | 12.7 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | 108 | 1 | 3.6 | 63.3 | 12.6 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | 81 | 1 | 4.0 | 32.1 | 10.1 |
+| yarcs_c2vb_f2n | ss_100C_3v00 | 81 | 1 | 5.5 | 48.0 | 9.0 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | 81 | 1 | 4.6 | 42.0 | 10.3 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | 81 | 1 | 3.6 | 28.4 | 8.6 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | 81 | 1 | 4.5 | 33.3 | 8.6 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | 81 | 1 | 4.2 | 39.3 | 11.0 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | 38 | 1 | 6.1 | 10.3 | 6.3 |
+| yarcs_c2wf_f0 | ss_100C_3v00 | 38 | 1 | 6.1 | 12.1 | 5.6 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | 38 | 3 | 6.0 | 25.3 | 19.1 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | 66 | 1 | 3.8 | 27.6 | 9.4 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | 66 | 1 | 3.8 | 17.6 | 9.4 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | 66 | 1 | 3.8 | 20.2 | 9.9 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | 52 | 1 | 4.6 | 21.6 | 7.5 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | 52 | 1 | 4.6 | 17.9 | 7.4 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | 52 | 1 | 4.6 | 15.3 | 9.0 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | 52 | 1 | 4.7 | 14.8 | 6.5 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | 52 | 1 | 4.6 | 16.6 | 6.2 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | 52 | 1 | 4.7 | 16.6 | 6.9 |
+| yarcs_inv_x1 | ff_n40C_3v60 | 2 | 1 | 10.5 | 1.0 | 1.0 |
+| yarcs_inv_x1 | ss_100C_3v00 | 2 | 1 | 10.5 | 1.4 | 1.0 |
+| yarcs_inv_x1 | tt_025C_3v30 | 2 | 3 | 12.5 | 1.6 | 1.3 |
 
-In all 1525 s, and 19 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 46 s (8 devices), yarcs_c2asym_f2 75 s (16 devices), yarcs_c2asym_f2n 50 s (12 devices), yarcs_c2asym_f2p 46 s (12 devices), yarcs_c2sym_f0 87 s (12 devices), yarcs_c2sym_f2 143 s (24 devices), yarcs_c2sym_f2n 97 s (18 devices), yarcs_c2sym_f2p 101 s (18 devices), yarcs_c2vb_f0 118 s (12 devices), yarcs_c2vb_f2 191 s (24 devices), yarcs_c2vb_f2n 136 s (18 devices), yarcs_c2vb_f2p 123 s (18 devices), yarcs_c2wf_f0 78 s (8 devices), yarcs_c2wf_f2 87 s (14 devices), yarcs_c2wf_f2n 66 s (11 devices), yarcs_c2wf_f2p 70 s (11 devices).
+In all 1650 s, and 24 s for the body tie's side run.  Per C-element (every corner, engine and check): yarcs_c2asym_f0 53 s (8 devices), yarcs_c2asym_f2 69 s (16 devices), yarcs_c2asym_f2n 50 s (12 devices), yarcs_c2asym_f2p 52 s (12 devices), yarcs_c2sym_f0 114 s (12 devices), yarcs_c2sym_f2 158 s (24 devices), yarcs_c2sym_f2n 106 s (18 devices), yarcs_c2sym_f2p 100 s (18 devices), yarcs_c2vb_f0 130 s (12 devices), yarcs_c2vb_f2 204 s (24 devices), yarcs_c2vb_f2n 152 s (18 devices), yarcs_c2vb_f2p 129 s (18 devices), yarcs_c2wf_f0 79 s (8 devices), yarcs_c2wf_f2 94 s (14 devices), yarcs_c2wf_f2n 79 s (11 devices), yarcs_c2wf_f2p 68 s (11 devices).
 
-A C-element's hardness costs -4 s + 6.7 s per device (least squares over the 16 C-elements); the 23 C-elements GAPS.md plans add 3594 s CPU to the planned library above, about 30 min more on 2 cores at full use.
+A C-element's hardness costs -1 s + 7.0 s per device (least squares over the 16 C-elements); the 23 C-elements GAPS.md plans add 3845 s CPU to the planned library above, about 32 min more on 2 cores at full use.
 <!-- /hardness -->
