@@ -105,7 +105,8 @@ $(BUILD)/simcheck/report.txt: $(CHAR_SIMCHECKS)
 
 # keeper margin of the ratioed cells (spec.yaml keeper_margin, char/keeper.py): per model
 # corner one ngspice process (side by side, CHAR_JOBS or the cores), every condition's
-# bisection of the keeper W on the hand-written CDL and the drawn extracted netlist
+# bisection of the keeper W on the hand-written CDL and the drawn extracted netlist (a cell
+# with the keeper devices of one listed before it: that cell's bracket first, char/keeper.py)
 #   make keeper      build/keeper/margin.json (a failed check keeps the previous one and
 #                    writes build/keeper/margin.rejected.json)
 KEEPER_SRC := $(CHAR_COMMON) char/keeper.py char/characterize.py char/benches/keeper.sp.tmpl

@@ -15,7 +15,11 @@ every (vdd, temperature) condition in turn and runs the arc walk (char/logic.py,
 arc once) on one instance per fight, that fight's keeper W scaled by s (a factor on the
 drawn W, at the drawn L), and on the extracted netlist at its drawn keeper: first s = 1
 (the drawn cell must switch), then s = w_max_factor (the top of the search), then a
-fixed number of bisection steps in log(s).  A fight switches when each of its arcs
+fixed number of bisection steps in log(s).  A later cell with the same keeper devices
+(keeper_key: the folded cells keep the unfolded cell's keeper) starts from the first
+one's bracket at each condition: after s = 1 it runs both ends, and the full search only
+where the bracket does not hold (its lower end switching, its upper end not); on the
+same grid of s that gives the search's limit from 3 runs instead of 12.  A fight switches when each of its arcs
 takes the output from within rail_frac of its old rail at the input edge's start to
 within rail_frac of its new rail within_ns after the edge's 50 % point.  Every run
 prints its levels; the runs are judged here again (not by the .control loop that
@@ -259,16 +263,20 @@ def _round(lg, st, who_list, temp_c, tag, lo_v, hi_v, out):
     return lines
 
 
-def control(lg, st, conds, fight_names, points=None, ext=True):
+def control(lg, st, conds, fight_names, points=None, ext=True, seeds=None):
     """The .control part: per condition either the search (points None) or one run per
-    {fight: s} of points."""
+    {fight: s} of points.  seeds {condition: {fight: (s_lo, s_hi)}}: a condition whose
+    every fight has one is run at s = 1, then at each end of its bracket; the full search
+    runs only when a bracket does not hold (s_lo switches, s_hi does not)."""
     out = lg.out.lower()
     frac = float(st["switch"]["rail_frac"])
     top, steps = float(st["search"]["w_max_factor"]), int(st["search"]["steps"])
     who = list(fight_names) + (["ext"] if ext else [])
     # every vector the loop keeps lives in the const plot: made before the first run
     lines = [f"let s_{f} = 1" for f in fight_names] + [f"let lo_{f} = 1" for f in fight_names] + \
-            [f"let hi_{f} = {top}" for f in fight_names] + [f"let ok_{f} = 0" for f in fight_names] + ["let k = 0"]
+            [f"let hi_{f} = {top}" for f in fight_names] + [f"let ok_{f} = 0" for f in fight_names] + \
+            [f"let glo_{f} = 0" for f in fight_names] + [f"let ghi_{f} = 0" for f in fight_names] + \
+            ["let k = 0", "let seeded = 0"]
     for name, _, temp_c, vdd in conds:
         lo_v, hi_v = round(frac * vdd, 6), round((1 - frac) * vdd, 6)
         lines += [f"* ---- {name}", f"alterparam vdd={vdd}"]
@@ -279,19 +287,33 @@ def control(lg, st, conds, fight_names, points=None, ext=True):
             continue
         lines += [f"let s_{f} = 1" for f in fight_names]
         lines += _round(lg, st, who, temp_c, f"{name}__{{w}}__d", lo_v, hi_v, out)
-        lines += [f"let s_{f} = {top}" for f in fight_names]
-        lines += _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__t", lo_v, hi_v, out)
-        lines += [f"let lo_{f} = 1" for f in fight_names] + [f"let hi_{f} = {top}" for f in fight_names]
-        lines += ["let k = 0", f"repeat {steps}"]
-        lines += [f"  let s_{f} = sqrt(lo_{f}*hi_{f})" for f in fight_names]
-        lines += ["  " + x for x in _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__b$&k", lo_v, hi_v, out)]
+        search = [f"let s_{f} = {top}" for f in fight_names]
+        search += _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__t", lo_v, hi_v, out)
+        search += [f"let lo_{f} = 1" for f in fight_names] + [f"let hi_{f} = {top}" for f in fight_names]
+        search += ["let k = 0", f"repeat {steps}"]
+        search += [f"  let s_{f} = sqrt(lo_{f}*hi_{f})" for f in fight_names]
+        search += ["  " + x for x in _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__b$&k", lo_v, hi_v,
+                                            out)]
         for f in fight_names:
-            lines += [f"  if ok_{f}", f"    let lo_{f} = s_{f}", "  else", f"    let hi_{f} = s_{f}", "  end"]
-        lines += ["  let k = k + 1", "end"]
+            search += [f"  if ok_{f}", f"    let lo_{f} = s_{f}", "  else", f"    let hi_{f} = s_{f}", "  end"]
+        search += ["  let k = k + 1", "end"]
+        sd = (seeds or {}).get(name) or {}
+        if not all(f in sd for f in fight_names):
+            lines += search
+            continue
+        # the bracket of a cell with the same keeper devices: both ends run, the search
+        # only where it does not hold (the same grid point as the search's, the outcome
+        # being monotonic in s; reduce() checks that over every run)
+        for end, j in (("lo", 0), ("hi", 1)):
+            lines += [f"let s_{f} = {sd[f][j]!r}" for f in fight_names]
+            lines += _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__g{j}", lo_v, hi_v, out)
+            lines += [f"let g{end}_{f} = ok_{f}" for f in fight_names]
+        lines += ["let seeded = " + " and ".join(f"glo_{f} and not ghi_{f}" for f in fight_names),
+                  "if seeded", "  let k = 0", "else"] + ["  " + x for x in search] + ["end"]
     return "\n".join(lines)
 
 
-def write_deck(cell, models, conds, run_dir, st, cdl=None, ext=None, points=None):
+def write_deck(cell, models, conds, run_dir, st, cdl=None, ext=None, points=None, seeds=None):
     """The deck of one cell at one model corner; returns (deck, {fight: Device})."""
     run_dir = prepare_run_dir(run_dir)
     lg = Logic(cell)
@@ -316,7 +338,7 @@ def write_deck(cell, models, conds, run_dir, st, cdl=None, ext=None, points=None
         "EXT_INCLUDE": ext_inc, "OPTIONS": OPTIONS, "VDD0": conds[0][3],
         "SCALE_PARAMS": " ".join(f"s_{f}=1" for f in fd), "SOURCES": "\n".join(sources(lg, st)),
         "INSTANCES": "\n".join(inst + loads),
-        "CONTROL": control(lg, st, conds, list(fd), points, ext=bool(ext))})
+        "CONTROL": control(lg, st, conds, list(fd), points, ext=bool(ext), seeds=seeds)})
     deck = run_dir / "keeper.cir"
     deck.write_text(text)
     return deck, fd
@@ -383,6 +405,9 @@ def reduce(raw, lg, st, conds, fd, deck, ext=True):
                 "fail_w_um": round(d.w * bad[0], 4) if bad else None,
                 "ratio": round(lim, 4) if lim else None,
                 "at_search_top": bool(lim and not bad),
+                # the bracket in s (a factor on the drawn W, as ngspice printed it): another
+                # cell with the same keeper devices starts from it (seeds())
+                "limit_s": lim, "fail_s": bad[0] if bad else None,
                 "runs": len(runs)}
         if ext:
             e = raw.get(f"{name}__ext__d")
@@ -394,11 +419,12 @@ def reduce(raw, lg, st, conds, fd, deck, ext=True):
     return res
 
 
-def run_corner(cell, models, st, run_dir, cdl=None, ext=None, conds=None, points=None):
+def run_corner(cell, models, st, run_dir, cdl=None, ext=None, conds=None, points=None, seeds=None):
     """One ngspice process: the search (or the given points) at every condition of one
-    model corner.  Returns {condition: record} (search) or {condition: [{fight: ok}]}."""
+    model corner, seeded where seeds says (control()).  Returns {condition: record}
+    (search) or {condition: [{fight: ok}]}."""
     conds = conds or [c for c in conditions(st) if c[1] == models]
-    deck, fd = write_deck(cell, models, conds, run_dir, st, cdl, ext, points)
+    deck, fd = write_deck(cell, models, conds, run_dir, st, cdl, ext, points, seeds)
     stdout = run_ngspice(deck, run_dir)
     raw = parse_res(stdout, deck)
     lg = Logic(cell)
@@ -425,21 +451,58 @@ def ext_netlist(cell_name):
     return EXT_DIR / f"{cell_name}.rc.spice"
 
 
+def keeper_key(cell, cdl=None):
+    """What a keeper search depends on besides the stacks: (fight, type, W, L) of each
+    keeper device in the CDL simulated.  Cells with the same key search the same grid of
+    keeper W."""
+    from cells.library import LibraryError, read_cdl
+    try:
+        _, devs = read_cdl(Path(cdl or cell.cdl), cell.name)
+    except LibraryError as e:
+        raise CharError(str(e)) from None
+    by = {d.name: d for d in devs}
+    return tuple(sorted((f, by[d.name].type, by[d.name].w, by[d.name].l) for f, d in fights(cell).items()
+                        if d.name in by))
+
+
+def seeds(records):
+    """{condition: {fight: (s_lo, s_hi)}} of a searched cell's records: each fight whose
+    search ended in a bracket (a limit and a failing W above it)."""
+    out = {}
+    for name, rec in records.items():
+        out[name] = {f: (r["limit_s"], r["fail_s"]) for f, r in rec["fights"].items()
+                     if r.get("limit_s") is not None and r.get("fail_s") is not None}
+    return out
+
+
 def sweep(spec=None, run_dir=RUN_DIR, n_jobs=None, ext=True, cdls=None, exts=None):
-    """{cell: {condition: record}} of every keeper_margin cell, the model corners side by side."""
+    """{cell: {condition: record}} of every keeper_margin cell, the model corners side by side.
+    The first cell of each keeper (keeper_key) is searched in full; the later ones with
+    the same keeper devices start from its brackets (run_corner seeds: the same limits
+    from 2 runs a condition instead of 11 where they hold; the folded cells keep the
+    unfolded cell's keeper)."""
     st = settings(spec)
     cells = library()
-    todo = [(n, m) for n in st["cells"] for m in st["models"]]
+    keys = {n: keeper_key(cells[n], (cdls or {}).get(n)) for n in st["cells"]}
+    leader = {}
+    for n in st["cells"]:
+        leader.setdefault(keys[n], n)
+    out = {n: {} for n in st["cells"]}
 
     def one(job):
         n, m = job
         e = (exts or {}).get(n) or ext_netlist(n) if ext else None
-        return job, run_corner(cells[n], m, st, Path(run_dir) / f"{n}__{m}", (cdls or {}).get(n), e)
+        lead = leader[keys[n]]
+        sd = seeds(out[lead]) if lead != n else None
+        return job, run_corner(cells[n], m, st, Path(run_dir) / f"{n}__{m}", (cdls or {}).get(n), e, seeds=sd)
 
-    out = {n: {} for n in st["cells"]}
-    with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo)))) as ex:
-        for (n, m), recs in ex.map(one, todo):
-            out[n].update(recs)
+    for phase in ([n for n in st["cells"] if leader[keys[n]] == n], [n for n in st["cells"] if leader[keys[n]] != n]):
+        todo = [(n, m) for n in phase for m in st["models"]]
+        if not todo:
+            continue
+        with ThreadPoolExecutor(max(1, min(n_jobs or jobs(), len(todo)))) as ex:
+            for (n, m), recs in ex.map(one, todo):
+                out[n].update(recs)
     # spec order of the conditions
     order = [c[0] for c in conditions(st)]
     return {n: {c: out[n][c] for c in order} for n in out}, st
@@ -533,8 +596,9 @@ def report_lines(path=OUT):
              f"Largest keeper W at the drawn L that the input stacks still overpower (output within "
              f"{st['switch']['rail_frac']:.0%} of its new rail {st['switch']['within_ns']} ns after the input edge; "
              f"input slew {st['input_slew_ns']} ns, load {st['load_pf']} pF), by bisection "
-             f"({st['search']['steps']} steps in log W up to {st['search']['w_max_factor']} x drawn) with the "
-             f"hand-written CDL. Required: limit/drawn >= {st['min_margin']} at the worst condition.", ""]
+             f"({st['search']['steps']} steps in log W up to {st['search']['w_max_factor']} x drawn; a cell with the "
+             f"keeper devices of one listed before it is first run at both ends of that cell's bracket, and searched "
+             f"in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= {st['min_margin']} at the worst condition.", ""]
     for cell, c in doc["cells"].items():
         ext_bad = [n for n, rec in c["conditions"].items() if rec.get("ext_drawn_switches") is False]
         ext = "switches at every condition" if not ext_bad else f"does NOT switch at {', '.join(ext_bad)}"

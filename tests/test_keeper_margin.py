@@ -461,3 +461,77 @@ def test_report_lines_name_the_worst_condition():
         assert any(f"| {c['worst']['condition']} (worst)" in x for x in rows), f"{cell}: no row of the worst condition"
         assert any(f"**{cell}**: worst {c['worst']['condition']}" in x and f"margin {c['margin']:.2f}" in x
                    for x in lines)
+
+
+# ---------------------------------------------------------------- the seeded search
+SEED_CELL, SEED_MODELS = "yarcs_c2wf_f2", "sf"
+
+
+def _full_and_seeds(tmp_path_factory):
+    """(condition, settings, the full search's records of SEED_CELL at the first sf
+    condition, the seeds the leader's full search gives there): run once per session."""
+    from char.testsupport import need, once as shared_once
+
+    def build(folder):
+        st = keeper.settings()
+        cells = library()
+        cond = next(c for c in keeper.conditions(st) if c[1] == SEED_MODELS)
+        lead = next(n for n in st["cells"] if keeper.keeper_key(cells[n]) == keeper.keeper_key(cells[SEED_CELL]))
+        assert lead != SEED_CELL, f"{SEED_CELL} shares no keeper with a cell listed before it"
+        full = keeper.run_corner(cells[SEED_CELL], SEED_MODELS, st, folder / "full", conds=[cond])
+        led = keeper.run_corner(cells[lead], SEED_MODELS, st, folder / "lead", conds=[cond])
+        return cond, full, keeper.seeds(led)
+    return need(shared_once(tmp_path_factory, "keeper_seeded", build))
+
+
+def _strip(recs):
+    return {n: {**r, "fights": {f: {k: v for k, v in x.items() if k not in ("runs", "limit_s", "fail_s")}
+                                for f, x in r["fights"].items()}} for n, r in recs.items()}
+
+
+@pytest.mark.parametrize("case", ["held", "lo_fails", "hi_switches", "one_fight_off"])
+def test_seeded_search_gives_the_full_search_limits(tmp_path_factory, tmp_path, case):
+    """A cell started from the leader's bracket gets the full search's records: from 3 runs
+    a fight where the bracket holds; where it does not (planted: the lower end one grid
+    step up, so it fails; the upper end one step down, so it switches; one fight's bracket
+    off, the other's right) the full search runs too (14 runs) and gives the same."""
+    cond, full, sd = _full_and_seeds(tmp_path_factory)
+    name = cond[0]
+    st = keeper.settings()
+    step = st["search"]["w_max_factor"] ** (1 / 2 ** st["search"]["steps"])
+    b = dict(sd[name])
+    assert sorted(b) == sorted(full[name]["fights"]), f"seeds {b} for {name}"
+    f0 = sorted(b)[0]
+    if case == "lo_fails":
+        b = {f: (hi, hi * step) for f, (lo, hi) in b.items()}
+    elif case == "hi_switches":
+        b = {f: (lo / step, lo) for f, (lo, hi) in b.items()}
+    elif case == "one_fight_off":
+        b[f0] = (b[f0][1], b[f0][1] * step)
+    got = keeper.run_corner(library()[SEED_CELL], SEED_MODELS, st, tmp_path / "seeded", conds=[cond],
+                            seeds={name: b})
+    assert _strip(got) == _strip(full), f"{SEED_CELL} at {name}, seeds {b}: {got} vs the full search {full}"
+    runs = {f: r["runs"] for f, r in got[name]["fights"].items()}
+    assert set(runs.values()) == ({3} if case == "held" else {3 + 1 + st["search"]["steps"]}), runs
+
+
+def test_keeper_key_tells_the_keepers_apart(tmp_path):
+    """The folded weak-feedback cells share the unfolded cell's keeper key; a CDL with the
+    keeper W changed has a key of its own (it is searched in full, never seeded)."""
+    cells = library()
+    st = keeper.settings()
+    keys = {n: keeper.keeper_key(cells[n]) for n in st["cells"]}
+    assert len(set(keys.values())) == 1, keys
+    c = cells[SEED_CELL]
+    dev = next(iter(keeper.fights(c).values()))
+    text = Path(c.cdl).read_text()
+    line = next(x for x in text.splitlines() if x.split() and x.split()[0] == f"X{dev.name}")
+    cdl = tmp_path / f"{SEED_CELL}.cdl"
+    cdl.write_text(damaged(text, line, re.sub(r"\bw=([0-9.]+)", lambda m: f"w={float(m.group(1)) + 0.005:g}", line)))
+    assert keeper.keeper_key(c, cdl) != keys[SEED_CELL]
+
+
+def test_seeds_only_from_a_closed_bracket():
+    recs = {"x": {"fights": {"rise": {"limit_s": 2.0, "fail_s": 2.01}, "fall": {"limit_s": 16.0, "fail_s": None},
+                             "other": {"limit_s": None, "fail_s": 1.0}}}}
+    assert keeper.seeds(recs) == {"x": {"rise": (2.0, 2.01)}}

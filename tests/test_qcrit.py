@@ -629,20 +629,25 @@ def test_check_runs_an_aborted_transient_again_at_1ps(message, retries):
 
 
 def test_check_sweep_leaves_the_last_bracket_of_the_spec():
-    """charges [4, 3, 2] over 0.8..1.25x: 3 x 4 x 3 = 36 intervals, the 1.25 % last bracket
-    of the sweep before (7 and 7 with the ends struck again), from 9 charges; the sweep
-    strikes exactly those, brackets a monotonic outcome and names a crossing outside it."""
+    """charges [3, 2, 2, 1] over 0.8..1.25x: 2 x 3 x 3 x 2 = 36 intervals, the 1.25 % last
+    bracket of the sweeps before ([4, 3, 2]: 9 charges; 7 and 7 with the ends struck again:
+    14), from 8 charges; the sweep strikes exactly those, brackets a monotonic outcome, ends
+    on the bracket [4, 3, 2] ends on, and names a crossing outside it."""
     h, c = qcrit_check.settings(SPEC)
-    assert c["charges"] == [4, 3, 2] and c["span"] == 1.25
+    assert c["charges"] == [3, 2, 2, 1] and c["span"] == 1.25
     assert qcrit_check.last_bracket(c) == pytest.approx(1.5625 ** (1 / 36))
     assert qcrit_check.last_bracket(c) - 1 < 0.0125
     for crit_q in (0.81, 0.95, 1.0, 1.13, 1.249):
         seen = []
         exc = lambda q: (seen.append(q), 1.0 if q >= crit_q * 1e-14 else 0.0)[1]  # noqa: E731
         status, runs = qcrit_check.sweep(exc, lambda e: e > 0.5, 1e-14, c, 2e-15, 2e-12, "flip")
-        assert status == "open" and len(seen) == 9 == len(set(seen)), (crit_q, seen)
+        assert status == "open" and len(seen) == 8 == len(set(seen)), (crit_q, seen)
         lo, hi = qcrit_check._bracket(runs)
         assert lo[0] < crit_q * 1e-14 <= hi[0] and hi[0] / lo[0] == pytest.approx(qcrit_check.last_bracket(c))
+        _, before = qcrit_check.sweep(exc, lambda e: e > 0.5, 1e-14, {**c, "charges": [4, 3, 2]}, 2e-15, 2e-12,
+                                      "flip")
+        lo9, hi9 = qcrit_check._bracket(before)
+        assert (lo9[0], hi9[0]) == pytest.approx((lo[0], hi[0]), rel=1e-12), (crit_q, lo9, hi9, lo, hi)
     for outside, named in ((0.7, "flips at"), (1.3, "no flip up to")):
         status, _ = qcrit_check.sweep(lambda q: 1.0 if q >= outside * 1e-14 else 0.0, lambda e: e > 0.5, 1e-14, c,
                                       2e-15, 2e-12, "flip")
