@@ -388,7 +388,7 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 
 ## Keeper margin (ratioed cells)
 
-Largest keeper W at the drawn L that the input stacks still overpower (output within 10% of its new rail 10.0 ns after the input edge; input slew 0.2 ns, load 0.01 pF), by bisection (10 steps in log W up to 16 x drawn) with the hand-written CDL. Required: limit/drawn >= 1.5 at the worst condition.
+Largest keeper W at the drawn L that the input stacks still overpower (output within 10% of its new rail 10.0 ns after the input edge; input slew 0.2 ns, load 0.01 pF), by bisection (10 steps in log W up to 16 x drawn; a cell with the keeper devices of one listed before it is first run at both ends of that cell's bracket, and searched in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= 1.5 at the worst condition.
 
 **yarcs_c2wf_f0**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
 
