@@ -47,7 +47,5 @@ report/bench.py projects the CI cost from.
 | 28 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
 | 29 | ring uses every cell | test | the four-stage ring placed and routed with every cell of the list: it holds one C2 of each topology (F0) on its loop and every inverter, buffer and tie; the twelve folded C2s (F2, F2N, F2P) are routed in the join block and the join/fork block instead, since the ring's start-up proof (block/ring_logic.py) enumerates 2**bits states (15 gates today; 12 more would be 4096 times as many) | – | built, proved | folded C2s not in the ring | 14 |
 | 30 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev 723fac6, both runs side by side in one `make bench`); after holds the hardness engine's grid search with every terminal struck, the check's 9 charges, the characterisation's longer step where a C-element rests, KLU in the strike, check, re-simulation and simcheck transients, and the tests that no longer extract, run LVS or simulate again what make did | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 0.66 (33.9 s against 51.1 s per device) | 23 |
-| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 186 min projected (from the 2-core CI of d51dc78, 3804 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
-| 32 | CI of the planned library on 8 cores | figure | report/BENCH.md: the last fresh-clone CI on 8 cores scaled as row 31 | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 71 min projected (from the 8-core CI of d51dc78, 1448 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
-| 33 | CI on 2 cores | figure | the fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`, taskset to 2 cores, nothing else running) of today's library: `make all` 45.5 min, `make test` 17.9 min, in which the independent re-simulation (char/resim.py: every cell at every corner, one ngspice session each) takes about 1050 CPU s, over 40 % of the tests' CPU (report/bench's pytest plugin, a second test run on the same clone) | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 63 min (3804 s, fresh clone of d51dc78, 2026-12-18) | 23 |
+| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 170 min projected (from the 2-core CI of da23d11, 3472 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
 
