@@ -19,8 +19,8 @@ fixed number of bisection steps in log(s).  A later cell with the same keeper de
 (keeper_key: the folded cells keep the unfolded cell's keeper) starts from the first
 one's bracket at each condition: after s = 1 it runs both ends, and the full search only
 where the bracket does not hold (its lower end switching, its upper end not); on the
-same grid of s that gives the search's limit from 3 runs instead of 12.  A fight switches when each of its arcs
-takes the output from within rail_frac of its old rail at the input edge's start to
+same grid of s that gives the search's limit from 3 runs instead of 12.  A fight
+switches when each of its arcs takes the output from within rail_frac of its old rail at the input edge's start to
 within rail_frac of its new rail within_ns after the edge's 50 % point.  Every run
 prints its levels; the runs are judged here again (not by the .control loop that
 steered the search), and switching must be monotonic in s.
@@ -276,7 +276,7 @@ def control(lg, st, conds, fight_names, points=None, ext=True, seeds=None):
     lines = [f"let s_{f} = 1" for f in fight_names] + [f"let lo_{f} = 1" for f in fight_names] + \
             [f"let hi_{f} = {top}" for f in fight_names] + [f"let ok_{f} = 0" for f in fight_names] + \
             [f"let glo_{f} = 0" for f in fight_names] + [f"let ghi_{f} = 0" for f in fight_names] + \
-            ["let k = 0", "let seeded = 0"]
+            ["let k = 0", "let unseeded = 0"]
     for name, _, temp_c, vdd in conds:
         lo_v, hi_v = round(frac * vdd, 6), round((1 - frac) * vdd, 6)
         lines += [f"* ---- {name}", f"alterparam vdd={vdd}"]
@@ -308,8 +308,8 @@ def control(lg, st, conds, fight_names, points=None, ext=True, seeds=None):
             lines += [f"let s_{f} = {sd[f][j]!r}" for f in fight_names]
             lines += _round(lg, st, list(fight_names), temp_c, f"{name}__{{w}}__g{j}", lo_v, hi_v, out)
             lines += [f"let g{end}_{f} = ok_{f}" for f in fight_names]
-        lines += ["let seeded = " + " and ".join(f"glo_{f} and not ghi_{f}" for f in fight_names),
-                  "if seeded", "  let k = 0", "else"] + ["  " + x for x in search] + ["end"]
+        lines += ["let unseeded = not (" + " and ".join(f"glo_{f} and not ghi_{f}" for f in fight_names) + ")",
+                  "if unseeded"] + ["  " + x for x in search] + ["end"]
     return "\n".join(lines)
 
 
@@ -479,7 +479,7 @@ def sweep(spec=None, run_dir=RUN_DIR, n_jobs=None, ext=True, cdls=None, exts=Non
     """{cell: {condition: record}} of every keeper_margin cell, the model corners side by side.
     The first cell of each keeper (keeper_key) is searched in full; the later ones with
     the same keeper devices start from its brackets (run_corner seeds: the same limits
-    from 2 runs a condition instead of 11 where they hold; the folded cells keep the
+    from 3 runs a condition instead of 12 where they hold; the folded cells keep the
     unfolded cell's keeper)."""
     st = settings(spec)
     cells = library()
@@ -598,7 +598,8 @@ def report_lines(path=OUT):
              f"input slew {st['input_slew_ns']} ns, load {st['load_pf']} pF), by bisection "
              f"({st['search']['steps']} steps in log W up to {st['search']['w_max_factor']} x drawn; a cell with the "
              f"keeper devices of one listed before it is first run at both ends of that cell's bracket, and searched "
-             f"in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= {st['min_margin']} at the worst condition.", ""]
+             f"in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= "
+             f"{st['min_margin']} at the worst condition.", ""]
     for cell, c in doc["cells"].items():
         ext_bad = [n for n, rec in c["conditions"].items() if rec.get("ext_drawn_switches") is False]
         ext = "switches at every condition" if not ext_bad else f"does NOT switch at {', '.join(ext_bad)}"

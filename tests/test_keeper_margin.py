@@ -468,8 +468,9 @@ SEED_CELL, SEED_MODELS = "yarcs_c2wf_f2", "sf"
 
 
 def _full_and_seeds(tmp_path_factory):
-    """(condition, settings, the full search's records of SEED_CELL at the first sf
-    condition, the seeds the leader's full search gives there): run once per session."""
+    """(the first sf condition, the full search's records of SEED_CELL there, the seeds
+    the full search of the cell listed first with its keeper gives there): run once per
+    session."""
     from char.testsupport import need, once as shared_once
 
     def build(folder):
