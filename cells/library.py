@@ -99,6 +99,7 @@ class Cell:
     entry: dict = field(default_factory=dict)
     keeper: list = field(default_factory=list)      # devices of a weak feedback (topology `keeper`)
     kit: list = field(default_factory=list)     # the kit's nearest cells (full names), [] for none
+    storage: list = field(default_factory=list)     # nets it stores state on beyond spec's (topology `storage`)
 
     @property
     def char_kind(self):
@@ -281,6 +282,23 @@ def _keeper(e, devs, where):
     return list(keeper)
 
 
+def _storage(e, cell, where):
+    """The entry's `storage`: nets, beyond spec.yaml placement.storage_nets, that the cell
+    stores state on (the generator keeps their drain area least): a list of CDL nets, each
+    once, none a rail."""
+    nets = e.get("storage")
+    if nets is None:
+        return []
+    if not isinstance(nets, list) or not nets or not all(isinstance(n, str) for n in nets):
+        raise LibraryError(f"{where}: storage must be a list of net names, got {nets!r}")
+    unknown = [n for n in nets if n not in cell.nets() or n in RAILS.values()]
+    if unknown:
+        raise LibraryError(f"{where}: storage names {unknown}, not signal nets of {e['cdl']}")
+    if len(set(nets)) != len(nets):
+        raise LibraryError(f"{where}: storage names a net twice: {nets}")
+    return list(nets)
+
+
 def _check_kit(names, where, kit_root=None):
     """The entry's `kit`: a list of kit cell names, each in the kit folder (cells/kit.py)."""
     from cells import kit
@@ -358,8 +376,9 @@ def load(path=TOPO, kit_root=None):
                 if bad:
                     raise LibraryError(f"{where}: order names devices {bad} not in {e['cdl']}")
             cell.keeper = _keeper(e, devs, where)
-        elif "keeper" in e:
-            raise LibraryError(f"{where}: a {kind} cell has no keeper (only logic cells do)")
+            cell.storage = _storage(e, cell, where)
+        elif "keeper" in e or "storage" in e:
+            raise LibraryError(f"{where}: a {kind} cell has no keeper or storage (only logic cells do)")
         elif not isinstance(cell.sites, int) or cell.sites < 1:
             raise LibraryError(f"{where}: a {kind} cell needs sites (a whole number >= 1)")
         # a netlist may instantiate the cell by position: the .SUBCKT line lists the ports

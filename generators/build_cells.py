@@ -8,7 +8,9 @@ already built and never leaves a GDS of its own; the other cells are still built
 failures are listed at the end (exit 1), each naming the cell and the net.  Beside each
 cell, <cell>.contacts.json records the licons the generator means to draw at each
 contact; beside each logic cell, <cell>.gen.json records the generator's choices: width,
-lower bound from the columns, column order, search counts.  GDS are written without
+lower bound from the columns, the admissible width (spec.yaml placement), column order,
+search counts, and each storage net's drain area per diffusion type as drawn beside its
+bound over every single-strip arrangement (generators/logic.py drain_bound).  GDS are written without
 time stamps: the same source gives the same bytes.
 """
 import argparse
@@ -81,7 +83,9 @@ def build_one(cell, row, out):
     if isinstance(res, tuple):
         return width, None
     _json({"cell": cell.name, "width_um": res.width, "sites": round(res.width / T.SITE_W),
-           "lower_bound_um": res.lower_bound, "shift_nm": res.shift, "search_nodes": res.search_nodes,
+           "lower_bound_um": res.lower_bound, "width_cap_um": res.width_cap, "shift_nm": res.shift,
+           "search_nodes": res.search_nodes, "search_nodes_goal": res.search_nodes_goal,
+           "storage_nets": res.storage, "drain_um2": res.drain, "drain_bound_um2": res.drain_bound,
            "order": [[c.g, c.n and f"{c.n.dev}.{c.n.k}:{c.n.a}|{c.n.b}",
                       c.p and f"{c.p.dev}.{c.p.k}:{c.p.a}|{c.p.b}"] for c in res.order]},
           out / f"{cell.name}.gen.json")

@@ -9,7 +9,12 @@ table (rules/sky130_hv.py) and the row template (generators/template.py):
    orientations looks for shared diffusion along a path common to the n and p rows (an Euler
    path where one exists; a diffusion break where none does), scoring each sequence by the
    cell width its column boundaries need (uncontacted shared diffusion, contacted diffusion,
-   break) and then by wire span.  The search is bounded by a node count.
+   break) and then by wire span.  The search is bounded by a node count.  The narrowest
+   order's width is the column bound; a second search (spec.yaml placement) then ranks the
+   orders whose cell stays within one site of it by the source/drain area on the storage
+   nets (placement.storage_nets, an entry's `storage`), then by all source/drain diffusion, each area as
+   place() draws it.  Each storage net's least area over every single-strip arrangement
+   of the fingers (drain_bound) is recorded beside the width bound.
 2. Routing (Router).  Terminals are the diffusion contact strips and the gate contacts
    (poly licon on one of the two gate-contact levels of the gap).  Every net is joined by
    one of: a straight li1 bar (n and p diffusion of the net in one column), an li1 strap
@@ -151,6 +156,24 @@ class Nets:
         return count >= self.threshold(net)
 
 
+# drawn length (nm) of a diffusion region with one gate (an end, or one side of a break)
+END_W = {True: LICON_GATE + LICON + DIFF_ENC, False: DIFF_PAST_GATE}
+
+
+def shared_len(wa, wb, contacted):
+    """Least drawn length (nm) of a diffusion region between two gates, fingers of W wa, wb:
+    a contact between them (licon.11 either side of a licon.1) or poly.2 apart, and past the
+    wider finger's poly.7 step with poly.4 to the narrower gate where the widths differ."""
+    w = 2 * LICON_GATE + LICON if contacted else POLY_S
+    return max(w, STEP_W) if wa != wb else w
+
+
+def shared_area(length, wa, wb):
+    """Area (nm2) of a region between two gates as place() draws it: the narrower finger's
+    band over the whole length, the wider finger's band poly.7 past its own gate."""
+    return length * min(wa, wb) + DIFF_PAST_GATE * abs(wa - wb)
+
+
 def boundary_need(cols, i, nets, counts):
     """Width (nm) of the boundary right of column i (i = -1: left cell end, len: right end),
     and per row what lies there: ('shared', net, contacted) | ('break', a, b) | ('end', net)
@@ -158,7 +181,6 @@ def boundary_need(cols, i, nets, counts):
     left = cols[i] if i >= 0 else None
     right = cols[i + 1] if i + 1 < len(cols) else None
     per_row, width = {}, 0
-    end_w = {True: LICON_GATE + LICON + DIFF_ENC, False: DIFF_PAST_GATE}
     for row in ("n", "p"):
         a = left.side(row, False) if left else None
         b = right.side(row, True) if right else None
@@ -168,23 +190,57 @@ def boundary_need(cols, i, nets, counts):
         if a is not None and b is not None and a == b:
             c = nets.needs_contact(a, counts.get(a, 0))
             per_row[row] = ("shared", a, c)
-            width = max(width, 2 * LICON_GATE + LICON if c else POLY_S)
             fa = left.n if row == "n" else left.p
             fb = right.n if row == "n" else right.p
-            if fa.wf != fb.wf:
-                width = max(width, STEP_W)
+            width = max(width, shared_len(fa.wf, fb.wf, c))
         elif a is not None and b is not None:
             per_row[row] = ("break", a, b)
-            width = max(width, end_w[nets.needs_contact(a, 2)] + DIFF_S + end_w[nets.needs_contact(b, 2)])
+            width = max(width, END_W[nets.needs_contact(a, 2)] + DIFF_S + END_W[nets.needs_contact(b, 2)])
         elif a is not None:
             per_row[row] = ("end", a)
-            width = max(width, end_w[nets.needs_contact(a, 2)])
+            width = max(width, END_W[nets.needs_contact(a, 2)])
         else:
             per_row[row] = ("start", b)
-            width = max(width, end_w[nets.needs_contact(b, 2)])
+            width = max(width, END_W[nets.needs_contact(b, 2)])
     if left is not None and right is not None:
         width = max(width, POLY_S)
     return width, per_row
+
+
+def boundary_areas(cols, i, nets, width, per_row):
+    """{(row, net): nm2} of the source/drain diffusion at boundary i, as place() draws it
+    (width, per_row: boundary_need's): a shared region spans the boundary, an end or either
+    side of a break is END_W long."""
+    left = cols[i] if i >= 0 else None
+    right = cols[i + 1] if i + 1 < len(cols) else None
+    out = {}
+    for row, what in per_row.items():
+        if what is None:
+            continue
+        fl = (left.n if row == "n" else left.p) if left else None
+        fr = (right.n if row == "n" else right.p) if right else None
+        if what[0] == "shared":
+            parts = [(what[1], shared_area(width, fl.wf, fr.wf))]
+        else:
+            parts = []
+            if what[0] in ("break", "end"):
+                parts.append((what[1], END_W[nets.needs_contact(what[1], 2)] * fl.wf))
+            if what[0] in ("break", "start"):
+                net = what[2] if what[0] == "break" else what[1]
+                parts.append((net, END_W[nets.needs_contact(net, 2)] * fr.wf))
+        for net, a in parts:
+            out[(row, net)] = out.get((row, net), 0) + a
+    return out
+
+
+def boundary_cost(cols, i, nets, counts, storage=()):
+    """(width nm, storage-net diffusion nm2, all source/drain diffusion nm2) of boundary i."""
+    w, rows = boundary_need(cols, i, nets, counts)
+    d = t = 0
+    for (_, net), a in boundary_areas(cols, i, nets, w, rows).items():
+        t += a
+        d += a if net in storage else 0
+    return w, d, t
 
 
 def node_counts(cols):
@@ -209,6 +265,78 @@ def layout_width(cols, nets):
     return w
 
 
+def order_metrics(cols, nets, storage=()):
+    """(width nm, storage-net diffusion nm2, all source/drain diffusion nm2) of an order."""
+    counts = node_counts(cols)
+    w, d, t = 2 * nm(T.DIFF_SIDE) + sum(c.l for c in cols), 0, 0
+    for i in range(-1, len(cols)):
+        bw, bd, bt = boundary_cost(cols, i, nets, counts, storage)
+        w, d, t = w + bw, d + bd, t + bt
+    return w, d, t
+
+
+def drain_areas(cols, nets, storage):
+    """{net: {"n": um2, "p": um2}} of each storage net's source/drain diffusion in an order."""
+    counts = node_counts(cols)
+    out = {net: {"n": 0, "p": 0} for net in storage}
+    for i in range(-1, len(cols)):
+        w, rows = boundary_need(cols, i, nets, counts)
+        for (row, net), a in boundary_areas(cols, i, nets, w, rows).items():
+            if net in out:
+                out[net][row] += a
+    return {net: {t: round(a / 1e6, 6) for t, a in v.items()} for net, v in out.items()}
+
+
+def storage_nets(cell, names):
+    """The nets a cell stores state on, by the placer's rule: the spec's names present in the
+    cell (spec.yaml placement.storage_nets) and the entry's `storage`, in that order."""
+    have = cell.nets()
+    out = [n for n in names if n in have]
+    return out + [n for n in cell.storage if n not in out]
+
+
+def drain_bound(cell, nets, net, typ):
+    """Least source/drain area (nm2) of `net` on `typ` (nfet | pfet) diffusion that any
+    single-strip arrangement of the cell's fingers can give.  Each finger side on the net is
+    a terminal; a diffusion region touches at most two gates, so it serves one terminal (an
+    end, or one side of a break: END_W long) or two of different fingers (between their
+    gates: shared_len long, shared_area).  The bound is the least sum over every way of
+    pairing the terminals.  The region is contacted where the net needs a contact
+    (Nets.needs_contact) at the fewest places its terminals can lie: half of them, rounded
+    up, per diffusion type."""
+    fingers = fingers_of(cell)
+    terms = {t: [(k, f.wf) for k, f in enumerate(fingers) if f.type == t for x in (f.a, f.b) if x == net]
+             for t in ("nfet", "pfet")}
+    c = nets.needs_contact(net, sum((len(v) + 1) // 2 for v in terms.values()))
+    mine = terms[typ]
+    memo = {}
+
+    def least(mask):
+        """Least area of the terminals in `mask` (bit k: mine[k])."""
+        if not mask:
+            return 0
+        if mask in memo:
+            return memo[mask]
+        i = (mask & -mask).bit_length() - 1
+        rest = mask & ~(1 << i)
+        fi, wi = mine[i]
+        best = END_W[c] * wi + least(rest)
+        for j in range(i + 1, len(mine)):
+            if rest >> j & 1 and mine[j][0] != fi:
+                wj = mine[j][1]
+                best = min(best, shared_area(shared_len(wi, wj, c), wi, wj) + least(rest & ~(1 << j)))
+        memo[mask] = best
+        return best
+
+    return least((1 << len(mine)) - 1)
+
+
+def drain_bounds(cell, nets, storage):
+    """{net: {"n": um2, "p": um2}} of drain_bound for every storage net."""
+    return {net: {t[0]: round(drain_bound(cell, nets, net, t) / 1e6, 6) for t in ("nfet", "pfet")}
+            for net in storage}
+
+
 def wire_span(cols):
     """Sum over nets of the column-index span of their terminals (the router's work)."""
     pos = {}
@@ -219,8 +347,24 @@ def wire_span(cols):
     return sum(max(p) - min(p) for p in pos.values())
 
 
-def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
-    """Best column sequences (list of Column lists), best first, by (width, wire span).
+# the figures a Goal may rank orders by (spec.yaml placement.minimise)
+RANKS = ("storage_drain", "diffusion", "width", "wire_span")
+
+
+@dataclass(frozen=True)
+class Goal:
+    """What the second column-order search minimises: orders whose width (before the site
+    rounding) is at most `cap` nm, ranked by the figures of `rank` (RANKS) in turn, the
+    drain area counted on the `storage` nets; `seed`: orders (column lists) to start from."""
+    cap: int
+    storage: tuple
+    rank: tuple
+    seed: tuple = ()
+
+
+def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, goal=None):
+    """Best column sequences (list of Column lists), best first, by (width, wire span);
+    with a Goal, the admissible ones by the goal's figures in turn.
 
     A node of the search is a prefix of columns.  What a node needs is carried down the path
     rather than recomputed over its whole prefix: the fingers left (a bit mask: the same set
@@ -229,12 +373,20 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
     second place and needs its contact) and the candidate columns, which depend only on the
     fingers left and the last column's right nets.  Every width is boundary_need's own and
     every bound lower_bound's, so the search visits, counts and keeps what a recomputation
-    over the prefix at each node does."""
+    over the prefix at each node does.
+
+    With a Goal each boundary also carries its diffusion areas (boundary_cost): a prefix is
+    cut when no order through it fits the cap, or when its inner boundaries and left end
+    alone (which only grow: a contact added widens a boundary) exceed the kept orders' first
+    figure; of two prefixes with the same fingers left and the same last column, one at
+    least as wide, as much storage drain and as much diffusion as the other, and not equal
+    to it, goes no further."""
     fingers = fingers_of(cell)
     n_f = [f for f in fingers if f.type == "nfet"]
     p_f = [f for f in fingers if f.type == "pfet"]
     keys = sorted({(f.g, f.l) for f in fingers})
-    best = []          # (width, span, cols)
+    best = []          # (width, span, cols); with a goal (rank key, width, span, cols)
+    storage = frozenset(goal.storage) if goal else frozenset()
     visited = [0]
     hint_rank = {d: i for i, d in enumerate(hint or [])}
     bit = {id(f): 1 << i for i, f in enumerate(fingers)}
@@ -306,14 +458,15 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
                 if id(col) not in sides:
                     sides[id(col)] = (col.side("n", True), col.side("n", False),
                                       col.side("p", True), col.side("p", False))
-                    ends[id(col)] = (boundary_need([col], -1, nets, {})[0], boundary_need([col], 0, nets, {})[0])
+                    ends[id(col)] = (boundary_cost([col], -1, nets, {}, storage),
+                                     boundary_cost([col], 0, nets, {}, storage))
                 got.append((col, (bit[id(nf_)] if nf_ else 0) | (bit[id(pf_)] if pf_ else 0)))
             cands[key] = got
         return got
 
     def between(left, right, counts):
-        """boundary_need's width of the boundary between two columns, under `counts`: it
-        reads the counts only to ask needs_contact of the net each row shares there."""
+        """boundary_cost of the boundary between two columns, under `counts`: it reads the
+        counts only to ask needs_contact of the net each row shares there."""
         pair = pairs.get((id(left), id(right)))
         if pair is None:
             ls, rs = sides[id(left)], sides[id(right)]
@@ -323,14 +476,23 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
         key = (sn is not None and counts.get(sn, 0) >= th[sn], sp is not None and counts.get(sp, 0) >= th[sp])
         w = widths.get(key)
         if w is None:
-            w = widths[key] = boundary_need([left, right], 0, nets, counts)[0]
+            w = widths[key] = boundary_cost([left, right], 0, nets, counts, storage)
         return w
 
     reached = {}        # (fingers left, last column's right nets) -> narrowest width seen
+    front = {}          # goal: (fingers left, last column) -> {(width, drain, diffusion)} seen
 
-    def dfs(cols, mask, counts, s_in, sum_l, first_w):
+    def add(x, y, sign=1):
+        return (x[0] + sign * y[0], x[1] + sign * y[1], x[2] + sign * y[2])
+
+    def rank_key(w, d, t, s):
+        got = {"storage_drain": d, "diffusion": t, "width": w, "wire_span": s}
+        return tuple(got[r] for r in goal.rank)
+
+    def dfs(cols, mask, counts, s_in, sum_l, first):
         """cols: the prefix, its last column new; counts, s_in (the boundaries between
-        columns), sum_l, first_w: the same for the prefix without its last column."""
+        columns), sum_l, first (the left end): the same for the prefix without its last
+        column.  s_in and first are boundary_cost triples (width, drain, diffusion)."""
         visited[0] += 1
         if visited[0] > nodes:
             return
@@ -342,7 +504,7 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
             new = dict(counts)
             if len(cols) == 1:
                 places = cs
-                first_w = ends[id(c)][0]
+                first = ends[id(c)][0]
             else:
                 ls = sides[id(cols[-2])]
                 places = (cs[0] if cs[0] != ls[1] else None, cs[2] if cs[2] != ls[3] else None, cs[1], cs[3])
@@ -357,45 +519,76 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS):
                 for j in range(len(cols) - 2):
                     sn, sp, _ = pairs[(id(cols[j]), id(cols[j + 1]))]
                     if sn in flips or sp in flips:
-                        s_in += between(cols[j], cols[j + 1], new) - between(cols[j], cols[j + 1], counts)
+                        s_in = add(add(s_in, between(cols[j], cols[j + 1], new)),
+                                   between(cols[j], cols[j + 1], counts), -1)
             counts = new
             sum_l += c.l
             if len(cols) > 1:
-                s_in += between(cols[-2], c, counts)
-            w = 2 * side + sum_l + first_w + s_in + ends[id(c)][1]
+                s_in = add(s_in, between(cols[-2], c, counts))
+            last = ends[id(c)][1]
+            w = 2 * side + sum_l + first[0] + s_in[0] + last[0]
             key = (mask, cs[1], cs[3])
-            if key in reached and w > reached[key]:
-                return
-            reached[key] = min(w, reached.get(key, w))
+            if goal is None:
+                if key in reached and w > reached[key]:
+                    return
+                reached[key] = min(w, reached.get(key, w))
+            else:
+                here = (w, first[1] + s_in[1] + last[1], first[2] + s_in[2] + last[2])
+                seen_ = front.setdefault((mask, id(c)), set())
+                if any(e != here and e[0] <= here[0] and e[1] <= here[1] and e[2] <= here[2] for e in seen_):
+                    return
+                seen_.add(here)
         else:
             key = None
         if not mask:
             w = w if cols else layout_width(cols, nets)
             s = wire_span(cols)
-            best.append((w, s, list(cols)))
-            best.sort(key=lambda t: (t[0], t[1]))
+            if goal is None:
+                best.append((w, s, list(cols)))
+                best.sort(key=lambda t: (t[0], t[1]))
+            elif w <= goal.cap:
+                best.append((rank_key(*here, s), w, s, list(cols)))
+                best.sort(key=lambda t: t[0])
             del best[keep * 4:]
             return
-        if len(best) >= keep and cols:
+        if cols and (goal is not None or len(best) >= keep):
             r = rests.get(mask)
             if r is None:
                 r = rests[mask] = rest([f for f in n_f if mask & bit[id(f)]], [f for f in p_f if mask & bit[id(f)]])
-            if 2 * side + first_w + s_in + sum_l + r > best[min(len(best), keep) - 1][0]:
+            low = 2 * side + first[0] + s_in[0] + sum_l + r
+            if goal is None:
+                if low > best[min(len(best), keep) - 1][0]:
+                    return
+            elif low > goal.cap:
                 return
+            elif len(best) >= keep:
+                lows = {"storage_drain": first[1] + s_in[1], "diffusion": first[2] + s_in[2], "width": low,
+                        "wire_span": 0}
+                if lows[goal.rank[0]] > best[keep - 1][0][0]:
+                    return
         for col, bits in children(cols, mask, key):
             cols.append(col)
-            dfs(cols, mask & ~bits, counts, s_in, sum_l, first_w)
+            dfs(cols, mask & ~bits, counts, s_in, sum_l, first)
             cols.pop()
             if visited[0] > nodes:
                 return
 
-    dfs([], sum(bit.values()), {}, 0, 0, 0)
+    if goal is not None:
+        for cols in goal.seed:
+            w, d, t = order_metrics(cols, nets, storage)
+            if w <= goal.cap:
+                s = wire_span(cols)
+                best.append((rank_key(w, d, t, s), w, s, list(cols)))
+        best.sort(key=lambda t: t[0])
+    dfs([], sum(bit.values()), {}, (0, 0, 0), 0, (0, 0, 0))
     if not best:
-        raise GenError(f"{cell.name}: no column order found")
+        raise GenError(f"{cell.name}: no column order found" + (" within the width cap" if goal else ""))
+    if goal is not None:
+        best = [b[1:] for b in best]
     # distinct orders, best first
     seen, out = set(), []
     for w, s, cols in best:
-        sig = tuple((c.g, c.n and (c.n.dev, c.n.a), c.p and (c.p.dev, c.p.a)) for c in cols)
+        sig = order_sig(cols)
         if sig not in seen:
             seen.add(sig)
             out.append((w, s, cols))
@@ -448,7 +641,7 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
         if k < len(cols):
             gates.append((x, x + cols[k].l))
             x += cols[k].l
-    end_w = {True: LICON_GATE + LICON + DIFF_ENC, False: DIFF_PAST_GATE}
+    end_w = END_W
     for k, (w, rows) in enumerate(needs):
         x0, x1 = bx[k]
         for row_, what in rows.items():
@@ -1076,6 +1269,47 @@ class Result:
     pins: dict = field(default_factory=dict)
     contacts: dict = field(default_factory=dict)     # contact_plan
     probes: list = field(default_factory=list)       # terminal_probes
+    search_nodes_goal: int = 0                       # the second search's nodes
+    storage: list = field(default_factory=list)      # the storage nets (storage_nets)
+    drain: dict = field(default_factory=dict)        # drain_areas of the drawn order, um2
+    drain_bound: dict = field(default_factory=dict)  # drain_bounds, um2
+    width_cap: float = 0.0                           # the admissible width before rounding, um
+
+
+def placement_spec(spec=None):
+    """spec.yaml placement, checked: a broken value names the file and the key."""
+    pl = (spec or T.SPEC).get("placement")
+    where = "spec.yaml: placement"
+    if not isinstance(pl, dict):
+        raise GenError(f"{where}: missing (width_slack_sites, minimise, storage_nets)")
+    slack = pl.get("width_slack_sites")
+    if not isinstance(slack, int) or isinstance(slack, bool) or slack < 1:
+        raise GenError(f"{where}.width_slack_sites: a whole number of sites >= 1, got {slack!r}")
+    rank = pl.get("minimise")
+    if not isinstance(rank, list) or not rank or any(r not in RANKS for r in rank) or len(set(rank)) != len(rank):
+        raise GenError(f"{where}.minimise: a list of distinct figures of {', '.join(RANKS)}, got {rank!r}")
+    names = pl.get("storage_nets")
+    if not isinstance(names, list) or not all(isinstance(n, str) for n in names):
+        raise GenError(f"{where}.storage_nets: a list of net names, got {names!r}")
+    return slack, tuple(rank), list(names)
+
+
+def width_cap(bound, slack):
+    """The widest admissible order (nm before the site rounding): its cell, rounded up to
+    whole sites, narrower than the column bound plus `slack` sites."""
+    site = nm(T.SITE_W)
+    return (math.ceil((bound + slack * site) / site) - 1) * site
+
+
+def placement_goal(cell, bound, seed=(), spec=None):
+    """The Goal of spec.yaml placement for a cell whose column bound is `bound` nm."""
+    slack, rank, names = placement_spec(spec)
+    return Goal(width_cap(bound, slack), tuple(storage_nets(cell, names)), rank, tuple(c for _, _, c in seed))
+
+
+def order_sig(cols):
+    """An order as data: gate, n finger (device, left net), p finger per column."""
+    return tuple((c.g, c.n and (c.n.dev, c.n.a), c.p and (c.p.dev, c.p.a)) for c in cols)
 
 
 def generate(layout, cell, row, draw_frame):
@@ -1089,6 +1323,12 @@ def generate(layout, cell, row, draw_frame):
                            f"exceeds the row's {d.type} band {band / 1000:g} um")
     orders, visited = order_columns(cell, nets, cell.order)
     best_lb = orders[0][0]
+    # the second search: the admissible orders (spec.yaml placement) by its figures in turn
+    goal = placement_goal(cell, best_lb, orders)
+    ranked, visited2 = order_columns(cell, nets, cell.order, goal=goal)
+    sigs = {order_sig(cols) for _, _, cols in ranked}
+    orders = ranked + [o for o in orders if order_sig(o[2]) not in sigs]
+    bounds = drain_bounds(cell, nets, goal.storage)
     tried = []
     for extra in (0, 1, 2):
         for w, span, cols in orders:
@@ -1104,7 +1344,9 @@ def generate(layout, cell, row, draw_frame):
                 for shapes, pins in router.solutions(cell.signal_pins):
                     c, levels = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
                     return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins,
-                                  contact_plan(pl, router, levels), terminal_probes(cell, pl, row))
+                                  contact_plan(pl, router, levels), terminal_probes(cell, pl, row),
+                                  visited2, list(goal.storage), drain_areas(cols, nets, goal.storage), bounds,
+                                  goal.cap / 1000)
                 tried.append((extra, shift))
     raise GenError(f"cells/topologies.yaml: {cell.name}: no routing with pins found "
                    f"({len(orders)} column orders, {len(tried)} placements tried)")

@@ -13,17 +13,24 @@ folding (Cell.folding: F0, F2, F2N, F2P, ...).  Per variant, from the build:
   timing     build/study/c2_compare.json: the worst of the four edges (rise and fall, A last
              and B last) and the energy per cycle, per corner
   drains     build/study/drain_area/<cell>.json: the diffusion of Y and YB (n and p, by
-             geometry)
+             geometry), and the sensitive drain area per state; their bounds over every
+             single-strip arrangement (gen.json, generators/logic.py drain_bound) and the
+             figures before spec.yaml placement (study/folding_before.yaml, main 1af442e)
   hardness   build/study/qcrit/<cell>__<corner>.json: the minimum critical charge per state
              (main pulse), per corner
 
   table(spec)          the figures, as data
+  record(spec)         the figures study/folding_before.yaml keeps (`--record OUT`)
   report_lines(spec)   the report's section (report/make_report.py)
 """
 import json
+import math
 from pathlib import Path
 
+import yaml
+
 from char.common import ROOT, library, load_spec, rel
+from generators import logic
 from study import hardness
 
 GDS_DIR = ROOT / "build" / "gds"
@@ -35,6 +42,8 @@ PAPER_TABLE_I = {"F2": "~1.5x (2-finger: inverter, NAND2, NOR2)",
                  "F4": "~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger)",
                  "F4S": "~1.5x (4-finger with diffusion splitting)"}
 NODES = ("Y", "YB")
+# the variants as main 1af442e drew them (width first), the report's "before"
+BEFORE = ROOT / "study" / "folding_before.yaml"
 
 
 def _load(path):
@@ -73,6 +82,7 @@ def table(spec=None, cells=None):
     cmp = _load(C2_COMPARE)
     corners = list(cmp["bench"]["corners"]) if cmp else list(spec["corners"])
     hard = hardness.table(spec)
+    before = yaml.safe_load(BEFORE.read_text()) if BEFORE.exists() else {}
     out = {}
     for f0, members in groups(cells):
         g0 = _load(GDS_DIR / f"{f0}.gen.json")
@@ -82,16 +92,20 @@ def table(spec=None, cells=None):
             c = (cmp or {}).get("cells", {}).get(name)
             da = _load(DRAIN_DIR / f"{name}.json")
             q = hard.get(name, {})
+            sens = hardness.sensitive_areas(da, q[corners[0]]) if da and corners[0] in q else None
             row = {"cell": name, "folding": folding,
                    "fingers": {d.name: d.nf for d in cells[name].devices if d.nf > 1},
                    "unfolded": [d.name for d in cells[name].devices if d.nf == 1],
                    "width_um": g and g["width_um"], "sites": g and g["sites"],
                    "lower_bound_um": g and g["lower_bound_um"],
+                   "drain_bound_um2": {n: g and g.get("drain_bound_um2", {}).get(n) for n in NODES},
+                   "before": before.get(name),
                    "ratio": g and g0 and round(g["width_um"] / g0["width_um"], 4),
                    "area_um2": g and round(g["width_um"] * float(spec["row"]["height_um"]), 4),
                    "worst_delay_ns": {k: c and worst_edge(c["corners"][k]["arcs"]) for k in corners},
                    "energy_cycle_pj": {k: c and c["corners"][k]["energy_cycle_pj"] for k in corners},
                    "drain_um2": {n: da and {t: da["nets"][n][t]["geometry"] for t in ("n", "p")} for n in NODES},
+                   "sensitive_um2": sens and {st: round(n + p, 4) for st, (n, p) in sens.items()},
                    "qcrit_fc": {k: {st: m for st, m in hardness.state_minima(q[k]).items()} if k in q else None
                                 for k in corners}}
             rows.append(row)
@@ -99,8 +113,141 @@ def table(spec=None, cells=None):
     return out
 
 
+def record(spec=None):
+    """{cell: figures} of every C2 variant as the build gives them (width, sites, the Y and
+    YB drain areas, the sensitive drain area per state at the first corner, the minimum
+    critical charge per corner, the worst-edge delay and energy per cycle per corner): the
+    form of study/folding_before.yaml (`python -m study.folding --record OUT`)."""
+    spec = spec or load_spec()
+    out = {}
+    for f0, d in table(spec).items():
+        for r in d["variants"]:
+            qmin = {k: min((m["qcrit_fc"] for m in (v or {}).values() if m.get("qcrit_fc") is not None), default=None)
+                    for k, v in r["qcrit_fc"].items()}
+            out[r["cell"]] = {"width_um": r["width_um"], "sites": r["sites"], "drain_um2": r["drain_um2"],
+                              "sensitive_um2": r["sensitive_um2"],
+                              "qcrit_min_fc": {k: None if q is None else round(q, 2) for k, q in qmin.items()},
+                              "worst_delay_ns": {k: None if x is None else round(x, 4)
+                                                 for k, x in r["worst_delay_ns"].items()},
+                              "energy_cycle_pj": {k: None if x is None else round(x, 4)
+                                                  for k, x in r["energy_cycle_pj"].items()}}
+    return out
+
+
 def _num(x, nd=3):
     return "-" if x is None else f"{x:.{nd}f}"
+
+
+def _np(d, nd=4):
+    return "-" if not d else f"{d['n']:.{nd}f} / {d['p']:.{nd}f}"
+
+
+def _sites(um, spec):
+    site = float(spec["row"]["site"]["width_um"])
+    return None if um is None else math.ceil(round(um / site, 6))
+
+
+def pairing_floor(cell, net, typ):
+    """Least area (um2) any arrangement of fingers can give `net` on `typ` diffusion when
+    every region serves two terminals: the contacted middle length (generators/logic.py
+    shared_len of equal fingers) times half the total W of its terminals, which folding
+    and splitting leave as they are (a device's fingers add up to its W)."""
+    w = sum(d.w * ((d.d == net) + (d.s == net)) for d in cell.devices if d.type == typ + "fet")
+    return round(logic.shared_len(1, 1, True) * w / 2 / 1000, 6)
+
+
+def shrink_lines(data, cells):
+    """A sentence per topology: which storage nodes folding can shrink in one strip (its
+    F2 bound below its F0 bound), and which no arrangement of fingers can (F0 already at
+    the pairing floor), each computed from the bounds the generator records."""
+    out = []
+    for f0, d in data.items():
+        vs = {v["folding"]: v for v in d["variants"]}
+        v0, v2 = vs.get("F0"), vs.get("F2")
+        if not v0 or not v2 or not all(v0["drain_bound_um2"].values()) or not all(v2["drain_bound_um2"].values()):
+            continue
+        parts = []
+        for n in NODES:
+            b0, b2 = v0["drain_bound_um2"][n], v2["drain_bound_um2"][n]
+            floor = {t: pairing_floor(cells[f0], n, t) for t in ("n", "p")}
+            at_floor = [t for t in ("n", "p") if abs(b0[t] - floor[t]) < 1e-6]
+            shrinks = [t for t in ("n", "p") if b2[t] < b0[t] - 1e-6]
+            txt = f"{n} (bound n / p {_np(b0)} um2 in F0, {_np(b2)} in F2)"
+            if shrinks:
+                txt += (" shrinks in one strip: folded, its fingers pair into regions between two gates "
+                        f"(F2 / F0 n {b2['n'] / b0['n']:.2f}, p {b2['p'] / b0['p']:.2f})")
+                if at_floor:
+                    txt += f"; on {' and '.join(at_floor)} F0 is already at the pairing floor"
+            if at_floor and not shrinks:
+                txt += (f" does not shrink: in F0 its terminals already pair into regions between two gates, the "
+                        f"floor of any arrangement ({_np(floor)} um2: the contacted middle length times half "
+                        f"the W on the net); folding, diffusion splitting or a second strip cut the same W into "
+                        f"more regions of the same total")
+            elif not shrinks:
+                txt += " does not shrink in one strip at these widths"
+            parts.append(txt)
+        out.append(f"- {f0.rsplit('_', 1)[0]}: " + "; ".join(parts) + ".")
+    return out
+
+
+def drain_lines(data, spec):
+    """The storage-node drain of every variant beside its bound, before and after."""
+    out = ["### Storage-node drain beside its bound", "",
+           "The generator (spec.yaml placement) takes, among the column orders whose cell stays narrower than its "
+           "column bound plus one site, the one with the least source/drain diffusion on the storage nets (Y, "
+           "YB), then the least diffusion in all.  Bound: the least area any single-strip arrangement of the "
+           "cell's fingers gives that net on that diffusion (generators/logic.py drain_bound, in "
+           "build/gds/<cell>.gen.json); drawn: the GDS by geometry (hardness/drain_geometry.py), n / p um2.  "
+           f"Before: main 1af442e, width first ({rel(BEFORE)}).  Qcrit: the least over states (main pulse), "
+           "tt / ss.", "",
+           "| cell | width um (sites) | column bound um (sites) | Y drawn | Y bound | Y before | YB drawn | "
+           "YB bound | YB before | min Qcrit fC | before |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for f0, d in data.items():
+        cors = d["corners"][:2]
+        for r in d["variants"]:
+            b = r["before"] or {}
+            w = "-" if r["width_um"] is None else f"{r['width_um']:.2f} ({r['sites']})"
+            lb = "-" if r["lower_bound_um"] is None else \
+                f"{r['lower_bound_um']:.3f} ({_sites(r['lower_bound_um'], spec)})"
+            q = " / ".join(hardness.fig(min(((r["qcrit_fc"][k] or {}).values()),
+                                             key=lambda m: math.inf if m.get("qcrit_fc") is None else m["qcrit_fc"],
+                                             default=None))
+                           for k in cors)
+            qb = " / ".join(_num((b.get("qcrit_min_fc") or {}).get(k), 1) for k in cors)
+            out.append(f"| {r['cell']} | {w} | {lb} | {_np(r['drain_um2']['Y'])} | {_np(r['drain_bound_um2']['Y'])} | "
+                       f"{_np((b.get('drain_um2') or {}).get('Y'))} | {_np(r['drain_um2']['YB'])} | "
+                       f"{_np(r['drain_bound_um2']['YB'])} | {_np((b.get('drain_um2') or {}).get('YB'))} | {q} | {qb} |")
+    out += ["", "Which storage nodes folding can shrink (the bounds above, F0 against F2):", ""]
+    out += shrink_lines(data, library()) + [""]
+    moved = changed_lines(data)
+    out += ["Variants drawn otherwise than before (a storage net's drain moved), and what moved with it (tt / ss):",
+            ""] + (moved or ["- none"]) + [""]
+    return out
+
+
+def changed_lines(data):
+    """One line per variant whose storage-node drain differs from its before record: the
+    drain areas, the least critical charge and the worst-edge delay, before and after."""
+    out = []
+    for f0, d in data.items():
+        cors = d["corners"][:2]
+        for r in d["variants"]:
+            b = r["before"]
+            if not b or not all(r["drain_um2"].values()):
+                continue
+            nets = [(n, t) for n in NODES for t in ("n", "p") if abs(r["drain_um2"][n][t] - b["drain_um2"][n][t]) > 1e-6]
+            if not nets:
+                continue
+            q = [min((m["qcrit_fc"] for m in (r["qcrit_fc"][k] or {}).values() if m.get("qcrit_fc") is not None),
+                     default=None) for k in cors]
+            out.append(f"- {r['cell']}: " + ", ".join(f"{n} {t} {b['drain_um2'][n][t]:.4f} -> {r['drain_um2'][n][t]:.4f}"
+                                                    for n, t in nets) + " um2; "
+                       f"min Qcrit {' / '.join(_num(b['qcrit_min_fc'].get(k), 1) for k in cors)} -> "
+                       f"{' / '.join(_num(x, 1) for x in q)} fC; worst-edge delay "
+                       f"{' / '.join(_num(b['worst_delay_ns'].get(k)) for k in cors)} -> "
+                       f"{' / '.join(_num(r['worst_delay_ns'][k]) for k in cors)} ns")
+    return out
 
 
 def report_lines(spec=None):
@@ -132,6 +279,7 @@ def report_lines(spec=None):
             out.append(f"| {r['cell']} | {r['folding']} | {fing} | {w} | {_num(r['ratio'], 2)} | {paper} | "
                        f"{_num(r['lower_bound_um'], 2)} | {wb} |")
     out.append("")
+    out += drain_lines(data, spec)
     for f0, d in data.items():
         cors = d["corners"]
         vs = d["variants"]
@@ -152,6 +300,12 @@ def report_lines(spec=None):
         for n in NODES:
             line(f"drain area {n} n / p um2", lambda v, n=n: "-" if v["drain_um2"][n] is None else
                  f"{v['drain_um2'][n]['n']:.4f} / {v['drain_um2'][n]['p']:.4f}")
+            line(f"its bound {n} n / p um2", lambda v, n=n: _np(v["drain_bound_um2"][n]))
+        sts = []
+        for v in vs:
+            sts += [st for st in (v["sensitive_um2"] or {}) if st not in sts]
+        for st in sts:
+            line(f"sensitive drain {st} um2 ({cors[0]})", lambda v, st=st: _num((v["sensitive_um2"] or {}).get(st), 4))
         states = []
         for v in vs:
             for k in cors:
@@ -165,7 +319,15 @@ def report_lines(spec=None):
     return out
 
 
-def main():
+def main(argv=None):
+    import argparse
+    import yaml
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--record", metavar="OUT", help="write record() of the build as YAML to OUT")
+    a = ap.parse_args(argv)
+    if a.record:
+        Path(a.record).write_text(yaml.safe_dump(record(), sort_keys=False))
+        return
     print("\n".join(report_lines()))
 
 

@@ -51,6 +51,18 @@ def sensitive_pairs(rec, key):
     return {(v["node"], v["type"]) for v in rec["vectors"] if v["state"] == key}
 
 
+def sensitive_areas(drain, rec):
+    """{state: (n um2, p um2)} of the drain area struck in each state: the drain-area
+    record's nets (hardness/drain_area.py, Magic's AD/AS) over the engine record's
+    reverse-biased terminals."""
+    out = {}
+    for key in rec["states"]:
+        pairs = sensitive_pairs(rec, key)
+        out[key] = tuple(sum(drain["nets"][net][t]["magic"] for net, t_ in pairs if t_ == t and net in drain["nets"])
+                         for t in ("n", "p"))
+    return out
+
+
 def table(spec=None):
     """{cell: {corner: engine record}} of every measured cell (missing ones left out)."""
     spec = spec or load_spec()
@@ -165,12 +177,8 @@ def report_lines(spec=None):
         r = data[cell].get(cors[0])
         if d is None or r is None:
             continue
-        parts = []
-        for key in r["states"]:
-            pairs = sensitive_pairs(r, key)
-            n = sum(d["nets"][net]["n"]["magic"] for net, t in pairs if t == "n" and net in d["nets"])
-            p = sum(d["nets"][net]["p"]["magic"] for net, t in pairs if t == "p" and net in d["nets"])
-            parts.append(f"{key.split('=')[1]} {n:.3f} / {p:.3f} / {n + p:.3f}")
+        parts = [f"{key.split('=')[1]} {n:.3f} / {p:.3f} / {n + p:.3f}"
+                 for key, (n, p) in sensitive_areas(d, r).items()]
         out.append(f"- {cell}: " + "; ".join(parts))
     # ---- the side run and the check
     side = _load(qcrit.OUT_DIR / "body_side.json")

@@ -157,3 +157,81 @@ def test_report_section_names_every_variant_and_the_paper():
             assert f"| {n} | {f} |" in text
     assert "Table I" in text and folding.PAPER in text and "~1.5x" in text
     assert "stays one finger" in text
+
+
+# ------------------------------------------------------------------ storage-node drain and its bound
+def test_drain_figures_trace_to_their_files():
+    """The section's bound, sensitive drain per state and before figures, recomputed from
+    gen.json, the drain-area and engine records, and study/folding_before.yaml."""
+    import yaml
+    from hardness import qcrit
+    from char.common import load_spec
+    spec = load_spec()
+    before = yaml.safe_load(folding.BEFORE.read_text())
+    data = folding.table(spec, CELLS)
+    for f0, d in data.items():
+        for v in d["variants"]:
+            name = v["cell"]
+            g = _json(folding.GDS_DIR / f"{name}.gen.json")
+            assert v["drain_bound_um2"] == {n: g["drain_bound_um2"][n] for n in folding.NODES}
+            assert v["before"] == before[name]
+            da = _json(folding.DRAIN_DIR / f"{name}.json")
+            e = _json(qcrit.out_path(name, d["corners"][0]))
+            want = {}
+            for st in e["states"]:
+                struck = {(x["node"], x["type"]) for x in e["vectors"] if x["state"] == st}
+                want[st] = round(sum(da["nets"][n][t]["magic"] for n, t in struck if n in da["nets"]), 4)
+            assert v["sensitive_um2"] == pytest.approx(want, abs=1e-4), name
+
+
+def test_before_record_covers_every_variant():
+    """study/folding_before.yaml holds every C2 variant of the list, in record()'s form."""
+    import yaml
+    before = yaml.safe_load(folding.BEFORE.read_text())
+    names = {n for _, members in GROUPS for _, n in members}
+    assert set(before) == names
+    keys = {"width_um", "sites", "drain_um2", "sensitive_um2", "qcrit_min_fc", "worst_delay_ns", "energy_cycle_pj"}
+    assert all(set(r) == keys for r in before.values())
+    now = folding.record()
+    assert set(now) == names and all(set(r) == keys for r in now.values())
+
+
+@pytest.mark.parametrize("cell,net,typ,want", [
+    ("yarcs_c2sym_f0", "YB", "n", 0.2352),     # 0.28 x (0.84 + 0.84) / 2
+    ("yarcs_c2sym_f0", "Y", "p", 0.196),       # 0.28 x 1.40 / 2
+    ("yarcs_c2wf_f0", "YB", "n", 0.1764)])     # 0.28 x (0.84 + 0.42) / 2
+def test_pairing_floor_hand_counted(cell, net, typ, want):
+    assert folding.pairing_floor(CELLS[cell], net, typ) == pytest.approx(want, abs=1e-6)
+
+
+def _variants(**bounds):
+    """A planted group: F0 and F2 records with these drain bounds {folding: {net: {n, p}}}."""
+    return {"yarcs_c2sym_f0": {"corners": ["tt"], "keeper": [], "variants": [
+        {"folding": f, "drain_bound_um2": b} for f, b in bounds.items()]}}
+
+
+def test_shrink_sentences_follow_the_bounds():
+    """YB of the symmetric C2 at its floor in F0 and F2: 'does not shrink'; Y halved:
+    'shrinks'.  A planted F2 bound one step under F0's on YB: YB 'shrinks' too."""
+    y0, y2 = {"n": 0.2394, "p": 0.399}, {"n": 0.1176, "p": 0.196}
+    yb = {"n": 0.2352, "p": 0.392}
+    line = folding.shrink_lines(_variants(F0={"Y": y0, "YB": yb}, F2={"Y": y2, "YB": yb}), CELLS)[0]
+    y_part, yb_part = line.split("; YB")
+    assert "shrinks in one strip" in y_part and "does not shrink" in yb_part and "floor" in yb_part
+    lower = {"n": 0.2351, "p": 0.392}
+    line = folding.shrink_lines(_variants(F0={"Y": y0, "YB": yb}, F2={"Y": y2, "YB": lower}), CELLS)[0]
+    assert "shrinks in one strip" in line.split("; YB")[1]
+
+
+def test_changed_lines_name_what_moved():
+    """A variant whose drain equals its before record gives no line; one net moved by
+    1e-5 um2 past the rounding gives a line naming that net and type alone."""
+    b = {"drain_um2": {"Y": {"n": 0.1, "p": 0.2}, "YB": {"n": 0.3, "p": 0.4}},
+         "qcrit_min_fc": {"tt": 30.0, "ss": 25.0}, "worst_delay_ns": {"tt": 0.4, "ss": 0.5}}
+    r = {"cell": "yarcs_x", "before": b, "drain_um2": copy.deepcopy(b["drain_um2"]),
+         "qcrit_fc": {"tt": {}, "ss": {}}, "worst_delay_ns": {"tt": 0.4, "ss": 0.5}}
+    data = {"yarcs_x": {"corners": ["tt", "ss"], "variants": [r]}}
+    assert folding.changed_lines(data) == []
+    r["drain_um2"]["YB"]["p"] = 0.40001
+    got = folding.changed_lines(data)
+    assert len(got) == 1 and "YB p 0.4000 -> 0.4000" in got[0] and "Y n" not in got[0]

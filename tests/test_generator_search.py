@@ -1,17 +1,15 @@
-"""The generator's two searches give what the plain recomputation gives.  The column-order
+"""The generator's searches give what the plain recomputation gives.  The column-order
 search (generators/logic.py order_columns) carries widths, counts and candidates down its
-path; here a plain search that recomputes them over the whole prefix at every node (the
-same algorithm, written out below) must visit the same number of nodes and return the same
-orders, widths and wire spans, on every logic cell at a small node budget and on some to
-their end.  The router's checks (Shapes.fits, Router.access, Router.joins_pin) measure
+path, and its second run (the placement goal of spec.yaml) the diffusion areas too; here a
+plain search that recomputes them over the whole prefix at every node (the same algorithm,
+written out below) must visit the same number of nodes and return the same orders, widths
+and wire spans, on every logic cell at a small node budget and on some to their end.  The router's checks (Shapes.fits, Router.access, Router.joins_pin) measure
 spaces on box tuples and keep answers; here klayout's region operations must give the
 same answer on every call while cells are routed, and on random boxes laid on a coarse
 grid (touching, overlapping and a space apart; fixed seed).  Planted copies of the
 generator (a deliberate bug each, in a tmp folder) must be caught by the same comparisons."""
-import importlib.util
 import itertools
 import random
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -20,6 +18,7 @@ import pytest
 from cells import library
 from generators import build_cells
 from generators import logic as L
+from tests import planted_logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = library.load()
@@ -27,9 +26,10 @@ LOGIC = [n for n, c in CELLS.items() if c.kind == "logic"]
 
 
 # ------------------------------------------------------------------ the plain column-order search
-def plain_order_columns(G, cell, nets, hint=None, nodes=L.SEARCH_NODES, keep=L.KEEP_ORDERS):
+def plain_order_columns(G, cell, nets, hint=None, nodes=L.SEARCH_NODES, keep=L.KEEP_ORDERS, goal=None):
     """order_columns with every width, count and bound recomputed over the whole prefix at
-    each node (module G: the generator, or a planted copy of it)."""
+    each node (module G: the generator, or a planted copy of it); with a goal, every
+    diffusion area too (order_metrics, boundary_cost)."""
     fingers = G.fingers_of(cell)
     n_f = [f for f in fingers if f.type == "nfet"]
     p_f = [f for f in fingers if f.type == "pfet"]
@@ -78,25 +78,66 @@ def plain_order_columns(G, cell, nets, hint=None, nodes=L.SEARCH_NODES, keep=L.K
         out.sort(key=lambda t: (t[0], t[1]))
         return out
 
-    reached = {}
+    reached, front = {}, {}
+    storage = set(goal.storage) if goal else set()
+
+    def rank_key(cols):
+        w, d, t = G.order_metrics(cols, nets, storage)
+        got = {"storage_drain": d, "diffusion": t, "width": w, "wire_span": G.wire_span(cols)}
+        return tuple(got[r] for r in goal.rank)
+
+    def known(cols):
+        """(drain, diffusion) of the left end and the boundaries between columns"""
+        counts = G.node_counts(cols)
+        costs = [G.boundary_cost(cols, i, nets, counts, storage) for i in range(-1, len(cols) - 1)]
+        return sum(c[1] for c in costs), sum(c[2] for c in costs)
+
+    if goal:
+        for cols in goal.seed:
+            if G.layout_width(cols, nets) <= goal.cap:
+                best.append((rank_key(cols), G.layout_width(cols, nets), G.wire_span(cols), list(cols)))
+        best.sort(key=lambda t: t[0])
 
     def dfs(cols, rem_n, rem_p):
         visited[0] += 1
         if visited[0] > nodes:
             return
         if cols:
-            key = (tuple(sorted(id(f) for f in rem_n + rem_p)), cols[-1].side("n", False), cols[-1].side("p", False))
             w = G.layout_width(cols, nets)
-            if key in reached and w > reached[key]:
-                return
-            reached[key] = min(w, reached.get(key, w))
+            if goal is None:
+                key = (tuple(sorted(id(f) for f in rem_n + rem_p)), cols[-1].side("n", False),
+                       cols[-1].side("p", False))
+                if key in reached and w > reached[key]:
+                    return
+                reached[key] = min(w, reached.get(key, w))
+            else:
+                key = (tuple(sorted(id(f) for f in rem_n + rem_p)), repr(cols[-1]))
+                here = G.order_metrics(cols, nets, storage)
+                seen = front.setdefault(key, set())
+                if any(e != here and all(a <= b for a, b in zip(e, here)) for e in seen):
+                    return
+                seen.add(here)
         if not rem_n and not rem_p:
-            best.append((G.layout_width(cols, nets), G.wire_span(cols), list(cols)))
-            best.sort(key=lambda t: (t[0], t[1]))
+            if goal is None:
+                best.append((G.layout_width(cols, nets), G.wire_span(cols), list(cols)))
+                best.sort(key=lambda t: (t[0], t[1]))
+            elif G.layout_width(cols, nets) <= goal.cap:
+                best.append((rank_key(cols), G.layout_width(cols, nets), G.wire_span(cols), list(cols)))
+                best.sort(key=lambda t: t[0])
             del best[keep * 4:]
             return
-        if len(best) >= keep and cols and lower_bound(cols, rem_n, rem_p) > best[min(len(best), keep) - 1][0]:
-            return
+        if goal is None:
+            if len(best) >= keep and cols and lower_bound(cols, rem_n, rem_p) > best[min(len(best), keep) - 1][0]:
+                return
+        elif cols:
+            low = lower_bound(cols, rem_n, rem_p)
+            if low > goal.cap:
+                return
+            if len(best) >= keep:
+                d, t = known(cols)
+                first = {"storage_drain": d, "diffusion": t, "width": low, "wire_span": 0}[goal.rank[0]]
+                if first > best[keep - 1][0][0]:
+                    return
         for _, _, col, nf_, pf_ in candidates(cols, rem_n, rem_p):
             cols.append(col)
             dfs(cols, [f for f in rem_n if f is not nf_], [f for f in rem_p if f is not pf_])
@@ -105,6 +146,8 @@ def plain_order_columns(G, cell, nets, hint=None, nodes=L.SEARCH_NODES, keep=L.K
                 return
 
     dfs([], n_f, p_f)
+    if goal:
+        best = [b[1:] for b in best]
     seen, out = set(), []
     for w, s, cols in best:
         sig = tuple((c.g, c.n and (c.n.dev, c.n.a), c.p and (c.p.dev, c.p.a)) for c in cols)
@@ -119,11 +162,16 @@ def as_data(result):
     return visited, [(w, s, [repr(c) for c in cols]) for w, s, cols in orders]
 
 
-def compare_search(G, name, nodes):
-    """(fast, plain) search results of cell `name` with module G, as plain data."""
+def compare_search(G, name, nodes, goal=False):
+    """(fast, plain) search results of cell `name` with module G, as plain data; goal: the
+    second search, with the placement goal of spec.yaml built from the first's orders."""
     cell = CELLS[name]
-    fast = as_data(G.order_columns(cell, G.Nets(cell), cell.order, nodes=nodes))
-    plain = as_data(plain_order_columns(G, cell, G.Nets(cell), cell.order, nodes=nodes))
+    g = None
+    if goal:
+        orders, _ = G.order_columns(cell, G.Nets(cell), cell.order)
+        g = G.placement_goal(cell, orders[0][0], orders)
+    fast = as_data(G.order_columns(cell, G.Nets(cell), cell.order, nodes=nodes, goal=g))
+    plain = as_data(plain_order_columns(G, cell, G.Nets(cell), cell.order, nodes=nodes, goal=g))
     return fast, plain
 
 
@@ -145,24 +193,49 @@ def test_search_same_as_recomputation(name, nodes):
     assert fast[0] <= nodes + 1 and fast[1], f"{name}: {fast[0]} nodes, {len(fast[1])} orders"
 
 
+@pytest.mark.parametrize("name", LOGIC)
+def test_goal_search_same_as_recomputation_at_a_small_budget(name):
+    """The second search (the placement goal: admissible width, storage drain, diffusion)
+    on every logic cell at 1500 nodes."""
+    fast, plain = compare_search(L, name, 1500, goal=True)
+    assert fast == plain, f"{name}: the goal search differs from the plain recomputation at 1500 nodes"
+
+
+@pytest.mark.parametrize("name,nodes", [("yarcs_c2wf_f2p", L.SEARCH_NODES), ("yarcs_c2asym_f2n", L.SEARCH_NODES),
+                                        ("yarcs_c2vb_f2p", 6000)])
+def test_goal_search_same_as_recomputation(name, nodes):
+    """Two goal searches to their end and one folded cell further into its budget."""
+    fast, plain = compare_search(L, name, nodes, goal=True)
+    assert fast == plain, f"{name}: the goal search differs from the plain recomputation at {nodes} nodes"
+    assert fast[0] <= nodes + 1 and fast[1], f"{name}: {fast[0]} nodes, {len(fast[1])} orders"
+
+
+def test_goal_orders_are_admissible_and_ranked():
+    """Every order the goal search returns fits its cap, and they come least storage drain
+    first (then diffusion), by order_metrics recomputed here."""
+    for name in ("yarcs_c2wf_f2p", "yarcs_c2asym_f2n", "yarcs_inv_x4"):
+        cell = CELLS[name]
+        nets = L.Nets(cell)
+        orders, _ = L.order_columns(cell, nets, cell.order)
+        g = L.placement_goal(cell, orders[0][0], orders)
+        got, _ = L.order_columns(cell, nets, cell.order, goal=g)
+        keys = [L.order_metrics(cols, nets, g.storage) for _, _, cols in got]
+        assert all(k[0] <= g.cap for k in keys), name
+        assert [(k[1], k[2]) for k in keys] == sorted((k[1], k[2]) for k in keys), name
+        assert keys[0][1] <= min(L.order_metrics(c, nets, g.storage)[1] for _, _, c in orders
+                                 if L.layout_width(c, nets) <= g.cap), name
+
+
 def planted(tmp_path, old, new, why):
     """A copy of generators/logic.py with `old` replaced by `new`, imported as a module."""
-    src = (ROOT / "generators" / "logic.py").read_text()
-    assert src.count(old) == 1, f"generators/logic.py no longer has {old!r} once: update the planted case"
-    path = tmp_path / "logic_planted.py"
-    path.write_text(f"# DELIBERATE TEST BUG (tests/test_generator_search.py): {why}\n" + src.replace(old, new))
-    spec = importlib.util.spec_from_file_location(f"logic_planted_{tmp_path.name}", path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    return planted_logic.planted(tmp_path, old, new, why, "tests/test_generator_search.py")
 
 
 def test_planted_stale_boundary_width_is_caught(tmp_path):
     """A copy that keeps a shared boundary's width when its series node gains a second
     place (no contact added there): the comparison finds the difference."""
-    G = planted(tmp_path, "                        s_in += between(cols[j], cols[j + 1], new) - "
-                          "between(cols[j], cols[j + 1], counts)\n",
+    G = planted(tmp_path, "                        s_in = add(add(s_in, between(cols[j], cols[j + 1], new)),\n"
+                          "                                   between(cols[j], cols[j + 1], counts), -1)\n",
                 "                        pass\n", "a shared boundary keeps its width")
     fast, plain = compare_search(G, "yarcs_c2sym_f2", 1500)
     assert fast != plain, "the planted stale width went unseen"
@@ -313,3 +386,13 @@ def test_near_same_as_klayout_sizing_on_random_boxes():
         seen[want] += 1
     assert min(seen.values()) > 200, f"the random cases are one-sided: {seen}"
     assert touch > 100, f"only {touch} cases with boxes exactly a space apart"
+
+
+def test_planted_goal_without_right_end_drain_is_caught(tmp_path):
+    """A copy of the goal search whose prefix figures leave out the right end's drain: the
+    comparison with the plain recomputation finds it."""
+    G = planted(tmp_path, "                here = (w, first[1] + s_in[1] + last[1], first[2] + s_in[2] + last[2])\n",
+                "                here = (w, first[1] + s_in[1], first[2] + s_in[2] + last[2])\n",
+                "the goal search forgets the right end's drain")
+    fast, plain = compare_search(G, "yarcs_c2wf_f2p", L.SEARCH_NODES, goal=True)
+    assert fast != plain, "the planted drain error went unseen"

@@ -323,8 +323,8 @@ module yarcs_c2wf_f2n (A, B, Y
 `endif
   yarcs_c2wf_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.368, 0.534);
-    (B +=> Y) = (0.393, 0.549);
+    (A +=> Y) = (0.353, 0.515);
+    (B +=> Y) = (0.378, 0.528);
   endspecify
 endmodule
 `endcelldefine
@@ -366,8 +366,8 @@ module yarcs_c2wf_f2p (A, B, Y
 `endif
   yarcs_c2wf_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.359, 0.558);
-    (B +=> Y) = (0.392, 0.558);
+    (A +=> Y) = (0.356, 0.549);
+    (B +=> Y) = (0.389, 0.549);
   endspecify
 endmodule
 `endcelldefine
@@ -673,8 +673,8 @@ module yarcs_c2asym_f2n (A, B, Y
 `endif
   yarcs_c2asym_f2n_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.397, 0.349);
-    (B +=> Y) = (0.396, 0.349);
+    (A +=> Y) = (0.384, 0.345);
+    (B +=> Y) = (0.372, 0.345);
   endspecify
 endmodule
 `endcelldefine
@@ -718,8 +718,8 @@ module yarcs_c2asym_f2p (A, B, Y
 `endif
   yarcs_c2asym_f2p_udp u_iq (Y, A, B);
   specify
-    (A +=> Y) = (0.407, 0.354);
-    (B +=> Y) = (0.405, 0.354);
+    (A +=> Y) = (0.405, 0.346);
+    (B +=> Y) = (0.404, 0.346);
   endspecify
 endmodule
 `endcelldefine

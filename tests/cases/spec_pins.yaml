@@ -161,6 +161,13 @@ spec.yaml:
      source: "spec.yaml tolerances comment: a datasheet figure and the Liberty value are the same table arithmetic, only rounding differs"}
   - {key: tolerances.datasheet.abs, value: 1.0e-9, loosen: up, step: 1.0e-10,
      source: "spec.yaml tolerances comment: only rounding differs"}
+  # ---- the generator's placement
+  - {key: placement.width_slack_sites, value: 1, loosen: up, step: 0.5,
+     source: "spec.yaml placement comment: the width limit tests/test_generators.py holds every logic cell to (narrower than its column bound plus one site)"}
+  - {key: placement.minimise, value: [storage_drain, diffusion, width, wire_span], loosen: drop, extra: area,
+     source: "spec.yaml placement comment: the storage nets' drain area first (a strike there can flip the state), then all diffusion; tests/test_drain_bound.py holds each storage net to its bound"}
+  - {key: placement.storage_nets, value: [Y, YB], loosen: drop, extra: N1,
+     source: "spec.yaml placement comment: the nets a C-element stores its state on (Y and its inverse YB)"}
   # ---- the keeper margin
   - {key: keeper_margin.min_margin, value: 1.5, loosen: down, step: 0.01,
      source: "spec.yaml keeper_margin comment: the drawn keeper may grow 50 % stronger (mismatch, an L or W off by a grid step, a model off) and the cell still switches"}

@@ -25,7 +25,7 @@ Verilog, report) reads the cell list.
 |---|---|
 | rules/ | `sky130_hv.py`: the ONE rule table (value, unit, kit source, checker); `yarcs_hv.drc`: our KLayout deck for the HV rules the kit deck does not check; `kit_anchors.py`: each rule's value tied to the kit's own statement of it (Magic tech file, KLayout deck, read at run time) or, where the kit states it nowhere, pinned with its periphery-rule source (`python -m rules.kit_anchors --table`) |
 | cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L; its .SUBCKT ports in the entry's pin order, input, output, power, bulk, the order of the LEF, Verilog and Liberty), `library.py`, which reads and checks both for every stage, `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner), and `liberty.py`, the one Liberty reader every floor uses |
-| generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, track-assignment router, pins on li1 pin tracks), `connect.py`: each drawn cell's own connectivity (every CDL net one piece on the drawn layers, no two nets joined, each device terminal drawn), checked before its GDS is written, so a cell that fails it is never a product; beside each GDS `<cell>.contacts.json`, the licons each source/drain column and gate contact is meant to hold (the most that fit at the rule's pitch; tests/test_contacts.py counts them on the GDS); the LEF writer |
+| generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, then among the orders within one site of the column bound the least drain area on the storage nets and then the least diffusion (spec.yaml `placement`, each storage net's bound over every single-strip arrangement written to `<cell>.gen.json` and checked on the GDS by tests/test_drain_bound.py), track-assignment router, pins on li1 pin tracks), `connect.py`: each drawn cell's own connectivity (every CDL net one piece on the drawn layers, no two nets joined, each device terminal drawn), checked before its GDS is written, so a cell that fails it is never a product; beside each GDS `<cell>.contacts.json`, the licons each source/drain column and gate contact is meant to hold (the most that fit at the rule's pitch; tests/test_contacts.py counts them on the GDS); the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array in groups checked side by side, a batch of many rows judged in one run, each error named by its row), DRC, LVS (many copies extracted in one Magic run; W and L to half a grid step; a failure names two ports on one net and a gate that floats, with its CDL device; netgen matches pins by name, so LVS also fails a CDL whose .SUBCKT port order is not the views', naming the cell and the ports out of place), extraction (one step per cell, so one cell's failure stops only its own targets), XOR against the kit |
 | char/ | ngspice benches (a C-element's arc deck through ngspice's shared library, `ngrest.py`: a longer step where the cell rests, spec.yaml `characterisation.rest_step`), Liberty and Verilog writers (the Liberty reader is cells/liberty.py), the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`); extracted nets named as the CDL names them (`nets.py`, also LVS's floating-gate finder) |
 | hardness/ | the hardness measurements of the study: the exposed drain area per net of each C2 from the extracted AD/AS, checked against the GDS by geometry (`drain_area.py`, `drain_geometry.py`, spec.yaml `hardening.drain_area`, `make drain-area`), the critical charge of every sensitive drain (every terminal) in every stable state at every corner (`qcrit.py`: the engine, one ngspice session per cell and corner driven command by command (`session.py`), its search on the grid of spec.yaml `hardening.search` (`search.py`), `make qcrit`), its independent bench (`qcrit_check.py`, `make qcrit-check`), the body tie's side run (`make qcrit-body`), each state's minimum read for the Liberty, the datasheets and the report, its summary checked against its vectors (`results.py`, `make qcrit-minima`) |

@@ -78,18 +78,18 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.598 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2045 |
 | yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.133 | 0.300 | 0.0009382 |
 | yarcs_c2wf_f2 | ff_n40C_3v60 | B->Y | positive | 0.304 | 0.524 | 0.197 | 0.173 | 0.154 | 0.287 | 0.0009382 |
-| yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.384 | 0.592 | 0.251 | 0.221 | 0.100 | 0.216 | 0.01956 |
-| yarcs_c2wf_f2n | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.251 | 0.220 | 0.116 | 0.210 | 0.01956 |
-| yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.553 | 0.757 | 0.340 | 0.307 | 0.081 | 0.163 | 0.2018 |
-| yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.595 | 0.791 | 0.339 | 0.307 | 0.094 | 0.158 | 0.2018 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.268 | 0.480 | 0.190 | 0.170 | 0.125 | 0.288 | 0.000811 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.306 | 0.530 | 0.190 | 0.168 | 0.145 | 0.284 | 0.000811 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.376 | 0.615 | 0.258 | 0.231 | 0.102 | 0.223 | 0.01025 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.429 | 0.639 | 0.257 | 0.231 | 0.118 | 0.210 | 0.01025 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.534 | 0.795 | 0.356 | 0.317 | 0.083 | 0.169 | 0.1494 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.592 | 0.807 | 0.355 | 0.316 | 0.095 | 0.157 | 0.1494 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.267 | 0.493 | 0.192 | 0.179 | 0.127 | 0.298 | 0.0003225 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.316 | 0.531 | 0.192 | 0.178 | 0.146 | 0.286 | 0.0003225 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.366 | 0.573 | 0.254 | 0.220 | 0.099 | 0.207 | 0.01956 |
+| yarcs_c2wf_f2n | tt_025C_3v30 | B->Y | positive | 0.406 | 0.613 | 0.254 | 0.219 | 0.115 | 0.201 | 0.01956 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.530 | 0.728 | 0.343 | 0.305 | 0.080 | 0.155 | 0.2018 |
+| yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.572 | 0.761 | 0.342 | 0.305 | 0.093 | 0.149 | 0.2018 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.254 | 0.469 | 0.192 | 0.171 | 0.123 | 0.279 | 0.0008059 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.290 | 0.519 | 0.192 | 0.169 | 0.143 | 0.275 | 0.0008059 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.372 | 0.606 | 0.258 | 0.229 | 0.102 | 0.217 | 0.01031 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.257 | 0.229 | 0.117 | 0.207 | 0.01031 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.528 | 0.781 | 0.355 | 0.313 | 0.083 | 0.163 | 0.1488 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.584 | 0.794 | 0.355 | 0.313 | 0.095 | 0.155 | 0.1488 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.265 | 0.487 | 0.192 | 0.177 | 0.127 | 0.291 | 0.0004272 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.312 | 0.526 | 0.192 | 0.176 | 0.145 | 0.283 | 0.0004272 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.276 | 0.330 | 0.216 | 0.161 | 0.063 | 0.172 | 0.01715 |
 | yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.272 | 0.326 | 0.215 | 0.161 | 0.061 | 0.172 | 0.01715 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.394 | 0.438 | 0.290 | 0.220 | 0.050 | 0.136 | 0.2442 |
@@ -126,18 +126,18 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_c2asym_f2 | ss_100C_3v00 | B->Y | positive | 0.609 | - | 0.334 | - | 0.083 | - | 0.2428 |
 | yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.235 | 0.001222 |
 | yarcs_c2asym_f2 | ff_n40C_3v60 | B->Y | positive | 0.324 | - | 0.179 | - | 0.133 | - | 0.001222 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.418 | 0.414 | 0.236 | 0.163 | 0.103 | 0.175 | 0.02332 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.430 | - | 0.237 | - | 0.103 | - | 0.02332 |
-| yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.596 | 0.529 | 0.321 | 0.233 | 0.083 | 0.139 | 0.2392 |
-| yarcs_c2asym_f2n | ss_100C_3v00 | B->Y | positive | 0.597 | - | 0.321 | - | 0.083 | - | 0.2392 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.304 | 0.339 | 0.178 | 0.124 | 0.132 | 0.224 | 0.0009735 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.319 | - | 0.178 | - | 0.131 | - | 0.0009735 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.432 | 0.416 | 0.240 | 0.171 | 0.101 | 0.179 | 0.0122 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.241 | - | 0.100 | - | 0.0122 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.604 | 0.532 | 0.333 | 0.237 | 0.082 | 0.143 | 0.1759 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.608 | - | 0.334 | - | 0.081 | - | 0.1759 |
-| yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.322 | 0.338 | 0.178 | 0.132 | 0.129 | 0.228 | 0.0004591 |
-| yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.336 | - | 0.178 | - | 0.127 | - | 0.0004591 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.406 | 0.411 | 0.223 | 0.156 | 0.088 | 0.178 | 0.02334 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.404 | - | 0.224 | - | 0.093 | - | 0.02334 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.578 | 0.523 | 0.303 | 0.222 | 0.071 | 0.141 | 0.2392 |
+| yarcs_c2asym_f2n | ss_100C_3v00 | B->Y | positive | 0.564 | - | 0.303 | - | 0.075 | - | 0.2392 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.295 | 0.337 | 0.168 | 0.119 | 0.115 | 0.227 | 0.001012 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.298 | - | 0.168 | - | 0.120 | - | 0.001012 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.429 | 0.407 | 0.238 | 0.166 | 0.101 | 0.176 | 0.01226 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.239 | - | 0.100 | - | 0.01226 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.600 | 0.520 | 0.330 | 0.230 | 0.082 | 0.140 | 0.1759 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.606 | - | 0.330 | - | 0.081 | - | 0.1759 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.320 | 0.331 | 0.177 | 0.129 | 0.129 | 0.224 | 0.0005829 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.337 | - | 0.178 | - | 0.127 | - | 0.0005829 |
 | yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.248 | 0.165 | 0.199 | 0.166 | 0.050 | -0.002 | 0.006081 |
 | yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.295 | 0.221 | 0.242 | 0.195 | 0.037 | -0.005 | 0.08488 |
 | yarcs_inv_x1 | ff_n40C_3v60 | A->Y | negative | 0.211 | 0.125 | 0.166 | 0.147 | 0.072 | 0.007 | 0.0001712 |
@@ -259,28 +259,28 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0241 | 0.249 | 0.00113 |
 |  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.00112 |
 |  | leakage ABY=111 nW | 0.0237 | 0.236 | 0.00112 |
-| yarcs_c2wf_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.369 / 0.392 | 0.525 / 0.544 | 0.270 / 0.294 |
-|  | transition rise ns, A last / B last | 0.248 / 0.248 | 0.338 / 0.338 | 0.187 / 0.186 |
-|  | delay fall ns, A last / B last | 0.535 / 0.549 | 0.706 / 0.716 | 0.420 / 0.438 |
-|  | transition fall ns, A last / B last | 0.220 / 0.219 | 0.307 / 0.307 | 0.168 / 0.168 |
-|  | energy per cycle pJ | 0.419 | 0.335 | 0.523 |
-|  | leakage ABY=000 nW | 0.00324 | 0.0534 | 7.88e-05 |
-|  | leakage ABY=010 nW | 0.0193 | 0.203 | 0.000795 |
-|  | leakage ABY=011 nW | 0.0236 | 0.237 | 0.001 |
-|  | leakage ABY=100 nW | 0.0239 | 0.246 | 0.000993 |
-|  | leakage ABY=101 nW | 0.0236 | 0.237 | 0.001 |
-|  | leakage ABY=111 nW | 0.0236 | 0.235 | 0.001 |
-| yarcs_c2wf_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.360 / 0.392 | 0.505 / 0.537 | 0.265 / 0.297 |
-|  | transition rise ns, A last / B last | 0.255 / 0.254 | 0.354 / 0.354 | 0.189 / 0.188 |
-|  | delay fall ns, A last / B last | 0.560 / 0.558 | 0.745 / 0.735 | 0.435 / 0.441 |
-|  | transition fall ns, A last / B last | 0.230 / 0.230 | 0.316 / 0.316 | 0.177 / 0.177 |
-|  | energy per cycle pJ | 0.420 | 0.335 | 0.524 |
-|  | leakage ABY=000 nW | 0.00204 | 0.0477 | 7.62e-05 |
-|  | leakage ABY=010 nW | 0.0103 | 0.153 | 0.000319 |
-|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000383 |
-|  | leakage ABY=100 nW | 0.0126 | 0.182 | 0.00039 |
-|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000383 |
-|  | leakage ABY=111 nW | 0.0122 | 0.169 | 0.000383 |
+| yarcs_c2wf_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.355 / 0.378 | 0.503 / 0.522 | 0.258 / 0.282 |
+|  | transition rise ns, A last / B last | 0.251 / 0.251 | 0.341 / 0.341 | 0.189 / 0.189 |
+|  | delay fall ns, A last / B last | 0.516 / 0.528 | 0.676 / 0.684 | 0.409 / 0.426 |
+|  | transition fall ns, A last / B last | 0.219 / 0.219 | 0.305 / 0.305 | 0.168 / 0.168 |
+|  | energy per cycle pJ | 0.408 | 0.325 | 0.511 |
+|  | leakage ABY=000 nW | 0.00324 | 0.0535 | 8.54e-05 |
+|  | leakage ABY=010 nW | 0.0193 | 0.203 | 0.000802 |
+|  | leakage ABY=011 nW | 0.0236 | 0.237 | 0.000981 |
+|  | leakage ABY=100 nW | 0.024 | 0.246 | 0.00101 |
+|  | leakage ABY=101 nW | 0.0236 | 0.236 | 0.000981 |
+|  | leakage ABY=111 nW | 0.0236 | 0.235 | 0.000981 |
+| yarcs_c2wf_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.357 / 0.388 | 0.499 / 0.531 | 0.264 / 0.295 |
+|  | transition rise ns, A last / B last | 0.255 / 0.254 | 0.353 / 0.353 | 0.189 / 0.189 |
+|  | delay fall ns, A last / B last | 0.550 / 0.549 | 0.730 / 0.722 | 0.428 / 0.436 |
+|  | transition fall ns, A last / B last | 0.228 / 0.228 | 0.313 / 0.313 | 0.175 / 0.175 |
+|  | energy per cycle pJ | 0.416 | 0.333 | 0.520 |
+|  | leakage ABY=000 nW | 0.00211 | 0.0465 | 0.000188 |
+|  | leakage ABY=010 nW | 0.0103 | 0.151 | 0.000419 |
+|  | leakage ABY=011 nW | 0.0123 | 0.173 | 0.000495 |
+|  | leakage ABY=100 nW | 0.0126 | 0.18 | 0.00047 |
+|  | leakage ABY=101 nW | 0.0123 | 0.172 | 0.000495 |
+|  | leakage ABY=111 nW | 0.0122 | 0.169 | 0.000495 |
 | yarcs_c2vb_f0 (yarcs, 25.40 um2) | delay rise ns, A last / B last | 0.275 / 0.272 | 0.376 / 0.373 | 0.202 / 0.199 |
 |  | transition rise ns, A last / B last | 0.214 / 0.214 | 0.288 / 0.288 | 0.162 / 0.161 |
 |  | delay fall ns, A last / B last | 0.303 / 0.299 | 0.402 / 0.398 | 0.234 / 0.231 |
@@ -345,26 +345,26 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0474 | 0.475 | 0.00221 |
 |  | leakage ABY=101 nW | 0.0239 | 0.245 | 0.00126 |
 |  | leakage ABY=111 nW | 0.0238 | 0.242 | 0.00126 |
-| yarcs_c2asym_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.398 / 0.396 | 0.568 / 0.550 | 0.292 / 0.297 |
-|  | transition rise ns, A last / B last | 0.234 / 0.234 | 0.319 / 0.319 | 0.176 / 0.176 |
-|  | delay fall ns, A last / B last | 0.336 / n/a | 0.444 / n/a | 0.267 / n/a |
-|  | transition fall ns, A last / B last | 0.155 / n/a | 0.223 / n/a | 0.116 / n/a |
-|  | energy per cycle pJ | 0.370 | 0.305 | 0.448 |
-|  | leakage ABY=000 nW | 0.00315 | 0.05 | 8.84e-05 |
-|  | leakage ABY=010 nW | 0.019 | 0.196 | 0.000792 |
-|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00199 |
-|  | leakage ABY=101 nW | 0.0236 | 0.24 | 0.000997 |
-|  | leakage ABY=111 nW | 0.0236 | 0.239 | 0.000997 |
-| yarcs_c2asym_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.408 / 0.405 | 0.575 / 0.559 | 0.303 / 0.307 |
-|  | transition rise ns, A last / B last | 0.238 / 0.238 | 0.332 / 0.333 | 0.175 / 0.176 |
-|  | delay fall ns, A last / B last | 0.342 / n/a | 0.450 / n/a | 0.272 / n/a |
-|  | transition fall ns, A last / B last | 0.163 / n/a | 0.227 / n/a | 0.125 / n/a |
-|  | energy per cycle pJ | 0.373 | 0.308 | 0.450 |
-|  | leakage ABY=000 nW | 0.0019 | 0.0433 | 0.000155 |
-|  | leakage ABY=010 nW | 0.00998 | 0.145 | 0.000385 |
-|  | leakage ABY=100 nW | 0.0244 | 0.338 | 0.000794 |
-|  | leakage ABY=101 nW | 0.0124 | 0.178 | 0.000475 |
-|  | leakage ABY=111 nW | 0.0123 | 0.175 | 0.000475 |
+| yarcs_c2asym_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.386 / 0.372 | 0.550 / 0.518 | 0.283 / 0.279 |
+|  | transition rise ns, A last / B last | 0.221 / 0.221 | 0.301 / 0.301 | 0.166 / 0.166 |
+|  | delay fall ns, A last / B last | 0.332 / n/a | 0.437 / n/a | 0.265 / n/a |
+|  | transition fall ns, A last / B last | 0.148 / n/a | 0.213 / n/a | 0.111 / n/a |
+|  | energy per cycle pJ | 0.358 | 0.295 | 0.434 |
+|  | leakage ABY=000 nW | 0.00316 | 0.0512 | 9.61e-05 |
+|  | leakage ABY=010 nW | 0.019 | 0.197 | 0.000838 |
+|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00201 |
+|  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.00104 |
+|  | leakage ABY=111 nW | 0.0236 | 0.237 | 0.00104 |
+| yarcs_c2asym_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.406 / 0.404 | 0.571 / 0.557 | 0.302 / 0.307 |
+|  | transition rise ns, A last / B last | 0.237 / 0.237 | 0.329 / 0.328 | 0.175 / 0.175 |
+|  | delay fall ns, A last / B last | 0.333 / n/a | 0.438 / n/a | 0.266 / n/a |
+|  | transition fall ns, A last / B last | 0.159 / n/a | 0.221 / n/a | 0.122 / n/a |
+|  | energy per cycle pJ | 0.371 | 0.306 | 0.448 |
+|  | leakage ABY=000 nW | 0.00197 | 0.0432 | 0.000266 |
+|  | leakage ABY=010 nW | 0.0101 | 0.145 | 0.000521 |
+|  | leakage ABY=100 nW | 0.0245 | 0.338 | 0.000931 |
+|  | leakage ABY=101 nW | 0.0124 | 0.178 | 0.000598 |
+|  | leakage ABY=111 nW | 0.0124 | 0.175 | 0.000598 |
 | kit_o21a_a21o (kit pair sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2) | delay rise ns, A last / B last | 0.370 / 0.362 | 0.505 / 0.504 | 0.283 / 0.270 |
 |  | transition rise ns, A last / B last | 0.210 / 0.210 | 0.283 / 0.283 | 0.158 / 0.159 |
 |  | delay fall ns, A last / B last | 0.604 / 0.596 | 0.825 / 0.805 | 0.457 / 0.460 |
@@ -381,9 +381,9 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 - yarcs_c2asym_f0: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
 - yarcs_c2asym_f2 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.350 / 0.469 / 0.277 ns, transition 0.161 / 0.234 / 0.120 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f2: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
-- yarcs_c2asym_f2n (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.349 / 0.461 / 0.277 ns, transition 0.160 / 0.232 / 0.120 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f2n (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.345 / 0.455 / 0.275 ns, transition 0.153 / 0.221 / 0.115 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f2n: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
-- yarcs_c2asym_f2p (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.354 / 0.466 / 0.282 ns, transition 0.168 / 0.235 / 0.129 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_f2p (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.346 / 0.454 / 0.276 ns, transition 0.163 / 0.228 / 0.125 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f2p: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
 
 ## Keeper margin (ratioed cells)
@@ -534,18 +534,18 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=100 hold Y=0 (A=1 B=0) | 28.4 (YB, transient) | 24.8 (YB, transient) | 32.7 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 27.8 (YB, transient) | 24.1 (YB, transient) | 33.0 (YB, transient) |
 |  | ABY=111 11 | 43.4 (Y, transient) | 35.0 (Y, transient) | 53.5 (Y, transient) |
-| yarcs_c2wf_f2n | ABY=000 00 | 44.8 (YB, transient) | 38.1 (YB, transient) | 53.2 (YB, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 25.7 (N1, transient) | 22.3 (YB, transient) | 29.5 (N1, transient) |
-|  | ABY=011 hold Y=1 (A=0 B=1) | 31.3 (YB, transient) | 27.2 (YB, transient) | 36.8 (YB, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 28.0 (YB, transient) | 24.5 (YB, transient) | 32.2 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 27.5 (YB, transient) | 23.9 (YB, transient) | 32.6 (YB, transient) |
-|  | ABY=111 11 | 42.1 (Y, transient) | 34.3 (Y, transient) | 51.7 (Y, transient) |
-| yarcs_c2wf_f2p | ABY=000 00 | 43.7 (YB, transient) | 36.9 (YB, transient) | 52.1 (YB, transient) |
-|  | ABY=010 hold Y=0 (A=0 B=1) | 22.6 (N1, transient) | 19.9 (N1, transient) | 25.8 (N1, transient) |
-|  | ABY=011 hold Y=1 (A=0 B=1) | 29.4 (YB, transient) | 24.9 (YB, transient) | 35.1 (YB, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 28.6 (YB, transient) | 25.1 (YB, transient) | 32.7 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 28.6 (YB, transient) | 24.5 (YB, transient) | 34.2 (YB, transient) |
-|  | ABY=111 11 | 42.6 (Y, transient) | 34.4 (Y, transient) | 52.6 (Y, transient) |
+| yarcs_c2wf_f2n | ABY=000 00 | 41.7 (YB, transient) | 35.3 (YB, transient) | 49.7 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 23.4 (N1, transient) | 20.3 (YB, transient) | 27.0 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 29.6 (YB, transient) | 25.4 (YB, transient) | 35.0 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 25.8 (YB, transient) | 22.6 (YB, transient) | 29.8 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 26.0 (YB, transient) | 22.3 (YB, transient) | 31.1 (YB, transient) |
+|  | ABY=111 11 | 43.0 (Y, transient) | 35.0 (Y, transient) | 52.6 (Y, transient) |
+| yarcs_c2wf_f2p | ABY=000 00 | 43.0 (YB, transient) | 36.3 (YB, transient) | 51.4 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 22.3 (YB, transient) | 19.5 (YB, transient) | 25.5 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 28.9 (YB, transient) | 24.5 (YB, transient) | 34.5 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 27.8 (YB, transient) | 24.4 (YB, transient) | 31.8 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 27.9 (YB, transient) | 23.8 (YB, transient) | 33.6 (YB, transient) |
+|  | ABY=111 11 | 42.4 (Y, transient) | 34.3 (Y, transient) | 52.4 (Y, transient) |
 | yarcs_c2vb_f0 | ABY=000 00 | 48.9 (Y, transient) | 37.8 (Y, transient) | 61.5 (Y, transient) |
 |  | ABY=010 hold Y=0 (A=0 B=1) | 37.7 (N1, transient) | 32.9 (YB, transient) | 43.0 (N1, transient) |
 |  | ABY=011 hold Y=1 (A=0 B=1) | 38.2 (Y, transient) | 30.8 (Y, transient) | 47.4 (Y, transient) |
@@ -580,16 +580,16 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=100 hold Y=0 (A=1 B=0) | 37.1 (YB, transient) | 32.1 (YB, transient) | 43.4 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 41.8 (Y, transient) | 33.6 (Y, transient) | 51.9 (Y, transient) |
 |  | ABY=111 11 | 41.0 (Y, transient) | 33.0 (Y, transient) | 50.9 (Y, transient) |
-| yarcs_c2asym_f2n | ABY=000 00 | 53.9 (Y, transient) | 41.3 (Y, transient) | 67.8 (Y, transient) |
-|  | ABY=010 A=0 B=1 (Y=0) | 53.5 (Y, transient) | 40.7 (Y, transient) | 67.8 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 37.4 (YB, transient) | 32.4 (YB, transient) | 43.6 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 42.1 (Y, transient) | 34.3 (Y, transient) | 51.9 (Y, transient) |
-|  | ABY=111 11 | 41.3 (Y, transient) | 33.6 (Y, transient) | 50.7 (Y, transient) |
-| yarcs_c2asym_f2p | ABY=000 00 | 52.8 (Y, transient) | 41.4 (Y, transient) | 65.5 (Y, transient) |
-|  | ABY=010 A=0 B=1 (Y=0) | 52.3 (Y, transient) | 40.9 (Y, transient) | 65.1 (Y, transient) |
-|  | ABY=100 hold Y=0 (A=1 B=0) | 36.9 (YB, transient) | 31.8 (YB, transient) | 43.1 (YB, transient) |
-|  | ABY=101 hold Y=1 (A=1 B=0) | 42.7 (YB, transient) | 34.4 (Y, transient) | 51.2 (YB, transient) |
-|  | ABY=111 11 | 42.0 (Y, transient) | 33.8 (Y, transient) | 52.1 (Y, transient) |
+| yarcs_c2asym_f2n | ABY=000 00 | 51.2 (Y, transient) | 39.1 (Y, transient) | 64.6 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 50.5 (Y, transient) | 38.5 (Y, transient) | 64.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 35.3 (YB, transient) | 30.6 (YB, transient) | 41.4 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 40.7 (Y, transient) | 32.8 (Y, transient) | 49.7 (YB, transient) |
+|  | ABY=111 11 | 39.6 (Y, transient) | 32.1 (Y, transient) | 49.2 (Y, transient) |
+| yarcs_c2asym_f2p | ABY=000 00 | 52.4 (Y, transient) | 40.9 (Y, transient) | 65.1 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 51.7 (Y, transient) | 40.3 (Y, transient) | 64.9 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 36.6 (YB, transient) | 31.4 (YB, transient) | 43.0 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 41.4 (Y, transient) | 33.4 (Y, transient) | 50.2 (YB, transient) |
+|  | ABY=111 11 | 40.7 (Y, transient) | 32.8 (Y, transient) | 50.5 (Y, transient) |
 | yarcs_inv_x1 | AY=01 A=0 (Y=1) | 28.0 (Y, transient) | 22.1 (Y, transient) | 35.6 (Y, transient) |
 |  | AY=10 A=1 (Y=0) | 36.4 (Y, transient) | 27.4 (Y, transient) | 46.9 (Y, transient) |
 | sky130_fd_sc_hvl__inv_1 | AY=01 A=0 (Y=1) | 29.6 (Y, transient) | 23.3 (Y, transient) | 37.4 (Y, transient) |
@@ -603,16 +603,16 @@ Worst node of each cell (main pulse, every state and corner):
 - yarcs_c2sym_f2p: 32.6 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_c2wf_f0: 17.3 fC at YB (transient) in state ABY=010 at ss_100C_3v00
 - yarcs_c2wf_f2: 21.0 fC at YB (transient) in state ABY=010 at ss_100C_3v00
-- yarcs_c2wf_f2n: 22.3 fC at YB (transient) in state ABY=010 at ss_100C_3v00
-- yarcs_c2wf_f2p: 19.9 fC at N1 (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2wf_f2n: 20.3 fC at YB (transient) in state ABY=010 at ss_100C_3v00
+- yarcs_c2wf_f2p: 19.5 fC at YB (transient) in state ABY=010 at ss_100C_3v00
 - yarcs_c2vb_f0: 30.5 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_c2vb_f2: 30.7 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_c2vb_f2n: 31.4 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_c2vb_f2p: 34.1 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_c2asym_f0: 27.9 fC at YB (transient) in state ABY=100 at ss_100C_3v00
 - yarcs_c2asym_f2: 32.1 fC at YB (transient) in state ABY=100 at ss_100C_3v00
-- yarcs_c2asym_f2n: 32.4 fC at YB (transient) in state ABY=100 at ss_100C_3v00
-- yarcs_c2asym_f2p: 31.8 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2asym_f2n: 30.6 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2asym_f2p: 31.4 fC at YB (transient) in state ABY=100 at ss_100C_3v00
 - yarcs_inv_x1: 22.1 fC at Y (transient) in state AY=01 at ss_100C_3v00
 - sky130_fd_sc_hvl__inv_1: 23.3 fC at Y (transient) in state AY=01 at ss_100C_3v00
 
@@ -703,11 +703,11 @@ The cells of spec.yaml hardening.pulse_cells (yarcs_c2sym_f0, yarcs_c2wf_f0, yar
 | yarcs_c2wf_f2n | N1 | 0.2352 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | 101 |
 |  | Y | 0.1197 | 0.3990 | 000, 010, 011, 100, 101, 111 |
-|  | YB | 0.2394 | 0.5187 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2562 | 0.3815 | 000, 010, 011, 100, 101, 111 |
 | yarcs_c2wf_f2p | N1 | 0.2352 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | 101 |
 |  | Y | 0.2394 | 0.1995 | 000, 010, 011, 100, 101, 111 |
-|  | YB | 0.3591 | 0.4060 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.2415 | 0.4060 | 000, 010, 011, 100, 101, 111 |
 | yarcs_c2vb_f0 | N1 | 0.4746 | 0.0000 | 010 |
 |  | N2 | 0.4746 | 0.0000 | 100 |
 |  | P1 | 0.0000 | 0.7910 | 101 |
@@ -740,13 +740,13 @@ The cells of spec.yaml hardening.pulse_cells (yarcs_c2sym_f0, yarcs_c2wf_f0, yar
 |  | P1 | 0.0000 | 0.3920 | - |
 |  | Y | 0.1176 | 0.1960 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
-| yarcs_c2asym_f2n | N1 | 0.3549 | 0.0000 | 010 |
+| yarcs_c2asym_f2n | N1 | 0.4746 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | - |
-|  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
+|  | Y | 0.1197 | 0.3990 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
 | yarcs_c2asym_f2p | N1 | 0.4746 | 0.0000 | 010 |
 |  | P1 | 0.0000 | 0.3920 | - |
-|  | Y | 0.2394 | 0.3990 | 000, 010, 100, 101, 111 |
+|  | Y | 0.2394 | 0.1995 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
 | yarcs_inv_x1 | Y | 0.2394 | 0.3990 | 01, 10 |
 | sky130_fd_sc_hvl__inv_1 | Y | 0.2137 | 0.4275 | 01, 10 |
@@ -759,22 +759,22 @@ Sensitive drain area per state at tt, um2 (n / p / total):
 - yarcs_c2sym_f2p: 000 0.235 / 0.200 / 0.435; 010 0.470 / 0.200 / 0.670; 011 0.239 / 0.392 / 0.631; 100 0.235 / 0.200 / 0.435; 101 0.239 / 0.784 / 1.023; 111 0.239 / 0.392 / 0.631
 - yarcs_c2wf_f0: 000 0.241 / 0.399 / 0.641; 010 0.418 / 0.399 / 0.817; 011 0.239 / 0.382 / 0.621; 100 0.241 / 0.399 / 0.641; 101 0.239 / 0.675 / 0.915; 111 0.239 / 0.382 / 0.621
 - yarcs_c2wf_f2: 000 0.237 / 0.196 / 0.433; 010 0.473 / 0.196 / 0.669; 011 0.118 / 0.316 / 0.433; 100 0.237 / 0.196 / 0.433; 101 0.118 / 0.708 / 0.825; 111 0.118 / 0.316 / 0.433
-- yarcs_c2wf_f2n: 000 0.239 / 0.399 / 0.638; 010 0.475 / 0.399 / 0.874; 011 0.120 / 0.519 / 0.638; 100 0.239 / 0.399 / 0.638; 101 0.120 / 0.911 / 1.030; 111 0.120 / 0.519 / 0.638
-- yarcs_c2wf_f2p: 000 0.359 / 0.200 / 0.559; 010 0.594 / 0.200 / 0.794; 011 0.239 / 0.406 / 0.645; 100 0.359 / 0.200 / 0.559; 101 0.239 / 0.798 / 1.037; 111 0.239 / 0.406 / 0.645
+- yarcs_c2wf_f2n: 000 0.256 / 0.399 / 0.655; 010 0.491 / 0.399 / 0.890; 011 0.120 / 0.382 / 0.501; 100 0.256 / 0.399 / 0.655; 101 0.120 / 0.774 / 0.893; 111 0.120 / 0.382 / 0.501
+- yarcs_c2wf_f2p: 000 0.241 / 0.200 / 0.441; 010 0.477 / 0.200 / 0.676; 011 0.239 / 0.406 / 0.645; 100 0.241 / 0.200 / 0.441; 101 0.239 / 0.798 / 1.037; 111 0.239 / 0.406 / 0.645
 - yarcs_c2vb_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 011 0.239 / 1.183 / 1.422; 100 0.710 / 0.399 / 1.109; 101 0.239 / 1.183 / 1.422; 111 0.239 / 0.392 / 0.631
 - yarcs_c2vb_f2: 000 0.235 / 0.196 / 0.431; 010 0.588 / 0.196 / 0.784; 011 0.118 / 0.980 / 1.098; 100 0.588 / 0.196 / 0.784; 101 0.118 / 0.980 / 1.098; 111 0.118 / 0.392 / 0.510
 - yarcs_c2vb_f2n: 000 0.235 / 0.399 / 0.634; 010 0.590 / 0.399 / 0.989; 011 0.120 / 1.183 / 1.303; 100 0.590 / 0.399 / 0.989; 101 0.120 / 1.183 / 1.303; 111 0.120 / 0.392 / 0.512
 - yarcs_c2vb_f2p: 000 0.235 / 0.200 / 0.435; 010 0.710 / 0.200 / 0.909; 011 0.239 / 0.984 / 1.223; 100 0.710 / 0.200 / 0.909; 101 0.239 / 0.984 / 1.223; 111 0.239 / 0.392 / 0.631
 - yarcs_c2asym_f0: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
 - yarcs_c2asym_f2: 000 0.235 / 0.196 / 0.431; 010 0.588 / 0.196 / 0.784; 100 0.235 / 0.196 / 0.431; 101 0.118 / 0.392 / 0.510; 111 0.118 / 0.392 / 0.510
-- yarcs_c2asym_f2n: 000 0.235 / 0.399 / 0.634; 010 0.590 / 0.399 / 0.989; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
-- yarcs_c2asym_f2p: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
+- yarcs_c2asym_f2n: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.120 / 0.392 / 0.512; 111 0.120 / 0.392 / 0.512
+- yarcs_c2asym_f2p: 000 0.235 / 0.200 / 0.435; 010 0.710 / 0.200 / 0.909; 100 0.235 / 0.200 / 0.435; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
 - yarcs_inv_x1: 01 0.239 / 0.000 / 0.239; 10 0.000 / 0.399 / 0.399
 - sky130_fd_sc_hvl__inv_1: 01 0.214 / 0.000 / 0.214; 10 0.000 / 0.427 / 0.427
 
 Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.39 % (Y, ABY=011, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +19.8 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
 
-Every terminal of a node (main pulse, every cell and corner): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several. Of 1620 vectors at a node's other terminals, 329 lie below the lead's figure, 161 of them by more than 1 %, most -5.89 % (yarcs_c2vb_f2 at ss_100C_3v00, ABY=101 P1, upset); the node's figure is the least over its terminals.
+Every terminal of a node (main pulse, every cell and corner): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several. Of 1620 vectors at a node's other terminals, 316 lie below the lead's figure, 158 of them by more than 1 %, most -5.89 % (yarcs_c2vb_f2 at ss_100C_3v00, ABY=101 P1, upset); the node's figure is the least over its terminals.
 
 Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
 
@@ -801,6 +801,43 @@ Each variant keeps every device's total W (its CDL is the unfolded cell's, the e
 | yarcs_c2asym_f2n | F2N | MN0, MNA, MNB, MNY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
 | yarcs_c2asym_f2p | F2P | MP0, MPA, MPB, MPY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
 
+### Storage-node drain beside its bound
+
+The generator (spec.yaml placement) takes, among the column orders whose cell stays narrower than its column bound plus one site, the one with the least source/drain diffusion on the storage nets (Y, YB), then the least diffusion in all.  Bound: the least area any single-strip arrangement of the cell's fingers gives that net on that diffusion (generators/logic.py drain_bound, in build/gds/<cell>.gen.json); drawn: the GDS by geometry (hardness/drain_geometry.py), n / p um2.  Before: main 1af442e, width first (study/folding_before.yaml).  Qcrit: the least over states (main pulse), tt / ss.
+
+| cell | width um (sites) | column bound um (sites) | Y drawn | Y bound | Y before | YB drawn | YB bound | YB before | min Qcrit fC | before |
+|---|---|---|---|---|---|---|---|---|---|---|
+| yarcs_c2sym_f0 | 5.28 (11) | 5.200 (11) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 35.9 / 30.1 | 36.0 / 30.1 |
+| yarcs_c2sym_f2 | 10.08 (21) | 9.950 (21) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.9 / 30.5 | 37.9 / 30.5 |
+| yarcs_c2sym_f2n | 10.08 (21) | 9.955 (21) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 42.1 / 35.0 | 42.1 / 35.0 |
+| yarcs_c2sym_f2p | 10.08 (21) | 9.955 (21) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 40.5 / 32.6 | 40.5 / 32.6 |
+| yarcs_c2wf_f0 | 4.80 (10) | 4.685 (10) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2415 / 0.3815 | 0.2415 / 0.3815 | 0.2415 / 0.3815 | 20.0 / 17.3 | 20.0 / 17.4 |
+| yarcs_c2wf_f2 | 7.20 (15) | 7.095 (15) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2373 / 0.3157 | 0.2373 / 0.3157 | 0.2373 / 0.3157 | 24.1 / 21.0 | 24.1 / 21.0 |
+| yarcs_c2wf_f2n | 7.20 (15) | 7.060 (15) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2562 / 0.3815 | 0.2373 / 0.3815 | 0.2394 / 0.5187 | 23.4 / 20.3 | 25.7 / 22.3 |
+| yarcs_c2wf_f2p | 7.20 (15) | 7.100 (15) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2415 / 0.4060 | 0.2415 / 0.3157 | 0.3591 / 0.4060 | 22.3 / 19.5 | 22.6 / 19.9 |
+| yarcs_c2vb_f0 | 6.24 (13) | 5.860 (13) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.3 / 30.5 | 37.3 / 30.5 |
+| yarcs_c2vb_f2 | 10.08 (21) | 9.950 (21) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 38.3 / 30.7 | 38.3 / 30.7 |
+| yarcs_c2vb_f2n | 10.08 (21) | 9.965 (21) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 38.8 / 31.4 | 38.9 / 31.4 |
+| yarcs_c2vb_f2p | 10.08 (21) | 9.965 (21) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 42.3 / 34.1 | 42.3 / 34.1 |
+| yarcs_c2asym_f0 | 3.84 (8) | 3.710 (8) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 32.5 / 27.9 | 32.5 / 27.9 |
+| yarcs_c2asym_f2 | 7.20 (15) | 6.830 (15) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.1 / 32.1 | 37.1 / 32.0 |
+| yarcs_c2asym_f2n | 7.20 (15) | 6.835 (15) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 35.3 / 30.6 | 37.4 / 32.4 |
+| yarcs_c2asym_f2p | 7.20 (15) | 6.835 (15) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 36.6 / 31.4 | 36.9 / 31.8 |
+
+Which storage nodes folding can shrink (the bounds above, F0 against F2):
+
+- yarcs_c2sym: Y (bound n / p 0.2394 / 0.3990 um2 in F0, 0.1176 / 0.1960 in F2) shrinks in one strip: folded, its fingers pair into regions between two gates (F2 / F0 n 0.49, p 0.49); YB (bound n / p 0.2352 / 0.3920 um2 in F0, 0.2352 / 0.3920 in F2) does not shrink: in F0 its terminals already pair into regions between two gates, the floor of any arrangement (0.2352 / 0.3920 um2: the contacted middle length times half the W on the net); folding, diffusion splitting or a second strip cut the same W into more regions of the same total.
+- yarcs_c2wf: Y (bound n / p 0.2394 / 0.3990 um2 in F0, 0.1176 / 0.1960 in F2) shrinks in one strip: folded, its fingers pair into regions between two gates (F2 / F0 n 0.49, p 0.49); YB (bound n / p 0.2415 / 0.3815 um2 in F0, 0.2373 / 0.3157 in F2) shrinks in one strip: folded, its fingers pair into regions between two gates (F2 / F0 n 0.98, p 0.83).
+- yarcs_c2vb: Y (bound n / p 0.2394 / 0.3990 um2 in F0, 0.1176 / 0.1960 in F2) shrinks in one strip: folded, its fingers pair into regions between two gates (F2 / F0 n 0.49, p 0.49); YB (bound n / p 0.2352 / 0.3920 um2 in F0, 0.2352 / 0.3920 in F2) does not shrink: in F0 its terminals already pair into regions between two gates, the floor of any arrangement (0.2352 / 0.3920 um2: the contacted middle length times half the W on the net); folding, diffusion splitting or a second strip cut the same W into more regions of the same total.
+- yarcs_c2asym: Y (bound n / p 0.2394 / 0.3990 um2 in F0, 0.1176 / 0.1960 in F2) shrinks in one strip: folded, its fingers pair into regions between two gates (F2 / F0 n 0.49, p 0.49); YB (bound n / p 0.2352 / 0.3920 um2 in F0, 0.2352 / 0.3920 in F2) does not shrink: in F0 its terminals already pair into regions between two gates, the floor of any arrangement (0.2352 / 0.3920 um2: the contacted middle length times half the W on the net); folding, diffusion splitting or a second strip cut the same W into more regions of the same total.
+
+Variants drawn otherwise than before (a storage net's drain moved), and what moved with it (tt / ss):
+
+- yarcs_c2wf_f2n: YB n 0.2394 -> 0.2562, YB p 0.5187 -> 0.3815 um2; min Qcrit 25.7 / 22.3 -> 23.4 / 20.3 fC; worst-edge delay 0.548 / 0.716 -> 0.528 / 0.684 ns
+- yarcs_c2wf_f2p: YB n 0.3591 -> 0.2415 um2; min Qcrit 22.6 / 19.9 -> 22.3 / 19.5 fC; worst-edge delay 0.559 / 0.745 -> 0.550 / 0.730 ns
+- yarcs_c2asym_f2n: Y n 0.2394 -> 0.1197 um2; min Qcrit 37.4 / 32.4 -> 35.3 / 30.6 fC; worst-edge delay 0.398 / 0.568 -> 0.386 / 0.550 ns
+- yarcs_c2asym_f2p: Y p 0.3990 -> 0.1995 um2; min Qcrit 36.9 / 31.8 -> 36.6 / 31.4 fC; worst-edge delay 0.408 / 0.575 -> 0.406 / 0.571 ns
+
 ### yarcs_c2sym: F0, F2, F2N, F2P
 
 Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
@@ -812,7 +849,15 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | worst-edge delay ns | 0.437 / 0.586 / 0.339 | 0.473 / 0.665 / 0.357 | 0.486 / 0.665 / 0.372 | 0.485 / 0.676 / 0.363 |
 | energy per cycle pJ | 0.343 / 0.284 / 0.412 | 0.382 / 0.315 / 0.461 | 0.404 / 0.335 / 0.484 | 0.398 / 0.330 / 0.477 |
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8106 | 0.6664 | 0.8694 | 0.6699 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9254 | 0.9016 | 0.9037 | 1.0234 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
 | min Qcrit ABY=000 fC | 48.4 / 37.4 / 60.6 | 50.4 / 38.2 / 64.0 | 54.8 / 42.3 / 68.9 | 52.1 / 40.6 / 64.9 |
 | min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.1 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 |
 | min Qcrit ABY=011 fC | 37.9 / 30.5 / 47.2 | 38.6 / 30.8 / 48.2 | 43.6 / 35.3 / 53.7 | 40.9 / 32.9 / 50.9 |
@@ -828,16 +873,24 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 |---|---|---|---|---|
 | area um2 | 19.54 | 29.30 | 29.30 | 29.30 |
 | width / F0 | 1.00 | 1.50 | 1.50 | 1.50 |
-| worst-edge delay ns | 0.515 / 0.652 / 0.423 | 0.555 / 0.741 / 0.436 | 0.549 / 0.716 / 0.438 | 0.560 / 0.745 / 0.441 |
-| energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.419 / 0.335 / 0.523 | 0.420 / 0.335 / 0.524 |
+| worst-edge delay ns | 0.515 / 0.652 / 0.423 | 0.555 / 0.741 / 0.436 | 0.528 / 0.684 / 0.426 | 0.550 / 0.730 / 0.436 |
+| energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.408 / 0.325 / 0.511 | 0.416 / 0.333 / 0.520 |
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
-| drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2394 / 0.5187 | 0.3591 / 0.4060 |
-| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 44.8 / 38.1 / 53.2 | 43.7 / 36.9 / 52.1 |
-| min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 25.7 / 22.3 / 29.5 | 22.6 / 19.9 / 25.8 |
-| min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 31.3 / 27.2 / 36.8 | 29.4 / 24.9 / 35.1 |
-| min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 28.0 / 24.5 / 32.2 | 28.6 / 25.1 / 32.7 |
-| min Qcrit ABY=101 fC | 24.8 / 20.9 / 30.2 | 27.8 / 24.1 / 33.0 | 27.5 / 23.9 / 32.6 | 28.6 / 24.5 / 34.2 |
-| min Qcrit ABY=111 fC | 42.1 / 34.3 / 51.7 | 43.4 / 35.0 / 53.5 | 42.1 / 34.3 / 51.7 | 42.6 / 34.4 / 52.6 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
+| drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2562 / 0.3815 | 0.2415 / 0.4060 |
+| its bound YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2373 / 0.3815 | 0.2415 / 0.3157 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8169 | 0.6685 | 0.8904 | 0.6762 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9149 | 0.8253 | 0.8932 | 1.0374 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 |
+| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 41.7 / 35.3 / 49.7 | 43.0 / 36.3 / 51.4 |
+| min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 23.4 / 20.3 / 27.0 | 22.3 / 19.5 / 25.5 |
+| min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 29.6 / 25.4 / 35.0 | 28.9 / 24.5 / 34.5 |
+| min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 25.8 / 22.6 / 29.8 | 27.8 / 24.4 / 31.8 |
+| min Qcrit ABY=101 fC | 24.8 / 20.9 / 30.2 | 27.8 / 24.1 / 33.0 | 26.0 / 22.3 / 31.1 | 27.9 / 23.8 / 33.6 |
+| min Qcrit ABY=111 fC | 42.1 / 34.3 / 51.7 | 43.4 / 35.0 / 53.5 | 43.0 / 35.0 / 52.6 | 42.4 / 34.3 / 52.4 |
 
 ### yarcs_c2vb: F0, F2, F2N, F2P
 
@@ -850,7 +903,15 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 | worst-edge delay ns | 0.303 / 0.402 / 0.234 | 0.323 / 0.445 / 0.243 | 0.314 / 0.426 / 0.241 | 0.338 / 0.459 / 0.258 |
 | energy per cycle pJ | 0.351 / 0.286 / 0.421 | 0.387 / 0.316 / 0.465 | 0.382 / 0.312 / 0.458 | 0.400 / 0.327 / 0.480 |
 | drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
 | min Qcrit ABY=000 fC | 48.9 / 37.8 / 61.5 | 50.4 / 38.2 / 64.2 | 50.0 / 38.1 / 63.6 | 53.2 / 41.6 / 66.2 |
 | min Qcrit ABY=010 fC | 37.7 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 |
 | min Qcrit ABY=011 fC | 38.2 / 30.8 / 47.4 | 38.6 / 30.8 / 48.2 | 39.4 / 31.6 / 49.0 | 42.6 / 34.2 / 53.0 |
@@ -866,15 +927,22 @@ Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the 
 |---|---|---|---|---|
 | area um2 | 15.63 | 29.30 | 29.30 | 29.30 |
 | width / F0 | 1.00 | 1.88 | 1.88 | 1.88 |
-| worst-edge delay ns | 0.361 / 0.502 / 0.273 | 0.406 / 0.583 / 0.301 | 0.398 / 0.568 / 0.297 | 0.408 / 0.575 / 0.307 |
-| energy per cycle pJ | 0.323 / 0.267 / 0.391 | 0.378 / 0.311 / 0.460 | 0.370 / 0.305 / 0.448 | 0.373 / 0.308 / 0.450 |
-| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.2394 / 0.3990 | 0.2394 / 0.3990 |
+| worst-edge delay ns | 0.361 / 0.502 / 0.273 | 0.406 / 0.583 / 0.301 | 0.386 / 0.550 / 0.283 | 0.406 / 0.571 / 0.307 |
+| energy per cycle pJ | 0.323 / 0.267 / 0.391 | 0.378 / 0.311 / 0.460 | 0.358 / 0.295 / 0.434 | 0.371 / 0.306 / 0.448 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
 | drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 53.9 / 41.3 / 67.8 | 52.8 / 41.4 / 65.5 |
-| min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 53.5 / 40.7 / 67.8 | 52.3 / 40.9 / 65.1 |
-| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.4 | 37.4 / 32.4 / 43.6 | 36.9 / 31.8 / 43.1 |
-| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 42.1 / 34.3 / 51.9 | 42.7 / 34.4 / 51.2 |
-| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 41.3 / 33.6 / 50.7 | 42.0 / 33.8 / 52.1 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 1.1088 | 0.9093 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
+| min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 51.2 / 39.1 / 64.6 | 52.4 / 40.9 / 65.1 |
+| min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 50.5 / 38.5 / 64.2 | 51.7 / 40.3 / 64.9 |
+| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.4 | 35.3 / 30.6 / 41.4 | 36.6 / 31.4 / 43.0 |
+| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 40.7 / 32.8 / 49.7 | 41.4 / 33.4 / 50.2 |
+| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 39.6 / 32.1 / 49.2 | 40.7 / 32.8 / 50.5 |
 
 ## Datasheets
 
@@ -897,9 +965,9 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2wf_f2 | 29.30 | 0.6366 | 0.0197 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2wf_f2n | 29.30 | 0.6321 | 0.01956 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2wf_f2n | 29.30 | 0.6133 | 0.01956 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2wf_f2p | 29.30 | 0.6395 | 0.01025 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2wf_f2p | 29.30 | 0.6315 | 0.01031 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2vb_f0 | 25.40 | 0.3300 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
@@ -913,9 +981,9 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2asym_f2 | 29.30 | 0.4358 | 0.02354 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2asym_f2n | 29.30 | 0.4299 | 0.02332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2asym_f2n | 29.30 | 0.4112 | 0.02334 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2asym_f2p | 29.30 | 0.4441 | 0.0122 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2asym_f2p | 29.30 | 0.4437 | 0.01226 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_inv_x1 | 5.86 | 0.2481 | 0.006081 | sky130_fd_sc_hvl__inv_1 | 5.86 | 0.1976 |
 | yarcs_inv_x2 | 9.77 | 0.1837 | 0.01218 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
