@@ -69,6 +69,17 @@ TRAN_SOLVER, OP_SOLVER = "option klu", "option sparse"
 # the static symmetric C2 folded F2N did in that state (at 5000 it converges, the figure
 # 0.28 pA at leak_gmin and at a tenth of it).
 LEAK_TOLERANCES = "reltol=1e-4 abstol=1e-18 itl1=5000"
+# Where a leakage point reads the supply current: VGND and VNB return through VGL, a 0 V
+# source.  The current leaving VDD crosses the extracted resistor network of VPWR (down to
+# 0.063 ohm) at 3.3 V, where double precision leaves about 1e-14 A of residual per node:
+# i(vdd) of yarcs_c2asym_f2p at ff_n40C_3v60, A = B = Y = 0, read 7.4e-14 A or 8.1e-14 A
+# as a source elsewhere in the deck was there or not, and 9.6e-15 to 9.9e-15 A with every
+# extracted resistor x100 to x1e8.  At the return the nodes sit at 0 V: i(vgl) read
+# 9.34e-15 A in every one of those decks.  A held state's current all returns there
+# (the inputs drive gates, which draw no DC current in these models), so the leakage is
+# VDD x i(vgl); i(vdd) still judges a broken supply (STATIC_CURRENT_MAX_A).
+LEAK_GROUND = "gl"
+GROUND_SOURCE = f"VGL {LEAK_GROUND} 0 0"
 # a static cell draws no DC current in a settled state: more than this in the sanity
 # operating point means the supplies are swapped or shorted (leakage is pA to nA)
 STATIC_CURRENT_MAX_A = 1e-6
@@ -320,7 +331,8 @@ def leak_control(lg, vdd, options):
     L = []
     for key in lg.leak_states():
         L += _set_state(lg, key, vdd) + [
-            f"option {options}", OP_SOLVER, "op", f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) y=$&v({lg.out.lower()})"', "destroy all"]
+            f"option {options}", OP_SOLVER, "op",
+            f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) g=$&i(vgl) y=$&v({lg.out.lower()})"', "destroy all"]
     return "\n".join(L)
 
 
@@ -328,8 +340,8 @@ def common_values(lg, netlist, source, cor, run_dir):
     vdd = float(cor["vdd"])
     return {"CELL": lg.name, "CORNER": cor["name"], "NETLIST": netlist.name, "NETLIST_NAME": rel(source),
             "MODEL_LIB": str(model_lib()), "MODELS": cor["models"], "TEMP": cor["temp_c"],
-            "VDD": f"{vdd:g}", "OUT": lg.out.lower(),
-            "DUT": instance_line("XDUT", netlist, bench_nets(lg.cell), lg.name)}
+            "VDD": f"{vdd:g}", "OUT": lg.out.lower(), "GROUND": GROUND_SOURCE,
+            "DUT": instance_line("XDUT", netlist, bench_nets(lg.cell, ground=LEAK_GROUND), lg.name)}
 
 
 def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
@@ -370,7 +382,7 @@ def write_arc_deck(lg, netlist, cor, run_dir, spec, gmin=None, walks=True):
         "YS0": f"{q0 * vdd:g}", "SOURCES": "\n".join(sources), "CONTROL": "\n".join(control),
         # only what the meas lines read is stored (the figures are the same to the last
         # digit; char/ngrest.py reads the output and the currents at every step)
-        "SAVE": " ".join([f"v({lg.out.lower()})"] + [f"v({p.lower()})" for p in lg.inputs] + ["i(vdd)"]
+        "SAVE": " ".join([f"v({lg.out.lower()})"] + [f"v({p.lower()})" for p in lg.inputs] + ["i(vdd)", "i(vgl)"]
                          + [f"i(v{p.lower()})" for p in lg.inputs])})
     if hold_walk and dict(hold_walk[0].before) != dict(zip(lg.inputs, vec0)):
         raise CharError(f"{lg.name}: the hold walk does not start in the first state")
@@ -457,9 +469,10 @@ def simulated_senses(lg, r, walk, vdd):
     return {p: ("non_unate" if len(v) > 1 else f"{v.pop()}_unate") for p, v in seen.items()}
 
 
-def leak_value(i_amps, vdd, resolution_nw):
-    """Leakage power (nW) of a supply current; below the bench's resolution it is 0."""
-    nw = -i_amps * vdd * 1e9
+def leak_value(i_ground, vdd, resolution_nw):
+    """Leakage power (nW) of the current returning through VGL (LEAK_GROUND); below the
+    bench's resolution it is 0."""
+    nw = i_ground * vdd * 1e9
     return 0.0 if abs(nw) < resolution_nw else nw
 
 
@@ -559,7 +572,7 @@ def reduce_leakage(raw, lg, cor, spec, deck):
         if abs(lk["i"]) > STATIC_CURRENT_MAX_A:
             raise CharError(f"{lg.name}: state {dict(zip(lg.inputs + [lg.out], key))} draws "
                             f"{abs(lk['i']) * 1e6:.4g} uA from the supply (a static cell draws no DC current)")
-        leakage.append([lg.leak_when(key), list(key), leak_value(lk["i"], vdd, res_nw)])
+        leakage.append([lg.leak_when(key), list(key), leak_value(lk["g"], vdd, res_nw)])
     return leakage
 
 
@@ -612,7 +625,7 @@ def characterise_tie(lg, netlist, cor, run_dir, spec, current_ua=None, gmin=None
         "level": lg.tie_level, "current_ua": i_ua, "max_drop_v": float(tdc["max_drop_v"]),
         "y_unloaded_v": leak["y"], "y_loaded_v": load["y"], "drop_v": abs(load["y"] - lg.tie_level * vdd),
         "limit_current_ua": abs(lim["ilim"]) * 1e6, "fails": fails},
-        "leakage": [["", [], leak_value(leak["i"], vdd, float(char_settings(spec)["leak_resolution_nw"]))]]}
+        "leakage": [["", [], leak_value(leak["g"], vdd, float(char_settings(spec)["leak_resolution_nw"]))]]}
     return res
 
 

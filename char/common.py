@@ -205,12 +205,13 @@ def subckt_ports(netlist, cell):
     raise CharError(f"{p}: no .subckt {cell}")
 
 
-def bench_nets(cell, rename=None, supply="vpwr"):
+def bench_nets(cell, rename=None, supply="vpwr", ground=None):
     """{port: bench node} of a cell: each signal pin on the node of its lower-case name
-    (or rename[pin]), the supplies as SUPPLY_NETS with VPWR/VPB on `supply`."""
+    (or rename[pin]), the supplies as SUPPLY_NETS with VPWR/VPB on `supply` and, where
+    `ground` names a node, VGND/VNB on it."""
     nets = {p: (rename or {}).get(p, p.lower()) for p in cell.signal_pins}
     for p, n in SUPPLY_NETS.items():
-        nets[p] = supply if n == "vpwr" else n
+        nets[p] = supply if n == "vpwr" else (ground or n)
     return nets
 
 

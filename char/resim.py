@@ -238,8 +238,8 @@ def static_deck(lg, netlist, cor, spec, caps=()):
     # stable points (and a metastable third): a nodeset on the output alone let some fall
     # into the other, and with every state's instance in one circuit Newton, gmin and
     # source stepping all failed at ff, -40 C.  Pinned, the state is the one solution; the
-    # leakage is the power of both sources (the pin source carries part of what the
-    # output stage would).  Through 1 ohm the fA currents fell below the voltage's
+    # leakage is the current returning at 0 V times VDD (the pin source carries part of
+    # what the output stage would).  Through 1 ohm the fA currents fell below the voltage's
     # double-precision step and Newton failed.  A tie cell's level is what its test
     # reads: it is left free (1e18 ohm)
     nodes, keys = [], []
@@ -249,14 +249,17 @@ def static_deck(lg, netlist, cor, spec, caps=()):
     for p in lg.inputs:
         L.append(f"vl{p.lower()} l{p.lower()} 0 0")
         ren[p] = f"l{p.lower()}"
-    L.append(instance_line("XL", netlist, bench_nets(lg.cell, ren, "sl"), lg.name))
+    # its VGND and VNB return through vgl (0 V): the leakage is read where the nodes sit
+    # at 0 V (char/characterize.py LEAK_GROUND says why)
+    L.append("vgl gl 0 0")
+    L.append(instance_line("XL", netlist, bench_nets(lg.cell, ren, "sl", ground="gl"), lg.name))
     L += [f"rforce yl force {'1e18' if lg.kind == 'tie' else '1k'}", "vforce force 0 0"]
     leak_ctl = []
     for n, key in enumerate(states):
         *vec, q = key
         leak_ctl += [f"alter vl{p.lower()} dc={v * vdd}" for p, v in zip(lg.inputs, vec)]
         leak_ctl += [f"alter vforce dc={q * vdd}", "op",
-                     f'echo "RES leak{n} l=$&i(vsl) f=$&i(vforce) y=$&v(yl)"', "destroy all"]
+                     f'echo "RES leak{n} l=$&i(vsl) f=$&i(vforce) g=$&i(vgl) y=$&v(yl)"', "destroy all"]
         keys.append(key)
     if lg.kind == "tie":
         tdc = char_settings(spec)["tie_dc"]
@@ -428,7 +431,9 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SE
         if abs(r["y"] - key[-1] * vdd) > 0.05 * vdd or abs(r["f"]) > STATIC_PIN_MAX_A:
             raise CharError(f"{run_dir}/static.cir: {cell.name} state {key} not held "
                             f"({lg.out} = {r['y']:.3f} V, {abs(r['f']):.3g} A through the pinning source)")
-        nw = -(r["l"] * vdd + r["f"] * key[-1] * vdd) * 1e9
+        # the current returning at 0 V: through vgl, and through the pinning source when it
+        # holds the output at 0 (the inputs drive gates only)
+        nw = (r["g"] + (r["f"] if not key[-1] else 0.0)) * vdd * 1e9
         leakage[tuple(key)] = 0.0 if abs(nw) < res_nw else nw
     out["leakage"] = leakage
     if timed:

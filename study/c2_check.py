@@ -58,8 +58,13 @@ TMAX_PS = 10
 EVENTS_OPTIONS = "reltol=1e-4 klu"
 GMIN_FACTOR = 0.1
 # the characterisation's leakage tolerances; Newton's iteration limits (op, DC sweep
-# points) raised from ngspice's 100 and 50, as for the bench
-LEAK_OPTIONS = "reltol=1e-4 abstol=1e-18 itl1=1000 itl2=1000"
+# points) raised from ngspice's 100 and 50 to the bench's 5000: at 1000 the folded static
+# C2 (F2N) at ff_n40C_3v60, A = B = Y = 1, fell back to ngspice's transient op, which
+# returned a point drawing 2 uA (the comparison with the table refused it).  At 5000 the
+# van Berkel C2 folded F2 and F2P at ff_n40C_3v60 still fall back at the start of one
+# sweep each (gminsteps or srcsteps 100 to 1000 do not help); their end points agree
+# with the bench's figures
+LEAK_OPTIONS = "reltol=1e-4 abstol=1e-18 itl1=5000 itl2=5000"
 SWEEP_STEPS = 24        # DC sweep steps of a held state's entering input
 KINDS = {"delay_ns": "abs_ns", "transition_ns": "abs_ns", "energy_cycle_pj": "abs_pj", "area_um2": "abs_um2",
          "leakage_nw": "abs_nw"}
@@ -147,9 +152,13 @@ def static_deck(lg, staged, cor, events, states, spec):
     by continuation, and the sweep's end point is the figure."""
     vdd = float(cor["vdd"])
     gmin = float(spec["characterisation"]["leak_gmin"]) * GMIN_FACTOR
-    nets = {"VPWR": "sup", "VPB": "sup", "VGND": "0", "VNB": "0", lg.out: "y"}
+    # VGND and VNB return through 0 V sources of their own (vgl, vnbl): the leakage is read
+    # where the nodes sit at 0 V (char/characterize.py LEAK_GROUND says why).  Both on one
+    # node, the static symmetric C2's sweep into A = 1, B = 0, Y = 1 at ff_n40C_3v60 ended
+    # at Y = 1.54 V: a sweep into a held state is sensitive to the circuit's matrix there
+    nets = {"VPWR": "sup", "VPB": "sup", "VGND": "gl", "VNB": "nbl", lg.out: "y"}
     L = _head(lg, staged, cor, "one copy, one DC analysis per leakage state") + [
-        f".option gmin={gmin:g} {LEAK_OPTIONS}", f"vsup sup 0 {vdd}"]
+        f".option gmin={gmin:g} {LEAK_OPTIONS}", f"vsup sup 0 {vdd}", "vgl gl 0 0", "vnbl nbl 0 0"]
     for p in lg.inputs:
         nets[p] = p.lower()
         L.append(f"v{p.lower()} {p.lower()} 0 0")
@@ -166,7 +175,7 @@ def static_deck(lg, staged, cor, events, states, spec):
             L.append(f"dc v{pin.lower()} {a:g} {b:g} {(b - a) / SWEEP_STEPS:.6g}")
         else:
             L.append(f"dc vsup {vdd:g} {vdd:g} 1")
-        L += [f"wrdata leak{n}.txt i(vsup) v(y)", "destroy all"]
+        L += [f"wrdata leak{n}.txt i(vgl) i(vnbl) v(y)", "destroy all"]
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -224,10 +233,10 @@ def leak_values(run_dir, states, vdd, where):
         if not f.exists():
             raise CharError(f"{where}: no DC result for state {st} ({f.name})")
         wave = read_wrdata(f)
-        i, y = wave["i(vsup)"][-1], wave["v(y)"][-1]
+        i, y = wave["i(vgl)"][-1] + wave["i(vnbl)"][-1], wave["v(y)"][-1]
         if abs(y - st[-1] * vdd) > 0.05 * vdd:
             raise CharError(f"{where}: leakage state {st} not held (Y = {y:.3f} V at the DC end point)")
-        out[st] = float(-i * vdd * 1e9)
+        out[st] = float(i * vdd * 1e9)
     return out
 
 

@@ -7,7 +7,10 @@
 - the figures at ngspice's default gmin (1e-12: the old committed ones) are larger for
   every cell with a biased junction (2x to 9x at tt, 1.1x to 1.3x at ss), and planted into the Liberty they fail
   the independent leakage bench (char/resim.py, its own instances and gmin);
-- the tie cells have no biased channel: their leakage is below the resolution (0)."""
+- the tie cells have no biased channel: their leakage is below the resolution (0);
+- the figure is the cell's, not the extracted resistors' rounding: with every resistor
+  x1000 no state moves by more than 1 %, while a planted copy that reads the current at
+  VDD (through the VPWR resistors, as before) finds states that move."""
 import copy
 import re
 import sys
@@ -22,7 +25,7 @@ from char import characterize, checks  # noqa: E402
 from char.common import char_settings, library, load_spec  # noqa: E402
 from char.testsupport import (cell_block, committed_lib, lib_leakage, logic_cells, need, netlist, once,  # noqa: E402
                               per_cell, resim_results)
-from tests import gaps_rows  # noqa: E402
+from tests import gaps_rows, planted as planting  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -144,3 +147,54 @@ def test_old_c2_figure_fails_too(ind, tmp_path):
     r = copy.deepcopy(need(need(ind)[corner]["yarcs_c2sym_f0"]))
     fails = [f for f in checks.entries(bad, {"yarcs_c2sym_f0": r}, SPEC, only=["yarcs_c2sym_f0"]) if "leakage" in f]
     assert len(fails) == 7, fails          # six states and the mean
+
+
+# ---- the leakage is the cell's, not the extracted resistors' rounding -------------------
+def scaled(src, factor, out):
+    """A copy of an R+C netlist with every resistor `factor` times larger: at leakage
+    currents (fA to pA) their IR drop stays below a nV, so the cell leaks what it did."""
+    lines = []
+    for line in Path(src).read_text().splitlines():
+        t = line.split()
+        if t and t[0][0] in "Rr" and len(t) >= 4:
+            t[3] = repr(float(t[3]) * factor)
+            line = " ".join(t)
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def planted_characterize(tmp_path, old, new, why):
+    """A copy of char/characterize.py with `old` replaced by `new` (a deliberate bug)."""
+    return planting.module_copy(tmp_path, "char/characterize.py", old, new, why, "tests/test_char_leakage.py")
+
+
+def network_moves(mod, cell, corner, tmp_path):
+    """[(when, figure, figure with every resistor x1000)] of the states that moved by more
+    than tolerances.leakage_gmin between the two netlists."""
+    src = netlist(cell)
+    a = mod.leakage(cell, src, corner, tmp_path / "a", SPEC)
+    b = mod.leakage(cell, scaled(src, 1000, tmp_path / f"{cell}.x1000.spice"), corner, tmp_path / "b", SPEC)
+    rel = SPEC["tolerances"]["leakage_gmin"]["rel"]
+    return [(w, x, y) for (w, _, x), (_, _, y) in zip(a, b) if not checks.within(x, y, rel, checks.leak_floor(SPEC))]
+
+
+# yarcs_c2asym_f2p at ff, A = B = Y = 0: 7.4e-14 A read at VDD, 9.3e-15 A at the return;
+# yarcs_inv_x2 at tt: its A = 1 figure read at VDD moved by 29 % with the resistors x1000
+NETWORK_CASES = [("yarcs_c2asym_f2p", "ff_n40C_3v60"), ("yarcs_inv_x2", "tt_025C_3v30")]
+
+
+@pytest.mark.parametrize("cell,corner", NETWORK_CASES)
+def test_leakage_does_not_move_with_the_resistor_network(cell, corner, tmp_path):
+    """Every state's figure with every extracted resistor x1000 within 1 % of the figure."""
+    moved = network_moves(characterize, cell, corner, tmp_path)
+    assert not moved, f"{cell} at {corner}: {moved}"
+
+
+@pytest.mark.parametrize("cell,corner", NETWORK_CASES)
+def test_planted_supply_side_reading_moves(cell, corner, tmp_path):
+    """A copy that reads the leakage at VDD, through the VPWR resistors (as before the
+    return was measured): the same comparison finds states that move."""
+    mod = planted_characterize(tmp_path, 'leak_value(lk["g"], vdd, res_nw)', 'leak_value(-lk["i"], vdd, res_nw)',
+                               "the leakage read at VDD, through the extracted resistors")
+    assert network_moves(mod, cell, corner, tmp_path), f"{cell} at {corner}: the VDD-side reading did not move"

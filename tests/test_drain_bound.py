@@ -32,7 +32,7 @@ from generators.cells import draw_row_frame
 from generators.draw import new_layout
 from hardness import drain_geometry
 from rules.sky130_hv import GRID
-from tests import gaps_rows, planted_logic
+from tests import gaps_rows, planted as planting
 from tests.products import fresh
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,7 +141,7 @@ def test_bound_is_the_least_in_either_device_order(name, net, typ):
 
 def planted(tmp_path, old, new, why):
     """A copy of generators/logic.py with `old` replaced by `new`, imported as a module."""
-    return planted_logic.planted(tmp_path, old, new, why, "tests/test_drain_bound.py")
+    return planting.planted(tmp_path, old, new, why, "tests/test_drain_bound.py")
 
 
 def failing_cases(G):

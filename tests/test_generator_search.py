@@ -18,7 +18,7 @@ import pytest
 from cells import library
 from generators import build_cells
 from generators import logic as L
-from tests import planted_logic
+from tests import planted as planting
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = library.load()
@@ -228,7 +228,7 @@ def test_goal_orders_are_admissible_and_ranked():
 
 def planted(tmp_path, old, new, why):
     """A copy of generators/logic.py with `old` replaced by `new`, imported as a module."""
-    return planted_logic.planted(tmp_path, old, new, why, "tests/test_generator_search.py")
+    return planting.planted(tmp_path, old, new, why, "tests/test_generator_search.py")
 
 
 def test_planted_stale_boundary_width_is_caught(tmp_path):

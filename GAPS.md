@@ -50,5 +50,3 @@ report/bench.py projects the CI cost from.
 | 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 170 min projected (from the 2-core CI of da23d11, 3472 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
 | 32 | drain bound: yarcs_c2wf_f2n YB n | figure | the YB n-diffusion drawn beside its bound over every single-strip arrangement (generators/logic.py drain_bound; tests/test_drain_bound.py, by geometry on the GDS). The keeper pair MNK/MPK takes one gate column: with the p bound met (MPB and MPK share YB, 0.3815 um2) the n keeper's YB shares a boundary as wide as the p step (0.325 um); with the n bound met (MNB's fingers share YB) p keeps 0.5187 um2. The placer takes the least YB n + p (0.6377 um2, against 0.7581 before) | – | <= 0.2394 um2 (bound 0.2373 + one 0.005 um grid step across 0.42 um) | 0.2562 um2 | 24 |
 | 33 | drain bound: yarcs_c2wf_f2p YB p | figure | the YB p-diffusion beside its bound, as row 32. With the n bound met (MNB shares YB with the keeper's MNK, 0.2415 um2) the keeper's MPK in that column shares YB with one MPB finger; the other pairing (MPB's two fingers share YB, MPK alone) gives p 0.3192 um2 but n 0.3591. The placer takes the least YB n + p (0.6475 um2, against 0.7651 before) | – | <= 0.3192 um2 (bound 0.3157 + one 0.005 um grid step across 0.70 um) | 0.4060 um2 | 24 |
-| 34 | leakage: yarcs_c2asym_f2p !A & !B & !Y at tt_025C_3v30, gmin/10 | figure | the state's leakage at a tenth of spec.yaml leak_gmin (tests/test_char_leakage.py): 0.00194283 nW at leak_gmin, 0.00196641 at a tenth, 0.00194299 at a hundredth (char.characterize.leakage on the R+C netlist). The figure lies at the bench's numerical floor: the supply current crosses the extracted resistor network (its smallest resistor 0.063 ohm), where double precision leaves about 1e-14 A of residual; with every extracted resistor x1000 (an IR drop below 1e-9 V at these currents) the pinned bench of char/resim.py gives 0.00181 nW (x1: 0.00197). The leakage operating points need a method that resolves fA through the R network | – | within 1 % (spec.yaml tolerances.leakage_gmin) | +1.21 % | 24 |
-| 35 | leakage: yarcs_c2asym_f2p !A & !B & !Y at ff_n40C_3v60, independent bench | figure | the Liberty's leakage against the independent static bench (tests/test_char_resim.py): 0.000265669 nW against 0.00029137. Below the bench's numerical floor, as row 34: the same pinned bench gives 0.0002658 nW with the cell alone in its circuit and 0.0002914 with the bench's other instances beside it (its source current moves with the matrix), and 3.6e-5 nW with every extracted resistor x1000. Over the library at ff_n40C_3v60 that scaling moves a state's figure by up to 7.5x on the C-elements (this one) and 22x on the inverters (yarcs_inv_x2), and leaves A = B = Y = 1 of six C-elements without a DC solution; at tt_025C_3v30 by up to 29 % (yarcs_inv_x2) | – | within 5 % or 1e-06 nW (spec.yaml tolerances.arc_resim) | +9.7 % | 24 |

@@ -27,7 +27,7 @@ Verilog, report) reads the cell list.
 | cells/ | `topologies.yaml` (the topology list: kind, pins, function / statetable / tie, fingers, an optional column-order hint, the kit's nearest cells), the hand-written CDL of every cell (its devices: type, nets, W, L; its .SUBCKT ports in the entry's pin order, input, output, power, bulk, the order of the LEF, Verilog and Liberty), `library.py`, which reads and checks both for every stage, `kit.py`, the kit's hvl cells read in place (size, Liberty figures per corner), and `liberty.py`, the one Liberty reader every floor uses |
 | generators/ | klayout.db layout: the row template, tap and fillers, `logic.py` (the one generator of every logic cell: column search, then among the orders within one site of the column bound the least drain area on the storage nets and then the least diffusion (spec.yaml `placement`, each storage net's bound over every single-strip arrangement written to `<cell>.gen.json` and checked on the GDS by tests/test_drain_bound.py), track-assignment router, pins on li1 pin tracks), `connect.py`: each drawn cell's own connectivity (every CDL net one piece on the drawn layers, no two nets joined, each device terminal drawn), checked before its GDS is written, so a cell that fails it is never a product; beside each GDS `<cell>.contacts.json`, the licons each source/drain column and gate contact is meant to hold (the most that fit at the rule's pitch; tests/test_contacts.py counts them on the GDS); the LEF writer |
 | flow/ | Magic / KLayout / netgen scripts: DRC contexts (row, abutment array in groups checked side by side, a batch of many rows judged in one run, each error named by its row), DRC, LVS (many copies extracted in one Magic run; W and L to half a grid step; a failure names two ports on one net and a gate that floats, with its CDL device; netgen matches pins by name, so LVS also fails a CDL whose .SUBCKT port order is not the views', naming the cell and the ports out of place), extraction (one step per cell, so one cell's failure stops only its own targets), XOR against the kit |
-| char/ | ngspice benches (a C-element's arc deck through ngspice's shared library, `ngrest.py`: a longer step where the cell rests, spec.yaml `characterisation.rest_step`), Liberty and Verilog writers (the Liberty reader is cells/liberty.py), the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`); extracted nets named as the CDL names them (`nets.py`, also LVS's floating-gate finder) |
+| char/ | ngspice benches (leakage read as the current returning through VGND and VNB, where the extracted resistors' currents resolve to fA (`characterize.py` LEAK_GROUND); a C-element's arc deck through ngspice's shared library, `ngrest.py`: a longer step where the cell rests, spec.yaml `characterisation.rest_step`), Liberty and Verilog writers (the Liberty reader is cells/liberty.py), the independent re-simulation (`resim.py`), the keeper margin of ratioed cells (`keeper.py`, spec.yaml `keeper_margin`, `make keeper`); extracted nets named as the CDL names them (`nets.py`, also LVS's floating-gate finder) |
 | hardness/ | the hardness measurements of the study: the exposed drain area per net of each C2 from the extracted AD/AS, checked against the GDS by geometry (`drain_area.py`, `drain_geometry.py`, spec.yaml `hardening.drain_area`, `make drain-area`), the critical charge of every sensitive drain (every terminal) in every stable state at every corner (`qcrit.py`: the engine, one ngspice session per cell and corner driven command by command (`session.py`), its search on the grid of spec.yaml `hardening.search` (`search.py`), `make qcrit`), its independent bench (`qcrit_check.py`, `make qcrit-check`), the body tie's side run (`make qcrit-body`), each state's minimum read for the Liberty, the datasheets and the report, its summary checked against its vectors (`results.py`, `make qcrit-minima`) |
 | study/ | the C2 comparison (spec.yaml `c2_compare`): every C2 of the list beside the kit's o21a_1 + a21o_1 pair, both extracted, on one bench (`c2_compare.py`, `make c2-compare`), its independent check (`c2_check.py`, `make c2-compare-check`), the kit pair's Magic extraction (`kit_pair.py`), the kit's reference inverter measured by the hardness engine (`qcrit_kit.py`, `make qcrit-kit`), the report's hardness section (`hardness.py`), each C2's folded variants beside its unfolded one (`folding.py`) |
 | block/ | every block of `blocks.yaml` through one OpenROAD flow (the C2 join tree, the four-stage control ring `ring.v` with its start-up proof `ring_logic.py`, a generated join/fork network `gen_block.py`), merge, block DRC/LVS; `ringsim/`: the routed ring extracted and simulated, its gate-level timing, beside the kit's ring |

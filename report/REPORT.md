@@ -42,120 +42,120 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 
 | cell | corner | arc | sense | cell_rise ns | cell_fall ns | rise_tr ns | fall_tr ns | E rise pJ | E fall pJ | leakage nW |
 |---|---|---|---|---|---|---|---|---|---|---|
-| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.388 | 0.468 | 0.206 | 0.165 | 0.064 | 0.171 | 0.01454 |
-| yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.431 | 0.499 | 0.206 | 0.165 | 0.074 | 0.165 | 0.01454 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | A->Y | positive | 0.388 | 0.468 | 0.206 | 0.165 | 0.064 | 0.171 | 0.01455 |
+| yarcs_c2sym_f0 | tt_025C_3v30 | B->Y | positive | 0.431 | 0.499 | 0.206 | 0.165 | 0.074 | 0.165 | 0.01455 |
 | yarcs_c2sym_f0 | ss_100C_3v00 | A->Y | positive | 0.540 | 0.618 | 0.278 | 0.228 | 0.052 | 0.137 | 0.2072 |
 | yarcs_c2sym_f0 | ss_100C_3v00 | B->Y | positive | 0.586 | 0.645 | 0.278 | 0.228 | 0.061 | 0.132 | 0.2072 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.084 | 0.216 | 0.0004007 |
-| yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004007 |
-| yarcs_c2sym_f2 | tt_025C_3v30 | A->Y | positive | 0.417 | 0.511 | 0.220 | 0.176 | 0.067 | 0.204 | 0.02851 |
-| yarcs_c2sym_f2 | tt_025C_3v30 | B->Y | positive | 0.457 | 0.536 | 0.220 | 0.176 | 0.077 | 0.196 | 0.02851 |
-| yarcs_c2sym_f2 | ss_100C_3v00 | A->Y | positive | 0.601 | 0.702 | 0.306 | 0.254 | 0.054 | 0.163 | 0.2929 |
-| yarcs_c2sym_f2 | ss_100C_3v00 | B->Y | positive | 0.641 | 0.718 | 0.306 | 0.254 | 0.062 | 0.158 | 0.2929 |
-| yarcs_c2sym_f2 | ff_n40C_3v60 | A->Y | positive | 0.301 | 0.392 | 0.164 | 0.132 | 0.090 | 0.257 | 0.001571 |
-| yarcs_c2sym_f2 | ff_n40C_3v60 | B->Y | positive | 0.340 | 0.421 | 0.164 | 0.131 | 0.100 | 0.248 | 0.001571 |
-| yarcs_c2sym_f2n | tt_025C_3v30 | A->Y | positive | 0.420 | 0.516 | 0.239 | 0.188 | 0.084 | 0.202 | 0.02813 |
-| yarcs_c2sym_f2n | tt_025C_3v30 | B->Y | positive | 0.455 | 0.551 | 0.238 | 0.187 | 0.101 | 0.188 | 0.02813 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | A->Y | positive | 0.287 | 0.369 | 0.156 | 0.127 | 0.084 | 0.216 | 0.0004027 |
+| yarcs_c2sym_f0 | ff_n40C_3v60 | B->Y | positive | 0.325 | 0.403 | 0.155 | 0.127 | 0.094 | 0.207 | 0.0004027 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | A->Y | positive | 0.417 | 0.511 | 0.220 | 0.176 | 0.067 | 0.204 | 0.02819 |
+| yarcs_c2sym_f2 | tt_025C_3v30 | B->Y | positive | 0.457 | 0.536 | 0.220 | 0.176 | 0.077 | 0.196 | 0.02819 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | A->Y | positive | 0.601 | 0.702 | 0.306 | 0.254 | 0.054 | 0.163 | 0.2926 |
+| yarcs_c2sym_f2 | ss_100C_3v00 | B->Y | positive | 0.641 | 0.718 | 0.306 | 0.254 | 0.062 | 0.158 | 0.2926 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | A->Y | positive | 0.301 | 0.392 | 0.164 | 0.132 | 0.090 | 0.257 | 0.001171 |
+| yarcs_c2sym_f2 | ff_n40C_3v60 | B->Y | positive | 0.340 | 0.421 | 0.164 | 0.131 | 0.100 | 0.248 | 0.001171 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | A->Y | positive | 0.420 | 0.516 | 0.239 | 0.188 | 0.084 | 0.202 | 0.02814 |
+| yarcs_c2sym_f2n | tt_025C_3v30 | B->Y | positive | 0.455 | 0.551 | 0.238 | 0.187 | 0.101 | 0.188 | 0.02814 |
 | yarcs_c2sym_f2n | ss_100C_3v00 | A->Y | positive | 0.602 | 0.695 | 0.323 | 0.268 | 0.069 | 0.163 | 0.2887 |
 | yarcs_c2sym_f2n | ss_100C_3v00 | B->Y | positive | 0.634 | 0.725 | 0.323 | 0.267 | 0.083 | 0.151 | 0.2887 |
-| yarcs_c2sym_f2n | ff_n40C_3v60 | A->Y | positive | 0.303 | 0.402 | 0.178 | 0.142 | 0.107 | 0.253 | 0.001167 |
-| yarcs_c2sym_f2n | ff_n40C_3v60 | B->Y | positive | 0.336 | 0.440 | 0.179 | 0.141 | 0.127 | 0.235 | 0.001167 |
-| yarcs_c2sym_f2p | tt_025C_3v30 | A->Y | positive | 0.443 | 0.523 | 0.234 | 0.188 | 0.076 | 0.207 | 0.01479 |
-| yarcs_c2sym_f2p | tt_025C_3v30 | B->Y | positive | 0.489 | 0.539 | 0.234 | 0.188 | 0.091 | 0.190 | 0.01479 |
-| yarcs_c2sym_f2p | ss_100C_3v00 | A->Y | positive | 0.621 | 0.712 | 0.324 | 0.263 | 0.062 | 0.167 | 0.2115 |
-| yarcs_c2sym_f2p | ss_100C_3v00 | B->Y | positive | 0.669 | 0.716 | 0.324 | 0.263 | 0.075 | 0.153 | 0.2115 |
-| yarcs_c2sym_f2p | ff_n40C_3v60 | A->Y | positive | 0.329 | 0.402 | 0.174 | 0.143 | 0.097 | 0.258 | 0.0006356 |
-| yarcs_c2sym_f2p | ff_n40C_3v60 | B->Y | positive | 0.371 | 0.425 | 0.174 | 0.143 | 0.113 | 0.237 | 0.0006356 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.560 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01019 |
-| yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.400 | 0.601 | 0.248 | 0.216 | 0.112 | 0.187 | 0.01019 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | A->Y | positive | 0.303 | 0.402 | 0.178 | 0.142 | 0.107 | 0.253 | 0.001171 |
+| yarcs_c2sym_f2n | ff_n40C_3v60 | B->Y | positive | 0.336 | 0.440 | 0.179 | 0.141 | 0.127 | 0.235 | 0.001171 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | A->Y | positive | 0.443 | 0.523 | 0.234 | 0.188 | 0.076 | 0.207 | 0.0146 |
+| yarcs_c2sym_f2p | tt_025C_3v30 | B->Y | positive | 0.489 | 0.539 | 0.234 | 0.188 | 0.091 | 0.190 | 0.0146 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | A->Y | positive | 0.621 | 0.712 | 0.324 | 0.263 | 0.062 | 0.167 | 0.2113 |
+| yarcs_c2sym_f2p | ss_100C_3v00 | B->Y | positive | 0.669 | 0.716 | 0.324 | 0.263 | 0.075 | 0.153 | 0.2113 |
+| yarcs_c2sym_f2p | ff_n40C_3v60 | A->Y | positive | 0.329 | 0.402 | 0.174 | 0.143 | 0.097 | 0.258 | 0.0004028 |
+| yarcs_c2sym_f2p | ff_n40C_3v60 | B->Y | positive | 0.371 | 0.425 | 0.174 | 0.143 | 0.113 | 0.237 | 0.0004028 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | A->Y | positive | 0.350 | 0.560 | 0.248 | 0.217 | 0.097 | 0.193 | 0.01018 |
+| yarcs_c2wf_f0 | tt_025C_3v30 | B->Y | positive | 0.400 | 0.601 | 0.248 | 0.216 | 0.112 | 0.187 | 0.01018 |
 | yarcs_c2wf_f0 | ss_100C_3v00 | A->Y | positive | 0.493 | 0.695 | 0.333 | 0.292 | 0.079 | 0.143 | 0.1459 |
 | yarcs_c2wf_f0 | ss_100C_3v00 | B->Y | positive | 0.550 | 0.729 | 0.332 | 0.291 | 0.090 | 0.138 | 0.1459 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.467 | 0.187 | 0.171 | 0.120 | 0.263 | 0.0003026 |
-| yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.517 | 0.187 | 0.170 | 0.138 | 0.260 | 0.0003026 |
-| yarcs_c2wf_f2 | tt_025C_3v30 | A->Y | positive | 0.375 | 0.603 | 0.264 | 0.230 | 0.106 | 0.224 | 0.0197 |
-| yarcs_c2wf_f2 | tt_025C_3v30 | B->Y | positive | 0.423 | 0.637 | 0.264 | 0.229 | 0.124 | 0.211 | 0.0197 |
-| yarcs_c2wf_f2 | ss_100C_3v00 | A->Y | positive | 0.547 | 0.791 | 0.365 | 0.324 | 0.087 | 0.170 | 0.2045 |
-| yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.598 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2045 |
-| yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.133 | 0.300 | 0.0009382 |
-| yarcs_c2wf_f2 | ff_n40C_3v60 | B->Y | positive | 0.304 | 0.524 | 0.197 | 0.173 | 0.154 | 0.287 | 0.0009382 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.467 | 0.187 | 0.171 | 0.120 | 0.263 | 0.0002815 |
+| yarcs_c2wf_f0 | ff_n40C_3v60 | B->Y | positive | 0.292 | 0.517 | 0.187 | 0.170 | 0.138 | 0.260 | 0.0002815 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | A->Y | positive | 0.375 | 0.603 | 0.264 | 0.230 | 0.106 | 0.224 | 0.0196 |
+| yarcs_c2wf_f2 | tt_025C_3v30 | B->Y | positive | 0.423 | 0.637 | 0.264 | 0.229 | 0.124 | 0.211 | 0.0196 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | A->Y | positive | 0.547 | 0.791 | 0.365 | 0.324 | 0.087 | 0.170 | 0.2044 |
+| yarcs_c2wf_f2 | ss_100C_3v00 | B->Y | positive | 0.598 | 0.815 | 0.364 | 0.324 | 0.100 | 0.158 | 0.2044 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | A->Y | positive | 0.260 | 0.481 | 0.196 | 0.175 | 0.133 | 0.300 | 0.0008153 |
+| yarcs_c2wf_f2 | ff_n40C_3v60 | B->Y | positive | 0.304 | 0.524 | 0.197 | 0.173 | 0.154 | 0.287 | 0.0008153 |
 | yarcs_c2wf_f2n | tt_025C_3v30 | A->Y | positive | 0.366 | 0.573 | 0.254 | 0.220 | 0.099 | 0.207 | 0.01956 |
 | yarcs_c2wf_f2n | tt_025C_3v30 | B->Y | positive | 0.406 | 0.613 | 0.254 | 0.219 | 0.115 | 0.201 | 0.01956 |
 | yarcs_c2wf_f2n | ss_100C_3v00 | A->Y | positive | 0.530 | 0.728 | 0.343 | 0.305 | 0.080 | 0.155 | 0.2018 |
 | yarcs_c2wf_f2n | ss_100C_3v00 | B->Y | positive | 0.572 | 0.761 | 0.342 | 0.305 | 0.093 | 0.149 | 0.2018 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.254 | 0.469 | 0.192 | 0.171 | 0.123 | 0.279 | 0.0008059 |
-| yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.290 | 0.519 | 0.192 | 0.169 | 0.143 | 0.275 | 0.0008059 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.372 | 0.606 | 0.258 | 0.229 | 0.102 | 0.217 | 0.01031 |
-| yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.257 | 0.229 | 0.117 | 0.207 | 0.01031 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.528 | 0.781 | 0.355 | 0.313 | 0.083 | 0.163 | 0.1488 |
-| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.584 | 0.794 | 0.355 | 0.313 | 0.095 | 0.155 | 0.1488 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.265 | 0.487 | 0.192 | 0.177 | 0.127 | 0.291 | 0.0004272 |
-| yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.312 | 0.526 | 0.192 | 0.176 | 0.145 | 0.283 | 0.0004272 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.276 | 0.330 | 0.216 | 0.161 | 0.063 | 0.172 | 0.01715 |
-| yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.272 | 0.326 | 0.215 | 0.161 | 0.061 | 0.172 | 0.01715 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | A->Y | positive | 0.254 | 0.469 | 0.192 | 0.171 | 0.123 | 0.279 | 0.0008152 |
+| yarcs_c2wf_f2n | ff_n40C_3v60 | B->Y | positive | 0.290 | 0.519 | 0.192 | 0.169 | 0.143 | 0.275 | 0.0008152 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | A->Y | positive | 0.372 | 0.606 | 0.258 | 0.229 | 0.102 | 0.217 | 0.01021 |
+| yarcs_c2wf_f2p | tt_025C_3v30 | B->Y | positive | 0.424 | 0.632 | 0.257 | 0.229 | 0.117 | 0.207 | 0.01021 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | A->Y | positive | 0.528 | 0.781 | 0.355 | 0.313 | 0.083 | 0.163 | 0.1487 |
+| yarcs_c2wf_f2p | ss_100C_3v00 | B->Y | positive | 0.584 | 0.794 | 0.355 | 0.313 | 0.095 | 0.155 | 0.1487 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | A->Y | positive | 0.265 | 0.487 | 0.192 | 0.177 | 0.127 | 0.291 | 0.0002817 |
+| yarcs_c2wf_f2p | ff_n40C_3v60 | B->Y | positive | 0.312 | 0.526 | 0.192 | 0.176 | 0.145 | 0.283 | 0.0002817 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | A->Y | positive | 0.276 | 0.330 | 0.216 | 0.161 | 0.063 | 0.172 | 0.01717 |
+| yarcs_c2vb_f0 | tt_025C_3v30 | B->Y | positive | 0.272 | 0.326 | 0.215 | 0.161 | 0.061 | 0.172 | 0.01717 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | A->Y | positive | 0.394 | 0.438 | 0.290 | 0.220 | 0.050 | 0.136 | 0.2442 |
 | yarcs_c2vb_f0 | ss_100C_3v00 | B->Y | positive | 0.390 | 0.434 | 0.290 | 0.220 | 0.049 | 0.135 | 0.2442 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.189 | 0.254 | 0.164 | 0.125 | 0.080 | 0.217 | 0.0004707 |
-| yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.216 | 0.0004707 |
-| yarcs_c2vb_f2 | tt_025C_3v30 | A->Y | positive | 0.293 | 0.353 | 0.226 | 0.164 | 0.067 | 0.203 | 0.03358 |
-| yarcs_c2vb_f2 | tt_025C_3v30 | B->Y | positive | 0.292 | 0.351 | 0.226 | 0.164 | 0.065 | 0.203 | 0.03358 |
-| yarcs_c2vb_f2 | ss_100C_3v00 | A->Y | positive | 0.431 | 0.484 | 0.310 | 0.234 | 0.054 | 0.161 | 0.3439 |
-| yarcs_c2vb_f2 | ss_100C_3v00 | B->Y | positive | 0.431 | 0.481 | 0.310 | 0.234 | 0.052 | 0.161 | 0.3439 |
-| yarcs_c2vb_f2 | ff_n40C_3v60 | A->Y | positive | 0.197 | 0.265 | 0.169 | 0.125 | 0.087 | 0.255 | 0.001793 |
-| yarcs_c2vb_f2 | ff_n40C_3v60 | B->Y | positive | 0.197 | 0.263 | 0.169 | 0.125 | 0.084 | 0.255 | 0.001793 |
-| yarcs_c2vb_f2n | tt_025C_3v30 | A->Y | positive | 0.288 | 0.346 | 0.220 | 0.162 | 0.067 | 0.187 | 0.0332 |
-| yarcs_c2vb_f2n | tt_025C_3v30 | B->Y | positive | 0.289 | 0.346 | 0.221 | 0.162 | 0.055 | 0.199 | 0.0332 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | A->Y | positive | 0.189 | 0.254 | 0.164 | 0.125 | 0.080 | 0.217 | 0.0004776 |
+| yarcs_c2vb_f0 | ff_n40C_3v60 | B->Y | positive | 0.186 | 0.251 | 0.163 | 0.125 | 0.078 | 0.216 | 0.0004776 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | A->Y | positive | 0.293 | 0.353 | 0.226 | 0.164 | 0.067 | 0.203 | 0.03325 |
+| yarcs_c2vb_f2 | tt_025C_3v30 | B->Y | positive | 0.292 | 0.351 | 0.226 | 0.164 | 0.065 | 0.203 | 0.03325 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | A->Y | positive | 0.431 | 0.484 | 0.310 | 0.234 | 0.054 | 0.161 | 0.3437 |
+| yarcs_c2vb_f2 | ss_100C_3v00 | B->Y | positive | 0.431 | 0.481 | 0.310 | 0.234 | 0.052 | 0.161 | 0.3437 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | A->Y | positive | 0.197 | 0.265 | 0.169 | 0.125 | 0.087 | 0.255 | 0.001388 |
+| yarcs_c2vb_f2 | ff_n40C_3v60 | B->Y | positive | 0.197 | 0.263 | 0.169 | 0.125 | 0.084 | 0.255 | 0.001388 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | A->Y | positive | 0.288 | 0.346 | 0.220 | 0.162 | 0.067 | 0.187 | 0.03319 |
+| yarcs_c2vb_f2n | tt_025C_3v30 | B->Y | positive | 0.289 | 0.346 | 0.221 | 0.162 | 0.055 | 0.199 | 0.03319 |
 | yarcs_c2vb_f2n | ss_100C_3v00 | A->Y | positive | 0.421 | 0.465 | 0.297 | 0.229 | 0.054 | 0.150 | 0.3389 |
 | yarcs_c2vb_f2n | ss_100C_3v00 | B->Y | positive | 0.423 | 0.466 | 0.297 | 0.229 | 0.043 | 0.159 | 0.3389 |
-| yarcs_c2vb_f2n | ff_n40C_3v60 | A->Y | positive | 0.193 | 0.264 | 0.166 | 0.123 | 0.086 | 0.235 | 0.001396 |
-| yarcs_c2vb_f2n | ff_n40C_3v60 | B->Y | positive | 0.194 | 0.264 | 0.167 | 0.123 | 0.071 | 0.248 | 0.001396 |
-| yarcs_c2vb_f2p | tt_025C_3v30 | A->Y | positive | 0.311 | 0.368 | 0.246 | 0.183 | 0.078 | 0.207 | 0.01745 |
-| yarcs_c2vb_f2p | tt_025C_3v30 | B->Y | positive | 0.311 | 0.366 | 0.245 | 0.183 | 0.071 | 0.213 | 0.01745 |
-| yarcs_c2vb_f2p | ss_100C_3v00 | A->Y | positive | 0.445 | 0.497 | 0.338 | 0.251 | 0.063 | 0.165 | 0.2491 |
-| yarcs_c2vb_f2p | ss_100C_3v00 | B->Y | positive | 0.444 | 0.494 | 0.338 | 0.252 | 0.058 | 0.169 | 0.2491 |
-| yarcs_c2vb_f2p | ff_n40C_3v60 | A->Y | positive | 0.216 | 0.278 | 0.183 | 0.141 | 0.098 | 0.259 | 0.0007743 |
-| yarcs_c2vb_f2p | ff_n40C_3v60 | B->Y | positive | 0.217 | 0.277 | 0.182 | 0.141 | 0.090 | 0.265 | 0.0007743 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | A->Y | positive | 0.193 | 0.264 | 0.166 | 0.123 | 0.086 | 0.235 | 0.001388 |
+| yarcs_c2vb_f2n | ff_n40C_3v60 | B->Y | positive | 0.194 | 0.264 | 0.167 | 0.123 | 0.071 | 0.248 | 0.001388 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | A->Y | positive | 0.311 | 0.368 | 0.246 | 0.183 | 0.078 | 0.207 | 0.01723 |
+| yarcs_c2vb_f2p | tt_025C_3v30 | B->Y | positive | 0.311 | 0.366 | 0.245 | 0.183 | 0.071 | 0.213 | 0.01723 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | A->Y | positive | 0.445 | 0.497 | 0.338 | 0.251 | 0.063 | 0.165 | 0.2489 |
+| yarcs_c2vb_f2p | ss_100C_3v00 | B->Y | positive | 0.444 | 0.494 | 0.338 | 0.252 | 0.058 | 0.169 | 0.2489 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | A->Y | positive | 0.216 | 0.278 | 0.183 | 0.141 | 0.098 | 0.259 | 0.0004777 |
+| yarcs_c2vb_f2p | ff_n40C_3v60 | B->Y | positive | 0.217 | 0.277 | 0.182 | 0.141 | 0.090 | 0.265 | 0.0004777 |
 | yarcs_c2asym_f0 | tt_025C_3v30 | A->Y | positive | 0.383 | 0.382 | 0.209 | 0.147 | 0.081 | 0.150 | 0.01205 |
 | yarcs_c2asym_f0 | tt_025C_3v30 | B->Y | positive | 0.393 | - | 0.209 | - | 0.080 | - | 0.01205 |
 | yarcs_c2asym_f0 | ss_100C_3v00 | A->Y | positive | 0.530 | 0.480 | 0.281 | 0.203 | 0.065 | 0.119 | 0.1718 |
 | yarcs_c2asym_f0 | ss_100C_3v00 | B->Y | positive | 0.535 | - | 0.282 | - | 0.064 | - | 0.1718 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.284 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003429 |
-| yarcs_c2asym_f0 | ff_n40C_3v60 | B->Y | positive | 0.296 | - | 0.158 | - | 0.103 | - | 0.0003429 |
-| yarcs_c2asym_f2 | tt_025C_3v30 | A->Y | positive | 0.427 | 0.414 | 0.241 | 0.164 | 0.104 | 0.183 | 0.02354 |
-| yarcs_c2asym_f2 | tt_025C_3v30 | B->Y | positive | 0.436 | - | 0.241 | - | 0.103 | - | 0.02354 |
-| yarcs_c2asym_f2 | ss_100C_3v00 | A->Y | positive | 0.611 | 0.535 | 0.333 | 0.236 | 0.083 | 0.144 | 0.2428 |
-| yarcs_c2asym_f2 | ss_100C_3v00 | B->Y | positive | 0.609 | - | 0.334 | - | 0.083 | - | 0.2428 |
-| yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.235 | 0.001222 |
-| yarcs_c2asym_f2 | ff_n40C_3v60 | B->Y | positive | 0.324 | - | 0.179 | - | 0.133 | - | 0.001222 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.406 | 0.411 | 0.223 | 0.156 | 0.088 | 0.178 | 0.02334 |
-| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.404 | - | 0.224 | - | 0.093 | - | 0.02334 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | A->Y | positive | 0.284 | 0.315 | 0.158 | 0.115 | 0.105 | 0.193 | 0.0003358 |
+| yarcs_c2asym_f0 | ff_n40C_3v60 | B->Y | positive | 0.296 | - | 0.158 | - | 0.103 | - | 0.0003358 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | A->Y | positive | 0.427 | 0.414 | 0.241 | 0.164 | 0.104 | 0.183 | 0.02339 |
+| yarcs_c2asym_f2 | tt_025C_3v30 | B->Y | positive | 0.436 | - | 0.241 | - | 0.103 | - | 0.02339 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | A->Y | positive | 0.611 | 0.535 | 0.333 | 0.236 | 0.083 | 0.144 | 0.2427 |
+| yarcs_c2asym_f2 | ss_100C_3v00 | B->Y | positive | 0.609 | - | 0.334 | - | 0.083 | - | 0.2427 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | A->Y | positive | 0.311 | 0.336 | 0.179 | 0.125 | 0.135 | 0.235 | 0.0009771 |
+| yarcs_c2asym_f2 | ff_n40C_3v60 | B->Y | positive | 0.324 | - | 0.179 | - | 0.133 | - | 0.0009771 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | A->Y | positive | 0.406 | 0.411 | 0.223 | 0.156 | 0.088 | 0.178 | 0.02333 |
+| yarcs_c2asym_f2n | tt_025C_3v30 | B->Y | positive | 0.404 | - | 0.224 | - | 0.093 | - | 0.02333 |
 | yarcs_c2asym_f2n | ss_100C_3v00 | A->Y | positive | 0.578 | 0.523 | 0.303 | 0.222 | 0.071 | 0.141 | 0.2392 |
 | yarcs_c2asym_f2n | ss_100C_3v00 | B->Y | positive | 0.564 | - | 0.303 | - | 0.075 | - | 0.2392 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.295 | 0.337 | 0.168 | 0.119 | 0.115 | 0.227 | 0.001012 |
-| yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.298 | - | 0.168 | - | 0.120 | - | 0.001012 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.429 | 0.407 | 0.238 | 0.166 | 0.101 | 0.176 | 0.01226 |
-| yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.239 | - | 0.100 | - | 0.01226 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.600 | 0.520 | 0.330 | 0.230 | 0.082 | 0.140 | 0.1759 |
-| yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.606 | - | 0.330 | - | 0.081 | - | 0.1759 |
-| yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.320 | 0.331 | 0.177 | 0.129 | 0.129 | 0.224 | 0.0005829 |
-| yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.337 | - | 0.178 | - | 0.127 | - | 0.0005829 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | A->Y | positive | 0.295 | 0.337 | 0.168 | 0.119 | 0.115 | 0.227 | 0.000977 |
+| yarcs_c2asym_f2n | ff_n40C_3v60 | B->Y | positive | 0.298 | - | 0.168 | - | 0.120 | - | 0.000977 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | A->Y | positive | 0.429 | 0.407 | 0.238 | 0.166 | 0.101 | 0.176 | 0.01211 |
+| yarcs_c2asym_f2p | tt_025C_3v30 | B->Y | positive | 0.444 | - | 0.239 | - | 0.100 | - | 0.01211 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | A->Y | positive | 0.600 | 0.520 | 0.330 | 0.230 | 0.082 | 0.140 | 0.1758 |
+| yarcs_c2asym_f2p | ss_100C_3v00 | B->Y | positive | 0.606 | - | 0.330 | - | 0.081 | - | 0.1758 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | A->Y | positive | 0.320 | 0.331 | 0.177 | 0.129 | 0.129 | 0.224 | 0.0003359 |
+| yarcs_c2asym_f2p | ff_n40C_3v60 | B->Y | positive | 0.337 | - | 0.178 | - | 0.127 | - | 0.0003359 |
 | yarcs_inv_x1 | tt_025C_3v30 | A->Y | negative | 0.248 | 0.165 | 0.199 | 0.166 | 0.050 | -0.002 | 0.006081 |
 | yarcs_inv_x1 | ss_100C_3v00 | A->Y | negative | 0.295 | 0.221 | 0.242 | 0.195 | 0.037 | -0.005 | 0.08488 |
 | yarcs_inv_x1 | ff_n40C_3v60 | A->Y | negative | 0.211 | 0.125 | 0.166 | 0.147 | 0.072 | 0.007 | 0.0001712 |
-| yarcs_inv_x2 | tt_025C_3v30 | A->Y | negative | 0.184 | 0.105 | 0.142 | 0.124 | 0.099 | -0.007 | 0.01218 |
+| yarcs_inv_x2 | tt_025C_3v30 | A->Y | negative | 0.184 | 0.105 | 0.142 | 0.124 | 0.099 | -0.007 | 0.01216 |
 | yarcs_inv_x2 | ss_100C_3v00 | A->Y | negative | 0.215 | 0.150 | 0.172 | 0.143 | 0.071 | -0.014 | 0.1685 |
-| yarcs_inv_x2 | ff_n40C_3v60 | A->Y | negative | 0.161 | 0.075 | 0.118 | 0.113 | 0.146 | 0.015 | 0.0003631 |
-| yarcs_inv_x4 | tt_025C_3v30 | A->Y | negative | 0.151 | 0.075 | 0.111 | 0.102 | 0.204 | -0.006 | 0.02433 |
-| yarcs_inv_x4 | ss_100C_3v00 | A->Y | negative | 0.173 | 0.112 | 0.134 | 0.115 | 0.146 | -0.024 | 0.3371 |
-| yarcs_inv_x4 | ff_n40C_3v60 | A->Y | negative | 0.135 | 0.049 | 0.095 | 0.094 | 0.303 | 0.043 | 0.0007344 |
+| yarcs_inv_x2 | ff_n40C_3v60 | A->Y | negative | 0.161 | 0.075 | 0.118 | 0.113 | 0.146 | 0.015 | 0.0003424 |
+| yarcs_inv_x4 | tt_025C_3v30 | A->Y | negative | 0.151 | 0.075 | 0.111 | 0.102 | 0.204 | -0.006 | 0.02432 |
+| yarcs_inv_x4 | ss_100C_3v00 | A->Y | negative | 0.173 | 0.112 | 0.134 | 0.115 | 0.146 | -0.024 | 0.337 |
+| yarcs_inv_x4 | ff_n40C_3v60 | A->Y | negative | 0.135 | 0.049 | 0.095 | 0.094 | 0.303 | 0.043 | 0.0006847 |
 | yarcs_buf_x1 | tt_025C_3v30 | A->Y | positive | 0.238 | 0.288 | 0.154 | 0.111 | 0.039 | 0.088 | 0.01216 |
 | yarcs_buf_x1 | ss_100C_3v00 | A->Y | positive | 0.328 | 0.360 | 0.207 | 0.151 | 0.028 | 0.067 | 0.1698 |
-| yarcs_buf_x1 | ff_n40C_3v60 | A->Y | positive | 0.177 | 0.240 | 0.116 | 0.086 | 0.059 | 0.119 | 0.000343 |
+| yarcs_buf_x1 | ff_n40C_3v60 | A->Y | positive | 0.177 | 0.240 | 0.116 | 0.086 | 0.059 | 0.119 | 0.0003425 |
 | yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.241 | 0.304 | 0.098 | 0.081 | 0.070 | 0.120 | 0.01824 |
 | yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.323 | 0.375 | 0.129 | 0.106 | 0.052 | 0.092 | 0.2534 |
-| yarcs_buf_x2 | ff_n40C_3v60 | A->Y | positive | 0.185 | 0.254 | 0.076 | 0.065 | 0.099 | 0.161 | 0.0005168 |
-| yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.298 | 0.370 | 0.084 | 0.079 | 0.152 | 0.208 | 0.03043 |
+| yarcs_buf_x2 | ff_n40C_3v60 | A->Y | positive | 0.185 | 0.254 | 0.076 | 0.065 | 0.099 | 0.161 | 0.0005137 |
+| yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.298 | 0.370 | 0.084 | 0.079 | 0.152 | 0.208 | 0.0304 |
 | yarcs_buf_x4 | ss_100C_3v00 | A->Y | positive | 0.385 | 0.456 | 0.110 | 0.103 | 0.115 | 0.159 | 0.4219 |
-| yarcs_buf_x4 | ff_n40C_3v60 | A->Y | positive | 0.237 | 0.309 | 0.065 | 0.065 | 0.209 | 0.281 | 0.0008817 |
+| yarcs_buf_x4 | ff_n40C_3v60 | A->Y | positive | 0.237 | 0.309 | 0.065 | 0.065 | 0.209 | 0.281 | 0.0008562 |
 
 Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc (10 uA sourced by a tie-high, sunk by a tie-low, output within 100 mV of its rail).
 
@@ -198,184 +198,184 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | delay fall ns, A last / B last | 0.427 / 0.437 | 0.579 / 0.586 | 0.325 / 0.339 |
 |  | transition fall ns, A last / B last | 0.164 / 0.164 | 0.228 / 0.228 | 0.124 / 0.124 |
 |  | energy per cycle pJ | 0.343 | 0.284 | 0.412 |
-|  | leakage ABY=000 nW | 0.00448 | 0.0904 | 8.84e-05 |
-|  | leakage ABY=010 nW | 0.022 | 0.306 | 0.000619 |
-|  | leakage ABY=011 nW | 0.0122 | 0.172 | 0.000338 |
-|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000683 |
-|  | leakage ABY=101 nW | 0.0122 | 0.171 | 0.000338 |
-|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000338 |
+|  | leakage ABY=000 nW | 0.00448 | 0.0904 | 8.59e-05 |
+|  | leakage ABY=010 nW | 0.022 | 0.306 | 0.000617 |
+|  | leakage ABY=011 nW | 0.0122 | 0.172 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000685 |
+|  | leakage ABY=101 nW | 0.0122 | 0.171 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000343 |
 | yarcs_c2sym_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.395 / 0.419 | 0.570 / 0.592 | 0.289 / 0.314 |
 |  | transition rise ns, A last / B last | 0.219 / 0.219 | 0.305 / 0.305 | 0.162 / 0.162 |
 |  | delay fall ns, A last / B last | 0.470 / 0.473 | 0.665 / 0.661 | 0.347 / 0.357 |
 |  | transition fall ns, A last / B last | 0.175 / 0.175 | 0.253 / 0.254 | 0.129 / 0.129 |
 |  | energy per cycle pJ | 0.382 | 0.315 | 0.461 |
-|  | leakage ABY=000 nW | 0.00845 | 0.121 | 0.00062 |
-|  | leakage ABY=010 nW | 0.0429 | 0.432 | 0.00218 |
-|  | leakage ABY=011 nW | 0.0241 | 0.245 | 0.00141 |
-|  | leakage ABY=100 nW | 0.0476 | 0.475 | 0.00239 |
-|  | leakage ABY=101 nW | 0.024 | 0.245 | 0.00141 |
-|  | leakage ABY=111 nW | 0.024 | 0.239 | 0.00141 |
+|  | leakage ABY=000 nW | 0.00814 | 0.121 | 0.000231 |
+|  | leakage ABY=010 nW | 0.0426 | 0.432 | 0.0018 |
+|  | leakage ABY=011 nW | 0.0237 | 0.245 | 0.001 |
+|  | leakage ABY=100 nW | 0.0473 | 0.475 | 0.002 |
+|  | leakage ABY=101 nW | 0.0237 | 0.244 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.239 | 0.000999 |
 | yarcs_c2sym_f2n (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.402 / 0.419 | 0.575 / 0.587 | 0.293 / 0.314 |
 |  | transition rise ns, A last / B last | 0.237 / 0.237 | 0.322 / 0.322 | 0.178 / 0.177 |
 |  | delay fall ns, A last / B last | 0.474 / 0.486 | 0.657 / 0.665 | 0.356 / 0.372 |
 |  | transition fall ns, A last / B last | 0.187 / 0.186 | 0.267 / 0.267 | 0.140 / 0.139 |
 |  | energy per cycle pJ | 0.404 | 0.335 | 0.484 |
-|  | leakage ABY=000 nW | 0.00809 | 0.118 | 0.000226 |
-|  | leakage ABY=010 nW | 0.0426 | 0.429 | 0.00179 |
-|  | leakage ABY=011 nW | 0.0236 | 0.239 | 0.001 |
-|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00198 |
+|  | leakage ABY=000 nW | 0.0081 | 0.118 | 0.000231 |
+|  | leakage ABY=010 nW | 0.0426 | 0.429 | 0.0018 |
+|  | leakage ABY=011 nW | 0.0236 | 0.239 | 0.000999 |
+|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.002 |
 |  | leakage ABY=101 nW | 0.0236 | 0.238 | 0.000999 |
-|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.001 |
+|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.000999 |
 | yarcs_c2sym_f2p (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.418 / 0.445 | 0.590 / 0.618 | 0.310 / 0.337 |
 |  | transition rise ns, A last / B last | 0.233 / 0.233 | 0.324 / 0.324 | 0.172 / 0.172 |
 |  | delay fall ns, A last / B last | 0.485 / 0.478 | 0.676 / 0.659 | 0.360 / 0.363 |
 |  | transition fall ns, A last / B last | 0.187 / 0.187 | 0.262 / 0.263 | 0.141 / 0.140 |
 |  | energy per cycle pJ | 0.398 | 0.330 | 0.477 |
-|  | leakage ABY=000 nW | 0.00472 | 0.0939 | 0.000314 |
-|  | leakage ABY=010 nW | 0.0222 | 0.309 | 0.000851 |
-|  | leakage ABY=011 nW | 0.0125 | 0.178 | 0.00057 |
-|  | leakage ABY=100 nW | 0.0245 | 0.338 | 0.000915 |
-|  | leakage ABY=101 nW | 0.0124 | 0.177 | 0.00057 |
-|  | leakage ABY=111 nW | 0.0124 | 0.172 | 0.00057 |
+|  | leakage ABY=000 nW | 0.00452 | 0.0937 | 8.61e-05 |
+|  | leakage ABY=010 nW | 0.022 | 0.309 | 0.000618 |
+|  | leakage ABY=011 nW | 0.0123 | 0.178 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0243 | 0.338 | 0.000685 |
+|  | leakage ABY=101 nW | 0.0123 | 0.177 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0122 | 0.172 | 0.000342 |
 | yarcs_c2wf_f0 (yarcs, 19.54 um2) | delay rise ns, A last / B last | 0.337 / 0.370 | 0.466 / 0.501 | 0.250 / 0.281 |
 |  | transition rise ns, A last / B last | 0.245 / 0.244 | 0.331 / 0.331 | 0.184 / 0.184 |
 |  | delay fall ns, A last / B last | 0.502 / 0.515 | 0.642 / 0.652 | 0.405 / 0.423 |
 |  | transition fall ns, A last / B last | 0.216 / 0.216 | 0.291 / 0.291 | 0.169 / 0.169 |
 |  | energy per cycle pJ | 0.386 | 0.307 | 0.486 |
-|  | leakage ABY=000 nW | 0.00197 | 0.0431 | 3.4e-05 |
-|  | leakage ABY=010 nW | 0.0102 | 0.148 | 0.000315 |
-|  | leakage ABY=011 nW | 0.0122 | 0.17 | 0.000367 |
-|  | leakage ABY=100 nW | 0.0125 | 0.177 | 0.000367 |
-|  | leakage ABY=101 nW | 0.0121 | 0.169 | 0.000366 |
-|  | leakage ABY=111 nW | 0.0121 | 0.168 | 0.000367 |
+|  | leakage ABY=000 nW | 0.00195 | 0.0431 | 3.53e-05 |
+|  | leakage ABY=010 nW | 0.0102 | 0.148 | 0.00028 |
+|  | leakage ABY=011 nW | 0.0122 | 0.17 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0125 | 0.177 | 0.000347 |
+|  | leakage ABY=101 nW | 0.0122 | 0.169 | 0.000342 |
+|  | leakage ABY=111 nW | 0.0121 | 0.168 | 0.000343 |
 | yarcs_c2wf_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.363 / 0.391 | 0.520 / 0.545 | 0.264 / 0.293 |
 |  | transition rise ns, A last / B last | 0.261 / 0.261 | 0.363 / 0.363 | 0.194 / 0.194 |
 |  | delay fall ns, A last / B last | 0.548 / 0.555 | 0.740 / 0.741 | 0.423 / 0.436 |
 |  | transition fall ns, A last / B last | 0.229 / 0.229 | 0.324 / 0.324 | 0.173 / 0.172 |
 |  | energy per cycle pJ | 0.430 | 0.344 | 0.538 |
-|  | leakage ABY=000 nW | 0.00338 | 0.0566 | 0.000208 |
-|  | leakage ABY=010 nW | 0.0195 | 0.206 | 0.000924 |
-|  | leakage ABY=011 nW | 0.0238 | 0.24 | 0.00112 |
-|  | leakage ABY=100 nW | 0.0241 | 0.249 | 0.00113 |
-|  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.00112 |
-|  | leakage ABY=111 nW | 0.0237 | 0.236 | 0.00112 |
+|  | leakage ABY=000 nW | 0.00329 | 0.0565 | 8.7e-05 |
+|  | leakage ABY=010 nW | 0.0194 | 0.206 | 0.000803 |
+|  | leakage ABY=011 nW | 0.0237 | 0.24 | 0.000999 |
+|  | leakage ABY=100 nW | 0.024 | 0.249 | 0.001 |
+|  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.000999 |
 | yarcs_c2wf_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.355 / 0.378 | 0.503 / 0.522 | 0.258 / 0.282 |
 |  | transition rise ns, A last / B last | 0.251 / 0.251 | 0.341 / 0.341 | 0.189 / 0.189 |
 |  | delay fall ns, A last / B last | 0.516 / 0.528 | 0.676 / 0.684 | 0.409 / 0.426 |
 |  | transition fall ns, A last / B last | 0.219 / 0.219 | 0.305 / 0.305 | 0.168 / 0.168 |
 |  | energy per cycle pJ | 0.408 | 0.325 | 0.511 |
-|  | leakage ABY=000 nW | 0.00324 | 0.0535 | 8.54e-05 |
-|  | leakage ABY=010 nW | 0.0193 | 0.203 | 0.000802 |
-|  | leakage ABY=011 nW | 0.0236 | 0.237 | 0.000981 |
-|  | leakage ABY=100 nW | 0.024 | 0.246 | 0.00101 |
-|  | leakage ABY=101 nW | 0.0236 | 0.236 | 0.000981 |
-|  | leakage ABY=111 nW | 0.0236 | 0.235 | 0.000981 |
+|  | leakage ABY=000 nW | 0.00325 | 0.0535 | 8.69e-05 |
+|  | leakage ABY=010 nW | 0.0193 | 0.203 | 0.000803 |
+|  | leakage ABY=011 nW | 0.0236 | 0.237 | 0.000999 |
+|  | leakage ABY=100 nW | 0.0239 | 0.246 | 0.001 |
+|  | leakage ABY=101 nW | 0.0236 | 0.236 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.235 | 0.000999 |
 | yarcs_c2wf_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.357 / 0.388 | 0.499 / 0.531 | 0.264 / 0.295 |
 |  | transition rise ns, A last / B last | 0.255 / 0.254 | 0.353 / 0.353 | 0.189 / 0.189 |
 |  | delay fall ns, A last / B last | 0.550 / 0.549 | 0.730 / 0.722 | 0.428 / 0.436 |
 |  | transition fall ns, A last / B last | 0.228 / 0.228 | 0.313 / 0.313 | 0.175 / 0.175 |
 |  | energy per cycle pJ | 0.416 | 0.333 | 0.520 |
-|  | leakage ABY=000 nW | 0.00211 | 0.0465 | 0.000188 |
-|  | leakage ABY=010 nW | 0.0103 | 0.151 | 0.000419 |
-|  | leakage ABY=011 nW | 0.0123 | 0.173 | 0.000495 |
-|  | leakage ABY=100 nW | 0.0126 | 0.18 | 0.00047 |
-|  | leakage ABY=101 nW | 0.0123 | 0.172 | 0.000495 |
-|  | leakage ABY=111 nW | 0.0122 | 0.169 | 0.000495 |
+|  | leakage ABY=000 nW | 0.002 | 0.0464 | 3.54e-05 |
+|  | leakage ABY=010 nW | 0.0102 | 0.151 | 0.00028 |
+|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0125 | 0.18 | 0.000347 |
+|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0122 | 0.169 | 0.000343 |
 | yarcs_c2vb_f0 (yarcs, 25.40 um2) | delay rise ns, A last / B last | 0.275 / 0.272 | 0.376 / 0.373 | 0.202 / 0.199 |
 |  | transition rise ns, A last / B last | 0.214 / 0.214 | 0.288 / 0.288 | 0.162 / 0.161 |
 |  | delay fall ns, A last / B last | 0.303 / 0.299 | 0.402 / 0.398 | 0.234 / 0.231 |
 |  | transition fall ns, A last / B last | 0.155 / 0.156 | 0.216 / 0.217 | 0.120 / 0.120 |
 |  | energy per cycle pJ | 0.351 | 0.286 | 0.421 |
-|  | leakage ABY=000 nW | 0.00322 | 0.0701 | 5.71e-05 |
-|  | leakage ABY=010 nW | 0.0316 | 0.44 | 0.000876 |
-|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000338 |
-|  | leakage ABY=100 nW | 0.0316 | 0.44 | 0.000876 |
-|  | leakage ABY=101 nW | 0.0122 | 0.173 | 0.000339 |
-|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000339 |
+|  | leakage ABY=000 nW | 0.00324 | 0.0702 | 6.15e-05 |
+|  | leakage ABY=010 nW | 0.0316 | 0.44 | 0.000888 |
+|  | leakage ABY=011 nW | 0.0122 | 0.173 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0316 | 0.44 | 0.000888 |
+|  | leakage ABY=101 nW | 0.0122 | 0.173 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0121 | 0.169 | 0.000343 |
 | yarcs_c2vb_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.290 / 0.290 | 0.409 / 0.409 | 0.210 / 0.210 |
 |  | transition rise ns, A last / B last | 0.224 / 0.224 | 0.308 / 0.308 | 0.167 / 0.167 |
 |  | delay fall ns, A last / B last | 0.323 / 0.321 | 0.445 / 0.443 | 0.243 / 0.241 |
 |  | transition fall ns, A last / B last | 0.159 / 0.159 | 0.231 / 0.231 | 0.119 / 0.119 |
 |  | energy per cycle pJ | 0.387 | 0.316 | 0.465 |
-|  | leakage ABY=000 nW | 0.0062 | 0.0919 | 0.000569 |
-|  | leakage ABY=010 nW | 0.0616 | 0.618 | 0.00297 |
-|  | leakage ABY=011 nW | 0.0241 | 0.249 | 0.00141 |
-|  | leakage ABY=100 nW | 0.0616 | 0.618 | 0.00297 |
-|  | leakage ABY=101 nW | 0.0241 | 0.249 | 0.00141 |
-|  | leakage ABY=111 nW | 0.024 | 0.238 | 0.00141 |
+|  | leakage ABY=000 nW | 0.00587 | 0.0916 | 0.000165 |
+|  | leakage ABY=010 nW | 0.0612 | 0.618 | 0.00258 |
+|  | leakage ABY=011 nW | 0.0238 | 0.249 | 0.001 |
+|  | leakage ABY=100 nW | 0.0612 | 0.618 | 0.00258 |
+|  | leakage ABY=101 nW | 0.0238 | 0.249 | 0.001 |
+|  | leakage ABY=111 nW | 0.0236 | 0.238 | 0.000999 |
 | yarcs_c2vb_f2n (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.286 / 0.288 | 0.400 / 0.402 | 0.207 / 0.209 |
 |  | transition rise ns, A last / B last | 0.219 / 0.219 | 0.295 / 0.295 | 0.165 / 0.165 |
 |  | delay fall ns, A last / B last | 0.314 / 0.314 | 0.425 / 0.426 | 0.240 / 0.241 |
 |  | transition fall ns, A last / B last | 0.157 / 0.157 | 0.226 / 0.226 | 0.118 / 0.118 |
 |  | energy per cycle pJ | 0.382 | 0.312 | 0.458 |
-|  | leakage ABY=000 nW | 0.00584 | 0.0886 | 0.000185 |
-|  | leakage ABY=010 nW | 0.0612 | 0.614 | 0.00259 |
-|  | leakage ABY=011 nW | 0.0237 | 0.24 | 0.001 |
-|  | leakage ABY=100 nW | 0.0612 | 0.614 | 0.00259 |
-|  | leakage ABY=101 nW | 0.0237 | 0.24 | 0.001 |
-|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.001 |
+|  | leakage ABY=000 nW | 0.00582 | 0.0886 | 0.000165 |
+|  | leakage ABY=010 nW | 0.0612 | 0.614 | 0.00258 |
+|  | leakage ABY=011 nW | 0.0237 | 0.24 | 0.000999 |
+|  | leakage ABY=100 nW | 0.0612 | 0.614 | 0.00258 |
+|  | leakage ABY=101 nW | 0.0237 | 0.24 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.236 | 0.000999 |
 | yarcs_c2vb_f2p (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.305 / 0.305 | 0.422 / 0.421 | 0.225 / 0.225 |
 |  | transition rise ns, A last / B last | 0.244 / 0.244 | 0.336 / 0.337 | 0.182 / 0.182 |
 |  | delay fall ns, A last / B last | 0.338 / 0.337 | 0.459 / 0.456 | 0.258 / 0.257 |
 |  | transition fall ns, A last / B last | 0.178 / 0.178 | 0.249 / 0.249 | 0.136 / 0.137 |
 |  | energy per cycle pJ | 0.400 | 0.327 | 0.480 |
-|  | leakage ABY=000 nW | 0.00348 | 0.0734 | 0.000339 |
-|  | leakage ABY=010 nW | 0.0319 | 0.443 | 0.00118 |
-|  | leakage ABY=011 nW | 0.0125 | 0.182 | 0.000595 |
-|  | leakage ABY=100 nW | 0.0319 | 0.443 | 0.00116 |
-|  | leakage ABY=101 nW | 0.0125 | 0.182 | 0.000621 |
-|  | leakage ABY=111 nW | 0.0124 | 0.171 | 0.000595 |
+|  | leakage ABY=000 nW | 0.00328 | 0.0732 | 6.16e-05 |
+|  | leakage ABY=010 nW | 0.0317 | 0.443 | 0.000888 |
+|  | leakage ABY=011 nW | 0.0123 | 0.182 | 0.000343 |
+|  | leakage ABY=100 nW | 0.0317 | 0.443 | 0.000888 |
+|  | leakage ABY=101 nW | 0.0123 | 0.182 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0122 | 0.171 | 0.000342 |
 | yarcs_c2asym_f0 (yarcs, 15.63 um2) | delay rise ns, A last / B last | 0.361 / 0.359 | 0.502 / 0.488 | 0.269 / 0.273 |
 |  | transition rise ns, A last / B last | 0.206 / 0.207 | 0.280 / 0.280 | 0.155 / 0.155 |
 |  | delay fall ns, A last / B last | 0.309 / n/a | 0.398 / n/a | 0.249 / n/a |
 |  | transition fall ns, A last / B last | 0.140 / n/a | 0.195 / n/a | 0.108 / n/a |
 |  | energy per cycle pJ | 0.323 | 0.267 | 0.391 |
-|  | leakage ABY=000 nW | 0.00178 | 0.04 | 3.84e-05 |
-|  | leakage ABY=010 nW | 0.00985 | 0.142 | 0.000281 |
-|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000704 |
-|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000345 |
-|  | leakage ABY=111 nW | 0.0122 | 0.17 | 0.000345 |
+|  | leakage ABY=000 nW | 0.00177 | 0.04 | 3.36e-05 |
+|  | leakage ABY=010 nW | 0.00985 | 0.142 | 0.000275 |
+|  | leakage ABY=100 nW | 0.0243 | 0.335 | 0.000685 |
+|  | leakage ABY=101 nW | 0.0122 | 0.172 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0122 | 0.17 | 0.000343 |
 | yarcs_c2asym_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.406 / 0.400 | 0.583 / 0.561 | 0.297 / 0.301 |
 |  | transition rise ns, A last / B last | 0.239 / 0.239 | 0.332 / 0.333 | 0.177 / 0.177 |
 |  | delay fall ns, A last / B last | 0.338 / n/a | 0.451 / n/a | 0.266 / n/a |
 |  | transition fall ns, A last / B last | 0.156 / n/a | 0.226 / n/a | 0.117 / n/a |
 |  | energy per cycle pJ | 0.378 | 0.311 | 0.460 |
-|  | leakage ABY=000 nW | 0.00335 | 0.0532 | 0.000317 |
-|  | leakage ABY=010 nW | 0.0192 | 0.199 | 0.00103 |
-|  | leakage ABY=100 nW | 0.0474 | 0.475 | 0.00221 |
-|  | leakage ABY=101 nW | 0.0239 | 0.245 | 0.00126 |
-|  | leakage ABY=111 nW | 0.0238 | 0.242 | 0.00126 |
+|  | leakage ABY=000 nW | 0.00321 | 0.0531 | 8.94e-05 |
+|  | leakage ABY=010 nW | 0.019 | 0.199 | 0.000799 |
+|  | leakage ABY=100 nW | 0.0473 | 0.475 | 0.002 |
+|  | leakage ABY=101 nW | 0.0237 | 0.245 | 0.001 |
+|  | leakage ABY=111 nW | 0.0237 | 0.242 | 0.000999 |
 | yarcs_c2asym_f2n (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.386 / 0.372 | 0.550 / 0.518 | 0.283 / 0.279 |
 |  | transition rise ns, A last / B last | 0.221 / 0.221 | 0.301 / 0.301 | 0.166 / 0.166 |
 |  | delay fall ns, A last / B last | 0.332 / n/a | 0.437 / n/a | 0.265 / n/a |
 |  | transition fall ns, A last / B last | 0.148 / n/a | 0.213 / n/a | 0.111 / n/a |
 |  | energy per cycle pJ | 0.358 | 0.295 | 0.434 |
-|  | leakage ABY=000 nW | 0.00316 | 0.0512 | 9.61e-05 |
-|  | leakage ABY=010 nW | 0.019 | 0.197 | 0.000838 |
-|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.00201 |
-|  | leakage ABY=101 nW | 0.0237 | 0.239 | 0.00104 |
-|  | leakage ABY=111 nW | 0.0236 | 0.237 | 0.00104 |
+|  | leakage ABY=000 nW | 0.00316 | 0.0512 | 8.92e-05 |
+|  | leakage ABY=010 nW | 0.019 | 0.197 | 0.000799 |
+|  | leakage ABY=100 nW | 0.0472 | 0.472 | 0.002 |
+|  | leakage ABY=101 nW | 0.0236 | 0.239 | 0.000999 |
+|  | leakage ABY=111 nW | 0.0236 | 0.237 | 0.000999 |
 | yarcs_c2asym_f2p (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.406 / 0.404 | 0.571 / 0.557 | 0.302 / 0.307 |
 |  | transition rise ns, A last / B last | 0.237 / 0.237 | 0.329 / 0.328 | 0.175 / 0.175 |
 |  | delay fall ns, A last / B last | 0.333 / n/a | 0.438 / n/a | 0.266 / n/a |
 |  | transition fall ns, A last / B last | 0.159 / n/a | 0.221 / n/a | 0.122 / n/a |
 |  | energy per cycle pJ | 0.371 | 0.306 | 0.448 |
-|  | leakage ABY=000 nW | 0.00197 | 0.0432 | 0.000266 |
-|  | leakage ABY=010 nW | 0.0101 | 0.145 | 0.000521 |
-|  | leakage ABY=100 nW | 0.0245 | 0.338 | 0.000931 |
-|  | leakage ABY=101 nW | 0.0124 | 0.178 | 0.000598 |
-|  | leakage ABY=111 nW | 0.0124 | 0.175 | 0.000598 |
+|  | leakage ABY=000 nW | 0.00181 | 0.0431 | 3.37e-05 |
+|  | leakage ABY=010 nW | 0.00989 | 0.145 | 0.000276 |
+|  | leakage ABY=100 nW | 0.0243 | 0.338 | 0.000685 |
+|  | leakage ABY=101 nW | 0.0123 | 0.178 | 0.000343 |
+|  | leakage ABY=111 nW | 0.0122 | 0.174 | 0.000343 |
 | kit_o21a_a21o (kit pair sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2) | delay rise ns, A last / B last | 0.370 / 0.362 | 0.505 / 0.504 | 0.283 / 0.270 |
 |  | transition rise ns, A last / B last | 0.210 / 0.210 | 0.283 / 0.283 | 0.158 / 0.159 |
 |  | delay fall ns, A last / B last | 0.604 / 0.596 | 0.825 / 0.805 | 0.457 / 0.460 |
 |  | transition fall ns, A last / B last | 0.157 / 0.157 | 0.220 / 0.220 | 0.120 / 0.120 |
 |  | energy per cycle pJ | 0.483 | 0.397 | 0.584 |
-|  | leakage ABY=000 nW | 0.0162 | 0.243 | 0.000467 |
-|  | leakage ABY=010 nW | 0.0355 | 0.471 | 0.00109 |
-|  | leakage ABY=011 nW | 0.0237 | 0.319 | 0.000748 |
-|  | leakage ABY=100 nW | 0.0332 | 0.444 | 0.00102 |
-|  | leakage ABY=101 nW | 0.0237 | 0.318 | 0.000748 |
-|  | leakage ABY=111 nW | 0.0237 | 0.316 | 0.000742 |
+|  | leakage ABY=000 nW | 0.0162 | 0.243 | 0.000433 |
+|  | leakage ABY=010 nW | 0.0355 | 0.471 | 0.00104 |
+|  | leakage ABY=011 nW | 0.0237 | 0.319 | 0.000693 |
+|  | leakage ABY=100 nW | 0.0333 | 0.444 | 0.000971 |
+|  | leakage ABY=101 nW | 0.0237 | 0.318 | 0.000693 |
+|  | leakage ABY=111 nW | 0.0237 | 0.316 | 0.000693 |
 
 - yarcs_c2asym_f0 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.321 / 0.414 / 0.259 ns, transition 0.144 / 0.201 / 0.111 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f0: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
@@ -953,44 +953,44 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 | yarcs_tap | 3.91 | - | - | - | - | - |
 | yarcs_fill_1 | 1.95 | - | - | sky130_fd_sc_hvl__fill_1 | 1.95 | n/a |
 | yarcs_fill_2 | 3.91 | - | - | sky130_fd_sc_hvl__fill_2 | 3.91 | n/a |
-| yarcs_c2sym_f0 | 21.49 | 0.4995 | 0.01454 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2sym_f0 | 21.49 | 0.4995 | 0.01455 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2sym_f2 | 41.03 | 0.5356 | 0.02851 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2sym_f2 | 41.03 | 0.5356 | 0.02819 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2sym_f2n | 41.03 | 0.5513 | 0.02813 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2sym_f2n | 41.03 | 0.5513 | 0.02814 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2sym_f2p | 41.03 | 0.5392 | 0.01479 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2sym_f2p | 41.03 | 0.5392 | 0.0146 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2wf_f0 | 19.54 | 0.6008 | 0.01019 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2wf_f0 | 19.54 | 0.6008 | 0.01018 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2wf_f2 | 29.30 | 0.6366 | 0.0197 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2wf_f2 | 29.30 | 0.6366 | 0.0196 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2wf_f2n | 29.30 | 0.6133 | 0.01956 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2wf_f2p | 29.30 | 0.6315 | 0.01031 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2wf_f2p | 29.30 | 0.6315 | 0.01021 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f0 | 25.40 | 0.3300 | 0.01715 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f0 | 25.40 | 0.3300 | 0.01717 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2 | 41.03 | 0.3530 | 0.03358 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2 | 41.03 | 0.3530 | 0.03325 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2n | 41.03 | 0.3459 | 0.0332 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2n | 41.03 | 0.3459 | 0.03319 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2vb_f2p | 41.03 | 0.3678 | 0.01745 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2vb_f2p | 41.03 | 0.3678 | 0.01723 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_c2asym_f0 | 15.63 | 0.3931 | 0.01205 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2asym_f2 | 29.30 | 0.4358 | 0.02354 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2asym_f2 | 29.30 | 0.4358 | 0.02339 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2asym_f2n | 29.30 | 0.4112 | 0.02334 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2asym_f2n | 29.30 | 0.4112 | 0.02333 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
-| yarcs_c2asym_f2p | 29.30 | 0.4437 | 0.01226 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+| yarcs_c2asym_f2p | 29.30 | 0.4437 | 0.01211 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
 |  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 | yarcs_inv_x1 | 5.86 | 0.2481 | 0.006081 | sky130_fd_sc_hvl__inv_1 | 5.86 | 0.1976 |
-| yarcs_inv_x2 | 9.77 | 0.1837 | 0.01218 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
-| yarcs_inv_x4 | 15.63 | 0.1509 | 0.02433 | sky130_fd_sc_hvl__inv_4 | 15.63 | 0.1281 |
+| yarcs_inv_x2 | 9.77 | 0.1837 | 0.01216 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
+| yarcs_inv_x4 | 15.63 | 0.1509 | 0.02432 | sky130_fd_sc_hvl__inv_4 | 15.63 | 0.1281 |
 | yarcs_buf_x1 | 9.77 | 0.2880 | 0.01216 | sky130_fd_sc_hvl__buf_1 | 9.77 | 0.3415 |
 | yarcs_buf_x2 | 13.68 | 0.3040 | 0.01824 | sky130_fd_sc_hvl__buf_2 | 13.68 | 0.3747 |
-| yarcs_buf_x4 | 19.54 | 0.3702 | 0.03043 | sky130_fd_sc_hvl__buf_4 | 19.54 | 0.3540 |
+| yarcs_buf_x4 | 19.54 | 0.3702 | 0.0304 | sky130_fd_sc_hvl__buf_4 | 19.54 | 0.3540 |
 | yarcs_tiehi | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
 | yarcs_tielo | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
 
