@@ -81,7 +81,7 @@ REPORT_SRC := $(BUILD)/gds/.done report/make_report.py report/measured.yaml $(wi
               $(foreach b,$(BLOCKS),$(BUILD)/$(b)/.done) $(BUILD)/keeper/margin.json $(BUILD)/study/c2_compare.json \
               $(DS_DIR)/.done $(RING_SIM_DIR)/extracted.json $(RING_SIM_DIR)/timing.json $(RING_SIM_DIR)/unwired.json \
               $(QCRIT_RUNS) $(QCRIT_CHECKS) $(QCRIT_DIR)/body_side.json \
-              $(BUILD)/study/qcrit/.kit.done study/hardness.py study/folding.py \
+              $(BUILD)/study/qcrit/.kit.done study/hardness.py study/folding.py study/folding_before.yaml \
               $(foreach c,$(HARDNESS_CELLS),$(DRAIN_AREA_DIR)/$(c).json)
 report: $(BUILD)/report/REPORT.md
 $(BUILD)/report/REPORT.md: $(REPORT_SRC)

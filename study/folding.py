@@ -126,7 +126,7 @@ def record(spec=None):
                     for k, v in r["qcrit_fc"].items()}
             out[r["cell"]] = {"width_um": r["width_um"], "sites": r["sites"], "drain_um2": r["drain_um2"],
                               "sensitive_um2": r["sensitive_um2"],
-                              "qcrit_min_fc": {k: None if q is None else round(q, 2) for k, q in qmin.items()},
+                              "qcrit_min_fc": {k: None if q is None else round(q, 4) for k, q in qmin.items()},
                               "worst_delay_ns": {k: None if x is None else round(x, 4)
                                                  for k, x in r["worst_delay_ns"].items()},
                               "energy_cycle_pj": {k: None if x is None else round(x, 4)

@@ -235,3 +235,17 @@ def test_changed_lines_name_what_moved():
     r["drain_um2"]["YB"]["p"] = 0.40001
     got = folding.changed_lines(data)
     assert len(got) == 1 and "YB p 0.4000 -> 0.4000" in got[0] and "Y n" not in got[0]
+
+
+def test_before_record_agrees_where_nothing_was_redrawn():
+    """A variant whose storage-node drain is as its before record (its GDS was not
+    redrawn) has the record's width and least critical charge per corner today."""
+    now = folding.record()
+    import yaml
+    before = yaml.safe_load(folding.BEFORE.read_text())
+    same = [n for n in now if now[n]["drain_um2"] == before[n]["drain_um2"]]
+    assert len(same) >= 12, same
+    for n in same:
+        assert now[n]["width_um"] == before[n]["width_um"], n
+        for k, q in now[n]["qcrit_min_fc"].items():
+            assert q == pytest.approx(before[n]["qcrit_min_fc"][k], abs=1e-4), (n, k)
