@@ -47,6 +47,6 @@ report/bench.py projects the CI cost from.
 | 28 | pin-assignment study | study | phase 2: which input-pin assignment of the C-elements gives the least delay and the highest critical charge | – | built | not built | – |
 | 29 | ring uses every cell | test | the four-stage ring placed and routed with every cell of the list: it holds one C2 of each topology (F0) on its loop and every inverter, buffer and tie; the twelve folded C2s (F2, F2N, F2P) are routed in the join block and the join/fork block instead, since the ring's start-up proof (block/ring_logic.py) enumerates 2**bits states (15 gates today; 12 more would be 4096 times as many) | – | built, proved | folded C2s not in the ring | 14 |
 | 30 | CI cost of one more C-element per device | figure | report/BENCH.md: the CI CPU a C-element adds per device of its extracted netlist, after / before (spec.yaml bench.base_rev 723fac6, both runs side by side in one `make bench`); after holds the hardness engine's grid search with every terminal struck, the check's 9 charges, the characterisation's longer step where a C-element rests, KLU in the strike, check, re-simulation and simcheck transients, and the tests that no longer extract, run LVS or simulate again what make did | – | <= 0.2 (spec.yaml bench.marginal_frac_max) | 0.66 (33.9 s against 51.1 s per device) | 23 |
-| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 170 min projected (from the 2-core CI of da23d11, 3472 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
+| 31 | CI of the planned library on 2 cores | figure | report/BENCH.md: the last fresh-clone CI on 2 cores scaled by the CPU the library GAPS.md plans (its C-elements at 23 s + 32.3 s per device, combinational cells at the mean, the abutment array's DRC by the square of the cell count) over the CPU of today's | – | <= 60 min (spec.yaml bench.ci_minutes_max) | 121 min projected (from the 2-core CI of a62b0b5, 2469 s; BENCH.md's CPU from the 629dd1b bench) | 23 |
 | 32 | drain bound: yarcs_c2wf_f2n YB n | figure | the YB n-diffusion drawn beside its bound over every single-strip arrangement (generators/logic.py drain_bound; tests/test_drain_bound.py, by geometry on the GDS). The keeper pair MNK/MPK takes one gate column: with the p bound met (MPB and MPK share YB, 0.3815 um2) the n keeper's YB shares a boundary as wide as the p step (0.325 um); with the n bound met (MNB's fingers share YB) p keeps 0.5187 um2. The placer takes the least YB n + p (0.6377 um2, against 0.7581 before) | – | <= 0.2394 um2 (bound 0.2373 + one 0.005 um grid step across 0.42 um) | 0.2562 um2 | 24 |
 | 33 | drain bound: yarcs_c2wf_f2p YB p | figure | the YB p-diffusion beside its bound, as row 32. With the n bound met (MNB shares YB with the keeper's MNK, 0.2415 um2) the keeper's MPK in that column shares YB with one MPB finger; the other pairing (MPB's two fingers share YB, MPK alone) gives p 0.3192 um2 but n 0.3591. The placer takes the least YB n + p (0.6475 um2, against 0.7651 before) | – | <= 0.3192 um2 (bound 0.3157 + one 0.005 um grid step across 0.70 um) | 0.4060 um2 | 24 |

@@ -171,9 +171,9 @@ C-element cost after = 23 s + 32.3 s per device (least squares over the 16 C-ele
 
 23 more cells (22 logic cells now, 45 planned): +18373 s CPU for the cells (C-elements by the fit above, combinational ones at the mean), +1519 s for the steps that grow with the cell count (spec.yaml bench.scaling), 30182 s CPU in all.
 
-Projected CI wall on 2 cores: 170 min (the last fresh-clone CI on 2 cores, 3472 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 2 cores: 121 min (the last fresh-clone CI on 2 cores, 2469 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
 
-Projected CI wall on 8 cores: 55 min (the last fresh-clone CI on 8 cores, 1122 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
+Projected CI wall on 8 cores: 44 min (the last fresh-clone CI on 8 cores, 908 s, scaled by the CPU planned / the CPU after); limit 60 min (spec.yaml bench.ci_minutes_max).
 
 
 ## The new characterisation against the committed Liberty (made by the method before)
@@ -201,7 +201,7 @@ Largest relative difference per entry type and corner (its absolute size, its ce
 
 ## The last fresh-clone CI (`HOME=$(mktemp -d) CI=true bash .ci/run`)
 
-- 2 cores (taskset): 3472 s; 8 cores: 1122 s (report/measured.yaml, 2026-12-18).
+- 2 cores (taskset): 2469 s; 8 cores: 908 s (report/measured.yaml, 2026-12-19).
 
 <!-- hardness: report/bench.py hardness -->
 ## The hardness engine (`make qcrit qcrit-check qcrit-body qcrit-kit`)

@@ -1071,5 +1071,5 @@ Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the ce
 
 ## CI
 
-Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of da23d11: 3472 s on 2 cores, 1122 s on 8 cores (2026-12-18; limit 60 min, spec.yaml bench.ci_minutes_max).  What each step and cell costs, the method of spec.yaml bench.base_rev against a later one, and the planned library's CI projected: report/BENCH.md (`make bench`).
+Last measured `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of a62b0b5: 2469 s on 2 cores, 908 s on 8 cores (2026-12-19; limit 60 min, spec.yaml bench.ci_minutes_max).  What each step and cell costs, the method of spec.yaml bench.base_rev against a later one, and the planned library's CI projected: report/BENCH.md (`make bench`).
 
