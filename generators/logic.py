@@ -641,7 +641,6 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
         if k < len(cols):
             gates.append((x, x + cols[k].l))
             x += cols[k].l
-    end_w = END_W
     for k, (w, rows) in enumerate(needs):
         x0, x1 = bx[k]
         for row_, what in rows.items():
@@ -672,11 +671,11 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
                 if kind in ("break", "end"):
                     net = what[1]
                     c = nets.needs_contact(net, 2)
-                    pieces.append((net, fl, x0, x0 + end_w[c], c, "L"))
+                    pieces.append((net, fl, x0, x0 + END_W[c], c, "L"))
                 if kind in ("break", "start"):
                     net = what[2] if kind == "break" else what[1]
                     c = nets.needs_contact(net, 2)
-                    pieces.append((net, fr, x1 - end_w[c], x1, c, "R"))
+                    pieces.append((net, fr, x1 - END_W[c], x1, c, "R"))
                 for net, f, a, b, c, sidech in pieces:
                     y0, y1 = yband(row_, f.wf)
                     diffs.append((row_, a, b, y0, y1))

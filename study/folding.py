@@ -107,10 +107,22 @@ def table(spec=None, cells=None):
                    "drain_um2": {n: da and {t: da["nets"][n][t]["geometry"] for t in ("n", "p")} for n in NODES},
                    "sensitive_um2": sens and {st: round(n + p, 4) for st, (n, p) in sens.items()},
                    "qcrit_fc": {k: {st: m for st, m in hardness.state_minima(q[k]).items()} if k in q else None
-                                for k in corners}}
+                                for k in corners},
+                   "qcrit_least": {k: least(hardness.state_minima(q[k])) if k in q else None for k in corners}}
             rows.append(row)
         out[f0] = {"corners": corners, "variants": rows, "keeper": list(cells[f0].keeper)}
     return out
+
+
+def least(minima):
+    """The least of a cell's state minima at one corner (a state with no figure counts as
+    none), the record as hardness.fig reads it; None when there is no state."""
+    return min(minima.values(), key=lambda m: math.inf if m.get("qcrit_fc") is None else m["qcrit_fc"],
+               default=None)
+
+
+def _least_fc(m):
+    return None if m is None else m.get("qcrit_fc")
 
 
 def record(spec=None):
@@ -122,8 +134,7 @@ def record(spec=None):
     out = {}
     for f0, d in table(spec).items():
         for r in d["variants"]:
-            qmin = {k: min((m["qcrit_fc"] for m in (v or {}).values() if m.get("qcrit_fc") is not None), default=None)
-                    for k, v in r["qcrit_fc"].items()}
+            qmin = {k: _least_fc(m) for k, m in r["qcrit_least"].items()}
             out[r["cell"]] = {"width_um": r["width_um"], "sites": r["sites"], "drain_um2": r["drain_um2"],
                               "sensitive_um2": r["sensitive_um2"],
                               "qcrit_min_fc": {k: None if q is None else round(q, 4) for k, q in qmin.items()},
@@ -210,10 +221,7 @@ def drain_lines(data, spec):
             w = "-" if r["width_um"] is None else f"{r['width_um']:.2f} ({r['sites']})"
             lb = "-" if r["lower_bound_um"] is None else \
                 f"{r['lower_bound_um']:.3f} ({_sites(r['lower_bound_um'], spec)})"
-            q = " / ".join(hardness.fig(min(((r["qcrit_fc"][k] or {}).values()),
-                                             key=lambda m: math.inf if m.get("qcrit_fc") is None else m["qcrit_fc"],
-                                             default=None))
-                           for k in cors)
+            q = " / ".join(hardness.fig(r["qcrit_least"][k]) for k in cors)
             qb = " / ".join(_num((b.get("qcrit_min_fc") or {}).get(k), 1) for k in cors)
             out.append(f"| {r['cell']} | {w} | {lb} | {_np(r['drain_um2']['Y'])} | {_np(r['drain_bound_um2']['Y'])} | "
                        f"{_np((b.get('drain_um2') or {}).get('Y'))} | {_np(r['drain_um2']['YB'])} | "
@@ -239,12 +247,10 @@ def changed_lines(data):
             nets = [(n, t) for n in NODES for t in ("n", "p") if abs(r["drain_um2"][n][t] - b["drain_um2"][n][t]) > 1e-6]
             if not nets:
                 continue
-            q = [min((m["qcrit_fc"] for m in (r["qcrit_fc"][k] or {}).values() if m.get("qcrit_fc") is not None),
-                     default=None) for k in cors]
             out.append(f"- {r['cell']}: " + ", ".join(f"{n} {t} {b['drain_um2'][n][t]:.4f} -> {r['drain_um2'][n][t]:.4f}"
                                                     for n, t in nets) + " um2; "
                        f"min Qcrit {' / '.join(_num(b['qcrit_min_fc'].get(k), 1) for k in cors)} -> "
-                       f"{' / '.join(_num(x, 1) for x in q)} fC; worst-edge delay "
+                       f"{' / '.join(hardness.fig(r['qcrit_least'][k]) for k in cors)} fC; worst-edge delay "
                        f"{' / '.join(_num(b['worst_delay_ns'].get(k)) for k in cors)} -> "
                        f"{' / '.join(_num(r['worst_delay_ns'][k]) for k in cors)} ns")
     return out
@@ -321,7 +327,6 @@ def report_lines(spec=None):
 
 def main(argv=None):
     import argparse
-    import yaml
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--record", metavar="OUT", help="write record() of the build as YAML to OUT")
     a = ap.parse_args(argv)

@@ -25,7 +25,7 @@ from char import characterize, checks  # noqa: E402
 from char.common import char_settings, library, load_spec  # noqa: E402
 from char.testsupport import (cell_block, committed_lib, lib_leakage, logic_cells, need, netlist, once,  # noqa: E402
                               per_cell, resim_results)
-from tests import gaps_rows, planted as planting  # noqa: E402
+from tests import planted as planting  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -67,17 +67,9 @@ def as_runs(res):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_smaller_gmin_changes_no_leakage_figure(corner, tenth):
-    """A figure GAPS.md lists as below the bench's resolution must still fail, and is
-    the only failure excused."""
     runs = as_runs(need(tenth)[corner])
     fails = checks.leakage_gmin(committed_as_runs(corner), runs, SPEC)
-    cases = gaps_rows.leakage_cases("gmin/10")
-    gone = []
-    for cell in {c for c, _, k in cases if k == corner}:
-        fails, g = gaps_rows.excuse(fails, cases, cell, corner, "{cell} leakage when {when}:")
-        gone += [f"{cell} when {w}" for w in g]
     assert not fails, f"gmin {GMIN:g} -> {GMIN / 10:g}:\n" + "\n".join(fails)
-    assert not gone, f"GAPS.md lists {gone} at {corner} (gmin/10), which now agree: the rows must go"
     assert set(runs) == set(LOGIC)
 
 

@@ -29,7 +29,6 @@ sys.path.insert(0, str(ROOT))
 from char import checks, liberty, logic, resim  # noqa: E402
 from char.common import library, load_spec  # noqa: E402
 from char.testsupport import cell_block, committed_lib, damaged, logic_cells, need, resim_results  # noqa: E402
-from tests import gaps_rows  # noqa: E402
 
 SPEC = load_spec()
 CORNERS = list(SPEC["corners"])
@@ -69,33 +68,9 @@ def test_arcs_match_independent_bench(cell, corner, ind):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_every_entry_type_matches(cell, corner, ind):
-    """A leakage figure GAPS.md lists as below this bench's resolution must still fail,
-    and is the only failure excused."""
     inds = {cell: one(ind, corner, cell)} if cell in LOGIC else {}
     fails = checks.entries(committed(corner), inds, SPEC, only=[cell])
-    fails, gone = gaps_rows.excuse(fails, gaps_rows.leakage_cases("independent bench"), cell, corner,
-                                   LEAK_FAIL)
     assert not fails, "\n".join(fails)
-    assert not gone, f"GAPS.md lists {cell} leakage when {gone} at {corner} (independent bench), which now " \
-                     f"agrees: the row must go"
-
-
-LEAK_FAIL = "{cell} leakage_power when {when}: Liberty"
-
-
-def test_listed_leakage_excuses_only_its_case():
-    """A listed case excuses its own failure, not another state's, another cell's or
-    another corner's; a listed case that passes is named."""
-    cases = {("yarcs_x", "!A & !B", "ff")}
-    f1 = "yarcs_x leakage_power when !A & !B: Liberty 1, independent 2 nW"
-    f2 = "yarcs_x leakage_power when A & !B: Liberty 1, independent 2 nW"
-    assert gaps_rows.excuse([f1, f2], cases, "yarcs_x", "ff", LEAK_FAIL) == ([f2], [])
-    assert gaps_rows.excuse([f1], cases, "yarcs_x", "tt", LEAK_FAIL) == ([f1], [])
-    assert gaps_rows.excuse([f1], cases, "yarcs_y", "ff", LEAK_FAIL) == ([f1], [])
-    assert gaps_rows.excuse([], cases, "yarcs_x", "ff", LEAK_FAIL) == ([], ["!A & !B"])
-    text = "| 1 | leakage: yarcs_x !A & !B at ff, independent bench | figure | w | – | t | 9 % | 24 |\n"
-    assert gaps_rows.leakage_cases("independent bench", text) == cases
-    assert gaps_rows.leakage_cases("gmin/10", text) == set()
 
 
 # ---- the re-simulation gate at its limits ----------------------------------

@@ -8,7 +8,8 @@
     per diffusion type at most its bound plus one grid step across the widest finger on it,
     and equal to what the generator records it drew (build/gds/<cell>.gen.json).  A net that
     misses it must be a listed row of GAPS.md ("drain bound: <cell> <net> <n|p>", its
-    measured figure), and a listed row whose net now meets it must go;
+    measured figure), and a listed row whose net now meets it must go; an area under its
+    bound fails, listed or not (the bound would be none);
   - planted: a copy of the generator drawing with the width-first orders (its placement
     goal skipped) fails, naming cell, net, type, area and bound; copies of the bound one
     region short and with the greatest pairing for the least fail the hand-counted cases;
@@ -67,6 +68,9 @@ def misses(cell, rec, measured):
             area = measured.get(net, {}).get(t, 0.0)
             b = rec["drain_bound_um2"][net][t]
             w = widest(cell, net, t)
+            if area < b - 1e-9:
+                out.append((net, t, f"{cell.name} net {net} {t}-diffusion: {area:.4f} um2 drawn, below its bound "
+                                    f"{b:.4f} um2: the bound is no bound (generators/logic.py drain_bound)"))
             if area > b + GRID * w + 1e-9:
                 out.append((net, t, f"{cell.name} net {net} {t}-diffusion: {area:.4f} um2 drawn, bound {b:.4f} um2 "
                                     f"(+ {GRID} um across the widest finger, {w} um: {b + GRID * w:.4f})"))
@@ -95,7 +99,7 @@ def judged(name, rec, measured, listed):
     found = misses(cell, rec, measured)
     for net, t, msg in found:
         want = listed.get((name, net, t))
-        if "the generator records" in msg or want is None:
+        if "the generator records" in msg or "below its bound" in msg or want is None:
             fails.append(msg)
         elif abs(want - measured[net][t]) > 5e-5:
             fails.append(f"{msg}: GAPS.md quotes {want} um2")
@@ -231,6 +235,17 @@ def test_one_net_just_past_the_limit_fails_alone(net, typ):
         assert len(got) == n_fail and all(g[:2] == (net, typ) for g in got), got
         if n_fail:
             assert "yarcs_c2sym_f2" in got[0][2] and f"net {net} {typ}-diffusion" in got[0][2]
+
+
+@pytest.mark.parametrize("net,typ", [("Y", "n"), ("YB", "p")])
+def test_one_net_below_its_bound_fails_alone(net, typ):
+    """A drawn area 1e-4 um2 under its bound (the bound then is none) fails, that net and
+    type alone; exactly at the bound passes (test_one_net_just_past_the_limit_fails_alone)."""
+    rec, measured = synthetic("yarcs_c2sym_f2")
+    measured[net][typ] -= 1e-4
+    rec["drain_um2"][net][typ] -= 1e-4
+    got = misses(CELLS["yarcs_c2sym_f2"], rec, measured)
+    assert [g[:2] for g in got] == [(net, typ)] and "below its bound" in got[0][2], got
 
 
 def test_record_differing_from_geometry_fails():

@@ -229,7 +229,8 @@ def test_changed_lines_name_what_moved():
     b = {"drain_um2": {"Y": {"n": 0.1, "p": 0.2}, "YB": {"n": 0.3, "p": 0.4}},
          "qcrit_min_fc": {"tt": 30.0, "ss": 25.0}, "worst_delay_ns": {"tt": 0.4, "ss": 0.5}}
     r = {"cell": "yarcs_x", "before": b, "drain_um2": copy.deepcopy(b["drain_um2"]),
-         "qcrit_fc": {"tt": {}, "ss": {}}, "worst_delay_ns": {"tt": 0.4, "ss": 0.5}}
+         "qcrit_fc": {"tt": {}, "ss": {}}, "qcrit_least": {"tt": None, "ss": None},
+         "worst_delay_ns": {"tt": 0.4, "ss": 0.5}}
     data = {"yarcs_x": {"corners": ["tt", "ss"], "variants": [r]}}
     assert folding.changed_lines(data) == []
     r["drain_um2"]["YB"]["p"] = 0.40001
@@ -249,3 +250,13 @@ def test_before_record_agrees_where_nothing_was_redrawn():
         assert now[n]["width_um"] == before[n]["width_um"], n
         for k, q in now[n]["qcrit_min_fc"].items():
             assert q == pytest.approx(before[n]["qcrit_min_fc"][k], abs=1e-4), (n, k)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_qcrit_is_the_least_in_either_order(order):
+    """Unequal state minima, listed both ways: the least is taken, never the greatest; a
+    state without a figure does not count as the least."""
+    ms = [("ABY=000", {"qcrit_fc": 40.0, "result": "flip"}), ("ABY=010", {"qcrit_fc": 20.5, "result": "flip"}),
+          ("ABY=111", {"qcrit_fc": None, "result": "no flip"})][::order]
+    assert folding.least(dict(ms))["qcrit_fc"] == 20.5
+    assert folding.least({}) is None
