@@ -94,7 +94,12 @@ report-update: report
 gaps:
 	@echo "== not yet built, not yet met (GAPS.md) =="; cat GAPS.md
 
-all: setup cells $(ALL_TARGETS) report
+# the steps that run a pool of their own (on the cores, in one job slot of make each) start
+# first, once every cell's netlist is extracted (the per-cell characterisation and
+# critical-charge runs wait for that too: char/char.mk CHAR_AFTER); the per-cell runs then
+# fill the cores around them, so none of them is left alone at the end
+POOLED_FIRST := c2-compare c2-compare-check keeper
+all: setup cells $(POOLED_FIRST) $(ALL_TARGETS) report
 
 test: setup
 	$(MAKE) -j$(NPROC) all

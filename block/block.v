@@ -7,14 +7,17 @@
 // The folded C2s join i0..i3 again in three trees, one per folding (F2, F2N, F2P: the
 // symmetric and weak-feedback C2 at the leaves, the van Berkel C2 at the root); the
 // asymmetric C2s, folded likewise, join the three roots in a chain (A the new root, B
-// the chain so far; the last one's B held high) whose end a buffer drives to y2.
+// the chain so far; the last one's B held high) whose end a buffer drives to y2.  The
+// x2 group (twice the W) joins i0..i3 likewise in three trees (F2, F4, F4S) and a chain of
+// its asymmetric C2s whose end a buffer drives to y3.
 // Tap and fill cells are not in this netlist: block/pnr.tcl inserts them (tapcell,
 // filler_placement).
-module yarcs_join4 (i0, i1, i2, i3, y, y1, y2);
+module yarcs_join4 (i0, i1, i2, i3, y, y1, y2, y3);
   input i0, i1, i2, i3;
-  output y, y1, y2;
+  output y, y1, y2, y3;
   wire j01, j23, jy, hi, jt, lo, hl, ju, jn, jp, jb;
   wire f01, f23, fy, n01, n23, ny, p01, p23, py, a1, a2, a3;
+  wire g01, g23, gy, h01, h23, hy, s01, s23, sy, x1, x2, x3;
   yarcs_c2sym_f0 c01 (.A(i0), .B(i1), .Y(j01));
   yarcs_c2vb_f0 c23 (.A(i2), .B(i3), .Y(j23));
   yarcs_c2wf_f0 cy (.A(j01), .B(j23), .Y(jy));
@@ -41,4 +44,17 @@ module yarcs_join4 (i0, i1, i2, i3, y, y1, y2);
   yarcs_c2asym_f2n an (.A(py), .B(a1), .Y(a2));
   yarcs_c2asym_f2p ap (.A(a2), .B(hi), .Y(a3));
   yarcs_buf_x1 o2 (.A(a3), .Y(y2));
+  yarcs_c2sym_x2_f2 gs (.A(i0), .B(i1), .Y(g01));
+  yarcs_c2wf_x2_f2 gw (.A(i2), .B(i3), .Y(g23));
+  yarcs_c2vb_x2_f2 gv (.A(g01), .B(g23), .Y(gy));
+  yarcs_c2sym_x2_f4 hs (.A(i0), .B(i1), .Y(h01));
+  yarcs_c2wf_x2_f4 hw (.A(i2), .B(i3), .Y(h23));
+  yarcs_c2vb_x2_f4 hv (.A(h01), .B(h23), .Y(hy));
+  yarcs_c2sym_x2_f4s ss (.A(i0), .B(i1), .Y(s01));
+  yarcs_c2wf_x2_f4s sw (.A(i2), .B(i3), .Y(s23));
+  yarcs_c2vb_x2_f4s sv (.A(s01), .B(s23), .Y(sy));
+  yarcs_c2asym_x2_f2 xf (.A(gy), .B(hy), .Y(x1));
+  yarcs_c2asym_x2_f4 xg (.A(sy), .B(x1), .Y(x2));
+  yarcs_c2asym_x2_f4s xh (.A(x2), .B(hi), .Y(x3));
+  yarcs_buf_x1 o3 (.A(x3), .Y(y3));
 endmodule

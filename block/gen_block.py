@@ -10,7 +10,10 @@ open end while more than O are open (even odds), else a signal read already (a f
 an inverter (drive strength drawn from every inverter of the list).  Once N C2s are
 placed, open ends are joined by further C2s until O remain; those drive the outputs
 y0..y{O-1} through the list's buffers.  No net is read more than F times
-(spec.yaml block_sdc max_fanout).  Same arguments, same netlist (random.Random(seed)).
+(spec.yaml block_sdc max_fanout), and a fork is taken only where the net's pin load
+stays within L times its driver's max_capacitance (--max-load-frac; the pin and limit
+capacitances the largest over the committed Liberty files' corners; the rest is left
+for the routed wire, which STA adds).  Same arguments, same netlist (random.Random(seed)).
 """
 import argparse
 import pathlib
@@ -33,12 +36,38 @@ def kinds(cells):
     return c2, inv, buf
 
 
-def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
+def liberty_caps(paths):
+    """({cell: largest input pin capacitance pF}, {cell: least output max_capacitance pF})
+    over the Liberty files (every corner)."""
+    from cells import liberty
+    pin_cap, max_cap = {}, {}
+    for path in paths:
+        for (cell, pin, arc, entry, idx), v in liberty.records(liberty.parse(path)).items():
+            if arc != "-" or idx != () or not isinstance(v, float):
+                continue
+            if entry == "capacitance":
+                pin_cap[cell] = max(pin_cap.get(cell, 0.0), v)
+            elif entry == "max_capacitance":
+                max_cap[cell] = min(max_cap.get(cell, v), v)
+    return pin_cap, max_cap
+
+
+def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells, caps=None, load_frac=None):
+    """caps: (pin_cap, max_cap) of liberty_caps(); with load_frac, a fork keeps its net's
+    pin load within load_frac x its driver's max_capacitance (a block input: the least of
+    every cell's)."""
     c2s, invs, bufs = kinds(cells)
     pin = {n: (cells[n].inputs, cells[n].outputs[0]) for n in c2s + invs + bufs}
     rng = random.Random(seed)
     inputs = [f"i{k}" for k in range(n_in)]
     fanout = {s: 0 for s in inputs}
+    pin_cap, max_cap = caps or ({}, {})
+    if load_frac is not None:
+        missing = sorted(n for n in c2s + invs + bufs if n not in pin_cap or n not in max_cap)
+        if missing:
+            sys.exit(f"block/gen_block.py: no input capacitance or max_capacitance in the Liberty files for {missing}")
+    load = {s: 0.0 for s in inputs}
+    limit = {s: min(max_cap.values()) if max_cap else 0.0 for s in inputs}
     open_ends = list(inputs)               # signals nobody reads yet, oldest first
     insts, count = [], {"c2": 0, "inv": 0, "net": 0}
 
@@ -46,8 +75,9 @@ def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
         count["net"] += 1
         return f"n{count['net']}"
 
-    def read(sig):
+    def read(sig, cell=None):
         fanout[sig] += 1
+        load[sig] += pin_cap.get(cell, 0.0)
         if sig in open_ends:
             open_ends.remove(sig)
         return sig
@@ -57,8 +87,8 @@ def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
         count["inv"] += 1
         out = new_net()
         a, y = pin[cell]
-        insts.append((cell, f"inv{count['inv']}", {a[0]: read(sig), y: out}))
-        fanout[out] = 0
+        insts.append((cell, f"inv{count['inv']}", {a[0]: read(sig, cell), y: out}))
+        fanout[out], load[out], limit[out] = 0, 0.0, max_cap.get(cell, 0.0)
         open_ends.append(out)
         return out
 
@@ -69,8 +99,8 @@ def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
         out = new_net()
         pair = [first, second]
         rng.shuffle(pair)
-        insts.append((cell, f"c{count['c2']}", {a: read(pair[0]), b: read(pair[1]), y: out}))
-        fanout[out] = 0
+        insts.append((cell, f"c{count['c2']}", {a: read(pair[0], cell), b: read(pair[1], cell), y: out}))
+        fanout[out], load[out], limit[out] = 0, 0.0, max_cap.get(cell, 0.0)
         open_ends.append(out)
         return out
 
@@ -81,6 +111,10 @@ def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
         if len(open_ends) > n_out and rng.random() < 0.5:
             return rng.choice(ends)
         forks = [s for s in fanout if 0 < fanout[s] < max_fanout and s != exclude]
+        if load_frac is not None:
+            # the next reader: the next C2 or, where an inverter goes in, any inverter
+            nxt = max([pin_cap[c2s[count["c2"] % len(c2s)]]] + [pin_cap[i] for i in invs])
+            forks = [s for s in forks if load[s] + nxt <= load_frac * limit[s] + 1e-12]
         return rng.choice(forks or ends)
 
     inv_at = set(rng.sample(range(2 * n_c2), n_inv)) if n_inv <= 2 * n_c2 else set(range(2 * n_c2))
@@ -100,7 +134,7 @@ def generate(top, seed, n_c2, n_inv, n_in, n_out, max_fanout, cells):
     for k, sig in enumerate(list(open_ends)):
         cell = bufs[k % len(bufs)]
         a, y = pin[cell]
-        insts.append((cell, f"ob{k}", {a[0]: read(sig), y: outputs[k]}))
+        insts.append((cell, f"ob{k}", {a[0]: read(sig, cell), y: outputs[k]}))
     wires = sorted((s for s in fanout if s not in inputs), key=lambda s: int(s[1:]))
     lines = [f"// {top}: a random join/fork network of C2s and inverters, written by block/gen_block.py",
              f"// (seed {seed}, {count['c2']} C2s, {count['inv']} inverters, {n_in} inputs, "
@@ -126,6 +160,8 @@ def main(argv=None):
     ap.add_argument("--inputs", type=int, required=True)
     ap.add_argument("--outputs", type=int, required=True)
     ap.add_argument("--max-fanout", type=int, default=None)
+    ap.add_argument("--max-load-frac", type=float, default=None,
+                    help="a fork keeps its net's pin load within this share of its driver's max_capacitance")
     a = ap.parse_args(argv)
     import yaml
     from flow import common
@@ -136,7 +172,15 @@ def main(argv=None):
         cells = common.library()
     except common.FlowError as e:
         sys.exit(f"block/gen_block.py: {e}")
-    text = generate(a.top, a.seed, a.c2, a.inverters, a.inputs, a.outputs, fan, cells)
+    caps = None
+    if a.max_load_frac is not None:
+        if not 0 < a.max_load_frac <= 1:
+            sys.exit(f"block/gen_block.py: --max-load-frac {a.max_load_frac}: must lie in (0, 1]")
+        libs = sorted((ROOT / "lib" / "liberty").glob("*.lib"))
+        if not libs:
+            sys.exit(f"block/gen_block.py: no Liberty file in {ROOT / 'lib' / 'liberty'}")
+        caps = liberty_caps(libs)
+    text = generate(a.top, a.seed, a.c2, a.inverters, a.inputs, a.outputs, fan, cells, caps, a.max_load_frac)
     pathlib.Path(a.out).write_text(text)
     print(f"wrote {a.out}")
 

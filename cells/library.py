@@ -42,11 +42,17 @@ class Device:
     w: float           # total W (um)
     l: float
     nf: int = 1        # fingers (topology entry `fingers`)
+    strips: int = 1    # stacked diffusion strips its fingers lie in (topology entry `split`)
 
     @property
     def wf(self):
         """Finger width W_F = W / N_F (um, on the 5 nm grid)."""
         return round(self.w / self.nf, 4)
+
+    @property
+    def columns(self):
+        """Gate columns the device takes: N_F / strips (each crosses every strip)."""
+        return self.nf // self.strips
 
 
 def canonical_ports(pins):
@@ -150,12 +156,16 @@ class Cell:
         n = nfs.pop()
         folded = {d.type for d in devs if d.nf == n}
         flat = {d.type for d in devs if d.nf == 1}
+        strips = {d.strips for d in devs if d.nf == n}
+        if len(strips) > 1:
+            return None
+        split = "S" if strips.pop() > 1 else ""
         if not flat:
-            return f"F{n}"
+            return f"F{n}{split}"
         if folded == {"nfet"} and flat == {"pfet"}:
-            return f"F{n}N"
+            return f"F{n}{split}N"
         if folded == {"pfet"} and flat == {"nfet"}:
-            return f"F{n}P"
+            return f"F{n}{split}P"
         return None
 
 
@@ -266,6 +276,26 @@ def _check_logic(cell, where, row_w):
         raise LibraryError(f"{where}: give exactly one of {', '.join(CHAR_KEYS)} (found {keys or 'none'})")
 
 
+def _split(e, fingers, devs, where):
+    """The entry's `split` (diffusion splitting): {device: S}, the device's N_F fingers laid
+    in S diffusion strips stacked one above the other, N_F / S gate columns each crossing
+    every strip.  S divides the device's fingers; a device not named has one strip."""
+    split = e.get("split")
+    if split is None:
+        return {}
+    if not isinstance(split, dict) or not split:
+        raise LibraryError(f"{where}: split must map device names to strips, got {split!r}")
+    unknown = sorted(set(split) - {d.name for d in devs})
+    if unknown:
+        raise LibraryError(f"{where}: split names devices {unknown} not in {e['cdl']}")
+    for k, s in split.items():
+        nf = fingers.get(k, 1)
+        if not isinstance(s, int) or isinstance(s, bool) or s < 2 or nf % s:
+            raise LibraryError(f"{where}: split of {k} must be a whole number >= 2 dividing its {nf} "
+                               f"fingers, got {s!r}")
+    return dict(split)
+
+
 def _keeper(e, devs, where):
     """The entry's `keeper` (devices of a weak feedback that the stacks overpower: the
     keeper margin bench, char/keeper.py): a list of CDL device names, each once."""
@@ -365,7 +395,9 @@ def load(path=TOPO, kit_root=None):
         for k, n in fingers.items():
             if not isinstance(n, int) or n < 1:
                 raise LibraryError(f"{where}: fingers of {k} must be a whole number >= 1, got {n!r}")
-        devs = [Device(d.name, d.type, d.d, d.g, d.s, d.b, d.w, d.l, fingers.get(d.name, 1)) for d in devs]
+        split = _split(e, fingers, devs, where)
+        devs = [Device(d.name, d.type, d.d, d.g, d.s, d.b, d.w, d.l, fingers.get(d.name, 1), split.get(d.name, 1))
+                for d in devs]
         cell = Cell(name, kind, cdl, dict(e.get("pins") or {}), ports, devs,
                     e.get("function"), e.get("statetable"), e.get("tie"), e.get("sites"),
                     e.get("order"), e, kit=_check_kit(e.get("kit"), where, kit_root))

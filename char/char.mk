@@ -40,21 +40,30 @@ CHAR_TT_LIB := $(BUILD)/char/$(CHAR_LIBRARY)__$(CHAR_TT).lib
 .PHONY: char verilog lib-update simcheck
 ALL_TARGETS += char verilog simcheck
 
-# a cell's netlist: the extracted one (flow/flow.mk's per-cell rule: a cell whose
-# extraction fails stops only its own runs), or its CDL
+# a cell's netlist: the extracted one (flow/flow.mk's per-cell rule), or its CDL.
+# CHAR_AFTER: the long per-cell runs (characterisation, critical charge) wait, order-only,
+# for the stamp of every cell's extraction.  The steps with a pool of their own (the top
+# Makefile's POOLED_FIRST) need every netlist too, but name the netlists themselves: make
+# walks the goals in order and starts what is ready, so on the pass where the last netlist
+# is written they start, and the stamp (one more step) holds the per-cell runs to a later
+# pass.  A cell whose extraction fails then stops every characterisation and
+# critical-charge run (simcheck still only its own)
 ifeq ($(CHAR_SOURCE),cdl)
 char_netlist = $(CHAR_CDL_$(1))
+CHAR_AFTER :=
 else ifeq ($(CHAR_SOURCE),ext)
 char_netlist = $(BUILD)/ext/$(1).rc.spice
+CHAR_AFTER := $(BUILD)/ext/.rc.done
 else
 $(error CHAR_SOURCE=$(CHAR_SOURCE): use ext or cdl)
 endif
 # `make extract`'s stamp: every logic cell's netlist (flow/flow.mk)
-$(BUILD)/ext/.rc.done: $(foreach c,$(CHAR_CELLS),$(BUILD)/ext/$(c).rc.spice)
+EXT_NETLISTS := $(foreach c,$(CHAR_CELLS),$(BUILD)/ext/$(c).rc.spice)
+$(BUILD)/ext/.rc.done: $(EXT_NETLISTS)
 
 # one run per cell and corner
 define CHAR_RUN
-$(BUILD)/char/cells/$(1)__$(2).json: $(call char_netlist,$(1)) $(CHAR_SRC)
+$(BUILD)/char/cells/$(1)__$(2).json: $(call char_netlist,$(1)) $(CHAR_SRC) | $(CHAR_AFTER)
 	$(PY) -m char.characterize --cell $(1) --corner $(2) --netlist $(call char_netlist,$(1)) --out $$@ \
 	  --run-dir $(BUILD)/run/char/$(1)__$(2)
 endef
@@ -73,7 +82,9 @@ $(BUILD)/char/$(CHAR_LIBRARY)__$(1).lib: $(foreach c,$(CHAR_CELLS),$(BUILD)/char
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_MERGE,$(k))))
 
-char: $(CHAR_LIBS)
+# the runs first, the cells with the most devices first (make starts a goal's prerequisites
+# in the order listed: the longest runs start early and none is left alone at the end)
+char: $(foreach c,$(CHAR_CELLS_BY_COST),$(foreach k,$(CHAR_CORNERS),$(BUILD)/char/cells/$(c)__$(k).json)) $(CHAR_LIBS)
 	@test -n "$(CHAR_CORNERS)" || { echo "char: no corners in $(CHAR_VARS) (spec.yaml)"; exit 1; }
 
 verilog: $(BUILD)/char/yarcs.v

@@ -31,6 +31,7 @@ Liberty file of a corner merges the results of every cell in the cell list's ord
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -44,9 +45,13 @@ from char.common import (BENCHES, ROOT, CharError, NgspiceFailed, bench_nets, ce
 
 T_START_NS = 2.0      # first edge
 SETTLE_NS = 10.0      # after each ramp: the output edge at ss, 80 fF and the energy tail
-# after a toggle that leaves Y alone only internal nodes move: a 10 ns window adds
-# up to 1.1 % to the energy of a 3 ns one (A fall, ss, 0.1 ns slew; most < 0.3 %)
-SETTLE_HOLD_NS = 3.0
+# after a toggle that leaves Y alone only internal nodes move, and in the large C2s they
+# keep drawing supply current for ns: on yarcs_c2vb_x2_f4 at ss (48 devices) a 3 ns window
+# gave pin B's rise energy (!A & !Y, 0.66 ns) as -25.72 fJ, 5 ns -25.08, 8 ns -24.54, the
+# independent bench's 8 ns windows (char/resim.py SETTLE_NS) -24.23 (6.2 % from the 3 ns
+# figure, past tolerances.arc_resim; 1.3 % from the 8 ns one).  8 ns, as that bench: the run
+# took 1.07x the CPU of the 3 ns one (591 s -> 632 s; the longer windows rest, char/ngrest.py)
+SETTLE_HOLD_NS = 8.0
 # ngspice caps the time step at TSTEP when no tmax is given: 10 ps keeps the 50 % and
 # 20/80 % crossings within 0.5 % of a 1 ps-step run (an explicit tmax of 20 ps made
 # the 3.75 ns ramp runs abort with "timestep too small" at a PWL corner).
@@ -59,6 +64,15 @@ ARC_OPTIONS = "reltol=1e-3"
 # as ngspice's default Sparse 1.3 and energies within 0.03 %, in 15 % less time.  The
 # operating points keep Sparse 1.3: at leak_gmin KLU moved fA leakage figures by up to 100 %
 TRAN_SOLVER, OP_SOLVER = "option klu", "option sparse"
+# a leakage point Sparse 1.3 finds no DC solution for (Newton, gmin and source stepping all
+# fail) is solved again, in this order, and read from the first retry that converges; one
+# that fails every retry fails.  The x2 group's largest C2s (48 devices, about 1000
+# extracted nodes) at ff_n40C_3v60, A = B = Y = 1: Sparse at reltol 1e-4 fell back to a
+# transient op (1.2 uA) on yarcs_c2sym_x2_f4, where KLU converged (0.5552 pA at VGL, as
+# Sparse with the inputs as plain sources); on yarcs_c2vb_x2_f4s both fell back and both
+# converged at reltol 1e-3 (0.5551 pA).  Which attempt converges is not monotonic in the
+# options (Sparse at 1e-3 failed on yarcs_c2sym_x2_f4): hence a ladder
+RETRIES = (("r1_", "option klu", None), ("r2_", "option sparse", "reltol=1e-3"), ("r3_", "option klu", "reltol=1e-3"))
 # leakage operating points: abstol 1e-18 A resolves fA currents; reltol 1e-6 made
 # Newton, gmin and source stepping all fail on nodes floating between two off devices
 # at gmin <= 1e-16 (the C2 with A = B = 1), and ngspice's transient-"op" fallback then
@@ -327,12 +341,18 @@ def sanity_control(lg, vdd):
 
 def leak_control(lg, vdd, options):
     """One operating point per reachable state: inputs at t = 0 and a nodeset on the output
-    (the options after `reset`, which restores the deck's own)."""
+    (the options after `reset`, which restores the deck's own); each state then once more
+    per RETRIES (tag: its prefix + the state's), read only where the points before it found
+    no DC solution (pick_leak)."""
     L = []
     for key in lg.leak_states():
-        L += _set_state(lg, key, vdd) + [
-            f"option {options}", OP_SOLVER, "op",
-            f'echo "RES leak{"".join(map(str, key))} i=$&i(vdd) g=$&i(vgl) y=$&v({lg.out.lower()})"', "destroy all"]
+        tag = "leak" + "".join(map(str, key))
+        tries = [("", OP_SOLVER, None)] + list(RETRIES)
+        for prefix, solver, override in tries:
+            opts = options if override is None else re.sub(r"\breltol=\S+", override, options)
+            L += _set_state(lg, key, vdd) + [
+                f"option {opts}", solver, "op",
+                f'echo "RES {prefix}{tag} i=$&i(vdd) g=$&i(vgl) y=$&v({lg.out.lower()})"', "destroy all"]
     return "\n".join(L)
 
 
@@ -435,11 +455,28 @@ def run_deck(deck, run_dir, lg, cor, source, rest=False):
         raise CharError(f"{lg.name} at {cor['name']}: {e}") from None
     raw = parse_res(out, deck)
     _sanity(raw, lg, cor, source, f"see {deck}")
-    bad = sorted(t for t in unconverged(out) if t.startswith("leak") or t in ("load", "sanity"))
+    raw, failed = pick_leak(raw, unconverged(out))
+    bad = sorted(t for t in failed if t.startswith("leak") or t in ("load", "sanity"))
     if bad:
         raise CharError(f"{lg.name} at {cor['name']}: no DC solution for {', '.join(bad)} (ngspice fell back to "
                         f"a transient op; see {Path(run_dir) / (Path(deck).stem + '.log')})")
     return raw
+
+
+def pick_leak(raw, failed):
+    """(raw, failed) with each leakage point's retries (RETRIES) taken out: the first
+    retry that converged stands in for its point where the points before it found no DC
+    solution; a point every attempt failed stays failed."""
+    raw, failed = dict(raw), set(failed)
+    for t in [t for t in raw if t.startswith("leak")]:
+        retries = [(p + t, raw.pop(p + t, None)) for p, _, _ in RETRIES]
+        if t not in failed:
+            continue
+        got = next(((rt, r) for rt, r in retries if r is not None and rt not in failed), None)
+        if got is not None:
+            raw[t] = got[1]
+            failed.discard(t)
+    return raw, failed
 
 
 def _walk_record(raw, tag, walk, vdd, lg, deck, what):

@@ -12,6 +12,15 @@ import sys
 from char.common import CharError, library, load_spec, rel, typical_corner
 
 
+def by_cost(cells, names):
+    """names ordered by their extracted devices (each finger one), most first; ties keep
+    the cell list's order.  A name not in the cell list (a kit reference) counts none."""
+    def devices(n):
+        c = cells.get(n)
+        return sum(d.nf for d in c.devices) if c else 0
+    return sorted(names, key=lambda n: -devices(n))
+
+
 def text():
     spec = load_spec()
     cells = library()
@@ -20,7 +29,10 @@ def text():
              f"CHAR_LIBRARY := {spec['library']}",
              f"CHAR_TT := {typical_corner(spec)}",
              f"CHAR_CORNERS := {' '.join(spec['corners'])}",
-             f"CHAR_CELLS := {' '.join(logic)}"]
+             f"CHAR_CELLS := {' '.join(logic)}",
+             # the same cells, the most extracted devices first: make starts a goal's runs
+             # in the order listed, so the longest start first and none is left alone at the end
+             f"CHAR_CELLS_BY_COST := {' '.join(by_cost(cells, logic))}"]
     lines += [f"CHAR_CDL_{n} := {rel(cells[n].cdl)}" for n in logic]
     lines.append(f"KEEPER_CELLS := {' '.join((spec.get('keeper_margin') or {}).get('cells') or [])}")
     return "\n".join(lines) + "\n"

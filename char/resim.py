@@ -17,14 +17,16 @@ and corner one ngspice session (resim.cir) sources three or four decks, each run
   tran_toggle.cir  (a walk with such toggles) the same walk at the smallest index_2 load,
               where the characterisation takes the input pins' energies: the toggles'
               energies come from it.
-  static.cir  operating points with one instance and one supply per state: leakage of
-              every reachable state at a tenth of spec.yaml's leak_gmin, with its own
-              tolerances; the input capacitance of every toggle that leaves the output
-              unchanged as the quasi-static charge integral of the AC (1 MHz)
-              capacitance over a DC sweep of the pin, the others held; a tie cell's
-              level unloaded and under a resistor to the other rail that draws the
-              stated current (spec.yaml tie_dc) exactly when the output sits at the
-              stated limit: the output beyond the limit voltage <=> the DC test passes.
+  static.cir  operating points of one instance: leakage of every reachable state at a
+              tenth of spec.yaml's leak_gmin, with its own tolerances (and solver
+              retries, STATIC_RETRIES); a tie cell's level unloaded and under a
+              resistor to the other rail that draws the stated current (spec.yaml
+              tie_dc) exactly when the output sits at the stated limit: the output
+              beyond the limit voltage <=> the DC test passes.
+  static_caps.cir  (a walk with toggles that leave the output unchanged) one instance
+              and one supply per such toggle: its input capacitance as the quasi-static
+              charge integral of the AC (1 MHz) capacitance over a DC sweep of the
+              pin, the others held.
 """
 import re
 from collections import deque
@@ -95,6 +97,16 @@ GMIN_FACTOR = 0.1     # leakage at a tenth of the characterisation's gmin
 # static symmetric C2 folded F2N at A = B = Y = 1 more than 1000 (every stepping failed
 # there; at 5000 it converges, as on the C2 comparison bench)
 STATIC_OPTIONS = "reltol=1e-4 abstol=1e-19 itl1=5000"
+# a leakage point that finds no DC solution (ngspice falls back to a transient op) is
+# solved again, in this order, and read from the first retry that converges; one that
+# fails every retry fails.  yarcs_c2sym_x2_f4 at ff_n40C_3v60, A = B = Y = 1 (48 devices,
+# about 500 extracted resistors): Sparse 1.3 fell back (2.85 uA at VGL), KLU converged
+# (0.555 pA, as the characterisation's KLU retry), Sparse at reltol 1e-3 "converged" to
+# 6.5 uA with the output 1.3 mV off its pin (caught by the pin source's current), KLU at
+# reltol 1e-3 gave 0.555 pA.  Hence KLU first.
+STATIC_RETRIES = (("k_", "option klu", None), ("kr_", "option klu", "reltol=1e-3"),
+                  ("sr_", "option sparse", "reltol=1e-3"))
+STATIC_ATTEMPTS = (("", "option sparse", None),) + STATIC_RETRIES
 STATIC_PIN_MAX_A = 1e-6   # a held state's output pin source carries leakage (pA..nA), not mA
 
 
@@ -225,14 +237,19 @@ def cap_cases(lg, steps):
 
 
 def static_deck(lg, netlist, cor, spec, caps=()):
+    """(static.cir: leakage and tie levels, static_caps.cir or None: the pin capacitances,
+    keys).  Two circuits: the leakage points solve the one instance they read (with the
+    capacitance instances beside it, yarcs_c2sym_x2_f4 at ff_n40C_3v60 spent more than 8
+    minutes in gmin stepping on one point; alone, every point and retry in 34 s)."""
     vdd = float(cor["vdd"])
     gmin = float(char_settings(spec)["leak_gmin"]) * GMIN_FACTOR
     out = lg.out.lower()
-    L = [f"* independent static bench for {lg.name}, {cor['name']}: leakage, pin capacitance, tie levels",
-         f".lib {model_lib()} {cor['models']}",
-         f".include {Path(netlist).name}",
-         f".temp {cor['temp_c']}",
-         f".option gmin={gmin:g} {STATIC_OPTIONS}"]
+    head = [f".lib {model_lib()} {cor['models']}",
+            f".include {Path(netlist).name}",
+            f".temp {cor['temp_c']}",
+            f".option gmin={gmin:g} {STATIC_OPTIONS}"]
+    L = [f"* independent static bench for {lg.name}, {cor['name']}: leakage, tie levels"] + head
+    C = [f"* independent static bench for {lg.name}, {cor['name']}: pin capacitance"] + head
     # leakage: one instance, one state after another, its output pinned at the state's
     # level by a source through 1 kohm.  A held state of a C-element is one of two
     # stable points (and a metastable third): a nodeset on the output alone let some fall
@@ -257,9 +274,12 @@ def static_deck(lg, netlist, cor, spec, caps=()):
     leak_ctl = []
     for n, key in enumerate(states):
         *vec, q = key
-        leak_ctl += [f"alter vl{p.lower()} dc={v * vdd}" for p, v in zip(lg.inputs, vec)]
-        leak_ctl += [f"alter vforce dc={q * vdd}", "op",
-                     f'echo "RES leak{n} l=$&i(vsl) f=$&i(vforce) g=$&i(vgl) y=$&v(yl)"', "destroy all"]
+        for prefix, solver, override in STATIC_ATTEMPTS:
+            opts = STATIC_OPTIONS if override is None else re.sub(r"\breltol=\S+", override, STATIC_OPTIONS)
+            leak_ctl += [f"alter vl{p.lower()} dc={v * vdd}" for p, v in zip(lg.inputs, vec)]
+            leak_ctl += [f"alter vforce dc={q * vdd}", f"option gmin={gmin:g} {opts}", solver, "op",
+                         f'echo "RES {prefix}leak{n} l=$&i(vsl) f=$&i(vforce) g=$&i(vgl) y=$&v(yl)"',
+                         "destroy all"]
         keys.append(key)
     if lg.kind == "tie":
         tdc = char_settings(spec)["tie_dc"]
@@ -272,36 +292,38 @@ def static_deck(lg, netlist, cor, spec, caps=()):
         L.append(f"rload yr {'0' if lg.tie_level else 'sr'} {r:.6g}")
     cap_inst = []
     for c, (pin, others, y) in enumerate(caps):
-        L.append(f"vsc{c} sc{c} 0 {vdd}")
-        L.append(f"vp{c} p{c} 0 dc 0 ac 1")
+        C.append(f"vsc{c} sc{c} 0 {vdd}")
+        C.append(f"vp{c} p{c} 0 dc 0 ac 1")
         ren = {pin: f"p{c}", lg.out: f"yc{c}"}
         for p, v in others:
-            L.append(f"vo{c}{p.lower()} o{c}{p.lower()} 0 {v * vdd}")
+            C.append(f"vo{c}{p.lower()} o{c}{p.lower()} 0 {v * vdd}")
             ren[p] = f"o{c}{p.lower()}"
-        L.append(instance_line(f"XC{c}", netlist, bench_nets(lg.cell, ren, f"sc{c}"), lg.name))
+        C.append(instance_line(f"XC{c}", netlist, bench_nets(lg.cell, ren, f"sc{c}"), lg.name))
         nodes.append(f"v(yc{c})={y * vdd}")
         cap_inst.append(c)
-    if nodes:
-        L.append(".nodeset " + " ".join(nodes))
     L.append(".control")
     L += leak_ctl
     if lg.kind == "tie":
-        L += ["op", 'echo "RES tie yr=$&v(yr)"']
-    if cap_inst:
-        L.append("op")
-        L.append('echo "RES ydc ' + " ".join(f"c{c}=$&v(yc{c})" for c in cap_inst) + '"')
-        for i in range(N_BIAS):
-            bias = vdd * i / (N_BIAS - 1)
-            for c in cap_inst:
-                L.append(f"alter vp{c} dc={bias:.6f}")
-            L.append("ac lin 1 1e6 1e6")
-            for c in cap_inst:
-                L.append(f"let c_{c} = -imag(i(vp{c}))/(2*pi*1e6)")
-            L.append(f'echo "RES c{i} ' + " ".join(f"c{c}=$&c_{c}" for c in cap_inst) + '"')
-            L.append("destroy all")
-    L.append(".endc")
-    L.append(".end")
-    return "\n".join(L) + "\n", keys
+        # the deck's own options again (the retries above set others)
+        L += [f"option gmin={gmin:g} {STATIC_OPTIONS}", "option sparse", "op", 'echo "RES tie yr=$&v(yr)"']
+    L += [".endc", ".end"]
+    if not cap_inst:
+        return "\n".join(L) + "\n", None, keys
+    C.append(".nodeset " + " ".join(nodes))
+    # sourced after static.cir in one session: its options as this deck's .option line gives
+    C += [".control", f"option gmin={gmin:g} {STATIC_OPTIONS}", "option sparse", "op",
+          'echo "RES ydc ' + " ".join(f"c{c}=$&v(yc{c})" for c in cap_inst) + '"']
+    for i in range(N_BIAS):
+        bias = vdd * i / (N_BIAS - 1)
+        for c in cap_inst:
+            C.append(f"alter vp{c} dc={bias:.6f}")
+        C.append("ac lin 1 1e6 1e6")
+        for c in cap_inst:
+            C.append(f"let c_{c} = -imag(i(vp{c}))/(2*pi*1e6)")
+        C.append(f'echo "RES c{i} ' + " ".join(f"c{c}=$&c_{c}" for c in cap_inst) + '"')
+        C.append("destroy all")
+    C += [".endc", ".end"]
+    return "\n".join(L) + "\n", "\n".join(C) + "\n", keys
 
 
 def _meas(stdout, deck, tag="m"):
@@ -315,6 +337,24 @@ def _meas(stdout, deck, tag="m"):
     return vals
 
 
+STATIC_DECKS = ("static.cir", "static_caps.cir")
+
+
+def pick_static(n_states, failed, where):
+    """[tag of each leakage state's first attempt that converged] (STATIC_ATTEMPTS order);
+    a state every attempt failed raises, naming it."""
+    picked, bad = [], []
+    for n in range(n_states):
+        tag = next((p + f"leak{n}" for p, _, _ in STATIC_ATTEMPTS if p + f"leak{n}" not in failed), None)
+        picked.append(tag)
+        if tag is None:
+            bad.append(f"leak{n}")
+    if bad:
+        raise CharError(f"{where}: the independent leakage bench found no DC solution for {', '.join(bad)}, "
+                        f"nor any retry")
+    return picked
+
+
 def session_deck(lg, decks):
     """One ngspice session for the cell and corner: each deck sourced and run in turn (a
     deck with a .control section runs it when sourced); a RES line between them, so no
@@ -322,7 +362,7 @@ def session_deck(lg, decks):
     L = [f"* independent bench session for {lg.name}: " + ", ".join(d for d in decks), ".control"]
     for d in decks:
         L.append(f"source {d}")
-        if d != "static.cir":
+        if d not in STATIC_DECKS:
             L += ["run", "destroy all", f'echo "RES done_{Path(d).stem} ok=1"']
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -390,9 +430,12 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SE
             decks.append("tran_toggle.cir")
             out["toggle_load_pf"] = tl
     caps = cap_cases(lg, steps) if steps else []
-    text, keys = static_deck(lg, staged, cor, spec, caps)
+    text, text_caps, keys = static_deck(lg, staged, cor, spec, caps)
     (run_dir / "static.cir").write_text(text)
     decks.append("static.cir")
+    if text_caps:
+        (run_dir / "static_caps.cir").write_text(text_caps)
+        decks.append("static_caps.cir")
     (run_dir / "resim.cir").write_text(session_deck(lg, decks))
     stdout = run_ngspice(run_dir / "resim.cir", run_dir)
     log = run_dir / "resim.log"
@@ -418,14 +461,11 @@ def run(cell, netlist, corner_name, run_dir, spec=None, point=None, settle_ns=SE
                     "in_edge": edge, "y_from_volts": m[f"ybeg{k}"], "y_to_volts": m[f"yend{k}"]}
         out["pin_energy"] = {k: max(v.values()) for k, v in toggles.items()}
         out["pin_energy_after"] = toggles
-    bad = sorted(t for t in unconverged(stdout) if t.startswith("leak"))
-    if bad:
-        raise CharError(f"{cell.name} at {corner_name}: the independent leakage bench found no DC solution "
-                        f"for {', '.join(bad)} ({log})")
     res = parse_res(stdout, run_dir / "static.cir")
+    picked = pick_static(len(keys), unconverged(stdout), f"{cell.name} at {corner_name} ({log})")
     leakage = {}
     for n, key in enumerate(keys):
-        r = res[f"leak{n}"]
+        r = res[picked[n]]
         # the cell holds the state: its output at the level, and the pin source carries
         # no more than leakage (a cell driving the other way would draw mA from it)
         if abs(r["y"] - key[-1] * vdd) > 0.05 * vdd or abs(r["f"]) > STATIC_PIN_MAX_A:

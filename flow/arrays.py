@@ -7,7 +7,9 @@
          included) once: N|N, FN|N, N|FN and FN|FN of each pair, so each vertical cell side
          faces each other, the mirror images (FS, S) in the flipped rows; pair rows: every
          cell faces every cell across VPWR and across VGND; taps at both row ends and so
-         often that every diffusion lies within the latch-up reach of a tap
+         often that every diffusion lies within the latch-up reach of a tap, in its own
+         row or (a junction of two wide cells) in a row sharing its rail: a row of taps
+         and fillers below and above the rest, as a block's neighbouring rows
                                                            -> <out>/ctx_array.gds
 Beside each GDS, <name>.json lists the placed instances (cell, row, x, flips), so a DRC
 error is named by the cell it lies in.  Cells are read from build/gds/<cell>.gds; widths
@@ -293,7 +295,18 @@ def array_groups(cells, tap, widths, n_groups=1):
                 if not any((name, my) in r.items for rows in groups for r in rows[parity::2]):
                     last = max(i for i in range(len(out)) if i % 2 == parity)
                     out[last].push((name, my))
-    return [_pad_rows(rows, tap, fills, widths, site_w) for rows in groups]
+    return [_guarded(rows, tap, fills, widths, site_w) for rows in groups]
+
+
+def _guarded(rows, tap, fills, widths, site_w):
+    """A group's rows between two rows of taps and fillers (taps within the reach), as a
+    block's rows have rows above and below: every row then shares each rail with a row
+    whose taps lie within the reach of any x, so a junction of two cells wider together
+    than the reach between their own row's taps (the x2 F4 C-elements are 19.68 um) is
+    still tapped, as the block's tap grid taps it."""
+    # padded with the rows to one length (a tap the guard needs for the reach lengthens it)
+    *padded, guard = _pad_rows(list(rows) + [_Row(tap, widths)], tap, fills, widths, site_w)
+    return [guard] + padded + [guard]
 
 
 def _cuts(sizes, n):

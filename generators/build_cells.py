@@ -56,6 +56,19 @@ def _json(rec, path):
     os.replace(tmp, path)
 
 
+def row_record(row):
+    """The levels (um) a logic cell is drawn on: its diffusion bands, gate-contact levels,
+    nwell and hvntm edges, diffusion-to-side distance, and where they differ from the
+    library row's (a split row, template.split_row) the library's kept at the sides."""
+    rec = {"gate_contact_levels": row.levels, "ndiff_um": [row.ndiff_bot, row.ndiff_top],
+           "pdiff_um": [row.pdiff_bot, row.pdiff_top], "nwell_um": row.nwell_bot, "hvntm_top_um": row.hvntm_top,
+           "implant_um": row.imp_y, "diff_side_um": row.diff_side}
+    if row.base is not None:
+        rec["at_sides_um"] = {k: a for k, (a, _) in row.side_levels().items()}
+        rec["side_step_um"] = T.SIDE_STEP
+    return rec
+
+
 def build_one(cell, row, out):
     """Draw one cell, check its connectivity on the written bytes, then make it a product:
     <cell>.gds, <cell>.contacts.json (the licons the generator means to draw at each
@@ -86,6 +99,7 @@ def build_one(cell, row, out):
            "lower_bound_um": res.lower_bound, "width_cap_um": res.width_cap, "shift_nm": res.shift,
            "search_nodes": res.search_nodes, "search_nodes_goal": res.search_nodes_goal,
            "storage_nets": res.storage, "drain_um2": res.drain, "drain_bound_um2": res.drain_bound,
+           "row": row_record(res.row),
            "order": [[c.g, c.n and f"{c.n.dev}.{c.n.k}:{c.n.a}|{c.n.b}",
                       c.p and f"{c.p.dev}.{c.p.k}:{c.p.a}|{c.p.b}"] for c in res.order]},
           out / f"{cell.name}.gen.json")

@@ -36,12 +36,30 @@ def draw_row_frame(c: Cell, width, logic_implants=True, row=None, hvntm=True):
     H = T.ROW_H
     c.box("boundary", 0, 0, width, H)
     c.box("hvi", 0, 0, width, H)
-    c.box("nwell", 0, row.nwell_bot, width, H)
+    # a cell on levels of its own keeps the library row's within SIDE_STEP of each side
+    steps = row.side_levels()
+    nwell_side = steps.get("nwell", (row.nwell_bot,))[0]
+    c.box("nwell", 0, nwell_side, width, H)
     if logic_implants:
         c.box("nsdm", 0, 0, width, row.imp_y)
         c.box("psdm", 0, row.imp_y, width, H)
     if hvntm:
-        c.box("hvntm", -T.HVNTM_EXT, row.hvntm_bot, r3(width + T.HVNTM_EXT), row.hvntm_top)
+        top = steps.get("hvntm", (row.hvntm_top,))[0]
+        c.box("hvntm", -T.HVNTM_EXT, row.hvntm_bot, r3(width + T.HVNTM_EXT), top)
+    inner = (T.SIDE_STEP, r3(width - T.SIDE_STEP))
+    if "nwell" in steps:
+        lo, hi = sorted(steps["nwell"])
+        # the nwell edge between: higher cuts the library's nwell, lower adds to it
+        if steps["nwell"][1] > steps["nwell"][0]:
+            c.cut("nwell", inner[0], lo, inner[1], hi)
+        else:
+            c.box("nwell", inner[0], lo, inner[1], hi)
+    if hvntm and "hvntm" in steps:
+        lo, hi = sorted(steps["hvntm"])
+        if steps["hvntm"][1] > steps["hvntm"][0]:
+            c.box("hvntm", inner[0], lo, inner[1], hi)
+        else:
+            c.cut("hvntm", inner[0], lo, inner[1], hi)
     # rails: met1 (the LEF pins) over li1 strips joined by one mcon per site
     for y, net in ((0.0, "VGND"), (H, "VPWR")):
         c.box("met1", 0, r3(y - T.RAIL_W / 2), width, r3(y + T.RAIL_W / 2))
@@ -54,7 +72,9 @@ def draw_row_frame(c: Cell, width, logic_implants=True, row=None, hvntm=True):
             k += 1
     # bulk labels: nwell is VPB, the substrate is VNB
     c.label("nwell_label", "VPB", r3(width / 2), r3(H - 0.5))
-    c.box("nwell_pin", 0, row.nwell_bot, width, H)
+    # the pin is the nwell itself (Magic reads 64/16 as nwell)
+    for sh in c.cell.shapes(c.layer("nwell")).each():
+        c.cell.shapes(c.layer("nwell_pin")).insert(sh.box)
     # the substrate port: a pwell pin (122/16) so Magic makes VNB a port, not just a name
     c.label("sub_label", "VNB", r3(width / 2), r3(row.hvntm_bot / 2))
     c.box("sub_pin", 0, 0, width, row.hvntm_bot)

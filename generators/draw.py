@@ -28,6 +28,15 @@ class Cell:
             raise ValueError(f"generators/draw.py: empty {key} box in {self.name}: {x0},{y0},{x1},{y1}")
         self.cell.shapes(self.layer(key)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
 
+    def cut(self, key, x0, y0, x1, y1):
+        """Remove a box from what is drawn on a layer (kept as rectangles)."""
+        shapes = self.cell.shapes(self.layer(key))
+        reg = db.Region(shapes) - db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        shapes.clear()
+        for poly in reg.merged().each():
+            for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                shapes.insert(t.bbox())
+
     def square(self, key, cx, cy, size):
         h = size / 2
         self.box(key, round(cx - h, 4), round(cy - h, 4), round(cx + h, 4), round(cy + h, 4))

@@ -104,10 +104,11 @@ class Finger:
     wf: int             # nm
     a: str              # diffusion net on the left
     b: str              # diffusion net on the right
-    k: int              # finger index within the device
+    k: int              # gate column index within the device
+    s: int = 1          # stacked strips the column crosses (diffusion splitting), each wf wide
 
     def flipped(self):
-        return Finger(self.dev, self.type, self.g, self.l, self.wf, self.b, self.a, self.k)
+        return Finger(self.dev, self.type, self.g, self.l, self.wf, self.b, self.a, self.k, self.s)
 
 
 @dataclass
@@ -131,11 +132,19 @@ def fingers_of(cell):
         if wf is None or wf % 5:
             raise GenError(f"cells/topologies.yaml: {cell.name}: device {d.name} W {d.w} / {d.nf} fingers "
                            f"is off the 5 nm grid (rule x.1b)")
-        for k in range(d.nf):
+        # a split device's N_F fingers lie in d.strips stacked strips: N_F / strips columns,
+        # each one Finger crossing every strip
+        for k in range(d.columns):
             # folded fingers alternate: s d s d ... so neighbours share diffusion
             a, b = (d.s, d.d) if k % 2 == 0 else (d.d, d.s)
-            out.append(Finger(d.name, d.type, d.g, nm(d.l), wf, a, b, k))
+            out.append(Finger(d.name, d.type, d.g, nm(d.l), wf, a, b, k, d.strips))
     return out
+
+
+def can_share(fa, fb):
+    """Two fingers' diffusion can merge across a boundary: as many strips, and of equal W
+    where stacked (a stacked strip's place depends on the W of the strips nearer the gap)."""
+    return fa.s == fb.s and (fa.s == 1 or fa.wf == fb.wf)
 
 
 class Nets:
@@ -187,11 +196,11 @@ def boundary_need(cols, i, nets, counts):
         if a is None and b is None:
             per_row[row] = None
             continue
-        if a is not None and b is not None and a == b:
+        fa = (left.n if row == "n" else left.p) if left else None
+        fb = (right.n if row == "n" else right.p) if right else None
+        if a is not None and b is not None and a == b and can_share(fa, fb):
             c = nets.needs_contact(a, counts.get(a, 0))
             per_row[row] = ("shared", a, c)
-            fa = left.n if row == "n" else left.p
-            fb = right.n if row == "n" else right.p
             width = max(width, shared_len(fa.wf, fb.wf, c))
         elif a is not None and b is not None:
             per_row[row] = ("break", a, b)
@@ -220,14 +229,14 @@ def boundary_areas(cols, i, nets, width, per_row):
         fl = (left.n if row == "n" else left.p) if left else None
         fr = (right.n if row == "n" else right.p) if right else None
         if what[0] == "shared":
-            parts = [(what[1], shared_area(width, fl.wf, fr.wf))]
+            parts = [(what[1], shared_area(width, fl.wf, fr.wf) * fl.s)]
         else:
             parts = []
             if what[0] in ("break", "end"):
-                parts.append((what[1], END_W[nets.needs_contact(what[1], 2)] * fl.wf))
+                parts.append((what[1], END_W[nets.needs_contact(what[1], 2)] * fl.wf * fl.s))
             if what[0] in ("break", "start"):
                 net = what[2] if what[0] == "break" else what[1]
-                parts.append((net, END_W[nets.needs_contact(net, 2)] * fr.wf))
+                parts.append((net, END_W[nets.needs_contact(net, 2)] * fr.wf * fr.s))
         for net, a in parts:
             out[(row, net)] = out.get((row, net), 0) + a
     return out
@@ -257,18 +266,20 @@ def node_counts(cols):
     return counts
 
 
-def layout_width(cols, nets):
+def layout_width(cols, nets, side=None):
+    """Width (nm, before the site rounding) of an order; side: diffusion to each cell side
+    (nm, the row's diff_side; default the library row's)."""
     counts = node_counts(cols)
-    w = 2 * nm(T.DIFF_SIDE) + sum(c.l for c in cols)
+    w = 2 * (nm(T.DIFF_SIDE) if side is None else side) + sum(c.l for c in cols)
     for i in range(-1, len(cols)):
         w += boundary_need(cols, i, nets, counts)[0]
     return w
 
 
-def order_metrics(cols, nets, storage=()):
+def order_metrics(cols, nets, storage=(), side=None):
     """(width nm, storage-net diffusion nm2, all source/drain diffusion nm2) of an order."""
     counts = node_counts(cols)
-    w, d, t = 2 * nm(T.DIFF_SIDE) + sum(c.l for c in cols), 0, 0
+    w, d, t = 2 * (nm(T.DIFF_SIDE) if side is None else side) + sum(c.l for c in cols), 0, 0
     for i in range(-1, len(cols)):
         bw, bd, bt = boundary_cost(cols, i, nets, counts, storage)
         w, d, t = w + bw, d + bd, t + bt
@@ -305,7 +316,7 @@ def drain_bound(cell, nets, net, typ):
     (Nets.needs_contact) at the fewest places its terminals can lie: half of them, rounded
     up, per diffusion type."""
     fingers = fingers_of(cell)
-    terms = {t: [(k, f.wf) for k, f in enumerate(fingers) if f.type == t for x in (f.a, f.b) if x == net]
+    terms = {t: [(k, f) for k, f in enumerate(fingers) if f.type == t for x in (f.a, f.b) if x == net]
              for t in ("nfet", "pfet")}
     c = nets.needs_contact(net, sum((len(v) + 1) // 2 for v in terms.values()))
     mine = terms[typ]
@@ -319,12 +330,13 @@ def drain_bound(cell, nets, net, typ):
             return memo[mask]
         i = (mask & -mask).bit_length() - 1
         rest = mask & ~(1 << i)
-        fi, wi = mine[i]
-        best = END_W[c] * wi + least(rest)
+        fi, a = mine[i]
+        wi = a.wf
+        best = END_W[c] * wi * a.s + least(rest)
         for j in range(i + 1, len(mine)):
-            if rest >> j & 1 and mine[j][0] != fi:
-                wj = mine[j][1]
-                best = min(best, shared_area(shared_len(wi, wj, c), wi, wj) + least(rest & ~(1 << j)))
+            if rest >> j & 1 and mine[j][0] != fi and can_share(a, mine[j][1]):
+                wj = mine[j][1].wf
+                best = min(best, shared_area(shared_len(wi, wj, c), wi, wj) * a.s + least(rest & ~(1 << j)))
         memo[mask] = best
         return best
 
@@ -362,7 +374,7 @@ class Goal:
     seed: tuple = ()
 
 
-def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, goal=None):
+def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, goal=None, side=None):
     """Best column sequences (list of Column lists), best first, by (width, wire span);
     with a Goal, the admissible ones by the goal's figures in turn.
 
@@ -391,7 +403,7 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, g
     hint_rank = {d: i for i, d in enumerate(hint or [])}
     bit = {id(f): 1 << i for i, f in enumerate(fingers)}
 
-    side = nm(T.DIFF_SIDE)
+    side = nm(T.DIFF_SIDE) if side is None else side
 
     def rest(rem_n, rem_p):
         """lower_bound's part for the fingers still to place: no order that starts with the
@@ -541,7 +553,7 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, g
         else:
             key = None
         if not mask:
-            w = w if cols else layout_width(cols, nets)
+            w = w if cols else layout_width(cols, nets, side)
             s = wire_span(cols)
             if goal is None:
                 best.append((w, s, list(cols)))
@@ -575,7 +587,7 @@ def order_columns(cell, nets, hint=None, nodes=SEARCH_NODES, keep=KEEP_ORDERS, g
 
     if goal is not None:
         for cols in goal.seed:
-            w, d, t = order_metrics(cols, nets, storage)
+            w, d, t = order_metrics(cols, nets, storage, side)
             if w <= goal.cap:
                 s = wire_span(cols)
                 best.append((rank_key(w, d, t, s), w, s, list(cols)))
@@ -620,7 +632,7 @@ class Placed:
 def place(cell, cols, nets, row, shift=0, extra_sites=0):
     """x of every column for the order `cols`, the block slid right by `shift` nm."""
     counts = node_counts(cols)
-    side = nm(T.DIFF_SIDE)
+    side = nm(row.diff_side)
     needs = [boundary_need(cols, i, nets, counts) for i in range(-1, len(cols))]
     lb = 2 * side + sum(c.l for c in cols) + sum(w for w, _ in needs)
     site = nm(T.SITE_W)
@@ -628,8 +640,8 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
     if shift > width - lb:
         return None
 
-    def yband(row_, wf):
-        return finger_band(row, row_, wf)
+    def bands(row_, f, wf=None):
+        return finger_band(row, row_, f.wf if wf is None else wf, f.s)
 
     x = side + shift
     gates, diffs, contacts, terms = [], [], [], []
@@ -656,16 +668,16 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
                 # the narrower finger's W across the boundary; the wider one's W for poly.7
                 # past its own gate only (the step stays poly.4 clear of the narrower gate)
                 wf = min(fl.wf, fr.wf)
-                y0, y1 = yband(row_, wf)
-                diffs.append((row_, x0, x1, y0, y1))
+                bs = bands(row_, fl, wf)
+                diffs += [(row_, x0, x1, y0, y1) for y0, y1 in bs]
                 if fl.wf > wf:
-                    diffs.append((row_, x0, x0 + DIFF_PAST_GATE) + yband(row_, fl.wf))
+                    diffs += [(row_, x0, x0 + DIFF_PAST_GATE) + b for b in bands(row_, fl)]
                 if fr.wf > wf:
-                    diffs.append((row_, x1 - DIFF_PAST_GATE, x1) + yband(row_, fr.wf))
+                    diffs += [(row_, x1 - DIFF_PAST_GATE, x1) + b for b in bands(row_, fr)]
                 if contacted:
                     cx = (x0 + x1) // 2
                     cx -= cx % 5
-                    contacts.append((row_, net, cx, (y0, y1)))
+                    contacts.append((row_, net, cx, bs))
             else:
                 pieces = []
                 if kind in ("break", "end"):
@@ -677,24 +689,48 @@ def place(cell, cols, nets, row, shift=0, extra_sites=0):
                     c = nets.needs_contact(net, 2)
                     pieces.append((net, fr, x1 - END_W[c], x1, c, "R"))
                 for net, f, a, b, c, sidech in pieces:
-                    y0, y1 = yband(row_, f.wf)
-                    diffs.append((row_, a, b, y0, y1))
+                    bs = bands(row_, f)
+                    diffs += [(row_, a, b, y0, y1) for y0, y1 in bs]
                     if c:
                         cx = a + LICON_GATE + HALF_MC if sidech == "L" else b - LICON_GATE - HALF_MC
-                        contacts.append((row_, net, cx, (y0, y1)))
+                        contacts.append((row_, net, cx, bs))
     # diffusion under each gate
     for k, c in enumerate(cols):
         for row_, f in (("n", c.n), ("p", c.p)):
             if f is not None:
-                y0, y1 = yband(row_, f.wf)
-                diffs.append((row_, gates[k][0], gates[k][1], y0, y1))
-    for row_, net, cx, (y0, y1) in contacts:
-        ys = diff_licons(y0, y1)
+                diffs += [(row_, gates[k][0], gates[k][1], y0, y1) for y0, y1 in bands(row_, f)]
+    for row_, net, cx, bs in contacts:
+        # one li1 strip over the licons of every strip of the contact
+        ys = sorted(y for y0, y1 in bs for y in strip_licons(row, row_, y0, y1))
         box = (cx - HALF_LI, ys[0] - HALF_MC - LI_ENC, cx + HALF_LI, ys[-1] + HALF_MC + LI_ENC)
         terms.append(Term(net, "diff", row_, cx, box))
     for k, c in enumerate(cols):
         terms.append(Term(c.g, "gate", None, (gates[k][0] + gates[k][1]) // 2, None, k))
     return Placed(width, cols, gates, diffs, contacts, terms, lb)
+
+
+# Magic rebuilds hvntm from the n diffusion (hvntm.3 round it) and closes the gaps narrower
+# than hvntm.2 by growing and shrinking half of one grid step less (sky130A.tech, templayer
+# hvntm_generate: grow 345, shrink 345), so two n diffusions exactly HVNTM_GAP apart leave a
+# gap it neither closes nor passes (hvntm.2).  Two cells abut with their n diffusions
+# d_left + d_right apart: every cell keeps d <= SIDE_NEAR or d >= SIDE_FAR at each side, so
+# no two of them sum to HVNTM_GAP (the abutment array checks every pair)
+HVNTM_GAP = nm(v("hvntm.2")) + 2 * nm(v("hvntm.3")) - nm(5 * 0.001)
+SIDE_NEAR = r5((HVNTM_GAP - 1) // 2)
+SIDE_FAR = HVNTM_GAP - nm(T.DIFF_SIDE) + 5
+
+
+def ndiff_sides(pl):
+    """(left, right) nm from the cell sides to its n diffusion (None where it has none)."""
+    xs = [(x0, x1) for row_, x0, x1, _, _ in pl.diffs if row_ == "n"]
+    if not xs:
+        return None, None
+    return min(x0 for x0, _ in xs), pl.width - max(x1 for _, x1 in xs)
+
+
+def sides_abut(pl):
+    """No side of the placement leaves its n diffusion in (SIDE_NEAR, SIDE_FAR)."""
+    return all(d is None or d <= SIDE_NEAR or d >= SIDE_FAR for d in ndiff_sides(pl))
 
 
 def licon_centres(lo, hi):
@@ -705,18 +741,33 @@ def licon_centres(lo, hi):
     return out
 
 
-def diff_licons(y0, y1):
+def diff_licons(y0, y1, top=False):
     """Centres (nm) of the licons of a diffusion contact column over the band [y0, y1]: the
-    most that fit at the licon.2 pitch with licon.5c of diffusion round each, from the bottom."""
-    return licon_centres(y0 + DIFF_ENC, y1 - DIFF_ENC)
+    most that fit at the licon.2 pitch with licon.5c of diffusion round each, from the bottom
+    (top: from the top)."""
+    ys = licon_centres(y0 + DIFF_ENC, y1 - DIFF_ENC)
+    return [y0 + y1 - y for y in reversed(ys)] if top else ys
 
 
-def finger_band(row, row_, wf):
-    """(y0, y1) nm of a finger of width wf on row_ (n: below the n diffusion top, p: above
-    the p diffusion bottom), as place() draws it."""
-    if row_ == "n":
-        return nm(row.ndiff_top) - wf, nm(row.ndiff_top)
-    return nm(row.pdiff_bot), nm(row.pdiff_bot) + wf
+def strip_licons(row, row_, y0, y1):
+    """diff_licons of a contact on row_ of `row`: on a split row (template.split_row) the p
+    licons sit at the top of each strip, away from the gap, so that the li1 pin bars of the
+    inputs find two met1 tracks clear of every contact strip there."""
+    return diff_licons(y0, y1, top=row.base is not None and row_ == "p")
+
+
+def finger_band(row, row_, wf, strips=1):
+    """[(y0, y1)] nm of a finger of width wf on row_, one band per strip, the strip at the
+    gap first (n: down from the n diffusion top, p: up from the p diffusion bottom), the
+    strips hvdifftap.15a apart, as place() draws it."""
+    out = []
+    for i in range(strips):
+        off = i * (wf + DIFF_S)
+        if row_ == "n":
+            out.append((nm(row.ndiff_top) - off - wf, nm(row.ndiff_top) - off))
+        else:
+            out.append((nm(row.pdiff_bot) + off, nm(row.pdiff_bot) + off + wf))
+    return out
 
 
 def contact_plan(pl, router, levels):
@@ -726,10 +777,12 @@ def contact_plan(pl, router, levels):
     one licon tall and its li1 pad one li1 wide).  Written beside the GDS by build_cells."""
     xs = sorted({cx for _, _, cx, _ in pl.contacts})
     sd = []
-    for row_, net, cx, (y0, y1) in pl.contacts:
-        sd.append({"column": xs.index(cx), "row": row_, "net": net, "x_um": cx / 1000,
-                   "diff_um": [y0 / 1000, y1 / 1000], "licons": len(diff_licons(y0, y1))})
-    sd.sort(key=lambda r: (r["column"], r["row"]))
+    for row_, net, cx, bs in pl.contacts:
+        for i, (y0, y1) in enumerate(bs):
+            sd.append({"column": xs.index(cx), "row": row_, "net": net, "x_um": cx / 1000,
+                       "diff_um": [y0 / 1000, y1 / 1000], "licons": len(diff_licons(y0, y1))}
+                      | ({"strip": i} if len(bs) > 1 else {}))
+    sd.sort(key=lambda r: (r["column"], r["row"], r.get("strip", 0)))
     gates = []
     for k, col in enumerate(pl.cols):
         lo, hi = router.lev[levels[k]]
@@ -748,12 +801,12 @@ def terminal_probes(cell, pl, row):
         for row_, f in (("n", col.n), ("p", col.p)):
             if f is None:
                 continue
-            y0, y1 = finger_band(row, row_, f.wf)
-            yc = (y0 + y1) // 2
-            name = f"{f.dev}.{f.k}"
-            out += [Probe(f.g, "poly", (x0 + x1) // 2, yc, f"gate of {name} (column {k})"),
-                    Probe(f.a, "sd", x0 - 1, yc, f"diffusion of {name} left of column {k}"),
-                    Probe(f.b, "sd", x1 + 1, yc, f"diffusion of {name} right of column {k}")]
+            for i, (y0, y1) in enumerate(finger_band(row, row_, f.wf, f.s)):
+                yc = (y0 + y1) // 2
+                name = f"{f.dev}.{f.k}" + (f" strip {i}" if f.s > 1 else "")
+                out += [Probe(f.g, "poly", (x0 + x1) // 2, yc, f"gate of {name} (column {k})"),
+                        Probe(f.a, "sd", x0 - 1, yc, f"diffusion of {name} left of column {k}"),
+                        Probe(f.b, "sd", x1 + 1, yc, f"diffusion of {name} right of column {k}")]
     return out
 
 
@@ -985,7 +1038,9 @@ class Router:
         # usable tracks: the met1 of a strap clears the rails by m1.2
         self.usable = [k for k, y in enumerate(self.tracks)
                        if y - HALF_MC - M1_ENC - M1_S >= rail_half and y + HALF_MC + M1_ENC + M1_S <= H - rail_half]
-        self.lev = {1: (nm(row.l1_bot), nm(row.l1_top)), 2: (nm(row.l2_bot), nm(row.l2_top))}
+        self.lev = {1: (nm(row.l1_bot), nm(row.l1_top))}
+        if row.levels == 2:
+            self.lev[2] = (nm(row.l2_bot), nm(row.l2_top))
         self.base = Shapes(placed.width, H)
         self._joins = {}
         self.pin_tracks = []
@@ -1091,7 +1146,7 @@ class Router:
                 li = list(bar_boxes)
                 for kind, t in groups:
                     if kind == "gate":
-                        for lev in (1, 2):
+                        for lev in self.lev:
                             opts.append((0, {"li1": li + [self.gate_pad(t.x, lev)]}))
                     elif kind == "diff":
                         opts.append((0, {"li1": [box(*t.box)]}))
@@ -1099,7 +1154,7 @@ class Router:
                         opts.append((0, {"li1": li}))
                 continue
             # li1 strap along a gate-contact level
-            for lev in (1, 2):
+            for lev in self.lev:
                 lo, hi = self.lev[lev]
                 y0, y1 = lo - LI_ENC, hi + LI_ENC
                 ym = (lo + hi) // 2
@@ -1120,7 +1175,7 @@ class Router:
             # met1 trunk on a track
             for k in self.usable:
                 y = self.tracks[k]
-                lev = 1 if y <= ymid else 2
+                lev = 1 if y <= ymid else max(self.lev)
                 li, mc, xs = list(bar_boxes), [], []
                 ext = 0
                 for kind, t in groups:
@@ -1217,7 +1272,7 @@ class Router:
         lanes = list(shapes.by["li1"].get(net, []))
         for t in terms:
             if t.kind == "gate":
-                lanes += [self.gate_pad(t.x, lev) for lev in (1, 2)]
+                lanes += [self.gate_pad(t.x, lev) for lev in self.lev]
         out, seen = [], set()
         for r in lanes:
             for xp in self.pin_tracks:
@@ -1273,6 +1328,7 @@ class Result:
     drain: dict = field(default_factory=dict)        # drain_areas of the drawn order, um2
     drain_bound: dict = field(default_factory=dict)  # drain_bounds, um2
     width_cap: float = 0.0                           # the admissible width before rounding, um
+    row: object = None                               # the row drawn on (cell_row)
 
 
 def placement_spec(spec=None):
@@ -1311,42 +1367,62 @@ def order_sig(cols):
     return tuple((c.g, c.n and (c.n.dev, c.n.a), c.p and (c.p.dev, c.p.a)) for c in cols)
 
 
+def cell_row(cell, row):
+    """The row a cell is drawn on: the library row `row`, or where its split devices' strip
+    stacks do not fit it, template.split_row (one gate-contact level, the library's levels
+    kept at the sides)."""
+    stack = {t: max([T.strip_stack(d.wf, d.strips) for d in cell.devices if d.type == t] or [0])
+             for t in ("nfet", "pfet")}
+    if all(d.strips == 1 for d in cell.devices):
+        return row
+    try:
+        return T.split_row(row, stack["nfet"], stack["pfet"])
+    except ValueError as e:
+        raise GenError(f"cells/topologies.yaml: {cell.name}: {e}") from None
+
+
 def generate(layout, cell, row, draw_frame):
     """Draw logic cell `cell` (cells.library.Cell) into `layout`; returns Result."""
     nets = Nets(cell)
-    H = nm(T.ROW_H)
+    row = cell_row(cell, row)
+    side = nm(row.diff_side)
     for d in cell.devices:
         band = nm(row.wn if d.type == "nfet" else row.wp)
-        if nm(d.w) // d.nf > band:
+        if nm(T.strip_stack(d.wf, d.strips)) > band:
             raise GenError(f"cells/topologies.yaml: {cell.name}: device {d.name} finger W {d.w / d.nf:g} um "
-                           f"exceeds the row's {d.type} band {band / 1000:g} um")
-    orders, visited = order_columns(cell, nets, cell.order)
+                           f"in {d.strips} strip(s) exceeds the row's {d.type} band {band / 1000:g} um")
+    orders, visited = order_columns(cell, nets, cell.order, side=side)
     best_lb = orders[0][0]
     # the second search: the admissible orders (spec.yaml placement) by its figures in turn
     goal = placement_goal(cell, best_lb, orders)
-    ranked, visited2 = order_columns(cell, nets, cell.order, goal=goal)
+    ranked, visited2 = order_columns(cell, nets, cell.order, goal=goal, side=side)
     sigs = {order_sig(cols) for _, _, cols in ranked}
     orders = ranked + [o for o in orders if order_sig(o[2]) not in sigs]
     bounds = drain_bounds(cell, nets, goal.storage)
     tried = []
-    for extra in (0, 1, 2):
-        for w, span, cols in orders:
-            lb = layout_width(cols, nets)
-            site = nm(T.SITE_W)
-            slack = (math.ceil(lb / site) + extra) * site - lb
-            shifts = sorted(range(0, slack + 1, 5), key=lambda s: (abs(s - slack // 2) if extra else s))
-            for shift in shifts[:40]:
-                pl = place(cell, cols, nets, row, shift, extra)
-                if pl is None:
-                    continue
-                router = Router(cell, pl, row, nets)
-                for shapes, pins in router.solutions(cell.signal_pins):
-                    c, levels = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
-                    return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins,
-                                  contact_plan(pl, router, levels), terminal_probes(cell, pl, row),
-                                  visited2, list(goal.storage), drain_areas(cols, nets, goal.storage), bounds,
-                                  goal.cap / 1000)
-                tried.append((extra, shift))
+    site = nm(T.SITE_W)
+    # the placements by the cell width they give, narrowest first (an order one site
+    # narrower with a site of slack before a wider order without); equal widths as listed
+    sites = [math.ceil(layout_width(o[2], nets, side) / site) for o in orders]
+    tries = sorted(((sites[k] + extra, extra, k) for extra in (0, 1, 2) for k in range(len(orders))),
+                   key=lambda t: (t[0], t[1]))
+    for _, extra, k in tries:
+        w, span, cols = orders[k]
+        lb = layout_width(cols, nets, side)
+        slack = (math.ceil(lb / site) + extra) * site - lb
+        shifts = sorted(range(0, slack + 1, 5), key=lambda s: (abs(s - slack // 2) if extra else s))
+        for shift in shifts[:40]:
+            pl = place(cell, cols, nets, row, shift, extra)
+            if pl is None or not sides_abut(pl):
+                continue
+            router = Router(cell, pl, row, nets)
+            for shapes, pins in router.solutions(cell.signal_pins):
+                c, levels = draw(layout, cell, pl, row, router, shapes, pins, draw_frame)
+                return Result(c, pl.width / 1000, best_lb / 1000, cols, visited, shift, pins,
+                              contact_plan(pl, router, levels), terminal_probes(cell, pl, row),
+                              visited2, list(goal.storage), drain_areas(cols, nets, goal.storage), bounds,
+                              goal.cap / 1000, row)
+            tried.append((extra, shift))
     raise GenError(f"cells/topologies.yaml: {cell.name}: no routing with pins found "
                    f"({len(orders)} column orders, {len(tried)} placements tried)")
 
@@ -1379,7 +1455,7 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
         xg = (pl.gates[k][0] + pl.gates[k][1]) // 2
         level = None
         for b in shapes.by["li1"].get(col.g, []):
-            for lev in (1, 2):
+            for lev in router.lev:
                 pad = router.gate_pad(xg, lev)
                 if b.left <= pad.left and b.right >= pad.right and b.bottom <= pad.bottom and b.top >= pad.top:
                     level = level or lev
@@ -1393,12 +1469,13 @@ def draw(layout, cell, pl, row, router, shapes, pins, draw_frame):
         c.square("licon", um(xg), um((lo + hi) / 2), LICON / 1000)
     # npc over the whole gate-contact band, edge to edge: abutting cells' bands merge
     if pl.cols:
-        lo, hi = router.lev[1][0] - NPC_ENC, router.lev[2][1] + NPC_ENC
+        lo, hi = router.lev[1][0] - NPC_ENC, router.lev[max(router.lev)][1] + NPC_ENC
         rect("npc", box(0, lo, pl.width, hi))
     # diffusion contacts
-    for row_, net, cx, (y0, y1) in pl.contacts:
-        for cy in diff_licons(y0, y1):
-            c.square("licon", um(cx), um(cy), LICON / 1000)
+    for row_, net, cx, bs in pl.contacts:
+        for y0, y1 in bs:
+            for cy in strip_licons(row, row_, y0, y1):
+                c.square("licon", um(cx), um(cy), LICON / 1000)
     # li1, mcon, met1 of the routing (rails are the frame's)
     pin_nets = set(cell.signal_pins)
     for net, bs in shapes.by["li1"].items():

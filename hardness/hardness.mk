@@ -4,7 +4,7 @@
 # cells, corners and load come from spec.yaml and the cell list through a generated
 # include (build/hardness/vars.mk, hardness/makevars.py), made once the venv exists.
 HARD_VARS := $(BUILD)/hardness/vars.mk
-$(HARD_VARS): spec.yaml cells/topologies.yaml hardness/makevars.py hardness/drain_area.py hardness/qcrit.py \
+$(HARD_VARS): spec.yaml cells/topologies.yaml hardness/makevars.py char/makevars.py hardness/drain_area.py hardness/qcrit.py \
   char/common.py .venv/.done
 	@mkdir -p $(@D)
 	$(PY) -m hardness.makevars > $@.tmp && mv $@.tmp $@
@@ -39,7 +39,8 @@ $(foreach c,$(HARDNESS_CELLS),$(eval $(call DRAIN_AREA_RUN,$(c))))
 #   make qcrit-check  build/study/qcrit_check/<cell>__<corner>.json (tests judge the two)
 QCRIT_CHECK_DIR := $(BUILD)/study/qcrit_check
 QCRIT_SRC := $(CHAR_COMMON) hardness/qcrit.py hardness/search.py hardness/session.py char/nets.py char/models.py
-QCRIT_RUNS := $(foreach c,$(HARDNESS_CELLS),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
+# the cells with the most devices first: the order make starts the runs in (char/char.mk)
+QCRIT_RUNS := $(foreach c,$(HARDNESS_CELLS_BY_COST),$(foreach k,$(QCRIT_CORNERS),$(QCRIT_DIR)/$(c)__$(k).json))
 QCRIT_CHECKS := $(patsubst $(QCRIT_DIR)/%,$(QCRIT_CHECK_DIR)/%,$(QCRIT_RUNS))
 
 .PHONY: qcrit qcrit-check
@@ -47,7 +48,9 @@ ALL_TARGETS += qcrit qcrit-check
 qcrit: $(QCRIT_RUNS)
 qcrit-check: $(QCRIT_CHECKS)
 define QCRIT_RUN
-$(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(CHAR_CDL_$(1)) $(MODELS_LIB) $(QCRIT_SRC)
+$(QCRIT_DIR)/$(1)__$(2).json: $(BUILD)/ext/$(1).rc.spice $(BUILD)/ext/$(QCRIT_LOAD).rc.spice $(CHAR_CDL_$(1)) $(MODELS_LIB) $(QCRIT_SRC) \
+  | $(BUILD)/ext/.rc.done
+# (order-only, after every cell's extraction: char/char.mk CHAR_AFTER says why)
 	$(PY) -m hardness.qcrit --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit/$(1)__$(2)
 $(QCRIT_CHECK_DIR)/$(1)__$(2).json: $(QCRIT_DIR)/$(1)__$(2).json hardness/qcrit_check.py hardness/results.py
 	$(PY) -m hardness.qcrit_check --cell $(1) --corner $(2) --out $$@ --run-dir $(BUILD)/run/qcrit_check/$(1)__$(2)
@@ -69,7 +72,7 @@ $(QCRIT_DIR)/body_side.json: $(QCRIT_DIR)/$(QCRIT_BODY_SIDE).json $(QCRIT_SRC)
 .PHONY: qcrit-minima
 qcrit-minima: $(foreach k,$(CHAR_CORNERS),$(QCRIT_DIR)/minima__$(k).json)
 define QCRIT_MINIMA
-$(QCRIT_DIR)/minima__$(1).json: $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(HARDNESS_CELLS),$(QCRIT_DIR)/$(c)__$(1).json)) \
+$(QCRIT_DIR)/minima__$(1).json: $(if $(filter $(1),$(QCRIT_CORNERS)),$(foreach c,$(HARDNESS_CELLS_BY_COST),$(QCRIT_DIR)/$(c)__$(1).json)) \
   hardness/results.py hardness/qcrit.py $(CHAR_COMMON)
 	$(PY) -m hardness.results --corner $(1) --qcrit-dir $(QCRIT_DIR)
 endef

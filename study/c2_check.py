@@ -40,7 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from char.common import (ROOT, CharError, corner, instance_line, jobs, load_spec, model_lib, prepare_run_dir, rel,
-                         run_ngspice, stage_netlist)
+                         run_ngspice, stage_netlist, unconverged)
 
 OUT = ROOT / "build" / "study" / "c2_compare_check.json"
 RUN_DIR = ROOT / "build" / "run" / "study" / "c2_check"
@@ -65,6 +65,13 @@ GMIN_FACTOR = 0.1
 # sweep each (gminsteps or srcsteps 100 to 1000 do not help); their end points agree
 # with the bench's figures
 LEAK_OPTIONS = "reltol=1e-4 abstol=1e-18 itl1=5000 itl2=5000"
+# each state's analysis again with other solvers, read from the first attempt that found
+# its points without ngspice's transient-op fallback (one whose every attempt fell back
+# fails).  The x2 group's F4 C2s at ff_n40C_3v60, A = B = Y = 1 (one point): Sparse 1.3
+# fell back and ended at -10 uW to +12 uW; KLU converged (about 0.002 nW, the bench's)
+LEAK_ATTEMPTS = (("", "option sparse", LEAK_OPTIONS), ("k_", "option klu", LEAK_OPTIONS),
+                 ("kr_", "option klu", LEAK_OPTIONS.replace("reltol=1e-4", "reltol=1e-3")),
+                 ("sr_", "option sparse", LEAK_OPTIONS.replace("reltol=1e-4", "reltol=1e-3")))
 SWEEP_STEPS = 24        # DC sweep steps of a held state's entering input
 KINDS = {"delay_ns": "abs_ns", "transition_ns": "abs_ns", "energy_cycle_pj": "abs_pj", "area_um2": "abs_um2",
          "leakage_nw": "abs_nw"}
@@ -144,12 +151,14 @@ def events_deck(lg, staged, cor, s, events):
     return "\n".join(L) + "\n"
 
 
-def static_deck(lg, staged, cor, events, states, spec):
+def static_deck(lg, staged, cor, events, states, spec, attempts=LEAK_ATTEMPTS[:1], only=None):
     """One copy of the cell, no nodeset, one DC analysis per state (wrdata leak<n>.txt): a
     state the inputs set is a one-point sweep of the supply; a held state is entered as
     the walk enters it, from the state before its event (which the inputs set), its
     event's input swept from its level before to its level after, the output following
-    by continuation, and the sweep's end point is the figure."""
+    by continuation, and the sweep's end point is the figure.  Each state once per
+    attempt of `attempts` (<prefix>leak<n>.txt); only: the state numbers to analyse (None:
+    every one)."""
     vdd = float(cor["vdd"])
     gmin = float(spec["characterisation"]["leak_gmin"]) * GMIN_FACTOR
     # VGND and VNB return through 0 V sources of their own (vgl, vnbl): the leakage is read
@@ -164,18 +173,23 @@ def static_deck(lg, staged, cor, events, states, spec):
         L.append(f"v{p.lower()} {p.lower()} 0 0")
     L += [instance_line("xl", staged, nets, lg.name), ".control", "set wr_singlescale", "set wr_vecnames"]
     for n, (st, k) in enumerate(states.items()):
+        if only is not None and n not in only:
+            continue
         pin, up, before, y0, _ = events[k]
         held = lg.next(st[:-1], 0) != lg.next(st[:-1], 1)
         if held and lg.next(tuple(before[p] for p in lg.inputs), 1 - y0) != y0:
             raise CharError(f"spec.yaml c2_compare.walk: enters the held state {st} of {lg.name} (event {k + 1}) "
                             f"from a held state: no DC path sets it")
-        L += [f"alter v{p.lower()} dc={v * vdd:g}" for p, v in zip(lg.inputs, st)]
-        if held:
-            a, b = (0.0, vdd) if up else (vdd, 0.0)
-            L.append(f"dc v{pin.lower()} {a:g} {b:g} {(b - a) / SWEEP_STEPS:.6g}")
-        else:
-            L.append(f"dc vsup {vdd:g} {vdd:g} 1")
-        L += [f"wrdata leak{n}.txt i(vgl) i(vnbl) v(y)", "destroy all"]
+        for prefix, solver, opts in attempts:
+            L += [f"alter v{p.lower()} dc={v * vdd:g}" for p, v in zip(lg.inputs, st)]
+            L += [f"option gmin={gmin:g} {opts}", solver]
+            if held:
+                a, b = (0.0, vdd) if up else (vdd, 0.0)
+                L.append(f"dc v{pin.lower()} {a:g} {b:g} {(b - a) / SWEEP_STEPS:.6g}")
+            else:
+                L.append(f"dc vsup {vdd:g} {vdd:g} 1")
+            L += [f"wrdata {prefix}leak{n}.txt i(vgl) i(vnbl) v(y)", f'echo "RES {prefix}leak{n} ok=1"',
+                  "destroy all"]
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -225,11 +239,16 @@ def measure(lg, events, wave, vdd, where):
     return arcs, energies
 
 
-def leak_values(run_dir, states, vdd, where):
-    """{state: nW} at each DC analysis's end point (its output checked)."""
+def leak_values(run_dir, states, vdd, where, failed=()):
+    """{state: nW} at each DC analysis's end point (its output checked), of the first
+    attempt (LEAK_ATTEMPTS) not in `failed` (tags ngspice fell back on: unconverged)."""
     out = {}
     for n, st in enumerate(states):
-        f = Path(run_dir) / f"leak{n}.txt"
+        prefix = next((p for p, _, _ in LEAK_ATTEMPTS if f"{p}leak{n}" not in failed), None)
+        if prefix is None:
+            raise CharError(f"{where}: leakage state {st}: every attempt ({len(LEAK_ATTEMPTS)}) fell back to "
+                            f"ngspice's transient op")
+        f = Path(run_dir) / f"{prefix}leak{n}.txt"
         if not f.exists():
             raise CharError(f"{where}: no DC result for state {st} ({f.name})")
         wave = read_wrdata(f)
@@ -255,16 +274,23 @@ def check(cell, netlist, corner_name, run_dir, spec=None):
     deck, sdeck = run_dir / "c2_events.cir", run_dir / "c2_static.cir"
     deck.write_text(events_deck(lg, staged, cor, s, events))
     sdeck.write_text(static_deck(lg, staged, cor, events, states, spec))
-    for f in [run_dir / "events.txt", *run_dir.glob("leak*.txt")]:
+    for f in [run_dir / "events.txt", *run_dir.glob("*leak*.txt")]:
         f.unlink(missing_ok=True)
     # one ngspice session: each deck sourced in turn runs its own .control section
     session = run_dir / "c2_session.cir"
     session.write_text(f"* independent C2 check: {lg.name} at {cor['name']}: {deck.name}, then {sdeck.name}\n"
                        f".control\nsource {deck.name}\ndestroy all\nsource {sdeck.name}\n.endc\n.end\n")
-    run_ngspice(session, run_dir)
+    stdout = run_ngspice(session, run_dir)
     arcs, energies = measure(lg, events, read_wrdata(run_dir / "events.txt"), vdd, deck)
     n_out = sum(y0 != y1 for *_, y0, y1 in events)
-    leak = leak_values(run_dir, list(states), vdd, sdeck)
+    failed = unconverged(stdout)
+    # the states ngspice fell back on, once more with each retry (LEAK_ATTEMPTS), apart
+    again = {n for n in range(len(states)) if f"leak{n}" in failed}
+    if again:
+        rdeck = run_dir / "c2_static_retry.cir"
+        rdeck.write_text(static_deck(lg, staged, cor, events, states, spec, LEAK_ATTEMPTS[1:], again))
+        failed |= unconverged(run_ngspice(rdeck, run_dir))
+    leak = leak_values(run_dir, list(states), vdd, sdeck, failed)
     return {"arcs": arcs, "event_energy_pj": energies, "energy_cycle_pj": sum(energies) / (n_out / 2),
             "leakage_nw": {state_key(lg, st): v for st, v in leak.items()}}
 

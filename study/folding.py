@@ -68,6 +68,76 @@ def groups(cells=None):
     return res
 
 
+def topology(cell):
+    """A circuit apart from its W: the CDL devices' names, types, nets and L."""
+    return tuple(sorted((d.name, d.type, d.d, d.g, d.s, d.b, d.l) for d in cell.devices))
+
+
+def w_group(cell, spec=None):
+    """The spec.yaml folding group (its dict) whose W_N and W_P every device of `cell` but
+    its keeper has; None if none."""
+    spec = spec or load_spec()
+    ws = {(d.type, round(d.w, 4)) for d in cell.devices if d.name not in cell.keeper}
+    for g in spec["folding"]["groups"]:
+        if ws <= {("nfet", round(g["w_n_um"], 4)), ("pfet", round(g["w_p_um"], 4))}:
+            return g
+    return None
+
+
+def families(cells=None, spec=None):
+    """[(F0 cell, [(group infix, folding, cell), ...])]: each unfolded C2 of groups() with
+    every cell of its topology (topology(): its circuit at any W) in a spec.yaml folding
+    group, the groups in spec order, each group's variants in spec order."""
+    spec = spec or load_spec()
+    cells = cells or library()
+    gs = spec["folding"]["groups"]
+    out = []
+    for f0, _ in groups(cells):
+        key = topology(cells[f0])
+        members = []
+        for n, c in cells.items():
+            g = w_group(c, spec) if c.kind == "logic" and c.statetable and topology(c) == key else None
+            if g is not None and c.folding is not None:
+                members.append((gs.index(g), g["infix"], c.folding, n))
+        order = lambda m: (m[0], [v.upper() for v in gs[m[0]]["variants"]].index(m[2])  # noqa: E731
+                           if m[2].lower() in gs[m[0]]["variants"] else 99, m[3])
+        out.append((f0, [m[1:] for m in sorted(members, key=order)]))
+    return out
+
+
+def plan(spec=None, cells=None):
+    """Every variant spec.yaml folding plans for every unfolded C2: [{"name", "f0",
+    "group", "variant", "fingers" [n, p], "strips", "stacks_um" [n, p], "fits", "why",
+    "row"}], a variant planned only where its diffusion stacks fit (generators/template.py
+    fits; the stack of a device of W in N_F fingers laid in S strips is S x W / N_F +
+    (S - 1) x hvdifftap.15a, an unfolded device's its W)."""
+    from generators import template as T
+    spec = spec or load_spec()
+    cells = cells or library()
+    base = T.LogicRow(**library_row_w())
+    out = []
+    for f0, _ in groups(cells):
+        stem = f0[len("yarcs_"):-len("_f0")]
+        for g in spec["folding"]["groups"]:
+            for v in g["variants"]:
+                vd = spec["folding"]["variants"][v]
+                nf, pf = vd["fingers"]
+                st = vd["strips"]
+                stacks = [T.strip_stack(round(g["w_n_um"] / nf, 4), st if nf > 1 else 1),
+                          T.strip_stack(round(g["w_p_um"] / pf, 4), st if pf > 1 else 1)]
+                row, why = T.fits(*stacks, base)
+                out.append({"name": f"yarcs_{stem}_{g['infix']}{v}", "f0": f0, "group": g["infix"], "variant": v,
+                            "fingers": [nf, pf], "strips": st, "stacks_um": stacks, "fits": row is not None,
+                            "why": why, "row": row})
+    return out
+
+
+def library_row_w():
+    from cells import library as lib
+    w = lib.row_w()
+    return {"wn": w["n"], "wp": w["p"]}
+
+
 def worst_edge(arcs):
     """The largest delay of the four C2 edges (rise and fall, each input last), None if none."""
     d = [a["delay_ns"] for k, a in arcs.items() if k.split()[0] in ("rise", "fall") and k.endswith("last")]
@@ -84,16 +154,29 @@ def table(spec=None, cells=None):
     hard = hardness.table(spec)
     before = yaml.safe_load(BEFORE.read_text()) if BEFORE.exists() else {}
     out = {}
-    for f0, members in groups(cells):
+    refs = {g["infix"]: g["reference"].upper() for g in spec["folding"]["groups"]}
+    for f0, members in families(cells, spec):
         g0 = _load(GDS_DIR / f"{f0}.gen.json")
+        # each group's reference (its first group's F0; the x2 group's F2), and the first
+        # group's member of that folding, through which a ratio reaches F0
+        ref = {grp: _load(GDS_DIR / f"{next((n for g_, f, n in members if g_ == grp and f == fr), f0)}.gen.json")
+               for grp, fr in refs.items()}
+        first = spec["folding"]["groups"][0]["infix"]
+        via = {grp: _load(GDS_DIR / f"{next((n for g_, f, n in members if g_ == first and f == fr), f0)}.gen.json")
+               for grp, fr in refs.items()}
         rows = []
-        for folding, name in members:
+        for grp, folding, name in members:
             g = _load(GDS_DIR / f"{name}.gen.json")
             c = (cmp or {}).get("cells", {}).get(name)
             da = _load(DRAIN_DIR / f"{name}.json")
             q = hard.get(name, {})
             sens = hardness.sensitive_areas(da, q[corners[0]]) if da and corners[0] in q else None
-            row = {"cell": name, "folding": folding,
+            r_ref = g and ref[grp] and g["width_um"] / ref[grp]["width_um"]
+            row = {"cell": name, "folding": folding, "group": grp, "reference": refs[grp],
+                   "ratio_ref": r_ref and round(r_ref, 4),
+                   # through the reference's twin in the first group to its F0
+                   "ratio_f0": r_ref and via[grp] and g0 and round(r_ref * via[grp]["width_um"] / g0["width_um"], 4),
+                   "strips": max(d.strips for d in cells[name].devices),
                    "fingers": {d.name: d.nf for d in cells[name].devices if d.nf > 1},
                    "unfolded": [d.name for d in cells[name].devices if d.nf == 1],
                    "width_um": g and g["width_um"], "sites": g and g["sites"],
@@ -173,7 +256,7 @@ def shrink_lines(data, cells):
     the pairing floor), each computed from the bounds the generator records."""
     out = []
     for f0, d in data.items():
-        vs = {v["folding"]: v for v in d["variants"]}
+        vs = {v["folding"]: v for v in d["variants"] if v["group"] == ""}
         v0, v2 = vs.get("F0"), vs.get("F2")
         if not v0 or not v2 or not all(v0["drain_bound_um2"].values()) or not all(v2["drain_bound_um2"].values()):
             continue
@@ -256,21 +339,114 @@ def changed_lines(data):
     return out
 
 
+def row_lines(spec=None):
+    """The row arithmetic, computed by generators/template.py: what each gate-contact
+    layout of the gap leaves for W_N + W_P, each planned variant's diffusion stacks and
+    the row it is drawn on, the x2 group's W_P range for F4S."""
+    from generators import template as T
+    from rules.sky130_hv import v
+    spec = spec or load_spec()
+    base = T.LogicRow(**library_row_w())
+    one = T.LogicRow(0.42, 0.42, 1)
+    out = ["### The row arithmetic", "",
+           f"Computed by generators/template.py (LogicRow, split_row, fits) from the rule table.  The {T.ROW_H} um "
+           f"row gives the diffusion {base.ndiff_bot} um (hvntm.2 / 2 + hvntm.3) to {round(T.ROW_H - v('hvdifftap.17'), 3)} "
+           f"um (hvdifftap.17 under the cell edge).  Between n and p diffusion: two gate-contact levels "
+           f"(licon.14 + 2 x licon.1 + licon.2 + licon.9 + psd.5a = {round(base.pdiff_bot - base.ndiff_top, 3)} um) "
+           f"leave W_N + W_P <= {T.LogicRow.max_total_w(2)} um per column; one level is held to the well floor "
+           f"(hvdifftap.18 + hvdifftap.17 = {round(one.pdiff_bot - one.ndiff_top, 3)} um, under which licon.14 + "
+           f"licon.1 + licon.9 + psd.5a = {round(v('licon.14') + v('licon.1') + v('licon.9') + v('psd.5a'), 3)} um fit) "
+           f"and leaves {T.LogicRow.max_total_w(1)} um.  The library row (cells/topologies.yaml row_w) is W_N "
+           f"{base.wn} + W_P {base.wp} um with two levels: every cell's nwell edge at {base.nwell_bot} um, the implant "
+           f"edge at {base.imp_y} um, hvntm to {base.hvntm_top} um.", ""]
+    gs = {g["infix"]: g for g in spec["folding"]["groups"]}
+    rows = [p for p in plan(spec) if p["f0"] == groups()[0][0]]
+    out += ["| group | variant | W_N / W_P um | fingers n / p | strips | stack n / p um | drawn on |",
+            "|---|---|---|---|---|---|---|"]
+    for p in rows:
+        g = gs[p["group"]]
+        r = p["row"]
+        where = ("does not fit: " + p["why"].split(": ", 1)[-1]) if r is None else \
+            ("the library row, two levels" if r is base or r.base is None else
+             f"its own levels, one gate-contact level (n {r.ndiff_bot}-{r.ndiff_top}, gate contacts "
+             f"{r.l1_bot}-{r.l1_top}, p {r.pdiff_bot}-{r.pdiff_top} um; nwell {r.nwell_bot}, hvntm to "
+             f"{r.hvntm_top} um, the library's within {T.SIDE_STEP} um of each side; diffusion {r.diff_side} um "
+             f"from the sides)")
+        out.append(f"| {g['infix'].rstrip('_') or 'library'} | {p['variant'].upper()} | {g['w_n_um']} / "
+                   f"{g['w_p_um']} | {p['fingers'][0]} / {p['fingers'][1]} | {p['strips'] if max(p['fingers']) > 1 else 1} "
+                   f"| {p['stacks_um'][0]} / {p['stacks_um'][1]} | {where} |")
+    # the x2 group's W_P: four fingers of at least the smallest bin, at most what F4S fits
+    x2 = next((g for g in spec["folding"]["groups"] if g["infix"] == "x2_"), None)
+    if x2:
+        fv = spec["folding"]["variants"]["f4s"]
+        n_st = T.strip_stack(round(x2["w_n_um"] / fv["fingers"][0], 4), fv["strips"])
+        wf, top = 0.42, None
+        while T.fits(n_st, T.strip_stack(wf, fv["strips"]), base)[0] is not None:
+            top, wf = wf, round(wf + 0.005, 3)
+        out += ["", f"The x2 group: W_N {x2['w_n_um']} um, twice the library's, four fingers of 0.42 um (the "
+                f"models' smallest bin).  F4S stacks two strips of W/4 hvdifftap.15a ({v('hvdifftap.15a')} um) apart: "
+                f"n {n_st} um.  W_P may be {round(4 * 0.42, 2)} um (four 0.42 um fingers) to "
+                f"{'-' if top is None else round(4 * top, 3)} um (the p stack that still fits beside the n stack with "
+                f"one level); the group takes {x2['w_p_um']} um, every F4 and F4S finger at the smallest bin.  "
+                f"Two levels would need {round(n_st + T.strip_stack(round(x2['w_p_um'] / 4, 4), 2), 3)} um of "
+                f"{T.LogicRow.max_total_w(2)}: F4S draws one level and its own nwell and hvntm edges, the library's "
+                f"kept within {T.SIDE_STEP} um (nwell.1) of its sides, so it abuts every cell as they do (the "
+                f"abutment array).", ""]
+    return out
+
+
+def f4s_lines(data):
+    """Per topology, F4S width over F4 (and each over the x2 group's F2 and, through F2,
+    over F0) beside the folding paper's Table I ratios."""
+    out = ["### F4S beside F4", "",
+           f"Widths from build/gds/<cell>.gen.json; {PAPER}, Table I: F4 {PAPER_TABLE_I['F4']}, F4S "
+           f"{PAPER_TABLE_I['F4S']} of the original cell, so F4S / F4 about 0.58-0.63 there (compared, never a "
+           f"pass mark).  tests/test_folding.py holds F4S narrower than F4 for every topology.", "",
+           "| topology | F4 um | F4S um | F4S / F4 | F4 / F0 (through F2) | F4S / F0 (through F2) |",
+           "|---|---|---|---|---|---|"]
+    for f0, d in data.items():
+        vs = {(v["group"], v["folding"]): v for v in d["variants"]}
+        f4, f4s = vs.get(("x2_", "F4")), vs.get(("x2_", "F4S"))
+        if not f4 or not f4s or not f4["width_um"] or not f4s["width_um"]:
+            continue
+        out.append(f"| {f0.rsplit('_', 1)[0]} | {f4['width_um']:.2f} | {f4s['width_um']:.2f} | "
+                   f"{f4s['width_um'] / f4['width_um']:.2f} | {_num(f4['ratio_f0'], 2)} | {_num(f4s['ratio_f0'], 2)} |")
+    return out + [""]
+
+
+def f4s_narrower(data):
+    """Failures: each topology whose x2 F4S is not narrower than its x2 F4 (or lacks one)."""
+    fails = []
+    for f0, d in data.items():
+        vs = {(v["group"], v["folding"]): v for v in d["variants"]}
+        f4, f4s = vs.get(("x2_", "F4")), vs.get(("x2_", "F4S"))
+        if not f4 or not f4s or f4["width_um"] is None or f4s["width_um"] is None:
+            fails.append(f"{f0}: no built x2 F4 and F4S to compare")
+        elif not f4s["width_um"] < f4["width_um"]:
+            fails.append(f"{f4s['cell']}: {f4s['width_um']} um, not narrower than {f4['cell']} ({f4['width_um']} um)")
+    return fails
+
+
 def report_lines(spec=None):
     spec = spec or load_spec()
     data = table(spec)
     out = ["## Folding: each C-element beside its unfolded self", ""]
     if not data:
         return out + ["No C-element with folded variants in the cell list.", ""]
-    out += [f"Each variant keeps every device's total W (its CDL is the unfolded cell's, the entry's `fingers` "
-            f"cut a device into N_F fingers of W_F = W / N_F): F2 folds every device into two fingers, F2N the n "
-            f"devices only, F2P the p devices only.  A weak-feedback keeper (W 0.42 um, the models' smallest bin) "
-            f"cannot fold and stays one finger in every variant.  Width over the F0 width beside the area ratio "
-            f"of {PAPER}, Table I (its designs in a 65 nm bulk row, compared, never a pass mark; it folds every "
-            f"device, so F2N and F2P have no column there), and beside the generator's lower bound from the "
-            f"cell's own columns.", "",
-            "| cell | folding | fingers | width um (sites) | / F0 | Table I | column bound um | width / bound |",
-            "|---|---|---|---|---|---|---|---|"]
+    out += [f"Each variant keeps every device's total W within its group (spec.yaml folding: the library's W, "
+            f"and x2, twice the n W; the entry's `fingers` cut a device into N_F fingers of W_F = W / N_F, "
+            f"`split` lays them in stacked strips): F2 folds every device into two fingers, F2N the n devices "
+            f"only, F2P the p devices only, F4 every device into four fingers in one strip per network, F4S into "
+            f"four fingers in two gate columns that each cross two stacked strips (diffusion splitting).  A "
+            f"weak-feedback keeper (W 0.42 um, the models' smallest bin) cannot fold and stays one finger in "
+            f"every variant.  Width over its group's reference (F0; the x2 group's F2) and over F0 (the x2 group "
+            f"through its F2: x2 width / x2 F2 width x F2 width / F0 width) beside the area ratio of {PAPER}, "
+            f"Table I (its designs in a 65 nm bulk row, compared, never a pass mark; it folds every device, so "
+            f"F2N and F2P have no column there), and beside the generator's lower bound from the cell's own "
+            f"columns.", ""] + row_lines(spec) + [
+            "| cell | group | folding | fingers | width um (sites) | / reference | / F0 | Table I | column bound um | "
+            "width / bound |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for f0, d in data.items():
         for r in d["variants"]:
             fing = "none" if not r["fingers"] else \
@@ -282,14 +458,19 @@ def report_lines(spec=None):
             w = "-" if r["width_um"] is None else f"{r['width_um']:.2f} ({r['sites']})"
             wb = "-" if r["width_um"] is None or not r["lower_bound_um"] else \
                 f"{r['width_um'] / r['lower_bound_um']:.3f}"
-            out.append(f"| {r['cell']} | {r['folding']} | {fing} | {w} | {_num(r['ratio'], 2)} | {paper} | "
-                       f"{_num(r['lower_bound_um'], 2)} | {wb} |")
+            if r["strips"] > 1:
+                fing += f" in {r['strips']} strips"
+            grp = r["group"].rstrip("_") or "library"
+            out.append(f"| {r['cell']} | {grp} | {r['folding']} | {fing} | {w} | {_num(r['ratio_ref'], 2)} "
+                       f"({r['reference']}) | {_num(r['ratio_f0'], 2)} | {paper} | {_num(r['lower_bound_um'], 2)} | {wb} |")
     out.append("")
+    out += f4s_lines(data)
     out += drain_lines(data, spec)
     for f0, d in data.items():
         cors = d["corners"]
         vs = d["variants"]
-        out += [f"### {f0.rsplit('_', 1)[0]}: " + ", ".join(v["folding"] for v in vs), "",
+        out += [f"### {f0.rsplit('_', 1)[0]}: " + ", ".join(f"{v['group'].rstrip('_') + ' ' if v['group'] else ''}"
+                                                           f"{v['folding']}" for v in vs), "",
                 "Per corner " + " / ".join(cors) + ".  Delay: the worst of the four edges (rise and fall, A last and "
                 "B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of "
                 "the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria "
@@ -300,7 +481,8 @@ def report_lines(spec=None):
         def line(label, f):
             out.append(f"| {label} | " + " | ".join(f(v) for v in vs) + " |")
         line("area um2", lambda v: _num(v["area_um2"], 2))
-        line("width / F0", lambda v: _num(v["ratio"], 2))
+        line("width / its group's reference", lambda v: f"{_num(v['ratio_ref'], 2)} ({v['reference']})")
+        line("width / F0 (x2: through F2)", lambda v: _num(v["ratio_f0"], 2))
         line("worst-edge delay ns", lambda v: " / ".join(_num(v["worst_delay_ns"][k]) for k in cors))
         line("energy per cycle pJ", lambda v: " / ".join(_num(v["energy_cycle_pj"][k]) for k in cors))
         for n in NODES:

@@ -6,10 +6,10 @@
 #                          (build/study/c2_compare.json; runs in build/run/study/c2_compare)
 #   make c2-compare-check  the independent check, other decks (build/study/c2_compare_check.json);
 #                          tests/test_study_c2_compare.py judges the table against it
-# The bench runs STUDY_JOBS ngspice processes at once (default 1: make -jN runs the steps
-# side by side, each in one job slot); the check runs its sessions side by side on
-# $CHAR_JOBS or the cores (like char.keeper), so it leaves make's critical path.
-STUDY_JOBS ?= 1
+# The bench and the check each run their ngspice processes side by side on STUDY_JOBS,
+# else $CHAR_JOBS or the cores (like char.keeper): one job slot of make each, started
+# before the per-cell runs (the top Makefile's POOLED_FIRST), so neither is left at the end.
+STUDY_JOBS ?=
 STUDY_SRC := $(wildcard study/*.py study/benches/*.tmpl) char/common.py char/logic.py char/characterize.py \
   char/area.py cells/library.py cells/topologies.yaml spec.yaml
 
@@ -24,12 +24,13 @@ $(BUILD)/study/kit/.done: study/kit_pair.py study/c2_compare.py flow/extract.py 
 	touch $@
 
 c2-compare: $(BUILD)/study/c2_compare.json
-$(BUILD)/study/c2_compare.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done $(BUILD)/gds/.done $(STUDY_SRC)
-	time $(PY) -m study.c2_compare --jobs $(STUDY_JOBS) --out $@
+# every netlist by name, not through the stamp build/ext/.rc.done (char/char.mk CHAR_AFTER)
+$(BUILD)/study/c2_compare.json: $(BUILD)/study/kit/.done $(EXT_NETLISTS) $(BUILD)/gds/.done $(STUDY_SRC)
+	time $(PY) -m study.c2_compare $(if $(STUDY_JOBS),--jobs $(STUDY_JOBS)) --out $@
 
 c2-compare-check: $(BUILD)/study/c2_compare_check.json
-$(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(BUILD)/ext/.rc.done lib/lef/yarcs.lef $(STUDY_SRC)
-	time $(PY) -m study.c2_check --out $@
+$(BUILD)/study/c2_compare_check.json: $(BUILD)/study/kit/.done $(EXT_NETLISTS) lib/lef/yarcs.lef $(STUDY_SRC)
+	time $(PY) -m study.c2_check $(if $(STUDY_JOBS),--jobs $(STUDY_JOBS)) --out $@
 
 # the kit's reference cells of spec.yaml hardening.kit_references (study/qcrit_kit.py):
 # extracted from the kit's GDS in place, critical charge at every corner and drain area

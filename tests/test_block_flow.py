@@ -70,8 +70,11 @@ def test_rows_continuous_with_taps_at_ends():
         taps = [x for x, cw, c in cells if c == TAP]
         assert taps and taps[0] == x0 and taps[-1] + size[TAP] == x0 + w, \
             f"row y={y0 / 1000}: no tap at a row end"
+        # tapcell -distance D lays a checkerboard: in one row taps at most 2 D apart (the
+        # next row's offset by D), so every point of a row lies within D of a tap of its
+        # own row (D = 14 um inside latch-up's 15 um, LU.2 / LU.3; Magic checks the merged GDS)
         for a, b in zip(taps, taps[1:]):
-            assert (b - a) / 1000 <= dist, f"row y={y0 / 1000}: taps {a / 1000} and {b / 1000} too far apart"
+            assert (b - a) / 1000 <= 2 * dist, f"row y={y0 / 1000}: taps {a / 1000} and {b / 1000} too far apart"
 
 
 def test_netlist_has_the_join_tree_and_power():
@@ -80,7 +83,7 @@ def test_netlist_has_the_join_tree_and_power():
     on through a C2 whose B a tie-high holds high, then a buffer to y, and through a C2
     whose B an inverter of a tie-low holds high, then inverters and buffers to y1."""
     _, ports, insts = v2spice.parse_verilog(product("block.pwr.v").read_text())
-    assert ports == ["i0", "i1", "i2", "i3", "y", "y1", "y2", "VGND", "VPWR"]
+    assert ports == ["i0", "i1", "i2", "i3", "y", "y1", "y2", "y3", "VGND", "VPWR"]
     _, _, hand = v2spice.parse_verilog((ROOT / "block/block.v").read_text())
     routed = {i: (cell, conns) for cell, i, conns in insts}
     for cell, inst, conns in hand:
@@ -105,19 +108,28 @@ def test_netlist_has_the_join_tree_and_power():
     assert len(through) == 2, f"C2s passing {jy} on with B held high: {through}"
     bufs = [c for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].function == {"Y": "A"}]
     assert any(c["A"] in through and c["Y"] == "y" for c in bufs), "no buffer drives y from a pass C2"
-    # the folded C2s: per folding a tree C(C(i0,i1), C(i2,i3)) of folded cells, the three
-    # roots joined by a chain of folded asymmetric C2s, its end buffered to y2
+    # the folded C2s, per W group (spec.yaml folding): per folding a tree
+    # C(C(i0,i1), C(i2,i3)) of folded cells, the three roots joined by a chain of folded
+    # asymmetric C2s, its end buffered to y2 (the library's W) or y3 (x2)
+    from study.folding import w_group
     fold = [(cell, c) for cell, i, c in insts if CELLS.get(cell) and CELLS[cell].statetable and folded(cell)]
-    left = {c["Y"] for _, c in fold if (c["A"], c["B"]) == ("i0", "i1")}
-    right = {c["Y"] for _, c in fold if (c["A"], c["B"]) == ("i2", "i3")}
-    roots = {c["Y"] for _, c in fold if c["A"] in left and c["B"] in right}
-    assert len(left) == len(right) == len(roots) == 3, (left, right, roots)
-    chain = [c for cell, c in fold if CELLS[cell].statetable["next_state"].replace(" ", "") == "A&(B|IQ)"]
-    made = {c["Y"] for c in chain}
-    read = {c[p] for c in chain for p in ("A", "B")}
-    assert read - made - high == roots, f"the asymmetric chain reads {sorted(read - made)}, roots {sorted(roots)}"
-    end = made - read
-    assert len(end) == 1 and any(c["A"] in end and c["Y"] == "y2" for c in bufs), f"chain end {end} not buffered to y2"
+    by_group = {}
+    for cell, c in fold:
+        by_group.setdefault(w_group(CELLS[cell])["infix"], []).append((cell, c))
+    out_of = {"": "y2", "x2_": "y3"}
+    assert set(by_group) == set(out_of), sorted(by_group)
+    for g, members in by_group.items():
+        left = {c["Y"] for _, c in members if (c["A"], c["B"]) == ("i0", "i1")}
+        right = {c["Y"] for _, c in members if (c["A"], c["B"]) == ("i2", "i3")}
+        roots = {c["Y"] for _, c in members if c["A"] in left and c["B"] in right}
+        assert len(left) == len(right) == len(roots) == 3, (g, left, right, roots)
+        chain = [c for cell, c in members if CELLS[cell].statetable["next_state"].replace(" ", "") == "A&(B|IQ)"]
+        made = {c["Y"] for c in chain}
+        read = {c[p] for c in chain for p in ("A", "B")}
+        assert read - made - high == roots, f"{g}: the asymmetric chain reads {sorted(read - made)}, roots {sorted(roots)}"
+        end = made - read
+        assert len(end) == 1 and any(c["A"] in end and c["Y"] == out_of[g] for c in bufs), \
+            f"{g}: chain end {end} not buffered to {out_of[g]}"
     for cell, inst, conns in insts:
         assert conns["VPWR"] == conns["VPB"] == "VPWR", inst
         assert conns["VGND"] == conns["VNB"] == "VGND", inst

@@ -190,3 +190,32 @@ def test_planted_supply_side_reading_moves(cell, corner, tmp_path):
     mod = planted_characterize(tmp_path, 'leak_value(lk["g"], vdd, res_nw)', 'leak_value(-lk["i"], vdd, res_nw)',
                                "the leakage read at VDD, through the extracted resistors")
     assert network_moves(mod, cell, corner, tmp_path), f"{cell} at {corner}: the VDD-side reading did not move"
+
+
+# ---- a leakage point Sparse cannot solve, solved by the next attempt ---------------------
+def test_retry_stands_in_only_where_the_points_before_failed():
+    """Sparse converged: its figure, whatever the retries say; Sparse failed: the first
+    retry that converged (in RETRIES order); every attempt failed: still failed.  The
+    retries never stay in the results."""
+    r1, r2, r3 = (p for p, _, _ in characterize.RETRIES)
+    raw = {"sanity": {"i": "0"}}
+    for t, vals in (("leak11", "1234"), ("leak00", "5678"), ("leak01", "9abc"), ("leak10", "defg")):
+        for p, v in zip(("", r1, r2, r3), vals):
+            raw[p + t] = {"g": v}
+    failed = {"leak00", "leak01", r1 + "leak01", "leak10", r1 + "leak10", r2 + "leak10", r3 + "leak10",
+              r1 + "leak11"}
+    got, left = characterize.pick_leak(raw, failed)
+    assert got == {"sanity": {"i": "0"}, "leak11": {"g": "1"}, "leak00": {"g": "6"}, "leak01": {"g": "b"},
+                   "leak10": {"g": "d"}}
+    assert {t for t in left if t.startswith("leak")} == {"leak10"}
+
+
+def test_retries_differ_from_the_first_attempt():
+    """Each retry changes the solver or the tolerance of the leakage point (a retry equal
+    to the first attempt would fail where it does)."""
+    opts = characterize.leak_options()
+    seen = {(characterize.OP_SOLVER, opts)}
+    for p, solver, override in characterize.RETRIES:
+        o = opts if override is None else __import__("re").sub(r"\breltol=\S+", override, opts)
+        assert (solver, o) not in seen, p
+        seen.add((solver, o))

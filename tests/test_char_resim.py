@@ -499,3 +499,40 @@ def test_pin_charge_matches_ac_integral(corner, ind):
         ac = r["caps"][(s["pin"], others, s["y_before"])]
         assert checks.within(ac, s["pin_cap"], TOL["rel"]), \
             f"{corner} {s['pin']} {s['edge']} ({others}): charge {s['pin_cap']:.5f} pF, AC {ac:.5f} pF"
+
+
+# ---- the leakage points' solver retries (char/resim.py STATIC_ATTEMPTS): each state is read
+# from its first attempt that converged; a state whose every attempt fell back fails
+def _tags(n):
+    return [p + f"leak{n}" for p, _, _ in resim.STATIC_ATTEMPTS]
+
+
+def test_static_pick_takes_the_first_converged_attempt():
+    first = _tags(0)
+    # state 0 converged at once; state 1 only at the second retry
+    failed = set(_tags(1)[:2])
+    assert resim.pick_static(2, failed, "here") == [first[0], _tags(1)[2]]
+
+
+@pytest.mark.parametrize("n_failed", range(len(resim.STATIC_ATTEMPTS) + 1))
+def test_static_pick_edges(n_failed):
+    # one state of three fails its first n attempts; the others converge at once
+    failed = set(_tags(1)[:n_failed])
+    if n_failed == len(resim.STATIC_ATTEMPTS):
+        with pytest.raises(resim.CharError, match=r"here: .*leak1, nor any retry"):
+            resim.pick_static(3, failed, "here")
+    else:
+        assert resim.pick_static(3, failed, "here") == [_tags(0)[0], _tags(1)[n_failed], _tags(2)[0]]
+
+
+def test_static_deck_holds_every_attempt():
+    from char.testsupport import netlist
+    spec = load_spec()
+    cell = next(c for c in logic_cells() if library()[c].statetable)
+    lg = logic.Logic(library()[cell])
+    cor = resim.corner(next(iter(spec["corners"])), spec)
+    text, caps, keys = resim.static_deck(lg, netlist(cell), cor, spec, [])
+    for n in range(len(keys)):
+        for t in _tags(n):
+            assert f'echo "RES {t} ' in text
+    assert caps is None

@@ -106,7 +106,8 @@ def licons(n):
 def sd_name(cell, kind, r):
     if kind == "tap":
         return f"{cell}: tap column ({r['row']}-tap, net {r['net']})"
-    return f"{cell}: S/D column {r['column']} (x {r['x_um']:g} um, net {r['net']}, {r['row']} diffusion)"
+    strip = f", strip {r['strip']}" if "strip" in r else ""
+    return f"{cell}: S/D column {r['column']} (x {r['x_um']:g} um, net {r['net']}, {r['row']} diffusion{strip})"
 
 
 def problems(gds, plan):
@@ -215,10 +216,11 @@ def column_licons(gds, cell, r, key="diff_um"):
 @pytest.mark.parametrize("cell", LOGIC)
 def test_one_licon_removed_is_named(cell, tmp_path):
     """One licon taken out of the first multi-contact S/D column (its top one): the cell
-    and that column are named, with the count it holds."""
+    and that column are named, with the count it holds.  A cell whose every finger is of
+    the smallest bin holds one licon per column: its first column's only licon goes."""
     gds, plan = products(cell)
-    r = next((r for r in plan["sd"] if r["licons"] > 1), None)
-    assert r is not None, f"{cell}: no S/D column with more than one licon"
+    r = next((r for r in plan["sd"] if r["licons"] > 1), None) or plan["sd"][0]
+    assert r["licons"] >= 1, f"{cell}: S/D column {r} intends no licon"
     ps = column_licons(gds, cell, r)
     bad = problems(plant(gds, cell, tmp_path, remove=[ps[-1]]), plan)
     want = f"{sd_name(cell, 'sd', r)} holds {licons(r['licons'] - 1)}, intended {r['licons']}"

@@ -351,6 +351,42 @@ def test_removed_finger_drain_contact_is_caught_by_lvs(tmp_path, cell):
     print(f"caught by LVS ({msg}): {what}")
 
 
+SPLIT = [n for n in LOGIC if any(d.strips > 1 for d in CELLS[n].devices)]
+
+
+def test_split_cells_are_in_the_list():
+    assert SPLIT, "no cell with a split device (diffusion splitting) in the list"
+
+
+@pytest.mark.parametrize("cell", SPLIT)
+def test_dropped_strip_is_caught_by_lvs_on_w(tmp_path, cell):
+    """The strip away from the gap of one split gate column dropped (its channel's
+    diffusion removed): LVS fails on that device's W, a property error."""
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    pick = damage.split_strip(CELLS[cell], ly, top, _gen_record(cell), strip=1)
+    what = damage.drop_finger(ly, top, CELLS[cell], _gen_record(cell), pick)
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    assert r.property_errors, f"LVS failed, but not on W ({what}): {msg}"
+    print(f"caught by LVS on W ({msg}): {what} (strip 1)")
+
+
+@pytest.mark.parametrize("cell", SPLIT)
+def test_removed_strip_drain_contact_is_caught_by_lvs(tmp_path, cell):
+    """The only drain contact of one strip (away from the gap) of a split gate column
+    removed, the other strip's contact at that x kept: LVS fails."""
+    lib = damage.copy_lib(tmp_path / "lib")
+    ly, top = damage.open_cell(lib, cell)
+    pick = damage.split_strip(CELLS[cell], ly, top, _gen_record(cell), strip=1)
+    what = damage.remove_finger_drain_contact(ly, top, CELLS[cell], _gen_record(cell), pick)
+    damage.save(ly, lib, cell)
+    ok, msg, r = damage.lvs_gate(lib, tmp_path / "w", cell)
+    assert not ok, f"LVS missed the damage ({what}): {msg}"
+    print(f"caught by LVS ({msg}): {what} (strip 1)")
+
+
 # ------------------------------------------------------------------ the DRC batch hides nothing
 def test_drc_batch_names_the_planted_slot_only(tmp_path_factory):
     """The planted slot (its taps carry errors on both outer edges of the slot) fails in

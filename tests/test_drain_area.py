@@ -58,9 +58,12 @@ def limit(g):
 
 # ---------------------------------------------------------------- the products
 def test_cells_are_the_c2s_and_references():
-    # the four topologies, each at F0, F2, F2N and F2P
-    assert len(C2) == 16 and all(c.startswith("yarcs_c2") for c in C2)
-    assert {LIB[c].folding for c in C2} == {"F0", "F2", "F2N", "F2P"} and len({LIB[c].circuit for c in C2}) == 4
+    # the four topologies, each at F0, F2, F2N and F2P, and at twice the W (spec.yaml
+    # folding groups) at F2, F4 and F4S
+    from study.folding import topology
+    assert len(C2) == 28 and all(c.startswith("yarcs_c2") for c in C2)
+    assert {LIB[c].folding for c in C2} == {"F0", "F2", "F2N", "F2P", "F4", "F4S"}
+    assert len({LIB[c].circuit for c in C2}) == 8 and len({topology(LIB[c]) for c in C2}) == 4
     assert drain_area.cells(SPEC, LIB) == CELLS and "yarcs_inv_x1" in CELLS
 
 
@@ -146,7 +149,10 @@ def enlarged(gds, cell, out, net="YB", typ="n"):
         geo = drain_geometry.extract(gds, cell)
         names = cdl_names(LIB[cell], geo.devices)
         key = next(k for k, n in names.items() if n == net and k in geo.shapes)
-        box = next(geo.shapes[key][typ].each()).bbox()
+        # the net's region nearest its rail (a split cell's outer strip): the strip above
+        # or below it is another net's
+        boxes = [sh.bbox() for sh in geo.shapes[key][typ].each()]
+        box = min(boxes, key=lambda b: b.bottom) if typ == "n" else max(boxes, key=lambda b: b.top)
         pitch = round(PITCH_UM / ly.dbu)
         rect = (db.Box(box.left, box.bottom - pitch, box.right, box.bottom) if typ == "n" else
                 db.Box(box.left, box.top, box.right, box.top + pitch))

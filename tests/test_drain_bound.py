@@ -298,7 +298,7 @@ def test_planted_width_first_orientation_fails(tmp_path, name, net, typ):
     """A copy of the generator that draws the width-first orders (its placement goal's
     search skipped): the cell's storage net comes out past its bound, and the failure
     names the cell, the net, the type, the area and the bound."""
-    G = planted(tmp_path, "    ranked, visited2 = order_columns(cell, nets, cell.order, goal=goal)\n",
+    G = planted(tmp_path, "    ranked, visited2 = order_columns(cell, nets, cell.order, goal=goal, side=side)\n",
                 "    ranked, visited2 = orders, 0\n", "the placement goal is skipped: width-first orders only")
     gds, rec = draw_with(G, name, tmp_path)
     measured = drain_geometry.cdl_areas(CELLS[name], gds)["nets"]

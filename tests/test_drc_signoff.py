@@ -8,6 +8,8 @@ each count zero errors on every context; the contexts' own properties are checke
 the GDS, independently of the builder (the union of the groups makes every abutment the
 one-piece array makes); a lone cell, taps set just too far apart, and an error planted
 in one group must fail (the last named by its cell)."""
+import json
+import math
 import os
 import shutil
 
@@ -15,6 +17,7 @@ import klayout.db as db
 import pytest
 
 from flow import arrays, common, drc
+from rules.sky130_hv import v
 from products import fresh, make_inputs, require_fresh
 
 CELLS = common.library()
@@ -120,12 +123,19 @@ def _check_placed_rows(rows, what):
             assert abs(x0 / site - round(x0 / site)) < 1e-6
             edge = x1
         ends.add(round(edge, 3))
-        # latch-up: every point of the row within LU_UM of a tap centre (taps at most 2 LU_UM apart)
-        taps = [(x0 + x1) / 2 for x0, x1, name, *_ in row if name == TAP]
-        for a, b in zip(taps, taps[1:]):
-            assert b - a <= 2 * LU_UM, \
-                f"{what} row {r}: taps at {a:.2f} and {b:.2f} um are more than {2 * LU_UM} um apart"
     assert len(ends) == 1, f"{what}: rows of unequal length: {sorted(ends)}"
+    # latch-up (Magic LU.2 / LU.3 measure in the plane): every site of a row within LU_UM of
+    # a tap centre in its own row or in a row sharing one of its rails (the next row up or
+    # down, a row pitch away); the rows above and below the group (flow/arrays.py
+    # _guarded) tap the junctions of two cells wider together than a row's own reach
+    pitch = common.load_spec()["row"]["height_um"]
+    taps = {r: [(x0 + x1) / 2 for x0, x1, name, *_ in row if name == TAP] for r, row in rows.items()}
+    for r, row in rows.items():
+        near = [(t, 0.0) for t in taps[r]] + [(t, float(pitch)) for q in (r - 1, r + 1) for t in taps.get(q, [])]
+        for k in range(int(round(row[-1][1] / site)) + 1):
+            x = k * site
+            d = min(math.hypot(x - t, dy) for t, dy in near)
+            assert d <= LU_UM, f"{what} row {r}: x = {x:.2f} um lies {d:.2f} um from the nearest tap (> {LU_UM})"
 
 
 def _made(rows):
@@ -184,6 +194,48 @@ def test_array_is_placed_as_a_placer_would(tmp_path):
     one = _rows(_instances(arrays.build("array", tmp_path, cells=CELLS)))
     _check_placed_rows(one, "one-piece array")
     assert made == _made(one) == arrays.junctions(list(CELLS))
+
+
+def _lu_rows(gap_sites, guarded=False):
+    """Rows of tap | filler run of gap_sites | tap: two (N, FS), or guarded, one between two
+    rows of the same length whose one inner tap sits over the middle of the run."""
+    site = common.load_spec()["row"]["site"]["width_um"]
+    tw = 1 * site
+
+    def row(gaps, fy):
+        out, x = [], 0.0
+        for g in gaps:
+            out.append((x, x + tw, TAP, False, fy))
+            x += tw
+            out.append((x, x + g * site, "fill", False, fy))
+            x += g * site
+        out.append((x, x + tw, TAP, False, fy))
+        return out
+    if not guarded:
+        return {0: row([gap_sites], False), 1: row([gap_sites], True)}
+    half = (gap_sites - 1) // 2
+    guard = [half, gap_sites - 1 - half]
+    return {0: row(guard, False), 1: row([gap_sites], True), 2: row(guard, False)}
+
+
+@pytest.mark.parametrize("gap_sites, passes", [(60, True), (62, False)])
+def test_latch_up_reach_in_one_row(gap_sites, passes):
+    """Taps 61 sites apart (centre to centre 29.28 um) leave the middle 14.64 um from a tap;
+    63 sites apart (30.24 um), 15.12 um: past LU_UM."""
+    rows = _lu_rows(gap_sites)
+    if passes:
+        _check_placed_rows(rows, "planted")
+    else:
+        with pytest.raises(AssertionError, match=r"planted row \d: x = .* from the nearest tap"):
+            _check_placed_rows(rows, "planted")
+
+
+def test_latch_up_reach_through_the_next_row():
+    """A run too long for its own row's taps (80 sites) is reached from the rows sharing
+    its rails, one pitch away; the same run without them fails."""
+    _check_placed_rows(_lu_rows(80, guarded=True), "planted")
+    with pytest.raises(AssertionError, match=r"from the nearest tap"):
+        _check_placed_rows(_lu_rows(80), "planted")
 
 
 @pytest.mark.parametrize("n", [2, 5])
@@ -291,7 +343,15 @@ def test_lone_cells_are_not_clean_without_taps(tmp_path):
         return out
 
     mo, yo = own(m), own(y)
-    clean = [cell for cell in LOGIC if not mo[cell] or not yo[cell] or not any("LU." in i.category for i in mo[cell])]
+    # the deck's side rule applies where a cell's diffusion lies within hvdifftap.17 of
+    # its side (gen.json row record); a split-row cell keeps its diffusion diff_side_um
+    # (1.27 um) in, so alone it breaks no rule of the deck, only Magic's LU
+    enc = v("hvdifftap.17")
+    near = {cell for cell in LOGIC
+            if json.loads((common.GDS_DIR / f"{cell}.gen.json").read_text())["row"]["diff_side_um"] < enc}
+    clean = [cell for cell in LOGIC if not mo[cell] or (cell in near and not yo[cell])
+             or not any("LU." in i.category for i in mo[cell])]
+    assert near, "no cell's diffusion lies near its side: the deck's side rule is never exercised"
     assert not clean, "lone cells the checkers found clean (no LU error in Magic, or no deck error): " + ", ".join(
         f"{c} (magic {sorted({i.category for i in mo[c]})}, yarcs {sorted({i.category for i in yo[c]})})" for c in clean)
     print(f"{len(LOGIC)} lone cells, each with Magic LU and deck errors of its own "

@@ -15,6 +15,7 @@ from study import folding
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = library.load()
 GROUPS = folding.groups(CELLS)
+FAMILIES = folding.families(CELLS)
 SUFFIX = {"F0": "f0", "F2": "f2", "F2N": "f2n", "F2P": "f2p"}
 
 
@@ -152,9 +153,9 @@ def test_worst_edge_takes_the_largest_of_the_four():
 
 def test_report_section_names_every_variant_and_the_paper():
     text = "\n".join(folding.report_lines())
-    for _, members in GROUPS:
-        for f, n in members:
-            assert f"| {n} | {f} |" in text
+    for _, members in FAMILIES:
+        for g, f, n in members:
+            assert f"| {n} | {g.rstrip('_') or 'library'} | {f} |" in text
     assert "Table I" in text and folding.PAPER in text and "~1.5x" in text
     assert "stays one finger" in text
 
@@ -174,7 +175,7 @@ def test_drain_figures_trace_to_their_files():
             name = v["cell"]
             g = _json(folding.GDS_DIR / f"{name}.gen.json")
             assert v["drain_bound_um2"] == {n: g["drain_bound_um2"][n] for n in folding.NODES}
-            assert v["before"] == before[name]
+            assert v["before"] == before.get(name)
             da = _json(folding.DRAIN_DIR / f"{name}.json")
             e = _json(qcrit.out_path(name, d["corners"][0]))
             want = {}
@@ -193,7 +194,8 @@ def test_before_record_covers_every_variant():
     keys = {"width_um", "sites", "drain_um2", "sensitive_um2", "qcrit_min_fc", "worst_delay_ns", "energy_cycle_pj"}
     assert all(set(r) == keys for r in before.values())
     now = folding.record()
-    assert set(now) == names and all(set(r) == keys for r in now.values())
+    every = {n for _, members in FAMILIES for _, _, n in members}
+    assert set(now) == every and all(set(r) == keys for r in now.values())
 
 
 @pytest.mark.parametrize("cell,net,typ,want", [
@@ -207,7 +209,7 @@ def test_pairing_floor_hand_counted(cell, net, typ, want):
 def _variants(**bounds):
     """A planted group: F0 and F2 records with these drain bounds {folding: {net: {n, p}}}."""
     return {"yarcs_c2sym_f0": {"corners": ["tt"], "keeper": [], "variants": [
-        {"folding": f, "drain_bound_um2": b} for f, b in bounds.items()]}}
+        {"folding": f, "group": "", "drain_bound_um2": b} for f, b in bounds.items()]}}
 
 
 def test_shrink_sentences_follow_the_bounds():
@@ -240,11 +242,14 @@ def test_changed_lines_name_what_moved():
 
 def test_before_record_agrees_where_nothing_was_redrawn():
     """A variant whose storage-node drain is as its before record (its GDS was not
-    redrawn) has the record's width and least critical charge per corner today."""
+    redrawn) has the record's width and least critical charge per corner today; the
+    record holds the first group alone (the x2 group came after it)."""
     now = folding.record()
     import yaml
     before = yaml.safe_load(folding.BEFORE.read_text())
-    same = [n for n in now if now[n]["drain_um2"] == before[n]["drain_um2"]]
+    assert set(before) <= set(now) and set(now) - set(before) == {
+        n for _, members in FAMILIES for g, _, n in members if g != ""}
+    same = [n for n in before if now[n]["drain_um2"] == before[n]["drain_um2"]]
     assert len(same) >= 12, same
     for n in same:
         assert now[n]["width_um"] == before[n]["width_um"], n
@@ -260,3 +265,79 @@ def test_least_qcrit_is_the_least_in_either_order(order):
           ("ABY=111", {"qcrit_fc": None, "result": "no flip"})][::order]
     assert folding.least(dict(ms))["qcrit_fc"] == 20.5
     assert folding.least({}) is None
+
+
+# ------------------------------------------------------------------ the x2 group: F4S beside F4
+def test_families_hold_both_groups():
+    """Each C-element's family: F0, F2, F2N, F2P at the library's W, then F2, F4, F4S at
+    twice it (spec.yaml folding), every member of its topology (same devices and nets)."""
+    for f0, members in FAMILIES:
+        got = [(g, f) for g, f, _ in members]
+        assert got == [("", "F0"), ("", "F2"), ("", "F2N"), ("", "F2P"),
+                       ("x2_", "F2"), ("x2_", "F4"), ("x2_", "F4S")], (f0, got)
+        stem = f0[: -len("_f0")]
+        for g, f, n in members:
+            assert n == f"{stem}_{g}{f.lower()}"
+            assert folding.topology(CELLS[n]) == folding.topology(CELLS[f0])
+
+
+def test_x2_ratios_trace_to_their_files():
+    """ratio_ref: width over the group's reference (F0; x2: its F2); ratio_f0 through the
+    first group's twin of that reference, recomputed from gen.json."""
+    from char.common import load_spec
+    data = folding.table(load_spec(), CELLS)
+    for f0, d in data.items():
+        w = {(v["group"], v["folding"]): _json(folding.GDS_DIR / f"{v['cell']}.gen.json")["width_um"]
+             for v in d["variants"]}
+        for v in d["variants"]:
+            ref = ("", "F0") if v["group"] == "" else ("x2_", "F2")
+            r = w[(v["group"], v["folding"])] / w[ref]
+            assert v["ratio_ref"] == pytest.approx(r, abs=1e-4)
+            via = 1.0 if v["group"] == "" else w[("", "F2")] / w[("", "F0")]
+            assert v["ratio_f0"] == pytest.approx(r * via, abs=1e-4)
+
+
+def test_f4s_is_narrower_than_f4_for_every_topology():
+    from char.common import load_spec
+    data = folding.table(load_spec(), CELLS)
+    assert not folding.f4s_narrower(data), "\n".join(folding.f4s_narrower(data))
+    assert len(data) >= 4
+
+
+def _x2(data, f0, folding_):
+    return next(v for v in data[f0]["variants"] if v["group"] == "x2_" and v["folding"] == folding_)
+
+
+@pytest.mark.parametrize("delta,fails", [(0.0, True), (-0.48, False), (0.48, True)])
+def test_f4s_width_at_the_limit(delta, fails):
+    """One topology's F4S set to its F4's width (+ delta um): equal or wider fails, that
+    topology alone; one site narrower passes."""
+    from char.common import load_spec
+    data = copy.deepcopy(folding.table(load_spec(), CELLS))
+    f0 = next(iter(data))
+    f4, f4s = _x2(data, f0, "F4"), _x2(data, f0, "F4S")
+    f4s["width_um"] = round(f4["width_um"] + delta, 3)
+    got = folding.f4s_narrower(data)
+    assert got == ([f"{f4s['cell']}: {f4s['width_um']} um, not narrower than {f4['cell']} ({f4['width_um']} um)"]
+                   if fails else []), got
+
+
+def test_f4s_laid_out_as_f4_fails(tmp_path):
+    """A copy of the cell list whose F4S entry has no `split` (its four fingers in one
+    strip, as F4): the generator draws it, and the check fails naming the cell."""
+    import yaml
+    from char.common import load_spec
+    from generators import build_cells
+    topo = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())
+    name = next(n for n in topo["cells"] if n.endswith("_x2_f4s"))
+    del topo["cells"][name]["split"]
+    path = tmp_path / "topologies.yaml"
+    path.write_text(yaml.safe_dump(topo, sort_keys=False))
+    out = tmp_path / "gds"
+    build_cells.build([name], out=out, topo=path)
+    drawn = _json(out / f"{name}.gen.json")["width_um"]
+    data = copy.deepcopy(folding.table(load_spec(), CELLS))
+    f0 = next(f for f, d in data.items() if any(v["cell"] == name for v in d["variants"]))
+    _x2(data, f0, "F4S")["width_um"] = drawn
+    got = folding.f4s_narrower(data)
+    assert len(got) == 1 and got[0].startswith(f"{name}: {drawn} um, not narrower than"), got

@@ -1,6 +1,7 @@
 """GAPS.md, the one list CI prints, is complete and true: every folding variant the mission
-plans for every C-element of the cell list (F2, F2N, F2P at the library's W; F2, F4, F4S,
-F2N, F2P at twice the W) is built or has its row with the device count its F0's CDL gives;
+plans for every C-element of the cell list (spec.yaml folding: F2, F2N, F2P at the library's
+W; F2, F4, F4S, and F2N, F2P where they fit, at twice the W; study/folding.py plan) is built
+or has its row with the device count its F0's CDL gives;
 the phase-2 cells, the study's table,
 plots, floor and recommendation, the F4S-narrower-than-F4 test and the pin-assignment study
 each have a row until built; no row names a cell that exists.  Planted lists just past
@@ -12,16 +13,17 @@ import pytest
 import yaml
 
 from report import bench
+from study import folding
 
 ROOT = Path(__file__).resolve().parents[1]
 GAPS = ROOT / "GAPS.md"
 TOPO = yaml.safe_load((ROOT / "cells" / "topologies.yaml").read_text())["cells"]
-# the mission's folding plan: (group infix, variants), fingers per variant (n, p)
-PLAN = [("", ("f2", "f2n", "f2p")), ("x2_", ("f2", "f4", "f4s", "f2n", "f2p"))]
-FINGERS = {"f2": (2, 2), "f2n": (2, 1), "f2p": (1, 2), "f4": (4, 4), "f4s": (4, 4)}
+# the mission's folding plan (spec.yaml folding), variants that fit the row
+PLAN = [p for p in folding.plan() if p["fits"] and p["variant"] != "f0"]
+FINGERS = {p["variant"]: tuple(p["fingers"]) for p in PLAN}
 # the other items of the mission, each by a word its row holds
 ITEMS = ["mutex", "c3", "latch controller", "study table", "study plots",
-         "floor and recommendation", "F4S narrower than F4", "pin-assignment study"]
+         "floor and recommendation", "pin-assignment study"]
 KINDS = {"sequential", "combinational", "measurement", "study", "test", "figure", "view", "damage"}
 
 
@@ -53,11 +55,13 @@ def devices(f0, variant):
 
 
 def planned():
-    return [(f"yarcs_{stem}_{grp}{v}", f0, v) for f0, stem in c2_f0() for grp, vs in PLAN for v in vs]
+    return [(p["name"], p["f0"], p["variant"]) for p in PLAN]
 
 
-def check(text):
-    """Failures of a GAPS.md text (empty: it passes)."""
+def check(text, topo=None):
+    """Failures of a GAPS.md text (empty: it passes); topo: the built cells (default the
+    cell list's)."""
+    TOPO = topo if topo is not None else globals()["TOPO"]
     fails = []
     rs = rows(text)
     if [int(r[0]) for r in rs] != list(range(1, len(rs) + 1)):
@@ -87,21 +91,30 @@ def test_gaps_md_is_complete_and_true():
 
 
 def test_every_c2_topology_is_planned():
+    """Every C2 topology has F2, F2N, F2P at the library's W and F2, F4, F4S at twice it;
+    F2N and F2P at twice the W do not fit: an unfolded network of 1.68 um beside a folded
+    one of 0.84 um needs 2.52 um of the 2.445 um a single gate-contact level leaves (4.07 um
+    row: 0.535 um to the n diffusion, the 0.76 um well gap, 0.33 um nwell over the p top)."""
     assert {s for _, s in c2_f0()} >= {"c2sym", "c2wf", "c2vb", "c2asym"}
-    assert len(planned()) == 8 * len(c2_f0())
+    assert len(planned()) == 6 * len(c2_f0())
+    assert {(p["group"], p["variant"]) for p in PLAN} == \
+        {("", "f2"), ("", "f2n"), ("", "f2p"), ("x2_", "f2"), ("x2_", "f4"), ("x2_", "f4s")}
+    out = [p for p in folding.plan() if not p["fits"]]
+    assert {(p["group"], p["variant"]) for p in out} == {("x2_", "f2n"), ("x2_", "f2p")}
+    assert all(sum(p["stacks_um"]) == pytest.approx(2.52) for p in out)
 
 
-def _planted(tmp_path, text):
+def _planted(tmp_path, text, topo=None):
     p = tmp_path / "GAPS.md"
     p.write_text(text)
-    return check(p.read_text())
+    return check(p.read_text(), topo)
 
 
-def test_a_missing_variant_fails(tmp_path):
-    text = GAPS.read_text()
-    gone = planned()[-1][0]
-    lines = [l for l in text.splitlines() if f"`{gone}`" not in l]
-    # renumber so that only the missing row is wrong
+def _row(n, name, f0, v, count):
+    return f"| {n} | `{name}` | sequential | planted | {count} | built, every gate | not built | 15 |"
+
+
+def _renumber(lines):
     n, out = 0, []
     for l in lines:
         cols = l.strip().strip("|").split("|")
@@ -109,7 +122,20 @@ def test_a_missing_variant_fails(tmp_path):
             n += 1
             l = f"| {n} |" + "|".join(cols[1:]) + "|"
         out.append(l)
-    assert any(gone in f for f in _planted(tmp_path, "\n".join(out)))
+    return out
+
+
+def test_a_missing_variant_fails(tmp_path):
+    """The last planned variant neither in a copy of the cell list nor in GAPS.md fails,
+    that cell alone; with its row (right device count) the copy passes."""
+    gone, f0, v = planned()[-1]
+    topo = {n: e for n, e in TOPO.items() if n != gone}
+    # renumber so that only the missing row is wrong
+    text = "\n".join(_renumber([l for l in GAPS.read_text().splitlines() if f"`{gone}`" not in l]))
+    got = _planted(tmp_path, text, topo)
+    assert got == [f"{gone} is neither built nor in GAPS.md"], got
+    text = "\n".join(_renumber(text.splitlines() + [_row(0, gone, f0, v, devices(f0, v))]))
+    assert _planted(tmp_path, text, topo) == []
 
 
 def test_a_row_for_a_built_cell_fails(tmp_path):
@@ -121,12 +147,15 @@ def test_a_row_for_a_built_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("delta", [-1, 1])
 def test_a_wrong_device_count_fails(tmp_path, delta):
-    name, f0, v = next(p for p in planned() if p[0] not in TOPO)
-    text = GAPS.read_text()
+    """A planned variant taken out of a copy of the cell list, its row one device off
+    either way: that row fails on its count."""
+    name, f0, v = planned()[-1]
+    topo = {n: e for n, e in TOPO.items() if n != name}
+    lines = [l for l in GAPS.read_text().splitlines() if f"`{name}`" not in l]
     good = devices(f0, v)
-    bad = re.sub(rf"(\| `{name}` \|[^|]*\|[^|]*\| ){good} \|", rf"\g<1>{good + delta} |", text)
-    assert bad != text
-    assert any(name in f and "devices" in f for f in _planted(tmp_path, bad))
+    bad = "\n".join(_renumber(lines + [_row(0, name, f0, v, good + delta)]))
+    got = _planted(tmp_path, bad, topo)
+    assert got == [f"{name}: devices {good + delta}, its F0's CDL gives {good}"], got
 
 
 def test_a_missing_item_fails(tmp_path):

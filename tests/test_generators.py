@@ -22,6 +22,7 @@ from rules import sky130_hv as rt
 from generators import template as T
 from generators import build_cells, connect
 from products import fresh
+from tests import gaps_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -228,12 +229,54 @@ def overhead_ok(width, lower_bound):
     return lower_bound - 1e-9 <= width < lower_bound + T.SITE_W - 1e-9
 
 
+# a GAPS.md row of a cell drawn wider than the gate: "width over its column bound: <cell>",
+# its measured column "<width> um (<sites> sites)"
+WIDTH_ROW = re.compile(r"width over its column bound: (\S+)")
+
+
+def width_misses(text=None):
+    """{cell: width um as GAPS.md quotes it} of its width rows."""
+    out = {}
+    for item, measured in gaps_rows.rows(text):
+        m = WIDTH_ROW.fullmatch(item)
+        if m:
+            got = re.match(r"([\d.]+) um", measured)
+            out[m.group(1)] = float(got.group(1)) if got else None
+    return out
+
+
+def width_verdict(name, rec, listed):
+    """Failures of one cell's width: past the gate and not listed in GAPS.md with its
+    figure, or listed while it meets the gate (the row must go)."""
+    ok = overhead_ok(rec["width_um"], rec["lower_bound_um"])
+    if name in listed:
+        if ok:
+            return [f"GAPS.md lists {name} as wider than its column bound, but it meets the gate: the row must go"]
+        if listed[name] is None or abs(listed[name] - rec["width_um"]) > 1e-6:
+            return [f"{name}: {rec['width_um']} um drawn, GAPS.md quotes {listed[name]} um"]
+        return []
+    return [] if ok else [f"{name}: {rec['width_um']} um drawn, column bound {rec['lower_bound_um']} um + a site"]
+
+
 @pytest.mark.parametrize("cell", LOGIC)
 def test_width_within_a_site_of_the_lower_bound(cell):
-    """The generator's overhead over its columns' lower bound is the site rounding only."""
+    """The generator's overhead over its columns' lower bound is the site rounding only; a
+    cell past it is a listed row of GAPS.md quoting its width (it stays judged here)."""
     rec = gen_record(cell)
-    assert overhead_ok(rec["width_um"], rec["lower_bound_um"]), rec
+    fails = width_verdict(cell, rec, width_misses())
+    assert not fails, "\n".join(fails)
     assert abs(rec["width_um"] / T.SITE_W - rec["sites"]) < 1e-9
+
+
+def test_width_listing_judged():
+    """A cell one site past the gate fails unlisted, passes listed with its width, fails
+    listed with another width; a listed cell within the gate fails (the row must go)."""
+    rec = {"width_um": 5.68, "lower_bound_um": 5.20}
+    assert width_verdict("yarcs_x", rec, {}) and not width_verdict("yarcs_x", rec, {"yarcs_x": 5.68})
+    assert width_verdict("yarcs_x", rec, {"yarcs_x": 6.16})
+    assert width_verdict("yarcs_x", {"width_um": 5.60, "lower_bound_um": 5.20}, {"yarcs_x": 5.60})
+    text = "| 1 | width over its column bound: yarcs_x | figure | w | - | t | 5.68 um (12 sites) | 15 |\n"
+    assert width_misses(text) == {"yarcs_x": 5.68}
 
 
 @pytest.mark.parametrize("width,ok", [(5.20, True), (5.675, True), (5.68, False), (5.195, False)])
@@ -545,3 +588,46 @@ def test_router_refuses_its_own_contacts_too_close(gap_nm, ok):
     x1 = x0 if gap_nm == 0 else x0 + int(mc) + gap_nm
     b = G.box(x1, 2000, x1 + int(mc), 2000 + int(mc))
     assert s.fits("Y", {"mcon": [a, b]}) == ok
+
+
+# ------------------------------------------------------------------ n diffusion at the cell sides
+def test_hvntm_gap_hand_counted():
+    """Magic closes regenerated hvntm gaps by growing and shrinking 0.345 um (sky130A.tech
+    templayer hvntm_generate): n diffusions 0.7 + 2 x 0.185 - 0.005 = 1.065 um apart leave a
+    0.695 um gap, open and under hvntm.2."""
+    from generators import logic as L
+    assert L.HVNTM_GAP == 1065 and L.SIDE_NEAR == 530 and L.SIDE_FAR == 920
+    assert 2 * L.SIDE_NEAR < L.HVNTM_GAP < L.SIDE_FAR + L.nm(T.DIFF_SIDE)
+
+
+def ndiff_side_distances(cell):
+    """(left, right) um from the sides to the cell's n diffusion, by geometry on the GDS."""
+    ly = db.Layout()
+    ly.read(str(built(cell, ".gds")))
+    top = ly.cell(cell)
+    w = round(gen_record(cell)["width_um"] * 1000)
+    diff = db.Region(top.begin_shapes_rec(ly.layer(*rt.LAYERS["diff"]))).merged()
+    row = T.LogicRow(**{k: v for k, v in zip(("wn", "wp"), (library.row_w()["n"], library.row_w()["p"]))})
+    n = diff & db.Region(db.Box(-10, 0, w + 10, round((row.nwell_bot) * 1000)))
+    if n.is_empty():
+        return None, None
+    b = n.bbox()
+    return b.left / 1000, (w - b.right) / 1000
+
+
+def sides_fault(cell, sides):
+    from generators import logic as L
+    bad = [f"{cell}: n diffusion {d:g} um from its {s} side, in ({L.SIDE_NEAR / 1000:g}, {L.SIDE_FAR / 1000:g}) um"
+           for s, d in zip(("left", "right"), sides) if d is not None and L.SIDE_NEAR < round(d * 1000) < L.SIDE_FAR]
+    return bad
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_n_diffusion_clear_of_the_hvntm_gap_at_each_side(cell):
+    assert not sides_fault(cell, ndiff_side_distances(cell))
+
+
+@pytest.mark.parametrize("d,ok", [(0.53, True), (0.535, False), (0.915, False), (0.92, True)])
+def test_side_rule_edges(d, ok):
+    assert (not sides_fault("yarcs_x", (0.15, d))) == ok
+    assert (not sides_fault("yarcs_x", (d, None))) == ok

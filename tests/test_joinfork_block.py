@@ -60,17 +60,55 @@ def test_routed_block_is_the_netlist():
         assert {p: n for p, n in got[inst][1].items() if p in conns} == conns, inst
 
 
-def test_generator_deterministic(tmp_path):
+LIBS = sorted((common.REPO / "lib" / "liberty").glob("*.lib"))
+
+
+def _gen(seed, frac, caps=None):
     args = dict(B.generate)
-    args.pop("script")
-    a = gen_block.generate(B.top, args["seed"], args["c2"], args["inverters"], args["inputs"],
-                           args["outputs"], 8, CELLS)
-    assert a == gen_block.generate(B.top, args["seed"], args["c2"], args["inverters"], args["inputs"],
-                                   args["outputs"], 8, CELLS)
+    return gen_block.generate(B.top, seed, args["c2"], args["inverters"], args["inputs"], args["outputs"], 8,
+                              CELLS, caps or gen_block.liberty_caps(LIBS), frac)
+
+
+def test_generator_deterministic(tmp_path):
+    frac = B.generate["max_load_frac"]
+    a = _gen(B.generate["seed"], frac)
+    assert a == _gen(B.generate["seed"], frac)
     assert a == B.netlist.read_text(), "the built netlist is not the generator's output for its entry"
-    b = gen_block.generate(B.top, args["seed"] + 1, args["c2"], args["inverters"], args["inputs"],
-                           args["outputs"], 8, CELLS)
-    assert a != b
+    assert a != _gen(B.generate["seed"] + 1, frac)
+
+
+def _pin_loads(text, pin_cap):
+    load = {}
+    for cell, _, conns in v2spice.parse_verilog(text)[2]:
+        for p in CELLS[cell].inputs:
+            load[conns[p]] = load.get(conns[p], 0.0) + pin_cap[cell]
+    return load
+
+
+@pytest.mark.parametrize("frac", [0.75, 0.5])
+def test_generator_keeps_forked_loads_within_the_share(frac):
+    """Every net read more than once (a fork) holds at most frac x its driver's
+    max_capacitance of pins; with no share given, the same seed forks past it."""
+    pin_cap, max_cap = caps = gen_block.liberty_caps(LIBS)
+    lim = min(max_cap.values())
+    text = _gen(B.generate["seed"], frac, caps)
+    loads = _pin_loads(text, pin_cap)
+    reads = {}
+    for cell, _, conns in v2spice.parse_verilog(text)[2]:
+        for p in CELLS[cell].inputs:
+            reads[conns[p]] = reads.get(conns[p], 0) + 1
+    forked = [n for n in loads if reads[n] > 1]
+    assert forked and max(loads[n] for n in forked) <= frac * lim + 1e-9
+    free = _pin_loads(_gen(B.generate["seed"], None, caps), pin_cap)
+    assert max(free.values()) > frac * lim
+
+
+def test_generator_names_a_cell_without_capacitance():
+    pin_cap, max_cap = gen_block.liberty_caps(LIBS)
+    gone = sorted(C2)[0]
+    pin_cap.pop(gone)
+    with pytest.raises(SystemExit, match=gone):
+        _gen(1, 0.75, (pin_cap, max_cap))
 
 
 def test_generator_refuses_bad_counts(tmp_path):

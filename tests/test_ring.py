@@ -167,13 +167,15 @@ def folded_c2s():
 
 
 def test_folded_c2s_are_routed_in_the_join_blocks():
-    """Every C2 not in the ring is an unfolded C2's folding, and both join blocks hold it;
-    while there is one, GAPS.md lists the ring as not yet holding every cell."""
+    """Every C2 not in the ring is a folding of an unfolded C2's topology (its circuit at
+    any W: study/folding.py topology), and both join blocks hold it; while there is one,
+    GAPS.md lists the ring as not yet holding every cell."""
+    from study.folding import topology
     gaps = (common.REPO / "GAPS.md").read_text()
     assert not folded_c2s() or "| ring uses every cell |" in gaps, "GAPS.md: no row for the ring's missing cells"
-    f0 = {CELLS[n].circuit for n, c in CELLS.items() if c.statetable and c.folding == "F0"}
+    f0 = {topology(CELLS[n]) for n, c in CELLS.items() if c.statetable and c.folding == "F0"}
     for n in folded_c2s():
-        assert CELLS[n].circuit in f0, f"{n}: no unfolded C2 of its circuit"
+        assert topology(CELLS[n]) in f0, f"{n}: no unfolded C2 of its topology"
     for blk in ("block", "joinfork"):
         pwr = common.REPO / "build" / blk / f"{blk}.pwr.v"
         fresh([pwr], f"build/{blk}/.done", blk)

@@ -867,3 +867,525 @@ module yarcs_tielo (LO
   assign LO = 1'b0;
 endmodule
 `endcelldefine
+
+// yarcs_c2sym_x2_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_x2_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_x2_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_x2_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.328, 0.449);
+    (B +=> Y) = (0.347, 0.464);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2sym_x2_f4: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_x2_f4_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_x2_f4 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_x2_f4_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.414, 0.571);
+    (B +=> Y) = (0.427, 0.575);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2sym_x2_f4s: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2sym_x2_f4s_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2sym_x2_f4s (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2sym_x2_f4s_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.325, 0.453);
+    (B +=> Y) = (0.343, 0.468);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_x2_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_x2_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_x2_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_x2_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.292, 0.436);
+    (B +=> Y) = (0.315, 0.458);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_x2_f4: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_x2_f4_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_x2_f4 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_x2_f4_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.303, 0.483);
+    (B +=> Y) = (0.324, 0.501);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2wf_x2_f4s: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2wf_x2_f4s_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2wf_x2_f4s (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2wf_x2_f4s_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.274, 0.417);
+    (B +=> Y) = (0.294, 0.439);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_x2_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_x2_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_x2_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_x2_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.254, 0.282);
+    (B +=> Y) = (0.254, 0.280);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_x2_f4: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_x2_f4_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_x2_f4 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_x2_f4_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.325, 0.342);
+    (B +=> Y) = (0.322, 0.341);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2vb_x2_f4s: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&B | IQ&(A|B)).
+primitive yarcs_c2vb_x2_f4s_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : -;
+     0 x : 0 : -;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+     x 1 : 1 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2vb_x2_f4s (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2vb_x2_f4s_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.249, 0.279);
+    (B +=> Y) = (0.247, 0.276);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_x2_f2: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_x2_f2_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_x2_f2 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_x2_f2_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.338, 0.330);
+    (B +=> Y) = (0.336, 0.330);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_x2_f4: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_x2_f4_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_x2_f4 (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_x2_f4_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.404, 0.386);
+    (B +=> Y) = (0.398, 0.386);
+  endspecify
+endmodule
+`endcelldefine
+
+// yarcs_c2asym_x2_f4s: Y = IQ, next IQ from the Liberty statetable (cells/topologies.yaml next_state: A&(B | IQ)).
+primitive yarcs_c2asym_x2_f4s_udp (y, a, b);
+  output y;
+  reg y;
+  input a, b;
+  table
+  // a b : iq : iq+
+     0 0 : 0 : -;
+     0 0 : 1 : 0;
+     0 0 : x : 0;
+     0 1 : 0 : -;
+     0 1 : 1 : 0;
+     0 1 : x : 0;
+     0 x : 0 : -;
+     0 x : 1 : 0;
+     0 x : x : 0;
+     1 0 : 0 : -;
+     1 0 : 1 : -;
+     1 1 : 0 : 1;
+     1 1 : 1 : -;
+     1 1 : x : 1;
+     1 x : 1 : -;
+     x 0 : 0 : -;
+  endtable
+endprimitive
+
+`celldefine
+module yarcs_c2asym_x2_f4s (A, B, Y
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  yarcs_c2asym_x2_f4s_udp u_iq (Y, A, B);
+  specify
+    (A +=> Y) = (0.329, 0.327);
+    (B +=> Y) = (0.323, 0.327);
+  endspecify
+endmodule
+`endcelldefine

@@ -185,10 +185,10 @@ spec.yaml:
      source: "spec.yaml keeper_margin comment: the switch criterion, output within 10 % of its new rail"}
   - {key: keeper_margin.switch.within_ns, value: 10.0, loosen: up, step: 0.1,
      source: "spec.yaml keeper_margin comment: the limits are DC-bound (5, 10, 20 and 50 ns give the same limit W within 0.3 %)"}
-  - {key: keeper_margin.search.w_max_factor, value: 16, loosen: down, step: 1,
-     source: "spec.yaml keeper_margin comment: bisection in log W between the drawn W and 16 x drawn"}
-  - {key: keeper_margin.search.steps, value: 10, loosen: down, step: 1,
-     source: "spec.yaml keeper_margin comment: a fixed step count (the last bracket 16^(1/1024), 0.27 %)"}
+  - {key: keeper_margin.search.w_max_factor, value: 64, loosen: down, step: 1,
+     source: "spec.yaml keeper_margin comment: bisection in log W between the drawn W and 64 x drawn (16 left the x2 keeper C2s unbracketed)"}
+  - {key: keeper_margin.search.steps, value: 12, loosen: down, step: 1,
+     source: "spec.yaml keeper_margin comment: a fixed step count (the last bracket 64^(1/4096), 0.10 %)"}
   # ---- hardness criteria
   - {key: hardening.threshold_frac, value: 0.5, loosen: any, step: 0.01,
      source: "spec.yaml hardening comment: a drain is sensitive when reverse-biased (mid-rail), an output crossing it a transient"}

@@ -334,21 +334,28 @@ def finger_gates(ly, cell, gen_record):
     """[(device, finger index, "nfet"|"pfet", left net, right net, gate box)] of every
     finger, matched to the drawn gates (poly over diffusion) of its row left to right from
     the generator's record (build/gds/<cell>.gen.json: the column order, each finger's
-    left|right nets)."""
+    left|right nets).  A column of a split device (diffusion splitting) crosses stacked
+    strips: one gate per strip, each listed with its column's finger, the strip at the gap
+    first."""
     gates = _conductors(ly, cell)["gate"]
     row_mid = dbu(common.load_spec()["row"]["height_um"]) // 2
     out = []
     for typ, below in (("nfet", True), ("pfet", False)):
-        row = sorted((g.bbox() for g in gates.each() if (g.bbox().center().y < row_mid) == below),
-                     key=lambda b: b.left)
+        cols = {}
+        for g in gates.each():
+            b = g.bbox()
+            if (b.center().y < row_mid) == below:
+                cols.setdefault((b.left, b.right), []).append(b)
+        row = [sorted(bs, key=lambda b: -b.top if below else b.bottom) for _, bs in sorted(cols.items())]
         specs = [col[1] if typ == "nfet" else col[2] for col in gen_record["order"]]
         specs = [x for x in specs if x]
-        assert len(specs) == len(row), f"{cell.name}: {len(row)} {typ} gates drawn, {len(specs)} in the record"
-        for x, gate in zip(specs, row):
+        assert len(specs) == len(row), f"{cell.name}: {len(row)} {typ} gate columns drawn, {len(specs)} in the record"
+        for x, strips in zip(specs, row):
             dev, rest = x.split(".", 1)
             k, nets = rest.split(":", 1)
             left, right = nets.split("|")
-            out.append((dev, int(k), typ, left, right, gate))
+            for gate in strips:
+                out.append((dev, int(k), typ, left, right, gate))
     return out
 
 
@@ -390,22 +397,38 @@ def folded_finger(lib_cell, ly, cell, gen_record):
     raise AssertionError(f"{cell.name}: no device of two or more fingers")
 
 
-def drop_finger(ly, cell, lib_cell, gen_record):
+def split_strip(lib_cell, ly, cell, gen_record, strip=1):
+    """Strip `strip` (0: at the gap) of the first gate column, left to right in the n row
+    then the p row, of a split device: (device, finger index, type, left net, right net,
+    that strip's gate box)."""
+    strips = {d.name: d.strips for d in lib_cell.devices}
+    seen = {}
+    for f in finger_gates(ly, cell, gen_record):
+        if strips[f[0]] > 1:
+            i = seen[f[:3]] = seen.get(f[:3], -1) + 1
+            if i == strip:
+                return f
+    raise AssertionError(f"{cell.name}: no split device with a strip {strip}")
+
+
+def drop_finger(ly, cell, lib_cell, gen_record, pick=None):
     """One finger of a folded device dropped: the diffusion under its gate removed (the
     poly stays, over field), so that finger is no transistor and its two sides are two
-    islands; the device keeps its other fingers, W short by one finger's W."""
-    dev, k, typ, left, right, gate = folded_finger(lib_cell, ly, cell, gen_record)
+    islands; the device keeps its other fingers, W short by one finger's W.  In a split
+    device that finger is one strip of a gate column (finger_gates)."""
+    dev, k, typ, left, right, gate = pick or folded_finger(lib_cell, ly, cell, gen_record)
     _cut_diff(ly, cell, db.Box(gate.left, gate.bottom - 10, gate.right, gate.top + 10))
     d = next(x for x in lib_cell.devices if x.name == dev)
     return (f"{cell.name}: finger {k} of {dev} ({d.nf} x {d.w / d.nf:g} um, {left}|{right}) dropped: its "
             f"channel's diffusion {um(gate)} removed")
 
 
-def remove_finger_drain_contact(ly, cell, lib_cell, gen_record):
+def remove_finger_drain_contact(ly, cell, lib_cell, gen_record, pick=None):
     """Every licon of the contact on the drain side of one finger of a folded device (the
     finger folded_finger picks) removed: the drain of that finger (and of a finger sharing
-    the contact) reaches its net no longer."""
-    dev, k, typ, left, right, gate = folded_finger(lib_cell, ly, cell, gen_record)
+    the contact) reaches its net no longer.  In a split device the finger is one strip:
+    only that strip's licons go, its drain island's only contact."""
+    dev, k, typ, left, right, gate = pick or folded_finger(lib_cell, ly, cell, gen_record)
     d = next(x for x in lib_cell.devices if x.name == dev)
     drain = d.d
     assert drain in (left, right), f"{cell.name}: {dev} drain {drain} not beside its gate ({left}|{right})"

@@ -35,6 +35,18 @@ Width beside the lower bound the generator computes from each cell's columns (co
 | yarcs_buf_x4 | comb | 4.80 | 4.49 | 4.07 | 19.54 |
 | yarcs_tiehi | tie | 1.44 | 1.37 | 4.07 | 5.86 |
 | yarcs_tielo | tie | 1.44 | 1.37 | 4.07 | 5.86 |
+| yarcs_c2sym_x2_f2 | seq | 10.08 | 9.95 | 4.07 | 41.03 |
+| yarcs_c2sym_x2_f4 | seq | 19.68 | 19.31 | 4.07 | 80.10 |
+| yarcs_c2sym_x2_f4s | seq | 12.48 | 12.19 | 4.07 | 50.79 |
+| yarcs_c2wf_x2_f2 | seq | 7.20 | 7.09 | 4.07 | 29.30 |
+| yarcs_c2wf_x2_f4 | seq | 12.00 | 11.73 | 4.07 | 48.84 |
+| yarcs_c2wf_x2_f4s | seq | 10.08 | 9.88 | 4.07 | 41.03 |
+| yarcs_c2vb_x2_f2 | seq | 10.08 | 9.95 | 4.07 | 41.03 |
+| yarcs_c2vb_x2_f4 | seq | 19.68 | 19.31 | 4.07 | 80.10 |
+| yarcs_c2vb_x2_f4s | seq | 12.48 | 12.19 | 4.07 | 50.79 |
+| yarcs_c2asym_x2_f2 | seq | 7.20 | 6.83 | 4.07 | 29.30 |
+| yarcs_c2asym_x2_f4 | seq | 13.44 | 13.07 | 4.07 | 54.70 |
+| yarcs_c2asym_x2_f4s | seq | 10.08 | 9.07 | 4.07 | 41.03 |
 
 ## Delay, energy and leakage per corner
 
@@ -150,12 +162,84 @@ At input slew 0.4 ns, load 0.01 pF (bilinear in the committed Liberty tables). D
 | yarcs_buf_x1 | tt_025C_3v30 | A->Y | positive | 0.238 | 0.288 | 0.154 | 0.111 | 0.039 | 0.088 | 0.01216 |
 | yarcs_buf_x1 | ss_100C_3v00 | A->Y | positive | 0.328 | 0.360 | 0.207 | 0.151 | 0.028 | 0.067 | 0.1698 |
 | yarcs_buf_x1 | ff_n40C_3v60 | A->Y | positive | 0.177 | 0.240 | 0.116 | 0.086 | 0.059 | 0.119 | 0.0003425 |
-| yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.241 | 0.304 | 0.098 | 0.081 | 0.070 | 0.120 | 0.01824 |
-| yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.323 | 0.375 | 0.129 | 0.106 | 0.052 | 0.092 | 0.2534 |
-| yarcs_buf_x2 | ff_n40C_3v60 | A->Y | positive | 0.185 | 0.254 | 0.076 | 0.065 | 0.099 | 0.161 | 0.0005137 |
+| yarcs_buf_x2 | tt_025C_3v30 | A->Y | positive | 0.241 | 0.304 | 0.098 | 0.081 | 0.069 | 0.120 | 0.01824 |
+| yarcs_buf_x2 | ss_100C_3v00 | A->Y | positive | 0.323 | 0.375 | 0.129 | 0.106 | 0.052 | 0.093 | 0.2534 |
+| yarcs_buf_x2 | ff_n40C_3v60 | A->Y | positive | 0.185 | 0.253 | 0.076 | 0.065 | 0.098 | 0.161 | 0.0005137 |
 | yarcs_buf_x4 | tt_025C_3v30 | A->Y | positive | 0.298 | 0.370 | 0.084 | 0.079 | 0.152 | 0.208 | 0.0304 |
 | yarcs_buf_x4 | ss_100C_3v00 | A->Y | positive | 0.385 | 0.456 | 0.110 | 0.103 | 0.115 | 0.159 | 0.4219 |
 | yarcs_buf_x4 | ff_n40C_3v60 | A->Y | positive | 0.237 | 0.309 | 0.065 | 0.065 | 0.209 | 0.281 | 0.0008562 |
+| yarcs_c2sym_x2_f2 | tt_025C_3v30 | A->Y | positive | 0.344 | 0.495 | 0.202 | 0.132 | 0.092 | 0.266 | 0.02911 |
+| yarcs_c2sym_x2_f2 | tt_025C_3v30 | B->Y | positive | 0.374 | 0.530 | 0.202 | 0.131 | 0.105 | 0.261 | 0.02911 |
+| yarcs_c2sym_x2_f2 | ss_100C_3v00 | A->Y | positive | 0.485 | 0.666 | 0.275 | 0.182 | 0.073 | 0.213 | 0.4147 |
+| yarcs_c2sym_x2_f2 | ss_100C_3v00 | B->Y | positive | 0.517 | 0.698 | 0.275 | 0.182 | 0.084 | 0.209 | 0.4147 |
+| yarcs_c2sym_x2_f2 | ff_n40C_3v60 | A->Y | positive | 0.248 | 0.386 | 0.151 | 0.101 | 0.123 | 0.338 | 0.0008058 |
+| yarcs_c2sym_x2_f2 | ff_n40C_3v60 | B->Y | positive | 0.275 | 0.422 | 0.151 | 0.100 | 0.136 | 0.329 | 0.0008058 |
+| yarcs_c2sym_x2_f4 | tt_025C_3v30 | A->Y | positive | 0.431 | 0.614 | 0.269 | 0.175 | 0.153 | 0.348 | 0.0564 |
+| yarcs_c2sym_x2_f4 | tt_025C_3v30 | B->Y | positive | 0.461 | 0.640 | 0.269 | 0.175 | 0.155 | 0.349 | 0.0564 |
+| yarcs_c2sym_x2_f4 | ss_100C_3v00 | A->Y | positive | 0.628 | 0.867 | 0.378 | 0.251 | 0.124 | 0.280 | 0.5817 |
+| yarcs_c2sym_x2_f4 | ss_100C_3v00 | B->Y | positive | 0.648 | 0.878 | 0.378 | 0.251 | 0.126 | 0.280 | 0.5817 |
+| yarcs_c2sym_x2_f4 | ff_n40C_3v60 | A->Y | positive | 0.306 | 0.461 | 0.197 | 0.130 | 0.198 | 0.440 | 0.002342 |
+| yarcs_c2sym_x2_f4 | ff_n40C_3v60 | B->Y | positive | 0.338 | 0.497 | 0.197 | 0.129 | 0.198 | 0.437 | 0.002342 |
+| yarcs_c2sym_x2_f4s | tt_025C_3v30 | A->Y | positive | 0.338 | 0.499 | 0.204 | 0.135 | 0.103 | 0.281 | 0.0564 |
+| yarcs_c2sym_x2_f4s | tt_025C_3v30 | B->Y | positive | 0.368 | 0.534 | 0.204 | 0.134 | 0.116 | 0.275 | 0.0564 |
+| yarcs_c2sym_x2_f4s | ss_100C_3v00 | A->Y | positive | 0.498 | 0.696 | 0.287 | 0.194 | 0.081 | 0.223 | 0.5817 |
+| yarcs_c2sym_x2_f4s | ss_100C_3v00 | B->Y | positive | 0.528 | 0.727 | 0.287 | 0.194 | 0.092 | 0.220 | 0.5817 |
+| yarcs_c2sym_x2_f4s | ff_n40C_3v60 | A->Y | positive | 0.234 | 0.381 | 0.149 | 0.101 | 0.140 | 0.361 | 0.002342 |
+| yarcs_c2sym_x2_f4s | ff_n40C_3v60 | B->Y | positive | 0.263 | 0.417 | 0.148 | 0.100 | 0.154 | 0.350 | 0.002342 |
+| yarcs_c2wf_x2_f2 | tt_025C_3v30 | A->Y | positive | 0.295 | 0.487 | 0.219 | 0.155 | 0.111 | 0.240 | 0.02021 |
+| yarcs_c2wf_x2_f2 | tt_025C_3v30 | B->Y | positive | 0.329 | 0.533 | 0.221 | 0.154 | 0.132 | 0.231 | 0.02021 |
+| yarcs_c2wf_x2_f2 | ss_100C_3v00 | A->Y | positive | 0.426 | 0.631 | 0.300 | 0.210 | 0.091 | 0.184 | 0.2875 |
+| yarcs_c2wf_x2_f2 | ss_100C_3v00 | B->Y | positive | 0.465 | 0.675 | 0.300 | 0.209 | 0.107 | 0.177 | 0.2875 |
+| yarcs_c2wf_x2_f2 | ff_n40C_3v60 | A->Y | positive | 0.201 | 0.387 | 0.164 | 0.122 | 0.138 | 0.315 | 0.0005612 |
+| yarcs_c2wf_x2_f2 | ff_n40C_3v60 | B->Y | positive | 0.230 | 0.440 | 0.165 | 0.120 | 0.164 | 0.307 | 0.0005612 |
+| yarcs_c2wf_x2_f4 | tt_025C_3v30 | A->Y | positive | 0.308 | 0.530 | 0.213 | 0.163 | 0.099 | 0.289 | 0.03904 |
+| yarcs_c2wf_x2_f4 | tt_025C_3v30 | B->Y | positive | 0.343 | 0.573 | 0.213 | 0.162 | 0.122 | 0.276 | 0.03904 |
+| yarcs_c2wf_x2_f4 | ss_100C_3v00 | A->Y | positive | 0.462 | 0.724 | 0.298 | 0.231 | 0.081 | 0.224 | 0.4021 |
+| yarcs_c2wf_x2_f4 | ss_100C_3v00 | B->Y | positive | 0.497 | 0.761 | 0.298 | 0.231 | 0.099 | 0.214 | 0.4021 |
+| yarcs_c2wf_x2_f4 | ff_n40C_3v60 | A->Y | positive | 0.203 | 0.400 | 0.156 | 0.125 | 0.125 | 0.373 | 0.001629 |
+| yarcs_c2wf_x2_f4 | ff_n40C_3v60 | B->Y | positive | 0.235 | 0.454 | 0.156 | 0.122 | 0.153 | 0.359 | 0.001629 |
+| yarcs_c2wf_x2_f4s | tt_025C_3v30 | A->Y | positive | 0.273 | 0.465 | 0.204 | 0.149 | 0.099 | 0.243 | 0.03904 |
+| yarcs_c2wf_x2_f4s | tt_025C_3v30 | B->Y | positive | 0.304 | 0.512 | 0.204 | 0.147 | 0.120 | 0.236 | 0.03904 |
+| yarcs_c2wf_x2_f4s | ss_100C_3v00 | A->Y | positive | 0.417 | 0.633 | 0.287 | 0.210 | 0.081 | 0.188 | 0.4021 |
+| yarcs_c2wf_x2_f4s | ss_100C_3v00 | B->Y | positive | 0.452 | 0.677 | 0.287 | 0.209 | 0.097 | 0.182 | 0.4021 |
+| yarcs_c2wf_x2_f4s | ff_n40C_3v60 | A->Y | positive | 0.173 | 0.351 | 0.149 | 0.115 | 0.124 | 0.317 | 0.001628 |
+| yarcs_c2wf_x2_f4s | ff_n40C_3v60 | B->Y | positive | 0.201 | 0.407 | 0.149 | 0.111 | 0.149 | 0.312 | 0.001628 |
+| yarcs_c2vb_x2_f2 | tt_025C_3v30 | A->Y | positive | 0.249 | 0.317 | 0.209 | 0.114 | 0.093 | 0.261 | 0.03436 |
+| yarcs_c2vb_x2_f2 | tt_025C_3v30 | B->Y | positive | 0.249 | 0.315 | 0.209 | 0.114 | 0.090 | 0.261 | 0.03436 |
+| yarcs_c2vb_x2_f2 | ss_100C_3v00 | A->Y | positive | 0.366 | 0.422 | 0.285 | 0.155 | 0.074 | 0.204 | 0.4875 |
+| yarcs_c2vb_x2_f2 | ss_100C_3v00 | B->Y | positive | 0.366 | 0.420 | 0.285 | 0.155 | 0.073 | 0.204 | 0.4875 |
+| yarcs_c2vb_x2_f2 | ff_n40C_3v60 | A->Y | positive | 0.165 | 0.245 | 0.157 | 0.089 | 0.119 | 0.331 | 0.0009556 |
+| yarcs_c2vb_x2_f2 | ff_n40C_3v60 | B->Y | positive | 0.164 | 0.243 | 0.157 | 0.089 | 0.115 | 0.331 | 0.0009556 |
+| yarcs_c2vb_x2_f4 | tt_025C_3v30 | A->Y | positive | 0.322 | 0.382 | 0.293 | 0.152 | 0.146 | 0.348 | 0.06652 |
+| yarcs_c2vb_x2_f4 | tt_025C_3v30 | B->Y | positive | 0.319 | 0.381 | 0.292 | 0.153 | 0.154 | 0.343 | 0.06652 |
+| yarcs_c2vb_x2_f4 | ss_100C_3v00 | A->Y | positive | 0.482 | 0.527 | 0.411 | 0.217 | 0.119 | 0.281 | 0.6834 |
+| yarcs_c2vb_x2_f4 | ss_100C_3v00 | B->Y | positive | 0.478 | 0.526 | 0.411 | 0.218 | 0.126 | 0.277 | 0.6834 |
+| yarcs_c2vb_x2_f4 | ff_n40C_3v60 | A->Y | positive | 0.213 | 0.288 | 0.215 | 0.116 | 0.184 | 0.437 | 0.002777 |
+| yarcs_c2vb_x2_f4 | ff_n40C_3v60 | B->Y | positive | 0.210 | 0.288 | 0.213 | 0.116 | 0.193 | 0.431 | 0.002777 |
+| yarcs_c2vb_x2_f4s | tt_025C_3v30 | A->Y | positive | 0.241 | 0.314 | 0.210 | 0.115 | 0.098 | 0.272 | 0.06652 |
+| yarcs_c2vb_x2_f4s | tt_025C_3v30 | B->Y | positive | 0.238 | 0.311 | 0.210 | 0.115 | 0.097 | 0.270 | 0.06652 |
+| yarcs_c2vb_x2_f4s | ss_100C_3v00 | A->Y | positive | 0.372 | 0.433 | 0.295 | 0.162 | 0.078 | 0.211 | 0.6834 |
+| yarcs_c2vb_x2_f4s | ss_100C_3v00 | B->Y | positive | 0.368 | 0.429 | 0.295 | 0.162 | 0.077 | 0.210 | 0.6834 |
+| yarcs_c2vb_x2_f4s | ff_n40C_3v60 | A->Y | positive | 0.150 | 0.237 | 0.154 | 0.088 | 0.128 | 0.348 | 0.002777 |
+| yarcs_c2vb_x2_f4s | ff_n40C_3v60 | B->Y | positive | 0.147 | 0.234 | 0.153 | 0.088 | 0.125 | 0.345 | 0.002777 |
+| yarcs_c2asym_x2_f2 | tt_025C_3v30 | A->Y | positive | 0.353 | 0.401 | 0.217 | 0.110 | 0.132 | 0.252 | 0.02413 |
+| yarcs_c2asym_x2_f2 | tt_025C_3v30 | B->Y | positive | 0.359 | - | 0.217 | - | 0.130 | - | 0.02413 |
+| yarcs_c2asym_x2_f2 | ss_100C_3v00 | A->Y | positive | 0.496 | 0.503 | 0.296 | 0.150 | 0.105 | 0.200 | 0.3432 |
+| yarcs_c2asym_x2_f2 | ss_100C_3v00 | B->Y | positive | 0.497 | - | 0.296 | - | 0.104 | - | 0.3432 |
+| yarcs_c2asym_x2_f2 | ff_n40C_3v60 | A->Y | positive | 0.257 | 0.332 | 0.162 | 0.088 | 0.172 | 0.325 | 0.0006721 |
+| yarcs_c2asym_x2_f2 | ff_n40C_3v60 | B->Y | positive | 0.263 | - | 0.162 | - | 0.168 | - | 0.0006721 |
+| yarcs_c2asym_x2_f4 | tt_025C_3v30 | A->Y | positive | 0.422 | 0.457 | 0.267 | 0.138 | 0.182 | 0.332 | 0.04679 |
+| yarcs_c2asym_x2_f4 | tt_025C_3v30 | B->Y | positive | 0.426 | - | 0.268 | - | 0.176 | - | 0.04679 |
+| yarcs_c2asym_x2_f4 | ss_100C_3v00 | A->Y | positive | 0.616 | 0.598 | 0.378 | 0.196 | 0.146 | 0.266 | 0.4818 |
+| yarcs_c2asym_x2_f4 | ss_100C_3v00 | B->Y | positive | 0.606 | - | 0.378 | - | 0.141 | - | 0.4818 |
+| yarcs_c2asym_x2_f4 | ff_n40C_3v60 | A->Y | positive | 0.299 | 0.368 | 0.194 | 0.106 | 0.235 | 0.424 | 0.001955 |
+| yarcs_c2asym_x2_f4 | ff_n40C_3v60 | B->Y | positive | 0.307 | - | 0.195 | - | 0.226 | - | 0.001955 |
+| yarcs_c2asym_x2_f4s | tt_025C_3v30 | A->Y | positive | 0.344 | 0.397 | 0.206 | 0.107 | 0.130 | 0.265 | 0.04679 |
+| yarcs_c2asym_x2_f4s | tt_025C_3v30 | B->Y | positive | 0.344 | - | 0.207 | - | 0.128 | - | 0.04679 |
+| yarcs_c2asym_x2_f4s | ss_100C_3v00 | A->Y | positive | 0.502 | 0.512 | 0.289 | 0.149 | 0.102 | 0.208 | 0.4828 |
+| yarcs_c2asym_x2_f4s | ss_100C_3v00 | B->Y | positive | 0.494 | - | 0.290 | - | 0.100 | - | 0.4828 |
+| yarcs_c2asym_x2_f4s | ff_n40C_3v60 | A->Y | positive | 0.242 | 0.323 | 0.151 | 0.084 | 0.175 | 0.345 | 0.001955 |
+| yarcs_c2asym_x2_f4s | ff_n40C_3v60 | B->Y | positive | 0.245 | - | 0.151 | - | 0.170 | - | 0.001955 |
 
 Tie cells (no timing arcs): the DC test of spec.yaml characterisation.tie_dc (10 uA sourced by a tie-high, sunk by a tie-low, output within 100 mV of its rail).
 
@@ -182,7 +266,7 @@ The kit's cells carry their own taps; a yarcs cell is charged a share of a yarcs
 | kit inv_4 | 15.63 | 15.63 | 0.01798 | 0.128 | 0.087 | 0.155 | 0.141 | 0.197 | 0.196 |
 | yarcs_buf_x1 | 9.77 | 10.12 | 0.00453 | 0.238 | 0.288 | 0.328 | 0.360 | 0.127 | 0.096 |
 | kit buf_1 | 9.77 | 9.77 | 0.00289 | 0.277 | 0.342 | 0.437 | 0.482 | 0.112 | 0.091 |
-| yarcs_buf_x2 | 13.68 | 14.16 | 0.00453 | 0.241 | 0.304 | 0.323 | 0.375 | 0.190 | 0.145 |
+| yarcs_buf_x2 | 13.68 | 14.16 | 0.00458 | 0.241 | 0.304 | 0.323 | 0.375 | 0.189 | 0.144 |
 | kit buf_2 | 13.68 | 13.68 | 0.00244 | 0.309 | 0.375 | 0.480 | 0.522 | 0.180 | 0.143 |
 | yarcs_buf_x4 | 19.54 | 20.23 | 0.00453 | 0.298 | 0.370 | 0.385 | 0.456 | 0.360 | 0.274 |
 | kit buf_4 | 19.54 | 19.54 | 0.00453 | 0.321 | 0.354 | 0.459 | 0.474 | 0.367 | 0.292 |
@@ -365,6 +449,135 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 |  | leakage ABY=100 nW | 0.0243 | 0.338 | 0.000685 |
 |  | leakage ABY=101 nW | 0.0123 | 0.178 | 0.000343 |
 |  | leakage ABY=111 nW | 0.0122 | 0.174 | 0.000343 |
+| yarcs_c2sym_x2_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.329 / 0.347 | 0.459 / 0.474 | 0.244 / 0.262 |
+|  | transition rise ns, A last / B last | 0.199 / 0.199 | 0.273 / 0.273 | 0.149 / 0.149 |
+|  | delay fall ns, A last / B last | 0.450 / 0.464 | 0.628 / 0.639 | 0.335 / 0.352 |
+|  | transition fall ns, A last / B last | 0.130 / 0.130 | 0.182 / 0.182 | 0.098 / 0.098 |
+|  | energy per cycle pJ | 0.469 | 0.386 | 0.568 |
+|  | leakage ABY=000 nW | 0.00898 | 0.181 | 0.000172 |
+|  | leakage ABY=010 nW | 0.044 | 0.613 | 0.00124 |
+|  | leakage ABY=011 nW | 0.0244 | 0.344 | 0.000686 |
+|  | leakage ABY=100 nW | 0.0486 | 0.671 | 0.00137 |
+|  | leakage ABY=101 nW | 0.0244 | 0.343 | 0.000686 |
+|  | leakage ABY=111 nW | 0.0243 | 0.337 | 0.000686 |
+| yarcs_c2sym_x2_f4 (yarcs, 80.10 um2) | delay rise ns, A last / B last | 0.415 / 0.427 | 0.599 / 0.601 | 0.301 / 0.319 |
+|  | transition rise ns, A last / B last | 0.267 / 0.267 | 0.378 / 0.378 | 0.195 / 0.195 |
+|  | delay fall ns, A last / B last | 0.574 / 0.575 | 0.830 / 0.821 | 0.414 / 0.425 |
+|  | transition fall ns, A last / B last | 0.174 / 0.174 | 0.251 / 0.251 | 0.128 / 0.128 |
+|  | energy per cycle pJ | 0.631 | 0.518 | 0.764 |
+|  | leakage ABY=000 nW | 0.0163 | 0.238 | 0.000462 |
+|  | leakage ABY=010 nW | 0.0853 | 0.861 | 0.0036 |
+|  | leakage ABY=011 nW | 0.0475 | 0.485 | 0.002 |
+|  | leakage ABY=100 nW | 0.0946 | 0.947 | 0.004 |
+|  | leakage ABY=101 nW | 0.0475 | 0.484 | 0.002 |
+|  | leakage ABY=111 nW | 0.0473 | 0.476 | 0.002 |
+| yarcs_c2sym_x2_f4s (yarcs, 50.79 um2) | delay rise ns, A last / B last | 0.326 / 0.343 | 0.472 / 0.486 | 0.234 / 0.253 |
+|  | transition rise ns, A last / B last | 0.201 / 0.201 | 0.286 / 0.286 | 0.147 / 0.146 |
+|  | delay fall ns, A last / B last | 0.454 / 0.468 | 0.659 / 0.670 | 0.328 / 0.346 |
+|  | transition fall ns, A last / B last | 0.133 / 0.134 | 0.194 / 0.194 | 0.098 / 0.098 |
+|  | energy per cycle pJ | 0.493 | 0.405 | 0.600 |
+|  | leakage ABY=000 nW | 0.0163 | 0.238 | 0.000462 |
+|  | leakage ABY=010 nW | 0.0853 | 0.861 | 0.0036 |
+|  | leakage ABY=011 nW | 0.0475 | 0.485 | 0.002 |
+|  | leakage ABY=100 nW | 0.0946 | 0.947 | 0.004 |
+|  | leakage ABY=101 nW | 0.0475 | 0.484 | 0.002 |
+|  | leakage ABY=111 nW | 0.0473 | 0.476 | 0.002 |
+| yarcs_c2wf_x2_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.293 / 0.314 | 0.408 / 0.428 | 0.213 / 0.234 |
+|  | transition rise ns, A last / B last | 0.217 / 0.217 | 0.297 / 0.297 | 0.162 / 0.163 |
+|  | delay fall ns, A last / B last | 0.438 / 0.458 | 0.584 / 0.606 | 0.338 / 0.360 |
+|  | transition fall ns, A last / B last | 0.153 / 0.153 | 0.209 / 0.209 | 0.118 / 0.118 |
+|  | energy per cycle pJ | 0.456 | 0.367 | 0.564 |
+|  | leakage ABY=000 nW | 0.0036 | 0.0793 | 6.65e-05 |
+|  | leakage ABY=010 nW | 0.02 | 0.289 | 0.000555 |
+|  | leakage ABY=011 nW | 0.0243 | 0.338 | 0.000685 |
+|  | leakage ABY=100 nW | 0.0247 | 0.347 | 0.00069 |
+|  | leakage ABY=101 nW | 0.0243 | 0.337 | 0.000685 |
+|  | leakage ABY=111 nW | 0.0243 | 0.334 | 0.000685 |
+| yarcs_c2wf_x2_f4 (yarcs, 48.84 um2) | delay rise ns, A last / B last | 0.304 / 0.323 | 0.441 / 0.453 | 0.217 / 0.237 |
+|  | transition rise ns, A last / B last | 0.209 / 0.209 | 0.296 / 0.296 | 0.153 / 0.153 |
+|  | delay fall ns, A last / B last | 0.485 / 0.501 | 0.680 / 0.694 | 0.358 / 0.378 |
+|  | transition fall ns, A last / B last | 0.162 / 0.162 | 0.231 / 0.231 | 0.121 / 0.120 |
+|  | energy per cycle pJ | 0.491 | 0.396 | 0.606 |
+|  | leakage ABY=000 nW | 0.00626 | 0.101 | 0.00017 |
+|  | leakage ABY=010 nW | 0.0384 | 0.4 | 0.0016 |
+|  | leakage ABY=011 nW | 0.0473 | 0.477 | 0.002 |
+|  | leakage ABY=100 nW | 0.0477 | 0.486 | 0.002 |
+|  | leakage ABY=101 nW | 0.0473 | 0.476 | 0.002 |
+|  | leakage ABY=111 nW | 0.0472 | 0.472 | 0.002 |
+| yarcs_c2wf_x2_f4s (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.275 / 0.293 | 0.400 / 0.416 | 0.192 / 0.211 |
+|  | transition rise ns, A last / B last | 0.200 / 0.200 | 0.284 / 0.284 | 0.146 / 0.147 |
+|  | delay fall ns, A last / B last | 0.418 / 0.439 | 0.588 / 0.608 | 0.309 / 0.333 |
+|  | transition fall ns, A last / B last | 0.146 / 0.146 | 0.209 / 0.209 | 0.108 / 0.108 |
+|  | energy per cycle pJ | 0.444 | 0.359 | 0.547 |
+|  | leakage ABY=000 nW | 0.00626 | 0.101 | 0.00017 |
+|  | leakage ABY=010 nW | 0.0384 | 0.4 | 0.0016 |
+|  | leakage ABY=011 nW | 0.0473 | 0.477 | 0.002 |
+|  | leakage ABY=100 nW | 0.0477 | 0.486 | 0.002 |
+|  | leakage ABY=101 nW | 0.0473 | 0.476 | 0.002 |
+|  | leakage ABY=111 nW | 0.0472 | 0.472 | 0.002 |
+| yarcs_c2vb_x2_f2 (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.255 / 0.255 | 0.355 / 0.355 | 0.184 / 0.184 |
+|  | transition rise ns, A last / B last | 0.208 / 0.208 | 0.282 / 0.282 | 0.156 / 0.155 |
+|  | delay fall ns, A last / B last | 0.283 / 0.281 | 0.381 / 0.379 | 0.217 / 0.215 |
+|  | transition fall ns, A last / B last | 0.108 / 0.108 | 0.152 / 0.152 | 0.083 / 0.084 |
+|  | energy per cycle pJ | 0.473 | 0.383 | 0.572 |
+|  | leakage ABY=000 nW | 0.00649 | 0.138 | 0.000123 |
+|  | leakage ABY=010 nW | 0.0633 | 0.879 | 0.00178 |
+|  | leakage ABY=011 nW | 0.0244 | 0.347 | 0.000686 |
+|  | leakage ABY=100 nW | 0.0633 | 0.879 | 0.00178 |
+|  | leakage ABY=101 nW | 0.0244 | 0.347 | 0.000686 |
+|  | leakage ABY=111 nW | 0.0243 | 0.336 | 0.000686 |
+| yarcs_c2vb_x2_f4 (yarcs, 80.10 um2) | delay rise ns, A last / B last | 0.327 / 0.323 | 0.465 / 0.461 | 0.233 / 0.230 |
+|  | transition rise ns, A last / B last | 0.291 / 0.292 | 0.409 / 0.409 | 0.214 / 0.214 |
+|  | delay fall ns, A last / B last | 0.344 / 0.343 | 0.480 / 0.479 | 0.258 / 0.257 |
+|  | transition fall ns, A last / B last | 0.148 / 0.149 | 0.215 / 0.216 | 0.110 / 0.110 |
+|  | energy per cycle pJ | 0.633 | 0.516 | 0.762 |
+|  | leakage ABY=000 nW | 0.0117 | 0.18 | 0.00033 |
+|  | leakage ABY=010 nW | 0.122 | 1.23 | 0.00517 |
+|  | leakage ABY=011 nW | 0.0476 | 0.49 | 0.002 |
+|  | leakage ABY=100 nW | 0.122 | 1.23 | 0.00517 |
+|  | leakage ABY=101 nW | 0.0476 | 0.49 | 0.002 |
+|  | leakage ABY=111 nW | 0.0473 | 0.475 | 0.002 |
+| yarcs_c2vb_x2_f4s (yarcs, 50.79 um2) | delay rise ns, A last / B last | 0.250 / 0.248 | 0.362 / 0.359 | 0.174 / 0.171 |
+|  | transition rise ns, A last / B last | 0.209 / 0.209 | 0.293 / 0.293 | 0.152 / 0.152 |
+|  | delay fall ns, A last / B last | 0.281 / 0.278 | 0.392 / 0.388 | 0.209 / 0.207 |
+|  | transition fall ns, A last / B last | 0.109 / 0.109 | 0.159 / 0.159 | 0.082 / 0.082 |
+|  | energy per cycle pJ | 0.489 | 0.396 | 0.592 |
+|  | leakage ABY=000 nW | 0.0117 | 0.18 | 0.00033 |
+|  | leakage ABY=010 nW | 0.122 | 1.23 | 0.00517 |
+|  | leakage ABY=011 nW | 0.0476 | 0.49 | 0.002 |
+|  | leakage ABY=100 nW | 0.122 | 1.23 | 0.00517 |
+|  | leakage ABY=101 nW | 0.0476 | 0.49 | 0.002 |
+|  | leakage ABY=111 nW | 0.0473 | 0.475 | 0.002 |
+| yarcs_c2asym_x2_f2 (yarcs, 29.30 um2) | delay rise ns, A last / B last | 0.339 / 0.336 | 0.473 / 0.459 | 0.251 / 0.253 |
+|  | transition rise ns, A last / B last | 0.214 / 0.214 | 0.294 / 0.294 | 0.160 / 0.160 |
+|  | delay fall ns, A last / B last | 0.311 / n/a | 0.404 / n/a | 0.250 / n/a |
+|  | transition fall ns, A last / B last | 0.103 / n/a | 0.143 / n/a | 0.079 / n/a |
+|  | energy per cycle pJ | 0.464 | 0.381 | 0.566 |
+|  | leakage ABY=000 nW | 0.00355 | 0.079 | 6.75e-05 |
+|  | leakage ABY=010 nW | 0.0197 | 0.283 | 0.000551 |
+|  | leakage ABY=100 nW | 0.0486 | 0.671 | 0.00137 |
+|  | leakage ABY=101 nW | 0.0244 | 0.344 | 0.000686 |
+|  | leakage ABY=111 nW | 0.0243 | 0.34 | 0.000686 |
+| yarcs_c2asym_x2_f4 (yarcs, 54.70 um2) | delay rise ns, A last / B last | 0.406 / 0.398 | 0.589 / 0.563 | 0.292 / 0.293 |
+|  | transition rise ns, A last / B last | 0.265 / 0.265 | 0.377 / 0.377 | 0.192 / 0.192 |
+|  | delay fall ns, A last / B last | 0.365 / n/a | 0.497 / n/a | 0.283 / n/a |
+|  | transition fall ns, A last / B last | 0.130 / n/a | 0.187 / n/a | 0.096 / n/a |
+|  | energy per cycle pJ | 0.592 | 0.486 | 0.720 |
+|  | leakage ABY=000 nW | 0.00642 | 0.103 | 0.000179 |
+|  | leakage ABY=010 nW | 0.0381 | 0.395 | 0.0016 |
+|  | leakage ABY=100 nW | 0.0946 | 0.947 | 0.004 |
+|  | leakage ABY=101 nW | 0.0475 | 0.485 | 0.002 |
+|  | leakage ABY=111 nW | 0.0474 | 0.48 | 0.002 |
+| yarcs_c2asym_x2_f4s (yarcs, 41.03 um2) | delay rise ns, A last / B last | 0.330 / 0.323 | 0.478 / 0.457 | 0.238 / 0.237 |
+|  | transition rise ns, A last / B last | 0.203 / 0.203 | 0.287 / 0.287 | 0.148 / 0.149 |
+|  | delay fall ns, A last / B last | 0.307 / n/a | 0.413 / n/a | 0.241 / n/a |
+|  | transition fall ns, A last / B last | 0.099 / n/a | 0.142 / n/a | 0.074 / n/a |
+|  | energy per cycle pJ | 0.468 | 0.384 | 0.575 |
+|  | leakage ABY=000 nW | 0.00642 | 0.106 | 0.000179 |
+|  | leakage ABY=010 nW | 0.0381 | 0.397 | 0.0016 |
+|  | leakage ABY=100 nW | 0.0946 | 0.947 | 0.004 |
+|  | leakage ABY=101 nW | 0.0475 | 0.485 | 0.002 |
+|  | leakage ABY=111 nW | 0.0474 | 0.48 | 0.002 |
 | kit_o21a_a21o (kit pair sky130_fd_sc_hvl__o21a_1 + sky130_fd_sc_hvl__a21o_1, 35.16 um2) | delay rise ns, A last / B last | 0.370 / 0.362 | 0.505 / 0.504 | 0.283 / 0.270 |
 |  | transition rise ns, A last / B last | 0.210 / 0.210 | 0.283 / 0.283 | 0.158 / 0.159 |
 |  | delay fall ns, A last / B last | 0.604 / 0.596 | 0.825 / 0.805 | 0.457 / 0.460 |
@@ -385,110 +598,191 @@ Input ramps of 0.2 ns (20-80 %), 0.01 pF on Y, extracted netlists (Magic R+C). D
 - yarcs_c2asym_f2n: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
 - yarcs_c2asym_f2p (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.346 / 0.454 / 0.276 ns, transition 0.163 / 0.228 / 0.125 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
 - yarcs_c2asym_f2p: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_x2_f2 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.330 / 0.431 / 0.265 ns, transition 0.107 / 0.148 / 0.082 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_x2_f2: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_x2_f4 (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.386 / 0.526 / 0.298 ns, transition 0.136 / 0.196 / 0.102 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_x2_f4: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
+- yarcs_c2asym_x2_f4s (next Y = A&(B | IQ)): Y also falls on A- with B=1 (event 3 of the walk): delay 0.327 / 0.441 / 0.256 ns, transition 0.103 / 0.148 / 0.078 ns (tt_025C_3v30, ss_100C_3v00, ff_n40C_3v60).
+- yarcs_c2asym_x2_f4s: fall B last n/a: Y never falls on B- with the other input already low (next Y = A&(B | IQ)).
 
 ## Keeper margin (ratioed cells)
 
-Largest keeper W at the drawn L that the input stacks still overpower (output within 10% of its new rail 10.0 ns after the input edge; input slew 0.2 ns, load 0.01 pF), by bisection (10 steps in log W up to 16 x drawn; a cell with the keeper devices of one listed before it is first run at both ends of that cell's bracket, and searched in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= 1.5 at the worst condition.
+Largest keeper W at the drawn L that the input stacks still overpower (output within 10% of its new rail 10.0 ns after the input edge; input slew 0.2 ns, load 0.01 pF), by bisection (12 steps in log W up to 64 x drawn; a cell with the keeper devices of one listed before it is first run at both ends of that cell's bracket, and searched in full where that bracket does not hold) with the hand-written CDL. Required: limit/drawn >= 1.5 at the worst condition.
 
 **yarcs_c2wf_f0**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
 
 | condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
 |---|---|---|---|
-| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
-| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v00 | 0.514 | 2.795 | 1.84 |
+| tt_100C_3v00 | 0.744 | 2.929 | 2.66 |
 | tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
-| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
-| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
-| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
-| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
-| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
-| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
-| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
-| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
-| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
-| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
-| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
-| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
-| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
-| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
-| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
-| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| tt_100C_3v60 | 0.772 | 2.795 | 2.76 |
+| ss_n40C_3v00 | 0.489 | 2.646 | 1.75 |
+| ss_100C_3v00 | 0.698 | 2.731 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.447 | 1.91 |
+| ss_100C_3v60 | 0.731 | 2.630 | 2.61 |
+| ff_n40C_3v00 | 0.550 | 2.943 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.132 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.692 | 2.11 |
+| ff_100C_3v60 | 0.821 | 2.967 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.463 | 3.245 | 1.65 |
+| sf_100C_3v00 | 0.693 | 3.295 | 2.48 |
+| sf_n40C_3v60 | 0.519 | 2.852 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.047 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.427 | 2.08 |
+| fs_100C_3v00 | 0.802 | 2.611 | 2.87 |
+| fs_n40C_3v60 | 0.608 | 2.328 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
 
 **yarcs_c2wf_f2**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
 
 | condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
 |---|---|---|---|
-| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
-| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v00 | 0.514 | 2.795 | 1.84 |
+| tt_100C_3v00 | 0.744 | 2.929 | 2.66 |
 | tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
-| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
-| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
-| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
-| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
-| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
-| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
-| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
-| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
-| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
-| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
-| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
-| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
-| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
-| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
-| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
-| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| tt_100C_3v60 | 0.772 | 2.795 | 2.76 |
+| ss_n40C_3v00 | 0.489 | 2.646 | 1.75 |
+| ss_100C_3v00 | 0.698 | 2.731 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.447 | 1.91 |
+| ss_100C_3v60 | 0.731 | 2.630 | 2.61 |
+| ff_n40C_3v00 | 0.550 | 2.943 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.132 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.692 | 2.11 |
+| ff_100C_3v60 | 0.821 | 2.967 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.463 | 3.245 | 1.65 |
+| sf_100C_3v00 | 0.693 | 3.295 | 2.48 |
+| sf_n40C_3v60 | 0.519 | 2.852 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.047 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.427 | 2.08 |
+| fs_100C_3v00 | 0.802 | 2.611 | 2.87 |
+| fs_n40C_3v60 | 0.608 | 2.328 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
 
 **yarcs_c2wf_f2n**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
 
 | condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
 |---|---|---|---|
-| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
-| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v00 | 0.514 | 2.795 | 1.84 |
+| tt_100C_3v00 | 0.744 | 2.929 | 2.66 |
 | tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
-| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
-| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
-| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
-| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
-| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
-| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
-| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
-| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
-| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
-| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
-| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
-| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
-| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
-| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
-| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
-| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| tt_100C_3v60 | 0.772 | 2.795 | 2.76 |
+| ss_n40C_3v00 | 0.489 | 2.646 | 1.75 |
+| ss_100C_3v00 | 0.698 | 2.731 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.447 | 1.91 |
+| ss_100C_3v60 | 0.731 | 2.630 | 2.61 |
+| ff_n40C_3v00 | 0.550 | 2.943 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.132 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.692 | 2.11 |
+| ff_100C_3v60 | 0.821 | 2.967 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.463 | 3.245 | 1.65 |
+| sf_100C_3v00 | 0.693 | 3.295 | 2.48 |
+| sf_n40C_3v60 | 0.519 | 2.852 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.047 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.427 | 2.08 |
+| fs_100C_3v00 | 0.802 | 2.611 | 2.87 |
+| fs_n40C_3v60 | 0.608 | 2.328 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
 
 **yarcs_c2wf_f2p**: worst sf_n40C_3v00 (fall fight), margin 1.65 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
 
 | condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
 |---|---|---|---|
-| tt_n40C_3v00 | 0.513 | 2.797 | 1.83 |
-| tt_100C_3v00 | 0.742 | 2.929 | 2.65 |
+| tt_n40C_3v00 | 0.514 | 2.795 | 1.84 |
+| tt_100C_3v00 | 0.744 | 2.929 | 2.66 |
 | tt_n40C_3v60 | 0.560 | 2.572 | 2.00 |
-| tt_100C_3v60 | 0.771 | 2.797 | 2.75 |
-| ss_n40C_3v00 | 0.489 | 2.642 | 1.75 |
-| ss_100C_3v00 | 0.697 | 2.729 | 2.49 |
-| ss_n40C_3v60 | 0.533 | 2.443 | 1.90 |
-| ss_100C_3v60 | 0.730 | 2.628 | 2.61 |
-| ff_n40C_3v00 | 0.549 | 2.945 | 1.96 |
-| ff_100C_3v00 | 0.798 | 3.125 | 2.85 |
-| ff_n40C_3v60 | 0.591 | 2.693 | 2.11 |
-| ff_100C_3v60 | 0.820 | 2.969 | 2.93 |
-| sf_n40C_3v00 (worst) | 0.462 | 3.237 | 1.65 |
-| sf_100C_3v00 | 0.694 | 3.290 | 2.48 |
-| sf_n40C_3v60 | 0.518 | 2.850 | 1.85 |
-| sf_100C_3v60 | 0.736 | 3.042 | 2.63 |
-| fs_n40C_3v00 | 0.582 | 2.423 | 2.08 |
-| fs_100C_3v00 | 0.803 | 2.607 | 2.87 |
-| fs_n40C_3v60 | 0.607 | 2.326 | 2.17 |
+| tt_100C_3v60 | 0.772 | 2.795 | 2.76 |
+| ss_n40C_3v00 | 0.489 | 2.646 | 1.75 |
+| ss_100C_3v00 | 0.698 | 2.731 | 2.49 |
+| ss_n40C_3v60 | 0.533 | 2.447 | 1.91 |
+| ss_100C_3v60 | 0.731 | 2.630 | 2.61 |
+| ff_n40C_3v00 | 0.550 | 2.943 | 1.96 |
+| ff_100C_3v00 | 0.798 | 3.132 | 2.85 |
+| ff_n40C_3v60 | 0.591 | 2.692 | 2.11 |
+| ff_100C_3v60 | 0.821 | 2.967 | 2.93 |
+| sf_n40C_3v00 (worst) | 0.463 | 3.245 | 1.65 |
+| sf_100C_3v00 | 0.693 | 3.295 | 2.48 |
+| sf_n40C_3v60 | 0.519 | 2.852 | 1.85 |
+| sf_100C_3v60 | 0.736 | 3.047 | 2.63 |
+| fs_n40C_3v00 | 0.582 | 2.427 | 2.08 |
+| fs_100C_3v00 | 0.802 | 2.611 | 2.87 |
+| fs_n40C_3v60 | 0.608 | 2.328 | 2.17 |
 | fs_100C_3v60 | 0.814 | 2.572 | 2.91 |
+
+**yarcs_c2wf_x2_f2**: worst sf_n40C_3v00 (fall fight), margin 2.08 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.644 | 5.441 | 2.30 |
+| tt_100C_3v00 | 0.934 | 5.507 | 3.34 |
+| tt_n40C_3v60 | 0.709 | 4.880 | 2.53 |
+| tt_100C_3v60 | 0.995 | 5.145 | 3.55 |
+| ss_n40C_3v00 | 0.605 | 5.288 | 2.16 |
+| ss_100C_3v00 | 0.871 | 5.277 | 3.11 |
+| ss_n40C_3v60 | 0.679 | 4.753 | 2.42 |
+| ss_100C_3v60 | 0.934 | 4.950 | 3.34 |
+| ff_n40C_3v00 | 0.683 | 5.592 | 2.44 |
+| ff_100C_3v00 | 1.010 | 5.736 | 3.61 |
+| ff_n40C_3v60 | 0.745 | 4.991 | 2.66 |
+| ff_100C_3v60 | 1.065 | 5.320 | 3.80 |
+| sf_n40C_3v00 (worst) | 0.583 | 6.304 | 2.08 |
+| sf_100C_3v00 | 0.881 | 6.202 | 3.15 |
+| sf_n40C_3v60 | 0.672 | 5.424 | 2.40 |
+| sf_100C_3v60 | 0.959 | 5.603 | 3.42 |
+| fs_n40C_3v00 | 0.713 | 4.724 | 2.54 |
+| fs_100C_3v00 | 1.000 | 4.900 | 3.57 |
+| fs_n40C_3v60 | 0.753 | 4.405 | 2.69 |
+| fs_100C_3v60 | 1.039 | 4.720 | 3.71 |
+
+**yarcs_c2wf_x2_f4**: worst sf_n40C_3v00 (fall fight), margin 2.08 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.644 | 5.441 | 2.30 |
+| tt_100C_3v00 | 0.934 | 5.507 | 3.34 |
+| tt_n40C_3v60 | 0.709 | 4.880 | 2.53 |
+| tt_100C_3v60 | 0.995 | 5.145 | 3.55 |
+| ss_n40C_3v00 | 0.605 | 5.288 | 2.16 |
+| ss_100C_3v00 | 0.871 | 5.277 | 3.11 |
+| ss_n40C_3v60 | 0.679 | 4.753 | 2.42 |
+| ss_100C_3v60 | 0.934 | 4.950 | 3.34 |
+| ff_n40C_3v00 | 0.683 | 5.592 | 2.44 |
+| ff_100C_3v00 | 1.010 | 5.736 | 3.61 |
+| ff_n40C_3v60 | 0.745 | 4.991 | 2.66 |
+| ff_100C_3v60 | 1.065 | 5.320 | 3.80 |
+| sf_n40C_3v00 (worst) | 0.583 | 6.304 | 2.08 |
+| sf_100C_3v00 | 0.881 | 6.202 | 3.15 |
+| sf_n40C_3v60 | 0.672 | 5.424 | 2.40 |
+| sf_100C_3v60 | 0.959 | 5.603 | 3.42 |
+| fs_n40C_3v00 | 0.713 | 4.724 | 2.54 |
+| fs_100C_3v00 | 1.000 | 4.900 | 3.57 |
+| fs_n40C_3v60 | 0.753 | 4.405 | 2.69 |
+| fs_100C_3v60 | 1.039 | 4.720 | 3.71 |
+
+**yarcs_c2wf_x2_f4s**: worst sf_n40C_3v00 (fall fight), margin 2.08 x drawn W/L (required 1.5); the extracted netlist at its drawn keeper switches at every condition.
+
+| condition | fall fight: MNK limit W/L (drawn 0.28) | rise fight: MPK limit W/L (drawn 0.28) | margin |
+|---|---|---|---|
+| tt_n40C_3v00 | 0.644 | 5.441 | 2.30 |
+| tt_100C_3v00 | 0.934 | 5.507 | 3.34 |
+| tt_n40C_3v60 | 0.709 | 4.880 | 2.53 |
+| tt_100C_3v60 | 0.995 | 5.145 | 3.55 |
+| ss_n40C_3v00 | 0.605 | 5.288 | 2.16 |
+| ss_100C_3v00 | 0.871 | 5.277 | 3.11 |
+| ss_n40C_3v60 | 0.679 | 4.753 | 2.42 |
+| ss_100C_3v60 | 0.934 | 4.950 | 3.34 |
+| ff_n40C_3v00 | 0.683 | 5.592 | 2.44 |
+| ff_100C_3v00 | 1.010 | 5.736 | 3.61 |
+| ff_n40C_3v60 | 0.745 | 4.991 | 2.66 |
+| ff_100C_3v60 | 1.065 | 5.320 | 3.80 |
+| sf_n40C_3v00 (worst) | 0.583 | 6.304 | 2.08 |
+| sf_100C_3v00 | 0.881 | 6.202 | 3.15 |
+| sf_n40C_3v60 | 0.672 | 5.424 | 2.40 |
+| sf_100C_3v60 | 0.959 | 5.603 | 3.42 |
+| fs_n40C_3v00 | 0.713 | 4.724 | 2.54 |
+| fs_100C_3v00 | 1.000 | 4.900 | 3.57 |
+| fs_n40C_3v60 | 0.753 | 4.405 | 2.69 |
+| fs_100C_3v60 | 1.039 | 4.720 | 3.71 |
 
 ## Critical charge and exposed drain area
 
@@ -590,6 +884,75 @@ Every stable state of each cell (from its statetable; a hold is a state its inpu
 |  | ABY=100 hold Y=0 (A=1 B=0) | 36.6 (YB, transient) | 31.4 (YB, transient) | 43.0 (YB, transient) |
 |  | ABY=101 hold Y=1 (A=1 B=0) | 41.4 (Y, transient) | 33.4 (Y, transient) | 50.2 (YB, transient) |
 |  | ABY=111 11 | 40.7 (Y, transient) | 32.8 (Y, transient) | 50.5 (Y, transient) |
+| yarcs_c2sym_x2_f2 | ABY=000 00 | 76.5 (YB, transient) | 57.6 (Y, transient) | 91.8 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 53.9 (N1, transient) | 46.9 (N1, transient) | 62.3 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 45.5 (Y, transient) | 36.4 (Y, transient) | 57.1 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 57.1 (YB, transient) | 49.4 (YB, transient) | 66.9 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 45.8 (Y, transient) | 36.6 (Y, transient) | 57.3 (Y, transient) |
+|  | ABY=111 11 | 44.9 (Y, transient) | 36.1 (Y, transient) | 55.9 (Y, transient) |
+| yarcs_c2sym_x2_f4 | ABY=000 00 | 92.7 (Y, transient) | 70.3 (Y, transient) | 112.4 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 70.8 (N1, transient) | 61.9 (YB, transient) | 81.0 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 59.2 (Y, transient) | 47.9 (Y, transient) | 73.0 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 72.5 (YB, transient) | 63.4 (YB, transient) | 84.1 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 59.4 (Y, transient) | 48.0 (Y, transient) | 73.5 (Y, transient) |
+|  | ABY=111 11 | 58.6 (Y, transient) | 47.7 (Y, transient) | 72.3 (Y, transient) |
+| yarcs_c2sym_x2_f4s | ABY=000 00 | 79.4 (YB, transient) | 59.0 (Y, transient) | 96.3 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 55.9 (N1, transient) | 48.7 (YB, transient) | 65.3 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 47.1 (Y, transient) | 37.3 (Y, transient) | 59.4 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 59.4 (YB, transient) | 51.2 (YB, transient) | 70.3 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 47.4 (Y, transient) | 37.6 (Y, transient) | 59.8 (Y, transient) |
+|  | ABY=111 11 | 46.6 (Y, transient) | 37.1 (Y, transient) | 58.4 (Y, transient) |
+| yarcs_c2wf_x2_f2 | ABY=000 00 | 53.0 (YB, transient) | 44.9 (YB, transient) | 63.1 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 31.5 (N1, transient) | 27.4 (YB, transient) | 36.2 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 34.1 (YB, transient) | 29.7 (YB, transient) | 39.9 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 34.9 (YB, transient) | 30.5 (YB, transient) | 39.9 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 28.4 (YB, transient) | 24.6 (YB, transient) | 33.6 (YB, transient) |
+|  | ABY=111 11 | 47.4 (Y, transient) | 38.1 (Y, transient) | 58.8 (Y, transient) |
+| yarcs_c2wf_x2_f4 | ABY=000 00 | 60.0 (YB, transient) | 51.1 (YB, transient) | 71.3 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 37.9 (N1, transient) | 33.2 (N1, transient) | 43.3 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 38.6 (YB, transient) | 34.2 (YB, transient) | 44.3 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 41.8 (YB, transient) | 36.7 (YB, transient) | 47.9 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 32.3 (YB, transient) | 28.7 (YB, transient) | 37.4 (YB, transient) |
+|  | ABY=111 11 | 45.8 (Y, transient) | 36.4 (Y, transient) | 57.4 (Y, transient) |
+| yarcs_c2wf_x2_f4s | ABY=000 00 | 53.3 (YB, transient) | 44.8 (YB, transient) | 64.2 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 32.1 (N1, transient) | 27.9 (N1, transient) | 36.8 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 33.8 (YB, transient) | 29.9 (YB, transient) | 39.2 (YB, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 35.5 (YB, transient) | 31.0 (YB, transient) | 40.6 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 28.1 (YB, transient) | 24.7 (YB, transient) | 32.9 (YB, transient) |
+|  | ABY=111 11 | 45.8 (Y, transient) | 36.3 (Y, transient) | 58.0 (Y, transient) |
+| yarcs_c2vb_x2_f2 | ABY=000 00 | 76.0 (Y, transient) | 57.3 (Y, transient) | 94.6 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 55.9 (N1, transient) | 48.9 (N1, transient) | 64.4 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 45.5 (Y, transient) | 36.4 (Y, transient) | 57.1 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 56.3 (N2, transient) | 49.2 (N2, transient) | 64.6 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 45.5 (Y, transient) | 36.4 (Y, transient) | 56.9 (Y, transient) |
+|  | ABY=111 11 | 45.2 (Y, transient) | 36.2 (Y, transient) | 56.3 (Y, transient) |
+| yarcs_c2vb_x2_f4 | ABY=000 00 | 96.6 (Y, transient) | 73.7 (Y, transient) | 115.5 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 70.8 (N1, transient) | 62.5 (YB, transient) | 80.8 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 63.1 (Y, transient) | 51.2 (Y, transient) | 77.8 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 71.1 (N2, transient) | 62.5 (YB, transient) | 81.0 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 63.1 (Y, transient) | 51.2 (Y, transient) | 77.8 (Y, transient) |
+|  | ABY=111 11 | 63.1 (Y, transient) | 51.4 (Y, transient) | 77.6 (Y, transient) |
+| yarcs_c2vb_x2_f4s | ABY=000 00 | 78.4 (Y, transient) | 58.0 (Y, transient) | 98.2 (YB, transient) |
+|  | ABY=010 hold Y=0 (A=0 B=1) | 58.0 (N1, transient) | 50.5 (N1, transient) | 67.1 (N1, transient) |
+|  | ABY=011 hold Y=1 (A=0 B=1) | 47.2 (Y, transient) | 37.3 (Y, transient) | 59.8 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 57.4 (N2, transient) | 50.0 (N2, transient) | 66.6 (N2, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 47.2 (Y, transient) | 37.3 (Y, transient) | 59.8 (Y, transient) |
+|  | ABY=111 11 | 47.1 (Y, transient) | 37.3 (Y, transient) | 59.4 (Y, transient) |
+| yarcs_c2asym_x2_f2 | ABY=000 00 | 80.2 (Y, transient) | 60.8 (Y, transient) | 101.9 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 79.1 (Y, transient) | 59.6 (Y, transient) | 101.2 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 47.1 (YB, transient) | 40.9 (YB, transient) | 55.2 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 48.5 (Y, transient) | 39.0 (Y, transient) | 60.2 (Y, transient) |
+|  | ABY=111 11 | 47.6 (Y, transient) | 38.2 (Y, transient) | 59.0 (Y, transient) |
+| yarcs_c2asym_x2_f4 | ABY=000 00 | 92.7 (Y, transient) | 70.6 (Y, transient) | 117.8 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 91.8 (Y, transient) | 69.4 (Y, transient) | 117.0 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 59.4 (YB, transient) | 51.9 (YB, transient) | 68.9 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 60.0 (Y, transient) | 48.5 (Y, transient) | 74.2 (Y, transient) |
+|  | ABY=111 11 | 59.4 (Y, transient) | 48.0 (Y, transient) | 73.2 (Y, transient) |
+| yarcs_c2asym_x2_f4s | ABY=000 00 | 79.1 (Y, transient) | 58.4 (Y, transient) | 102.6 (Y, transient) |
+|  | ABY=010 A=0 B=1 (Y=0) | 77.8 (Y, transient) | 57.3 (Y, transient) | 101.9 (Y, transient) |
+|  | ABY=100 hold Y=0 (A=1 B=0) | 47.6 (YB, transient) | 40.9 (YB, transient) | 56.3 (YB, transient) |
+|  | ABY=101 hold Y=1 (A=1 B=0) | 47.4 (Y, transient) | 37.3 (Y, transient) | 60.0 (Y, transient) |
+|  | ABY=111 11 | 46.5 (Y, transient) | 36.8 (Y, transient) | 58.8 (Y, transient) |
 | yarcs_inv_x1 | AY=01 A=0 (Y=1) | 28.0 (Y, transient) | 22.1 (Y, transient) | 35.6 (Y, transient) |
 |  | AY=10 A=1 (Y=0) | 36.4 (Y, transient) | 27.4 (Y, transient) | 46.9 (Y, transient) |
 | sky130_fd_sc_hvl__inv_1 | AY=01 A=0 (Y=1) | 29.6 (Y, transient) | 23.3 (Y, transient) | 37.4 (Y, transient) |
@@ -613,6 +976,18 @@ Worst node of each cell (main pulse, every state and corner):
 - yarcs_c2asym_f2: 32.1 fC at YB (transient) in state ABY=100 at ss_100C_3v00
 - yarcs_c2asym_f2n: 30.6 fC at YB (transient) in state ABY=100 at ss_100C_3v00
 - yarcs_c2asym_f2p: 31.4 fC at YB (transient) in state ABY=100 at ss_100C_3v00
+- yarcs_c2sym_x2_f2: 36.1 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2sym_x2_f4: 47.7 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2sym_x2_f4s: 37.1 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2wf_x2_f2: 24.6 fC at YB (transient) in state ABY=101 at ss_100C_3v00
+- yarcs_c2wf_x2_f4: 28.7 fC at YB (transient) in state ABY=101 at ss_100C_3v00
+- yarcs_c2wf_x2_f4s: 24.7 fC at YB (transient) in state ABY=101 at ss_100C_3v00
+- yarcs_c2vb_x2_f2: 36.2 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2vb_x2_f4: 51.2 fC at Y (transient) in state ABY=011 at ss_100C_3v00
+- yarcs_c2vb_x2_f4s: 37.3 fC at Y (transient) in state ABY=011 at ss_100C_3v00
+- yarcs_c2asym_x2_f2: 38.2 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2asym_x2_f4: 48.0 fC at Y (transient) in state ABY=111 at ss_100C_3v00
+- yarcs_c2asym_x2_f4s: 36.8 fC at Y (transient) in state ABY=111 at ss_100C_3v00
 - yarcs_inv_x1: 22.1 fC at Y (transient) in state AY=01 at ss_100C_3v00
 - sky130_fd_sc_hvl__inv_1: 23.3 fC at Y (transient) in state AY=01 at ss_100C_3v00
 
@@ -748,6 +1123,66 @@ The cells of spec.yaml hardening.pulse_cells (yarcs_c2sym_f0, yarcs_c2wf_f0, yar
 |  | P1 | 0.0000 | 0.3920 | - |
 |  | Y | 0.2394 | 0.1995 | 000, 010, 100, 101, 111 |
 |  | YB | 0.2352 | 0.3920 | 000, 010, 100, 101, 111 |
+| yarcs_c2sym_x2_f2 | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | XN | 0.7056 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7056 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2sym_x2_f4 | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | XN | 0.7056 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7056 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2sym_x2_f4s | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | XN | 0.7056 | 0.0000 | - |
+|  | XP | 0.0000 | 0.7056 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_x2_f2 | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.3549 | 0.3549 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_x2_f4 | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.3549 | 0.3549 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2wf_x2_f4s | N1 | 0.4704 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | 101 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.3549 | 0.3549 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_x2_f2 | N1 | 0.7056 | 0.0000 | 010 |
+|  | N2 | 0.7056 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.7056 | 101 |
+|  | P2 | 0.0000 | 0.7056 | 011 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_x2_f4 | N1 | 0.7056 | 0.0000 | 010 |
+|  | N2 | 0.7056 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.7056 | 101 |
+|  | P2 | 0.0000 | 0.7056 | 011 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2vb_x2_f4s | N1 | 0.7056 | 0.0000 | 010 |
+|  | N2 | 0.7056 | 0.0000 | 100 |
+|  | P1 | 0.0000 | 0.7056 | 101 |
+|  | P2 | 0.0000 | 0.7056 | 011 |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 011, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 011, 100, 101, 111 |
+| yarcs_c2asym_x2_f2 | N1 | 0.7056 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 100, 101, 111 |
+| yarcs_c2asym_x2_f4 | N1 | 0.7056 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.4704 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 100, 101, 111 |
+| yarcs_c2asym_x2_f4s | N1 | 0.9492 | 0.0000 | 010 |
+|  | P1 | 0.0000 | 0.7140 | - |
+|  | Y | 0.2352 | 0.2352 | 000, 010, 100, 101, 111 |
+|  | YB | 0.4704 | 0.4704 | 000, 010, 100, 101, 111 |
 | yarcs_inv_x1 | Y | 0.2394 | 0.3990 | 01, 10 |
 | sky130_fd_sc_hvl__inv_1 | Y | 0.2137 | 0.4275 | 01, 10 |
 
@@ -769,37 +1204,90 @@ Sensitive drain area per state at tt, um2 (n / p / total):
 - yarcs_c2asym_f2: 000 0.235 / 0.196 / 0.431; 010 0.588 / 0.196 / 0.784; 100 0.235 / 0.196 / 0.431; 101 0.118 / 0.392 / 0.510; 111 0.118 / 0.392 / 0.510
 - yarcs_c2asym_f2n: 000 0.235 / 0.399 / 0.634; 010 0.710 / 0.399 / 1.109; 100 0.235 / 0.399 / 0.634; 101 0.120 / 0.392 / 0.512; 111 0.120 / 0.392 / 0.512
 - yarcs_c2asym_f2p: 000 0.235 / 0.200 / 0.435; 010 0.710 / 0.200 / 0.909; 100 0.235 / 0.200 / 0.435; 101 0.239 / 0.392 / 0.631; 111 0.239 / 0.392 / 0.631
+- yarcs_c2sym_x2_f2: 000 0.470 / 0.235 / 0.706; 010 0.941 / 0.235 / 1.176; 011 0.235 / 0.470 / 0.706; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.941 / 1.176; 111 0.235 / 0.470 / 0.706
+- yarcs_c2sym_x2_f4: 000 0.470 / 0.235 / 0.706; 010 0.941 / 0.235 / 1.176; 011 0.235 / 0.470 / 0.706; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.941 / 1.176; 111 0.235 / 0.470 / 0.706
+- yarcs_c2sym_x2_f4s: 000 0.470 / 0.235 / 0.706; 010 0.941 / 0.235 / 1.176; 011 0.235 / 0.470 / 0.706; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.941 / 1.176; 111 0.235 / 0.470 / 0.706
+- yarcs_c2wf_x2_f2: 000 0.355 / 0.235 / 0.590; 010 0.825 / 0.235 / 1.060; 011 0.235 / 0.355 / 0.590; 100 0.355 / 0.235 / 0.590; 101 0.235 / 0.825 / 1.060; 111 0.235 / 0.355 / 0.590
+- yarcs_c2wf_x2_f4: 000 0.355 / 0.235 / 0.590; 010 0.825 / 0.235 / 1.060; 011 0.235 / 0.355 / 0.590; 100 0.355 / 0.235 / 0.590; 101 0.235 / 0.825 / 1.060; 111 0.235 / 0.355 / 0.590
+- yarcs_c2wf_x2_f4s: 000 0.355 / 0.235 / 0.590; 010 0.825 / 0.235 / 1.060; 011 0.235 / 0.355 / 0.590; 100 0.355 / 0.235 / 0.590; 101 0.235 / 0.825 / 1.060; 111 0.235 / 0.355 / 0.590
+- yarcs_c2vb_x2_f2: 000 0.470 / 0.235 / 0.706; 010 1.176 / 0.235 / 1.411; 011 0.235 / 1.176 / 1.411; 100 1.176 / 0.235 / 1.411; 101 0.235 / 1.176 / 1.411; 111 0.235 / 0.470 / 0.706
+- yarcs_c2vb_x2_f4: 000 0.470 / 0.235 / 0.706; 010 1.176 / 0.235 / 1.411; 011 0.235 / 1.176 / 1.411; 100 1.176 / 0.235 / 1.411; 101 0.235 / 1.176 / 1.411; 111 0.235 / 0.470 / 0.706
+- yarcs_c2vb_x2_f4s: 000 0.470 / 0.235 / 0.706; 010 1.176 / 0.235 / 1.411; 011 0.235 / 1.176 / 1.411; 100 1.176 / 0.235 / 1.411; 101 0.235 / 1.176 / 1.411; 111 0.235 / 0.470 / 0.706
+- yarcs_c2asym_x2_f2: 000 0.470 / 0.235 / 0.706; 010 1.176 / 0.235 / 1.411; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.470 / 0.706; 111 0.235 / 0.470 / 0.706
+- yarcs_c2asym_x2_f4: 000 0.470 / 0.235 / 0.706; 010 1.176 / 0.235 / 1.411; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.470 / 0.706; 111 0.235 / 0.470 / 0.706
+- yarcs_c2asym_x2_f4s: 000 0.470 / 0.235 / 0.706; 010 1.420 / 0.235 / 1.655; 100 0.470 / 0.235 / 0.706; 101 0.235 / 0.470 / 0.706; 111 0.235 / 0.470 / 0.706
 - yarcs_inv_x1: 01 0.239 / 0.000 / 0.239; 10 0.000 / 0.399 / 0.399
 - sky130_fd_sc_hvl__inv_1: 01 0.214 / 0.000 / 0.214; 10 0.000 / 0.427 / 0.427
 
 Body tie (side run, yarcs_c2wf_f0 at tt_025C_3v30, 22 vectors below 133 fC): Magic's body network kept for the devices, the strike returned at the rail, moved no figure by more than 0.39 % (Y, ABY=011, transient; limit 2 %). Returning the strike through that network as well moved figures by up to +19.8 % (p-strike on Y, ABY=100, upset): the in-cell network ends at the cell's own label, not at a tap cell, so the engine keeps the rails.
 
-Every terminal of a node (main pulse, every cell and corner): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several. Of 1620 vectors at a node's other terminals, 316 lie below the lead's figure, 158 of them by more than 1 %, most -5.89 % (yarcs_c2vb_f2 at ss_100C_3v00, ABY=101 P1, upset); the node's figure is the least over its terminals.
+Every terminal of a node (main pulse, every cell and corner): Magic's R+C netlist gives each device its own terminal node, so a shared or folded drain has several. Of 5211 vectors at a node's other terminals, 855 lie below the lead's figure, 499 of them by more than 1 %, most -31.46 % (yarcs_c2sym_x2_f4 at ff_n40C_3v60, ABY=101 P1, upset); the node's figure is the least over its terminals.
 
-Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 350 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
+Independent check (hardness/qcrit_check.py: a behavioural current source, its own operating points and a sweep refined around the crossing): 557 terminal figures, the engine within 1.17 % of them at most (yarcs_c2sym_f0 at tt_025C_3v30; limit 5 %).
 
 ## Folding: each C-element beside its unfolded self
 
-Each variant keeps every device's total W (its CDL is the unfolded cell's, the entry's `fingers` cut a device into N_F fingers of W_F = W / N_F): F2 folds every device into two fingers, F2N the n devices only, F2P the p devices only.  A weak-feedback keeper (W 0.42 um, the models' smallest bin) cannot fold and stays one finger in every variant.  Width over the F0 width beside the area ratio of Exploiting Transistor Folding Layout as RHBD Technique against Single-Event Transients, Table I (its designs in a 65 nm bulk row, compared, never a pass mark; it folds every device, so F2N and F2P have no column there), and beside the generator's lower bound from the cell's own columns.
+Each variant keeps every device's total W within its group (spec.yaml folding: the library's W, and x2, twice the n W; the entry's `fingers` cut a device into N_F fingers of W_F = W / N_F, `split` lays them in stacked strips): F2 folds every device into two fingers, F2N the n devices only, F2P the p devices only, F4 every device into four fingers in one strip per network, F4S into four fingers in two gate columns that each cross two stacked strips (diffusion splitting).  A weak-feedback keeper (W 0.42 um, the models' smallest bin) cannot fold and stays one finger in every variant.  Width over its group's reference (F0; the x2 group's F2) and over F0 (the x2 group through its F2: x2 width / x2 F2 width x F2 width / F0 width) beside the area ratio of Exploiting Transistor Folding Layout as RHBD Technique against Single-Event Transients, Table I (its designs in a 65 nm bulk row, compared, never a pass mark; it folds every device, so F2N and F2P have no column there), and beside the generator's lower bound from the cell's own columns.
 
-| cell | folding | fingers | width um (sites) | / F0 | Table I | column bound um | width / bound |
-|---|---|---|---|---|---|---|---|
-| yarcs_c2sym_f0 | F0 | none | 5.28 (11) | 1.00 | 1 (original) | 5.20 | 1.015 |
-| yarcs_c2sym_f2 | F2 | every device x2 | 10.08 (21) | 1.91 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
-| yarcs_c2sym_f2n | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.91 | no column | 9.96 | 1.013 |
-| yarcs_c2sym_f2p | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.91 | no column | 9.96 | 1.013 |
-| yarcs_c2wf_f0 | F0 | none | 4.80 (10) | 1.00 | 1 (original) | 4.68 | 1.025 |
-| yarcs_c2wf_f2 | F2 | every device x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 7.09 | 1.015 |
-| yarcs_c2wf_f2n | F2N | MN0, MNA, MNB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | no column | 7.06 | 1.020 |
-| yarcs_c2wf_f2p | F2P | MP0, MPA, MPB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 | no column | 7.10 | 1.014 |
-| yarcs_c2vb_f0 | F0 | none | 6.24 (13) | 1.00 | 1 (original) | 5.86 | 1.065 |
-| yarcs_c2vb_f2 | F2 | every device x2 | 10.08 (21) | 1.62 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
-| yarcs_c2vb_f2n | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.62 | no column | 9.96 | 1.012 |
-| yarcs_c2vb_f2p | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.62 | no column | 9.96 | 1.012 |
-| yarcs_c2asym_f0 | F0 | none | 3.84 (8) | 1.00 | 1 (original) | 3.71 | 1.035 |
-| yarcs_c2asym_f2 | F2 | every device x2 | 7.20 (15) | 1.88 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 6.83 | 1.054 |
-| yarcs_c2asym_f2n | F2N | MN0, MNA, MNB, MNY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
-| yarcs_c2asym_f2p | F2P | MP0, MPA, MPB, MPY x2 | 7.20 (15) | 1.88 | no column | 6.83 | 1.053 |
+### The row arithmetic
+
+Computed by generators/template.py (LogicRow, split_row, fits) from the rule table.  The 4.07 um row gives the diffusion 0.535 um (hvntm.2 / 2 + hvntm.3) to 3.74 um (hvdifftap.17 under the cell edge).  Between n and p diffusion: two gate-contact levels (licon.14 + 2 x licon.1 + licon.2 + licon.9 + psd.5a = 0.935 um) leave W_N + W_P <= 2.27 um per column; one level is held to the well floor (hvdifftap.18 + hvdifftap.17 = 0.76 um, under which licon.14 + licon.1 + licon.9 + psd.5a = 0.595 um fit) and leaves 2.445 um.  The library row (cells/topologies.yaml row_w) is W_N 0.84 + W_P 1.4 um with two levels: every cell's nwell edge at 1.98 um, the implant edge at 2.185 um, hvntm to 1.56 um.
+
+| group | variant | W_N / W_P um | fingers n / p | strips | stack n / p um | drawn on |
+|---|---|---|---|---|---|---|
+| library | F0 | 0.84 / 1.4 | 1 / 1 | 1 | 0.84 / 1.4 | the library row, two levels |
+| library | F2 | 0.84 / 1.4 | 2 / 2 | 1 | 0.42 / 0.7 | the library row, two levels |
+| library | F2N | 0.84 / 1.4 | 2 / 1 | 1 | 0.42 / 1.4 | the library row, two levels |
+| library | F2P | 0.84 / 1.4 | 1 / 2 | 1 | 0.84 / 0.7 | the library row, two levels |
+| x2 | F2 | 1.68 / 1.68 | 2 / 2 | 1 | 0.84 / 0.84 | the library row, two levels |
+| x2 | F4 | 1.68 / 1.68 | 4 / 4 | 1 | 0.42 / 0.42 | the library row, two levels |
+| x2 | F4S | 1.68 / 1.68 | 4 / 4 | 2 | 1.14 / 1.14 | its own levels, one gate-contact level (n 0.535-1.675, gate contacts 1.865-2.035, p 2.6-3.74 um; nwell 2.105, hvntm to 1.86 um, the library's within 0.84 um of each side; diffusion 1.27 um from the sides) |
+| x2 | F2N | 1.68 / 1.68 | 2 / 1 | 1 | 0.84 / 1.68 | does not fit: W_N 0.84 + W_P 1.68 do not fit the 4.07 um row with 1 gate-contact level(s): p diff top 3.815 > 3.74 (rule hvdifftap.17); max W_N + W_P = 2.445 |
+| x2 | F2P | 1.68 / 1.68 | 1 / 2 | 1 | 1.68 / 0.84 | does not fit: W_N 1.68 + W_P 0.84 do not fit the 4.07 um row with 1 gate-contact level(s): p diff top 3.815 > 3.74 (rule hvdifftap.17); max W_N + W_P = 2.445 |
+
+The x2 group: W_N 1.68 um, twice the library's, four fingers of 0.42 um (the models' smallest bin).  F4S stacks two strips of W/4 hvdifftap.15a (0.3 um) apart: n 1.14 um.  W_P may be 1.68 um (four 0.42 um fingers) to 2.0 um (the p stack that still fits beside the n stack with one level); the group takes 1.68 um, every F4 and F4S finger at the smallest bin.  Two levels would need 2.28 um of 2.27: F4S draws one level and its own nwell and hvntm edges, the library's kept within 0.84 um (nwell.1) of its sides, so it abuts every cell as they do (the abutment array).
+
+| cell | group | folding | fingers | width um (sites) | / reference | / F0 | Table I | column bound um | width / bound |
+|---|---|---|---|---|---|---|---|---|---|
+| yarcs_c2sym_f0 | library | F0 | none | 5.28 (11) | 1.00 (F0) | 1.00 | 1 (original) | 5.20 | 1.015 |
+| yarcs_c2sym_f2 | library | F2 | every device x2 | 10.08 (21) | 1.91 (F0) | 1.91 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2sym_f2n | library | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.91 (F0) | 1.91 | no column | 9.96 | 1.013 |
+| yarcs_c2sym_f2p | library | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.91 (F0) | 1.91 | no column | 9.96 | 1.013 |
+| yarcs_c2sym_x2_f2 | x2 | F2 | every device x2 | 10.08 (21) | 1.00 (F2) | 1.91 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2sym_x2_f4 | x2 | F4 | every device x4 | 19.68 (41) | 1.95 (F2) | 3.73 | ~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger) | 19.31 | 1.019 |
+| yarcs_c2sym_x2_f4s | x2 | F4S | every device x4 in 2 strips | 12.48 (26) | 1.24 (F2) | 2.36 | ~1.5x (4-finger with diffusion splitting) | 12.19 | 1.024 |
+| yarcs_c2wf_f0 | library | F0 | none | 4.80 (10) | 1.00 (F0) | 1.00 | 1 (original) | 4.68 | 1.025 |
+| yarcs_c2wf_f2 | library | F2 | every device x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 (F0) | 1.50 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 7.09 | 1.015 |
+| yarcs_c2wf_f2n | library | F2N | MN0, MNA, MNB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 (F0) | 1.50 | no column | 7.06 | 1.020 |
+| yarcs_c2wf_f2p | library | F2P | MP0, MPA, MPB x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.50 (F0) | 1.50 | no column | 7.10 | 1.014 |
+| yarcs_c2wf_x2_f2 | x2 | F2 | every device x2 (keeper MNK, MPK one finger) | 7.20 (15) | 1.00 (F2) | 1.50 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 7.09 | 1.015 |
+| yarcs_c2wf_x2_f4 | x2 | F4 | every device x4 (keeper MNK, MPK one finger) | 12.00 (25) | 1.67 (F2) | 2.50 | ~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger) | 11.73 | 1.023 |
+| yarcs_c2wf_x2_f4s | x2 | F4S | every device x4 (keeper MNK, MPK one finger) in 2 strips | 10.08 (21) | 1.40 (F2) | 2.10 | ~1.5x (4-finger with diffusion splitting) | 9.88 | 1.020 |
+| yarcs_c2vb_f0 | library | F0 | none | 6.24 (13) | 1.00 (F0) | 1.00 | 1 (original) | 5.86 | 1.065 |
+| yarcs_c2vb_f2 | library | F2 | every device x2 | 10.08 (21) | 1.62 (F0) | 1.62 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2vb_f2n | library | F2N | MN0, MNA1, MNA2, MNB1, MNB2, MNY x2 | 10.08 (21) | 1.62 (F0) | 1.62 | no column | 9.96 | 1.012 |
+| yarcs_c2vb_f2p | library | F2P | MP0, MPA1, MPA2, MPB1, MPB2, MPY x2 | 10.08 (21) | 1.62 (F0) | 1.62 | no column | 9.96 | 1.012 |
+| yarcs_c2vb_x2_f2 | x2 | F2 | every device x2 | 10.08 (21) | 1.00 (F2) | 1.62 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 9.95 | 1.013 |
+| yarcs_c2vb_x2_f4 | x2 | F4 | every device x4 | 19.68 (41) | 1.95 (F2) | 3.15 | ~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger) | 19.31 | 1.019 |
+| yarcs_c2vb_x2_f4s | x2 | F4S | every device x4 in 2 strips | 12.48 (26) | 1.24 (F2) | 2.00 | ~1.5x (4-finger with diffusion splitting) | 12.19 | 1.024 |
+| yarcs_c2asym_f0 | library | F0 | none | 3.84 (8) | 1.00 (F0) | 1.00 | 1 (original) | 3.71 | 1.035 |
+| yarcs_c2asym_f2 | library | F2 | every device x2 | 7.20 (15) | 1.88 (F0) | 1.88 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 6.83 | 1.054 |
+| yarcs_c2asym_f2n | library | F2N | MN0, MNA, MNB, MNY x2 | 7.20 (15) | 1.88 (F0) | 1.88 | no column | 6.83 | 1.053 |
+| yarcs_c2asym_f2p | library | F2P | MP0, MPA, MPB, MPY x2 | 7.20 (15) | 1.88 (F0) | 1.88 | no column | 6.83 | 1.053 |
+| yarcs_c2asym_x2_f2 | x2 | F2 | every device x2 | 7.20 (15) | 1.00 (F2) | 1.88 | ~1.5x (2-finger: inverter, NAND2, NOR2) | 6.83 | 1.054 |
+| yarcs_c2asym_x2_f4 | x2 | F4 | every device x4 | 13.44 (28) | 1.87 (F2) | 3.50 | ~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger) | 13.07 | 1.028 |
+| yarcs_c2asym_x2_f4s | x2 | F4S | every device x4 in 2 strips | 10.08 (21) | 1.40 (F2) | 2.62 | ~1.5x (4-finger with diffusion splitting) | 9.07 | 1.111 |
+
+### F4S beside F4
+
+Widths from build/gds/<cell>.gen.json; Exploiting Transistor Folding Layout as RHBD Technique against Single-Event Transients, Table I: F4 ~2.4x inverter, ~2.6x NAND2 / NOR2 (4-finger), F4S ~1.5x (4-finger with diffusion splitting) of the original cell, so F4S / F4 about 0.58-0.63 there (compared, never a pass mark).  tests/test_folding.py holds F4S narrower than F4 for every topology.
+
+| topology | F4 um | F4S um | F4S / F4 | F4 / F0 (through F2) | F4S / F0 (through F2) |
+|---|---|---|---|---|---|
+| yarcs_c2sym | 19.68 | 12.48 | 0.63 | 3.73 | 2.36 |
+| yarcs_c2wf | 12.00 | 10.08 | 0.84 | 2.50 | 2.10 |
+| yarcs_c2vb | 19.68 | 12.48 | 0.63 | 3.15 | 2.00 |
+| yarcs_c2asym | 13.44 | 10.08 | 0.75 | 3.50 | 2.62 |
 
 ### Storage-node drain beside its bound
 
@@ -811,18 +1299,30 @@ The generator (spec.yaml placement) takes, among the column orders whose cell st
 | yarcs_c2sym_f2 | 10.08 (21) | 9.950 (21) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.9 / 30.5 | 37.9 / 30.5 |
 | yarcs_c2sym_f2n | 10.08 (21) | 9.955 (21) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 42.1 / 35.0 | 42.1 / 35.0 |
 | yarcs_c2sym_f2p | 10.08 (21) | 9.955 (21) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 40.5 / 32.6 | 40.5 / 32.6 |
+| yarcs_c2sym_x2_f2 | 10.08 (21) | 9.950 (21) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 44.9 / 36.1 | - / - |
+| yarcs_c2sym_x2_f4 | 19.68 (41) | 19.310 (41) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 58.6 / 47.7 | - / - |
+| yarcs_c2sym_x2_f4s | 12.48 (26) | 12.190 (26) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 46.6 / 37.1 | - / - |
 | yarcs_c2wf_f0 | 4.80 (10) | 4.685 (10) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2415 / 0.3815 | 0.2415 / 0.3815 | 0.2415 / 0.3815 | 20.0 / 17.3 | 20.0 / 17.3 |
 | yarcs_c2wf_f2 | 7.20 (15) | 7.095 (15) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2373 / 0.3157 | 0.2373 / 0.3157 | 0.2373 / 0.3157 | 24.1 / 21.0 | 24.1 / 21.0 |
 | yarcs_c2wf_f2n | 7.20 (15) | 7.060 (15) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2562 / 0.3815 | 0.2373 / 0.3815 | 0.2394 / 0.5187 | 23.4 / 20.3 | 25.7 / 22.3 |
 | yarcs_c2wf_f2p | 7.20 (15) | 7.100 (15) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2415 / 0.4060 | 0.2415 / 0.3157 | 0.3591 / 0.4060 | 22.3 / 19.5 | 22.6 / 19.9 |
+| yarcs_c2wf_x2_f2 | 7.20 (15) | 7.095 (15) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.3549 / 0.3549 | 0.3549 / 0.3549 | - | 28.4 / 24.6 | - / - |
+| yarcs_c2wf_x2_f4 | 12.00 (25) | 11.730 (25) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.3549 / 0.3549 | 0.3549 / 0.3549 | - | 32.3 / 28.7 | - / - |
+| yarcs_c2wf_x2_f4s | 10.08 (21) | 9.880 (21) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.3549 / 0.3549 | 0.3549 / 0.3549 | - | 28.1 / 24.7 | - / - |
 | yarcs_c2vb_f0 | 6.24 (13) | 5.860 (13) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.3 / 30.5 | 37.3 / 30.5 |
 | yarcs_c2vb_f2 | 10.08 (21) | 9.950 (21) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 38.3 / 30.7 | 38.3 / 30.7 |
 | yarcs_c2vb_f2n | 10.08 (21) | 9.965 (21) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.1197 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 38.8 / 31.4 | 38.8 / 31.4 |
 | yarcs_c2vb_f2p | 10.08 (21) | 9.965 (21) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.1995 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 42.3 / 34.1 | 42.3 / 34.1 |
+| yarcs_c2vb_x2_f2 | 10.08 (21) | 9.950 (21) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 45.2 / 36.2 | - / - |
+| yarcs_c2vb_x2_f4 | 19.68 (41) | 19.310 (41) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 63.1 / 51.2 | - / - |
+| yarcs_c2vb_x2_f4s | 12.48 (26) | 12.190 (26) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 47.1 / 37.3 | - / - |
 | yarcs_c2asym_f0 | 3.84 (8) | 3.710 (8) | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 32.5 / 27.9 | 32.5 / 27.9 |
 | yarcs_c2asym_f2 | 7.20 (15) | 6.830 (15) | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.1176 / 0.1960 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 37.1 / 32.1 | 37.1 / 32.1 |
 | yarcs_c2asym_f2n | 7.20 (15) | 6.835 (15) | 0.1197 / 0.3990 | 0.1176 / 0.3990 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 35.3 / 30.6 | 37.4 / 32.4 |
 | yarcs_c2asym_f2p | 7.20 (15) | 6.835 (15) | 0.2394 / 0.1995 | 0.2394 / 0.1960 | 0.2394 / 0.3990 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 36.6 / 31.4 | 36.9 / 31.8 |
+| yarcs_c2asym_x2_f2 | 7.20 (15) | 6.830 (15) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 47.1 / 38.2 | - / - |
+| yarcs_c2asym_x2_f4 | 13.44 (28) | 13.070 (28) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 59.4 / 48.0 | - / - |
+| yarcs_c2asym_x2_f4s | 10.08 (21) | 9.070 (19) | 0.2352 / 0.2352 | 0.2352 / 0.2352 | - | 0.4704 / 0.4704 | 0.4704 / 0.4704 | - | 46.5 / 36.8 | - / - |
 
 Which storage nodes folding can shrink (the bounds above, F0 against F2):
 
@@ -838,111 +1338,115 @@ Variants drawn otherwise than before (a storage net's drain moved), and what mov
 - yarcs_c2asym_f2n: Y n 0.2394 -> 0.1197 um2; min Qcrit 37.4 / 32.4 -> 35.3 / 30.6 fC; worst-edge delay 0.398 / 0.568 -> 0.386 / 0.550 ns
 - yarcs_c2asym_f2p: Y p 0.3990 -> 0.1995 um2; min Qcrit 36.9 / 31.8 -> 36.6 / 31.4 fC; worst-edge delay 0.408 / 0.575 -> 0.406 / 0.571 ns
 
-### yarcs_c2sym: F0, F2, F2N, F2P
+### yarcs_c2sym: F0, F2, F2N, F2P, x2 F2, x2 F4, x2 F4S
 
 Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
 
-| figure | yarcs_c2sym_f0 (F0) | yarcs_c2sym_f2 (F2) | yarcs_c2sym_f2n (F2N) | yarcs_c2sym_f2p (F2P) |
-|---|---|---|---|---|
-| area um2 | 21.49 | 41.03 | 41.03 | 41.03 |
-| width / F0 | 1.00 | 1.91 | 1.91 | 1.91 |
-| worst-edge delay ns | 0.437 / 0.586 / 0.339 | 0.473 / 0.665 / 0.357 | 0.486 / 0.665 / 0.372 | 0.485 / 0.676 / 0.363 |
-| energy per cycle pJ | 0.343 / 0.284 / 0.412 | 0.382 / 0.315 / 0.461 | 0.404 / 0.335 / 0.484 | 0.398 / 0.330 / 0.477 |
-| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
-| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
-| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
-| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8106 | 0.6664 | 0.8694 | 0.6699 |
-| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
-| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
-| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9254 | 0.9016 | 0.9037 | 1.0234 |
-| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
-| min Qcrit ABY=000 fC | 48.4 / 37.4 / 60.6 | 50.4 / 38.2 / 64.0 | 54.8 / 42.3 / 68.9 | 52.1 / 40.6 / 64.9 |
-| min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.1 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 |
-| min Qcrit ABY=011 fC | 37.9 / 30.5 / 47.2 | 38.6 / 30.8 / 48.2 | 43.6 / 35.3 / 53.7 | 40.9 / 32.9 / 50.9 |
-| min Qcrit ABY=100 fC | 39.6 / 34.2 / 46.5 | 45.7 / 38.6 / 53.7 | 43.4 / 37.7 / 50.5 | 47.4 / 40.9 / 55.4 |
-| min Qcrit ABY=101 fC | 38.1 / 30.6 / 47.4 | 38.7 / 30.9 / 48.4 | 43.9 / 35.6 / 53.9 | 41.1 / 33.0 / 51.1 |
-| min Qcrit ABY=111 fC | 37.3 / 30.1 / 46.1 | 37.9 / 30.5 / 47.2 | 42.8 / 35.0 / 52.6 | 40.5 / 32.6 / 50.0 |
+| figure | yarcs_c2sym_f0 (F0) | yarcs_c2sym_f2 (F2) | yarcs_c2sym_f2n (F2N) | yarcs_c2sym_f2p (F2P) | yarcs_c2sym_x2_f2 (F2) | yarcs_c2sym_x2_f4 (F4) | yarcs_c2sym_x2_f4s (F4S) |
+|---|---|---|---|---|---|---|---|
+| area um2 | 21.49 | 41.03 | 41.03 | 41.03 | 41.03 | 80.10 | 50.79 |
+| width / its group's reference | 1.00 (F0) | 1.91 (F0) | 1.91 (F0) | 1.91 (F0) | 1.00 (F2) | 1.95 (F2) | 1.24 (F2) |
+| width / F0 (x2: through F2) | 1.00 | 1.91 | 1.91 | 1.91 | 1.91 | 3.73 | 2.36 |
+| worst-edge delay ns | 0.437 / 0.586 / 0.339 | 0.473 / 0.665 / 0.357 | 0.486 / 0.665 / 0.372 | 0.485 / 0.676 / 0.363 | 0.464 / 0.639 / 0.352 | 0.575 / 0.830 / 0.425 | 0.468 / 0.670 / 0.346 |
+| energy per cycle pJ | 0.343 / 0.284 / 0.412 | 0.382 / 0.315 / 0.461 | 0.404 / 0.335 / 0.484 | 0.398 / 0.330 / 0.477 | 0.469 / 0.386 / 0.568 | 0.631 / 0.518 / 0.764 | 0.493 / 0.405 / 0.600 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8106 | 0.6664 | 0.8694 | 0.6699 | 1.1760 | 1.1760 | 1.1760 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9254 | 0.9016 | 0.9037 | 1.0234 | 1.1760 | 1.1760 | 1.1760 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 | 0.7056 | 0.7056 | 0.7056 |
+| min Qcrit ABY=000 fC | 48.4 / 37.4 / 60.6 | 50.4 / 38.2 / 64.0 | 54.8 / 42.3 / 68.9 | 52.1 / 40.6 / 64.9 | 76.5 / 57.6 / 91.8 | 92.7 / 70.3 / 112.4 | 79.4 / 59.0 / 96.3 |
+| min Qcrit ABY=010 fC | 35.9 / 31.1 / 41.7 | 41.3 / 35.7 / 48.2 | 42.1 / 36.7 / 48.4 | 41.6 / 35.9 / 48.5 | 53.9 / 46.9 / 62.3 | 70.8 / 61.9 / 81.0 | 55.9 / 48.7 / 65.3 |
+| min Qcrit ABY=011 fC | 37.9 / 30.5 / 47.2 | 38.6 / 30.8 / 48.2 | 43.6 / 35.3 / 53.7 | 40.9 / 32.9 / 50.9 | 45.5 / 36.4 / 57.1 | 59.2 / 47.9 / 73.0 | 47.1 / 37.3 / 59.4 |
+| min Qcrit ABY=100 fC | 39.6 / 34.2 / 46.5 | 45.7 / 38.6 / 53.7 | 43.4 / 37.7 / 50.5 | 47.4 / 40.9 / 55.4 | 57.1 / 49.4 / 66.9 | 72.5 / 63.4 / 84.1 | 59.4 / 51.2 / 70.3 |
+| min Qcrit ABY=101 fC | 38.1 / 30.6 / 47.4 | 38.7 / 30.9 / 48.4 | 43.9 / 35.6 / 53.9 | 41.1 / 33.0 / 51.1 | 45.8 / 36.6 / 57.3 | 59.4 / 48.0 / 73.5 | 47.4 / 37.6 / 59.8 |
+| min Qcrit ABY=111 fC | 37.3 / 30.1 / 46.1 | 37.9 / 30.5 / 47.2 | 42.8 / 35.0 / 52.6 | 40.5 / 32.6 / 50.0 | 44.9 / 36.1 / 55.9 | 58.6 / 47.7 / 72.3 | 46.6 / 37.1 / 58.4 |
 
-### yarcs_c2wf: F0, F2, F2N, F2P
-
-Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
-
-| figure | yarcs_c2wf_f0 (F0) | yarcs_c2wf_f2 (F2) | yarcs_c2wf_f2n (F2N) | yarcs_c2wf_f2p (F2P) |
-|---|---|---|---|---|
-| area um2 | 19.54 | 29.30 | 29.30 | 29.30 |
-| width / F0 | 1.00 | 1.50 | 1.50 | 1.50 |
-| worst-edge delay ns | 0.515 / 0.652 / 0.423 | 0.555 / 0.741 / 0.436 | 0.528 / 0.684 / 0.426 | 0.550 / 0.730 / 0.436 |
-| energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.408 / 0.325 / 0.511 | 0.416 / 0.333 / 0.520 |
-| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
-| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
-| drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2562 / 0.3815 | 0.2415 / 0.4060 |
-| its bound YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2373 / 0.3815 | 0.2415 / 0.3157 |
-| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 |
-| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8169 | 0.6685 | 0.8904 | 0.6762 |
-| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 |
-| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 |
-| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9149 | 0.8253 | 0.8932 | 1.0374 |
-| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 |
-| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 41.7 / 35.3 / 49.7 | 43.0 / 36.3 / 51.4 |
-| min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 23.4 / 20.3 / 27.0 | 22.3 / 19.5 / 25.5 |
-| min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 29.6 / 25.4 / 35.0 | 28.9 / 24.5 / 34.5 |
-| min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 25.8 / 22.6 / 29.8 | 27.8 / 24.4 / 31.8 |
-| min Qcrit ABY=101 fC | 24.8 / 20.9 / 30.2 | 27.8 / 24.1 / 33.0 | 26.0 / 22.3 / 31.1 | 27.9 / 23.8 / 33.6 |
-| min Qcrit ABY=111 fC | 42.1 / 34.3 / 51.7 | 43.4 / 35.0 / 53.5 | 43.0 / 35.0 / 52.6 | 42.4 / 34.3 / 52.4 |
-
-### yarcs_c2vb: F0, F2, F2N, F2P
+### yarcs_c2wf: F0, F2, F2N, F2P, x2 F2, x2 F4, x2 F4S
 
 Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
 
-| figure | yarcs_c2vb_f0 (F0) | yarcs_c2vb_f2 (F2) | yarcs_c2vb_f2n (F2N) | yarcs_c2vb_f2p (F2P) |
-|---|---|---|---|---|
-| area um2 | 25.40 | 41.03 | 41.03 | 41.03 |
-| width / F0 | 1.00 | 1.62 | 1.62 | 1.62 |
-| worst-edge delay ns | 0.303 / 0.402 / 0.234 | 0.323 / 0.445 / 0.243 | 0.314 / 0.426 / 0.241 | 0.338 / 0.459 / 0.258 |
-| energy per cycle pJ | 0.351 / 0.286 / 0.421 | 0.387 / 0.316 / 0.465 | 0.382 / 0.312 / 0.458 | 0.400 / 0.327 / 0.480 |
-| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
-| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
-| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
-| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 |
-| sensitive drain ABY=011 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 |
-| sensitive drain ABY=100 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 |
-| sensitive drain ABY=101 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 |
-| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
-| min Qcrit ABY=000 fC | 48.9 / 37.8 / 61.5 | 50.4 / 38.2 / 64.2 | 50.0 / 38.1 / 63.6 | 53.2 / 41.6 / 66.2 |
-| min Qcrit ABY=010 fC | 37.7 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 |
-| min Qcrit ABY=011 fC | 38.2 / 30.8 / 47.4 | 38.6 / 30.8 / 48.2 | 39.4 / 31.6 / 49.0 | 42.6 / 34.2 / 53.0 |
-| min Qcrit ABY=100 fC | 37.3 / 32.6 / 42.4 | 43.4 / 37.8 / 49.7 | 43.0 / 37.4 / 48.9 | 43.0 / 37.6 / 49.4 |
-| min Qcrit ABY=101 fC | 38.1 / 30.8 / 47.2 | 38.6 / 30.8 / 48.2 | 39.2 / 31.6 / 48.9 | 42.6 / 34.2 / 53.0 |
-| min Qcrit ABY=111 fC | 37.8 / 30.5 / 46.8 | 38.3 / 30.7 / 47.7 | 38.8 / 31.4 / 48.2 | 42.3 / 34.1 / 52.4 |
+| figure | yarcs_c2wf_f0 (F0) | yarcs_c2wf_f2 (F2) | yarcs_c2wf_f2n (F2N) | yarcs_c2wf_f2p (F2P) | yarcs_c2wf_x2_f2 (F2) | yarcs_c2wf_x2_f4 (F4) | yarcs_c2wf_x2_f4s (F4S) |
+|---|---|---|---|---|---|---|---|
+| area um2 | 19.54 | 29.30 | 29.30 | 29.30 | 29.30 | 48.84 | 41.03 |
+| width / its group's reference | 1.00 (F0) | 1.50 (F0) | 1.50 (F0) | 1.50 (F0) | 1.00 (F2) | 1.67 (F2) | 1.40 (F2) |
+| width / F0 (x2: through F2) | 1.00 | 1.50 | 1.50 | 1.50 | 1.50 | 2.50 | 2.10 |
+| worst-edge delay ns | 0.515 / 0.652 / 0.423 | 0.555 / 0.741 / 0.436 | 0.528 / 0.684 / 0.426 | 0.550 / 0.730 / 0.436 | 0.458 / 0.606 / 0.360 | 0.501 / 0.694 / 0.378 | 0.439 / 0.608 / 0.333 |
+| energy per cycle pJ | 0.386 / 0.307 / 0.486 | 0.430 / 0.344 / 0.538 | 0.408 / 0.325 / 0.511 | 0.416 / 0.333 / 0.520 | 0.456 / 0.367 / 0.564 | 0.491 / 0.396 / 0.606 | 0.444 / 0.359 / 0.547 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| drain area YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2562 / 0.3815 | 0.2415 / 0.4060 | 0.3549 / 0.3549 | 0.3549 / 0.3549 | 0.3549 / 0.3549 |
+| its bound YB n / p um2 | 0.2415 / 0.3815 | 0.2373 / 0.3157 | 0.2373 / 0.3815 | 0.2415 / 0.3157 | 0.3549 / 0.3549 | 0.3549 / 0.3549 | 0.3549 / 0.3549 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 | 0.5901 | 0.5901 | 0.5901 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 0.8169 | 0.6685 | 0.8904 | 0.6762 | 1.0605 | 1.0605 | 1.0605 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 | 0.5901 | 0.5901 | 0.5901 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6405 | 0.4333 | 0.6552 | 0.4410 | 0.5901 | 0.5901 | 0.5901 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.9149 | 0.8253 | 0.8932 | 1.0374 | 1.0605 | 1.0605 | 1.0605 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6209 | 0.4333 | 0.5012 | 0.6454 | 0.5901 | 0.5901 | 0.5901 |
+| min Qcrit ABY=000 fC | 39.0 / 32.9 / 46.8 | 44.2 / 37.3 / 52.6 | 41.7 / 35.3 / 49.7 | 43.0 / 36.3 / 51.4 | 53.0 / 44.9 / 63.1 | 60.0 / 51.1 / 71.3 | 53.3 / 44.8 / 64.2 |
+| min Qcrit ABY=010 fC | 20.0 / 17.3 / 23.1 | 24.1 / 21.0 / 27.7 | 23.4 / 20.3 / 27.0 | 22.3 / 19.5 / 25.5 | 31.5 / 27.4 / 36.2 | 37.9 / 33.2 / 43.3 | 32.1 / 27.9 / 36.8 |
+| min Qcrit ABY=011 fC | 26.4 / 22.1 / 31.7 | 30.4 / 26.2 / 35.9 | 29.6 / 25.4 / 35.0 | 28.9 / 24.5 / 34.5 | 34.1 / 29.7 / 39.9 | 38.6 / 34.2 / 44.3 | 33.8 / 29.9 / 39.2 |
+| min Qcrit ABY=100 fC | 23.8 / 20.7 / 27.4 | 28.4 / 24.8 / 32.7 | 25.8 / 22.6 / 29.8 | 27.8 / 24.4 / 31.8 | 34.9 / 30.5 / 39.9 | 41.8 / 36.7 / 47.9 | 35.5 / 31.0 / 40.6 |
+| min Qcrit ABY=101 fC | 24.8 / 20.9 / 30.2 | 27.8 / 24.1 / 33.0 | 26.0 / 22.3 / 31.1 | 27.9 / 23.8 / 33.6 | 28.4 / 24.6 / 33.6 | 32.3 / 28.7 / 37.4 | 28.1 / 24.7 / 32.9 |
+| min Qcrit ABY=111 fC | 42.1 / 34.3 / 51.7 | 43.4 / 35.0 / 53.5 | 43.0 / 35.0 / 52.6 | 42.4 / 34.3 / 52.4 | 47.4 / 38.1 / 58.8 | 45.8 / 36.4 / 57.4 | 45.8 / 36.3 / 58.0 |
 
-### yarcs_c2asym: F0, F2, F2N, F2P
+### yarcs_c2vb: F0, F2, F2N, F2P, x2 F2, x2 F4, x2 F4S
 
 Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
 
-| figure | yarcs_c2asym_f0 (F0) | yarcs_c2asym_f2 (F2) | yarcs_c2asym_f2n (F2N) | yarcs_c2asym_f2p (F2P) |
-|---|---|---|---|---|
-| area um2 | 15.63 | 29.30 | 29.30 | 29.30 |
-| width / F0 | 1.00 | 1.88 | 1.88 | 1.88 |
-| worst-edge delay ns | 0.361 / 0.502 / 0.273 | 0.406 / 0.583 / 0.301 | 0.386 / 0.550 / 0.283 | 0.406 / 0.571 / 0.307 |
-| energy per cycle pJ | 0.323 / 0.267 / 0.391 | 0.378 / 0.311 / 0.460 | 0.358 / 0.295 / 0.434 | 0.371 / 0.306 / 0.448 |
-| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 |
-| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 |
-| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 |
-| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
-| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 1.1088 | 0.9093 |
-| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 |
-| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
-| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 |
-| min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 51.2 / 39.1 / 64.6 | 52.4 / 40.9 / 65.1 |
-| min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 50.5 / 38.5 / 64.2 | 51.7 / 40.3 / 64.9 |
-| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.4 | 35.3 / 30.6 / 41.4 | 36.6 / 31.4 / 43.0 |
-| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 40.7 / 32.8 / 49.7 | 41.4 / 33.4 / 50.2 |
-| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 39.6 / 32.1 / 49.2 | 40.7 / 32.8 / 50.5 |
+| figure | yarcs_c2vb_f0 (F0) | yarcs_c2vb_f2 (F2) | yarcs_c2vb_f2n (F2N) | yarcs_c2vb_f2p (F2P) | yarcs_c2vb_x2_f2 (F2) | yarcs_c2vb_x2_f4 (F4) | yarcs_c2vb_x2_f4s (F4S) |
+|---|---|---|---|---|---|---|---|
+| area um2 | 25.40 | 41.03 | 41.03 | 41.03 | 41.03 | 80.10 | 50.79 |
+| width / its group's reference | 1.00 (F0) | 1.62 (F0) | 1.62 (F0) | 1.62 (F0) | 1.00 (F2) | 1.95 (F2) | 1.24 (F2) |
+| width / F0 (x2: through F2) | 1.00 | 1.62 | 1.62 | 1.62 | 1.62 | 3.15 | 2.00 |
+| worst-edge delay ns | 0.303 / 0.402 / 0.234 | 0.323 / 0.445 / 0.243 | 0.314 / 0.426 / 0.241 | 0.338 / 0.459 / 0.258 | 0.283 / 0.381 / 0.217 | 0.344 / 0.480 / 0.258 | 0.281 / 0.392 / 0.209 |
+| energy per cycle pJ | 0.351 / 0.286 / 0.421 | 0.387 / 0.316 / 0.465 | 0.382 / 0.312 / 0.458 | 0.400 / 0.327 / 0.480 | 0.473 / 0.383 / 0.572 | 0.633 / 0.516 / 0.762 | 0.489 / 0.396 / 0.592 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 | 1.4112 | 1.4112 | 1.4112 |
+| sensitive drain ABY=011 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 | 1.4112 | 1.4112 | 1.4112 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 0.9891 | 0.9093 | 1.4112 | 1.4112 | 1.4112 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 1.4224 | 1.0976 | 1.3027 | 1.2229 | 1.4112 | 1.4112 | 1.4112 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 | 0.7056 | 0.7056 | 0.7056 |
+| min Qcrit ABY=000 fC | 48.9 / 37.8 / 61.5 | 50.4 / 38.2 / 64.2 | 50.0 / 38.1 / 63.6 | 53.2 / 41.6 / 66.2 | 76.0 / 57.3 / 94.6 | 96.6 / 73.7 / 115.5 | 78.4 / 58.0 / 98.2 |
+| min Qcrit ABY=010 fC | 37.7 / 32.9 / 43.0 | 43.1 / 37.6 / 49.5 | 43.1 / 37.6 / 49.2 | 42.7 / 37.3 / 49.2 | 55.9 / 48.9 / 64.4 | 70.8 / 62.5 / 80.8 | 58.0 / 50.5 / 67.1 |
+| min Qcrit ABY=011 fC | 38.2 / 30.8 / 47.4 | 38.6 / 30.8 / 48.2 | 39.4 / 31.6 / 49.0 | 42.6 / 34.2 / 53.0 | 45.5 / 36.4 / 57.1 | 63.1 / 51.2 / 77.8 | 47.2 / 37.3 / 59.8 |
+| min Qcrit ABY=100 fC | 37.3 / 32.6 / 42.4 | 43.4 / 37.8 / 49.7 | 43.0 / 37.4 / 48.9 | 43.0 / 37.6 / 49.4 | 56.3 / 49.2 / 64.6 | 71.1 / 62.5 / 81.0 | 57.4 / 50.0 / 66.6 |
+| min Qcrit ABY=101 fC | 38.1 / 30.8 / 47.2 | 38.6 / 30.8 / 48.2 | 39.2 / 31.6 / 48.9 | 42.6 / 34.2 / 53.0 | 45.5 / 36.4 / 56.9 | 63.1 / 51.2 / 77.8 | 47.2 / 37.3 / 59.8 |
+| min Qcrit ABY=111 fC | 37.8 / 30.5 / 46.8 | 38.3 / 30.7 / 47.7 | 38.8 / 31.4 / 48.2 | 42.3 / 34.1 / 52.4 | 45.2 / 36.2 / 56.3 | 63.1 / 51.4 / 77.6 | 47.1 / 37.3 / 59.4 |
+
+### yarcs_c2asym: F0, F2, F2N, F2P, x2 F2, x2 F4, x2 F4S
+
+Per corner tt_025C_3v30 / ss_100C_3v00 / ff_n40C_3v60.  Delay: the worst of the four edges (rise and fall, A last and B last) and the energy per cycle, from the C2 comparison bench; drain area: n + p diffusion of the node (um2, by geometry); critical charge: each state's minimum over its nodes and criteria (main pulse).
+
+| figure | yarcs_c2asym_f0 (F0) | yarcs_c2asym_f2 (F2) | yarcs_c2asym_f2n (F2N) | yarcs_c2asym_f2p (F2P) | yarcs_c2asym_x2_f2 (F2) | yarcs_c2asym_x2_f4 (F4) | yarcs_c2asym_x2_f4s (F4S) |
+|---|---|---|---|---|---|---|---|
+| area um2 | 15.63 | 29.30 | 29.30 | 29.30 | 29.30 | 54.70 | 41.03 |
+| width / its group's reference | 1.00 (F0) | 1.88 (F0) | 1.88 (F0) | 1.88 (F0) | 1.00 (F2) | 1.87 (F2) | 1.40 (F2) |
+| width / F0 (x2: through F2) | 1.00 | 1.88 | 1.88 | 1.88 | 1.88 | 3.50 | 2.62 |
+| worst-edge delay ns | 0.361 / 0.502 / 0.273 | 0.406 / 0.583 / 0.301 | 0.386 / 0.550 / 0.283 | 0.406 / 0.571 / 0.307 | 0.339 / 0.473 / 0.253 | 0.406 / 0.589 / 0.293 | 0.330 / 0.478 / 0.241 |
+| energy per cycle pJ | 0.323 / 0.267 / 0.391 | 0.378 / 0.311 / 0.460 | 0.358 / 0.295 / 0.434 | 0.371 / 0.306 / 0.448 | 0.464 / 0.381 / 0.566 | 0.592 / 0.486 / 0.720 | 0.468 / 0.384 / 0.575 |
+| drain area Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1197 / 0.3990 | 0.2394 / 0.1995 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| its bound Y n / p um2 | 0.2394 / 0.3990 | 0.1176 / 0.1960 | 0.1176 / 0.3990 | 0.2394 / 0.1960 | 0.2352 / 0.2352 | 0.2352 / 0.2352 | 0.2352 / 0.2352 |
+| drain area YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| its bound YB n / p um2 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.2352 / 0.3920 | 0.4704 / 0.4704 | 0.4704 / 0.4704 | 0.4704 / 0.4704 |
+| sensitive drain ABY=000 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=010 um2 (tt_025C_3v30) | 1.1088 | 0.7840 | 1.1088 | 0.9093 | 1.4112 | 1.4112 | 1.6548 |
+| sensitive drain ABY=100 um2 (tt_025C_3v30) | 0.6342 | 0.4312 | 0.6342 | 0.4347 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=101 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 | 0.7056 | 0.7056 | 0.7056 |
+| sensitive drain ABY=111 um2 (tt_025C_3v30) | 0.6314 | 0.5096 | 0.5117 | 0.6314 | 0.7056 | 0.7056 | 0.7056 |
+| min Qcrit ABY=000 fC | 48.2 / 37.2 / 60.4 | 53.7 / 41.3 / 67.8 | 51.2 / 39.1 / 64.6 | 52.4 / 40.9 / 65.1 | 80.2 / 60.8 / 101.9 | 92.7 / 70.6 / 117.8 | 79.1 / 58.4 / 102.6 |
+| min Qcrit ABY=010 fC | 47.6 / 36.6 / 60.2 | 53.3 / 40.6 / 67.5 | 50.5 / 38.5 / 64.2 | 51.7 / 40.3 / 64.9 | 79.1 / 59.6 / 101.2 | 91.8 / 69.4 / 117.0 | 77.8 / 57.3 / 101.9 |
+| min Qcrit ABY=100 fC | 32.5 / 27.9 / 38.3 | 37.1 / 32.1 / 43.4 | 35.3 / 30.6 / 41.4 | 36.6 / 31.4 / 43.0 | 47.1 / 40.9 / 55.2 | 59.4 / 51.9 / 68.9 | 47.6 / 40.9 / 56.3 |
+| min Qcrit ABY=101 fC | 37.8 / 30.5 / 45.8 | 41.8 / 33.6 / 51.9 | 40.7 / 32.8 / 49.7 | 41.4 / 33.4 / 50.2 | 48.5 / 39.0 / 60.2 | 60.0 / 48.5 / 74.2 | 47.4 / 37.3 / 60.0 |
+| min Qcrit ABY=111 fC | 36.9 / 29.7 / 45.8 | 41.0 / 33.0 / 50.9 | 39.6 / 32.1 / 49.2 | 40.7 / 32.8 / 50.5 | 47.6 / 38.2 / 59.0 | 59.4 / 48.0 / 73.2 | 46.5 / 36.8 / 58.8 |
 
 ## Datasheets
 
@@ -989,10 +1493,34 @@ One A4 page per cell (`make datasheets`: build/datasheet/<cell>.pdf, drawn from 
 | yarcs_inv_x2 | 9.77 | 0.1837 | 0.01216 | sky130_fd_sc_hvl__inv_2 | 9.77 | 0.1504 |
 | yarcs_inv_x4 | 15.63 | 0.1509 | 0.02432 | sky130_fd_sc_hvl__inv_4 | 15.63 | 0.1281 |
 | yarcs_buf_x1 | 9.77 | 0.2880 | 0.01216 | sky130_fd_sc_hvl__buf_1 | 9.77 | 0.3415 |
-| yarcs_buf_x2 | 13.68 | 0.3040 | 0.01824 | sky130_fd_sc_hvl__buf_2 | 13.68 | 0.3747 |
+| yarcs_buf_x2 | 13.68 | 0.3039 | 0.01824 | sky130_fd_sc_hvl__buf_2 | 13.68 | 0.3747 |
 | yarcs_buf_x4 | 19.54 | 0.3702 | 0.0304 | sky130_fd_sc_hvl__buf_4 | 19.54 | 0.3540 |
 | yarcs_tiehi | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
 | yarcs_tielo | 5.86 | - | 0 | sky130_fd_sc_hvl__conb_1 | 9.77 | - |
+| yarcs_c2sym_x2_f2 | 41.03 | 0.5299 | 0.02911 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2sym_x2_f4 | 80.10 | 0.6402 | 0.0564 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2sym_x2_f4s | 50.79 | 0.5339 | 0.0564 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_x2_f2 | 29.30 | 0.5335 | 0.02021 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_x2_f4 | 48.84 | 0.5727 | 0.03904 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2wf_x2_f4s | 41.03 | 0.5124 | 0.03904 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_x2_f2 | 41.03 | 0.3172 | 0.03436 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_x2_f4 | 80.10 | 0.3819 | 0.06652 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2vb_x2_f4s | 50.79 | 0.3141 | 0.06652 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_x2_f2 | 29.30 | 0.4011 | 0.02413 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_x2_f4 | 54.70 | 0.4573 | 0.04679 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
+| yarcs_c2asym_x2_f4s | 41.03 | 0.3971 | 0.04679 | sky130_fd_sc_hvl__o21a_1 | 17.58 | 0.4253 |
+|  |  |  |  | sky130_fd_sc_hvl__a21o_1 | 17.58 | 0.3966 |
 
 ## Routed blocks
 
@@ -1000,9 +1528,9 @@ Every block of block/blocks.yaml through one flow (block/block.mk: OpenROAD from
 
 | block | top | logic cells | C2s | rows x sites | core um2 | utilisation | minimum | route violations | DRC magic / kit / yarcs | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|
-| block | yarcs_join4 | 26 | 17 | 18 x 30 | 1054.9 | 0.7222 | 0 | 0 | 0 / 0 / 0 | PASS |
+| block | yarcs_join4 | 39 | 29 | 16 x 56 | 1750.4 | 0.7879 | 0 | 0 | 0 / 0 / 0 | PASS |
 | ring | yarcs_ring | 17 | 7 | 7 x 31 | 423.9 | 0.7235 | 0.7 | 0 | 0 / 0 / 0 | PASS |
-| joinfork | yarcs_joinfork | 175 | 120 | 25 x 122 | 5958.5 | 0.8072 | 0.8 | 0 | 0 / 0 / 0 | PASS |
+| joinfork | yarcs_joinfork | 175 | 120 | 29 x 125 | 7081.8 | 0.8069 | 0.8 | 0 | 0 / 0 / 0 | PASS |
 
 
 Start-up of `block/ring.v` (block/ring_logic.py: every gate an own delay, every initial level, every interleaving): with start low, 32768 states lead to one resting state, c0=1 g01=0 c1=0 c2=0 c3=0 n1=1 n2=1 n3=1 hl=1 p2=0 p3=0 y0=1 y1=0 y2=0 y3=0, with no cycle; with start high, 2304 states, 0 deadlocks, every loop gate toggles on every cycle, no excitation on the loop withdrawn; one cycle fires gs s1 s2 s3 i1 i2 i3 s0 gs s1 s2 s3 i1 i2 i3 s0. Verdict: PASS.
@@ -1018,21 +1546,21 @@ Power-up of the routed ring's netlist (CDL level, block/ring_powerup.py): supply
 | ff_n40C_3v60 | 10 | 1 0 0 0 | none | 51 51 51 51 |
 | ff_n40C_3v60 | 300 | 1 0 0 0 | none | 51 51 51 51 |
 
-`joinfork` is generated by block/gen_block.py (seed 7, c2 120, inverters 40, inputs 16, outputs 16): yarcs_buf_x1 x 5, yarcs_buf_x2 x 5, yarcs_buf_x4 x 5, yarcs_c2asym_f0 x 8, yarcs_c2asym_f2 x 8, yarcs_c2asym_f2n x 8, yarcs_c2asym_f2p x 8, yarcs_c2sym_f0 x 8, yarcs_c2sym_f2 x 8, yarcs_c2sym_f2n x 8, yarcs_c2sym_f2p x 8, yarcs_c2vb_f0 x 7, yarcs_c2vb_f2 x 7, yarcs_c2vb_f2n x 7, yarcs_c2vb_f2p x 7, yarcs_c2wf_f0 x 7, yarcs_c2wf_f2 x 7, yarcs_c2wf_f2n x 7, yarcs_c2wf_f2p x 7, yarcs_inv_x1 x 14, yarcs_inv_x2 x 13, yarcs_inv_x4 x 13.
+`joinfork` is generated by block/gen_block.py (seed 7, c2 120, inverters 40, inputs 16, outputs 16, max_load_frac 0.75): yarcs_buf_x1 x 5, yarcs_buf_x2 x 5, yarcs_buf_x4 x 5, yarcs_c2asym_f0 x 5, yarcs_c2asym_f2 x 5, yarcs_c2asym_f2n x 5, yarcs_c2asym_f2p x 5, yarcs_c2asym_x2_f2 x 5, yarcs_c2asym_x2_f4 x 5, yarcs_c2asym_x2_f4s x 5, yarcs_c2sym_f0 x 5, yarcs_c2sym_f2 x 4, yarcs_c2sym_f2n x 4, yarcs_c2sym_f2p x 4, yarcs_c2sym_x2_f2 x 4, yarcs_c2sym_x2_f4 x 4, yarcs_c2sym_x2_f4s x 4, yarcs_c2vb_f0 x 4, yarcs_c2vb_f2 x 4, yarcs_c2vb_f2n x 4, yarcs_c2vb_f2p x 4, yarcs_c2vb_x2_f2 x 4, yarcs_c2vb_x2_f4 x 4, yarcs_c2vb_x2_f4s x 4, yarcs_c2wf_f0 x 4, yarcs_c2wf_f2 x 4, yarcs_c2wf_f2n x 4, yarcs_c2wf_f2p x 4, yarcs_c2wf_x2_f2 x 4, yarcs_c2wf_x2_f4 x 4, yarcs_c2wf_x2_f4s x 4, yarcs_inv_x1 x 14, yarcs_inv_x2 x 13, yarcs_inv_x4 x 13.
 
 ## The four-stage ring: extracted, gate level, beside the kit
 
-The routed ring (block/ring.v) from its merged GDS, Magic R+C on the flat block (116 devices, 1775 R, 1072 C; the instances' own netlists hold 762 R and 135.9 fF, the wires add 1013 R and 50.7 fF; extresist holds on the flat block once each leaf cell's pin labels are renamed to their nets: with the cells' own A/B/Y labels left in, many nets share a name and Magic crashed), in ngspice from the supply ramp (10 ns) with start low and no initial condition on any node; the held state sampled 15 ns later (every net within 0.1 x vdd of its level), then start rises. Cycle time: the mean period of y0 over 4 whole cycles after 1; energy per handshake: the supply energy over those cycles / 4 (output buffers and 0.01 pF per output included). Time step 20 ps.
+The routed ring (block/ring.v) from its merged GDS, Magic R+C on the flat block (116 devices, 1764 R, 1069 C; the instances' own netlists hold 760 R and 135.9 fF, the wires add 1004 R and 59.4 fF; extresist holds on the flat block once each leaf cell's pin labels are renamed to their nets: with the cells' own A/B/Y labels left in, many nets share a name and Magic crashed), in ngspice from the supply ramp (10 ns) with start low and no initial condition on any node; the held state sampled 15 ns later (every net within 0.1 x vdd of its level), then start rises. Cycle time: the mean period of y0 over 4 whole cycles after 1; energy per handshake: the supply energy over those cycles / 4 (output buffers and 0.01 pF per output included). Time step 20 ps.
 
 Held state with start low: c0=1 c1=0 c2=0 c3=0 g01=0 hi=1 hl=1 lo=0 n1=1 n2=1 n3=1 p2=0 p3=0 y0=1 y1=0 y2=0 y3=0
 
 | figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
 |---|---|---|---|
-| cycle time ns (extracted, ngspice) | 4.812 | 6.653 | 3.614 |
-| energy per handshake pJ | 5.299 | 4.275 | 6.532 |
-| cycle time ns (Icarus, OpenSTA SDF) | 4.530 | 6.263 | 3.406 |
-| cycle time ns (formula, OpenSTA stage delays) | 4.531 | 6.263 | 3.406 |
-| energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | 4.918 | 3.982 | 6.029 |
+| cycle time ns (extracted, ngspice) | 4.873 | 6.738 | 3.659 |
+| energy per handshake pJ | 5.380 | 4.341 | 6.628 |
+| cycle time ns (Icarus, OpenSTA SDF) | 4.554 | 6.301 | 3.425 |
+| cycle time ns (formula, OpenSTA stage delays) | 4.553 | 6.299 | 3.421 |
+| energy per cycle pJ (OpenSTA report_power, Liberty + SPEF) | 4.951 | 4.013 | 6.065 |
 
 - Formula: T = max over the simple cycles C of the ring's event graph of sum_{a in C} d(a) / tokens(C); d(a) of an arc (a transition of net x causing one of gate g's output) = OpenSTA's wire delay from x's driver to g's pin + OpenSTA's cell delay of g from that pin and edge to the output edge (report_dcalc, report_edges; Liberty and the corner's SPEF). The critical cycle (1 token) at every corner: c0- -> g01- -> c1- -> c2- -> c3- -> n3+ -> c0+ -> g01+ -> c1+ -> c2+ -> c3+ -> n3- -> c0- (12 arcs).
 - Icarus: the routed netlist with lib/verilog/yarcs.v and OpenSTA's SDF (iverilog -gspecify -ginterconnect); its C-elements start at x, so each sequential cell's input ports are forced for 5 ns to set the held state, then released; every net must then sit at the held state.
@@ -1043,25 +1571,25 @@ Each stage's share of the cycle: its arcs on the critical cycle summed, from the
 
 | stage | tt_025C_3v30 ngspice / Icarus / formula | ss_100C_3v00 ngspice / Icarus / formula |
 |---|---|---|
-| gs (yarcs_c2asym_f0) | 0.665 / 0.606 / 0.607 | 0.936 / 0.855 / 0.854 |
-| s1 (yarcs_c2wf_f0) | 1.168 / 1.090 / 1.091 | 1.565 / 1.465 / 1.466 |
-| s2 (yarcs_c2vb_f0) | 0.831 / 0.780 / 0.779 | 1.160 / 1.088 / 1.088 |
-| s3 (yarcs_c2asym_f0) | 0.956 / 0.934 / 0.935 | 1.328 / 1.291 / 1.292 |
-| i3 (yarcs_inv_x4) | 0.282 / 0.261 / 0.261 | 0.398 / 0.367 / 0.367 |
-| s0 (yarcs_c2sym_f0) | 0.911 / 0.859 / 0.858 | 1.266 / 1.197 / 1.196 |
+| gs (yarcs_c2asym_f0) | 0.684 / 0.610 / 0.612 | 0.965 / 0.862 / 0.861 |
+| s1 (yarcs_c2wf_f0) | 1.161 / 1.094 / 1.093 | 1.555 / 1.469 / 1.470 |
+| s2 (yarcs_c2vb_f0) | 0.803 / 0.768 / 0.767 | 1.122 / 1.071 / 1.071 |
+| s3 (yarcs_c2asym_f0) | 0.971 / 0.942 / 0.941 | 1.347 / 1.303 / 1.302 |
+| i3 (yarcs_inv_x4) | 0.307 / 0.270 / 0.270 | 0.433 / 0.382 / 0.382 |
+| s0 (yarcs_c2sym_f0) | 0.947 / 0.870 / 0.870 | 1.316 / 1.214 / 1.215 |
 
-A factor 2 planted in one stage's delays (in the SDF, in the formula's input) adds that stage's share to the cycle time: the formula then stands, against the extracted cycle time, at gs +7%/+7%, s1 +17%/+16%, s2 +10%/+10%, s3 +14%/+14%, i3 -0%/-0%, s0 +12%/+12% (tt_025C_3v30, ss_100C_3v00). The cycle-time gate (15%) alone catches s1; the stage gate (each stage's share within 15% of the extracted ring's) catches every stage (tests/test_ring_sim.py plants each).
+A factor 2 planted in one stage's delays (in the SDF, in the formula's input) adds that stage's share to the cycle time: the formula then stands, against the extracted cycle time, at gs +6%/+6%, s1 +16%/+15%, s2 +9%/+9%, s3 +13%/+13%, i3 -1%/-1%, s0 +11%/+12% (tt_025C_3v30, ss_100C_3v00). The cycle-time gate (15%) alone catches s1; the stage gate (each stage's share within 15% of the extracted ring's) catches every stage (tests/test_ring_sim.py plants each).
 
 Unwired, ours beside the kit's: the same ring netlist, no wiring; ours of the cells' extracted netlists, the kit's of kit cells extracted from the kit's GDS the same way (read in place): yarcs_buf_x1 as buf_1; yarcs_buf_x2 as buf_2; yarcs_buf_x4 as buf_4; yarcs_c2asym_f0 as o21a_1; yarcs_c2sym_f0 as o21a_1 + a21o_1; yarcs_c2vb_f0 as o21a_1 + a21o_1; yarcs_c2wf_f0 as o21a_1 + a21o_1; yarcs_inv_x1 as inv_1; yarcs_inv_x2 as inv_2; yarcs_inv_x4 as inv_4; yarcs_tiehi as conb_1; yarcs_tielo as conb_1.
 
 | ring (unwired) | figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
 |---|---|---|---|---|
-| yarcs | cycle time ns | 4.252 | 5.880 | 3.193 |
+| yarcs | cycle time ns | 4.253 | 5.881 | 3.193 |
 | yarcs | energy per handshake pJ | 4.727 | 3.809 | 5.832 |
 | kit | cycle time ns | 5.019 | 6.990 | 3.742 |
 | kit | energy per handshake pJ | 5.079 | 4.117 | 6.226 |
-| yarcs | cycle time ns (formula, Liberty) | 4.344 | 5.983 | 3.276 |
-| yarcs | energy per cycle pJ (OpenSTA, Liberty) | 4.698 | 3.784 | 5.788 |
+| yarcs | cycle time ns (formula, Liberty) | 4.345 | 5.985 | 3.277 |
+| yarcs | energy per cycle pJ (OpenSTA, Liberty) | 4.699 | 3.785 | 5.789 |
 | kit | energy per cycle pJ (OpenSTA, the kit's Liberty) | n/a | 5.262 | n/a |
 | kit / yarcs | energy per handshake | 1.07 | 1.08 | 1.07 |
 
